@@ -1,0 +1,100 @@
+"""Design data: a cell's devices, pins and matched groups, read from YAML.
+
+Lengths in um, currents in A, voltages in V.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import yaml
+
+from .kit import Kit
+
+DESIGNS = Path(__file__).resolve().parent.parent / "designs"
+
+
+class DesignError(ValueError):
+    """A design file is malformed or breaks a device limit."""
+
+
+@dataclass(frozen=True)
+class Dev:
+    """One device: ``units`` identical leaves of ``nf`` fingers, ``w`` um per finger, ``l`` um."""
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int
+    units: int
+    model: str
+    dummy: bool = False
+
+    @property
+    def w_total(self) -> float:
+        """Total width of the whole device in um (all units, all fingers)."""
+        return self.w * self.nf * self.units
+
+
+@dataclass
+class Design:
+    cell: str
+    pins: list
+    supply: dict
+    devices: dict            # name -> Dev, in file order
+    groups: dict             # group -> [device names]
+    operating: dict
+    source: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def with_device(self, name: str, **changes) -> "Design":
+        """A copy with one device changed (for planted faults and sweeps)."""
+        if name not in self.devices:
+            raise DesignError(f"{self.cell}: no device {name}")
+        devs = dict(self.devices)
+        devs[name] = replace(devs[name], **changes)
+        return Design(self.cell, list(self.pins), dict(self.supply), devs,
+                      {k: list(v) for k, v in self.groups.items()}, dict(self.operating),
+                      self.source, dict(self.extra))
+
+
+def load_design(kit: Kit, name_or_path: str | Path = "input_stage") -> Design:
+    """Read ``designs/<name>.yaml`` (or a path) and check every device against the kit."""
+    p = Path(name_or_path)
+    if not p.suffix:
+        p = DESIGNS / f"{name_or_path}.yaml"
+    if not p.exists():
+        raise DesignError(f"design file not found: {p.name}")
+    raw = yaml.safe_load(p.read_text())
+    try:
+        devs = {}
+        for name, d in raw["devices"].items():
+            kind = d["kind"]
+            if kind not in kit.devices:
+                raise DesignError(f"{name}: unknown device kind {kind!r}")
+            info = kit.devices[kind]
+            dev = Dev(name=name, kind=kind, d=d["d"], g=d["g"], s=d["s"], b=d["b"],
+                      w=float(d["w"]), l=float(d["l"]), nf=int(d.get("nf", 1)),
+                      units=int(d.get("units", 1)), model=info.model)
+            if not (info.w_finger_min <= dev.w <= info.w_finger_max):
+                raise DesignError(f"{name}: w={dev.w} um per finger outside "
+                                  f"{info.w_finger_min}..{info.w_finger_max}")
+            if dev.l < info.l_min:
+                raise DesignError(f"{name}: l={dev.l} um below the {info.model} minimum {info.l_min}")
+            if dev.units < 1 or dev.nf < 1:
+                raise DesignError(f"{name}: units and nf must be >= 1")
+            devs[name] = dev
+        groups = {g: list(m) for g, m in raw.get("groups", {}).items()}
+        for g, members in groups.items():
+            for m in members:
+                if m not in devs:
+                    raise DesignError(f"group {g}: no device {m}")
+        return Design(cell=raw["cell"], pins=list(raw["pins"]), supply=dict(raw["supply"]),
+                      devices=devs, groups=groups, operating=dict(raw.get("operating", {})),
+                      source=p.name)
+    except KeyError as e:
+        raise DesignError(f"{p.name}: missing key {e}") from None

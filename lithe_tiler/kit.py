@@ -1,0 +1,218 @@
+"""Everything lithe-tiler knows about a process kit lives here.
+
+Only this module knows paths, layer numbers, model-library sections and design-rule
+values. Rule values are read from the kit's own rule table
+(``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json``) and keyed by
+the kit's rule id with the dot written as an underscore (``M1.b`` -> ``M1_b``).
+GDS layer numbers are read from the kit's stream map (``sg13g2.map``).
+
+An unknown or absent kit stops with ``NoKit("nokit: <name> ...")``.
+
+Units: lengths in micrometres, voltages in volts, temperatures in degrees C.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class NoKit(RuntimeError):
+    """The requested process kit is unknown or not installed. Message starts ``nokit:``."""
+
+    def __init__(self, name: str, why: str):
+        self.name = name
+        super().__init__(f"nokit: {name} ({why})")
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit device as the netlists name it.
+
+    Lengths in um. ``w_finger_min``/``w_finger_max`` bound the width of one finger,
+    ``l_min`` the drawn gate length, ``v_max`` the rated |Vds| in V.
+    """
+    kind: str            # "nmos" | "pmos" | "cap" | "res"
+    model: str           # subckt / element model name
+    l_min: float
+    w_finger_min: float
+    w_finger_max: float
+    v_max: float
+    pins: tuple = ("d", "g", "s", "b")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One model corner: our name -> (library file, section)."""
+    name: str
+    lib: str
+    section: str
+
+
+@dataclass
+class Kit:
+    """A process kit: paths, corners, devices, rules and layers.
+
+    Rules are in um keyed ``<RULE>_<sub>`` exactly as the kit's table spells them.
+    """
+    name: str
+    root: Path | None
+    devices: dict
+    mos_corners: dict
+    res_corners: dict
+    cap_corners: dict
+    rules: dict = field(default_factory=dict)
+    layers: dict = field(default_factory=dict)
+
+    # ---- paths (None-safe for the fake kit) ----
+    def path(self, *parts) -> Path:
+        if self.root is None:
+            raise NoKit(self.name, "a fake kit has no files")
+        return self.root.joinpath(*parts)
+
+    @property
+    def models_dir(self) -> Path:
+        return self.path("libs.tech", "ngspice", "models")
+
+    @property
+    def spiceinit(self) -> Path:
+        return self.path("libs.tech", "ngspice", ".spiceinit")
+
+    @property
+    def magicrc(self) -> Path:
+        return self.path("libs.tech", "magic", f"{self.name}.magicrc")
+
+    @property
+    def drc_script(self) -> Path:
+        return self.path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+
+    @property
+    def lvs_script(self) -> Path:
+        return self.path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+
+    @property
+    def netgen_setup(self) -> Path:
+        return self.path("libs.tech", "netgen", f"{self.name}_setup.tcl")
+
+    def rule(self, rule_id: str) -> float:
+        """Value of a design rule in um, by the kit's id (``"M1.b"`` or ``"M1_b"``)."""
+        key = rule_id.replace(".", "_")
+        if key not in self.rules:
+            raise KeyError(f"rule {rule_id} is not in the {self.name} rule table")
+        return float(self.rules[key])
+
+    def corner(self, name: str, mismatch: bool = False) -> Corner:
+        """MOS corner by our name (tt, ss, ff, sf, fs); ``mismatch`` picks ``_mismatch``."""
+        if name not in self.mos_corners:
+            raise KeyError(f"corner {name!r} is not one of {sorted(self.mos_corners)}")
+        c = self.mos_corners[name]
+        if mismatch:
+            return Corner(name + "_mm", c.lib, c.section + "_mismatch")
+        return c
+
+    def env(self) -> dict:
+        """Process environment for ngspice, magic and the KLayout decks."""
+        e = dict(os.environ)
+        e["PDK"] = self.name
+        if self.root is not None:
+            e["PDK_ROOT"] = str(self.root.parent)
+        e.setdefault("OMP_NUM_THREADS", "1")
+        return e
+
+    def prepare_run_dir(self, run_dir: Path) -> Path:
+        """Make ``run_dir`` and copy the kit's ``.spiceinit`` into it (ngspice reads it
+        from its working directory). One thread per ngspice run is forced there too."""
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        text = self.spiceinit.read_text()
+        text += "\nset num_threads=1\n"
+        (run_dir / ".spiceinit").write_text(text)
+        return run_dir
+
+
+# ---------------------------------------------------------------- SG13G2
+_SG13G2_DEVICES = {
+    # min L and finger widths: kit notes (measured) and the model's parm file
+    "nmos": Device("nmos", "sg13_hv_nmos", l_min=0.45, w_finger_min=0.30, w_finger_max=10.0, v_max=3.3),
+    "pmos": Device("pmos", "sg13_hv_pmos", l_min=0.40, w_finger_min=0.30, w_finger_max=10.0, v_max=3.3),
+    "cap": Device("cap", "cap_cmim", l_min=1.14, w_finger_min=1.14, w_finger_max=75.0, v_max=3.6,
+                  pins=("p", "n")),
+    "res": Device("res", "rppd", l_min=0.5, w_finger_min=0.5, w_finger_max=10.0, v_max=3.6,
+                  pins=("p", "n", "b")),
+}
+
+_MOS = {c: Corner(c, "cornerMOShv.lib", f"mos_{c}") for c in ("tt", "ss", "ff", "sf", "fs")}
+_RES = {c: Corner(c, "cornerRES.lib", f"res_{c}") for c in ("typ", "bcs", "wcs")}
+_CAP = {c: Corner(c, "cornerCAP.lib", f"cap_{c}") for c in ("typ", "bcs", "wcs")}
+
+# layer names we draw or check, as spelled in the kit's stream map
+_LAYER_NAMES = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "ThickGateOx",
+                "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+                "TopMetal1", "TopMetal2", "MIM")
+
+
+def _read_stream_map(path: Path) -> dict:
+    """``{name: (layer, datatype)}`` for drawing layers (type NET/...), ``name.pin`` for pins."""
+    out: dict = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        f = line.split()
+        if len(f) < 4 or not f[-1].isdigit() or not f[-2].isdigit():
+            continue
+        name, kinds, layer, dtype = f[0], f[1], int(f[-2]), int(f[-1])
+        if kinds.startswith("NET") or kinds.startswith("DRAWING") or kinds == "VIA":
+            out.setdefault(name, (layer, dtype))
+        elif kinds.startswith("PIN"):
+            out.setdefault(name + ".pin", (layer, dtype))
+    return out
+
+
+def _sg13g2(root: Path) -> Kit:
+    tech = root / "libs.tech" / "klayout" / "tech"
+    rules_json = tech / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    for must in (rules_json, root / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"):
+        if not must.exists():
+            raise NoKit("ihp-sg13g2", f"missing {must.name}")
+    rules = json.loads(rules_json.read_text())["drc_rules"]
+    layers = _read_stream_map(tech / "sg13g2.map") if (tech / "sg13g2.map").exists() else {}
+    return Kit("ihp-sg13g2", root, dict(_SG13G2_DEVICES), dict(_MOS), dict(_RES), dict(_CAP),
+               rules=rules, layers=layers)
+
+
+KNOWN_KITS = {"ihp-sg13g2": _sg13g2}
+
+
+def load_kit(name: str | None = None) -> Kit:
+    """Load a kit by name (default ``$LITHE_KIT`` or ``ihp-sg13g2``) from ``$PDK_ROOT``.
+
+    Raises NoKit naming the kit when it is unknown, ``PDK_ROOT`` is unset, or the kit
+    is not installed there.
+    """
+    name = name or os.environ.get("LITHE_KIT") or "ihp-sg13g2"
+    if name not in KNOWN_KITS:
+        raise NoKit(name, f"unknown kit; known: {', '.join(sorted(KNOWN_KITS))}")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NoKit(name, "PDK_ROOT is not set")
+    root = Path(pdk_root) / name
+    if not root.is_dir():
+        raise NoKit(name, f"not installed under PDK_ROOT")
+    return KNOWN_KITS[name](root)
+
+
+def fake_kit() -> Kit:
+    """A tiny in-memory kit for testing generic code (tiler, netlists) without files.
+
+    Rule values are round numbers, not SG13G2's; device names are the real ones so
+    rendered netlists read the same.
+    """
+    rules = {"grid": 0.005, "Act_a": 0.15, "Act_b": 0.21, "Gat_a": 0.13, "Gat_b": 0.18,
+             "Cnt_a": 0.16, "Cnt_b": 0.18, "M1_a": 0.16, "M1_b": 0.18, "NW_b": 0.62,
+             "NW_c": 0.31, "TGO_f": 0.86}
+    return Kit("fake", None, dict(_SG13G2_DEVICES), dict(_MOS), dict(_RES), dict(_CAP),
+               rules=rules, layers={n: (i + 1, 0) for i, n in enumerate(_LAYER_NAMES)})
+
+

@@ -1,0 +1,25 @@
+"""Render a cell's netlist from its design data: X-style for ngspice, element-style (.cdl)
+for the kit's KLayout LVS. One template, two styles; dummies come from the tiler."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from .design import Design, Dev
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render_cell(design: Design, style: str = "x", dummies: tuple[Dev, ...] = ()) -> str:
+    """The cell as a ``.subckt``. ``style`` is ``"x"`` (simulation) or ``"element"`` (LVS).
+
+    ``dummies`` are the tiler's dummy leaves (each a Dev with units=1, dummy=True).
+    """
+    if style not in ("x", "element"):
+        raise ValueError(f"style must be 'x' or 'element', not {style!r}")
+    devices = list(design.devices.values()) + list(dummies)
+    return _env.get_template("cell.sp.j2").render(
+        cell=design.cell, pins=design.pins, devices=devices, style=style, source=design.source)
