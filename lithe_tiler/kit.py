@@ -4,7 +4,7 @@ Only this module knows paths, layer numbers, model-library sections and design-r
 values. Rule values are read from the kit's own rule table
 (``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json``) and keyed by
 the kit's rule id with the dot written as an underscore (``M1.b`` -> ``M1_b``).
-GDS layer numbers are read from the kit's stream map (``sg13g2.map``).
+GDS layer numbers are read from the kit's KLayout layer properties (``sg13g2.lyp``).
 
 An unknown or absent kit stops with ``NoKit("nokit: <name> ...")``.
 
@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -153,20 +153,16 @@ _LAYER_NAMES = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "ThickGateOx"
                 "TopMetal1", "TopMetal2", "MIM")
 
 
-def _read_stream_map(path: Path) -> dict:
-    """``{name: (layer, datatype)}`` for drawing layers (type NET/...), ``name.pin`` for pins."""
+def _read_layer_props(path: Path) -> dict:
+    """``{name: (layer, datatype)}`` from the kit's KLayout layer properties (``.lyp``):
+    ``Metal1`` is the drawing purpose, ``Metal1.pin`` etc. the others."""
     out: dict = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        f = line.split()
-        if len(f) < 4 or not f[-1].isdigit() or not f[-2].isdigit():
-            continue
-        name, kinds, layer, dtype = f[0], f[1], int(f[-2]), int(f[-1])
-        if kinds.startswith("NET") or kinds.startswith("DRAWING") or kinds == "VIA":
-            out.setdefault(name, (layer, dtype))
-        elif kinds.startswith("PIN"):
-            out.setdefault(name + ".pin", (layer, dtype))
+    for m in re.finditer(r"<name>([^<]+)</name>\s*(?:<[^>]*>[^<]*</[^>]*>\s*)*?<source>(\d+)/(\d+)",
+                         path.read_text()):
+        name, layer, dtype = m.group(1).strip(), int(m.group(2)), int(m.group(3))
+        if name.endswith(".drawing"):
+            name = name[: -len(".drawing")]
+        out.setdefault(name, (layer, dtype))
     return out
 
 
@@ -177,7 +173,9 @@ def _sg13g2(root: Path) -> Kit:
         if not must.exists():
             raise NoKit("ihp-sg13g2", f"missing {must.name}")
     rules = json.loads(rules_json.read_text())["drc_rules"]
-    layers = _read_stream_map(tech / "sg13g2.map") if (tech / "sg13g2.map").exists() else {}
+    if not (tech / "sg13g2.lyp").exists():
+        raise NoKit("ihp-sg13g2", "missing sg13g2.lyp")
+    layers = _read_layer_props(tech / "sg13g2.lyp")
     return Kit("ihp-sg13g2", root, dict(_SG13G2_DEVICES), dict(_MOS), dict(_RES), dict(_CAP),
                rules=rules, layers=layers)
 

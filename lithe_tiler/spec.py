@@ -1,0 +1,273 @@
+"""The specification table as data, and the checker that holds measured figures against it.
+
+A row's figure is judged by its worst value over the corner points its ``corners`` set
+names, in every view it lists (``schematic``, ``extracted``). A binding row that is not
+measured at all of those points stands in the one UNMET list. A measured figure past its
+limit is a failure wherever it stands.
+
+Units are the row's ``unit`` (e.g. gm variation in %, currents in uA).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+import yaml
+
+SPECS = Path(__file__).resolve().parent.parent / "specs"
+DEFAULT_SPEC = SPECS / "fda.yaml"
+
+# how far one revision may move a limit, by unit: additive for dB and degrees, else a factor
+_LOG_UNITS = {"dB": 6.0, "deg": 10.0}
+_FACTOR = 2.0
+
+
+class SpecError(ValueError):
+    """The spec file is malformed or a revision breaks the rule of one change by 2x at most."""
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    text: str
+    unit: str
+    sense: str               # "min" | "max"
+    limit: float | None      # in force (the revision's if any)
+    brief: float | None
+    bench: str
+    corners: str
+    views: tuple
+    binding: bool
+    revision: dict | None
+    paper: float | None = None
+
+    def passes(self, value: float) -> bool:
+        """True when ``value`` (row units) is inside the limit in force."""
+        if self.limit is None:
+            return True
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            return False
+        return value >= self.limit if self.sense == "min" else value <= self.limit
+
+    def margin(self, value: float) -> float | None:
+        """Distance inside the limit (positive = inside), in row units."""
+        if self.limit is None or value is None:
+            return None
+        return value - self.limit if self.sense == "min" else self.limit - value
+
+    def worst(self, values):
+        """Index of the worst of ``values`` for this row's sense."""
+        key = (lambda i: values[i]) if self.sense == "min" else (lambda i: -values[i])
+        return min(range(len(values)), key=key)
+
+
+@dataclass
+class Spec:
+    rows: dict
+    corner_sets: dict
+    benches: dict
+    released: list
+    path: Path
+
+    def points(self, corner_set: str) -> list[dict]:
+        """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc]."""
+        if corner_set == "none":
+            return [{}]
+        cs = self.corner_sets[corner_set]
+        if "points" in cs:
+            return [dict(p) for p in cs["points"]]
+        return [{"mos": m, "vdd": float(v), "temp": float(t)}
+                for m, v, t in product(cs["mos"], cs["vdd"], cs["temp"])]
+
+    def view_points(self, row: Row, view: str) -> list[dict]:
+        """Points a row must be measured at in one view (extracted uses ``postlayout``)."""
+        if view == "extracted":
+            return self.points("postlayout")
+        return self.points(row.corners)
+
+
+def _check_revision(rid: str, unit: str, limit: float, rev: dict) -> float:
+    if set(rev) - {"limit", "reason"} or not str(rev.get("reason", "")).strip():
+        raise SpecError(f"{rid}: a revision holds exactly a new limit and its written reason")
+    new = float(rev["limit"])
+    if unit in _LOG_UNITS:
+        if abs(new - limit) > _LOG_UNITS[unit] + 1e-12:
+            raise SpecError(f"{rid}: revision {limit} -> {new} {unit} moves more than "
+                            f"{_LOG_UNITS[unit]} {unit}")
+    else:
+        if limit == 0 or new / limit > _FACTOR + 1e-12 or new / limit < 1 / _FACTOR - 1e-12:
+            raise SpecError(f"{rid}: revision {limit} -> {new} {unit} is more than a factor of 2")
+    return new
+
+
+def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
+    """Read and validate a spec file. Raises SpecError with one clear message."""
+    path = Path(path)
+    raw = yaml.safe_load(path.read_text())
+    rows = {}
+    for r in raw.get("rows", []):
+        rid = r.get("id", "?")
+        for k in ("id", "text", "unit", "sense", "limit", "brief", "bench", "corners",
+                  "binding", "revision"):
+            if k not in r:
+                raise SpecError(f"row {rid}: missing field {k!r}")
+        if r["sense"] not in ("min", "max"):
+            raise SpecError(f"row {rid}: sense must be min or max, not {r['sense']!r}")
+        if rid in rows:
+            raise SpecError(f"row {rid}: defined twice")
+        limit = r["limit"]
+        if limit is not None and r["brief"] is not None and float(limit) != float(r["brief"]):
+            raise SpecError(f"row {rid}: limit {limit} differs from the brief's {r['brief']}; "
+                            "change it only through `revision`")
+        if r["binding"] and limit is None:
+            raise SpecError(f"row {rid}: a binding row needs a limit")
+        if r["revision"] is not None:
+            if limit is None:
+                raise SpecError(f"row {rid}: nothing to revise")
+            limit = _check_revision(rid, r["unit"], float(limit), r["revision"])
+        if r["corners"] != "none" and r["corners"] not in raw.get("corner_sets", {}):
+            raise SpecError(f"row {rid}: unknown corner set {r['corners']!r}")
+        rows[rid] = Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
+                        limit=None if limit is None else float(limit),
+                        brief=None if r["brief"] is None else float(r["brief"]),
+                        bench=r["bench"], corners=r["corners"],
+                        views=tuple(r.get("views", ["schematic"])), binding=bool(r["binding"]),
+                        revision=r["revision"], paper=r.get("paper"))
+    return Spec(rows=rows, corner_sets=raw.get("corner_sets", {}), benches=raw.get("benches", {}),
+                released=list(raw.get("released") or []), path=path)
+
+
+@dataclass
+class Measurement:
+    """One measured figure: ``value`` in the row's unit, at ``point`` (mos, vdd, temp[, rc])."""
+    row: str
+    value: float
+    point: dict
+    view: str = "schematic"
+
+
+@dataclass
+class Verdict:
+    row: Row
+    status: str                          # met | fail | unmet | stretch
+    worst: float | None = None
+    worst_at: str = ""
+    margin: float | None = None
+    n: int = 0
+    missing: list = field(default_factory=list)
+    failing: list = field(default_factory=list)
+
+
+def _key(p: dict) -> tuple:
+    return (p.get("mos"), None if p.get("vdd") is None else round(float(p["vdd"]), 4),
+            None if p.get("temp") is None else round(float(p["temp"]), 2))
+
+
+def point_label(p: dict, view: str = "") -> str:
+    """Short name of a PVT point, e.g. ``ss 3.0V -40C (extracted)``."""
+    if not p:
+        return view
+    s = f"{p.get('mos')} {float(p['vdd']):.1f}V {float(p['temp']):g}C"
+    return s + (f" ({view})" if view and view != "schematic" else "")
+
+
+def check(spec: Spec, measurements: list[Measurement]) -> list[Verdict]:
+    """Hold every row against its measurements; one Verdict per spec row, in file order."""
+    by_row: dict = {}
+    for m in measurements:
+        if m.row not in spec.rows:
+            raise SpecError(f"measurement for unknown row {m.row!r}")
+        by_row.setdefault(m.row, []).append(m)
+    out = []
+    for rid, row in spec.rows.items():
+        ms = by_row.get(rid, [])
+        v = Verdict(row=row, status="unmet", n=len(ms))
+        if ms:
+            vals = [m.value for m in ms]
+            i = row.worst(vals)
+            v.worst, v.worst_at = vals[i], point_label(ms[i].point, ms[i].view)
+            v.margin = row.margin(vals[i])
+            v.failing = [point_label(m.point, m.view) for m in ms if not row.passes(m.value)]
+            have = {(m.view, _key(m.point)) for m in ms}
+            for view in row.views:
+                for p in spec.view_points(row, view):
+                    if (view, _key(p)) not in have:
+                        v.missing.append(point_label(p, view))
+        if not row.binding:
+            v.status = "stretch"
+        elif v.failing:
+            v.status = "fail"
+        elif ms and not v.missing:
+            v.status = "met"
+        out.append(v)
+    return out
+
+
+def unmet(verdicts: list[Verdict]) -> list[Verdict]:
+    """The one list: binding rows not met (not measured everywhere, or failing)."""
+    return [v for v in verdicts if v.row.binding and v.status != "met"]
+
+
+def _fmt(x, unit=""):
+    if x is None:
+        return "-"
+    if isinstance(x, float) and math.isnan(x):
+        return "nan"
+    return f"{x:.4g}" + (f" {unit}" if unit else "")
+
+
+def format_table(verdicts: list[Verdict]) -> str:
+    """The spec table as text: worst figure and where, limit, brief's figure, margin, status."""
+    hdr = f"{'row':16} {'kind':8} {'worst':>12} {'at':28} {'limit':>14} {'brief':>10} {'margin':>10}  status"
+    lines = [hdr, "-" * len(hdr)]
+    for v in verdicts:
+        r = v.row
+        lim = "-" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {r.limit:g} {r.unit}"
+        if r.revision:
+            lim += " (rev.)"
+        brief = "-" if r.brief is None else f"{r.brief:g}"
+        if r.paper is not None:
+            brief += f" doc1 {r.paper:g}"
+        status = v.status
+        if v.status == "unmet":
+            status = "UNMET (not measured)" if not v.n else f"UNMET ({len(v.missing)} points missing)"
+        lines.append(f"{r.id:16} {'binding' if r.binding else 'stretch':8} {_fmt(v.worst):>12} "
+                     f"{v.worst_at[:28]:28} {lim:>14} {brief:>10} {_fmt(v.margin):>10}  {status}")
+    return "\n".join(lines)
+
+
+def format_unmet(verdicts: list[Verdict]) -> str:
+    """The UNMET block CI prints: one line per binding row not met."""
+    um = unmet(verdicts)
+    lines = [f"UNMET binding rows: {len(um)}"]
+    for v in um:
+        why = "failing at " + ", ".join(v.failing[:3]) if v.failing else (
+            "not measured" if not v.n else f"missing {len(v.missing)} points")
+        lines.append(f"UNMET {v.row.id}: {why} (limit {v.row.limit:g} {v.row.unit}, "
+                     f"brief {_fmt(v.row.brief)})")
+    return "\n".join(lines)
+
+
+@dataclass
+class YieldVerdict:
+    row: str
+    passed: int
+    n: int
+    yield_: float
+    limit: float
+    ok: bool
+
+
+def check_yield(spec: Spec, row_id: str, values) -> YieldVerdict:
+    """Monte Carlo yield of one row: fraction of runs inside the row's limit, against
+    ``benches.mc.yield_min``. ``values`` in the row's unit."""
+    row = spec.rows[row_id]
+    vals = list(values)
+    if not vals:
+        raise SpecError(f"yield of {row_id}: no Monte Carlo values")
+    passed = sum(1 for x in vals if row.passes(float(x)))
+    y = passed / len(vals)
+    lim = float(spec.benches["mc"]["yield_min"])
+    return YieldVerdict(row_id, passed, len(vals), y, lim, y >= lim)
