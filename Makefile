@@ -1,0 +1,44 @@
+# lithe-tiler: make help lists the targets.
+PY      ?= python3
+CELL    ?= input_stage
+N       ?= 200
+WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
+export PDK := ihp-sg13g2
+
+.PHONY: help setup signoff sim layout drc lvs pex mc test check report
+
+help:            ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-9s %s\n", $$1, $$2}'
+
+setup:           ## install the pinned Python packages the project imports
+	$(PY) -m pip install -q -r requirements.txt
+
+signoff:         ## whole path on CELL: gm over corners, MC, layout, DRC, LVS, PEX, post-layout gm; prints the spec table
+	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS)
+
+sim:             ## schematic steps only (gm over corners, AC/DC check, MC)
+	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS) --no-layout
+
+layout:          ## write the Magic Tcl, run Magic, write build/CELL/CELL.gds and .cdl
+	$(PY) -m lithe_tiler.layout.magic $(CELL)
+
+drc:             ## kit KLayout DRC (all tables + antenna, no density) on build/CELL/CELL.gds
+	$(PY) -m lithe_tiler.signoff.drc build/$(CELL)/$(CELL).gds
+
+lvs:             ## kit KLayout LVS of build/CELL/CELL.gds against build/CELL/CELL.cdl
+	$(PY) -m lithe_tiler.signoff.lvs build/$(CELL)/$(CELL).gds build/$(CELL)/$(CELL).cdl
+
+pex:             ## Magic RC extraction into build/CELL/pex/CELL.pex.spice
+	$(PY) -m lithe_tiler.signoff.pex $(CELL)
+
+mc:              ## Monte Carlo at the spec's MC point with N runs (make mc N=200)
+	$(PY) -m lithe_tiler mc --cell $(CELL) --n $(N) --workers $(WORKERS)
+
+test:            ## the tests (includes the whole sign-off path and every planted fault)
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+check:           ## spec table, gates and UNMET list from the last sign-off run
+	$(PY) -m lithe_tiler check --cell $(CELL)
+
+report:          ## reports/CELL.md and its PNG from the last sign-off run
+	$(PY) -m lithe_tiler report --cell $(CELL)

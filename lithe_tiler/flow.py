@@ -1,0 +1,264 @@
+"""The sign-off path of one cell: netlists, gm over corners, Monte Carlo, layout, DRC, LVS,
+extraction, post-layout gm, and the spec check. Each step writes under build/<cell>/ and
+the whole run is summarised in build/<cell>/signoff.json, which the checker reads.
+
+Gates (each fails the run): a measured spec row past its limit, AC/DC gm disagreement,
+a pair conducting where it must not, MC yield, DRC violations, LVS mismatch, an extracted
+netlist that lost a device size or a net's capacitance.
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spec as S
+from .design import Design, load_design
+from .kit import Kit
+from .netlist import render_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def cell_dir(cell: str) -> Path:
+    return BUILD / cell
+
+
+@dataclass
+class Gate:
+    """A pass/fail gate other than a spec row (DRC, LVS, extraction, yield, cross-checks)."""
+    name: str
+    ok: bool
+    detail: str
+    data: dict = field(default_factory=dict)
+
+
+@dataclass
+class SignoffRun:
+    cell: str
+    measurements: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    config: dict = field(default_factory=dict)
+    info: dict = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        return {"cell": self.cell,
+                "measurements": [m.__dict__ for m in self.measurements],
+                "gates": [g.__dict__ for g in self.gates],
+                "config": self.config, "info": self.info}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "SignoffRun":
+        return cls(cell=d["cell"], measurements=[S.Measurement(**m) for m in d["measurements"]],
+                   gates=[Gate(**g) for g in d["gates"]], config=d.get("config", {}),
+                   info=d.get("info", {}))
+
+
+def results_path(cell: str) -> Path:
+    return cell_dir(cell) / "signoff.json"
+
+
+def save(run: SignoffRun) -> Path:
+    p = results_path(run.cell)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(run.to_json(), indent=1, default=float))
+    tmp.replace(p)
+    return p
+
+
+def load_run(cell: str) -> SignoffRun | None:
+    p = results_path(cell)
+    if not p.exists():
+        return None
+    return SignoffRun.from_json(json.loads(p.read_text()))
+
+
+# ------------------------------------------------------------------ steps
+def write_netlists(kit: Kit, design: Design) -> dict:
+    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style) and ``<cell>.cdl``."""
+    from .layout.tiler import place_design
+    placement = place_design(design)
+    out = cell_dir(design.cell)
+    out.mkdir(parents=True, exist_ok=True)
+    sp = out / f"{design.cell}.sp"
+    cdl = out / f"{design.cell}.cdl"
+    sp.write_text(render_cell(design, "x", placement.dummies))
+    cdl.write_text(render_cell(design, "element", placement.dummies))
+    return {"sp": sp, "cdl": cdl, "placement": placement}
+
+
+def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict],
+            run_root: Path, workers: int) -> tuple[list, list, list]:
+    """gm_tot sweeps at ``points``; returns (measurements, gates, configs)."""
+    from .gm import run_gm
+    step = float(spec.benches["gm"]["vcm_step"])
+    frac = float(spec.benches["gm"]["one_pair_frac"])
+    ms, gates, cfgs, results = [], [], [], []
+    by_corner: dict = {}
+    for p in points:
+        by_corner.setdefault(p["mos"], []).append(p)
+    for mos, pts in by_corner.items():
+        vdds = sorted({float(p["vdd"]) for p in pts})
+        temps = sorted({float(p["temp"]) for p in pts})
+        res = run_gm(kit, netlist, [mos], vdds, temps, run_root / mos, workers=workers, step=step)
+        want = {(round(float(p["vdd"]), 4), round(float(p["temp"]), 2)) for p in pts}
+        results += [r for r in res if (round(r.vdd, 4), round(r.temp, 2)) in want]
+    spec_pt = {(p["mos"], round(float(p["vdd"]), 4), round(float(p["temp"]), 2)): p
+               for p in points}
+    for r in results:
+        pt = dict(spec_pt[(r.corner, round(r.vdd, 4), round(r.temp, 2))])
+        ms.append(S.Measurement("gm_variation", 100.0 * float(r.variation), pt, view))
+        cfgs.append(dict(r.config, view=view, **({"rc": pt["rc"]} if "rc" in pt else {})))
+    bad = [S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp}) for r in results
+           if not r.one_pair_ok]
+    gates.append(Gate(f"one_pair_{view}", not bad,
+                      f"exactly one pair conducts at each end (< {frac:.0%} of its tail)"
+                      + (f"; broken at {', '.join(bad[:4])}" if bad else ""),
+                      {"bad": bad}))
+    return ms, gates, cfgs, results
+
+
+def crosscheck_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path) -> Gate:
+    """AC gm_tot against the DC derivative at a few common-mode points (tt, 3.3 V, 27 C)."""
+    from .gm import dc_crosscheck
+    n = int(spec.benches["gm"]["dc_check_points"])
+    tol = float(spec.benches["gm"]["dc_check_tol"])
+    vdd = 3.3
+    vcms = [round(vdd * (0.02 + 0.96 * i / (n - 1)), 3) for i in range(n)]
+    pts = dc_crosscheck(kit, netlist, "tt", vdd, 27.0, vcms, run_dir)
+    errs = [abs(ac - dc) / abs(dc) for _, ac, dc in pts]
+    worst = max(errs)
+    return Gate("gm_ac_vs_dc", worst <= tol and len(pts) == n,
+                f"AC vs DC-derivative gm_tot at {n} Vcm points: worst {100 * worst:.2f} % "
+                f"(limit {100 * tol:.0f} %)",
+                {"points": [[v, a, d] for v, a, d in pts], "worst": worst})
+
+
+def mc_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path, n: int | None, workers: int):
+    from .mc import run_mc
+    mc = spec.benches["mc"]
+    n = int(n or mc["n_ci"])
+    res = run_mc(kit, netlist, n=n, seed=int(mc["seed"]), vdd=float(mc["vdd"]),
+                 corner=mc["mos"], temp=float(mc["temp"]), run_dir=run_dir, workers=workers)
+    y = S.check_yield(spec, "gm_variation", [100.0 * v for v in res.variation])
+    gate = Gate("mc_yield_gm_variation", y.ok,
+                f"MC {mc['mos']} {float(mc['vdd']):.1f} V {float(mc['temp']):g} C, n={y.n}, "
+                f"seed {mc['seed']}: gm_variation yield {y.passed}/{y.n} = {100 * y.yield_:.1f} % "
+                f"(min {100 * y.limit:.0f} %)",
+                {"variation_pct": [100.0 * float(v) for v in res.variation],
+                 "offset_mV": [1e3 * float(v) for v in res.offset],
+                 "yield": y.yield_, "n": y.n})
+    return gate, res
+
+
+def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict]:
+    """Layout, DRC, LVS, layout checks. Returns (gates, info)."""
+    from .layout.magic import generate_layout
+    from .signoff.drc import run_drc
+    from .signoff.lvs import run_lvs
+    from .signoff.layout_check import check_layout
+    out = cell_dir(design.cell)
+    t0 = time.time()
+    views = generate_layout(kit, design, out)
+    info = {"area_um2": float(views.area_um2), "t_layout_s": round(time.time() - t0, 1)}
+    gates = []
+    drc = run_drc(kit, views.gds_path, out / "drc")
+    gates.append(Gate("drc", drc.total == 0,
+                      f"KLayout DRC (all tables, antenna, no density): {drc.total} violations"
+                      + (f" {dict(list(drc.violations.items())[:5])}" if drc.total else ""),
+                      {"violations": dict(drc.violations)}))
+    lvs = run_lvs(kit, views.gds_path, views.cdl_path, out / "lvs", design.cell)
+    gates.append(Gate("lvs", bool(lvs.match), f"KLayout LVS: {lvs.verdict_line}", {}))
+    chk = check_layout(kit, views.gds_path, design)
+    gates.append(Gate("layout_check", not chk, "guard rings present and closed"
+                      + (f": {'; '.join(chk)}" if chk else ""), {"problems": list(chk)}))
+    return gates, info, views
+
+
+def pex_step(kit: Kit, design: Design, dummies, workers: int):
+    from .signoff.pex import extract, check_pex
+    out = cell_dir(design.cell)
+    res = extract(kit, design.cell, out, out / "pex")
+    problems = check_pex(res, design, dummies)
+    g = Gate("pex", not problems,
+             f"extraction: {len(res.devices)} devices at drawn size, C on every signal net"
+             + (f"; {'; '.join(problems[:4])}" if problems else ""),
+             {"problems": list(problems),
+              "net_caps_fF": {k: 1e15 * float(v) for k, v in res.net_caps.items()}})
+    return g, res
+
+
+def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
+            with_layout: bool = True, mc_n: int | None = None, log=print) -> SignoffRun:
+    """Run the whole sign-off path of ``cell``; save and return the SignoffRun."""
+    design = load_design(kit, cell)
+    run = SignoffRun(cell=cell)
+    t0 = time.time()
+    nets = write_netlists(kit, design)
+    log(f"[{cell}] netlists: {nets['sp'].name}, {nets['cdl'].name}")
+    ms, gates, cfgs, _ = gm_step(kit, spec, nets["sp"], "schematic",
+                                 spec.points(spec.rows["gm_variation"].corners),
+                                 cell_dir(cell) / "gm_sch", workers)
+    run.measurements += ms
+    run.gates += gates
+    run.config["gm"] = cfgs
+    log(f"[{cell}] gm over {len(ms)} PVT points (schematic), {time.time() - t0:.0f} s")
+    run.gates.append(crosscheck_step(kit, spec, nets["sp"], cell_dir(cell) / "gm_dc"))
+    gate, mc = mc_step(kit, spec, nets["sp"], cell_dir(cell) / "mc", mc_n, workers)
+    run.gates.append(gate)
+    run.config["mc"] = dict(mc.config)
+    log(f"[{cell}] {gate.detail}")
+    save(run)
+    if with_layout:
+        gates, info, views = layout_steps(kit, design, workers)
+        run.gates += gates
+        run.info.update(info)
+        log(f"[{cell}] layout {info['area_um2']:.0f} um2; " + "; ".join(g.detail for g in gates))
+        save(run)
+        g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
+        run.gates.append(g)
+        log(f"[{cell}] {g.detail}")
+        ms, gates, cfgs, _ = gm_step(kit, spec, pex.netlist_path, "extracted",
+                                     spec.points("postlayout"), cell_dir(cell) / "gm_pex", workers)
+        run.measurements += ms
+        run.gates += gates
+        run.config["gm"] += cfgs
+    run.info["t_total_s"] = round(time.time() - t0, 1)
+    save(run)
+    return run
+
+
+def verdicts(spec: S.Spec, run: SignoffRun | None) -> list[S.Verdict]:
+    return S.check(spec, run.measurements if run else [])
+
+
+def failures(spec: S.Spec, run: SignoffRun | None) -> list[str]:
+    """Everything that fails the run: failing rows, failing gates, and (once a release has
+    been cut) any unmet binding row."""
+    out = []
+    vs = verdicts(spec, run)
+    out += [f"row {v.row.id} fails at {', '.join(v.failing[:3])}" for v in vs if v.status == "fail"]
+    if run:
+        out += [f"gate {g.name}: {g.detail}" for g in run.gates if not g.ok]
+    if spec.released:
+        out += [f"unmet {v.row.id} after release {spec.released[-1]}" for v in S.unmet(vs)
+                if v.status == "unmet"]
+    return out
+
+
+def summary(spec: S.Spec, run: SignoffRun | None) -> str:
+    """The spec table, the gates, and the UNMET list, as CI prints them."""
+    vs = verdicts(spec, run)
+    lines = [S.format_table(vs), ""]
+    if run:
+        for g in run.gates:
+            lines.append(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
+        if "area_um2" in run.info:
+            lines.append(f"INFO area of {run.cell}: {run.info['area_um2']:.0f} um2")
+        lines.append("")
+    lines.append(S.format_unmet(vs))
+    return "\n".join(lines)

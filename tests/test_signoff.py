@@ -1,0 +1,54 @@
+"""The whole sign-off path of the input stage, as CI runs it: every gate must pass, the
+gm row must be met before and after layout, and the benches must have run exactly the
+corners, supplies, temperatures, MC count and seed that the spec file names."""
+import pytest
+
+from lithe_tiler import flow
+from lithe_tiler import spec as S
+
+
+def test_gm_row_met_before_and_after_layout(spec, signoff_run):
+    v = {x.row.id: x for x in S.check(spec, signoff_run.measurements)}["gm_variation"]
+    assert v.status == "met", (v.failing, v.missing[:5])
+    views = {m.view for m in signoff_run.measurements if m.row == "gm_variation"}
+    assert views == {"schematic", "extracted"}
+    assert v.worst <= spec.rows["gm_variation"].limit
+
+
+@pytest.mark.parametrize("gate", ["one_pair_schematic", "one_pair_extracted", "gm_ac_vs_dc",
+                                  "mc_yield_gm_variation", "drc", "lvs", "layout_check", "pex"])
+def test_gate_passes(signoff_run, gate):
+    g = {g.name: g for g in signoff_run.gates}
+    assert gate in g, f"gate {gate} did not run"
+    assert g[gate].ok, g[gate].detail
+
+
+def test_unmet_list_holds_exactly_the_unbuilt_binding_rows(spec, signoff_run):
+    um = {v.row.id for v in S.unmet(flow.verdicts(spec, signoff_run))}
+    assert um == {"dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain"}
+    assert not flow.failures(spec, signoff_run)
+
+
+def test_benches_ran_the_spec_corners(spec, signoff_run):
+    """Config test: what the gm bench actually ran equals the spec's corner sets."""
+    ran = signoff_run.config["gm"]
+    got = {(c["view"], c["section"], round(c["vdd"], 3), round(c["temp"], 2)) for c in ran}
+    want = {("schematic", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
+            for p in spec.points("pvt30")}
+    want |= {("extracted", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
+             for p in spec.points("postlayout")}
+    assert got == want
+    assert len(ran) == len(want)
+    assert {c["lib"] for c in ran} == {"cornerMOShv.lib"}
+    assert {round(c["step"], 4) for c in ran} == {spec.benches["gm"]["vcm_step"]}
+    rc = {c.get("rc") for c in ran if c["view"] == "extracted"}
+    assert rc == {p["rc"] for p in spec.points("postlayout")}
+
+
+def test_mc_ran_the_spec_count_and_seed(spec, signoff_run):
+    mc, want = signoff_run.config["mc"], spec.benches["mc"]
+    assert mc["n"] == want["n_ci"] and mc["seed"] == want["seed"]
+    assert mc["section"] == f"mos_{want['mos']}_mismatch"
+    assert round(mc["vdd"], 3) == want["vdd"] and round(mc["temp"], 2) == want["temp"]
+    g = {g.name: g for g in signoff_run.gates}["mc_yield_gm_variation"]
+    assert len(g.data["variation_pct"]) == want["n_ci"]

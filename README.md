@@ -1,0 +1,51 @@
+# lithe-tiler
+
+```sh
+make setup signoff    # set up, then sign off the default block (input stage) and print its spec table
+make setup test       # set up, then run the tests (the whole sign-off path and every planted fault)
+```
+
+A Python compiler that tiles matched leaf cells (unit `sg13_hv_nmos` / `sg13_hv_pmos`
+transistors, later unit `cap_cmim`) into common-centroid arrays with dummies and guard
+rings, and signs each block off on IHP SG13G2: ngspice benches over corners and Monte
+Carlo, the kit's KLayout DRC and LVS decks, Magic parasitic extraction, and a spec table
+that decides. The target is a 3.3 V rail-to-rail fully differential amplifier with
+continuous-time CMFB driving a SAR capacitor DAC (document 1 in `../shared/seeds`,
+`000_522a3cbf7608bde8.txt`), with yield at 3.0 V.
+
+Today's default block is the constant-gm complementary input stage (document 1, Fig. 2):
+NMOS and PMOS pairs, the current-steering device M5, the mirror M6/M7 that hands M5's
+current to the N tail, the P tail M8 and its bias reference. See `reports/input_stage.md`.
+
+## Needs
+Python 3.11, ngspice 45, Magic 8.3, KLayout 0.30 with the kit's Python (`$PYTHON_EXE`),
+and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Python packages are pinned in
+`requirements.txt` (`make setup`). `PDK` is set to `ihp-sg13g2` by the Makefile and CI.
+A missing or unknown kit stops every command with `nokit: <name>`.
+
+## Layout of the repository
+| path | what |
+|---|---|
+| `lithe_tiler/kit.py` | the only module that knows the kit: paths, corners, devices, rules (read from the kit's rule table, by rule id), layers |
+| `designs/*.yaml` | device sizes, nets, matched groups, operating point: the one source of netlist and layout |
+| `lithe_tiler/templates/`, `lithe_tiler/benches/` | Jinja2 SPICE: the cell (X-style for ngspice, element-style `.cdl` for LVS) and one bench per file |
+| `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
+| `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
+| `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners, MC count and seed |
+| `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path |
+| `tests/` | tests; `tests/cases/` test inputs the project writes, `tests/fixtures/` files from elsewhere |
+
+Everything generated goes to `build/` (never committed: no GDS, waveforms, extraction output).
+
+## Make targets
+`make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
+`test`, `check`, `report`.
+
+## The spec table and the UNMET list
+`specs/fda.yaml` holds every row of the brief with unit, sense, limit, the brief's figure,
+bench and corners. The checker prints per row the worst figure and its corner, the limit,
+the brief's figure and the margin. A binding row not yet measured at all its points stands
+in one list printed under `UNMET`; a measured figure past its limit fails at once. No
+release is cut while the list holds a row (`python3 -m lithe_tiler release NAME` refuses),
+and from the first release on an unmet row fails CI. A limit may be revised once, by a
+factor of 2 at most (6 dB, 10 degrees), with its reason; the brief's figure stays beside it.
