@@ -1,0 +1,810 @@
+"""Parasitic extraction of a Magic layout into a netlist the schematic benches can run.
+
+Python renders ``templates/pex_magic.tcl.j2`` into an empty run folder and runs Magic in
+batch (``magic -dnull -noconsole -rcfile <kit magicrc>``, environment ``kit.env()``). The
+script loads the cell (from its ``.mag`` files, or from a GDS: both give the same devices;
+``.mag`` is preferred), extracts a FLATTENED copy with resistance and coupling capacitance
+(``extract do capacitance/coupling/local/resistance``, ``extract all``, ``ext2sim``,
+``extresist all``) and writes it twice with ``ext2spice`` (``cthresh 0``, ``rthresh 0``,
+``hierarchy off``, ``merge none``): once lumped (``extresist off``) and once with the
+resistor networks (``extresist on``).
+
+Magic's output is then post-processed here, and only this far:
+
+1. ``.subckt <cell>_flat <ports in label order>`` becomes ``.subckt <cell> <design pins>``
+   (pin order from the design file), so the file replaces the schematic cell netlist.
+2. Every MOS instance gets ``pre_layout=0``: the layout's own junction areas and wiring
+   capacitance are in the netlist, so the model's pre-layout fringe/overlap estimate is
+   switched off. Instance parameters are checked against the model subckt's parameters.
+3. Capacitors: ``extresist`` adds each node's coupling capacitance to its substrate
+   capacitance while ``ext2spice`` still writes the coupling capacitors (coupling counted
+   twice), and it drops the coupling of a net whose node it replaces (an unlabelled
+   net). So the capacitors of the R netlist are replaced by the lumped netlist's, placed
+   on the R network by :func:`merge_caps`: every net pair keeps the lumped total exactly.
+   Capacitors of 0 F and Magic's ``$ **FLOATING`` trailers are dropped.
+4. A net the layout left unlabelled (Magic names it ``a_<x>_<y>#``) is renamed to the design
+   net whose devices it joins, when exactly one design net has the same per-terminal
+   widths (kind, L, terminal role -> summed W, within 1 %). Renames are listed in
+   ``PexResult.renamed``; LVS, not this step, is the connectivity gate.
+
+Magic writes one device per gate finger (``ng`` absent, ``w`` per finger, the finger's
+own ``as/ad/ps/pd``). A dummy whose source and drain are one net gets all diffusion on one
+terminal (``as=0``, so the model estimates that side; its terminals are all on one rail)
+and one "device missing 1 terminal" warning; ``PexResult.warnings`` counts them.
+
+:func:`check_pex` is the extraction gate; :func:`kpex_caps` / :func:`crosscheck_kpex` hold
+the net capacitances against klayout-pex's 2.5D engine within a factor of 2.
+
+Units: lengths in um, capacitance in F, resistance in ohm, time in s.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from ..design import Design, Dev, load_design
+from ..kit import Kit, load_kit
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+#: guard against a hung Magic process (s); a normal run of the input stage takes seconds
+MAGIC_GUARD_S = 1800
+#: relative tolerance on summed W per (kind, L, nets) group
+W_SUM_TOL = 0.01
+#: Magic's suffixes for the nodes of one net in an R network (".t3" terminal, ".n5" inner)
+_SUFFIX = re.compile(r"\.(?:t|n)\d+$")
+_UNLABELLED = re.compile(r"^a_n?\d+_n?\d+#?$")
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class PexError(RuntimeError):
+    """Extraction failed or its input is unusable; the message says why."""
+
+
+@dataclass(frozen=True)
+class PexDevice:
+    """One extracted transistor. ``w`` is its total width and ``l`` its length, in um;
+    ``d g s b`` are net names (node suffixes such as ``.t0`` removed)."""
+    name: str
+    model: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    ng: int
+    params: dict = field(default_factory=dict, compare=False, hash=False)
+
+
+@dataclass
+class PexResult:
+    """An extracted cell.
+
+    ``net_caps``: net -> total capacitance in F (to the substrate/ground net and coupling
+    to every other net, both counted once per capacitor). ``coupling``: (net_a, net_b)
+    sorted -> F. ``resistors``: net -> number of parasitic resistors. ``res_ohm``: net ->
+    summed resistance in ohm (a size figure, not a path resistance). ``renamed``:
+    unlabelled extracted net -> design net. ``warnings``: Magic's extraction warnings
+    (one "device missing 1 terminal" per device whose source and drain are one net, i.e.
+    per dummy). ``runtime_s``: wall time of the whole extraction.
+    """
+    cell: str
+    netlist_path: Path
+    devices: list
+    net_caps: dict
+    coupling: dict = field(default_factory=dict)
+    resistors: dict = field(default_factory=dict)
+    res_ohm: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    subckt: str = ""
+    renamed: dict = field(default_factory=dict)
+    warnings: int = 0
+    min_cap: float = 0.0
+    min_res: float = 0.0
+    source: str = ""
+    runtime_s: float = 0.0
+    run_dir: Path | None = None
+
+    @property
+    def total_cap(self) -> float:
+        """Sum of every parasitic capacitor in the netlist, F (each counted once)."""
+        return sum(self.coupling.values())
+
+
+# ------------------------------------------------------------------ SPICE reading
+def _value(tok: str) -> float:
+    m = _VALUE.match(tok.strip())
+    if not m:
+        raise PexError(f"cannot read SPICE value {tok!r}")
+    num, suf = m.groups()
+    suf = suf.lower()
+    if suf.startswith("meg"):
+        return float(num) * 1e6
+    return float(num) * _SCALE.get(suf[:1], 1.0) if suf else float(num)
+
+
+def _lines(text: str) -> list[str]:
+    """SPICE lines with ``+`` continuations joined, comments and ``$`` trailers dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def model_params(kit: Kit, model: str) -> set[str]:
+    """Instance parameter names of the kit's model subckt ``model`` (read from the
+    kit's ngspice model files)."""
+    pat = re.compile(rf"^\.subckt\s+{re.escape(model)}\s", re.I)
+    for lib in sorted(kit.models_dir.glob("*.lib")):
+        lines = _lines(lib.read_text(errors="replace"))
+        for line in lines:
+            if pat.match(line):
+                return {t.split("=")[0].lower() for t in line.split() if "=" in t}
+    raise PexError(f"model subckt {model} not found in {kit.name}'s ngspice models")
+
+
+@dataclass
+class _Raw:
+    subckt: str
+    ports: list
+    xlines: list          # (name, [d g s b], model, {param: text})
+    caps: list            # (name, a, b, F)
+    res: list             # (name, a, b, ohm)
+
+
+def _parse(text: str) -> _Raw:
+    sub, ports, xl, caps, res = "", [], [], [], []
+    for line in _lines(text):
+        f = line.split()
+        head = f[0].lower()
+        if head == ".subckt":
+            if sub:
+                raise PexError("extracted netlist holds more than one .subckt")
+            sub, ports = f[1], f[2:]
+        elif head.startswith("x"):
+            pos = [t for t in f[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in f[1:] if "=" in t)
+            if len(pos) != 5:
+                raise PexError(f"unexpected instance line: {line}")
+            xl.append((f[0], pos[:4], pos[4], params))
+        elif head.startswith("c"):
+            caps.append((f[0], f[1], f[2], _value(f[3])))
+        elif head.startswith("r"):
+            res.append((f[0], f[1], f[2], _value(f[3])))
+        elif head in (".ends", ".end"):
+            continue
+        elif head.startswith("."):
+            continue
+        else:
+            raise PexError(f"unexpected element in extracted netlist: {line}")
+    if not sub:
+        raise PexError("extracted netlist has no .subckt")
+    return _Raw(sub, ports, xl, caps, res)
+
+
+class _Nets:
+    """Union-find over node names; parasitic resistors join the nodes of one net."""
+
+    def __init__(self):
+        self.up: dict[str, str] = {}
+
+    def find(self, a: str) -> str:
+        self.up.setdefault(a, a)
+        while self.up[a] != a:
+            self.up[a] = self.up[self.up[a]]
+            a = self.up[a]
+        return a
+
+    def join(self, a: str, b: str):
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            self.up[rb] = ra
+
+    def names(self) -> dict[str, str]:
+        """node -> net name (the component's label, node suffixes removed)."""
+        comp: dict[str, list] = defaultdict(list)
+        for n in list(self.up):
+            comp[self.find(n)].append(n)
+        out = {}
+        for members in comp.values():
+            stems = Counter(_SUFFIX.sub("", m) for m in members)
+            plain = [m for m in members if not _SUFFIX.search(m)]
+            labelled = [s for s in (plain or stems) if not _UNLABELLED.match(s)]
+            name = sorted(labelled or plain or stems, key=lambda s: (-stems[s], s))[0]
+            for m in members:
+                out[m] = name
+        return out
+
+
+def _analyse(raw: _Raw, kit: Kit) -> tuple[list, dict, dict, dict, dict]:
+    nets = _Nets()
+    for _, a, b, _ in raw.res:
+        nets.join(a, b)
+    for _, pins, _, _ in raw.xlines:
+        for p in pins:
+            nets.find(p)
+    for _, a, b, _ in raw.caps:
+        nets.find(a), nets.find(b)
+    for p in raw.ports:
+        nets.find(p)
+    name = nets.names()
+    kinds = {d.model: d.kind for d in kit.devices.values()}
+    devices = []
+    for inst, pins, model, params in raw.xlines:
+        if model not in kinds:
+            raise PexError(f"{inst}: extracted device {model} is not a {kit.name} device")
+        d, g, s, b = (name[p] for p in pins)
+        w = _value(params.get("w", "0")) * 1e6
+        l = _value(params.get("l", "0")) * 1e6
+        ng = int(round(_value(params.get("ng", "1"))))
+        devices.append(PexDevice(inst, model, kinds[model], d, g, s, b, w, l, ng, dict(params)))
+    caps: dict[str, float] = defaultdict(float)
+    coupling: dict[tuple, float] = defaultdict(float)
+    for _, a, b, c in raw.caps:
+        na, nb = name[a], name[b]
+        if na == nb:
+            continue
+        coupling[tuple(sorted((na, nb)))] += c
+        caps[na] += c
+        caps[nb] += c
+    rcount: dict[str, int] = defaultdict(int)
+    rsum: dict[str, float] = defaultdict(float)
+    for _, a, b, r in raw.res:
+        rcount[name[a]] += 1
+        rsum[name[a]] += r
+    return devices, dict(caps), dict(coupling), dict(rcount), dict(rsum)
+
+
+def _signature(items) -> dict:
+    """(kind, L, role) -> summed W, um, for the terminals of one net."""
+    sig: dict = defaultdict(float)
+    for kind, l, role, w in items:
+        sig[(kind, round(l, 4), role)] += w
+    return dict(sig)
+
+
+def _same_signature(a: dict, b: dict, tol: float = W_SUM_TOL) -> bool:
+    if set(a) != set(b):
+        return False
+    return all(abs(a[k] - b[k]) <= tol * max(b[k], 1e-9) for k in a)
+
+
+def _design_leaves(design: Design, dummies=()) -> list[Dev]:
+    return list(design.devices.values()) + list(dummies)
+
+
+def _rename_unlabelled(devices: list, design: Design, dummies) -> dict:
+    """Map unlabelled extracted nets to design nets by their per-terminal widths."""
+    want: dict[str, list] = defaultdict(list)
+    for dev in _design_leaves(design, dummies):
+        for role in "dgsb":
+            role_key = "sd" if role in "sd" else role
+            want[getattr(dev, role)].append((dev.kind, dev.l, role_key, dev.w_total))
+    have: dict[str, list] = defaultdict(list)
+    for dev in devices:
+        for role in "dgsb":
+            role_key = "sd" if role in "sd" else role
+            have[getattr(dev, role)].append((dev.kind, dev.l, role_key, dev.w))
+    have_names = set(have)
+    missing = {n: _signature(v) for n, v in want.items() if n not in have_names}
+    out = {}
+    for net, items in have.items():
+        if not _UNLABELLED.match(net):
+            continue
+        sig = _signature(items)
+        hits = [n for n, s in missing.items() if _same_signature(sig, s)]
+        if len(hits) == 1 and hits[0] not in out.values():
+            out[net] = hits[0]
+    return out
+
+
+# ------------------------------------------------------------------ post-processing
+def merge_caps(rc: _Raw, lumped: _Raw, substrate: str) -> list:
+    """Capacitors for the R-network netlist ``rc`` whose net-to-net totals equal the lumped
+    extraction's (``lumped``, same layout, ``ext2spice extresist off``).
+
+    Magic's ``extresist`` adds each node's coupling capacitance to its substrate
+    capacitance (so coupling is counted twice), and drops the coupling capacitors of a
+    net whose original node it removes (an unlabelled net). Here every lumped capacitor
+    is placed back: a net-to-substrate capacitance is spread over the net's nodes in
+    proportion to the substrate capacitance Magic gave each node (on the same substrate
+    node); a net-to-net coupling joins the two nets' main nodes (the labelled node, else
+    the node with the largest substrate capacitance). Returns (name, a, b, F) tuples.
+    """
+    uf = _Nets()
+    for _, a, b, _ in rc.res:
+        uf.join(a, b)
+    for _, pins, _, _ in rc.xlines:
+        for p in pins:
+            uf.find(p)
+    for _, a, b, _ in rc.caps:
+        uf.find(a), uf.find(b)
+    names = uf.names()
+    net_of = {n: names[n].rstrip("#") for n in uf.up}
+    members: dict[str, list] = defaultdict(list)
+    for node, net in net_of.items():
+        members[net].append(node)
+    sub = substrate.rstrip("#")
+    weight: dict[str, dict] = defaultdict(lambda: defaultdict(float))
+    for _, a, b, c in rc.caps:
+        na, nb = net_of[a], net_of[b]
+        if na == sub and nb != sub:
+            weight[nb][(b, a)] += c
+        elif nb == sub and na != sub:
+            weight[na][(a, b)] += c
+
+    def main(net: str) -> str:
+        nodes = members.get(net)
+        if not nodes:
+            raise PexError(f"lumped extraction has net {net}, the R extraction has not")
+        plain = [n for n in nodes if n.rstrip("#") == net]
+        if plain:
+            return plain[0]
+        w = defaultdict(float)
+        for (node, _), c in weight.get(net, {}).items():
+            w[node] += c
+        return max(sorted(nodes), key=lambda n: w.get(n, 0.0))
+
+    totals: dict[tuple, float] = defaultdict(float)
+    for _, a, b, c in lumped.caps:
+        na, nb = a.rstrip("#"), b.rstrip("#")
+        if na != nb and c != 0.0:
+            totals[tuple(sorted((na, nb)))] += c
+    out, k = [], 0
+    for (na, nb), c in sorted(totals.items()):
+        if sub in (na, nb):
+            net = nb if na == sub else na
+            w = weight.get(net, {})
+            tw = sum(w.values())
+            if tw > 0:
+                for (node, snode), x in sorted(w.items()):
+                    out.append((f"C{k}", node, snode, c * x / tw))
+                    k += 1
+                continue
+            out.append((f"C{k}", main(net), main(sub), c))
+        else:
+            out.append((f"C{k}", main(na), main(nb), c))
+        k += 1
+    # self-check: the placed capacitors add up to the lumped totals, pair by pair
+    got: dict[tuple, float] = defaultdict(float)
+    for _, a, b, c in out:
+        got[tuple(sorted((net_of[a], net_of[b])))] += c
+    for key, c in totals.items():
+        if abs(got.get(key, 0.0) - c) > 1e-9 * c + 1e-24:
+            raise PexError(f"capacitance {key[0]}-{key[1]}: placed {got.get(key, 0.0):.4g} F, "
+                           f"lumped extraction {c:.4g} F")
+    return out
+
+
+def postprocess(text: str, cell: str, pins: list, kit: Kit, renamed: dict | None = None,
+                lumped_text: str | None = None, substrate: str | None = None) -> str:
+    """Magic's ext2spice output -> ``.subckt <cell> <pins>`` with ``pre_layout=0`` on every
+    MOS instance; with ``lumped_text`` (the ``extresist off`` netlist) and the substrate
+    net name, the capacitors are re-placed by :func:`merge_caps` (see the module
+    docstring for every step)."""
+    raw = _parse(text)
+    if lumped_text is not None:
+        if not substrate:
+            raise PexError(f"{cell}: the substrate net name is needed to place capacitors")
+        raw.caps = merge_caps(raw, _parse(lumped_text), substrate)
+    renamed = renamed or {}
+    kinds = {d.model: d.kind for d in kit.devices.values()}
+    allowed = {m: model_params(kit, m) for m in {x[2] for x in raw.xlines}
+               if kinds.get(m) in ("nmos", "pmos")}
+
+    def rn(node: str) -> str:
+        stem = _SUFFIX.sub("", node)
+        if stem in renamed:
+            return renamed[stem] + node[len(stem):]
+        return node
+
+    nodes = {rn(n) for _, p, _, _ in raw.xlines for n in p}
+    nodes |= {rn(n) for _, a, b, _ in raw.caps + raw.res for n in (a, b)}
+    nodes |= {rn(p) for p in raw.ports}
+    missing = [p for p in pins if p not in nodes]
+    if missing:
+        raise PexError(f"{cell}: design pin(s) {', '.join(missing)} have no label in the layout "
+                       f"(extracted ports: {' '.join(raw.ports) or 'none'})")
+    out = [f"* {cell}: parasitic extraction (Magic, flattened; R and C), post-processed by "
+           f"lithe-tiler; do not edit",
+           f"* source subckt {raw.subckt}; ports {' '.join(raw.ports)}",
+           f".subckt {cell} {' '.join(pins)}"]
+    for inst, p, model, params in raw.xlines:
+        params = dict(params)
+        if model in allowed:
+            params["pre_layout"] = "0"
+            bad = [k for k in params if k.lower() not in allowed[model]]
+            if bad:
+                raise PexError(f"{inst}: parameter(s) {', '.join(bad)} are not parameters "
+                               f"of the {model} model subckt")
+        ptxt = " ".join(f"{k}={v}" for k, v in params.items())
+        out.append(f"{inst} {' '.join(rn(n) for n in p)} {model} {ptxt}")
+    for name, a, b, c in raw.caps:
+        if c == 0.0:
+            continue
+        out.append(f"{name} {rn(a)} {rn(b)} {c:.6g}")
+    for name, a, b, r in raw.res:
+        out.append(f"{name} {rn(a)} {rn(b)} {r:.6g}")
+    out.append(f".ends {cell}")
+    return "\n".join(out) + "\n"
+
+
+def load_pex(kit: Kit, netlist: Path) -> PexResult:
+    """Read a post-processed extracted netlist back into a PexResult (no Magic run)."""
+    netlist = Path(netlist)
+    if not netlist.exists():
+        raise PexError(f"extracted netlist not found: {netlist}")
+    raw = _parse(netlist.read_text())
+    devices, caps, coupling, rcount, rsum = _analyse(raw, kit)
+    return PexResult(cell=raw.subckt, netlist_path=netlist, devices=devices, net_caps=caps,
+                     coupling=coupling, resistors=rcount, res_ohm=rsum, pins=list(raw.ports),
+                     subckt=raw.subckt, min_cap=min((c for *_, c in raw.caps), default=0.0),
+                     min_res=min((r for *_, r in raw.res), default=0.0))
+
+
+# ------------------------------------------------------------------ running Magic
+def _layout_source(cell: str, layout: Path) -> tuple[str, Path]:
+    layout = Path(layout)
+    if layout.is_file():
+        if layout.suffix.lower() not in (".gds", ".gds2", ".gdsii"):
+            raise PexError(f"layout file {layout.name} is not a GDS file")
+        return "gds", layout.resolve()
+    if not layout.is_dir():
+        raise PexError(f"layout not found: {layout}")
+    if (layout / f"{cell}.mag").exists():
+        return "mag", layout.resolve()
+    if (layout / f"{cell}.gds").exists():
+        return "gds", (layout / f"{cell}.gds").resolve()
+    raise PexError(f"no {cell}.mag or {cell}.gds in {layout}")
+
+
+def render_script(cell: str, source: str, layout: Path, out: str) -> str:
+    """The Magic Tcl extraction script for ``cell`` (``source`` "mag": ``layout`` is the
+    folder with ``<cell>.mag``; "gds": ``layout`` is the GDS file)."""
+    return _env.get_template("pex_magic.tcl.j2").render(
+        cell=cell, flat=f"{cell}_flat", source=source,
+        search_dir=str(layout) if source == "mag" else "",
+        gds=str(layout) if source == "gds" else "", out=out,
+        lumped=out.replace(".spice", ".lumped.spice"))
+
+
+def _magic_problem(log: str) -> str:
+    shorts = sorted(set(re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', log)))
+    if shorts:
+        return "layout shorts port(s) " + ", ".join(f"{a}-{b}" for a, b in shorts)
+    unread = sorted(set(re.findall(r"File (\S+) couldn't be read", log)))
+    if unread:
+        return "layout file(s) missing or unreadable: " + ", ".join(Path(u).name for u in unread)
+    m = re.search(r"LITHE-PEX-ERROR: (.*)", log)
+    if m:
+        return m.group(1)
+    return ""
+
+
+def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | None = None,
+            dummies=None) -> PexResult:
+    """Extract ``cell`` from a layout folder (``<cell>.mag`` preferred, else ``<cell>.gds``)
+    or a GDS file into ``out_dir/<cell>.pex.spice``; return the parsed result.
+
+    ``design`` (default: ``designs/<cell>.yaml``) gives the pin order; ``dummies`` (the
+    tiler's dummy leaves; default: the tiler's placement of ``design``) help name
+    unlabelled nets. Magic runs in ``out_dir/magic``, emptied first. Errors stop with
+    PexError.
+    """
+    t0 = time.monotonic()
+    design = design or load_design(kit, cell)
+    if design.cell != cell:
+        raise PexError(f"design is for cell {design.cell}, not {cell}")
+    if dummies is None:
+        from ..layout.tiler import place_design
+        dummies = place_design(design).dummies
+    source, layout = _layout_source(cell, Path(layout_dir_or_gds))
+    if shutil.which("magic") is None:
+        raise PexError("magic is not on PATH")
+    out_dir = Path(out_dir).resolve()
+    run = out_dir / "magic"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    raw_name = f"{cell}_flat.spice"
+    script = run / "pex_magic.tcl"
+    script.write_text(render_script(cell, source, layout, raw_name))
+    try:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
+                            script.name], cwd=run, env=kit.env(), capture_output=True,
+                           text=True, timeout=MAGIC_GUARD_S)
+    except subprocess.TimeoutExpired:
+        raise PexError(f"{cell}: magic did not finish within {MAGIC_GUARD_S} s") from None
+    log = p.stdout + p.stderr
+    (run / "magic.log").write_text(log)
+    problem = _magic_problem(log)
+    if problem:
+        raise PexError(f"{cell}: {problem} (log: {run / 'magic.log'})")
+    if p.returncode != 0 or "LITHE-PEX-DONE" not in p.stdout or not (run / raw_name).exists():
+        raise PexError(f"{cell}: magic extraction failed (exit {p.returncode}); "
+                       f"log: {run / 'magic.log'}")
+    raw_text = (run / raw_name).read_text()
+    lumped_path = run / raw_name.replace(".spice", ".lumped.spice")
+    ext = run / f"{cell}_flat.ext"
+    if not lumped_path.exists() or not ext.exists():
+        raise PexError(f"{cell}: magic wrote no {lumped_path.name} or {ext.name} in {run}")
+    m = re.search(r'^substrate "([^"]+)"', ext.read_text(), re.M)
+    if not m:
+        raise PexError(f"{cell}: {ext.name} names no substrate node")
+    substrate = m.group(1)
+    raw = _parse(raw_text)
+    if not raw.xlines:
+        raise PexError(f"{cell}: no devices extracted from {layout}")
+    first, *_ = _analyse(raw, kit)
+    renamed = _rename_unlabelled(first, design, dummies)
+    text = postprocess(raw_text, cell, design.pins, kit, renamed,
+                       lumped_text=lumped_path.read_text(), substrate=substrate)
+    net = out_dir / f"{cell}.pex.spice"
+    net.write_text(text)
+    res = load_pex(kit, net)
+    res.renamed, res.source, res.run_dir = renamed, source, run
+    m = re.search(r"Total of (\d+) warnings?", log)
+    res.warnings = int(m.group(1)) if m else 0
+    res.runtime_s = time.monotonic() - t0
+    return res
+
+
+# ------------------------------------------------------------------ checking
+def _key(kind, l, d, g, s, b):
+    sd = tuple(sorted((d, s)))
+    return (kind, round(l, 4), sd, g, b)
+
+
+def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005) -> list[str]:
+    """Problems with an extracted netlist against its design; empty when it is fine.
+
+    Magic writes one device per gate finger, so the schematic's count is the number of
+    fingers (``units * nf`` per device; equal to the leaf count when ``nf`` is 1).
+    Checked: subckt name and pin order; device count; per (kind, L, {d,s}, g, b) group the
+    count and summed W (within 1 %) and every finger's W equal to a drawn finger's to
+    half a ``grid`` (um); ``pre_layout=0`` on every MOS; every non-supply design net present,
+    with capacitance > 0 and at least one parasitic resistor; no negative R or C.
+    """
+    probs: list[str] = []
+    if result.min_cap < 0:
+        probs.append(f"negative capacitor in the netlist ({result.min_cap:.3g} F)")
+    if result.min_res < 0:
+        probs.append(f"negative resistor in the netlist ({result.min_res:.3g} ohm)")
+    if result.subckt != design.cell:
+        probs.append(f"subckt is {result.subckt}, not {design.cell}")
+    if list(result.pins) != list(design.pins):
+        probs.append(f"pins {' '.join(result.pins)} differ from design order {' '.join(design.pins)}")
+    leaves = _design_leaves(design, dummies)
+    want: dict = defaultdict(list)
+    for dev in leaves:                       # Magic writes one device per gate finger
+        for _ in range(dev.units * dev.nf):
+            want[_key(dev.kind, dev.l, dev.d, dev.g, dev.s, dev.b)].append(dev.w)
+    have: dict = defaultdict(list)
+    for dev in result.devices:
+        have[_key(dev.kind, dev.l, dev.d, dev.g, dev.s, dev.b)].append(dev.w)
+        if str(dev.params.get("pre_layout", "")).strip() != "0" and dev.kind in ("nmos", "pmos"):
+            probs.append(f"{dev.name}: pre_layout=0 missing")
+    n_want = sum(len(v) for v in want.values())
+    if len(result.devices) != n_want:
+        probs.append(f"device count {len(result.devices)} != schematic {n_want}")
+    half = grid / 2 + 1e-9
+    for key in sorted(set(want) | set(have), key=str):
+        w, h = sorted(want.get(key, [])), sorted(have.get(key, []))
+        kind, l, sd, g, b = key
+        tag = f"{kind} L={l:g} d/s={'/'.join(sd)} g={g} b={b}"
+        if not h:
+            probs.append(f"{tag}: missing in layout ({len(w)} x, W={sum(w):.4g} um)")
+            continue
+        if not w:
+            probs.append(f"{tag}: {len(h)} device(s) not in the schematic (W={sum(h):.4g} um)")
+            continue
+        if len(w) != len(h):
+            probs.append(f"{tag}: {len(h)} devices, schematic {len(w)}")
+        if abs(sum(h) - sum(w)) > W_SUM_TOL * sum(w):
+            probs.append(f"{tag}: summed W {sum(h):.4g} um, schematic {sum(w):.4g} um")
+        for a, b_ in zip(w, h):
+            if abs(a - b_) > half:
+                probs.append(f"{tag}: device W {b_:.4g} um, drawn {a:.4g} um")
+                break
+    supplies = set(design.supply.values())
+    nets = {n for dev in leaves for n in (dev.d, dev.g, dev.s, dev.b)} | set(design.pins)
+    present = {n for dev in result.devices for n in (dev.d, dev.g, dev.s, dev.b)} | set(result.net_caps)
+    for n in sorted(nets - supplies):
+        if n not in present:
+            probs.append(f"net {n}: not in the extracted netlist")
+            continue
+        if result.net_caps.get(n, 0.0) <= 0.0:
+            probs.append(f"net {n}: no parasitic capacitance")
+        if result.resistors.get(n, 0) < 1:
+            probs.append(f"net {n}: no parasitic resistor")
+    return probs
+
+
+# ------------------------------------------------------------------ running the netlist
+def op_currents(kit: Kit, netlist, cell: str, pins: list, volts: dict, run_dir,
+                corner: str = "tt", temp: float = 27.0) -> dict:
+    """DC current (A) into each pin of ``cell`` from ``netlist`` with every pin held at
+    ``volts[pin]`` (V), by ngspice (``templates/pex_op.sp.j2``)."""
+    from .. import sim
+    lib, section = sim.model_lib(kit, corner)
+    deck = _env.get_template("pex_op.sp.j2").render(
+        netlist=sim.CELL_FILE, cell=cell, pins=pins, volts={p: sim.fmt(volts[p]) for p in pins},
+        lib=lib, section=section, temp=sim.fmt(temp), end_marker=sim.END_MARKER)
+    run = sim.run_one(kit, sim.Run("pex_op", Path(run_dir), deck, outputs=("pex_op.dat",),
+                                   netlist=Path(netlist)))
+    vals = [float(t) for t in (run.run_dir / "pex_op.dat").read_text().split()]
+    if len(vals) < len(pins):
+        raise PexError(f"pex_op.dat holds {len(vals)} values for {len(pins)} pins")
+    return dict(zip(pins, vals[-len(pins):]))
+
+
+# ------------------------------------------------------------------ klayout-pex cross-check
+KPEX_VERSION = "0.6.12"
+KPEX_VENV = BUILD / "kpex-venv"
+#: an independent extractor must agree with Magic's total net capacitance to this factor
+KPEX_FACTOR = 2.0
+
+
+def _python312() -> str:
+    """A Python 3.12 interpreter for the klayout-pex venv: ``$LITHE_PYTHON312``, else
+    ``python3.12`` on PATH, else pyenv's newest 3.12."""
+    cand = [os.environ.get("LITHE_PYTHON312"), shutil.which("python3.12")]
+    if shutil.which("pyenv"):
+        root = subprocess.run(["pyenv", "root"], capture_output=True, text=True).stdout.strip()
+        if root:
+            cand += [str(p) for p in sorted(Path(root, "versions").glob("3.12*/bin/python"),
+                                            reverse=True)]
+    for c in cand:
+        if not c or not Path(c).exists():
+            continue
+        v = subprocess.run([c, "-c", "import sys; print(sys.version_info[:2] == (3, 12))"],
+                           capture_output=True, text=True)
+        if v.returncode == 0 and v.stdout.strip() == "True":
+            return c
+    raise PexError("klayout-pex needs a Python 3.12 interpreter: none found "
+                   "(set LITHE_PYTHON312, or install python3.12)")
+
+
+def ensure_kpex(venv: Path = KPEX_VENV) -> Path:
+    """The ``kpex`` executable, installing klayout-pex ``KPEX_VERSION`` into its own
+    Python 3.12 venv (``build/kpex-venv``) on first use."""
+    venv = Path(venv)
+    exe = venv / "bin" / "kpex"
+    ver = venv / "kpex.version"
+    if exe.exists() and ver.exists() and ver.read_text().strip() == KPEX_VERSION:
+        return exe
+    if venv.exists():
+        shutil.rmtree(venv)
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    for cmd in ([_python312(), "-m", "venv", str(venv)],
+                [str(venv / "bin" / "python"), "-m", "pip", "install", "-q",
+                 f"klayout-pex=={KPEX_VERSION}"]):
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise PexError(f"klayout-pex install failed ({' '.join(cmd[:3])} ...): "
+                           f"{(p.stdout + p.stderr)[-1500:]}")
+    if not exe.exists():
+        raise PexError(f"klayout-pex installed no kpex in {venv}")
+    ver.write_text(KPEX_VERSION + "\n")
+    return exe
+
+
+def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str) -> dict:
+    """Net -> total capacitance (F) from klayout-pex's 2.5D engine (coupling mode,
+    devices black-boxed) on ``gds``/``cdl``. kpex's substrate node ``VSUBS`` is merged
+    into ``substrate`` (Magic ties the substrate to the net of its taps); nets kpex
+    leaves unnamed keep its ``$n`` names."""
+    import csv
+    exe = ensure_kpex()
+    out_dir = Path(out_dir).resolve()
+    if out_dir.exists():
+        shutil.rmtree(out_dir)
+    out_dir.mkdir(parents=True)
+    cmd = [str(exe), "extract", "--pdk", kit.name, "--2.5D", "--mode", "CC",
+           "--blackbox", "true", "--gds", str(Path(gds).resolve()),
+           "--schematic", str(Path(cdl).resolve()), "--cell", cell, "--out-dir", "out",
+           "--threads", "1", "--tool-version-checks", "warn", "--cache-lvs", "false"]
+    p = subprocess.run(cmd, cwd=out_dir, env=kit.env(), capture_output=True, text=True)
+    (out_dir / "kpex.log").write_text(p.stdout + p.stderr)
+    found = sorted(out_dir.glob(f"out/*/{cell}_k25d_pex_netlist.csv"))
+    if p.returncode != 0 or not found:
+        raise PexError(f"{cell}: kpex failed (exit {p.returncode}); log {out_dir / 'kpex.log'}")
+    caps: dict[str, float] = defaultdict(float)
+    with open(found[0], newline="") as fh:
+        rows = list(csv.reader(fh, delimiter=";"))
+    head = rows[0]
+    try:
+        ia, ib = head.index("Net1"), head.index("Net2")
+        ic = next(i for i, h in enumerate(head) if h.startswith("Capacitance"))
+    except (ValueError, StopIteration):
+        raise PexError(f"{found[0].name}: unexpected header {head}") from None
+    if "[fF]" not in head[ic]:
+        raise PexError(f"{found[0].name}: capacitance column is not in fF: {head[ic]}")
+    for r in rows[1:]:
+        if len(r) <= max(ia, ib, ic) or not r[ic].strip():
+            continue
+        a, b = (substrate if n == "VSUBS" else n for n in (r[ia], r[ib]))
+        if a == b:
+            continue
+        c = float(r[ic]) * 1e-15
+        caps[a] += c
+        caps[b] += c
+    return dict(caps)
+
+
+def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float = KPEX_FACTOR) -> list:
+    """Problems where Magic's and kpex's net capacitance differ by more than ``factor``
+    (each net of ``nets`` and the sum over them); empty when they agree."""
+    probs = []
+    for n in list(nets) + ["(sum)"]:
+        if n == "(sum)":
+            a = sum(result.net_caps.get(x, 0.0) for x in nets)
+            b = sum(kpex.get(x, 0.0) for x in nets)
+        else:
+            a, b = result.net_caps.get(n, 0.0), kpex.get(n, 0.0)
+        if a <= 0 or b <= 0 or not (1 / factor <= a / b <= factor):
+            probs.append(f"net {n}: Magic {a * 1e15:.3g} fF, kpex {b * 1e15:.3g} fF "
+                         f"(allowed factor {factor:g})")
+    return probs
+
+
+# ------------------------------------------------------------------ CLI
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m lithe_tiler.signoff.pex",
+                                 description="Extract R and C parasitics of build/<cell>/ with "
+                                             "Magic into build/<cell>/pex/<cell>.pex.spice")
+    ap.add_argument("cell")
+    ap.add_argument("--layout", help="layout folder or GDS file (default build/<cell>/)")
+    ap.add_argument("--gds", action="store_true", help="read build/<cell>/<cell>.gds, not .mag")
+    ap.add_argument("--design", help="design file (default designs/<cell>.yaml)")
+    ap.add_argument("--out", help="output folder (default build/<cell>/pex)")
+    a = ap.parse_args(argv)
+    kit = load_kit()
+    try:
+        design = load_design(kit, a.design or a.cell)
+        layout = Path(a.layout) if a.layout else BUILD / a.cell
+        if a.gds and not a.layout:
+            layout = layout / f"{a.cell}.gds"
+        r = extract(kit, a.cell, layout, Path(a.out) if a.out else BUILD / a.cell / "pex",
+                    design=design)
+    except (PexError, ValueError) as e:
+        print(f"pex: {e}", file=sys.stderr)
+        return 1
+    print(f"{r.netlist_path.relative_to(ROOT) if r.netlist_path.is_relative_to(ROOT) else r.netlist_path}")
+    print(f"devices {len(r.devices)}  nets {len(r.net_caps)}  resistors {sum(r.resistors.values())}  "
+          f"warnings {r.warnings}  "
+          f"total C {r.total_cap * 1e15:.2f} fF  ({r.source}, {r.runtime_s:.1f} s)")
+    for n in design.pins + sorted(set(r.net_caps) - set(design.pins)):
+        if n in r.net_caps:
+            print(f"  {n:12s} {r.net_caps[n] * 1e15:9.3f} fF  R x{r.resistors.get(n, 0)}")
+    if r.renamed:
+        print("  named by terminal widths: " + ", ".join(f"{k}->{v}" for k, v in r.renamed.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

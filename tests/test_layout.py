@@ -1,0 +1,158 @@
+"""The Magic cell generator on the real kit: it writes the Tcl, the .mag views, the GDS and
+the LVS netlist; the GDS holds every leaf where the tiler put it (common centroid measured
+from the GDS itself); the layout check finds every guard ring, and fails when one is left
+out. A missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from lithe_tiler.design import load_design
+from lithe_tiler.layout import magic as M
+from lithe_tiler.layout.tiler import place_design
+from lithe_tiler.netlist import render_cell
+from lithe_tiler.signoff.layout_check import check_layout, expected_groups, rings
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "tests" / "layout"
+STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
+
+
+@pytest.fixture(scope="module")
+def design(kit):
+    return load_design(kit)
+
+
+@pytest.fixture(scope="module")
+def clean(kit, design):
+    return M.generate_layout(kit, design, OUT / "clean")
+
+
+@pytest.fixture(scope="module")
+def no_ring(kit, design):
+    return M.generate_layout(kit, design, OUT / "no_ring", fault="no_ring")
+
+
+def _gds(path):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return ly
+
+
+def test_generator_writes_every_view(clean, design):
+    cell = design.cell
+    assert clean.gds_path == (OUT / "clean" / f"{cell}.gds").resolve() and clean.gds_path.is_file()
+    assert (OUT / "clean" / f"{cell}.mag").is_file()
+    leaf_mags = sorted(p.name for p in (OUT / "clean").glob("sg13_hv_*.mag"))
+    assert len(leaf_mags) == len({lf.geom.cell for lf in clean.plan.all_leaves()}) >= 2
+    tcl = clean.tcl_path.read_text()
+    assert tcl.count("magic::gencell sg13g2::sg13_hv_") == len(leaf_mags)
+    assert all("doports 0" in ln for ln in tcl.splitlines() if "magic::gencell" in ln)
+    # Magic's w is per finger: the design's w appears as is
+    for d in design.devices.values():
+        assert f"w {d.w:g} l {d.l:g} nf {d.nf}" in tcl
+    assert f'property MASKHINTS_THKOX "' in tcl
+    for pin in design.pins:
+        assert f"label {pin} c m3" in tcl
+
+
+def test_cdl_is_the_design_rendered_with_the_tilers_dummies(clean, design):
+    want = render_cell(design, "element", place_design(design).dummies)
+    assert clean.cdl_path.read_text() == want == clean.netlist_text
+    n_dummy = sum(1 for ln in want.splitlines() if ln.startswith("Mdum_"))
+    assert n_dummy == len(clean.placement.dummies) > 0
+
+
+def test_area_is_the_gds_bounding_box(clean):
+    ly = _gds(clean.gds_path)
+    top = ly.top_cell()
+    assert top.name == "input_stage"
+    b = top.dbbox()
+    area = b.width() * b.height()
+    assert clean.area_um2 == pytest.approx(area, rel=0.002)
+    assert area > 0.0 and clean.width_um * clean.height_um == pytest.approx(area, rel=1e-3)
+    # the arrays fit the box: every leaf's Activ lies inside it
+    for lf in clean.plan.all_leaves():
+        a = lf.activ
+        assert b.left * 1000 <= a[0] and a[2] <= b.right * 1000
+        assert b.bottom * 1000 <= a[1] and a[3] <= b.top * 1000
+    print(f"\nlayout input_stage: {b.width():.2f} x {b.height():.2f} um = {area:.0f} um2")
+
+
+def test_every_leaf_is_placed_and_centred_in_the_gds(clean, design):
+    """Instances named after their leaves (GDS property 61); per group, each device's
+    leaf (Activ) centroid equals the array's centre within one grid step."""
+    ly = _gds(clean.gds_path)
+    top = ly.top_cell()
+    act = ly.find_layer(1, 0)
+    centre_of = {}
+    for inst in top.each_inst():
+        name = inst.property(61)
+        box = inst.cell.bbox_per_layer(act).transformed(inst.trans)
+        centre_of[name] = ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
+    want = {lf.name for lf in clean.plan.all_leaves()}
+    assert set(centre_of) == want
+    assert len(want) == len(clean.placement.leaves) == sum(
+        d.units for d in design.devices.values()) + len(clean.placement.dummies)
+    for g, ap in clean.plan.arrays.items():
+        pts = [centre_of[lf.name] for lf in ap.leaves]
+        cx = sum(p[0] for p in pts) / len(pts)
+        cy = sum(p[1] for p in pts) / len(pts)
+        for dev in design.groups[g]:
+            mine = [centre_of[lf.name] for lf in ap.leaves if lf.dev.name == dev]
+            assert len(mine) == design.devices[dev].units
+            mx = sum(p[0] for p in mine) / len(mine)
+            my = sum(p[1] for p in mine) / len(mine)
+            assert abs(mx - cx) <= 5 and abs(my - cy) <= 5, (g, dev, mx - cx, my - cy)
+
+
+def test_layout_check_finds_every_ring(kit, clean, design):
+    assert check_layout(kit, clean.gds_path, design) == []
+    found = rings(kit, clean.gds_path)
+    want = expected_groups(design)
+    assert sorted(n for _, n in found["nmos"]) == sorted(n for k, n in want.values() if k == "nmos")
+    assert sorted(n for _, n in found["pmos"]) == sorted(n for k, n in want.values() if k == "pmos")
+    assert found["gates"]["nmos"] + found["gates"]["pmos"] == len(clean.placement.leaves)
+
+
+def test_layout_check_fails_without_a_ring(kit, no_ring, design):
+    gone = no_ring.fault_notes[-1].split()[-3]          # "... guard ring of <group> left out"
+    assert gone in design.groups
+    problems = check_layout(kit, no_ring.gds_path, design)
+    assert len(problems) == 2
+    assert problems[0].startswith(f"group {gone} ")
+    assert "outside every closed" in problems[1]
+
+
+def test_layout_check_fails_when_a_dummy_is_missing(kit, design):
+    """The LVS deck drops tied-off dummies from the layout, so the layout check is what
+    counts them: one dummy left out fails it (and only it)."""
+    v = M.generate_layout(kit, design, OUT / "no_dummy", fault="no_dummy")
+    group = v.fault_notes[-1].split(" of ")[1].split()[0]
+    kind, want = expected_groups(design)[group]
+    problems = check_layout(kit, v.gds_path, design)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"group {group} ({kind.upper()}, {want} gates)")
+    assert f"{want - 1}" in problems[0].split("rings hold")[1]
+
+
+def test_multifinger_narrow_leaves_are_characterised(kit):
+    d = load_design(kit, STRESS)
+    specs = {M.LeafSpec.of(x) for x in d.devices.values()}
+    geoms = M.characterize(kit, specs, OUT / "stress_leaves")
+    assert len(geoms) == len(specs) == 3
+    for s, g in geoms.items():
+        assert len(g.stripes) == s.nf + 1 and len(g.pads) == s.nf
+        xs = [(r[0] + r[2]) / 2 for r, _ in g.stripes]
+        for k, pad in enumerate(g.pads):              # each gate contact between its S/D pair
+            assert xs[k] < (pad[0] + pad[2]) / 2 < xs[k + 1]
+        assert (g.activ[3] - g.activ[1]) / 1000 == pytest.approx(s.w, abs=0.011)
+
+
+def test_unknown_fault_and_fake_kit_are_refused(kit, design):
+    with pytest.raises(M.LayoutError, match="unknown fault"):
+        M.generate_layout(kit, design, OUT / "bad", fault="melt")
+    from lithe_tiler.kit import NoKit, fake_kit
+    with pytest.raises(NoKit, match="^nokit: fake"):
+        M.generate_layout(fake_kit(), design, OUT / "fake")

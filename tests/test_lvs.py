@@ -1,0 +1,120 @@
+"""LVS gate on the real kit deck: the generated input stage and the stress cell match their
+netlists (pins and sizes compared); each planted layout fault fails for its own reason:
+an output shorted to a neighbouring net, a drain opened, one leaf one drawable step
+wider than the netlist, one pin label missing. A missing kit fails these tests with its
+`nokit` message (the `kit` fixture)."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from lithe_tiler.design import load_design
+from lithe_tiler.layout import magic as M
+from lithe_tiler.signoff.lvs import LvsError, drop_shorted_devices, read_verdict, run_lvs
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "tests" / "lvs"
+STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
+WORKERS = max(1, min(2, os.cpu_count() or 1))
+FAULTS = ("short", "open", "width", "no_pin")
+
+
+@pytest.fixture(scope="module")
+def design(kit):
+    return load_design(kit)
+
+
+@pytest.fixture(scope="module")
+def runs(kit, design):
+    """{variant: (CellViews, LvsResult)}; layouts one by one, LVS two at a time."""
+    views = {"clean": M.generate_layout(kit, design, OUT / "clean")}
+    for f in FAULTS:
+        views[f] = M.generate_layout(kit, design, OUT / f, fault=f)
+    stress = load_design(kit, STRESS)
+    views["stress"] = M.generate_layout(kit, stress, OUT / "stress")
+    with ThreadPoolExecutor(WORKERS) as ex:
+        futs = {k: ex.submit(run_lvs, kit, v.gds_path, v.cdl_path, OUT / k / "lvs", v.cell)
+                for k, v in views.items()}
+        return {k: (views[k], f.result()) for k, f in futs.items()}
+
+
+def test_clean_stage_matches_with_pins_and_sizes(runs, design):
+    v, r = runs["clean"]
+    print(f"\n{r.verdict()} ({r.seconds:.0f} s)")
+    assert r.match and r.verdict_line.endswith("Netlists match.")
+    d = r.details
+    assert d["circuit_match"] is True and not (d["nets"] or d["devices"] or d["devices_param"])
+    assert d["layout_pins"] == sorted(design.pins)
+    # the tied-off dummies are in the .cdl; the deck drops them from the layout, we from the copy
+    assert r.shorted == len(v.placement.dummies) > 0
+    assert sum(1 for ln in r.netlist.read_text().splitlines() if ln.startswith("M")) == \
+        sum(d.units for d in design.devices.values())
+    # sizes reached the comparison: the extracted W of M1 (all units) is the design's
+    ext = r.extracted.read_text()
+    m1 = design.devices["M1"]
+    assert f"W={m1.w_total:g}u" in ext.replace(".0u", "u")
+
+
+def test_stress_cell_matches(runs):
+    _, r = runs["stress"]
+    assert r.match, r.details
+
+
+def test_output_shorted_to_its_neighbour_fails(runs):
+    v, r = runs["short"]
+    assert "dn1 track joined to" in v.fault_notes[-1]
+    other = v.fault_notes[-1].split("joined to ")[1].split()[0]
+    assert not r.match and "Netlists don't match" in r.verdict_line
+    assert {"DN1", other.upper()} <= set(r.details["nets"])
+    assert any(p == f"dn1,{other}" or p == f"{other},dn1" for p in r.details["layout_pins"])
+
+
+def test_opened_drain_fails(runs):
+    v, r = runs["open"]
+    assert "left unconnected" in v.fault_notes[-1]
+    leaf = v.fault_notes[-1].split("drain of ")[1].split()[0].upper()
+    assert not r.match
+    assert leaf in r.details["devices"] and "DN1" in r.details["nets"]
+
+
+def test_one_leaf_one_step_wider_fails_on_its_size(runs):
+    v, r = runs["width"]
+    assert "w=5.01" in v.fault_notes[-1] or "drawn at w=" in v.fault_notes[-1]
+    leaf = v.fault_notes[-1].split("width: ")[1].split()[0].upper()
+    assert not r.match
+    assert r.details["devices_param"] == [leaf]     # matched by connection, not by size
+    assert r.details["devices"] == []
+
+
+def test_missing_pin_label_fails_in_strict_port_mode(runs, design):
+    v, r = runs["no_pin"]
+    pin = design.pins[-1]
+    assert not r.match
+    assert pin not in r.details["layout_pins"]
+    assert r.details["circuit_match"] is True     # only the port check catches it
+
+
+def test_verdict_is_read_from_the_log_line():
+    assert read_verdict("x\n... : INFO : Congratulations! Netlists match.\n") == \
+        (True, "... : INFO : Congratulations! Netlists match.")
+    ok, line = read_verdict("a\nERROR : Netlists don't match\n| Outcome | FAIL (netlists do not match) |")
+    assert not ok and line == "ERROR : Netlists don't match"
+    with pytest.raises(LvsError, match="no verdict"):
+        read_verdict("Comparison mode: PASS (netlists match).")    # the summary table is not the verdict
+    with pytest.raises(LvsError, match="both"):
+        read_verdict("Netlists match\nNetlists don't match")
+
+
+def test_only_fully_shorted_devices_are_dropped():
+    text = (".subckt c a b vss\nMa a b vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
+            "Mdum vss vss vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
+            "Mb a a a\n+ vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends c\n")
+    out, n = drop_shorted_devices(text)
+    assert n == 1
+    assert "\nMa a b vss vss" in out and "\nMdum" not in out and "Mb a a a vss" in out
+
+
+def test_missing_files_stop_with_a_clear_error(kit, tmp_path):
+    with pytest.raises(LvsError, match="no file"):
+        run_lvs(kit, tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "l", "a")
