@@ -143,7 +143,8 @@ def mc_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path, n: int | None,
     mc = spec.benches["mc"]
     n = int(n or mc["n_ci"])
     res = run_mc(kit, netlist, n=n, seed=int(mc["seed"]), vdd=float(mc["vdd"]),
-                 corner=mc["mos"], temp=float(mc["temp"]), run_dir=run_dir, workers=workers)
+                 corner=mc["mos"], temp=float(mc["temp"]), run_dir=run_dir, workers=workers,
+                 step=float(mc["vcm_step"]))
     y = S.check_yield(spec, "gm_variation", [100.0 * v for v in res.variation])
     gate = Gate("mc_yield_gm_variation", y.ok,
                 f"MC {mc['mos']} {float(mc['vdd']):.1f} V {float(mc['temp']):g} C, n={y.n}, "
@@ -192,6 +193,15 @@ def pex_step(kit: Kit, design: Design, dummies, workers: int):
     return g, res
 
 
+def _curves(results, view: str) -> list[dict]:
+    """gm_tot(Vcm) curves for the report: V and uS, rounded for a small JSON."""
+    return [{"view": view, "mos": r.corner, "vdd": float(r.vdd), "temp": float(r.temp),
+             "vcm": [round(float(x), 4) for x in r.vcm],
+             "gm_uS": [round(1e6 * float(x), 4) for x in r.gm_tot],
+             "gm_n_uS": [round(1e6 * float(x), 4) for x in r.gm_n],
+             "gm_p_uS": [round(1e6 * float(x), 4) for x in r.gm_p]} for r in results]
+
+
 def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
             with_layout: bool = True, mc_n: int | None = None, log=print) -> SignoffRun:
     """Run the whole sign-off path of ``cell``; save and return the SignoffRun."""
@@ -200,9 +210,10 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     t0 = time.time()
     nets = write_netlists(kit, design)
     log(f"[{cell}] netlists: {nets['sp'].name}, {nets['cdl'].name}")
-    ms, gates, cfgs, _ = gm_step(kit, spec, nets["sp"], "schematic",
-                                 spec.points(spec.rows["gm_variation"].corners),
-                                 cell_dir(cell) / "gm_sch", workers)
+    ms, gates, cfgs, res = gm_step(kit, spec, nets["sp"], "schematic",
+                                   spec.points(spec.rows["gm_variation"].corners),
+                                   cell_dir(cell) / "gm_sch", workers)
+    run.info["curves"] = _curves(res, "schematic")
     run.measurements += ms
     run.gates += gates
     run.config["gm"] = cfgs
@@ -210,7 +221,7 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     run.gates.append(crosscheck_step(kit, spec, nets["sp"], cell_dir(cell) / "gm_dc"))
     gate, mc = mc_step(kit, spec, nets["sp"], cell_dir(cell) / "mc", mc_n, workers)
     run.gates.append(gate)
-    run.config["mc"] = dict(mc.config)
+    run.config["mc"] = dict(mc.config, n=int(mc.n), seed=int(mc.seed))
     log(f"[{cell}] {gate.detail}")
     save(run)
     if with_layout:
@@ -222,8 +233,9 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
         g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
         run.gates.append(g)
         log(f"[{cell}] {g.detail}")
-        ms, gates, cfgs, _ = gm_step(kit, spec, pex.netlist_path, "extracted",
-                                     spec.points("postlayout"), cell_dir(cell) / "gm_pex", workers)
+        ms, gates, cfgs, res = gm_step(kit, spec, pex.netlist_path, "extracted",
+                                       spec.points("postlayout"), cell_dir(cell) / "gm_pex", workers)
+        run.info["curves"] += _curves(res, "extracted")
         run.measurements += ms
         run.gates += gates
         run.config["gm"] += cfgs

@@ -112,6 +112,19 @@ class Kit:
             return Corner(name + "_mm", c.lib, c.section + "_mismatch")
         return c
 
+    def mos_mismatch(self, kind: str) -> dict:
+        """Local-mismatch coefficients of an HV MOS from the kit's mismatch library:
+        ``delvto`` in V*um (sigma of Vth = delvto / sqrt(W*L in um^2)) and ``factuo``
+        (relative sigma of mobility, same area law)."""
+        text = (self.models_dir / "sg13g2_moshv_mismatch.lib").read_text()
+        out = {}
+        for key in ("delvto", "factuo"):
+            m = re.search(rf"\.param\s+sg13g2_hv_{kind}_{key}_mm\s*=\s*([0-9.eE+-]+)", text)
+            if not m:
+                raise NoKit(self.name, f"no {kind} {key} mismatch parameter in the model library")
+            out[key] = float(m.group(1))
+        return out
+
     def env(self) -> dict:
         """Process environment for ngspice, magic and the KLayout decks."""
         e = dict(os.environ)

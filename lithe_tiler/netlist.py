@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from dataclasses import replace
+
 from .design import Design, Dev
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -20,6 +22,27 @@ def render_cell(design: Design, style: str = "x", dummies: tuple[Dev, ...] = ())
     """
     if style not in ("x", "element"):
         raise ValueError(f"style must be 'x' or 'element', not {style!r}")
-    devices = list(design.devices.values()) + list(dummies)
+    devices = list(design.devices.values())
+    if style == "x":
+        devices += merge_dummies(dummies)
+    else:
+        devices += list(dummies)
     return _env.get_template("cell.sp.j2").render(
         cell=design.cell, pins=design.pins, devices=devices, style=style, source=design.source)
+
+
+def merge_dummies(dummies) -> list[Dev]:
+    """Dummies with the same model, size and nets as one device of ``units`` leaves.
+
+    A dummy has every terminal on one rail, so k identical dummies are one device with
+    k times the current; the simulator then evaluates one instance instead of k (a gm
+    sweep runs twice as fast). The LVS netlist keeps one line per dummy leaf.
+    """
+    groups: dict = {}
+    for d in dummies:
+        key = (d.kind, d.model, d.w, d.l, d.nf, d.d, d.g, d.s, d.b)
+        if key in groups:
+            groups[key] = replace(groups[key], units=groups[key].units + d.units)
+        else:
+            groups[key] = replace(d, name=f"DUM{len(groups)}")
+    return list(groups.values())

@@ -52,3 +52,49 @@ def test_mc_ran_the_spec_count_and_seed(spec, signoff_run):
     assert round(mc["vdd"], 3) == want["vdd"] and round(mc["temp"], 2) == want["temp"]
     g = {g.name: g for g in signoff_run.gates}["mc_yield_gm_variation"]
     assert len(g.data["variation_pct"]) == want["n_ci"]
+
+
+def _within_factor(a: float, b: float, f: float = 2.0) -> bool:
+    return a > 0 and b > 0 and 1 / f <= a / b <= f
+
+
+def test_within_factor_rejects_just_past_2():
+    assert _within_factor(2.0, 1.0) and _within_factor(1.0, 2.0)
+    assert not _within_factor(2.01, 1.0) and not _within_factor(1.0, 2.01)
+
+
+def test_mc_offset_agrees_with_pelgrom_hand_estimate(kit, spec, signoff_run):
+    """Independent method for the reported offset: sigma(Vos) from the kit's area-law
+    coefficients, weighted by each pair's share of gm_tot at the offset's common mode."""
+    import numpy as np
+    from lithe_tiler.design import load_design
+    mc = spec.benches["mc"]
+    d = load_design(kit, "input_stage")
+    curve = next(c for c in signoff_run.info["curves"]
+                 if (c["view"], c["mos"], c["vdd"], c["temp"]) ==
+                 ("schematic", mc["mos"], mc["vdd"], mc["temp"]))
+    vcm = float(signoff_run.config["mc"]["vcm_offset"])
+    gmn = np.interp(vcm, curve["vcm"], curve["gm_n_uS"])
+    gmp = np.interp(vcm, curve["vcm"], curve["gm_p_uS"])
+    sig = {}
+    for kind, dev in (("nmos", d.devices["M1"]), ("pmos", d.devices["M3"])):
+        a = kit.mos_mismatch(kind)["delvto"]
+        sig[kind] = np.sqrt(2) * a / np.sqrt(dev.w_total * dev.l)          # V, one pair
+    hand = np.hypot(gmn * sig["nmos"], gmp * sig["pmos"]) / (gmn + gmp)
+    off = np.array({g.name: g for g in signoff_run.gates}["mc_yield_gm_variation"]
+                   .data["offset_mV"]) * 1e-3
+    assert _within_factor(off.std(ddof=1), hand), (off.std(ddof=1), hand)
+    assert abs(off.mean()) < 2 * off.std(ddof=1)
+
+
+def test_reported_area_agrees_with_the_drawn_arrays(kit, signoff_run):
+    """Independent method for the area: the GDS bounding box the report prints against
+    the sum of the drawn cell instances' boxes (must be smaller, and not by 2x)."""
+    import klayout.db as kdb
+    from lithe_tiler.flow import cell_dir
+    ly = kdb.Layout()
+    ly.read(str(cell_dir("input_stage") / "input_stage.gds"))
+    top = ly.top_cell()
+    inst_area = sum(i.bbox().width() * i.bbox().height() for i in top.each_inst()) * ly.dbu ** 2
+    area = signoff_run.info["area_um2"]
+    assert inst_area < area * 1.0001 and _within_factor(area, inst_area)
