@@ -10,8 +10,9 @@ export PDK := ihp-sg13g2
 help:            ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-9s %s\n", $$1, $$2}'
 
-setup:           ## install the pinned Python packages the project imports
+setup:           ## install the pinned Python packages, and klayout-pex in its own venv (build/kpex-venv)
 	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -c "from lithe_tiler.signoff.pex import ensure_kpex; ensure_kpex()"
 
 signoff:         ## whole path on CELL: gm over corners, MC, layout, DRC, LVS, PEX, post-layout gm; prints the spec table
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS)

@@ -1,7 +1,9 @@
 """DRC gate on the real kit deck (all tables, antenna, no density): the generated input
-stage and the stress cell are clean; the same stage with one Metal1 spacing cut by one
-grid step fails, naming M1.b and nothing else. The report is read by tag. A missing kit
-fails these tests with its `nokit` message (the `kit` fixture)."""
+stage, the stress cell and the latch-up case (arrays that need tap columns) are clean;
+the same stage with one Metal1 spacing cut by one grid step fails, naming M1.b and
+nothing else; the latch-up case with its taps left out fails LU.a and nothing else. The
+report is read by tag. A missing kit fails these tests with its `nokit` message (the
+`kit` fixture)."""
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +17,7 @@ from lithe_tiler.signoff.drc import DrcError, read_lyrdb, run_drc
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "drc"
 STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
+LATCHUP = ROOT / "tests" / "cases" / "latchup_wide.yaml"
 WORKERS = max(1, min(2, os.cpu_count() or 1))
 
 
@@ -25,7 +28,10 @@ def runs(kit):
     stage = load_design(kit)
     views = {"clean": M.generate_layout(kit, stage, OUT / "clean"),
              "spacing": M.generate_layout(kit, stage, OUT / "spacing", fault="spacing"),
-             "stress": M.generate_layout(kit, load_design(kit, STRESS), OUT / "stress")}
+             "stress": M.generate_layout(kit, load_design(kit, STRESS), OUT / "stress"),
+             "latchup": M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup"),
+             "no_taps": M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "no_taps",
+                                          fault="no_taps")}
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(run_drc, kit, v.gds_path, OUT / k / "drc") for k, v in views.items()}
         return {k: (views[k], f.result()) for k, f in futs.items()}
@@ -54,6 +60,16 @@ def test_spacing_cut_by_one_grid_step_fails_naming_m1b(runs, kit):
     assert r.exit_code == 1 and not r.clean
     assert r.violations == {"M1.b": 1}, r.violations
     assert r.total == 1
+
+
+def test_latchup_taps_keep_lu_clean_and_leaving_them_out_fails_lu_a(runs, kit):
+    v, r = runs["latchup"]
+    assert all(ap.taps for ap in v.plan.arrays.values())
+    assert r.total == 0, r.violations
+    v, r = runs["no_taps"]
+    assert v.fault_notes[-1].startswith("no_taps: ")
+    assert kit.rule("LU.a") == pytest.approx(20.0)
+    assert r.exit_code == 1 and set(r.violations) == {"LU.a"} and r.violations["LU.a"] >= 1
 
 
 def _lyrdb(path, items):

@@ -1,7 +1,10 @@
 """The Magic cell generator on the real kit: it writes the Tcl, the .mag views, the GDS and
 the LVS netlist; the GDS holds every leaf where the tiler put it (common centroid measured
 from the GDS itself); the layout check finds every guard ring, and fails when one is left
-out. A missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
+out; every Activ lies within the kit's latch-up distance of a body tie (taps inserted
+mirror-symmetrically where the ring is too far), and a plan with those taps removed fails
+that check. A missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
+import copy
 from collections import defaultdict
 from pathlib import Path
 
@@ -16,6 +19,7 @@ from lithe_tiler.signoff.layout_check import check_layout, expected_groups, ring
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "layout"
 STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
+LATCHUP = ROOT / "tests" / "cases" / "latchup_wide.yaml"
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +117,11 @@ def test_layout_check_finds_every_ring(kit, clean, design):
     want = expected_groups(design)
     assert sorted(n for _, n in found["nmos"]) == sorted(n for k, n in want.values() if k == "nmos")
     assert sorted(n for _, n in found["pmos"]) == sorted(n for k, n in want.values() if k == "pmos")
-    assert found["gates"]["nmos"] + found["gates"]["pmos"] == len(clean.placement.leaves)
+    # one gate per finger: every leaf's fingers, dummies included
+    devs = {d.name: d for d in list(design.devices.values()) + list(clean.placement.dummies)}
+    fingers = sum(devs[lf.device].nf for lf in clean.placement.leaves)
+    assert found["gates"]["nmos"] + found["gates"]["pmos"] == fingers == sum(
+        n for _, n in want.values())
 
 
 def test_layout_check_fails_without_a_ring(kit, no_ring, design):
@@ -135,6 +143,84 @@ def test_layout_check_fails_when_a_dummy_is_missing(kit, design):
     assert len(problems) == 1
     assert problems[0].startswith(f"group {group} ({kind.upper()}, {want} gates)")
     assert f"{want - 1}" in problems[0].split("rings hold")[1]
+
+
+def _device_centroids(ap):
+    """{device: (x, y)} of the Activ centres (nm) of its leaves, and the array's centre
+    (mean over every leaf, dummies included)."""
+    pts = {}
+    for lf in ap.leaves:
+        a = lf.activ
+        pts.setdefault(lf.dev.name if not lf.dev.dummy else "~", []).append(
+            ((a[0] + a[2]) / 2, (a[1] + a[3]) / 2))
+    every = [p for v in pts.values() for p in v]
+    mean = (sum(p[0] for p in every) / len(every), sum(p[1] for p in every) / len(every))
+    return {d: (sum(p[0] for p in v) / len(v), sum(p[1] for p in v) / len(v))
+            for d, v in pts.items() if d != "~"}, mean
+
+
+def test_stage_activ_is_within_the_latchup_distance_of_a_tie(kit, clean):
+    """LU.a (P+ in the n-well to an n-tie) and LU.b (N+ to a p-tie) hold in the plan with
+    LU_MARGIN to spare, whatever taps the sizes needed; removing any inserted taps breaks
+    it for exactly those arrays."""
+    assert kit.rule("LU.a") == pytest.approx(20.0) and kit.rule("LU.b") == pytest.approx(20.0)
+    assert M.latchup_limit(kit, "pmos") == 19500 and M.latchup_limit(kit, "nmos") == 19500
+    assert M.latchup_problems(kit, clean.plan) == []
+    for g, ap in clean.plan.arrays.items():
+        d, who = M.latchup_worst(kit, ap)
+        assert 0 < d <= M.latchup_limit(kit, ap.kind), (g, d, who)
+        if ap.taps:
+            bare = copy.copy(ap)
+            bare.taps = []
+            probs = M.latchup_problems(kit, bare)
+            assert len(probs) == 1 and probs[0].startswith(f"{g}: ")
+            assert M.LU_RULE[ap.kind] in probs[0]
+
+
+@pytest.fixture(scope="module")
+def latchup(kit):
+    return M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup")
+
+
+def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup):
+    """The planted large arrays get tap columns (PMOS: n-taps, LU.a; NMOS: p-taps, LU.b),
+    placed between whole leaf columns, mirror-symmetric about the array centre, so every
+    device's centroid stays the centre; the same plan without them fails the check."""
+    plan = latchup.plan
+    assert {ap.kind for ap in plan.arrays.values()} == {"nmos", "pmos"}
+    assert M.latchup_problems(kit, plan) == []
+    for g, ap in plan.arrays.items():
+        assert ap.taps, g
+        cents, (cx, cy) = _device_centroids(ap)
+        for dev, (x, y) in cents.items():
+            assert abs(x - cx) <= 5 and abs(y - cy) <= 5, (g, dev, x - cx, y - cy)
+        xs = sorted(c for o, c, _, _ in ap.taps if o == "v")
+        ys = sorted(c for o, c, _, _ in ap.taps if o == "h")
+        assert len(xs) == len(ap.tap_gaps[1]) and len(ys) == len(ap.tap_gaps[0])
+        assert all(abs(a + b - 2 * cx) <= 10 for a, b in zip(xs, reversed(xs)))
+        assert all(abs(a + b - 2 * cy) <= 10 for a, b in zip(ys, reversed(ys)))
+        # no tap cuts through a leaf: each lies in a gap between leaf columns/rows
+        for o, c, _, _ in ap.taps:
+            for lf in ap.leaves:
+                a = lf.activ
+                lo, hi = (a[0], a[2]) if o == "v" else (a[1], a[3])
+                assert not lo - 150 < c < hi + 150, (g, o, c, lf.name)
+        bare = copy.copy(ap)
+        bare.taps = []
+        probs = M.latchup_problems(kit, bare)
+        assert len(probs) == 1 and M.LU_RULE[ap.kind] in probs[0] and probs[0].startswith(g)
+        assert M.latchup_worst(kit, bare)[0] > M.latchup_limit(kit, ap.kind)
+    # the tap lines are drawn: a tie contact strip per tap line in the generated script
+    tcl = latchup.tcl_path.read_text()
+    n_lines = sum(len(ap.taps) for ap in plan.arrays.values())
+    assert tcl.count("paint hvnsd") + tcl.count("paint hvpsd") == n_lines
+
+
+def test_no_taps_fault_removes_only_the_taps(kit):
+    v = M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup_no_taps", fault="no_taps")
+    assert v.fault_notes[-1].startswith("no_taps: ")
+    assert all(not ap.taps for ap in v.plan.arrays.values())
+    assert len(M.latchup_problems(kit, v.plan)) == len(v.plan.arrays)
 
 
 def test_multifinger_narrow_leaves_are_characterised(kit):

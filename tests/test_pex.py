@@ -239,7 +239,8 @@ def test_stage_devices_at_drawn_size_and_count(stage, stage_design, stage_views)
     fingers = sum(d.units * d.nf for d in list(stage_design.devices.values()) + list(dummies))
     sch_lines = [ln for ln in render_cell(stage_design, "x", dummies).splitlines()
                  if ln.startswith("X")]
-    sch_fingers = sum(int(re.search(r"ng=(\d+)", ln).group(1)) for ln in sch_lines)
+    sch_fingers = sum(int(re.search(r"ng=(\d+)", ln).group(1)) * int(re.search(r"m=(\d+)", ln).group(1))
+                      for ln in sch_lines)
     assert len(stage.devices) == fingers == sch_fingers
     # summed W per device of the design, by its gate / drain nets
     for dev in stage_design.devices.values():
@@ -247,12 +248,14 @@ def test_stage_devices_at_drawn_size_and_count(stage, stage_design, stage_views)
                and {x.d, x.s} == {dev.d, dev.s} and x.b == dev.b]
         assert sum(x.w for x in got) == pytest.approx(dev.w_total, rel=0.01), dev.name
         assert len(got) == dev.units * dev.nf, dev.name
-    # Magic warns once per device whose source and drain are one net: the dummies
-    assert stage.warnings == sum(1 for x in stage.devices if x.d == x.s) == len(dummies)
+    # Magic warns once per device (finger) whose source and drain are one net: the dummies
+    assert stage.warnings == sum(1 for x in stage.devices if x.d == x.s) == \
+        sum(d.units * d.nf for d in dummies)
 
 
 def test_stage_signal_nets_have_capacitance_and_resistors(stage, stage_design):
-    assert stage.renamed and set(stage.renamed.values()) == {"tailn", "tailp", "nm"}
+    # the layout names its internal nets: nothing has to be guessed from terminal widths
+    assert stage.renamed == {} and {"tailn", "tailp", "nm"} <= set(stage.net_caps)
     for n in SIGNAL_NETS:
         assert 1e-15 < stage.net_caps[n] < 1e-12, (n, stage.net_caps.get(n))
         assert stage.resistors[n] >= 3, (n, stage.resistors.get(n))

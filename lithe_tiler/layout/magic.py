@@ -10,15 +10,23 @@ Flow of :func:`generate_layout`:
    Magic device generator (``magic::gencell <ns>::<model> ... doports 0``) in a short
    characterisation run; its Activ, gate-contact and source/drain Metal1 shapes are read
    back from the GDS (klayout.db, layer numbers from the kit).
-3. The plan: leaves on a uniform cell pitch; per row horizontal Metal2 tracks over the
+3. The plan: core leaves on a uniform cell pitch; the lean ring dummies (see the tiler)
+   in ring rows as low as their own tracks allow, with the Activ edge facing the core
+   where a whole leaf's would be, and in ring columns at the inter-leaf Activ gap, so the
+   outer leaves see what inner ones see. Per row horizontal Metal2 tracks over the
    source/drain Metal1 stripes (one per net) and in a channel above the gate contacts
    (Metal1 stubs up from each gate contact); Via1 where a track meets its own net; a
    guard ring around every array (ptap for NMOS, n-well with ntap for PMOS, the kit's
    ring procs) tied to the body net by the row supply tracks; one ThickGateOx mask hint
-   over each guarded area. Arrays stand in two columns (the split with the smallest
-   bounding box); each column has a bus of vertical Metal3 trunks (one per net) on its
-   inner side; nets in both buses are joined by Metal2 straps in a channel below the
-   arrays. Pins are Metal3 port labels on the trunks.
+   over each guarded area. Latch-up: when the ring alone leaves some Activ farther than
+   the kit's LU.a (PMOS, to an n-tie) or LU.b (NMOS, to a p-tie) distance less
+   ``LU_MARGIN``, the cheapest mirror-symmetric set of tap rows/columns (drawn like one
+   ring side, between whole leaf rows/columns) is inserted; :func:`latchup_problems`
+   checks every plan. Arrays stand in two columns (the split with the smallest
+   bounding box); each column has a bus of vertical Metal3 trunks (one per net) running
+   over the inner side of its arrays (the arrays route in Metal1/Metal2 only); nets in
+   both buses are joined by Metal4 straps over the arrays' lower edge. Pins are Metal3
+   port labels on the trunks; internal nets get plain name labels in the ``.mag`` views.
 4. The Tcl script (generated, kept in the build folder) regenerates the leaves with
    ``magic::gencell``, places, paints, labels, saves every cell as ``.mag`` and writes the
    GDS. The element-style netlist for LVS comes from the same design and dummies
@@ -43,7 +51,7 @@ from pathlib import Path
 from ..design import Design, Dev, load_design
 from ..kit import Kit, NoKit, load_kit
 from ..netlist import render_cell
-from .tiler import GroupArray, Placement, place_design
+from .tiler import GroupArray, Placement, farthest_from_taps, place_design, symmetric_gaps
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -62,6 +70,7 @@ FAULTS = {
     "no_ring": "the guard ring of the first group is left out",
     "no_pin": "the port label of one pin (the last in the pin list) is left out",
     "no_dummy": "one dummy leaf of the first group is left out (its tracks stay)",
+    "no_taps": "every tap row/column inserted against latch-up is left out (the rings stay)",
 }
 
 
@@ -79,6 +88,11 @@ class MagicTech:
     well_grow: dict                # kind -> nm the ring proc grows its well past the centreline
     tgo_hint: str                  # mask-hint layer name for ThickGateOx
     leaf_params: str               # fixed gencell parameters of a unit leaf
+    tap_types: dict                # kind -> (contact type, diffusion type) of a body tie
+    tap_m1_half: int               # nm, half width of a tie's Metal1 (as the ring proc draws)
+    tap_cont_half: int             # nm, half width of a tie's contact strip
+    tap_cont_clear: int            # nm, a tie's contact strip stops this far from a crossing
+                                   # tie's centreline (the crossing's own contacts + Cnt.b)
 
 
 MAGIC_TECHS = {
@@ -88,7 +102,9 @@ MAGIC_TECHS = {
         ring_half=150,
         well_grow={"nmos": 0, "pmos": 770},
         tgo_hint="THKOX",
-        leaf_params="m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0 doports 0"),
+        leaf_params="m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0 doports 0",
+        tap_types={"nmos": ("hvpsc", "hvpsd"), "pmos": ("hvnsc", "hvnsd")},
+        tap_m1_half=80, tap_cont_half=80, tap_cont_clear=300),
 }
 
 
@@ -111,6 +127,11 @@ def rule_nm(kit: Kit, rule_id: str) -> int:
 def _up(v: float) -> int:
     """Round nm up to the grid."""
     return int(math.ceil(v / GRID - 1e-9)) * GRID
+
+
+def _dn(v: float) -> int:
+    """Round nm down to the grid."""
+    return int(math.floor(v / GRID + 1e-9)) * GRID
 
 
 def _snap(v: float) -> int:
@@ -289,6 +310,7 @@ class Track:
     group: str
     row: int
     kind: str           # "sd" | "gate" | "strap"
+    layer: str = "m2"   # "m2" (array tracks) | "m4" (straps)
 
 
 @dataclass
@@ -342,6 +364,8 @@ class ArrayPlan:
     ring: Rect | None = None                       # ring centreline box
     tgo: Rect | None = None
     well: Rect | None = None
+    taps: list = field(default_factory=list)       # [("h", y, x0, x1) | ("v", x, y0, y1)] centrelines
+    tap_gaps: tuple = ((), ())                     # core (row gaps, column gaps) holding taps
 
     def move(self, dx: int, dy: int):
         self.x += dx
@@ -360,6 +384,8 @@ class ArrayPlan:
         self.ring = shift(self.ring, dx, dy) if self.ring else None
         self.tgo = shift(self.tgo, dx, dy) if self.tgo else None
         self.well = shift(self.well, dx, dy) if self.well else None
+        self.taps = [(o, c + (dy if o == "h" else dx), a + (dx if o == "h" else dy),
+                      b + (dx if o == "h" else dy)) for o, c, a, b in self.taps]
 
     @property
     def box(self) -> Rect:
@@ -414,6 +440,7 @@ class LayoutPlan:
     bbox: Rect                         # planned extent; the GDS bounding box is the measure
     specs: dict                        # LeafSpec -> LeafGeom
     notes: list = field(default_factory=list)   # what a fault changed
+    net_labels: list = field(default_factory=list)  # (net, rect): names of internal nets
 
     @property
     def area_um2(self) -> float:
@@ -433,9 +460,42 @@ def _leaf_spec_for(dev: Dev, overrides: dict, unit: int) -> LeafSpec:
     return LeafSpec.of(dev)
 
 
+def _row_geom(R: Rules, types, n_sd: int, n_g: int) -> dict:
+    """Track layout of one class of rows (core, bottom ring row, top ring row) relative to
+    the Activ centre of its leaves (nm): S/D track ys, gate track ys, stripe extension,
+    lowest and highest feature, Activ half height."""
+    s0 = max(r[1] - g.acy for g in types for r, _ in g.stripes)
+    s1 = min(r[3] - g.acy for g in types for r, _ in g.stripes)
+    pad_top = max(p[3] - g.acy for g in types for p in g.pads)
+    bottom = min(g.extent[1] - g.acy for g in types)
+    top = max(g.extent[3] - g.acy for g in types)
+    margin = R.via // 2 + R.v1_m1_end
+    need = (n_sd - 1) * R.track_pitch
+    avail = (s1 - margin) - (s0 + margin)
+    ext = _up(max(0, need - avail))
+    sd_y0 = s0 - ext + margin if ext else _snap(s0 + margin + (avail - need) / 2)
+    sd_ys = [sd_y0 + i * R.track_pitch for i in range(n_sd)]
+    g_y0 = _up(pad_top + R.via // 2 + R.v1_m1_end + 60)
+    g_ys = [g_y0 + i * R.track_pitch for i in range(n_g)]
+    stub_top = g_ys[-1] + R.via // 2 + R.v1_m1_end
+    return {"s0": s0, "ext": ext, "sd_ys": sd_ys, "g_ys": g_ys,
+            "lo": min(bottom, s0 - ext), "hi": max(top, stub_top, g_ys[-1] + R.track_w // 2),
+            "hy": max(g.acy - g.activ[1] for g in types)}
+
+
 def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
-               overrides: dict, bus_side: str) -> ArrayPlan:
-    """Physical plan of one tiled group in its own coordinates (array box at 0,0)."""
+               overrides: dict, bus_side: str, taps: tuple | None = None) -> ArrayPlan:
+    """Physical plan of one tiled group in its own coordinates (array box at 0,0).
+
+    Core rows share one pitch; the top and bottom ring rows (narrow dummies) are as low
+    as their own tracks allow, with the Activ edge facing the core where a full leaf's
+    would be; the side ring columns (one-finger dummies) sit at the inter-leaf Activ gap.
+    ``taps`` = (row gaps, column gaps) of the core (see
+    :func:`~lithe_tiler.layout.tiler.symmetric_gaps`) that get a row/column of body
+    ties; ``None`` picks the smallest mirror-symmetric set that keeps every Activ within
+    the kit's latch-up distance of a tie (LU.a for PMOS in the n-well, LU.b for NMOS)."""
+    if taps is None:
+        return _plan_with_taps(kit, R, design, arr, geoms, overrides, bus_side)
     mt = magic_tech(kit)
     devs = {d.name: d for d in design.devices.values()}
     devs.update({d.name: d for d in arr.dummies})
@@ -443,15 +503,20 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     for lf in arr.leaves:
         dev = devs[lf.device]
         cells.append((lf, dev, geoms[_leaf_spec_for(dev, overrides, lf.unit)]))
-    types = {id(g): g for _, _, g in cells}.values()
-    # leaf-relative (to Activ centre) features
-    aw = max(g.activ[2] - g.activ[0] for g in types)
-    px = _up(aw + R.gap_x)
-    s0 = max(r[1] - g.acy for g in types for r, _ in g.stripes)
-    s1 = min(r[3] - g.acy for g in types for r, _ in g.stripes)
-    pad_top = max(p[3] - g.acy for g in types for p in g.pads)
-    bottom = min(g.extent[1] - g.acy for g in types)
-    top = max(g.extent[3] - g.acy for g in types)
+    nrow, ncol = arr.rows, arr.cols
+    r0, c0, crow, ccol = arr.core
+    ring = r0 > 0
+    tap_rows, tap_cols = (tuple(taps[0]), tuple(taps[1]))
+    for gaps, n in ((tap_rows, crow), (tap_cols, ccol)):
+        if any(not 1 <= g <= n - 1 for g in gaps):
+            raise LayoutError(f"{arr.name}: tap gaps {gaps} outside 1..{n - 1}")
+
+    def rclass(r):
+        return "b" if ring and r == 0 else "t" if ring and r == nrow - 1 else "c"
+
+    def cclass(c):
+        return "e" if ring and c in (0, ncol - 1) else "c"
+
     # nets per row
     rows_sd, rows_g = {}, {}
     for lf, dev, g in cells:
@@ -466,49 +531,77 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     for r in rows_sd:
         if arr.body not in rows_sd[r]:
             rows_sd[r].append(arr.body)         # every row ties the ring
-    n_sd = max(len(v) for v in rows_sd.values())
-    n_g = max(len(v) for v in rows_g.values())
-    margin = R.via // 2 + R.v1_m1_end
-    need = (n_sd - 1) * R.track_pitch
-    avail = (s1 - margin) - (s0 + margin)
-    ext = _up(max(0, need - avail))
-    if ext:
-        sd_y0 = s0 - ext + margin
+    geo = {}
+    for cls in {rclass(r) for r in range(nrow)}:
+        rs = [r for r in range(nrow) if rclass(r) == cls]
+        types = list({id(g): g for lf, _, g in cells if lf.row in rs}.values())
+        geo[cls] = _row_geom(R, types, max(len(rows_sd[r]) for r in rs),
+                             max(len(rows_g[r]) for r in rs))
+    gc = geo["c"]
+    py = _up(gc["hi"] - gc["lo"] + R.row_gap)
+    # columns: core Activ width sets the pitch; ring columns hold one-finger dummies
+    aw = {cls: max(g.activ[2] - g.activ[0] for lf, _, g in cells if cclass(lf.col) == cls)
+          for cls in {cclass(c) for c in range(ncol)}}
+    px = _up(aw["c"] + R.gap_x)
+    tap = 2 * R.ring_gap                    # a tap row/column adds this much (ring spacing)
+    # Activ centres (nm, relative; shifted below)
+    y_ac, x_ac = {}, {}
+    for i in range(crow):
+        y_ac[r0 + i] = i * py + tap * sum(1 for g in tap_rows if g <= i)
+    for j in range(ccol):
+        x_ac[c0 + j] = j * px + tap * sum(1 for g in tap_cols if g <= j)
+    if ring:
+        gb, gt = geo["b"], geo["t"]
+        off = _up(max(py - gc["hy"] + max(gb["hy"], gt["hy"]),
+                      gb["hi"] + R.row_gap - gc["lo"], gc["hi"] + R.row_gap - gt["lo"]))
+        y_ac[0] = y_ac[1] - off
+        y_ac[nrow - 1] = y_ac[nrow - 2] + off
+        offx = _up(aw["c"] / 2 + R.gap_x + aw["e"] / 2)
+        x_ac[0] = x_ac[1] - offx
+        x_ac[ncol - 1] = x_ac[ncol - 2] + offx
+        lo_y = _dn(y_ac[0] + gb["lo"] - R.row_gap / 2)
+        hi_y = _up(y_ac[nrow - 1] + gt["hi"] + R.row_gap / 2)
+        lo_x = _dn(x_ac[0] - (aw["e"] + R.gap_x) / 2)
+        hi_x = _up(x_ac[ncol - 1] + (aw["e"] + R.gap_x) / 2)
     else:
-        sd_y0 = _snap(s0 + margin + (avail - need) / 2)
-    sd_ys = [sd_y0 + i * R.track_pitch for i in range(n_sd)]
-    g_y0 = _up(pad_top + R.via // 2 + R.v1_m1_end + 60)
-    g_ys = [g_y0 + i * R.track_pitch for i in range(n_g)]
-    stub_top = g_ys[-1] + R.via // 2 + R.v1_m1_end
-    lo = min(bottom, s0 - ext)
-    hi = max(top, stub_top, g_ys[-1] + R.track_w // 2)
-    py = _up(hi - lo + R.row_gap)
-    ac_off = _up(R.row_gap / 2 - lo)          # Activ centre above the row base
-    nrow, ncol = arr.rows, arr.cols
+        lo_y, hi_y = _dn(gc["lo"] - R.row_gap / 2), _up(y_ac[nrow - 1] + gc["hi"] + R.row_gap / 2)
+        lo_x, hi_x = _dn(-(aw["c"] + R.gap_x) / 2), _up(x_ac[ncol - 1] + (aw["c"] + R.gap_x) / 2)
     ring_pad = R.ring_gap + mt.ring_half
     well = mt.well_grow[arr.kind]
     outer = max(ring_pad + mt.ring_half + 300, ring_pad + well)   # core box to array box
-    core_x0 = core_y0 = outer
+    dx, dy = outer - lo_x, outer - lo_y
+    core = (lo_x + dx, lo_y + dy, hi_x + dx, hi_y + dy)
     ap = ArrayPlan(name=arr.name, kind=arr.kind, arr=arr, body=arr.body, px=px, py=py,
-                   width=2 * outer + ncol * px, height=2 * outer + nrow * py, bus_side=bus_side)
-    core = (core_x0, core_y0, core_x0 + ncol * px, core_y0 + nrow * py)
+                   width=core[2] + outer, height=core[3] + outer, bus_side=bus_side)
     ap.ring = grow(core, R.ring_gap)
     ap.tgo = grow(ap.ring, mt.ring_half + 300)
     ap.well = grow(ap.ring, well) if well else None
+    ap.tap_gaps = (tap_rows, tap_cols)
+    # tap rows/columns: centred in the widened gap, ring centreline to ring centreline
+    for g in tap_rows:
+        ra, rb = r0 + g - 1, r0 + g
+        y = _snap((y_ac[ra] + gc["hi"] + y_ac[rb] + gc["lo"]) / 2) + dy
+        ap.taps.append(("h", y, ap.ring[0], ap.ring[2]))
+    for g in tap_cols:
+        ca, cb = c0 + g - 1, c0 + g
+        x = _snap((x_ac[ca] + x_ac[cb]) / 2) + dx
+        ap.taps.append(("v", x, ap.ring[1], ap.ring[3]))
     # leaves
     for lf, dev, g in cells:
-        cx = core_x0 + lf.col * px + px // 2
-        cy = core_y0 + lf.row * py + ac_off
+        cx = x_ac[lf.col] + dx
+        cy = y_ac[lf.row] + dy
         ap.leaves.append(PlacedLeaf(arr.name, dev, lf.unit, lf.row, lf.col, g,
                                     _snap(cx - g.acx), _snap(cy - g.acy)))
     # tracks and vias
     half = R.via // 2
     for r in range(nrow):
-        base = core_y0 + r * py + ac_off
+        gr = geo[rclass(r)]
+        base = y_ac[r] + dy                     # Activ centre of the row
+        s0, ext = gr["s0"], gr["ext"]
         row_leaves = [pl for pl in ap.leaves if pl.row == r]
         sd_nets, g_nets = rows_sd[r], rows_g[r]
-        ymap = {n: base + sd_ys[i] for i, n in enumerate(sd_nets)}
-        gmap = {n: base + g_ys[i] for i, n in enumerate(g_nets)}
+        ymap = {n: base + gr["sd_ys"][i] for i, n in enumerate(sd_nets)}
+        gmap = {n: base + gr["g_ys"][i] for i, n in enumerate(g_nets)}
         xs = {n: [] for n in list(ymap) + [("g", n) for n in gmap]}
         for pl in row_leaves:
             for rect, net in pl.stripes():
@@ -539,6 +632,79 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     return ap
 
 
+def tie_rects(kit: Kit, ap: ArrayPlan) -> list:
+    """The body-tie diffusion of an array (nm): the four ring sides and every tap
+    row/column, as drawn (centreline +- the ring half width, ends overlapping)."""
+    h = magic_tech(kit).ring_half
+    out = []
+    if ap.ring is not None:
+        x0, y0, x1, y1 = ap.ring
+        out += [(x0 - h, y0 - h, x1 + h, y0 + h), (x0 - h, y1 - h, x1 + h, y1 + h),
+                (x0 - h, y0 - h, x0 + h, y1 + h), (x1 - h, y0 - h, x1 + h, y1 + h)]
+    for o, c, a, b in ap.taps:
+        out.append((a - h, c - h, b + h, c + h) if o == "h" else (c - h, a - h, c + h, b + h))
+    return out
+
+
+LU_RULE = {"pmos": "LU.a", "nmos": "LU.b"}   # P+ in the n-well to an n-tie; N+ to a p-tie
+LU_MARGIN = 500          # nm kept below the kit's latch-up distance (sampling, deck's steps)
+
+
+def latchup_limit(kit: Kit, kind: str) -> int:
+    """nm: the kit's latch-up distance for ``kind``'s Activ, less ``LU_MARGIN``."""
+    return rule_nm(kit, LU_RULE[kind]) - LU_MARGIN
+
+
+def latchup_worst(kit: Kit, ap: ArrayPlan) -> tuple:
+    """(nm, leaf name): the largest distance from any point of the array's Activ to its
+    nearest body tie (ring or tap row/column), and the leaf where it occurs."""
+    leaves = list(ap.leaves)
+    d, i = farthest_from_taps([lf.activ for lf in leaves], tie_rects(kit, ap), step=250)
+    return d, (leaves[i].name if i >= 0 else "")
+
+
+def latchup_problems(kit: Kit, plan) -> list:
+    """Arrays whose Activ lies farther than the kit's latch-up distance (less
+    ``LU_MARGIN``) from every body tie; empty when the plan meets LU.a/LU.b."""
+    out = []
+    arrays = plan.arrays.values() if hasattr(plan, "arrays") else [plan]
+    for ap in arrays:
+        lim = latchup_limit(kit, ap.kind)
+        d, who = latchup_worst(kit, ap)
+        if d > lim:
+            rid = LU_RULE[ap.kind]
+            out.append(f"{ap.name}: Activ of {who} lies {d / 1000:.2f} um from the nearest "
+                       f"{'n-tie' if ap.kind == 'pmos' else 'p-tie'} ({rid} = {kit.rule(rid):g} um, "
+                       f"kept {LU_MARGIN / 1000:g} um below)")
+    return out
+
+
+def _plan_with_taps(kit, R, design, arr, geoms, overrides, bus_side) -> ArrayPlan:
+    """The array plan with the cheapest (smallest area, then fewest taps) mirror-symmetric
+    set of tap rows/columns that passes :func:`latchup_problems`."""
+    r0, c0, crow, ccol = arr.core
+    bare = plan_array(kit, R, design, arr, geoms, overrides, bus_side, taps=((), ()))
+    if not latchup_problems(kit, bare):
+        return bare
+    t = 2 * R.ring_gap
+    cands = []
+    for kr in range(crow):
+        gr = symmetric_gaps(crow, kr)
+        if gr is None:
+            continue
+        for kc in range(ccol):
+            gcs = symmetric_gaps(ccol, kc)
+            if gcs is None or (kr, kc) == (0, 0):
+                continue
+            cands.append(((bare.width + kc * t) * (bare.height + kr * t), kr + kc, gr, gcs))
+    for _, _, gr, gcs in sorted(cands):
+        ap = plan_array(kit, R, design, arr, geoms, overrides, bus_side, taps=(gr, gcs))
+        if not latchup_problems(kit, ap):
+            return ap
+    raise LayoutError(f"{arr.name}: no mirror-symmetric set of tap rows/columns keeps every "
+                      f"Activ within the latch-up distance; " + "; ".join(latchup_problems(kit, bare)))
+
+
 def _stack(plans: list, gap: int) -> int:
     """Stack array plans upwards from y=0 (PMOS above NMOS); return the column height."""
     y = 0
@@ -554,12 +720,14 @@ def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
     R = Rules.of(kit)
     overrides = overrides or {}
     arrays = placement.arrays
-    cols = assign_columns(kit, R, design, arrays, geoms, overrides)
+    taps = {g: plan_array(kit, R, design, a, geoms, overrides, "R").tap_gaps
+            for g, a in arrays.items()}
+    cols = assign_columns(kit, R, design, arrays, geoms, overrides, taps)
     plans = {}
     for side in ("L", "R"):
         for g in cols[side]:
             plans[g] = plan_array(kit, R, design, arrays[g], geoms, overrides,
-                                  bus_side="R" if side == "L" else "L")
+                                  bus_side="R" if side == "L" else "L", taps=taps[g])
     # nets per bus
     bus_nets = {s: [] for s in "LR"}
     for side in "LR":
@@ -579,23 +747,23 @@ def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
     if missing:
         raise LayoutError(f"{design.cell}: pins {missing} connect to no device")
     shared = [n for n in bus_nets["L"] if n in bus_nets["R"]]
-    # vertical placement: strap channel at the bottom, then the columns
-    chan_h = (len(shared) + 1) * R.track_pitch if shared else 0
-    col_h = {s: _stack([plans[g] for g in cols[s]], R.array_gap) for s in "LR"}
-    y_base = chan_h + (R.array_gap if shared else 0)
+    # vertical placement: the columns from y = 0 (the straps run over them in Metal4)
+    for s in "LR":
+        _stack([plans[g] for g in cols[s]], R.array_gap)
+    y_base = 0
     wL = max((plans[g].width for g in cols["L"]), default=0)
     # left column: right-aligned to the bus
     for g in cols["L"]:
         ap = plans[g]
         ap.move(wL - ap.width, y_base)
-    xL0 = wL + R.array_gap // 2
+    # the buses lie over the arrays' inner sides (Metal3 crosses the arrays' Metal1/Metal2
+    # freely; a Via2 lands only on a track of the trunk's own net)
+    xRA = wL + R.array_gap
     trunk_x = {}
     for i, n in enumerate(bus_nets["L"]):
-        trunk_x[("L", n)] = xL0 + R.trunk_w // 2 + i * R.trunk_pitch
-    xR0 = xL0 + len(bus_nets["L"]) * R.trunk_pitch + R.trunk_pitch
+        trunk_x[("L", n)] = wL - R.trunk_pitch - R.trunk_w // 2 - i * R.trunk_pitch
     for i, n in enumerate(bus_nets["R"]):
-        trunk_x[("R", n)] = xR0 + R.trunk_w // 2 + i * R.trunk_pitch
-    xRA = xR0 + len(bus_nets["R"]) * R.trunk_pitch + R.array_gap // 2
+        trunk_x[("R", n)] = xRA + R.trunk_pitch + R.trunk_w // 2 + i * R.trunk_pitch
     for g in cols["R"]:
         plans[g].move(xRA, y_base)
     # tracks to trunks
@@ -611,16 +779,17 @@ def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
                     t.x0 = min(t.x0, x - half - end)
                 vias.append(Via("via2", x, t.y, t.net))
                 spans.setdefault((side, t.net), []).append(t.y)
+    # nets in both buses: Metal4 straps across the arrays' lower edge (over Metal3 only)
     straps = []
     for i, n in enumerate(shared):
-        y = R.track_pitch // 2 + i * R.track_pitch + R.track_pitch // 2
+        y = y_base + R.track_pitch + i * R.track_pitch
         xl, xr = trunk_x[("L", n)], trunk_x[("R", n)]
-        straps.append(Track(n, y, xl - half - end, xr + half + end, "", -1, "strap"))
+        straps.append(Track(n, y, xl - half - end, xr + half + end, "", -1, "strap", "m4"))
         for s, x in (("L", xl), ("R", xr)):
-            vias.append(Via("via2", x, y, n))
+            vias.append(Via("via3", x, y, n))
             spans[(s, n)].append(y)
     top = max(a.box[3] for a in plans.values())
-    labels = []
+    labels, net_labels = [], []
     trunks = {}
     for (side, n), ys in spans.items():
         x = trunk_x[(side, n)]
@@ -628,11 +797,15 @@ def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
         if n in pins and not any(lbl[0] == n for lbl in labels):
             y1 = top                                    # pins run to the top edge
             labels.append((n, (x - R.trunk_w // 2, top - 500, x + R.trunk_w // 2, top)))
+        elif n not in pins and not any(lbl[0] == n for lbl in net_labels):
+            ym = (y0 + y1) // 2                         # internal nets keep their names
+            net_labels.append((n, (x - R.trunk_w // 2, ym - 100, x + R.trunk_w // 2, ym + 100)))
         trunks[(side, n)] = (x, y0, y1)
     bbox = union([a.box for a in plans.values()]
                  + [(x - R.trunk_w // 2, y0, x + R.trunk_w // 2, y1) for x, y0, y1 in trunks.values()]
                  + [(t.x0, t.y - R.track_w // 2, t.x1, t.y + R.track_w // 2) for t in straps])
-    return LayoutPlan(design.cell, plans, trunks, straps, vias, labels, bbox, geoms)
+    return LayoutPlan(design.cell, plans, trunks, straps, vias, labels, bbox, geoms,
+                      net_labels=net_labels)
 
 
 def _nets(ap: ArrayPlan) -> set:
@@ -640,11 +813,13 @@ def _nets(ap: ArrayPlan) -> set:
 
 
 def assign_columns(kit: Kit, R: Rules, design: Design, arrays: dict, geoms: dict,
-                   overrides: dict) -> dict:
+                   overrides: dict, taps: dict | None = None) -> dict:
     """{"L": [groups], "R": [groups]} giving the smallest bounding box: every split of the
     arrays over the two columns is tried (up to 12 arrays; beyond that, tallest first into
-    the shorter column). Width = both columns + both buses; height = the taller column."""
-    trial = {g: plan_array(kit, R, design, a, geoms, overrides, "R") for g, a in arrays.items()}
+    the shorter column). Width = both columns (each bus lies over its column, or sticks out
+    where it is wider) and the gap; height = the taller column."""
+    trial = {g: plan_array(kit, R, design, a, geoms, overrides, "R",
+                           taps=(taps or {}).get(g)) for g, a in arrays.items()}
     names = sorted(trial)
 
     def cost(left):
@@ -653,9 +828,10 @@ def assign_columns(kit: Kit, R: Rules, design: Design, arrays: dict, geoms: dict
         for s in "LR":
             if not cols[s]:
                 continue
-            w += max(trial[g].width for g in cols[s])
-            w += len(set().union(*(_nets(trial[g]) for g in cols[s]))) * R.trunk_pitch
+            band = (len(set().union(*(_nets(trial[g]) for g in cols[s]))) + 1) * R.trunk_pitch
+            w += max(band, max(trial[g].width for g in cols[s]))
             h = max(h, sum(trial[g].height for g in cols[s]) + R.array_gap * (len(cols[s]) - 1))
+        w += R.array_gap
         return w * h, cols
 
     if len(names) <= 12:
@@ -681,9 +857,10 @@ def apply_fault(kit: Kit, plan: LayoutPlan, fault: str, design: Design) -> None:
     if fault == "spacing":
         for lf in real:
             right = lf.stripes()[-1][0]
-            nb = [o for o in plan.arrays[lf.group].leaves if o.row == lf.row and o.col == lf.col + 1]
-            if not nb:
-                continue
+            ap = plan.arrays[lf.group]
+            nb = [o for o in ap.leaves if o.row == lf.row and o.col == lf.col + 1]
+            if not nb or any(o == "v" and right[2] < c < nb[0].activ[0] for o, c, _, _ in ap.taps):
+                continue                     # no neighbour, or a tap column in between
             left = nb[0].stripes()[0][0]
             y = (max(right[1], left[1]) + min(right[3], left[3])) // 2
             # between two S/D tracks so no via sits beside the spur
@@ -742,6 +919,15 @@ def apply_fault(kit: Kit, plan: LayoutPlan, fault: str, design: Design) -> None:
         ap.leaves.remove(gone)
         plan.notes.append(f"no_dummy: dummy leaf {gone.name} of {first} left out")
         return
+    if fault == "no_taps":
+        gone = [(g, len(ap.taps)) for g, ap in sorted(plan.arrays.items()) if ap.taps]
+        if not gone:
+            raise LayoutError("fault no_taps: no array has tap rows or columns")
+        for g, _ in gone:
+            plan.arrays[g].taps = []
+        plan.notes.append("no_taps: " + ", ".join(f"{n} tap line(s) of {g}" for g, n in gone)
+                          + " left out")
+        return
     if fault == "no_pin":
         pin = design.pins[-1]
         plan.labels = [lb for lb in plan.labels if lb[0] != pin]
@@ -764,7 +950,8 @@ def width_override(design: Design) -> tuple:
 
 
 # ------------------------------------------------------------------ Tcl
-_PAINT = {"m1": "m1", "m2": "m2", "m3": "m3", "via1": "via1", "via2": "via2"}
+_PAINT = {"m1": "m1", "m2": "m2", "m3": "m3", "m4": "m4", "via1": "via1", "via2": "via2",
+          "via3": "via3"}
 
 
 def write_tcl(kit: Kit, plan: LayoutPlan, path: Path) -> Path:
@@ -796,13 +983,15 @@ def write_tcl(kit: Kit, plan: LayoutPlan, path: Path) -> Path:
     for ap in plan.arrays.values():
         if ap.ring is not None:
             L += [box(ap.ring), f"{mt.ns}::{mt.ring_proc[ap.kind]}"]
+        if ap.taps:
+            L += ["tech unlock *"] + tap_tcl(kit, ap, box) + ["tech revert"]
         hints.append(ap.tgo)
         for r, _ in ap.m1:
             L += [box(r), "paint m1"]
     half = R.via // 2
     tw = R.track_w // 2
     for t in plan.all_tracks():
-        L += [box((t.x0, t.y - tw, t.x1, t.y + tw)), "paint m2"]
+        L += [box((t.x0, t.y - tw, t.x1, t.y + tw)), f"paint {_PAINT[t.layer]}"]
     for (side, n), (x, y0, y1) in sorted(plan.trunks.items()):
         L += [box((x - R.trunk_w // 2, y0, x + R.trunk_w // 2, y1)), "paint m3"]
     for v in [v for ap in plan.arrays.values() for v in ap.vias] + plan.vias:
@@ -811,9 +1000,36 @@ def write_tcl(kit: Kit, plan: LayoutPlan, path: Path) -> Path:
         L += [box(r), f"label {n} c m3", "port make"]
     hint = " ".join(f"{um(r[0])} {um(r[1])} {um(r[2])} {um(r[3])}" for r in hints)
     L += [f'property MASKHINTS_{mt.tgo_hint} "{hint}"', "select top cell",
-          "writeall force", f"gds write {plan.cell}.gds", 'puts "LITHE-DONE"', "quit -noprompt"]
+          f"gds write {plan.cell}.gds"]
+    # internal-net names go into the .mag views only (Magic's extraction keeps them); in
+    # the GDS the KLayout LVS deck would turn every labelled top-level net into a pin
+    for n, r in plan.net_labels:                 # names only, not ports
+        L += [box(r), f"label {n} c m3"]
+    L += ["writeall force", 'puts "LITHE-DONE"', "quit -noprompt"]
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+def tap_tcl(kit: Kit, ap: ArrayPlan, box) -> list:
+    """Tcl painting the array's tap rows/columns the way the kit's ring proc paints one
+    ring side: Metal1 and a contact strip on the centreline, diffusion +- the ring half
+    width. Contact strips stop ``tap_cont_clear`` short of every crossing tie (ring sides
+    and other taps) so the contact cuts of the two never come closer than Cnt.b."""
+    mt = magic_tech(kit)
+    ctype, dtype = mt.tap_types[ap.kind]
+    h, m, c, clr = mt.ring_half, mt.tap_m1_half, mt.tap_cont_half, mt.tap_cont_clear
+    out = []
+    for o, pos, a, b in ap.taps:          # a, b: the ring sides' centrelines
+        cuts = sorted({a, b} | {t[1] for t in ap.taps if t[0] != o and a < t[1] < b})
+        segs = [(p + clr, q - clr) for p, q in zip(cuts, cuts[1:]) if q - p > 2 * clr + 2 * c]
+
+        def rect(u0, u1, half):
+            return (u0, pos - half, u1, pos + half) if o == "h" else (pos - half, u0, pos + half, u1)
+
+        out += [box(rect(a - m, b + m, m)), "paint m1"]
+        out += [x for u0, u1 in segs for x in (box(rect(u0, u1, c)), f"paint {ctype}")]
+        out += [box(rect(a - h, b + h, h)), f"paint {dtype}"]
+    return out
 
 
 # ------------------------------------------------------------------ top level
@@ -846,6 +1062,11 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
     placement = place_design(design)
+    for d in placement.dummies:             # the lean ring's sizes must be drawable
+        lim = kit.devices[d.kind]
+        if not (lim.w_finger_min <= d.w <= lim.w_finger_max and d.l >= lim.l_min):
+            raise LayoutError(f"dummy {d.name}: w={d.w:g} l={d.l:g} um outside the kit's "
+                              f"{lim.model} limits")
     overrides, notes = {}, []
     if fault == "width":
         overrides, note = width_override(design)
@@ -855,6 +1076,9 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
     specs |= set(overrides.values())
     geoms = characterize(kit, specs, out / "leaves")
     plan = plan_layout(kit, design, placement, geoms, overrides)
+    lu = latchup_problems(kit, plan)
+    if lu:                                  # the planner guarantees this; a bug if not
+        raise LayoutError("latch-up: " + "; ".join(lu))
     if fault:
         apply_fault(kit, plan, fault, design)
     plan.notes = notes + plan.notes
@@ -884,6 +1108,8 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
         "width_um": views.width_um, "height_um": views.height_um, "fault": fault,
         "notes": plan.notes, "arrays": {
             g: {"rows": a.arr.rows, "cols": a.arr.cols, "pitch_um": [a.px / 1000, a.py / 1000],
+                "tap_gaps": {"rows": list(a.tap_gaps[0]), "cols": list(a.tap_gaps[1])},
+                "tie_distance_um": round(latchup_worst(kit, a)[0] / 1000, 2),
                 "pattern": a.arr.pattern().splitlines(), "box_um": [v / 1000 for v in a.box]}
             for g, a in plan.arrays.items()}}, indent=1))
     return views
@@ -924,6 +1150,7 @@ def main(argv=None) -> int:
         return 1
     print(f"layout {v.cell}: {v.width_um:.2f} x {v.height_um:.2f} um = {v.area_um2:.1f} um2, "
           f"{len(v.placement.leaves)} leaves ({len(v.placement.dummies)} dummies), "
+          f"{sum(len(ap.taps) for ap in v.plan.arrays.values())} tap lines, "
           f"{time.time() - t0:.1f} s -> {v.gds_path}" + (f"; fault: {'; '.join(v.fault_notes)}" if a.fault else ""))
     return 0
 

@@ -14,6 +14,31 @@ drain, gate and source on the supply rail of their kind (NMOS ``supply.neg``, PM
 ``supply.pos``) and body on the group's body net, so ``render_cell(design, style,
 placement.dummies)`` lists them.
 
+Dummy sizes (lean ring, :func:`dummy_for`). A dummy only has to give the outermost matched
+leaves the neighbourhood an inner leaf has; it does not have to be a whole leaf:
+
+- left/right ring columns: ONE finger of the template's ``w`` and ``l``. Along the channel
+  length the edge finger of an outer leaf then sees what an inner one sees, a gate of the
+  same length behind a source/drain of the same width, on an Activ at the same gap (the
+  generator places that finger at the inter-leaf Activ gap). Further fingers would sit
+  beyond the reach of those proximity effects (poly etch loading, STI stress on the near
+  diffusion edge) and only cost width.
+- top/bottom ring rows: the template's finger count and ``l`` at a reduced width
+  ``min(w, EDGE_ROW_W)``. Along the width the outer row sees poly line-ends at the same
+  pitch and a facing Activ edge at the same distance as between two inner rows (the
+  generator aligns the dummy's facing Activ edge where a full leaf's would be); the far
+  part of a full-width dummy would only cost height.
+- corners: one finger at the reduced width.
+- fill dummies inside the core stay whole template leaves (they take a leaf's place).
+
+The template is the group's most numerous device. All dummy gates, sources and drains are
+tied to the rail: "a dummy on every open side, dummy gates tied off".
+
+Latch-up taps (rows/columns of substrate or well ties inside an array) are a physical
+decision taken by the layout generator, always between whole leaf rows/columns and
+mirror-symmetric (:func:`symmetric_gaps`), so neither the grid-unit nor the physical
+centroid moves; :func:`farthest_from_taps` measures the tie distance they guarantee.
+
 Grid coordinates: ``row`` counts up from the bottom dummy row (row 0), ``col`` from the
 left dummy column (col 0). Positions ``x, y`` are cell centres in um, ``col * pitch_x`` and
 ``row * pitch_y`` from the centre of the lower-left (dummy) cell.
@@ -33,6 +58,7 @@ class TilerError(ValueError):
 
 
 DUMMY = "~dummy"          # grid marker of a dummy cell (not a legal device name)
+EDGE_ROW_W = 1.0          # um per finger: width of the top/bottom ring-row dummies (at most w)
 
 
 @dataclass(frozen=True)
@@ -129,12 +155,13 @@ def _shape_candidates(n: int):
 
 
 def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
-                 ring: int = 1) -> tuple:
+                 ring: int = 1, edge: tuple | None = None) -> tuple:
     """Pick (rows, cols, fill) for a group with unit ``counts`` {device: n}.
 
     Minimises the ring-included area (um^2 with the given pitches) times an aspect
-    penalty, plus a penalty per fill dummy. Raises TilerError when no shape can be
-    centred (two or more devices with an odd count)."""
+    penalty, plus a penalty per fill dummy. ``edge`` = (width of a ring column, height of
+    a ring row) in um, default one pitch each (whole-leaf dummies). Raises TilerError when
+    no shape can be centred (two or more devices with an odd count)."""
     odd = [d for d, n in counts.items() if n % 2]
     if len(odd) > 1:
         raise TilerError("cannot be centred: " + ", ".join(f"{d} has {counts[d]} units" for d in odd)
@@ -146,8 +173,9 @@ def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
     for rows, cols, fill in _shape_candidates(n):
         if fill % 2 and odd:
             continue                       # dummy fill and a device would both need the centre
-        w = (cols + 2 * ring) * pitch_x
-        h = (rows + 2 * ring) * pitch_y
+        ex, ey = edge if edge is not None else (pitch_x, pitch_y)
+        w = cols * pitch_x + 2 * ring * ex
+        h = rows * pitch_y + 2 * ring * ey
         aspect = max(w / h, h / w)
         cost = w * h * (1.0 + 0.1 * (aspect - 1.0)) * (1.0 + 0.15 * fill)
         key = (round(cost, 9), fill, rows)
@@ -208,12 +236,27 @@ def estimate_pitch(dev: Dev) -> tuple:
     return (dev.nf * (dev.l + 0.9) + 0.5, dev.w + 3.0)
 
 
+def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int, ring: bool) -> Dev:
+    """Size of the dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
+    included): one finger in the left/right ring columns, width ``min(w, EDGE_ROW_W)`` um
+    in the top/bottom ring rows, the whole template leaf elsewhere (core fill). Name and
+    nets are set by the caller."""
+    if not ring:
+        return template
+    side = col in (0, cols - 1)
+    end = row in (0, rows - 1)
+    nf = 1 if side else template.nf
+    w = min(template.w, EDGE_ROW_W) if end else template.w
+    return replace(template, nf=nf, w=w)
+
+
 def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
                ring: bool = True) -> GroupArray:
     """Tile one matched group ``devs`` (Dev list, one kind) as a common-centroid array.
 
     ``supply`` is the design's {pos, neg} rails; ``pitch`` (um) defaults to the largest
-    estimated leaf. Dummies take the size of the group's most numerous device."""
+    estimated leaf. Dummies take the size of the group's most numerous device, trimmed in
+    the ring as :func:`dummy_for` says."""
     if not devs:
         raise TilerError(f"group {name}: no devices")
     kinds = {d.kind for d in devs}
@@ -228,18 +271,21 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
     if kind == "nmos" and body != supply["neg"]:
         raise TilerError(f"group {name}: NMOS body {body} must be the substrate rail {supply['neg']}")
     counts = {d.name: d.units for d in devs}
+    template = max(devs, key=lambda d: (d.units, -devs.index(d)))
     if pitch is None:
         est = [estimate_pitch(d) for d in devs]
         pitch = (max(p[0] for p in est), max(p[1] for p in est))
+    edge = (estimate_pitch(replace(template, nf=1))[0],
+            estimate_pitch(replace(template, w=min(template.w, EDGE_ROW_W)))[1])
     try:
-        rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], ring=1 if ring else 0)
+        rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], ring=1 if ring else 0,
+                                        edge=edge)
         core_counts = dict(counts)
         if fill:
             core_counts[DUMMY] = fill
         core = assign(core_counts, rows, cols)
     except TilerError as e:
         raise TilerError(f"group {name}: {e}") from None
-    template = max(devs, key=lambda d: (d.units, -devs.index(d)))
     k = 1 if ring else 0
     R, C = rows + 2 * k, cols + 2 * k
     grid = [[DUMMY] * C for _ in range(R)]
@@ -253,8 +299,8 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
         for c in range(C):
             d = grid[r][c]
             if d == DUMMY:
-                dv = replace(template, name=f"dum_{name}_{len(dummies)}", d=rail, g=rail, s=rail,
-                             b=body, units=1, dummy=True)
+                dv = replace(dummy_for(template, r, c, R, C, ring), name=f"dum_{name}_{len(dummies)}",
+                             d=rail, g=rail, s=rail, b=body, units=1, dummy=True)
                 dummies.append(dv)
                 grid[r][c] = dv.name
                 leaves.append(Leaf(dv.name, 0, r, c, round(c * px, 6), round(r * py, 6), True))
@@ -284,3 +330,56 @@ def place_design(design: Design, pitches: dict | None = None, ring: bool = True)
     for g, devs in groups_of(design).items():
         pl.arrays[g] = tile_group(g, devs, design.supply, (pitches or {}).get(g), ring)
     return pl
+
+
+# ------------------------------------------------------------------ latch-up taps
+def symmetric_gaps(n: int, k: int):
+    """``k`` tap positions among the ``n - 1`` gaps of ``n`` core rows (or columns), as a
+    sorted tuple of gap indices (gap ``g`` lies between core rows ``g - 1`` and ``g``),
+    mirror-symmetric (``g`` with ``n - g``) and as evenly spread as the grid allows.
+    ``None`` when no such set exists (odd ``k`` with odd ``n``, or ``k > n - 1``).
+
+    Whole rows/columns of taps at mirrored gaps keep every device's centroid (grid units
+    are unchanged; physically the array stays point-symmetric)."""
+    if k < 0:
+        raise ValueError("negative tap count")
+    if k == 0:
+        return ()
+    if k > n - 1 or (k % 2 and n % 2):
+        return None
+    gaps = set()
+    for i in range(1, k // 2 + 1):
+        g = math.floor(i * n / (k + 1) + 0.5)
+        gaps |= {g, n - g}
+    if k % 2:
+        gaps.add(n // 2)
+    if len(gaps) != k or not all(1 <= g <= n - 1 for g in gaps):
+        return None
+    return tuple(sorted(gaps))
+
+
+def farthest_from_taps(activs, taps, step: float = 0.25) -> tuple:
+    """(distance, index): the largest distance (same unit as the rectangles) from any
+    sampled point of the rectangles ``activs`` [(x0, y0, x1, y1)] to the nearest of the
+    rectangles ``taps``, and the index of the Activ holding that point.
+
+    Points are sampled on a grid of pitch at most ``step`` (corners and edges included),
+    so the true maximum exceeds the result by at most ``step / sqrt(2)``."""
+    import numpy as np
+    if not activs:
+        return 0.0, -1
+    if not taps:
+        return math.inf, 0
+    t = np.asarray(taps, dtype=float)
+    worst, where = -1.0, -1
+    for i, (x0, y0, x1, y1) in enumerate(activs):
+        nx = max(2, int(math.ceil((x1 - x0) / step)) + 1)
+        ny = max(2, int(math.ceil((y1 - y0) / step)) + 1)
+        X, Y = np.meshgrid(np.linspace(x0, x1, nx), np.linspace(y0, y1, ny))
+        px, py = X.ravel()[:, None], Y.ravel()[:, None]
+        dx = np.maximum(np.maximum(t[None, :, 0] - px, px - t[None, :, 2]), 0.0)
+        dy = np.maximum(np.maximum(t[None, :, 1] - py, py - t[None, :, 3]), 0.0)
+        d = float(np.sqrt(dx * dx + dy * dy).min(axis=1).max())
+        if d > worst:
+            worst, where = d, i
+    return worst, where

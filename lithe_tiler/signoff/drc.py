@@ -98,11 +98,14 @@ def read_lyrdb(path: Path) -> tuple:
     return names, counts
 
 
-def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1) -> DrcResult:
+def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1,
+            threads: int = 1) -> DrcResult:
     """Run the kit's DRC deck on ``gds`` in ``run_dir`` (made empty first).
 
     ``mp`` = 1 runs the deck as three KLayout processes (main tables, antenna, maximal),
-    the fastest on a small block; larger ``mp`` splits tables over processes."""
+    the fastest on a small block; larger ``mp`` splits tables over processes.
+    ``threads``: KLayout threads per process (the deck's ``--density_thr``, which its
+    tiled runs use too; the deck's own default is every core of the machine)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise DrcError(f"no layout file {gds}")
@@ -115,7 +118,7 @@ def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1) -> 
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [py, str(script), f"--path={gds}", f"--run_dir={run_dir}", f"--mp={int(mp)}",
-           "--no_density", "--antenna"]
+           f"--density_thr={max(1, int(threads))}", "--no_density", "--antenna"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     t0 = time.time()
@@ -155,11 +158,13 @@ def main(argv=None) -> int:
     ap.add_argument("gds")
     ap.add_argument("--run-dir", default=None, help="default: <gds folder>/drc")
     ap.add_argument("--mp", type=int, default=1)
+    ap.add_argument("--threads", type=int, default=1, help="KLayout threads per deck process")
     a = ap.parse_args(argv)
     try:
         kit = load_kit()
         gds = Path(a.gds)
-        res = run_drc(kit, gds, Path(a.run_dir) if a.run_dir else gds.parent / "drc", mp=a.mp)
+        res = run_drc(kit, gds, Path(a.run_dir) if a.run_dir else gds.parent / "drc", mp=a.mp,
+                      threads=a.threads)
     except (NoKit, DrcError) as e:
         print(f"DRC ERROR: {e}")
         return 2

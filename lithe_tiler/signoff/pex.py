@@ -628,7 +628,7 @@ def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005
             probs.append(f"{tag}: summed W {sum(h):.4g} um, schematic {sum(w):.4g} um")
         for a, b_ in zip(w, h):
             if abs(a - b_) > half:
-                probs.append(f"{tag}: device W {b_:.4g} um, drawn {a:.4g} um")
+                probs.append(f"{tag}: device W {b_:.6g} um, drawn {a:.6g} um")
                 break
     supplies = set(design.supply.values())
     nets = {n for dev in leaves for n in (dev.d, dev.g, dev.s, dev.b)} | set(design.pins)
