@@ -262,6 +262,23 @@ def failures(spec: S.Spec, run: SignoffRun | None) -> list[str]:
     return out
 
 
+def prepost_lines(run: SignoffRun, row: str = "gm_variation") -> list[str]:
+    """One line per post-layout point: the row's figure before and after extraction."""
+    sch = {_pkey(m.point): m.value for m in run.measurements
+           if m.row == row and m.view == "schematic"}
+    out = []
+    for m in run.measurements:
+        if m.row == row and m.view == "extracted" and _pkey(m.point) in sch:
+            pre = sch[_pkey(m.point)]
+            out.append(f"INFO {row} pre/post layout at {S.point_label(m.point)}: "
+                       f"{pre:.3f} -> {m.value:.3f} ({m.value - pre:+.3f})")
+    return out
+
+
+def _pkey(p: dict) -> tuple:
+    return (p.get("mos"), round(float(p.get("vdd", 0)), 3), round(float(p.get("temp", 0)), 1))
+
+
 def summary(spec: S.Spec, run: SignoffRun | None) -> str:
     """The spec table, the gates, and the UNMET list, as CI prints them."""
     vs = verdicts(spec, run)
@@ -271,6 +288,7 @@ def summary(spec: S.Spec, run: SignoffRun | None) -> str:
             lines.append(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
         if "area_um2" in run.info:
             lines.append(f"INFO area of {run.cell}: {run.info['area_um2']:.0f} um2")
+        lines += prepost_lines(run)
         lines.append("")
     lines.append(S.format_unmet(vs))
     return "\n".join(lines)

@@ -23,6 +23,15 @@ and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Python packages are pin
 `requirements.txt` (`make setup`). `PDK` is set to `ihp-sg13g2` by the Makefile and CI.
 A missing or unknown kit stops every command with `nokit: <name>`.
 
+ngspice runs in batch through a plain `subprocess` call, one process and one thread per
+run, each in its own folder: spicelib (named in the brief's stack) is not used, because
+its runner keeps one working folder for all runs (ngspice reads the kit's `.spiceinit`
+from the working folder), passes no environment (`PDK` must be set per run), expects a
+raw file that the control-script benches do not write, and limits runs by seconds
+(`lithe_tiler/sim.py` says more). scipy is not needed either. klayout-pex, the
+independent cross-check of the extracted capacitance, installs into its own Python 3.12
+venv under `build/` (`make setup`).
+
 ## Layout of the repository
 | path | what |
 |---|---|
