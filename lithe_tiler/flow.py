@@ -174,10 +174,45 @@ def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict]:
                       {"violations": dict(drc.violations)}))
     lvs = run_lvs(kit, views.gds_path, views.cdl_path, out / "lvs", design.cell)
     gates.append(Gate("lvs", bool(lvs.match), f"KLayout LVS: {lvs.verdict_line}", {}))
+    info["lvs_extracted"] = str(lvs.extracted) if lvs.extracted else None
     chk = check_layout(kit, views.gds_path, design)
     gates.append(Gate("layout_check", not chk, "guard rings present and closed"
                       + (f": {'; '.join(chk)}" if chk else ""), {"problems": list(chk)}))
     return gates, info, views
+
+
+def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_curves: list,
+                  workers: int):
+    """The same gm bench on KLayout's LVS-extracted netlist (devices only, fingers merged)
+    at the post-layout points; its gm_tot must follow the schematic's within the spec's
+    ``benches.gm.lvs_view_tol`` at every Vcm. KLayout merges each device's fingers into
+    one wide finger, so the model's per-finger width effects differ a little (about 2 %
+    at ss, -40 C); a device lost or on the wrong net differs far more."""
+    tol = float(spec.benches["gm"]["lvs_view_tol"])
+    from .signoff.lvsnet import write_view
+    models = {d.model for d in design.devices.values()}
+    net = write_view(extracted, cell_dir(design.cell) / "lvs_view" / f"{design.cell}.lvs.sp", models)
+    ms, gates, cfgs, res = gm_step(kit, spec, net, "lvs", spec.points("postlayout"),
+                                   cell_dir(design.cell) / "gm_lvs", workers)
+    worst, where = 0.0, ""
+    for r in res:
+        c = next(c for c in sch_curves if c["view"] == "schematic" and c["mos"] == r.corner
+                 and round(c["vdd"], 3) == round(r.vdd, 3) and round(c["temp"], 1) == round(r.temp, 1))
+        dev = lvs_view_deviation(c["gm_uS"], [1e6 * float(x) for x in r.gm_tot])
+        if dev > worst:
+            worst, where = dev, S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp})
+    ok = worst <= tol and all(g.ok for g in gates)
+    g = Gate("lvs_view_gm", ok, f"gm_tot of the LVS-extracted netlist within {100 * worst:.2f} % "
+             f"of the schematic at every Vcm ({where}; limit {100 * tol:.0f} %)",
+             {"worst": worst})
+    return g, ms, cfgs, res
+
+
+def lvs_view_deviation(sch_uS, lvs_uS) -> float:
+    """Largest |lvs - sch| / sch over a gm_tot curve (fraction)."""
+    if len(sch_uS) != len(lvs_uS) or not len(sch_uS):
+        raise ValueError("gm curves of different length")
+    return max(abs(b - a) / abs(a) for a, b in zip(sch_uS, lvs_uS))
 
 
 def pex_step(kit: Kit, design: Design, dummies, workers: int):
@@ -230,6 +265,14 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
         run.info.update(info)
         log(f"[{cell}] layout {info['area_um2']:.0f} um2; " + "; ".join(g.detail for g in gates))
         save(run)
+        if run.info.get("lvs_extracted"):
+            g, ms, cfgs, res = lvs_view_step(kit, spec, design, Path(run.info["lvs_extracted"]),
+                                             run.info["curves"], workers)
+            run.gates.append(g)
+            run.measurements += ms
+            run.config["gm"] += cfgs
+            run.info["curves"] += _curves(res, "lvs")
+            log(f"[{cell}] {g.detail}")
         g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
         run.gates.append(g)
         log(f"[{cell}] {g.detail}")
@@ -263,15 +306,21 @@ def failures(spec: S.Spec, run: SignoffRun | None) -> list[str]:
 
 
 def prepost_lines(run: SignoffRun, row: str = "gm_variation") -> list[str]:
-    """One line per post-layout point: the row's figure before and after extraction."""
-    sch = {_pkey(m.point): m.value for m in run.measurements
-           if m.row == row and m.view == "schematic"}
-    out = []
+    """One line per post-layout point: the row's figure on the schematic, the
+    LVS-extracted devices and the parasitic netlist."""
+    by_view: dict = {}
     for m in run.measurements:
-        if m.row == row and m.view == "extracted" and _pkey(m.point) in sch:
-            pre = sch[_pkey(m.point)]
-            out.append(f"INFO {row} pre/post layout at {S.point_label(m.point)}: "
-                       f"{pre:.3f} -> {m.value:.3f} ({m.value - pre:+.3f})")
+        if m.row == row:
+            by_view.setdefault(m.view, {})[_pkey(m.point)] = m
+    out = []
+    for key, m in by_view.get("extracted", {}).items():
+        pre = by_view.get("schematic", {}).get(key)
+        lvs = by_view.get("lvs", {}).get(key)
+        if pre is None:
+            continue
+        mid = f" lvs {lvs.value:.3f}," if lvs else ""
+        out.append(f"INFO {row} pre/post layout at {S.point_label(m.point)}: schematic "
+                   f"{pre.value:.3f},{mid} extracted {m.value:.3f} ({m.value - pre.value:+.3f})")
     return out
 
 

@@ -72,7 +72,10 @@ def facts(kit: Kit, spec: S.Spec, cell: str) -> dict:
     ms = [m for m in run.measurements if m.row == "gm_variation"]
     sch = {(m.point["mos"], m.point["vdd"], m.point["temp"]): m.value for m in ms if m.view == "schematic"}
     ext = [m for m in ms if m.view == "extracted"]
-    prepost = [{"point": S.point_label(m.point), "pre": sch.get((m.point["mos"], m.point["vdd"], m.point["temp"])),
+    lvs = {(m.point["mos"], m.point["vdd"], m.point["temp"]): m.value for m in ms if m.view == "lvs"}
+    prepost = [{"point": S.point_label(m.point),
+                "pre": sch.get((m.point["mos"], m.point["vdd"], m.point["temp"])),
+                "lvs": lvs.get((m.point["mos"], m.point["vdd"], m.point["temp"])),
                 "post": m.value} for m in ext]
     worst_sch = max(sch.values()) if sch else None
     worst_ext = max((m.value for m in ext), default=None)

@@ -82,8 +82,9 @@ class Spec:
                 for m, v, t in product(cs["mos"], cs["vdd"], cs["temp"])]
 
     def view_points(self, row: Row, view: str) -> list[dict]:
-        """Points a row must be measured at in one view (extracted uses ``postlayout``)."""
-        if view == "extracted":
+        """Points a row must be measured at in one view: the layout views (``lvs``, the
+        LVS-extracted devices; ``extracted``, with parasitics) use ``postlayout``."""
+        if view in ("lvs", "extracted"):
             return self.points("postlayout")
         return self.points(row.corners)
 

@@ -11,12 +11,13 @@ def test_gm_row_met_before_and_after_layout(spec, signoff_run):
     v = {x.row.id: x for x in S.check(spec, signoff_run.measurements)}["gm_variation"]
     assert v.status == "met", (v.failing, v.missing[:5])
     views = {m.view for m in signoff_run.measurements if m.row == "gm_variation"}
-    assert views == {"schematic", "extracted"}
+    assert views == {"schematic", "lvs", "extracted"}
     assert v.worst <= spec.rows["gm_variation"].limit
 
 
 @pytest.mark.parametrize("gate", ["one_pair_schematic", "one_pair_extracted", "gm_ac_vs_dc",
-                                  "mc_yield_gm_variation", "drc", "lvs", "layout_check", "pex"])
+                                  "mc_yield_gm_variation", "drc", "lvs", "layout_check", "pex",
+                                  "lvs_view_gm", "one_pair_lvs"])
 def test_gate_passes(signoff_run, gate):
     g = {g.name: g for g in signoff_run.gates}
     assert gate in g, f"gate {gate} did not run"
@@ -35,13 +36,14 @@ def test_benches_ran_the_spec_corners(spec, signoff_run):
     got = {(c["view"], c["section"], round(c["vdd"], 3), round(c["temp"], 2)) for c in ran}
     want = {("schematic", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
             for p in spec.points("pvt30")}
-    want |= {("extracted", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
-             for p in spec.points("postlayout")}
+    for view in ("lvs", "extracted"):
+        want |= {(view, f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
+                 for p in spec.points("postlayout")}
     assert got == want
     assert len(ran) == len(want)
     assert {c["lib"] for c in ran} == {"cornerMOShv.lib"}
     assert {round(c["step"], 4) for c in ran} == {spec.benches["gm"]["vcm_step"]}
-    rc = {c.get("rc") for c in ran if c["view"] == "extracted"}
+    rc = {c.get("rc") for c in ran if c["view"] in ("lvs", "extracted")}
     assert rc == {p["rc"] for p in spec.points("postlayout")}
 
 

@@ -56,7 +56,8 @@ def test_worst_is_min_for_min_rows_and_max_for_max_rows(spec):
     v = {x.row.id: x for x in S.check(spec, ms)}["ugbw"]
     assert v.worst == 6.0 and v.margin == pytest.approx(1.0)
     row = spec.rows["gm_variation"]
-    ms = _all_points(spec, row, 5.0) + _all_points(spec, row, 5.0, "extracted")
+    ms = _all_points(spec, row, 5.0) + _all_points(spec, row, 5.0, "extracted") + \
+        _all_points(spec, row, 5.0, "lvs")
     ms[3].value = 2.0
     ms[4].value = 11.0
     v = {x.row.id: x for x in S.check(spec, ms)}["gm_variation"]
@@ -65,12 +66,13 @@ def test_worst_is_min_for_min_rows_and_max_for_max_rows(spec):
 
 def test_missing_point_or_view_keeps_row_unmet(spec):
     row = spec.rows["gm_variation"]
-    full = _all_points(spec, row, 5.0) + _all_points(spec, row, 5.0, "extracted")
+    full = _all_points(spec, row, 5.0) + _all_points(spec, row, 5.0, "lvs") + \
+        _all_points(spec, row, 5.0, "extracted")
     assert {x.row.id: x for x in S.check(spec, full)}["gm_variation"].status == "met"
     v = {x.row.id: x for x in S.check(spec, full[1:])}["gm_variation"]
     assert v.status == "unmet" and len(v.missing) == 1
     v = {x.row.id: x for x in S.check(spec, _all_points(spec, row, 5.0))}["gm_variation"]
-    assert v.status == "unmet" and len(v.missing) == len(spec.points("postlayout"))
+    assert v.status == "unmet" and len(v.missing) == 2 * len(spec.points("postlayout"))
 
 
 def test_unmet_list_names_unmeasured_binding_rows(spec):

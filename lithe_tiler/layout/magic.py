@@ -57,7 +57,6 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 
 GRID = 5                  # nm, manufacturing grid
-MAGIC_GUARD_S = 600       # a hung Magic is stopped after this many seconds
 
 FAULTS = {
     "spacing": "a Metal1 spur on one drain stripe ends one grid step (5 nm) inside M1.b "
@@ -205,12 +204,8 @@ def _magic(kit: Kit, script: Path, cwd: Path) -> str:
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     env = kit.env()
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],
-                           cwd=cwd, env=env, capture_output=True, text=True, timeout=MAGIC_GUARD_S,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"magic did not finish within {MAGIC_GUARD_S} s on {script}") from None
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],
+                       cwd=cwd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     (cwd / (script.stem + ".log")).write_text(log)
     if p.returncode != 0:

@@ -25,7 +25,6 @@ from pathlib import Path
 
 from ..kit import Kit, NoKit, load_kit
 
-DRC_GUARD_S = 1800          # a hung deck is stopped after this many seconds
 
 
 class DrcError(RuntimeError):
@@ -123,12 +122,9 @@ def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1,
         cmd.append(f"--topcell={topcell}")
     t0 = time.time()
     log = run_dir / "drc.log"
-    try:
-        # run_drc.py with --mp=1 writes under the working directory: keep it in run_dir
-        p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
-                           timeout=DRC_GUARD_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise DrcError(f"DRC did not finish within {DRC_GUARD_S} s on {gds.name}") from None
+    # run_drc.py with --mp=1 writes under the working directory: keep it in run_dir
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     log.write_text(p.stdout + p.stderr)
     dt = time.time() - t0
     if p.returncode not in (0, 1):

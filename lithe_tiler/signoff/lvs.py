@@ -27,7 +27,6 @@ from pathlib import Path
 
 from ..kit import Kit, NoKit, load_kit
 
-LVS_GUARD_S = 1800
 MATCH = "Netlists match"
 MISMATCH = "Netlists don't match"
 
@@ -156,11 +155,8 @@ def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
     cmd = [py, str(script), f"--layout={gds}", f"--netlist={netlist}", f"--run_dir={run_dir}",
            f"--topcell={topcell}"]
     t0 = time.time()
-    try:
-        p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
-                           timeout=LVS_GUARD_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LvsError(f"LVS did not finish within {LVS_GUARD_S} s on {gds.name}") from None
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     log = run_dir / "lvs.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:

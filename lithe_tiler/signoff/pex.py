@@ -61,8 +61,6 @@ TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
-#: guard against a hung Magic process (s); a normal run of the input stage takes seconds
-MAGIC_GUARD_S = 1800
 #: relative tolerance on summed W per (kind, L, nets) group
 W_SUM_TOL = 0.01
 #: Magic's suffixes for the nodes of one net in an R network (".t3" terminal, ".n5" inner)
@@ -240,7 +238,8 @@ class _Nets:
         return out
 
 
-def _analyse(raw: _Raw, kit: Kit) -> tuple[list, dict, dict, dict, dict]:
+def _union(raw: "_Raw") -> "_Nets":
+    """Nodes joined through resistors into nets; every device pin and capacitor node known."""
     nets = _Nets()
     for _, a, b, _ in raw.res:
         nets.join(a, b)
@@ -249,6 +248,11 @@ def _analyse(raw: _Raw, kit: Kit) -> tuple[list, dict, dict, dict, dict]:
             nets.find(p)
     for _, a, b, _ in raw.caps:
         nets.find(a), nets.find(b)
+    return nets
+
+
+def _analyse(raw: _Raw, kit: Kit) -> tuple[list, dict, dict, dict, dict]:
+    nets = _union(raw)
     for p in raw.ports:
         nets.find(p)
     name = nets.names()
@@ -335,14 +339,7 @@ def merge_caps(rc: _Raw, lumped: _Raw, substrate: str) -> list:
     node); a net-to-net coupling joins the two nets' main nodes (the labelled node, else
     the node with the largest substrate capacitance). Returns (name, a, b, F) tuples.
     """
-    uf = _Nets()
-    for _, a, b, _ in rc.res:
-        uf.join(a, b)
-    for _, pins, _, _ in rc.xlines:
-        for p in pins:
-            uf.find(p)
-    for _, a, b, _ in rc.caps:
-        uf.find(a), uf.find(b)
+    uf = _union(rc)
     names = uf.names()
     net_of = {n: names[n].rstrip("#") for n in uf.up}
     members: dict[str, list] = defaultdict(list)
@@ -533,12 +530,9 @@ def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | No
     raw_name = f"{cell}_flat.spice"
     script = run / "pex_magic.tcl"
     script.write_text(render_script(cell, source, layout, raw_name))
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
-                            script.name], cwd=run, env=kit.env(), capture_output=True,
-                           text=True, timeout=MAGIC_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise PexError(f"{cell}: magic did not finish within {MAGIC_GUARD_S} s") from None
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
+                        script.name], cwd=run, env=kit.env(), capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     (run / "magic.log").write_text(log)
     problem = _magic_problem(log)
