@@ -201,11 +201,11 @@ def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_c
         dev = lvs_view_deviation(c["gm_uS"], [1e6 * float(x) for x in r.gm_tot])
         if dev > worst:
             worst, where = dev, S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp})
-    ok = worst <= tol and all(g.ok for g in gates)
+    ok = worst <= tol
     g = Gate("lvs_view_gm", ok, f"gm_tot of the LVS-extracted netlist within {100 * worst:.2f} % "
              f"of the schematic at every Vcm ({where}; limit {100 * tol:.0f} %)",
              {"worst": worst})
-    return g, ms, cfgs, res
+    return g, gates, ms, cfgs, res
 
 
 def lvs_view_deviation(sch_uS, lvs_uS) -> float:
@@ -266,9 +266,10 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
         log(f"[{cell}] layout {info['area_um2']:.0f} um2; " + "; ".join(g.detail for g in gates))
         save(run)
         if run.info.get("lvs_extracted"):
-            g, ms, cfgs, res = lvs_view_step(kit, spec, design, Path(run.info["lvs_extracted"]),
-                                             run.info["curves"], workers)
-            run.gates.append(g)
+            g, gates, ms, cfgs, res = lvs_view_step(kit, spec, design,
+                                                    Path(run.info["lvs_extracted"]),
+                                                    run.info["curves"], workers)
+            run.gates += [g] + gates
             run.measurements += ms
             run.config["gm"] += cfgs
             run.info["curves"] += _curves(res, "lvs")
