@@ -58,3 +58,20 @@ in one list printed under `UNMET`; a measured figure past its limit fails at onc
 release is cut while the list holds a row (`python3 -m lithe_tiler release NAME` refuses),
 and from the first release on an unmet row fails CI. A limit may be revised once, by a
 factor of 2 at most (6 dB, 10 degrees), with its reason; the brief's figure stays beside it.
+
+## Gates and planted faults
+`make signoff` (and the test `tests/test_signoff.py`) fails on any of: a measured spec row
+past its limit; AC and DC-derivative gm_tot disagreeing by more than 5 %; a pair
+conducting at the rail where it must be off (over 1 % of its tail); Monte Carlo yield of
+the gm row under 95 % (40 fixed-seed runs at tt, 3.0 V); a KLayout DRC marker (every table,
+antenna, no density); an LVS mismatch (the verdict line, pins and sizes compared); a
+missing or open guard ring or dummy; the LVS-extracted devices' gm_tot more than 5 % off
+the schematic's; an extracted netlist that lost a device size or a net's capacitance.
+The tests plant one fault per gate and expect it to fail: the NMOS/PMOS width ratio set
+to 1 (gm row), a spacing cut by one grid step (DRC, naming `M1.b`), latch-up taps left
+out (`LU.a`), an output shorted, a drain opened and a leaf drawn one step wider (LVS), a
+ring or a dummy left out (layout check), a width step or a net's capacitance lost in the
+extracted netlist (extraction check), and values just past every limit of the checker.
+
+The block report, `reports/input_stage.md`, is written by `make report` from the last
+sign-off run.

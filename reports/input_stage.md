@@ -54,14 +54,17 @@ UNMET supply_current: not measured (limit 400 uA, brief 400)
 UNMET cmfb_gain: not measured (limit 60 dB, brief 60)
 ```
 Worst gm variation: 6.65 % before layout (30 PVT points),
-5.99 % after extraction.
+5.98 % after extraction (the post-layout points).
 
-| post-layout point | schematic (%) | extracted (%) | difference (points) |
-|---|---|---|---|
-| tt 3.3V 27C | 4.32 | 4.33 | +0.00 |
-| ss 3.0V -40C | 5.98 | 5.99 | +0.01 |
-| ss 3.0V 27C | 4.52 | 4.52 | +0.00 |
-| ss 3.0V 125C | 3.80 | 3.80 | -0.00 |
+| post-layout point | schematic (%) | LVS-extracted devices (%) | with parasitics (%) | parasitics minus schematic (points) |
+|---|---|---|---|---|
+| tt 3.3V 27C | 4.32 | 4.09 | 4.33 | +0.00 |
+| ss 3.0V -40C | 5.98 | 6.19 | 5.98 | +0.00 |
+| ss 3.0V 27C | 4.52 | 4.26 | 4.52 | +0.00 |
+| ss 3.0V 125C | 3.80 | 3.82 | 3.80 | -0.00 |
+The LVS-extracted view has KLayout's merged devices (one wide finger each), so the model's
+per-finger width effects differ a little from the schematic's; the parasitic view keeps
+every finger.
 
 ## Monte Carlo (40 runs, tt, 3.0 V, 27 C, seed 20261216, local mismatch)
 gm-row yield 100.0 %; gm variation mean 4.39 %,
@@ -76,5 +79,7 @@ Area 7706 um2.
 - PASS `drc`: KLayout DRC (all tables, antenna, no density): 0 violations
 - PASS `lvs`: KLayout LVS: INFO : Congratulations! Netlists match.
 - PASS `layout_check`: guard rings present and closed
+- PASS `lvs_view_gm`: gm_tot of the LVS-extracted netlist within 1.80 % of the schematic at every Vcm (ss 3.0V -40C; limit 5 %)
+- PASS `one_pair_lvs`: exactly one pair conducts at each end (< 1% of its tail)
 - PASS `pex`: extraction: 287 devices at drawn size, C on every signal net
 - PASS `one_pair_extracted`: exactly one pair conducts at each end (< 1% of its tail)
