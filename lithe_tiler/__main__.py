@@ -42,21 +42,13 @@ def main(argv=None) -> int:
             if a.command == "unmet":
                 print(S.format_unmet(flow.verdicts(spec, run)))
                 return 0
-            print(flow.summary(spec, run))
-            fails = flow.failures(spec, run)
-            for f in fails:
-                print(f"FAIL {f}")
-            return 1 if fails else 0
+            return _report(spec, run)
         if a.command == "release":
             return _release(spec, a)
         kit = load_kit()
         if a.command == "signoff":
             run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n)
-            print(flow.summary(spec, run))
-            fails = flow.failures(spec, run)
-            for f in fails:
-                print(f"FAIL {f}")
-            return 1 if fails else 0
+            return _report(spec, run)
         if a.command == "mc":
             nets = flow.write_netlists(kit, __import__("lithe_tiler.design", fromlist=["x"])
                                        .load_design(kit, a.cell))
@@ -75,6 +67,15 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 2
+
+
+def _report(spec: S.Spec, run) -> int:
+    """Print the table, gates and UNMET list, then one FAIL line per failure; exit status."""
+    print(flow.summary(spec, run))
+    fails = flow.failures(spec, run)
+    for f in fails:
+        print(f"FAIL {f}")
+    return 1 if fails else 0
 
 
 def _release(spec: S.Spec, a) -> int:
