@@ -96,6 +96,38 @@ class Kit:
     def netgen_setup(self) -> Path:
         return self.path("libs.tech", "netgen", f"{self.name}_setup.tcl")
 
+    @property
+    def mos_model_files(self) -> tuple:
+        """The HV MOS model library files the device characterisation depends on:
+        the corner library, the subckt definitions and the model cards."""
+        return tuple(self.models_dir / f for f in
+                     ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib"))
+
+    @property
+    def psp_osdi(self) -> Path:
+        """The PSP 103 OSDI binary that the kit's ``.spiceinit`` loads (``$PDK_ROOT`` and
+        ``$PDK`` expanded), as named there."""
+        text = self.spiceinit.read_text()
+        m = re.search(r"^\s*osdi\s+'?([^'\s]*/psp103\.osdi)'?", text, re.MULTILINE)
+        if not m:
+            raise NoKit(self.name, "its .spiceinit loads no psp103.osdi")
+        p = m.group(1).replace("$PDK_ROOT", str(self.root.parent)).replace("$PDK", self.name)
+        return Path(p)
+
+    def mos_inner_instance(self, kind: str) -> str:
+        """Name of the compact-model (OSDI) instance inside the kit's HV MOS subckt, lower
+        case (``nsg13_hv_nmos``): its operating-point values read as
+        ``@n.<x instance>.<this>[gm]``. Read from the subckt in ``sg13g2_moshv_mod.lib``."""
+        model = self.devices[kind].model
+        text = (self.models_dir / "sg13g2_moshv_mod.lib").read_text()
+        m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
+        if not m:
+            raise NoKit(self.name, f"no subckt {model} in sg13g2_moshv_mod.lib")
+        inst = re.search(r"^\s*(N\S+)\s", m.group(1), re.MULTILINE)
+        if not inst:
+            raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
+        return inst.group(1).lower()
+
     def rule(self, rule_id: str) -> float:
         """Value of a design rule in um, by the kit's id (``"M1.b"`` or ``"M1_b"``)."""
         key = rule_id.replace(".", "_")

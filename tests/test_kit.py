@@ -8,8 +8,8 @@ from lithe_tiler import kit as K
 
 
 def test_unknown_kit_says_nokit_and_names_it():
-    with pytest.raises(K.NoKit, match=r"^nokit: sky999z "):
-        K.load_kit("sky999z")
+    with pytest.raises(K.NoKit, match=r"^nokit: nokit "):
+        K.load_kit("nokit")
 
 
 def test_absent_kit_says_nokit_and_names_it(monkeypatch, tmp_path):
