@@ -1,17 +1,33 @@
-"""Batch ngspice runs of the project's benches.
+"""Batch ngspice runs of the project's benches, through spicelib's ``SimRunner``.
 
 A bench is a Jinja2 template in ``lithe_tiler/benches/<name>.sp.j2`` holding the circuit,
 ideal bench sources and a ``.control`` section that writes its figures with ``wrdata``.
 Each run gets its own folder (the kit's ``.spiceinit`` copied in, ``num_threads=1``), the
 kit's environment (``PDK`` set), a fixed random seed and no time limit.
 
-ngspice is started with a plain ``subprocess`` call, not through spicelib's ``SimRunner``:
-the control-script benches write their own data files and no ``-r`` raw file (spicelib's
-run bookkeeping expects one), a ``SimRunner`` has one working folder for all its runs
-whereas ngspice reads ``.spiceinit`` from the working folder and every run here has its
-own, spicelib's call passes no environment (the kit's ``PDK`` must be set per run, not
-in this process), and its runs carry a time limit in seconds. Parallel runs use a thread
-pool of ``workers`` (one ngspice process, one thread each).
+How spicelib runs ngspice here (spicelib 1.6.4):
+
+- One ``SimRunner(parallel_sims=workers)`` drives a batch of runs (:func:`run_many`); each
+  run's rendered deck ``<name>.deck`` is copied by the runner to ``<name>.sp`` in the same
+  folder and run there, so ngspice writes ``<name>.log`` (``<name>.fail`` after a nonzero
+  exit, spicelib's rename) and its console banner to ``<name>.exe.log``.
+- :class:`KitNGspice`, a subclass of spicelib's ``NGspiceSimulator``, differs from it in
+  three points: the child gets the kit's environment (``Kit.env()``: ``PDK``, ``PDK_ROOT``)
+  instead of this process's; its working folder is the deck's own folder (ngspice reads
+  ``.spiceinit`` from there), since a ``SimRunner`` has one ``cwd`` for all its runs; and
+  no ``-D ngbehavior=`` is passed (:data:`COMPATIBILITY_MODE` is None): spicelib's default
+  ``kiltpsa`` reads ``.lib FILE SECTION`` as an include of the file ``SECTION`` and stops.
+- No time limit: the runner is built with ``timeout=math.inf`` (:data:`NO_TIME_LIMIT`), so
+  spicelib's waits never expire (``timeout=None`` is not accepted by ``SimRunner.run``), and
+  :class:`KitNGspice` starts ngspice with no limit and refuses a finite one. With no
+  expiry, spicelib never reaches ``kill_all_spice`` either (on a timeout it ends every
+  process of the simulator's name on the machine, not only its own).
+- The batch waits by joining the runner's tasks (``RunTask`` threads), then lets
+  ``wait_completion`` do its bookkeeping at once: its own loop polls once a second.
+- ngspice writes no raw file for a deck whose analyses run inside ``.control`` (``-r`` is
+  passed, as spicelib does, and only used by decks without one). ``RunTask`` logs that
+  as an error; that one message is dropped (:class:`_NoRawFile`) because the figures come
+  from the benches' own ``wrdata`` files and the checks below decide a run.
 
 ngspice exits 0 after most errors inside a ``.control`` section, so a run is accepted only
 when the exit code is 0, the log has no error line, the bench printed its end marker and
@@ -22,21 +38,30 @@ Units: volts, amperes, siemens, degrees C, seconds.
 """
 from __future__ import annotations
 
+import logging
+import math
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 import numpy as np
+from spicelib import SimRunner
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .kit import Kit, NoKit
 
 BENCHES = Path(__file__).resolve().parent / "benches"
 END_MARKER = "lithe_bench_done"
 CELL_FILE = "cell.sp"
+DECK_SUFFIX = ".deck"          # the rendered bench; the runner's copy ``<name>.sp`` is run
+#: ngspice compatibility mode (``-D ngbehavior=``); None passes none and keeps ngspice's
+#: own reading of ``.lib FILE SECTION``
+COMPATIBILITY_MODE: str | None = None
+#: the runner's time limit in seconds: none
+NO_TIME_LIMIT = math.inf
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
@@ -65,6 +90,8 @@ class Run:
     outputs: tuple = ()
     netlist: Path | None = None     # copied into the run folder as ``cell.sp``
     log: Path | None = field(default=None, init=False)
+    #: spicelib's ``RunTask`` that ran it (set by :func:`run_many`)
+    task: object = field(default=None, init=False, repr=False)
 
 
 def render_bench(bench: str, **ctx) -> str:
@@ -131,7 +158,9 @@ def tail(path: Path, n: int = 40) -> str:
 
 
 def check_log(log: Path) -> None:
-    """Raise SimError if the log holds an error line or lacks the end marker."""
+    """Raise SimError if the log is missing, holds an error line or lacks the end marker."""
+    if not Path(log).exists():
+        raise SimError(f"ngspice wrote no log {log}")
     text = Path(log).read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if _ERROR_RE.search(ln)]
     if bad:
@@ -141,46 +170,149 @@ def check_log(log: Path) -> None:
                        f"--- log tail ---\n{tail(log)}")
 
 
-def run_one(kit: Kit, run: Run) -> Run:
-    """Run one deck in its own folder; raise SimError on any failure (never swallowed)."""
-    if shutil.which("ngspice") is None:
+class KitNGspice(NGspiceSimulator):
+    """spicelib's ngspice simulator for one kit (made by :func:`simulator`).
+
+    Same command line as ``NGspiceSimulator.run`` (``-b -o <log> -r <raw> <deck>``, plus
+    ``-D ngbehavior=<mode>`` when a compatibility mode is set), but the child gets the
+    kit's environment :attr:`env`, runs in the deck's own folder unless the runner gives a
+    ``cwd``, reads no stdin, and has no time limit.
+    """
+    env: dict = {}
+    _compatibility_mode = None
+
+    @classmethod
+    def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None, stderr=None,
+            cwd=None, exe_log: bool = False) -> int:
+        """Run ngspice on ``netlist_file`` and return its exit code.
+
+        ``timeout`` (s) must be None or infinite: runs here are limited by count, not time.
+        """
+        if timeout is not None and not math.isinf(timeout):
+            raise ValueError(f"no time limit on ngspice runs (asked for {timeout} s)")
+        if not cls.is_available():
+            raise SimError("ngspice is not on PATH")
+        deck = Path(netlist_file)
+        switches = list(cmd_line_switches or [])
+        if cls._compatibility_mode:
+            switches += ["-D", f"ngbehavior={cls._compatibility_mode}"]
+        cmd = cls.spice_exe + switches + ["-b", "-o", deck.with_suffix(".log").as_posix(),
+                                          "-r", deck.with_suffix(cls.raw_extension).as_posix(),
+                                          deck.as_posix()]
+        where = Path(cwd) if cwd is not None else deck.parent
+        if exe_log:
+            with open(deck.with_suffix(".exe.log"), "w") as fh:
+                return subprocess.run(cmd, cwd=where, env=cls.env, stdin=subprocess.DEVNULL,
+                                      stdout=fh, stderr=subprocess.STDOUT).returncode
+        return subprocess.run(cmd, cwd=where, env=cls.env, stdin=subprocess.DEVNULL,
+                              stdout=stdout, stderr=stderr).returncode
+
+
+def simulator(kit: Kit, compatibility: str | None = None) -> type[KitNGspice]:
+    """A :class:`KitNGspice` for ``kit``: the ``ngspice`` on PATH, ``kit.env()`` for the
+    child, ``compatibility`` as its ``ngbehavior`` (None: none passed)."""
+    exe = shutil.which("ngspice")
+    if exe is None:
         raise SimError("ngspice is not on PATH")
+    cls = type(f"KitNGspice_{kit.name}", (KitNGspice,), {"env": kit.env()})
+    cls.create_from(exe)
+    cls.set_compatibility_mode(compatibility)
+    return cls
+
+
+class _NoRawFile(logging.Filter):
+    """Drop spicelib's "Raw file or Log file were not found" message: the control-script
+    benches write no raw file by design, and a missing log is a SimError (check_log)."""
+
+    def filter(self, record: logging.LogRecord) -> bool:
+        return "Simulation Raw file or Log file were not found" not in record.getMessage()
+
+
+_runtask_log = logging.getLogger("spicelib.RunTask")
+if not any(isinstance(f, _NoRawFile) for f in _runtask_log.filters):
+    _runtask_log.addFilter(_NoRawFile())
+
+
+def _stage(kit: Kit, run: Run) -> Path:
+    """Make the run folder (kit ``.spiceinit``, ``cell.sp``), clear what an earlier run left
+    there, write the rendered deck; return the deck file the runner copies and runs."""
     d = kit.prepare_run_dir(run.run_dir)
-    for out in run.outputs:                      # stale data must never pass as new
-        (d / out).unlink(missing_ok=True)
+    stale = list(run.outputs) + [f"{run.name}{ext}" for ext in
+                                 (".sp", ".log", ".fail", ".raw", ".exe.log")]
+    for name in stale:                           # stale data must never pass as new
+        (d / name).unlink(missing_ok=True)
     if run.netlist is not None:
         shutil.copyfile(run.netlist, d / CELL_FILE)
-    deck = d / f"{run.name}.sp"
-    deck.write_text(run.deck)
-    log = d / f"{run.name}.log"
-    run.log = log
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=d, env=kit.env(),
-                            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    if rc != 0:
-        raise SimError(f"ngspice exit {rc} on {deck}\n--- log tail ---\n{tail(log)}")
-    check_log(log)
+    src = d / f"{run.name}{DECK_SUFFIX}"
+    src.write_text(run.deck)
+    return src
+
+
+def _accept(run: Run) -> None:
+    """Raise SimError unless the run exited 0, logged no error, printed the end marker and
+    wrote every promised output."""
+    task = run.task
+    deck = task.netlist_file
+    run.log = Path(task.log_file) if task.log_file is not None else deck.with_suffix(".log")
+    if task.retcode == -2:
+        raise SimError(f"ngspice did not run {deck}: {task.exception_text}")
+    if task.retcode != 0:
+        raise SimError(f"ngspice exit {task.retcode} on {deck}\n--- log tail ---\n"
+                       f"{tail(run.log)}\n--- console ---\n{tail(deck.with_suffix('.exe.log'), 10)}")
+    check_log(run.log)
+    d = Path(run.run_dir)
     missing = [o for o in run.outputs if not (d / o).exists()]
     if missing:
-        raise SimError(f"ngspice wrote no {missing} in {d}\n--- log tail ---\n{tail(log)}")
-    return run
+        raise SimError(f"ngspice wrote no {missing} in {d}\n--- log tail ---\n{tail(run.log)}")
+
+
+def run_one(kit: Kit, run: Run) -> Run:
+    """Run one deck in its own folder; raise SimError on any failure (never swallowed)."""
+    return run_many(kit, [run], workers=1)[0]
 
 
 def run_many(kit: Kit, runs: list[Run], workers: int = 1) -> list[Run]:
-    """Run decks ``workers`` at a time (each its own folder and single-threaded ngspice).
+    """Run decks ``workers`` at a time through one spicelib ``SimRunner``, each in its own
+    folder with a single-threaded ngspice.
 
     Results come back in input order; the first failure is raised after all runs end.
+    Two runs may not share a folder; a run name is a file stem (no ``.`` or ``/``).
     """
     if workers < 1:
         raise ValueError("workers must be >= 1")
-    if workers == 1 or len(runs) <= 1:
-        return [run_one(kit, r) for r in runs]
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(run_one, kit, r) for r in runs]
-        errors = [f.exception() for f in futs]
-    for e in errors:
-        if e is not None:
-            raise e
+    if not runs:
+        return runs
+    bad = [r.name for r in runs if not r.name or "." in r.name or "/" in r.name]
+    if bad:
+        raise ValueError(f"run names must be plain file stems: {bad}")
+    dirs = [Path(r.run_dir).resolve() for r in runs]
+    shared = sorted({str(d) for d in dirs if dirs.count(d) > 1})
+    if shared:
+        raise ValueError(f"one run folder per ngspice run; shared: {shared}")
+    cls = simulator(kit, COMPATIBILITY_MODE)
+    decks = [_stage(kit, r) for r in runs]
+    runner = SimRunner(simulator=cls, parallel_sims=min(workers, len(runs)),
+                       timeout=NO_TIME_LIMIT)
+    tasks = []
+    try:
+        for run, deck in zip(runs, decks):
+            task = runner.run(deck, run_filename=f"{run.name}.sp", exe_log=True)
+            if task is None:                     # only on an expired wait: none here
+                raise SimError(f"spicelib did not start {deck}")
+            run.task = task
+            tasks.append(task)
+    finally:
+        for task in tasks:                       # every started run ends before we go on
+            task.join()
+    runner.wait_completion()                     # bookkeeping only: every task has ended
+    errors = []
+    for run in runs:
+        try:
+            _accept(run)
+        except SimError as e:
+            errors.append(e)
+    if errors:
+        raise errors[0]
     return runs
 
 

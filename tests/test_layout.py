@@ -62,10 +62,12 @@ def test_generator_writes_every_view(clean, design):
 
 
 def test_cdl_is_the_design_rendered_with_the_tilers_dummies(clean, design):
-    want = render_cell(design, "element", place_design(design).dummies)
+    from lithe_tiler.signoff.lvs import DUMMY_PREFIX, drop_shorted_devices
+    want, n = drop_shorted_devices(render_cell(design, "element", place_design(design).dummies))
     assert clean.cdl_path.read_text() == want == clean.netlist_text
-    n_dummy = sum(1 for ln in want.splitlines() if ln.startswith("Mdum_"))
-    assert n_dummy == len(clean.placement.dummies) > 0
+    n_dummy = sum(1 for ln in want.splitlines() if ln.startswith(DUMMY_PREFIX + "Mdum_"))
+    assert n_dummy == n == len(clean.placement.dummies) > 0
+    assert not any(ln.startswith("Mdum_") for ln in want.splitlines())
 
 
 def test_area_is_the_gds_bounding_box(clean):

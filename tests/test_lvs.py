@@ -1,17 +1,25 @@
 """LVS gate on the real kit deck: the generated input stage and the stress cell match their
 netlists (pins and sizes compared); each planted layout fault fails for its own reason:
 an output shorted to a neighbouring net, a drain opened, one leaf one drawable step
-wider than the netlist, one pin label missing. A missing kit fails these tests with its
-`nokit` message (the `kit` fixture)."""
+wider than the netlist, one pin label missing. The `.cdl` the project writes passes the
+kit's `run_lvs.py` run by hand, as a new user would; the same netlist with the tied-off
+dummies still in it does not. A missing kit fails these tests with its `nokit` message
+(the `kit` fixture)."""
 import os
+import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from lithe_tiler.design import load_design
+from lithe_tiler.flow import write_netlists
 from lithe_tiler.layout import magic as M
-from lithe_tiler.signoff.lvs import LvsError, drop_shorted_devices, read_verdict, run_lvs
+from lithe_tiler.netlist import render_cell
+from lithe_tiler.signoff.layout_check import rings
+from lithe_tiler.signoff.lvs import (DUMMY_NOTE, DUMMY_PREFIX, LvsError, drop_shorted_devices,
+                                     read_verdict, run_lvs)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "lvs"
@@ -46,8 +54,9 @@ def test_clean_stage_matches_with_pins_and_sizes(runs, design):
     d = r.details
     assert d["circuit_match"] is True and not (d["nets"] or d["devices"] or d["devices_param"])
     assert d["layout_pins"] == sorted(design.pins)
-    # the tied-off dummies are in the .cdl; the deck drops them from the layout, we from the copy
-    assert r.shorted == len(v.placement.dummies) > 0
+    # the .cdl as written leaves the tied-off dummies out (the deck drops them from the
+    # layout): the deck read that file itself, no copy
+    assert r.netlist == v.cdl_path and r.shorted == len(v.placement.dummies) > 0
     assert sum(1 for ln in r.netlist.read_text().splitlines() if ln.startswith("M")) == \
         sum(d.units for d in design.devices.values())
     # sizes reached the comparison: the extracted W of M1 (all units) is the design's
@@ -107,12 +116,63 @@ def test_verdict_is_read_from_the_log_line():
 
 
 def test_only_fully_shorted_devices_are_dropped():
-    text = (".subckt c a b vss\nMa a b vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
+    text = ("* c: title\n.subckt c a b vss\nMa a b vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
             "Mdum vss vss vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
             "Mb a a a\n+ vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends c\n")
     out, n = drop_shorted_devices(text)
     assert n == 1
     assert "\nMa a b vss vss" in out and "\nMdum" not in out and "Mb a a a vss" in out
+    lines = out.splitlines()
+    assert lines[0] == "* c: title" and lines[1].startswith(f"{DUMMY_NOTE}1 tied-off dummy")
+    assert DUMMY_PREFIX + "Mdum vss vss vss vss" in out
+    assert drop_shorted_devices(out) == (out, 1)      # a second pass changes nothing
+    assert drop_shorted_devices(".subckt c a\n.ends c\n") == (".subckt c a\n.ends c\n", 0)
+
+
+def _ng(lines) -> int:
+    return sum(int(re.search(r"\bng=(\d+)", ln).group(1)) for ln in lines)
+
+
+def _lvs_by_hand(kit, gds, cdl, run_dir) -> tuple:
+    """The kit's run_lvs.py as a new user runs it: $PYTHON_EXE, layout, netlist, run folder."""
+    py = os.environ.get("PYTHON_EXE")
+    assert py, "PYTHON_EXE (the kit's KLayout Python) is not set"
+    p = subprocess.run([py, str(kit.lvs_script), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--run_dir={run_dir}"], env=kit.env(), capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, (p.stdout + p.stderr)[-2000:]
+    return read_verdict(p.stdout + p.stderr)
+
+
+def test_written_cdl_passes_the_kits_deck_run_by_hand(kit, runs, design):
+    v, _ = runs["clean"]
+    # the flow's netlist writer and the layout generator write the same .cdl
+    nets = write_netlists(kit, design, OUT / "by_hand" / "flow")
+    cdl = nets["cdl"].read_text()
+    assert cdl == v.cdl_path.read_text()
+    lines = cdl.splitlines()
+    active = [ln for ln in lines if ln.startswith("M")]
+    dummy = [ln for ln in lines if ln.startswith(DUMMY_PREFIX)]
+    n = len(v.placement.dummies)
+    assert nets["dummies"] == len(dummy) == n > 0
+    assert sum(ln.startswith(f"{DUMMY_NOTE}{n} tied-off dummy devices") for ln in lines) == 1
+    # every gate the GDS draws is in the .cdl, active or as a dummy comment line
+    gates = rings(kit, v.gds_path)["gates"]
+    assert sum(gates.values()) == _ng(active) + _ng(dummy)
+    assert _ng(dummy) > 0
+    # the same design netlist with the dummies left in (what was written before) fails
+    old = OUT / "by_hand" / "with_dummies.cdl"
+    old.write_text(render_cell(design, "element", v.placement.dummies))
+    with ThreadPoolExecutor(WORKERS) as ex:
+        f_new = ex.submit(_lvs_by_hand, kit, v.gds_path, nets["cdl"], OUT / "by_hand" / "run")
+        f_old = ex.submit(_lvs_by_hand, kit, v.gds_path, old, OUT / "by_hand" / "run_old")
+        (ok, line), (ok_old, line_old) = f_new.result(), f_old.result()
+    assert ok and line.endswith("Netlists match.")
+    assert not ok_old and "Netlists don't match" in line_old
+    # handed to the gate, the old netlist goes through the same function and matches
+    r = run_lvs(kit, v.gds_path, old, OUT / "by_hand" / "gate_old", v.cell)
+    assert r.match and r.shorted == n and r.netlist != old
+    assert r.netlist.read_text() == cdl
 
 
 def test_missing_files_stop_with_a_clear_error(kit, tmp_path):

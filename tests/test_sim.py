@@ -1,9 +1,15 @@
-"""The ngspice runner: run folders, errors that must stop a run, netlist pin parsing,
+"""The ngspice runner: runs go through spicelib's SimRunner (ngspice's own compatibility
+mode so `.lib FILE SECTION` works, the kit's PDK in the child, each deck in its own
+folder with its own .spiceinit), errors that must stop a run, netlist pin parsing,
 reading wrdata files. A missing kit fails with `nokit`."""
+import importlib.metadata
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
+from spicelib.sim.run_task import RunTask
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from lithe_tiler import gm as G
 from lithe_tiler import sim
@@ -66,9 +72,12 @@ def test_good_run_writes_in_its_own_folder_with_spiceinit(kit):
 
 
 def test_unknown_model_raises_with_log_tail(kit):
-    with pytest.raises(sim.SimError, match=r"(?s)ngspice.*--- log tail ---"):
-        sim.run_one(kit, sim.Run("bad", BUILD / "bad", _deck("V1 a 0 1\nX1 a 0 nosuchcell"),
-                                 ("out.dat",)))
+    run = sim.Run("bad", BUILD / "bad", _deck("V1 a 0 1\nX1 a 0 nosuchcell"), ("out.dat",))
+    with pytest.raises(sim.SimError, match=r"(?s)ngspice exit 1 .*--- log tail ---.*"
+                                           r"unknown subckt"):
+        sim.run_one(kit, run)
+    assert run.log == BUILD / "bad" / "bad.fail"       # spicelib's rename after a nonzero exit
+    assert run.task.retcode == 1
 
 
 def test_control_error_raises_even_though_ngspice_exits_0(kit):
@@ -101,3 +110,78 @@ def test_read_wrdata_checks_the_column_count(tmp_path):
     assert list(got["x"]) == [0.0, 1.0] and list(got["b"]) == [2.0, 4.0]
     with pytest.raises(sim.SimError, match="3 columns, bench wrote 4"):
         sim.read_wrdata(p, ["a", "b", "c"])
+
+
+# ------------------------------------------------------------------ through spicelib
+def _nmos_deck(lib_line: str, extra: str = "") -> str:
+    """A diode-connected sg13_hv_nmos (W = L = 1 um) at 1.0 V; writes its current."""
+    return (f"* t\n{lib_line}\nV1 d 0 1.0\nX1 d d 0 0 sg13_hv_nmos w=1u l=1u ng=1\n"
+            f".control\nop\n{extra}wrdata id.dat -i(V1)\necho {sim.END_MARKER}\nquit\n"
+            f".endc\n.end\n")
+
+
+def test_runs_go_through_spicelib_simrunner(kit):
+    assert importlib.metadata.version("spicelib") == "1.6.4"
+    d = BUILD / "spicelib"
+    run = sim.run_one(kit, sim.Run("sl", d, _deck("V1 a 0 1.25\nR1 a 0 1k"), ("out.dat",)))
+    t = run.task
+    assert isinstance(t, RunTask) and t.retcode == 0
+    assert issubclass(t.simulator, sim.KitNGspice) and issubclass(t.simulator, NGspiceSimulator)
+    assert t.simulator._compatibility_mode is None
+    assert t.simulator.env["PDK"] == kit.name
+    assert t.timeout == math.inf                      # no time limit
+    assert t.netlist_file == d / "sl.sp"              # the runner's copy of the rendered deck
+    assert (d / "sl.sp").read_text() == (d / "sl.deck").read_text() == run.deck
+    with pytest.raises(ValueError, match="no time limit"):
+        t.simulator.run(d / "sl.sp", timeout=600.0)
+
+
+def test_a_batch_is_one_runner_with_parallel_workers(kit):
+    runs = [sim.Run(f"p{i}", BUILD / f"batch{i}", _deck(f"V1 a 0 {i + 1}\nR1 a 0 1k"), ("out.dat",))
+            for i in range(3)]
+    sim.run_many(kit, runs, workers=2)
+    assert [r.task.runno for r in runs] == [1, 2, 3]  # one SimRunner numbered them all
+    for i, r in enumerate(runs):
+        assert sim.read_wrdata(r.run_dir / "out.dat", ["va"])["va"][0] == pytest.approx(i + 1)
+
+
+def test_lib_file_section_needs_ngspices_own_compatibility_mode(kit, monkeypatch):
+    lib, section = sim.model_lib(kit, "tt")
+    deck = _nmos_deck(f".lib {lib} {section}")
+    run = sim.run_one(kit, sim.Run("lib", BUILD / "lib_ok", deck, ("id.dat",)))
+    i_d = sim.read_wrdata(run.run_dir / "id.dat", ["id"])["id"][0]
+    assert 5e-6 < i_d < 20e-6                         # 9.9 uA in tt: the section was read
+    # spicelib's default mode reads `.lib FILE SECTION` as an include of the file SECTION
+    monkeypatch.setattr(sim, "COMPATIBILITY_MODE", "kiltpsa")
+    with pytest.raises(sim.SimError, match=f"Could not find include file {section}"):
+        sim.run_one(kit, sim.Run("lib", BUILD / "lib_kiltpsa", deck, ("id.dat",)))
+
+
+def test_each_deck_reads_its_own_spiceinit_with_the_kits_pdk(kit, monkeypatch):
+    # this process names another kit; the child must still get the kit's own PDK. The deck
+    # names the model library without a path: only the sourcepath that the kit's
+    # .spiceinit builds from $PDK_ROOT/$PDK finds it, and only when ngspice runs in the
+    # deck's folder. num_threads=1 is set by our copy of .spiceinit alone.
+    monkeypatch.setenv("PDK", "nokit")
+    extra = "echo pdk=$PDK threads=$num_threads\n"
+    runs = [sim.Run("own", BUILD / f"own{i}", _nmos_deck(".lib cornerMOShv.lib mos_tt", extra),
+                    ("id.dat",)) for i in range(2)]
+    sim.run_many(kit, runs, workers=2)
+    for r in runs:
+        assert "pdk=ihp-sg13g2 threads=1" in r.log.read_text()
+        assert 5e-6 < sim.read_wrdata(r.run_dir / "id.dat", ["id"])["id"][0] < 20e-6
+    # the same deck with the kit's environment naming another kit fails, loudly
+    env = kit.env()
+    monkeypatch.setattr(kit, "env", lambda: dict(env, PDK="nokit"))
+    with pytest.raises(sim.SimError, match=r"(?i)osdi|could not find library"):
+        sim.run_one(kit, sim.Run("own", BUILD / "own_nokit",
+                                 _nmos_deck(".lib cornerMOShv.lib mos_tt", extra), ("id.dat",)))
+
+
+def test_two_runs_in_one_folder_are_refused(kit):
+    runs = [sim.Run(n, BUILD / "shared", _deck("V1 a 0 1\nR1 a 0 1k"), ("out.dat",))
+            for n in ("a", "b")]
+    with pytest.raises(ValueError, match="one run folder per ngspice run"):
+        sim.run_many(kit, runs, workers=2)
+    with pytest.raises(ValueError, match="plain file stems"):
+        sim.run_one(kit, sim.Run("gm_3.3", BUILD / "dotted", _deck("V1 a 0 1\nR1 a 0 1k")))

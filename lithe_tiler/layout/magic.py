@@ -30,7 +30,8 @@ Flow of :func:`generate_layout`:
 4. The Tcl script (generated, kept in the build folder) regenerates the leaves with
    ``magic::gencell``, places, paints, labels, saves every cell as ``.mag`` and writes the
    GDS. The element-style netlist for LVS comes from the same design and dummies
-   (``render_cell(design, "element", dummies)``).
+   (``render_cell(design, "element", dummies)``), the tied-off dummies left out as the
+   kit's LVS deck wants (``signoff.lvs.drop_shorted_devices``).
 
 Planted faults (``fault=``) change only the layout, never the netlist: see ``FAULTS``.
 
@@ -1091,7 +1092,8 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
         shutil.copy2(mag, out / mag.name)
     shutil.copy2(gds, out / gds.name)
     shutil.copy2(tcl, out / tcl.name)
-    text = render_cell(design, "element", placement.dummies)
+    from ..signoff.lvs import drop_shorted_devices
+    text, _ = drop_shorted_devices(render_cell(design, "element", placement.dummies))
     cdl = out / f"{design.cell}.cdl"
     cdl.write_text(text)
     w_um, h_um = gds_size(out / gds.name, design.cell)

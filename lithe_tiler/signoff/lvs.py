@@ -6,11 +6,16 @@ The deck exits 0 on a mismatch too, so the verdict is read from its log: a line 
 ``Netlists match`` passes, a line holding ``Netlists don't match`` fails, anything else
 (no verdict line, both lines, a non-zero exit) stops with :class:`LvsError`.
 
-Shorted devices: on the layout side the deck removes devices whose terminals all sit on
+Tied-off dummies: on the layout side the deck removes devices whose terminals all sit on
 one net (``purge_devices`` in its RF-MOS mapping step), which is how a tied-off dummy
-leaf looks. The schematic side gets no such step, so :func:`run_lvs` hands the deck a
-copy of the netlist without those devices (the count is in ``LvsResult.shorted``); the
-layout check (``layout_check.py``) confirms the dummy leaves are drawn.
+leaf looks. The schematic side gets no such step, so the ``.cdl`` the project writes
+(``flow.write_netlists`` and the layout generator) leaves them out already, through
+:func:`drop_shorted_devices`: each one stays as a comment line, under one line that
+says how many. The kit's ``run_lvs.py`` run by hand on that ``.cdl`` therefore matches.
+:func:`run_lvs` puts every netlist through the same function (a netlist that still holds
+such devices goes to the deck as a copy without them); the count is
+``LvsResult.shorted``, and the layout check (``layout_check.py``) counts the dummy
+leaves' gates in the GDS.
 
 Command line: ``python3 -m lithe_tiler.signoff.lvs <gds> <cdl> [--topcell C]`` prints one
 verdict line and exits 0 (match), 1 (mismatch) or 2 (error).
@@ -38,7 +43,8 @@ class LvsError(RuntimeError):
 @dataclass
 class LvsResult:
     """``verdict_line``: the deck's own log line; ``log``: the deck's console log (text
-    file); ``shorted``: devices left out of the schematic copy (all terminals on one net)."""
+    file); ``netlist``: the file the deck read; ``shorted``: tied-off devices (all
+    terminals on one net) left out of it."""
     match: bool
     verdict_line: str
     log: Path
@@ -63,16 +69,41 @@ def _logical_lines(text: str) -> list:
     return out
 
 
+#: start of the comment line that replaces a tied-off device in an LVS netlist
+DUMMY_PREFIX = "* tied-off dummy, left out for LVS: "
+#: start of the one line that says how many were left out
+DUMMY_NOTE = "* LVS netlist: "
+
+
+def _dummy_note(n: int) -> str:
+    return (f"{DUMMY_NOTE}{n} tied-off dummy devices (drain, gate, source and bulk on one "
+            f"net) left out as comments: the kit's LVS deck purges them from the layout, "
+            f"and the layout check counts them in the GDS")
+
+
 def drop_shorted_devices(text: str) -> tuple:
-    """(netlist text without MOS elements whose d, g, s, b are one net, how many dropped)."""
-    out, n = [], 0
+    """(netlist text for the kit's LVS deck, number of tied-off devices it leaves out).
+
+    A MOS element line whose d, g, s and b are one net becomes a comment line
+    (``DUMMY_PREFIX`` + the line) and one ``DUMMY_NOTE`` line after the title says how
+    many. Idempotent: a netlist that holds no such device comes back unchanged, with the
+    count of the dummies an earlier pass left out.
+    """
+    out, new = [], 0
     for ln in _logical_lines(text):
+        if ln.startswith(DUMMY_NOTE):
+            continue                       # rewritten below with the total
         f = ln.split()
         if f and f[0][:1].upper() == "M" and len(f) >= 6 and len({x.lower() for x in f[1:5]}) == 1:
-            n += 1
-            out.append("* shorted (dropped for LVS, as the deck drops it from the layout): " + ln)
+            new += 1
+            out.append(DUMMY_PREFIX + ln)
             continue
         out.append(ln)
+    n = sum(1 for ln in out if ln.startswith(DUMMY_PREFIX))
+    if new == 0:
+        return text, n
+    at = 1 if out and out[0].startswith("*") else 0
+    out.insert(at, _dummy_note(n))
     return "\n".join(out) + "\n", n
 
 
@@ -146,11 +177,14 @@ def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    text, shorted = drop_shorted_devices(cdl.read_text())
+    src = cdl.read_text()
+    text, shorted = drop_shorted_devices(src)
     if f".subckt {topcell}".lower() not in text.lower():
         raise LvsError(f"{cdl.name} has no .subckt {topcell}")
-    netlist = run_dir / f"{topcell}.lvs.cdl"
-    netlist.write_text(text)
+    netlist = cdl
+    if text != src:                     # still holds tied-off devices: the deck gets a copy
+        netlist = run_dir / f"{topcell}.lvs.cdl"
+        netlist.write_text(text)
     py = os.environ.get("PYTHON_EXE") or sys.executable
     cmd = [py, str(script), f"--layout={gds}", f"--netlist={netlist}", f"--run_dir={run_dir}",
            f"--topcell={topcell}"]
