@@ -5,10 +5,10 @@ N       ?= 200
 WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
 export PDK := ihp-sg13g2
 
-.PHONY: help setup signoff sim layout drc lvs pex mc test check report
+.PHONY: help setup signoff sim layout drc lvs pex mc test check report characterise size analysis
 
 help:            ## list the targets
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-9s %s\n", $$1, $$2}'
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
 setup:           ## install the pinned Python packages, and klayout-pex in its own venv (build/kpex-venv)
 	$(PY) -m pip install -q -r requirements.txt
@@ -43,3 +43,12 @@ check:           ## spec table, gates and UNMET list from the last sign-off run
 
 report:          ## reports/CELL.md and its PNG from the last sign-off run
 	$(PY) -m lithe_tiler report --cell $(CELL)
+
+characterise:    ## gm/Id tables of sg13_hv nmos/pmos (5 corners x 3 temps) into build/char/<key>/, only those missing
+	$(PY) -m lithe_tiler.charz --workers 2
+
+size:            ## size the whole FDA on paper: designs/fda.yaml, reports/hand_analysis.{md,json} (+ one op point)
+	$(PY) -m lithe_tiler.sizing --workers 2
+
+analysis:        ## input-stage hand analysis per PVT point (regions, gm_tot), build/analysis/gm_regions.csv, proof vs last run
+	$(PY) -m lithe_tiler analysis --workers $(WORKERS)

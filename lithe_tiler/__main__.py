@@ -6,6 +6,10 @@
   mc      [--cell C] [--n N]                       Monte Carlo with N runs (default: spec's)
   report  [--cell C]                               reports/<cell>.md and its plot
   release NAME                                     cut a release; refused while UNMET holds a row
+  analysis                                         the input stage's hand analysis at every PVT
+                                                   point: region boundaries and gm_tot per region,
+                                                   build/analysis/gm_regions.csv; and its proof
+                                                   against the last sign-off run's gm curves
 
 Exit status: 0 when every gate passes, 1 when any fails, 2 on bad input.
 """
@@ -27,7 +31,8 @@ def _workers(arg: int | None) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="lithe_tiler", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("command", choices=["signoff", "check", "unmet", "mc", "report", "release"])
+    ap.add_argument("command", choices=["signoff", "check", "unmet", "mc", "report", "release",
+                                               "analysis"])
     ap.add_argument("name", nargs="?", help="release name (release only)")
     ap.add_argument("--cell", default="input_stage")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
@@ -56,6 +61,8 @@ def main(argv=None) -> int:
                                    a.n, _workers(a.workers))
             print(f"{'PASS' if gate.ok else 'FAIL'} {gate.detail}")
             return 0 if gate.ok else 1
+        if a.command == "analysis":
+            return _analysis(kit, spec, a)
         if a.command == "report":
             from .report import write_report
             print(write_report(kit, spec, a.cell))
@@ -67,6 +74,33 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 2
+
+
+def _analysis(kit, spec: S.Spec, a) -> int:
+    """Print the regions per PVT point, write the CSV, and prove against the last run."""
+    from . import analysis as A
+    from .charz import characterise
+    from .design import load_design
+    points = spec.points(spec.rows["gm_variation"].corners)
+    characterise(kit, corners=sorted({p["mos"] for p in points}),
+                 temps=sorted({float(p["temp"]) for p in points}), workers=_workers(a.workers))
+    design = load_design(kit, "input_stage")
+    curves = A.gm_regions(kit, points, design=design,
+                          step=float(spec.benches["gm"]["vcm_step"]))
+    print(f"Input stage, hand analysis ({curves[0].model}); N pair at 10 % / 90 % of its "
+          f"tail; gm_tot in uS, mean [min..max]")
+    print(A.format_regions(curves))
+    out = A.write_csv(curves, flow.BUILD / "analysis" / "gm_regions.csv")
+    print(f"wrote {out.relative_to(flow.ROOT)} and {out.with_name('gm_split.csv').relative_to(flow.ROOT)}")
+    run = flow.load_run("input_stage")
+    if run is None or not any(c["view"] == "schematic" for c in run.info.get("curves", [])):
+        print("no sign-off run to prove against: make sim (or make signoff) first")
+        return 1
+    g = flow.analysis_gate(kit, spec, run.info["curves"], design, workers=_workers(a.workers))
+    for ln in g.data.get("lines", []):
+        print(f"proof: {ln}")
+    print(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
+    return 0 if g.ok else 1
 
 
 def _report(spec: S.Spec, run) -> int:

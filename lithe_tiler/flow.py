@@ -78,17 +78,22 @@ def load_run(cell: str) -> SignoffRun | None:
 
 
 # ------------------------------------------------------------------ steps
-def write_netlists(kit: Kit, design: Design) -> dict:
-    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style) and ``<cell>.cdl``."""
+def write_netlists(kit: Kit, design: Design, out_dir: Path | None = None) -> dict:
+    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style, dummies in) and
+    ``<cell>.cdl`` (element-style, as the kit's LVS deck takes it: tied-off dummies left
+    out as comments, ``signoff.lvs.drop_shorted_devices``) in ``out_dir`` (default
+    ``build/<cell>``). ``dummies`` in the result: how many the ``.cdl`` leaves out."""
     from .layout.tiler import place_design
+    from .signoff.lvs import drop_shorted_devices
     placement = place_design(design)
-    out = cell_dir(design.cell)
+    out = Path(out_dir) if out_dir is not None else cell_dir(design.cell)
     out.mkdir(parents=True, exist_ok=True)
     sp = out / f"{design.cell}.sp"
     cdl = out / f"{design.cell}.cdl"
     sp.write_text(render_cell(design, "x", placement.dummies))
-    cdl.write_text(render_cell(design, "element", placement.dummies))
-    return {"sp": sp, "cdl": cdl, "placement": placement}
+    text, n = drop_shorted_devices(render_cell(design, "element", placement.dummies))
+    cdl.write_text(text)
+    return {"sp": sp, "cdl": cdl, "placement": placement, "dummies": n}
 
 
 def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict],
@@ -228,13 +233,60 @@ def pex_step(kit: Kit, design: Design, dummies, workers: int):
     return g, res
 
 
+def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
+                  law: str = "ekv", workers: int = 2) -> Gate:
+    """The proof of the hand analysis (release 1): the input stage's analysis
+    (:mod:`lithe_tiler.analysis`, ``law`` as :func:`lithe_tiler.analysis.model_for` names
+    it) against the gm bench's schematic ``curves`` (``_curves`` dicts) at every point they
+    hold, with the spec's tolerances (``benches.analysis``). Builds the characterisation
+    tables first if they are missing. The sign-off calls it with ``law="ekv"``; the planted
+    faults (``square``, ``swapped``) go through it too."""
+    import types
+    from . import analysis as A
+    from .charz import characterise
+    cfg = spec.benches["analysis"]
+    sims = [types.SimpleNamespace(
+        mos=c["mos"], vdd=float(c["vdd"]), temp=float(c["temp"]),
+        vcm=[float(v) for v in c["vcm"]], gm_n=[1e-6 * float(v) for v in c["gm_n_uS"]],
+        gm_p=[1e-6 * float(v) for v in c["gm_p_uS"]], i_n=[1e-6 * float(v) for v in c["i_n_uA"]],
+        i_p=[1e-6 * float(v) for v in c["i_p_uA"]]) for c in curves if c["view"] == "schematic"]
+    points = [{"mos": c.mos, "vdd": c.vdd, "temp": c.temp} for c in sims]
+    if not sims:
+        return Gate(f"analysis_proof{'' if law == 'ekv' else '_' + law}", False,
+                    "no schematic gm curves to prove the analysis against", {})
+    characterise(kit, corners=sorted({p["mos"] for p in points}),
+                 temps=sorted({p["temp"] for p in points}), workers=workers)
+    step = float(spec.benches["gm"]["vcm_step"])
+    model = A.gm_regions(kit, points, design=design, law=law, step=step)
+    pr = A.prove(model, sims, tol_gm=float(cfg["gm_tol"]), tol_b=float(cfg["boundary_tol"]),
+                 pair_frac=float(cfg["pair_frac"]), lo=float(cfg["boundary_lo"]),
+                 hi=float(cfg["boundary_hi"]))
+    worst = {k: {"value": w.value, "where": w.where, "vcm": w.vcm}
+             for k, w in (("gm_n", pr.gm_n), ("gm_p", pr.gm_p), ("gm_tot", pr.gm_tot),
+                          ("boundary_lo", pr.b_lo), ("boundary_hi", pr.b_hi))}
+    ran = {"law": law, "model": pr.model, "points": points, "step": step,
+           "gm_tol": pr.tol_gm, "boundary_tol": pr.tol_b, "pair_frac": float(cfg["pair_frac"]),
+           "boundary_lo": float(cfg["boundary_lo"]), "boundary_hi": float(cfg["boundary_hi"])}
+    name = "analysis_proof" if law == "ekv" else f"analysis_proof_{law}"
+    return Gate(name, pr.ok,
+                f"hand analysis ({pr.model}) against the gm bench at {pr.n_points} PVT points: "
+                f"gm_n {100 * pr.gm_n.value:.1f} %, gm_p {100 * pr.gm_p.value:.1f} %, gm_tot "
+                f"{100 * pr.gm_tot.value:.1f} % (limit {100 * pr.tol_gm:.0f} %); boundaries "
+                f"{1e3 * pr.b_lo.value:.0f}/{1e3 * pr.b_hi.value:.0f} mV (limit "
+                f"{1e3 * pr.tol_b:.0f} mV)" + (f"; no analysis at {pr.missing}" if pr.missing else ""),
+                {"worst": worst, "lines": pr.lines(), "ran": ran,
+                 "variation_pct": {A._label(c): 100.0 * A.regions(c).variation for c in model}})
+
+
 def _curves(results, view: str) -> list[dict]:
     """gm_tot(Vcm) curves for the report: V and uS, rounded for a small JSON."""
     return [{"view": view, "mos": r.corner, "vdd": float(r.vdd), "temp": float(r.temp),
              "vcm": [round(float(x), 4) for x in r.vcm],
              "gm_uS": [round(1e6 * float(x), 4) for x in r.gm_tot],
              "gm_n_uS": [round(1e6 * float(x), 4) for x in r.gm_n],
-             "gm_p_uS": [round(1e6 * float(x), 4) for x in r.gm_p]} for r in results]
+             "gm_p_uS": [round(1e6 * float(x), 4) for x in r.gm_p],
+             "i_n_uA": [round(1e6 * float(x), 5) for x in r.i_n],
+             "i_p_uA": [round(1e6 * float(x), 5) for x in r.i_p]} for r in results]
 
 
 def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
@@ -253,6 +305,10 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     run.gates += gates
     run.config["gm"] = cfgs
     log(f"[{cell}] gm over {len(ms)} PVT points (schematic), {time.time() - t0:.0f} s")
+    if "analysis" in spec.benches:
+        g = analysis_gate(kit, spec, run.info["curves"], design, workers=workers)
+        run.gates.append(g)
+        log(f"[{cell}] {g.detail}")
     run.gates.append(crosscheck_step(kit, spec, nets["sp"], cell_dir(cell) / "gm_dc"))
     gate, mc = mc_step(kit, spec, nets["sp"], cell_dir(cell) / "mc", mc_n, workers)
     run.gates.append(gate)
@@ -336,9 +392,14 @@ def summary(spec: S.Spec, run: SignoffRun | None) -> str:
     if run:
         for g in run.gates:
             lines.append(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
+        for g in run.gates:
+            if g.name == "analysis_proof":
+                lines += [f"INFO analysis proof: {ln}" for ln in g.data.get("lines", [])]
         if "area_um2" in run.info:
             lines.append(f"INFO area of {run.cell}: {run.info['area_um2']:.0f} um2")
         lines += prepost_lines(run)
         lines.append("")
+    lines.append(S.format_decisions(spec))
+    lines.append("")
     lines.append(S.format_unmet(vs))
     return "\n".join(lines)

@@ -42,6 +42,7 @@ class Row:
     binding: bool
     revision: dict | None
     paper: float | None = None
+    decision: dict | None = None     # {verdict: confirmed | revised, reason: ...} (release 1)
 
     def passes(self, value: float) -> bool:
         """True when ``value`` (row units) is inside the limit in force."""
@@ -70,6 +71,7 @@ class Spec:
     benches: dict
     released: list
     path: Path
+    frozen_at: str | None = None     # the milestone at which the table was confirmed and fixed
 
     def points(self, corner_set: str) -> list[dict]:
         """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc]."""
@@ -128,6 +130,18 @@ def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
             if limit is None:
                 raise SpecError(f"row {rid}: nothing to revise")
             limit = _check_revision(rid, r["unit"], float(limit), r["revision"])
+        dec = r.get("decision")
+        if dec is not None:
+            if set(dec) != {"verdict", "reason"} or dec["verdict"] not in ("confirmed", "revised") \
+                    or not str(dec["reason"]).strip():
+                raise SpecError(f"row {rid}: a decision is {{verdict: confirmed | revised, "
+                                f"reason: ...}}")
+            if (dec["verdict"] == "revised") != (r["revision"] is not None):
+                raise SpecError(f"row {rid}: decision {dec['verdict']!r} does not agree with "
+                                f"revision {r['revision']!r}")
+        elif raw.get("frozen_at") and r["binding"]:
+            raise SpecError(f"row {rid}: the table was fixed at {raw['frozen_at']}, and this "
+                            f"binding row has no decision")
         if r["corners"] != "none" and r["corners"] not in raw.get("corner_sets", {}):
             raise SpecError(f"row {rid}: unknown corner set {r['corners']!r}")
         rows[rid] = Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
@@ -135,9 +149,10 @@ def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
                         brief=None if r["brief"] is None else float(r["brief"]),
                         bench=r["bench"], corners=r["corners"],
                         views=tuple(r.get("views", ["schematic"])), binding=bool(r["binding"]),
-                        revision=r["revision"], paper=r.get("paper"))
+                        revision=r["revision"], paper=r.get("paper"), decision=dec)
     return Spec(rows=rows, corner_sets=raw.get("corner_sets", {}), benches=raw.get("benches", {}),
-                released=list(raw.get("released") or []), path=path)
+                released=list(raw.get("released") or []), path=path,
+                frozen_at=raw.get("frozen_at"))
 
 
 @dataclass
@@ -272,3 +287,18 @@ def check_yield(spec: Spec, row_id: str, values) -> YieldVerdict:
     y = passed / len(vals)
     lim = float(spec.benches["mc"]["yield_min"])
     return YieldVerdict(row_id, passed, len(vals), y, lim, y >= lim)
+
+
+def format_decisions(spec: Spec) -> str:
+    """One line per binding row: the release-1 decision on its limit, with the brief's
+    figure beside the limit in force and the reason."""
+    head = f"Spec table decisions ({'fixed at ' + spec.frozen_at if spec.frozen_at else 'not yet fixed'})"
+    lines = [head]
+    for r in spec.rows.values():
+        if not r.binding:
+            continue
+        d = r.decision or {}
+        lim = f"{'>=' if r.sense == 'min' else '<='} {r.limit:g} {r.unit}"
+        lines.append(f"DECISION {r.id}: {d.get('verdict', 'none')} at {lim} "
+                     f"(brief {_fmt(r.brief)}): {d.get('reason', 'no decision recorded')}")
+    return "\n".join(lines)

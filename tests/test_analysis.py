@@ -1,0 +1,233 @@
+"""The hand analysis of the input stage (release 1) and its proof against ngspice.
+
+Unit checks of the EKV law and its fit on the committed unit-test tables
+(tests/cases/char_*_tt_27C_L1.pkl); the proof's limits just past each side on synthetic
+curves through :func:`lithe_tiler.analysis.prove` (the function the gate calls); and, on the
+session's sign-off run, the gate itself, what it ran against the spec's values, and the
+planted faults of the issue (document 1's square law, NMOS/PMOS data swapped), each failing
+through :func:`lithe_tiler.flow.analysis_gate`, the function the sign-off calls.
+"""
+import csv
+import types
+
+import numpy as np
+import pytest
+
+from lithe_tiler import analysis as A
+from lithe_tiler import charz, flow
+
+
+# ------------------------------------------------------------------ the EKV law
+def test_ekv_law_limits():
+    """g_m/I_D n U_T is 1 in weak inversion and 1/sqrt(IC) in strong inversion; F inverts."""
+    assert A.gm_id_of_ic(1e-4) == pytest.approx(1.0, abs=0.01)
+    assert A.gm_id_of_ic(1e4) == pytest.approx(1e-2, rel=0.01)
+    assert A.gm_id_of_ic(1.0) == pytest.approx(1 - np.exp(-1.0), rel=1e-9)
+    x = np.linspace(-20, 30, 11)
+    assert np.allclose(A.ekv_f_inv(A.ekv_f(x)), x, atol=1e-6)
+    # dF/dx against a finite difference
+    h = 1e-5
+    assert np.allclose(A.ekv_df(x), (A.ekv_f(x + h) - A.ekv_f(x - h)) / (2 * h), rtol=1e-5)
+    assert A.ut(27.0) == pytest.approx(0.025865, rel=1e-4)
+
+
+@pytest.fixture(scope="module", params=["nmos", "pmos"])
+def case_fit(request):
+    t = charz.load_table(charz.case_path(request.param))
+    f = A.fit_ekv(t, 1.0, A.ut(27.0), request.param, "tt", 27.0, "weak")
+    return request.param, t, f
+
+
+def test_fit_on_committed_table(case_fit):
+    """n from the weak-inversion plateau (n near 1.3 for n, 1.5 for p at V_SB = 0), V_T near
+    the kit's own threshold at that bias, and the EKV current within 30 % of the table over
+    the fit range, weak to moderate inversion (30 % is 7 mV of gate voltage there: the fit
+    is a three-parameter law, the stage solve uses it through ratios of like devices)."""
+    kind, t, f = case_fit
+    n = float(f.n[-1, 0])
+    assert (1.2 < n < 1.4) if kind == "nmos" else (1.4 < n < 1.6)
+    ia = list(np.round(t["VDS"], 3)).index(1.65)
+    vgs = np.asarray(t["VGS"], dtype=float)
+    i_d = np.asarray(t["ID"], dtype=float)[0, :, ia, 0]
+    g = np.asarray(t["GM"], dtype=float)[0, :, ia, 0]
+    # the kit's V_T at moderate inversion, from the table
+    k10 = int(np.argmin(np.abs(i_d - 1e-6)))
+    vt_kit = float(np.asarray(t["VT"], dtype=float)[0, k10, ia, 0])
+    vt_fit = float(f.params(1.65, 0.0)[0])
+    assert abs(vt_fit - vt_kit) < 0.08
+    y = g / i_d * n * A.ut(27.0)
+    sel = (y > A.FIT_RANGES["weak"][0]) & (y < A.FIT_RANGES["weak"][1]) & (i_d > 1e-10)
+    m = A.Ekv({(kind, 1.0, "weak"): f}, A.ut(27.0))
+    dev = A.Geometry(kind, float(t["W"]), 1.0, "weak")
+    model = m.current(dev, vgs[sel], 1.65, 0.0)
+    assert np.max(np.abs(model / i_d[sel] - 1)) < 0.30
+
+
+def test_gmid_table_reads_the_kits_ratio(case_fit):
+    """GmIdTable at a tabulated point returns the table's own g_m/I_D (independent read)."""
+    kind, t, _ = case_fit
+    ia = list(np.round(t["VDS"], 3)).index(1.65)
+    i_d = np.asarray(t["ID"], dtype=float)[0, :, ia, 0]
+    g = np.asarray(t["GM"], dtype=float)[0, :, ia, 0]
+    k = int(np.argmin(np.abs(i_d - 5e-7)))
+    tab = A.GmIdTable(t)
+    got = tab.gm_id(1.0, i_d[k] / float(t["W"]), 1.65, 0.0)
+    assert float(got) == pytest.approx(g[k] / i_d[k], rel=1e-3)
+
+
+def test_square_law_is_far_off_in_weak_inversion(case_fit):
+    """At a weak-inversion current the square law's g_m = sqrt(2 K I) is several times the
+    kit's (which is near I / (n U_T)): the planted fault has something to catch."""
+    kind, t, f = case_fit
+    fits = {(kind, 1.0, "weak"): f}
+    dev = A.Geometry(kind, 120.0, 1.0, "weak")
+    ekv, sq = A.Ekv(fits, A.ut(27.0)), A.SquareLaw(fits, A.ut(27.0))
+    vgs = float(f.params(1.65, 0.0)[0]) + 0.02       # just above V_T
+    g_sq = float(sq.gm(dev, vgs, 1.65, 0.0))
+    i_sq = float(sq.current(dev, vgs, 1.65, 0.0))
+    assert g_sq == pytest.approx(np.sqrt(2 * i_sq * sq._k(dev, 1.65, 0.0)[1]), rel=1e-6)
+    # the square law at V_T + 20 mV gives almost no current; at equal current its gm is off
+    i = 5e-6
+    v = A._bisect(lambda x: ekv.current(dev, x, 1.65, 0.0) - i, 0.0, 3.0)
+    g_ekv = float(ekv.gm(dev, v, 1.65, 0.0))
+    beta = sq._k(dev, 1.65, 0.0)[1]
+    assert np.sqrt(2 * beta * i) / g_ekv > 1.5
+
+
+# ------------------------------------------------------------------ the proof, just past each limit
+VCM = np.round(np.arange(133) * 0.025, 9)
+
+
+def _curve(centre=1.6, width=0.05, tail=10e-6, mos="tt", vdd=3.3, temp=27.0):
+    frac = 1.0 / (1.0 + np.exp(-(VCM - centre) / width))
+    i_n, i_p = 0.9 * tail * frac, tail * (1 - frac)
+    return types.SimpleNamespace(mos=mos, vdd=vdd, temp=temp, vcm=VCM.copy(), i_n=i_n, i_p=i_p,
+                                 gm_n=i_n / 2 / 0.035 + 1e-12, gm_p=i_p / 2 / 0.04 + 1e-12)
+
+
+def _scaled(c, **k):
+    out = types.SimpleNamespace(**vars(c))
+    for name, f in k.items():
+        setattr(out, name, np.asarray(getattr(c, name)) * f)
+    return out
+
+
+def test_proof_passes_itself():
+    s = _curve()
+    p = A.prove([s], [s], 0.2, 0.1)
+    assert p.ok and p.gm_n.value == 0 and p.b_lo.value == 0 and p.n_points == 1
+
+
+@pytest.mark.parametrize("which", ["gm_n", "gm_p"])
+@pytest.mark.parametrize("factor,ok", [(1.21, False), (0.79, False), (1.19, True), (0.81, True)])
+def test_proof_pair_gm_limit_each_side(which, factor, ok):
+    s = _curve()
+    m = _scaled(s, **{which: factor})
+    p = A.prove([m], [s], 0.2, 0.1)
+    assert p.ok is ok
+    assert getattr(p, which).value == pytest.approx(abs(factor - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("extra,ok", [(0.21, False), (-0.21, False), (0.19, True), (-0.19, True)])
+def test_proof_gm_tot_limit_each_side(extra, ok):
+    """gm_n wrong only where the N pair is under its 10 % (so only gm_tot sees it)."""
+    s = _curve()
+    m = types.SimpleNamespace(**vars(s))
+    k = 20                                          # Vcm 0.5 V: N pair off
+    assert s.i_n[k] < 0.1 * s.i_n[-1]
+    m.gm_n = np.array(s.gm_n)
+    m.gm_n[k] += extra * (s.gm_n[k] + s.gm_p[k])
+    p = A.prove([m], [s], 0.2, 0.1)
+    assert p.ok is ok and p.gm_tot.value == pytest.approx(abs(extra), rel=1e-6)
+    assert p.gm_n.value < 1e-9
+
+
+@pytest.mark.parametrize("shift,ok", [(0.101, False), (-0.101, False), (0.099, True), (-0.099, True)])
+def test_proof_boundary_limit_each_side(shift, ok):
+    """The analysis' N-pair current shifted in Vcm: boundaries move by the shift (gm held
+    aside with a wide gm tolerance)."""
+    s = _curve()
+    m = _curve(centre=1.6 + shift)
+    p = A.prove([m], [s], 10.0, 0.1)
+    assert p.b_lo.value == pytest.approx(abs(shift), abs=2e-3)
+    assert p.b_hi.value == pytest.approx(abs(shift), abs=2e-3)
+    assert p.ok is ok
+
+
+def test_proof_fails_a_point_without_analysis():
+    s, s2 = _curve(), _curve(mos="ss")
+    p = A.prove([s], [s, s2], 0.2, 0.1)
+    assert not p.ok and p.missing == ["ss 3.3V 27C"]
+
+
+def test_regions_of_a_known_curve():
+    r = A.regions(_curve(centre=1.6, width=0.05))
+    # N pair at 10 % / 90 % of its tail: centre -/+ w ln 9
+    assert r.b_lo == pytest.approx(1.6 - 0.05 * np.log(9), abs=2e-3)
+    assert r.b_hi == pytest.approx(1.6 + 0.05 * np.log(9), abs=2e-3)
+    assert set(r.gm) == {1, 2, 3}
+
+
+# ------------------------------------------------------------------ on the sign-off run
+def test_analysis_gate_passes_and_ran_the_spec(spec, signoff_run):
+    g = {g.name: g for g in signoff_run.gates}
+    assert "analysis_proof" in g, "the analysis proof did not run"
+    gate = g["analysis_proof"]
+    assert gate.ok, gate.detail
+    ran, want = gate.data["ran"], spec.benches["analysis"]
+    assert ran["law"] == "ekv"
+    for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi"):
+        assert ran[k] == pytest.approx(float(want[k])), k
+    assert ran["step"] == pytest.approx(spec.benches["gm"]["vcm_step"])
+    got = {(p["mos"], round(p["vdd"], 3), round(p["temp"], 1)) for p in ran["points"]}
+    assert got == {(p["mos"], round(p["vdd"], 3), round(p["temp"], 1))
+                   for p in spec.points("pvt30")}
+    w = gate.data["worst"]
+    assert w["gm_tot"]["value"] <= want["gm_tol"] and w["boundary_hi"]["value"] <= want["boundary_tol"]
+
+
+def test_analysis_predicts_the_gm_row(signoff_run):
+    """Independent check of the analysis' gm variation: within 1 point of the bench's at
+    every PVT point (a factor of 2 or a swapped curve would be far off)."""
+    g = {g.name: g for g in signoff_run.gates}["analysis_proof"]
+    sim = {S_label(m.point): m.value for m in signoff_run.measurements
+           if m.row == "gm_variation" and m.view == "schematic"}
+    pred = g.data["variation_pct"]
+    assert set(pred) == set(sim)
+    for k, v in sim.items():
+        assert abs(pred[k] - v) < 1.0, (k, pred[k], v)
+
+
+def S_label(p):
+    return f"{p['mos']} {float(p['vdd']):.1f}V {float(p['temp']):g}C"
+
+
+@pytest.mark.parametrize("law", ["square", "swapped"])
+def test_planted_model_faults_fail_the_gate(kit, spec, signoff_run, law):
+    """Document 1's square law, and the analysis with NMOS and PMOS data swapped, each fail
+    the proof through the function the sign-off calls."""
+    from lithe_tiler.design import load_design
+    gate = flow.analysis_gate(kit, spec, signoff_run.info["curves"],
+                              load_design(kit, "input_stage"), law=law)
+    assert not gate.ok, gate.detail
+    w = gate.data["worst"]
+    assert max(w["gm_n"]["value"], w["gm_p"]["value"], w["gm_tot"]["value"]) > 0.3
+
+
+def test_make_analysis_writes_the_csv(tmp_path, monkeypatch, signoff_run):
+    """`make analysis` (the CLI command): the CSV has the issue's columns, every PVT point
+    from 0 to VDD in 25 mV steps, and the proof passes."""
+    from lithe_tiler.__main__ import main
+    rc = main(["analysis", "--workers", "2"])
+    assert rc == 0
+    path = flow.BUILD / "analysis" / "gm_regions.csv"
+    rows = list(csv.reader(open(path)))
+    assert tuple(rows[0]) == A.CSV_COLUMNS
+    body = rows[1:]
+    pts = {(r[0], r[1], r[2]) for r in body}
+    assert len(pts) == 30
+    n33 = sum(1 for r in body if (r[0], r[1], r[2]) == ("tt", "3.3", "27"))
+    assert n33 == 133
+    # gm_tot = gm_n + gm_p in every row
+    for r in body[:200]:
+        assert float(r[6]) == pytest.approx(float(r[4]) + float(r[5]), abs=2e-4)

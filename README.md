@@ -23,12 +23,10 @@ and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Python packages are pin
 `requirements.txt` (`make setup`). `PDK` is set to `ihp-sg13g2` by the Makefile and CI.
 A missing or unknown kit stops every command with `nokit: <name>`.
 
-ngspice runs in batch through a plain `subprocess` call, one process and one thread per
-run, each in its own folder: spicelib (named in the brief's stack) is not used, because
-its runner keeps one working folder for all runs (ngspice reads the kit's `.spiceinit`
-from the working folder), passes no environment (`PDK` must be set per run), expects a
-raw file that the control-script benches do not write, and limits runs by seconds
-(`lithe_tiler/sim.py` says more). scipy is not needed either. klayout-pex, the
+ngspice runs in batch through spicelib's `SimRunner` (`parallel_sims` workers, no time
+limit), one process and one thread per run, each in its own folder with the kit's
+`.spiceinit` and `PDK` set, and with no ngspice compatibility mode so that
+`.lib FILE SECTION` works (`lithe_tiler/sim.py` says how). scipy is needed by pygmid (device tables). klayout-pex, the
 independent cross-check of the extracted capacitance, installs into its own Python 3.12
 venv under `build/` (`make setup`).
 
@@ -42,13 +40,39 @@ venv under `build/` (`make setup`).
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
 | `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners, MC count and seed |
 | `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path |
+| `lithe_tiler/sizing.py`, `templates/hand_analysis.md.j2`, `benches/fda_op.sp.j2` | the whole FDA sized on paper from the spec rows and the device tables (`make size`): writes `designs/fda.yaml`, `reports/hand_analysis.md` and `.json`, and checks one ngspice operating point |
+| `lithe_tiler/charz.py`, `lithe_tiler/benches/char.sp.j2` | device tables: sg13_hv nmos/pmos gm/Id, gds, Vth, Vdsat, caps, noise over L, VGS, VDS, VSB per corner and temperature, from the model's own operating point, read with pygmid (`make characterise`, `build/char/<key>/`) |
 | `tests/` | tests; `tests/cases/` test inputs the project writes, `tests/fixtures/` files from elsewhere |
 
 Everything generated goes to `build/` (never committed: no GDS, waveforms, extraction output).
 
 ## Make targets
 `make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
-`test`, `check`, `report`.
+`test`, `check`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
+
+## Release 1: the hand analysis, proven, and the table fixed
+- `make characterise` sweeps sg13_hv nmos and pmos over L, VGS, VDS and VSB at every MOS
+  corner and temperature and keeps pygmid-style tables in `build/char/<key>/` (the key is
+  a checksum of the kit's model files and the bench: a kit change makes new tables).
+- `make analysis` is document 1's three common-mode regions as code
+  (`lithe_tiler/analysis.py`): each device's current from the EKV model (weak to strong
+  inversion; V_T, n and the specific current fitted from the tables where the device
+  works), the node solve that splits the P tail between M5 and the P pair, and each pair's
+  gm by the gm/Id method from the same tables. It prints, per PVT point, where the N pair
+  reaches 10 % and 90 % of its tail and gm_tot in each region, and writes
+  `build/analysis/gm_regions.csv` (and `gm_split.csv`, the currents).
+- The proof is a sign-off gate (`analysis_proof`): against the ngspice gm bench at all 30
+  PVT points, gm_n and gm_p within 20 % where that pair carries over 10 % of its tail,
+  gm_tot within 20 % everywhere, each boundary within 100 mV (tolerances in the spec,
+  `benches.analysis`). Document 1's square law and the analysis with NMOS and PMOS data
+  swapped are planted and fail it.
+- `make size` sizes the whole FDA from the rows (`lithe_tiler/sizing.py`): it writes
+  `designs/fda.yaml` and `reports/hand_analysis.md` (each row predicted at tt 3.3 V 27 C
+  and at its worst PVT point, with the formula).
+- Each binding row of `specs/fda.yaml` carries its decision from that analysis (confirmed,
+  or revised once by a factor of 2 at most, with the reason); the table was fixed at
+  release 1 (`frozen_at`), and `tests/test_spec_frozen.py` fails on any change of a limit,
+  a sense, a corner set or a revision record. CI prints the decisions.
 
 ## The spec table and the UNMET list
 `specs/fda.yaml` holds every row of the brief with unit, sense, limit, the brief's figure,
