@@ -40,6 +40,60 @@ class Dev:
         return self.w * self.nf * self.units
 
 
+@dataclass(frozen=True)
+class Res:
+    """A resistor (``rppd``): ``units`` identical segments in series, each ``w`` x ``l`` um
+    (drawn width and length of the poly body), between ``p`` and ``n``; ``b`` is the
+    substrate terminal. The segments' inner nodes are ``<name>_s1`` .. ``<name>_s<units-1>``
+    (lower case)."""
+    name: str
+    kind: str
+    p: str
+    n: str
+    b: str
+    w: float
+    l: float
+    units: int
+    model: str
+    dummy: bool = False
+    nf: int = 1
+
+    @property
+    def terminals(self) -> tuple:
+        return (self.p, self.n, self.b)
+
+    def segments(self) -> list:
+        """``[(node_a, node_b), ...]``: the two ends of each series segment, ``p`` first."""
+        inner = [f"{self.name.lower()}_s{i}" for i in range(1, self.units)]
+        nodes = [self.p] + inner + [self.n]
+        return list(zip(nodes[:-1], nodes[1:]))
+
+
+@dataclass(frozen=True)
+class Cap:
+    """A MIM capacitor (``cap_cmim``): ``units`` identical ``w`` x ``l`` um plates in
+    parallel between ``p`` (top plate) and ``n`` (bottom plate)."""
+    name: str
+    kind: str
+    p: str
+    n: str
+    w: float
+    l: float
+    units: int
+    model: str
+    dummy: bool = False
+    nf: int = 1
+
+    @property
+    def terminals(self) -> tuple:
+        return (self.p, self.n)
+
+    @property
+    def area(self) -> float:
+        """Total plate area in um^2 (all units)."""
+        return self.w * self.l * self.units
+
+
 @dataclass
 class Design:
     cell: str
@@ -77,6 +131,9 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage") -> Design:
             if kind not in kit.devices:
                 raise DesignError(f"{name}: unknown device kind {kind!r}")
             info = kit.devices[kind]
+            if kind in ("res", "cap"):
+                devs[name] = _passive(name, kind, d, info)
+                continue
             dev = Dev(name=name, kind=kind, d=d["d"], g=d["g"], s=d["s"], b=d["b"],
                       w=float(d["w"]), l=float(d["l"]), nf=int(d.get("nf", 1)),
                       units=int(d.get("units", 1)), model=info.model)
@@ -98,3 +155,33 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage") -> Design:
                       source=p.name)
     except KeyError as e:
         raise DesignError(f"{p.name}: missing key {e}") from None
+
+
+def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":
+    """A ``res`` (terminals p n b) or ``cap`` (terminals p n) device from its YAML entry,
+    checked against the kit's limits (um): w within the device's width range, l at least
+    its minimum length (and, for a MIM plate, within the same range as w)."""
+    terms = info.pins
+    extra = [k for k in ("d", "g", "s") if k in d]
+    if extra:
+        raise DesignError(f"{name}: a {kind} has terminals {' '.join(terms)}, not {extra}")
+    missing = [t for t in terms if t not in d]
+    if missing:
+        raise DesignError(f"{name}: {kind} lacks terminal(s) {' '.join(missing)}")
+    if "nf" in d and int(d["nf"]) != 1:
+        raise DesignError(f"{name}: a {kind} has no fingers (nf must be 1)")
+    w, l, units = float(d["w"]), float(d["l"]), int(d.get("units", 1))
+    if not (info.w_finger_min <= w <= info.w_finger_max):
+        raise DesignError(f"{name}: w={w} um outside {info.w_finger_min}..{info.w_finger_max}"
+                          f" for {info.model}")
+    if l < info.l_min:
+        raise DesignError(f"{name}: l={l} um below the {info.model} minimum {info.l_min}")
+    if kind == "cap" and l > info.w_finger_max:
+        raise DesignError(f"{name}: l={l} um above the {info.model} maximum {info.w_finger_max}")
+    if units < 1:
+        raise DesignError(f"{name}: units must be >= 1")
+    if kind == "res":
+        return Res(name=name, kind=kind, p=d["p"], n=d["n"], b=d["b"], w=w, l=l,
+                   units=units, model=info.model)
+    return Cap(name=name, kind=kind, p=d["p"], n=d["n"], w=w, l=l, units=units,
+               model=info.model)

@@ -18,6 +18,9 @@ _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
 def render_cell(design: Design, style: str = "x", dummies: tuple[Dev, ...] = ()) -> str:
     """The cell as a ``.subckt``. ``style`` is ``"x"`` (simulation) or ``"element"`` (LVS).
 
+    MOS devices give one line per leaf (``X``/``M``); a ``res`` (rppd) one line per series
+    segment (``X ... rppd w l b=0 m=1`` / ``R a b sub rppd w l m=1 b=0``); a ``cap``
+    (cap_cmim) one line per plate (``X``/``C a b cap_cmim w l m=1``).
     ``dummies`` are the tiler's dummy leaves (each a Dev with units=1, dummy=True).
     """
     if style not in ("x", "element"):

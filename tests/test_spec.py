@@ -104,7 +104,8 @@ def _spec_with(tmp_path, rid, **changes):
     ("phase_margin", 45.0, True), ("phase_margin", 44.9, False),      # 10 degrees
 ])
 def test_one_revision_by_a_factor_of_two_at_most(tmp_path, rid, new, ok):
-    p = _spec_with(tmp_path, rid, revision={"limit": new, "reason": "hand analysis, release 1"})
+    p = _spec_with(tmp_path, rid, revision={"limit": new, "reason": "hand analysis, release 1"},
+                   decision={"verdict": "revised", "reason": "hand analysis, release 1"})
     if ok:
         assert S.load_spec(p).rows[rid].limit == new
     else:

@@ -1,0 +1,1975 @@
+"""The whole fully differential amplifier sized on paper, as code (document 1,
+``000_522a3cbf7608bde8.txt``, Fig. 4 and section 1.4).
+
+Topology (net names as in ``designs/fda.yaml``):
+
+* **Input stage** (``designs/input_stage.yaml``, signed off; its devices, sizes and nets are
+  reused unchanged): N pair M1/M2 (drains dn1/dn2), P pair M3/M4 (drains dp1/dp2), the
+  steering device M5 (gate vb5), mirror M6/M7 (N tail), P tail M8 and its diode MB8, which
+  takes the one reference current at pin ``ibias``.
+* **Folded cascode**: PMOS fold sources M9/M10 (vdd -> dn1/dn2) and PMOS cascodes M11/M12
+  (dn -> xp/xn); NMOS fold sources M15/M16 (dp1/dp2 -> vss) and NMOS cascodes M13/M14
+  (xp/xn -> dp). The folding nodes sit ``fold_n``/``fold_p`` (0.4 V) from the rails.
+  inp up pulls xp down through both pairs; xp drives outp.
+* **Class-A output per side**: NMOS driver M17/M18 (gate xp/xn) and PMOS load M19/M20
+  mirrored from MB8.
+* **Miller compensation** per side: Rc (rppd, RC1/RC2) from xp to the middle node czp, Cc
+  (cap_cmim, CC1/CC2, top plate at czp) from czp to outp.
+* **CMFB, continuous time, sensing through source followers**: NMOS followers MFN1..3
+  (outp, outn, vocm -> sna, snb, snc) feed a PMOS-input CM amplifier (sense MCP1/MCP2,
+  reference MCP3 of twice the width, tail MTP) whose NMOS diode MDN1 is the master of the
+  bottom fold sources M15/M16; PMOS followers MFP1..3 (body at source) feed an NMOS-input
+  CM amplifier (MCN1..3, tail MTN) whose PMOS diode MDP1 is the master of the top fold
+  sources M9/M10 (complementary followers, each CM amplifier driving its own fold).
+  MDN2/MDP2 are the reference-side diodes. Output CM up -> less bottom sink, more top
+  source -> xp/xn up -> outputs down: negative feedback.
+* **Bias network** from the one reference current: PMOS mirrors of MB8 (the ``ibias``
+  line) feed the NMOS diode MNB (line vbn, the NMOS current sources), the diode MB5 (vb5,
+  the M5 gate made on chip), the diode MBCN (vcn, NMOS cascode gate); MNB4 sinks the
+  current of the PMOS diode MBCP (vcp, PMOS cascode gate). No ideal element in the cell.
+
+Sizing (:func:`size`), from the limits of ``specs/fda.yaml`` and the device tables of
+:mod:`lithe_tiler.charz` (``charz.lookup(kit, kind, corner, temp)``: pygmid look-ups; L only
+on the tabulated grid), by the gm/Id method and the formulas a designer writes:
+
+* gm_tot of the input stage at Vcm = VDD/2 from the current split between the P pair and
+  M5 (a current balance at node tailp, by bisection) at every PVT point;
+* Cc = min over the points of gm_tot / (2 pi UGBW_target k_cap), k_cap the CAP corner's scale;
+* DC gain = gm_tot R1 gm_out R2, R1 = R_up || R_dn with cascode output resistances
+  R = r_o,c + R_s (1 + (g_m,c + g_mb,c) r_o,c), R2 = 1/(g_ds,out + g_ds,load); a ladder of
+  lengths (cascode, fold source, output NMOS) is climbed until the worst point meets it;
+* non-dominant pole p2 = g_m,out Cc / (C1 CL' + Cc (C1 + CL')), zero z = 1/(Cc (Rc - 1/g_m,out)),
+  Rc chosen so that z = p2 at tt 3.3 V 27 C, p3 = 1/(Rc C1), fold-node poles
+  (g_m + g_mb)/C_fold; for the CM loop also the CM-amplifier mirror pole and the follower
+  pole; the unity-gain frequency and the phase margin from the whole pole/zero set
+  (:func:`loop_response`); the output current is the smallest that meets both loops'
+  phase margin at every point;
+* CMFB loop gain = sum over the two paths of a_f M G_s/2 times R1 gm_out R2;
+* slew (differential) = min(2 min(I_pair/2, I_casc)/Cc, 2 I_out/(CL + Cc));
+* noise (input-referred, differential, white) = sqrt(2 sum 4kT n gamma g_m / gm_tot^2) over
+  the pair and fold-source devices (gamma from 1/2 in weak to 2/3 in strong inversion);
+  flicker noise is not in the tables' agreed keys and is not predicted;
+* output swing at 3.0 V = 4 min(VDD - VDSAT_load - Vocm, Vocm - VDSAT_driver);
+* supply current = the sum of the branch currents drawn from vdd.
+
+Every device then gets its operating point at all 30 PVT points (5 MOS corners x {3.0,
+3.3 V} x {-40, 27, 125 C}; each MOS corner with its RES and CAP corner), its VDS - VDSAT
+margin, and each row its predicted figure at tt 3.3 V 27 C and at its worst point.
+
+Units: lengths um, currents A, voltages V, capacitance F, resistance Ohm, frequency Hz,
+temperature C; figures in the spec rows' units (dB, MHz, deg, uA, V/us, nV/rtHz, Vpp).
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import yaml
+
+from . import sim
+from .design import DESIGNS, load_design
+from .kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORTS = ROOT / "reports"
+BUILD = ROOT / "build" / "sizing"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+K_B = 1.380649e-23            # J/K
+Q_E = 1.602176634e-19         # C
+
+# ------------------------------------------------------------------ fixed by the brief
+CELL = "fda"
+PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vocm", "ibias")
+LOAD_F = 5e-12                # F per side: every row says "5 pF per side"
+NOISE_HZ = 1e5                # Hz: the noise row is "at 100 kHz"
+SWING_VDD = 3.0               # V: output swing is judged at the low supply
+NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
+#: MOS corner -> (RES corner, CAP corner). The spec file does not pair them yet; when it
+#: holds ``corner_sets.pvt30.pairs`` ({mos: {res:, cap:}}) those are used instead.
+CORNER_PAIRS = {"tt": ("typ", "typ"), "ss": ("wcs", "wcs"), "ff": ("bcs", "bcs"),
+                "sf": ("typ", "typ"), "fs": ("typ", "typ")}
+BINDING_ROWS = ("dc_gain", "ugbw", "phase_margin", "gm_variation", "supply_current",
+                "cmfb_gain")
+GM_REGION_NOTE = "from the region analysis"
+
+
+class SizingError(ValueError):
+    """The sizing cannot meet a row, or its inputs are malformed. One clear message."""
+
+
+# ------------------------------------------------------------------ design choices
+@dataclass(frozen=True)
+class Choices:
+    """The designer's choices the formulas leave open; each is printed with its reason.
+
+    Margins are in the rows' units; voltages V; ratios plain."""
+    ugbw_margin: float = 1.2        # Cc for 1.2x the UGBW limit at its worst point
+    pm_margin: float = 5.0          # deg over the limit, both loops, every point
+    gain_margin: float = 6.0        # dB over the DC gain limit at its worst point
+    cmfb_margin: float = 6.0        # dB over the CMFB gain limit at its worst point
+    supply_use: float = 0.9         # the branch sum may use this share of the supply limit
+    sat_margin: float = 0.1         # V: VDS - VDSAT of the NMOS cascodes at every point
+    fold_sat_margin: float = 0.1    # V: fold sources' VDSAT <= V_fold - this, every point
+    fold_ratio: float = 2.0         # fold-source current / largest pair-device current
+    cm_mirror: int = 2              # fold source : CM-amplifier diode width (M)
+    cm_bw_ratios: tuple = (0.5, 0.35, 0.25)   # CM-loop gm / DM gm_tot, tried in order
+    follower_fingers: int = 2       # each follower's bias, in unit fingers of the mirrors
+    bias_fingers: int = 2           # each bias branch, in unit fingers
+    cm_diode_fingers: int = 2       # fingers of each CM-amplifier diode (fold leaf)
+    gmid_nsrc: float = 10.0         # 1/V: NMOS current-source leaf on the vbn line
+    gmid_casc: float = 15.0         # 1/V: cascodes (low VDSAT for the x-node range)
+    gmid_follower: float = 12.0     # 1/V: followers
+    gmid_fold: tuple = (7.0, 8.0, 9.0, 10.0, 12.0, 14.0)    # tried from the lowest (noise)
+    gmid_out: tuple = (16.0, 14.0, 12.0, 10.0, 9.0, 8.0, 7.0, 6.0)  # tried from the highest
+    l_mirror: float = 4.0           # um: current sources and bias diodes (as MB8/M8)
+    l_follower: float = 1.0         # um
+    l_cm: float = 2.0               # um: CM-amplifier inputs
+    #: (L cascode, L fold source, L output NMOS) in um, climbed until the DC gain is met
+    gain_ladder: tuple = ((1.0, 2.0, 1.0), (1.0, 4.0, 1.0), (2.0, 4.0, 2.0), (2.0, 8.0, 2.0))
+    w_rc: float = 1.0               # um: rppd width (twice the minimum: width tolerance)
+    rc_seg_max: float = 20.0        # um: longest rppd segment
+    cc_units: int = 4               # cap_cmim plates per Cc (a 2 x 4 common centroid)
+    p2_over_ugf: float = 1.0        # p2 >= this x 2 pi UGF at every point
+    max_out_fingers: int = 160      # unit fingers of the output load: search limit
+    density_factor: float = 4.0     # layout area / drawn MOS and rppd area (rings, dummies, routing)
+    mim_factor: float = 1.3         # layout area / MIM plate area (plate spacing, top-plate vias)
+
+
+REASONS = {
+    "ugbw_margin": "the pole/zero set and the cap corner take part of gm/(2 pi Cc)",
+    "pm_margin": "rounding of Rc and Cc, and parasitics the tables do not hold",
+    "gain_margin": "junction and wiring conductances the tables do not hold",
+    "fold_ratio": "the CMFB shifts up to half a tail between the folds; the cascodes never starve",
+    "cm_mirror": "fold current from a diode of half the width: mirror pole stays high",
+    "cm_bw_ratios": "the CM loop carries two more poles (mirror, follower): less bandwidth",
+    "gmid_fold": "lowest gm/Id (least noise) whose VDSAT fits the 0.4 V fold headroom",
+    "gmid_out": "highest gm/Id that keeps the NMOS cascode saturated over x = VGS_out",
+    "l_mirror": "the input stage's tails and MB8 use L = 4 um: one mirror unit everywhere",
+    "gain_ladder": "DC gain is set by the NMOS fold side and the output NMOS",
+    "p2_over_ugf": "the zero cancels p2 only near tt 27 C; elsewhere p2 alone may cost at most 45 deg",
+    "sat_margin": "near its knee the tables' VDS grid is coarse and the cascode's gds uncertain",
+}
+
+
+# ------------------------------------------------------------------ device tables
+class Mos:
+    """One device kind's table at one MOS corner and temperature (pygmid ``Lookup``).
+
+    All voltages are magnitudes; W in um, currents A. L must be on the table's grid."""
+
+    def __init__(self, lk, kind: str, corner: str, temp: float):
+        self.lk, self.kind, self.corner, self.temp = lk, kind, corner, float(temp)
+        self.L = np.asarray(lk["L"], dtype=float)
+        self.W = float(np.asarray(lk["W"]))
+        self.VGS = np.asarray(lk["VGS"], dtype=float)
+        self.VDS = np.asarray(lk["VDS"], dtype=float)
+        self.VSB = np.asarray(lk["VSB"], dtype=float)
+        self.clipped: list = []
+        self._curves: dict = {}
+        self._vds_lo = float(self.VDS[1] if self.VDS[0] == 0 else self.VDS[0])
+        self._vds_hi = float(self.VDS[-1])
+        self._vsb_lo, self._vsb_hi = float(self.VSB[0]), float(self.VSB[-1])
+        self._brk: dict = {}
+        self.splits: dict = {}         # input_split results at this table's corner/temp
+        self._at: dict = {}
+        self._l_ok: dict = {}
+
+    def check_l(self, l: float) -> float:
+        """``l`` (um) as it stands in the table; an L off the grid stops here."""
+        if l in self._l_ok:
+            return self._l_ok[l]
+        i = np.flatnonzero(np.isclose(self.L, l, atol=1e-6))
+        if i.size == 0:
+            raise SizingError(f"{self.kind} L = {l} um is not characterised "
+                              f"(table L: {', '.join(f'{x:g}' for x in self.L)})")
+        self._l_ok[l] = float(self.L[i[0]])
+        return self._l_ok[l]
+
+    def _bias(self, vds: float, vsb: float) -> tuple:
+        vds_c = min(max(vds, self._vds_lo), self._vds_hi)
+        vsb_c = min(max(vsb, self._vsb_lo), self._vsb_hi)
+        if abs(vsb_c - vsb) > 0.05 or vds < -0.05:
+            self.clipped.append((vds, vsb))
+        return vds_c, vsb_c
+
+    def id_w_curve(self, l: float, vds: float, vsb: float) -> tuple:
+        """(ln(ID/W), VGS) over the table's VGS grid where ID/W rises strictly (leakage
+        floors at low VGS are flat); cached per bias, to 0.1 mV."""
+        vds, vsb = self._bias(vds, vsb)
+        key = (round(l, 6), round(vds, 4), round(vsb, 4))
+        got = self._curves.get(key)
+        if got is None:
+            cur = np.atleast_1d(self.lk.look_up("ID_W", VGS=self.VGS, VDS=key[1], VSB=key[2],
+                                                L=self.check_l(l)))
+            lc = np.log(np.maximum(cur, 1e-30))
+            keep = (cur > 0) & np.concatenate(([True], np.diff(lc) > 0))
+            got = self._curves[key] = (lc[keep], self.VGS[keep])
+        return got
+
+    def vsb_brackets(self, vsb: float) -> list:
+        """``[(grid VSB, weight)]``: the one or two tabulated VSB values around ``vsb``.
+
+        The body effect moves a weak-inversion current by a factor of ten or more between
+        grid points 0.5 V apart, so nothing exponential is interpolated across VSB: the
+        look-ups run at the grid values and the smooth results (VGS, gm/Id, ...) are
+        interpolated, at constant current."""
+        v = round(min(max(vsb, self._vsb_lo), self._vsb_hi), 9)
+        got = self._brk.get(v)
+        if got is not None:
+            return got
+        j = int(np.searchsorted(self.VSB, v))
+        if j < len(self.VSB) and abs(self.VSB[j] - v) < 1e-9:
+            got = [(float(self.VSB[j]), 1.0)]
+        else:
+            lo, hi = float(self.VSB[j - 1]), float(self.VSB[j])
+            f = (v - lo) / (hi - lo)
+            got = [(lo, 1.0 - f), (hi, f)]
+        self._brk[v] = got
+        return got
+
+    def _vgs_grid(self, l: float, id_w: float, vds: float, vsb: float) -> float:
+        """VGS at a tabulated VSB: ln(ID/W) interpolated over the VGS grid (the current is
+        exponential in weak inversion; 25 mV steps double it)."""
+        x, y = self.id_w_curve(l, vds, vsb)
+        if math.log(id_w) > x[-1]:
+            raise SizingError(f"{self.kind} L={l}: {id_w:.3g} A/um needs VGS above the table")
+        return float(np.interp(math.log(id_w), x, y))
+
+    def vgs_at(self, l: float, id_w: float, vds: float, vsb: float) -> float:
+        """VGS (V) that gives ``id_w`` (A/um) at VDS, VSB (see :meth:`vsb_brackets`)."""
+        if not id_w > 0:
+            raise SizingError(f"{self.kind}: current density {id_w} A/um must be > 0")
+        return sum(wt * self._vgs_grid(l, id_w, vds, vb) for vb, wt in self.vsb_brackets(vsb))
+
+    def at(self, out: str, l: float, vgs: float, vds: float, vsb: float) -> float:
+        """One tabulated quantity (per the table's W for extensive ones) at a bias
+        (pygmid ``look_up``; remembered per bias to 1 uV, the search repeats biases)."""
+        vds, vsb = self._bias(vds, vsb)
+        key = (out, round(l, 6), round(vgs, 6), round(vds, 6), round(vsb, 6))
+        v = self._at.get(key)
+        if v is None:
+            v = self._at[key] = float(self.lk.look_up(out, VGS=key[2], VDS=key[3], VSB=key[4],
+                                                      L=self.check_l(l)))
+        return v
+
+    def id_w_at_gmid(self, l: float, gm_id: float, vds: float, vsb: float = 0.0) -> float:
+        """ID/W (A/um) at a gm/Id (1/V), strong-inversion side: pygmid mode 3, at the
+        tabulated VSB around ``vsb``, interpolated between them."""
+        vds, vsb = self._bias(vds, vsb)
+        v = 0.0
+        for vb, wt in self.vsb_brackets(vsb):
+            v += wt * float(np.atleast_1d(self.lk.look_up("ID_W", GM_ID=gm_id,
+                                                          L=self.check_l(l), VDS=vds,
+                                                          VSB=vb))[0])
+        if not v > 0:
+            raise SizingError(f"{self.kind} L={l}: gm/Id {gm_id} /V is out of the table")
+        return v
+
+    def op(self, name: str, l: float, w: float, i: float, vds: float, vsb: float,
+           vgs: float | None = None) -> "Op":
+        """Operating point of a device of total width ``w`` (um) at current ``i`` (A).
+
+        Without ``vgs`` the gate voltage is the one that carries ``i``; with it (a mirror
+        output at its master's VGS) the ratios are read at that VGS and scaled by ``i``.
+        Small-signal values come as ratios to the current (GM_ID, GMB_ID, GDS_ID) and the
+        capacitances per width (CGG_W ...), each at the tabulated VSB around ``vsb`` and
+        interpolated between them (:meth:`vsb_brackets`)."""
+        acc: dict = {}
+        vg_tot = 0.0
+        for vb, wt in self.vsb_brackets(vsb):
+            vg = self._vgs_grid(l, i / w, vds, vb) if vgs is None else vgs
+            vg_tot += wt * vg
+            for k in ("GM_ID", "GMB_ID", "GDS_ID", "VDSAT", "VT", "CGG_W", "CGS_W",
+                      "CGD_W", "CDD_W", "ID_W"):
+                acc[k] = acc.get(k, 0.0) + wt * self.at(k, l, vg, vds, vb)
+        return Op(name=name, kind=self.kind, l=l, w=w, i=i, vgs=vg_tot, vds=vds, vsb=vsb,
+                  gm=acc["GM_ID"] * i, gmb=acc["GMB_ID"] * i, gds=acc["GDS_ID"] * i,
+                  vdsat=acc["VDSAT"], vt=acc["VT"], cgg=acc["CGG_W"] * w,
+                  cgs=acc["CGS_W"] * w, cgd=acc["CGD_W"] * w, cdd=acc["CDD_W"] * w,
+                  id_table=acc["ID_W"] * w, temp=self.temp)
+
+    def diode(self, name: str, l: float, w: float, i: float, vsb: float = 0.0) -> "Op":
+        """A diode-connected device (VDS = VGS), by three fixed-point steps."""
+        v = 0.8
+        for _ in range(4):
+            v = self.vgs_at(l, i / w, v, vsb)
+        return self.op(name, l, w, i, v, vsb, vgs=v)
+
+
+@dataclass
+class Op:
+    """A device's operating point. Voltages V (magnitudes), currents A, S, F, um."""
+    name: str
+    kind: str
+    l: float
+    w: float
+    i: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gmb: float
+    gds: float
+    vdsat: float
+    vt: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdd: float
+    id_table: float
+    temp: float
+
+    @property
+    def margin(self) -> float:
+        """VDS - VDSAT (V): positive in saturation."""
+        return self.vds - self.vdsat
+
+    @property
+    def n(self) -> float:
+        """Slope factor 1 + gmb/gm."""
+        return 1.0 + self.gmb / self.gm
+
+    @property
+    def gm_id(self) -> float:
+        return self.gm / self.i
+
+    def gamma(self) -> float:
+        """Excess-noise factor of S_id = 4kT n gamma g_m: 1/2 in weak inversion, 2/3 in
+        strong, by x = g_m n U_T / I_D (1 in weak inversion, towards 0 in strong)."""
+        ut = K_B * (self.temp + 273.15) / Q_E
+        x = min(1.0, max(0.0, self.gm * self.n * ut / self.i))
+        return 0.5 * x + (2.0 / 3.0) * (1.0 - x)
+
+
+class Tables:
+    """The device tables of every (kind, corner, temperature) the sizing visits.
+
+    ``lookup`` is ``charz.lookup``'s signature: ``(kit, kind, corner, temp) -> Lookup``."""
+
+    def __init__(self, kit: Kit, lookup=None):
+        if lookup is None:
+            from . import charz
+            lookup = charz.lookup
+        self.kit, self._lookup, self._cache = kit, lookup, {}
+
+    def get(self, kind: str, corner: str, temp: float) -> Mos:
+        key = (kind, corner, float(temp))
+        if key not in self._cache:
+            self._cache[key] = Mos(self._lookup(self.kit, kind, corner, float(temp)),
+                                   kind, corner, temp)
+        return self._cache[key]
+
+    def lengths(self, kind: str) -> np.ndarray:
+        return self.get(kind, NOMINAL["mos"], NOMINAL["temp"]).L
+
+
+# ------------------------------------------------------------------ passives (from the kit)
+@dataclass(frozen=True)
+class Passives:
+    """rppd and cap_cmim at one (RES corner, CAP corner, temperature), from the kit's
+    models by the ``passives`` bench: R(w_rc, l) = r_per_um l + r_ends (Ohm, l in um);
+    C(w, l) = c_area w l + c_perim 2 (w + l) (F, um)."""
+    r_per_um: float
+    r_ends: float
+    c_area: float
+    c_perim: float
+
+    def r(self, l: float) -> float:
+        return self.r_per_um * l + self.r_ends
+
+    def c(self, w: float, l: float) -> float:
+        return self.c_area * w * l + self.c_perim * 2 * (w + l)
+
+
+_R_LENGTHS = (5.0, 20.0)          # um, the two rppd lengths the bench measures
+_C_SIZES = ((2.0, 2.0), (20.0, 20.0))
+
+
+def passives(kit: Kit, w_rc: float, temps, pairs: set, run_root: Path | None = None,
+             workers: int = 2) -> dict:
+    """``{(res corner, cap corner, temp): Passives}`` from one ngspice run per corner pair
+    (benches/passives.sp.j2)."""
+    run_root = Path(run_root or BUILD / "passives")
+    runs, keys = [], []
+    temps = [float(t) for t in temps]
+    for res, cap in sorted(pairs):
+        rc, cc = kit.res_corners[res], kit.cap_corners[cap]
+        deck = sim.render_bench("passives", res_lib=str(kit.models_dir / rc.lib),
+                                res_section=rc.section, cap_lib=str(kit.models_dir / cc.lib),
+                                cap_section=cc.section,
+                                resistors=[{"w": w_rc, "l": l} for l in _R_LENGTHS],
+                                caps=[{"w": w, "l": l} for w, l in _C_SIZES], temps=temps)
+        outs = tuple(f"passives_{x}{k}.dat" for k in range(len(temps)) for x in "rc")
+        runs.append(sim.Run(f"passives_{res}_{cap}", run_root / f"{res}_{cap}", deck, outs))
+        keys.append((res, cap))
+    sim.run_many(kit, runs, workers)
+    out = {}
+    for (res, cap), run in zip(keys, runs):
+        for k, t in enumerate(temps):
+            r = [float(x) for x in (run.run_dir / f"passives_r{k}.dat").read_text().split()]
+            c = [float(x) for x in (run.run_dir / f"passives_c{k}.dat").read_text().split()]
+            if len(r) != len(_R_LENGTHS) or len(c) != len(_C_SIZES):
+                raise sim.SimError(f"{run.run_dir}: passives bench wrote {r} {c}")
+            a = (r[1] - r[0]) / (_R_LENGTHS[1] - _R_LENGTHS[0])
+            b = r[0] - a * _R_LENGTHS[0]
+            (w0, l0), (w1, l1) = _C_SIZES
+            m = np.array([[w0 * l0, 2 * (w0 + l0)], [w1 * l1, 2 * (w1 + l1)]])
+            ca, cp = np.linalg.solve(m, np.array(c))
+            if not (a > 0 and ca > 0):
+                raise sim.SimError(f"{run.run_dir}: non-physical passive values {r} {c}")
+            out[(res, cap, t)] = Passives(a, b, float(ca), float(cp))
+    return out
+
+
+# ------------------------------------------------------------------ targets and points
+def targets_from_spec(spec, overrides: dict | None = None) -> dict:
+    """Limit in force per row id (row units); ``overrides`` replace some (what-if)."""
+    t = {rid: r.limit for rid, r in spec.rows.items()}
+    for k, v in (overrides or {}).items():
+        if k not in t:
+            raise SizingError(f"no row {k!r} in the spec")
+        t[k] = float(v)
+    return t
+
+
+def pvt_points(spec) -> list[dict]:
+    """The binding rows' points (``pvt30``), each with its RES and CAP corner."""
+    cs = spec.corner_sets.get("pvt30")
+    if cs is None:
+        raise SizingError("the spec has no corner set pvt30")
+    pairs = cs.get("pairs")
+    out = []
+    for p in spec.points("pvt30"):
+        if pairs:
+            pr = pairs[p["mos"]]
+            res, cap = pr["res"], pr["cap"]
+        else:
+            res, cap = CORNER_PAIRS[p["mos"]]
+        out.append(dict(p, res=res, cap=cap))
+    return out
+
+
+def label(p: dict) -> str:
+    return f"{p['mos']} {float(p['vdd']):.1f}V {float(p['temp']):g}C"
+
+
+# ------------------------------------------------------------------ the device list
+@dataclass
+class Plan:
+    """Every device of the FDA (name -> dict with kind, terminals, w (per finger, um),
+    l (um), nf, units) plus the compensation values and the operating point."""
+    devices: dict
+    groups: dict
+    operating: dict
+    choices: Choices
+    reasons: dict = field(default_factory=dict)
+    ladder: int = 0
+    cm_ratio: float = 0.0
+
+    def cc_of(self, ps: Passives) -> float:
+        """Cc per side (F) with the passive values ``ps``."""
+        d = self.devices["CC1"]
+        return d["units"] * ps.c(d["w"], d["l"])
+
+    def rc_of(self, ps: Passives) -> float:
+        """Rc per side (Ohm) with the passive values ``ps`` (measured at ``w_rc``)."""
+        d = self.devices["RC1"]
+        if abs(d["w"] - self.choices.w_rc) > 1e-9:
+            raise SizingError(f"RC1 w = {d['w']} um, the passives were measured at "
+                              f"{self.choices.w_rc} um")
+        return d["units"] * ps.r(d["l"])
+
+    def wt(self, name: str) -> float:
+        """Total width of a MOS device (um)."""
+        d = self.devices[name]
+        return d["w"] * d["nf"] * d["units"]
+
+    def l(self, name: str) -> float:
+        return self.devices[name]["l"]
+
+
+def _mos(kind, d, g, s, b, w, l, nf=1, units=1):
+    return {"kind": kind, "d": d, "g": g, "s": s, "b": b, "w": round(float(w), 3),
+            "l": float(l), "nf": int(nf), "units": int(units)}
+
+
+def _split_fingers(fingers: int, max_units: int = 16) -> tuple:
+    """(units, nf) with units * nf == fingers, units <= max_units, nf as small as possible."""
+    if fingers < 1:
+        raise SizingError(f"a device needs at least one finger, not {fingers}")
+    for nf in range(1, fingers + 1):
+        if fingers % nf == 0 and fingers // nf <= max_units:
+            return fingers // nf, nf
+    return 1, fingers
+
+
+def _leaf_w(w_total: float, w_max: float = 10.0, w_min: float = 0.5) -> tuple:
+    """(w per finger, fingers) for a total width (um): fingers of at most w_max."""
+    n = max(1, math.ceil(w_total / w_max - 1e-9))
+    w = max(w_min, round(w_total / n, 2))
+    return w, n
+
+
+# ------------------------------------------------------------------ one PVT point
+@dataclass
+class PointResult:
+    """Everything predicted at one PVT point. Figures in row units; ``ops`` by device."""
+    point: dict
+    ops: dict
+    nodes: dict
+    currents: dict
+    figures: dict
+    poles: dict
+    dm: dict
+    cm: dict
+
+
+def loop_response(f: np.ndarray, dc: float, poles, zeros=()) -> np.ndarray:
+    """T(j 2 pi f) = dc prod(1 + s/z) / prod(1 + s/p); poles and zeros in rad/s, a negative
+    zero is a right-half-plane zero (1 - s/|z|)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    t = np.full(s.shape, dc, dtype=complex)
+    for p in poles:
+        t = t / (1 + s / p)
+    for z in zeros:
+        if z is not None and np.isfinite(z) and z != 0:
+            t = t * (1 + s / z)
+    return t
+
+
+def crossing(fun, f_lo: float = 1.0, f_hi: float = 1e11) -> tuple:
+    """(unity-gain frequency Hz, phase margin deg) of a loop-gain function of f (Hz)."""
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), 441)
+    t = fun(f)
+    mag = np.abs(t)
+    if mag[0] < 1:
+        raise SizingError("loop gain below 1 at DC: no unity-gain frequency")
+    i = int(np.argmax(mag < 1))
+    if i == 0:
+        raise SizingError("loop gain does not fall to 1 below 100 GHz")
+    lo, hi = f[i - 1], f[i]
+    for _ in range(24):                          # bisection on log f (grid step 4.8 %)
+        mid = math.sqrt(lo * hi)
+        if abs(fun(np.array([mid]))[0]) >= 1:
+            lo = mid
+        else:
+            hi = mid
+    fu = math.sqrt(lo * hi)
+    ph = np.unwrap(np.angle(fun(np.concatenate((f[f < fu], [fu])))))
+    return fu, 180.0 + math.degrees(ph[-1])
+
+
+def _iterate(fun, x0: float, n: int = 4) -> float:
+    x = x0
+    for _ in range(n):
+        x = fun(x)
+    return x
+
+
+def _bisect(f, lo: float, hi: float, iters: int = 50) -> float:
+    flo = f(lo)
+    for _ in range(iters):
+        mid = 0.5 * (lo + hi)
+        fm = f(mid)
+        if (fm > 0) == (flo > 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def input_split(plan: Plan, nmos: Mos, pmos: Mos, vdd: float, vcm: float, vb5: float,
+                v_fbot: float, v_ftop: float, i_tail: float) -> dict:
+    """Current split of the P tail between the P pair and M5 at input common mode ``vcm``:
+    the balance at node tailp, vcm + VSG_P(I_p/2) = vb5 + VSG_5(I_tail - I_p), by
+    bisection (document 1, section 1.2, the three regions); the N pair gets M5's current
+    times M7:M6. Returns currents (A) and the tail voltages (V). Remembered per input-stage
+    geometry, tables and bias (voltages to 1 mV)."""
+    geo = tuple((n, plan.wt(n), plan.l(n)) for n in ("M1", "M3", "M5", "M6", "M7"))
+    key = (geo, nmos.corner, nmos.temp, round(vdd, 4), round(vcm, 4), round(vb5, 3),
+           round(v_fbot, 3), round(v_ftop, 3), i_tail)
+    cache = pmos.splits
+    if key not in cache:
+        cache[key] = _input_split(plan, nmos, pmos, vdd, vcm, vb5, v_fbot, v_ftop, i_tail)
+    return dict(cache[key])
+
+
+def _input_split(plan: Plan, nmos: Mos, pmos: Mos, vdd: float, vcm: float, vb5: float,
+                 v_fbot: float, v_ftop: float, i_tail: float) -> dict:
+    w3, l3 = plan.wt("M3"), plan.l("M3")
+    w5, l5 = plan.wt("M5"), plan.l("M5")
+    tailp = min(vdd - 0.2, vcm + 0.8)
+    i_p = 0.5 * i_tail
+    for _ in range(4):
+        vsb = max(0.0, vdd - tailp)
+
+        def g(ip, vsb=vsb, tp=tailp):
+            vsg_p = pmos.vgs_at(l3, ip / 2 / w3, max(tp - v_fbot, 0.05), vsb)
+            vsg_5 = pmos.vgs_at(l5, (i_tail - ip) / w5, max(tp - 0.6, 0.05), vsb)
+            return (vcm + vsg_p) - (vb5 + vsg_5)
+
+        lo, hi = 1e-4 * i_tail, (1 - 1e-4) * i_tail
+        if g(lo) > 0:
+            i_p = lo
+        elif g(hi) < 0:
+            i_p = hi
+        else:
+            i_p = _bisect(g, lo, hi, 40)
+        if i_p > 0.5 * i_tail:
+            tailp = vcm + pmos.vgs_at(l3, i_p / 2 / w3, max(tailp - v_fbot, 0.05), vsb)
+        else:
+            tailp = vb5 + pmos.vgs_at(l5, (i_tail - i_p) / w5, max(tailp - 0.6, 0.05), vsb)
+    i_5 = i_tail - i_p
+    i_n = i_5 * plan.wt("M7") / plan.wt("M6")
+    w1, l1 = plan.wt("M1"), plan.l("M1")
+    tailn = max(0.05, vcm - 0.8)
+    if i_n > 1e-4 * i_tail:
+        tailn = _iterate(lambda t: max(0.0, vcm - nmos.vgs_at(
+            l1, i_n / 2 / w1, max(v_ftop - t, 0.05), max(t, 0.0))), tailn)
+    return {"i_p": i_p, "i_5": i_5, "i_n": i_n, "tailp": tailp, "tailn": tailn}
+
+
+def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
+    """Operating point, small-signal figures and row predictions at one PVT point ``p``
+    (dict with mos, vdd, temp, res, cap)."""
+    mos, vdd, temp = p["mos"], float(p["vdd"]), float(p["temp"])
+    nm, pm = tables.get("nmos", mos, temp), tables.get("pmos", mos, temp)
+    ps = pas[(p["res"], p["cap"], temp)]
+    opn = plan.operating
+    ibias = float(opn["ibias"])
+    vocm = vdd / 2.0
+    vcm = vdd / 2.0
+    D = plan.devices
+    wt, L = plan.wt, plan.l
+    ops: dict = {}
+
+    # ---- currents set by mirror ratios from the one reference (A)
+    u_p = ibias / wt("MB8")
+    cur = {n: u_p * wt(n) for n in ("MB8", "M8", "M19", "M20", "MTP", "MSP1", "MSP2", "MSP3",
+                                    "MPB1", "MPB2", "MPB3")}
+    cur["MNB"] = cur["MPB1"]
+    u_n = cur["MNB"] / wt("MNB")
+    for n in ("MTN", "MSN1", "MSN2", "MSN3", "MNB4"):
+        cur[n] = u_n * wt(n)
+    cur["MBCN"], cur["MB5"], cur["MBCP"] = cur["MPB2"], cur["MPB3"], cur["MNB4"]
+    for k in "123":
+        cur["MFN" + k], cur["MFP" + k] = cur["MSN" + k], cur["MSP" + k]
+    i_out = cur["M19"]
+    cur["M17"], cur["M18"] = i_out, cur["M20"]
+
+    # ---- bias lines (V)
+    ops["MB8"] = pm.diode("MB8", L("MB8"), wt("MB8"), cur["MB8"])
+    v_ib = vdd - ops["MB8"].vgs
+    ops["MNB"] = nm.diode("MNB", L("MNB"), wt("MNB"), cur["MNB"])
+    vbn = ops["MNB"].vgs
+    ops["MB5"] = nm.diode("MB5", L("MB5"), wt("MB5"), cur["MB5"])
+    vb5 = ops["MB5"].vgs
+    ops["MBCN"] = nm.diode("MBCN", L("MBCN"), wt("MBCN"), cur["MBCN"])
+    vcn = ops["MBCN"].vgs
+    ops["MBCP"] = pm.diode("MBCP", L("MBCP"), wt("MBCP"), cur["MBCP"])
+    vcp = vdd - ops["MBCP"].vgs
+
+    # ---- output stage: x = VGS of the driver at I_out, outputs at vocm
+    ops["M17"] = nm.op("M17", L("M17"), wt("M17"), i_out, vocm, 0.0)
+    vx = ops["M17"].vgs
+
+    # ---- fold nodes from the cascode biases, at a first guess of the cascode current
+    i_pair_max = 0.5 * max(cur["M8"], cur["M8"] * wt("M7") / wt("M6"))
+    i_casc = plan.choices.fold_ratio * i_pair_max - i_pair_max
+
+    def fold_nodes(ic):
+        vfb = _iterate(lambda v: max(0.02, vcn - nm.vgs_at(L("M13"), ic / wt("M13"),
+                                                           max(vx - v, 0.02), v)), 0.4)
+        vft = _iterate(lambda v: min(vdd - 0.02, vcp + pm.vgs_at(
+            L("M11"), ic / wt("M11"), max(v - vx, 0.02), vdd - v)), vdd - 0.4)
+        return vfb, vft
+
+    v_fbot, v_ftop = fold_nodes(i_casc)
+    sp = input_split(plan, nm, pm, vdd, vcm, vb5, v_fbot, v_ftop, cur["M8"])
+    i_p_dev, i_n_dev = sp["i_p"] / 2, sp["i_n"] / 2
+
+    # ---- CMFB: followers and CM amplifiers at balance, then the equilibrium shift
+    def n_follower(n, vin):          # NMOS, body at vss: source vin - VGS
+        vg = _iterate(lambda v: nm.vgs_at(L(n), cur[n] / wt(n), vdd - (vin - v),
+                                          max(vin - v, 0.0)), 0.9)
+        return nm.op(n, L(n), wt(n), cur[n], vdd - (vin - vg), max(vin - vg, 0.0), vgs=vg)
+
+    def p_follower(n, vin):          # PMOS, body at its source: source vin + VSG
+        vg = _iterate(lambda v: pm.vgs_at(L(n), cur[n] / wt(n), vin + v, 0.0), 0.9)
+        return pm.op(n, L(n), wt(n), cur[n], vin + vg, 0.0, vgs=vg)
+
+    for k in "123":
+        ops["MFN" + k] = n_follower("MFN" + k, vocm)
+        v_s = vocm - ops["MFN" + k].vgs
+        ops["MSN" + k] = nm.op("MSN" + k, L("MSN" + k), wt("MSN" + k), cur["MSN" + k], v_s, 0.0,
+                               vgs=vbn)
+        ops["MFP" + k] = p_follower("MFP" + k, vocm)
+        v_sp = vocm + ops["MFP" + k].vgs
+        ops["MSP" + k] = pm.op("MSP" + k, L("MSP" + k), wt("MSP" + k), cur["MSP" + k],
+                               vdd - v_sp, 0.0, vgs=ops["MB8"].vgs)
+    v_sna = vocm - ops["MFN1"].vgs
+    v_spa = vocm + ops["MFP1"].vgs
+
+    def cm_amps(x_p, x_n):
+        """CM amplifiers with sense-side currents shifted by x_p (PMOS amp) and x_n (NMOS)."""
+        o = {}
+        i_tp, i_tn = cur["MTP"], cur["MTN"]
+        i_sp, i_rp = i_tp / 2 + x_p, i_tp / 2 - x_p
+        i_sn, i_rn = i_tn / 2 + x_n, i_tn / 2 - x_n
+        # PMOS amplifier (inputs sna, snb, snc; body vdd); its diodes MDN1/MDN2
+        o["MDN1"] = nm.diode("MDN1", L("MDN1"), wt("MDN1"), i_sp)
+        o["MDN2"] = nm.diode("MDN2", L("MDN2"), wt("MDN2"), i_rp)
+        tcp = _iterate(lambda t: v_sna + pm.vgs_at(L("MCP1"), i_sp / 2 / wt("MCP1"),
+                                                   max(t - o["MDN1"].vgs, 0.05), vdd - t), 1.5)
+        for n, i, vd in (("MCP1", i_sp / 2, o["MDN1"].vgs), ("MCP2", i_sp / 2, o["MDN1"].vgs),
+                         ("MCP3", i_rp, o["MDN2"].vgs)):
+            o[n] = pm.op(n, L(n), wt(n), i, tcp - vd, vdd - tcp)
+        o["MTP"] = pm.op("MTP", L("MTP"), wt("MTP"), i_tp, vdd - tcp, 0.0, vgs=ops["MB8"].vgs)
+        # NMOS amplifier (inputs spa, spb, spc; body vss); its diodes MDP1/MDP2
+        o["MDP1"] = pm.diode("MDP1", L("MDP1"), wt("MDP1"), i_sn)
+        o["MDP2"] = pm.diode("MDP2", L("MDP2"), wt("MDP2"), i_rn)
+        tcn = _iterate(lambda t: v_spa - nm.vgs_at(L("MCN1"), i_sn / 2 / wt("MCN1"),
+                                                   max(vdd - o["MDP1"].vgs - t, 0.05), t), 1.5)
+        for n, i, vd in (("MCN1", i_sn / 2, o["MDP1"].vgs), ("MCN2", i_sn / 2, o["MDP1"].vgs),
+                         ("MCN3", i_rn, o["MDP2"].vgs)):
+            o[n] = nm.op(n, L(n), wt(n), i, vdd - vd - tcn, tcn)
+        o["MTN"] = nm.op("MTN", L("MTN"), wt("MTN"), i_tn, tcn, 0.0, vgs=vbn)
+        return o, tcp, tcn, i_sp, i_sn
+
+    o, tcp, tcn, i_sp, i_sn = cm_amps(0.0, 0.0)
+    m_n = wt("M15") / wt("MDN1")
+    m_p = wt("M9") / wt("MDP1")
+    a_fn = ops["MFN1"].gm / (ops["MFN1"].gm + ops["MFN1"].gmb + ops["MFN1"].gds + ops["MSN1"].gds)
+    a_fp = ops["MFP1"].gm / (ops["MFP1"].gm + ops["MFP1"].gds + ops["MSP1"].gds)
+    gs_p = o["MCP1"].gm + o["MCP2"].gm          # sense-side gm, PMOS amplifier
+    gs_n = o["MCN1"].gm + o["MCN2"].gm
+    g_path_n = a_fn * m_n * gs_p / 2            # S: out CM -> bottom fold current, per side
+    g_path_p = a_fp * m_p * gs_n / 2            # S: out CM -> top fold current, per side
+    # balance at x: I_top - i_n = I_bot - i_p, I_top = m_p (I_tn/2 + gs_n/2 a_fp d),
+    # I_bot = m_n (I_tp/2 - gs_p/2 a_fn d)  ->  output CM error d (V)
+    d_cm = ((m_n * cur["MTP"] / 2 - m_p * cur["MTN"] / 2) + i_n_dev - i_p_dev) / (g_path_n + g_path_p)
+    x_p = float(np.clip(-gs_p / 2 * a_fn * d_cm, -0.45 * cur["MTP"], 0.45 * cur["MTP"]))
+    x_n = float(np.clip(gs_n / 2 * a_fp * d_cm, -0.45 * cur["MTN"], 0.45 * cur["MTN"]))
+    o, tcp, tcn, i_sp, i_sn = cm_amps(x_p, x_n)
+    ops.update(o)
+    i_bot = m_n * i_sp
+    i_top = m_p * i_sn
+    i_casc = i_top - i_n_dev
+    if i_casc <= 0 or i_bot - i_p_dev <= 0:
+        raise SizingError(f"{label(p)}: a cascode starves (I_top {i_top:.3g} A, "
+                          f"I_bot {i_bot:.3g} A, pair devices {i_n_dev:.3g}/{i_p_dev:.3g} A)")
+    v_fbot, v_ftop = fold_nodes(i_casc)
+    for n in ("M15", "M16"):
+        ops[n] = nm.op(n, L(n), wt(n), i_bot, v_fbot, 0.0, vgs=ops["MDN1"].vgs)
+    for n in ("M9", "M10"):
+        ops[n] = pm.op(n, L(n), wt(n), i_top, vdd - v_ftop, 0.0, vgs=ops["MDP1"].vgs)
+    for n in ("M13", "M14"):
+        ops[n] = nm.op(n, L(n), wt(n), i_casc, vx - v_fbot, v_fbot)
+    for n in ("M11", "M12"):
+        ops[n] = pm.op(n, L(n), wt(n), i_casc, v_ftop - vx, vdd - v_ftop)
+    for n in ("M19", "M20"):
+        ops[n] = pm.op(n, L(n), wt(n), i_out, vdd - vocm, 0.0, vgs=ops["MB8"].vgs)
+
+    # ---- input stage devices
+    tailp, tailn = sp["tailp"], sp["tailn"]
+    ops["M6"] = nm.diode("M6", L("M6"), wt("M6"), sp["i_5"])
+    ops["M7"] = nm.op("M7", L("M7"), wt("M7"), sp["i_n"], tailn, 0.0, vgs=ops["M6"].vgs)
+    ops["M5"] = pm.op("M5", L("M5"), wt("M5"), sp["i_5"], tailp - ops["M6"].vgs, vdd - tailp,
+                      vgs=tailp - vb5)
+    ops["M8"] = pm.op("M8", L("M8"), wt("M8"), cur["M8"], vdd - tailp, 0.0, vgs=ops["MB8"].vgs)
+    for n in ("M3", "M4"):
+        ops[n] = pm.op(n, L(n), wt(n), i_p_dev, tailp - v_fbot, vdd - tailp)
+    if i_n_dev > 1e-4 * cur["M8"]:
+        for n in ("M1", "M2"):
+            ops[n] = nm.op(n, L(n), wt(n), i_n_dev, v_ftop - tailn, tailn)
+    else:
+        for n in ("M1", "M2"):
+            ops[n] = nm.op(n, L(n), wt(n), 1e-4 * cur["M8"], v_ftop - tailn, tailn)
+    # bias feeders and the vcp sink
+    for n, vd in (("MPB1", vdd - vbn), ("MPB2", vdd - vcn), ("MPB3", vdd - vb5)):
+        ops[n] = pm.op(n, L(n), wt(n), cur[n], vd, 0.0, vgs=ops["MB8"].vgs)
+    ops["MNB4"] = nm.op("MNB4", L("MNB4"), wt("MNB4"), cur["MNB4"], vcp, 0.0, vgs=vbn)
+
+    # ---- small signal (per side)
+    gm_n = ops["M1"].gm if i_n_dev > 1e-4 * cur["M8"] else 0.0
+    gm_p = ops["M3"].gm
+    gm_tot = gm_n + gm_p
+
+    def cascode_r(c: Op, r_s: float) -> float:
+        ro = 1.0 / c.gds
+        return ro + r_s * (1.0 + (c.gm + c.gmb) * ro)
+
+    r_up = cascode_r(ops["M11"], 1.0 / (ops["M9"].gds + ops["M1"].gds))
+    r_dn = cascode_r(ops["M13"], 1.0 / (ops["M15"].gds + ops["M3"].gds))
+    r1 = 1.0 / (1.0 / r_up + 1.0 / r_dn)
+    r2 = 1.0 / (ops["M17"].gds + ops["M19"].gds)
+    gm_o = ops["M17"].gm
+    a1, a2 = gm_tot * r1, gm_o * r2
+    cc = plan.cc_of(ps)
+    rc = plan.rc_of(ps)
+    c1 = ops["M17"].cgg + ops["M11"].cdd + ops["M13"].cdd
+    cl = LOAD_F + ops["M17"].cdd + ops["M19"].cdd + ops["MFN1"].cgd + ops["MFP1"].cgd \
+        + (1 - a_fn) * ops["MFN1"].cgs + (1 - a_fp) * ops["MFP1"].cgs
+    p1 = 1.0 / (r1 * (c1 + cc * (1 + a2)) + r2 * (cl + cc))
+    p2 = gm_o * cc / (c1 * cl + cc * (c1 + cl))
+    z = 1.0 / (cc * (rc - 1.0 / gm_o))
+    p3 = 1.0 / (rc * c1)
+    c_ft = ops["M9"].cdd + ops["M1"].cdd + ops["M11"].cgs + ops["M11"].cdd
+    c_fb = ops["M15"].cdd + ops["M3"].cdd + ops["M13"].cgs + ops["M13"].cdd
+    p_ft = (ops["M11"].gm + ops["M11"].gmb) / c_ft
+    p_fb = (ops["M13"].gm + ops["M13"].gmb) / c_fb
+    # CM loop: mirror nodes cmn (MDN1 -> M15/M16) and cmp (MDP1 -> M9/M10), follower nodes
+    c_mn = ops["MDN1"].cgg + 2 * ops["M15"].cgg + ops["MCP1"].cdd + ops["MCP2"].cdd
+    c_mp = ops["MDP1"].cgg + 2 * ops["M9"].cgg + ops["MCN1"].cdd + ops["MCN2"].cdd
+    p_mn = ops["MDN1"].gm / c_mn
+    p_mp = ops["MDP1"].gm / c_mp
+    p_fn = (ops["MFN1"].gm + ops["MFN1"].gmb) / (ops["MCP1"].cgg + ops["MSN1"].cdd)
+    p_fp = ops["MFP1"].gm / (ops["MCN1"].cgg + ops["MSP1"].cdd)
+    g_path_n = a_fn * m_n * (ops["MCP1"].gm + ops["MCP2"].gm) / 2
+    g_path_p = a_fp * m_p * (ops["MCN1"].gm + ops["MCN2"].gm) / 2
+
+    def z_stage(f):
+        return loop_response(f, r1 * a2, (p1, p2, p3), (z,))
+
+    def t_dm(f):
+        return z_stage(f) * (loop_response(f, gm_n, (p_ft,)) + loop_response(f, gm_p, (p_fb,)))
+
+    def t_cm(f):
+        return z_stage(f) * (loop_response(f, g_path_n, (p_mn, p_fn, p_fb)) +
+                             loop_response(f, g_path_p, (p_mp, p_fp, p_ft)))
+
+    ugf_dm, pm_dm = crossing(t_dm)
+    ugf_cm, pm_cm = crossing(t_cm)
+    a0 = a1 * a2
+    t_cm0 = (g_path_n + g_path_p) * r1 * a2
+
+    # ---- large signal and noise
+    i_pair = sp["i_p"] + sp["i_n"]
+    sr1 = 2 * min(i_pair / 2, i_casc) / cc
+    sr2 = 2 * i_out / (LOAD_F + cc)
+    kt4 = 4 * K_B * (temp + 273.15)
+    s_i = sum(o_.n * o_.gamma() * o_.gm for o_ in
+              ([ops["M1"]] if gm_n else []) + [ops["M3"], ops["M9"], ops["M15"]])
+    noise = math.sqrt(2 * kt4 * s_i) / gm_tot
+    hi = vdd - ops["M19"].vdsat
+    lo = ops["M17"].vdsat
+    swing = 4 * min(hi - vocm, vocm - lo)
+
+    branches = {
+        "reference MB8 (ibias)": cur["MB8"],
+        "input tail M8": cur["M8"],
+        "top fold sources M9+M10": 2 * i_top,
+        "output loads M19+M20": 2 * i_out,
+        "P-input CM amplifier tail MTP": cur["MTP"],
+        "N-input CM amplifier diodes MDP1+MDP2": cur["MTN"],
+        "P followers MSP1..3": 3 * cur["MSP1"],
+        "N followers MFN1..3": cur["MFN1"] + cur["MFN2"] + cur["MFN3"],
+        "bias feeders MPB1..3": cur["MPB1"] + cur["MPB2"] + cur["MPB3"],
+        "vcp diode MBCP": cur["MBCP"],
+    }
+    i_vdd = sum(branches.values())
+
+    nodes = {"ibias": v_ib, "vbn": vbn, "vb5": vb5, "vcn": vcn, "vcp": vcp, "xp": vx,
+             "dp": v_fbot, "dn": v_ftop, "tailp": tailp, "tailn": tailn, "nm": ops["M6"].vgs,
+             "cmn": ops["MDN1"].vgs, "cmp": vdd - ops["MDP1"].vgs, "sna": v_sna, "spa": v_spa,
+             "tcp": tcp, "tcn": tcn, "out": vocm, "vocm": vocm, "out_cm_error": d_cm}
+    figures = {
+        "dc_gain": 20 * math.log10(a0),
+        "ugbw": ugf_dm / 1e6,
+        "phase_margin": min(pm_dm, pm_cm),
+        "supply_current": i_vdd * 1e6,
+        "cmfb_gain": 20 * math.log10(t_cm0),
+        "slew": min(sr1, sr2) / 1e6,
+        "noise": noise * 1e9,
+        "output_swing": swing,
+    }
+    poles = {"p1": p1, "p2": p2, "z": z, "p3": p3, "p_fold_top": p_ft, "p_fold_bot": p_fb,
+             "p_mirror_n": p_mn, "p_mirror_p": p_mp, "p_follow_n": p_fn, "p_follow_p": p_fp}
+    dm = {"gm_n": gm_n, "gm_p": gm_p, "gm_tot": gm_tot, "r_up": r_up, "r_dn": r_dn, "r1": r1,
+          "r2": r2, "gm_out": gm_o, "a1": a1, "a2": a2, "c1": c1, "cl": cl, "cc": cc, "rc": rc,
+          "ugf": ugf_dm, "pm": pm_dm, "ugbw_first_order": gm_tot / (2 * math.pi * cc),
+          "sr_stage1": sr1, "sr_out": sr2, "i_pair": i_pair, "i_casc": i_casc,
+          "noise_si": s_i, "swing_hi": hi, "swing_lo": lo}
+    cm = {"a_fn": a_fn, "a_fp": a_fp, "m_n": m_n, "m_p": m_p, "g_path_n": g_path_n,
+          "g_path_p": g_path_p, "t0": t_cm0, "ugf": ugf_cm, "pm": pm_cm, "i_top": i_top,
+          "i_bot": i_bot}
+    currents = dict(cur, i_p=sp["i_p"], i_5=sp["i_5"], i_n=sp["i_n"], i_top=i_top,
+                    i_bot=i_bot, i_casc=i_casc, branches=branches, i_vdd=i_vdd)
+    for a, b in (("M1", "M2"), ("M3", "M4")):
+        ops[b] = replace(ops[a], name=b)
+    ops["M18"] = replace(ops["M17"], name="M18")
+    return PointResult(point=dict(p), ops=ops, nodes=nodes, currents=currents,
+                       figures=figures, poles=poles, dm=dm, cm=cm)
+
+
+# ------------------------------------------------------------------ building the plan
+def _input_stage_raw() -> dict:
+    """The signed-off input stage's YAML (devices, groups, operating), read as it is."""
+    return yaml.safe_load((DESIGNS / "input_stage.yaml").read_text())
+
+
+@dataclass
+class Params:
+    """The free variables the sizing procedure settles (um, A, F, Ohm)."""
+    ladder: int = 0
+    out_fingers: int = 24
+    out_density: float = 0.0        # A/um, output NMOS
+    cc_side: float = 10.0           # um, side of a square cap_cmim plate
+    rc_l: float = 10.0              # um, rppd segment length
+    rc_units: int = 1
+    cm_ratio: float = 0.5
+    fold_gmid: float = 8.0
+
+
+class Sizer:
+    """The sizing procedure: the nominal point's tables set the leaf widths, the 30 PVT
+    points check them (see the module docstring)."""
+
+    def __init__(self, kit: Kit, spec, targets: dict, choices: Choices, tables: Tables,
+                 pas: dict, points: list[dict]):
+        self.kit, self.spec, self.t, self.c = kit, spec, targets, choices
+        self.tables, self.pas, self.points = tables, pas, points
+        self.nom = next(p for p in points if p["mos"] == NOMINAL["mos"] and
+                        float(p["vdd"]) == NOMINAL["vdd"] and float(p["temp"]) == NOMINAL["temp"])
+        self.nm = tables.get("nmos", NOMINAL["mos"], NOMINAL["temp"])
+        self.pm = tables.get("pmos", NOMINAL["mos"], NOMINAL["temp"])
+        raw = _input_stage_raw()
+        self.ist = raw
+        self.op_in = dict(raw["operating"])
+        self.ibias = float(self.op_in["ibias"])
+        devs = raw["devices"]
+        mb8 = devs["MB8"]
+        self.p_unit = dict(w=float(mb8["w"]), l=float(mb8["l"]))
+        self.u = self.ibias / (int(mb8["units"]) * int(mb8.get("nf", 1)))   # A per finger
+        wt = lambda n: float(devs[n]["w"]) * int(devs[n].get("nf", 1)) * int(devs[n]["units"])
+        self.i_tail = self.ibias * wt("M8") / wt("MB8")
+        self.i_pair_max = 0.5 * max(self.i_tail, self.i_tail * wt("M7") / wt("M6"))
+        self.i_fold = choices.fold_ratio * self.i_pair_max
+        self.i_casc = self.i_fold - self.i_pair_max
+        self.i_cma = 2 * self.i_fold / choices.cm_mirror
+        self.log: list = []
+        # the M5 gate diode first: gm_tot over the points depends on it
+        self.i_b = choices.bias_fingers * self.u
+        self.vb5_target = float(self.op_in["vb5"])
+        self.mb5 = self.diode_for(self.nm, self.i_b, self.vb5_target,
+                                  [l for l in self.nm.L if l >= 1.0])
+        ist = {n: _mos(d["kind"], d["d"], d["g"], d["s"], d["b"], d["w"], d["l"],
+                       d.get("nf", 1), d["units"]) for n, d in devs.items()}
+        ist["MB5"] = _mos("nmos", "vb5", "vb5", "vss", "vss", self.mb5[0], self.mb5[1], 1, 1)
+        self._ist_plan = Plan(devices=ist, groups={}, operating=self.op_in, choices=choices)
+
+    # ---- leaves
+    def fingers(self, current: float) -> int:
+        """Unit fingers (of ``self.u`` A each) for a current, rounded to the nearest."""
+        f = int(round(current / self.u))
+        if f < 1 or abs(f * self.u - current) > 0.01 * current:
+            raise SizingError(f"{current:.3g} A is not a whole number of {self.u:.3g} A unit fingers")
+        return f
+
+    def width(self, mos: Mos, l: float, i: float, gm_id: float, vds: float, vsb: float = 0.0) -> float:
+        """Total width (um) for current ``i`` at ``gm_id`` (nominal tables)."""
+        return i / mos.id_w_at_gmid(l, gm_id, vds, vsb)
+
+    def diode_for(self, mos: Mos, i: float, v_target: float, lengths) -> tuple:
+        """(w, l) of a diode that shows ``v_target`` (V) at ``i`` (A): the shortest L on the
+        grid whose width comes out between 1 and 10 um (strong inversion, long device)."""
+        best = None
+        for l in sorted(lengths):
+            idw = mos.at("ID", l, v_target, v_target, 0.0) / mos.W
+            if idw <= 0:
+                continue
+            w = i / idw
+            if 1.0 <= w <= 10.0:
+                return round(w, 2), float(l)
+            if best is None or abs(math.log(w / 3.0)) < abs(math.log(best[0] / 3.0)):
+                best = (w, float(l))
+        if best is None:
+            raise SizingError(f"no diode gives {v_target} V at {i:.3g} A")
+        w = min(10.0, max(0.5, round(best[0], 2)))
+        return w, best[1]
+
+    # ---- the whole device list for a set of parameters
+    def plan(self, prm: Params) -> Plan:
+        c, nm, pm = self.c, self.nm, self.pm
+        vdd = NOMINAL["vdd"]
+        vocm = vdd / 2
+        lc, lf, lo = c.gain_ladder[prm.ladder]
+        for l in (lc, lf, lo, c.l_mirror, c.l_follower, c.l_cm):
+            nm.check_l(l), pm.check_l(l)
+        v_fold_n, v_fold_p = float(self.op_in["fold_n"]), float(self.op_in["fold_p"])
+        reasons: dict = {}
+        D: dict = {}
+        # input stage: unchanged (vb5 is now made on chip)
+        for name, d in self.ist["devices"].items():
+            D[name] = _mos(d["kind"], d["d"], d["g"], d["s"], d["b"], d["w"], d["l"],
+                           d.get("nf", 1), d["units"])
+            reasons[name] = "input stage as signed off (designs/input_stage.yaml), unchanged"
+        pu = self.p_unit
+        # ---- fold sources and the CM-amplifier diodes that drive them (one leaf per kind)
+        k, M = c.cm_diode_fingers, c.cm_mirror
+        i_leaf = self.i_cma / 2 / k
+        wfn = self.width(nm, lf, i_leaf, prm.fold_gmid, v_fold_p)
+        wfp = self.width(pm, lf, i_leaf, prm.fold_gmid, v_fold_n)
+        wfn, wfp = min(10.0, round(wfn, 2)), min(10.0, round(wfp, 2))
+        for n, d in (("M15", "dp1"), ("M16", "dp2")):
+            D[n] = _mos("nmos", d, "cmn", "vss", "vss", wfn, lf, 1, M * k)
+            reasons[n] = (f"bottom fold source, {M}x MDN1: {self.i_fold * 1e6:.3g} uA = "
+                          f"{c.fold_ratio:g} x the largest pair-device current; gm/Id "
+                          f"{prm.fold_gmid:g} /V (lowest whose VDSAT fits 0.4 V), L = {lf:g} um")
+        for n, d in (("M9", "dn1"), ("M10", "dn2")):
+            D[n] = _mos("pmos", d, "cmp", "vdd", "vdd", wfp, lf, 1, M * k)
+            reasons[n] = (f"top fold source, {M}x MDP1: {self.i_fold * 1e6:.3g} uA; gm/Id "
+                          f"{prm.fold_gmid:g} /V, L = {lf:g} um")
+        D["MDN1"] = _mos("nmos", "cmn", "cmn", "vss", "vss", wfn, lf, 1, k)
+        D["MDN2"] = _mos("nmos", "cmrn", "cmrn", "vss", "vss", wfn, lf, 1, k)
+        D["MDP1"] = _mos("pmos", "cmp", "cmp", "vdd", "vdd", wfp, lf, 1, k)
+        D["MDP2"] = _mos("pmos", "cmrp", "cmrp", "vdd", "vdd", wfp, lf, 1, k)
+        reasons["MDN1"] = "P-input CM amplifier's sense-side diode: master of M15/M16"
+        reasons["MDN2"] = "P-input CM amplifier's reference-side diode (keeps the pair balanced)"
+        reasons["MDP1"] = "N-input CM amplifier's sense-side diode: master of M9/M10"
+        reasons["MDP2"] = "N-input CM amplifier's reference-side diode"
+        # ---- cascodes
+        wcn = self.width(nm, lc, self.i_casc, c.gmid_casc, 0.35, v_fold_p)
+        wcp = self.width(pm, lc, self.i_casc, c.gmid_casc, 1.0, v_fold_n)
+        for n, d, s_ in (("M13", "xp", "dp1"), ("M14", "xn", "dp2")):
+            w, nfin = _leaf_w(wcn)
+            D[n] = _mos("nmos", d, "vcn", s_, "vss", w, lc, nfin, 1)
+            reasons[n] = (f"NMOS cascode at {self.i_casc * 1e6:.3g} uA, gm/Id {c.gmid_casc:g} /V"
+                          f" (low VDSAT: x sits one VGS above vss), L = {lc:g} um (DC gain)")
+        for n, d, s_ in (("M11", "xp", "dn1"), ("M12", "xn", "dn2")):
+            w, nfin = _leaf_w(wcp)
+            D[n] = _mos("pmos", d, "vcp", s_, "vdd", w, lc, nfin, 1)
+            reasons[n] = f"PMOS cascode at {self.i_casc * 1e6:.3g} uA, gm/Id {c.gmid_casc:g} /V, L = {lc:g} um"
+        # ---- output stage
+        i_out = prm.out_fingers * self.u
+        w_out = i_out / prm.out_density
+        w, nfin = _leaf_w(w_out)
+        units, nfin2 = _split_fingers(nfin, 8)
+        for n, d, g in (("M17", "outp", "xp"), ("M18", "outn", "xn")):
+            D[n] = _mos("nmos", d, g, "vss", "vss", w, lo, nfin2, units)
+            reasons[n] = (f"class-A driver at {i_out * 1e6:.3g} uA: gm sets p2 for the phase "
+                          f"margin; L = {lo:g} um (DC gain); gm/Id from the cascode headroom")
+        units, nf = _split_fingers(prm.out_fingers, 12)
+        for n, d in (("M19", "outp"), ("M20", "outn")):
+            D[n] = _mos("pmos", d, "ibias", "vdd", "vdd", pu["w"], pu["l"], nf, units)
+            reasons[n] = f"output load: {prm.out_fingers} MB8 fingers = {i_out * 1e6:.3g} uA"
+        # ---- compensation
+        D["RC1"] = {"kind": "res", "p": "xp", "n": "czp", "b": "vss", "w": c.w_rc,
+                    "l": round(prm.rc_l, 2), "units": prm.rc_units}
+        D["RC2"] = {"kind": "res", "p": "xn", "n": "czn", "b": "vss", "w": c.w_rc,
+                    "l": round(prm.rc_l, 2), "units": prm.rc_units}
+        D["CC1"] = {"kind": "cap", "p": "czp", "n": "outp", "w": round(prm.cc_side, 2),
+                    "l": round(prm.cc_side, 2), "units": c.cc_units}
+        D["CC2"] = {"kind": "cap", "p": "czn", "n": "outn", "w": round(prm.cc_side, 2),
+                    "l": round(prm.cc_side, 2), "units": c.cc_units}
+        reasons["RC1"] = reasons["RC2"] = "Rc puts the zero on p2 at tt 3.3 V 27 C"
+        reasons["CC1"] = reasons["CC2"] = "Cc from the UGBW limit at its worst point (top plate at the Rc node)"
+        # ---- NMOS current-source leaf (vbn line) and the bias network
+        w_ns = self.width(nm, c.l_mirror, self.u, c.gmid_nsrc, 0.5)
+        w_ns = min(10.0, round(w_ns, 2))
+        bf, ff = c.bias_fingers, c.follower_fingers
+        D["MNB"] = _mos("nmos", "vbn", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, bf)
+        reasons["MNB"] = f"vbn diode: master of the NMOS current sources (gm/Id {c.gmid_nsrc:g} /V)"
+        D["MPB1"] = _mos("pmos", "vbn", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, bf)
+        D["MPB2"] = _mos("pmos", "vcn", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, bf)
+        D["MPB3"] = _mos("pmos", "vb5", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, bf)
+        for n, what in (("MPB1", "vbn"), ("MPB2", "vcn"), ("MPB3", "vb5")):
+            reasons[n] = f"feeds the {what} diode: {bf} MB8 fingers = {bf * self.u * 1e6:.3g} uA"
+        D["MNB4"] = _mos("nmos", "vcp", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, bf)
+        reasons["MNB4"] = "sinks the vcp diode's current from the vbn line"
+        i_b = bf * self.u
+        # vb5: the M5 gate the input stage was signed off with
+        vb5_t = self.vb5_target
+        lens = [l for l in nm.L if l >= 1.0]
+        w, l = self.mb5
+        D["MB5"] = _mos("nmos", "vb5", "vb5", "vss", "vss", w, l, 1, 1)
+        reasons["MB5"] = f"vb5 = {vb5_t:g} V at {i_b * 1e6:.3g} uA (M5's gate, made on chip)"
+        # vcn = V_fold + VGS of the NMOS cascode; vcp = VDD - (V_fold + VSG of the PMOS cascode)
+        vx = nm.vgs_at(lo, prm.out_density, vocm, 0.0)
+        vgs_cn = nm.vgs_at(lc, self.i_casc / wcn, max(vx - v_fold_p, 0.05), v_fold_p)
+        vsg_cp = pm.vgs_at(lc, self.i_casc / wcp, max(vdd - v_fold_n - vx, 0.05), v_fold_n)
+        w, l = self.diode_for(nm, i_b, v_fold_p + vgs_cn, lens)
+        D["MBCN"] = _mos("nmos", "vcn", "vcn", "vss", "vss", w, l, 1, 1)
+        reasons["MBCN"] = f"vcn = {v_fold_p:g} V + VGS(M13) = {v_fold_p + vgs_cn:.3f} V: holds dp at {v_fold_p:g} V"
+        w, l = self.diode_for(pm, i_b, v_fold_n + vsg_cp, [l_ for l_ in pm.L if l_ >= 1.0])
+        D["MBCP"] = _mos("pmos", "vcp", "vcp", "vdd", "vdd", w, l, 1, 1)
+        reasons["MBCP"] = f"vcp = VDD - {v_fold_n + vsg_cp:.3f} V: holds dn at VDD - {v_fold_n:g} V"
+        # ---- CMFB: followers, CM amplifiers
+        i_f = ff * self.u
+        wfo_n = self.width(nm, c.l_follower, i_f, c.gmid_follower, 1.5, 0.7)
+        wfo_p = self.width(pm, c.l_follower, i_f, c.gmid_follower, 2.0, 0.0)
+        for k_, g in zip("123", ("outp", "outn", "vocm")):
+            w, nfin = _leaf_w(wfo_n)
+            D["MFN" + k_] = _mos("nmos", "vdd", g, "sn" + "abc"[int(k_) - 1], "vss", w,
+                                 c.l_follower, nfin, 1)
+            reasons["MFN" + k_] = f"NMOS follower of {g} (down one VGS into the PMOS CM amplifier)"
+            D["MSN" + k_] = _mos("nmos", "sn" + "abc"[int(k_) - 1], "vbn", "vss", "vss", w_ns,
+                                 c.l_mirror, 1, ff)
+            reasons["MSN" + k_] = f"NMOS follower's sink, {ff} fingers = {i_f * 1e6:.3g} uA"
+            w, nfin = _leaf_w(wfo_p)
+            sp_ = "sp" + "abc"[int(k_) - 1]
+            D["MFP" + k_] = _mos("pmos", "vss", g, sp_, sp_, w, c.l_follower, nfin, 1)
+            reasons["MFP" + k_] = f"PMOS follower of {g}, body at its source (up one VSG)"
+            D["MSP" + k_] = _mos("pmos", sp_, "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, ff)
+            reasons["MSP" + k_] = f"PMOS follower's source, {ff} MB8 fingers"
+        # CM amplifiers: G_s (sense-side gm) from the CM-loop bandwidth share
+        gm_nom = self.gm_tot_nominal()
+        a_f = 0.85
+        g_s = prm.cm_ratio * gm_nom / (a_f * M)      # per path: a_f M G_s / 2 = ratio gm / 2
+        gmid_cm = 2 * g_s / self.i_cma
+        wcm_p = self.width(pm, c.l_cm, self.i_cma / 4, gmid_cm, 0.8, 1.6)
+        wcm_n = self.width(nm, c.l_cm, self.i_cma / 4, gmid_cm, 0.8, 1.4)
+        for n, g, d_, w_, units in (("MCP1", "sna", "cmn", wcm_p, 1), ("MCP2", "snb", "cmn", wcm_p, 1),
+                                    ("MCP3", "snc", "cmrn", wcm_p, 2)):
+            w, nfin = _leaf_w(w_)
+            D[n] = _mos("pmos", d_, g, "tcp", "vdd", w, c.l_cm, nfin, units)
+        for n, g, d_, w_, units in (("MCN1", "spa", "cmp", wcm_n, 1), ("MCN2", "spb", "cmp", wcm_n, 1),
+                                    ("MCN3", "spc", "cmrp", wcm_n, 2)):
+            w, nfin = _leaf_w(w_)
+            D[n] = _mos("nmos", d_, g, "tcn", "vss", w, c.l_cm, nfin, units)
+        for n in ("MCP1", "MCP2", "MCN1", "MCN2"):
+            reasons[n] = (f"CM sense device (half of the reference), gm/Id {gmid_cm:.3g} /V: "
+                          f"CM-loop gm = {prm.cm_ratio:g} x gm_tot")
+        reasons["MCP3"] = reasons["MCN3"] = "CM reference device (vocm through its follower), 2 units"
+        fcm = self.fingers(self.i_cma)
+        D["MTP"] = _mos("pmos", "tcp", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, fcm)
+        D["MTN"] = _mos("nmos", "tcn", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, fcm)
+        reasons["MTP"] = reasons["MTN"] = (f"CM amplifier tail {self.i_cma * 1e6:.3g} uA = "
+                                           f"2 I_fold / M")
+        groups = {g: list(m) for g, m in self.ist.get("groups", {}).items()}
+        groups.update({
+            "pfold": ["M9", "M10", "MDP1", "MDP2"],
+            "nfold": ["M15", "M16", "MDN1", "MDN2"],
+            "pcasc": ["M11", "M12"],
+            "ncasc": ["M13", "M14"],
+            "nout": ["M17", "M18"],
+            "pload": ["M19", "M20", "MTP", "MSP1", "MSP2", "MSP3", "MPB1", "MPB2", "MPB3"],
+            "nsrc": ["MNB", "MNB4", "MTN", "MSN1", "MSN2", "MSN3"],
+            "ncmamp": ["MCN1", "MCN2", "MCN3"],
+            "pcmamp": ["MCP1", "MCP2", "MCP3"],
+            "nfollow": ["MFN1", "MFN2", "MFN3"],
+            "pfollow": ["MFP1", "MFP2", "MFP3"],
+            "rcomp": ["RC1", "RC2"],
+            "ccomp": ["CC1", "CC2"],
+        })
+        operating = {"ibias": self.ibias, "vdd": NOMINAL["vdd"], "vocm": vocm,
+                     "vocm_rule": "VDD/2", "fold_n": v_fold_n, "fold_p": v_fold_p,
+                     "vb5": vb5_t}
+        return Plan(devices=D, groups=groups, operating=operating, choices=c,
+                    reasons=reasons, ladder=prm.ladder, cm_ratio=prm.cm_ratio)
+
+    # ---- input-stage gm over the points (needs only the input stage and vb5)
+    def gm_tot_at(self, p: dict, vb5: float | None = None) -> float:
+        """gm_tot (S) of the input stage at Vcm = VDD/2 at point ``p`` (folds at 0.4 V)."""
+        mos, vdd, temp = p["mos"], float(p["vdd"]), float(p["temp"])
+        nm, pm = self.tables.get("nmos", mos, temp), self.tables.get("pmos", mos, temp)
+        plan = self._ist_plan
+        if vb5 is None:
+            d = plan.devices["MB5"]
+            vb5 = nm.diode("MB5", d["l"], d["w"] * d["nf"] * d["units"],
+                           self.c.bias_fingers * self.u).vgs
+        vfb, vft = float(self.op_in["fold_p"]), vdd - float(self.op_in["fold_n"])
+        sp = input_split(plan, nm, pm, vdd, vdd / 2, vb5, vfb, vft, self.i_tail)
+        gm = 0.0
+        if sp["i_p"] > 1e-4 * self.i_tail:
+            gm += pm.op("M3", plan.l("M3"), plan.wt("M3"), sp["i_p"] / 2, sp["tailp"] - vfb,
+                        vdd - sp["tailp"]).gm
+        if sp["i_n"] > 1e-4 * self.i_tail:
+            gm += nm.op("M1", plan.l("M1"), plan.wt("M1"), sp["i_n"] / 2, vft - sp["tailn"],
+                        sp["tailn"]).gm
+        return gm
+
+    def gm_tot_nominal(self) -> float:
+        return self.gm_tot_at(self.nom)
+
+    # ---- the procedure
+    def choose_fold_gmid(self, lf: float) -> float:
+        """Lowest gm/Id of the fold leaves whose VDSAT fits V_fold - margin at every
+        (corner, temperature), NMOS and PMOS."""
+        c = self.c
+        i_leaf = self.i_cma / 2 / c.cm_diode_fingers
+        for gmid in sorted(c.gmid_fold):
+            ok = True
+            for kind, v_f in (("nmos", float(self.op_in["fold_p"])), ("pmos", float(self.op_in["fold_n"]))):
+                nom = self.tables.get(kind, NOMINAL["mos"], NOMINAL["temp"])
+                w = min(10.0, round(i_leaf / nom.id_w_at_gmid(lf, gmid, v_f), 2))
+                for p in self.points:
+                    t = self.tables.get(kind, p["mos"], p["temp"])
+                    vgs = t.vgs_at(lf, i_leaf / w, v_f, 0.0)
+                    if t.at("VDSAT", lf, vgs, v_f, 0.0) > v_f - c.fold_sat_margin:
+                        ok = False
+                        break
+                if not ok:
+                    break
+            if ok:
+                return gmid
+        raise SizingError(f"no fold-source gm/Id in {c.gmid_fold} fits the fold headroom")
+
+    def cascode_margin(self, plan: Plan, p: dict) -> float:
+        """VDS - VDSAT (V) of the NMOS cascode at point ``p``: x = VGS(M17) against
+        dp = vcn - VGS(M13) (the fold node the vcn diode sets)."""
+        vdd, nm = float(p["vdd"]), self.tables.get("nmos", p["mos"], p["temp"])
+        d17, dc, db = plan.devices["M17"], plan.devices["M13"], plan.devices["MBCN"]
+        i_out = plan.wt("M19") / plan.wt("MB8") * self.ibias
+        vx = nm.vgs_at(d17["l"], i_out / plan.wt("M17"), vdd / 2, 0.0)
+        vcn = nm.diode("MBCN", db["l"], plan.wt("MBCN"), self.i_b).vgs
+        vfb = _iterate(lambda v: max(0.02, vcn - nm.vgs_at(dc["l"], self.i_casc / plan.wt("M13"),
+                                                            max(vx - v, 0.02), v)), 0.4)
+        vgs = nm.vgs_at(dc["l"], self.i_casc / plan.wt("M13"), max(vx - vfb, 0.02), vfb)
+        return (vx - vfb) - nm.at("VDSAT", dc["l"], vgs, max(vx - vfb, 0.02), vfb)
+
+    def choose_out_density(self, prm: Params) -> float:
+        """Highest gm/Id of the output NMOS (A/um at tt 27 C) that keeps the NMOS cascode
+        saturated by ``sat_margin`` at every point."""
+        lo = self.c.gain_ladder[prm.ladder][2]
+        for gmid in self.c.gmid_out:
+            dens = self.nm.id_w_at_gmid(lo, gmid, NOMINAL["vdd"] / 2)
+            plan = self.plan(replace(prm, out_density=dens))
+            if min(self.cascode_margin(plan, p) for p in self.points) >= self.c.sat_margin:
+                return dens
+        raise SizingError("no output-NMOS gm/Id keeps the NMOS cascode saturated")
+
+    def choose_cc(self) -> tuple:
+        """(plate side um, worst point, gm_tot there S): Cc = min over the points of
+        gm_tot / (2 pi UGBW_target margin k_cap), k_cap = the point's C / cap_typ 27 C's."""
+        f_t = self.t["ugbw"] * 1e6 * self.c.ugbw_margin
+        ref = self.pas[(self.nom["res"], self.nom["cap"], NOMINAL["temp"])]
+        need, at = math.inf, None
+        for p in self.points:
+            gm = self.gm_tot_at(p)
+            k = self.pas[(p["res"], p["cap"], float(p["temp"]))].c_area / ref.c_area
+            cc = gm / (2 * math.pi * f_t * k)
+            if cc < need:
+                need, at = cc, (p, gm)
+        c_unit = need / self.c.cc_units
+        a, b = ref.c_area, 4 * ref.c_perim               # a s^2 + b s = c_unit
+        side = (-b + math.sqrt(b * b + 4 * a * c_unit)) / (2 * a)
+        side = math.floor(side / 0.05) * 0.05            # round down: C no larger
+        if side < 1.14:
+            raise SizingError(f"Cc = {need:.3g} F needs plates below the MIM minimum")
+        return side, at[0], at[1]
+
+    def rc_for(self, plan: Plan, prm: Params) -> Params:
+        """Rc that puts the zero on p2 at the nominal point:
+        Rc = (1/gm_out) (1 + (C1 + CL')/Cc + C1 CL'/Cc^2), in rppd segments <= rc_seg_max."""
+        r = analyse(plan, self.nom, self.tables, self.pas)
+        gm, c1, cl, cc = r.dm["gm_out"], r.dm["c1"], r.dm["cl"], r.dm["cc"]
+        rc = (1 / gm) * (1 + (c1 + cl) / cc + c1 * cl / cc ** 2)
+        ps = self.pas[(self.nom["res"], self.nom["cap"], NOMINAL["temp"])]
+        seg_max = ps.r(self.c.rc_seg_max)
+        n = max(1, math.ceil(rc / seg_max))
+        l = (rc / n - ps.r_ends) / ps.r_per_um
+        l = max(0.5, round(l, 2))
+        return replace(prm, rc_l=l, rc_units=n)
+
+    def evaluate(self, prm: Params) -> tuple:
+        """(plan, [PointResult at every point]) with Rc from :meth:`rc_for`."""
+        plan = self.plan(prm)
+        prm = self.rc_for(plan, prm)
+        plan = self.plan(prm)
+        return prm, plan, [analyse(plan, p, self.tables, self.pas) for p in self.points]
+
+    def out_ok(self, res) -> bool:
+        """The output stage is large enough when, at every point: both loops' phase margin
+        is the limit plus margin; the UGBW row is met; p2 alone is at or above the UGF
+        (``p2_over_ugf``: the zero cancels p2 only near the nominal point); and the output
+        stage slews no slower than the first stage."""
+        c = self.c
+        for r in res:
+            if r.figures["phase_margin"] < self.t["phase_margin"] + c.pm_margin:
+                return False
+            if r.figures["ugbw"] < self.t["ugbw"]:
+                return False
+            if r.poles["p2"] < c.p2_over_ugf * 2 * math.pi * r.dm["ugf"]:
+                return False
+            if r.dm["sr_out"] < r.dm["sr_stage1"]:
+                return False
+        return True
+
+    def search_out(self, prm: Params) -> tuple:
+        """Smallest output current (unit fingers) that meets the phase margin of both loops at
+        every point: doubling, then bisection."""
+        prm = replace(prm, out_density=self.choose_out_density(prm))
+        lo, hi = None, None
+        f = 8
+        cache = {}
+        while f <= self.c.max_out_fingers:
+            cache[f] = self.evaluate(replace(prm, out_fingers=f))
+            if self.out_ok(cache[f][2]):
+                hi = f
+                break
+            lo = f
+            f *= 2
+        if hi is None:
+            return None
+        lo = lo or 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            cache[mid] = self.evaluate(replace(prm, out_fingers=mid))
+            if self.out_ok(cache[mid][2]):
+                hi = mid
+            else:
+                lo = mid
+        if hi % 2:                               # even count: the load splits into units
+            hi += 1
+            cache[hi] = self.evaluate(replace(prm, out_fingers=hi))
+        return cache[hi]
+
+    def run(self) -> "Sizing":
+        c, t = self.c, self.t
+        side, cc_at, cc_gm = self.choose_cc()
+        self.log.append(f"Cc plate {side:.2f} um from gm_tot {cc_gm * 1e6:.1f} uS at {label(cc_at)}")
+        for ladder in range(len(c.gain_ladder)):
+            lf = c.gain_ladder[ladder][1]
+            gmid_f = self.choose_fold_gmid(lf)
+            found = None
+            for ratio in c.cm_bw_ratios:
+                prm = Params(ladder=ladder, cc_side=side, cm_ratio=ratio, fold_gmid=gmid_f)
+                found = self.search_out(prm)
+                if found is not None:
+                    break
+                self.log.append(f"ladder {ladder}: CM share {ratio} misses the phase margin")
+            if found is None:
+                raise SizingError("no output current up to "
+                                  f"{c.max_out_fingers} fingers meets the phase margin")
+            prm, plan, res = found
+            gain = min(r.figures["dc_gain"] for r in res)
+            cmfb = min(r.figures["cmfb_gain"] for r in res)
+            self.log.append(f"ladder {ladder} {c.gain_ladder[ladder]}: I_out {prm.out_fingers} "
+                            f"fingers, worst DC gain {gain:.1f} dB, CMFB {cmfb:.1f} dB")
+            if gain >= t["dc_gain"] + c.gain_margin and cmfb >= t["cmfb_gain"] + c.cmfb_margin:
+                break
+        else:
+            raise SizingError(f"no length ladder step meets DC gain {t['dc_gain']} dB and "
+                              f"CMFB gain {t['cmfb_gain']} dB with their margins")
+        check_supply(res, t, c)
+        clipped = sum(len(m.clipped) for m in self.tables._cache.values())
+        if clipped:
+            self.log.append(f"{clipped} look-ups asked for a bias beyond the tables' VDS/VSB "
+                            f"range and were read at its edge")
+        return Sizing(plan=plan, params=prm, results=res, points=self.points, targets=dict(t),
+                      choices=c, log=list(self.log), cc_worst=(cc_at, cc_gm))
+
+
+def check_supply(results: list, targets: dict, choices: Choices) -> float:
+    """The largest branch-current sum over the points (uA); raises SizingError when it
+    is over ``supply_use`` times the supply limit (the sizing keeps that much margin)."""
+    supply = max(r.figures["supply_current"] for r in results)
+    if supply > choices.supply_use * targets["supply_current"]:
+        raise SizingError(f"the branch currents sum to {supply:.1f} uA, over "
+                          f"{choices.supply_use:g} x the {targets['supply_current']:g} uA limit")
+    return supply
+
+
+@dataclass
+class Sizing:
+    """The outcome: the plan (devices), its parameters, and the analysis at every point."""
+    plan: Plan
+    params: Params
+    results: list
+    points: list
+    targets: dict
+    choices: Choices
+    log: list
+    cc_worst: tuple
+    gm_variation: list | None = None      # % per point, from analysis.gm_regions
+
+    def at(self, p: dict) -> PointResult:
+        for r in self.results:
+            q = r.point
+            if q["mos"] == p["mos"] and float(q["vdd"]) == float(p["vdd"]) and \
+                    float(q["temp"]) == float(p["temp"]):
+                return r
+        raise KeyError(label(p))
+
+    @property
+    def nominal(self) -> PointResult:
+        return self.at(NOMINAL)
+
+
+def size(kit: Kit, spec, overrides: dict | None = None, choices: Choices | None = None,
+         lookup=None, pas: dict | None = None, tables: Tables | None = None,
+         workers: int = 2) -> Sizing:
+    """Size the FDA from the spec's limits (``overrides``: row id -> limit, what-if)."""
+    choices = choices or Choices()
+    targets = targets_from_spec(spec, overrides)
+    for rid in ("dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain"):
+        if targets.get(rid) is None:
+            raise SizingError(f"row {rid} has no limit")
+    points = pvt_points(spec)
+    tables = tables or Tables(kit, lookup)
+    if pas is None:
+        pas = passives(kit, choices.w_rc, sorted({float(p["temp"]) for p in points}),
+                       {(p["res"], p["cap"]) for p in points}, workers=workers)
+    return Sizer(kit, spec, targets, choices, tables, pas, points).run()
+
+
+# ------------------------------------------------------------------ design file
+def _flow(d: dict, keys) -> str:
+    def val(v):
+        return f"{v:g}" if isinstance(v, float) else str(v)
+    return "{" + ", ".join(f"{k}: {val(d[k])}" for k in keys if k in d) + "}"
+
+
+_KEYS = {"nmos": ("kind", "d", "g", "s", "b", "w", "l", "nf", "units"),
+         "pmos": ("kind", "d", "g", "s", "b", "w", "l", "nf", "units"),
+         "res": ("kind", "p", "n", "b", "w", "l", "units"),
+         "cap": ("kind", "p", "n", "w", "l", "units")}
+
+_SECTIONS = (
+    ("input stage (designs/input_stage.yaml, unchanged; vb5 now made on chip by MB5)",
+     ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "MB8", "M8")),
+    ("folded cascode: fold sources and cascodes", ("M9", "M10", "M11", "M12", "M13", "M14",
+                                                   "M15", "M16")),
+    ("class-A output stage per side", ("M17", "M18", "M19", "M20")),
+    ("Miller compensation: Rc (rppd segments in series) and Cc (cap_cmim plates in parallel)",
+     ("RC1", "RC2", "CC1", "CC2")),
+    ("CMFB: N followers -> PMOS-input CM amplifier -> bottom folds (MDN1)",
+     ("MFN1", "MFN2", "MFN3", "MSN1", "MSN2", "MSN3", "MCP1", "MCP2", "MCP3", "MTP",
+      "MDN1", "MDN2")),
+    ("CMFB: P followers (body at source) -> NMOS-input CM amplifier -> top folds (MDP1)",
+     ("MFP1", "MFP2", "MFP3", "MSP1", "MSP2", "MSP3", "MCN1", "MCN2", "MCN3", "MTN",
+      "MDP1", "MDP2")),
+    ("bias network from the reference current at pin ibias (MB8 above)",
+     ("MPB1", "MPB2", "MPB3", "MNB", "MNB4", "MB5", "MBCN", "MBCP")),
+)
+
+COMMAND = "make size  (python3 -m lithe_tiler.sizing)"
+
+
+def design_text(sz: "Sizing", predictions: dict) -> str:
+    """``designs/fda.yaml`` as text: header, pins, devices (one leaf line each, with its
+    reason), groups, operating point, rationale and the predicted figures."""
+    plan = sz.plan
+    names = [n for _, ns in _SECTIONS for n in ns]
+    if sorted(names) != sorted(plan.devices):
+        raise SizingError(f"device sections and plan differ: "
+                          f"{sorted(set(names) ^ set(plan.devices))}")
+    lines = [
+        "# Fully differential amplifier (document 1, Fig. 4) on sg13_hv, sized on paper.",
+        f"# GENERATED by `{COMMAND}` from specs/fda.yaml and the device",
+        "# characterisation tables; do not edit: change the spec or lithe_tiler/sizing.py.",
+        "# Each MOS device is `units` identical leaves of `nf` fingers, `w` um per finger,",
+        "# `l` um long; a res (rppd) is `units` segments in series, each w x l um; a cap",
+        "# (cap_cmim, p = top plate) is `units` plates of w x l um in parallel.",
+        "# The predicted figures and the reasons are in reports/hand_analysis.md.",
+        f"cell: {CELL}",
+        f"pins: [{', '.join(PINS)}]",
+        "supply: {pos: vdd, neg: vss}",
+        "devices:",
+    ]
+    width = max(len(n) for n in names) + 1
+    for title, ns in _SECTIONS:
+        lines.append(f"  # ---- {title}")
+        last = None
+        for n in ns:
+            d = plan.devices[n]
+            why = plan.reasons.get(n, "")
+            if why and why != last:
+                lines.append(f"  # {why}")
+            last = why
+            lines.append(f"  {(n + ':').ljust(width)} {_flow(d, _KEYS[d['kind']])}")
+    lines.append("# matched groups, each tiled as one common-centroid array")
+    lines.append("groups:")
+    for g, m in plan.groups.items():
+        lines.append(f"  {g}: [{', '.join(m)}]")
+    lines.append("operating:")
+    op = plan.operating
+    lines.append(f"  ibias: {op['ibias']:g}      # A, sunk from pin ibias by the bench")
+    lines.append(f"  vdd: {op['vdd']:g}          # V, nominal supply")
+    lines.append(f"  vocm: {op['vocm']:g}        # V, output common mode at the nominal supply (VDD/2)")
+    lines.append(f"  vb5: {op['vb5']:g}          # V, M5 gate, made on chip by MB5 (input stage's value)")
+    lines.append(f"  fold_n: {op['fold_n']:g}       # V below VDD: the N-pair drains (dn1/dn2)")
+    lines.append(f"  fold_p: {op['fold_p']:g}       # V above VSS: the P-pair drains (dp1/dp2)")
+    lines.append(f"  cl: {LOAD_F:g}        # F, load per output side the rows are held at")
+    c = sz.choices
+    rat = {
+        "method": "gm/Id with the kit's characterisation tables at every PVT point; "
+                  "formulas in lithe_tiler/sizing.py, figures in reports/hand_analysis.md",
+        "choices": {k: (list(v) if isinstance(v, tuple) else v)
+                    for k, v in c.__dict__.items() if k in REASONS},
+        "why": dict(REASONS),
+        "log": list(sz.log),
+    }
+    lines.append("rationale:")
+    for ln in yaml.safe_dump(rat, sort_keys=False, width=100, default_flow_style=False).splitlines():
+        lines.append("  " + ln)
+    lines.append("predicted:")
+    pred = {rid: {k: v for k, v in r.items() if k in ("tt", "worst", "worst_at", "unit")}
+            for rid, r in predictions.items()}
+    for ln in yaml.safe_dump(pred, sort_keys=False, width=100, default_flow_style=None).splitlines():
+        lines.append("  " + ln)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------ predictions per row
+FORMULAS = {
+    "dc_gain": "A0 = gm_tot R1 gm_out R2; R1 = R_up || R_dn, R = r_o,c + R_s (1 + (g_m,c + g_mb,c) r_o,c); "
+               "R2 = 1/(g_ds,M17 + g_ds,M19)",
+    "ugbw": "unity-gain frequency of T_dm(s) = [gm_n/(1+s/p_ft) + gm_p/(1+s/p_fb)] R1 A2 (1+s/z) / "
+            "((1+s/p1)(1+s/p2)(1+s/p3)); first order gm_tot/(2 pi Cc)",
+    "phase_margin": "180 + arg T at |T| = 1, worse of T_dm and T_cm; p2 = gm_out Cc/(C1 CL' + Cc (C1+CL')), "
+                    "z = 1/(Cc (Rc - 1/gm_out)), p3 = 1/(Rc C1), fold poles (g_m+g_mb)/C_fold, "
+                    "CM: mirror poles g_m,diode/C_gate, follower poles",
+    "gm_variation": "(max - min)/mean of gm_tot over Vcm 0..VDD (analysis.gm_regions)",
+    "supply_current": "sum of the branch currents drawn from vdd (mirror ratios of the 2.5 uA reference)",
+    "cmfb_gain": "T_cm(0) = (a_fN M G_sP/2 + a_fP M G_sN/2) R1 gm_out R2",
+    "slew": "differential: min(2 min(I_pair/2, I_casc)/Cc, 2 I_out/(CL + Cc))",
+    "noise": "white, input-referred, differential: sqrt(2 * 4kT sum(n gamma g_m)) / gm_tot over the "
+             "pair and fold-source devices (flicker not predicted)",
+    "output_swing": "at 3.0 V: 4 min(VDD - VDSAT,M19 - Vocm, Vocm - VDSAT,M17) (differential Vpp)",
+    "area": "drawn MOS gate and rppd area x density_factor + MIM plate area x mim_factor",
+    "psrr": "not predicted by hand: with matched halves the differential output rejects the "
+            "supply entirely; the figure is set by mismatch (Monte Carlo)",
+    "cmrr": "not predicted by hand: with matched halves it is unbounded; the figure is set by "
+            "mismatch (Monte Carlo)",
+}
+EXTRA_ROWS = {"output_swing": {"unit": "Vpp", "sense": "min", "text": "Output swing, differential, at 3.0 V"}}
+
+
+def drawn_area(plan: Plan) -> tuple:
+    """Drawn device area (um^2): (MOS gate area W L of every leaf plus rppd bodies,
+    MIM plates)."""
+    a, m = 0.0, 0.0
+    for d in plan.devices.values():
+        if d["kind"] in ("nmos", "pmos"):
+            a += d["w"] * d["nf"] * d["units"] * d["l"]
+        elif d["kind"] == "res":
+            a += d["w"] * d["l"] * d["units"]
+        else:
+            m += d["w"] * d["l"] * d["units"]
+    return a, m
+
+
+def predictions(sz: Sizing, spec, gm_variation: list | None = None) -> dict:
+    """Per row (every spec row, plus the output swing): tt value (tt 3.3 V 27 C), worst
+    value and its point, unit, limit, binding, whether the worst meets the limit, formula."""
+    out = {}
+    nom = sz.nominal
+    rows = dict(spec.rows)
+    for rid, row in list(rows.items()) + [(k, None) for k in EXTRA_ROWS]:
+        unit = row.unit if row else EXTRA_ROWS[rid]["unit"]
+        sense = row.sense if row else EXTRA_ROWS[rid]["sense"]
+        e = {"unit": unit, "sense": sense, "limit": row.limit if row else None,
+             "brief": row.brief if row else None, "binding": bool(row and row.binding),
+             "spec_row": row is not None, "formula": FORMULAS.get(rid, ""),
+             "tt": None, "worst": None, "worst_at": None, "meets": None, "note": ""}
+        vals = None
+        if rid in nom.figures and rid != "output_swing":
+            vals = [(r.figures[rid], r.point) for r in sz.results]
+        elif rid == "output_swing":
+            vals = [(r.figures[rid], r.point) for r in sz.results if float(r.point["vdd"]) == SWING_VDD]
+            e["tt"] = round(nom.figures[rid], 4)
+            e["note"] = f"tt column at {NOMINAL['vdd']} V; worst over the {SWING_VDD} V points"
+        elif rid == "gm_variation":
+            if gm_variation is None:
+                e["note"] = GM_REGION_NOTE
+            else:
+                vals = [(v, p) for v, p in gm_variation]
+                e["note"] = GM_REGION_NOTE
+        elif rid == "area":
+            a, m = drawn_area(sz.plan)
+            est = a * sz.choices.density_factor + m * sz.choices.mim_factor
+            e["tt"] = e["worst"] = round(est, 1)
+            e["worst_at"] = "layout"
+            e["note"] = (f"MOS gates and rppd {a:.0f} um^2 x {sz.choices.density_factor:g} + "
+                         f"MIM plates {m:.0f} um^2 x {sz.choices.mim_factor:g}")
+        else:
+            e["note"] = FORMULAS.get(rid, "")
+        if vals:
+            if sense == "min":
+                v, p = min(vals, key=lambda x: x[0])
+            else:
+                v, p = max(vals, key=lambda x: x[0])
+            e["worst"], e["worst_at"] = round(float(v), 4), label(p)
+            if e["tt"] is None:
+                tt = [x for x, q in vals if q["mos"] == NOMINAL["mos"] and
+                      float(q["vdd"]) == NOMINAL["vdd"] and float(q["temp"]) == NOMINAL["temp"]]
+                e["tt"] = round(float(tt[0]), 4) if tt else None
+        if row is not None and row.limit is not None and e["worst"] is not None:
+            e["meets"] = bool(row.passes(e["worst"]))
+        out[rid] = e
+    return out
+
+
+def gm_variation_from_regions(kit: Kit, points: list[dict]) -> list | None:
+    """``[(gm variation %, point)]`` from ``analysis.gm_regions`` (another module's region
+    analysis of the input stage), or None while that function does not exist."""
+    import importlib
+    import importlib.util
+    if importlib.util.find_spec(f"{__package__}.analysis") is None:
+        return None
+    analysis = importlib.import_module(f"{__package__}.analysis")
+    fn = getattr(analysis, "gm_regions", None)
+    if fn is None:
+        return None
+    pts = [{"mos": p["mos"], "vdd": float(p["vdd"]), "temp": float(p["temp"])} for p in points]
+    res = fn(kit, pts)
+    out = []
+    for p, r in zip(pts, res):
+        if isinstance(r, (int, float)):
+            v = float(r)
+        else:
+            g = np.asarray(r.gm_tot, dtype=float)
+            v = 100.0 * (g.max() - g.min()) / g.mean()
+        out.append((v, p))
+    return out
+
+
+def check_predictions(spec, preds: dict) -> list[str]:
+    """Failures of the binding rows by their predicted worst figure (the spec's own
+    ``Row.passes``); a binding row with no prediction is only listed when it is not the
+    region-analysis row."""
+    bad = []
+    for rid, row in spec.rows.items():
+        if not row.binding:
+            continue
+        e = preds.get(rid)
+        if e is None or e["worst"] is None:
+            if rid != "gm_variation":
+                bad.append(f"{rid}: no prediction")
+            continue
+        if not row.passes(e["worst"]):
+            bad.append(f"{rid}: predicted {e['worst']:g} {row.unit} at {e['worst_at']} "
+                       f"misses {'>=' if row.sense == 'min' else '<='} {row.limit:g}")
+    return bad
+
+
+# ------------------------------------------------------------------ the operating-point bench
+OP_NODES = ("xp", "xn", "outp", "outn", "dp1", "dp2", "dn1", "dn2", "tailp", "tailn", "nm",
+            "vb5", "vcn", "vcp", "vbn", "ibias", "cmn", "cmp", "sna", "spa", "tcp", "tcn")
+OP_SUPPLY_TOL = 0.20        # fraction: bench supply current against the predicted sum
+
+
+@dataclass
+class OpBench:
+    """One ngspice operating point of the FDA: supply current (A), node voltages (V), and
+    per MOS device (leaf 0) ids, vds, vgs, vdss, vth (A, V), gm, gds (S)."""
+    i_vdd: float
+    nodes: dict
+    devices: dict
+    point: dict
+    run_dir: Path
+
+    def branch_sum(self, design) -> float:
+        """Sum over the devices with a channel terminal on vdd of units x |ids| (A):
+        every current the cell draws from vdd (gates draw none)."""
+        tot = 0.0
+        for name, d in design.devices.items():
+            if d.kind in ("nmos", "pmos") and "vdd" in (d.d, d.s):
+                tot += d.units * abs(self.devices[name]["ids"])
+        return tot
+
+
+def nodeset_of(r: PointResult) -> dict:
+    """Node voltages of the hand analysis, as the bench's .nodeset (V)."""
+    n = r.nodes
+    out = {"xp": n["xp"], "xn": n["xp"], "outp": n["out"], "outn": n["out"], "czp": n["xp"],
+           "czn": n["xp"], "dp1": n["dp"], "dp2": n["dp"], "dn1": n["dn"], "dn2": n["dn"],
+           "tailp": n["tailp"], "tailn": n["tailn"], "nm": n["nm"], "vb5": n["vb5"],
+           "vcn": n["vcn"], "vcp": n["vcp"], "vbn": n["vbn"], "ibias": n["ibias"],
+           "cmn": n["cmn"], "cmp": n["cmp"], "tcp": n["tcp"], "tcn": n["tcn"]}
+    for k in "abc":
+        out["sn" + k] = n["sna"]
+        out["sp" + k] = n["spa"]
+    return out
+
+
+def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
+           nodeset: dict | None = None) -> OpBench:
+    """Render the cell (X style) and run ``benches/fda_op.sp.j2`` once (sim.run_one) at
+    ``point`` (default tt 3.3 V 27 C, its RES/CAP corners from :data:`CORNER_PAIRS`)."""
+    from .netlist import render_cell
+    p = dict(point or NOMINAL)
+    res, cap = p.get("res"), p.get("cap")
+    if res is None or cap is None:
+        res, cap = CORNER_PAIRS[p["mos"]]
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / f"{design.cell}.sp"
+    net.write_text(render_cell(design, "x"))
+    name, ports = sim.subckt_ports(net, required=PINS)
+    if sorted(ports) != sorted(PINS):
+        raise SizingError(f"{net.name}: pins {ports}, the bench drives {list(PINS)}")
+    lib, section = sim.model_lib(kit, p["mos"])
+    rc, cc = kit.res_corners[res], kit.cap_corners[cap]
+    vdd = float(p["vdd"])
+    mos = [d for d in design.devices.values() if d.kind in ("nmos", "pmos")]
+    deck = sim.render_bench(
+        "fda_op", netlist=sim.CELL_FILE, cell=name, ports=ports, lib=lib, section=section,
+        res_lib=str(kit.models_dir / rc.lib), res_section=rc.section,
+        cap_lib=str(kit.models_dir / cc.lib), cap_section=cc.section, vdd=vdd,
+        temp=float(p["temp"]), ibias=float(design.operating["ibias"]), vocm=vdd / 2,
+        vin=vdd / 2, cl=LOAD_F, nodeset=nodeset or {}, nodes=list(OP_NODES),
+        devices=[{"name": d.name, "inner": kit.mos_inner_instance(d.kind)} for d in mos])
+    run = sim.run_one(kit, sim.Run("fda_op", run_dir / "run", deck,
+                                   outputs=("fda_op.dat", "fda_op_dev.dat"), netlist=net))
+    vals = [float(x) for x in (run.run_dir / "fda_op.dat").read_text().split()]
+    if len(vals) != 1 + len(OP_NODES):
+        raise sim.SimError(f"fda_op.dat holds {len(vals)} values, the bench wrote "
+                           f"{1 + len(OP_NODES)}")
+    devs = {}
+    for line in (run.run_dir / "fda_op_dev.dat").read_text().splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if len(t) != 8:
+            raise sim.SimError(f"fda_op_dev.dat: bad line {line!r}")
+        devs[t[0]] = dict(zip(("ids", "vds", "vgs", "vdss", "vth", "gm", "gds"),
+                              (float(x) for x in t[1:])))
+    missing = [d.name for d in mos if d.name not in devs]
+    if missing:
+        raise sim.SimError(f"fda_op_dev.dat lacks {missing}")
+    return OpBench(i_vdd=vals[0], nodes=dict(zip(OP_NODES, vals[1:])),
+                   devices=devs, point=p, run_dir=run.run_dir)
+
+
+def check_op(op: OpBench, predicted_i_vdd: float, tol: float = OP_SUPPLY_TOL,
+             margin: float = 0.0) -> list[str]:
+    """Failures of the operating point: a MOS device out of saturation (|vds| - |vdss| <
+    ``margin`` V: the analysis puts every device in saturation), or the supply current more
+    than ``tol`` (fraction) from the predicted branch sum (A)."""
+    bad = []
+    for name, d in op.devices.items():
+        m = abs(d["vds"]) - abs(d["vdss"])
+        if m < margin:
+            bad.append(f"{name} not in saturation: |vds| {abs(d['vds']):.3f} V < "
+                       f"vdsat {abs(d['vdss']):.3f} V")
+    err = op.i_vdd / predicted_i_vdd - 1.0
+    if abs(err) > tol:
+        bad.append(f"supply current {op.i_vdd * 1e6:.1f} uA is {100 * err:+.1f} % from the "
+                   f"predicted {predicted_i_vdd * 1e6:.1f} uA (limit {100 * tol:g} %)")
+    return bad
+
+
+# ------------------------------------------------------------------ design-file gate
+def check_input_stage(design) -> list[str]:
+    """Failures where a device of the signed-off input stage differs, in the FDA design,
+    from ``designs/input_stage.yaml`` (size, count or nets): the FDA reuses it unchanged."""
+    raw = _input_stage_raw()["devices"]
+    bad = []
+    for name, d in raw.items():
+        if name not in design.devices:
+            bad.append(f"{name}: missing")
+            continue
+        e = design.devices[name]
+        want = (d["kind"], float(d["w"]), float(d["l"]), int(d.get("nf", 1)), int(d["units"]),
+                d["d"], d["g"], d["s"], d["b"])
+        have = (e.kind, e.w, e.l, e.nf, e.units, e.d, e.g, e.s, e.b)
+        if want != have:
+            bad.append(f"{name}: {have} differs from the input stage's {want}")
+    return bad
+
+
+# ------------------------------------------------------------------ report
+def _fmt(x) -> str:
+    if x is None:
+        return "-"
+    if isinstance(x, str):
+        return x
+    return f"{x:.4g}"
+
+
+def _used(sz: Sizing, preds: dict) -> dict:
+    """Per row, the device data its formula used, at tt and at the row's worst point."""
+    out = {}
+
+    def pt(rid):
+        at = preds[rid]["worst_at"]
+        rs = [sz.nominal]
+        for r in sz.results:
+            if label(r.point) == at and r is not sz.nominal:
+                rs.append(r)
+        return rs
+
+    def u(x):
+        return f"{x * 1e6:.2f}"
+
+    for rid in ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "slew", "noise",
+                "output_swing", "supply_current"):
+        if preds.get(rid, {}).get("worst") is None:
+            continue
+        blocks = []
+        for r in pt(rid):
+            o, dm, cm, pl = r.ops, r.dm, r.cm, r.poles
+            at = label(r.point)
+            if rid == "dc_gain":
+                t = (f"gm_tot {u(dm['gm_tot'])} uS; M13 gm {u(o['M13'].gm)} gmb {u(o['M13'].gmb)} "
+                     f"gds {o['M13'].gds * 1e9:.2f} nS, M15 gds {o['M15'].gds * 1e9:.2f} nS, M3 gds "
+                     f"{o['M3'].gds * 1e9:.2f} nS -> R_dn {dm['r_dn'] / 1e6:.1f} MOhm; R_up "
+                     f"{dm['r_up'] / 1e6:.0f} MOhm; R1 {dm['r1'] / 1e6:.1f} MOhm; M17 gm "
+                     f"{u(o['M17'].gm)} uS, gds M17/M19 {o['M17'].gds * 1e9:.1f}/{o['M19'].gds * 1e9:.1f} nS "
+                     f"-> A1 {20 * math.log10(dm['a1']):.1f} dB, A2 {20 * math.log10(dm['a2']):.1f} dB")
+            elif rid == "ugbw":
+                t = (f"gm_n {u(dm['gm_n'])} + gm_p {u(dm['gm_p'])} = {u(dm['gm_tot'])} uS; Cc "
+                     f"{dm['cc'] * 1e12:.3f} pF; gm_tot/(2 pi Cc) {dm['ugbw_first_order'] / 1e6:.2f} MHz; "
+                     f"with the pole/zero set {dm['ugf'] / 1e6:.2f} MHz")
+            elif rid == "phase_margin":
+                t = (f"poles (MHz) p2 {pl['p2'] / 2e6 / math.pi:.2f}, z {pl['z'] / 2e6 / math.pi:.2f}, "
+                     f"p3 {pl['p3'] / 2e6 / math.pi:.0f}, folds {pl['p_fold_top'] / 2e6 / math.pi:.0f}/"
+                     f"{pl['p_fold_bot'] / 2e6 / math.pi:.0f}, mirrors {pl['p_mirror_n'] / 2e6 / math.pi:.0f}/"
+                     f"{pl['p_mirror_p'] / 2e6 / math.pi:.0f}, followers {pl['p_follow_n'] / 2e6 / math.pi:.0f}/"
+                     f"{pl['p_follow_p'] / 2e6 / math.pi:.0f}; gm_out {u(dm['gm_out'])} uS, C1 "
+                     f"{dm['c1'] * 1e15:.0f} fF, CL' {dm['cl'] * 1e12:.3f} pF, Rc {dm['rc'] / 1e3:.2f} kOhm; "
+                     f"DM {dm['pm']:.1f} deg at {dm['ugf'] / 1e6:.2f} MHz, CM {cm['pm']:.1f} deg at "
+                     f"{cm['ugf'] / 1e6:.2f} MHz")
+            elif rid == "cmfb_gain":
+                t = (f"a_fN {cm['a_fn']:.3f}, a_fP {cm['a_fp']:.3f}, M {cm['m_n']:g}; sense gm "
+                     f"{u(o['MCP1'].gm + o['MCP2'].gm)} (P amp) / {u(o['MCN1'].gm + o['MCN2'].gm)} (N amp) uS "
+                     f"-> G_path {u(cm['g_path_n'])} + {u(cm['g_path_p'])} uS; R1 {dm['r1'] / 1e6:.1f} MOhm, "
+                     f"A2 {dm['a2']:.1f}")
+            elif rid == "slew":
+                t = (f"I_pair {u(dm['i_pair'])} uA, I_casc {u(dm['i_casc'])} uA, Cc {dm['cc'] * 1e12:.3f} pF "
+                     f"-> {dm['sr_stage1'] / 1e6:.2f} V/us; I_out {u(r.currents['M19'])} uA -> "
+                     f"{dm['sr_out'] / 1e6:.2f} V/us")
+            elif rid == "noise":
+                parts = [f"{n} gm {u(o[n].gm)} uS n {o[n].n:.2f} gamma {o[n].gamma():.2f}"
+                         for n in ("M1", "M3", "M9", "M15") if not (n == "M1" and dm["gm_n"] == 0)]
+                t = "; ".join(parts) + f"; gm_tot {u(dm['gm_tot'])} uS"
+            elif rid == "output_swing":
+                t = (f"VDSAT M19 {o['M19'].vdsat:.3f} V, M17 {o['M17'].vdsat:.3f} V, VDD "
+                     f"{float(r.point['vdd']):g} V -> high {dm['swing_hi']:.3f} V, low {dm['swing_lo']:.3f} V")
+            else:
+                t = f"branch sum {r.currents['i_vdd'] * 1e6:.2f} uA"
+            blocks.append({"at": at, "text": t})
+        out[rid] = blocks
+    return out
+
+
+def _size_rows(plan: Plan) -> list:
+    rows = []
+    for _, ns in _SECTIONS:
+        for n in ns:
+            d = plan.devices[n]
+            if d["kind"] in ("nmos", "pmos"):
+                nets = f"d {d['d']} g {d['g']} s {d['s']} b {d['b']}"
+                leaf = f"w {d['w']:g} x l {d['l']:g} um"
+                count = f"{d['units']} x {d['nf']}"
+            else:
+                nets = " ".join(f"{k} {d[k]}" for k in ("p", "n", "b") if k in d)
+                leaf = f"w {d['w']:g} x l {d['l']:g} um"
+                count = f"{d['units']} {'in series' if d['kind'] == 'res' else 'in parallel'}"
+            rows.append((n, {"kind": d["kind"], "nets": nets, "leaf": leaf, "count": count},
+                         plan.reasons.get(n, "")))
+    return rows
+
+
+def report_context(sz: Sizing, preds: dict, opb: OpBench | None, design) -> dict:
+    nom = sz.nominal
+    worst = {}
+    for r in sz.results:
+        for n, o in r.ops.items():
+            if n not in worst or o.margin < worst[n][0]:
+                worst[n] = (o.margin, label(r.point))
+    names = [n for _, ns in _SECTIONS for n in ns if n in nom.ops]
+    ctx = {
+        "command": COMMAND, "op": sz.plan.operating, "npoints": len(sz.points),
+        "pairs": {m: CORNER_PAIRS[m] for m in CORNER_PAIRS}, "cl": LOAD_F, "preds": preds,
+        "fmt": _fmt, "used": _used(sz, preds), "branches": nom.currents["branches"],
+        "i_vdd": nom.currents["i_vdd"],
+        "i_range": (min(r.figures["supply_current"] for r in sz.results),
+                    max(r.figures["supply_current"] for r in sz.results)),
+        "opb": opb, "op_tol": OP_SUPPLY_TOL, "sizes": _size_rows(sz.plan), "nom": nom,
+        "ops": [(n, nom.ops[n], worst[n]) for n in names],
+        "choices": {k: (getattr(sz.choices, k), REASONS[k]) for k in REASONS},
+        "log": sz.log,
+    }
+    if opb is not None:
+        fails = check_op(opb, nom.currents["i_vdd"])
+        m = min(((abs(d["vds"]) - abs(d["vdss"]), n) for n, d in opb.devices.items()))
+        hand = {"xp": nom.nodes["xp"], "xn": nom.nodes["xp"], "outp": nom.nodes["out"] + nom.nodes["out_cm_error"],
+                "outn": nom.nodes["out"] + nom.nodes["out_cm_error"], "dp1": nom.nodes["dp"],
+                "dp2": nom.nodes["dp"], "dn1": nom.nodes["dn"], "dn2": nom.nodes["dn"]}
+        for k in ("tailp", "tailn", "nm", "vb5", "vcn", "vcp", "vbn", "ibias", "cmn", "cmp",
+                  "sna", "spa", "tcp", "tcn"):
+            hand[k] = nom.nodes[k]
+        ctx.update(op_fail=fails, op_min=(m[0], m[1]), opb_branch=opb.branch_sum(design),
+                   op_nodes=[(n, hand[n], opb.nodes[n]) for n in OP_NODES])
+    return ctx
+
+
+def render_report(ctx: dict) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template("hand_analysis.md.j2").render(**ctx)
+
+
+def predictions_json(preds: dict, opb: OpBench | None, nom: PointResult) -> dict:
+    """The machine-readable predictions: per row tt, worst, worst point, unit (and limit,
+    binding, meets); plus the op bench's supply current against the predicted sum."""
+    rows = {rid: {k: e[k] for k in ("tt", "worst", "worst_at", "unit", "limit", "sense",
+                                     "binding", "meets", "note")} for rid, e in preds.items()}
+    out = {"generated_by": COMMAND, "point_tt": label(NOMINAL), "rows": rows}
+    if opb is not None:
+        out["op_bench"] = {"i_vdd_uA": round(opb.i_vdd * 1e6, 3),
+                           "predicted_uA": round(nom.currents["i_vdd"] * 1e6, 3),
+                           "saturation_failures": check_op(opb, nom.currents["i_vdd"], tol=math.inf)}
+    return out
+
+
+def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
+              reports: Path | None = None, run_dir: Path | None = None,
+              tables: Tables | None = None, pas: dict | None = None) -> dict:
+    """Size, write ``designs/fda.yaml``, run the operating point once, write
+    ``reports/hand_analysis.md`` and ``.json``. Returns the paths and the outcome."""
+    design_path = Path(design_path or DESIGNS / f"{CELL}.yaml")
+    reports = Path(reports or REPORTS)
+    sz = size(kit, spec, workers=workers, tables=tables, pas=pas)
+    gmv = gm_variation_from_regions(kit, sz.points)
+    preds = predictions(sz, spec, gmv)
+    design_path.write_text(design_text(sz, preds))
+    design = load_design(kit, design_path)
+    bad = check_input_stage(design)
+    if bad:
+        raise SizingError("the FDA changed the input stage: " + "; ".join(bad))
+    opb = run_op(kit, design, Path(run_dir or BUILD / "op"), nodeset=nodeset_of(sz.nominal))
+    ctx = report_context(sz, preds, opb, design)
+    reports.mkdir(parents=True, exist_ok=True)
+    md = reports / "hand_analysis.md"
+    md.write_text(render_report(ctx))
+    js = reports / "hand_analysis.json"
+    js.write_text(json.dumps(predictions_json(preds, opb, sz.nominal), indent=1) + "\n")
+    rows = check_predictions(spec, preds)
+    return {"design": design_path, "report": md, "json": js, "sizing": sz, "preds": preds,
+            "op": opb, "op_failures": check_op(opb, sz.nominal.currents["i_vdd"]),
+            "row_failures": [f for f in rows if not f.startswith("gm_variation")],
+            "region_failures": [f for f in rows if f.startswith("gm_variation")]}
+
+
+def main(argv=None) -> int:
+    """``python3 -m lithe_tiler.sizing [--workers N]``: size the FDA, write
+    designs/fda.yaml and reports/hand_analysis.{md,json}; exit 1 if a binding row's
+    prediction or the operating-point check fails."""
+    import argparse
+    import sys
+    from .kit import NoKit, load_kit
+    from .spec import SpecError, load_spec
+    ap = argparse.ArgumentParser(prog="lithe_tiler.sizing", description=main.__doc__)
+    ap.add_argument("--workers", type=int, default=2)
+    a = ap.parse_args(argv)
+    try:
+        out = write_all(load_kit(), load_spec(), workers=a.workers)
+    except (NoKit, SpecError, SizingError, sim.SimError, FileNotFoundError) as e:
+        print(f"size: {e}", file=sys.stderr)
+        return 1
+    for rid, e in out["preds"].items():
+        print(f"{rid:15s} tt {_fmt(e['tt']):>10}  worst {_fmt(e['worst']):>10} {e['unit']:8s} "
+              f"at {e['worst_at'] or '-'}")
+    opb, nom = out["op"], out["sizing"].nominal
+    print(f"op bench: supply {opb.i_vdd * 1e6:.1f} uA, predicted {nom.currents['i_vdd'] * 1e6:.1f} uA")
+    for f in out["region_failures"]:
+        print(f"UNMET by the region analysis (not a size this code sets): {f}")
+    for f in out["row_failures"] + out["op_failures"]:
+        print(f"FAIL {f}")
+    print(f"wrote {out['design'].relative_to(ROOT)}, {out['report'].relative_to(ROOT)}, "
+          f"{out['json'].relative_to(ROOT)}")
+    return 1 if out["op_failures"] or out["row_failures"] else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
