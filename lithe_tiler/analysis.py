@@ -728,23 +728,18 @@ def write_csv(curves: list[StageCurves], path: Path) -> Path:
     (the current split between M5 and the P pair, :data:`SPLIT_COLUMNS`)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(CSV_COLUMNS)
-        for c in curves:
-            for k, v in enumerate(c.vcm):
-                w.writerow([c.mos, f"{c.vdd:g}", f"{c.temp:g}", f"{v:.3f}",
-                            f"{1e6 * c.gm_n[k]:.4f}", f"{1e6 * c.gm_p[k]:.4f}",
-                            f"{1e6 * c.gm_tot[k]:.4f}"])
-    with open(path.with_name("gm_split.csv"), "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(SPLIT_COLUMNS)
-        for c in curves:
-            for k, v in enumerate(c.vcm):
-                w.writerow([c.mos, f"{c.vdd:g}", f"{c.temp:g}", f"{v:.3f}",
-                            f"{1e6 * c.i_n[k]:.4f}", f"{1e6 * c.i_p[k]:.4f}",
-                            f"{1e6 * c.i5[k]:.4f}", f"{1e6 * c.i_tailp[k]:.4f}",
-                            f"{c.tailp[k]:.4f}", f"{c.tailn[k]:.4f}"])
+    u = lambda a, k: f"{1e6 * a[k]:.4f}"
+    tables = ((path, CSV_COLUMNS, lambda c, k: [u(c.gm_n, k), u(c.gm_p, k), u(c.gm_tot, k)]),
+              (path.with_name("gm_split.csv"), SPLIT_COLUMNS,
+               lambda c, k: [u(c.i_n, k), u(c.i_p, k), u(c.i5, k), u(c.i_tailp, k),
+                             f"{c.tailp[k]:.4f}", f"{c.tailn[k]:.4f}"]))
+    for out, columns, values in tables:
+        with open(out, "w", newline="") as fh:
+            w = csv.writer(fh)
+            w.writerow(columns)
+            for c in curves:
+                for k, v in enumerate(c.vcm):
+                    w.writerow([c.mos, f"{c.vdd:g}", f"{c.temp:g}", f"{v:.3f}"] + values(c, k))
     return path
 
 

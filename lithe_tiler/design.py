@@ -40,23 +40,29 @@ class Dev:
         return self.w * self.nf * self.units
 
 
-@dataclass(frozen=True)
-class Res:
-    """A resistor (``rppd``): ``units`` identical segments in series, each ``w`` x ``l`` um
-    (drawn width and length of the poly body), between ``p`` and ``n``; ``b`` is the
-    substrate terminal. The segments' inner nodes are ``<name>_s1`` .. ``<name>_s<units-1>``
-    (lower case)."""
+@dataclass(frozen=True, kw_only=True)
+class _Passive:
+    """What a resistor and a capacitor share: two terminals ``p`` and ``n``, ``units``
+    identical ``w`` x ``l`` um pieces of the kit's ``model``; no fingers."""
     name: str
     kind: str
     p: str
     n: str
-    b: str
     w: float
     l: float
     units: int
     model: str
     dummy: bool = False
     nf: int = 1
+
+
+@dataclass(frozen=True, kw_only=True)
+class Res(_Passive):
+    """A resistor (``rppd``): ``units`` identical segments in series, each ``w`` x ``l`` um
+    (drawn width and length of the poly body), between ``p`` and ``n``; ``b`` is the
+    substrate terminal. The segments' inner nodes are ``<name>_s1`` .. ``<name>_s<units-1>``
+    (lower case)."""
+    b: str
 
     @property
     def terminals(self) -> tuple:
@@ -69,20 +75,10 @@ class Res:
         return list(zip(nodes[:-1], nodes[1:]))
 
 
-@dataclass(frozen=True)
-class Cap:
+@dataclass(frozen=True, kw_only=True)
+class Cap(_Passive):
     """A MIM capacitor (``cap_cmim``): ``units`` identical ``w`` x ``l`` um plates in
     parallel between ``p`` (top plate) and ``n`` (bottom plate)."""
-    name: str
-    kind: str
-    p: str
-    n: str
-    w: float
-    l: float
-    units: int
-    model: str
-    dummy: bool = False
-    nf: int = 1
 
     @property
     def terminals(self) -> tuple:
