@@ -597,7 +597,8 @@ class Proof:
                 f"N pair 90 % boundary worst {b(self.b_hi)} (limit {1e3 * self.tol_b:.0f} mV)"]
 
 
-def _label(c) -> str:
+def curve_label(c) -> str:
+    """``tt 3.3V 27C``: the PVT point of a curve set (StageCurves, or the bench's GmResult)."""
     mos = getattr(c, "mos", None) or getattr(c, "corner")
     return f"{mos} {float(c.vdd):.1f}V {float(c.temp):g}C"
 
@@ -613,11 +614,11 @@ def prove(model_curves: list, sim_curves: list, tol_gm: float, tol_b: float,
     each boundary (N pair at ``lo`` and ``hi`` of its tail) within ``tol_b`` (V).
     A simulated point with no analysis twin fails the proof.
     """
-    by_key = {_label(c): c for c in model_curves}
+    by_key = {curve_label(c): c for c in model_curves}
     wn, wp, wt, wbl, wbh = Worst(), Worst(), Worst(), Worst(), Worst()
     missing = []
     for s in sim_curves:
-        key = _label(s)
+        key = curve_label(s)
         m = by_key.get(key)
         if m is None:
             missing.append(key)

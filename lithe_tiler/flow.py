@@ -275,7 +275,7 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
                 f"{1e3 * pr.b_lo.value:.0f}/{1e3 * pr.b_hi.value:.0f} mV (limit "
                 f"{1e3 * pr.tol_b:.0f} mV)" + (f"; no analysis at {pr.missing}" if pr.missing else ""),
                 {"worst": worst, "lines": pr.lines(), "ran": ran,
-                 "variation_pct": {A._label(c): 100.0 * A.regions(c).variation for c in model}})
+                 "variation_pct": {A.curve_label(c): 100.0 * A.regions(c).variation for c in model}})
 
 
 def _curves(results, view: str) -> list[dict]:

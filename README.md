@@ -60,7 +60,11 @@ Everything generated goes to `build/` (never committed: no GDS, waveforms, extra
   works), the node solve that splits the P tail between M5 and the P pair, and each pair's
   gm by the gm/Id method from the same tables. It prints, per PVT point, where the N pair
   reaches 10 % and 90 % of its tail and gm_tot in each region, and writes
-  `build/analysis/gm_regions.csv` (and `gm_split.csv`, the currents).
+  `build/analysis/gm_regions.csv` (and `gm_split.csv`, the currents). pygmid's `Lookup`
+  serves the sizing's look-ups; the analysis reads g_m/I_D at constant current density
+  itself, because pygmid's `look_up('GM_ID', ID_W=...)` interpolates I_D and g_m across
+  V_SB before it forms the ratio, which puts bumps of about 8 % into g_m/I_D between the
+  0.5 V steps of the V_SB grid.
 - The proof is a sign-off gate (`analysis_proof`): against the ngspice gm bench at all 30
   PVT points, gm_n and gm_p within 20 % where that pair carries over 10 % of its tail,
   gm_tot within 20 % everywhere, each boundary within 100 mV (tolerances in the spec,
