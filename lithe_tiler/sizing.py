@@ -89,10 +89,6 @@ LOAD_F = 5e-12                # F per side: every row says "5 pF per side"
 NOISE_HZ = 1e5                # Hz: the noise row is "at 100 kHz"
 SWING_VDD = 3.0               # V: output swing is judged at the low supply
 NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
-#: MOS corner -> (RES corner, CAP corner). The spec file does not pair them yet; when it
-#: holds ``corner_sets.pvt30.pairs`` ({mos: {res:, cap:}}) those are used instead.
-CORNER_PAIRS = {"tt": ("typ", "typ"), "ss": ("wcs", "wcs"), "ff": ("bcs", "bcs"),
-                "sf": ("typ", "typ"), "fs": ("typ", "typ")}
 BINDING_ROWS = ("dc_gain", "ugbw", "phase_margin", "gm_variation", "supply_current",
                 "cmfb_gain")
 GM_REGION_NOTE = "from the region analysis"
@@ -438,19 +434,15 @@ def targets_from_spec(spec, overrides: dict | None = None) -> dict:
 
 
 def pvt_points(spec) -> list[dict]:
-    """The binding rows' points (``pvt30``), each with its RES and CAP corner."""
-    cs = spec.corner_sets.get("pvt30")
-    if cs is None:
+    """The binding rows' points (``pvt30``), each with its RES and CAP corner as the spec
+    pairs them (``corner_sets.pvt30.pairs``)."""
+    if spec.corner_sets.get("pvt30") is None:
         raise SizingError("the spec has no corner set pvt30")
-    pairs = cs.get("pairs")
-    out = []
-    for p in spec.points("pvt30"):
-        if pairs:
-            pr = pairs[p["mos"]]
-            res, cap = pr["res"], pr["cap"]
-        else:
-            res, cap = CORNER_PAIRS[p["mos"]]
-        out.append(dict(p, res=res, cap=cap))
+    out = spec.points("pvt30")
+    bad = [label(p) for p in out if "res" not in p or "cap" not in p]
+    if bad:
+        raise SizingError(f"the spec pairs no RES/CAP corner with {bad[0]} "
+                          f"(corner_sets.pvt30.pairs)")
     return out
 
 
@@ -1683,12 +1675,12 @@ def nodeset_of(r: PointResult) -> dict:
 def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
            nodeset: dict | None = None) -> OpBench:
     """Render the cell (X style) and run ``benches/fda_op.sp.j2`` once (sim.run_one) at
-    ``point`` (default tt 3.3 V 27 C, its RES/CAP corners from :data:`CORNER_PAIRS`)."""
+    ``point`` (a PVT point with its RES and CAP corners, as :func:`pvt_points` gives)."""
     from .netlist import render_cell
-    p = dict(point or NOMINAL)
+    p = dict(point or {})
     res, cap = p.get("res"), p.get("cap")
-    if res is None or cap is None:
-        res, cap = CORNER_PAIRS[p["mos"]]
+    if res is None or cap is None or "mos" not in p:
+        raise SizingError(f"run_op needs a PVT point with its RES/CAP corners, not {point!r}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     net = run_dir / f"{design.cell}.sp"
@@ -1869,7 +1861,7 @@ def report_context(sz: Sizing, preds: dict, opb: OpBench | None, design) -> dict
     names = [n for _, ns in _SECTIONS for n in ns if n in nom.ops]
     ctx = {
         "command": COMMAND, "op": sz.plan.operating, "npoints": len(sz.points),
-        "pairs": {m: CORNER_PAIRS[m] for m in CORNER_PAIRS}, "cl": LOAD_F, "preds": preds,
+        "pairs": {p["mos"]: (p["res"], p["cap"]) for p in sz.points}, "cl": LOAD_F, "preds": preds,
         "fmt": _fmt, "used": _used(sz, preds), "branches": nom.currents["branches"],
         "i_vdd": nom.currents["i_vdd"],
         "i_range": (min(r.figures["supply_current"] for r in sz.results),
@@ -1927,7 +1919,8 @@ def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
     bad = check_input_stage(design)
     if bad:
         raise SizingError("the FDA changed the input stage: " + "; ".join(bad))
-    opb = run_op(kit, design, Path(run_dir or BUILD / "op"), nodeset=nodeset_of(sz.nominal))
+    opb = run_op(kit, design, Path(run_dir or BUILD / "op"), point=sz.nominal.point,
+                 nodeset=nodeset_of(sz.nominal))
     ctx = report_context(sz, preds, opb, design)
     reports.mkdir(parents=True, exist_ok=True)
     md = reports / "hand_analysis.md"

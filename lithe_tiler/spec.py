@@ -74,13 +74,16 @@ class Spec:
     frozen_at: str | None = None     # the milestone at which the table was confirmed and fixed
 
     def points(self, corner_set: str) -> list[dict]:
-        """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc]."""
+        """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc], and
+        res, cap (the RES and CAP corners paired with the MOS corner) where the set pairs
+        them -- the one place that pairing is kept."""
         if corner_set == "none":
             return [{}]
         cs = self.corner_sets[corner_set]
         if "points" in cs:
             return [dict(p) for p in cs["points"]]
-        return [{"mos": m, "vdd": float(v), "temp": float(t)}
+        pairs = cs.get("pairs") or {}
+        return [dict({"mos": m, "vdd": float(v), "temp": float(t)}, **pairs.get(m, {}))
                 for m, v, t in product(cs["mos"], cs["vdd"], cs["temp"])]
 
     def view_points(self, row: Row, view: str) -> list[dict]:
@@ -109,6 +112,14 @@ def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
     """Read and validate a spec file. Raises SpecError with one clear message."""
     path = Path(path)
     raw = yaml.safe_load(path.read_text())
+    for name, cs in (raw.get("corner_sets") or {}).items():
+        pairs = cs.get("pairs")
+        if pairs is None:
+            continue
+        if set(pairs) != set(cs.get("mos", [])) or any(
+                not isinstance(v, dict) or set(v) != {"res", "cap"} for v in pairs.values()):
+            raise SpecError(f"corner set {name}: pairs must give each of its MOS corners "
+                            f"{cs.get('mos')} exactly a res and a cap corner")
     rows = {}
     for r in raw.get("rows", []):
         rid = r.get("id", "?")

@@ -31,7 +31,10 @@ FROZEN_ROWS = {
     "area":           (13625.0, "max", "none", False, 13625.0, None, None),
 }
 FROZEN_CORNER_SETS = {
-    "pvt30": {"mos": ["tt", "ss", "ff", "sf", "fs"], "vdd": [3.0, 3.3], "temp": [-40, 27, 125]},
+    "pvt30": {"mos": ["tt", "ss", "ff", "sf", "fs"], "vdd": [3.0, 3.3], "temp": [-40, 27, 125],
+              "pairs": {"tt": {"res": "typ", "cap": "typ"}, "ss": {"res": "wcs", "cap": "wcs"},
+                        "ff": {"res": "bcs", "cap": "bcs"}, "sf": {"res": "typ", "cap": "typ"},
+                        "fs": {"res": "typ", "cap": "typ"}}},
     "postlayout": {"points": [
         {"mos": "tt", "vdd": 3.3, "temp": 27, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": -40, "rc": "typ"},
@@ -72,6 +75,30 @@ def test_a_changed_limit_sense_corner_set_or_revision_is_caught(raw):
     cs = json.loads(json.dumps(raw["corner_sets"]))
     cs["pvt30"]["temp"] = [-40, 27, 85]
     assert cs != FROZEN_CORNER_SETS
+    cs = json.loads(json.dumps(raw["corner_sets"]))
+    cs["pvt30"]["pairs"]["ss"]["res"] = "typ"
+    assert cs != FROZEN_CORNER_SETS
+
+
+def test_every_point_carries_its_res_and_cap_corner(spec):
+    """The one place the MOS/RES/CAP pairing is kept: every pvt30 point carries it, and the
+    kit has each named corner."""
+    from lithe_tiler.kit import load_kit
+    kit = load_kit()
+    pts = spec.points("pvt30")
+    assert len(pts) == 30
+    for p in pts:
+        assert p["res"] in kit.res_corners and p["cap"] in kit.cap_corners, p
+    by_mos = {p["mos"]: (p["res"], p["cap"]) for p in pts}
+    assert by_mos == {"tt": ("typ", "typ"), "ss": ("wcs", "wcs"), "ff": ("bcs", "bcs"),
+                      "sf": ("typ", "typ"), "fs": ("typ", "typ")}
+
+
+def test_loader_refuses_pairs_that_miss_a_corner(tmp_path):
+    raw = yaml.safe_load(S.DEFAULT_SPEC.read_text())
+    del raw["corner_sets"]["pvt30"]["pairs"]["fs"]
+    with pytest.raises(S.SpecError, match="pvt30: pairs must give each"):
+        S.load_spec(_write(tmp_path, yaml.safe_dump(raw, sort_keys=False)))
 
 
 def test_spec_loads_with_every_binding_decision():
