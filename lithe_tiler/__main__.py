@@ -93,10 +93,16 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     out = A.write_csv(curves, flow.BUILD / "analysis" / "gm_regions.csv")
     print(f"wrote {out.relative_to(flow.ROOT)} and {out.with_name('gm_split.csv').relative_to(flow.ROOT)}")
     run = flow.load_run("input_stage")
-    if run is None or not any(c["view"] == "schematic" for c in run.info.get("curves", [])):
-        print("no sign-off run to prove against: make sim (or make signoff) first")
-        return 1
-    g = flow.analysis_gate(kit, spec, run.info["curves"], design, workers=_workers(a.workers))
+    curves = [c for c in (run.info.get("curves", []) if run else []) if c["view"] == "schematic"]
+    if curves:
+        print("proof against the gm curves of the last sign-off run (build/input_stage/signoff.json)")
+    else:
+        print("no sign-off run: the gm bench runs now at every point (build/analysis/gm)")
+        nets = flow.write_netlists(kit, design, flow.BUILD / "analysis" / "net")
+        _, _, _, res = flow.gm_step(kit, spec, nets["sp"], "schematic", points,
+                                    flow.BUILD / "analysis" / "gm", _workers(a.workers))
+        curves = flow.gm_curves(res, "schematic")
+    g = flow.analysis_gate(kit, spec, curves, design, workers=_workers(a.workers))
     for ln in g.data.get("lines", []):
         print(f"proof: {ln}")
     print(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")

@@ -237,7 +237,7 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
                   law: str = "ekv", workers: int = 2) -> Gate:
     """The proof of the hand analysis (release 1): the input stage's analysis
     (:mod:`lithe_tiler.analysis`, ``law`` as :func:`lithe_tiler.analysis.model_for` names
-    it) against the gm bench's schematic ``curves`` (``_curves`` dicts) at every point they
+    it) against the gm bench's schematic ``curves`` (``gm_curves`` dicts) at every point they
     hold, with the spec's tolerances (``benches.analysis``). Builds the characterisation
     tables first if they are missing. The sign-off calls it with ``law="ekv"``; the planted
     faults (``square``, ``swapped``) go through it too."""
@@ -278,7 +278,7 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
                  "variation_pct": {A.curve_label(c): 100.0 * A.regions(c).variation for c in model}})
 
 
-def _curves(results, view: str) -> list[dict]:
+def gm_curves(results, view: str) -> list[dict]:
     """gm_tot(Vcm) curves for the report: V and uS, rounded for a small JSON."""
     return [{"view": view, "mos": r.corner, "vdd": float(r.vdd), "temp": float(r.temp),
              "vcm": [round(float(x), 4) for x in r.vcm],
@@ -300,7 +300,7 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     ms, gates, cfgs, res = gm_step(kit, spec, nets["sp"], "schematic",
                                    spec.points(spec.rows["gm_variation"].corners),
                                    cell_dir(cell) / "gm_sch", workers)
-    run.info["curves"] = _curves(res, "schematic")
+    run.info["curves"] = gm_curves(res, "schematic")
     run.measurements += ms
     run.gates += gates
     run.config["gm"] = cfgs
@@ -328,14 +328,14 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
             run.gates += [g] + gates
             run.measurements += ms
             run.config["gm"] += cfgs
-            run.info["curves"] += _curves(res, "lvs")
+            run.info["curves"] += gm_curves(res, "lvs")
             log(f"[{cell}] {g.detail}")
         g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
         run.gates.append(g)
         log(f"[{cell}] {g.detail}")
         ms, gates, cfgs, res = gm_step(kit, spec, pex.netlist_path, "extracted",
                                        spec.points("postlayout"), cell_dir(cell) / "gm_pex", workers)
-        run.info["curves"] += _curves(res, "extracted")
+        run.info["curves"] += gm_curves(res, "extracted")
         run.measurements += ms
         run.gates += gates
         run.config["gm"] += cfgs
