@@ -50,5 +50,5 @@ characterise:    ## gm/Id tables of sg13_hv nmos/pmos (5 corners x 3 temps) into
 size:            ## size the whole FDA on paper: designs/fda.yaml, reports/hand_analysis.{md,json} (+ one op point)
 	$(PY) -m lithe_tiler.sizing --workers 2
 
-analysis:        ## input-stage hand analysis per PVT point (regions, gm_tot), build/analysis/gm_regions.csv, proof vs last run
+analysis:        ## input-stage hand analysis per PVT point (regions, gm_tot), build/analysis/gm_regions.csv, and its proof against the gm bench
 	$(PY) -m lithe_tiler analysis --workers $(WORKERS)

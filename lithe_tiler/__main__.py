@@ -9,7 +9,7 @@
   analysis                                         the input stage's hand analysis at every PVT
                                                    point: region boundaries and gm_tot per region,
                                                    build/analysis/gm_regions.csv; and its proof
-                                                   against the last sign-off run's gm curves
+                                                   against the gm bench (the last sign-off run's curves, or a fresh run)
 
 Exit status: 0 when every gate passes, 1 when any fails, 2 on bad input.
 """
