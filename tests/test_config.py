@@ -36,6 +36,6 @@ def test_postlayout_points_pair_every_corner_with_an_rc_corner(spec):
     pts = spec.points("postlayout")
     assert {(p["mos"], p["vdd"]) for p in pts} >= {("tt", 3.3), ("ss", 3.0)}
     assert all(p["rc"] == "typ" for p in pts)              # Magic extracts one RC corner
-    pvt = spec.points("pvt30")
+    pvt = [{k: p[k] for k in ("mos", "vdd", "temp")} for p in spec.points("pvt30")]
     for p in pts:                                          # each is also a schematic point
         assert {k: p[k] for k in ("mos", "vdd", "temp")} in pvt
