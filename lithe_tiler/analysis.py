@@ -29,9 +29,8 @@ the others over their whole sweep).
 
 g_m of a pair is then the gm/Id method at the current the EKV solve gives it:
 g_m = (g_m/I_D) I_D with g_m/I_D read from the same tables at the device's current density,
-L, V_DS and V_SB (:class:`GmIdTable`). The simple EKV g_m law reads about 9 % low in
-moderate inversion, where the pairs sit at -40 C; the law alone is kept as ``ekv_law``
-for comparison.
+L, V_DS and V_SB (:class:`GmIdTable`). The simple EKV g_m law (:meth:`Ekv.gm`) reads
+about 9 % low in moderate inversion, where the pairs sit at -40 C.
 
 The circuit (:func:`solve_stage`), at each Vcm, all nodes by bisection of monotone
 current balances (every device by the same model):
@@ -366,18 +365,15 @@ class SquareLaw:
         return vt, i_s / (2.0 * n * self.ut ** 2) * dev.w / dev.l
 
     def current(self, dev, vgs, vds, vsb):
+        """beta/2 [V_ov^2 - max(V_ov - V_DS, 0)^2]: saturation and triode in one line."""
         vt, beta = self._k(dev, vds, vsb)
         vov = np.maximum(np.asarray(vgs, dtype=float) - vt, 0.0)
-        vds = np.asarray(vds, dtype=float)
-        sat = 0.5 * beta * vov ** 2
-        tri = beta * (vov * vds - 0.5 * vds ** 2)
-        return np.where(vds >= vov, sat, np.where(vds > 0, tri, -0.5 * beta * np.maximum(vov - vds, 0) ** 2 + sat))
+        return 0.5 * beta * (vov ** 2 - np.maximum(vov - np.asarray(vds, dtype=float), 0.0) ** 2)
 
     def gm(self, dev, vgs, vds, vsb):
         vt, beta = self._k(dev, vds, vsb)
         vov = np.maximum(np.asarray(vgs, dtype=float) - vt, 0.0)
-        vds = np.asarray(vds, dtype=float)
-        return np.where(vds >= vov, beta * vov, beta * np.maximum(vds, 0.0))
+        return beta * np.minimum(vov, np.maximum(np.asarray(vds, dtype=float), 0.0))
 
 
 class Swapped:
@@ -430,14 +426,23 @@ class StageCurves:
 
 def stage_geometry(design: Design) -> dict:
     """Role -> Geometry (total W, L in um) from the input-stage design file."""
+    missing = [n for n in ROLES.values() if n not in design.devices]
+    if missing:
+        raise AnalysisError(f"{design.source}: no device {missing[0]} of the input stage")
+    d = design.devices
+    return geometry_of({n: (d[n].kind, d[n].w * d[n].nf * d[n].units, d[n].l)
+                        for n in ROLES.values()}, design.source)
+
+
+def geometry_of(sizes: dict, source: str = "") -> dict:
+    """Role -> Geometry from ``{device name: (kind, total W um, L um)}`` of the stage's
+    devices (:data:`ROLES`): the pairs are fitted in weak inversion, the rest wide."""
     out = {}
     for role, name in ROLES.items():
-        if name not in design.devices:
-            raise AnalysisError(f"{design.source}: no device {name} ({role})")
-        d = design.devices[name]
-        if d.kind != KIND_OF[role]:
-            raise AnalysisError(f"{design.source}: {name} is {d.kind}, the analysis wants {KIND_OF[role]}")
-        out[role] = Geometry(d.kind, d.w * d.nf * d.units, d.l,
+        kind, w, l = sizes[name]
+        if kind != KIND_OF[role]:
+            raise AnalysisError(f"{source}: {name} is {kind}, the analysis wants {KIND_OF[role]}")
+        out[role] = Geometry(kind, float(w), float(l),
                              "weak" if role in ("npair", "ppair") else "wide")
     return out
 
@@ -545,7 +550,7 @@ def regions(c, lo: float = 0.1, hi: float = 0.9) -> Regions:
     i_n = np.asarray(c.i_n, dtype=float)
     tail = i_n[-1]
     if not tail > 0:
-        raise AnalysisError(f"N pair carries no current at Vcm = VDD")
+        raise AnalysisError("N pair carries no current at Vcm = VDD")
     frac = i_n / tail
     b_lo, b_hi = crossing(vcm, frac, lo), crossing(vcm, frac, hi)
     g = np.asarray(c.gm_n, dtype=float) + np.asarray(c.gm_p, dtype=float)
@@ -666,14 +671,13 @@ def fits_for(kit: Kit, geo: dict, mos: str, temp: float, root=None) -> dict:
     return out
 
 
-LAWS = ("ekv", "ekv_law", "square", "swapped")
+LAWS = ("ekv", "square", "swapped")
 
 
 def model_for(kit: Kit, geo: dict, mos: str, temp: float, law: str = "ekv", root=None):
     """The device model of one corner and temperature. ``law``:
 
     * ``ekv``: the analysis (:class:`EkvGmId`: EKV currents, gm/Id from the kit's tables);
-    * ``ekv_law``: EKV currents and EKV's own g_m law (shown for comparison);
     * ``square``: document 1's square law (:class:`SquareLaw`), a planted fault;
     * ``swapped``: the analysis with NMOS and PMOS data swapped (:class:`Swapped`), a
       planted fault.
@@ -682,8 +686,6 @@ def model_for(kit: Kit, geo: dict, mos: str, temp: float, law: str = "ekv", root
     if law not in LAWS:
         raise AnalysisError(f"unknown model law {law!r} ({', '.join(LAWS)})")
     fits = fits_for(kit, geo, mos, temp, root=root)
-    if law == "ekv_law":
-        return Ekv(fits, ut(temp))
     if law == "square":
         return SquareLaw(fits, ut(temp))
     tabs = {k: charz.load_table(charz.table_path(kit, k, mos, temp, root=root))

@@ -9,7 +9,6 @@ netlist that lost a device size or a net's capacitance.
 from __future__ import annotations
 
 import json
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -238,36 +237,48 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
     """The proof of the hand analysis (release 1): the input stage's analysis
     (:mod:`lithe_tiler.analysis`, ``law`` as :func:`lithe_tiler.analysis.model_for` names
     it) against the gm bench's schematic ``curves`` (``gm_curves`` dicts) at every point they
-    hold, with the spec's tolerances (``benches.analysis``). Builds the characterisation
-    tables first if they are missing. The sign-off calls it with ``law="ekv"``; the planted
-    faults (``square``, ``swapped``) go through it too."""
+    hold, judged by :func:`proof_gate`. Builds the characterisation tables first if they
+    are missing. The sign-off calls it with ``law="ekv"``; the planted faults (``square``,
+    ``swapped``) go through it too."""
     import types
     from . import analysis as A
     from .charz import characterise
-    cfg = spec.benches["analysis"]
     sims = [types.SimpleNamespace(
         mos=c["mos"], vdd=float(c["vdd"]), temp=float(c["temp"]),
         vcm=[float(v) for v in c["vcm"]], gm_n=[1e-6 * float(v) for v in c["gm_n_uS"]],
         gm_p=[1e-6 * float(v) for v in c["gm_p_uS"]], i_n=[1e-6 * float(v) for v in c["i_n_uA"]],
         i_p=[1e-6 * float(v) for v in c["i_p_uA"]]) for c in curves if c["view"] == "schematic"]
     points = [{"mos": c.mos, "vdd": c.vdd, "temp": c.temp} for c in sims]
+    model = []
+    if sims:
+        characterise(kit, corners=sorted({p["mos"] for p in points}),
+                     temps=sorted({p["temp"] for p in points}), workers=workers)
+        model = A.gm_regions(kit, points, design=design, law=law,
+                             step=float(spec.benches["gm"]["vcm_step"]))
+    return proof_gate(spec, model, sims, law)
+
+
+def proof_gate(spec: S.Spec, model: list, sims: list, law: str = "ekv") -> Gate:
+    """The verdict of the analysis proof: ``model`` curves (the analysis) against ``sims``
+    (the gm bench), with the spec's tolerances (``benches.analysis``, a missing block is an
+    error) through :func:`lithe_tiler.analysis.prove`. No simulated curve fails it."""
+    from . import analysis as A
+    if "analysis" not in spec.benches:
+        raise S.SpecError("the spec has no benches.analysis block (the proof's tolerances)")
+    cfg = {k: float(spec.benches["analysis"][k])
+           for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi")}
+    name = "analysis_proof" if law == "ekv" else f"analysis_proof_{law}"
     if not sims:
-        return Gate(f"analysis_proof{'' if law == 'ekv' else '_' + law}", False,
-                    "no schematic gm curves to prove the analysis against", {})
-    characterise(kit, corners=sorted({p["mos"] for p in points}),
-                 temps=sorted({p["temp"] for p in points}), workers=workers)
-    step = float(spec.benches["gm"]["vcm_step"])
-    model = A.gm_regions(kit, points, design=design, law=law, step=step)
-    pr = A.prove(model, sims, tol_gm=float(cfg["gm_tol"]), tol_b=float(cfg["boundary_tol"]),
-                 pair_frac=float(cfg["pair_frac"]), lo=float(cfg["boundary_lo"]),
-                 hi=float(cfg["boundary_hi"]))
+        return Gate(name, False, "no schematic gm curves to prove the analysis against", {})
+    pr = A.prove(model, sims, tol_gm=cfg["gm_tol"], tol_b=cfg["boundary_tol"],
+                 pair_frac=cfg["pair_frac"], lo=cfg["boundary_lo"], hi=cfg["boundary_hi"])
     worst = {k: {"value": w.value, "where": w.where, "vcm": w.vcm}
              for k, w in (("gm_n", pr.gm_n), ("gm_p", pr.gm_p), ("gm_tot", pr.gm_tot),
                           ("boundary_lo", pr.b_lo), ("boundary_hi", pr.b_hi))}
-    ran = {"law": law, "model": pr.model, "points": points, "step": step,
-           "gm_tol": pr.tol_gm, "boundary_tol": pr.tol_b, "pair_frac": float(cfg["pair_frac"]),
-           "boundary_lo": float(cfg["boundary_lo"]), "boundary_hi": float(cfg["boundary_hi"])}
-    name = "analysis_proof" if law == "ekv" else f"analysis_proof_{law}"
+    step = float(spec.benches["gm"]["vcm_step"])
+    points = [{"mos": getattr(c, "mos", None) or c.corner, "vdd": float(c.vdd),
+               "temp": float(c.temp)} for c in sims]
+    ran = dict(cfg, law=law, model=pr.model, points=points, step=step)
     return Gate(name, pr.ok,
                 f"hand analysis ({pr.model}) against the gm bench at {pr.n_points} PVT points: "
                 f"gm_n {100 * pr.gm_n.value:.1f} %, gm_p {100 * pr.gm_p.value:.1f} %, gm_tot "
@@ -294,6 +305,7 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     """Run the whole sign-off path of ``cell``; save and return the SignoffRun."""
     design = load_design(kit, cell)
     run = SignoffRun(cell=cell)
+    run.info["gates_planned"] = planned_gates(with_layout)
     t0 = time.time()
     nets = write_netlists(kit, design)
     log(f"[{cell}] netlists: {nets['sp'].name}, {nets['cdl'].name}")
@@ -305,10 +317,9 @@ def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
     run.gates += gates
     run.config["gm"] = cfgs
     log(f"[{cell}] gm over {len(ms)} PVT points (schematic), {time.time() - t0:.0f} s")
-    if "analysis" in spec.benches:
-        g = analysis_gate(kit, spec, run.info["curves"], design, workers=workers)
-        run.gates.append(g)
-        log(f"[{cell}] {g.detail}")
+    g = analysis_gate(kit, spec, run.info["curves"], design, workers=workers)
+    run.gates.append(g)
+    log(f"[{cell}] {g.detail}")
     run.gates.append(crosscheck_step(kit, spec, nets["sp"], cell_dir(cell) / "gm_dc"))
     gate, mc = mc_step(kit, spec, nets["sp"], cell_dir(cell) / "mc", mc_n, workers)
     run.gates.append(gate)
@@ -348,14 +359,28 @@ def verdicts(spec: S.Spec, run: SignoffRun | None) -> list[S.Verdict]:
     return S.check(spec, run.measurements if run else [])
 
 
+SCHEMATIC_GATES = ("one_pair_schematic", "analysis_proof", "gm_ac_vs_dc", "mc_yield_gm_variation")
+LAYOUT_GATES = ("drc", "lvs", "layout_check", "lvs_view_gm", "one_pair_lvs", "pex",
+                "one_pair_extracted")
+
+
+def planned_gates(with_layout: bool) -> list[str]:
+    """The gates a sign-off run must hold (recorded when it starts, so that a run that
+    stopped half way shows what it never reached)."""
+    return list(SCHEMATIC_GATES) + (list(LAYOUT_GATES) if with_layout else [])
+
+
 def failures(spec: S.Spec, run: SignoffRun | None) -> list[str]:
-    """Everything that fails the run: failing rows, failing gates, and (once a release has
-    been cut) any unmet binding row."""
+    """Everything that fails the run: failing rows, failing gates, planned gates that did
+    not run, and (once a release has been cut) any unmet binding row."""
     out = []
     vs = verdicts(spec, run)
     out += [f"row {v.row.id} fails at {', '.join(v.failing[:3])}" for v in vs if v.status == "fail"]
     if run:
         out += [f"gate {g.name}: {g.detail}" for g in run.gates if not g.ok]
+        ran = {g.name for g in run.gates}
+        out += [f"gate {name} did not run" for name in run.info.get("gates_planned", [])
+                if name not in ran]
     if spec.released:
         out += [f"unmet {v.row.id} after release {spec.released[-1]}" for v in S.unmet(vs)
                 if v.status == "unmet"]

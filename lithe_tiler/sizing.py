@@ -64,7 +64,6 @@ from __future__ import annotations
 import json
 import math
 from dataclasses import dataclass, field, replace
-from functools import lru_cache
 from pathlib import Path
 
 import jinja2
@@ -80,7 +79,6 @@ REPORTS = ROOT / "reports"
 BUILD = ROOT / "build" / "sizing"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 K_B = 1.380649e-23            # J/K
-Q_E = 1.602176634e-19         # C
 
 # ------------------------------------------------------------------ fixed by the brief
 CELL = "fda"
@@ -171,7 +169,6 @@ class Mos:
         self._vds_hi = float(self.VDS[-1])
         self._vsb_lo, self._vsb_hi = float(self.VSB[0]), float(self.VSB[-1])
         self._brk: dict = {}
-        self.splits: dict = {}         # input_split results at this table's corner/temp
         self._at: dict = {}
         self._l_ok: dict = {}
 
@@ -337,8 +334,8 @@ class Op:
     def gamma(self) -> float:
         """Excess-noise factor of S_id = 4kT n gamma g_m: 1/2 in weak inversion, 2/3 in
         strong, by x = g_m n U_T / I_D (1 in weak inversion, towards 0 in strong)."""
-        ut = K_B * (self.temp + 273.15) / Q_E
-        x = min(1.0, max(0.0, self.gm * self.n * ut / self.i))
+        from .analysis import ut
+        x = min(1.0, max(0.0, self.gm * self.n * ut(self.temp) / self.i))
         return 0.5 * x + (2.0 / 3.0) * (1.0 - x)
 
 
@@ -352,6 +349,8 @@ class Tables:
             from . import charz
             lookup = charz.lookup
         self.kit, self._lookup, self._cache = kit, lookup, {}
+        self._models: dict = {}
+        self.splits: dict = {}          # input_split results, by plan, point and bias
 
     def get(self, kind: str, corner: str, temp: float) -> Mos:
         key = (kind, corner, float(temp))
@@ -362,6 +361,15 @@ class Tables:
 
     def lengths(self, kind: str) -> np.ndarray:
         return self.get(kind, NOMINAL["mos"], NOMINAL["temp"]).L
+
+    def stage_model(self, geo: dict, corner: str, temp: float):
+        """The region analysis's device model of the input stage ``geo`` at one corner and
+        temperature (:func:`lithe_tiler.analysis.model_for`), made once."""
+        from . import analysis as A
+        key = (tuple(sorted((r, g.kind, g.w, g.l) for r, g in geo.items())), corner, float(temp))
+        if key not in self._models:
+            self._models[key] = A.model_for(self.kit, geo, corner, float(temp))
+        return self._models[key]
 
 
 # ------------------------------------------------------------------ passives (from the kit)
@@ -563,67 +571,27 @@ def _iterate(fun, x0: float, n: int = 4) -> float:
     return x
 
 
-def _bisect(f, lo: float, hi: float, iters: int = 50) -> float:
-    flo = f(lo)
-    for _ in range(iters):
-        mid = 0.5 * (lo + hi)
-        fm = f(mid)
-        if (fm > 0) == (flo > 0):
-            lo, flo = mid, fm
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
-
-
-def input_split(plan: Plan, nmos: Mos, pmos: Mos, vdd: float, vcm: float, vb5: float,
-                v_fbot: float, v_ftop: float, i_tail: float) -> dict:
-    """Current split of the P tail between the P pair and M5 at input common mode ``vcm``:
-    the balance at node tailp, vcm + VSG_P(I_p/2) = vb5 + VSG_5(I_tail - I_p), by
-    bisection (document 1, section 1.2, the three regions); the N pair gets M5's current
-    times M7:M6. Returns currents (A) and the tail voltages (V). Remembered per input-stage
-    geometry, tables and bias (voltages to 1 mV)."""
-    geo = tuple((n, plan.wt(n), plan.l(n)) for n in ("M1", "M3", "M5", "M6", "M7"))
-    key = (geo, nmos.corner, nmos.temp, round(vdd, 4), round(vcm, 4), round(vb5, 3),
-           round(v_fbot, 3), round(v_ftop, 3), i_tail)
-    cache = pmos.splits
-    if key not in cache:
-        cache[key] = _input_split(plan, nmos, pmos, vdd, vcm, vb5, v_fbot, v_ftop, i_tail)
-    return dict(cache[key])
-
-
-def _input_split(plan: Plan, nmos: Mos, pmos: Mos, vdd: float, vcm: float, vb5: float,
-                 v_fbot: float, v_ftop: float, i_tail: float) -> dict:
-    w3, l3 = plan.wt("M3"), plan.l("M3")
-    w5, l5 = plan.wt("M5"), plan.l("M5")
-    tailp = min(vdd - 0.2, vcm + 0.8)
-    i_p = 0.5 * i_tail
-    for _ in range(4):
-        vsb = max(0.0, vdd - tailp)
-
-        def g(ip, vsb=vsb, tp=tailp):
-            vsg_p = pmos.vgs_at(l3, ip / 2 / w3, max(tp - v_fbot, 0.05), vsb)
-            vsg_5 = pmos.vgs_at(l5, (i_tail - ip) / w5, max(tp - 0.6, 0.05), vsb)
-            return (vcm + vsg_p) - (vb5 + vsg_5)
-
-        lo, hi = 1e-4 * i_tail, (1 - 1e-4) * i_tail
-        if g(lo) > 0:
-            i_p = lo
-        elif g(hi) < 0:
-            i_p = hi
-        else:
-            i_p = _bisect(g, lo, hi, 40)
-        if i_p > 0.5 * i_tail:
-            tailp = vcm + pmos.vgs_at(l3, i_p / 2 / w3, max(tailp - v_fbot, 0.05), vsb)
-        else:
-            tailp = vb5 + pmos.vgs_at(l5, (i_tail - i_p) / w5, max(tailp - 0.6, 0.05), vsb)
-    i_5 = i_tail - i_p
-    i_n = i_5 * plan.wt("M7") / plan.wt("M6")
-    w1, l1 = plan.wt("M1"), plan.l("M1")
-    tailn = max(0.05, vcm - 0.8)
-    if i_n > 1e-4 * i_tail:
-        tailn = _iterate(lambda t: max(0.0, vcm - nmos.vgs_at(
-            l1, i_n / 2 / w1, max(v_ftop - t, 0.05), max(t, 0.0))), tailn)
-    return {"i_p": i_p, "i_5": i_5, "i_n": i_n, "tailp": tailp, "tailn": tailn}
+def input_split(plan: Plan, tables: "Tables", corner: str, temp: float, vdd: float, vcm: float,
+                vb5: float, v_fbot: float, v_ftop: float, ibias: float) -> dict:
+    """Current split of the P tail between the P pair and M5 at input common mode ``vcm``
+    (document 1, section 1.2): the region analysis's node solve
+    (:func:`lithe_tiler.analysis.solve_stage`, proven against the gm bench) on this plan's
+    input stage, with ``vb5`` as made on chip and the pair drains at the fold nodes
+    ``v_fbot``/``v_ftop`` (V). Returns currents (A) and the tail voltages (V), remembered
+    per bias (voltages to 1 mV)."""
+    from . import analysis as A
+    sizes = {n: (plan.devices[n]["kind"], plan.wt(n), plan.l(n)) for n in A.ROLES.values()}
+    key = (tuple(sorted(sizes.items())), corner, float(temp), round(vdd, 4), round(vcm, 4),
+           round(vb5, 3), round(v_fbot, 3), round(v_ftop, 3), ibias)
+    if key not in tables.splits:
+        geo = A.geometry_of(sizes, "the plan")
+        s = A.solve_stage(tables.stage_model(geo, corner, temp), geo,
+                          {"ibias": ibias, "vb5": vb5, "fold_n": vdd - v_ftop, "fold_p": v_fbot},
+                          vdd, np.array([vcm]))
+        tables.splits[key] = {"i_p": float(s["i_p"][0]), "i_5": float(s["i5"][0]),
+                              "i_n": float(s["i_n"][0]), "tailp": float(s["tailp"][0]),
+                              "tailn": float(s["tailn"][0])}
+    return dict(tables.splits[key])
 
 
 def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
@@ -636,7 +604,6 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     ibias = float(opn["ibias"])
     vocm = vdd / 2.0
     vcm = vdd / 2.0
-    D = plan.devices
     wt, L = plan.wt, plan.l
     ops: dict = {}
 
@@ -682,7 +649,7 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
         return vfb, vft
 
     v_fbot, v_ftop = fold_nodes(i_casc)
-    sp = input_split(plan, nm, pm, vdd, vcm, vb5, v_fbot, v_ftop, cur["M8"])
+    sp = input_split(plan, tables, mos, temp, vdd, vcm, vb5, v_fbot, v_ftop, ibias)
     i_p_dev, i_n_dev = sp["i_p"] / 2, sp["i_n"] / 2
 
     # ---- CMFB: followers and CM amplifiers at balance, then the equilibrium shift
@@ -1166,7 +1133,7 @@ class Sizer:
             vb5 = nm.diode("MB5", d["l"], d["w"] * d["nf"] * d["units"],
                            self.c.bias_fingers * self.u).vgs
         vfb, vft = float(self.op_in["fold_p"]), vdd - float(self.op_in["fold_n"])
-        sp = input_split(plan, nm, pm, vdd, vdd / 2, vb5, vfb, vft, self.i_tail)
+        sp = input_split(plan, self.tables, mos, temp, vdd, vdd / 2, vb5, vfb, vft, self.ibias)
         gm = 0.0
         if sp["i_p"] > 1e-4 * self.i_tail:
             gm += pm.op("M3", plan.l("M3"), plan.wt("M3"), sp["i_p"] / 2, sp["tailp"] - vfb,
@@ -1589,28 +1556,12 @@ def predictions(sz: Sizing, spec, gm_variation: list | None = None) -> dict:
     return out
 
 
-def gm_variation_from_regions(kit: Kit, points: list[dict]) -> list | None:
-    """``[(gm variation %, point)]`` from ``analysis.gm_regions`` (another module's region
-    analysis of the input stage), or None while that function does not exist."""
-    import importlib
-    import importlib.util
-    if importlib.util.find_spec(f"{__package__}.analysis") is None:
-        return None
-    analysis = importlib.import_module(f"{__package__}.analysis")
-    fn = getattr(analysis, "gm_regions", None)
-    if fn is None:
-        return None
+def gm_variation_from_regions(kit: Kit, points: list[dict]) -> list:
+    """``[(gm variation %, point)]`` at every point from the region analysis
+    (:func:`lithe_tiler.analysis.gm_regions`, proven against the gm bench)."""
+    from . import analysis as A
     pts = [{"mos": p["mos"], "vdd": float(p["vdd"]), "temp": float(p["temp"])} for p in points]
-    res = fn(kit, pts)
-    out = []
-    for p, r in zip(pts, res):
-        if isinstance(r, (int, float)):
-            v = float(r)
-        else:
-            g = np.asarray(r.gm_tot, dtype=float)
-            v = 100.0 * (g.max() - g.min()) / g.mean()
-        out.append((v, p))
-    return out
+    return [(100.0 * A.regions(c).variation, p) for p, c in zip(pts, A.gm_regions(kit, pts))]
 
 
 def check_predictions(spec, preds: dict) -> list[str]:

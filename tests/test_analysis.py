@@ -7,6 +7,7 @@ session's sign-off run, the gate itself, what it ran against the spec's values, 
 planted faults of the issue (document 1's square law, NMOS/PMOS data swapped), each failing
 through :func:`lithe_tiler.flow.analysis_gate`, the function the sign-off calls.
 """
+import copy
 import csv
 import types
 
@@ -112,24 +113,38 @@ def _scaled(c, **k):
     return out
 
 
-def test_proof_passes_itself():
+def _gate(spec, model, sim, **bench):
+    """The proof's verdict through flow.proof_gate (what the sign-off's gate calls), with
+    the spec's own tolerances unless ``bench`` overrides one."""
+    if bench:
+        spec = copy.copy(spec)
+        spec.benches = dict(spec.benches, analysis=dict(spec.benches["analysis"], **bench))
+    return flow.proof_gate(spec, model, sim)
+
+
+def test_proof_passes_itself(spec):
     s = _curve()
-    p = A.prove([s], [s], 0.2, 0.1)
-    assert p.ok and p.gm_n.value == 0 and p.b_lo.value == 0 and p.n_points == 1
+    g = _gate(spec, [s], [s])
+    assert g.ok and g.data["worst"]["gm_n"]["value"] == 0
+    assert g.data["worst"]["boundary_lo"]["value"] == 0 and len(g.data["ran"]["points"]) == 1
+
+
+def test_proof_tolerances_are_the_specs(spec):
+    assert spec.benches["analysis"]["gm_tol"] == 0.20
+    assert spec.benches["analysis"]["boundary_tol"] == 0.100
 
 
 @pytest.mark.parametrize("which", ["gm_n", "gm_p"])
 @pytest.mark.parametrize("factor,ok", [(1.21, False), (0.79, False), (1.19, True), (0.81, True)])
-def test_proof_pair_gm_limit_each_side(which, factor, ok):
+def test_proof_pair_gm_limit_each_side(spec, which, factor, ok):
     s = _curve()
-    m = _scaled(s, **{which: factor})
-    p = A.prove([m], [s], 0.2, 0.1)
-    assert p.ok is ok
-    assert getattr(p, which).value == pytest.approx(abs(factor - 1), rel=1e-6)
+    g = _gate(spec, [_scaled(s, **{which: factor})], [s])
+    assert g.ok is ok
+    assert g.data["worst"][which]["value"] == pytest.approx(abs(factor - 1), rel=1e-6)
 
 
 @pytest.mark.parametrize("extra,ok", [(0.21, False), (-0.21, False), (0.19, True), (-0.19, True)])
-def test_proof_gm_tot_limit_each_side(extra, ok):
+def test_proof_gm_tot_limit_each_side(spec, extra, ok):
     """gm_n wrong only where the N pair is under its 10 % (so only gm_tot sees it)."""
     s = _curve()
     m = types.SimpleNamespace(**vars(s))
@@ -137,27 +152,28 @@ def test_proof_gm_tot_limit_each_side(extra, ok):
     assert s.i_n[k] < 0.1 * s.i_n[-1]
     m.gm_n = np.array(s.gm_n)
     m.gm_n[k] += extra * (s.gm_n[k] + s.gm_p[k])
-    p = A.prove([m], [s], 0.2, 0.1)
-    assert p.ok is ok and p.gm_tot.value == pytest.approx(abs(extra), rel=1e-6)
-    assert p.gm_n.value < 1e-9
+    g = _gate(spec, [m], [s])
+    assert g.ok is ok and g.data["worst"]["gm_tot"]["value"] == pytest.approx(abs(extra), rel=1e-6)
+    assert g.data["worst"]["gm_n"]["value"] < 1e-9
 
 
 @pytest.mark.parametrize("shift,ok", [(0.101, False), (-0.101, False), (0.099, True), (-0.099, True)])
-def test_proof_boundary_limit_each_side(shift, ok):
+def test_proof_boundary_limit_each_side(spec, shift, ok):
     """The analysis' N-pair current shifted in Vcm: boundaries move by the shift (gm held
     aside with a wide gm tolerance)."""
     s = _curve()
-    m = _curve(centre=1.6 + shift)
-    p = A.prove([m], [s], 10.0, 0.1)
-    assert p.b_lo.value == pytest.approx(abs(shift), abs=2e-3)
-    assert p.b_hi.value == pytest.approx(abs(shift), abs=2e-3)
-    assert p.ok is ok
+    g = _gate(spec, [_curve(centre=1.6 + shift)], [s], gm_tol=10.0)
+    assert g.data["worst"]["boundary_lo"]["value"] == pytest.approx(abs(shift), abs=2e-3)
+    assert g.data["worst"]["boundary_hi"]["value"] == pytest.approx(abs(shift), abs=2e-3)
+    assert g.ok is ok
 
 
-def test_proof_fails_a_point_without_analysis():
+def test_proof_fails_a_point_without_analysis_and_no_curves(spec):
     s, s2 = _curve(), _curve(mos="ss")
-    p = A.prove([s], [s, s2], 0.2, 0.1)
-    assert not p.ok and p.missing == ["ss 3.3V 27C"]
+    g = _gate(spec, [s], [s, s2])
+    assert not g.ok and "no analysis at ['ss 3.3V 27C']" in g.detail
+    g = _gate(spec, [], [])
+    assert not g.ok and "no schematic gm curves" in g.detail
 
 
 def test_regions_of_a_known_curve():

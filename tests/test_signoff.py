@@ -17,11 +17,22 @@ def test_gm_row_met_before_and_after_layout(spec, signoff_run):
 
 @pytest.mark.parametrize("gate", ["one_pair_schematic", "one_pair_extracted", "gm_ac_vs_dc",
                                   "mc_yield_gm_variation", "drc", "lvs", "layout_check", "pex",
-                                  "lvs_view_gm", "one_pair_lvs"])
+                                  "lvs_view_gm", "one_pair_lvs", "analysis_proof"])
 def test_gate_passes(signoff_run, gate):
     g = {g.name: g for g in signoff_run.gates}
     assert gate in g, f"gate {gate} did not run"
     assert g[gate].ok, g[gate].detail
+    assert gate in signoff_run.info["gates_planned"]
+
+
+def test_a_planned_gate_that_did_not_run_fails(spec, signoff_run):
+    """A gate the run planned but never reached (a run stopped half way) is a failure in
+    flow.failures, which `check` and the sign-off's exit status use."""
+    assert set(signoff_run.info["gates_planned"]) == {g.name for g in signoff_run.gates}
+    cut = flow.SignoffRun.from_json(signoff_run.to_json())
+    cut.gates = [g for g in cut.gates if g.name != "analysis_proof"]
+    assert "gate analysis_proof did not run" in flow.failures(spec, cut)
+    assert not flow.failures(spec, signoff_run)
 
 
 def test_unmet_list_holds_exactly_the_unbuilt_binding_rows(spec, signoff_run):
