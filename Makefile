@@ -1,6 +1,6 @@
 # lithe-tiler: make help lists the targets.
 PY      ?= python3
-CELL    ?= input_stage
+CELL    ?= fda
 N       ?= 200
 WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
 export PDK := ihp-sg13g2
@@ -14,13 +14,13 @@ setup:           ## install the pinned Python packages, and klayout-pex in its o
 	$(PY) -m pip install -q -r requirements.txt
 	$(PY) -c "from lithe_tiler.signoff.pex import ensure_kpex; ensure_kpex()"
 
-signoff:         ## whole path on CELL: gm over corners, MC, layout, DRC, LVS, PEX, post-layout gm; prints the spec table
+signoff:         ## sign off block CELL (default fda): every bench its rows name, on every view it has; prints its spec table
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS)
 
-sim:             ## schematic steps only (gm over corners, AC/DC check, MC)
+sim:             ## CELL's schematic benches only (no layout views)
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS) --no-layout
 
-layout:          ## write the Magic Tcl, run Magic, write build/CELL/CELL.gds and .cdl
+layout:          ## write the Magic Tcl, run Magic, write build/CELL/CELL.gds and .cdl (CELL=input_stage)
 	$(PY) -m lithe_tiler.layout.magic $(CELL)
 
 drc:             ## kit KLayout DRC (all tables + antenna, no density) on build/CELL/CELL.gds
@@ -38,10 +38,10 @@ mc:              ## Monte Carlo at the spec's MC point with N runs (make mc N=20
 test:            ## the tests (includes the whole sign-off path and every planted fault)
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-check:           ## spec table, gates and UNMET list from the last sign-off run
+check:           ## spec table, gates and UNMET list from CELL's last sign-off run (refused if stale)
 	$(PY) -m lithe_tiler check --cell $(CELL)
 
-report:          ## reports/CELL.md and its PNG from the last sign-off run
+report:          ## reports/CELL.md and its plot (fda: fda_loop.png; input_stage: input_stage_gm.png) from CELL's last sign-off run
 	$(PY) -m lithe_tiler report --cell $(CELL)
 
 characterise:    ## gm/Id tables of sg13_hv nmos/pmos (5 corners x 3 temps) into build/char/<key>/, only those missing

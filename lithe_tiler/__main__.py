@@ -1,16 +1,21 @@
 """Command line: ``python3 -m lithe_tiler <command>``.
 
-  signoff [--cell C] [--workers N] [--no-layout]   the whole path; prints the spec table
-  check   [--cell C]                               the table and gates from the last run
+  signoff [--cell C] [--workers N] [--no-layout]   every bench the block's rows name, on
+                                                   every view it has; prints the spec table
+  check   [--cell C]                               the table and gates from the last run (says
+                                                   which run; refuses one older than the design,
+                                                   spec or netlist it judges)
   unmet   [--cell C]                               the UNMET list only
   mc      [--cell C] [--n N]                       Monte Carlo with N runs (default: spec's)
-  report  [--cell C]                               reports/<cell>.md and its plot
+  report  [--cell C]                               reports/<cell>.md and its plot (fda:
+                                                   fda_loop.png; input_stage: input_stage_gm.png)
   release NAME                                     cut a release; refused while UNMET holds a row
   analysis                                         the input stage's hand analysis at every PVT
                                                    point: region boundaries and gm_tot per region,
                                                    build/analysis/gm_regions.csv; and its proof
                                                    against the gm bench (the last sign-off run's curves, or a fresh run)
 
+C is a block of specs/fda.yaml (``blocks``); the default is its ``default_block``.
 Exit status: 0 when every gate passes, 1 when any fails, 2 on bad input.
 """
 from __future__ import annotations
@@ -34,7 +39,7 @@ def main(argv=None) -> int:
     ap.add_argument("command", choices=["signoff", "check", "unmet", "mc", "report", "release",
                                                "analysis"])
     ap.add_argument("name", nargs="?", help="release name (release only)")
-    ap.add_argument("--cell", default="input_stage")
+    ap.add_argument("--cell", default=None, help="block (default: the spec's default_block)")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
     ap.add_argument("--no-layout", action="store_true", help="schematic steps only")
     ap.add_argument("--n", type=int, default=None, help="Monte Carlo runs")
@@ -42,12 +47,21 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         spec = S.load_spec(a.spec)
+        a.cell = a.cell or spec.default_block or "fda"
         if a.command in ("check", "unmet"):
+            spec.block(a.cell)
             run = flow.load_run(a.cell)
             if a.command == "unmet":
-                print(S.format_unmet(flow.verdicts(spec, run)))
+                print(S.format_unmet(flow.verdicts(spec, run, a.cell), spec.blocks[a.cell]))
                 return 0
-            return _report(spec, run)
+            if run is not None:
+                old = flow.stale(load_kit(), spec, run)
+                if old:
+                    print(flow.run_header(run))
+                    print(f"refused: the run of {a.cell} is older than what it judges: "
+                          + "; ".join(old))
+                    return 1
+            return _report(spec, run, a.cell)
         if a.command == "release":
             return _release(spec, a)
         kit = load_kit()
@@ -55,9 +69,12 @@ def main(argv=None) -> int:
             run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n)
             return _report(spec, run)
         if a.command == "mc":
-            nets = flow.write_netlists(kit, __import__("lithe_tiler.design", fromlist=["x"])
-                                       .load_design(kit, a.cell))
-            gate, _ = flow.mc_step(kit, spec, nets["sp"], flow.cell_dir(a.cell) / "mc_make",
+            from .design import load_design
+            design = load_design(kit, a.cell)
+            nets = flow.write_netlists(kit, design)
+            stage = flow.sub_design(design)
+            net = nets["sp"] if stage is design else nets["subs"][stage.cell]
+            gate, _ = flow.mc_step(kit, spec, net, flow.cell_dir(a.cell) / "mc_make",
                                    a.n, _workers(a.workers))
             print(f"{'PASS' if gate.ok else 'FAIL'} {gate.detail}")
             return 0 if gate.ok else 1
@@ -70,10 +87,25 @@ def main(argv=None) -> int:
     except NoKit as e:
         print(str(e), file=sys.stderr)
         return 2
-    except (S.SpecError, ValueError, FileNotFoundError) as e:
+    except _tool_errors() as e:
+        print(f"FAIL {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    except (S.SpecError, flow.RunFileError, ValueError, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 2
+
+
+def _tool_errors() -> tuple:
+    """A tool that stopped (ngspice, Magic, KLayout DRC/LVS, extraction): the run fails
+    with the tool's own message; the results written before stay. (A design or spec the
+    tools cannot take is bad input: exit 2.)"""
+    from .layout.magic import LayoutError
+    from .signoff.drc import DrcError
+    from .signoff.lvs import LvsError
+    from .signoff.pex import PexError
+    from .sim import SimError
+    return (SimError, LayoutError, DrcError, LvsError, PexError)
 
 
 def _analysis(kit, spec: S.Spec, a) -> int:
@@ -109,10 +141,10 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     return 0 if g.ok else 1
 
 
-def _report(spec: S.Spec, run) -> int:
+def _report(spec: S.Spec, run, cell: str | None = None) -> int:
     """Print the table, gates and UNMET list, then one FAIL line per failure; exit status."""
-    print(flow.summary(spec, run))
-    fails = flow.failures(spec, run)
+    print(flow.summary(spec, run, cell))
+    fails = flow.failures(spec, run, cell)
     for f in fails:
         print(f"FAIL {f}")
     return 1 if fails else 0
@@ -123,12 +155,18 @@ def _release(spec: S.Spec, a) -> int:
         print("error: release needs a name", file=sys.stderr)
         return 2
     run = flow.load_run(a.cell)
-    um = S.unmet(flow.verdicts(spec, run))
-    if um:
-        print(S.format_unmet(flow.verdicts(spec, run)))
-        print(f"refused: release {a.name} while the UNMET list holds {len(um)} rows")
+    vs = flow.verdicts(spec, run, a.cell)
+    um = S.unmet(vs)
+    if um or run is None:
+        print(S.format_unmet(vs, spec.blocks.get(a.cell)))
+        print(f"refused: release {a.name} while the UNMET list holds {len(um)} rows"
+              + ("" if run else f" (no sign-off run of {a.cell})"))
         return 1
-    fails = flow.failures(spec, run)
+    old = flow.stale(load_kit(), spec, run)
+    if old:
+        print(f"refused: release {a.name} from a run older than what it judges: " + "; ".join(old))
+        return 1
+    fails = flow.failures(spec, run, a.cell)
     if fails:
         print("refused: " + "; ".join(fails))
         return 1

@@ -90,6 +90,22 @@ class Cap(_Passive):
         return self.w * self.l * self.units
 
 
+@dataclass(frozen=True)
+class Inst:
+    """One instance of another cell of ours (a sub-block): ``conn`` maps each of the
+    sub-cell's pins to a net of this cell; ``design`` is the sub-cell, loaded. Rendered as
+    ``X<name> <nets in the sub-cell's pin order> <cell>``."""
+    name: str
+    cell: str
+    conn: dict
+    design: "Design"
+
+    @property
+    def nets(self) -> list:
+        """Nets of this cell in the sub-cell's pin order."""
+        return [self.conn[p] for p in self.design.pins]
+
+
 @dataclass
 class Design:
     cell: str
@@ -100,6 +116,65 @@ class Design:
     operating: dict
     source: str = ""
     extra: dict = field(default_factory=dict)
+    instances: dict = field(default_factory=dict)   # name -> Inst (sub-blocks), file order
+
+    def subcells(self) -> list:
+        """Every cell below this one, each once, children before parents (render order)."""
+        out: list = []
+        for inst in self.instances.values():
+            for d in inst.design.subcells() + [inst.design]:
+                if d.cell not in [x.cell for x in out]:
+                    out.append(d)
+        return out
+
+    def flat_devices(self, prefix: tuple = ()) -> list:
+        """``[(path, Dev)]`` for every device of the hierarchy; ``path`` is the tuple of
+        instance names above the device (``()`` for this cell's own)."""
+        out = [(prefix, d) for d in self.devices.values()]
+        for inst in self.instances.values():
+            out += inst.design.flat_devices(prefix + (inst.name,))
+        return out
+
+    def nets(self) -> set:
+        """Every net of this cell (pins, device terminals, instance connections)."""
+        out = set(self.pins)
+        for d in self.devices.values():
+            out |= set(d.terminals) if hasattr(d, "terminals") else {d.d, d.g, d.s, d.b}
+        for inst in self.instances.values():
+            out |= set(inst.conn.values())
+        return out
+
+    def net_path(self, net: str) -> tuple:
+        """Instance names above the cell that holds ``net`` (``()`` for a net of this cell,
+        ``("IN",)`` for an inner net of sub-cell instance IN). Raises DesignError if no cell
+        of the hierarchy has it."""
+        if net in self.nets():
+            return ()
+        for inst in self.instances.values():
+            try:
+                return (inst.name,) + inst.design.net_path(net)
+            except DesignError:
+                continue
+        raise DesignError(f"{self.cell}: no net {net} in its hierarchy")
+
+    def source_files(self) -> list:
+        """The design files this cell is made from (its own first, then its sub-cells')."""
+        out = [self.source] if self.source else []
+        for d in self.subcells():
+            if d.source and d.source not in out:
+                out.append(d.source)
+        return out
+
+    def without(self, *names: str) -> "Design":
+        """A copy with the named devices removed (planted faults: a part left out)."""
+        missing = [n for n in names if n not in self.devices]
+        if missing:
+            raise DesignError(f"{self.cell}: no device {', '.join(missing)}")
+        devs = {k: v for k, v in self.devices.items() if k not in names}
+        groups = {g: [m for m in ms if m not in names] for g, ms in self.groups.items()}
+        return Design(self.cell, list(self.pins), dict(self.supply), devs,
+                      {g: ms for g, ms in groups.items() if ms}, dict(self.operating),
+                      self.source, dict(self.extra), dict(self.instances))
 
     def with_device(self, name: str, **changes) -> "Design":
         """A copy with one device changed (for planted faults and sweeps)."""
@@ -109,14 +184,22 @@ class Design:
         devs[name] = replace(devs[name], **changes)
         return Design(self.cell, list(self.pins), dict(self.supply), devs,
                       {k: list(v) for k, v in self.groups.items()}, dict(self.operating),
-                      self.source, dict(self.extra))
+                      self.source, dict(self.extra), dict(self.instances))
 
 
-def load_design(kit: Kit, name_or_path: str | Path = "input_stage") -> Design:
-    """Read ``designs/<name>.yaml`` (or a path) and check every device against the kit."""
+def design_path(name_or_path: str | Path) -> Path:
+    """``designs/<name>.yaml`` for a cell name, or the path itself."""
     p = Path(name_or_path)
-    if not p.suffix:
-        p = DESIGNS / f"{name_or_path}.yaml"
+    return p if p.suffix else DESIGNS / f"{name_or_path}.yaml"
+
+
+def load_design(kit: Kit, name_or_path: str | Path = "input_stage", _above: tuple = ()) -> Design:
+    """Read ``designs/<name>.yaml`` (or a path) and check every device against the kit.
+
+    ``instances`` (optional) name sub-cells of ours, each ``{cell: <name>, pins: {sub-cell
+    pin: net}}`` with every pin of the sub-cell connected; the sub-cell is read from
+    ``designs/<cell>.yaml`` and checked the same way."""
+    p = design_path(name_or_path)
     if not p.exists():
         raise DesignError(f"design file not found: {p.name}")
     raw = yaml.safe_load(p.read_text())
@@ -146,11 +229,35 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage") -> Design:
             for m in members:
                 if m not in devs:
                     raise DesignError(f"group {g}: no device {m}")
+        insts = {}
+        for name, spec_ in (raw.get("instances") or {}).items():
+            insts[name] = _instance(kit, p.name, name, spec_, devs, _above + (raw["cell"],))
         return Design(cell=raw["cell"], pins=list(raw["pins"]), supply=dict(raw["supply"]),
                       devices=devs, groups=groups, operating=dict(raw.get("operating", {})),
-                      source=p.name)
+                      source=p.name, instances=insts)
     except KeyError as e:
         raise DesignError(f"{p.name}: missing key {e}") from None
+
+
+def _instance(kit: Kit, file: str, name: str, spec_: dict, devs: dict, above: tuple) -> Inst:
+    """One sub-cell instance from its YAML entry, its design loaded and its pins checked."""
+    if not isinstance(spec_, dict) or set(spec_) != {"cell", "pins"}:
+        raise DesignError(f"{file}: instance {name} is {{cell: <name>, pins: {{pin: net}}}}")
+    if name in devs:
+        raise DesignError(f"{file}: instance {name} has a device's name")
+    cell = str(spec_["cell"])
+    if cell in above:
+        raise DesignError(f"{file}: instance {name} of {cell} makes a loop ({' > '.join(above)})")
+    sub = load_design(kit, cell, above)
+    conn = {str(k): str(v) for k, v in (spec_["pins"] or {}).items()}
+    if set(conn) != set(sub.pins):
+        missing = [x for x in sub.pins if x not in conn]
+        extra = [x for x in conn if x not in sub.pins]
+        raise DesignError(f"{file}: instance {name} of {cell}: "
+                          + (f"pins not connected {missing}" if missing else "")
+                          + ("; " if missing and extra else "")
+                          + (f"no such pins {extra}" if extra else ""))
+    return Inst(name=name, cell=cell, conn=conn, design=sub)
 
 
 def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":

@@ -1,16 +1,32 @@
-"""The sign-off path of one cell: netlists, gm over corners, Monte Carlo, layout, DRC, LVS,
-extraction, post-layout gm, and the spec check. Each step writes under build/<cell>/ and
-the whole run is summarised in build/<cell>/signoff.json, which the checker reads.
+"""The sign-off path of one block, driven by the spec.
 
-Gates (each fails the run): a measured spec row past its limit, AC/DC gm disagreement,
-a pair conducting where it must not, MC yield, DRC violations, LVS mismatch, an extracted
-netlist that lost a device size or a net's capacitance.
+The spec names the block's rows (``blocks.<cell>.rows``) and the views it has so far
+(``blocks.<cell>.views``); each row names its bench (``bench:``) and the views it is held
+in (``views:``). :func:`plan` turns that into the benches to run, each on the views of its
+rows that the block has, and the gates they bring; :func:`signoff` runs them and records
+every figure and gate in ``build/<cell>/signoff.json``, which the checker reads.
+
+Benches (:data:`BENCHES`): ``gm`` (the input stage's gm_tot over common mode, on the
+sub-cell that has its pins), ``loop_gain`` and ``supply`` (the whole amplifier,
+:mod:`lithe_tiler.amp`), ``layout`` (the area of the drawn block). The layout views
+(``lvs``, ``extracted``, ``layout``) are built once when a planned row needs one: layout,
+DRC, LVS, layout check, extraction.
+
+Gates (each fails the run): a measured spec row past its limit; a dummy not biased from
+its own well; the gm bench's one-pair, AC/DC, hand-analysis and MC-yield gates; each
+whole-amplifier figure against its second method; DRC, LVS, layout check, extraction.
+A gate or row the run planned and did not reach is a failure. The run records what it
+judged (design, spec and netlist checksums) so that ``check`` refuses a run older than
+them.
 """
 from __future__ import annotations
 
+import hashlib
 import json
+import math
 import time
 from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
 from . import spec as S
@@ -20,6 +36,9 @@ from .netlist import render_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+BENCH_DIR = Path(__file__).resolve().parent / "benches"
+GM_PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5")
+LAYOUT_VIEWS = ("lvs", "extracted", "layout")
 
 
 def cell_dir(cell: str) -> Path:
@@ -56,6 +75,10 @@ class SignoffRun:
                    info=d.get("info", {}))
 
 
+class RunFileError(ValueError):
+    """A run file that cannot be read."""
+
+
 def results_path(cell: str) -> Path:
     return cell_dir(cell) / "signoff.json"
 
@@ -73,15 +96,91 @@ def load_run(cell: str) -> SignoffRun | None:
     p = results_path(cell)
     if not p.exists():
         return None
-    return SignoffRun.from_json(json.loads(p.read_text()))
+    try:
+        return SignoffRun.from_json(json.loads(p.read_text()))
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise RunFileError(f"{p.relative_to(ROOT)} is not a sign-off run ({e})") from None
 
 
-# ------------------------------------------------------------------ steps
+# ------------------------------------------------------------------ what a run judged
+def _sha(data: bytes | str) -> str:
+    if isinstance(data, str):
+        data = data.encode()
+    return hashlib.sha256(data).hexdigest()
+
+
+def netlist_text(design: Design) -> str:
+    """The schematic netlist (X style, with the tiler's dummies) exactly as
+    :func:`write_netlists` writes ``build/<cell>/<cell>.sp``."""
+    from .layout.tiler import place_design
+    return render_cell(design, "x", place_design(design).dummies)
+
+
+def inputs_of(design: Design, spec: S.Spec) -> dict:
+    """What a run judges, by sha256: the spec file, each design file of the hierarchy,
+    the schematic netlist the design renders to, and the bench templates."""
+    from .design import design_path
+    designs = {}
+    for src in design.source_files():
+        designs[_rel(design_path(Path(src).stem))] = _sha(design_path(Path(src).stem).read_bytes())
+    benches = {p.name: _sha(p.read_bytes()) for p in sorted(BENCH_DIR.glob("*.j2"))}
+    return {"spec": {_rel(Path(spec.path)): _sha(Path(spec.path).read_bytes())},
+            "design": designs,
+            "netlist": {f"build/{design.cell}/{design.cell}.sp": _sha(netlist_text(design))},
+            "benches": benches}
+
+
+def _rel(p: Path) -> str:
+    """A path as the repository names it (relative to its root when inside it)."""
+    p = Path(p).resolve()
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        return p.name
+
+
+def stale(kit: Kit, spec: S.Spec, run: SignoffRun) -> list[str]:
+    """Why ``run`` is older than what it judges (empty when it is current): each spec,
+    design, netlist or bench file whose checksum differs from the one the run recorded.
+    A run that recorded none is refused."""
+    rec = run.info.get("inputs")
+    if not rec:
+        return ["the run records no checksums of its design, spec and netlist"]
+    design = load_design(kit, run.cell)
+    now = inputs_of(design, spec)
+    out = []
+    for kind in ("spec", "design", "netlist", "benches"):
+        a, b = rec.get(kind, {}), now[kind]
+        for name in sorted(set(a) | set(b)):
+            if a.get(name) != b.get(name):
+                what = "is new" if name not in a else "is gone" if name not in b else "changed"
+                out.append(f"{kind} {name} {what} since the run")
+    return out
+
+
+def run_header(run: SignoffRun) -> str:
+    """Which run a table shows: cell, when it ran, and the design, spec and netlist."""
+    i = run.info
+    ins = i.get("inputs", {})
+    parts = []
+    for kind in ("design", "spec", "netlist"):
+        for name, sha in ins.get(kind, {}).items():
+            parts.append(f"{kind} {name} ({sha[:12]})")
+    when = i.get("finished") or i.get("started") or "unknown time"
+    state = "" if i.get("finished") else " (did not finish)"
+    return (f"Sign-off run of {run.cell}, started {i.get('started', '?')}, finished "
+            f"{when}{state}; views {', '.join(i.get('views', [])) or '?'}; judged "
+            + (", ".join(parts) or "nothing recorded"))
+
+
+# ------------------------------------------------------------------ netlists
 def write_netlists(kit: Kit, design: Design, out_dir: Path | None = None) -> dict:
-    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style, dummies in) and
-    ``<cell>.cdl`` (element-style, as the kit's LVS deck takes it: tied-off dummies left
-    out as comments, ``signoff.lvs.drop_shorted_devices``) in ``out_dir`` (default
-    ``build/<cell>``). ``dummies`` in the result: how many the ``.cdl`` leaves out."""
+    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style, dummies in, the
+    sub-cells' ``.subckt`` first) and ``<cell>.cdl`` (element-style, as the kit's LVS deck
+    takes it: tied-off dummies left out as comments, ``signoff.lvs.drop_shorted_devices``)
+    in ``out_dir`` (default ``build/<cell>``), and each sub-cell alone as ``<sub>.sp`` (the
+    same text its own block writes). ``dummies`` in the result: how many the ``.cdl``
+    leaves out; ``placements``: {cell: Placement} of the cell and every sub-cell."""
     from .layout.tiler import place_design
     from .signoff.lvs import drop_shorted_devices
     placement = place_design(design)
@@ -92,15 +191,45 @@ def write_netlists(kit: Kit, design: Design, out_dir: Path | None = None) -> dic
     sp.write_text(render_cell(design, "x", placement.dummies))
     text, n = drop_shorted_devices(render_cell(design, "element", placement.dummies))
     cdl.write_text(text)
-    return {"sp": sp, "cdl": cdl, "placement": placement, "dummies": n}
+    subs, placements = {}, {design.cell: placement}
+    for sub in design.subcells():
+        pl = place_design(sub)
+        placements[sub.cell] = pl
+        subs[sub.cell] = out / f"{sub.cell}.sp"
+        subs[sub.cell].write_text(render_cell(sub, "x", pl.dummies))
+    return {"sp": sp, "cdl": cdl, "placement": placement, "dummies": n, "subs": subs,
+            "placements": placements}
 
 
+def dummy_gate(placements: dict) -> Gate:
+    """Every dummy of the cell and its sub-cells biased from its own well (or tie net):
+    :func:`lithe_tiler.layout.tiler.dummy_bias_problems` over each placement."""
+    from .layout.tiler import dummy_bias_problems
+    probs, n = [], 0
+    for cell, pl in placements.items():
+        n += len(pl.dummies)
+        probs += [f"{cell}: {p}" for p in dummy_bias_problems(pl)]
+    return Gate("dummy_bias", not probs,
+                f"{n} dummies, each with every terminal on its own well or tie net"
+                + (f"; {'; '.join(probs[:4])}" if probs else ""), {"problems": probs})
+
+
+def sub_design(design: Design, pins=GM_PINS) -> Design:
+    """The cell of the hierarchy (the design itself first) whose pins are exactly
+    ``pins``: the input stage the gm bench drives."""
+    for d in [design] + design.subcells():
+        if sorted(d.pins) == sorted(pins):
+            return d
+    raise S.SpecError(f"{design.cell}: no cell of its hierarchy has the gm bench's pins "
+                      f"{list(pins)}")
+
+
+# ------------------------------------------------------------------ gm bench
 def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict],
-            run_root: Path, workers: int) -> tuple[list, list, list]:
-    """gm_tot sweeps at ``points``; returns (measurements, gates, configs)."""
+            run_root: Path, workers: int) -> tuple[list, list, list, list]:
+    """gm_tot sweeps at ``points``; returns (measurements, gates, configs, results)."""
     from .gm import run_gm
     step = float(spec.benches["gm"]["vcm_step"])
-    frac = float(spec.benches["gm"]["one_pair_frac"])
     ms, gates, cfgs, results = [], [], [], []
     by_corner: dict = {}
     for p in points:
@@ -117,29 +246,51 @@ def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict]
         pt = dict(spec_pt[(r.corner, round(r.vdd, 4), round(r.temp, 2))])
         ms.append(S.Measurement("gm_variation", 100.0 * float(r.variation), pt, view))
         cfgs.append(dict(r.config, view=view, **({"rc": pt["rc"]} if "rc" in pt else {})))
-    bad = [S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp}) for r in results
-           if not r.one_pair_ok]
-    gates.append(Gate(f"one_pair_{view}", not bad,
-                      f"exactly one pair conducts at each end (< {frac:.0%} of its tail)"
-                      + (f"; broken at {', '.join(bad[:4])}" if bad else ""),
-                      {"bad": bad}))
+    gates.append(one_pair_gate(spec, results, view))
     return ms, gates, cfgs, results
+
+
+def one_pair_gate(spec: S.Spec, results: list, view: str) -> Gate:
+    """Exactly one pair conducts at each end of every gm sweep (``GmResult.one_pair_ok``,
+    judged by :func:`lithe_tiler.gm.one_pair` against ``benches.gm.one_pair_frac``)."""
+    from .gm import one_pair
+    frac = float(spec.benches["gm"]["one_pair_frac"])
+    bad, worst = [], 0.0
+    for r in results:
+        ok, n_off, p_off = one_pair(r.i_n, r.i_p, frac)
+        worst = max(worst, n_off, p_off)
+        if not ok:
+            bad.append(S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp}))
+    return Gate(f"one_pair_{view}", bool(results) and not bad,
+                f"exactly one pair conducts at each end (off pair at most {100 * worst:.3g} % "
+                f"of its tail; limit {frac:.0%})" + ("" if results else "; no sweep ran")
+                + (f"; broken at {', '.join(bad[:4])}" if bad else ""),
+                {"bad": bad, "worst": worst})
+
+
+def gm_acdc_gate(spec: S.Spec, rows: list) -> Gate:
+    """AC gm_tot against the DC derivative, ``rows`` [(vcm V, gm_ac S, gm_dc S)]: every
+    point within ``benches.gm.dc_check_tol`` (:func:`lithe_tiler.gm.ac_dc_agree`; a sign
+    flip fails), and as many points as ``benches.gm.dc_check_points``."""
+    from .gm import ac_dc_agree
+    n = int(spec.benches["gm"]["dc_check_points"])
+    tol = float(spec.benches["gm"]["dc_check_tol"])
+    ok, worst = ac_dc_agree(rows, tol)
+    return Gate("gm_ac_vs_dc", ok and len(rows) == n,
+                f"AC vs DC-derivative gm_tot at {len(rows)} Vcm points: worst "
+                f"{100 * worst:.2f} % (limit {100 * tol:.0f} %)"
+                + ("" if len(rows) == n else f"; {n} points planned"),
+                {"points": [[v, a, d] for v, a, d in rows], "worst": worst})
 
 
 def crosscheck_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path) -> Gate:
     """AC gm_tot against the DC derivative at a few common-mode points (tt, 3.3 V, 27 C)."""
     from .gm import dc_crosscheck
     n = int(spec.benches["gm"]["dc_check_points"])
-    tol = float(spec.benches["gm"]["dc_check_tol"])
     vdd = 3.3
     vcms = [round(vdd * (0.02 + 0.96 * i / (n - 1)), 3) for i in range(n)]
     pts = dc_crosscheck(kit, netlist, "tt", vdd, 27.0, vcms, run_dir)
-    errs = [abs(ac - dc) / abs(dc) for _, ac, dc in pts]
-    worst = max(errs)
-    return Gate("gm_ac_vs_dc", worst <= tol and len(pts) == n,
-                f"AC vs DC-derivative gm_tot at {n} Vcm points: worst {100 * worst:.2f} % "
-                f"(limit {100 * tol:.0f} %)",
-                {"points": [[v, a, d] for v, a, d in pts], "worst": worst})
+    return gm_acdc_gate(spec, pts)
 
 
 def mc_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path, n: int | None, workers: int):
@@ -149,40 +300,90 @@ def mc_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path, n: int | None,
     res = run_mc(kit, netlist, n=n, seed=int(mc["seed"]), vdd=float(mc["vdd"]),
                  corner=mc["mos"], temp=float(mc["temp"]), run_dir=run_dir, workers=workers,
                  step=float(mc["vcm_step"]))
-    y = S.check_yield(spec, "gm_variation", [100.0 * v for v in res.variation])
-    gate = Gate("mc_yield_gm_variation", y.ok,
+    return mc_gate(spec, [100.0 * v for v in res.variation],
+                   [1e3 * float(v) for v in res.offset]), res
+
+
+def mc_gate(spec: S.Spec, variation_pct: list, offset_mV: list) -> Gate:
+    """The Monte Carlo yield gate of the gm row: the fraction of runs inside the row's
+    limit against ``benches.mc.yield_min`` (:func:`lithe_tiler.spec.check_yield`)."""
+    mc = spec.benches["mc"]
+    y = S.check_yield(spec, "gm_variation", variation_pct)
+    return Gate("mc_yield_gm_variation", y.ok,
                 f"MC {mc['mos']} {float(mc['vdd']):.1f} V {float(mc['temp']):g} C, n={y.n}, "
                 f"seed {mc['seed']}: gm_variation yield {y.passed}/{y.n} = {100 * y.yield_:.1f} % "
                 f"(min {100 * y.limit:.0f} %)",
-                {"variation_pct": [100.0 * float(v) for v in res.variation],
-                 "offset_mV": [1e3 * float(v) for v in res.offset],
-                 "yield": y.yield_, "n": y.n})
-    return gate, res
+                {"variation_pct": [float(v) for v in variation_pct],
+                 "offset_mV": [float(v) for v in offset_mV], "yield": y.yield_, "n": y.n})
 
 
-def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict]:
-    """Layout, DRC, LVS, layout checks. Returns (gates, info)."""
-    from .layout.magic import generate_layout
+# ------------------------------------------------------------------ layout views
+def drc_gate(kit: Kit, gds: Path, run_dir: Path) -> Gate:
+    """The kit's KLayout DRC on ``gds`` (every table, antenna, no density): no violation."""
     from .signoff.drc import run_drc
+    drc = run_drc(kit, gds, run_dir)
+    return Gate("drc", drc.total == 0,
+                f"KLayout DRC (all tables, antenna, no density): {drc.total} violations"
+                + (f" {dict(list(drc.violations.items())[:5])}" if drc.total else ""),
+                {"violations": dict(drc.violations)})
+
+
+def lvs_gate(kit: Kit, gds: Path, cdl: Path, run_dir: Path, cell: str):
+    """(Gate, LvsResult): the kit's KLayout LVS of ``gds`` against ``cdl``, passing only
+    on its ``Netlists match`` line."""
     from .signoff.lvs import run_lvs
+    lvs = run_lvs(kit, gds, cdl, run_dir, cell)
+    det = {k: list(v) for k, v in (lvs.details or {}).items()
+           if k in ("nets", "devices", "devices_param", "pins") and v}
+    more = "; ".join(f"{k} {', '.join(v[:4])}" for k, v in det.items())
+    return Gate("lvs", bool(lvs.match), f"KLayout LVS: {lvs.verdict_line}"
+                + (f" (mismatched {more})" if more else ""), {"mismatched": det}), lvs
+
+
+def layout_check_gate(kit: Kit, gds: Path, design: Design) -> Gate:
+    """Guard rings present and closed, every dummy drawn
+    (:func:`lithe_tiler.signoff.layout_check.check_layout`)."""
     from .signoff.layout_check import check_layout
+    chk = check_layout(kit, gds, design)
+    return Gate("layout_check", not chk,
+                "guard rings present and closed, every dummy drawn" if not chk else
+                f"layout check: {'; '.join(chk)}", {"problems": list(chk)})
+
+
+def pex_gate(res, design: Design, dummies=(), grid: float = 0.005) -> Gate:
+    """An extracted netlist ``res`` (:func:`lithe_tiler.signoff.pex.extract`) that kept
+    every device at its drawn size (to half the layout ``grid``, um: the kit's ``grid``
+    rule in the sign-off) and a capacitance on every signal net
+    (:func:`lithe_tiler.signoff.pex.check_pex`)."""
+    from .signoff.pex import check_pex
+    problems = check_pex(res, design, dummies, grid=grid)
+    return Gate("pex", not problems,
+                f"extraction: {len(res.devices)} devices at drawn size, C on every signal net"
+                + (f"; {'; '.join(problems[:4])}" if problems else ""),
+                {"problems": list(problems),
+                 "net_caps_fF": {k: 1e15 * float(v) for k, v in res.net_caps.items()}})
+
+
+def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict, object]:
+    """Layout, DRC, LVS, layout check. Returns (gates, info, views)."""
+    from .layout.magic import generate_layout
     out = cell_dir(design.cell)
     t0 = time.time()
     views = generate_layout(kit, design, out)
     info = {"area_um2": float(views.area_um2), "t_layout_s": round(time.time() - t0, 1)}
-    gates = []
-    drc = run_drc(kit, views.gds_path, out / "drc")
-    gates.append(Gate("drc", drc.total == 0,
-                      f"KLayout DRC (all tables, antenna, no density): {drc.total} violations"
-                      + (f" {dict(list(drc.violations.items())[:5])}" if drc.total else ""),
-                      {"violations": dict(drc.violations)}))
-    lvs = run_lvs(kit, views.gds_path, views.cdl_path, out / "lvs", design.cell)
-    gates.append(Gate("lvs", bool(lvs.match), f"KLayout LVS: {lvs.verdict_line}", {}))
+    gates = [drc_gate(kit, views.gds_path, out / "drc")]
+    g, lvs = lvs_gate(kit, views.gds_path, views.cdl_path, out / "lvs", design.cell)
+    gates.append(g)
     info["lvs_extracted"] = str(lvs.extracted) if lvs.extracted else None
-    chk = check_layout(kit, views.gds_path, design)
-    gates.append(Gate("layout_check", not chk, "guard rings present and closed"
-                      + (f": {'; '.join(chk)}" if chk else ""), {"problems": list(chk)}))
+    gates.append(layout_check_gate(kit, views.gds_path, design))
     return gates, info, views
+
+
+def pex_step(kit: Kit, design: Design, dummies, workers: int):
+    from .signoff.pex import extract
+    out = cell_dir(design.cell)
+    res = extract(kit, design.cell, out, out / "pex")
+    return pex_gate(res, design, dummies, grid=kit.rule("grid")), res
 
 
 def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_curves: list,
@@ -192,24 +393,37 @@ def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_c
     ``benches.gm.lvs_view_tol`` at every Vcm. KLayout merges each device's fingers into
     one wide finger, so the model's per-finger width effects differ a little (about 2 %
     at ss, -40 C); a device lost or on the wrong net differs far more."""
-    tol = float(spec.benches["gm"]["lvs_view_tol"])
     from .signoff.lvsnet import write_view
     models = {d.model for d in design.devices.values()}
     net = write_view(extracted, cell_dir(design.cell) / "lvs_view" / f"{design.cell}.lvs.sp", models)
     ms, gates, cfgs, res = gm_step(kit, spec, net, "lvs", spec.points("postlayout"),
                                    cell_dir(design.cell) / "gm_lvs", workers)
-    worst, where = 0.0, ""
-    for r in res:
-        c = next(c for c in sch_curves if c["view"] == "schematic" and c["mos"] == r.corner
-                 and round(c["vdd"], 3) == round(r.vdd, 3) and round(c["temp"], 1) == round(r.temp, 1))
+    return lvs_view_gate(spec, sch_curves, res), gates, ms, cfgs, res
+
+
+def lvs_view_gate(spec: S.Spec, sch_curves: list, results: list) -> Gate:
+    """gm_tot of the LVS-extracted view (``results``, GmResult) within
+    ``benches.gm.lvs_view_tol`` of the schematic's curve (``gm_curves`` dicts) at every
+    Vcm of every point (:func:`lvs_view_deviation`); a point without a schematic curve
+    fails."""
+    tol = float(spec.benches["gm"]["lvs_view_tol"])
+    worst, where, missing = 0.0, "", []
+    for r in results:
+        lab = S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp})
+        c = next((c for c in sch_curves if c["view"] == "schematic" and c["mos"] == r.corner
+                  and round(c["vdd"], 3) == round(r.vdd, 3)
+                  and round(c["temp"], 1) == round(r.temp, 1)), None)
+        if c is None:
+            missing.append(lab)
+            continue
         dev = lvs_view_deviation(c["gm_uS"], [1e6 * float(x) for x in r.gm_tot])
         if dev > worst:
-            worst, where = dev, S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp})
-    ok = worst <= tol
-    g = Gate("lvs_view_gm", ok, f"gm_tot of the LVS-extracted netlist within {100 * worst:.2f} % "
-             f"of the schematic at every Vcm ({where}; limit {100 * tol:.0f} %)",
-             {"worst": worst})
-    return g, gates, ms, cfgs, res
+            worst, where = dev, lab
+    ok = bool(results) and not missing and worst <= tol
+    return Gate("lvs_view_gm", ok, f"gm_tot of the LVS-extracted netlist within "
+                f"{100 * worst:.2f} % of the schematic at every Vcm ({where}; limit "
+                f"{100 * tol:.0f} %)" + (f"; no schematic curve at {missing}" if missing else "")
+                + ("" if results else "; no point ran"), {"worst": worst})
 
 
 def lvs_view_deviation(sch_uS, lvs_uS) -> float:
@@ -217,19 +431,6 @@ def lvs_view_deviation(sch_uS, lvs_uS) -> float:
     if len(sch_uS) != len(lvs_uS) or not len(sch_uS):
         raise ValueError("gm curves of different length")
     return max(abs(b - a) / abs(a) for a, b in zip(sch_uS, lvs_uS))
-
-
-def pex_step(kit: Kit, design: Design, dummies, workers: int):
-    from .signoff.pex import extract, check_pex
-    out = cell_dir(design.cell)
-    res = extract(kit, design.cell, out, out / "pex")
-    problems = check_pex(res, design, dummies)
-    g = Gate("pex", not problems,
-             f"extraction: {len(res.devices)} devices at drawn size, C on every signal net"
-             + (f"; {'; '.join(problems[:4])}" if problems else ""),
-             {"problems": list(problems),
-              "net_caps_fF": {k: 1e15 * float(v) for k, v in res.net_caps.items()}})
-    return g, res
 
 
 def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
@@ -300,87 +501,475 @@ def gm_curves(results, view: str) -> list[dict]:
              "i_p_uA": [round(1e6 * float(x), 5) for x in r.i_p]} for r in results]
 
 
-def signoff(kit: Kit, spec: S.Spec, cell: str = "input_stage", workers: int = 2,
-            with_layout: bool = True, mc_n: int | None = None, log=print) -> SignoffRun:
-    """Run the whole sign-off path of ``cell``; save and return the SignoffRun."""
-    design = load_design(kit, cell)
+
+
+# ------------------------------------------------------------------ the whole amplifier
+LOOP_ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain")
+NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
+
+
+def loop_gain_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str,
+                   points: list[dict], run_root: Path, workers: int):
+    """The loop-gain bench (:mod:`lithe_tiler.amp`) on the probe view of ``netlist`` at
+    ``points``. Returns (measurements of dc_gain, ugbw, phase_margin, cmfb_gain; results;
+    configs; the probe view's path and cell)."""
+    from . import amp as A
+    probe, pcell = A.write_probe_view(kit, netlist, design.cell,
+                                      Path(run_root) / f"{design.cell}{A.PROBE_SUFFIX}.sp")
+    res = A.run_loop_gain(kit, probe, pcell, points, run_root, design.operating,
+                          spec.benches["loop_gain"], workers)
+    return loop_measurements(res, view), res, [dict(r.config, view=view) for r in res], \
+        (probe, pcell)
+
+
+def loop_measurements(results: list, view: str) -> list:
+    """One measurement per loop row and point (row units: dB, MHz, deg, dB)."""
+    ms = []
+    for r in results:
+        fig = r.figures()
+        ms += [S.Measurement(row, float(fig[row]), dict(r.point), view) for row in LOOP_ROWS]
+    return ms
+
+
+def _same(p: dict, q: dict) -> bool:
+    return S._key(p) == S._key(q)
+
+
+def check_points(spec: S.Spec, measurements: list, rows, view: str = "schematic") -> dict:
+    """{row: [points]}: the nominal point (tt 3.3 V 27 C, with its RES/CAP corners) and the
+    row's worst point among ``measurements`` (by the row's sense), where a second method
+    checks the row's figure. A row with no measurement gets the nominal point only."""
+    nominal = next(p for p in spec.points("pvt30") if _same(p, NOMINAL))
+    out = {}
+    for row in rows:
+        ms = [m for m in measurements if m.row == row and m.view == view]
+        pts = [nominal]
+        if ms:
+            vals = [m.value if not math.isnan(m.value) else
+                    (-math.inf if spec.rows[row].sense == "min" else math.inf) for m in ms]
+            w = ms[spec.rows[row].worst(vals)].point
+            if not _same(w, nominal):
+                pts.append(dict(w))
+        out[row] = pts
+    return out
+
+
+def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, probe: tuple,
+                        results: list, run_root: Path, workers: int) -> dict:
+    """The second methods of the loop rows at their check points (:func:`check_points`,
+    plus the worst point of the differential loop's own phase margin):
+    ``{"ol": {label: DC gain V/V}, "lc": {label: LoopFigures}, "cm": {label: T_cm(0)},
+    "points": {row: [points]}}``."""
+    from . import amp as A
+    from . import sim
+    cfg, lg = spec.benches["crosscheck"], spec.benches["loop_gain"]
+    ms = loop_measurements(results, "schematic")
+    pm_dm = [S.Measurement("phase_margin", r.dm.pm if not math.isnan(r.dm.pm) else -math.inf,
+                           dict(r.point)) for r in results]
+    pts = check_points(spec, ms, LOOP_ROWS)
+    pts["pm_dm"] = check_points(spec, pm_dm, ["phase_margin"])["phase_margin"]
+    want = {"ol": pts["dc_gain"], "lc": pts["ugbw"] + pts["phase_margin"] + pts["pm_dm"],
+            "cm": pts["cmfb_gain"]}
+    runs, keys = [], []
+    for kind, plist in want.items():
+        seen = set()
+        for p in plist:
+            lab = S.point_label(p)
+            if lab in seen:
+                continue
+            seen.add(lab)
+            d = Path(run_root) / kind / A._pname(p)
+            if kind == "ol":
+                runs.append(A.dc_gain_ol_run(kit, netlist, design.cell, p, d, design.operating, cfg))
+            elif kind == "lc":
+                runs.append(A.loop_lc_run(kit, netlist, design.cell, p, d, design.operating, lg, cfg))
+            else:
+                runs.append(A.cmfb_dc_run(kit, probe[0], probe[1], p, d, design.operating, cfg))
+            keys.append((kind, lab))
+    sim.run_many(kit, runs, workers)
+    out: dict = {"ol": {}, "lc": {}, "cm": {}, "points": pts, "cm_detail": {}}
+    for (kind, lab), run in zip(keys, runs):
+        if kind == "ol":
+            out["ol"][lab] = A.read_dc_gain_ol(run, float(cfg["ol_window"]))
+        elif kind == "lc":
+            out["lc"][lab] = A.read_loop_lc(run)
+        else:
+            out["cm"][lab], out["cm_detail"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))
+    return out
+
+
+def crosscheck_gate(name: str, what: str, pairs: list, kind: str, tol: float) -> Gate:
+    """A figure against its second method at each check point.
+
+    ``pairs``: ``[(point label, first, second)]``. ``kind``: ``"db"`` (signed linear gains:
+    same sign, and |20 log10 |first| - 20 log10 |second|| <= ``tol`` dB), ``"rel"`` (same
+    sign, |first - second| <= ``tol`` |second|), ``"deg"`` (|first - second| <= ``tol``
+    degrees). A point where either figure is missing (nan) fails; no point fails."""
+    if kind not in ("db", "rel", "deg"):
+        raise ValueError(f"crosscheck kind {kind!r}")
+    unit = {"db": "dB", "rel": "%", "deg": "deg"}[kind]
+    bad, worst, lines = [], 0.0, []
+    for lab, a, b in pairs:
+        a, b = float(a), float(b)
+        if math.isnan(a) or math.isnan(b) or (kind != "deg" and (a == 0 or b == 0)):
+            bad.append(f"{lab}: {a:.6g} against {b:.6g}")
+            worst = math.inf
+            continue
+        if kind != "deg" and (a > 0) != (b > 0):
+            bad.append(f"{lab}: sign {a:+.4g} against {b:+.4g}")
+            worst = math.inf
+            continue
+        if kind == "db":
+            d = abs(20 * math.log10(abs(a)) - 20 * math.log10(abs(b)))
+            lines.append(f"{lab}: {20 * math.log10(abs(a)):.2f} vs {20 * math.log10(abs(b)):.2f} dB")
+        elif kind == "rel":
+            d = abs(a - b) / abs(b)
+            lines.append(f"{lab}: {a:.6g} vs {b:.6g} ({100 * d:.3f} %)")
+        else:
+            d = abs(a - b)
+            lines.append(f"{lab}: {a:.2f} vs {b:.2f} deg")
+        worst = max(worst, d)
+        if d > tol:
+            bad.append(lines[-1])
+    ok = bool(pairs) and not bad
+    shown = worst * (100 if kind == "rel" else 1)
+    lim = tol * (100 if kind == "rel" else 1)
+    return Gate(name, ok, f"{what} at {len(pairs)} points: worst difference "
+                f"{shown:.3g} {unit} (limit {lim:g} {unit})"
+                + ("" if pairs else "; no point ran")
+                + (f"; off at {'; '.join(bad[:3])}" if bad else ""),
+                {"pairs": [[lab, float(a), float(b)] for lab, a, b in pairs], "worst": worst,
+                 "tol": tol, "kind": kind, "lines": lines})
+
+
+def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
+    """The loop rows against their second methods (the verdict the sign-off takes; the
+    planted faults go through it): DC gain (probe T_dm(0) against the open-loop DC
+    slope, dB), UGBW and differential phase margin (probe against the L/C break),
+    CMFB gain (probe T_cm(0) against the CM-current injection, dB)."""
+    cfg = spec.benches["crosscheck"]
+    by = {S.point_label(r.point): r for r in results}
+    pts = second["points"]
+
+    def pairs(rows, first, kind):
+        out, seen = [], set()
+        for row in rows:
+            for p in pts[row]:
+                lab = S.point_label(p)
+                if lab in seen or lab not in by or lab not in second[kind]:
+                    continue
+                seen.add(lab)
+                out.append((lab,) + first(by[lab], second[kind][lab]))
+        return out
+
+    return [
+        crosscheck_gate("xcheck_dc_gain", "DC gain: probe T_dm(0) against the open-loop DC "
+                        "transfer", pairs(["dc_gain"], lambda r, s: (r.dm.t0, s), "ol"),
+                        "db", float(cfg["dc_gain_db"])),
+        crosscheck_gate("xcheck_ugbw", "UGBW: probe against the L/C loop break",
+                        pairs(["ugbw"], lambda r, s: (r.dm.ugf, s.ugf), "lc"),
+                        "rel", float(cfg["ugbw_rel"])),
+        crosscheck_gate("xcheck_pm_dm", "differential phase margin: probe against the L/C "
+                        "loop break", pairs(["ugbw", "phase_margin", "pm_dm"],
+                                            lambda r, s: (r.dm.pm, s.pm), "lc"),
+                        "deg", float(cfg["pm_deg"])),
+        crosscheck_gate("xcheck_cmfb_gain", "CMFB gain: probe T_cm(0) against the CM-current "
+                        "injection, loop open against closed",
+                        pairs(["cmfb_gain"], lambda r, s: (r.cm.t0, s), "cm"),
+                        "db", float(cfg["cmfb_db"])),
+    ]
+
+
+def supply_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str,
+                points: list[dict], run_root: Path, workers: int):
+    """The supply bench at ``points``: (measurements of supply_current in uA, the largest
+    over the input common mode; results; configs)."""
+    from . import amp as A
+    res = A.run_supply(kit, design, netlist, points, run_root, spec.benches["supply"], workers)
+    ms = [S.Measurement("supply_current", 1e6 * float(r.i_vdd.max()), dict(r.point), view)
+          for r in res]
+    return ms, res, [dict(r.config, view=view) for r in res]
+
+
+def supply_gate(spec: S.Spec, results: list, measurements: list) -> Gate:
+    """The supply current against the sum of the branch currents leaving vdd, at the
+    nominal point and the row's worst point, each at its worst input common mode."""
+    pts = check_points(spec, measurements, ["supply_current"])["supply_current"]
+    by = {S.point_label(r.point): r for r in results}
+    pairs = []
+    for p in pts:
+        r = by.get(S.point_label(p))
+        if r is not None:
+            pairs.append((S.point_label(p) + f" Vcm {r.vcm_in[r.worst]:.2f} V",
+                          1e6 * float(r.i_vdd[r.worst]), 1e6 * float(r.branches[r.worst])))
+    return crosscheck_gate("xcheck_supply", "supply current against the sum of the branch "
+                           "currents leaving vdd", pairs, "rel",
+                           float(spec.benches["crosscheck"]["supply_rel"]))
+
+
+# ------------------------------------------------------------------ the plan
+@dataclass
+class Ctx:
+    """One sign-off in progress."""
+    kit: Kit
+    spec: S.Spec
+    design: Design
+    block: S.Block
+    nets: dict
+    workers: int
+    run: SignoffRun
+    log: object
+    mc_n: int | None = None
+    layout: dict = field(default_factory=dict)
+
+
+def bench_gm(ctx: Ctx, views: list) -> None:
+    """gm_tot of the input stage (the sub-cell with the gm pins) in each view."""
+    spec, run, kit = ctx.spec, ctx.run, ctx.kit
+    stage = sub_design(ctx.design)
+    net = ctx.nets["sp"] if stage is ctx.design else ctx.nets["subs"][stage.cell]
+    out = cell_dir(ctx.design.cell)
+    row = spec.rows["gm_variation"]
+    if "schematic" in views:
+        ms, gates, cfgs, res = gm_step(kit, spec, net, "schematic",
+                                       spec.view_points(row, "schematic"), out / "gm_sch",
+                                       ctx.workers)
+        run.info["curves"] = gm_curves(res, "schematic")
+        run.measurements += ms
+        run.gates += gates
+        run.config.setdefault("gm", []).extend(cfgs)
+        ctx.log(f"[{run.cell}] gm over {len(ms)} PVT points (schematic, {stage.cell})")
+        g = analysis_gate(kit, spec, run.info["curves"], stage, workers=ctx.workers)
+        run.gates.append(g)
+        ctx.log(f"[{run.cell}] {g.detail}")
+        run.gates.append(crosscheck_step(kit, spec, net, out / "gm_dc"))
+        gate, mc = mc_step(kit, spec, net, out / "mc", ctx.mc_n, ctx.workers)
+        run.gates.append(gate)
+        run.config["mc"] = dict(mc.config, n=int(mc.n), seed=int(mc.seed))
+        ctx.log(f"[{run.cell}] {gate.detail}")
+        save(run)
+    if "lvs" in views:
+        ext = ctx.layout.get("lvs_extracted")
+        if ext:
+            g, gates, ms, cfgs, res = lvs_view_step(kit, spec, stage, Path(ext),
+                                                    run.info.get("curves", []), ctx.workers)
+            run.gates += [g] + gates
+            run.measurements += ms
+            run.config.setdefault("gm", []).extend(cfgs)
+            run.info.setdefault("curves", []).extend(gm_curves(res, "lvs"))
+            ctx.log(f"[{run.cell}] {g.detail}")
+    if "extracted" in views and ctx.layout.get("pex_netlist"):
+        ms, gates, cfgs, res = gm_step(kit, spec, Path(ctx.layout["pex_netlist"]), "extracted",
+                                       spec.view_points(row, "extracted"), out / "gm_pex",
+                                       ctx.workers)
+        run.info.setdefault("curves", []).extend(gm_curves(res, "extracted"))
+        run.measurements += ms
+        run.gates += gates
+        run.config.setdefault("gm", []).extend(cfgs)
+
+
+def bench_loop_gain(ctx: Ctx, views: list) -> None:
+    """Loop gain of the whole amplifier (schematic), and its rows' second methods."""
+    spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
+    out = cell_dir(design.cell) / "loop_gain"
+    pts = spec.points(spec.rows["dc_gain"].corners)
+    ms, res, cfgs, probe = loop_gain_step(kit, spec, design, ctx.nets["sp"], "schematic", pts,
+                                          out / "probe", ctx.workers)
+    keep = set(ctx.block.rows)
+    run.measurements += [m for m in ms if m.row in keep]
+    run.config["loop_gain"] = cfgs
+    run.info["loops"] = loop_info(res)
+    ctx.log(f"[{run.cell}] loop gain at {len(res)} PVT points")
+    save(run)
+    second = loop_second_methods(kit, spec, design, ctx.nets["sp"], probe, res,
+                                 out / "second", ctx.workers)
+    run.config["crosscheck"] = {k: [S.point_label(p) for p in v]
+                                for k, v in second["points"].items()}
+    for g in loop_gates(spec, res, second):
+        run.gates.append(g)
+        ctx.log(f"[{run.cell}] {g.detail}")
+
+
+def loop_info(results: list) -> dict:
+    """Per point: the figures of both loops (for the table's notes and the report)."""
+    out = {}
+    for r in results:
+        f = r.figures()
+        out[S.point_label(r.point)] = {k: round(float(v), 4) for k, v in f.items()} | {
+            "vout_cm": round((r.v_out[0] + r.v_out[1]) / 2, 6), "i_vdd_uA": round(1e6 * r.i_vdd, 4)}
+    return out
+
+
+def bench_supply(ctx: Ctx, views: list) -> None:
+    """Supply current of the whole amplifier (schematic) and its branch sum."""
+    spec, run = ctx.spec, ctx.run
+    pts = spec.points(spec.rows["supply_current"].corners)
+    ms, res, cfgs = supply_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic", pts,
+                                cell_dir(ctx.design.cell) / "supply", ctx.workers)
+    run.measurements += ms
+    run.config["supply"] = cfgs
+    w = max(res, key=lambda r: float(r.i_vdd.max()))
+    run.info["supply_budget"] = {"point": S.point_label(w.point),
+                                 "vcm_in": float(w.vcm_in[w.worst]),
+                                 "i_vdd_uA": 1e6 * float(w.i_vdd[w.worst]),
+                                 "branches_uA": {k: round(1e6 * v, 4)
+                                                 for k, v in w.by_device.items()}}
+    g = supply_gate(spec, res, ms)
+    run.gates.append(g)
+    ctx.log(f"[{run.cell}] {g.detail}")
+
+
+def bench_layout(ctx: Ctx, views: list) -> None:
+    """The area of the drawn block (the layout view)."""
+    if "area_um2" in ctx.layout:
+        ctx.run.measurements.append(S.Measurement("area", float(ctx.layout["area_um2"]), {},
+                                                  "layout"))
+
+
+#: bench name -> (function, the views it runs on, {view: the gates it brings})
+BENCHES = {
+    "gm": (bench_gm, ("schematic", "lvs", "extracted"),
+           {"schematic": ("one_pair_schematic", "analysis_proof", "gm_ac_vs_dc",
+                          "mc_yield_gm_variation"),
+            "lvs": ("lvs_view_gm", "one_pair_lvs"), "extracted": ("one_pair_extracted",)}),
+    "loop_gain": (bench_loop_gain, ("schematic",),
+                  {"schematic": ("xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm",
+                                 "xcheck_cmfb_gain")}),
+    "supply": (bench_supply, ("schematic",), {"schematic": ("xcheck_supply",)}),
+    "layout": (bench_layout, ("layout",), {}),
+}
+LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex")
+
+
+@dataclass
+class Plan:
+    """What a sign-off of one block runs: ``benches`` {bench: [views]} in run order,
+    ``rows`` [(row, view)] it must measure, ``gates`` it must hold, ``layout`` (whether
+    the layout views are built) and ``no_bench`` (stretch rows whose bench does not exist
+    yet: printed as not measured)."""
+    block: S.Block
+    benches: dict
+    rows: list
+    gates: list
+    layout: bool
+    no_bench: list
+
+
+def plan(spec: S.Spec, block: S.Block, views=None) -> Plan:
+    """The benches the block's rows name, each on the views of its rows that the block has
+    (``views`` narrows them further, e.g. to the schematic); a binding row whose bench does
+    not exist is an error."""
+    have = [v for v in block.views if views is None or v in views]
+    benches: dict = {}
+    rows, no_bench = [], []
+    for rid in block.rows:
+        row = spec.rows[rid]
+        vs = [v for v in row.views if v in have]
+        if not vs:
+            continue
+        if row.bench not in BENCHES:
+            if row.binding:
+                raise S.SpecError(f"row {rid} names bench {row.bench!r}, which does not exist "
+                                  f"(benches: {', '.join(BENCHES)})")
+            no_bench.append(rid)
+            continue
+        ok = [v for v in vs if v in BENCHES[row.bench][1]]
+        if len(ok) != len(vs):
+            raise S.SpecError(f"row {rid}: bench {row.bench} does not run on views "
+                              f"{[v for v in vs if v not in ok]}")
+        cur = benches.setdefault(row.bench, [])
+        cur += [v for v in ok if v not in cur]
+        rows += [(rid, v) for v in ok]
+    layout = any(v in LAYOUT_VIEWS for vs in benches.values() for v in vs)
+    gates = ["dummy_bias"] + (list(LAYOUT_GATES) if layout else [])
+    for b, vs in benches.items():
+        for v in ("schematic", "lvs", "extracted", "layout"):
+            if v in vs:
+                gates += list(BENCHES[b][2].get(v, ()))
+    order = {"layout": 0, "gm": 1, "loop_gain": 2, "supply": 3}
+    benches = dict(sorted(benches.items(), key=lambda kv: order.get(kv[0], 9)))
+    return Plan(block=block, benches=benches, rows=rows, gates=gates, layout=layout,
+                no_bench=no_bench)
+
+
+def planned_gates(spec: S.Spec, cell: str, with_layout: bool = True) -> list[str]:
+    """The gates a sign-off of ``cell`` must hold (recorded when it starts, so that a run
+    that stopped half way shows what it never reached)."""
+    return plan(spec, spec.block(cell), None if with_layout else ("schematic",)).gates
+
+
+def _now() -> str:
+    return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+
+
+def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
+            with_layout: bool = True, mc_n: int | None = None, log=print,
+            design: Design | None = None) -> SignoffRun:
+    """Sign off ``cell`` (default: the spec's default block) as its spec entry plans it;
+    save and return the SignoffRun. ``with_layout=False`` keeps to the schematic view."""
+    cell = cell or spec.default_block
+    block = spec.block(cell)
+    design = design or load_design(kit, cell)
+    p = plan(spec, block, None if with_layout else ("schematic",))
     run = SignoffRun(cell=cell)
-    run.info["gates_planned"] = planned_gates(with_layout)
+    run.info.update(gates_planned=list(p.gates), rows_planned=[list(x) for x in p.rows],
+                    views=sorted({v for vs in p.benches.values() for v in vs},
+                                 key=S.VIEWS.index),
+                    benches={b: list(v) for b, v in p.benches.items()},
+                    no_bench=list(p.no_bench), started=_now(), inputs=inputs_of(design, spec))
     t0 = time.time()
     nets = write_netlists(kit, design)
     log(f"[{cell}] netlists: {nets['sp'].name}, {nets['cdl'].name}")
-    ms, gates, cfgs, res = gm_step(kit, spec, nets["sp"], "schematic",
-                                   spec.points(spec.rows["gm_variation"].corners),
-                                   cell_dir(cell) / "gm_sch", workers)
-    run.info["curves"] = gm_curves(res, "schematic")
-    run.measurements += ms
-    run.gates += gates
-    run.config["gm"] = cfgs
-    log(f"[{cell}] gm over {len(ms)} PVT points (schematic), {time.time() - t0:.0f} s")
-    g = analysis_gate(kit, spec, run.info["curves"], design, workers=workers)
-    run.gates.append(g)
-    log(f"[{cell}] {g.detail}")
-    run.gates.append(crosscheck_step(kit, spec, nets["sp"], cell_dir(cell) / "gm_dc"))
-    gate, mc = mc_step(kit, spec, nets["sp"], cell_dir(cell) / "mc", mc_n, workers)
-    run.gates.append(gate)
-    run.config["mc"] = dict(mc.config, n=int(mc.n), seed=int(mc.seed))
-    log(f"[{cell}] {gate.detail}")
+    run.gates.append(dummy_gate(nets["placements"]))
     save(run)
-    if with_layout:
+    ctx = Ctx(kit, spec, design, block, nets, workers, run, log, mc_n)
+    if p.layout:
         gates, info, views = layout_steps(kit, design, workers)
         run.gates += gates
         run.info.update(info)
+        ctx.layout.update(info)
         log(f"[{cell}] layout {info['area_um2']:.0f} um2; " + "; ".join(g.detail for g in gates))
-        save(run)
-        if run.info.get("lvs_extracted"):
-            g, gates, ms, cfgs, res = lvs_view_step(kit, spec, design,
-                                                    Path(run.info["lvs_extracted"]),
-                                                    run.info["curves"], workers)
-            run.gates += [g] + gates
-            run.measurements += ms
-            run.config["gm"] += cfgs
-            run.info["curves"] += gm_curves(res, "lvs")
-            log(f"[{cell}] {g.detail}")
         g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
         run.gates.append(g)
+        ctx.layout["pex_netlist"] = str(pex.netlist_path)
         log(f"[{cell}] {g.detail}")
-        ms, gates, cfgs, res = gm_step(kit, spec, pex.netlist_path, "extracted",
-                                       spec.points("postlayout"), cell_dir(cell) / "gm_pex", workers)
-        run.info["curves"] += gm_curves(res, "extracted")
-        run.measurements += ms
-        run.gates += gates
-        run.config["gm"] += cfgs
+        save(run)
+    for bench, views in p.benches.items():
+        BENCHES[bench][0](ctx, views)
+        save(run)
     run.info["t_total_s"] = round(time.time() - t0, 1)
+    run.info["finished"] = _now()
     save(run)
     return run
 
 
-def verdicts(spec: S.Spec, run: SignoffRun | None) -> list[S.Verdict]:
-    return S.check(spec, run.measurements if run else [])
+# ------------------------------------------------------------------ verdicts
+def block_of(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> S.Block | None:
+    """The block a run (or ``cell``) is judged as; None when the spec has no such block."""
+    name = run.cell if run is not None else cell
+    return spec.blocks.get(name) if name else None
 
 
-SCHEMATIC_GATES = ("one_pair_schematic", "analysis_proof", "gm_ac_vs_dc", "mc_yield_gm_variation")
-LAYOUT_GATES = ("drc", "lvs", "layout_check", "lvs_view_gm", "one_pair_lvs", "pex",
-                "one_pair_extracted")
+def verdicts(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> list[S.Verdict]:
+    """The block's rows held in the views the block has (every row when the spec has no
+    block of that name)."""
+    return S.check(spec, run.measurements if run else [], block_of(spec, run, cell))
 
 
-def planned_gates(with_layout: bool) -> list[str]:
-    """The gates a sign-off run must hold (recorded when it starts, so that a run that
-    stopped half way shows what it never reached)."""
-    return list(SCHEMATIC_GATES) + (list(LAYOUT_GATES) if with_layout else [])
-
-
-def failures(spec: S.Spec, run: SignoffRun | None) -> list[str]:
-    """Everything that fails the run: failing rows, failing gates, planned gates that did
-    not run, and (once a release has been cut) any unmet binding row."""
+def failures(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> list[str]:
+    """Everything that fails the run: failing rows, failing gates, planned gates and rows
+    that did not run, and (once a release has been cut) any unmet binding row."""
     out = []
-    vs = verdicts(spec, run)
+    vs = verdicts(spec, run, cell)
     out += [f"row {v.row.id} fails at {', '.join(v.failing[:3])}" for v in vs if v.status == "fail"]
     if run:
         out += [f"gate {g.name}: {g.detail}" for g in run.gates if not g.ok]
         ran = {g.name for g in run.gates}
         out += [f"gate {name} did not run" for name in run.info.get("gates_planned", [])
                 if name not in ran]
+        have = {(m.row, m.view) for m in run.measurements}
+        out += [f"row {r} did not run in view {v}" for r, v in run.info.get("rows_planned", [])
+                if (r, v) not in have]
     if spec.released:
         out += [f"unmet {v.row.id} after release {spec.released[-1]}" for v in S.unmet(vs)
                 if v.status == "unmet"]
@@ -410,21 +999,57 @@ def _pkey(p: dict) -> tuple:
     return (p.get("mos"), round(float(p.get("vdd", 0)), 3), round(float(p.get("temp", 0)), 1))
 
 
-def summary(spec: S.Spec, run: SignoffRun | None) -> str:
+def loop_lines(run: SignoffRun) -> list[str]:
+    """The two loops' phase margins and the CM loop's crossover, worst over the points."""
+    loops = run.info.get("loops") or {}
+    if not loops:
+        return []
+    out = []
+    for key, what, unit, lo in (("pm_dm", "phase margin, differential loop", "deg", True),
+                                ("pm_cm", "phase margin, CM loop", "deg", True),
+                                ("ugf_cm", "CM loop crossover", "MHz", True),
+                                ("vout_cm", "output CM (vocm = VDD/2)", "V", None)):
+        vals = {lab: v[key] for lab, v in loops.items() if key in v}
+        if not vals:
+            continue
+        if lo is None:
+            lab_lo, lab_hi = min(vals, key=vals.get), max(vals, key=vals.get)
+            out.append(f"INFO {what}: {vals[lab_lo]:.4g} {unit} ({lab_lo}) .. "
+                       f"{vals[lab_hi]:.4g} {unit} ({lab_hi})")
+            continue
+        w = min(vals, key=vals.get)
+        out.append(f"INFO {what}: worst {vals[w]:.4g} {unit} at {w}")
+    b = run.info.get("supply_budget")
+    if b:
+        parts = ", ".join(f"{k} {v:.2f}" for k, v in sorted(b["branches_uA"].items(),
+                                                            key=lambda kv: -kv[1]))
+        out.append(f"INFO supply budget at {b['point']}, Vcm {b['vcm_in']:.2f} V: "
+                   f"{b['i_vdd_uA']:.2f} uA = {parts} (uA)")
+    return out
+
+
+def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> str:
     """The spec table, the gates, and the UNMET list, as CI prints them."""
-    vs = verdicts(spec, run)
-    lines = [S.format_table(vs), ""]
+    vs = verdicts(spec, run, cell)
+    block = block_of(spec, run, cell)
+    lines = ([run_header(run)] if run else [f"No sign-off run of {cell or '?'}"]) + [""]
+    lines += [S.format_table(vs), ""]
     if run:
         for g in run.gates:
             lines.append(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
         for g in run.gates:
             if g.name == "analysis_proof":
                 lines += [f"INFO analysis proof: {ln}" for ln in g.data.get("lines", [])]
+            if g.name.startswith("xcheck_"):
+                lines += [f"INFO {g.name}: {ln}" for ln in g.data.get("lines", [])]
         if "area_um2" in run.info:
             lines.append(f"INFO area of {run.cell}: {run.info['area_um2']:.0f} um2")
         lines += prepost_lines(run)
+        lines += loop_lines(run)
+        for rid in run.info.get("no_bench", []):
+            lines.append(f"INFO {rid}: stretch row, no bench yet: not measured")
         lines.append("")
     lines.append(S.format_decisions(spec))
     lines.append("")
-    lines.append(S.format_unmet(vs))
+    lines.append(S.format_unmet(vs, block))
     return "\n".join(lines)

@@ -1,12 +1,15 @@
 """Render a cell's netlist from its design data: X-style for ngspice, element-style (.cdl)
-for the kit's KLayout LVS. One template, two styles; dummies come from the tiler."""
+for the kit's KLayout LVS. One template, two styles; dummies come from the tiler.
+
+A cell with sub-cells (``instances`` in its design) is written as one file: every sub-cell's
+``.subckt`` first (children before parents, each once, with its own dummies), then the
+cell itself, whose sub-cell instances are ``X`` lines in both styles."""
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 
 import jinja2
-
-from dataclasses import replace
 
 from .design import Design, Dev
 
@@ -15,37 +18,55 @@ _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def render_cell(design: Design, style: str = "x", dummies: tuple[Dev, ...] = ()) -> str:
-    """The cell as a ``.subckt``. ``style`` is ``"x"`` (simulation) or ``"element"`` (LVS).
+def _placed_dummies(design: Design) -> tuple:
+    from .layout.tiler import place_design
+    return place_design(design).dummies
+
+
+def render_cell(design: Design, style: str = "x", dummies: tuple[Dev, ...] = (),
+                sub_dummies=_placed_dummies) -> str:
+    """The cell as a ``.subckt`` (after its sub-cells' ``.subckt``\\ s, if it has any).
+    ``style`` is ``"x"`` (simulation) or ``"element"`` (LVS).
 
     MOS devices give one line per leaf (``X``/``M``); a ``res`` (rppd) one line per series
     segment (``X ... rppd w l b=0 m=1`` / ``R a b sub rppd w l m=1 b=0``); a ``cap``
     (cap_cmim) one line per plate (``X``/``C a b cap_cmim w l m=1``).
-    ``dummies`` are the tiler's dummy leaves (each a Dev with units=1, dummy=True).
+    ``dummies`` are the tiler's dummy leaves of this cell (each a Dev with units=1,
+    dummy=True); ``sub_dummies(design)`` gives a sub-cell's (default: its own placement).
     """
     if style not in ("x", "element"):
         raise ValueError(f"style must be 'x' or 'element', not {style!r}")
+    parts = [_one(sub, style, sub_dummies(sub)) for sub in design.subcells()]
+    return "".join(parts) + _one(design, style, dummies)
+
+
+def _one(design: Design, style: str, dummies) -> str:
     devices = list(design.devices.values())
     if style == "x":
         devices += merge_dummies(dummies)
     else:
         devices += list(dummies)
     return _env.get_template("cell.sp.j2").render(
-        cell=design.cell, pins=design.pins, devices=devices, style=style, source=design.source)
+        cell=design.cell, pins=design.pins, devices=devices, style=style, source=design.source,
+        instances=list(design.instances.values()))
 
 
 def merge_dummies(dummies) -> list[Dev]:
     """Dummies with the same model, size and nets as one device of ``units`` leaves.
 
-    A dummy has every terminal on one rail, so k identical dummies are one device with
+    A dummy has every terminal on one net, so k identical dummies are one device with
     k times the current; the simulator then evaluates one instance instead of k (a gm
     sweep runs twice as fast). The LVS netlist keeps one line per dummy leaf.
     """
     groups: dict = {}
+    passives = []
     for d in dummies:
+        if d.kind not in ("nmos", "pmos"):
+            passives.append(d)                    # passives keep their own lines
+            continue
         key = (d.kind, d.model, d.w, d.l, d.nf, d.d, d.g, d.s, d.b)
         if key in groups:
             groups[key] = replace(groups[key], units=groups[key].units + d.units)
         else:
             groups[key] = replace(d, name=f"DUM{len(groups)}")
-    return list(groups.values())
+    return list(groups.values()) + passives

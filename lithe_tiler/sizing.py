@@ -508,6 +508,34 @@ def _split_fingers(fingers: int, max_units: int = 16) -> tuple:
     return 1, fingers
 
 
+def split_for_centroid(devices: dict, members: list, w_min: float = 0.3) -> list:
+    """Make a matched group tileable common-centroid: when two or more of its ``members``
+    have an odd unit count, each of those is cut into twice the units (half the fingers
+    per leaf, or half the finger width, um, when it has one finger; total width, length
+    and current unchanged). Edits ``devices`` (name -> dict) in place; returns the names cut.
+    A group of one device, or with at most one odd count, is left alone; passives (whose
+    segments or plates the sizing counts itself) are not cut, nor a one-finger leaf whose
+    half would be narrower than ``w_min`` (the tiler then refuses the group: the design
+    file the sizing writes is tiled by the tests)."""
+    odd = [n for n in members if devices[n]["units"] % 2]
+    if len(members) < 2 or len(odd) < 2:
+        return []
+    if any(devices[n]["kind"] not in ("nmos", "pmos") for n in odd):
+        return []
+    cut = []
+    for n in odd:
+        d = devices[n]
+        if d["nf"] % 2 == 0:
+            d["nf"] //= 2
+        elif round(d["w"] / 2, 3) >= w_min:
+            d["w"] = round(d["w"] / 2, 3)
+        else:
+            continue                  # a finger too narrow to halve: left whole
+        d["units"] *= 2
+        cut.append(n)
+    return cut
+
+
 def _leaf_w(w_total: float, w_max: float = 10.0, w_min: float = 0.5) -> tuple:
     """(w per finger, fingers) for a total width (um): fingers of at most w_max."""
     n = max(1, math.ceil(w_total / w_max - 1e-9))
@@ -1112,10 +1140,15 @@ class Sizer:
             "ncmamp": ["MCN1", "MCN2", "MCN3"],
             "pcmamp": ["MCP1", "MCP2", "MCP3"],
             "nfollow": ["MFN1", "MFN2", "MFN3"],
-            "pfollow": ["MFP1", "MFP2", "MFP3"],
             "rcomp": ["RC1", "RC2"],
             "ccomp": ["CC1", "CC2"],
         })
+        # the P followers (body at their source) each sit in a well of their own: no group
+        for g, members in groups.items():
+            if g in self.ist.get("groups", {}):
+                continue
+            for n in split_for_centroid(D, members):
+                reasons[n] += "; two leaves per finger group, so that its group tiles common-centroid"
         operating = {"ibias": self.ibias, "vdd": NOMINAL["vdd"], "vocm": vocm,
                      "vocm_rule": "VDD/2", "fold_n": v_fold_n, "fold_p": v_fold_p,
                      "vb5": vb5_t}
@@ -1380,9 +1413,13 @@ _KEYS = {"nmos": ("kind", "d", "g", "s", "b", "w", "l", "nf", "units"),
          "res": ("kind", "p", "n", "b", "w", "l", "units"),
          "cap": ("kind", "p", "n", "w", "l", "units")}
 
+#: the signed-off input stage: one instance (``IN``) of the cell ``input_stage``, its pins on
+#: the FDA's nets of the same names (vb5 is made on chip by MB5)
+INPUT_STAGE = ("input_stage", "IN", ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "MB8", "M8"))
+
 _SECTIONS = (
     ("input stage (designs/input_stage.yaml, unchanged; vb5 now made on chip by MB5)",
-     ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "MB8", "M8")),
+     INPUT_STAGE[2]),
     ("folded cascode: fold sources and cascodes", ("M9", "M10", "M11", "M12", "M13", "M14",
                                                    "M15", "M16")),
     ("class-A output stage per side", ("M17", "M18", "M19", "M20")),
@@ -1405,6 +1442,8 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
     """``designs/fda.yaml`` as text: header, pins, devices (one leaf line each, with its
     reason), groups, operating point, rationale and the predicted figures."""
     plan = sz.plan
+    cell, inst, ist_devs = INPUT_STAGE
+    ist = _input_stage_raw()
     names = [n for _, ns in _SECTIONS for n in ns]
     if sorted(names) != sorted(plan.devices):
         raise SizingError(f"device sections and plan differ: "
@@ -1420,10 +1459,16 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
         f"cell: {CELL}",
         f"pins: [{', '.join(PINS)}]",
         "supply: {pos: vdd, neg: vss}",
+        "# sub-cells of ours: each pin of the sub-cell on a net of this cell",
+        "instances:",
+        f"  # {_SECTIONS[0][0]}",
+        f"  {inst}: {{cell: {cell}, pins: {{{', '.join(f'{q}: {q}' for q in ist['pins'])}}}}}",
         "devices:",
     ]
     width = max(len(n) for n in names) + 1
     for title, ns in _SECTIONS:
+        if ns == ist_devs:
+            continue
         lines.append(f"  # ---- {title}")
         last = None
         for n in ns:
@@ -1436,7 +1481,8 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
     lines.append("# matched groups, each tiled as one common-centroid array")
     lines.append("groups:")
     for g, m in plan.groups.items():
-        lines.append(f"  {g}: [{', '.join(m)}]")
+        if g not in ist.get("groups", {}):
+            lines.append(f"  {g}: [{', '.join(m)}]")
     lines.append("operating:")
     op = plan.operating
     lines.append(f"  ibias: {op['ibias']:g}      # A, sunk from pin ibias by the bench")
@@ -1603,9 +1649,16 @@ class OpBench:
         """Sum over the devices with a channel terminal on vdd of units x |ids| (A):
         every current the cell draws from vdd (gates draw none)."""
         tot = 0.0
-        for name, d in design.devices.items():
-            if d.kind in ("nmos", "pmos") and "vdd" in (d.d, d.s):
-                tot += d.units * abs(self.devices[name]["ids"])
+        for path, d in design.flat_devices():
+            if d.kind not in ("nmos", "pmos"):
+                continue
+            if path:                     # a sub-cell's pins carry the FDA net of their name
+                inst = design.instances[path[0]]
+                nets = [inst.conn.get(n, "") for n in (d.d, d.s)]
+            else:
+                nets = [d.d, d.s]
+            if "vdd" in nets:
+                tot += d.units * abs(self.devices[d.name]["ids"])
         return tot
 
 
@@ -1642,14 +1695,17 @@ def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
     lib, section = sim.model_lib(kit, p["mos"])
     rc, cc = kit.res_corners[res], kit.cap_corners[cap]
     vdd = float(p["vdd"])
-    mos = [d for d in design.devices.values() if d.kind in ("nmos", "pmos")]
+    mos = [(path, d) for path, d in design.flat_devices() if d.kind in ("nmos", "pmos")]
     deck = sim.render_bench(
         "fda_op", netlist=sim.CELL_FILE, cell=name, ports=ports, lib=lib, section=section,
         res_lib=str(kit.models_dir / rc.lib), res_section=rc.section,
         cap_lib=str(kit.models_dir / cc.lib), cap_section=cc.section, vdd=vdd,
         temp=float(p["temp"]), ibias=float(design.operating["ibias"]), vocm=vdd / 2,
         vin=vdd / 2, cl=LOAD_F, nodeset=nodeset or {}, nodes=list(OP_NODES),
-        devices=[{"name": d.name, "inner": kit.mos_inner_instance(d.kind)} for d in mos])
+        where={n: "".join(f"x{x.lower()}." for x in design.net_path(n))
+               for n in set(OP_NODES) | set(nodeset or {}) if n not in ports},
+        devices=[{"name": d.name, "path": "".join(f"x{x.lower()}." for x in path),
+                  "inner": kit.mos_inner_instance(d.kind)} for path, d in mos])
     run = sim.run_one(kit, sim.Run("fda_op", run_dir / "run", deck,
                                    outputs=("fda_op.dat", "fda_op_dev.dat"), netlist=net))
     vals = [float(x) for x in (run.run_dir / "fda_op.dat").read_text().split()]
@@ -1665,7 +1721,7 @@ def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
             raise sim.SimError(f"fda_op_dev.dat: bad line {line!r}")
         devs[t[0]] = dict(zip(("ids", "vds", "vgs", "vdss", "vth", "gm", "gds"),
                               (float(x) for x in t[1:])))
-    missing = [d.name for d in mos if d.name not in devs]
+    missing = [d.name for _, d in mos if d.name not in devs]
     if missing:
         raise sim.SimError(f"fda_op_dev.dat lacks {missing}")
     return OpBench(i_vdd=vals[0], nodes=dict(zip(OP_NODES, vals[1:])),
@@ -1692,20 +1748,28 @@ def check_op(op: OpBench, predicted_i_vdd: float, tol: float = OP_SUPPLY_TOL,
 
 # ------------------------------------------------------------------ design-file gate
 def check_input_stage(design) -> list[str]:
-    """Failures where a device of the signed-off input stage differs, in the FDA design,
-    from ``designs/input_stage.yaml`` (size, count or nets): the FDA reuses it unchanged."""
-    raw = _input_stage_raw()["devices"]
-    bad = []
-    for name, d in raw.items():
-        if name not in design.devices:
+    """Failures where the FDA does not hold the signed-off input stage unchanged: one
+    instance ``IN`` of the cell ``input_stage`` with each pin on the FDA net of its name,
+    whose devices (size, count, nets) are those of ``designs/input_stage.yaml``."""
+    cell, inst, _ = INPUT_STAGE
+    raw = _input_stage_raw()
+    i = design.instances.get(inst)
+    if i is None or i.cell != cell:
+        return [f"no instance {inst} of {cell}"]
+    bad = [f"{inst}: pin {q} on net {n}" for q, n in i.conn.items() if q != n]
+    sub = i.design
+    for name, d in raw["devices"].items():
+        if name not in sub.devices:
             bad.append(f"{name}: missing")
             continue
-        e = design.devices[name]
+        e = sub.devices[name]
         want = (d["kind"], float(d["w"]), float(d["l"]), int(d.get("nf", 1)), int(d["units"]),
                 d["d"], d["g"], d["s"], d["b"])
         have = (e.kind, e.w, e.l, e.nf, e.units, e.d, e.g, e.s, e.b)
         if want != have:
             bad.append(f"{name}: {have} differs from the input stage's {want}")
+    extra = [n for n in sub.devices if n not in raw["devices"]]
+    bad += [f"{n}: not in the input stage" for n in extra]
     return bad
 
 

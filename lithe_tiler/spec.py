@@ -64,6 +64,20 @@ class Row:
         return min(range(len(values)), key=key)
 
 
+#: the views a row can be held in: the schematic netlist, the LVS-extracted devices, the
+#: parasitic netlist, and the layout itself (area)
+VIEWS = ("schematic", "lvs", "extracted", "layout")
+
+
+@dataclass(frozen=True)
+class Block:
+    """A cell the sign-off knows: the rows it is held to and the views it has so far
+    (a row's other views stand as not yet built)."""
+    name: str
+    rows: tuple
+    views: tuple
+
+
 @dataclass
 class Spec:
     rows: dict
@@ -72,6 +86,15 @@ class Spec:
     released: list
     path: Path
     frozen_at: str | None = None     # the milestone at which the table was confirmed and fixed
+    blocks: dict = field(default_factory=dict)      # name -> Block
+    default_block: str | None = None
+
+    def block(self, name: str) -> Block:
+        """The block called ``name``; SpecError naming the known ones otherwise."""
+        if name not in self.blocks:
+            raise SpecError(f"no block {name!r} in {self.path.name} (blocks: "
+                            f"{', '.join(self.blocks)})")
+        return self.blocks[name]
 
     def points(self, corner_set: str) -> list[dict]:
         """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc], and
@@ -88,9 +111,12 @@ class Spec:
 
     def view_points(self, row: Row, view: str) -> list[dict]:
         """Points a row must be measured at in one view: the layout views (``lvs``, the
-        LVS-extracted devices; ``extracted``, with parasitics) use ``postlayout``."""
+        LVS-extracted devices; ``extracted``, with parasitics) use ``postlayout``; the
+        ``layout`` view (area) has one point and no corner."""
         if view in ("lvs", "extracted"):
             return self.points("postlayout")
+        if view == "layout":
+            return [{}]
         return self.points(row.corners)
 
 
@@ -155,15 +181,33 @@ def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
                             f"binding row has no decision")
         if r["corners"] != "none" and r["corners"] not in raw.get("corner_sets", {}):
             raise SpecError(f"row {rid}: unknown corner set {r['corners']!r}")
+        views = r.get("views", ["schematic"])
+        bad = [v for v in views if v not in VIEWS]
+        if bad or not views:
+            raise SpecError(f"row {rid}: views {views} (known: {', '.join(VIEWS)})")
         rows[rid] = Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
                         limit=None if limit is None else float(limit),
                         brief=None if r["brief"] is None else float(r["brief"]),
                         bench=r["bench"], corners=r["corners"],
                         views=tuple(r.get("views", ["schematic"])), binding=bool(r["binding"]),
                         revision=r["revision"], paper=r.get("paper"), decision=dec)
+    blocks = {}
+    for name, b in (raw.get("blocks") or {}).items():
+        if not isinstance(b, dict) or set(b) != {"rows", "views"}:
+            raise SpecError(f"block {name}: it is {{rows: [...], views: [...]}}")
+        unknown = [x for x in b["rows"] if x not in rows]
+        if unknown:
+            raise SpecError(f"block {name}: no rows {unknown}")
+        bad = [v for v in b["views"] if v not in VIEWS]
+        if bad:
+            raise SpecError(f"block {name}: unknown views {bad} (known: {', '.join(VIEWS)})")
+        blocks[name] = Block(name=name, rows=tuple(b["rows"]), views=tuple(b["views"]))
+    default = raw.get("default_block")
+    if default is not None and default not in blocks:
+        raise SpecError(f"default_block {default!r} is not a block")
     return Spec(rows=rows, corner_sets=raw.get("corner_sets", {}), benches=raw.get("benches", {}),
                 released=list(raw.get("released") or []), path=path,
-                frozen_at=raw.get("frozen_at"))
+                frozen_at=raw.get("frozen_at"), blocks=blocks, default_block=default)
 
 
 @dataclass
@@ -185,6 +229,7 @@ class Verdict:
     n: int = 0
     missing: list = field(default_factory=list)
     failing: list = field(default_factory=list)
+    pending: tuple = ()                  # the row's views the block has not built yet
 
 
 def _key(p: dict) -> tuple:
@@ -200,41 +245,54 @@ def point_label(p: dict, view: str = "") -> str:
     return s + (f" ({view})" if view and view != "schematic" else "")
 
 
-def check(spec: Spec, measurements: list[Measurement]) -> list[Verdict]:
-    """Hold every row against its measurements; one Verdict per spec row, in file order."""
+def check(spec: Spec, measurements: list[Measurement], block: Block | None = None
+          ) -> list[Verdict]:
+    """Hold every row against its measurements; one Verdict per spec row, in file order
+    (with ``block``: one per row of the block, each held in the views the block has; its
+    other views stand in ``pending``)."""
     by_row: dict = {}
     for m in measurements:
         if m.row not in spec.rows:
             raise SpecError(f"measurement for unknown row {m.row!r}")
         by_row.setdefault(m.row, []).append(m)
     out = []
-    for rid, row in spec.rows.items():
-        ms = by_row.get(rid, [])
-        v = Verdict(row=row, status="unmet", n=len(ms))
+    ids = list(block.rows) if block is not None else list(spec.rows)
+    for rid in ids:
+        row = spec.rows[rid]
+        views = [x for x in row.views if block is None or x in block.views]
+        ms = [m for m in by_row.get(rid, []) if m.view in views]
+        v = Verdict(row=row, status="unmet", n=len(ms),
+                    pending=tuple(x for x in row.views if x not in views))
         if ms:
             vals = [m.value for m in ms]
             i = row.worst(vals)
             v.worst, v.worst_at = vals[i], point_label(ms[i].point, ms[i].view)
             v.margin = row.margin(vals[i])
             v.failing = [point_label(m.point, m.view) for m in ms if not row.passes(m.value)]
-            have = {(m.view, _key(m.point)) for m in ms}
-            for view in row.views:
-                for p in spec.view_points(row, view):
-                    if (view, _key(p)) not in have:
-                        v.missing.append(point_label(p, view))
+        have = {(m.view, _key(m.point)) for m in ms}
+        for view in views:
+            for p in spec.view_points(row, view):
+                if (view, _key(p)) not in have:
+                    v.missing.append(point_label(p, view))
+        if not views:
+            v.missing = []
         if not row.binding:
             v.status = "stretch"
         elif v.failing:
             v.status = "fail"
-        elif ms and not v.missing:
+        elif views and ms and not v.missing:
             v.status = "met"
+        elif not views:
+            v.status = "pending"
         out.append(v)
     return out
 
 
 def unmet(verdicts: list[Verdict]) -> list[Verdict]:
-    """The one list: binding rows not met (not measured everywhere, or failing)."""
-    return [v for v in verdicts if v.row.binding and v.status != "met"]
+    """The one list: binding rows not met in the views their block has (not measured
+    everywhere, or failing). A row whose every view is still to be built is not in it
+    (``pending``); :func:`format_unmet` prints those apart."""
+    return [v for v in verdicts if v.row.binding and v.status not in ("met", "pending")]
 
 
 def _fmt(x, unit=""):
@@ -260,20 +318,33 @@ def format_table(verdicts: list[Verdict]) -> str:
         status = v.status
         if v.status == "unmet":
             status = "UNMET (not measured)" if not v.n else f"UNMET ({len(v.missing)} points missing)"
+        elif v.status == "stretch" and not v.n:
+            status = "stretch, not measured"
+        elif v.status == "pending":
+            status = "view not built"
+        if v.pending and v.status != "pending":
+            status += f"; {'/'.join(v.pending)} not built"
         lines.append(f"{r.id:16} {'binding' if r.binding else 'stretch':8} {_fmt(v.worst):>12} "
                      f"{v.worst_at[:28]:28} {lim:>14} {brief:>10} {_fmt(v.margin):>10}  {status}")
     return "\n".join(lines)
 
 
-def format_unmet(verdicts: list[Verdict]) -> str:
-    """The UNMET block CI prints: one line per binding row not met."""
+def format_unmet(verdicts: list[Verdict], block: Block | None = None) -> str:
+    """The UNMET block CI prints: one line per binding row not met in the views the
+    block has; then one line per binding row with views still to be built."""
     um = unmet(verdicts)
-    lines = [f"UNMET binding rows: {len(um)}"]
+    at = f" ({block.name}, views {', '.join(block.views)})" if block is not None else ""
+    lines = [f"UNMET binding rows{at}: {len(um)}"]
     for v in um:
         why = "failing at " + ", ".join(v.failing[:3]) if v.failing else (
             "not measured" if not v.n else f"missing {len(v.missing)} points")
         lines.append(f"UNMET {v.row.id}: {why} (limit {v.row.limit:g} {v.row.unit}, "
                      f"brief {_fmt(v.row.brief)})")
+    for v in verdicts:
+        if v.row.binding and v.pending:
+            lines.append(f"NOT BUILT {v.row.id}: views {', '.join(v.pending)}"
+                         + (f" of {block.name}" if block is not None else "")
+                         + " are not built yet; the row is held in them once they are")
     return "\n".join(lines)
 
 

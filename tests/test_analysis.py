@@ -1,11 +1,13 @@
 """The hand analysis of the input stage (release 1) and its proof against ngspice.
 
 Unit checks of the EKV law and its fit on the committed unit-test tables
-(tests/cases/char_*_tt_27C_L1.pkl); the proof's limits just past each side on synthetic
-curves through :func:`lithe_tiler.analysis.prove` (the function the gate calls); and, on the
-session's sign-off run, the gate itself, what it ran against the spec's values, and the
-planted faults of the issue (document 1's square law, NMOS/PMOS data swapped), each failing
-through :func:`lithe_tiler.flow.analysis_gate`, the function the sign-off calls.
+(tests/cases/char_*_tt_27C_L1.pkl); the proof's limits (``benches.analysis``: gm_tol, a
+fraction; boundary_tol, V) just past and just inside each side on synthetic curves through
+:func:`lithe_tiler.flow.proof_gate` (the verdict the sign-off's gate takes); and, on the
+sign-off run of the input stage the tests share, the gate itself, what it ran against the
+spec's values, and the planted model faults (document 1's square law, NMOS/PMOS data
+swapped), each failing through :func:`lithe_tiler.flow.analysis_gate`, the function the
+sign-off calls.
 """
 import copy
 import csv
@@ -125,55 +127,80 @@ def _gate(spec, model, sim, **bench):
 def test_proof_passes_itself(spec):
     s = _curve()
     g = _gate(spec, [s], [s])
-    assert g.ok and g.data["worst"]["gm_n"]["value"] == 0
+    assert g.name == "analysis_proof" and g.ok is True, g.detail
+    assert g.data["worst"]["gm_n"]["value"] == 0
     assert g.data["worst"]["boundary_lo"]["value"] == 0 and len(g.data["ran"]["points"]) == 1
 
 
-def test_proof_tolerances_are_the_specs(spec):
-    assert spec.benches["analysis"]["gm_tol"] == 0.20
-    assert spec.benches["analysis"]["boundary_tol"] == 0.100
+def test_proof_limits_are_the_specs(spec):
+    """The gate runs with the spec's tolerances and prints them as its limits."""
+    want = spec.benches["analysis"]
+    s = _curve()
+    g = _gate(spec, [s], [s])
+    for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi"):
+        assert g.data["ran"][k] == pytest.approx(float(want[k])), k
+    assert f"(limit {100 * float(want['gm_tol']):.0f} %)" in g.detail
+    assert f"(limit {1e3 * float(want['boundary_tol']):.0f} mV)" in g.detail
+
+
+#: (side, multiple of the spec's tolerance, verdict): just past and just inside, each side
+EACH_SIDE = [(+1, 1.05, False), (-1, 1.05, False), (+1, 0.95, True), (-1, 0.95, True)]
 
 
 @pytest.mark.parametrize("which", ["gm_n", "gm_p"])
-@pytest.mark.parametrize("factor,ok", [(1.21, False), (0.79, False), (1.19, True), (0.81, True)])
-def test_proof_pair_gm_limit_each_side(spec, which, factor, ok):
+@pytest.mark.parametrize("side,past,ok", EACH_SIDE)
+def test_proof_pair_gm_limit_each_side(spec, which, side, past, ok):
+    """One pair's gm off by 1.05 x the spec's gm_tol (above or below) fails; 0.95 x passes."""
+    tol = float(spec.benches["analysis"]["gm_tol"])
+    factor = 1 + side * tol * past
     s = _curve()
     g = _gate(spec, [_scaled(s, **{which: factor})], [s])
-    assert g.ok is ok
-    assert g.data["worst"][which]["value"] == pytest.approx(abs(factor - 1), rel=1e-6)
+    assert g.ok is ok, g.detail
+    assert g.data["worst"][which]["value"] == pytest.approx(tol * past, rel=1e-6)
+    assert f"{which} {100 * tol * past:.1f} %" in g.detail
 
 
-@pytest.mark.parametrize("extra,ok", [(0.21, False), (-0.21, False), (0.19, True), (-0.19, True)])
-def test_proof_gm_tot_limit_each_side(spec, extra, ok):
-    """gm_n wrong only where the N pair is under its 10 % (so only gm_tot sees it)."""
+@pytest.mark.parametrize("side,past,ok", EACH_SIDE)
+def test_proof_gm_tot_limit_each_side(spec, side, past, ok):
+    """gm_n wrong only where the N pair is under its pair_frac (so only gm_tot sees it),
+    by 1.05 x or 0.95 x the spec's gm_tol of gm_tot, above or below."""
+    an = spec.benches["analysis"]
+    tol = float(an["gm_tol"])
+    extra = side * tol * past
     s = _curve()
     m = types.SimpleNamespace(**vars(s))
     k = 20                                          # Vcm 0.5 V: N pair off
-    assert s.i_n[k] < 0.1 * s.i_n[-1]
+    assert s.i_n[k] < float(an["pair_frac"]) * s.i_n[-1]
     m.gm_n = np.array(s.gm_n)
     m.gm_n[k] += extra * (s.gm_n[k] + s.gm_p[k])
     g = _gate(spec, [m], [s])
-    assert g.ok is ok and g.data["worst"]["gm_tot"]["value"] == pytest.approx(abs(extra), rel=1e-6)
+    assert g.ok is ok, g.detail
+    assert g.data["worst"]["gm_tot"]["value"] == pytest.approx(abs(extra), rel=1e-6)
     assert g.data["worst"]["gm_n"]["value"] < 1e-9
+    assert f"gm_tot {100 * abs(extra):.1f} %" in g.detail
 
 
-@pytest.mark.parametrize("shift,ok", [(0.101, False), (-0.101, False), (0.099, True), (-0.099, True)])
-def test_proof_boundary_limit_each_side(spec, shift, ok):
-    """The analysis' N-pair current shifted in Vcm: boundaries move by the shift (gm held
-    aside with a wide gm tolerance)."""
+@pytest.mark.parametrize("side,past,ok", [(+1, 1.01, False), (-1, 1.01, False),
+                                          (+1, 0.99, True), (-1, 0.99, True)])
+def test_proof_boundary_limit_each_side(spec, side, past, ok):
+    """The analysis' N-pair current shifted in Vcm by 1.01 x or 0.99 x the spec's
+    boundary_tol (V), up or down: boundaries move by the shift (gm held aside with a wide
+    gm tolerance)."""
+    tol_b = float(spec.benches["analysis"]["boundary_tol"])
+    shift = side * tol_b * past
     s = _curve()
     g = _gate(spec, [_curve(centre=1.6 + shift)], [s], gm_tol=10.0)
     assert g.data["worst"]["boundary_lo"]["value"] == pytest.approx(abs(shift), abs=2e-3)
     assert g.data["worst"]["boundary_hi"]["value"] == pytest.approx(abs(shift), abs=2e-3)
-    assert g.ok is ok
+    assert g.ok is ok, g.detail
 
 
 def test_proof_fails_a_point_without_analysis_and_no_curves(spec):
     s, s2 = _curve(), _curve(mos="ss")
     g = _gate(spec, [s], [s, s2])
-    assert not g.ok and "no analysis at ['ss 3.3V 27C']" in g.detail
+    assert g.ok is False and "no analysis at ['ss 3.3V 27C']" in g.detail
     g = _gate(spec, [], [])
-    assert not g.ok and "no schematic gm curves" in g.detail
+    assert g.ok is False and "no schematic gm curves" in g.detail
 
 
 def test_regions_of_a_known_curve():
@@ -189,7 +216,7 @@ def test_analysis_gate_passes_and_ran_the_spec(spec, signoff_run):
     g = {g.name: g for g in signoff_run.gates}
     assert "analysis_proof" in g, "the analysis proof did not run"
     gate = g["analysis_proof"]
-    assert gate.ok, gate.detail
+    assert gate.ok is True, gate.detail
     ran, want = gate.data["ran"], spec.benches["analysis"]
     assert ran["law"] == "ekv"
     for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi"):
@@ -225,14 +252,18 @@ def test_planted_model_faults_fail_the_gate(kit, spec, signoff_run, law):
     from lithe_tiler.design import load_design
     gate = flow.analysis_gate(kit, spec, signoff_run.info["curves"],
                               load_design(kit, "input_stage"), law=law)
-    assert not gate.ok, gate.detail
+    assert gate.name == f"analysis_proof_{law}" and gate.ok is False, gate.detail
+    assert gate.data["ran"]["law"] == law
     w = gate.data["worst"]
-    assert max(w["gm_n"]["value"], w["gm_p"]["value"], w["gm_tot"]["value"]) > 0.3
+    worst = max(w["gm_n"]["value"], w["gm_p"]["value"], w["gm_tot"]["value"])
+    assert worst > 0.3 > float(spec.benches["analysis"]["gm_tol"])
+    assert f"{100 * worst:.1f} %" in gate.detail
 
 
 def test_make_analysis_writes_the_csv(tmp_path, monkeypatch, signoff_run):
-    """`make analysis` (the CLI command): the CSV has the issue's columns, every PVT point
-    from 0 to VDD in 25 mV steps, and the proof passes."""
+    """`make analysis` (the CLI command): the CSV has the analysis' columns
+    (``A.CSV_COLUMNS``), every PVT point from 0 to VDD in 25 mV steps, and the proof
+    passes."""
     from lithe_tiler.__main__ import main
     rc = main(["analysis", "--workers", "2"])
     assert rc == 0

@@ -2,9 +2,14 @@
 
 Fewer points than the checker's 30 (which runs them all): the worst corner of the full run
 (fs, -40 C), typical, and hot. Numbers asserted: gm variation under the 15 % row with
-margin, exactly one pair conducting at each end, AC and DC gm agreeing within 5 %, the
-planted width-ratio-1 fault failing the row, and the bench running unchanged on a
-parasitic-style netlist. A missing kit fails with `nokit`.
+margin; exactly one pair conducting at each end, judged by the sign-off's gate
+:func:`lithe_tiler.flow.one_pair_gate` (off pair under ``benches.gm.one_pair_frac`` of its
+tail, a fraction), which fails just past that fraction at either end; AC and DC gm
+agreeing within ``benches.gm.dc_check_tol`` (fraction) at ``dc_check_points`` Vcm points,
+judged by :func:`lithe_tiler.flow.gm_acdc_gate`, which fails just past the tolerance on
+either side and with one point too few or too many; the planted width-ratio-1 fault
+failing the row; and the bench running unchanged on a parasitic-style netlist. A missing
+kit fails with `nokit`.
 """
 import re
 from pathlib import Path
@@ -12,6 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lithe_tiler import flow
 from lithe_tiler import gm as G
 from lithe_tiler import sim
 from lithe_tiler.design import load_design
@@ -31,7 +37,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def design(kit):
-    return load_design(kit)
+    return load_design(kit, "input_stage")
 
 
 @pytest.fixture(scope="module")
@@ -67,13 +73,40 @@ def test_variation_definition():
         G.variation([-1e-4, -1e-4])
 
 
-def test_one_pair_check_just_past_its_limit():
-    on = np.array([0.0, 5e-6, 10e-6])
-    assert G.one_pair(on * 1 + [0.099e-6, 0, 0], on[::-1])[0]          # 0.99 %: passes
-    ok, n_off, _ = G.one_pair(on + [0.101e-6, 0, 0], on[::-1])         # 1.01 %: fails
-    assert not ok and n_off == pytest.approx(0.0101)
-    ok, _, p_off = G.one_pair(on, on[::-1] + [0, 0, 0.101e-6])
-    assert not ok and p_off == pytest.approx(0.0101)
+def _sweep(n_off=0.0, p_off=0.0, corner="tt", vdd=3.3, temp=27.0, tail=10e-6):
+    """A synthetic gm sweep (GmResult; V, S, A) whose off pair carries ``n_off`` of the N
+    pair's tail at Vcm = 0 and ``p_off`` of the P pair's at Vcm = VDD (fractions)."""
+    vcm = G.vcm_grid(vdd, 0.025)
+    ramp = vcm / vdd
+    i_n, i_p = tail * ramp, tail * ramp[::-1]
+    i_n[0], i_p[-1] = n_off * tail, p_off * tail
+    gm = np.full(vcm.shape, 100e-6)
+    return G.GmResult(corner=corner, vdd=vdd, temp=temp, vcm=vcm, gm_tot=gm, gm_n=gm / 2,
+                      gm_p=gm / 2, i_n=i_n, i_p=i_p, variation=0.0, one_pair_ok=True)
+
+
+@pytest.mark.parametrize("end", ["n", "p"])
+@pytest.mark.parametrize("past,ok", [(1.01, False), (0.99, True)])
+def test_one_pair_gate_just_past_its_limit_at_each_end(spec, end, past, ok):
+    """The off pair at 1.01 x the spec's ``one_pair_frac`` of its tail (N pair at Vcm = 0,
+    or P pair at Vcm = VDD) fails the gate, naming the point; 0.99 x passes."""
+    frac = float(spec.benches["gm"]["one_pair_frac"])
+    bad = _sweep(**{f"{end}_off": frac * past}, corner="ss", vdd=3.0, temp=125.0)
+    g = flow.one_pair_gate(spec, [_sweep(), bad], "schematic")
+    assert g.name == "one_pair_schematic" and g.ok is ok, g.detail
+    assert f"limit {frac:.0%}" in g.detail
+    assert g.data["worst"] == pytest.approx(frac * past, rel=1e-6)
+    if not ok:
+        assert g.data["bad"] == ["ss 3.0V 125C"] and "broken at ss 3.0V 125C" in g.detail
+
+
+def test_one_pair_gate_fails_a_dead_pair_and_no_sweep(spec):
+    dead = _sweep()
+    dead.i_n = np.zeros_like(dead.i_n)                    # the N pair never conducts
+    g = flow.one_pair_gate(spec, [dead], "lvs")
+    assert g.name == "one_pair_lvs" and g.ok is False and "broken at tt 3.3V 27C" in g.detail
+    g = flow.one_pair_gate(spec, [], "extracted")
+    assert g.ok is False and "no sweep ran" in g.detail
 
 
 def test_unsettled_supply_current_is_refused():
@@ -101,7 +134,9 @@ def test_gm_variation_within_row_with_margin(results, typical):
     assert len(typical.vcm) == 133                    # 25 mV steps over 0..3.3 V
 
 
-def test_exactly_one_pair_conducts_at_each_end(results, typical):
+def test_exactly_one_pair_conducts_at_each_end(spec, results, typical):
+    g = flow.one_pair_gate(spec, list(results.values()) + [typical], "schematic")
+    assert g.ok is True and g.data["bad"] == [], g.detail
     for r in list(results.values()) + [typical]:
         assert r.one_pair_ok, r.label
         assert abs(r.i_n[0]) < 0.01 * r.i_n[-1], r.label       # Vcm = 0: N pair off
@@ -135,7 +170,7 @@ def test_config_records_what_ran(typical, design):
         (op["ibias"], op["vb5"], op["fold_n"], op["fold_p"])
     assert c["drain_n"] == pytest.approx(3.3 - op["fold_n"])
     assert 0.3 <= op["fold_n"] <= 0.5 and 0.3 <= op["fold_p"] <= 0.5
-    deck = (Path(c["run_dir"]) / "gm_tt.sp").read_text()
+    deck = (Path(c["run_dir"]) / f"gm_tt{sim.DECK_SUFFIX}").read_text()    # the rendered bench
     assert re.search(r"^\.lib \S*cornerMOShv\.lib mos_tt$", deck, re.M)
     assert re.search(r"^Iibias ibias vss DC " + re.escape(f"{op['ibias']:.10g}"), deck, re.M)
 
@@ -148,10 +183,11 @@ def crosscheck(kit, cell, typical):
     return G.dc_crosscheck(kit, cell, "tt", 3.3, 27, vcms, BUILD / "xcheck")
 
 
-def test_ac_and_dc_gm_agree_within_5_percent(crosscheck, typical):
-    ok, worst = G.ac_dc_agree(crosscheck)
-    assert ok and worst < 0.05, crosscheck
-    assert len(crosscheck) == 5
+def test_ac_and_dc_gm_agree_within_the_specs_tolerance(spec, crosscheck, typical):
+    g = flow.gm_acdc_gate(spec, crosscheck)
+    assert g.name == "gm_ac_vs_dc" and g.ok is True, g.detail
+    assert g.data["worst"] < float(spec.benches["gm"]["dc_check_tol"])
+    assert len(crosscheck) == int(spec.benches["gm"]["dc_check_points"])
     # the AC points of the cross-check are the sweep's own figures where they coincide
     for vcm, gm_ac, _ in crosscheck:
         i = int(np.argmin(np.abs(typical.vcm - vcm)))
@@ -159,13 +195,49 @@ def test_ac_and_dc_gm_agree_within_5_percent(crosscheck, typical):
             assert gm_ac == pytest.approx(typical.gm_tot[i], rel=1e-6)
 
 
-def test_halved_or_flipped_gm_fails_the_comparison(crosscheck):
+def test_halved_or_flipped_gm_fails_the_gate(spec, crosscheck):
+    tol = float(spec.benches["gm"]["dc_check_tol"])
     halved = [(v, a * 0.5, d) for v, a, d in crosscheck]
     flipped = [(v, -a, d) for v, a, d in crosscheck]
+    flipped_dc = [(v, a, -d) for v, a, d in crosscheck]
     doubled_dc = [(v, a, 2 * d) for v, a, d in crosscheck]
-    just_past = [(v, a * 1.051, d) for v, a, d in crosscheck]
-    for rows in (halved, flipped, doubled_dc, just_past):
-        assert not G.ac_dc_agree(rows)[0]
+    just_past = [(v, d * (1 + 1.01 * tol), d) for v, a, d in crosscheck]
+    for rows in (halved, flipped, flipped_dc, doubled_dc, just_past):
+        g = flow.gm_acdc_gate(spec, rows)
+        assert g.ok is False, g.detail
+        assert g.data["worst"] > tol
+        assert f"(limit {100 * tol:.0f} %)" in g.detail
+
+
+def _acdc_rows(n, f=1.0, at=2):
+    """``n`` rows (vcm V, gm_ac S, gm_dc S) over 0.05..3.25 V; AC = DC except at row
+    ``at``, where AC is ``f`` x DC."""
+    vcms = np.linspace(0.05, 3.25, n)
+    dc = 100e-6 * (1 + 0.05 * np.cos(vcms))
+    return [(float(v), float(d * (f if k == at else 1.0)), float(d))
+            for k, (v, d) in enumerate(zip(vcms, dc))]
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("past,ok", [(1.01, False), (0.99, True)])
+def test_acdc_gate_just_past_its_tolerance_each_side(spec, side, past, ok):
+    """AC gm_tot 1.01 x the spec's ``dc_check_tol`` above or below DC at one point fails
+    the gate; 0.99 x passes."""
+    n = int(spec.benches["gm"]["dc_check_points"])
+    tol = float(spec.benches["gm"]["dc_check_tol"])
+    g = flow.gm_acdc_gate(spec, _acdc_rows(n, 1 + side * tol * past))
+    assert g.ok is ok, g.detail
+    assert g.data["worst"] == pytest.approx(tol * past, rel=1e-9)
+    assert f"worst {100 * tol * past:.2f} %" in g.detail
+
+
+@pytest.mark.parametrize("extra", [-1, +1])
+def test_acdc_gate_fails_one_point_too_few_or_too_many(spec, extra):
+    n = int(spec.benches["gm"]["dc_check_points"])
+    assert flow.gm_acdc_gate(spec, _acdc_rows(n)).ok is True
+    g = flow.gm_acdc_gate(spec, _acdc_rows(n + extra))
+    assert g.ok is False and f"at {n + extra} Vcm points" in g.detail
+    assert f"{n} points planned" in g.detail
 
 
 # ---------------------------------------------------------------- planted fault
@@ -184,6 +256,10 @@ def test_width_ratio_one_fails_the_gm_row(kit, design):
                       {"mos": r.corner, "vdd": r.vdd, "temp": r.temp}) for r in res]
     v = {x.row.id: x for x in check(spec, ms)}["gm_variation"]
     assert v.status == "fail" and len(v.failing) == len(res)
+    # and the sign-off's list of failures (what `check` and its exit status use) holds it
+    run = flow.SignoffRun(cell="input_stage", measurements=ms)
+    assert [f for f in flow.failures(spec, run) if f.startswith("row ")] == \
+        [f"row gm_variation fails at {', '.join(v.failing[:3])}"]
 
 
 # ---------------------------------------------------------------- parasitic netlist

@@ -1,20 +1,25 @@
 """The Magic cell generator on the real kit: it writes the Tcl, the .mag views, the GDS and
 the LVS netlist; the GDS holds every leaf where the tiler put it (common centroid measured
-from the GDS itself); the layout check finds every guard ring, and fails when one is left
-out; every Activ lies within the kit's latch-up distance of a body tie (taps inserted
-mirror-symmetrically where the ring is too far), and a plan with those taps removed fails
-that check. A missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
+from the GDS itself); the layout gate (:func:`lithe_tiler.flow.layout_check_gate`, the
+function the sign-off calls) finds every guard ring and every dummy, and fails when a ring
+or one dummy is left out; the dummy-bias gate (:func:`lithe_tiler.flow.dummy_gate`) passes
+the drawn placement and fails one dummy terminal moved off its well; every Activ lies
+within the kit's latch-up distance (um) of a body tie (taps inserted mirror-symmetrically
+where the ring is too far), and a plan with those taps removed fails that check. A
+missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
 import copy
 from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.layout import magic as M
 from lithe_tiler.layout.tiler import place_design
 from lithe_tiler.netlist import render_cell
-from lithe_tiler.signoff.layout_check import check_layout, expected_groups, rings
+from lithe_tiler.signoff.layout_check import expected_groups, rings
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "layout"
@@ -24,7 +29,7 @@ LATCHUP = ROOT / "tests" / "cases" / "latchup_wide.yaml"
 
 @pytest.fixture(scope="module")
 def design(kit):
-    return load_design(kit)
+    return load_design(kit, "input_stage")
 
 
 @pytest.fixture(scope="module")
@@ -113,8 +118,11 @@ def test_every_leaf_is_placed_and_centred_in_the_gds(clean, design):
             assert abs(mx - cx) <= 5 and abs(my - cy) <= 5, (g, dev, mx - cx, my - cy)
 
 
-def test_layout_check_finds_every_ring(kit, clean, design):
-    assert check_layout(kit, clean.gds_path, design) == []
+def test_layout_gate_passes_and_finds_every_ring(kit, clean, design):
+    g = flow.layout_check_gate(kit, clean.gds_path, design)
+    assert g.name == "layout_check" and g.ok is True, g.detail
+    assert g.detail == "guard rings present and closed, every dummy drawn"
+    assert g.data["problems"] == []
     found = rings(kit, clean.gds_path)
     want = expected_groups(design)
     assert sorted(n for _, n in found["nmos"]) == sorted(n for k, n in want.values() if k == "nmos")
@@ -126,25 +134,55 @@ def test_layout_check_finds_every_ring(kit, clean, design):
         n for _, n in want.values())
 
 
-def test_layout_check_fails_without_a_ring(kit, no_ring, design):
+def test_layout_gate_fails_without_a_ring(kit, no_ring, design):
     gone = no_ring.fault_notes[-1].split()[-3]          # "... guard ring of <group> left out"
     assert gone in design.groups
-    problems = check_layout(kit, no_ring.gds_path, design)
+    g = flow.layout_check_gate(kit, no_ring.gds_path, design)
+    assert g.ok is False
+    problems = g.data["problems"]
     assert len(problems) == 2
     assert problems[0].startswith(f"group {gone} ")
     assert "outside every closed" in problems[1]
+    assert f"group {gone} " in g.detail and "outside every closed" in g.detail, g.detail
 
 
-def test_layout_check_fails_when_a_dummy_is_missing(kit, design):
-    """The LVS deck drops tied-off dummies from the layout, so the layout check is what
-    counts them: one dummy left out fails it (and only it)."""
+def test_layout_gate_fails_when_a_dummy_is_missing(kit, design):
+    """The LVS deck drops tied-off dummies from the layout, so the layout gate is what
+    counts them: one dummy left out fails it (and only it), naming the group and one
+    gate fewer than it should hold."""
     v = M.generate_layout(kit, design, OUT / "no_dummy", fault="no_dummy")
     group = v.fault_notes[-1].split(" of ")[1].split()[0]
     kind, want = expected_groups(design)[group]
-    problems = check_layout(kit, v.gds_path, design)
+    g = flow.layout_check_gate(kit, v.gds_path, design)
+    assert g.ok is False
+    problems = g.data["problems"]
     assert len(problems) == 1
     assert problems[0].startswith(f"group {group} ({kind.upper()}, {want} gates)")
     assert f"{want - 1}" in problems[0].split("rings hold")[1]
+    assert problems[0] in g.detail
+
+
+def test_dummy_gate_passes_the_drawn_placement_and_fails_one_terminal_off_its_well(clean,
+                                                                                  design):
+    """The dummies the generator drew (its placement) are biased from their own wells;
+    one dummy's gate moved to another net (one terminal, the smallest fault) fails the
+    gate, naming that dummy and terminal."""
+    pl = clean.placement
+    g = flow.dummy_gate({design.cell: pl})
+    assert g.name == "dummy_bias" and g.ok is True, g.detail
+    assert g.detail.startswith(f"{len(pl.dummies)} dummies") and g.data["problems"] == []
+    grp, ap = next((k, a) for k, a in pl.arrays.items() if a.kind in ("nmos", "pmos") and a.dummies)
+    d0 = ap.dummies[0]
+    other = next(n for n in design.pins if n != ap.body)
+    moved = copy.copy(pl)
+    moved.arrays = dict(pl.arrays, **{grp: replace(ap, dummies=(replace(d0, g=other),)
+                                                   + tuple(ap.dummies[1:]))})
+    g = flow.dummy_gate({design.cell: moved})
+    assert g.ok is False
+    assert g.data["problems"] == [f"{design.cell}: dummy {d0.name} ({d0.kind}, group {grp}): "
+                                  f"g={other} not on its "
+                                  f"{'well' if ap.kind == 'pmos' else 'substrate'} net {ap.body}"]
+    assert g.data["problems"][0] in g.detail
 
 
 def _device_centroids(ap):

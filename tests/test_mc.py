@@ -1,21 +1,27 @@
 """Mismatch Monte Carlo of the input stage: 40 fixed-seed runs at 3.0 V, tt, 27 C.
 
 Same seed gives the same bytes (whatever the worker count), another seed other numbers;
-every run stays under the gm row; the offset is a plausible mismatch offset. A missing
-kit fails with `nokit`.
+every run stays under the gm row; the offset is a plausible mismatch offset (V). The
+yield verdict is :func:`lithe_tiler.flow.mc_gate`, the function the sign-off calls: with
+the spec's run count (``benches.mc.n_ci``) it passes at exactly ``benches.mc.yield_min``
+and fails one run under it; a run exactly at the gm row's limit (%) counts as inside, one
+just past it (or NaN) as outside. A missing kit fails with `nokit`.
 """
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from lithe_tiler import flow
 from lithe_tiler import gm as G
 from lithe_tiler import mc as MC
 from lithe_tiler.design import load_design
 from lithe_tiler.kit import load_kit
+from lithe_tiler.spec import load_spec
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "mc"
-ROW_LIMIT = 0.15
+ROW_LIMIT = load_spec().rows["gm_variation"].limit / 100     # the spec's row, as a fraction
 N = 40
 SEED = 1
 
@@ -27,7 +33,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def cell(kit):
-    return G.write_cell(load_design(kit), BUILD / "cell.sp")
+    return G.write_cell(load_design(kit, "input_stage"), BUILD / "cell.sp")
 
 
 @pytest.fixture(scope="module")
@@ -36,9 +42,12 @@ def forty(kit, cell):
                      run_dir=BUILD / "seed1", workers=2)
 
 
-def test_forty_runs_under_the_gm_row(forty):
+def test_forty_runs_under_the_gm_row(spec, forty):
     assert forty.n == N and forty.variation.shape == (N,) and forty.offset.shape == (N,)
-    assert MC.yield_of(forty.variation, ROW_LIMIT) == 1.0
+    g = flow.mc_gate(spec, [100.0 * v for v in forty.variation],
+                     [1e3 * float(v) for v in forty.offset])
+    assert g.name == "mc_yield_gm_variation" and g.ok is True, g.detail
+    assert g.data["yield"] == 1.0 and g.data["n"] == N and f"yield {N}/{N}" in g.detail
     assert float(np.max(forty.variation)) <= 0.08
     assert forty.gm_tot.shape == (N, len(forty.vcm)) and forty.vcm[-1] == 3.0
     assert np.all(forty.gm_tot > 0)
@@ -81,9 +90,43 @@ def test_mc_gm_matches_the_ac_sweep_in_the_mean(forty, kit, cell):
     assert np.allclose(np.mean(forty.gm_tot, axis=0), r.gm_tot, rtol=0.02)
 
 
-def test_yield_counts_the_limit_itself():
-    assert MC.yield_of([0.149, 0.15, 0.151], 0.15) == pytest.approx(2 / 3)
-    assert MC.yield_of([0.1, float("nan")], 0.15) == 0.5
+def _runs(spec, n_inside, n, outside):
+    """``n`` gm variations (%): ``n_inside`` at half the row's limit, the rest ``outside``."""
+    lim = spec.rows["gm_variation"].limit
+    return [0.5 * lim] * n_inside + [outside] * (n - n_inside)
+
+
+def _need(spec, n):
+    """The fewest runs of ``n`` inside the row that meet ``benches.mc.yield_min``."""
+    return math.ceil(float(spec.benches["mc"]["yield_min"]) * n - 1e-9)
+
+
+@pytest.mark.parametrize("short,ok", [(1, False), (0, True), (-1, True)])
+def test_mc_gate_just_under_its_yield(spec, short, ok):
+    """With the spec's run count, one run fewer inside the row than ``yield_min`` needs
+    fails the gate; exactly enough, or one more, passes."""
+    n = int(spec.benches["mc"]["n_ci"])
+    k = _need(spec, n) - short
+    lim = spec.rows["gm_variation"].limit
+    g = flow.mc_gate(spec, _runs(spec, k, n, 1.01 * lim), [0.0] * n)
+    assert g.ok is ok, g.detail
+    assert g.data["yield"] == pytest.approx(k / n) and g.data["n"] == n
+    assert f"yield {k}/{n} = {100 * k / n:.1f} %" in g.detail
+    assert f"(min {100 * float(spec.benches['mc']['yield_min']):.0f} %)" in g.detail
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (0.999, True), (1.001, False),
+                                       (float("nan"), False)])
+def test_mc_gate_counts_a_run_at_the_row_limit_as_inside(spec, factor, ok):
+    """One run more outside the row than ``yield_min`` allows: at the row's limit (or
+    just under) those runs count as inside and the gate passes; just past it, or NaN,
+    they count as outside and it fails."""
+    n = int(spec.benches["mc"]["n_ci"])
+    lim = spec.rows["gm_variation"].limit
+    k = _need(spec, n) - 1
+    g = flow.mc_gate(spec, _runs(spec, k, n, factor * lim), [0.0] * n)
+    assert g.ok is ok, g.detail
+    assert g.data["yield"] == pytest.approx(1.0 if ok else k / n)
 
 
 def test_sample_seeds_are_fixed_and_distinct():

@@ -1,11 +1,14 @@
-"""Parasitic extraction (lithe_tiler/signoff/pex.py).
+"""Parasitic extraction (lithe_tiler/signoff/pex.py) and its gate.
 
 A small cell drawn here (tests/cases/pex_tiny.py) and the input stage's own layout are
 extracted by Magic; the extracted netlist must keep every device at its drawn size, give
-every signal net capacitance and resistors, carry the design's pins in the design's order
-and ``pre_layout=0`` on every device, and run in ngspice like the schematic. Planted
-cases just past each limit (a width one grid step off, a net without capacitance, a
-device lost, a pin unlabelled, a short in the layout) must be rejected.
+every signal net capacitance (F) and resistors, carry the design's pins in the design's
+order and ``pre_layout=0`` on every device, and run in ngspice like the schematic. The
+verdict is :func:`lithe_tiler.flow.pex_gate`, the function the sign-off calls: planted
+cases just past each limit (a width one grid step, 0.005 um, off while half a step
+passes; a length one step off; a net without capacitance; a negative capacitor; a device
+lost; ``pre_layout=1``; pins out of order; a dummy missing; a leaf drawn wider, a drain
+opened) fail it; a pin unlabelled or a short in the layout stops the extraction.
 """
 import importlib.util
 import re
@@ -15,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.netlist import render_cell
 from lithe_tiler.signoff import pex as P
@@ -56,8 +60,19 @@ def _rewrite(res, tmp_path, fn):
     return out
 
 
+def _fails(gate, *want):
+    """The pex gate failed, and each of ``want`` is one of its problems and in its detail."""
+    assert gate.name == "pex" and gate.ok is False, gate.detail
+    for w in want:
+        assert any(w in p for p in gate.data["problems"]), (w, gate.data["problems"])
+        assert w in gate.detail, (w, gate.detail)
+    return gate.data["problems"]
+
+
 def test_tiny_devices_kept_at_drawn_size(tiny, tiny_design):
-    assert P.check_pex(tiny, tiny_design) == []
+    g = flow.pex_gate(tiny, tiny_design)
+    assert g.name == "pex" and g.ok is True, g.detail
+    assert g.data["problems"] == [] and g.detail.startswith("extraction: 4 devices at drawn size")
     # one device per gate finger: MA 1 + MB 1 + MP 2
     assert len(tiny.devices) == 4 == sum(d.units * d.nf for d in tiny_design.devices.values())
     n = sorted((d.kind, d.w, d.l) for d in tiny.devices)
@@ -105,7 +120,7 @@ def test_tiny_substrate_cap_is_counted_once(tiny):
 def test_tiny_gds_gives_the_same_devices_and_caps(kit, tiny, tiny_design, tiny_layout, tmp_path):
     g = P.extract(kit, "pex_tiny", tiny_layout / "pex_tiny.gds", tmp_path, design=tiny_design)
     assert g.source == "gds" and tiny.source == "mag"
-    assert P.check_pex(g, tiny_design) == []
+    assert flow.pex_gate(g, tiny_design).ok is True
     assert sorted((d.kind, d.w, d.l, d.g) for d in g.devices) == \
         sorted((d.kind, d.w, d.l, d.g) for d in tiny.devices)
     assert g.total_cap == pytest.approx(tiny.total_cap, rel=0.02)
@@ -125,53 +140,58 @@ def test_tiny_extracted_netlist_runs_like_the_schematic(kit, tiny, tiny_design, 
 
 
 # ------------------------------------------------------------------ planted cases
-def test_width_one_grid_step_off_is_rejected(kit, tiny, tiny_design, tmp_path):
+def test_width_one_grid_step_off_fails_the_gate(kit, tiny, tiny_design, tmp_path):
+    """One finger's W one grid step (the kit's ``grid`` rule, um) over or under the drawn
+    2 um fails the gate; inside half a grid step (a rounding of the extractor, 0.4 grid
+    steps) passes, on either side."""
     grid = kit.rule("grid")
-    step = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", f"w={2 + grid:g}u l=1u", 1))
-    probs = P.check_pex(P.load_pex(kit, step), tiny_design, grid=grid)
-    assert len(probs) == 1 and "device W 2.005 um, drawn 2 um" in probs[0], probs
+    for w in (round(2 + grid, 6), round(2 - grid, 6)):
+        step = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", f"w={w:g}u l=1u", 1))
+        probs = _fails(flow.pex_gate(P.load_pex(kit, step), tiny_design),
+                       f"device W {w:g} um, drawn 2 um")
+        assert len(probs) == 1, probs
     # inside half a grid step (a rounding of the extractor) passes
-    ok = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", "w=2.002u l=1u", 1))
-    assert P.check_pex(P.load_pex(kit, ok), tiny_design, grid=grid) == []
+    for w in (round(2 + 0.4 * grid, 6), round(2 - 0.4 * grid, 6)):
+        ok = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", f"w={w:g}u l=1u", 1))
+        g = flow.pex_gate(P.load_pex(kit, ok), tiny_design)
+        assert g.ok is True, (w, g.detail)
 
 
-def test_length_one_grid_step_off_is_rejected(kit, tiny, tiny_design, tmp_path):
+def test_length_one_grid_step_off_fails_the_gate(kit, tiny, tiny_design, tmp_path):
     bad = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", "w=2u l=1.005u", 1))
-    probs = P.check_pex(P.load_pex(kit, bad), tiny_design)
-    assert any("missing in layout" in p for p in probs) and any("not in the schematic" in p
-                                                                 for p in probs), probs
+    _fails(flow.pex_gate(P.load_pex(kit, bad), tiny_design), "nmos L=1.005 ",
+           "missing in layout", "not in the schematic")
 
 
-def test_net_without_capacitance_is_rejected(kit, tiny, tiny_design, tmp_path):
+def test_net_without_capacitance_fails_the_gate(kit, tiny, tiny_design, tmp_path):
     def drop_ga_caps(t):
         return "\n".join(ln for ln in t.splitlines()
                          if not (ln.startswith("C") and re.search(r"\sga(\.\w+)?\s", ln + " ")))
     res = P.load_pex(kit, _rewrite(tiny, tmp_path, drop_ga_caps))
-    assert P.check_pex(res, tiny_design) == ["net ga: no parasitic capacitance"]
+    probs = _fails(flow.pex_gate(res, tiny_design), "net ga: no parasitic capacitance")
+    assert probs == ["net ga: no parasitic capacitance"]
 
 
-def test_negative_capacitor_is_rejected(kit, tiny, tiny_design, tmp_path):
+def test_negative_capacitor_fails_the_gate(kit, tiny, tiny_design, tmp_path):
     neg = _rewrite(tiny, tmp_path, lambda t: re.sub(r"^(C\S+ \S+ \S+ )(\S+)$", r"\1-\2", t,
                                                     count=1, flags=re.M))
-    probs = P.check_pex(P.load_pex(kit, neg), tiny_design)
-    assert len(probs) == 1 and probs[0].startswith("negative capacitor"), probs
+    probs = _fails(flow.pex_gate(P.load_pex(kit, neg), tiny_design), "negative capacitor")
+    assert len(probs) == 1, probs
 
 
-def test_lost_device_and_pre_layout_on_are_rejected(kit, tiny, tiny_design, tmp_path):
+def test_lost_device_and_pre_layout_on_fail_the_gate(kit, tiny, tiny_design, tmp_path):
     lost = _rewrite(tiny, tmp_path, lambda t: re.sub(r"^X\S+ db\.\S+ .*\n", "", t, flags=re.M))
-    probs = P.check_pex(P.load_pex(kit, lost), tiny_design)
-    assert "device count 3 != schematic 4" in probs
+    _fails(flow.pex_gate(P.load_pex(kit, lost), tiny_design), "device count 3 != schematic 4")
     on = _rewrite(tiny, tmp_path, lambda t: t.replace("pre_layout=0", "pre_layout=1", 1))
-    probs = P.check_pex(P.load_pex(kit, on), tiny_design)
-    assert len(probs) == 1 and "pre_layout=0 missing" in probs[0]
+    probs = _fails(flow.pex_gate(P.load_pex(kit, on), tiny_design), "pre_layout=0 missing")
+    assert len(probs) == 1, probs
 
 
-def test_wrong_pin_order_and_missing_dummy_are_rejected(kit, tiny, tiny_design):
+def test_wrong_pin_order_and_missing_dummy_fail_the_gate(kit, tiny, tiny_design):
     swapped = replace(tiny_design, pins=["vss", "vdd"] + tiny_design.pins[2:])
-    assert any("differ from design order" in p for p in P.check_pex(tiny, swapped))
+    _fails(flow.pex_gate(tiny, swapped), "differ from design order")
     dummy = replace(tiny_design.devices["MA"], name="dum_0", d="vss", g="vss", s="vss", dummy=True)
-    probs = P.check_pex(tiny, tiny_design, dummies=(dummy,))
-    assert "device count 4 != schematic 5" in probs
+    _fails(flow.pex_gate(tiny, tiny_design, dummies=(dummy,)), "device count 4 != schematic 5")
 
 
 def test_layout_short_stops_with_one_clear_message(kit, tiny_design, tmp_path):
@@ -234,7 +254,8 @@ def stage(kit, stage_design, stage_views, tmp_path_factory):
 
 def test_stage_devices_at_drawn_size_and_count(stage, stage_design, stage_views):
     dummies = stage_views.placement.dummies
-    assert P.check_pex(stage, stage_design, dummies) == []
+    g = flow.pex_gate(stage, stage_design, dummies)
+    assert g.ok is True and g.data["problems"] == [], g.detail
     fingers = sum(d.units * d.nf for d in list(stage_design.devices.values()) + list(dummies))
     sch_lines = [ln for ln in render_cell(stage_design, "x", dummies).splitlines()
                  if ln.startswith("X")]
@@ -292,13 +313,15 @@ def test_stage_planted_width_step_and_lost_caps_are_rejected(kit, stage, stage_d
                 if ln.startswith("X") and " inp." in ln and f"w={m1.w:g}u" in ln)
     wide = line.replace(f"w={m1.w:g}u", f"w={m1.w + grid:g}u")
     step = _rewrite(stage, tmp_path, lambda t: t.replace(line, wide))
-    probs = P.check_pex(P.load_pex(kit, step), stage_design, dummies, grid=grid)
-    assert len(probs) == 1 and f"device W {m1.w + grid:g} um, drawn {m1.w:g} um" in probs[0]
+    probs = _fails(flow.pex_gate(P.load_pex(kit, step), stage_design, dummies),
+                   f"device W {m1.w + grid:g} um, drawn {m1.w:g} um")
+    assert len(probs) == 1, probs
 
     def drop(t, net="tailn"):
         return "\n".join(ln for ln in t.splitlines()
                          if not (ln.startswith("C") and re.search(rf"\s{net}(\.\w+)?\s", ln + " ")))
-    probs = P.check_pex(P.load_pex(kit, _rewrite(stage, tmp_path, drop)), stage_design, dummies)
+    probs = _fails(flow.pex_gate(P.load_pex(kit, _rewrite(stage, tmp_path, drop)), stage_design,
+                                 dummies), "net tailn: no parasitic capacitance")
     assert probs == ["net tailn: no parasitic capacitance"]
 
 
@@ -306,7 +329,7 @@ def test_stage_planted_width_step_and_lost_caps_are_rejected(kit, stage, stage_d
 def test_stage_planted_layout_faults_are_rejected(kit, stage_design, fault, tmp_path):
     """The layout generator's electrical faults (one leaf of the first device drawn wider,
     one leaf's drain opened, a drain track joined to another net) must fail: a short
-    between two pins stops the extraction, anything else fails the check."""
+    between two pins stops the extraction, anything else fails the pex gate."""
     from lithe_tiler.layout.magic import generate_layout
     v = generate_layout(kit, stage_design, tmp_path / "layout", fault=fault)
     dev = stage_design.devices[next(iter(stage_design.groups.values()))[0]]
@@ -318,15 +341,19 @@ def test_stage_planted_layout_faults_are_rejected(kit, stage_design, fault, tmp_
         assert fault == "short", e
         assert re.search(rf"input_stage: layout shorts port\(s\) \S*\b{dev.d}\b", str(e)), e
         return
-    probs = P.check_pex(res, stage_design, v.placement.dummies)
+    g = flow.pex_gate(res, stage_design, v.placement.dummies)
+    assert g.ok is False, (fault, g.detail)
+    probs = g.data["problems"]
     if fault == "width":
-        assert any(p.startswith(tag) and "device W" in p for p in probs) or \
-            any(f"g={dev.g}" in p and "not in the schematic" in p for p in probs), probs
+        hit = [p for p in probs if (p.startswith(tag) and "device W" in p)
+               or (f"g={dev.g}" in p and "not in the schematic" in p)]
     elif fault == "open":
         n = dev.units * dev.nf
-        assert f"{tag}{n - dev.nf} devices, schematic {n}" in probs, probs
+        hit = [p for p in probs if p == f"{tag}{n - dev.nf} devices, schematic {n}"]
     else:
-        assert any(p.startswith(tag) and "missing in layout" in p for p in probs), probs
+        hit = [p for p in probs if p.startswith(tag) and "missing in layout" in p]
+    assert hit, probs
+    assert hit[0] in g.detail, (g.detail, probs)       # the gate's detail names it
 
 
 def test_stage_capacitance_equals_the_lumped_extraction(kit, stage):

@@ -1,6 +1,7 @@
-"""The whole sign-off path of the input stage, as CI runs it: every gate must pass, the
-gm row must be met before and after layout, and the benches must have run exactly the
-corners, supplies, temperatures, MC count and seed that the spec file names."""
+"""The whole sign-off path of the input stage (a block of its own, laid out), as CI runs it:
+every gate must pass, the gm row must be met before and after layout, and the benches must
+have run exactly the corners, supplies, temperatures, MC count and seed that the spec file
+names."""
 import pytest
 
 from lithe_tiler import flow
@@ -15,9 +16,10 @@ def test_gm_row_met_before_and_after_layout(spec, signoff_run):
     assert v.worst <= spec.rows["gm_variation"].limit
 
 
-@pytest.mark.parametrize("gate", ["one_pair_schematic", "one_pair_extracted", "gm_ac_vs_dc",
-                                  "mc_yield_gm_variation", "drc", "lvs", "layout_check", "pex",
-                                  "lvs_view_gm", "one_pair_lvs", "analysis_proof"])
+@pytest.mark.parametrize("gate", ["dummy_bias", "one_pair_schematic", "one_pair_extracted",
+                                  "gm_ac_vs_dc", "mc_yield_gm_variation", "drc", "lvs",
+                                  "layout_check", "pex", "lvs_view_gm", "one_pair_lvs",
+                                  "analysis_proof"])
 def test_gate_passes(signoff_run, gate):
     g = {g.name: g for g in signoff_run.gates}
     assert gate in g, f"gate {gate} did not run"
@@ -35,10 +37,14 @@ def test_a_planned_gate_that_did_not_run_fails(spec, signoff_run):
     assert not flow.failures(spec, signoff_run)
 
 
-def test_unmet_list_holds_exactly_the_unbuilt_binding_rows(spec, signoff_run):
-    um = {v.row.id for v in S.unmet(flow.verdicts(spec, signoff_run))}
-    assert um == {"dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain"}
+def test_the_input_stage_block_holds_its_one_row_in_all_three_views(spec, signoff_run):
+    vs = flow.verdicts(spec, signoff_run)
+    assert [v.row.id for v in vs] == ["gm_variation"]
+    assert vs[0].status == "met" and vs[0].pending == ()
+    assert S.unmet(vs) == []
     assert not flow.failures(spec, signoff_run)
+    assert signoff_run.info["rows_planned"] == [["gm_variation", v] for v in
+                                                ("schematic", "lvs", "extracted")]
 
 
 def test_benches_ran_the_spec_corners(spec, signoff_run):

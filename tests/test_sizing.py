@@ -69,12 +69,18 @@ def test_fda_loads_and_renders_both_styles_every_device_a_leaf(design):
     n_leaves = sum(d.units for d in design.devices.values())
     kinds = {d.kind for d in design.devices.values()}
     assert kinds == {"nmos", "pmos", "res", "cap"}
+    assert list(design.instances) == ["IN"] and design.instances["IN"].cell == "input_stage"
     for style, first in (("x", {"X"}), ("element", {"M", "R", "C"})):
-        text = render_cell(design, style)
+        text = render_cell(design, style, sub_dummies=lambda d: ())
         lines = text.splitlines()
         sub = [ln for ln in lines if ln.lower().startswith(".subckt")]
-        assert sub == [".subckt fda " + " ".join(Z.PINS)]
-        body = [ln for ln in lines if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+        assert sub[-1] == ".subckt fda " + " ".join(Z.PINS)
+        assert sub[0].startswith(".subckt input_stage ")   # the sub-cell first
+        top = lines[lines.index(sub[-1]) + 1:]
+        body = [ln for ln in top if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+        inst = [ln for ln in body if ln.startswith("XIN ")]
+        assert inst == ["XIN vdd vss inp inn dn1 dn2 dp1 dp2 ibias vb5 input_stage"]
+        body = [ln for ln in body if ln not in inst]
         assert len(body) == n_leaves                       # one line per leaf/segment/plate
         assert {ln[0] for ln in body} <= first             # no V/I/E/G/B/F/H/L element
         assert not [ln for ln in body if ln[0].upper() in "VIEGBFHL"]
@@ -88,17 +94,39 @@ def test_fda_loads_and_renders_both_styles_every_device_a_leaf(design):
     assert "XRC1_0 xp rc1_s1 vss rppd w=1u l=" in x and "XCC1_0 czp outp cap_cmim w=" in x
 
 
+def test_matched_groups_tile_common_centroid(design):
+    """Every group of the written design can be tiled (at most one odd unit count each),
+    and each P follower, whose body is its own source, sits alone in its own well."""
+    from lithe_tiler.layout.tiler import place_design
+    pl = place_design(design)
+    for g, members in design.groups.items():
+        odd = [m for m in members if design.devices[m].units % 2]
+        assert len(odd) <= 1, (g, odd)
+    for n in ("MFP1", "MFP2", "MFP3"):
+        assert not any(n in m for m in design.groups.values())
+        assert pl.arrays[n].body == design.devices[n].s
+    # the cut keeps total width and fingers' length: the plan's widths are the written ones
+    for n in ("MCN1", "MCP1", "MFN1", "M11", "M13"):
+        assert design.devices[n].units % 2 == 0
+
+
 def test_design_keeps_the_input_stage_and_its_width_ratio(design, kit, tmp_path):
     assert Z.check_input_stage(design) == []
-    ratio = design.devices["M3"].w_total / design.devices["M1"].w_total
+    stage = design.instances["IN"].design
+    ratio = stage.devices["M3"].w_total / stage.devices["M1"].w_total
     assert ratio == pytest.approx(3.6)
     # the planted fault of the brief: the pair's width ratio set to 1 is not what the code
     # writes, and the same gate that checks the written design catches it
-    m1 = design.devices["M1"]
-    fault = design.with_device("M3", w=m1.w * m1.nf * m1.units / (design.devices["M3"].nf
-                                                                  * design.devices["M3"].units))
-    assert fault.devices["M3"].w_total == pytest.approx(m1.w_total)
+    m1, m3 = stage.devices["M1"], stage.devices["M3"]
+    bad_stage = stage.with_device("M3", w=m1.w * m1.nf * m1.units / (m3.nf * m3.units))
+    assert bad_stage.devices["M3"].w_total == pytest.approx(m1.w_total)
+    fault = replace(design, instances={"IN": replace(design.instances["IN"], design=bad_stage)})
     assert Z.check_input_stage(fault) and "M3" in Z.check_input_stage(fault)[0]
+    # an input stage instance on other nets, or none at all, is caught too
+    moved = replace(design.instances["IN"], conn=dict(design.instances["IN"].conn, dn1="dn2"))
+    assert any("pin dn1 on net dn2" in f for f in
+               Z.check_input_stage(replace(design, instances={"IN": moved})))
+    assert Z.check_input_stage(replace(design, instances={})) == ["no instance IN of input_stage"]
 
 
 def test_every_device_is_checked_against_the_kit(kit, tmp_path):
@@ -334,7 +362,7 @@ def test_cmfb_gain_against_node_equations_at_dc(sz, which):
 
 def test_slew_noise_and_swing_by_other_means(sz, out, design, pas):
     r, opb = sz.nominal, out["op"]
-    dv = design.devices
+    dv = {d.name: d for _, d in design.flat_devices()}
     # slew: the pair currents the op bench measured over the Cc the plates make
     i_pair = 2 * (dv["M1"].units * abs(opb.devices["M1"]["ids"]) +
                   dv["M3"].units * abs(opb.devices["M3"]["ids"]))
@@ -364,8 +392,8 @@ def test_supply_current_against_the_op_bench_branch_sum(sz, out, design):
 def test_op_bench_converges_every_device_saturated(out, design):
     opb = out["op"]
     assert out["op_failures"] == []
-    mos = [n for n, d in design.devices.items() if d.kind in ("nmos", "pmos")]
-    assert sorted(opb.devices) == sorted(mos)
+    mos = [d.name for _, d in design.flat_devices() if d.kind in ("nmos", "pmos")]
+    assert sorted(opb.devices) == sorted(mos) and "M1" in mos and "M9" in mos
     assert all(abs(d["vds"]) > abs(d["vdss"]) for d in opb.devices.values())
     assert opb.nodes["outp"] == pytest.approx(1.65, abs=0.05)
     assert opb.nodes["outp"] == pytest.approx(opb.nodes["outn"], abs=1e-3)

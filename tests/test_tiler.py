@@ -1,20 +1,26 @@
 """The tiler (no tools, no kit files): every matched device's centroid is its array's
 centre exactly, in grid units; assignments are point-symmetric; a group that cannot be
-centred raises; dummies ring every array, are tied off, and reach the netlists."""
+centred raises; dummies ring every array, are tied off to their own well (or, for
+resistors and MIM plates, their tie net), and reach the netlists. Resistor groups are one
+row of strips, capacitor groups a 2-D array of plates."""
 import math
 from dataclasses import replace
 from fractions import Fraction
+from pathlib import Path
 
 import pytest
 
-from lithe_tiler.design import Dev, load_design
+from lithe_tiler.design import Cap, Dev, Res, load_design
 from lithe_tiler.kit import fake_kit
-from lithe_tiler.layout.tiler import (DUMMY, EDGE_ROW_W, TilerError, assign, choose_shape,
-                                      dummy_for, farthest_from_taps, place_design,
-                                      symmetric_gaps, tile_group)
+from lithe_tiler.layout.tiler import (DUMMY, EDGE_ROW_W, Placement, TilerError, assign,
+                                      choose_shape, dummy_bias_problems, dummy_for,
+                                      estimate_pitch, farthest_from_taps, groups_of,
+                                      place_design, symmetric_gaps, tied_dummy, tile_group)
 from lithe_tiler.netlist import render_cell
 
 SUPPLY = {"pos": "vdd", "neg": "vss"}
+CASES = Path(__file__).resolve().parent / "cases"
+FDA_LIKE = CASES / "fda_like_groups.yaml"
 
 
 def _devs(kind, counts, w=2.0, l=1.0, nf=1):
@@ -118,7 +124,7 @@ def test_shape_minimises_ring_area_and_fill():
 def test_mixed_kinds_bodies_and_nmos_body_off_substrate_raise():
     n = _devs("nmos", {"A": 2})
     p = _devs("pmos", {"B": 2})
-    with pytest.raises(TilerError, match="one MOS kind"):
+    with pytest.raises(TilerError, match="one device kind"):
         tile_group("mix", n + p, SUPPLY)
     q = [p[0], Dev("C", "pmos", "x", "y", "s", "tail", 2.0, 1.0, 1, 2, "sg13_hv_pmos")]
     with pytest.raises(TilerError, match="bodies"):
@@ -131,11 +137,13 @@ def test_mixed_kinds_bodies_and_nmos_body_off_substrate_raise():
 def test_dummies_are_tied_off_lean_and_in_both_netlists():
     """Ring dummies: one finger of the template's w and l in the side columns, the
     template's fingers at min(w, EDGE_ROW_W) in the top/bottom rows, one narrow finger in
-    the corners; core fill dummies are whole leaves. All tied to the rail."""
+    the corners; core fill dummies are whole leaves. All tied to their own body net, which
+    in the input stage is the rail of the kind (wells at vdd, substrate at vss)."""
     design = load_design(fake_kit())
     pl = place_design(design)
     for g, a in pl.arrays.items():
         rail = "vss" if a.kind == "nmos" else "vdd"
+        assert a.body == rail == a.supply
         biggest = max((design.devices[m] for m in design.groups[g]), key=lambda d: d.units)
         by_name = {d.name: d for d in a.dummies}
         assert len(by_name) == len(a.dummies)
@@ -227,3 +235,237 @@ def test_placement_is_kit_free_and_repeatable():
     a, b = place_design(design), place_design(design)
     assert [d.name for d in a.dummies] == [d.name for d in b.dummies]
     assert {g: x.grid for g, x in a.arrays.items()} == {g: x.grid for g, x in b.arrays.items()}
+
+
+# ------------------------------------------------------------------ passives, well bias
+def _fda_like():
+    return load_design(fake_kit(), FDA_LIKE)
+
+
+def _res(name, units, b="vss", w=1.0, l=10.0):
+    return Res(name=name, kind="res", p=f"p{name}", n=f"n{name}", b=b, w=w, l=l,
+               units=units, model="rppd")
+
+
+def _cap(name, units, w=10.0, l=10.0):
+    return Cap(name=name, kind="cap", p=f"p{name}", n=f"n{name}", w=w, l=l, units=units,
+               model="cap_cmim")
+
+
+def _replace_dummy(pl, group, index, **nets):
+    """A copy of Placement ``pl`` whose dummy ``index`` of ``group`` has ``nets`` changed
+    (a planted fault, in the arrays the check reads)."""
+    out = Placement(pl.cell, dict(pl.arrays))
+    a = out.arrays[group]
+    dums = list(a.dummies)
+    dums[index] = replace(dums[index], **nets)
+    out.arrays[group] = replace(a, dummies=tuple(dums))
+    return out
+
+
+def test_passive_pitch_estimates_in_um():
+    assert estimate_pitch(_res("R", 2, w=1.0, l=15.93)) == pytest.approx((2.0, 17.93), abs=1e-12)
+    assert estimate_pitch(_cap("C", 4, w=19.5, l=19.5)) == pytest.approx((20.7, 20.7), abs=1e-12)
+    mos = _devs("nmos", {"A": 2}, w=4.0, l=1.0, nf=2)[0]
+    assert estimate_pitch(mos) == pytest.approx((2 * (1.0 + 0.9) + 0.5, 7.0), abs=1e-12)
+
+
+def test_res_group_is_one_row_centred_with_an_end_dummy_each_side():
+    design = _fda_like()
+    a = place_design(design).arrays["rcomp"]
+    assert a.kind == "res" and a.body == "vss"
+    assert (a.rows, a.cols) == (1, 6) and a.core == (0, 1, 1, 4)
+    assert a.grid == [["dum_rcomp_0", "RA", "RB", "RB", "RA", "dum_rcomp_1"]]
+    assert a.pattern() == "dABBAd"
+    assert a.centre == (Fraction(0), Fraction(5, 2))
+    for name in ("RA", "RB"):
+        assert a.centroid(name) == a.centre
+        assert sorted(lf.unit for lf in a.leaves if lf.device == name) == [0, 1]
+    assert (a.pitch_x, a.pitch_y) == pytest.approx((2.0, 12.0), abs=1e-12)
+    xs = {lf.device: [] for lf in a.leaves}
+    for lf in a.leaves:
+        xs[lf.device].append(lf.x)
+    assert sum(xs["RA"]) / 2 == sum(xs["RB"]) / 2 == pytest.approx(2.5 * 2.0, abs=1e-9)
+    assert len(a.dummies) == 2 == sum(1 for lf in a.leaves if lf.dummy)
+    for d in a.dummies:
+        assert isinstance(d, Res) and d.dummy and d.units == 1 and d.nf == 1
+        assert (d.w, d.l, d.model) == (1.0, 10.0, "rppd")
+        assert (d.p, d.n, d.b) == ("vss", "vss", "vss")
+    # three devices (2 + 2 + 1 units): the odd one takes the centre strip
+    b = tile_group("r3", [_res("A", 2), _res("B", 2), _res("C", 1)], SUPPLY)
+    assert (b.rows, b.cols) == (1, 7) and b.grid[0][3] == "C" and len(b.dummies) == 2
+    for name in "ABC":
+        assert b.centroid(name) == b.centre == (0, 3)
+    # no ring: no end dummies
+    c = tile_group("r0", [_res("A", 2), _res("B", 2)], SUPPLY, ring=False)
+    assert c.pattern() == "ABBA" and c.dummies == ()
+
+
+def test_cap_group_is_a_2d_centred_array_ringed_by_whole_plates():
+    design = _fda_like()
+    a = place_design(design).arrays["ccomp"]
+    assert a.kind == "cap" and a.body == "vss"
+    _check_array(a, {"CA": 4, "CB": 4})
+    assert (a.rows, a.cols) == (4, 6) and a.core == (1, 1, 2, 4)
+    assert (a.pitch_x, a.pitch_y) == pytest.approx((11.2, 11.2), abs=1e-12)
+    assert len(a.dummies) == 2 * 6 + 2 * 2 == 16
+    for d in a.dummies:
+        assert isinstance(d, Cap) and d.dummy and d.units == 1
+        assert (d.w, d.l, d.model) == (10.0, 10.0, "cap_cmim")       # whole plates
+        assert (d.p, d.n) == ("vss", "vss")
+    # fill plates: 3 + 4 plates leave one centre cell or fill; every device still centred
+    b = tile_group("c7", [_cap("A", 3), _cap("B", 4)], SUPPLY)
+    _check_array(b, {"A": 3, "B": 4})
+    assert all(d.w == d.l == 10.0 and (d.p, d.n) == ("vss", "vss") for d in b.dummies)
+    with pytest.raises(TilerError, match="group c33: cannot be centred") as e:
+        tile_group("c33", [_cap("A", 3), _cap("B", 3)], SUPPLY)
+    assert "A has 3 units" in str(e.value) and "B has 3 units" in str(e.value)
+
+
+def test_every_dummy_is_biased_from_its_own_well():
+    """d = g = s = b = the group's body net for every MOS dummy (the follower's well is at
+    sp, not vdd), p = n = b = the substrate for resistors, both plates on vss for caps."""
+    design = _fda_like()
+    pl = place_design(design)
+    want = {"npair": "vss", "pfollow": "sp", "rcomp": "vss", "ccomp": "vss", "MT": "vss",
+            "MSP": "vdd"}
+    assert {g: a.body for g, a in pl.arrays.items()} == want
+    assert pl.arrays["pfollow"].supply == "vdd"
+    for g, a in pl.arrays.items():
+        assert a.dummies
+        for d in a.dummies:
+            if a.kind in ("nmos", "pmos"):
+                nets = (d.d, d.g, d.s, d.b)
+            elif a.kind == "res":
+                nets = (d.p, d.n, d.b)
+            else:
+                nets = (d.p, d.n)
+            assert d.kind == a.kind and set(nets) == {want[g]}, (g, d)
+    assert len(pl.arrays["pfollow"].dummies) == 8               # 1 leaf in a 3 x 3 array
+    assert dummy_bias_problems(pl) == []
+
+
+def test_planted_wrong_well_dummy_is_reported():
+    """A PMOS dummy in the sp well with d, g, s on vdd (what tying dummies to the rail
+    made: a forward-biased p+/n-well junction) is reported, and so is one terminal alone
+    off the well net, and a passive dummy off its tie net; the clean placement is not."""
+    pl = place_design(_fda_like())
+    assert dummy_bias_problems(pl) == []
+    a = pl.arrays["pfollow"]
+    d0 = a.dummies[0]
+    rail_tied = replace(tied_dummy(d0, d0.name, "vdd"), b="sp")     # the old rule
+    bad = _replace_dummy(pl, "pfollow", 0, d=rail_tied.d, g=rail_tied.g, s=rail_tied.s)
+    probs = dummy_bias_problems(bad)
+    assert probs == [f"dummy {d0.name} (pmos, group pfollow): d=vdd g=vdd s=vdd not on its "
+                     "well net sp"]
+    # just past the rule: one terminal off the well net
+    probs = dummy_bias_problems(_replace_dummy(pl, "pfollow", 3, g="vdd"))
+    assert len(probs) == 1 and a.dummies[3].name in probs[0]
+    assert " g=vdd " in probs[0] and "d=" not in probs[0] and "well net sp" in probs[0]
+    # a dummy whose body is off the group's well
+    probs = dummy_bias_problems(_replace_dummy(pl, "pfollow", 7, b="vdd"))
+    assert len(probs) == 1 and " b=vdd " in probs[0]
+    # passives: a MIM plate off vss, a resistor strip's substrate terminal off vss
+    c = pl.arrays["ccomp"].dummies[5]
+    assert dummy_bias_problems(_replace_dummy(pl, "ccomp", 5, n="vdd")) == [
+        f"dummy {c.name} (cap, group ccomp): n=vdd not on its tie net vss"]
+    r = pl.arrays["rcomp"].dummies[1]
+    assert dummy_bias_problems(_replace_dummy(pl, "rcomp", 1, p="x", b="vdd")) == [
+        f"dummy {r.name} (res, group rcomp): p=x b=vdd not on its substrate net vss"]
+    # an NMOS dummy with its drain on vdd
+    n = pl.arrays["npair"].dummies[2]
+    assert dummy_bias_problems(_replace_dummy(pl, "npair", 2, d="vdd")) == [
+        f"dummy {n.name} (nmos, group npair): d=vdd not on its substrate net vss"]
+
+
+def test_real_fda_groups_tile_or_fail_for_their_known_reason():
+    """Every group of designs/fda.yaml tiles, except those that cannot be centred (two or
+    more devices with an odd unit count) or whose devices sit in different wells, which
+    raise saying so; every dummy of the groups that tile is biased from its own well, and
+    the compensation resistors and capacitors are centred."""
+    design = load_design(fake_kit(), "fda")
+    expect_fail = {}
+    for g, devs in groups_of(design).items():
+        odd = [d.name for d in devs if d.units % 2]
+        if len({d.b for d in devs if hasattr(d, "b")}) > 1:
+            expect_fail[g] = "bodies are"
+        elif len(odd) > 1:
+            expect_fail[g] = "cannot be centred"
+    arrays, failed = {}, {}
+    for g, devs in groups_of(design).items():
+        try:
+            arrays[g] = tile_group(g, devs, design.supply)
+        except TilerError as e:
+            failed[g] = str(e)
+    assert set(failed) == set(expect_fail)
+    for g, msg in failed.items():
+        assert msg.startswith(f"group {g}: ") and expect_fail[g] in msg, msg
+    if failed:
+        with pytest.raises(TilerError, match=f"group ({'|'.join(failed)}): "):
+            place_design(design)
+    else:
+        assert {g: a.grid for g, a in place_design(design).arrays.items()} == \
+            {g: a.grid for g, a in arrays.items()}
+    pl = Placement(design.cell, arrays)
+    assert dummy_bias_problems(pl) == []
+    for g, a in arrays.items():
+        devs = [design.devices[m] for m in a.devices]
+        if a.kind == "cap":
+            assert a.body == design.supply["neg"]
+        else:
+            assert {a.body} == {d.b for d in devs}
+        for m in a.devices:
+            assert a.centroid(m) == a.centre, (g, m)
+    r = arrays["rcomp"]
+    assert r.pattern() == "dABBAd" and len(r.dummies) == 2
+    assert {(d.w, d.l, d.p, d.n, d.b) for d in r.dummies} == {(1.0, 15.93, "vss", "vss", "vss")}
+    c = arrays["ccomp"]
+    _check_array(c, {"CC1": 4, "CC2": 4})
+    assert {(d.w, d.l, d.p, d.n) for d in c.dummies} == {(19.5, 19.5, "vss", "vss")}
+    assert len(c.dummies) == c.rows * c.cols - 8
+
+
+def test_netlists_list_passive_dummies_with_every_terminal_on_one_net():
+    design = _fda_like()
+    pl = place_design(design)
+    n_res = len(pl.arrays["rcomp"].dummies)
+    n_cap = len(pl.arrays["ccomp"].dummies)
+    assert (n_res, n_cap) == (2, 16)
+    for style, r, c in (("x", "X", "X"), ("element", "R", "C")):
+        lines = [ln.split() for ln in render_cell(design, style, pl.dummies).splitlines()]
+        rdum = [f for f in lines if f and f[0].startswith(f"{r}dum_rcomp_")]
+        cdum = [f for f in lines if f and f[0].startswith(f"{c}dum_ccomp_")]
+        assert len(rdum) == n_res and len(cdum) == n_cap, style
+        assert all(f[1:4] == ["vss"] * 3 and f[4] == "rppd" and "w=1u" in f and "l=10u" in f
+                   for f in rdum)
+        assert all(f[1:3] == ["vss"] * 2 and f[3] == "cap_cmim" and "w=10u" in f and "l=10u" in f
+                   for f in cdum)
+        # the follower's well dummies: every terminal at sp, never at vdd
+        mdum = [f for f in lines if f and f[0][:1] in "XM" and "sg13_hv_pmos" in f
+                and len(set(f[1:5])) == 1]
+        assert {f[1] for f in mdum} == {"sp", "vdd"}
+        m = sum(int(next(x for x in f if x.startswith("m="))[2:]) for f in mdum if f[1] == "sp")
+        assert m == len(pl.arrays["pfollow"].dummies) == 8
+    el = render_cell(design, "element", pl.dummies).splitlines()
+    assert sum(1 for ln in el if ln[:1] in "MRC" and "dum_" in ln) == len(pl.dummies)
+
+
+def test_res_group_with_two_substrate_nets_raises():
+    design = _fda_like().with_device("RB", b="sub2")
+    with pytest.raises(TilerError, match=r"group rcomp: .*substrate.*\['sub2', 'vss'\]"):
+        place_design(design)
+    with pytest.raises(TilerError, match="cannot be centred"):
+        tile_group("r", [_res("A", 1), _res("B", 3)], SUPPLY)
+    with pytest.raises(TilerError, match="one device kind"):
+        tile_group("rc", [_res("A", 2), _cap("B", 2)], SUPPLY)
+    with pytest.raises(TilerError, match="one device kind"):
+        tile_group("rm", [_res("A", 2)] + _devs("nmos", {"B": 2}), SUPPLY)
+
+
+def test_passive_and_well_placement_is_repeatable():
+    design = _fda_like()
+    a, b = place_design(design), place_design(design)
+    assert a.dummies == b.dummies
+    assert a.leaves == b.leaves
+    assert {g: x.grid for g, x in a.arrays.items()} == {g: x.grid for g, x in b.arrays.items()}
+    assert list(a.arrays) == list(b.arrays) == ["npair", "pfollow", "rcomp", "ccomp", "MT", "MSP"]

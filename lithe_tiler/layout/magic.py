@@ -1054,6 +1054,11 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
     in the layout only (the netlist stays the design's)."""
     if fault is not None and fault not in FAULTS:
         raise LayoutError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
+    passives = [d.name for d in design.devices.values() if d.kind not in ("nmos", "pmos")]
+    if design.instances or passives:
+        raise LayoutError(f"{design.cell}: the generator draws MOS arrays only; this cell holds "
+                          + ", ".join(([f"sub-cells {list(design.instances)}"] if design.instances
+                                       else []) + ([f"passives {passives[:4]}"] if passives else [])))
     magic_tech(kit)
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)

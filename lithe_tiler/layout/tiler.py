@@ -9,12 +9,29 @@ have an odd count (a group that cannot be centred raises :class:`TilerError`). C
 over when the unit count does not fill a rectangle are filled with dummy pairs (or the
 centre) under the same rule. A ring of dummy leaves closes every open side.
 
-Dummies are :class:`~lithe_tiler.design.Dev` objects (``units=1``, ``dummy=True``) with
-drain, gate and source on the supply rail of their kind (NMOS ``supply.neg``, PMOS
-``supply.pos``) and body on the group's body net, so ``render_cell(design, style,
-placement.dummies)`` lists them.
+A group holds one device kind: ``nmos``, ``pmos``, ``res`` (rppd) or ``cap`` (cap_cmim).
 
-Dummy sizes (lean ring, :func:`dummy_for`). A dummy only has to give the outermost matched
+- MOS: a leaf is one unit (``nf`` fingers); the array is 2-D with a lean dummy ring (below).
+- cap: a leaf is one unit plate (a device of ``units`` plates has ``units`` leaves); the
+  array is 2-D, the same point-symmetric assignment as MOS, with a ring of whole dummy
+  plates.
+- res: a resistor array is one row of parallel strips and a leaf is one series segment
+  (leaf ``unit`` ``k`` of a device is segment ``k`` of ``Res.segments()``); the segments are
+  placed common-centroid along the row (``ABBA`` for 2 + 2) with one whole dummy strip at
+  each end. All devices of a res group share one substrate net ``b``.
+
+Dummies are biased from their own well: every terminal of a dummy sits on its group's
+body/tie net (``GroupArray.body``): a MOS dummy has d = g = s = b = the well or substrate
+net of the group's devices (for an NMOS group the substrate rail ``supply.neg``; for a
+PMOS group the n-well's net, ``supply.pos`` or, for a device whose body is tied to its
+source, that source net), so no dummy junction is forward-biased; a res dummy has
+p = n = b = the devices' substrate net; a cap dummy has both plates on ``supply.neg``.
+:func:`dummy_bias_problems` lists every dummy that breaks this. Dummies are
+:class:`~lithe_tiler.design.Dev` / ``Res`` / ``Cap`` objects of the template's kind
+(``units=1``, ``dummy=True``), so ``render_cell(design, style, placement.dummies)`` lists
+them.
+
+MOS dummy sizes (lean ring, :func:`dummy_for`). A dummy only has to give the outermost matched
 leaves the neighbourhood an inner leaf has; it does not have to be a whole leaf:
 
 - left/right ring columns: ONE finger of the template's ``w`` and ``l``. Along the channel
@@ -31,17 +48,18 @@ leaves the neighbourhood an inner leaf has; it does not have to be a whole leaf:
 - corners: one finger at the reduced width.
 - fill dummies inside the core stay whole template leaves (they take a leaf's place).
 
-The template is the group's most numerous device. All dummy gates, sources and drains are
-tied to the rail: "a dummy on every open side, dummy gates tied off".
+The template is the group's most numerous device. Passive dummies are whole template
+leaves (w x l um). All dummy terminals are tied to the group's body/tie net: "a dummy on
+every open side, dummy gates tied off".
 
 Latch-up taps (rows/columns of substrate or well ties inside an array) are a physical
 decision taken by the layout generator, always between whole leaf rows/columns and
 mirror-symmetric (:func:`symmetric_gaps`), so neither the grid-unit nor the physical
 centroid moves; :func:`farthest_from_taps` measures the tie distance they guarantee.
 
-Grid coordinates: ``row`` counts up from the bottom dummy row (row 0), ``col`` from the
-left dummy column (col 0). Positions ``x, y`` are cell centres in um, ``col * pitch_x`` and
-``row * pitch_y`` from the centre of the lower-left (dummy) cell.
+Grid coordinates: ``row`` counts up from the bottom dummy row (row 0; a res row has only
+row 0), ``col`` from the left dummy column (col 0). Positions ``x, y`` are cell centres in
+um, ``col * pitch_x`` and ``row * pitch_y`` from the centre of the lower-left (dummy) cell.
 """
 from __future__ import annotations
 
@@ -80,6 +98,9 @@ class GroupArray:
 
     ``rows``/``cols`` count the whole array with its dummy ring; ``core`` is the
     (row0, col0, rows, cols) window holding the group's own leaves (and fill dummies).
+    ``body`` is the net every dummy terminal sits on (MOS: the group's well or substrate
+    net; res: the devices' substrate net ``b``; cap: the design's ``supply.neg``);
+    ``supply`` is the design's rail of the kind (PMOS ``supply.pos``, else ``supply.neg``).
     ``pitch_x``/``pitch_y`` in um.
     """
     name: str
@@ -88,9 +109,9 @@ class GroupArray:
     grid: list               # [row][col] -> device name (dummy cells: their Dev name)
     core: tuple              # (row0, col0, rows, cols)
     leaves: list             # [Leaf]
-    dummies: tuple           # (Dev, ...) in leaf order
-    body: str
-    supply: str
+    dummies: tuple           # (Dev | Res | Cap, ...) in leaf order
+    body: str                # body/tie net of every dummy terminal
+    supply: str              # the design's rail of this kind
     pitch_x: float = 1.0
     pitch_y: float = 1.0
 
@@ -130,7 +151,7 @@ class GroupArray:
 
 @dataclass
 class Placement:
-    """All tiled groups of a design, plus every dummy Dev (for ``render_cell``)."""
+    """All tiled groups of a design, plus every dummy leaf (for ``render_cell``)."""
     cell: str
     arrays: dict = field(default_factory=dict)    # group name -> GroupArray
 
@@ -154,6 +175,15 @@ def _shape_candidates(n: int):
                 yield rows, c, fill
 
 
+def _odd_check(counts: dict) -> None:
+    """Raise TilerError when two or more devices of ``counts`` {device: units} have an odd
+    unit count (no point-symmetric assignment then exists)."""
+    odd = [d for d, n in counts.items() if n % 2]
+    if len(odd) > 1:
+        raise TilerError("cannot be centred: " + ", ".join(f"{d} has {counts[d]} units" for d in odd)
+                         + " (at most one device of a group may have an odd unit count)")
+
+
 def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
                  ring: int = 1, edge: tuple | None = None) -> tuple:
     """Pick (rows, cols, fill) for a group with unit ``counts`` {device: n}.
@@ -162,10 +192,8 @@ def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
     penalty, plus a penalty per fill dummy. ``edge`` = (width of a ring column, height of
     a ring row) in um, default one pitch each (whole-leaf dummies). Raises TilerError when
     no shape can be centred (two or more devices with an odd count)."""
+    _odd_check(counts)
     odd = [d for d, n in counts.items() if n % 2]
-    if len(odd) > 1:
-        raise TilerError("cannot be centred: " + ", ".join(f"{d} has {counts[d]} units" for d in odd)
-                         + " (at most one device of a group may have an odd unit count)")
     n = sum(counts.values())
     if n < 1:
         raise TilerError("empty group")
@@ -230,14 +258,30 @@ def assign(counts: dict, rows: int, cols: int) -> list:
 
 
 # ------------------------------------------------------------------ groups
-def estimate_pitch(dev: Dev) -> tuple:
-    """Kit-free estimate of a leaf cell's pitch (um) used only to choose array shapes:
-    x ~ fingers x (L + contact pitch), y ~ W + gate-contact and routing channel."""
+MOS_KINDS = ("nmos", "pmos")
+PASSIVE_KINDS = ("res", "cap")
+RES_HEAD_Y = 2.0          # um: both contact heads of an rppd strip plus their spacing
+RES_GAP_X = 1.0           # um: strip-to-strip spacing in a resistor row
+CAP_GAP = 1.2             # um: plate-to-plate spacing (MIM space and top-via margin)
+
+
+def estimate_pitch(dev) -> tuple:
+    """Kit-free estimate (um) of a leaf cell's pitch ``(x, y)``, used only to choose array
+    shapes.
+
+    - MOS leaf: x ~ fingers x (L + contact pitch), y ~ W + gate-contact and routing channel.
+    - ``res`` (one rppd segment, a vertical strip): x = w + ``RES_GAP_X`` (strip pitch),
+      y = l + ``RES_HEAD_Y`` (the poly body plus its two contact heads).
+    - ``cap`` (one cap_cmim plate): x = w + ``CAP_GAP``, y = l + ``CAP_GAP``."""
+    if dev.kind == "res":
+        return (dev.w + RES_GAP_X, dev.l + RES_HEAD_Y)
+    if dev.kind == "cap":
+        return (dev.w + CAP_GAP, dev.l + CAP_GAP)
     return (dev.nf * (dev.l + 0.9) + 0.5, dev.w + 3.0)
 
 
 def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int, ring: bool) -> Dev:
-    """Size of the dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
+    """Size of the MOS dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
     included): one finger in the left/right ring columns, width ``min(w, EDGE_ROW_W)`` um
     in the top/bottom ring rows, the whole template leaf elsewhere (core fill). Name and
     nets are set by the caller."""
@@ -250,48 +294,97 @@ def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int, ring: boo
     return replace(template, nf=nf, w=w)
 
 
+def tied_dummy(template, name: str, tie: str):
+    """A dummy leaf of ``template``'s kind and size (w, l um; nf unchanged) named ``name``
+    with every terminal on the net ``tie``: MOS d = g = s = b, res p = n = b, cap p = n.
+    ``units=1``, ``dummy=True``."""
+    if template.kind in MOS_KINDS:
+        return replace(template, name=name, d=tie, g=tie, s=tie, b=tie, units=1, dummy=True)
+    if template.kind == "res":
+        return replace(template, name=name, p=tie, n=tie, b=tie, units=1, dummy=True)
+    if template.kind == "cap":
+        return replace(template, name=name, p=tie, n=tie, units=1, dummy=True)
+    raise TilerError(f"{name}: no dummy for kind {template.kind!r}")
+
+
+def dummy_terminals(dev) -> dict:
+    """``{terminal: net}`` of a device of any kind (MOS d g s b, res p n b, cap p n)."""
+    if dev.kind in MOS_KINDS:
+        return {"d": dev.d, "g": dev.g, "s": dev.s, "b": dev.b}
+    if dev.kind == "res":
+        return {"p": dev.p, "n": dev.n, "b": dev.b}
+    return {"p": dev.p, "n": dev.n}
+
+
+def _tie_of(name: str, kind: str, devs: list, supply: dict) -> str:
+    """The net every dummy terminal of a ``kind`` group sits on (its body/tie net):
+    MOS the devices' common body (one well; an NMOS body must be ``supply["neg"]``),
+    res the devices' common substrate terminal ``b``, cap ``supply["neg"]``."""
+    if kind == "cap":
+        return supply["neg"]
+    bodies = {d.b for d in devs}
+    if len(bodies) != 1:
+        what = "one substrate net" if kind == "res" else "one well"
+        raise TilerError(f"group {name}: devices share {what}, but bodies are {sorted(bodies)}")
+    body = bodies.pop()
+    if kind == "nmos" and body != supply["neg"]:
+        raise TilerError(f"group {name}: NMOS body {body} must be the substrate rail {supply['neg']}")
+    return body
+
+
 def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
                ring: bool = True) -> GroupArray:
-    """Tile one matched group ``devs`` (Dev list, one kind) as a common-centroid array.
+    """Tile one matched group ``devs`` (one kind: nmos, pmos, res or cap) as a
+    common-centroid array.
 
     ``supply`` is the design's {pos, neg} rails; ``pitch`` (um) defaults to the largest
-    estimated leaf. Dummies take the size of the group's most numerous device, trimmed in
-    the ring as :func:`dummy_for` says."""
+    estimated leaf (:func:`estimate_pitch`). Dummies take the size of the group's most
+    numerous device and have every terminal on the group's body/tie net (:func:`_tie_of`).
+
+    - MOS: a 2-D array of leaves ringed by dummies trimmed as :func:`dummy_for` says.
+    - cap: a 2-D array of unit plates (a device of ``units`` plates has ``units`` leaves),
+      ringed by whole dummy plates with both plates on ``supply["neg"]``.
+    - res: one row of parallel strips, a leaf per series segment (a device's leaf ``unit``
+      ``k`` is segment ``k`` of :meth:`~lithe_tiler.design.Res.segments`), with one whole
+      dummy strip at each end, all its terminals on the devices' common substrate net."""
     if not devs:
         raise TilerError(f"group {name}: no devices")
     kinds = {d.kind for d in devs}
-    if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
-        raise TilerError(f"group {name}: one MOS kind per group, got {sorted(kinds)}")
+    if len(kinds) != 1 or not kinds <= set(MOS_KINDS + PASSIVE_KINDS):
+        raise TilerError(f"group {name}: one device kind per group (nmos, pmos, res or cap), "
+                         f"got {sorted(kinds)}")
     kind = kinds.pop()
-    bodies = {d.b for d in devs}
-    if len(bodies) != 1:
-        raise TilerError(f"group {name}: devices share one well, but bodies are {sorted(bodies)}")
-    body = bodies.pop()
-    rail = supply["neg"] if kind == "nmos" else supply["pos"]
-    if kind == "nmos" and body != supply["neg"]:
-        raise TilerError(f"group {name}: NMOS body {body} must be the substrate rail {supply['neg']}")
+    tie = _tie_of(name, kind, devs, supply)
+    rail = supply["pos"] if kind == "pmos" else supply["neg"]
     counts = {d.name: d.units for d in devs}
     template = max(devs, key=lambda d: (d.units, -devs.index(d)))
     if pitch is None:
         est = [estimate_pitch(d) for d in devs]
         pitch = (max(p[0] for p in est), max(p[1] for p in est))
-    edge = (estimate_pitch(replace(template, nf=1))[0],
-            estimate_pitch(replace(template, w=min(template.w, EDGE_ROW_W)))[1])
+    k = 1 if ring else 0
     try:
-        rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], ring=1 if ring else 0,
-                                        edge=edge)
+        if kind == "res":
+            _odd_check(counts)
+            rows, cols, fill = 1, sum(counts.values()), 0
+            kr, kc = 0, k                      # dummy strips at the two ends only
+        else:
+            edge = None
+            if kind in MOS_KINDS:
+                edge = (estimate_pitch(replace(template, nf=1))[0],
+                        estimate_pitch(replace(template, w=min(template.w, EDGE_ROW_W)))[1])
+            rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], ring=k, edge=edge)
+            kr, kc = k, k
         core_counts = dict(counts)
         if fill:
             core_counts[DUMMY] = fill
         core = assign(core_counts, rows, cols)
     except TilerError as e:
         raise TilerError(f"group {name}: {e}") from None
-    k = 1 if ring else 0
-    R, C = rows + 2 * k, cols + 2 * k
+    R, C = rows + 2 * kr, cols + 2 * kc
     grid = [[DUMMY] * C for _ in range(R)]
     for r in range(rows):
         for c in range(cols):
-            grid[r + k][c + k] = core[r][c]
+            grid[r + kr][c + kc] = core[r][c]
     leaves, dummies = [], []
     unit = Counter()
     px, py = pitch
@@ -299,8 +392,8 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
         for c in range(C):
             d = grid[r][c]
             if d == DUMMY:
-                dv = replace(dummy_for(template, r, c, R, C, ring), name=f"dum_{name}_{len(dummies)}",
-                             d=rail, g=rail, s=rail, b=body, units=1, dummy=True)
+                size = dummy_for(template, r, c, R, C, ring) if kind in MOS_KINDS else template
+                dv = tied_dummy(size, f"dum_{name}_{len(dummies)}", tie)
                 dummies.append(dv)
                 grid[r][c] = dv.name
                 leaves.append(Leaf(dv.name, 0, r, c, round(c * px, 6), round(r * py, 6), True))
@@ -308,8 +401,25 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
                 leaves.append(Leaf(d, unit[d], r, c, round(c * px, 6), round(r * py, 6), False))
                 unit[d] += 1
     return GroupArray(name=name, kind=kind, devices=[d.name for d in devs], grid=grid,
-                      core=(k, k, rows, cols), leaves=leaves, dummies=tuple(dummies), body=body,
+                      core=(kr, kc, rows, cols), leaves=leaves, dummies=tuple(dummies), body=tie,
                       supply=rail, pitch_x=px, pitch_y=py)
+
+
+def dummy_bias_problems(placement: Placement) -> list:
+    """Every dummy of ``placement`` with a terminal off its group's body/tie net
+    (``GroupArray.body``: a MOS dummy's d, g, s and b must all be the well or substrate net
+    the group's devices sit in; a res dummy's p, n, b the substrate net; a cap dummy's p, n
+    ``supply["neg"]``), one message per dummy naming it, the terminals and their nets.
+    Empty list: every dummy is biased from its own well."""
+    out = []
+    for g, a in placement.arrays.items():
+        what = {"nmos": "substrate", "pmos": "well", "res": "substrate", "cap": "tie"}[a.kind]
+        for d in a.dummies:
+            off = [f"{t}={net}" for t, net in dummy_terminals(d).items() if net != a.body]
+            if off:
+                out.append(f"dummy {d.name} ({d.kind}, group {g}): {' '.join(off)} not on its "
+                           f"{what} net {a.body}")
+    return out
 
 
 def groups_of(design: Design) -> dict:
@@ -323,9 +433,11 @@ def groups_of(design: Design) -> dict:
 
 
 def place_design(design: Design, pitches: dict | None = None, ring: bool = True) -> Placement:
-    """Tile every group of ``design``. ``pitches`` {group: (px, py)} in um overrides the
-    kit-free estimate used to choose shapes; the logical placement (rows, cols, which
-    device in which cell, the dummy list) depends only on the design unless it is given."""
+    """Tile every group of ``design`` (MOS, res and cap groups; every ungrouped device as
+    a group of its own). ``pitches`` {group: (px, py)} in um overrides the kit-free
+    estimate used to choose shapes; the logical placement (rows, cols, which device in
+    which cell, the dummy list) depends only on the design unless it is given. A group
+    that cannot be tiled raises :class:`TilerError` naming it."""
     pl = Placement(design.cell)
     for g, devs in groups_of(design).items():
         pl.arrays[g] = tile_group(g, devs, design.supply, (pitches or {}).get(g), ring)

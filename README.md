@@ -1,8 +1,8 @@
 # lithe-tiler
 
 ```sh
-make setup signoff    # set up, then sign off the default block (input stage) and print its spec table
-make setup test       # set up, then run the tests (the whole sign-off path and every planted fault)
+make setup signoff    # set up, then sign off the default block (the whole FDA) and print its spec table
+make setup test       # set up, then run the tests (both blocks' sign-off and every planted fault)
 ```
 
 A Python compiler that tiles matched leaf cells (unit `sg13_hv_nmos` / `sg13_hv_pmos`
@@ -13,9 +13,14 @@ that decides. The target is a 3.3 V rail-to-rail fully differential amplifier wi
 continuous-time CMFB driving a SAR capacitor DAC (document 1 in `../shared/seeds`,
 `000_522a3cbf7608bde8.txt`), with yield at 3.0 V.
 
-Today's default block is the constant-gm complementary input stage (document 1, Fig. 2):
-NMOS and PMOS pairs, the current-steering device M5, the mirror M6/M7 that hands M5's
-current to the N tail, the P tail M8 and its bias reference. See `reports/input_stage.md`.
+The default block is the whole fully differential amplifier (document 1, Fig. 4,
+`designs/fda.yaml`), signed off at schematic level: the constant-gm complementary input
+stage as a sub-cell (`designs/input_stage.yaml`, instance `IN`, signed off on its own down
+to layout and extraction, `reports/input_stage.md`), the folded-cascode middle stage,
+class-A outputs, Rc (rppd) / Cc (cap_cmim) Miller compensation, the continuous-time CMFB
+that senses the outputs through N and P source followers, and the bias network from the
+one reference current the bench sinks from pin `ibias`. Pins `vdd vss inp inn outp outn
+vocm ibias`. Its sizes come from the hand analysis (`make size`, `reports/hand_analysis.md`).
 
 ## Needs
 Python 3.11, ngspice 45, Magic 8.3, KLayout 0.30 with the kit's Python (`$PYTHON_EXE`),
@@ -34,21 +39,71 @@ venv under `build/` (`make setup`).
 | path | what |
 |---|---|
 | `lithe_tiler/kit.py` | the only module that knows the kit: paths, corners, devices, rules (read from the kit's rule table, by rule id), layers |
-| `designs/*.yaml` | device sizes, nets, matched groups, operating point: the one source of netlist and layout |
+| `designs/*.yaml` | device sizes, nets, matched groups, operating point, sub-cell instances: the one source of netlist and layout |
 | `lithe_tiler/templates/`, `lithe_tiler/benches/` | Jinja2 SPICE: the cell (X-style for ngspice, element-style `.cdl` for LVS) and one bench per file |
+| `lithe_tiler/amp.py` | the whole amplifier's benches (loop gain by probe, supply current) and their second methods |
 | `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
-| `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners, MC count and seed |
-| `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path |
+| `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners and their RES/CAP pairing, bench settings and tolerances, MC count and seed, the blocks and their views |
+| `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path the spec drives |
 | `lithe_tiler/sizing.py`, `templates/hand_analysis.md.j2`, `benches/fda_op.sp.j2` | the whole FDA sized on paper from the spec rows and the device tables (`make size`): writes `designs/fda.yaml`, `reports/hand_analysis.md` and `.json`, and checks one ngspice operating point |
 | `lithe_tiler/charz.py`, `lithe_tiler/benches/char.sp.j2` | device tables: sg13_hv nmos/pmos gm/Id, gds, Vth, Vdsat, caps, noise over L, VGS, VDS, VSB per corner and temperature, from the model's own operating point, read with pygmid (`make characterise`, `build/char/<key>/`) |
 | `tests/` | tests; `tests/cases/` test inputs the project writes, `tests/fixtures/` files from elsewhere |
 
 Everything generated goes to `build/` (never committed: no GDS, waveforms, extraction output).
+ngspice results are kept in `build/cache/ngspice/`, keyed by a checksum of the deck, the
+netlist, the run folder's `.spiceinit`, the ngspice binary and every model file: a run
+with the same inputs (the input stage's sweeps reached by both blocks' sign-off) is
+served from there, byte for byte. `LITHE_NO_SIM_CACHE=1` turns it off.
 
 ## Make targets
 `make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
 `test`, `check`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
+`CELL` picks the block (`fda`, the default, or `input_stage`); layout targets exist for the
+input stage only so far.
+
+## The sign-off the spec drives
+`specs/fda.yaml` names the blocks (`blocks:`): the rows each is held to and the views it has
+so far (`fda`: every row, schematic view; `input_stage`: the gm row in the schematic, the
+LVS-extracted and the parasitic views). Each row names its bench (`bench:`) and the views
+it is held in (`views:`). `make signoff CELL=<block>` (`flow.plan`) runs every bench the
+block's rows name on every view of those rows the block has, with the gates each bench
+brings; a binding row naming a bench that does not exist stops with one message. A row
+view the block has not built yet (the FDA's layout views) is printed as `NOT BUILT` under
+the UNMET list; stretch rows without a bench yet (slew, noise, PSRR, CMRR) are printed as
+not measured. The run records the gates and rows it planned when it starts: one that did
+not run is a failure.
+
+`build/<cell>/signoff.json` records when the run started and finished and the sha256 of the
+spec, every design file of the hierarchy, the schematic netlist the design renders to and
+the bench templates. `make check` prints which run it shows and refuses (exit 1) a run
+whose recorded inputs differ from today's files.
+
+## The whole amplifier's benches (5 pF per side, 30 PVT points, paired RES/CAP corners)
+Every PVT point carries the RES and CAP corner the spec pairs with its MOS corner
+(`corner_sets.pvt30.pairs`); each bench loads the three libraries, and a test compares
+what the benches ran with the spec.
+- `loop_gain` (`benches/loop_gain.sp.j2`): Tian's probe at both outputs (voltage and current
+  injection, differential and CM drive: four AC runs), inputs driven by ideal VCVS with
+  feedback factor 1 around VDD/2. The cell runs as its probe view (`amp.split_sense`): the
+  MOS gates on the output nets (the CMFB sense followers) move to pins `outp_s`/`outn_s`
+  on the far side of the break, with the load and the feedback; the output devices and
+  Cc stay on the amplifier side. DC gain = |T_dm| at 1 mHz, UGBW where |T_dm| = 1, phase
+  margin of the differential and of the CM loop (the row takes the worse, both printed),
+  CMFB open-loop gain = |T_cm| at 1 mHz.
+- `supply` (`benches/supply.sp.j2`): all current from vdd (the reference included), closed
+  loop, over the input common mode 0..VDD; the row takes the largest.
+- Second methods (CI gates, at tt 3.3 V 27 C and at each row's worst point; tolerances in
+  `benches.crosscheck`): DC gain by the open-loop DC transfer with the CM loop closed
+  (`dc_gain_ol`, 1 dB); UGBW and differential phase margin by a large-L/C loop break
+  (`loop_lc`, 10 % and 5 degrees); CMFB gain by the output CM shift for an injected CM
+  current, CM loop open against closed (`cmfb_dc`, 3 dB); supply current against the sum
+  of the channel currents leaving vdd, leaf by leaf (2 %). Planted in `tests/test_fda.py`,
+  through the gate functions the sign-off calls: each figure a factor of 2 off, a swapped
+  sign or sense, the differential and CM results swapped, each second method just past
+  its tolerance on each side, and Cc removed (the brief's fault: the phase-margin row fails).
+- Dummies are biased from their own well (`dummy_bias` gate): a PMOS follower with its body
+  at its source sits in its own well, and its dummies have every terminal on that net.
 
 ## Release 1: the hand analysis, proven, and the table fixed
 - `make characterise` sweeps sg13_hv nmos and pmos over L, VGS, VDS and VSB at every MOS
@@ -88,8 +143,9 @@ and from the first release on an unmet row fails CI. A limit may be revised once
 factor of 2 at most (6 dB, 10 degrees), with its reason; the brief's figure stays beside it.
 
 ## Gates and planted faults
-`make signoff` (and the test `tests/test_signoff.py`) fails on any of: a measured spec row
-past its limit; AC and DC-derivative gm_tot disagreeing by more than 5 %; a pair
+`make signoff` (and the tests `tests/test_fda.py`, `tests/test_signoff.py`) fails on any
+of: a measured spec row past its limit; a planned gate or row that did not run; a dummy
+not biased from its own well; a whole-amplifier figure off its second method; AC and DC-derivative gm_tot disagreeing by more than 5 %; a pair
 conducting at the rail where it must be off (over 1 % of its tail); Monte Carlo yield of
 the gm row under 95 % (40 fixed-seed runs at tt, 3.0 V); a KLayout DRC marker (every table,
 antenna, no density); an LVS mismatch (the verdict line, pins and sizes compared); a
@@ -100,6 +156,10 @@ to 1 (gm row), a spacing cut by one grid step (DRC, naming `M1.b`), latch-up tap
 out (`LU.a`), an output shorted, a drain opened and a leaf drawn one step wider (LVS), a
 ring or a dummy left out (layout check), a width step or a net's capacitance lost in the
 extracted netlist (extraction check), and values just past every limit of the checker.
+Each planted fault goes through the gate function the sign-off itself calls
+(`flow.drc_gate`, `lvs_gate`, `layout_check_gate`, `pex_gate`, `one_pair_gate`,
+`gm_acdc_gate`, `mc_gate`, `lvs_view_gate`, `proof_gate`, `dummy_gate`, `loop_gates`,
+`supply_gate`).
 
-The block report, `reports/input_stage.md`, is written by `make report` from the last
-sign-off run.
+The block reports, `reports/fda.md` and `reports/input_stage.md`, are written by
+`make report CELL=<block>` from the block's last sign-off run.

@@ -110,22 +110,22 @@ Over the 30 points the sum spans 173.1 to 180.6 uA
 
 `benches/fda_op.sp.j2` on the rendered `designs/fda.yaml`: ideal supplies, 2.5 uA sunk
 from `ibias`, vocm = 1.65 V, inputs at VDD/2, 5 pF per output.
-Supply current 177.3 uA against the predicted 177.4 uA
-(-0.1 %, limit +-20 %); the sum of the
-branch currents the bench reports is 177.3 uA.
+Supply current 177.8 uA against the predicted 177.4 uA
+(+0.3 %, limit +-20 %); the sum of the
+branch currents the bench reports is 177.8 uA.
 Every MOS device in saturation: yes; smallest |vds| - vdsat
-0.168 V (M15).
+0.163 V (M15).
 
 | node | hand (V) | ngspice (V) |
 |---|---|---|
 | xp | 0.840 | 0.840 |
 | xn | 0.840 | 0.840 |
-| outp | 1.648 | 1.637 |
-| outn | 1.648 | 1.637 |
-| dp1 | 0.376 | 0.404 |
-| dp2 | 0.376 | 0.404 |
-| dn1 | 2.920 | 2.923 |
-| dn2 | 2.920 | 2.923 |
+| outp | 1.648 | 1.628 |
+| outn | 1.648 | 1.628 |
+| dp1 | 0.376 | 0.402 |
+| dp2 | 0.376 | 0.402 |
+| dn1 | 2.920 | 2.925 |
+| dn2 | 2.920 | 2.925 |
 | tailp | 2.519 | 2.525 |
 | tailn | 0.896 | 0.895 |
 | nm | 0.706 | 0.702 |
@@ -134,12 +134,12 @@ Every MOS device in saturation: yes; smallest |vds| - vdsat
 | vcp | 2.027 | 2.028 |
 | vbn | 0.731 | 0.734 |
 | ibias | 2.350 | 2.352 |
-| cmn | 0.858 | 0.860 |
-| cmp | 2.396 | 2.401 |
-| sna | 0.740 | 0.737 |
-| spa | 2.395 | 2.382 |
-| tcp | 2.080 | 2.090 |
-| tcn | 1.261 | 1.256 |
+| cmn | 0.858 | 0.864 |
+| cmp | 2.396 | 2.397 |
+| sna | 0.740 | 0.749 |
+| spa | 2.395 | 2.373 |
+| tcp | 2.080 | 2.102 |
+| tcn | 1.261 | 1.259 |
 
 ## Sizes, one line of reason each
 
@@ -156,10 +156,10 @@ Every MOS device in saturation: yes; smallest |vds| - vdsat
 | M8 | pmos | d tailp g ibias s vdd b vdd | w 4 x l 4 um | 8 x 1 | input stage as signed off (designs/input_stage.yaml), unchanged |
 | M9 | pmos | d dn1 g cmp s vdd b vdd | w 5.08 x l 2 um | 4 x 1 | top fold source, 2x MDP1: 10 uA; gm/Id 7 /V, L = 2 um |
 | M10 | pmos | d dn2 g cmp s vdd b vdd | w 5.08 x l 2 um | 4 x 1 | top fold source, 2x MDP1: 10 uA; gm/Id 7 /V, L = 2 um |
-| M11 | pmos | d xp g vcp s dn1 b vdd | w 8.91 x l 1 um | 1 x 4 | PMOS cascode at 5 uA, gm/Id 15 /V, L = 1 um |
-| M12 | pmos | d xn g vcp s dn2 b vdd | w 8.91 x l 1 um | 1 x 4 | PMOS cascode at 5 uA, gm/Id 15 /V, L = 1 um |
-| M13 | nmos | d xp g vcn s dp1 b vss | w 5.16 x l 1 um | 1 x 2 | NMOS cascode at 5 uA, gm/Id 15 /V (low VDSAT: x sits one VGS above vss), L = 1 um (DC gain) |
-| M14 | nmos | d xn g vcn s dp2 b vss | w 5.16 x l 1 um | 1 x 2 | NMOS cascode at 5 uA, gm/Id 15 /V (low VDSAT: x sits one VGS above vss), L = 1 um (DC gain) |
+| M11 | pmos | d xp g vcp s dn1 b vdd | w 8.91 x l 1 um | 2 x 2 | PMOS cascode at 5 uA, gm/Id 15 /V, L = 1 um; two leaves per finger group, so that its group tiles common-centroid |
+| M12 | pmos | d xn g vcp s dn2 b vdd | w 8.91 x l 1 um | 2 x 2 | PMOS cascode at 5 uA, gm/Id 15 /V, L = 1 um; two leaves per finger group, so that its group tiles common-centroid |
+| M13 | nmos | d xp g vcn s dp1 b vss | w 5.16 x l 1 um | 2 x 1 | NMOS cascode at 5 uA, gm/Id 15 /V (low VDSAT: x sits one VGS above vss), L = 1 um (DC gain); two leaves per finger group, so that its group tiles common-centroid |
+| M14 | nmos | d xn g vcn s dp2 b vss | w 5.16 x l 1 um | 2 x 1 | NMOS cascode at 5 uA, gm/Id 15 /V (low VDSAT: x sits one VGS above vss), L = 1 um (DC gain); two leaves per finger group, so that its group tiles common-centroid |
 | M15 | nmos | d dp1 g cmn s vss b vss | w 1.5 x l 2 um | 4 x 1 | bottom fold source, 2x MDN1: 10 uA = 2 x the largest pair-device current; gm/Id 7 /V (lowest whose VDSAT fits 0.4 V), L = 2 um |
 | M16 | nmos | d dp2 g cmn s vss b vss | w 1.5 x l 2 um | 4 x 1 | bottom fold source, 2x MDN1: 10 uA = 2 x the largest pair-device current; gm/Id 7 /V (lowest whose VDSAT fits 0.4 V), L = 2 um |
 | M17 | nmos | d outp g xp s vss b vss | w 9.09 x l 1 um | 2 x 1 | class-A driver at 50 uA: gm sets p2 for the phase margin; L = 1 um (DC gain); gm/Id from the cascode headroom |
@@ -170,14 +170,14 @@ Every MOS device in saturation: yes; smallest |vds| - vdsat
 | RC2 | res | p xn n czn b vss | w 1 x l 15.93 um | 2 in series | Rc puts the zero on p2 at tt 3.3 V 27 C |
 | CC1 | cap | p czp n outp | w 19.5 x l 19.5 um | 4 in parallel | Cc from the UGBW limit at its worst point (top plate at the Rc node) |
 | CC2 | cap | p czn n outn | w 19.5 x l 19.5 um | 4 in parallel | Cc from the UGBW limit at its worst point (top plate at the Rc node) |
-| MFN1 | nmos | d vdd g outp s sna b vss | w 2.52 x l 1 um | 1 x 1 | NMOS follower of outp (down one VGS into the PMOS CM amplifier) |
-| MFN2 | nmos | d vdd g outn s snb b vss | w 2.52 x l 1 um | 1 x 1 | NMOS follower of outn (down one VGS into the PMOS CM amplifier) |
-| MFN3 | nmos | d vdd g vocm s snc b vss | w 2.52 x l 1 um | 1 x 1 | NMOS follower of vocm (down one VGS into the PMOS CM amplifier) |
+| MFN1 | nmos | d vdd g outp s sna b vss | w 1.26 x l 1 um | 2 x 1 | NMOS follower of outp (down one VGS into the PMOS CM amplifier); two leaves per finger group, so that its group tiles common-centroid |
+| MFN2 | nmos | d vdd g outn s snb b vss | w 1.26 x l 1 um | 2 x 1 | NMOS follower of outn (down one VGS into the PMOS CM amplifier); two leaves per finger group, so that its group tiles common-centroid |
+| MFN3 | nmos | d vdd g vocm s snc b vss | w 1.26 x l 1 um | 2 x 1 | NMOS follower of vocm (down one VGS into the PMOS CM amplifier); two leaves per finger group, so that its group tiles common-centroid |
 | MSN1 | nmos | d sna g vbn s vss b vss | w 3.98 x l 4 um | 2 x 1 | NMOS follower's sink, 2 fingers = 2.5 uA |
 | MSN2 | nmos | d snb g vbn s vss b vss | w 3.98 x l 4 um | 2 x 1 | NMOS follower's sink, 2 fingers = 2.5 uA |
 | MSN3 | nmos | d snc g vbn s vss b vss | w 3.98 x l 4 um | 2 x 1 | NMOS follower's sink, 2 fingers = 2.5 uA |
-| MCP1 | pmos | d cmn g sna s tcp b vdd | w 6.99 x l 2 um | 1 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot |
-| MCP2 | pmos | d cmn g snb s tcp b vdd | w 6.99 x l 2 um | 1 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot |
+| MCP1 | pmos | d cmn g sna s tcp b vdd | w 3.495 x l 2 um | 2 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot; two leaves per finger group, so that its group tiles common-centroid |
+| MCP2 | pmos | d cmn g snb s tcp b vdd | w 3.495 x l 2 um | 2 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot; two leaves per finger group, so that its group tiles common-centroid |
 | MCP3 | pmos | d cmrn g snc s tcp b vdd | w 6.99 x l 2 um | 2 x 1 | CM reference device (vocm through its follower), 2 units |
 | MTP | pmos | d tcp g ibias s vdd b vdd | w 4 x l 4 um | 8 x 1 | CM amplifier tail 10 uA = 2 I_fold / M |
 | MDN1 | nmos | d cmn g cmn s vss b vss | w 1.5 x l 2 um | 2 x 1 | P-input CM amplifier's sense-side diode: master of M15/M16 |
@@ -188,8 +188,8 @@ Every MOS device in saturation: yes; smallest |vds| - vdsat
 | MSP1 | pmos | d spa g ibias s vdd b vdd | w 4 x l 4 um | 2 x 1 | PMOS follower's source, 2 MB8 fingers |
 | MSP2 | pmos | d spb g ibias s vdd b vdd | w 4 x l 4 um | 2 x 1 | PMOS follower's source, 2 MB8 fingers |
 | MSP3 | pmos | d spc g ibias s vdd b vdd | w 4 x l 4 um | 2 x 1 | PMOS follower's source, 2 MB8 fingers |
-| MCN1 | nmos | d cmp g spa s tcn b vss | w 1.89 x l 2 um | 1 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot |
-| MCN2 | nmos | d cmp g spb s tcn b vss | w 1.89 x l 2 um | 1 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot |
+| MCN1 | nmos | d cmp g spa s tcn b vss | w 0.945 x l 2 um | 2 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot; two leaves per finger group, so that its group tiles common-centroid |
+| MCN2 | nmos | d cmp g spb s tcn b vss | w 0.945 x l 2 um | 2 x 1 | CM sense device (half of the reference), gm/Id 7.81 /V: CM-loop gm = 0.5 x gm_tot; two leaves per finger group, so that its group tiles common-centroid |
 | MCN3 | nmos | d cmrp g spc s tcn b vss | w 1.89 x l 2 um | 2 x 1 | CM reference device (vocm through its follower), 2 units |
 | MTN | nmos | d tcn g vbn s vss b vss | w 3.98 x l 4 um | 8 x 1 | CM amplifier tail 10 uA = 2 I_fold / M |
 | MDP1 | pmos | d cmp g cmp s vdd b vdd | w 5.08 x l 2 um | 2 x 1 | N-input CM amplifier's sense-side diode: master of M9/M10 |
