@@ -772,7 +772,7 @@ def bench_loop_gain(ctx: Ctx, views: list) -> None:
     """Loop gain of the whole amplifier (schematic), and its rows' second methods."""
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
     out = cell_dir(design.cell) / "loop_gain"
-    pts = spec.points(spec.rows["dc_gain"].corners)
+    pts = _union_points(spec, [r for r in LOOP_ROWS if r in ctx.block.rows], "schematic")
     ms, res, cfgs, probe = loop_gain_step(kit, spec, design, ctx.nets["sp"], "schematic", pts,
                                           out / "probe", ctx.workers)
     keep = set(ctx.block.rows)
@@ -790,6 +790,17 @@ def bench_loop_gain(ctx: Ctx, views: list) -> None:
         ctx.log(f"[{run.cell}] {g.detail}")
 
 
+def _union_points(spec: S.Spec, rows: list, view: str) -> list[dict]:
+    """Every point any of ``rows`` is held at in ``view``, once each, in spec order."""
+    out, seen = [], set()
+    for rid in rows:
+        for p in spec.view_points(spec.rows[rid], view):
+            if S._key(p) not in seen:
+                seen.add(S._key(p))
+                out.append(p)
+    return out
+
+
 def loop_info(results: list) -> dict:
     """Per point: the figures of both loops (for the table's notes and the report)."""
     out = {}
@@ -803,7 +814,7 @@ def loop_info(results: list) -> dict:
 def bench_supply(ctx: Ctx, views: list) -> None:
     """Supply current of the whole amplifier (schematic) and its branch sum."""
     spec, run = ctx.spec, ctx.run
-    pts = spec.points(spec.rows["supply_current"].corners)
+    pts = _union_points(spec, ["supply_current"], "schematic")
     ms, res, cfgs = supply_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic", pts,
                                 cell_dir(ctx.design.cell) / "supply", ctx.workers)
     run.measurements += ms

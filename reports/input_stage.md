@@ -34,31 +34,16 @@ At tt, 3.3 V, 27 C: gm_p at Vcm = 0 is 130.8 uS, gm_n at Vcm = VDD is
 ```
 row              kind            worst at                                    limit      brief     margin  status
 ----------------------------------------------------------------------------------------------------------------
-dc_gain          binding             -                                    >= 80 dB         80          -  UNMET (not measured)
-ugbw             binding             -                                    >= 5 MHz          5          -  UNMET (not measured)
-phase_margin     binding             -                                   >= 55 deg         55          -  UNMET (not measured)
 gm_variation     binding         6.646 sf 3.3V -40C                        <= 15 %         15      8.354  met
-supply_current   binding             -                                   <= 400 uA        400          -  UNMET (not measured)
-cmfb_gain        binding             -                                    >= 60 dB         60          -  UNMET (not measured)
-slew             stretch             -                                  >= 15 V/us         15          -  stretch
-noise            stretch             -                               <= 64 nV/rtHz         64          -  stretch
-psrr             stretch             -                                           - - doc1 138          -  stretch
-cmrr             stretch             -                                           - - doc1 197.5          -  stretch
-area             stretch             -                                <= 13625 um2      13625          -  stretch
 
-UNMET binding rows: 5
-UNMET dc_gain: not measured (limit 80 dB, brief 80)
-UNMET ugbw: not measured (limit 5 MHz, brief 5)
-UNMET phase_margin: not measured (limit 55 deg, brief 55)
-UNMET supply_current: not measured (limit 400 uA, brief 400)
-UNMET cmfb_gain: not measured (limit 60 dB, brief 60)
+UNMET binding rows: 0
 ```
 Worst gm variation: 6.65 % before layout (30 PVT points),
 5.98 % after extraction (the post-layout points).
 
 | post-layout point | schematic (%) | LVS-extracted devices (%) | with parasitics (%) | parasitics minus schematic (points) |
 |---|---|---|---|---|
-| tt 3.3V 27C | 4.32 | 4.09 | 4.33 | +0.00 |
+| tt 3.3V 27C | 4.32 | 4.09 | 4.34 | +0.01 |
 | ss 3.0V -40C | 5.98 | 6.19 | 5.98 | +0.00 |
 | ss 3.0V 27C | 4.52 | 4.26 | 4.52 | +0.00 |
 | ss 3.0V 125C | 3.80 | 3.82 | 3.80 | -0.00 |
@@ -73,13 +58,15 @@ sigma 0.35 mV, worst |0.91| mV.
 
 ## Layout and sign-off
 Area 7706 um2.
-- PASS `one_pair_schematic`: exactly one pair conducts at each end (< 1% of its tail)
-- PASS `gm_ac_vs_dc`: AC vs DC-derivative gm_tot at 5 Vcm points: worst 0.02 % (limit 5 %)
-- PASS `mc_yield_gm_variation`: MC tt 3.0 V 27 C, n=40, seed 20261216: gm_variation yield 40/40 = 100.0 % (min 95 %)
+- PASS `dummy_bias`: 100 dummies, each with every terminal on its own well or tie net
 - PASS `drc`: KLayout DRC (all tables, antenna, no density): 0 violations
 - PASS `lvs`: KLayout LVS: INFO : Congratulations! Netlists match.
-- PASS `layout_check`: guard rings present and closed
-- PASS `lvs_view_gm`: gm_tot of the LVS-extracted netlist within 1.80 % of the schematic at every Vcm (ss 3.0V -40C; limit 5 %)
-- PASS `one_pair_lvs`: exactly one pair conducts at each end (< 1% of its tail)
+- PASS `layout_check`: guard rings present and closed, every dummy drawn
 - PASS `pex`: extraction: 287 devices at drawn size, C on every signal net
-- PASS `one_pair_extracted`: exactly one pair conducts at each end (< 1% of its tail)
+- PASS `one_pair_schematic`: exactly one pair conducts at each end (off pair at most 0.114 % of its tail; limit 1%)
+- PASS `analysis_proof`: hand analysis (EKV currents, gm/Id from the kit's tables) against the gm bench at 30 PVT points: gm_n 5.0 %, gm_p 17.3 %, gm_tot 1.9 % (limit 20 %); boundaries 7/13 mV (limit 100 mV)
+- PASS `gm_ac_vs_dc`: AC vs DC-derivative gm_tot at 5 Vcm points: worst 0.02 % (limit 5 %)
+- PASS `mc_yield_gm_variation`: MC tt 3.0 V 27 C, n=40, seed 20261216: gm_variation yield 40/40 = 100.0 % (min 95 %)
+- PASS `lvs_view_gm`: gm_tot of the LVS-extracted netlist within 1.80 % of the schematic at every Vcm (ss 3.0V -40C; limit 5 %)
+- PASS `one_pair_lvs`: exactly one pair conducts at each end (off pair at most 0.0448 % of its tail; limit 1%)
+- PASS `one_pair_extracted`: exactly one pair conducts at each end (off pair at most 0.0441 % of its tail; limit 1%)
