@@ -207,15 +207,15 @@ def ran_config(ctx: dict, bench: str, netlist: Path, run_dir: Path, **extra) -> 
                 **extra)
 
 
-def _cell(netlist: Path, name: str | None = None, extra_pins=()) -> tuple[str, list, dict]:
-    """(cell, its pins in order, {pin: bench net} for the renamed pins) of the FDA in a
-    netlist: every FDA pin must be there, and any other pin must be one of ``extra_pins``."""
+def _cell(netlist: Path, name: str | None = None, extra_pins=()) -> tuple[str, list]:
+    """(cell, its pins in order) of the FDA in a netlist: every FDA pin must be there, and
+    any other pin must be one of ``extra_pins``."""
     name, ports = sim.subckt_ports(netlist, required=PINS, name=name)
     extra = [q for q in ports if q not in PINS and q not in extra_pins]
     if extra:
         raise AmpError(f"{Path(netlist).name}: subckt {name} has pins {extra} the bench "
                        f"does not drive")
-    return name, ports, {}
+    return name, ports
 
 
 # ------------------------------------------------------------------ loop gain
@@ -249,7 +249,7 @@ def loop_gain_runs(kit: Kit, probe_netlist: Path, probe_cell: str, points: list,
                    operating: dict, cfg: dict) -> list:
     """One loop-gain run per point (sim.Run list, not yet run). ``cfg``: the spec's
     ``benches.loop_gain`` (cl F, fstart Hz, fstop Hz, ppd)."""
-    name, ports, _ = _cell(probe_netlist, probe_cell,
+    name, ports = _cell(probe_netlist, probe_cell,
                            extra_pins=tuple(n + SENSE_SUFFIX for n in OUT_NETS))
     conn = {"outp": "ap", "outn": "an", "outp" + SENSE_SUFFIX: "bp", "outn" + SENSE_SUFFIX: "bn"}
     runs = []
@@ -269,19 +269,25 @@ def _pname(p: dict) -> str:
     return f"{p['mos']}_{float(p['vdd']):g}V_{t}C".replace(".", "p")
 
 
+def read_lg_ac(path: Path) -> tuple:
+    """``(f Hz, T_dm, T_cm)`` from a loop-gain bench's ``lg_ac.dat``: frequency, then six
+    complex vectors (re, im), the differential injection's three first, through
+    :func:`tian`."""
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 13:
+        raise sim.SimError(f"{path}: {a.shape[1]} columns, the bench wrote 13 "
+                           f"(freq and six complex vectors)")
+    c = [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(6)]
+    return a[:, 0], tian(c[0], c[1], c[2]), tian(c[3], c[4], c[5])
+
+
 def read_loop_gain(run: sim.Run, p: dict, config: dict) -> LoopResult:
     """The loop-gain bench's files of one run, as a :class:`LoopResult`."""
     d = Path(run.run_dir)
     op = (d / "lg_op.dat").read_text().split()
     if len(op) != 3:
         raise sim.SimError(f"{d / 'lg_op.dat'}: {len(op)} values, the bench wrote 3")
-    a = np.loadtxt(d / "lg_ac.dat", ndmin=2)
-    if a.shape[1] != 13:
-        raise sim.SimError(f"{d / 'lg_ac.dat'}: {a.shape[1]} columns, the bench wrote 13 "
-                           f"(freq and six complex vectors)")
-    f = a[:, 0]
-    c = [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(6)]
-    t_dm, t_cm = tian(c[0], c[1], c[2]), tian(c[3], c[4], c[5])
+    f, t_dm, t_cm = read_lg_ac(d / "lg_ac.dat")
     return LoopResult(point=dict(p), f=f, t_dm=t_dm, t_cm=t_cm, dm=loop_figures(f, t_dm),
                       cm=loop_figures(f, t_cm), v_out=(float(op[0]), float(op[1])),
                       i_vdd=float(op[2]), config=config)
@@ -326,23 +332,12 @@ def vdd_leaves(kit: Kit, design: Design) -> list[tuple[str, str]]:
     """``[(device, ngspice path of its ids)]`` for every leaf of the hierarchy whose
     drain or source is on the cell's vdd net (a sub-cell's pins read through its
     instance): the branches that carry the supply current."""
-    pos = design.supply["pos"]
     out = []
-
-    def walk(d: Design, prefix: str, netmap: dict):
-        for dev in d.devices.values():
-            if dev.kind not in ("nmos", "pmos"):
-                continue
-            if pos not in (netmap.get(dev.d), netmap.get(dev.s)):
-                continue
-            inner = kit.mos_inner_instance(dev.kind)
-            for i in range(dev.units):
-                out.append((dev.name, f"@n.xdut.{prefix}x{dev.name.lower()}_{i}.{inner}[ids]"))
-        for inst in d.instances.values():
-            sub = {q: netmap.get(n) for q, n in inst.conn.items()}
-            walk(inst.design, prefix + f"x{inst.name.lower()}.", sub)
-
-    walk(design, "", {n: n for n in design.nets()})
+    for path, dev in design.channel_on(design.supply["pos"]):
+        prefix = "".join(f"x{x.lower()}." for x in path)
+        inner = kit.mos_inner_instance(dev.kind)
+        out += [(dev.name, f"@n.xdut.{prefix}x{dev.name.lower()}_{i}.{inner}[ids]")
+                for i in range(dev.units)]
     return out
 
 
@@ -350,13 +345,13 @@ def supply_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root:
                 cfg: dict) -> tuple[list, list]:
     """(runs, leaves): one supply run per point (not yet run); ``cfg`` the spec's
     ``benches.supply`` (vcm_step V)."""
-    name, ports, conn = _cell(netlist, design.cell)
+    name, ports = _cell(netlist, design.cell)
     leaves = vdd_leaves(kit, design)
     runs = []
     for k, p in enumerate(points):
         ctx = point_ctx(kit, p, design.operating)
         deck = sim.render_bench("supply", netlist=sim.CELL_FILE, cell=name, ports=ports,
-                                conn=conn, vcm_step=supply_step_of(ctx["vdd"], cfg),
+                                conn={}, vcm_step=supply_step_of(ctx["vdd"], cfg),
                                 leaves=[x for _, x in leaves], **ctx)
         runs.append(sim.Run(f"supply_{k}", Path(run_root) / _pname(p), deck, SUPPLY_FILES,
                             netlist=Path(netlist)))
@@ -414,10 +409,10 @@ def dc_gain_ol_run(kit: Kit, netlist: Path, cell: str, p: dict, run_dir: Path, o
                    cfg: dict) -> sim.Run:
     """The open-loop DC transfer at one point (``cfg``: ``benches.crosscheck``: ol_span V,
     ol_points)."""
-    name, ports, conn = _cell(netlist, cell)
+    name, ports = _cell(netlist, cell)
     ctx = point_ctx(kit, p, operating)
     deck = sim.render_bench("dc_gain_ol", netlist=sim.CELL_FILE, cell=name, ports=ports,
-                            conn=conn, span=float(cfg["ol_span"]), points=int(cfg["ol_points"]),
+                            conn={}, span=float(cfg["ol_span"]), points=int(cfg["ol_points"]),
                             **ctx)
     return sim.Run("dc_gain_ol", Path(run_dir), deck, ("ol_op.dat", "ol_dc.dat"),
                    netlist=Path(netlist))
@@ -442,9 +437,9 @@ def loop_lc_run(kit: Kit, netlist: Path, cell: str, p: dict, run_dir: Path, oper
                 lg_cfg: dict, cfg: dict) -> sim.Run:
     """The large-L/C loop break at one point (``lg_cfg``: ``benches.loop_gain``; ``cfg``:
     ``benches.crosscheck``: l_break H, c_break F)."""
-    name, ports, conn = _cell(netlist, cell)
+    name, ports = _cell(netlist, cell)
     ctx = point_ctx(kit, p, operating)
-    deck = sim.render_bench("loop_lc", netlist=sim.CELL_FILE, cell=name, ports=ports, conn=conn,
+    deck = sim.render_bench("loop_lc", netlist=sim.CELL_FILE, cell=name, ports=ports, conn={},
                             cl=float(lg_cfg["cl"]), l_break=float(cfg["l_break"]),
                             c_break=float(cfg["c_break"]), fstart=float(cfg["lc_fstart"]),
                             fstop=float(lg_cfg["fstop"]), ppd=int(lg_cfg["ppd"]), **ctx)
@@ -462,7 +457,7 @@ def cmfb_dc_run(kit: Kit, probe_netlist: Path, probe_cell: str, p: dict, run_dir
                 operating: dict, cfg: dict) -> sim.Run:
     """The CM-current injection with the CM loop closed and open, at one point (``cfg``:
     ``benches.crosscheck``: cm_di, cm_i_open, cm_i_step, all uA)."""
-    name, ports, _ = _cell(probe_netlist, probe_cell,
+    name, ports = _cell(probe_netlist, probe_cell,
                            extra_pins=tuple(n + SENSE_SUFFIX for n in OUT_NETS))
     conn = {"outp" + SENSE_SUFFIX: "sp", "outn" + SENSE_SUFFIX: "sn"}
     ctx = point_ctx(kit, p, operating)

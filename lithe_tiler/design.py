@@ -157,6 +157,23 @@ class Design:
                 continue
         raise DesignError(f"{self.cell}: no net {net} in its hierarchy")
 
+    def channel_on(self, net: str) -> list:
+        """``[(path, Dev)]``: every MOS of the hierarchy whose drain or source is on
+        ``net`` of this cell (a sub-cell's pins read through its instance; its inner nets
+        are never this cell's). ``path`` as :meth:`flat_devices` gives it."""
+        out = []
+
+        def walk(d: "Design", path: tuple, netmap: dict):
+            for dev in d.devices.values():
+                if dev.kind in ("nmos", "pmos") and net in (netmap.get(dev.d), netmap.get(dev.s)):
+                    out.append((path, dev))
+            for inst in d.instances.values():
+                walk(inst.design, path + (inst.name,),
+                     {q: netmap.get(n) for q, n in inst.conn.items()})
+
+        walk(self, (), {n: n for n in self.nets()})
+        return out
+
     def source_files(self) -> list:
         """The design files this cell is made from (its own first, then its sub-cells')."""
         out = [self.source] if self.source else []

@@ -587,14 +587,14 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
                 runs.append(A.cmfb_dc_run(kit, probe[0], probe[1], p, d, design.operating, cfg))
             keys.append((kind, lab))
     sim.run_many(kit, runs, workers)
-    out: dict = {"ol": {}, "lc": {}, "cm": {}, "points": pts, "cm_detail": {}}
+    out: dict = {"ol": {}, "lc": {}, "cm": {}, "points": pts}
     for (kind, lab), run in zip(keys, runs):
         if kind == "ol":
             out["ol"][lab] = A.read_dc_gain_ol(run, float(cfg["ol_window"]))
         elif kind == "lc":
             out["lc"][lab] = A.read_loop_lc(run)
         else:
-            out["cm"][lab], out["cm_detail"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))
+            out["cm"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))[0]
     return out
 
 

@@ -378,36 +378,10 @@ def loop_file(cell: str, point: dict, root: Path | None = None) -> Path:
 
 
 def read_loops(path: Path) -> dict:
-    """``f`` (Hz), ``t_dm``, ``t_cm`` (complex) from a loop-gain bench's ``lg_ac.dat``:
-    frequency, then six complex vectors (re, im), the differential injection's three
-    first, through :func:`lithe_tiler.amp.tian`."""
-    a = np.loadtxt(path, ndmin=2)
-    if a.shape[1] != 13:
-        raise ValueError(f"{Path(path).name}: {a.shape[1]} columns, the bench writes 13")
-    c = [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(6)]
-    return {"f": a[:, 0], "t_dm": A.tian(c[0], c[1], c[2]), "t_cm": A.tian(c[3], c[4], c[5])}
-
-
-def unity_crossing(f, t) -> tuple[float, float, float]:
-    """(frequency Hz, phase deg, 180 + phase deg) where |T| first falls through 0 dB,
-    from 20 log10 |T| interpolated linearly in log10 f; the phase unwrapped from the
-    first frequency and taken within +-180 of 0 there. (0, nan, nan) when |T| starts
-    below 1; (nan, nan, nan) when it never falls through."""
-    f = np.asarray(f, dtype=float)
-    t = np.asarray(t, dtype=complex)
-    mag = 20 * np.log10(np.abs(t))
-    if mag[0] < 0:
-        return 0.0, math.nan, math.nan
-    below = np.nonzero(mag < 0)[0]
-    if below.size == 0:
-        return math.nan, math.nan, math.nan
-    i = int(below[0])
-    x = mag[i - 1] / (mag[i - 1] - mag[i])
-    lf = math.log10(f[i - 1]) + x * (math.log10(f[i]) - math.log10(f[i - 1]))
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360.0 * round(ph[0] / 360.0)
-    phc = float(ph[i - 1] + x * (ph[i] - ph[i - 1]))
-    return float(10 ** lf), phc, 180.0 + phc
+    """``f`` (Hz), ``t_dm``, ``t_cm`` (complex) from a loop-gain bench's ``lg_ac.dat``
+    (:func:`lithe_tiler.amp.read_lg_ac`)."""
+    f, t_dm, t_cm = A.read_lg_ac(Path(path))
+    return {"f": f, "t_dm": t_dm, "t_cm": t_cm}
 
 
 def plot_loops(curves: list[dict], png: Path, cell: str = "fda") -> list[dict]:
@@ -426,7 +400,9 @@ def plot_loops(curves: list[dict], png: Path, cell: str = "fda") -> list[dict]:
             t = c[key]
             ph = np.degrees(np.unwrap(np.angle(t)))
             ph -= 360.0 * round(ph[0] / 360.0)
-            fc, phc, pm = unity_crossing(c["f"], t)
+            fig_ = A.loop_figures(c["f"], t)
+            fc, pm = fig_.ugf, fig_.pm
+            phc = pm - 180.0
             lab = f"{loop} {c['label']}: {num(fc / 1e6, 4)} MHz, PM {num(pm, '.1f')} deg"
             am.semilogx(c["f"], 20 * np.log10(np.abs(t)), color=col, ls=ls, lw=1.0, label=lab)
             ap.semilogx(c["f"], ph, color=col, ls=ls, lw=1.0)

@@ -1648,18 +1648,8 @@ class OpBench:
     def branch_sum(self, design) -> float:
         """Sum over the devices with a channel terminal on vdd of units x |ids| (A):
         every current the cell draws from vdd (gates draw none)."""
-        tot = 0.0
-        for path, d in design.flat_devices():
-            if d.kind not in ("nmos", "pmos"):
-                continue
-            if path:                     # a sub-cell's pins carry the FDA net of their name
-                inst = design.instances[path[0]]
-                nets = [inst.conn.get(n, "") for n in (d.d, d.s)]
-            else:
-                nets = [d.d, d.s]
-            if "vdd" in nets:
-                tot += d.units * abs(self.devices[d.name]["ids"])
-        return tot
+        return sum(d.units * abs(self.devices[d.name]["ids"])
+                   for _, d in design.channel_on(design.supply["pos"]))
 
 
 def nodeset_of(r: PointResult) -> dict:

@@ -306,17 +306,16 @@ def test_plot_crossings_read_back_equal_the_ugbw_in_the_table(built, spec):
     assert mpimg.imread(png).shape[:2] == (round(5.2 * 90), round(6.4 * 90))      # dpi 90
 
 
-def test_unity_crossing_of_a_one_pole_loop():
-    """The plot's crossing routine against the closed form of T = A0 / (1 + j f/fp):
-    |T| = 1 at fp sqrt(A0^2 - 1), phase -atan(f/fp) there."""
+def test_plot_crossing_of_a_one_pole_loop():
+    """The crossings the plot marks (amp.loop_figures) against the closed form of
+    T = A0 / (1 + j f/fp): |T| = 1 at fp sqrt(A0^2 - 1), phase -atan(f/fp) there."""
     a0, fp = 1e4, 100.0
     f = np.logspace(-1, 9, 2001)
-    fc, ph, pm = R.unity_crossing(f, a0 / (1 + 1j * f / fp))
+    fig = A.loop_figures(f, a0 / (1 + 1j * f / fp))
     want = fp * math.sqrt(a0 ** 2 - 1)
-    assert fc == pytest.approx(want, rel=1e-3)
-    assert ph == pytest.approx(-math.degrees(math.atan(want / fp)), abs=0.01)
-    assert pm == pytest.approx(180 + ph)
-    assert R.unity_crossing(f, 0.5 / (1 + 1j * f / fp))[0] == 0.0
+    assert fig.ugf == pytest.approx(want, rel=1e-3)
+    assert fig.pm - 180 == pytest.approx(-math.degrees(math.atan(want / fp)), abs=0.01)
+    assert A.loop_figures(f, 0.5 / (1 + 1j * f / fp)).ugf == 0.0
 
 
 # ------------------------------------------------------------------ 5. second methods
