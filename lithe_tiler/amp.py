@@ -13,9 +13,11 @@ MOS, RES and CAP corner libraries loaded, ideal sources only in the bench):
 * ``supply`` -- all current drawn from vdd (the reference included), closed loop, over the
   input common mode 0..VDD; beside it every channel current leaving the vdd net.
 
-Second methods (:func:`run_dc_gain_ol`, :func:`run_loop_lc`, :func:`run_cmfb_dc`, and the
-branch sum of the supply bench): the open-loop DC transfer, the large-L/C loop break,
-the CM shift for an injected CM current with the CM loop open against closed.
+Second methods (:func:`dc_gain_ol_run`, :func:`loop_lc_run`, :func:`loop_lc_cm_run`,
+:func:`cmfb_dc_run`, and the branch sum of the supply bench): the open-loop DC transfer,
+the large-L/C loop break of the differential loop (at the feedback) and of the CM loop
+(at the CMFB sense pins), the CM shift for an injected CM current with the CM loop open
+against closed.
 
 Units: V, A, Hz, dB, degrees, degrees C; frequencies in Hz unless a name says MHz.
 """
@@ -446,10 +448,28 @@ def loop_lc_run(kit: Kit, netlist: Path, cell: str, p: dict, run_dir: Path, oper
     return sim.Run("loop_lc", Path(run_dir), deck, ("lc_ac.dat",), netlist=Path(netlist))
 
 
-def read_loop_lc(run: sim.Run) -> LoopFigures:
-    a = np.loadtxt(Path(run.run_dir) / "lc_ac.dat", ndmin=2)
+def loop_lc_cm_run(kit: Kit, probe_netlist: Path, probe_cell: str, p: dict, run_dir: Path,
+                   operating: dict, lg_cfg: dict, cfg: dict) -> sim.Run:
+    """The CM loop broken by a large L/C at the CMFB sense pins, at one point (the probe
+    view; ``lg_cfg``: ``benches.loop_gain``; ``cfg``: ``benches.crosscheck``)."""
+    name, ports = _cell(probe_netlist, probe_cell,
+                        extra_pins=tuple(n + SENSE_SUFFIX for n in OUT_NETS))
+    conn = {"outp" + SENSE_SUFFIX: "sp", "outn" + SENSE_SUFFIX: "sn"}
+    ctx = point_ctx(kit, p, operating)
+    deck = sim.render_bench("loop_lc_cm", netlist=sim.CELL_FILE, cell=name, ports=ports,
+                            conn=conn, cl=float(lg_cfg["cl"]), l_break=float(cfg["l_break"]),
+                            c_break=float(cfg["c_break"]), fstart=float(cfg["lc_fstart"]),
+                            fstop=float(lg_cfg["fstop"]), ppd=int(lg_cfg["ppd"]), **ctx)
+    return sim.Run("loop_lc_cm", Path(run_dir), deck, ("lccm_ac.dat",),
+                   netlist=Path(probe_netlist))
+
+
+def read_loop_lc(run: sim.Run, name: str = "lc_ac.dat") -> LoopFigures:
+    """The figures of a loop-break bench's loop gain (``lc_ac.dat``, or ``lccm_ac.dat`` of
+    the CM break): freq | t (re im)."""
+    a = np.loadtxt(Path(run.run_dir) / name, ndmin=2)
     if a.shape[1] != 3:
-        raise sim.SimError(f"{run.run_dir}/lc_ac.dat: {a.shape[1]} columns, the bench wrote 3")
+        raise sim.SimError(f"{run.run_dir}/{name}: {a.shape[1]} columns, the bench wrote 3")
     return loop_figures(a[:, 0], a[:, 1] + 1j * a[:, 2])
 
 

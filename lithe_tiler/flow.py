@@ -557,8 +557,9 @@ def check_points(spec: S.Spec, measurements: list, rows, view: str = "schematic"
 def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, probe: tuple,
                         results: list, run_root: Path, workers: int) -> dict:
     """The second methods of the loop rows at their check points (:func:`check_points`,
-    plus the worst point of the differential loop's own phase margin):
-    ``{"ol": {label: DC gain V/V}, "lc": {label: LoopFigures}, "cm": {label: T_cm(0)},
+    plus the worst points of each loop's own phase margin):
+    ``{"ol": {label: DC gain V/V}, "lc": {label: LoopFigures of the differential loop},
+    "lccm": {label: LoopFigures of the CM loop}, "cm": {label: T_cm(0)},
     "points": {row: [points]}}``."""
     from . import amp as A
     from . import sim
@@ -566,10 +567,13 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
     ms = loop_measurements(results, "schematic")
     pm_dm = [S.Measurement("phase_margin", r.dm.pm if not math.isnan(r.dm.pm) else -math.inf,
                            dict(r.point)) for r in results]
+    pm_cm = [S.Measurement("phase_margin", r.cm.pm if not math.isnan(r.cm.pm) else -math.inf,
+                           dict(r.point)) for r in results]
     pts = check_points(spec, ms, LOOP_ROWS)
     pts["pm_dm"] = check_points(spec, pm_dm, ["phase_margin"])["phase_margin"]
+    pts["pm_cm"] = check_points(spec, pm_cm, ["phase_margin"])["phase_margin"]
     want = {"ol": pts["dc_gain"], "lc": pts["ugbw"] + pts["phase_margin"] + pts["pm_dm"],
-            "cm": pts["cmfb_gain"]}
+            "lccm": pts["phase_margin"] + pts["pm_cm"], "cm": pts["cmfb_gain"]}
     runs, keys = [], []
     for kind, plist in want.items():
         seen = set()
@@ -583,16 +587,21 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
                 runs.append(A.dc_gain_ol_run(kit, netlist, design.cell, p, d, design.operating, cfg))
             elif kind == "lc":
                 runs.append(A.loop_lc_run(kit, netlist, design.cell, p, d, design.operating, lg, cfg))
+            elif kind == "lccm":
+                runs.append(A.loop_lc_cm_run(kit, probe[0], probe[1], p, d, design.operating,
+                                             lg, cfg))
             else:
                 runs.append(A.cmfb_dc_run(kit, probe[0], probe[1], p, d, design.operating, cfg))
             keys.append((kind, lab))
     sim.run_many(kit, runs, workers)
-    out: dict = {"ol": {}, "lc": {}, "cm": {}, "points": pts}
+    out: dict = {"ol": {}, "lc": {}, "lccm": {}, "cm": {}, "points": pts}
     for (kind, lab), run in zip(keys, runs):
         if kind == "ol":
             out["ol"][lab] = A.read_dc_gain_ol(run, float(cfg["ol_window"]))
         elif kind == "lc":
             out["lc"][lab] = A.read_loop_lc(run)
+        elif kind == "lccm":
+            out["lccm"][lab] = A.read_loop_lc(run, "lccm_ac.dat")
         else:
             out["cm"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))[0]
     return out
@@ -645,8 +654,9 @@ def crosscheck_gate(name: str, what: str, pairs: list, kind: str, tol: float) ->
 def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
     """The loop rows against their second methods (the verdict the sign-off takes; the
     planted faults go through it): DC gain (probe T_dm(0) against the open-loop DC
-    slope, dB), UGBW and differential phase margin (probe against the L/C break),
-    CMFB gain (probe T_cm(0) against the CM-current injection, dB)."""
+    slope, dB), UGBW and differential phase margin (probe against the L/C break at the
+    feedback), the CM loop's phase margin and crossover (probe against the L/C break at
+    the CMFB sense pins), CMFB gain (probe T_cm(0) against the CM-current injection, dB)."""
     cfg = spec.benches["crosscheck"]
     by = {S.point_label(r.point): r for r in results}
     pts = second["points"]
@@ -673,6 +683,14 @@ def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
                         "loop break", pairs(["ugbw", "phase_margin", "pm_dm"],
                                             lambda r, s: (r.dm.pm, s.pm), "lc"),
                         "deg", float(cfg["pm_deg"])),
+        crosscheck_gate("xcheck_pm_cm", "CM loop phase margin: probe against the L/C break at "
+                        "the CMFB sense pins", pairs(["phase_margin", "pm_cm"],
+                                                     lambda r, s: (r.cm.pm, s.pm), "lccm"),
+                        "deg", float(cfg["pm_deg"])),
+        crosscheck_gate("xcheck_ugf_cm", "CM loop crossover: probe against the L/C break at "
+                        "the CMFB sense pins", pairs(["phase_margin", "pm_cm"],
+                                                     lambda r, s: (r.cm.ugf, s.ugf), "lccm"),
+                        "rel", float(cfg["ugbw_rel"])),
         crosscheck_gate("xcheck_cmfb_gain", "CMFB gain: probe T_cm(0) against the CM-current "
                         "injection, loop open against closed",
                         pairs(["cmfb_gain"], lambda r, s: (r.cm.t0, s), "cm"),
@@ -845,7 +863,7 @@ BENCHES = {
             "lvs": ("lvs_view_gm", "one_pair_lvs"), "extracted": ("one_pair_extracted",)}),
     "loop_gain": (bench_loop_gain, ("schematic",),
                   {"schematic": ("xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm",
-                                 "xcheck_cmfb_gain")}),
+                                 "xcheck_pm_cm", "xcheck_ugf_cm", "xcheck_cmfb_gain")}),
     "supply": (bench_supply, ("schematic",), {"schematic": ("xcheck_supply",)}),
     "layout": (bench_layout, ("layout",), {}),
 }

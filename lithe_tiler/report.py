@@ -146,7 +146,8 @@ LOOP_COLS = (("dc_gain", "DC gain", "dB", 2), ("ugbw", "UGBW", "MHz", 3),
 #: how the xcheck gates' figures are shown: (unit, "db" for a linear gain shown in dB, or a
 #: scale factor from the gate's own unit)
 XCHECK_SHOW = {"xcheck_dc_gain": ("dB", "db"), "xcheck_ugbw": ("MHz", 1e-6),
-               "xcheck_pm_dm": ("deg", 1.0), "xcheck_cmfb_gain": ("dB", "db"),
+               "xcheck_pm_dm": ("deg", 1.0), "xcheck_pm_cm": ("deg", 1.0),
+               "xcheck_ugf_cm": ("MHz", 1e-6), "xcheck_cmfb_gain": ("dB", "db"),
                "xcheck_supply": ("uA", 1.0)}
 
 
@@ -309,6 +310,7 @@ def loop_consistency(run: flow.SignoffRun) -> tuple[int, list[str]]:
             a = min(v["pm_dm"], v["pm_cm"]) if key is None else v.get(key)
             cmp(f"{row} (row)", lab, a, m.value, max(1e-3, 1e-5 * abs(m.value)))
     conv = {"xcheck_pm_dm": ("pm_dm", lambda x: x), "xcheck_ugbw": ("ugbw", lambda x: x / 1e6),
+            "xcheck_pm_cm": ("pm_cm", lambda x: x), "xcheck_ugf_cm": ("ugf_cm", lambda x: x / 1e6),
             "xcheck_dc_gain": ("dc_gain", A.db), "xcheck_cmfb_gain": ("cmfb_gain", A.db)}
     for g in run.gates:
         if g.name not in conv:

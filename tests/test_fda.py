@@ -14,7 +14,8 @@ from lithe_tiler.design import load_design
 from lithe_tiler.layout.tiler import place_design
 
 BINDING = ("dc_gain", "ugbw", "phase_margin", "gm_variation", "supply_current", "cmfb_gain")
-LOOP_GATES = ("xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm", "xcheck_cmfb_gain")
+LOOP_GATES = ("xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm", "xcheck_pm_cm", "xcheck_ugf_cm",
+              "xcheck_cmfb_gain")
 
 
 @pytest.fixture(scope="module")
@@ -146,6 +147,7 @@ def test_second_methods_ran_at_the_nominal_and_each_rows_worst_point(spec, fda_r
     assert labs("xcheck_cmfb_gain") == ran["cmfb_gain"]
     assert labs("xcheck_ugbw") == ran["ugbw"]
     assert set(ran["phase_margin"]) <= set(labs("xcheck_pm_dm"))
+    assert set(ran["phase_margin"]) <= set(labs("xcheck_pm_cm")) == set(labs("xcheck_ugf_cm"))
     assert labs("xcheck_supply")[-1] == worst["supply_current"]
 
 
@@ -183,6 +185,9 @@ def _failing(spec, res, second):
     (lambda r: {"dm": replace(r.dm, ugf=0.5 * r.dm.ugf)}, "xcheck_ugbw"),
     (lambda r: {"dm": replace(r.dm, pm=2 * r.dm.pm)}, "xcheck_pm_dm"),
     (lambda r: {"cm": replace(r.cm, t0=2 * r.cm.t0)}, "xcheck_cmfb_gain"),
+    (lambda r: {"cm": replace(r.cm, pm=2 * r.cm.pm)}, "xcheck_pm_cm"),
+    (lambda r: {"cm": replace(r.cm, pm=r.cm.pm - 180.0)}, "xcheck_pm_cm"),     # sense
+    (lambda r: {"cm": replace(r.cm, ugf=2 * r.cm.ugf)}, "xcheck_ugf_cm"),
     (lambda r: {"dm": replace(r.dm, t0=-r.dm.t0)}, "xcheck_dc_gain"),          # sign
     (lambda r: {"cm": replace(r.cm, t0=-r.cm.t0)}, "xcheck_cmfb_gain"),        # sign
     (lambda r: {"dm": replace(r.dm, pm=r.dm.pm - 180.0)}, "xcheck_pm_dm"),     # sense
@@ -202,13 +207,16 @@ def test_dm_and_cm_results_swapped_fail_every_loop_check(spec, loops):
 @pytest.mark.parametrize("kind,key,tol_key", [("ol", None, "dc_gain_db"),
                                               ("cm", None, "cmfb_db"),
                                               ("lc", "ugf", "ugbw_rel"),
-                                              ("lc", "pm", "pm_deg")])
+                                              ("lc", "pm", "pm_deg"),
+                                              ("lccm", "ugf", "ugbw_rel"),
+                                              ("lccm", "pm", "pm_deg")])
 def test_second_method_just_past_its_tolerance_fails_on_each_side(spec, loops, kind, key,
                                                                   tol_key):
     res, second = loops
     tol = float(spec.benches["crosscheck"][tol_key])
-    gate = {"ol": "xcheck_dc_gain", "cm": "xcheck_cmfb_gain"}.get(kind) or \
-        ("xcheck_ugbw" if key == "ugf" else "xcheck_pm_dm")
+    gate = {"ol": "xcheck_dc_gain", "cm": "xcheck_cmfb_gain"}.get(kind) or {
+        ("lc", "ugf"): "xcheck_ugbw", ("lc", "pm"): "xcheck_pm_dm",
+        ("lccm", "ugf"): "xcheck_ugf_cm", ("lccm", "pm"): "xcheck_pm_cm"}[(kind, key)]
     by = {S.point_label(r.point): r for r in res}
     for side in (-1, 1):
         for margin, fails in ((1.01, True), (0.99, False)):
@@ -219,11 +227,14 @@ def test_second_method_just_past_its_tolerance_fails_on_each_side(spec, loops, k
                     s2[kind][lab] = r.dm.t0 * 10 ** (side * margin * tol / 20)
                 elif kind == "cm":
                     s2[kind][lab] = r.cm.t0 * 10 ** (side * margin * tol / 20)
-                elif key == "ugf":
-                    # |probe - second| / second = margin * tol
-                    s2[kind][lab] = replace(s2[kind][lab], ugf=r.dm.ugf / (1 + side * margin * tol))
                 else:
-                    s2[kind][lab] = replace(s2[kind][lab], pm=r.dm.pm + side * margin * tol)
+                    loop = r.dm if kind == "lc" else r.cm
+                    if key == "ugf":
+                        # |probe - second| / second = margin * tol
+                        s2[kind][lab] = replace(s2[kind][lab],
+                                                ugf=loop.ugf / (1 + side * margin * tol))
+                    else:
+                        s2[kind][lab] = replace(s2[kind][lab], pm=loop.pm + side * margin * tol)
             failing = _failing(spec, res, s2)
             assert (gate in failing) == fails, (kind, key, side, margin)
 
@@ -276,6 +287,8 @@ def test_second_methods_ran_with_the_specs_tolerances(spec, fda_run):
     for name, key, kind in (("xcheck_dc_gain", "dc_gain_db", "db"),
                             ("xcheck_ugbw", "ugbw_rel", "rel"),
                             ("xcheck_pm_dm", "pm_deg", "deg"),
+                            ("xcheck_pm_cm", "pm_deg", "deg"),
+                            ("xcheck_ugf_cm", "ugbw_rel", "rel"),
                             ("xcheck_cmfb_gain", "cmfb_db", "db"),
                             ("xcheck_supply", "supply_rel", "rel")):
         assert (g[name].data["tol"], g[name].data["kind"]) == (cfg[key], kind), name

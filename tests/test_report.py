@@ -322,8 +322,8 @@ def test_plot_crossing_of_a_one_pole_loop():
 def test_second_methods_are_the_gates_pairs_and_the_runs_figures(built, spec):
     run, md = built["run"], built["md"]
     gates = {g.name: g for g in run.gates if g.name.startswith("xcheck_")}
-    assert set(gates) == {"xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm", "xcheck_cmfb_gain",
-                          "xcheck_supply"}
+    assert set(gates) == {"xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm", "xcheck_pm_cm",
+                          "xcheck_ugf_cm", "xcheck_cmfb_gain", "xcheck_supply"}
     heads = re.findall(r"^### (PASS|FAIL) `(xcheck_\w+)`: .* \(limit ([^)]*)\)$", md, re.M)
     assert [h[1] for h in heads] == [g.name for g in run.gates if g.name in gates]
     unit = {"db": "dB", "rel": "%", "deg": "deg"}
@@ -340,17 +340,19 @@ def test_second_methods_are_the_gates_pairs_and_the_runs_figures(built, spec):
             probe, second = (_f(r[k]) for k in r if k.startswith(("probe", "second")))
             if name in ("xcheck_dc_gain", "xcheck_cmfb_gain"):
                 a, b = 20 * math.log10(abs(a)), 20 * math.log10(abs(b))
-            elif name == "xcheck_ugbw":
+            elif name in ("xcheck_ugbw", "xcheck_ugf_cm"):
                 a, b = a / 1e6, b / 1e6
             assert probe == pytest.approx(a, rel=1e-6) and second == pytest.approx(b, rel=1e-6)
             # the probe figure is the row's figure at that point
             pt = lab.split(" Vcm")[0]
             row = {"xcheck_dc_gain": "dc_gain", "xcheck_ugbw": "ugbw",
                    "xcheck_cmfb_gain": "cmfb_gain", "xcheck_supply": "supply_current"}.get(name)
+            loop_key = {"xcheck_pm_dm": "pm_dm", "xcheck_pm_cm": "pm_cm",
+                        "xcheck_ugf_cm": "ugf_cm"}.get(name)
             if row:
                 assert probe == pytest.approx(_value_at(run, row, pt), rel=1e-5), (name, pt)
             else:
-                assert probe == pytest.approx(run.info["loops"][pt]["pm_dm"], abs=1e-3)
+                assert probe == pytest.approx(run.info["loops"][pt][loop_key], abs=1e-3)
     # every check point holds tt 3.3 V 27 C and the row's worst
     for name, row in (("xcheck_dc_gain", "dc_gain"), ("xcheck_ugbw", "ugbw"),
                       ("xcheck_cmfb_gain", "cmfb_gain"), ("xcheck_supply", "supply_current")):

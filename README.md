@@ -96,7 +96,9 @@ what the benches ran with the spec.
 - Second methods (CI gates, at tt 3.3 V 27 C and at each row's worst point; tolerances in
   `benches.crosscheck`): DC gain by the open-loop DC transfer with the CM loop closed
   (`dc_gain_ol`, 1 dB); UGBW and differential phase margin by a large-L/C loop break
-  (`loop_lc`, 10 % and 5 degrees); CMFB gain by the output CM shift for an injected CM
+  (`loop_lc`, 10 % and 5 degrees); the CM loop's phase margin and crossover, which bind
+  the phase-margin row, by a large-L/C break at the CMFB sense pins (`loop_lc_cm`, 5 degrees
+  and 10 %); CMFB gain by the output CM shift for an injected CM
   current, CM loop open against closed (`cmfb_dc`, 3 dB); supply current against the sum
   of the channel currents leaving vdd, leaf by leaf (2 %). Planted in `tests/test_fda.py`,
   through the gate functions the sign-off calls: each figure a factor of 2 off, a swapped
