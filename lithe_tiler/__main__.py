@@ -16,7 +16,9 @@
                                                    against the gm bench (the last sign-off run's curves, or a fresh run)
 
 C is a block of specs/fda.yaml (``blocks``); the default is its ``default_block``.
-Exit status: 0 when every gate passes, 1 when any fails, 2 on bad input.
+Exit status: 0 when every gate passes, 1 when any fails (or a tool stopped), 2 on bad input
+(a malformed spec, design or run file, an unknown block, kit or argument, a missing tool):
+one line on stderr, and nothing under build/ written.
 """
 from __future__ import annotations
 
@@ -26,7 +28,40 @@ import sys
 
 from . import flow
 from . import spec as S
-from .kit import NoKit, load_kit
+from .design import DesignError, load_design
+from .kit import NoKit, NoTool, load_kit
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse whose bad command line is one line on stderr, exit 2 (every entry point
+    of the project uses it)."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (--help lists the arguments)\n")
+
+
+def one_line(e: BaseException) -> str:
+    """An error's message on one line."""
+    return " ".join(str(e).split("\n")).strip() or type(e).__name__
+
+
+def bad_input(e: BaseException) -> int:
+    """Print bad input (``nokit:``, ``notool:`` or ``error: ...``) on stderr; exit status 2."""
+    msg = one_line(e)
+    print(msg if isinstance(e, (NoKit, NoTool)) else f"error: {msg}", file=sys.stderr)
+    return 2
+
+
+def tool_failed(e: BaseException) -> int:
+    """Print a tool that stopped (``FAIL <kind>: ...``) on stderr; exit status 1."""
+    print(f"FAIL {type(e).__name__}: {one_line(e)}", file=sys.stderr)
+    return 1
+
+
+#: the programs each command runs (checked before it writes anything); a sign-off that
+#: builds layout views needs :data:`LAYOUT_TOOLS` too
+NEEDS = {"signoff": ("ngspice",), "mc": ("ngspice",), "analysis": ("ngspice",)}
+LAYOUT_TOOLS = ("magic", "klayout")
 
 
 def _workers(arg: int | None) -> int:
@@ -34,10 +69,10 @@ def _workers(arg: int | None) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="lithe_tiler", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = Parser(prog="lithe_tiler", description=__doc__,
+                formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("command", choices=["signoff", "check", "unmet", "mc", "report", "release",
-                                               "analysis"])
+                                        "analysis"])
     ap.add_argument("name", nargs="?", help="release name (release only)")
     ap.add_argument("--cell", default=None, help="block (default: the spec's default_block)")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
@@ -45,32 +80,46 @@ def main(argv=None) -> int:
     ap.add_argument("--n", type=int, default=None, help="Monte Carlo runs")
     ap.add_argument("--spec", default=str(S.DEFAULT_SPEC))
     a = ap.parse_args(argv)
+    for opt in ("workers", "n"):
+        if getattr(a, opt) is not None and getattr(a, opt) < 1:
+            ap.error(f"--{opt} must be at least 1, not {getattr(a, opt)}")
     try:
+        kit = load_kit()
         spec = S.load_spec(a.spec)
         a.cell = a.cell or spec.default_block or "fda"
-        if a.command in ("check", "unmet"):
+        if a.command != "analysis":
             spec.block(a.cell)
-            run = flow.load_run(a.cell)
+        if a.command in ("check", "unmet", "report", "release"):
+            run = read_run(a.cell)
             if a.command == "unmet":
                 print(S.format_unmet(flow.verdicts(spec, run, a.cell), spec.blocks[a.cell]))
                 return 0
+            if a.command == "release":
+                return _release(spec, a)
+            if a.command == "report":
+                from .report import write_report
+                print(write_report(kit, spec, a.cell, run=run))
+                return 0
             if run is not None:
-                old = flow.stale(load_kit(), spec, run)
+                old = flow.stale(kit, spec, run)
                 if old:
                     print(flow.run_header(run))
                     print(f"refused: the run of {a.cell} is older than what it judges: "
                           + "; ".join(old))
                     return 1
             return _report(spec, run, a.cell)
-        if a.command == "release":
-            return _release(spec, a)
-        kit = load_kit()
+        design = load_design(kit, "input_stage" if a.command == "analysis" else a.cell)
+        if a.command == "analysis":
+            read_run("input_stage")
+        tools = NEEDS[a.command]
+        if a.command == "signoff" and not a.no_layout and flow.plan(spec, spec.block(a.cell)).layout:
+            tools += LAYOUT_TOOLS
+        kit.need_tools(*tools)
         if a.command == "signoff":
-            run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n)
+            run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n,
+                               design=design)
             return _report(spec, run)
         if a.command == "mc":
-            from .design import load_design
-            design = load_design(kit, a.cell)
             nets = flow.write_netlists(kit, design)
             stage = flow.sub_design(design)
             net = nets["sp"] if stage is design else nets["subs"][stage.cell]
@@ -78,22 +127,13 @@ def main(argv=None) -> int:
                                    a.n, _workers(a.workers))
             print(f"{'PASS' if gate.ok else 'FAIL'} {gate.detail}")
             return 0 if gate.ok else 1
-        if a.command == "analysis":
-            return _analysis(kit, spec, a)
-        if a.command == "report":
-            from .report import write_report
-            print(write_report(kit, spec, a.cell))
-            return 0
-    except NoKit as e:
-        print(str(e), file=sys.stderr)
-        return 2
+        return _analysis(kit, spec, a)
+    except (NoKit, NoTool) as e:
+        return bad_input(e)
     except _tool_errors() as e:
-        print(f"FAIL {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    except (S.SpecError, flow.RunFileError, ValueError, FileNotFoundError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    return 2
+        return tool_failed(e)
+    except (S.SpecError, DesignError, flow.RunFileError, ValueError, FileNotFoundError) as e:
+        return bad_input(e)
 
 
 def _tool_errors() -> tuple:
@@ -108,11 +148,50 @@ def _tool_errors() -> tuple:
     return (SimError, LayoutError, DrcError, LvsError, PexError)
 
 
+#: the shape of a sign-off run as ``build/<cell>/signoff.json`` holds it
+_RUN_FIELDS = {"measurements": {"row": str, "value": (int, float, type(None)), "point": dict,
+                                "view": str},
+               "gates": {"name": str, "ok": bool, "detail": str, "data": dict}}
+
+
+def read_run(cell: str) -> flow.SignoffRun | None:
+    """The last sign-off run of ``cell`` (None if there is none), its shape checked:
+    RunFileError naming ``build/<cell>/signoff.json`` if it is not UTF-8 JSON of a run of
+    that cell. Reads only; the file stays as it is."""
+    path = flow.results_path(cell)
+    try:
+        name = path.relative_to(flow.ROOT)
+    except ValueError:
+        name = path
+    try:
+        run = flow.load_run(cell)
+    except UnicodeDecodeError as e:
+        raise flow.RunFileError(f"{name} is not a sign-off run (not UTF-8 text: byte "
+                                f"{e.start})") from None
+    if run is None:
+        return None
+
+    def bad(what: str):
+        raise flow.RunFileError(f"{name} is not a sign-off run ({what})")
+
+    if run.cell != cell:
+        bad(f"cell {run.cell!r}, not {cell!r}")
+    for key in ("config", "info"):
+        if not isinstance(getattr(run, key), dict):
+            bad(f"{key} is {type(getattr(run, key)).__name__}, not a mapping")
+    for key, fields in _RUN_FIELDS.items():
+        for i, item in enumerate(getattr(run, key)):
+            for f, t in fields.items():
+                v = getattr(item, f)
+                if not isinstance(v, t) or (t is not bool and isinstance(v, bool)):
+                    bad(f"{key}[{i}].{f} is {v!r}")
+    return run
+
+
 def _analysis(kit, spec: S.Spec, a) -> int:
     """Print the regions per PVT point, write the CSV, and prove against the last run."""
     from . import analysis as A
     from .charz import characterise
-    from .design import load_design
     points = spec.points(spec.rows["gm_variation"].corners)
     characterise(kit, corners=sorted({p["mos"] for p in points}),
                  temps=sorted({float(p["temp"]) for p in points}), workers=_workers(a.workers))
@@ -124,7 +203,7 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     print(A.format_regions(curves))
     out = A.write_csv(curves, flow.BUILD / "analysis" / "gm_regions.csv")
     print(f"wrote {out.relative_to(flow.ROOT)} and {out.with_name('gm_split.csv').relative_to(flow.ROOT)}")
-    run = flow.load_run("input_stage")
+    run = read_run("input_stage")
     curves = [c for c in (run.info.get("curves", []) if run else []) if c["view"] == "schematic"]
     if curves:
         print("proof against the gm curves of the last sign-off run (build/input_stage/signoff.json)")
@@ -154,7 +233,7 @@ def _release(spec: S.Spec, a) -> int:
     if not a.name:
         print("error: release needs a name", file=sys.stderr)
         return 2
-    run = flow.load_run(a.cell)
+    run = read_run(a.cell)
     vs = flow.verdicts(spec, run, a.cell)
     um = S.unmet(vs)
     if um or run is None:

@@ -182,19 +182,29 @@ def _ugf(f, mag) -> float:
 
 
 # ------------------------------------------------------------------ bench context
-def point_ctx(kit: Kit, p: dict, operating: dict) -> dict:
+def point_ctx(kit: Kit, p: dict, operating: dict, variation: str | None = None,
+              seed: int | None = None) -> dict:
     """The libraries and sources of one PVT point ``p`` (mos, vdd, temp, res, cap): model
-    library paths and sections, VDD (V), temperature (C), the reference current (A, the
-    design's ``operating.ibias``) and the output and input common mode (VDD/2, V)."""
+    library paths and sections, the deck lines that load them (``models``, through
+    :meth:`lithe_tiler.kit.Kit.model_block` with ``variation``: None, ``"local"`` or
+    ``"global+local"``), the Monte Carlo ``seed`` (None: no draw; else the bench runs
+    ``setseed seed`` and ``mc_source`` before its first analysis), VDD (V), temperature
+    (C), the reference current (A, the design's ``operating.ibias``) and the output and
+    input common mode (VDD/2, V)."""
     for k in ("mos", "vdd", "temp", "res", "cap"):
         if k not in p:
             raise AmpError(f"PVT point {p} lacks {k!r} (the spec pairs RES/CAP corners)")
+    if seed is not None and variation is None:
+        raise AmpError("a Monte Carlo seed needs a variation (local or global+local)")
     lib, section = sim.model_lib(kit, p["mos"])
     rc, cc = kit.res_corners[p["res"]], kit.cap_corners[p["cap"]]
     vdd = float(p["vdd"])
     return dict(lib=lib, section=section, res_lib=str(kit.models_dir / rc.lib),
                 res_section=rc.section, cap_lib=str(kit.models_dir / cc.lib),
-                cap_section=cc.section, vdd=vdd, temp=float(p["temp"]),
+                cap_section=cc.section,
+                models=kit.model_block(p["mos"], p["res"], p["cap"], variation),
+                variation=variation, seed=None if seed is None else int(seed),
+                vdd=vdd, temp=float(p["temp"]),
                 ibias=float(operating["ibias"]), vocm=vdd / 2, vcm_in=vdd / 2)
 
 
@@ -202,6 +212,7 @@ def ran_config(ctx: dict, bench: str, netlist: Path, run_dir: Path, **extra) -> 
     """What a bench ran, for the config tests: file names of the libraries, sections,
     VDD, temperature, sources, netlist and folder."""
     return dict(bench=bench, lib=Path(ctx["lib"]).name, section=ctx["section"],
+                variation=ctx.get("variation"), seed=ctx.get("seed"),
                 res_lib=Path(ctx["res_lib"]).name, res_section=ctx["res_section"],
                 cap_lib=Path(ctx["cap_lib"]).name, cap_section=ctx["cap_section"],
                 vdd=ctx["vdd"], temp=ctx["temp"], ibias=ctx["ibias"], vocm=ctx["vocm"],

@@ -457,24 +457,30 @@ def folder_size(path) -> int:
 
 def main(argv=None) -> int:
     """``python3 -m lithe_tiler.charz [--cases] [--workers N]``: make the missing tables
-    (or, with ``--cases``, rewrite the committed unit-test tables) and say where."""
-    import argparse
-    from .kit import load_kit
-    ap = argparse.ArgumentParser(prog="lithe_tiler.charz", description=main.__doc__)
+    (or, with ``--cases``, rewrite the committed unit-test tables) and say where. Exit 1
+    when ngspice stops, 2 on bad input (kit, ngspice missing: one line, nothing written)."""
+    from .__main__ import Parser, bad_input, tool_failed
+    from .kit import NoTool, load_kit
+    ap = Parser(prog="python3 -m lithe_tiler.charz", description=main.__doc__)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--cases", action="store_true", help="rewrite tests/cases/char_*.pkl")
     a = ap.parse_args(argv)
+    if a.workers < 1:
+        ap.error(f"--workers must be at least 1, not {a.workers}")
     try:
         kit = load_kit()
+        kit.need_tools("ngspice")
+    except (NoKit, NoTool) as e:
+        return bad_input(e)
+    try:
         t0 = time.monotonic()
         if a.cases:
             for p in write_cases(kit):
                 print(f"wrote {p.relative_to(ROOT)} ({p.stat().st_size / 1e3:.0f} kB)")
             return 0
         folder = characterise(kit, workers=a.workers)
-    except (NoKit, sim.SimError, ValueError) as e:
-        print(f"characterise: {e}", file=sys.stderr)
-        return 1
+    except (sim.SimError, ValueError) as e:
+        return tool_failed(e)
     n = len(list(folder.glob("*.pkl")))
     print(f"characterisation tables: {folder} ({n} tables, "
           f"{folder_size(folder) / 1e6:.1f} MB, {time.monotonic() - t0:.1f} s)")

@@ -7,9 +7,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import yaml
-
 from .kit import Kit
+from .spec import Keys, ListOf, MapOf, YamlFile
 
 DESIGNS = Path(__file__).resolve().parent.parent / "designs"
 
@@ -204,6 +203,28 @@ class Design:
                       self.source, dict(self.extra), dict(self.instances))
 
 
+# ------------------------------------------------------------------ the design file's schema
+#: a device by its kind: its keys (lengths in um; nf fingers per leaf, units leaves)
+DEVICE_KEYS = {
+    "mos": Keys({"kind": str, "d": str, "g": str, "s": str, "b": str, "w": float, "l": float,
+                 "nf": int, "units": int}, required=("kind", "d", "g", "s", "b", "w", "l")),
+    "res": Keys({"kind": str, "p": str, "n": str, "b": str, "w": float, "l": float, "nf": int,
+                 "units": int}, required=("kind", "p", "n", "b", "w", "l")),
+    "cap": Keys({"kind": str, "p": str, "n": str, "w": float, "l": float, "nf": int,
+                 "units": int}, required=("kind", "p", "n", "w", "l")),
+}
+#: the top of a design file (``devices`` each by :data:`DEVICE_KEYS`; ``operating``: V, A;
+#: ``rationale`` and ``predicted``: the reasons and figures the reports print)
+DESIGN_KEYS = Keys({"cell": str, "pins": ListOf(str),
+                    "supply": Keys({"pos": str, "neg": str}, required=("pos", "neg")),
+                    "devices": MapOf(dict),
+                    "groups": MapOf(ListOf(str)), "operating": MapOf(float),
+                    "instances": MapOf(Keys({"cell": str, "pins": MapOf(str)},
+                                            required=("cell", "pins"))),
+                    "rationale": object, "predicted": MapOf(dict)},
+                   required=("cell", "pins", "supply", "devices"))
+
+
 def design_path(name_or_path: str | Path) -> Path:
     """``designs/<name>.yaml`` for a cell name, or the path itself."""
     p = Path(name_or_path)
@@ -215,21 +236,30 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage", _above: tupl
 
     ``instances`` (optional) name sub-cells of ours, each ``{cell: <name>, pins: {sub-cell
     pin: net}}`` with every pin of the sub-cell connected; the sub-cell is read from
-    ``designs/<cell>.yaml`` and checked the same way."""
+    ``designs/<cell>.yaml`` and checked the same way. A malformed or empty file, an unknown
+    key (``unit:`` for ``units:``), a missing one or a value of the wrong type stops with one
+    DesignError naming the key path, what was expected, the file and its line."""
     p = design_path(name_or_path)
-    if not p.exists():
-        raise DesignError(f"design file not found: {p.name}")
-    raw = yaml.safe_load(p.read_text())
-    try:
-        devs = {}
-        for name, d in raw["devices"].items():
+    doc = YamlFile(p, DesignError, "design file")
+    doc.check(DESIGN_KEYS)
+    raw = doc.data
+    devs = {}
+    for name, d in raw["devices"].items():
+        with doc.at(("devices", name)):
+            if not isinstance(d.get("kind"), str):      # which kind's keys are unknown
+                every = {k: object for keys in DEVICE_KEYS.values() for k in keys.fields}
+                doc.check(Keys(dict(every, kind=str), required=("kind",)), d, ("devices", name))
             kind = d["kind"]
             if kind not in kit.devices:
-                raise DesignError(f"{name}: unknown device kind {kind!r}")
+                raise DesignError(f"{name}: unknown device kind {kind!r} (known: "
+                                  f"{', '.join(kit.devices)})")
             info = kit.devices[kind]
             if kind in ("res", "cap"):
+                _terminals(name, kind, d, info)
+                doc.check(DEVICE_KEYS[kind], d, ("devices", name))
                 devs[name] = _passive(name, kind, d, info)
                 continue
+            doc.check(DEVICE_KEYS["mos"], d, ("devices", name))
             dev = Dev(name=name, kind=kind, d=d["d"], g=d["g"], s=d["s"], b=d["b"],
                       w=float(d["w"]), l=float(d["l"]), nf=int(d.get("nf", 1)),
                       units=int(d.get("units", 1)), model=info.model)
@@ -241,46 +271,43 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage", _above: tupl
             if dev.units < 1 or dev.nf < 1:
                 raise DesignError(f"{name}: units and nf must be >= 1")
             devs[name] = dev
-        groups = {g: list(m) for g, m in raw.get("groups", {}).items()}
-        for g, members in groups.items():
+    groups = {g: list(m) for g, m in (raw.get("groups") or {}).items()}
+    for g, members in groups.items():
+        with doc.at(("groups", g)):
             for m in members:
                 if m not in devs:
                     raise DesignError(f"group {g}: no device {m}")
-        insts = {}
-        for name, spec_ in (raw.get("instances") or {}).items():
+    insts = {}
+    for name, spec_ in (raw.get("instances") or {}).items():
+        with doc.at(("instances", name)):
             insts[name] = _instance(kit, p.name, name, spec_, devs, _above + (raw["cell"],))
-        return Design(cell=raw["cell"], pins=list(raw["pins"]), supply=dict(raw["supply"]),
-                      devices=devs, groups=groups, operating=dict(raw.get("operating", {})),
-                      source=p.name, instances=insts)
-    except KeyError as e:
-        raise DesignError(f"{p.name}: missing key {e}") from None
+    return Design(cell=raw["cell"], pins=list(raw["pins"]), supply=dict(raw["supply"]),
+                  devices=devs, groups=groups, operating=dict(raw.get("operating") or {}),
+                  source=p.name, instances=insts)
 
 
 def _instance(kit: Kit, file: str, name: str, spec_: dict, devs: dict, above: tuple) -> Inst:
-    """One sub-cell instance from its YAML entry, its design loaded and its pins checked."""
-    if not isinstance(spec_, dict) or set(spec_) != {"cell", "pins"}:
-        raise DesignError(f"{file}: instance {name} is {{cell: <name>, pins: {{pin: net}}}}")
+    """One sub-cell instance from its YAML entry (its keys already checked), its design
+    loaded and its pins checked."""
     if name in devs:
-        raise DesignError(f"{file}: instance {name} has a device's name")
+        raise DesignError(f"instance {name} has a device's name")
     cell = str(spec_["cell"])
     if cell in above:
-        raise DesignError(f"{file}: instance {name} of {cell} makes a loop ({' > '.join(above)})")
+        raise DesignError(f"instance {name} of {cell} makes a loop ({' > '.join(above)})")
     sub = load_design(kit, cell, above)
     conn = {str(k): str(v) for k, v in (spec_["pins"] or {}).items()}
     if set(conn) != set(sub.pins):
         missing = [x for x in sub.pins if x not in conn]
         extra = [x for x in conn if x not in sub.pins]
-        raise DesignError(f"{file}: instance {name} of {cell}: "
+        raise DesignError(f"instance {name} of {cell}: "
                           + (f"pins not connected {missing}" if missing else "")
                           + ("; " if missing and extra else "")
                           + (f"no such pins {extra}" if extra else ""))
     return Inst(name=name, cell=cell, conn=conn, design=sub)
 
 
-def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":
-    """A ``res`` (terminals p n b) or ``cap`` (terminals p n) device from its YAML entry,
-    checked against the kit's limits (um): w within the device's width range, l at least
-    its minimum length (and, for a MIM plate, within the same range as w)."""
+def _terminals(name: str, kind: str, d: dict, info) -> None:
+    """A ``res`` or ``cap`` names exactly its own terminals (``info.pins``)."""
     terms = info.pins
     extra = [k for k in ("d", "g", "s") if k in d]
     if extra:
@@ -288,6 +315,12 @@ def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":
     missing = [t for t in terms if t not in d]
     if missing:
         raise DesignError(f"{name}: {kind} lacks terminal(s) {' '.join(missing)}")
+
+
+def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":
+    """A ``res`` (terminals p n b) or ``cap`` (terminals p n) device from its YAML entry,
+    checked against the kit's limits (um): w within the device's width range, l at least
+    its minimum length (and, for a MIM plate, within the same range as w)."""
     if "nf" in d and int(d["nf"]) != 1:
         raise DesignError(f"{name}: a {kind} has no fingers (nf must be 1)")
     w, l, units = float(d["w"]), float(d["l"]), int(d.get("units", 1))

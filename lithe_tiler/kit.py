@@ -15,6 +15,9 @@ from __future__ import annotations
 import json
 import os
 import re
+import shutil
+import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,6 +28,19 @@ class NoKit(RuntimeError):
     def __init__(self, name: str, why: str):
         self.name = name
         super().__init__(f"nokit: {name} ({why})")
+
+
+class NoTool(RuntimeError):
+    """A program a command needs (ngspice, magic, klayout and the kit's KLayout Python) is
+    not there. Message starts ``notool:`` and names it."""
+
+    def __init__(self, tool: str, why: str):
+        self.tool = tool
+        super().__init__(f"notool: {tool} ({why})")
+
+
+#: the programs :meth:`Kit.need_tools` knows how to look for
+TOOLS = ("ngspice", "magic", "klayout")
 
 
 @dataclass(frozen=True)
@@ -128,6 +144,34 @@ class Kit:
             raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
         return inst.group(1).lower()
 
+    def mos_inner_model(self, kind: str) -> str:
+        """Name of the compact model (``.model``) the OSDI instance inside the kit's HV MOS
+        subckt uses, lower case (``sg13g2_hv_nmos_psp``): its parameters read as
+        ``@<x instance>:<this>[efo]``. The fifth word of the subckt's first N line."""
+        model = self.devices[kind].model
+        text = (self.models_dir / "sg13g2_moshv_mod.lib").read_text()
+        m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
+        if not m:
+            raise NoKit(self.name, f"no subckt {model} in sg13g2_moshv_mod.lib")
+        inst = re.search(r"^\s*N\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", m.group(1), re.MULTILINE)
+        if not inst:
+            raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
+        return inst.group(1).lower()
+
+    def res_inner_instance(self) -> str:
+        """Name of the compact-model (OSDI, r3_cmc) instance inside the kit's resistor
+        subckt (``devices["res"]``), lower case (``nr1``): its operating-point values read
+        as ``@n.<x instance>.<this>[r_ac]`` (Ohm). Read from ``resistors_mod.lib``."""
+        model = self.devices["res"].model
+        text = (self.models_dir / "resistors_mod.lib").read_text()
+        m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
+        if not m:
+            raise NoKit(self.name, f"no subckt {model} in resistors_mod.lib")
+        inst = re.search(r"^\s*(N\S+)\s", m.group(1), re.MULTILINE)
+        if not inst:
+            raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
+        return inst.group(1).lower()
+
     def rule(self, rule_id: str) -> float:
         """Value of a design rule in um, by the kit's id (``"M1.b"`` or ``"M1_b"``)."""
         key = rule_id.replace(".", "_")
@@ -143,6 +187,64 @@ class Kit:
         if mismatch:
             return Corner(name + "_mm", c.lib, c.section + "_mismatch")
         return c
+
+    #: the ways a bench can load the models: the corner alone, the corner with local
+    #: (per-device) mismatch, or global (process) and local variation together
+    VARIATIONS = (None, "local", "global+local")
+
+    def model_block(self, mos: str, res: str, cap: str, variation: str | None = None) -> str:
+        """The deck lines that load the MOS, RES and CAP models of one point.
+
+        ``variation`` None: ``.lib <corner file> <section>`` of each (``mos_tt``,
+        ``res_typ``, ``cap_typ``); ``"local"``: their ``_mismatch`` sections (every leaf
+        draws its own local variation); ``"global+local"``: a section the project makes
+        from the kit's own two (the kit has none that holds both): the body of the
+        ``_stat`` section (its ``_norm`` parameters and its statistics file, whose
+        ``gauss`` draws set the process parameters) with the plain section's model
+        includes replaced by the ``_mismatch`` section's ones. Only the corners the kit
+        has a ``_stat`` section of (tt, typ) have it; others raise KeyError. Included
+        files are named by absolute path. The draws happen when ngspice parses the deck:
+        a bench re-draws them with ``setseed N`` then ``mc_source``."""
+        if variation not in self.VARIATIONS:
+            raise ValueError(f"variation {variation!r} is not one of {self.VARIATIONS}")
+        out = []
+        for c in (self.corner(mos), self.res_corners[res], self.cap_corners[cap]):
+            lib = self.models_dir / c.lib
+            if not lib.exists():
+                raise NoKit(self.name, f"missing {c.lib}")
+            if variation is None:
+                out.append(f".lib {lib} {c.section}")
+            elif variation == "local":
+                out.append(f".lib {lib} {c.section}_mismatch")
+            else:
+                out += [f"* {c.section}: {c.section}_stat with the models of "
+                        f"{c.section}_mismatch (global and local variation)"]
+                out += self._stat_mismatch(lib, c.section)
+        return "\n".join(out)
+
+    def _stat_mismatch(self, lib: Path, section: str) -> list:
+        """Lines of ``section``'s global+local section (see :meth:`model_block`)."""
+        secs = _lib_sections(lib.read_text())
+        for need in (section, section + "_stat", section + "_mismatch"):
+            if need not in secs:
+                raise KeyError(f"{lib.name} has no section {need} (global and local "
+                               f"variation exist for the typical corners only)")
+        inc = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+        plain = {m.group(1) for ln in secs[section] if (m := inc.match(ln))}
+        mism = [m.group(1) for ln in secs[section + "_mismatch"] if (m := inc.match(ln))]
+        out, placed = [], False
+        for ln in secs[section + "_stat"]:
+            m = inc.match(ln)
+            if m and m.group(1) in plain:
+                if not placed:
+                    out += [f".include {lib.parent / f}" for f in mism]
+                    placed = True
+                continue
+            out.append(f".include {lib.parent / m.group(1)}" if m else ln.strip())
+        if not placed:
+            raise KeyError(f"{lib.name}: section {section}_stat includes none of "
+                           f"{section}'s model files")
+        return [ln for ln in out if ln]
 
     def mos_mismatch(self, kind: str) -> dict:
         """Local-mismatch coefficients of an HV MOS from the kit's mismatch library:
@@ -166,6 +268,30 @@ class Kit:
         e.setdefault("OMP_NUM_THREADS", "1")
         return e
 
+    def need_tools(self, *tools: str) -> None:
+        """Raise NoTool naming the first of ``tools`` (:data:`TOOLS`) missing from the
+        environment the tools run in (:meth:`env`): ``ngspice`` and ``magic`` on ``PATH``;
+        ``klayout`` on ``PATH`` and the kit's KLayout Python (``$PYTHON_EXE``, else this
+        Python) able to import ``klayout.db``, as the kit's DRC and LVS decks need."""
+        env = self.env()
+        for tool in tools:
+            if tool not in TOOLS:
+                raise ValueError(f"unknown tool {tool!r} (known: {', '.join(TOOLS)})")
+            if shutil.which(tool, path=env.get("PATH", "")) is None:
+                raise NoTool(tool, "not on PATH")
+            if tool != "klayout":
+                continue
+            py = env.get("PYTHON_EXE") or sys.executable
+            label = f"$PYTHON_EXE={py}" if env.get("PYTHON_EXE") else py
+            exe = shutil.which(py, path=env.get("PATH", ""))
+            if exe is None:
+                raise NoTool("klayout", f"the kit's KLayout Python {label} is not there")
+            p = subprocess.run([exe, "-c", "import klayout.db"], env=env, capture_output=True,
+                               stdin=subprocess.DEVNULL)
+            if p.returncode != 0:
+                raise NoTool("klayout", f"the kit's KLayout Python {label} cannot import "
+                                        "klayout.db")
+
     def prepare_run_dir(self, run_dir: Path) -> Path:
         """Make ``run_dir`` and copy the kit's ``.spiceinit`` into it (ngspice reads it
         from its working directory). One thread per ngspice run is forced there too."""
@@ -175,6 +301,21 @@ class Kit:
         text += "\nset num_threads=1\n"
         (run_dir / ".spiceinit").write_text(text)
         return run_dir
+
+
+def _lib_sections(text: str) -> dict:
+    """``{section: [lines]}`` of a SPICE library file (``.LIB name`` .. ``.ENDL``)."""
+    out, cur = {}, None
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) >= 2 and f[0].lower() == ".lib" and cur is None:
+            cur = f[1]
+            out[cur] = []
+        elif f and f[0].lower() == ".endl":
+            cur = None
+        elif cur is not None:
+            out[cur].append(ln)
+    return out
 
 
 # ---------------------------------------------------------------- SG13G2
@@ -226,17 +367,26 @@ def _sg13g2(root: Path) -> Kit:
 
 
 KNOWN_KITS = {"ihp-sg13g2": _sg13g2}
+_PDK_SAID: set = set()        # (PDK, kit) pairs already reported on stderr
 
 
 def load_kit(name: str | None = None) -> Kit:
     """Load a kit by name (default ``$LITHE_KIT`` or ``ihp-sg13g2``) from ``$PDK_ROOT``.
 
     Raises NoKit naming the kit when it is unknown, ``PDK_ROOT`` is unset, or the kit
-    is not installed there.
+    is not installed there. The machine's own ``$PDK`` never picks the kit: when it names
+    another, one line on stderr says which kit is used (:meth:`Kit.env` sets ``PDK`` for
+    the tools), once per process.
     """
+    how = "given" if name else "LITHE_KIT" if os.environ.get("LITHE_KIT") else "the default"
     name = name or os.environ.get("LITHE_KIT") or "ihp-sg13g2"
     if name not in KNOWN_KITS:
         raise NoKit(name, f"unknown kit; known: {', '.join(sorted(KNOWN_KITS))}")
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != name and (pdk, name) not in _PDK_SAID:
+        _PDK_SAID.add((pdk, name))
+        print(f"PDK={pdk} names another kit; using {name} ({how}) and setting PDK for the "
+              "tools", file=sys.stderr)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise NoKit(name, "PDK_ROOT is not set")

@@ -1402,9 +1402,17 @@ def size(kit: Kit, spec, overrides: dict | None = None, choices: Choices | None 
 
 
 # ------------------------------------------------------------------ design file
+def _num(x: float) -> str:
+    """``x`` as ``{:g}`` writes it, with the mantissa's dot that YAML 1.1 needs to read an
+    exponent form as a number (``5e-12`` is a string there, ``5.0e-12`` a float)."""
+    s = f"{x:g}"
+    m, e = s.split("e") if "e" in s else (s, None)
+    return s if e is None or "." in m else f"{m}.0e{e}"
+
+
 def _flow(d: dict, keys) -> str:
     def val(v):
-        return f"{v:g}" if isinstance(v, float) else str(v)
+        return _num(v) if isinstance(v, float) else str(v)
     return "{" + ", ".join(f"{k}: {val(d[k])}" for k in keys if k in d) + "}"
 
 
@@ -1485,13 +1493,13 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
             lines.append(f"  {g}: [{', '.join(m)}]")
     lines.append("operating:")
     op = plan.operating
-    lines.append(f"  ibias: {op['ibias']:g}      # A, sunk from pin ibias by the bench")
+    lines.append(f"  ibias: {_num(op['ibias'])}      # A, sunk from pin ibias by the bench")
     lines.append(f"  vdd: {op['vdd']:g}          # V, nominal supply")
     lines.append(f"  vocm: {op['vocm']:g}        # V, output common mode at the nominal supply (VDD/2)")
     lines.append(f"  vb5: {op['vb5']:g}          # V, M5 gate, made on chip by MB5 (input stage's value)")
     lines.append(f"  fold_n: {op['fold_n']:g}       # V below VDD: the N-pair drains (dn1/dn2)")
     lines.append(f"  fold_p: {op['fold_p']:g}       # V above VSS: the P-pair drains (dp1/dp2)")
-    lines.append(f"  cl: {LOAD_F:g}        # F, load per output side the rows are held at")
+    lines.append(f"  cl: {_num(LOAD_F)}        # F, load per output side the rows are held at")
     c = sz.choices
     rat = {
         "method": "gm/Id with the kit's characterisation tables at every PVT point; "
@@ -1942,19 +1950,27 @@ def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
 def main(argv=None) -> int:
     """``python3 -m lithe_tiler.sizing [--workers N]``: size the FDA, write
     designs/fda.yaml and reports/hand_analysis.{md,json}; exit 1 if a binding row's
-    prediction or the operating-point check fails."""
-    import argparse
-    import sys
-    from .kit import NoKit, load_kit
+    prediction or the operating-point check fails, or a tool stops; exit 2 on bad input
+    (kit, spec, the input stage's design, ngspice missing: one line, nothing written)."""
+    from .__main__ import Parser, bad_input, tool_failed
+    from .design import DesignError
+    from .kit import NoKit, NoTool, load_kit
     from .spec import SpecError, load_spec
-    ap = argparse.ArgumentParser(prog="lithe_tiler.sizing", description=main.__doc__)
+    ap = Parser(prog="python3 -m lithe_tiler.sizing", description=main.__doc__)
     ap.add_argument("--workers", type=int, default=2)
     a = ap.parse_args(argv)
+    if a.workers < 1:
+        ap.error(f"--workers must be at least 1, not {a.workers}")
     try:
-        out = write_all(load_kit(), load_spec(), workers=a.workers)
-    except (NoKit, SpecError, SizingError, sim.SimError, FileNotFoundError) as e:
-        print(f"size: {e}", file=sys.stderr)
-        return 1
+        kit, spec = load_kit(), load_spec()
+        load_design(kit, "input_stage")
+        kit.need_tools("ngspice")
+    except (NoKit, NoTool, SpecError, DesignError) as e:
+        return bad_input(e)
+    try:
+        out = write_all(kit, spec, workers=a.workers)
+    except (SizingError, sim.SimError, FileNotFoundError) as e:
+        return tool_failed(e)
     for rid, e in out["preds"].items():
         print(f"{rid:15s} tt {_fmt(e['tt']):>10}  worst {_fmt(e['worst']):>10} {e['unit']:8s} "
               f"at {e['worst_at'] or '-'}")

@@ -9,7 +9,10 @@ Units are the row's ``unit`` (e.g. gm variation in %, currents in uA).
 """
 from __future__ import annotations
 
+import difflib
 import math
+import re
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
@@ -26,6 +29,308 @@ _FACTOR = 2.0
 
 class SpecError(ValueError):
     """The spec file is malformed or a revision breaks the rule of one change by 2x at most."""
+
+
+# Every key of every ``benches.<bench>`` block the code reads, with its type (``float``: a
+# number, an int is accepted; ``int``: a whole number; ``str``: a word). load_spec refuses a
+# bench block or a key not listed here and a value of the wrong type, naming the key path.
+# EACH NEW benches KEY (or new bench block) GOES HERE, with its unit in the comment.
+BENCH_KEYS: dict[str, dict[str, type]] = {
+    "loop_gain": {"cl": float,            # F, load per output side
+                  "fstart": float,        # Hz
+                  "fstop": float,         # Hz
+                  "ppd": int},            # AC points per decade
+    "supply": {"vcm_step": float},        # V
+    "crosscheck": {"dc_gain_db": float,   # dB
+                   "ugbw_rel": float,     # fraction
+                   "pm_deg": float,       # deg
+                   "cmfb_db": float,      # dB
+                   "supply_rel": float,   # fraction
+                   "ol_span": float,      # V
+                   "ol_points": int,      # count
+                   "ol_window": float,    # V
+                   "l_break": float,      # H
+                   "c_break": float,      # F
+                   "lc_fstart": float,    # Hz
+                   "cm_di": float,        # uA
+                   "cm_i_open": float,    # uA
+                   "cm_i_step": float,    # uA
+                   "cm_window": float},   # V
+    "gm": {"vcm_step": float,             # V
+           "dc_check_points": int,        # count
+           "dc_check_tol": float,         # fraction
+           "one_pair_frac": float,        # fraction
+           "lvs_view_tol": float},        # fraction
+    "analysis": {"gm_tol": float,         # fraction
+                 "boundary_tol": float,   # V
+                 "pair_frac": float,      # fraction
+                 "boundary_lo": float,    # fraction
+                 "boundary_hi": float},   # fraction
+    "mc": {"n_ci": int,                   # count
+           "seed": int,                   # ngspice setseed
+           "mos": str,                    # MOS corner
+           "vdd": float,                  # V
+           "temp": float,                 # C
+           "vcm_step": float,             # V
+           "yield_min": float},           # fraction
+}
+
+
+# ------------------------------------------------------------------ YAML files and their schema
+@dataclass(frozen=True)
+class Keys:
+    """A mapping with these keys (each ``key: schema``), those in ``required`` always;
+    ``kind`` names its keys in messages (``key``, ``bench block``)."""
+    fields: dict
+    required: tuple = ()
+    kind: str = "key"
+
+
+@dataclass(frozen=True)
+class ListOf:
+    """A list whose every item has the schema ``item``."""
+    item: object
+
+
+@dataclass(frozen=True)
+class MapOf:
+    """A mapping with keys of any name whose every value has the schema ``value``."""
+    value: object
+
+
+#: a schema leaf: ``float`` a number (an int is accepted), ``int`` a whole number, ``str``,
+#: ``bool``, ``dict``, ``list``, ``None`` (null), a tuple of these (any of them), ``object``
+#: (anything)
+_KIND = {float: "a number", int: "a whole number", str: "a string", bool: "true or false",
+         dict: "a mapping", list: "a list", type(None): "null"}
+# a number YAML 1.1 reads as a string: an exponent form without the mantissa's dot or the
+# exponent's sign (``1.0e9``, ``5e-12``)
+_EXP = re.compile(r"([-+]?)(\d*)(\.?)(\d*)[eE]([-+]?)(\d+)")
+
+
+def _is(value, t) -> bool:
+    if t is None:
+        t = type(None)
+    if t is object:
+        return True
+    if isinstance(value, bool) and t in (float, int):
+        return False
+    if t is float:
+        return isinstance(value, (int, float))
+    return isinstance(value, t)
+
+
+def _expected(schema) -> str:
+    if isinstance(schema, tuple):
+        return " or ".join(_expected(t) for t in schema)
+    if isinstance(schema, (Keys, MapOf)):
+        return "a mapping"
+    if isinstance(schema, ListOf):
+        return "a list"
+    return _KIND[type(None) if schema is None else schema]
+
+
+def _got(value, quoted: bool = False) -> str:
+    """How a wrong value reads in a message, with the hint that fixes it when it is a
+    number written as a string (in quotes, or an exponent form YAML 1.1 does not read)."""
+    if isinstance(value, str):
+        hint, m = "", _EXP.fullmatch(value.strip())
+        if quoted:
+            try:
+                float(value)
+                hint = " (a number in quotes: write it without them)"
+            except ValueError:
+                pass
+        elif m and (m.group(2) or m.group(4)):
+            sign, a, _, b, esign, e = m.groups()
+            fixed = f"{sign}{a or '0'}.{b or '0'}e{esign or '+'}{e}"
+            hint = f" (YAML 1.1 reads {value} as a string: write {fixed})"
+        return f"the string {value!r}{hint}"
+    if value is None:
+        return "null"
+    return f"{type(value).__name__} {value!r}"
+
+
+class YamlFile:
+    """A YAML file read to be checked: ``data`` (what ``yaml.safe_load`` gives), its node
+    tree (for line numbers) and ``name`` (relative to the repository when inside it).
+    Every problem is raised as ``error`` (a ValueError subclass) in one line that names
+    the key path, what was expected, the file and, where YAML knows it, the line."""
+
+    def __init__(self, path: str | Path, error: type = ValueError, what: str = "file"):
+        self.path, self.error = Path(path), error
+        self.name = _display(self.path)
+        if not self.path.is_file():
+            raise error(f"{what} not found: {self.name}")
+        try:
+            text = self.path.read_text()
+        except UnicodeDecodeError as e:
+            raise error(f"{self.name} is not UTF-8 text (byte {e.start})") from None
+        try:
+            self.node = yaml.compose(text, Loader=yaml.SafeLoader)
+            self.data = yaml.safe_load(text)
+        except yaml.YAMLError as e:
+            mark = getattr(e, "problem_mark", None) or getattr(e, "context_mark", None)
+            at = f", line {mark.line + 1} column {mark.column + 1}" if mark else ""
+            why = getattr(e, "problem", None) or str(e).splitlines()[0]
+            raise error(f"not valid YAML: {why} (in {self.name}{at})") from None
+        if self.data is None:
+            raise error(f"{self.name} is empty")
+        if not isinstance(self.data, dict):
+            raise error(f"{self.name}: expected a mapping of keys at the top, got "
+                        f"{_got(self.data)}")
+        self._duplicates(self.node, ())
+
+    # ---- where
+    def _find(self, path: tuple) -> tuple:
+        """(node, mark): the node at ``path`` (None if absent) and the mark of its key or
+        item (of its nearest existing parent if absent)."""
+        node, mark = self.node, None
+        for k in path:
+            if isinstance(node, yaml.MappingNode):
+                hit = next(((kn, vn) for kn, vn in node.value if kn.value == str(k)), None)
+                if hit is None:
+                    return None, mark
+                mark, node = hit[0].start_mark, hit[1]
+            elif isinstance(node, yaml.SequenceNode) and isinstance(k, int) \
+                    and 0 <= k < len(node.value):
+                node = node.value[k]
+                mark = node.start_mark
+            else:
+                return None, mark
+        return node, mark
+
+    def line(self, path: tuple) -> int | None:
+        """Line (1-based) of the key or item at ``path`` (its nearest existing parent)."""
+        mark = self._find(path)[1]
+        return None if mark is None else mark.line + 1
+
+    def _wrong(self, path: tuple, value, schema):
+        node = self._find(path)[0]
+        quoted = isinstance(node, yaml.ScalarNode) and node.style in ("'", '"')
+        self.fail(path, f"expected {_expected(schema)}, got {_got(value, quoted)}")
+
+    def where(self, path: tuple = ()) -> str:
+        n = self.line(path) if path else None
+        return f" (in {self.name}" + (f", line {n})" if n else ")")
+
+    def key_path(self, path: tuple) -> str:
+        """``benches.loop_gain.fstop``, ``rows[dc_gain].limit`` (a row by its id)."""
+        out, node = "", self.data
+        for k in path:
+            if isinstance(k, int):
+                item = node[k] if isinstance(node, list) and 0 <= k < len(node) else None
+                label = item.get("id") if isinstance(item, dict) else None
+                out += f"[{label if isinstance(label, str) else k}]"
+                node = item
+            else:
+                out += ("." if out else "") + str(k)
+                node = node.get(k) if isinstance(node, dict) else None
+        return out
+
+    def fail(self, path: tuple, what: str):
+        """Raise ``error``: ``<key path>: <what> (in <file>, line <n>)``."""
+        e = self.error(f"{self.key_path(path)}: {what}{self.where(path)}")
+        e.located = True
+        raise e
+
+    @contextmanager
+    def at(self, path: tuple):
+        """Errors raised inside (without a place) get the file and the line of ``path``."""
+        try:
+            yield
+        except self.error as e:
+            if getattr(e, "located", False):
+                raise
+            new = self.error(f"{e}{self.where(path)}")
+            new.located = True
+            raise new from None
+
+    # ---- what
+    def check(self, schema, value=None, path: tuple = ()):
+        """Hold ``value`` (default: the whole file) at ``path`` against ``schema``."""
+        value = self.data if value is None and not path else value
+        if isinstance(schema, tuple):            # any of these: the one of the value's kind
+            for alt in schema:
+                outer = dict if isinstance(alt, (Keys, MapOf)) else \
+                    list if isinstance(alt, ListOf) else alt
+                if _is(value, outer):
+                    return self.check(alt, value, path)
+            self._wrong(path, value, schema)
+        if isinstance(schema, Keys):
+            if not isinstance(value, dict):
+                self.fail(path, f"expected a mapping, got {_got(value)}")
+            for k, v in value.items():
+                if k not in schema.fields:
+                    known = [str(x) for x in schema.fields]
+                    near = difflib.get_close_matches(str(k), known, n=1, cutoff=0.6)
+                    self.fail(path + (k,), f"unknown {schema.kind} (known: " + ", ".join(known) + ")"
+                              + (f"; did you mean {near[0]!r}?" if near else ""))
+                self.check(schema.fields[k], v, path + (k,))
+            missing = [k for k in schema.required if k not in value]
+            if missing:
+                self.fail(path, f"missing key {missing[0]!r}")
+        elif isinstance(schema, MapOf):
+            if not isinstance(value, dict):
+                self.fail(path, f"expected a mapping, got {_got(value)}")
+            for k, v in value.items():
+                self.check(schema.value, v, path + (k,))
+        elif isinstance(schema, ListOf):
+            if not isinstance(value, list):
+                self.fail(path, f"expected a list, got {_got(value)}")
+            for i, v in enumerate(value):
+                self.check(schema.item, v, path + (i,))
+        elif not _is(value, schema):
+            self._wrong(path, value, schema)
+
+    def _duplicates(self, node, path: tuple):
+        if isinstance(node, yaml.MappingNode):
+            seen = set()
+            for kn, vn in node.value:
+                if kn.value in seen and kn.value != "<<":
+                    e = self.error(f"{self.key_path(path + (kn.value,))}: key given twice "
+                                   f"(in {self.name}, line {kn.start_mark.line + 1})")
+                    e.located = True
+                    raise e
+                seen.add(kn.value)
+                self._duplicates(vn, path + (kn.value,))
+        elif isinstance(node, yaml.SequenceNode):
+            for i, vn in enumerate(node.value):
+                self._duplicates(vn, path + (i,))
+
+
+def _display(path: Path) -> str:
+    """A file as messages name it: relative to the repository when inside it."""
+    try:
+        return str(path.resolve().relative_to(SPECS.parent))
+    except ValueError:
+        return str(path)
+
+
+#: the spec file's schema (``benches`` from :data:`BENCH_KEYS`, read at each load)
+_PAIR = Keys({"res": str, "cap": str}, required=("res", "cap"))
+_POINT = Keys({"mos": str, "vdd": float, "temp": float, "rc": str, "res": str, "cap": str},
+              required=("mos", "vdd", "temp"))
+CORNER_SET_KEYS = Keys({"mos": ListOf(str), "vdd": ListOf(float), "temp": ListOf(float),
+                        "pairs": MapOf(_PAIR), "points": ListOf(_POINT)})
+ROW_KEYS = Keys({"id": str, "text": str, "unit": str, "sense": str, "limit": (float, None),
+                 "brief": (float, None), "bench": str, "corners": str, "binding": bool,
+                 "revision": (Keys({"limit": float, "reason": str}, ("limit", "reason")), None),
+                 "views": ListOf(str), "paper": (float, None),
+                 "decision": Keys({"verdict": str, "reason": str}, ("verdict", "reason"))},
+                required=("id", "text", "unit", "sense", "limit", "brief", "bench", "corners",
+                          "binding", "revision"))
+BLOCK_KEYS = Keys({"rows": ListOf(str), "views": ListOf(str)}, required=("rows", "views"))
+
+
+def spec_schema() -> Keys:
+    """The whole spec file's schema; every bench block and key from :data:`BENCH_KEYS`."""
+    benches = Keys({b: Keys(dict(keys), required=tuple(keys)) for b, keys in BENCH_KEYS.items()},
+                   kind="bench block")
+    return Keys({"released": ListOf(str), "frozen_at": (str, None),
+                 "corner_sets": MapOf(CORNER_SET_KEYS), "blocks": MapOf(BLOCK_KEYS),
+                 "default_block": str, "benches": benches, "rows": ListOf(ROW_KEYS)},
+                required=("corner_sets", "blocks", "benches", "rows"))
 
 
 @dataclass(frozen=True)
@@ -135,79 +440,86 @@ def _check_revision(rid: str, unit: str, limit: float, rev: dict) -> float:
 
 
 def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
-    """Read and validate a spec file. Raises SpecError with one clear message."""
+    """Read and validate a spec file. Raises SpecError with one clear message naming the
+    key path, what was expected, the file and its line: a malformed or empty file, an
+    unknown key or bench block (:data:`BENCH_KEYS`), a value of the wrong type, or a row,
+    corner set or block that breaks the rules below."""
     path = Path(path)
-    raw = yaml.safe_load(path.read_text())
-    for name, cs in (raw.get("corner_sets") or {}).items():
-        pairs = cs.get("pairs")
-        if pairs is None:
-            continue
-        if set(pairs) != set(cs.get("mos", [])) or any(
-                not isinstance(v, dict) or set(v) != {"res", "cap"} for v in pairs.values()):
-            raise SpecError(f"corner set {name}: pairs must give each of its MOS corners "
-                            f"{cs.get('mos')} exactly a res and a cap corner")
+    doc = YamlFile(path, SpecError, "spec file")
+    doc.check(spec_schema())
+    raw = doc.data
+    for name, cs in raw["corner_sets"].items():
+        with doc.at(("corner_sets", name)):
+            if "points" not in cs and not all(k in cs for k in ("mos", "vdd", "temp")):
+                raise SpecError(f"corner set {name}: give either points or mos, vdd and temp")
+            pairs = cs.get("pairs")
+            if pairs is None:
+                continue
+            if set(pairs) != set(cs.get("mos", [])):
+                raise SpecError(f"corner set {name}: pairs must give each of its MOS corners "
+                                f"{cs.get('mos')} exactly a res and a cap corner")
     rows = {}
-    for r in raw.get("rows", []):
-        rid = r.get("id", "?")
-        for k in ("id", "text", "unit", "sense", "limit", "brief", "bench", "corners",
-                  "binding", "revision"):
-            if k not in r:
-                raise SpecError(f"row {rid}: missing field {k!r}")
-        if r["sense"] not in ("min", "max"):
-            raise SpecError(f"row {rid}: sense must be min or max, not {r['sense']!r}")
-        if rid in rows:
-            raise SpecError(f"row {rid}: defined twice")
-        limit = r["limit"]
-        if limit is not None and r["brief"] is not None and float(limit) != float(r["brief"]):
-            raise SpecError(f"row {rid}: limit {limit} differs from the brief's {r['brief']}; "
-                            "change it only through `revision`")
-        if r["binding"] and limit is None:
-            raise SpecError(f"row {rid}: a binding row needs a limit")
-        if r["revision"] is not None:
-            if limit is None:
-                raise SpecError(f"row {rid}: nothing to revise")
-            limit = _check_revision(rid, r["unit"], float(limit), r["revision"])
-        dec = r.get("decision")
-        if dec is not None:
-            if set(dec) != {"verdict", "reason"} or dec["verdict"] not in ("confirmed", "revised") \
-                    or not str(dec["reason"]).strip():
-                raise SpecError(f"row {rid}: a decision is {{verdict: confirmed | revised, "
-                                f"reason: ...}}")
-            if (dec["verdict"] == "revised") != (r["revision"] is not None):
-                raise SpecError(f"row {rid}: decision {dec['verdict']!r} does not agree with "
-                                f"revision {r['revision']!r}")
-        elif raw.get("frozen_at") and r["binding"]:
-            raise SpecError(f"row {rid}: the table was fixed at {raw['frozen_at']}, and this "
-                            f"binding row has no decision")
-        if r["corners"] != "none" and r["corners"] not in raw.get("corner_sets", {}):
-            raise SpecError(f"row {rid}: unknown corner set {r['corners']!r}")
-        views = r.get("views", ["schematic"])
-        bad = [v for v in views if v not in VIEWS]
-        if bad or not views:
-            raise SpecError(f"row {rid}: views {views} (known: {', '.join(VIEWS)})")
-        rows[rid] = Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
-                        limit=None if limit is None else float(limit),
-                        brief=None if r["brief"] is None else float(r["brief"]),
-                        bench=r["bench"], corners=r["corners"],
-                        views=tuple(r.get("views", ["schematic"])), binding=bool(r["binding"]),
-                        revision=r["revision"], paper=r.get("paper"), decision=dec)
+    for i, r in enumerate(raw["rows"]):
+        with doc.at(("rows", i)):
+            rows[r["id"]] = _row(r, raw, rows)
     blocks = {}
-    for name, b in (raw.get("blocks") or {}).items():
-        if not isinstance(b, dict) or set(b) != {"rows", "views"}:
-            raise SpecError(f"block {name}: it is {{rows: [...], views: [...]}}")
-        unknown = [x for x in b["rows"] if x not in rows]
-        if unknown:
-            raise SpecError(f"block {name}: no rows {unknown}")
-        bad = [v for v in b["views"] if v not in VIEWS]
-        if bad:
-            raise SpecError(f"block {name}: unknown views {bad} (known: {', '.join(VIEWS)})")
-        blocks[name] = Block(name=name, rows=tuple(b["rows"]), views=tuple(b["views"]))
+    for name, b in raw["blocks"].items():
+        with doc.at(("blocks", name)):
+            unknown = [x for x in b["rows"] if x not in rows]
+            if unknown:
+                raise SpecError(f"block {name}: no rows {unknown}")
+            bad = [v for v in b["views"] if v not in VIEWS]
+            if bad:
+                raise SpecError(f"block {name}: unknown views {bad} (known: {', '.join(VIEWS)})")
+            blocks[name] = Block(name=name, rows=tuple(b["rows"]), views=tuple(b["views"]))
     default = raw.get("default_block")
     if default is not None and default not in blocks:
-        raise SpecError(f"default_block {default!r} is not a block")
-    return Spec(rows=rows, corner_sets=raw.get("corner_sets", {}), benches=raw.get("benches", {}),
+        doc.fail(("default_block",), f"{default!r} is not a block ({', '.join(blocks)})")
+    return Spec(rows=rows, corner_sets=raw["corner_sets"], benches=raw["benches"],
                 released=list(raw.get("released") or []), path=path,
                 frozen_at=raw.get("frozen_at"), blocks=blocks, default_block=default)
+
+
+def _row(r: dict, raw: dict, rows: dict) -> Row:
+    """One row of the spec, its types already checked; SpecError naming it otherwise."""
+    rid = r["id"]
+    if r["sense"] not in ("min", "max"):
+        raise SpecError(f"row {rid}: sense must be min or max, not {r['sense']!r}")
+    if rid in rows:
+        raise SpecError(f"row {rid}: defined twice")
+    limit = r["limit"]
+    if limit is not None and r["brief"] is not None and float(limit) != float(r["brief"]):
+        raise SpecError(f"row {rid}: limit {limit} differs from the brief's {r['brief']}; "
+                        "change it only through `revision`")
+    if r["binding"] and limit is None:
+        raise SpecError(f"row {rid}: a binding row needs a limit")
+    if r["revision"] is not None:
+        if limit is None:
+            raise SpecError(f"row {rid}: nothing to revise")
+        limit = _check_revision(rid, r["unit"], float(limit), r["revision"])
+    dec = r.get("decision")
+    if dec is not None:
+        if dec["verdict"] not in ("confirmed", "revised") or not str(dec["reason"]).strip():
+            raise SpecError(f"row {rid}: a decision is {{verdict: confirmed | revised, "
+                            f"reason: ...}}")
+        if (dec["verdict"] == "revised") != (r["revision"] is not None):
+            raise SpecError(f"row {rid}: decision {dec['verdict']!r} does not agree with "
+                            f"revision {r['revision']!r}")
+    elif raw.get("frozen_at") and r["binding"]:
+        raise SpecError(f"row {rid}: the table was fixed at {raw['frozen_at']}, and this "
+                        f"binding row has no decision")
+    if r["corners"] != "none" and r["corners"] not in raw["corner_sets"]:
+        raise SpecError(f"row {rid}: unknown corner set {r['corners']!r}")
+    views = r.get("views", ["schematic"])
+    bad = [v for v in views if v not in VIEWS]
+    if bad or not views:
+        raise SpecError(f"row {rid}: views {views} (known: {', '.join(VIEWS)})")
+    return Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
+               limit=None if limit is None else float(limit),
+               brief=None if r["brief"] is None else float(r["brief"]),
+               bench=r["bench"], corners=r["corners"], views=tuple(views),
+               binding=r["binding"], revision=r["revision"], paper=r.get("paper"),
+               decision=dec)
 
 
 @dataclass

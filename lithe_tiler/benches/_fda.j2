@@ -1,13 +1,21 @@
 {#- Pieces every whole-FDA bench shares (imported, not a bench of its own): the model
     libraries of the point's MOS, RES and CAP corners, the supplies and the reference
     current, the output common-mode reference, and the instance of the cell by its pin
-    names. Context a bench passes: lib, section, res_lib, res_section, cap_lib,
-    cap_section, vdd (V), ibias (A, sunk from pin ibias), vocm (V), cell, ports (the
-    cell's pins in order), conn {pin: bench net}. -#}
-{%- macro libs(lib, section, res_lib, res_section, cap_lib, cap_section) -%}
-.lib {{ lib }} {{ section }}
-.lib {{ res_lib }} {{ res_section }}
-.lib {{ cap_lib }} {{ cap_section }}
+    names. Context a bench passes: models (the deck lines that load the point's MOS, RES
+    and CAP models, amp.point_ctx), seed (None, or the Monte Carlo seed), vdd (V), ibias
+    (A, sunk from pin ibias), vocm (V), cell, ports (the cell's pins in order), conn
+    {pin: bench net}.
+    libs: the model lines. mc: first lines of .control; with a seed, the draw of that
+    sample (setseed, then mc_source re-parses the deck: parse-time agauss/gauss draws
+    ignore rndseed), nothing without one. -#}
+{%- macro libs(models) -%}
+{{ models }}
+{%- endmacro %}
+{%- macro mc(seed) -%}
+{%- if seed is not none %}
+setseed {{ seed }}
+mc_source
+{%- endif %}
 {%- endmacro %}
 {%- macro supplies(vdd, ibias, vocm) -%}
 Vvdd vdd 0 DC {{ vdd | fmt }}

@@ -19,7 +19,7 @@
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench cmfb_dc: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
-{{ f.libs(lib, section, res_lib, res_section, cap_lib, cap_section) }}
+{{ f.libs(models) }}
 {{ f.supplies(vdd, ibias, vocm) }}
 Vcmi cmi vss DC {{ vcm_in | fmt }}
 Einp inp cmi outp outn -0.5
@@ -35,7 +35,7 @@ Gip vss outp ctl vss 1e-6
 Gin vss outn ctl vss 1e-6
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("reltol=1e-6 vntol=1e-10 abstol=1e-15") }}
-.control
+.control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}
 op

@@ -12,7 +12,7 @@
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench dc_gain_ol: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
-{{ f.libs(lib, section, res_lib, res_section, cap_lib, cap_section) }}
+{{ f.libs(models) }}
 {{ f.supplies(vdd, ibias, vocm) }}
 Vcmi cmi vss DC {{ vcm_in | fmt }}
 * inputs: vcm_in + (vd + v(off))/2 - g (v(outp) - v(outn))/2, g = 1 (closed) or 0 (open)
@@ -25,7 +25,7 @@ Ein inn mn sum vss -0.5
 Esum sum off dif vss 1
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("reltol=1e-6 vntol=1e-10 abstol=1e-15") }}
-.control
+.control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}
 op

@@ -20,7 +20,7 @@
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench loop_gain: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
-{{ f.libs(lib, section, res_lib, res_section, cap_lib, cap_section) }}
+{{ f.libs(models) }}
 {{ f.supplies(vdd, ibias, vocm) }}
 Vcmi cmi vss DC {{ vcm_in | fmt }}
 * feedback factor 1 from the far side of the probes
@@ -35,7 +35,7 @@ CLp bp vss {{ cl | fmt }}
 CLn bn vss {{ cl | fmt }}
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("") }}
-.control
+.control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}
 op

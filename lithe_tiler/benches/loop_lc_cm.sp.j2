@@ -15,7 +15,7 @@
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench loop_lc_cm: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
-{{ f.libs(lib, section, res_lib, res_section, cap_lib, cap_section) }}
+{{ f.libs(models) }}
 {{ f.supplies(vdd, ibias, vocm) }}
 Vcmi cmi vss DC {{ vcm_in | fmt }}
 Einp inp cmi outp outn -0.5
@@ -29,7 +29,7 @@ CLp outp vss {{ cl | fmt }}
 CLn outn vss {{ cl | fmt }}
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("") }}
-.control
+.control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}
 ac dec {{ ppd }} {{ fstart | fmt }} {{ fstop | fmt }}

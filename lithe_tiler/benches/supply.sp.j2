@@ -15,14 +15,14 @@
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench supply: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
-{{ f.libs(lib, section, res_lib, res_section, cap_lib, cap_section) }}
+{{ f.libs(models) }}
 {{ f.supplies(vdd, ibias, vocm) }}
 Vcmi cmi vss DC {{ (vdd / 2) | fmt }}
 Einp inp cmi outp outn -0.5
 Einn inn cmi outp outn 0.5
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("") }}
-.control
+.control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}
 save vvdd#branch outp outn

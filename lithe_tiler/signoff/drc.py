@@ -9,7 +9,7 @@ non-empty report is a failing layout; anything else (another exit code, no repor
 report that disagrees with the exit code) stops with :class:`DrcError`.
 
 Command line: ``python3 -m lithe_tiler.signoff.drc <gds> [--run-dir D]`` prints one verdict
-line and exits 0 (clean), 1 (violations) or 2 (error).
+line and exits 0 (clean), 1 (violations, or the deck stopped) or 2 (bad input).
 """
 from __future__ import annotations
 
@@ -148,22 +148,32 @@ def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1,
 
 
 def main(argv=None) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="python3 -m lithe_tiler.signoff.drc",
-                                 description="Kit KLayout DRC (all tables, antenna, no density).")
+    """Exit 0 clean, 1 violations or the deck stopped (:class:`DrcError`), 2 on bad input
+    (no GDS file, the kit or its KLayout missing: one line on stderr, nothing deleted)."""
+    from ..__main__ import Parser, bad_input, tool_failed
+    from ..kit import NoTool
+    ap = Parser(prog="python3 -m lithe_tiler.signoff.drc",
+                description="Kit KLayout DRC (all tables, antenna, no density).")
     ap.add_argument("gds")
     ap.add_argument("--run-dir", default=None, help="default: <gds folder>/drc")
     ap.add_argument("--mp", type=int, default=1)
     ap.add_argument("--threads", type=int, default=1, help="KLayout threads per deck process")
     a = ap.parse_args(argv)
+    if a.mp < 1 or a.threads < 1:
+        ap.error("--mp and --threads must be at least 1")
+    gds = Path(a.gds)
     try:
         kit = load_kit()
-        gds = Path(a.gds)
+        if not gds.is_file():
+            raise FileNotFoundError(f"no layout file {gds}")
+        kit.need_tools("klayout")
+    except (NoKit, NoTool, FileNotFoundError) as e:
+        return bad_input(e)
+    try:
         res = run_drc(kit, gds, Path(a.run_dir) if a.run_dir else gds.parent / "drc", mp=a.mp,
                       threads=a.threads)
-    except (NoKit, DrcError) as e:
-        print(f"DRC ERROR: {e}")
-        return 2
+    except DrcError as e:
+        return tool_failed(e)
     print(res.verdict() + f" [{res.lyrdb}]")
     return 0 if res.clean else 1
 

@@ -18,7 +18,7 @@ such devices goes to the deck as a copy without them); the count is
 leaves' gates in the GDS.
 
 Command line: ``python3 -m lithe_tiler.signoff.lvs <gds> <cdl> [--topcell C]`` prints one
-verdict line and exits 0 (match), 1 (mismatch) or 2 (error).
+verdict line and exits 0 (match), 1 (mismatch, or the deck stopped) or 2 (bad input).
 """
 from __future__ import annotations
 
@@ -207,22 +207,34 @@ def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
 
 
 def main(argv=None) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="python3 -m lithe_tiler.signoff.lvs",
-                                 description="Kit KLayout LVS of a GDS against an element netlist.")
+    """Exit 0 match, 1 mismatch or the deck stopped (:class:`LvsError`), 2 on bad input
+    (a GDS or netlist missing, a netlist without the top cell, the kit or its KLayout
+    missing: one line on stderr, nothing deleted)."""
+    from ..__main__ import Parser, bad_input, tool_failed
+    from ..kit import NoTool
+    ap = Parser(prog="python3 -m lithe_tiler.signoff.lvs",
+                description="Kit KLayout LVS of a GDS against an element netlist.")
     ap.add_argument("gds")
     ap.add_argument("cdl")
     ap.add_argument("--topcell", default=None, help="default: the GDS file name's stem")
     ap.add_argument("--run-dir", default=None, help="default: <gds folder>/lvs")
     a = ap.parse_args(argv)
-    gds = Path(a.gds)
+    gds, cdl = Path(a.gds), Path(a.cdl)
+    top = a.topcell or gds.stem
     try:
         kit = load_kit()
-        res = run_lvs(kit, gds, Path(a.cdl), Path(a.run_dir) if a.run_dir else gds.parent / "lvs",
-                      a.topcell or gds.stem)
-    except (NoKit, LvsError) as e:
-        print(f"LVS ERROR: {e}")
-        return 2
+        for f, what in ((gds, "layout"), (cdl, "netlist")):
+            if not f.is_file():
+                raise FileNotFoundError(f"no {what} file {f}")
+        if f".subckt {top}".lower() not in cdl.read_text().lower():
+            raise ValueError(f"{cdl} has no .subckt {top}")
+        kit.need_tools("klayout")
+    except (NoKit, NoTool, FileNotFoundError, ValueError) as e:
+        return bad_input(e)
+    try:
+        res = run_lvs(kit, gds, cdl, Path(a.run_dir) if a.run_dir else gds.parent / "lvs", top)
+    except LvsError as e:
+        return tool_failed(e)
     print(res.verdict() + f" ({res.seconds:.0f} s, {res.shorted} tied-off dummies left to the layout check)")
     return 0 if res.match else 1
 
