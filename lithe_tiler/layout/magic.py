@@ -35,6 +35,14 @@ Flow of :func:`generate_layout`:
 
 Planted faults (``fault=``) change only the layout, never the netlist: see ``FAULTS``.
 
+Same design, same bytes (Tcl, every ``.mag``, the GDS, the ``.cdl``, ``layout.json``):
+the plan iterates only lists and dicts filled in design order, or sorted sets; Magic's own
+time stamps are fixed: every cell's ``timestamp`` (``.mag``, and the parent's ``use``
+records) is set to ``LAYOUT_TIMESTAMP`` by ``cellname timestamp`` before ``writeall``,
+and the dates in the GDS headers, which Magic takes from the clock (the modification
+dates of the library and of every structure; no ``gds`` option fixes them) and prints in
+local time, are rewritten by :func:`fix_gds_dates`.
+
 Units: plan coordinates are integer nanometres on the kit's 5 nm grid; the script speaks
 micrometres; areas are um^2.
 """
@@ -43,6 +51,7 @@ from __future__ import annotations
 import json
 import math
 import shutil
+import struct
 import subprocess
 import sys
 import time
@@ -58,6 +67,9 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 
 GRID = 5                  # nm, manufacturing grid
+#: s since 1970-01-01 UTC: the one time stamp of every generated cell (``.mag`` and GDS);
+#: 1 s, not 0: Magic replaces a zero time stamp by the clock's when it writes the cell
+LAYOUT_TIMESTAMP = 1
 
 FAULTS = {
     "spacing": "a Metal1 spur on one drain stripe ends one grid step (5 nm) inside M1.b "
@@ -243,6 +255,9 @@ def characterize(kit: Kit, specs, run_dir: Path) -> dict:
     script = run_dir / "leaves.tcl"
     script.write_text("\n".join(lines) + "\n")
     log = _magic(kit, script, run_dir)
+    if not (run_dir / "leaves.gds").exists():
+        raise LayoutError(f"leaf generator wrote no leaves.gds (log {run_dir / 'leaves.log'})")
+    fix_gds_dates(run_dir / "leaves.gds")
     names = {}
     for ln in log.splitlines():
         if ln.startswith("LEAF "):
@@ -528,7 +543,7 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
         if arr.body not in rows_sd[r]:
             rows_sd[r].append(arr.body)         # every row ties the ring
     geo = {}
-    for cls in {rclass(r) for r in range(nrow)}:
+    for cls in sorted({rclass(r) for r in range(nrow)}):
         rs = [r for r in range(nrow) if rclass(r) == cls]
         types = list({id(g): g for lf, _, g in cells if lf.row in rs}.values())
         geo[cls] = _row_geom(R, types, max(len(rows_sd[r]) for r in rs),
@@ -537,7 +552,7 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     py = _up(gc["hi"] - gc["lo"] + R.row_gap)
     # columns: core Activ width sets the pitch; ring columns hold one-finger dummies
     aw = {cls: max(g.activ[2] - g.activ[0] for lf, _, g in cells if cclass(lf.col) == cls)
-          for cls in {cclass(c) for c in range(ncol)}}
+          for cls in sorted({cclass(c) for c in range(ncol)})}
     px = _up(aw["c"] + R.gap_x)
     tap = 2 * R.ring_gap                    # a tap row/column adds this much (ring spacing)
     # Activ centres (nm, relative; shifted below)
@@ -1001,9 +1016,55 @@ def write_tcl(kit: Kit, plan: LayoutPlan, path: Path) -> Path:
     # the GDS the KLayout LVS deck would turn every labelled top-level net into a pin
     for n, r in plan.net_labels:                 # names only, not ports
         L += [box(r), f"label {n} c m3"]
-    L += ["writeall force", 'puts "LITHE-DONE"', "quit -noprompt"]
+    # one fixed time stamp on every cell (Magic would write the clock's): see the module
+    # docstring; the placeholder cell "(UNNAMED)" is never written
+    L += ["foreach c [cellname list allcells] {",
+          f'    if {{$c ne "(UNNAMED)"}} {{cellname timestamp $c {LAYOUT_TIMESTAMP}}}', "}",
+          "writeall force", 'puts "LITHE-DONE"', "quit -noprompt"]
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+#: GDS record types whose body is two dates (creation, last modification), 12 two-byte ints
+_GDS_DATED = {0x0102: "BGNLIB", 0x0502: "BGNSTR"}
+_GDS_ENDLIB = 0x0400
+
+
+def fix_gds_dates(gds: Path, stamp: int = LAYOUT_TIMESTAMP) -> int:
+    """Rewrite, in place, both dates of the GDS library header (BGNLIB) and of every
+    structure (BGNSTR) of ``gds`` to ``stamp`` (s since 1970-01-01 UTC, written as UTC);
+    return how many records were rewritten. Nothing else changes.
+
+    Why: Magic writes the clock's time (in local time) as every modification date, and
+    the cell's time stamp as the creation date, so two runs of the same script gave GDS
+    files differing in those bytes only. Raises LayoutError on a file that is not a
+    well-formed GDS stream (no BGNLIB, a record too short, no ENDLIB)."""
+    gds = Path(gds)
+    data = bytearray(gds.read_bytes())
+    t = time.gmtime(stamp)
+    date = (t.tm_year - 1900, t.tm_mon, t.tm_mday, t.tm_hour, t.tm_min, t.tm_sec)
+    i, seen = 0, []
+    while i + 4 <= len(data):
+        size, rtype = struct.unpack_from(">HH", data, i)
+        if size < 4 or i + size > len(data):
+            raise LayoutError(f"{gds.name}: bad GDS record (length {size}) at byte {i}")
+        if rtype in _GDS_DATED:
+            if size != 28:
+                raise LayoutError(f"{gds.name}: {_GDS_DATED[rtype]} record of {size} bytes "
+                                  f"at byte {i}, expected 28")
+            struct.pack_into(">12h", data, i + 4, *(date + date))
+            seen.append(rtype)
+        i += size
+        if rtype == _GDS_ENDLIB:
+            break
+    else:
+        raise LayoutError(f"{gds.name}: no ENDLIB record: not a complete GDS stream")
+    if not seen or seen[0] != 0x0102 or seen.count(0x0102) != 1:
+        raise LayoutError(f"{gds.name}: expected one BGNLIB before every structure, "
+                          f"found {[_GDS_DATED[r] for r in seen][:3]}")
+    n = len(seen)
+    gds.write_bytes(bytes(data))
+    return n
 
 
 def tap_tcl(kit: Kit, ap: ArrayPlan, box) -> list:
@@ -1091,9 +1152,10 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
     gds = run / f"{design.cell}.gds"
     if not gds.exists():
         raise LayoutError(f"magic wrote no {gds.name} (log {run / (tcl.stem + '.log')})")
-    for old in out.glob("*.mag"):
+    fix_gds_dates(gds)
+    for old in sorted(out.glob("*.mag")):
         old.unlink()
-    for mag in run.glob("*.mag"):
+    for mag in sorted(run.glob("*.mag")):
         shutil.copy2(mag, out / mag.name)
     shutil.copy2(gds, out / gds.name)
     shutil.copy2(tcl, out / tcl.name)
@@ -1135,9 +1197,14 @@ def build_layout(kit: Kit, design: Design, fault: str | None = None) -> CellView
 
 
 def main(argv=None) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="python3 -m lithe_tiler.layout.magic",
-                                 description="Generate the layout (Magic Tcl -> .mag, GDS) and the LVS netlist.")
+    """``python3 -m lithe_tiler.layout.magic [cell] [--fault F] [--out DIR]``: exit 0 with
+    the layout written, 1 when Magic stops, 2 on bad input (kit, design, a cell the
+    generator cannot draw, magic missing: one line on stderr, nothing written)."""
+    from ..__main__ import Parser, bad_input, tool_failed
+    from ..design import DesignError
+    from ..kit import NoTool
+    ap = Parser(prog="python3 -m lithe_tiler.layout.magic",
+                description="Generate the layout (Magic Tcl -> .mag, GDS) and the LVS netlist.")
     ap.add_argument("cell", nargs="?", default="input_stage")
     ap.add_argument("--fault", choices=sorted(FAULTS), default=None)
     ap.add_argument("--out", default=None, help="output folder (default build/<cell>)")
@@ -1145,11 +1212,19 @@ def main(argv=None) -> int:
     try:
         kit = load_kit()
         design = load_design(kit, a.cell)
+        passives = [d.name for d in design.devices.values() if d.kind not in ("nmos", "pmos")]
+        if design.instances or passives:
+            raise DesignError(f"{design.cell}: the layout generator draws MOS arrays only; "
+                              f"this cell holds sub-cells or passives")
+        place_design(design)
+        kit.need_tools("magic")
+    except (NoKit, NoTool, ValueError) as e:
+        return bad_input(e)
+    try:
         t0 = time.time()
         v = generate_layout(kit, design, Path(a.out) if a.out else BUILD / design.cell, a.fault)
-    except (NoKit, LayoutError, ValueError) as e:
-        print(f"layout FAILED: {e}")
-        return 1
+    except (LayoutError, ValueError) as e:
+        return tool_failed(e)
     print(f"layout {v.cell}: {v.width_um:.2f} x {v.height_um:.2f} um = {v.area_um2:.1f} um2, "
           f"{len(v.placement.leaves)} leaves ({len(v.placement.dummies)} dummies), "
           f"{sum(len(ap.taps) for ap in v.plan.arrays.values())} tap lines, "

@@ -1,13 +1,23 @@
 """Parasitic extraction of a Magic layout into a netlist the schematic benches can run.
 
 Python renders ``templates/pex_magic.tcl.j2`` into an empty run folder and runs Magic in
-batch (``magic -dnull -noconsole -rcfile <kit magicrc>``, environment ``kit.env()``). The
-script loads the cell (from its ``.mag`` files, or from a GDS: both give the same devices;
-``.mag`` is preferred), extracts a FLATTENED copy with resistance and coupling capacitance
-(``extract do capacitance/coupling/local/resistance``, ``extract all``, ``ext2sim``,
-``extresist all``) and writes it twice with ``ext2spice`` (``cthresh 0``, ``rthresh 0``,
-``hierarchy off``, ``merge none``): once lumped (``extresist off``) and once with the
-resistor networks (``extresist on``).
+batch (``magic -dnull -noconsole -rcfile <kit magicrc>``, environment ``kit.env()``) twice.
+Both runs load the cell (from its ``.mag`` files, or from a GDS: both give the same
+devices; ``.mag`` is preferred) and work on a FLATTENED copy. The first extracts it with
+resistance and coupling capacitance (``extract do capacitance/coupling/local/resistance``,
+``extract all``); the second runs ``extresist all`` on that ``.ext`` file and writes the
+result twice with ``ext2spice`` (``cthresh 0``, ``rthresh 0``, ``hierarchy off``,
+``merge none``): once lumped (``extresist off``) and once with the resistor networks
+(``extresist on``). The scripts name the layout relative to the run folder.
+
+Same layout, same bytes. Magic orders part of its output by hash tables keyed by memory
+addresses, which change from one process to the next; so between and after the two runs
+Magic's files are put in canonical form in place, with no change of meaning: the
+``.ext`` coupling capacitors (:func:`canonical_ext`, before ``extresist`` reads them),
+the R-network sub-node names (:func:`canonical_nodes`, in the ``.res.ext`` and the
+netlist) and the order and numbers of resistors and capacitors
+(:func:`canonical_spice`). Every file of the run folder but the logs, and the netlist,
+then repeat byte for byte; the sums below use ``math.fsum`` (independent of order).
 
 Magic's output is then post-processed here, and only this far:
 
@@ -40,6 +50,7 @@ Units: lengths in um, capacitance in F, resistance in ohm, time in s.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -346,13 +357,14 @@ def merge_caps(rc: _Raw, lumped: _Raw, substrate: str) -> list:
     for node, net in net_of.items():
         members[net].append(node)
     sub = substrate.rstrip("#")
-    weight: dict[str, dict] = defaultdict(lambda: defaultdict(float))
+    wparts: dict[str, dict] = defaultdict(lambda: defaultdict(list))
     for _, a, b, c in rc.caps:
         na, nb = net_of[a], net_of[b]
         if na == sub and nb != sub:
-            weight[nb][(b, a)] += c
+            wparts[nb][(b, a)].append(c)
         elif nb == sub and na != sub:
-            weight[na][(a, b)] += c
+            wparts[na][(a, b)].append(c)
+    weight = {net: {k: math.fsum(v) for k, v in w.items()} for net, w in wparts.items()}
 
     def main(net: str) -> str:
         nodes = members.get(net)
@@ -361,22 +373,24 @@ def merge_caps(rc: _Raw, lumped: _Raw, substrate: str) -> list:
         plain = [n for n in nodes if n.rstrip("#") == net]
         if plain:
             return plain[0]
-        w = defaultdict(float)
+        w = defaultdict(list)
         for (node, _), c in weight.get(net, {}).items():
-            w[node] += c
-        return max(sorted(nodes), key=lambda n: w.get(n, 0.0))
+            w[node].append(c)
+        return max(sorted(nodes), key=lambda n: math.fsum(w.get(n, ())))
 
-    totals: dict[tuple, float] = defaultdict(float)
+    # sums by math.fsum (correctly rounded, so independent of the order of the lines)
+    parts: dict[tuple, list] = defaultdict(list)
     for _, a, b, c in lumped.caps:
         na, nb = a.rstrip("#"), b.rstrip("#")
         if na != nb and c != 0.0:
-            totals[tuple(sorted((na, nb)))] += c
+            parts[tuple(sorted((na, nb)))].append(c)
+    totals = {k: math.fsum(v) for k, v in parts.items()}
     out, k = [], 0
     for (na, nb), c in sorted(totals.items()):
         if sub in (na, nb):
             net = nb if na == sub else na
             w = weight.get(net, {})
-            tw = sum(w.values())
+            tw = math.fsum(w.values())
             if tw > 0:
                 for (node, snode), x in sorted(w.items()):
                     out.append((f"C{k}", node, snode, c * x / tw))
@@ -395,6 +409,125 @@ def merge_caps(rc: _Raw, lumped: _Raw, substrate: str) -> list:
             raise PexError(f"capacitance {key[0]}-{key[1]}: placed {got.get(key, 0.0):.4g} F, "
                            f"lumped extraction {c:.4g} F")
     return out
+
+
+_SUBNODE = re.compile(r"^(.*)\.([tn])(\d+)$")
+_RNODE = re.compile(r'^rnode\s+"([^"]*)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)(?:\s|$)')
+
+
+def canonical_nodes(raw: _Raw, res_ext: str) -> dict:
+    """Old -> canonical name of every R-network sub-node (``<net>.t<k>`` terminal,
+    ``<net>.n<k>`` inner) of the extracted netlist ``raw``, given the ``.res.ext`` file
+    that ``extresist`` wrote with it (its ``rnode`` lines place each sub-node, in Magic
+    internal units). The map permutes the numbers ``k`` within each net and kind.
+
+    Why: ``extresist`` numbers the sub-nodes in the order it meets them, and part of that
+    order comes from Magic's hash tables keyed by memory addresses, which change from one
+    Magic process to the next (the network itself, its resistors, positions and device
+    terminals, is the same). The canonical number is a sub-node's rank, within its net
+    and kind, by what it is: its position, the device terminals on it (instance name and
+    role; the instances come in layout order), then, refined until nothing more splits,
+    the same for its neighbours through each resistor (with the resistance). Sub-nodes
+    nothing tells apart (same place, same terminals, same neighbourhood) keep Magic's
+    relative order. Renaming a node changes no meaning. Raises PexError on an ``rnode``
+    line of another form."""
+    loc: dict = {}
+    for i, ln in enumerate(res_ext.splitlines()):
+        if ln.startswith("rnode"):
+            m = _RNODE.match(ln)
+            if not m:
+                raise PexError(f".res.ext line {i + 1} is not an rnode record: {ln[:80]}")
+            loc[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+    att: dict = defaultdict(list)
+    for inst, pins, _, _ in raw.xlines:
+        for role, node in zip("dgsb", pins):
+            att[node].append((inst, role))
+    nbr: dict = defaultdict(list)
+    for _, a, b, r in raw.res:
+        nbr[a].append((b, r))
+        nbr[b].append((a, r))
+    seen = [n for n in dict.fromkeys([p for _, ps, _, _ in raw.xlines for p in ps]
+                                     + [n for _, a, b, _ in raw.res + raw.caps for n in (a, b)])]
+    subs = [n for n in seen if _SUBNODE.match(n)]
+
+    def stem_kind(n):
+        m = _SUBNODE.match(n)
+        return m.group(1), m.group(2)
+
+    def ranks(keys: dict) -> dict:
+        order = {k: i for i, k in enumerate(sorted(set(keys.values())))}
+        return {n: order[k] for n, k in keys.items()}
+
+    color = ranks({n: (stem_kind(n), (0,) + loc[n] if n in loc else (1, 0, 0),
+                       tuple(sorted(att.get(n, ())))) for n in subs})
+    while True:
+        def token(m):
+            return (1, color[m], "") if m in color else (0, 0, m)
+        new = ranks({n: (color[n], tuple(sorted((token(m), r) for m, r in nbr.get(n, ()))))
+                     for n in subs})
+        if len(set(new.values())) == len(set(color.values())):
+            break
+        color = new
+    groups: dict = defaultdict(list)
+    for n in subs:
+        groups[stem_kind(n)].append(n)
+    out = {}
+    for (stem, kind), nodes in groups.items():
+        nodes.sort(key=lambda n: (color[n], int(_SUBNODE.match(n).group(3))))
+        for k, n in enumerate(nodes):
+            out[n] = f"{stem}.{kind}{k}"
+    return out
+
+
+def _rename_quoted(text: str, nodes: dict) -> str:
+    """``text`` with every double-quoted name that ``nodes`` maps renamed (``.res.ext``)."""
+    return re.sub(r'"([^"]*)"', lambda m: f'"{nodes.get(m.group(1), m.group(1))}"', text)
+
+
+def canonical_spice(text: str, nodes: dict | None = None) -> str:
+    """Magic's ``ext2spice`` output in canonical form: node names renamed by ``nodes``
+    (old -> new, :func:`canonical_nodes`); the resistors, and the capacitors, sorted (by
+    their two nodes, put in sorted order, then value; Magic's ``$`` trailer kept) and
+    renumbered ``R0``.., ``C0``.. where the first of their kind stood; continuation lines
+    joined; every other line unchanged.
+
+    Why: ``ext2spice`` writes the coupling capacitors from a hash table keyed by memory
+    addresses (their order and numbers change from one Magic process to the next), and
+    the resistors in the order of the sub-nodes ``extresist`` numbered. A resistor or a
+    capacitor is symmetric and stands alone, so this changes no meaning."""
+    nodes = nodes or {}
+    logical: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and logical:
+            logical[-1] += " " + raw[1:].strip()
+        else:
+            logical.append(raw)
+    out: list = []
+    groups: dict = {"R": [], "C": []}
+    for ln in logical:
+        head = ln[:1].upper()
+        if head not in ("X", "R", "C"):
+            out.append(ln)
+            continue
+        body, sep, trailer = ln.partition(" $ ")
+        f = body.split()
+        if head == "X":
+            out.append(" ".join([f[0]] + [nodes.get(t, t) for t in f[1:]]) + sep + trailer)
+            continue
+        if len(f) < 4:
+            raise PexError(f"unexpected {head} line in Magic's netlist: {ln[:80]}")
+        a, b = sorted((nodes.get(f[1], f[1]), nodes.get(f[2], f[2])))
+        if not groups[head]:
+            out.append((head,))                 # where the sorted group goes
+        groups[head].append((a, b, " ".join(f[3:]), sep + trailer))
+    text_out = []
+    for ln in out:
+        if isinstance(ln, tuple):
+            text_out += [f"{ln[0]}{k} {a} {b} {rest}{tr}"
+                         for k, (a, b, rest, tr) in enumerate(sorted(groups[ln[0]]))]
+        else:
+            text_out.append(ln)
+    return "\n".join(text_out) + "\n"
 
 
 def postprocess(text: str, cell: str, pins: list, kit: Kit, renamed: dict | None = None,
@@ -479,14 +612,76 @@ def _layout_source(cell: str, layout: Path) -> tuple[str, Path]:
     raise PexError(f"no {cell}.mag or {cell}.gds in {layout}")
 
 
-def render_script(cell: str, source: str, layout: Path, out: str) -> str:
-    """The Magic Tcl extraction script for ``cell`` (``source`` "mag": ``layout`` is the
-    folder with ``<cell>.mag``; "gds": ``layout`` is the GDS file)."""
+def render_script(cell: str, source: str, layout: Path, out: str, stage: str = "extract",
+                  run_dir: Path | None = None) -> str:
+    """The Magic Tcl extraction script of one ``stage`` ("extract" | "netlist", see
+    ``templates/pex_magic.tcl.j2``) for ``cell`` (``source`` "mag": ``layout`` is the folder
+    with ``<cell>.mag``; "gds": ``layout`` is the GDS file).
+
+    The layout is named relative to ``run_dir`` (the folder Magic runs in) when it is
+    given, so that the script's bytes do not depend on where the build folder lies."""
+    if stage not in ("extract", "netlist"):
+        raise ValueError(f"stage must be 'extract' or 'netlist', not {stage!r}")
+    where = os.path.relpath(layout, run_dir) if run_dir is not None else str(layout)
     return _env.get_template("pex_magic.tcl.j2").render(
-        cell=cell, flat=f"{cell}_flat", source=source,
-        search_dir=str(layout) if source == "mag" else "",
-        gds=str(layout) if source == "gds" else "", out=out,
+        stage=stage, cell=cell, flat=f"{cell}_flat", source=source,
+        search_dir=where if source == "mag" else "",
+        gds=where if source == "gds" else "", out=out,
         lumped=out.replace(".spice", ".lumped.spice"))
+
+
+_EXT_CAP = re.compile(r'^cap\s+("(?:[^"\\]|\\.)*"|\S+)\s+("(?:[^"\\]|\\.)*"|\S+)\s+(\S+)\s*$')
+
+
+def canonical_ext(text: str) -> str:
+    """A Magic ``.ext`` file with its ``cap`` (coupling capacitor) lines in canonical form:
+    each line's two nodes in sorted order, the lines sorted and gathered where the first
+    one stood; every other line keeps its place and its bytes.
+
+    Why: Magic keeps the coupling capacitors of ``extract`` in a hash table keyed by the
+    two node records' memory addresses, and writes them in that table's order and with
+    the two nodes in either order. With address-space randomisation both change from one
+    Magic process to the next (the capacitances do not). ``extresist`` reads the ``.ext``
+    in file order: it adds the couplings to each node in that order (float sums differing
+    in the last bits) and numbers the R-network sub-nodes (``vss.t115``) in the order it
+    meets them, so the same capacitance landed on differently named sub-nodes and the
+    post-layout figures moved by a few thousandths. A ``cap`` line stands alone (one
+    capacitance between two nodes, summed by every reader), so this changes no meaning.
+    Raises PexError on a ``cap`` line of another form."""
+    lines = text.splitlines(keepends=True)
+    caps = [i for i, ln in enumerate(lines) if ln.startswith("cap ")]
+    if not caps:
+        return text
+    canon = []
+    for i in caps:
+        m = _EXT_CAP.match(lines[i].rstrip("\n"))
+        if not m:
+            raise PexError(f".ext line {i + 1} is not a coupling capacitor: {lines[i].strip()[:80]}")
+        a, b, value = m.groups()
+        a, b = sorted((a, b))
+        canon.append(f"cap {a} {b} {value}\n")
+    drop = set(caps)
+    rest = [ln for i, ln in enumerate(lines) if i not in drop]
+    at = caps[0]
+    return "".join(rest[:at] + sorted(canon) + rest[at:])
+
+
+def _run_magic(kit: Kit, cell: str, run: Path, script: Path, stage: str) -> str:
+    """Run one Magic stage in ``run``; return its log (also kept as ``<script>.log``);
+    raise PexError naming the problem Magic reported or the exit status."""
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
+                        script.name], cwd=run, env=kit.env(), capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
+    log_path = run / (script.stem + ".log")
+    log_path.write_text(log)
+    problem = _magic_problem(log)
+    if problem:
+        raise PexError(f"{cell}: {problem} (log: {log_path})")
+    if p.returncode != 0 or f"LITHE-PEX-DONE {stage}" not in p.stdout:
+        raise PexError(f"{cell}: magic extraction ({stage}) failed (exit {p.returncode}); "
+                       f"log: {log_path}")
+    return log
 
 
 def _magic_problem(log: str) -> str:
@@ -528,24 +723,32 @@ def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | No
         shutil.rmtree(run)
     run.mkdir(parents=True)
     raw_name = f"{cell}_flat.spice"
-    script = run / "pex_magic.tcl"
-    script.write_text(render_script(cell, source, layout, raw_name))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
-                        script.name], cwd=run, env=kit.env(), capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    log = p.stdout + p.stderr
-    (run / "magic.log").write_text(log)
-    problem = _magic_problem(log)
-    if problem:
-        raise PexError(f"{cell}: {problem} (log: {run / 'magic.log'})")
-    if p.returncode != 0 or "LITHE-PEX-DONE" not in p.stdout or not (run / raw_name).exists():
-        raise PexError(f"{cell}: magic extraction failed (exit {p.returncode}); "
-                       f"log: {run / 'magic.log'}")
-    raw_text = (run / raw_name).read_text()
-    lumped_path = run / raw_name.replace(".spice", ".lumped.spice")
     ext = run / f"{cell}_flat.ext"
-    if not lumped_path.exists() or not ext.exists():
-        raise PexError(f"{cell}: magic wrote no {lumped_path.name} or {ext.name} in {run}")
+    logs = []
+    for stage in ("extract", "netlist"):
+        script = run / f"pex_{stage}.tcl"
+        script.write_text(render_script(cell, source, layout, raw_name, stage, run))
+        logs.append(_run_magic(kit, cell, run, script, stage))
+        if stage == "extract":
+            if not ext.exists():
+                raise PexError(f"{cell}: magic wrote no {ext.name} in {run}")
+            ext.write_text(canonical_ext(ext.read_text()))
+    log = logs[0]
+    (run / "magic.log").write_text("".join(logs))
+    if not (run / raw_name).exists():
+        raise PexError(f"{cell}: magic wrote no {raw_name}; log: {run / 'magic.log'}")
+    lumped_path = run / raw_name.replace(".spice", ".lumped.spice")
+    res_ext = run / f"{cell}_flat.res.ext"
+    for f in (lumped_path, res_ext):
+        if not f.exists():
+            raise PexError(f"{cell}: magic wrote no {f.name} in {run}")
+    # Magic's own files, put in canonical form in place (same layout, same bytes)
+    raw_text = (run / raw_name).read_text()
+    nodes = canonical_nodes(_parse(raw_text), res_ext.read_text())
+    res_ext.write_text(_rename_quoted(res_ext.read_text(), nodes))
+    raw_text = canonical_spice(raw_text, nodes)
+    (run / raw_name).write_text(raw_text)
+    lumped_path.write_text(canonical_spice(lumped_path.read_text()))
     m = re.search(r'^substrate "([^"]+)"', ext.read_text(), re.M)
     if not m:
         raise PexError(f"{cell}: {ext.name} names no substrate node")
@@ -768,26 +971,40 @@ def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float = KPEX_FA
 
 # ------------------------------------------------------------------ CLI
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m lithe_tiler.signoff.pex",
-                                 description="Extract R and C parasitics of build/<cell>/ with "
-                                             "Magic into build/<cell>/pex/<cell>.pex.spice")
+    """Exit 0 with the netlist written, 1 when Magic stops (:class:`PexError`), 2 on bad
+    input (kit, design, no layout, magic missing: one line on stderr, nothing written)."""
+    from ..__main__ import Parser
+    ap = Parser(prog="python3 -m lithe_tiler.signoff.pex",
+                description="Extract R and C parasitics of build/<cell>/ with "
+                            "Magic into build/<cell>/pex/<cell>.pex.spice")
     ap.add_argument("cell")
     ap.add_argument("--layout", help="layout folder or GDS file (default build/<cell>/)")
     ap.add_argument("--gds", action="store_true", help="read build/<cell>/<cell>.gds, not .mag")
     ap.add_argument("--design", help="design file (default designs/<cell>.yaml)")
     ap.add_argument("--out", help="output folder (default build/<cell>/pex)")
     a = ap.parse_args(argv)
-    kit = load_kit()
-    try:
+    from ..__main__ import bad_input, tool_failed
+    from ..kit import NoKit, NoTool
+    try:                                # bad input: one line, exit 2, nothing written
+        kit = load_kit()
         design = load_design(kit, a.design or a.cell)
+        if design.cell != a.cell:
+            raise ValueError(f"design {design.source} is for cell {design.cell}, not {a.cell}")
         layout = Path(a.layout) if a.layout else BUILD / a.cell
         if a.gds and not a.layout:
             layout = layout / f"{a.cell}.gds"
+        try:
+            _layout_source(a.cell, layout)
+        except PexError as e:
+            raise FileNotFoundError(str(e)) from None
+        kit.need_tools("magic")
+    except (NoKit, NoTool, ValueError, FileNotFoundError) as e:
+        return bad_input(e)
+    try:
         r = extract(kit, a.cell, layout, Path(a.out) if a.out else BUILD / a.cell / "pex",
                     design=design)
     except (PexError, ValueError) as e:
-        print(f"pex: {e}", file=sys.stderr)
-        return 1
+        return tool_failed(e)
     print(f"{r.netlist_path.relative_to(ROOT) if r.netlist_path.is_relative_to(ROOT) else r.netlist_path}")
     print(f"devices {len(r.devices)}  nets {len(r.net_caps)}  resistors {sum(r.resistors.values())}  "
           f"warnings {r.warnings}  "

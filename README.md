@@ -56,6 +56,14 @@ netlist, the run folder's `.spiceinit`, the ngspice binary and every model file:
 with the same inputs (the input stage's sweeps reached by both blocks' sign-off) is
 served from there, byte for byte. `LITHE_NO_SIM_CACHE=1` turns it off.
 
+Same inputs, same bytes: every generated view (the Magic Tcl, `.mag` files with a fixed time
+stamp, the GDS with fixed dates, the `.sp`/`.cdl` netlists, the parasitic netlist and the
+LVS view) repeats byte for byte, whatever the process's hash seed, time zone or folder.
+Magic's extraction orders coupling capacitors and `extresist` sub-nodes by memory address:
+the extraction sorts the `.ext` between its two Magic runs and names each sub-node by its
+place in its net (`signoff/pex.py`, `canonical_ext`, `canonical_nodes`, `canonical_spice`).
+`tests/test_determinism.py` generates twice in two processes and compares the bytes.
+
 ## Make targets
 `make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
 `test`, `check`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
@@ -143,6 +151,24 @@ in one list printed under `UNMET`; a measured figure past its limit fails at onc
 release is cut while the list holds a row (`python3 -m lithe_tiler release NAME` refuses),
 and from the first release on an unmet row fails CI. A limit may be revised once, by a
 factor of 2 at most (6 dB, 10 degrees), with its reason; the brief's figure stays beside it.
+
+## Bad input
+Bad input stops every command with one line on stderr and exit 2, before anything under
+`build/` is written or removed; a tool that stops exits 1 (`FAIL <Error>: <message>`).
+- A malformed or empty spec or design file names the file (and YAML's line and column).
+- An unknown key or a wrong type names the key path, the file and the line, and what was
+  expected: `devices.M1.unit: unknown key (...); did you mean 'units'?`, or
+  `benches.loop_gain.fstop: expected a number, got the string '1.0e9' (YAML 1.1 reads 1.0e9
+  as a string: write 1.0e+9)`. The spec's schema is in `lithe_tiler/spec.py`; every key of a
+  `benches.<bench>` block is listed in `spec.BENCH_KEYS` (a new bench setting goes there),
+  the design's in `design.DEVICE_KEYS` / `DESIGN_KEYS`.
+- A corrupt run file (`build/<cell>/signoff.json` truncated, not JSON, of the wrong shape)
+  is named and left as it was.
+- A missing tool: `notool: ngspice (not on PATH)` (also magic, klayout and the kit's KLayout
+  Python `$PYTHON_EXE`); each command checks the tools it needs before it starts.
+- An unknown kit: `nokit: <name>`. The kit is `LITHE_KIT` or, by default, ihp-sg13g2; the
+  machine's own `PDK` variable never picks it. When `PDK` names another kit, one line says
+  so and which kit is used; every tool the project starts gets `PDK` set to its kit.
 
 ## Gates and planted faults
 `make signoff` (and the tests `tests/test_fda.py`, `tests/test_signoff.py`) fails on any
