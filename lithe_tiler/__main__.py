@@ -253,8 +253,15 @@ def _release(spec: S.Spec, a) -> int:
     raw = yaml.safe_load(spec.path.read_text())
     text = spec.path.read_text().replace(f"released: {raw.get('released') or []}",
                                          f"released: {list(raw.get('released') or []) + [a.name]}", 1)
+    from .report import REPORTS
+    record = REPORTS / f"release_{a.name}.md"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(f"# Release {a.name} of {a.cell}\n\nCut from this sign-off run; the "
+                      f"UNMET list printed below is empty.\n\n```\n"
+                      f"{flow.summary(spec, run, a.cell)}\n```\n")
     spec.path.write_text(text)
-    print(f"release {a.name} recorded in {spec.path.name}")
+    print(S.format_unmet(vs, spec.blocks.get(a.cell)))
+    print(f"release {a.name} recorded in {spec.path.name} and {record.name}")
     return 0
 
 

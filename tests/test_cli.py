@@ -9,6 +9,7 @@ import yaml
 
 from lithe_tiler import __main__ as cli
 from lithe_tiler import flow
+from lithe_tiler import report
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 
@@ -52,8 +53,13 @@ def test_release_cut_when_every_binding_row_is_met_and_then_unmet_fails(kit, tmp
     spec = S.load_spec(p)
     inside = _full_run(kit, spec, lambda r: r.limit + (1 if r.sense == "min" else -1))
     monkeypatch.setattr(flow, "load_run", lambda cell: inside)
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
     assert cli.main(["release", "r1", "--spec", str(p)]) == 0
     assert yaml.safe_load(p.read_text())["released"] == ["r1"]
+    out = capsys.readouterr().out
+    assert "UNMET binding rows (fda, views schematic): 0" in out
+    record = (tmp_path / "reports" / "release_r1.md").read_text()
+    assert "UNMET binding rows (fda, views schematic): 0" in record and "DECISION dc_gain" in record
     # from the first release on, a binding row that goes unmeasured fails the check
     spec = S.load_spec(p)
     missing_one = flow.SignoffRun(cell="fda",
