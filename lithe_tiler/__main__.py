@@ -120,13 +120,7 @@ def main(argv=None) -> int:
                                design=design)
             return _report(spec, run)
         if a.command == "mc":
-            nets = flow.write_netlists(kit, design)
-            stage = flow.sub_design(design)
-            net = nets["sp"] if stage is design else nets["subs"][stage.cell]
-            gate, _ = flow.mc_step(kit, spec, net, flow.cell_dir(a.cell) / "mc_make",
-                                   a.n, _workers(a.workers))
-            print(f"{'PASS' if gate.ok else 'FAIL'} {gate.detail}")
-            return 0 if gate.ok else 1
+            return 0 if flow.mc_command(kit, spec, design, a.n, _workers(a.workers)) else 1
         return _analysis(kit, spec, a)
     except (NoKit, NoTool) as e:
         return bad_input(e)

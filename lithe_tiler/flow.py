@@ -8,7 +8,9 @@ every figure and gate in ``build/<cell>/signoff.json``, which the checker reads.
 
 Benches (:data:`BENCHES`): ``gm`` (the input stage's gm_tot over common mode, on the
 sub-cell that has its pins), ``loop_gain`` and ``supply`` (the whole amplifier,
-:mod:`lithe_tiler.amp`), ``layout`` (the area of the drawn block). The layout views
+:mod:`lithe_tiler.amp`), ``layout`` (the area of the drawn block), and ``mc`` (the whole
+amplifier's Monte Carlo, every binding row on each sample, :mod:`lithe_tiler.mc`; planned
+by the binding rows of the whole-amplifier benches, not named by a row). The layout views
 (``lvs``, ``extracted``, ``layout``) are built once when a planned row needs one: layout,
 DRC, LVS, layout check, extraction.
 
@@ -29,6 +31,8 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from . import large
+from . import smallsig
 from . import spec as S
 from .design import Design, load_design
 from .kit import Kit
@@ -294,12 +298,16 @@ def crosscheck_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path) -> Gat
 
 
 def mc_step(kit: Kit, spec: S.Spec, netlist: Path, run_dir: Path, n: int | None, workers: int):
-    from .mc import run_mc
+    """The input stage's gm Monte Carlo (:func:`lithe_tiler.mc.run_mc`) at the spec's
+    point (``benches.mc``: mos, vdd, temp, the paired RES/CAP corners, ``variation``),
+    ``n`` runs (default ``n_ci``): (its yield gate, the McResult)."""
+    from .mc import mc_point, run_mc
     mc = spec.benches["mc"]
     n = int(n or mc["n_ci"])
-    res = run_mc(kit, netlist, n=n, seed=int(mc["seed"]), vdd=float(mc["vdd"]),
-                 corner=mc["mos"], temp=float(mc["temp"]), run_dir=run_dir, workers=workers,
-                 step=float(mc["vcm_step"]))
+    p = mc_point(spec)
+    res = run_mc(kit, netlist, n=n, seed=int(mc["seed"]), vdd=p["vdd"], corner=p["mos"],
+                 temp=p["temp"], run_dir=run_dir, workers=workers, step=float(mc["vcm_step"]),
+                 variation=str(mc["variation"]), res=p["res"], cap=p["cap"])
     return mc_gate(spec, [100.0 * v for v in res.variation],
                    [1e3 * float(v) for v in res.offset]), res
 
@@ -310,11 +318,199 @@ def mc_gate(spec: S.Spec, variation_pct: list, offset_mV: list) -> Gate:
     mc = spec.benches["mc"]
     y = S.check_yield(spec, "gm_variation", variation_pct)
     return Gate("mc_yield_gm_variation", y.ok,
-                f"MC {mc['mos']} {float(mc['vdd']):.1f} V {float(mc['temp']):g} C, n={y.n}, "
+                f"MC {mc['mos']} {float(mc['vdd']):.1f} V {float(mc['temp']):g} C "
+                f"({mc['variation']}), n={y.n}, "
                 f"seed {mc['seed']}: gm_variation yield {y.passed}/{y.n} = {100 * y.yield_:.1f} % "
                 f"(min {100 * y.limit:.0f} %)",
                 {"variation_pct": [float(v) for v in variation_pct],
                  "offset_mV": [float(v) for v in offset_mV], "yield": y.yield_, "n": y.n})
+
+
+#: the whole-amplifier benches whose binding rows plan the FDA's Monte Carlo (``mc``)
+MC_BENCHES = ("loop_gain", "supply")
+#: the gates the FDA's Monte Carlo brings
+MC_GATES = ("mc_yield", "mc_same_draw", "mc_second_methods")
+
+
+def mc_fda_step(kit: Kit, spec: S.Spec, design: Design, nets: dict, run_root: Path,
+                n: int | None, workers: int):
+    """The whole FDA's Monte Carlo (:func:`lithe_tiler.mc.run_fda_mc`, ``n`` samples,
+    default ``benches.mc.n_ci``) and its checks (:func:`lithe_tiler.mc.second_check`).
+    Returns (gates ``mc_yield``, ``mc_same_draw``, ``mc_second_methods``; the run's
+    ``info["mc"]``; its config; the FdaMcResult)."""
+    from . import mc as MC
+    stage = sub_design(design)
+    stage_net = nets["sp"] if stage is design else nets["subs"][stage.cell]
+    planned = int(n or spec.benches["mc"]["n_ci"])
+    res = MC.run_fda_mc(kit, spec, design, nets["sp"], Path(run_root) / "samples", n=planned,
+                        workers=workers)
+    figs = [s.figures for s in res.samples]
+    gates = [mc_yield_gate(spec, res.rows, res.seeds, figs, n_planned=planned),
+             mc_draw_gate(spec, [(s.seed, s.same_draw) for s in res.samples])]
+    chk = MC.second_check(kit, spec, design, nets["sp"], stage_net, res,
+                          Path(run_root) / "check", workers)
+    gates.append(mc_xcheck_gate(spec, chk))
+    info = MC.info(res, MC.yields(spec, res.rows, res.seeds, figs))
+    info["check"] = {"seed": chk["seed"], "label": chk["label"]}
+    return gates, info, dict(res.config), res
+
+
+def mc_yield_gate(spec: S.Spec, rows, seeds, figures: list, n_planned: int | None = None
+                  ) -> Gate:
+    """The whole FDA's Monte Carlo yield gate: a sample passes when every one of ``rows``
+    (binding rows) is inside its limit on it (:meth:`lithe_tiler.spec.Row.passes`; a nan
+    or missing figure fails); the fraction of samples that pass against
+    ``benches.mc.yield_min``. ``figures``: one ``{row: value}`` per sample (row units),
+    in ``seeds`` order. Yield per row beside it; failing samples named by seed. With
+    ``n_planned``, a run of another sample count fails."""
+    from .mc import yields
+    if not rows:
+        raise S.SpecError("the Monte Carlo yield needs at least one binding row")
+    mc = spec.benches["mc"]
+    y = yields(spec, rows, seeds, figures)
+    passed, n, frac = y["all"]
+    lim = float(mc["yield_min"])
+    count_ok = n_planned is None or n == int(n_planned)
+    per = ", ".join(f"{r} {v.passed}/{v.n}" for r, v in y["rows"].items())
+    fail = "; ".join(f"seed {k}: {', '.join(v)}" for k, v in y["failing"].items())
+    return Gate("mc_yield", bool(frac >= lim and count_ok),
+                f"MC of the whole FDA, {mc['mos']} {float(mc['vdd']):.1f} V "
+                f"{float(mc['temp']):g} C ({mc['variation']}), n={n}, seed {mc['seed']}: all "
+                f"binding rows together {passed}/{n} = {100 * frac:.1f} % (min "
+                f"{100 * lim:.0f} %); per row {per}"
+                + (f"; failing {fail}" if fail else "; no sample fails")
+                + ("" if count_ok else f"; {n_planned} samples planned"),
+                {"yield": frac, "passed": passed, "n": n, "seeds": [int(s) for s in seeds],
+                 "per_row": {r: {"passed": v.passed, "n": v.n, "yield": v.yield_}
+                             for r, v in y["rows"].items()},
+                 "failing": {str(k): v for k, v in y["failing"].items()}})
+
+
+def mc_draw_gate(spec: S.Spec, pairs: list) -> Gate:
+    """Every bench of a sample drew the same sample: per sample ``(seed, {"loop": [i_vdd A,
+    v(outp) V, v(outn) V], "supply": [...], "vod": {bench: V}})``, the loop-gain bench's
+    operating point against the supply bench's point at Vcm_in = VDD/2 (the same
+    closed-loop circuit): supply current within ``benches.mc.same_draw_rel`` (fraction),
+    each output within ``benches.mc.same_draw_v`` (V); and the closed-loop vod of every
+    other bench in ``vod`` (PSRR, CMRR) against the supply bench's (``vod["supply"]``)
+    within ``same_draw_v``. No sample fails."""
+    mc = spec.benches["mc"]
+    rel, tol_v = float(mc["same_draw_rel"]), float(mc["same_draw_v"])
+    bad, worst_i, worst_v, benches = [], 0.0, 0.0, ["loop-gain", "supply"]
+    for seed, d in pairs:
+        a, b = [float(x) for x in d["loop"]], [float(x) for x in d["supply"]]
+        di = abs(a[0] - b[0]) / abs(b[0]) if b[0] else math.inf
+        dv = max(abs(a[1] - b[1]), abs(a[2] - b[2]))
+        vod = dict(d.get("vod") or {})
+        ref = vod.pop("supply", None)
+        others = {k: abs(float(v) - float(ref)) for k, v in vod.items()} if ref is not None \
+            else {k: math.inf for k in vod}
+        benches += [k for k in others if k not in benches]
+        if math.isnan(di) or any(math.isnan(x) for x in [dv] + list(others.values())):
+            di = dv = math.inf
+        dv = max([dv] + list(others.values()))
+        worst_i, worst_v = max(worst_i, di), max(worst_v, dv)
+        if di > rel or dv > tol_v:
+            bad.append(f"seed {seed}: i_vdd {1e6 * a[0]:.4f} against {1e6 * b[0]:.4f} uA, "
+                       f"outputs {a[1]:.5f}/{a[2]:.5f} against {b[1]:.5f}/{b[2]:.5f} V"
+                       + "".join(f", vod of {k} off by {1e6 * v:.3g} uV"
+                                 for k, v in others.items()))
+    return Gate("mc_same_draw", bool(pairs) and not bad,
+                f"each of {len(pairs)} samples drew alike in the {', '.join(benches)} benches "
+                f"(operating point at Vcm_in = VDD/2): worst {100 * worst_i:.2g} % supply "
+                f"current (limit {100 * rel:g} %), {1e6 * worst_v:.3g} uV output (limit "
+                f"{1e6 * tol_v:g} uV)" + ("" if pairs else "; no sample ran")
+                + (f"; differ at {'; '.join(bad[:3])}" if bad else ""),
+                {"worst_rel": worst_i, "worst_v": worst_v, "bad": bad})
+
+
+def mc_xcheck_gate(spec: S.Spec, chk: dict) -> Gate:
+    """Independent checks of the Monte Carlo figures (``chk``, from
+    :func:`lithe_tiler.mc.second_check`), each through :func:`crosscheck_gate` with the
+    sign-off's tolerances (``benches.crosscheck``) unless said: on the sample nearest its
+    limits (``label``), the probe's loop figures (``loop``) against both loops broken by
+    L/C at the same points (``lc_dm``, ``lc_cm``): DC gain and CMFB gain (T(f0), dB),
+    UGBW and CM crossover (rel), both phase margins (deg); its input offset at VDD/2
+    (``offset`` V, closed loop) against the vid where the open-loop DC transfer crosses
+    vod = 0 (``ol_offset`` V; nan: no crossing), within ``benches.mc.offset_tol`` V; every
+    sample's supply current against its branch sum (``supply``: [(label, uA, uA)]); and
+    the gm view's DC-difference gm_tot with the draw at zero against the gm bench's AC
+    gm_tot of the input stage alone at the Monte Carlo point (``gm_rows``: [(vcm V,
+    gm_ac S, gm_dc S)], :func:`lithe_tiler.gm.ac_dc_agree`, ``benches.gm.dc_check_tol``)."""
+    from .gm import ac_dc_agree
+    cfg, mc = spec.benches["crosscheck"], spec.benches["mc"]
+    lab, lr, dm, cm = chk["label"], chk["loop"], chk["lc_dm"], chk["lc_cm"]
+    subs = [
+        crosscheck_gate("dc_gain", "DC gain", [(lab, lr.dm.t0, dm.t0)], "db",
+                        float(cfg["dc_gain_db"])),
+        crosscheck_gate("ugbw", "UGBW", [(lab, lr.dm.ugf, dm.ugf)], "rel", float(cfg["ugbw_rel"])),
+        crosscheck_gate("pm_dm", "differential phase margin", [(lab, lr.dm.pm, dm.pm)], "deg",
+                        float(cfg["pm_deg"])),
+        crosscheck_gate("pm_cm", "CM phase margin", [(lab, lr.cm.pm, cm.pm)], "deg",
+                        float(cfg["pm_deg"])),
+        crosscheck_gate("ugf_cm", "CM crossover", [(lab, lr.cm.ugf, cm.ugf)], "rel",
+                        float(cfg["ugbw_rel"])),
+        crosscheck_gate("cmfb_gain", "CMFB gain", [(lab, lr.cm.t0, cm.t0)], "db",
+                        float(cfg["cmfb_db"])),
+        crosscheck_gate("supply", "supply current against the branch sum, every sample",
+                        chk["supply"], "rel", float(cfg["supply_rel"])),
+    ]
+    off, ol_off, tol = float(chk["offset"]), float(chk["ol_offset"]), float(mc["offset_tol"])
+    d_off = abs(off - ol_off)
+    off_ok = math.isfinite(d_off) and d_off <= tol
+    gm_rows = list(chk["gm_rows"])
+    gm_tol = float(spec.benches["gm"]["dc_check_tol"])
+    gm_ok, gm_worst = ac_dc_agree(gm_rows, gm_tol) if gm_rows else (False, math.inf)
+    ok = all(g.ok for g in subs) and off_ok and gm_ok
+    parts = []
+    for g in subs:
+        d = g.data
+        parts.append(f"{g.name} {d['worst'] * (100 if d['kind'] == 'rel' else 1):.3g} "
+                     f"{ {'db': 'dB', 'rel': '%', 'deg': 'deg'}[d['kind']] } (limit "
+                     f"{d['tol'] * (100 if d['kind'] == 'rel' else 1):g})"
+                     + ("" if g.ok else f" FAIL: {g.detail}"))
+    parts.append(f"offset {1e6 * off:.2f} vs {1e6 * ol_off:.2f} uV (limit {1e6 * tol:g} uV)"
+                 + ("" if math.isfinite(ol_off) else ": the open-loop transfer does not "
+                    "cross vod = 0 within its sweep"))
+    parts.append(f"gm with the draw at zero against the gm bench {100 * gm_worst:.3g} % at "
+                 f"{len(gm_rows)} Vcm points (limit {100 * gm_tol:g} %)")
+    return Gate("mc_second_methods", bool(ok),
+                f"MC figures against second methods on {lab}; loop figures against both "
+                f"loops broken by L/C at the probe points: " + "; ".join(parts),
+                {"label": lab, "subs": {g.name: {"ok": g.ok, "detail": g.detail, **g.data}
+                                        for g in subs},
+                 "offset": {"ok": off_ok, "closed_V": off, "open_V": ol_off, "tol_V": tol},
+                 "gm": {"ok": gm_ok, "worst": gm_worst, "tol": gm_tol,
+                        "points": [[float(v), float(a), float(d)] for v, a, d in gm_rows]}})
+
+
+def mc_lines(run: SignoffRun) -> list[str]:
+    """INFO lines of the whole FDA's Monte Carlo (yield per row and of all rows, failing
+    seeds, input offset over the input CM worst first, output CM error)."""
+    from .mc import lines
+    return lines(run.info.get("mc") or {})
+
+
+def mc_command(kit: Kit, spec: S.Spec, design: Design, n: int | None, workers: int,
+               log=print) -> bool:
+    """``make mc``: ``n`` samples (default ``benches.mc.n_ci``) of the block's Monte Carlo
+    -- the whole FDA's when the block of ``design`` plans it (:func:`plan`), else the input
+    stage's gm -- in ``build/<cell>/mc_make``; prints its gates and lines; True when every
+    gate passes."""
+    from .mc import lines
+    out = cell_dir(design.cell) / "mc_make"
+    nets = write_netlists(kit, design, out / "net")
+    if "mc" in plan(spec, spec.block(design.cell), ("schematic",)).benches:
+        gates, info, _, _ = mc_fda_step(kit, spec, design, nets, out, n, workers)
+        for ln in lines(info):
+            log(ln)
+    else:
+        stage = sub_design(design)
+        net = nets["sp"] if stage is design else nets["subs"][stage.cell]
+        gates = [mc_step(kit, spec, net, out / "gm", n, workers)[0]]
+    for g in gates:
+        log(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
+    return all(g.ok for g in gates)
 
 
 # ------------------------------------------------------------------ layout views
@@ -855,6 +1051,18 @@ def bench_layout(ctx: Ctx, views: list) -> None:
                                                   "layout"))
 
 
+def bench_mc(ctx: Ctx, views: list) -> None:
+    """Monte Carlo of the whole amplifier (schematic): every binding row on each sample,
+    its yield gate and checks (:func:`mc_fda_step`), in ``build/<cell>/mc_fda``."""
+    gates, info, cfg, _ = mc_fda_step(ctx.kit, ctx.spec, ctx.design, ctx.nets,
+                                      cell_dir(ctx.design.cell) / "mc_fda", ctx.mc_n, ctx.workers)
+    ctx.run.gates += gates
+    ctx.run.info["mc"] = info
+    ctx.run.config["mc_fda"] = cfg
+    for g in gates:
+        ctx.log(f"[{ctx.run.cell}] {g.detail}")
+
+
 #: bench name -> (function, the views it runs on, {view: the gates it brings})
 BENCHES = {
     "gm": (bench_gm, ("schematic", "lvs", "extracted"),
@@ -866,7 +1074,22 @@ BENCHES = {
                                  "xcheck_pm_cm", "xcheck_ugf_cm", "xcheck_cmfb_gain")}),
     "supply": (bench_supply, ("schematic",), {"schematic": ("xcheck_supply",)}),
     "layout": (bench_layout, ("layout",), {}),
+    # planned by the whole-amplifier rows (MC_BENCHES), not named by a row
+    "mc": (bench_mc, ("schematic",), {"schematic": MC_GATES}),
+    # the small-signal stretch rows (lithe_tiler/smallsig.py)
+    "noise": (smallsig.bench_noise, ("schematic",), {"schematic": smallsig.GATES["noise"]}),
+    "psrr": (smallsig.bench_psrr, ("schematic",), {"schematic": smallsig.GATES["psrr"]}),
+    "cmrr": (smallsig.bench_cmrr, ("schematic",), {"schematic": smallsig.GATES["cmrr"]}),
+    # the large-signal benches (lithe_tiler/large.py): the slew row's, and two no row
+    # names (EXTRA_BENCHES): output swing, document 2's balanced unit
+    "slew": (large.bench_slew, ("schematic",), {"schematic": large.GATES["slew"]}),
+    "swing": (large.bench_swing, ("schematic",), {"schematic": large.GATES["swing"]}),
+    "balanced": (large.bench_balanced, ("schematic",), {"schematic": large.GATES["balanced"]}),
 }
+#: benches no row names, planned (on the views they run on of those of the bench they are
+#: listed under) whenever that bench is planned: the output swing and document 2's
+#: balanced unit run with the slew row's bench
+EXTRA_BENCHES = {"slew": ("swing", "balanced")}
 LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex")
 
 
@@ -909,13 +1132,20 @@ def plan(spec: S.Spec, block: S.Block, views=None) -> Plan:
         cur = benches.setdefault(row.bench, [])
         cur += [v for v in ok if v not in cur]
         rows += [(rid, v) for v in ok]
+    if any(spec.rows[r].binding and spec.rows[r].bench in MC_BENCHES and v == "schematic"
+           for r, v in rows):
+        benches["mc"] = ["schematic"]          # the whole amplifier's Monte Carlo
+    for b, extra in EXTRA_BENCHES.items():     # benches no row names, planned with b
+        for x in extra if b in benches else ():
+            benches.setdefault(x, [v for v in benches[b] if v in BENCHES[x][1]])
     layout = any(v in LAYOUT_VIEWS for vs in benches.values() for v in vs)
     gates = ["dummy_bias"] + (list(LAYOUT_GATES) if layout else [])
     for b, vs in benches.items():
         for v in ("schematic", "lvs", "extracted", "layout"):
             if v in vs:
                 gates += list(BENCHES[b][2].get(v, ()))
-    order = {"layout": 0, "gm": 1, "loop_gain": 2, "supply": 3}
+    order = {"layout": 0, "gm": 1, "loop_gain": 2, "supply": 3, "mc": 4, "noise": 5,
+             "psrr": 6, "cmrr": 7, "slew": 8, "swing": 9, "balanced": 10}
     benches = dict(sorted(benches.items(), key=lambda kv: order.get(kv[0], 9)))
     return Plan(block=block, benches=benches, rows=rows, gates=gates, layout=layout,
                 no_bench=no_bench)
@@ -1075,6 +1305,9 @@ def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> st
             lines.append(f"INFO area of {run.cell}: {run.info['area_um2']:.0f} um2")
         lines += prepost_lines(run)
         lines += loop_lines(run)
+        lines += smallsig.stretch_lines(spec, run)
+        lines += large.large_lines(run)
+        lines += mc_lines(run)
         for rid in run.info.get("no_bench", []):
             lines.append(f"INFO {rid}: stretch row, no bench yet: not measured")
         lines.append("")

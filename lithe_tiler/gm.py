@@ -123,14 +123,50 @@ def write_cell(design: Design, path: Path, dummies=()) -> Path:
     return path
 
 
-def _cell_ctx(kit: Kit, netlist_path: Path, corner: str, op: dict, mismatch=False) -> dict:
-    name, ports = sim.subckt_ports(netlist_path, required=PINS)
-    extra = [p for p in ports if p not in PINS]
+#: how a bench loads the MOS models: the corner alone, with local mismatch (every leaf its
+#: own draw), or global (process) and local variation together
+VARIATIONS = (None, "local", "global+local")
+
+
+def model_lines(kit: Kit, corner: str, variation: str | None = None, res: str | None = None,
+                cap: str | None = None) -> str:
+    """The deck lines that load the models of a gm bench.
+
+    Without ``res``/``cap``: the MOS corner's library only, ``.lib <file> <section>``
+    (``variation`` None) or its ``_mismatch`` section (``"local"``); ``"global+local"``
+    needs the RES and CAP corners. With ``res`` and ``cap`` (names of the kit's RES/CAP
+    corners, as the spec pairs them): :meth:`lithe_tiler.kit.Kit.model_block`, the lines
+    the whole-FDA benches load, so one seed draws the same global parameters in both."""
+    if variation not in VARIATIONS:
+        raise ValueError(f"variation {variation!r} is not one of {VARIATIONS}")
+    if (res is None) != (cap is None):
+        raise ValueError("give both the RES and the CAP corner, or neither")
+    if res is not None:
+        return kit.model_block(corner, res, cap, variation)
+    if variation == "global+local":
+        raise ValueError("global+local variation needs the RES and CAP corners (the kit's "
+                         "_stat sections of all three libraries are loaded together)")
+    lib, section = sim.model_lib(kit, corner, mismatch=variation == "local")
+    return f".lib {lib} {section}"
+
+
+def _cell_ctx(kit: Kit, netlist_path: Path, corner: str, op: dict, mismatch=False,
+              variation: str | None = None, res: str | None = None, cap: str | None = None,
+              pins=PINS) -> dict:
+    """Template context of the gm benches: the cell and its pins (every one of ``pins``,
+    no other), the MOS library and section of the corner (``mismatch``: its ``_mismatch``
+    section) and the deck lines that load the models (``models``, :func:`model_lines`
+    with ``variation`` -- ``mismatch`` alone means ``"local"`` -- ``res`` and ``cap``)."""
+    name, ports = sim.subckt_ports(netlist_path, required=pins)
+    extra = [p for p in ports if p not in pins]
     if extra:
         raise ValueError(f"{Path(netlist_path).name}: subckt {name} has pins {extra} "
                          f"that the bench does not drive")
-    lib, section = sim.model_lib(kit, corner, mismatch=mismatch)
+    if mismatch and variation is None:
+        variation = "local"
+    lib, section = sim.model_lib(kit, corner, mismatch=variation == "local")
     return dict(netlist=sim.CELL_FILE, cell=name, ports=ports, lib=lib, section=section,
+                models=model_lines(kit, corner, variation, res, cap), variation=variation,
                 seed=SEED, **op)
 
 

@@ -72,7 +72,44 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
            "vdd": float,                  # V
            "temp": float,                 # C
            "vcm_step": float,             # V
-           "yield_min": float},           # fraction
+           "yield_min": float,            # fraction
+           "variation": str,              # local | global+local (mc.VARIATIONS)
+           "same_draw_rel": float,        # fraction: supply current, loop vs supply bench
+           "same_draw_v": float,          # V: outputs, loop vs supply bench
+           "offset_tol": float},          # V: MC offset against the open-loop transfer
+    "noise": {"f_row": float,             # Hz, frequency of the noise row's figure
+              "fstart": float,            # Hz, .noise sweep start
+              "fstop": float,             # Hz, .noise sweep stop
+              "ppd": int,                 # points per decade of the sweep
+              "xcheck_rel": float},       # fraction (of nV/rtHz): .noise against the device sum
+    "rejection": {"k": int,               # count: mismatch samples per PVT point (PSRR, CMRR)
+                  "seed": int,            # the seed the samples' seeds are drawn from
+                  "freq": float,          # Hz, the AC frequency taken as DC
+                  "dc_step": float,       # V, +- step of the DC second method
+                  "xcheck_db": float,     # dB: AC against the DC step
+                  "same_sample_v": float},  # V: output offset, AC bench against DC step
+    "slew": {"step": float,               # V, differential step of vod
+             "t_rise": float,             # s, time of the first edge
+             "t_edge": float,             # s, edge time of the step source
+             "t_hold": float,             # s, hold after each edge
+             "t_max": float,              # s, largest transient time step
+             "settle_frac": float,        # fraction of the final value: settling band
+             "final_frac": float,         # fraction of the hold averaged as the final value
+             "xcheck_rel": float},        # fraction: each edge against I/C
+    "swing": {"vstep": float,             # V, vod step of the sweeps
+              "vmax_frac": float,         # fraction of VDD: end of the sweeps
+              "delta": float,             # V, +- vid of the open-loop twins
+              "drop_db": float,           # dB below the peak gain: the swing's edges
+              "f0": float,                # Hz, AC frequency of the second method
+              "xcheck_db": float,         # dB: twin gain against the AC injection
+              "points": str},             # pvt30 points, "mos vdd temp; ..."
+    "balanced": {"vin_p": float,          # V, source of the inp side
+                 "vin_n": float,          # V, source of the inn side
+                 "r_in": float,           # Ohm, input resistor per side
+                 "r_f": float,            # Ohm, feedback resistor per side
+                 "cm_step": float,        # V, input-CM step of the second method
+                 "xcheck_rel": float,     # fraction: CM error, unit against solved transfer
+                 "xcheck_abs_mV": float},  # mV: the tolerance's floor
 }
 
 

@@ -10,11 +10,13 @@
       gm_<k>_op.dat : vcm | i_n i_p i_vdd              (DC sweep of vcm, A)
       gm_<k>_ac.dat : freq | vcm gm_n gm_p             (AC at 1 Hz, S; vid 1 V AC)
     gm_n = d(Id1 - Id2)/dvid, gm_p = d(Id4 - Id3)/dvid: both add into a folded cascode.
-    Context: netlist, cell, ports, lib, section, ibias, vb5, fold_n, fold_p, seed, settle,
+    Context: netlist, cell, ports, lib, section, models (the lines that load the models),
+    variation (None, or the Monte Carlo draw: then `mc_source` after `setseed seed` draws
+    that sample), ibias, vb5, fold_n, fold_p, seed, settle,
     points[{vdd, temp, sweep: (start, stop, step) of the DC sweep, vcms: AC points}]. -#}
 * lithe-tiler bench gm: gm_tot over input common mode ({{ section }})
 .include {{ netlist }}
-.lib {{ lib }} {{ section }}
+{{ models }}
 Vvdd vdd 0 DC {{ points[0].vdd | fmt }}
 Vvss vss 0 DC 0
 Iibias ibias vss DC {{ ibias | fmt }}
@@ -34,6 +36,9 @@ set wr_singlescale
 option rshunt=1e12
 set appendwrite
 setseed {{ seed }}
+{%- if variation %}
+mc_source
+{%- endif %}
 {%- for p in points %}
 {%- set k = loop.index0 %}
 * ---- point {{ k }}: VDD {{ p.vdd }} V, T {{ p.temp }} C

@@ -4,11 +4,12 @@
     For each common-mode point j it writes gmdc_<j>.dat : vid | idiff_n idiff_p (A), where
     idiff_n = Id1 - Id2 and idiff_p = Id4 - Id3 (the differential currents that add in a
     folded cascode); gm is their derivative at vid = 0 (taken by the caller).
-    Context: netlist, cell, ports, lib, section, ibias, vb5, fold_n, fold_p, seed,
+    Context: netlist, cell, ports, lib, section, models (the lines that load the models),
+    variation, ibias, vb5, fold_n, fold_p, seed,
     vdd, temp, vcms (V), vid_max (V), vid_step (V). -#}
 * lithe-tiler bench gm_dc: differential DC sweeps ({{ section }})
 .include {{ netlist }}
-.lib {{ lib }} {{ section }}
+{{ models }}
 Vvdd vdd 0 DC {{ vdd | fmt }}
 Vvss vss 0 DC 0
 Iibias ibias vss DC {{ ibias | fmt }}

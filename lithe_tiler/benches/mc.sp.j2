@@ -1,18 +1,24 @@
-{#- Mismatch Monte Carlo of the input stage: gm over common mode and input offset.
-    Model section: the corner's `_mismatch` section (local variation of every leaf).
+{#- Monte Carlo of the input stage: gm over common mode and input offset, one sample per
+    seed.
+    Models: `models`, the lines gm.model_lines gives for `variation`: the corner's
+    `_mismatch` section (local variation of every leaf), or global (process) and local
+    variation together (the kit's `_stat` section with the `_mismatch` models; the
+    whole-FDA benches load the same lines, so one seed draws the same global parameters).
     Seeding that reproduces: `setseed N` then `mc_source` inside one .control loop (the
-    agauss draws happen when the netlist is parsed, so `mc_source` re-parses it per run).
+    agauss/gauss draws happen when the netlist is parsed, so `mc_source` re-parses it per
+    sample; a sample's draw does not depend on the samples before it in the loop).
     Per sample s (its own seed):
       mc_m.dat / mc_p.dat : vcm | smp itot i_vdd   DC sweep of Vcm at vid = -dv / +dv;
                             itot = (Id1 - Id2) + (Id4 - Id3) (A), gm_tot = d itot / d vid
       mc_off.dat          : vid | smp itot         DC sweep of vid at Vcm = vcm_off; the
                             input offset is the vid where itot crosses zero
     Same sources and drain voltages as benches/gm.sp.j2; VDD and temperature fixed.
-    Context: netlist, cell, ports, lib, section, ibias, vb5, fold_n, fold_p, vdd, temp,
-    seeds, step, dv, vcm_off, off_span, off_step. -#}
-* lithe-tiler bench mc: mismatch Monte Carlo ({{ section }})
+    (The whole FDA's Monte Carlo measures its own input stage with benches/mc_gm.sp.j2.)
+    Context: netlist, cell, ports, models, variation, ibias, vb5, fold_n, fold_p, vdd,
+    temp, seeds, step, dv, vcm_off, off_span, off_step. -#}
+* lithe-tiler bench mc: Monte Carlo of the input stage ({{ variation }})
 .include {{ netlist }}
-.lib {{ lib }} {{ section }}
+{{ models }}
 * convergence aid: 1 TOhm from every node to ground (1 pA/V, far below every current measured)
 .option rshunt=1e12
 .temp {{ temp | fmt }}
