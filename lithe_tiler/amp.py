@@ -55,6 +55,43 @@ def _logical(text: str) -> list[str]:
     return out
 
 
+def rewrite_cell(text: str, cell: str, suffix: str, new_pins, edit, need_pins=(),
+                 error=None) -> tuple[str, str]:
+    """A view of ``cell`` in a netlist: ``(netlist text, view cell name)``.
+
+    The ``.subckt cell`` is renamed ``<cell><suffix>`` and ``new_pins`` are appended to its
+    pins; each logical line inside it (``+`` continuations joined) is passed to
+    ``edit(fields)``, which returns the fields to write or None to keep the line as it is.
+    Everything outside the cell is kept. ``error`` (an exception class, AmpError by
+    default) is raised when the cell is missing, lacks one of ``need_pins`` or already has
+    one of ``new_pins``."""
+    error = error or AmpError
+    out, inside, found = [], False, False
+    for ln in _logical(text):
+        f = ln.split()
+        low = [x.lower() for x in f]
+        if low[:1] == [".subckt"] and len(f) > 1 and f[1] == cell:
+            pins = [x for x in f[2:] if "=" not in x]
+            missing = [n for n in need_pins if n not in pins]
+            if missing:
+                raise error(f"subckt {cell} has no pins {missing}")
+            clash = [x for x in new_pins if x in pins]
+            if clash:
+                raise error(f"subckt {cell} already has pins {clash}")
+            out.append(" ".join([".subckt", cell + suffix] + f[2:] + list(new_pins)))
+            inside, found = True, True
+            continue
+        if inside and low[:1] == [".ends"]:
+            out.append(".ends " + cell + suffix)
+            inside = False
+            continue
+        g = edit(f) if inside and f else None
+        out.append(ln if g is None else " ".join(g))
+    if not found:
+        raise error(f"no subckt {cell} in the netlist")
+    return "\n".join(out) + "\n", cell + suffix
+
+
 def split_sense(text: str, cell: str, mos_models, nets=OUT_NETS) -> tuple[str, str]:
     """The probe view of ``cell`` in a netlist: ``(netlist text, probe cell name)``.
 
@@ -67,37 +104,22 @@ def split_sense(text: str, cell: str, mos_models, nets=OUT_NETS) -> tuple[str, s
     nets. Raises AmpError when the cell is missing or a net has no such gate (the break
     would not cut the CM loop)."""
     models = {m.lower() for m in mos_models}
-    out, inside, found, moved = [], False, False, {n: 0 for n in nets}
-    for ln in _logical(text):
-        f = ln.split()
-        low = [x.lower() for x in f]
-        if low[:1] == [".subckt"] and len(f) > 1 and f[1] == cell:
-            pins = [x for x in f[2:] if "=" not in x]
-            missing = [n for n in nets if n not in pins]
-            if missing:
-                raise AmpError(f"subckt {cell} has no pins {missing}")
-            out.append(" ".join([".subckt", cell + PROBE_SUFFIX] + f[2:] +
-                                [n + SENSE_SUFFIX for n in nets]))
-            inside, found = True, True
-            continue
-        if inside and low[:1] == [".ends"]:
-            out.append(".ends " + cell + PROBE_SUFFIX)
-            inside = False
-            continue
-        if inside and f and f[0][:1].upper() in ("M", "X") and len(f) >= 6 and \
-                (f[0][:1].upper() == "M" or low[5] in models) and f[2] in nets:
+    moved = {n: 0 for n in nets}
+
+    def edit(f):
+        if f[0][:1].upper() in ("M", "X") and len(f) >= 6 and \
+                (f[0][:1].upper() == "M" or f[5].lower() in models) and f[2] in nets:
             moved[f[2]] += 1
-            f[2] = f[2] + SENSE_SUFFIX
-            out.append(" ".join(f))
-            continue
-        out.append(ln)
-    if not found:
-        raise AmpError(f"no subckt {cell} in the netlist")
+            return f[:2] + [f[2] + SENSE_SUFFIX] + f[3:]
+        return None
+
+    out = rewrite_cell(text, cell, PROBE_SUFFIX, [n + SENSE_SUFFIX for n in nets], edit,
+                       need_pins=nets)
     empty = [n for n, k in moved.items() if not k]
     if empty:
         raise AmpError(f"{cell}: no MOS gate on {empty}: the CMFB does not sense the outputs "
                        f"through gates, the probe cannot break its loop")
-    return "\n".join(out) + "\n", cell + PROBE_SUFFIX
+    return out
 
 
 def write_probe_view(kit: Kit, netlist: Path, cell: str, out: Path) -> tuple[Path, str]:

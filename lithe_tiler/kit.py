@@ -130,16 +130,20 @@ class Kit:
         p = m.group(1).replace("$PDK_ROOT", str(self.root.parent)).replace("$PDK", self.name)
         return Path(p)
 
-    def mos_inner_instance(self, kind: str) -> str:
-        """Name of the compact-model (OSDI) instance inside the kit's HV MOS subckt, lower
-        case (``nsg13_hv_nmos``): its operating-point values read as
-        ``@n.<x instance>.<this>[gm]``. Read from the subckt in ``sg13g2_moshv_mod.lib``."""
+    def _mos_subckt_body(self, kind: str) -> str:
+        """The text of the kit's HV MOS subckt of ``kind`` in ``sg13g2_moshv_mod.lib``."""
         model = self.devices[kind].model
         text = (self.models_dir / "sg13g2_moshv_mod.lib").read_text()
         m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
         if not m:
             raise NoKit(self.name, f"no subckt {model} in sg13g2_moshv_mod.lib")
-        inst = re.search(r"^\s*(N\S+)\s", m.group(1), re.MULTILINE)
+        return m.group(1)
+
+    def mos_inner_instance(self, kind: str) -> str:
+        """Name of the compact-model (OSDI) instance inside the kit's HV MOS subckt, lower
+        case (``nsg13_hv_nmos``): its operating-point values read as
+        ``@n.<x instance>.<this>[gm]``. Read from the subckt in ``sg13g2_moshv_mod.lib``."""
+        inst = re.search(r"^\s*(N\S+)\s", self._mos_subckt_body(kind), re.MULTILINE)
         if not inst:
             raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
         return inst.group(1).lower()
@@ -148,12 +152,8 @@ class Kit:
         """Name of the compact model (``.model``) the OSDI instance inside the kit's HV MOS
         subckt uses, lower case (``sg13g2_hv_nmos_psp``): its parameters read as
         ``@<x instance>:<this>[efo]``. The fifth word of the subckt's first N line."""
-        model = self.devices[kind].model
-        text = (self.models_dir / "sg13g2_moshv_mod.lib").read_text()
-        m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
-        if not m:
-            raise NoKit(self.name, f"no subckt {model} in sg13g2_moshv_mod.lib")
-        inst = re.search(r"^\s*N\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", m.group(1), re.MULTILINE)
+        inst = re.search(r"^\s*N\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)",
+                         self._mos_subckt_body(kind), re.MULTILINE)
         if not inst:
             raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
         return inst.group(1).lower()

@@ -273,41 +273,29 @@ def gm_view(text: str, cell: str, stage_cell: str, pins=GM_VIEW_PINS) -> tuple[s
     bad = [p for p in pins if p not in stage_pins]
     if bad:
         raise McError(f"subckt {stage_cell} has no pins {bad}")
-    out, inside, found, inst = [], False, False, 0
+    from .amp import rewrite_cell
     new = [GM_VIEW_PREFIX + p for p in pins]
-    for ln in lines:
-        f = ln.split()
-        low = [x.lower() for x in f]
-        if low[:1] == [".subckt"] and len(f) > 1 and f[1] == cell:
-            have = [x for x in f[2:] if "=" not in x]
-            clash = [x for x in new if x in have]
-            if clash:
-                raise McError(f"subckt {cell} already has pins {clash}")
-            out.append(" ".join([".subckt", cell + GM_VIEW_SUFFIX] + f[2:] + new))
-            inside, found = True, True
-            continue
-        if inside and low[:1] == [".ends"]:
-            out.append(".ends " + cell + GM_VIEW_SUFFIX)
-            inside = False
-            continue
-        if inside and f and f[0][:1].upper() == "X":
-            nodes = [x for x in f[1:] if "=" not in x]
-            if nodes and nodes[-1] == stage_cell:
-                if len(nodes) - 1 != len(stage_pins):
-                    raise McError(f"{f[0]}: {len(nodes) - 1} nets for the {len(stage_pins)} "
-                                  f"pins of {stage_cell}")
-                for p, g in zip(pins, new):
-                    f[1 + stage_pins.index(p)] = g
-                inst += 1
-                out.append(" ".join(f))
-                continue
-        out.append(ln)
-    if not found:
-        raise McError(f"no subckt {cell} in the netlist")
+    inst = 0
+
+    def edit(f):
+        nonlocal inst
+        nodes = [x for x in f[1:] if "=" not in x]
+        if f[0][:1].upper() != "X" or not nodes or nodes[-1] != stage_cell:
+            return None
+        if len(nodes) - 1 != len(stage_pins):
+            raise McError(f"{f[0]}: {len(nodes) - 1} nets for the {len(stage_pins)} "
+                          f"pins of {stage_cell}")
+        f = list(f)
+        for p, g in zip(pins, new):
+            f[1 + stage_pins.index(p)] = g
+        inst += 1
+        return f
+
+    out = rewrite_cell(text, cell, GM_VIEW_SUFFIX, new, edit, error=McError)
     if inst != 1:
         raise McError(f"subckt {cell} holds {inst} instances of {stage_cell}, the gm view "
                       f"needs exactly one")
-    return "\n".join(out) + "\n", cell + GM_VIEW_SUFFIX
+    return out
 
 
 def _logical(text: str) -> list[str]:

@@ -58,8 +58,11 @@ def test_every_planned_gate_ran_and_passed(spec, fda_run):
     g = {x.name: x for x in fda_run.gates}
     planned = flow.planned_gates(spec, "fda")
     assert fda_run.info["gates_planned"] == planned
-    assert set(planned) == {"dummy_bias", "one_pair_schematic", "analysis_proof", "gm_ac_vs_dc",
-                            "mc_yield_gm_variation", "xcheck_supply"} | set(LOOP_GATES)
+    assert set(planned) == ({"dummy_bias", "one_pair_schematic", "analysis_proof", "gm_ac_vs_dc",
+                             "mc_yield_gm_variation", "xcheck_supply"} | set(LOOP_GATES)
+                            | set(flow.MC_GATES) | {"xcheck_noise", "xcheck_psrr", "xcheck_cmrr",
+                                                    "xcheck_slew", "xcheck_swing",
+                                                    "xcheck_balanced"})
     for name in planned:
         assert name in g, f"gate {name} did not run"
         assert g[name].ok, g[name].detail
@@ -69,9 +72,14 @@ def test_every_planned_gate_ran_and_passed(spec, fda_run):
 
 def test_plan_follows_the_rows_bench_field(spec):
     p = flow.plan(spec, spec.block("fda"))
-    assert p.benches == {"gm": ["schematic"], "loop_gain": ["schematic"],
-                         "supply": ["schematic"]}
-    assert set(p.no_bench) == {"slew", "noise", "psrr", "cmrr"}
+    assert p.benches == {b: ["schematic"] for b in (
+        "gm", "loop_gain", "supply", "mc", "noise", "psrr", "cmrr", "slew", "swing", "balanced")}
+    assert list(p.benches) == ["gm", "loop_gain", "supply", "mc", "noise", "psrr", "cmrr",
+                               "slew", "swing", "balanced"]
+    assert p.no_bench == []
+    # swing and balanced have no row: they come with the slew row's bench
+    no_slew = replace(spec, rows=dict(spec.rows, slew=replace(spec.rows["slew"], bench="nokit_bench")))
+    assert not {"slew", "swing", "balanced"} & set(flow.plan(no_slew, no_slew.block("fda")).benches)
     assert not p.layout
     # a binding row naming a bench that does not exist stops the plan
     bad = replace(spec, rows=dict(spec.rows, ugbw=replace(spec.rows["ugbw"], bench="nokit_bench")))

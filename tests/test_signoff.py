@@ -67,7 +67,10 @@ def test_benches_ran_the_spec_corners(spec, signoff_run):
 def test_mc_ran_the_spec_count_and_seed(spec, signoff_run):
     mc, want = signoff_run.config["mc"], spec.benches["mc"]
     assert mc["n"] == want["n_ci"] and mc["seed"] == want["seed"]
-    assert mc["section"] == f"mos_{want['mos']}_mismatch"
+    # global and local variation together: the kit's _stat and _mismatch sections of the
+    # spec's corner (and of its paired RES/CAP corners)
+    assert mc["variation"] == want["variation"] == "global+local"
+    assert mc["sections"][:2] == [f"mos_{want['mos']}_stat", f"mos_{want['mos']}_mismatch"]
     assert round(mc["vdd"], 3) == want["vdd"] and round(mc["temp"], 2) == want["temp"]
     g = {g.name: g for g in signoff_run.gates}["mc_yield_gm_variation"]
     assert len(g.data["variation_pct"]) == want["n_ci"]

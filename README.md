@@ -42,6 +42,8 @@ venv under `build/` (`make setup`).
 | `designs/*.yaml` | device sizes, nets, matched groups, operating point, sub-cell instances: the one source of netlist and layout |
 | `lithe_tiler/templates/`, `lithe_tiler/benches/` | Jinja2 SPICE: the cell (X-style for ngspice, element-style `.cdl` for LVS) and one bench per file |
 | `lithe_tiler/amp.py` | the whole amplifier's benches (loop gain by probe, supply current) and their second methods |
+| `lithe_tiler/smallsig.py`, `lithe_tiler/large.py` | the stretch and large-signal benches: noise, PSRR, CMRR; slew and settling, output swing, document 2's balanced unit; each with its second method |
+| `lithe_tiler/mc.py` | Monte Carlo: the whole FDA (every binding row per sample) and the input stage's gm |
 | `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
 | `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners and their RES/CAP pairing, bench settings and tolerances, MC count and seed, the blocks and their views |
@@ -78,9 +80,11 @@ it is held in (`views:`). `make signoff CELL=<block>` (`flow.plan`) runs every b
 block's rows name on every view of those rows the block has, with the gates each bench
 brings; a binding row naming a bench that does not exist stops with one message. A row
 view the block has not built yet (the FDA's layout views) is printed as `NOT BUILT` under
-the UNMET list; stretch rows without a bench yet (slew, noise, PSRR, CMRR) are printed as
-not measured. The run records the gates and rows it planned when it starts: one that did
-not run is a failure.
+the UNMET list; a stretch row whose bench does not exist yet is printed as not measured.
+Benches no row names come with a row's bench (`flow.EXTRA_BENCHES`: the output swing and
+document 2's balanced unit with the slew row's bench), and the whole-FDA Monte Carlo
+(`mc`) with a block that has binding whole-amplifier rows. The run records the gates and
+rows it planned when it starts: one that did not run is a failure.
 
 `build/<cell>/signoff.json` records when the run started and finished and the sha256 of the
 spec, every design file of the hierarchy, the schematic netlist the design renders to and
@@ -112,8 +116,59 @@ what the benches ran with the spec.
   through the gate functions the sign-off calls: each figure a factor of 2 off, a swapped
   sign or sense, the differential and CM results swapped, each second method just past
   its tolerance on each side, and Cc removed (the brief's fault: the phase-margin row fails).
+- The stretch rows (measured and printed beside the brief's and document 1's figures; they
+  gate nothing, their second methods do), at all 30 points:
+  - `noise` (`benches/noise.sp.j2`, `lithe_tiler/smallsig.py`): input-referred
+    differential noise by `.noise` on the open loop with a DC servo (large L/C), at 100 kHz
+    and the curve 10 Hz..10 MHz. Second method (`xcheck_noise`, 5 % of nV/rtHz; a factor 2
+    in power is 41 %): each MOS leaf's drain noise from its operating point and each
+    resistor's 4kT/R, times the transfer from a current injected across it to the
+    differential output (`noise_sum.sp.j2`), summed and referred by the gain.
+  - `psrr` and `cmrr` (`psrr.sp.j2`, `cmrr.sp.j2`): a symmetric netlist rejects perfectly,
+    so both come from `benches.rejection.k` local-mismatch samples per point (fixed seeds):
+    closed loop with feedback factor 1, vod per volt of vdd, of vss or of the input CM at
+    1 mHz. The row takes each point's worst sample (PSRR the worse rail); median and worst
+    per rail are printed. Second method (`xcheck_psrr`, `xcheck_cmrr`, 0.5 dB): a DC step
+    of the supply or the input CM on the same sample (the same output offset first).
+  - `slew` (`slew.sp.j2`, `lithe_tiler/large.py`): a 2 V differential step in the closed
+    loop (feedback factor 1), 20-80 % slope of each edge of vod (the row takes the slower)
+    and the settling time to 0.1 %. Second method (`xcheck_slew`, 15 %): I/C of the
+    operating point for each edge (the input-pair current into Cc, capped by the class-A
+    load into CL + Cc).
+- Benches without a row, printed as INFO, each with its second method as a gate:
+  - `swing` (`swing.sp.j2`): the differential output held at levels through a reference in
+    the feedback, the open-loop gain there from two DC twins; the output swing is the range
+    within 6 dB of the peak gain (also printed: the range with gain >= 80 dB) and the
+    output CM drift over it. Second method (`xcheck_swing`, 1 dB): AC injection
+    (`swing_ac.sp.j2`) at the edges and the peak.
+  - `balanced` (`balanced.sp.j2`): document 2's balanced unit (`001_f9bb720156f695b6.txt`,
+    Fig. 2 and Table 2): an inverting resistive unit, sources at 1.5 V and 0.5 V; the output
+    CM error against vocm at every point, beside document 2's 50 uV. Second method
+    (`xcheck_balanced`, 5 % or 0.5 mV): the output CM over the input CM with vod held
+    (`balanced_cm.sp.j2`), the unit's resistor equation solved for its input CM.
 - Dummies are biased from their own well (`dummy_bias` gate): a PMOS follower with its body
   at its source sits in its own well, and its dummies have every terminal on that net.
+
+## Monte Carlo: yield at 3.0 V
+`benches.mc`: 40 samples in CI (`make mc N=200` runs more) at tt 3.0 V 27 C, with global and
+local variation together: the kit has no section that holds both, so `Kit.model_block`
+makes one from the kit's own `_stat` section (its process draws) with the `_mismatch`
+section's model files (a draw per leaf), for MOS, RES and CAP. Each sample's seed is drawn
+from the spec's one seed; every bench draws its sample with `setseed N` then `mc_source`
+before its first analysis (`_fda.j2` `mc`), so one seed is one and the same circuit in every
+bench, whatever the number of workers, and the same seed gives the same bytes.
+On each sample (`lithe_tiler/mc.py`): every binding row (the loop-gain bench: DC gain, UGBW,
+both phase margins, CMFB gain; the supply bench over the input CM; the gm of the FDA's own
+input stage over Vcm), the input offset over the input CM (the closed loop's vod, worst
+first), the output CM error (at the loop's operating point and in document 2's balanced
+unit) and PSRR/CMRR. Printed: the yield per row and for all rows together, with the
+failing samples named by seed. Gates: `mc_yield` (every binding row on a sample, at least
+`yield_min` of the samples; a nan figure fails its sample), `mc_same_draw` (one seed is the
+same sample in each bench: supply current and outputs at VDD/2 agree), `mc_second_methods`
+(on the sample with the least margin, both loops broken by L/C at the probe points against
+the probe, the offset against the open-loop crossing, and every sample's supply current
+against its branch sum). The input stage's own block keeps its gm-only MC
+(`mc_yield_gm_variation`), now with global and local variation too.
 
 ## Release 1: the hand analysis, proven, and the table fixed
 - `make characterise` sweeps sg13_hv nmos and pmos over L, VGS, VDS and VSB at every MOS
@@ -149,8 +204,10 @@ bench and corners. The checker prints per row the worst figure and its corner, t
 the brief's figure and the margin. A binding row not yet measured at all its points stands
 in one list printed under `UNMET`; a measured figure past its limit fails at once. No
 release is cut while the list holds a row (`python3 -m lithe_tiler release NAME` refuses),
-and from the first release on an unmet row fails CI. A limit may be revised once, by a
-factor of 2 at most (6 dB, 10 degrees), with its reason; the brief's figure stays beside it.
+and from the first release on an unmet row fails CI. A release writes
+`reports/release_<name>.md`: the sign-off table it was cut from, with the UNMET list printed
+empty. A limit may be revised once, by a factor of 2 at most (6 dB, 10 degrees), with its
+reason; the brief's figure stays beside it.
 
 ## Bad input
 Bad input stops every command with one line on stderr and exit 2, before anything under
@@ -174,8 +231,11 @@ Bad input stops every command with one line on stderr and exit 2, before anythin
 `make signoff` (and the tests `tests/test_fda.py`, `tests/test_signoff.py`) fails on any
 of: a measured spec row past its limit; a planned gate or row that did not run; a dummy
 not biased from its own well; a whole-amplifier figure off its second method; AC and DC-derivative gm_tot disagreeing by more than 5 %; a pair
-conducting at the rail where it must be off (over 1 % of its tail); Monte Carlo yield of
-the gm row under 95 % (40 fixed-seed runs at tt, 3.0 V); a KLayout DRC marker (every table,
+conducting at the rail where it must be off (over 1 % of its tail); a Monte Carlo yield
+under 95 % (40 fixed-seed samples at tt, 3.0 V, global and local variation: every binding
+row of the FDA on each sample, the gm row for the input stage), a seed that is not the same
+sample in every bench, an MC figure off its second method; a stretch figure (noise, PSRR,
+CMRR, slew) or a swing or balanced-unit figure off its second method; a KLayout DRC marker (every table,
 antenna, no density); an LVS mismatch (the verdict line, pins and sizes compared); a
 missing or open guard ring or dummy; the LVS-extracted devices' gm_tot more than 5 % off
 the schematic's; an extracted netlist that lost a device size or a net's capacitance.
@@ -186,8 +246,12 @@ ring or a dummy left out (layout check), a width step or a net's capacitance los
 extracted netlist (extraction check), and values just past every limit of the checker.
 Each planted fault goes through the gate function the sign-off itself calls
 (`flow.drc_gate`, `lvs_gate`, `layout_check_gate`, `pex_gate`, `one_pair_gate`,
-`gm_acdc_gate`, `mc_gate`, `lvs_view_gate`, `proof_gate`, `dummy_gate`, `loop_gates`,
-`supply_gate`).
+`gm_acdc_gate`, `mc_gate`, `mc_yield_gate`, `mc_draw_gate`, `mc_xcheck_gate`,
+`lvs_view_gate`, `proof_gate`, `dummy_gate`, `loop_gates`, `supply_gate`,
+`smallsig.noise_gate`, `smallsig.rejection_gate`, `large.slew_gate`, `large.swing_gate`,
+`large.balanced_gate`): each just past its limit on each side fails and just inside passes,
+a figure off by 2, a swapped edge or sense, and the minimum taken for the maximum fail
+(`tests/test_mc.py`, `test_smallsignal.py`, `test_largesignal.py`).
 
 The block reports, `reports/fda.md` and `reports/input_stage.md`, are written by
 `make report CELL=<block>` from the block's last sign-off run.
