@@ -41,7 +41,7 @@ test:            ## the tests (includes the whole sign-off path and every plante
 check:           ## spec table, gates and UNMET list from CELL's last sign-off run (refused if stale)
 	$(PY) -m lithe_tiler check --cell $(CELL)
 
-report:          ## reports/CELL.md and its plot (fda: fda_loop.png; input_stage: input_stage_gm.png) from CELL's last sign-off run
+report:          ## reports/CELL.md and its plots (fda: fda_loop.png, fda_noise.png; input_stage: input_stage_gm.png) from CELL's last sign-off run
 	$(PY) -m lithe_tiler report --cell $(CELL)
 
 characterise:    ## gm/Id tables of sg13_hv nmos/pmos (5 corners x 3 temps) into build/char/<key>/, only those missing

@@ -7,8 +7,9 @@
                                                    spec or netlist it judges)
   unmet   [--cell C]                               the UNMET list only
   mc      [--cell C] [--n N]                       Monte Carlo with N runs (default: spec's)
-  report  [--cell C]                               reports/<cell>.md and its plot (fda:
-                                                   fda_loop.png; input_stage: input_stage_gm.png)
+  report  [--cell C]                               reports/<cell>.md and its plots (fda:
+                                                   fda_loop.png, fda_noise.png; input_stage:
+                                                   input_stage_gm.png)
   release NAME                                     cut a release; refused while UNMET holds a row
   analysis                                         the input stage's hand analysis at every PVT
                                                    point: region boundaries and gm_tot per region,

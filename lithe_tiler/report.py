@@ -2,11 +2,16 @@
 build/<cell>/signoff.json) and its design file:
 
 * ``input_stage``: reports/input_stage.md and one small PNG of gm_tot versus common mode;
-* ``fda`` (the whole amplifier): reports/fda.md and reports/fda_loop.png, the magnitude
+* ``fda`` (the whole amplifier): reports/fda.md; reports/fda_loop.png, the magnitude
   and phase of both loop gains (differential and common mode) at tt 3.3 V 27 C and at
-  the phase-margin row's worst point, read from the loop-gain bench's files.
+  the phase-margin row's worst point, read from the loop-gain bench's files; and
+  reports/fda_noise.png, the input-referred noise density over the noise bench's sweep
+  at tt 3.3 V 27 C and at the noise row's worst point, read from the noise bench's files.
+  Beside the loops: the stretch rows (noise, PSRR, CMRR, slew), the output swing and
+  document 2's balanced unit, the whole-FDA Monte Carlo and every second method.
 
-Units: dB, MHz (Hz where a name says so), degrees, uA, V, um, as each row's unit.
+Units: dB, MHz (Hz where a name says so), degrees, uA, V, um, nV/rtHz, V/us, ns, mV, as
+each row's unit or the name says.
 """
 from __future__ import annotations
 
@@ -104,7 +109,8 @@ def facts(kit: Kit, spec: S.Spec, cell: str, run: flow.SignoffRun | None = None)
         o = np.array(mc.data["offset_mV"])
         mcs = {"n": len(v), "yield": 100 * mc.data["yield"], "var_mean": v.mean(), "var_max": v.max(),
                "off_mean": o.mean(), "off_sigma": o.std(ddof=1), "off_maxabs": np.abs(o).max(),
-               "seed": run.config.get("mc", {}).get("seed")}
+               "seed": run.config.get("mc", {}).get("seed"),
+               "variation": run.config.get("mc", {}).get("variation", "-")}
     raw = yaml.safe_load((DESIGNS / f"{cell}.yaml").read_text())
     return {"cell": cell, "design": design, "roles": ROLES,
             "ratio_why": str(raw.get("rationale", {}).get("width_ratio", "")).strip(), "wn": wn, "wp": wp, "ratio": wp / wn,
@@ -148,7 +154,10 @@ LOOP_COLS = (("dc_gain", "DC gain", "dB", 2), ("ugbw", "UGBW", "MHz", 3),
 XCHECK_SHOW = {"xcheck_dc_gain": ("dB", "db"), "xcheck_ugbw": ("MHz", 1e-6),
                "xcheck_pm_dm": ("deg", 1.0), "xcheck_pm_cm": ("deg", 1.0),
                "xcheck_ugf_cm": ("MHz", 1e-6), "xcheck_cmfb_gain": ("dB", "db"),
-               "xcheck_supply": ("uA", 1.0)}
+               "xcheck_supply": ("uA", 1.0), "xcheck_noise": ("nV/rtHz", 1.0),
+               "xcheck_psrr": ("dB of vod per volt", "db"),
+               "xcheck_cmrr": ("dB of vod per volt", "db"), "xcheck_slew": ("V/us", 1.0),
+               "xcheck_swing": ("dB", "db"), "xcheck_balanced": ("mV", 1e3)}
 
 
 def num(x, digits: int | str = 4) -> str:
@@ -326,28 +335,25 @@ def loop_consistency(run: flow.SignoffRun) -> tuple[int, list[str]]:
 
 def xcheck_tables(run: flow.SignoffRun) -> list[dict]:
     """Each xcheck gate of the run: what it compares, its limit, and per check point the
-    probe figure, the second method's figure and their difference, shown in
-    :data:`XCHECK_SHOW` units (linear gains in dB, UGBW in MHz, degrees, uA); the
-    difference in the gate's own measure (dB, %, deg)."""
+    bench's figure, the second method's figure and their difference, shown in
+    :data:`XCHECK_SHOW` units (linear gains and transfers in dB, UGBW in MHz, degrees, uA,
+    nV/rtHz, V/us, mV); the difference in the gate's own measure (dB, %, deg; mV for the
+    balanced unit, whose limit is the larger of a fraction and an absolute floor)."""
     out = []
     for g in run.gates:
         if not g.name.startswith("xcheck_"):
             continue
         kind, tol = g.data.get("kind"), g.data.get("tol")
         unit, how = XCHECK_SHOW.get(g.name, ("", 1.0))
+        absolute = kind is None and "abs_V" in g.data
         rows = []
         for lab, a, b in g.data.get("pairs", []):
             sa, sb = (A.db(a), A.db(b)) if how == "db" else (a * how, b * how)
-            if kind == "rel":
-                d, du = (100.0 * (a - b) / abs(b) if b else math.nan), "%"
-            elif kind == "db":
-                d, du = A.db(a) - A.db(b), "dB"
-            else:
-                d, du = a - b, "deg"
+            d, du = (1e3 * (a - b), "mV") if absolute else _diff(kind, a, b)
             rows.append({"point": lab, "probe": sa, "second": sb, "diff": d, "diff_unit": du})
-        lim = ("-" if tol is None else f"{100 * tol:g} %" if kind == "rel" else
-               f"{tol:g} dB" if kind == "db" else f"{tol:g} deg")
-        what = re.split(r" at \d+ points", g.detail)[0]
+        lim = (f"max of {100 * g.data['rel']:g} % and {1e3 * g.data['abs_V']:g} mV" if absolute
+               else _tol_text(kind, tol))
+        what = re.split(r",? at \d+ points", g.detail)[0]
         out.append({"name": g.name, "ok": g.ok, "what": what, "unit": unit, "limit": lim,
                     "rows": rows, "lines": list(g.data.get("lines", [])), "detail": g.detail})
     return out
@@ -370,6 +376,359 @@ def supply_budget(run: flow.SignoffRun, verdicts: list) -> dict | None:
             "total": total, "diff": i - total, "diff_pct": 100.0 * (i - total) / i if i else math.nan,
             "row_worst": None if v is None else v.worst,
             "row_at": "-" if v is None else v.worst_at}
+
+
+# ------------------------------------------------------------------ stretch rows
+#: the stretch rows measured by the small- and large-signal benches, in the report's order
+STRETCH_ROWS = ("noise", "psrr", "cmrr", "slew")
+#: the documents the report cites, by file name
+DOC1 = "000_522a3cbf7608bde8.txt"
+DOC2 = "001_f9bb720156f695b6.txt"
+#: how the rejection tables name each source of a PSRR/CMRR bench
+SOURCE_SHOW = {"vdd": "vdd", "vss": "vss", "cm": "input CM"}
+
+
+def _limit_text(row) -> str:
+    """``>= 15`` / ``<= 64`` (the row's unit apart), ``-`` for a row without a limit."""
+    if row.limit is None:
+        return "-"
+    return f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
+
+
+def stretch_table(spec: S.Spec, run: flow.SignoffRun, verdicts: list) -> list[dict]:
+    """Each row of :data:`STRETCH_ROWS` the run measured (schematic): its figure at tt 3.3 V
+    27 C, its worst by the row's sense and that point, the limit (text), the brief's figure,
+    document 1's (the row's ``paper``), the margin (None without a limit) and the number of
+    points; figures in the row's unit (nV/rtHz, dB, V/us)."""
+    vs = {v.row.id: v for v in verdicts}
+    tt = S.point_label(flow.NOMINAL)
+    out = []
+    for rid in STRETCH_ROWS:
+        ms = _by_label(run, rid)
+        if rid not in spec.rows or not ms:
+            continue
+        row, v = spec.rows[rid], vs.get(rid)
+        m = ms.get(tt)
+        out.append({"id": rid, "unit": row.unit, "sense": row.sense,
+                    "tt": None if m is None else m.value,
+                    "worst": None if v is None else v.worst,
+                    "at": "-" if v is None else v.worst_at, "limit": _limit_text(row),
+                    "brief": row.brief, "paper": row.paper,
+                    "margin": None if v is None else v.margin, "n": len(ms)})
+    return out
+
+
+def rejection_table(spec: S.Spec, run: flow.SignoffRun, verdicts: list) -> list[dict]:
+    """PSRR (from vdd and from vss apart) and CMRR over the mismatch samples
+    (``run.info["psrr"]``, ``["cmrr"]``) at tt 3.3 V 27 C and at the row's worst point: per
+    row, point and source the number of samples, the median and the worst (dB, the
+    smallest rejection) and the worst sample's seed; ``sets`` marks the source whose worst
+    sample is the row's figure at that point."""
+    from . import smallsig as SS
+    vs = {v.row.id: v for v in verdicts}
+    tt = S.point_label(flow.NOMINAL)
+    out = []
+    for rid in ("psrr", "cmrr"):
+        info, v = run.info.get(rid) or {}, vs.get(rid)
+        if not info or v is None or v.worst is None:
+            continue
+        for lab in dict.fromkeys([tt, v.worst_at]):
+            s = info.get(lab)
+            if not s:
+                continue
+            srcs = [x for x in SS.REJECTIONS[rid]["sources"] if x in s]
+            low = min(srcs, key=lambda x: s[x]["worst_db"])
+            for x in srcs:
+                out.append({"row": rid, "point": lab, "source": SOURCE_SHOW[x], "k": s["k"],
+                            "median": s[x]["median_db"], "worst": s[x]["worst_db"],
+                            "seed": s[x]["worst_seed"], "sets": x == low,
+                            "why": "tt" if lab == tt else "worst"})
+    return out
+
+
+def slew_table(run: flow.SignoffRun, verdicts: list) -> dict | None:
+    """Both edges of the slew bench (``run.info["slew"]``, V/us), their I/C estimates
+    (V/us) and the settling to 0.1 % (ns) at tt 3.3 V 27 C, at the slew row's worst point
+    and at the point of the slowest settling (``rows``, each with ``why``); and over every
+    point (``worst``): the slowest rise, the slowest fall (V/us) and the slowest settling
+    (ns), each (figure, point)."""
+    sl = run.info.get("slew") or {}
+    if not sl:
+        return None
+    vs = {v.row.id: v for v in verdicts}
+    tt = S.point_label(flow.NOMINAL)
+    settle = {k: max(e["settle_rise_ns"], e["settle_fall_ns"]) for k, e in sl.items()}
+    s_at = max(settle, key=lambda k: settle[k])
+    row_at = vs["slew"].worst_at if "slew" in vs and vs["slew"].worst is not None else None
+    why = {}
+    for lab, w in ((tt, "tt"), (row_at, "slowest edge (the row's worst)"),
+                   (s_at, "slowest settling")):
+        if lab in sl:
+            why.setdefault(lab, []).append(w)
+    rows = [dict(label=lab, why=", ".join(w), **{k: sl[lab][k] for k in (
+        "rise", "fall", "slew", "est_rise", "est_fall", "settle_rise_ns", "settle_fall_ns")})
+        for lab, w in why.items()]
+    worst = {e: min(((sl[k][e], k) for k in sl), key=lambda t: t[0]) for e in ("rise", "fall")}
+    worst["settle"] = (settle[s_at], s_at)
+    return {"rows": rows, "worst": worst, "n": len(sl)}
+
+
+def noise_file(cell: str, point: dict, root: Path | None = None) -> Path:
+    """The noise bench's file of one point: ``build/<cell>/noise/bench/<point folder>/noise.dat``
+    (f Hz, input-referred and output noise V/rtHz)."""
+    root = Path(root) if root is not None else flow.cell_dir(cell) / "noise" / "bench"
+    return root / A._pname(point) / "noise.dat"
+
+
+def read_noise_file(path: Path) -> dict:
+    """``f`` (Hz) and ``inoise`` (V/rtHz, input-referred) from a noise bench's file."""
+    from . import sim
+    a = sim.read_wrdata(Path(path), ["inoise", "onoise"], scale="f")
+    return {"f": a["f"], "inoise": a["inoise"]}
+
+
+def noise_table(run: flow.SignoffRun, verdicts: list) -> dict | None:
+    """The noise curve the run kept (``run.info["noise"][point]["curve"]``: a point per
+    decade, nV/rtHz) at tt 3.3 V 27 C and at the noise row's worst point: ``labels`` and
+    ``rows`` [{f Hz, label: nV/rtHz}]."""
+    nz = run.info.get("noise") or {}
+    if not nz:
+        return None
+    vs = {v.row.id: v for v in verdicts}
+    tt = S.point_label(flow.NOMINAL)
+    labs = [x for x in dict.fromkeys([tt, vs["noise"].worst_at]) if x in nz]
+    freqs = [f for f, _ in nz[labs[0]]["curve"]]
+    rows = []
+    for i, f in enumerate(freqs):
+        rows.append(dict({lab: nz[lab]["curve"][i][1] for lab in labs}, f=f))
+    return {"labels": labs, "rows": rows}
+
+
+def plot_noise(curves: list[dict], png: Path, f_row: float, limit: float | None,
+               cell: str = "fda") -> list[dict]:
+    """Input-referred noise density (nV/rtHz) against frequency (Hz) of each of ``curves``
+    ({label, f Hz, inoise V/rtHz}), the row's frequency ``f_row`` (Hz) and ``limit``
+    (nV/rtHz) marked. Writes ``png`` (dpi 90) and returns, per curve, the density at
+    ``f_row`` read from the curve (log-log interpolation): [{point, nv}]."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    marks = []
+    for c, col in zip(curves, ["k", "tab:red", "tab:blue"]):
+        f, y = np.asarray(c["f"], float), 1e9 * np.asarray(c["inoise"], float)
+        at = float(np.exp(np.interp(math.log(f_row), np.log(f), np.log(y))))
+        ax.loglog(f, y, color=col, lw=1.0, label=f"{c['label']}: {at:.2f} nV/rtHz at "
+                  f"{f_row / 1e3:g} kHz")
+        ax.plot([f_row], [at], "o", color=col, ms=5, mfc="none")
+        marks.append({"point": c["label"], "nv": at})
+    if limit is not None:
+        ax.axhline(limit, color="gray", lw=0.8, ls="--", label=f"limit {limit:g} nV/rtHz")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/rtHz)")
+    ax.set_title(f"{cell}: input-referred differential noise (.noise, open loop, DC servo)",
+                 fontsize=9)
+    ax.grid(alpha=0.3, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+    return marks
+
+
+def stretch_consistency(spec: S.Spec, run: flow.SignoffRun) -> tuple[int, list[str]]:
+    """(figures compared, disagreements): the stretch rows' measurements against what the
+    benches kept in ``run.info`` at every point: noise against ``noise[point]["nV_rtHz"]``,
+    PSRR against the worse source's worst sample, CMRR against the input CM's, slew
+    against the slower of both edges. Within 1e-3 (row units) or 1e-5 relative agrees."""
+    n, bad = 0, []
+    keep = {"noise": lambda d: d.get("nV_rtHz"),
+            "psrr": lambda d: min(d[s]["worst_db"] for s in ("vdd", "vss") if s in d),
+            "cmrr": lambda d: d["cm"]["worst_db"],
+            "slew": lambda d: min(d["rise"], d["fall"])}
+    for rid, f in keep.items():
+        info = run.info.get(rid) or {}
+        for lab, m in _by_label(run, rid).items():
+            n += 1
+            d = info.get(lab)
+            a = None if d is None else f(d)
+            if a is None or math.isnan(a) or abs(a - m.value) > max(1e-3, 1e-5 * abs(m.value)):
+                bad.append(f"{rid} at {lab}: row {num(m.value, 6)}, the bench's record "
+                           f"{num(a, 6)}")
+    return n, bad
+
+
+# ------------------------------------------------------------------ swing, balanced unit
+def swing_table(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
+    """The output swing at each point of ``run.info["swing"]`` (spec order): peak gain (dB),
+    the vod range (V) within ``drop_db`` of it and its width (Vpp), the output CM drift over
+    it (mV), and the same for the range with the gain at least ``floor_db`` (the dc_gain
+    row's limit); ``narrowest``: (Vpp, point) of the smallest swing."""
+    sw = run.info.get("swing") or {}
+    if not sw:
+        return None
+    order = [S.point_label(p) for p in spec.points("pvt30")]
+    labs = [x for x in order if x in sw] + [x for x in sw if x not in order]
+    rows = [dict(sw[lab], label=lab) for lab in labs]
+    nar = min(rows, key=lambda r: r["swing_vpp"])
+    return {"rows": rows, "drop_db": run.info.get("swing_drop_db"),
+            "floor_db": run.info.get("swing_floor_db"),
+            "narrowest": (nar["swing_vpp"], nar["label"])}
+
+
+def balanced_table(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
+    """Document 2's balanced unit at every point of ``run.info["balanced"]`` (spec order):
+    vocm, the output CM, vod and the FDA's input CM (V), the output CM error (mV); the unit
+    (``run.info["balanced_unit"]``: sources V, resistors Ohm); the largest and the smallest
+    |error| (mV, point), beside document 2's measured figure (uV)."""
+    from . import large as L
+    bal = run.info.get("balanced") or {}
+    if not bal:
+        return None
+    order = [S.point_label(p) for p in spec.points("pvt30")]
+    labs = [x for x in order if x in bal] + [x for x in bal if x not in order]
+    rows = [dict(bal[lab], label=lab) for lab in labs]
+    hi = max(rows, key=lambda r: abs(r["cm_error_mV"]))
+    lo = min(rows, key=lambda r: abs(r["cm_error_mV"]))
+    return {"rows": rows, "unit": run.info.get("balanced_unit") or {}, "doc2_uV": L.DOC2_UV,
+            "largest": (hi["cm_error_mV"], hi["label"]),
+            "smallest": (lo["cm_error_mV"], lo["label"])}
+
+
+# ------------------------------------------------------------------ Monte Carlo
+def _sigma(x) -> float:
+    x = np.asarray(x, float)
+    return float(np.std(x, ddof=1)) if x.size > 1 else 0.0
+
+
+def _largest(vals: list) -> tuple:
+    """(value, seed, extra) of the largest |value| of [(value, seed, extra)]."""
+    return max(vals, key=lambda t: abs(t[0]))
+
+
+def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
+    """The whole-FDA Monte Carlo (``run.info["mc"]``): its point, variation, n and seed;
+    per binding row the limit, samples passed, yield (%), lowest, median and highest figure
+    (row unit) and the failing seeds; the yield of all rows together and the failing
+    samples; the input offset over the input CM (mV, worst first: largest |offset|, its
+    seed, sigma); the output CM error (mV: mean, sigma, largest with its seed) at the loop
+    bench's operating point, over the input CM (with its Vcm_in) and in document 2's
+    balanced unit; PSRR and CMRR (dB: median, worst, its seed)."""
+    m = run.info.get("mc") or {}
+    smp = m.get("samples") or []
+    if not smp:
+        return None
+    fail = m.get("failing") or {}
+    rows = []
+    for r in m["rows"]:
+        vals = np.array([s["figures"][r] for s in smp], float)
+        fin = vals[np.isfinite(vals)]
+        y = m["yield"][r]
+        rows.append({"id": r, "unit": spec.rows[r].unit, "limit": _limit_text(spec.rows[r]),
+                     "passed": y["passed"], "n": y["n"], "yield": 100.0 * y["yield"],
+                     "lo": float(fin.min()) if fin.size else math.nan,
+                     "median": float(np.median(fin)) if fin.size else math.nan,
+                     "hi": float(fin.max()) if fin.size else math.nan,
+                     "failing": [k for k, v in fail.items() if r in v]})
+    a = m["yield_all"]
+    vcm = [float(v) for v in m["vcm_in"]]
+    arr = np.array([s["offset_mV"]["over_vcm"] for s in smp], float)
+    offs = []
+    for i, v in enumerate(vcm):
+        j = int(np.argmax(np.abs(arr[:, i])))
+        offs.append({"vcm": v, "largest": float(arr[j, i]), "seed": smp[j]["seed"],
+                     "mean": float(arr[:, i].mean()), "sigma": _sigma(arr[:, i])})
+    offs.sort(key=lambda o: -abs(o["largest"]))
+    cm = []
+    for key, what, vkey in (("op", "loop bench's operating point (Vcm_in = VDD/2)", None),
+                            ("worst", "over the input CM (supply bench), each sample's largest",
+                             "vcm_in"),
+                            ("balanced", f"document 2's balanced unit ({DOC2})", None)):
+        vals = [(s["cm_error_mV"][key], s["seed"], s["cm_error_mV"][vkey] if vkey else None)
+                for s in smp if math.isfinite(s["cm_error_mV"].get(key, math.nan))]
+        if not vals:
+            continue
+        x = [v[0] for v in vals]
+        big = _largest(vals)
+        cm.append({"what": what, "mean": float(np.mean(x)), "sigma": _sigma(x),
+                   "largest": big[0], "seed": big[1], "vcm": big[2], "n": len(vals)})
+    rej = []
+    for key, what in (("psrr_db", "PSRR"), ("cmrr_db", "CMRR")):
+        vals = [(s.get(key, math.nan), s["seed"]) for s in smp]
+        vals = [v for v in vals if math.isfinite(v[0])]
+        if vals:
+            lo = min(vals)
+            rej.append({"what": what, "median": float(np.median([v[0] for v in vals])),
+                        "worst": lo[0], "seed": lo[1], "n": len(vals)})
+    return {"point": S.point_label(m["point"]), "variation": m["variation"], "n": m["n"],
+            "seed": m["seed"], "yield_min": 100.0 * float(spec.benches["mc"]["yield_min"]),
+            "rows": rows,
+            "all": {"passed": a["passed"], "n": a["n"], "yield": 100.0 * a["yield"]},
+            "failing": fail, "offset": offs, "cm": cm, "rejection": rej,
+            "samples_file": flow._rel(mc_samples_file(run.cell))}
+
+
+def mc_samples_file(cell: str) -> Path:
+    """The whole-FDA Monte Carlo's per-sample file of ``cell``'s sign-off:
+    ``build/<cell>/mc_fda/samples/mc_samples.csv`` (:func:`lithe_tiler.mc.write_samples`)."""
+    from .mc import SAMPLES_FILE
+    return flow.cell_dir(cell) / "mc_fda" / "samples" / SAMPLES_FILE
+
+
+#: mc_second_methods' sub-checks as the report shows them: (heading, unit, "db" for a
+#: linear gain shown in dB, or a scale factor from the check's own unit)
+MC_SUBS = {"dc_gain": ("DC gain", "dB", "db"), "ugbw": ("UGBW", "MHz", 1e-6),
+           "pm_dm": ("PM DM loop", "deg", 1.0), "pm_cm": ("PM CM loop", "deg", 1.0),
+           "ugf_cm": ("CM loop crossover", "MHz", 1e-6), "cmfb_gain": ("CMFB gain", "dB", "db"),
+           "supply": ("supply current (the largest difference over the samples)", "uA", 1.0)}
+
+
+def _diff(kind: str, a: float, b: float) -> tuple[float, str]:
+    """The difference of a first figure and its second method in the check's measure."""
+    if kind == "rel":
+        return (100.0 * (a - b) / abs(b) if b else math.nan), "%"
+    if kind == "db":
+        return A.db(a) - A.db(b), "dB"
+    return a - b, "deg"
+
+
+def _tol_text(kind: str, tol: float | None) -> str:
+    return ("-" if tol is None else f"{100 * tol:g} %" if kind == "rel" else
+            f"{tol:g} dB" if kind == "db" else f"{tol:g} deg")
+
+
+def mc_checks(run: flow.SignoffRun) -> dict | None:
+    """The Monte Carlo's gates as the second-methods section shows them: ``yield`` and
+    ``same_draw`` (the gates, with their details), and ``second``: gate
+    ``mc_second_methods`` -- the sample it checked (``label``), per loop figure the
+    Monte Carlo's figure and the L/C break's (:data:`MC_SUBS` units) with their
+    difference and limit, the supply current against its branch sum on the sample with
+    the largest difference, the offset closed loop against open loop (uV) and the gm
+    view with the draw at zero against the gm bench (worst %, points)."""
+    gates = {g.name: g for g in run.gates}
+    if not any(k in gates for k in ("mc_yield", "mc_same_draw", "mc_second_methods")):
+        return None
+    out = {"yield": gates.get("mc_yield"), "same_draw": gates.get("mc_same_draw")}
+    g = gates.get("mc_second_methods")
+    if g is not None:
+        d = g.data
+        rows = []
+        for k, (what, unit, how) in MC_SUBS.items():
+            s = (d.get("subs") or {}).get(k)
+            if not s or not s.get("pairs"):
+                continue
+            pairs = s["pairs"]
+            lab, a, b = max(pairs, key=lambda p: abs(_diff(s["kind"], p[1], p[2])[0]))
+            sa, sb = (A.db(a), A.db(b)) if how == "db" else (a * how, b * how)
+            dv, du = _diff(s["kind"], a, b)
+            rows.append({"key": k, "what": what, "unit": unit, "at": lab.split(" (")[0],
+                         "first": sa,
+                         "second": sb, "diff": dv, "diff_unit": du, "ok": s["ok"],
+                         "limit": _tol_text(s["kind"], s.get("tol")), "n": len(pairs)})
+        off, gm = d.get("offset") or {}, d.get("gm") or {}
+        out["second"] = {"gate": g, "label": d.get("label", "-"), "rows": rows,
+                         "offset": off, "gm": gm}
+    return out
 
 
 def loop_file(cell: str, point: dict, root: Path | None = None) -> Path:
@@ -470,12 +829,21 @@ def fda_facts(kit: Kit, spec: S.Spec, cell: str = "fda", run: flow.SignoffRun | 
         "consistency": (ncheck, bad), "xchecks": xcheck_tables(run),
         "budget": supply_budget(run, verdicts),
         "gates": run.gates, "no_bench": run.info.get("no_bench", []),
+        "doc1": DOC1, "doc2": DOC2, "stretch": stretch_table(spec, run, verdicts),
+        "stretch_check": stretch_consistency(spec, run),
+        "rejection": rejection_table(spec, run, verdicts),
+        "slew": slew_table(run, verdicts), "noise": noise_table(run, verdicts),
+        "noise_f_row": float(spec.benches["noise"]["f_row"]),
+        "slew_cfg": spec.benches["slew"],
+        "swing": swing_table(spec, run), "balanced": balanced_table(spec, run),
+        "mc": mc_summary(spec, run), "mc_checks": mc_checks(run),
     }
 
 
 def _write_fda(kit: Kit, spec: S.Spec, cell: str, out: Path,
                run: flow.SignoffRun | None) -> Path:
-    """reports/<cell>.md and <cell>_loop.png (in ``out``) of the whole amplifier."""
+    """reports/<cell>.md, <cell>_loop.png and <cell>_noise.png (in ``out``) of the whole
+    amplifier."""
     f = fda_facts(kit, spec, cell, run)
     run = f["run"]
     pts = [("tt", _point_of(run, "phase_margin", f["tt"]))]
@@ -493,9 +861,25 @@ def _write_fda(kit: Kit, spec: S.Spec, cell: str, out: Path,
     for m in marks:
         e = by.get(m["point"], {})
         m["table"] = e.get("ugbw" if m["loop"] == "DM" else "ugf_cm")
+    noise_png, noise_marks, noise_files = None, [], ""
+    if f["noise"]:
+        ncurves = []
+        for lab in f["noise"]["labels"]:
+            p = _point_of(run, "noise", lab)
+            path = noise_file(cell, p)
+            ncurves.append(dict(read_noise_file(path), label=lab, file=flow._rel(path)))
+        noise_png = out / f"{cell}_noise.png"
+        row = spec.rows["noise"]
+        noise_marks = plot_noise(ncurves, noise_png, f["noise_f_row"], row.limit, cell)
+        rows = _by_label(run, "noise")
+        for m in noise_marks:
+            m["row"] = rows[m["point"]].value
+        noise_files = " and ".join(f"`{c['file']}`" for c in ncurves)
     md = _env().get_template(f"report_{cell}.md.j2").render(
         png=png.name, curves=curves, marks=marks,
-        files=" and ".join(f"`{c['file']}`" for c in curves), **f)
+        files=" and ".join(f"`{c['file']}`" for c in curves),
+        noise_png=None if noise_png is None else noise_png.name, noise_marks=noise_marks,
+        noise_files=noise_files, **f)
     path = out / f"{cell}.md"
     path.write_text(md)
     return path
@@ -509,8 +893,8 @@ def write_report(kit: Kit, spec: S.Spec, cell: str | None = None, out_dir: Path 
                  run: flow.SignoffRun | None = None) -> Path:
     """Write the report of ``cell`` (default: the spec's default block) into ``out_dir``
     (default reports/) from ``run`` (default: the cell's last sign-off run); returns the
-    markdown path. ``input_stage``: <cell>.md and <cell>_gm.png; ``fda``: <cell>.md and
-    <cell>_loop.png."""
+    markdown path. ``input_stage``: <cell>.md and <cell>_gm.png; ``fda``: <cell>.md,
+    <cell>_loop.png and <cell>_noise.png."""
     cell = cell or spec.default_block or "input_stage"
     if cell not in WRITERS:
         raise ValueError(f"no report for cell {cell!r} (reports: {', '.join(WRITERS)})")

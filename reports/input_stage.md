@@ -43,7 +43,7 @@ Worst gm variation: 6.65 % before layout (30 PVT points),
 
 | post-layout point | schematic (%) | LVS-extracted devices (%) | with parasitics (%) | parasitics minus schematic (points) |
 |---|---|---|---|---|
-| tt 3.3V 27C | 4.32 | 4.09 | 4.34 | +0.01 |
+| tt 3.3V 27C | 4.32 | 4.09 | 4.33 | +0.00 |
 | ss 3.0V -40C | 5.98 | 6.19 | 5.98 | +0.00 |
 | ss 3.0V 27C | 4.52 | 4.26 | 4.52 | +0.00 |
 | ss 3.0V 125C | 3.80 | 3.82 | 3.80 | -0.00 |
@@ -51,10 +51,10 @@ The LVS-extracted view has KLayout's merged devices (one wide finger each), so t
 per-finger width effects differ a little from the schematic's; the parasitic view keeps
 every finger.
 
-## Monte Carlo (40 runs, tt, 3.0 V, 27 C, seed 20261216, local mismatch)
-gm-row yield 100.0 %; gm variation mean 4.39 %,
-worst 4.94 %. Input-referred offset: mean -0.04 mV,
-sigma 0.35 mV, worst |0.91| mV.
+## Monte Carlo (40 runs, tt, 3.0 V, 27 C, seed 20261216, global+local variation)
+gm-row yield 100.0 %; gm variation mean 4.48 %,
+worst 5.06 %. Input-referred offset: mean 0.01 mV,
+sigma 0.37 mV, worst |0.97| mV.
 
 ## Layout and sign-off
 Area 7706 um2.
@@ -66,7 +66,7 @@ Area 7706 um2.
 - PASS `one_pair_schematic`: exactly one pair conducts at each end (off pair at most 0.114 % of its tail; limit 1%)
 - PASS `analysis_proof`: hand analysis (EKV currents, gm/Id from the kit's tables) against the gm bench at 30 PVT points: gm_n 5.0 %, gm_p 17.3 %, gm_tot 1.9 % (limit 20 %); boundaries 7/13 mV (limit 100 mV)
 - PASS `gm_ac_vs_dc`: AC vs DC-derivative gm_tot at 5 Vcm points: worst 0.02 % (limit 5 %)
-- PASS `mc_yield_gm_variation`: MC tt 3.0 V 27 C, n=40, seed 20261216: gm_variation yield 40/40 = 100.0 % (min 95 %)
+- PASS `mc_yield_gm_variation`: MC tt 3.0 V 27 C (global+local), n=40, seed 20261216: gm_variation yield 40/40 = 100.0 % (min 95 %)
 - PASS `lvs_view_gm`: gm_tot of the LVS-extracted netlist within 1.80 % of the schematic at every Vcm (ss 3.0V -40C; limit 5 %)
 - PASS `one_pair_lvs`: exactly one pair conducts at each end (off pair at most 0.0448 % of its tail; limit 1%)
 - PASS `one_pair_extracted`: exactly one pair conducts at each end (off pair at most 0.0441 % of its tail; limit 1%)
