@@ -494,3 +494,22 @@ def test_the_summary_prints_the_large_signal_lines(spec, fda_run):
     assert f"INFO output swing at {NOM}" in text
     lines = [ln for ln in text.splitlines() if ln.startswith("INFO balanced unit")]
     assert len(lines) == 30 and all("document 2 measured 50 uV" in ln for ln in lines)
+
+
+def test_the_large_signal_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec,
+                                                                                     fda_run):
+    """What the benches ran (their recorded configs) against the spec: the MOS, RES and CAP
+    sections the spec pairs at each point, VDD and temperature, no Monte Carlo draw; slew
+    and balanced at every pvt30 point, swing at the points its block names."""
+    pairs = {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}", round(p["vdd"], 3),
+              round(p["temp"], 2)) for p in spec.points("pvt30")}
+    swing_pts = L._pvt_points(spec, L.parse_points(spec.benches["swing"]["points"]))
+    want = {"slew": pairs, "balanced": pairs,
+            "swing": {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}",
+                       round(p["vdd"], 3), round(p["temp"], 2)) for p in swing_pts}}
+    for bench, pts in want.items():
+        ran = fda_run.config[bench]
+        got = {(c["section"], c["res_section"], c["cap_section"], round(c["vdd"], 3),
+                round(c["temp"], 2)) for c in ran}
+        assert got == pts and len(ran) == len(pts), bench
+        assert {c["variation"] for c in ran} == {None} and {c["seed"] for c in ran} == {None}
