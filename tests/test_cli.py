@@ -2,7 +2,7 @@
 recorded once it is empty, `check` saying which run it shows and refusing one older than
 the design, spec or netlist it judges, and one clear message for bad input."""
 import json
-import shutil
+import re
 
 import pytest
 import yaml
@@ -13,11 +13,31 @@ from lithe_tiler import report
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 
+ROOT = flow.ROOT
 
-def _spec_copy(tmp_path):
+
+def _spec_copy(tmp_path, released=()):
+    """The spec in a scratch file, with the releases cut so far set to ``released`` (none
+    by default: the release mechanism is tested from a table with no release)."""
     p = tmp_path / "fda.yaml"
-    shutil.copy(S.DEFAULT_SPEC, p)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    text, n = re.subn(r"^released: \[[^\]]*\]", f"released: {list(released)}",
+                      S.DEFAULT_SPEC.read_text(), count=1, flags=re.M)
+    assert n == 1
+    p.write_text(text)
     return p
+
+
+def test_release_r2_is_recorded_with_the_unmet_list_printed_empty(spec):
+    """Release r2 was cut from a sign-off run whose UNMET list was empty; from then on an
+    unmet binding row fails CI."""
+    assert spec.released == ["r2"]
+    record = (ROOT / "reports" / "release_r2.md").read_text()
+    assert "UNMET binding rows (fda, views schematic): 0" in record
+    assert "\nUNMET " not in record.split("UNMET binding rows (fda, views schematic): 0", 1)[1]
+    assert "FAIL " not in record
+    missing = flow.SignoffRun(cell="fda", measurements=[])
+    assert any(f.startswith("unmet dc_gain after release r2") for f in flow.failures(spec, missing))
 
 
 def _full_run(kit, spec, value_of, cell="fda"):
@@ -67,7 +87,7 @@ def test_release_cut_when_every_binding_row_is_met_and_then_unmet_fails(kit, tmp
     assert any("unmet ugbw" in f for f in flow.failures(spec, missing_one))
     assert flow.failures(spec, inside) == []
     # before any release the same run only lists the row as unmet
-    assert flow.failures(S.load_spec(S.DEFAULT_SPEC), missing_one) == []
+    assert flow.failures(S.load_spec(_spec_copy(tmp_path / "none")), missing_one) == []
 
 
 def test_release_refused_from_a_stale_run(kit, tmp_path, monkeypatch, capsys):
@@ -117,7 +137,9 @@ def test_a_planned_row_that_did_not_run_fails(kit, spec):
     run.info["rows_planned"] = [["ugbw", "schematic"], ["dc_gain", "schematic"]]
     assert flow.failures(spec, run) == []
     run.measurements = [m for m in run.measurements if m.row != "ugbw"]
-    assert flow.failures(spec, run) == ["row ugbw did not run in view schematic"]
+    # after release r2 the row is also an unmet binding row, which fails on its own
+    assert flow.failures(spec, run) == ["row ugbw did not run in view schematic",
+                                        "unmet ugbw after release r2"]
 
 
 def test_check_says_which_run_and_refuses_a_stale_one(kit, monkeypatch, capsys):

@@ -273,7 +273,8 @@ def test_cc_removed_fails_the_phase_margin_row(kit, spec, design, tmp_path):
     ms, res, _, _ = flow.loop_gain_step(kit, spec, cut, nets["sp"], "schematic", pts,
                                         tmp_path / "lg", 2)
     run = flow.SignoffRun(cell="fda", measurements=ms)
-    fails = flow.failures(spec, run)
+    # (after the release the rows measured at no other point stand unmet too: not this case)
+    fails = [f for f in flow.failures(spec, run) if not f.startswith("unmet ")]
     assert fails == ["row phase_margin fails at tt 3.3V 27C"], fails
     pm = {m.row: m.value for m in ms}["phase_margin"]
     assert pm < spec.rows["phase_margin"].limit - 50
