@@ -284,6 +284,24 @@ def slew_estimate(i_pairs: float, i_load: dict, cc: dict, cl: float) -> dict:
             "fall": (min(miller["outn"], load["outn"]) + miller["outp"]) / 1e6}
 
 
+def settle_estimate(sr_vus: float, ugbw_hz: float, step_v: float, band_v: float) -> float:
+    """Settling time (ns) of a step of ``step_v`` (V) in a loop with feedback factor 1,
+    from figures of other benches: the loop slews at ``sr_vus`` (V/us, the I/C estimate
+    of the operating point) until its error is within the input stage's linear range,
+    v_lin = SR / (2 pi UGBW) (the pair's I/gm), then settles as one pole at 2 pi UGBW
+    (``ugbw_hz``, Hz, the loop-gain bench's) down to the band ``band_v`` (V):
+    t = (step - v_lin) / SR + ln(v_lin / band) / (2 pi UGBW). A step inside the linear
+    range settles linearly from the start. Raises LargeError on a non-physical input."""
+    if not (sr_vus > 0 and ugbw_hz > 0 and step_v > 0 and band_v > 0) or \
+            not all(math.isfinite(x) for x in (sr_vus, ugbw_hz, step_v, band_v)):
+        raise LargeError(f"settling estimate needs positive SR, UGBW, step and band "
+                         f"(got {sr_vus}, {ugbw_hz}, {step_v}, {band_v})")
+    sr, w = 1e6 * sr_vus, 2 * math.pi * ugbw_hz
+    v_lin = min(sr / w, step_v)
+    t = (step_v - v_lin) / sr + max(math.log(v_lin / band_v), 0.0) / w
+    return 1e9 * t
+
+
 def read_slew(run: sim.Run, p: dict, parts: SlewParts, cfg: dict, cl: float,
               config: dict) -> SlewResult:
     """The slew bench's files of one run as a :class:`SlewResult` (``cfg``:
@@ -734,6 +752,36 @@ def slew_gate(cfg: dict, results: list, points: list):
     return g
 
 
+def settle_gate(cfg: dict, results: list, points: list, ugbw_mhz: dict):
+    """Each edge's settling time to ``settle_frac`` of its final value against
+    :func:`settle_estimate` from the edge's I/C slew estimate and the loop-gain bench's
+    UGBW at that point (``ugbw_mhz`` {point label: MHz}), at ``points`` (the nominal point
+    and the point of the slowest settling), and the slower settling against the slower
+    estimate; relative tolerance ``cfg["xcheck_settle_rel"]`` (kind ``rel``). A point
+    without a slew result or a UGBW fails."""
+    from . import flow as F
+    by = {_label(r.point): r for r in results}
+    frac = float(cfg["settle_frac"])
+    pairs, missing = [], []
+    for p in points:
+        lab = _label(p)
+        r, f_u = by.get(lab), ugbw_mhz.get(lab)
+        if r is None or f_u is None or not math.isfinite(f_u):
+            missing.append(lab)
+            continue
+        est = {e: settle_estimate(r.estimate[e], 1e6 * f_u, abs(r.edges[e].v1 - r.edges[e].v0),
+                                  frac * abs(r.edges[e].v1)) for e in EDGES}
+        pairs += [(f"{lab} {e}", r.edges[e].settle_ns, est[e]) for e in EDGES]
+        pairs.append((f"{lab} slower", r.settle_ns, max(est.values())))
+    g = F.crosscheck_gate("xcheck_settle", "settling time of each edge against slewing at "
+                          "I/C then one pole at the loop's UGBW", pairs, "rel",
+                          float(cfg["xcheck_settle_rel"]))
+    if missing:
+        g.ok = False
+        g.detail += f"; no slew result or UGBW at {', '.join(missing)}"
+    return g
+
+
 def balanced_gate(cfg: dict, pairs: list):
     """The balanced unit's output CM error against the second method's, ``pairs``
     [(point label, unit V, second V)]: |unit - second| <= max(``xcheck_rel`` |second|,
@@ -826,6 +874,21 @@ def bench_slew(ctx, views: list) -> None:
     run.info["slew"] = slew_info(res)
     ctx.log(f"[{run.cell}] slew at {len(res)} PVT points")
     g = slew_gate(cfg, res, F.check_points(spec, ms, ["slew"])["slew"])
+    run.gates.append(g)
+    ctx.log(f"[{run.cell}] {g.detail}")
+    # settling: at the nominal point and the slowest; UGBW from the loop-gain bench (run
+    # here at the points it has not reached, when the block's plan did not run it first)
+    slow = [S.Measurement("slew", -float(r.settle_ns), dict(r.point), "schematic")
+            for r in res]
+    pts_s = F.check_points(spec, slow, ["slew"])["slew"]
+    loops = dict(run.info.get("loops") or {})
+    need = [p for p in pts_s if _label(p) not in loops]
+    if need:
+        _, lres, _, _ = F.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic",
+                                         need, F.cell_dir(ctx.design.cell) / "slew_lg",
+                                         ctx.workers)
+        loops.update(F.loop_info(lres))
+    g = settle_gate(cfg, res, pts_s, {k: v["ugbw"] for k, v in loops.items()})
     run.gates.append(g)
     ctx.log(f"[{run.cell}] {g.detail}")
 
@@ -983,4 +1046,4 @@ def large_lines(run, brief_slew: float = 15.0) -> list[str]:
 
 
 #: the gates each large-signal bench brings (flow.BENCHES)
-GATES = {"slew": ("xcheck_slew",), "swing": ("xcheck_swing",), "balanced": ("xcheck_balanced",)}
+GATES = {"slew": ("xcheck_slew", "xcheck_settle"), "swing": ("xcheck_swing",), "balanced": ("xcheck_balanced",)}

@@ -157,6 +157,7 @@ XCHECK_SHOW = {"xcheck_dc_gain": ("dB", "db"), "xcheck_ugbw": ("MHz", 1e-6),
                "xcheck_supply": ("uA", 1.0), "xcheck_noise": ("nV/rtHz", 1.0),
                "xcheck_psrr": ("dB of vod per volt", "db"),
                "xcheck_cmrr": ("dB of vod per volt", "db"), "xcheck_slew": ("V/us", 1.0),
+               "xcheck_settle": ("ns", 1.0),
                "xcheck_swing": ("dB", "db"), "xcheck_balanced": ("mV", 1e3)}
 
 

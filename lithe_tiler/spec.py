@@ -95,7 +95,8 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
              "t_max": float,              # s, largest transient time step
              "settle_frac": float,        # fraction of the final value: settling band
              "final_frac": float,         # fraction of the hold averaged as the final value
-             "xcheck_rel": float},        # fraction: each edge against I/C
+             "xcheck_rel": float,         # fraction: each edge against I/C
+             "xcheck_settle_rel": float},  # fraction: settling against slew then one pole
     "swing": {"vstep": float,             # V, vod step of the sweeps
               "vmax_frac": float,         # fraction of VDD: end of the sweeps
               "delta": float,             # V, +- vid of the open-loop twins

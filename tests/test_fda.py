@@ -61,7 +61,7 @@ def test_every_planned_gate_ran_and_passed(spec, fda_run):
     assert set(planned) == ({"dummy_bias", "one_pair_schematic", "analysis_proof", "gm_ac_vs_dc",
                              "mc_yield_gm_variation", "xcheck_supply"} | set(LOOP_GATES)
                             | set(flow.MC_GATES) | {"xcheck_noise", "xcheck_psrr", "xcheck_cmrr",
-                                                    "xcheck_slew", "xcheck_swing",
+                                                    "xcheck_slew", "xcheck_settle", "xcheck_swing",
                                                     "xcheck_balanced"})
     for name in planned:
         assert name in g, f"gate {name} did not run"

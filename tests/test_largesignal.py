@@ -140,6 +140,80 @@ def test_slew_gate_fails_a_check_point_without_a_result(spec, nominal):
     assert not L.slew_gate(spec.benches["slew"], [], []).ok
 
 
+# ------------------------------------------------------------------ settling: the gate
+def test_settle_estimate_is_slewing_then_one_pole():
+    """2 V at 4 V/us with 10 MHz: v_lin = 4e6 / (2 pi 1e7) = 63.7 mV; slewing
+    (2 - 0.0637) / 4e6 = 484.1 ns; then ln(63.7 mV / 1 mV) / (2 pi 1e7) = 66.1 ns."""
+    w = 2 * math.pi * 1e7
+    v_lin = 4e6 / w
+    want = 1e9 * ((2.0 - v_lin) / 4e6 + math.log(v_lin / 1e-3) / w)
+    assert L.settle_estimate(4.0, 1e7, 2.0, 1e-3) == pytest.approx(want, rel=1e-12)
+    assert want == pytest.approx(550.2, abs=0.1)
+    # a step inside the linear range settles as one pole from the start
+    assert L.settle_estimate(4.0, 1e7, 0.01, 1e-5) == pytest.approx(
+        1e9 * math.log(0.01 / 1e-5) / w, rel=1e-12)
+    # twice the slew rate or twice the bandwidth: faster, each by its own part
+    assert L.settle_estimate(8.0, 1e7, 2.0, 1e-3) < 0.6 * want
+    assert L.settle_estimate(4.0, 2e7, 2.0, 1e-3) < want
+    for bad in ((0.0, 1e7, 2.0, 1e-3), (4.0, 0.0, 2.0, 1e-3), (4.0, 1e7, 2.0, 0.0),
+                (4.0, math.nan, 2.0, 1e-3)):
+        with pytest.raises(L.LargeError, match="settling estimate"):
+            L.settle_estimate(*bad)
+
+
+def _settling(point, rise_ns, fall_ns, sr=4.0):
+    edges = {"rise": L.Edge(sr, rise_ns, -1.0, 1.0, sr), "fall": L.Edge(sr, fall_ns, 1.0, -1.0, sr)}
+    return L.SlewResult(point=point, edges=edges, estimate={"rise": sr, "fall": sr}, parts={})
+
+
+def test_settle_gate_just_inside_passes_and_just_past_fails_on_each_side(spec, nominal):
+    cfg, tol = spec.benches["slew"], float(spec.benches["slew"]["xcheck_settle_rel"])
+    est = L.settle_estimate(4.0, 1e7, 2.0, float(cfg["settle_frac"]) * 1.0)
+    f_u = {NOM: 10.0}
+    assert L.settle_gate(cfg, [_settling(nominal, est, est)], [nominal], f_u).ok
+    inside = _settling(nominal, est * (1 + 0.99 * tol), est * (1 - 0.99 * tol))
+    assert L.settle_gate(cfg, [inside], [nominal], f_u).ok
+    for k in (1.01, -1.01):
+        for r in (_settling(nominal, est * (1 + k * tol), est),
+                  _settling(nominal, est, est * (1 + k * tol))):
+            assert not L.settle_gate(cfg, [r], [nominal], f_u).ok
+    # a factor of 2 in the settling time, or a UGBW off by 2 (MHz read as twice)
+    assert not L.settle_gate(cfg, [_settling(nominal, 2 * est, 2 * est)], [nominal], f_u).ok
+    assert not L.settle_gate(cfg, [_settling(nominal, est / 2, est / 2)], [nominal], f_u).ok
+    slow_sr = _settling(nominal, est, est, sr=2.0)
+    assert not L.settle_gate(cfg, [slow_sr], [nominal], f_u).ok
+
+
+def test_settle_gate_catches_the_faster_edge_for_the_slower_and_a_missing_ugbw(spec, nominal):
+    cfg = spec.benches["slew"]
+    band = float(cfg["settle_frac"])
+    # edges of different slew rates, each settling at its own estimate: 550 and 843 ns
+    e_rise, e_fall = (L.settle_estimate(sr, 1e7, 2.0, band) for sr in (4.0, 2.5))
+    assert e_fall > 1.5 * e_rise
+    r = _settling(nominal, e_rise, e_fall)
+    r.estimate = {"rise": 4.0, "fall": 2.5}
+    g = L.settle_gate(cfg, [r], [nominal], {NOM: 10.0})
+    assert g.ok, g.detail
+    assert (f"{NOM} slower", e_fall, e_fall) == tuple(g.data["pairs"][-1][:1]) + \
+        tuple(pytest.approx(x) for x in g.data["pairs"][-1][1:])
+    # the edges swapped against their estimates
+    sw = _settling(nominal, e_fall, e_rise)
+    sw.estimate = {"rise": 4.0, "fall": 2.5}
+    assert not L.settle_gate(cfg, [sw], [nominal], {NOM: 10.0}).ok
+
+    class _MinSettle(L.SlewResult):
+        """A planted fault: the slower settling taken as the faster edge's (min for max)."""
+        @property
+        def settle_ns(self):
+            return min(self.edges[e].settle_ns for e in L.EDGES)
+    g = L.settle_gate(cfg, [_MinSettle(**r.__dict__)], [nominal], {NOM: 10.0})
+    assert not g.ok and "slower" in g.detail
+    # no UGBW for the point, or no result at all
+    g = L.settle_gate(cfg, [_settling(nominal, e_rise, e_rise)], [nominal], {})
+    assert not g.ok and NOM in g.detail
+    assert not L.settle_gate(cfg, [], [], {}).ok
+
+
 # ------------------------------------------------------------------ swing: arithmetic
 def _curve(peak=120.0, half=0.3, vmax=2.0, step=0.05):
     """A gain curve peaking at vod = 0, ``peak`` dB, 6 dB down at +-``half`` V
@@ -292,7 +366,7 @@ def test_the_slew_row_plans_slew_swing_and_balanced_with_their_gates(spec):
     blk = replace(spec.block("fda"), rows=rows)
     q = flow.plan(replace(spec, blocks=dict(spec.blocks, fda=blk)), blk)
     assert not {"slew", "swing", "balanced"} & set(q.benches)
-    assert not {"xcheck_slew", "xcheck_swing", "xcheck_balanced"} & set(q.gates)
+    assert not {"xcheck_slew", "xcheck_settle", "xcheck_swing", "xcheck_balanced"} & set(q.gates)
     stage = flow.plan(spec, spec.block("input_stage"))
     assert not {"slew", "swing", "balanced"} & set(stage.benches)
 
@@ -427,7 +501,7 @@ def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point
     assert m.value == min(sl["rise"], sl["fall"]) == pytest.approx(4.16, rel=0.05)
     assert sl["est_rise"] == pytest.approx(sl["rise"], rel=0.02)
     g = {x.name: x for x in run.gates}
-    assert set(g) == {"xcheck_slew", "xcheck_swing", "xcheck_balanced"}
+    assert set(g) == {"xcheck_slew", "xcheck_settle", "xcheck_swing", "xcheck_balanced"}
     for x in g.values():
         assert x.ok, x.detail
     assert run.info["swing"][NOM]["swing_vpp"] == pytest.approx(0.634, abs=0.03)
@@ -478,7 +552,7 @@ def test_swing_and_balanced_ran_at_their_points(spec, fda_run):
 def test_large_signal_gates_planned_ran_and_passed(spec, fda_run):
     planned = fda_run.info["gates_planned"]
     g = {x.name: x for x in fda_run.gates}
-    for name in ("xcheck_slew", "xcheck_swing", "xcheck_balanced"):
+    for name in ("xcheck_slew", "xcheck_settle", "xcheck_swing", "xcheck_balanced"):
         assert name in planned
         assert name in g and g[name].ok, g.get(name) and g[name].detail
         assert g[name].data["lines"]

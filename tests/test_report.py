@@ -729,16 +729,17 @@ def test_mc_offset_and_cm_error_recomputed_from_the_samples(built, spec):
 # ------------------------------------------------------------------ 8. second methods
 XCHECKS = ("xcheck_dc_gain", "xcheck_ugbw", "xcheck_pm_dm", "xcheck_pm_cm", "xcheck_ugf_cm",
            "xcheck_cmfb_gain", "xcheck_supply", "xcheck_noise", "xcheck_psrr", "xcheck_cmrr",
-           "xcheck_slew", "xcheck_swing", "xcheck_balanced")
+           "xcheck_slew", "xcheck_settle", "xcheck_swing", "xcheck_balanced")
 
 
 def _bench_figure(run, name: str, lab: str) -> float:
     """The figure the run's own records hold for one check point of an xcheck gate, in
     the gate's units (a linear gain or a transfer as V/V; MHz as Hz; mV as V)."""
     pt = lab.split(" Vcm")[0].split(" seed")[0]
-    for suffix in (" rise", " fall", " slower edge"):
-        if name == "xcheck_slew" and lab.endswith(suffix):
+    for suffix in (" rise", " fall", " slower edge", " slower"):
+        if name in ("xcheck_slew", "xcheck_settle") and lab.endswith(suffix):
             pt = lab[:-len(suffix)]
+            break
     if name == "xcheck_swing":
         pt = " ".join(lab.split()[:3])
     row = {"xcheck_dc_gain": "dc_gain", "xcheck_ugbw": "ugbw", "xcheck_cmfb_gain": "cmfb_gain",
@@ -760,6 +761,10 @@ def _bench_figure(run, name: str, lab: str) -> float:
     if name == "xcheck_slew":
         e = run.info["slew"][pt]
         return {"rise": e["rise"], "fall": e["fall"]}.get(lab.split()[-1], e["slew"])
+    if name == "xcheck_settle":
+        e = run.info["slew"][pt]
+        rise, fall = e["settle_rise_ns"], e["settle_fall_ns"]
+        return {"rise": rise, "fall": fall}.get(lab.split()[-1], max(rise, fall))
     if name == "xcheck_swing":
         f = run.info["swing"][pt]
         return 10 ** ((f["peak_db"] - (0 if " peak " in lab else run.info["swing_drop_db"])) / 20)

@@ -132,9 +132,11 @@ what the benches ran with the spec.
     of the supply or the input CM on the same sample (the same output offset first).
   - `slew` (`slew.sp.j2`, `lithe_tiler/large.py`): a 2 V differential step in the closed
     loop (feedback factor 1), 20-80 % slope of each edge of vod (the row takes the slower)
-    and the settling time to 0.1 %. Second method (`xcheck_slew`, 15 %): I/C of the
+    and the settling time to 0.1 %. Second methods: `xcheck_slew` (15 %), I/C of the
     operating point for each edge (the input-pair current into Cc, capped by the class-A
-    load into CL + Cc).
+    load into CL + Cc); `xcheck_settle` (25 %), the settling time of each edge against
+    slewing at that I/C until the error is within the input stage's linear range
+    (SR / 2 pi UGBW), then one pole at the loop-gain bench's UGBW.
 - Benches without a row, printed as INFO, each with its second method as a gate:
   - `swing` (`swing.sp.j2`): the differential output held at levels through a reference in
     the feedback, the open-loop gain there from two DC twins; the output swing is the range
@@ -249,7 +251,7 @@ Each planted fault goes through the gate function the sign-off itself calls
 `gm_acdc_gate`, `mc_gate`, `mc_yield_gate`, `mc_draw_gate`, `mc_xcheck_gate`,
 `lvs_view_gate`, `proof_gate`, `dummy_gate`, `loop_gates`, `supply_gate`,
 `smallsig.noise_gate`, `smallsig.rejection_gate`, `large.slew_gate`, `large.swing_gate`,
-`large.balanced_gate`): each just past its limit on each side fails and just inside passes,
+`large.settle_gate`, `large.balanced_gate`): each just past its limit on each side fails and just inside passes,
 a figure off by 2, a swapped edge or sense, and the minimum taken for the maximum fail
 (`tests/test_mc.py`, `test_smallsignal.py`, `test_largesignal.py`).
 

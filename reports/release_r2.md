@@ -3,7 +3,7 @@
 Cut from this sign-off run; the UNMET list printed below is empty.
 
 ```
-Sign-off run of fda, started 2026-12-17 02:45:01 UTC, finished 2026-12-17 02:45:36 UTC; views schematic; judged design designs/fda.yaml (51d5c6a81b66), design designs/input_stage.yaml (d500a3afe3c1), spec specs/fda.yaml (f6d28afb84df), netlist build/fda/fda.sp (a2b31acfac2c)
+Sign-off run of fda, started 2026-12-17 02:58:53 UTC, finished 2026-12-17 02:59:14 UTC; views schematic; judged design designs/fda.yaml (51d5c6a81b66), design designs/input_stage.yaml (d500a3afe3c1), spec specs/fda.yaml (39519620bd07), netlist build/fda/fda.sp (a2b31acfac2c)
 
 row              kind            worst at                                    limit      brief     margin  status
 ----------------------------------------------------------------------------------------------------------------
@@ -38,6 +38,7 @@ PASS xcheck_noise: input-referred noise at 100 kHz (nV/rtHz): .noise against the
 PASS xcheck_psrr: PSRR (vod per volt on vdd and on vss): AC at 0.001 Hz against the DC step of +-20 mV on the same mismatch sample at 4 points: worst difference 0.0331 dB (limit 0.5 dB)
 PASS xcheck_cmrr: CMRR (vod per volt of input common mode): AC at 0.001 Hz against the DC step of +-20 mV on the same mismatch sample at 2 points: worst difference 0.0346 dB (limit 0.5 dB)
 PASS xcheck_slew: slew rate of each edge against I/C of the operating point at 6 points: worst difference 0.501 % (limit 15 %)
+PASS xcheck_settle: settling time of each edge against slewing at I/C then one pole at the loop's UGBW at 6 points: worst difference 1.78 % (limit 25 %)
 PASS xcheck_swing: output swing: twin DC gain against the AC injection at the edges and the peak at 6 points: worst difference 0.0148 dB (limit 1 dB); drop to each edge 6 dB within 1 dB
 PASS xcheck_balanced: balanced unit's output CM error against the FDA's CM transfer with the unit solved for its input CM, at 2 points: worst 0.000104 of the tolerance (max of 5 % and 0.5 mV)
 INFO analysis proof: gm_n  worst 5.0 % at tt 3.3V 125C, Vcm 1.425 V (limit 20 %)
@@ -75,6 +76,12 @@ INFO xcheck_slew: tt 3.3V 27C slower edge: 4.16271 vs 4.1546 (0.195 %)
 INFO xcheck_slew: ss 3.3V -40C rise: 3.78655 vs 3.76797 (0.493 %)
 INFO xcheck_slew: ss 3.3V -40C fall: 3.78684 vs 3.76797 (0.501 %)
 INFO xcheck_slew: ss 3.3V -40C slower edge: 3.78655 vs 3.76797 (0.493 %)
+INFO xcheck_settle: tt 3.3V 27C rise: 539.815 vs 537.126 (0.501 %)
+INFO xcheck_settle: tt 3.3V 27C fall: 539.808 vs 537.126 (0.499 %)
+INFO xcheck_settle: tt 3.3V 27C slower: 539.815 vs 537.126 (0.501 %)
+INFO xcheck_settle: ss 3.3V 125C rise: 621.388 vs 610.522 (1.780 %)
+INFO xcheck_settle: ss 3.3V 125C fall: 621.396 vs 610.522 (1.781 %)
+INFO xcheck_settle: ss 3.3V 125C slower: 621.396 vs 610.522 (1.781 %)
 INFO xcheck_swing: tt 3.3V 27C lo (vod -0.317 V): 113.69 vs 113.71 dB
 INFO xcheck_swing: tt 3.3V 27C peak (vod +0.000 V): 119.69 vs 119.69 dB
 INFO xcheck_swing: tt 3.3V 27C hi (vod +0.317 V): 113.69 vs 113.69 dB
