@@ -91,7 +91,7 @@ def main(argv=None) -> int:
         if a.command != "analysis":
             spec.block(a.cell)
         if a.command in ("check", "unmet", "report", "release"):
-            run = read_run(a.cell)
+            run = flow.load_run(a.cell)
             if a.command == "unmet":
                 print(S.format_unmet(flow.verdicts(spec, run, a.cell), spec.blocks[a.cell]))
                 return 0
@@ -111,7 +111,7 @@ def main(argv=None) -> int:
             return _report(spec, run, a.cell)
         design = load_design(kit, "input_stage" if a.command == "analysis" else a.cell)
         if a.command == "analysis":
-            read_run("input_stage")
+            flow.load_run("input_stage")
         tools = NEEDS[a.command]
         if a.command == "signoff" and not a.no_layout and flow.plan(spec, spec.block(a.cell)).layout:
             tools += LAYOUT_TOOLS
@@ -143,46 +143,6 @@ def _tool_errors() -> tuple:
     return (SimError, LayoutError, DrcError, LvsError, PexError)
 
 
-#: the shape of a sign-off run as ``build/<cell>/signoff.json`` holds it
-_RUN_FIELDS = {"measurements": {"row": str, "value": (int, float, type(None)), "point": dict,
-                                "view": str},
-               "gates": {"name": str, "ok": bool, "detail": str, "data": dict}}
-
-
-def read_run(cell: str) -> flow.SignoffRun | None:
-    """The last sign-off run of ``cell`` (None if there is none), its shape checked:
-    RunFileError naming ``build/<cell>/signoff.json`` if it is not UTF-8 JSON of a run of
-    that cell. Reads only; the file stays as it is."""
-    path = flow.results_path(cell)
-    try:
-        name = path.relative_to(flow.ROOT)
-    except ValueError:
-        name = path
-    try:
-        run = flow.load_run(cell)
-    except UnicodeDecodeError as e:
-        raise flow.RunFileError(f"{name} is not a sign-off run (not UTF-8 text: byte "
-                                f"{e.start})") from None
-    if run is None:
-        return None
-
-    def bad(what: str):
-        raise flow.RunFileError(f"{name} is not a sign-off run ({what})")
-
-    if run.cell != cell:
-        bad(f"cell {run.cell!r}, not {cell!r}")
-    for key in ("config", "info"):
-        if not isinstance(getattr(run, key), dict):
-            bad(f"{key} is {type(getattr(run, key)).__name__}, not a mapping")
-    for key, fields in _RUN_FIELDS.items():
-        for i, item in enumerate(getattr(run, key)):
-            for f, t in fields.items():
-                v = getattr(item, f)
-                if not isinstance(v, t) or (t is not bool and isinstance(v, bool)):
-                    bad(f"{key}[{i}].{f} is {v!r}")
-    return run
-
-
 def _analysis(kit, spec: S.Spec, a) -> int:
     """Print the regions per PVT point, write the CSV, and prove against the last run."""
     from . import analysis as A
@@ -198,7 +158,7 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     print(A.format_regions(curves))
     out = A.write_csv(curves, flow.BUILD / "analysis" / "gm_regions.csv")
     print(f"wrote {out.relative_to(flow.ROOT)} and {out.with_name('gm_split.csv').relative_to(flow.ROOT)}")
-    run = read_run("input_stage")
+    run = flow.load_run("input_stage")
     curves = [c for c in (run.info.get("curves", []) if run else []) if c["view"] == "schematic"]
     if curves:
         print("proof against the gm curves of the last sign-off run (build/input_stage/signoff.json)")
@@ -228,7 +188,7 @@ def _release(spec: S.Spec, a) -> int:
     if not a.name:
         print("error: release needs a name", file=sys.stderr)
         return 2
-    run = read_run(a.cell)
+    run = flow.load_run(a.cell)
     vs = flow.verdicts(spec, run, a.cell)
     um = S.unmet(vs)
     if um or run is None:

@@ -96,14 +96,43 @@ def save(run: SignoffRun) -> Path:
     return p
 
 
+#: the shape of a sign-off run as ``build/<cell>/signoff.json`` holds it
+RUN_FIELDS = {"measurements": {"row": str, "value": (int, float, type(None)), "point": dict,
+                               "view": str},
+              "gates": {"name": str, "ok": bool, "detail": str, "data": dict}}
+
+
 def load_run(cell: str) -> SignoffRun | None:
+    """The last sign-off run of ``cell`` (None if there is none), its shape checked:
+    RunFileError naming ``build/<cell>/signoff.json`` if it is not UTF-8 JSON of a run of
+    that cell (fields of the types :data:`RUN_FIELDS` gives). Reads only; the file stays
+    as it is."""
     p = results_path(cell)
     if not p.exists():
         return None
+    name = _rel(p)
+
+    def bad(what: str):
+        raise RunFileError(f"{name} is not a sign-off run ({what})")
+
     try:
-        return SignoffRun.from_json(json.loads(p.read_text()))
-    except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise RunFileError(f"{p.relative_to(ROOT)} is not a sign-off run ({e})") from None
+        run = SignoffRun.from_json(json.loads(p.read_text()))
+    except UnicodeDecodeError as e:
+        bad(f"not UTF-8 text: byte {e.start}")
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as e:
+        bad(str(e))
+    if run.cell != cell:
+        bad(f"cell {run.cell!r}, not {cell!r}")
+    for key in ("config", "info"):
+        if not isinstance(getattr(run, key), dict):
+            bad(f"{key} is {type(getattr(run, key)).__name__}, not a mapping")
+    for key, fields in RUN_FIELDS.items():
+        for i, item in enumerate(getattr(run, key)):
+            for f, t in fields.items():
+                v = getattr(item, f)
+                if not isinstance(v, t) or (t is not bool and isinstance(v, bool)):
+                    bad(f"{key}[{i}].{f} is {v!r}")
+    return run
 
 
 # ------------------------------------------------------------------ what a run judged
@@ -986,7 +1015,7 @@ def bench_loop_gain(ctx: Ctx, views: list) -> None:
     """Loop gain of the whole amplifier (schematic), and its rows' second methods."""
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
     out = cell_dir(design.cell) / "loop_gain"
-    pts = _union_points(spec, [r for r in LOOP_ROWS if r in ctx.block.rows], "schematic")
+    pts = union_points(spec, [r for r in LOOP_ROWS if r in ctx.block.rows], "schematic")
     ms, res, cfgs, probe = loop_gain_step(kit, spec, design, ctx.nets["sp"], "schematic", pts,
                                           out / "probe", ctx.workers)
     keep = set(ctx.block.rows)
@@ -1004,7 +1033,7 @@ def bench_loop_gain(ctx: Ctx, views: list) -> None:
         ctx.log(f"[{run.cell}] {g.detail}")
 
 
-def _union_points(spec: S.Spec, rows: list, view: str) -> list[dict]:
+def union_points(spec: S.Spec, rows: list, view: str) -> list[dict]:
     """Every point any of ``rows`` is held at in ``view``, once each, in spec order."""
     out, seen = [], set()
     for rid in rows:
@@ -1028,7 +1057,7 @@ def loop_info(results: list) -> dict:
 def bench_supply(ctx: Ctx, views: list) -> None:
     """Supply current of the whole amplifier (schematic) and its branch sum."""
     spec, run = ctx.spec, ctx.run
-    pts = _union_points(spec, ["supply_current"], "schematic")
+    pts = union_points(spec, ["supply_current"], "schematic")
     ms, res, cfgs = supply_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic", pts,
                                 cell_dir(ctx.design.cell) / "supply", ctx.workers)
     run.measurements += ms

@@ -130,14 +130,17 @@ class Kit:
         p = m.group(1).replace("$PDK_ROOT", str(self.root.parent)).replace("$PDK", self.name)
         return Path(p)
 
-    def _mos_subckt_body(self, kind: str) -> str:
-        """The text of the kit's HV MOS subckt of ``kind`` in ``sg13g2_moshv_mod.lib``."""
-        model = self.devices[kind].model
-        text = (self.models_dir / "sg13g2_moshv_mod.lib").read_text()
+    def _subckt_body(self, lib: str, model: str) -> str:
+        """The text of subckt ``model`` in the kit's model file ``lib``; NoKit without it."""
+        text = (self.models_dir / lib).read_text()
         m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
         if not m:
-            raise NoKit(self.name, f"no subckt {model} in sg13g2_moshv_mod.lib")
+            raise NoKit(self.name, f"no subckt {model} in {lib}")
         return m.group(1)
+
+    def _mos_subckt_body(self, kind: str) -> str:
+        """The text of the kit's HV MOS subckt of ``kind`` in ``sg13g2_moshv_mod.lib``."""
+        return self._subckt_body("sg13g2_moshv_mod.lib", self.devices[kind].model)
 
     def mos_inner_instance(self, kind: str) -> str:
         """Name of the compact-model (OSDI) instance inside the kit's HV MOS subckt, lower
@@ -145,7 +148,7 @@ class Kit:
         ``@n.<x instance>.<this>[gm]``. Read from the subckt in ``sg13g2_moshv_mod.lib``."""
         inst = re.search(r"^\s*(N\S+)\s", self._mos_subckt_body(kind), re.MULTILINE)
         if not inst:
-            raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
+            raise NoKit(self.name, f"subckt {self.devices[kind].model} holds no OSDI (N) instance")
         return inst.group(1).lower()
 
     def mos_inner_model(self, kind: str) -> str:
@@ -155,7 +158,7 @@ class Kit:
         inst = re.search(r"^\s*N\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)",
                          self._mos_subckt_body(kind), re.MULTILINE)
         if not inst:
-            raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
+            raise NoKit(self.name, f"subckt {self.devices[kind].model} holds no OSDI (N) instance")
         return inst.group(1).lower()
 
     def res_inner_instance(self) -> str:
@@ -163,11 +166,8 @@ class Kit:
         subckt (``devices["res"]``), lower case (``nr1``): its operating-point values read
         as ``@n.<x instance>.<this>[r_ac]`` (Ohm). Read from ``resistors_mod.lib``."""
         model = self.devices["res"].model
-        text = (self.models_dir / "resistors_mod.lib").read_text()
-        m = re.search(rf"^\.subckt\s+{model}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.I)
-        if not m:
-            raise NoKit(self.name, f"no subckt {model} in resistors_mod.lib")
-        inst = re.search(r"^\s*(N\S+)\s", m.group(1), re.MULTILINE)
+        inst = re.search(r"^\s*(N\S+)\s", self._subckt_body("resistors_mod.lib", model),
+                         re.MULTILINE)
         if not inst:
             raise NoKit(self.name, f"subckt {model} holds no OSDI (N) instance")
         return inst.group(1).lower()
@@ -392,7 +392,7 @@ def load_kit(name: str | None = None) -> Kit:
         raise NoKit(name, "PDK_ROOT is not set")
     root = Path(pdk_root) / name
     if not root.is_dir():
-        raise NoKit(name, f"not installed under PDK_ROOT")
+        raise NoKit(name, "not installed under PDK_ROOT")
     return KNOWN_KITS[name](root)
 
 

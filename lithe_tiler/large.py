@@ -57,6 +57,7 @@ from . import amp as A
 from . import sim
 from .design import Design
 from .kit import Kit
+from .spec import point_label
 
 OUT_NETS = ("outp", "outn")
 IN_NETS = ("inp", "inn")
@@ -694,7 +695,7 @@ def swing_gate(cfg: dict, results: list, second: dict):
     ``cfg["xcheck_db"]`` dB (the edges sit where the swing says). No point fails."""
     from . import flow as F
     tol, drop = float(cfg["xcheck_db"]), float(cfg["drop_db"])
-    by = {_label(r.point): r for r in results}
+    by = {point_label(r.point): r for r in results}
     pairs, drops, bad = [], [], []
     for lab, (vods, t) in second.items():
         r = by.get(lab)
@@ -722,11 +723,6 @@ def swing_gate(cfg: dict, results: list, second: dict):
 
 
 # ------------------------------------------------------------------ gates
-def _label(p: dict) -> str:
-    from . import spec as S
-    return S.point_label(p)
-
-
 def slew_gate(cfg: dict, results: list, points: list):
     """Each edge's slew rate against its I/C estimate at ``points`` (the nominal point
     and the row's worst), and the row's figure (the slower edge) against the slower
@@ -734,10 +730,10 @@ def slew_gate(cfg: dict, results: list, points: list):
     (:func:`lithe_tiler.flow.crosscheck_gate`, kind ``rel``). A point without a result
     fails."""
     from . import flow as F
-    by = {_label(r.point): r for r in results}
+    by = {point_label(r.point): r for r in results}
     pairs, missing = [], []
     for p in points:
-        lab = _label(p)
+        lab = point_label(p)
         r = by.get(lab)
         if r is None:
             missing.append(lab)
@@ -760,11 +756,11 @@ def settle_gate(cfg: dict, results: list, points: list, ugbw_mhz: dict):
     estimate; relative tolerance ``cfg["xcheck_settle_rel"]`` (kind ``rel``). A point
     without a slew result or a UGBW fails."""
     from . import flow as F
-    by = {_label(r.point): r for r in results}
+    by = {point_label(r.point): r for r in results}
     frac = float(cfg["settle_frac"])
     pairs, missing = [], []
     for p in points:
-        lab = _label(p)
+        lab = point_label(p)
         r, f_u = by.get(lab), ugbw_mhz.get(lab)
         if r is None or f_u is None or not math.isfinite(f_u):
             missing.append(lab)
@@ -815,7 +811,6 @@ def balanced_gate(cfg: dict, pairs: list):
 
 
 # ------------------------------------------------------------------ the sign-off's benches
-NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
 DOC2_UV = 50.0            # uV: document 2's measured output CM (Table 3), printed beside
 
 
@@ -852,11 +847,6 @@ def _pvt_points(spec, wanted: list) -> list:
     return out
 
 
-def _nominal(spec) -> dict:
-    from . import spec as S
-    return _pvt_points(spec, [NOMINAL])[0]
-
-
 def bench_slew(ctx, views: list) -> None:
     """The ``slew`` row (the slower edge of vod, V/us, at every point of the row) and its
     I/C check at the nominal point and the row's worst (gate ``xcheck_slew``); both
@@ -864,7 +854,7 @@ def bench_slew(ctx, views: list) -> None:
     from . import flow as F
     from . import spec as S
     spec, run = ctx.spec, ctx.run
-    pts = F._union_points(spec, ["slew"], "schematic")
+    pts = F.union_points(spec, ["slew"], "schematic")
     cfg = spec.benches["slew"]
     res = run_slew(ctx.kit, ctx.design, ctx.nets["sp"], pts, F.cell_dir(ctx.design.cell) /
                    "slew", cfg, float(spec.benches["loop_gain"]["cl"]), ctx.workers)
@@ -882,7 +872,7 @@ def bench_slew(ctx, views: list) -> None:
             for r in res]
     pts_s = F.check_points(spec, slow, ["slew"])["slew"]
     loops = dict(run.info.get("loops") or {})
-    need = [p for p in pts_s if _label(p) not in loops]
+    need = [p for p in pts_s if point_label(p) not in loops]
     if need:
         _, lres, _, _ = F.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic",
                                          need, F.cell_dir(ctx.design.cell) / "slew_lg",
@@ -899,7 +889,7 @@ def slew_info(results: list) -> dict:
     out = {}
     for r in results:
         e = r.edges
-        out[_label(r.point)] = {
+        out[point_label(r.point)] = {
             "rise": e["rise"].sr, "fall": e["fall"].sr, "slew": r.slew,
             "settle_rise_ns": e["rise"].settle_ns, "settle_fall_ns": e["fall"].settle_ns,
             "peak_rise": e["rise"].peak_sr, "peak_fall": e["fall"].peak_sr,
@@ -924,7 +914,7 @@ def bench_swing(ctx, views: list) -> None:
     out = F.cell_dir(ctx.design.cell) / "swing"
     res = run_swing(ctx.kit, ctx.design, ctx.nets["sp"], pts, out, cfg, cl, floor, ctx.workers)
     run.config["swing"] = [dict(r.config, view="schematic") for r in res]
-    run.info["swing"] = {_label(r.point): dict(r.figures) for r in res}
+    run.info["swing"] = {point_label(r.point): dict(r.figures) for r in res}
     run.info["swing_floor_db"] = floor
     run.info["swing_drop_db"] = float(cfg["drop_db"])
     ctx.log(f"[{run.cell}] output swing at {len(res)} PVT points")
@@ -933,7 +923,7 @@ def bench_swing(ctx, views: list) -> None:
                          [r.figures[k] for k in ("lo", "vod_peak", "hi")],
                          out / "second" / A._pname(r.point), cfg, cl) for r in checks]
     _sim.run_many(ctx.kit, runs, ctx.workers)
-    second = {_label(r.point): read_swing_ac(x, 3) for r, x in zip(checks, runs)}
+    second = {point_label(r.point): read_swing_ac(x, 3) for r, x in zip(checks, runs)}
     g = swing_gate(cfg, res, second)
     run.gates.append(g)
     ctx.log(f"[{run.cell}] {g.detail}")
@@ -942,10 +932,16 @@ def bench_swing(ctx, views: list) -> None:
 def swing_check_points(spec, results: list) -> list:
     """The swing results the second method checks: the nominal point (when it is among
     them) and the narrowest swing."""
-    nom = _label(_nominal(spec))
-    out = [r for r in results if _label(r.point) == nom]
-    w = min(results, key=lambda r: r.figures["swing_vpp"])
-    return out + ([w] if _label(w.point) != nom else [])
+    return _nominal_and(results, min(results, key=lambda r: r.figures["swing_vpp"]))
+
+
+def _nominal_and(results: list, worst) -> list:
+    """The nominal point's result (when it is among ``results``), then ``worst`` unless it
+    is that same point."""
+    from .flow import NOMINAL
+    nom = point_label(NOMINAL)
+    out = [r for r in results if point_label(r.point) == nom]
+    return out + ([worst] if point_label(worst.point) != nom else [])
 
 
 def bench_balanced(ctx, views: list) -> None:
@@ -962,7 +958,7 @@ def bench_balanced(ctx, views: list) -> None:
                        ctx.workers)
     run.config["balanced"] = [dict(r.config, view="schematic") for r in res]
     run.info["balanced_unit"] = _bal_args(cfg)
-    run.info["balanced"] = {_label(r.point): {
+    run.info["balanced"] = {point_label(r.point): {
         "cm_error_mV": 1e3 * r.cm_error, "vod": r.vod, "vin_cm": r.vin_cm,
         "vout_cm": r.vout_cm, "vocm": r.vocm} for r in res}
     ctx.log(f"[{run.cell}] balanced unit at {len(res)} PVT points")
@@ -975,8 +971,8 @@ def bench_balanced(ctx, views: list) -> None:
         c = read_balanced_cm(x)
         vin_cm = (float(cfg["vin_p"]) + float(cfg["vin_n"])) / 2
         _, g = solve_unit(c["vicm"], c["vout_cm"], vin_cm, float(cfg["r_in"]), float(cfg["r_f"]))
-        pairs.append((_label(r.point), r.cm_error, g - r.vocm))
-        run.info["balanced"][_label(r.point)]["cm_span_mV"] = \
+        pairs.append((point_label(r.point), r.cm_error, g - r.vocm))
+        run.info["balanced"][point_label(r.point)]["cm_span_mV"] = \
             1e3 * float(c["vout_cm"].max() - c["vout_cm"].min())
     g = balanced_gate(cfg, pairs)
     run.gates.append(g)
@@ -986,10 +982,7 @@ def bench_balanced(ctx, views: list) -> None:
 def balanced_check_points(spec, results: list) -> list:
     """The balanced results the second method checks: the nominal point and the largest
     |output CM error|."""
-    nom = _label(_nominal(spec))
-    out = [r for r in results if _label(r.point) == nom]
-    w = max(results, key=lambda r: abs(r.cm_error))
-    return out + ([w] if _label(w.point) != nom else [])
+    return _nominal_and(results, max(results, key=lambda r: abs(r.cm_error)))
 
 
 # ------------------------------------------------------------------ what CI prints

@@ -63,6 +63,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import amp as A
 from . import gm as G
 from . import large as L
 from . import sim
@@ -262,7 +263,7 @@ def gm_view(text: str, cell: str, stage_cell: str, pins=GM_VIEW_PINS) -> tuple[s
     (the same Monte Carlo draw as the cell itself), the FDA's own nets keep their devices.
     Raises McError when the cell, the stage's ``.subckt`` or exactly one instance of it is
     missing, or a pin is not one of the stage's."""
-    lines = _logical(text)
+    lines = A._logical(text)
     stage_pins = None
     for ln in lines:
         f = ln.split()
@@ -273,7 +274,6 @@ def gm_view(text: str, cell: str, stage_cell: str, pins=GM_VIEW_PINS) -> tuple[s
     bad = [p for p in pins if p not in stage_pins]
     if bad:
         raise McError(f"subckt {stage_cell} has no pins {bad}")
-    from .amp import rewrite_cell
     new = [GM_VIEW_PREFIX + p for p in pins]
     inst = 0
 
@@ -291,16 +291,11 @@ def gm_view(text: str, cell: str, stage_cell: str, pins=GM_VIEW_PINS) -> tuple[s
         inst += 1
         return f
 
-    out = rewrite_cell(text, cell, GM_VIEW_SUFFIX, new, edit, error=McError)
+    out = A.rewrite_cell(text, cell, GM_VIEW_SUFFIX, new, edit, error=McError)
     if inst != 1:
         raise McError(f"subckt {cell} holds {inst} instances of {stage_cell}, the gm view "
                       f"needs exactly one")
     return out
-
-
-def _logical(text: str) -> list[str]:
-    from .amp import _logical as join
-    return join(text)
 
 
 def write_gm_view(netlist: Path, cell: str, stage_cell: str, out: Path) -> tuple[Path, str]:
@@ -325,11 +320,10 @@ def gm_view_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict
         _check_variation(variation)
     netlist, cell = Path(gmview[0]), gmview[1]
     conn = {GM_VIEW_PREFIX + q: q for q in GM_VIEW_PINS}
-    from .amp import PINS
-    name, ports = sim.subckt_ports(netlist, required=tuple(PINS) + tuple(conn), name=cell)
-    extra = [q for q in ports if q not in PINS and q not in conn]
-    if extra:
-        raise McError(f"{netlist.name}: subckt {name} has pins {extra} the bench does not drive")
+    name, ports = A._cell(netlist, cell, extra_pins=tuple(conn))
+    missing = [q for q in conn if q not in ports]
+    if missing:
+        raise McError(f"{netlist.name}: subckt {name} lacks the gm view's pins {missing}")
     vdd = float(p["vdd"])
     G.vcm_grid(vdd, step)
     op = G.operating(kit, operating=operating)
@@ -363,7 +357,6 @@ def _render_fda(kit: Kit, bench: str, netlist: Path, cell: str, p: dict, operati
                 variation: str | None, seed: int | None, extra_pins=(), conn=None, **kw):
     """A whole-FDA bench deck at point ``p`` drawing sample ``seed`` (None: no draw), as
     :mod:`lithe_tiler.amp` renders it for the nominal run; returns (deck, context)."""
-    from . import amp as A
     name, ports = A._cell(Path(netlist), cell, extra_pins=extra_pins)
     ctx = A.point_ctx(kit, p, operating, variation=variation, seed=seed)
     deck = sim.render_bench(bench, netlist=sim.CELL_FILE, cell=name, ports=ports,
@@ -372,14 +365,12 @@ def _render_fda(kit: Kit, bench: str, netlist: Path, cell: str, p: dict, operati
 
 
 def _sense_pins():
-    from . import amp as A
     return tuple(n + A.SENSE_SUFFIX for n in A.OUT_NETS)
 
 
 def loop_run(kit: Kit, probe: Path, probe_cell: str, p: dict, run_dir: Path, operating: dict,
              cfg: dict, variation: str | None = None, seed: int | None = None) -> sim.Run:
     """The loop-gain bench of one sample (``cfg``: ``benches.loop_gain``)."""
-    from . import amp as A
     conn = {"outp": "ap", "outn": "an", "outp" + A.SENSE_SUFFIX: "bp", "outn" + A.SENSE_SUFFIX: "bn"}
     deck, _ = _render_fda(kit, "loop_gain", probe, probe_cell, p, operating, variation, seed,
                           extra_pins=_sense_pins(), conn=conn, cl=float(cfg["cl"]),
@@ -392,7 +383,6 @@ def supply_run(kit: Kit, design, netlist: Path, p: dict, run_dir: Path, cfg: dic
                variation: str | None = None, seed: int | None = None) -> sim.Run:
     """The supply bench of one sample (``cfg``: ``benches.supply``; ``leaves``:
     :func:`lithe_tiler.amp.vdd_leaves`)."""
-    from . import amp as A
     deck, _ = _render_fda(kit, "supply", netlist, design.cell, p, design.operating, variation,
                           seed, vcm_step=A.supply_step_of(float(p["vdd"]), cfg),
                           leaves=[x for _, x in leaves])
@@ -416,7 +406,6 @@ def lc_run(kit: Kit, probe: tuple, p: dict, run_dir: Path, operating: dict, lg_c
     """The ``mc_lc`` bench of one sample: both loops broken by ``l_break`` (H) and
     ``c_break`` (F) at the outputs of the probe view ``probe`` (netlist, cell), over the
     loop-gain bench's frequencies (``lg_cfg``: ``benches.loop_gain``)."""
-    from . import amp as A
     conn = {"outp" + A.SENSE_SUFFIX: "bp", "outn" + A.SENSE_SUFFIX: "bn"}
     deck, _ = _render_fda(kit, "mc_lc", probe[0], probe[1], p, operating, variation, seed,
                           extra_pins=_sense_pins(), conn=conn, cl=float(lg_cfg["cl"]),
@@ -429,7 +418,6 @@ def lc_run(kit: Kit, probe: tuple, p: dict, run_dir: Path, operating: dict, lg_c
 def read_lc(run: sim.Run):
     """(:class:`lithe_tiler.amp.LoopFigures` of T_dm, of T_cm) from an ``mc_lc`` run,
     by :func:`lithe_tiler.amp.loop_figures` (the probe's reader)."""
-    from . import amp as A
     a = np.loadtxt(Path(run.run_dir) / "mclc_ac.dat", ndmin=2)
     if a.shape[1] != 5:
         raise sim.SimError(f"{run.run_dir}/mclc_ac.dat: {a.shape[1]} columns, the bench "
@@ -566,7 +554,6 @@ def fda_sample_runs(kit: Kit, design, stage, netlist: Path, probe: tuple, gmview
 def read_fda_sample(runs: dict, p: dict, seed: int, leaves: list, step: float):
     """(:class:`FdaSample`, :class:`lithe_tiler.amp.LoopResult`) from one sample's runs,
     each figure by the reader the nominal benches use."""
-    from . import amp as A
     lr = A.read_loop_gain(runs["loop"], p, {})
     sr = A.read_supply(runs["supply"], p, leaves, {})
     vdd = float(p["vdd"])
@@ -610,7 +597,6 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     ``run_root/<psrr|cmrr>/w<i>``, from the closed loop's nodeset in ``run_root/nodes``),
     ``workers`` runs at a time. Writes ``run_root/mc_samples.csv``
     (:func:`write_samples`)."""
-    from . import amp as A
     from .flow import sub_design
     mc = spec.benches["mc"]
     variation = _check_variation(str(mc["variation"]))
@@ -682,7 +668,6 @@ def second_check(kit: Kit, spec, design, netlist: Path, stage_netlist: Path, res
       gm_tot with the draw at zero (variation None: the deck's own models).
 
     Runs in ``run_root`` (``lc``, ``ol``, ``gm_zero``, ``gm_ac``)."""
-    from . import amp as A
     from .flow import sub_design
     if not res.samples:
         raise McError("no Monte Carlo samples to check")
@@ -726,7 +711,7 @@ def worst_rows(spec, rows, figures: dict) -> str:
 
 
 # ------------------------------------------------------------------ verdicts and records
-def sample_passes(spec, figures: dict, rows) -> list[str]:
+def failing_rows(spec, figures: dict, rows) -> list[str]:
     """The rows (of ``rows``) a sample's ``figures`` fail (:meth:`Row.passes`: a nan or
     missing figure fails)."""
     return [r for r in rows if not spec.rows[r].passes(_num(figures.get(r)))]
@@ -748,7 +733,7 @@ def yields(spec, rows, seeds, figures: list[dict]) -> dict:
     per = {r: S.check_yield(spec, r, [_num(f.get(r)) for f in figures]) for r in rows}
     failing = {}
     for s, f in zip(seeds, figures):
-        bad = sample_passes(spec, f, rows)
+        bad = failing_rows(spec, f, rows)
         if bad:
             failing[int(s)] = bad
     passed = len(figures) - len(failing)

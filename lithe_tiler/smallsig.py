@@ -58,19 +58,6 @@ class SmallSigError(ValueError):
     """Bad input to a small-signal bench or a result it cannot read."""
 
 
-def _cfg(spec: S.Spec, block: str, keys) -> dict:
-    """The spec's ``benches.<block>`` with ``keys`` present (one clear message if not)."""
-    b = spec.benches.get(block)
-    if b is None:
-        raise S.SpecError(f"the spec has no benches.{block} block")
-    missing = [k for k in keys if k not in b]
-    if missing:
-        raise S.SpecError(f"benches.{block} lacks {', '.join(missing)}")
-    return b
-
-
-NOISE_KEYS = ("f_row", "fstart", "fstop", "ppd", "xcheck_rel")
-REJECTION_KEYS = ("k", "seed", "freq", "dc_step", "xcheck_db", "same_sample_v")
 
 
 # ------------------------------------------------------------------ operating point
@@ -174,7 +161,7 @@ def noise_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: 
                seed: int | None = None) -> list:
     """One noise run per point (sim.Run list, not yet run); ``nodes`` as
     :func:`nodesets` gives them."""
-    cfg = _cfg(spec, "noise", NOISE_KEYS)
+    cfg = spec.bench("noise")
     name, ports = A._cell(netlist, design.cell)
     base = noise_ctx(spec.benches["crosscheck"], spec.benches["loop_gain"])
     runs = []
@@ -207,7 +194,7 @@ def run_noise(kit: Kit, design: Design, netlist: Path, points: list, run_root: P
               seed: int | None = None, nodes: dict | None = None) -> list[NoiseResult]:
     """The noise bench at every point, ``workers`` ngspice runs at a time (``nodes``: the
     operating points of :func:`nodesets`, run here when not given)."""
-    cfg = _cfg(spec, "noise", NOISE_KEYS)
+    cfg = spec.bench("noise")
     if nodes is None:
         nodes = nodesets(kit, design, netlist, points, Path(run_root) / "nodes", workers)
     runs = noise_runs(kit, design, netlist, points, run_root, spec, nodes, variation, seed)
@@ -294,7 +281,7 @@ def noise_sum_run(kit: Kit, design: Design, netlist: Path, p: dict, run_dir: Pat
                   spec: S.Spec, nodeset: list, inj: list | None = None,
                   variation: str | None = None, seed: int | None = None) -> sim.Run:
     """The device-by-device noise sum at one point, at ``benches.noise.f_row``."""
-    cfg = _cfg(spec, "noise", NOISE_KEYS)
+    cfg = spec.bench("noise")
     name, ports = A._cell(netlist, design.cell)
     inj = injections(kit, design) if inj is None else inj
     ctx = A.point_ctx(kit, p, design.operating, variation, seed)
@@ -460,7 +447,7 @@ def rejection_runs(kind: str, kit: Kit, design: Design, netlist: Path, points: l
     list: one sample, drawn by ``seed`` when given). ``variation`` as
     :func:`lithe_tiler.amp.point_ctx` takes it (None gives the symmetric netlist)."""
     r = _rej(kind)
-    cfg = _cfg(spec, "rejection", REJECTION_KEYS)
+    cfg = spec.bench("rejection")
     seeds = [int(s) for s in seeds]
     if seeds and variation is None:
         raise SmallSigError(f"{kind}: mismatch samples need a variation (local or global+local)")
@@ -546,7 +533,7 @@ def sign_off_seeds(spec: S.Spec) -> list:
     """The sign-off's mismatch samples: ``benches.rejection.k`` seeds drawn from its
     ``seed`` (:func:`lithe_tiler.mc.sample_seeds`)."""
     from .mc import sample_seeds
-    cfg = _cfg(spec, "rejection", REJECTION_KEYS)
+    cfg = spec.bench("rejection")
     return [int(s) for s in sample_seeds(int(cfg["seed"]), int(cfg["k"]))]
 
 
@@ -567,7 +554,7 @@ def rejection_dc_run(kind: str, kit: Kit, design: Design, netlist: Path, p: dict
                      variation: str, run_dir: Path, spec: S.Spec, nodeset: list) -> sim.Run:
     """The DC step of ``kind`` on the sample ``seed`` at one point."""
     r = _rej(kind)
-    cfg = _cfg(spec, "rejection", REJECTION_KEYS)
+    cfg = spec.bench("rejection")
     name, ports = A._cell(netlist, design.cell)
     ctx = A.point_ctx(kit, p, design.operating, variation, seed)
     deck = sim.render_bench(r["dc_bench"], netlist=sim.CELL_FILE, cell=name, ports=ports,
@@ -623,7 +610,7 @@ def noise_gate(spec: S.Spec, results: list, sums: list):
     kind ``rel``: a figure off in sign or missing fails). A sum at a point the bench did
     not run, or at another frequency than the row's, fails."""
     from .flow import crosscheck_gate
-    cfg = _cfg(spec, "noise", NOISE_KEYS)
+    cfg = spec.bench("noise")
     f_row = float(cfg["f_row"])
     by = {S.point_label(r.point): r for r in results}
     pairs = []
@@ -647,7 +634,7 @@ def rejection_gate(kind: str, spec: S.Spec, results: list, steps: list):
     on a sample the bench did not run, or on another sample, fails."""
     from .flow import Gate, crosscheck_gate
     _rej(kind)
-    cfg = _cfg(spec, "rejection", REJECTION_KEYS)
+    cfg = spec.bench("rejection")
     tol_v = float(cfg["same_sample_v"])
     by = {S.point_label(r.point): r for r in results}
     pairs, other = [], []
@@ -679,11 +666,6 @@ def rejection_gate(kind: str, spec: S.Spec, results: list, steps: list):
 
 
 # ------------------------------------------------------------------ the sign-off
-def _points(spec: S.Spec, row: str) -> list:
-    from .flow import _union_points
-    return _union_points(spec, [row], "schematic")
-
-
 def _nodes(ctx, points: list) -> dict:
     """The closed-loop operating points at ``points`` (served from the run cache when an
     earlier bench of the sign-off ran them)."""
@@ -695,11 +677,11 @@ def _nodes(ctx, points: list) -> dict:
 def bench_noise(ctx, views: list) -> None:
     """Input-referred noise of the whole amplifier (schematic) at every point of the noise
     row, and its second method at the nominal and the worst point."""
-    from .flow import cell_dir, check_points
+    from .flow import cell_dir, check_points, union_points
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
-    cfg = _cfg(spec, "noise", NOISE_KEYS)
+    cfg = spec.bench("noise")
     out = cell_dir(design.cell) / "noise"
-    pts = _points(spec, "noise")
+    pts = union_points(spec, ["noise"], "schematic")
     nodes = _nodes(ctx, pts)
     res = run_noise(kit, design, ctx.nets["sp"], pts, out / "bench", spec, ctx.workers,
                     nodes=nodes)
@@ -723,10 +705,10 @@ def bench_noise(ctx, views: list) -> None:
 
 
 def _bench_rejection(kind: str, ctx) -> None:
-    from .flow import cell_dir, check_points
+    from .flow import cell_dir, check_points, union_points
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
     out = cell_dir(design.cell) / kind
-    pts = _points(spec, kind)
+    pts = union_points(spec, [kind], "schematic")
     nodes = _nodes(ctx, pts)
     seeds = sign_off_seeds(spec)
     res = run_rejection(kind, kit, design, ctx.nets["sp"], pts, seeds, "local", out / "bench",

@@ -439,6 +439,13 @@ class Spec:
                             f"{', '.join(self.blocks)})")
         return self.blocks[name]
 
+    def bench(self, name: str) -> dict:
+        """The settings of ``benches.<name>``; SpecError when the spec has no such block
+        (its keys and their types were checked when the file was loaded, BENCH_KEYS)."""
+        if name not in self.benches:
+            raise SpecError(f"the spec has no benches.{name} block")
+        return self.benches[name]
+
     def points(self, corner_set: str) -> list[dict]:
         """The PVT points of a corner set: dicts with mos, vdd (V), temp (C)[, rc], and
         res, cap (the RES and CAP corners paired with the MOS corner) where the set pairs

@@ -404,9 +404,9 @@ def test_a_valid_run_file_is_read(kit, spec, build_root):
     p = build_root / "fda" / "signoff.json"
     p.parent.mkdir(parents=True)
     p.write_text(_valid_run_json(kit, spec))
-    run = cli.read_run("fda")
+    run = flow.load_run("fda")
     assert run.cell == "fda" and run.measurements[0].value == 100.0
-    assert cli.read_run("input_stage") is None
+    assert flow.load_run("input_stage") is None
 
 
 @pytest.mark.parametrize("command", ["check", "report", "unmet", "release"])
@@ -452,7 +452,7 @@ def test_bad_design_stops_signoff_and_mc_before_writing(tmp_path, monkeypatch, c
     for argv in (["signoff"], ["mc"]):
         assert cli.main(argv) == 2
         assert _one_line(capsys.readouterr().err).startswith(
-            f"error: devices.M9.knd: unknown key (known: kind, ")
+            "error: devices.M9.knd: unknown key (known: kind, ")
     assert not (tmp_path / "build").exists()
 
 

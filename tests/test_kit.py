@@ -77,3 +77,24 @@ def test_fake_kit_has_no_files():
     assert f.rule("M1.b") == 0.18
     with pytest.raises(K.NoKit, match="^nokit: fake"):
         f.magicrc
+
+
+def test_a_mos_subckt_without_its_compact_model_instance_says_nokit(tmp_path):
+    """The OSDI instance and model names are read from the kit's HV MOS subckt: a subckt
+    that is missing, or holds no N line, stops with ``nokit`` naming the kit and the model."""
+    models = tmp_path / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    k = K.fake_kit()
+    k.root = tmp_path
+    (models / "sg13g2_moshv_mod.lib").write_text(
+        ".subckt sg13_hv_nmos d g s b w=1u l=1u\nR1 d s 1k\n.ends\n")
+    for read in (k.mos_inner_instance, k.mos_inner_model):
+        with pytest.raises(K.NoKit, match=r"^nokit: fake .*subckt sg13_hv_nmos holds no OSDI"):
+            read("nmos")
+        with pytest.raises(K.NoKit, match=r"^nokit: fake .*no subckt sg13_hv_pmos"):
+            read("pmos")
+    (models / "sg13g2_moshv_mod.lib").write_text(
+        ".subckt sg13_hv_nmos d g s b w=1u l=1u\n"
+        "Nsg13_hv_nmos d g s b sg13g2_hv_nmos_psp w=w l=l\n.ends\n")
+    assert k.mos_inner_instance("nmos") == "nsg13_hv_nmos"
+    assert k.mos_inner_model("nmos") == "sg13g2_hv_nmos_psp"

@@ -515,7 +515,7 @@ def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point
     lines = L.large_lines(run)
     assert any(ln.startswith(f"INFO slew at {NOM}") and "brief 15 V/us" in ln for ln in lines)
     assert any(ln.startswith(f"INFO output swing at {NOM}") and "CM drift" in ln for ln in lines)
-    assert any(ln.startswith(f"INFO balanced unit") and "document 2 measured 50 uV" in ln
+    assert any(ln.startswith("INFO balanced unit") and "document 2 measured 50 uV" in ln
                for ln in lines)
 
 

@@ -253,3 +253,16 @@ def test_written_cdl_passes_the_kits_deck_run_by_hand(kit, runs, design):
 def test_missing_files_stop_with_a_clear_error(kit, tmp_path):
     with pytest.raises(LvsError, match="no file"):
         run_lvs(kit, tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "l", "a")
+
+
+def test_a_netlist_without_the_top_cell_leaves_the_earlier_run_folder(kit, tmp_path):
+    """Bad input stops before the LVS folder of an earlier run is cleared."""
+    from lithe_tiler.signoff.lvs import LvsError, run_lvs
+    gds, cdl, run_dir = tmp_path / "x.gds", tmp_path / "x.cdl", tmp_path / "lvs"
+    gds.write_bytes(b"\0")
+    cdl.write_text("* no cell here\n.subckt other a b\n.ends\n")
+    run_dir.mkdir()
+    (run_dir / "earlier.lvsdb").write_text("kept")
+    with pytest.raises(LvsError, match="has no .subckt x"):
+        run_lvs(kit, gds, cdl, run_dir, "x")
+    assert (run_dir / "earlier.lvsdb").read_text() == "kept"

@@ -9,7 +9,6 @@ the wiring of the bench functions into a run, and that one seed gives the same s
 the same bytes. The tests that take ``fda_run`` read the whole sign-off."""
 import math
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -239,9 +238,10 @@ def one_point(kit, spec, design, nets, nominal, tmp_path_factory):
     root = tmp_path_factory.mktemp("ss_cells")
     mp = pytest.MonkeyPatch()
     mp.setattr(flow, "cell_dir", lambda cell: root / cell)
-    mp.setattr(SS, "_points", lambda spec, row: [nominal])
+    pvt = dict(spec.corner_sets["pvt30"], mos=["tt"], vdd=[3.3], temp=[27])
+    small = replace(spec, corner_sets=dict(spec.corner_sets, pvt30=pvt))
     run = flow.SignoffRun(cell="fda")
-    ctx = flow.Ctx(kit, spec, design, spec.block("fda"), nets, 2, run, lambda *a: None)
+    ctx = flow.Ctx(kit, small, design, small.block("fda"), nets, 2, run, lambda *a: None)
     try:
         for b in ROWS:
             flow.BENCHES[b][0](ctx, ["schematic"])

@@ -165,7 +165,8 @@ def read_details(lvsdb, topcell: str) -> dict:
 
 def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
     """Compare ``gds`` (top cell ``topcell``) with the element netlist ``cdl``; ``run_dir``
-    is made empty first."""
+    is made empty first, once the inputs are known to be there (a missing file or a netlist
+    without the top cell leaves an earlier run's folder as it was)."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for f in (gds, cdl):
         if not f.is_file():
@@ -173,14 +174,14 @@ def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
     script = kit.lvs_script
     if not script.is_file():
         raise NoKit(kit.name, f"no LVS deck at {script.name}")
+    src = cdl.read_text()
+    text, shorted = drop_shorted_devices(src)
+    if f".subckt {topcell}".lower() not in text.lower():      # before the folder is cleared
+        raise LvsError(f"{cdl.name} has no .subckt {topcell}")
     run_dir = Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    src = cdl.read_text()
-    text, shorted = drop_shorted_devices(src)
-    if f".subckt {topcell}".lower() not in text.lower():
-        raise LvsError(f"{cdl.name} has no .subckt {topcell}")
     netlist = cdl
     if text != src:                     # still holds tied-off devices: the deck gets a copy
         netlist = run_dir / f"{topcell}.lvs.cdl"

@@ -49,7 +49,6 @@ Units: lengths in um, capacitance in F, resistance in ohm, time in s.
 """
 from __future__ import annotations
 
-import argparse
 import math
 import os
 import re
