@@ -28,35 +28,11 @@ import os
 import sys
 
 from . import flow
+from . import steps
 from . import spec as S
 from .design import DesignError, load_design
+from .entry import Parser, bad_input, one_line, tool_failed  # noqa: F401 (the CLI's own helpers)
 from .kit import NoKit, NoTool, load_kit
-
-
-class Parser(argparse.ArgumentParser):
-    """argparse whose bad command line is one line on stderr, exit 2 (every entry point
-    of the project uses it)."""
-
-    def error(self, message):
-        self.exit(2, f"{self.prog}: error: {message} (--help lists the arguments)\n")
-
-
-def one_line(e: BaseException) -> str:
-    """An error's message on one line."""
-    return " ".join(str(e).split("\n")).strip() or type(e).__name__
-
-
-def bad_input(e: BaseException) -> int:
-    """Print bad input (``nokit:``, ``notool:`` or ``error: ...``) on stderr; exit status 2."""
-    msg = one_line(e)
-    print(msg if isinstance(e, (NoKit, NoTool)) else f"error: {msg}", file=sys.stderr)
-    return 2
-
-
-def tool_failed(e: BaseException) -> int:
-    """Print a tool that stopped (``FAIL <kind>: ...``) on stderr; exit status 1."""
-    print(f"FAIL {type(e).__name__}: {one_line(e)}", file=sys.stderr)
-    return 1
 
 
 #: the programs each command runs (checked before it writes anything); a sign-off that
@@ -156,17 +132,17 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     print(f"Input stage, hand analysis ({curves[0].model}); N pair at 10 % / 90 % of its "
           f"tail; gm_tot in uS, mean [min..max]")
     print(A.format_regions(curves))
-    out = A.write_csv(curves, flow.BUILD / "analysis" / "gm_regions.csv")
-    print(f"wrote {out.relative_to(flow.ROOT)} and {out.with_name('gm_split.csv').relative_to(flow.ROOT)}")
+    out = A.write_csv(curves, steps.BUILD / "analysis" / "gm_regions.csv")
+    print(f"wrote {out.relative_to(steps.ROOT)} and {out.with_name('gm_split.csv').relative_to(steps.ROOT)}")
     run = flow.load_run("input_stage")
     curves = [c for c in (run.info.get("curves", []) if run else []) if c["view"] == "schematic"]
     if curves:
         print("proof against the gm curves of the last sign-off run (build/input_stage/signoff.json)")
     else:
         print("no sign-off run: the gm bench runs now at every point (build/analysis/gm)")
-        nets = flow.write_netlists(kit, design, flow.BUILD / "analysis" / "net")
+        nets = flow.write_netlists(kit, design, steps.BUILD / "analysis" / "net")
         _, _, _, res = flow.gm_step(kit, spec, nets["sp"], "schematic", points,
-                                    flow.BUILD / "analysis" / "gm", _workers(a.workers))
+                                    steps.BUILD / "analysis" / "gm", _workers(a.workers))
         curves = flow.gm_curves(res, "schematic")
     g = flow.analysis_gate(kit, spec, curves, design, workers=_workers(a.workers))
     for ln in g.data.get("lines", []):

@@ -1,5 +1,6 @@
 """Hand analysis of the constant-gm input stage over the input common mode, as code
-(document 1, ``000_522a3cbf7608bde8.txt``, section 1.2, equations 1 to 3).
+(document 1, "Constant transconductance rail-to-rail FDA design with continuous time
+common-mode feedback", section 1.2, equations 1 to 3).
 
 The stage (designs/input_stage.yaml): N pair M1/M2 on the N tail M7; P pair M3/M4 and the
 steering device M5 share the P tail M8 (mirrored from the diode MB8 that takes ``ibias``);
@@ -45,11 +46,13 @@ current balances (every device by the same model):
 Region boundaries: where the N pair's current reaches 10 % and 90 % of its tail (its
 current at Vcm = VDD): region 1 (P pair alone) below the first, region 3 (both) between,
 region 2 (N pair alone) above. :func:`prove` holds the analysis against the ngspice gm
-bench (:mod:`lithe_tiler.gm`) with the tolerances of the spec (``benches.analysis``);
-document 1's square law (:class:`SquareLaw`) and the analysis with NMOS and PMOS data
-swapped (:class:`Swapped`) are the planted faults that must fail it. Where the proof is
-tightest: a pair's gm at its own 10 % edge, where its current is what is left of a tail
-ten times larger (a 1.5 % error in M5's current is 15 % of the P pair's there).
+bench (:mod:`lithe_tiler.gm`) with the tolerances of the spec (``benches.analysis``).
+The analysis has one device model (:class:`EkvGmId`); document 1's square law and the
+analysis with NMOS and PMOS data swapped are planted faults, patches the tests apply to a
+copy of this module (``tests/faults/proof_*.patch``), and each must fail the proof.
+Where the proof is tightest: a pair's gm at its own 10 % edge, where its current is what
+is left of a tail ten times larger (a 1.5 % error in M5's current is 15 % of the P pair's
+there).
 
 Units: V, A, S, degrees C; gm in the CSV and the tables in uS.
 """
@@ -347,54 +350,6 @@ class EkvGmId(Ekv):
         return self.gmid[dev.kind].gm_id(dev.l, i_d / dev.w, vds, vsb) * i_d
 
 
-class SquareLaw:
-    """Document 1's model (equations 1 to 3): I_D = K/2 (V_GS - V_T)^2 in saturation
-    (triode below V_DS = V_GS - V_T, nothing below V_T), so g_m of a pair = sqrt(K I_pair)
-    with K = K' W/L. V_T and K' come from the same fits as the EKV model (EKV's
-    I_S = 2 n K' U_T^2 (W/L)): it differs only in the law. A planted fault: it must fail
-    :func:`prove`."""
-    name = "square law (document 1, eq. 1-3)"
-
-    def __init__(self, fits: dict, ut_v: float):
-        self.ekv = Ekv(fits, ut_v)
-        self.ut = ut_v
-
-    def _k(self, dev, vds, vsb):
-        vt, n, i_s = self.ekv._fit(dev).params(vds, vsb)
-        # EKV's specific current I_S = 2 n beta U_T^2 gives beta = K' W / L
-        return vt, i_s / (2.0 * n * self.ut ** 2) * dev.w / dev.l
-
-    def current(self, dev, vgs, vds, vsb):
-        """beta/2 [V_ov^2 - max(V_ov - V_DS, 0)^2]: saturation and triode in one line."""
-        vt, beta = self._k(dev, vds, vsb)
-        vov = np.maximum(np.asarray(vgs, dtype=float) - vt, 0.0)
-        return 0.5 * beta * (vov ** 2 - np.maximum(vov - np.asarray(vds, dtype=float), 0.0) ** 2)
-
-    def gm(self, dev, vgs, vds, vsb):
-        vt, beta = self._k(dev, vds, vsb)
-        vov = np.maximum(np.asarray(vgs, dtype=float) - vt, 0.0)
-        return beta * np.minimum(vov, np.maximum(np.asarray(vds, dtype=float), 0.0))
-
-
-class Swapped:
-    """A model that uses the PMOS parameters for NMOS devices and the NMOS ones for PMOS
-    (a planted fault: it must fail :func:`prove`)."""
-    name = "EKV with NMOS and PMOS parameters swapped"
-
-    def __init__(self, model):
-        self.model = model
-
-    @staticmethod
-    def _swap(dev):
-        return Geometry({"nmos": "pmos", "pmos": "nmos"}[dev.kind], dev.w, dev.l, dev.region)
-
-    def current(self, dev, vgs, vds, vsb):
-        return self.model.current(self._swap(dev), vgs, vds, vsb)
-
-    def gm(self, dev, vgs, vds, vsb):
-        return self.model.gm(self._swap(dev), vgs, vds, vsb)
-
-
 # ------------------------------------------------------------------ the stage
 @dataclass
 class StageCurves:
@@ -671,41 +626,20 @@ def fits_for(kit: Kit, geo: dict, mos: str, temp: float, root=None) -> dict:
     return out
 
 
-LAWS = ("ekv", "square", "swapped")
-
-
-def model_for(kit: Kit, geo: dict, mos: str, temp: float, law: str = "ekv", root=None):
-    """The device model of one corner and temperature. ``law``:
-
-    * ``ekv``: the analysis (:class:`EkvGmId`: EKV currents, gm/Id from the kit's tables);
-    * ``square``: document 1's square law (:class:`SquareLaw`), a planted fault;
-    * ``swapped``: the analysis with NMOS and PMOS data swapped (:class:`Swapped`), a
-      planted fault.
-    """
+def model_for(kit: Kit, geo: dict, mos: str, temp: float, root=None) -> EkvGmId:
+    """The analysis' device model of one corner and temperature (C): :class:`EkvGmId`,
+    EKV currents fitted to the kit's tables and g_m/I_D read from them."""
     from . import charz
-    if law not in LAWS:
-        raise AnalysisError(f"unknown model law {law!r} ({', '.join(LAWS)})")
     fits = fits_for(kit, geo, mos, temp, root=root)
-    if law == "square":
-        return SquareLaw(fits, ut(temp))
     tabs = {k: charz.load_table(charz.table_path(kit, k, mos, temp, root=root))
             for k in ("nmos", "pmos")}
-    lookups = {k: GmIdTable(t) for k, t in tabs.items()}
-    if law == "swapped":
-        # each kind is needed at every L the other kind uses
-        for (kind, l, region) in list(fits):
-            other = {"nmos": "pmos", "pmos": "nmos"}[kind]
-            if (other, l, region) not in fits:
-                fits[(other, l, region)] = fit_ekv(tabs[other], l, ut(temp), other, mos, temp,
-                                                   region)
-        return Swapped(EkvGmId(fits, ut(temp), lookups))
-    return EkvGmId(fits, ut(temp), lookups)
+    return EkvGmId(fits, ut(temp), {k: GmIdTable(t) for k, t in tabs.items()})
 
 
-def gm_regions(kit: Kit, points: list[dict], design: Design | None = None, law: str = "ekv",
+def gm_regions(kit: Kit, points: list[dict], design: Design | None = None,
                step: float = 0.025, operating: dict | None = None, root=None) -> list[StageCurves]:
     """The analysis at every PVT point (dicts with mos, vdd V, temp C): one StageCurves
-    each, Vcm from 0 to VDD in ``step`` (V). ``law``: see :func:`model_for`."""
+    each, Vcm from 0 to VDD in ``step`` (V)."""
     from .gm import operating as op_of
     design = design or load_design(kit, "input_stage")
     geo = stage_geometry(design)
@@ -715,7 +649,7 @@ def gm_regions(kit: Kit, points: list[dict], design: Design | None = None, law: 
     for p in points:
         key = (p["mos"], float(p["temp"]))
         if key not in models:
-            models[key] = model_for(kit, geo, p["mos"], float(p["temp"]), law, root=root)
+            models[key] = model_for(kit, geo, p["mos"], float(p["temp"]), root=root)
         out.append(stage_curves(models[key], geo, op, p["mos"], float(p["vdd"]),
                                 float(p["temp"]), step))
     return out

@@ -459,7 +459,7 @@ def main(argv=None) -> int:
     """``python3 -m lithe_tiler.charz [--cases] [--workers N]``: make the missing tables
     (or, with ``--cases``, rewrite the committed unit-test tables) and say where. Exit 1
     when ngspice stops, 2 on bad input (kit, ngspice missing: one line, nothing written)."""
-    from .__main__ import Parser, bad_input, tool_failed
+    from .entry import Parser, bad_input, tool_failed
     from .kit import NoTool, load_kit
     ap = Parser(prog="python3 -m lithe_tiler.charz", description=main.__doc__)
     ap.add_argument("--workers", type=int, default=2)

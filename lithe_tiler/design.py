@@ -4,7 +4,7 @@ Lengths in um, currents in A, voltages in V.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import Kit
@@ -180,27 +180,6 @@ class Design:
             if d.source and d.source not in out:
                 out.append(d.source)
         return out
-
-    def without(self, *names: str) -> "Design":
-        """A copy with the named devices removed (planted faults: a part left out)."""
-        missing = [n for n in names if n not in self.devices]
-        if missing:
-            raise DesignError(f"{self.cell}: no device {', '.join(missing)}")
-        devs = {k: v for k, v in self.devices.items() if k not in names}
-        groups = {g: [m for m in ms if m not in names] for g, ms in self.groups.items()}
-        return Design(self.cell, list(self.pins), dict(self.supply), devs,
-                      {g: ms for g, ms in groups.items() if ms}, dict(self.operating),
-                      self.source, dict(self.extra), dict(self.instances))
-
-    def with_device(self, name: str, **changes) -> "Design":
-        """A copy with one device changed (for planted faults and sweeps)."""
-        if name not in self.devices:
-            raise DesignError(f"{self.cell}: no device {name}")
-        devs = dict(self.devices)
-        devs[name] = replace(devs[name], **changes)
-        return Design(self.cell, list(self.pins), dict(self.supply), devs,
-                      {k: list(v) for k, v in self.groups.items()}, dict(self.operating),
-                      self.source, dict(self.extra), dict(self.instances))
 
 
 # ------------------------------------------------------------------ the design file's schema

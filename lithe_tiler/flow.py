@@ -16,7 +16,10 @@ DRC, LVS, layout check, extraction.
 
 Gates (each fails the run): a measured spec row past its limit; a dummy not biased from
 its own well; the gm bench's one-pair, AC/DC, hand-analysis and MC-yield gates; each
-whole-amplifier figure against its second method; DRC, LVS, layout check, extraction.
+whole-amplifier figure against its second method; DRC, LVS (with the netlist's port order
+held against the design's pins), layout check, extraction and its klayout-pex cross-check.
+The shared building blocks (a gate's verdict, run folders, netlists, check points, second
+methods, the loop-gain step) live in :mod:`lithe_tiler.steps`, below the benches.
 A gate or row the run planned and did not reach is a failure. The run records what it
 judged (design, spec and netlist checksums) so that ``check`` refuses a run older than
 them.
@@ -37,25 +40,13 @@ from . import spec as S
 from .design import Design, load_design
 from .kit import Kit
 from .netlist import render_cell
+from . import steps
+from .steps import (GM_PINS, LOOP_ROWS, NOMINAL, Gate, _same,  # noqa: F401 (re-exported)
+                    check_points, crosscheck_gate, loop_gain_step, loop_info,
+                    loop_measurements, sub_design, union_points, write_netlists)
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
-GM_PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5")
 LAYOUT_VIEWS = ("lvs", "extracted", "layout")
-
-
-def cell_dir(cell: str) -> Path:
-    return BUILD / cell
-
-
-@dataclass
-class Gate:
-    """A pass/fail gate other than a spec row (DRC, LVS, extraction, yield, cross-checks)."""
-    name: str
-    ok: bool
-    detail: str
-    data: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -84,7 +75,7 @@ class RunFileError(ValueError):
 
 
 def results_path(cell: str) -> Path:
-    return cell_dir(cell) / "signoff.json"
+    return steps.cell_dir(cell) / "signoff.json"
 
 
 def save(run: SignoffRun) -> Path:
@@ -167,7 +158,7 @@ def _rel(p: Path) -> str:
     """A path as the repository names it (relative to its root when inside it)."""
     p = Path(p).resolve()
     try:
-        return str(p.relative_to(ROOT))
+        return str(p.relative_to(steps.ROOT))
     except ValueError:
         return p.name
 
@@ -206,34 +197,6 @@ def run_header(run: SignoffRun) -> str:
             + (", ".join(parts) or "nothing recorded"))
 
 
-# ------------------------------------------------------------------ netlists
-def write_netlists(kit: Kit, design: Design, out_dir: Path | None = None) -> dict:
-    """Place the leaves (for the dummies), write ``<cell>.sp`` (X-style, dummies in, the
-    sub-cells' ``.subckt`` first) and ``<cell>.cdl`` (element-style, as the kit's LVS deck
-    takes it: tied-off dummies left out as comments, ``signoff.lvs.drop_shorted_devices``)
-    in ``out_dir`` (default ``build/<cell>``), and each sub-cell alone as ``<sub>.sp`` (the
-    same text its own block writes). ``dummies`` in the result: how many the ``.cdl``
-    leaves out; ``placements``: {cell: Placement} of the cell and every sub-cell."""
-    from .layout.tiler import place_design
-    from .signoff.lvs import drop_shorted_devices
-    placement = place_design(design)
-    out = Path(out_dir) if out_dir is not None else cell_dir(design.cell)
-    out.mkdir(parents=True, exist_ok=True)
-    sp = out / f"{design.cell}.sp"
-    cdl = out / f"{design.cell}.cdl"
-    sp.write_text(render_cell(design, "x", placement.dummies))
-    text, n = drop_shorted_devices(render_cell(design, "element", placement.dummies))
-    cdl.write_text(text)
-    subs, placements = {}, {design.cell: placement}
-    for sub in design.subcells():
-        pl = place_design(sub)
-        placements[sub.cell] = pl
-        subs[sub.cell] = out / f"{sub.cell}.sp"
-        subs[sub.cell].write_text(render_cell(sub, "x", pl.dummies))
-    return {"sp": sp, "cdl": cdl, "placement": placement, "dummies": n, "subs": subs,
-            "placements": placements}
-
-
 def dummy_gate(placements: dict) -> Gate:
     """Every dummy of the cell and its sub-cells biased from its own well (or tie net):
     :func:`lithe_tiler.layout.tiler.dummy_bias_problems` over each placement."""
@@ -243,18 +206,9 @@ def dummy_gate(placements: dict) -> Gate:
         n += len(pl.dummies)
         probs += [f"{cell}: {p}" for p in dummy_bias_problems(pl)]
     return Gate("dummy_bias", not probs,
-                f"{n} dummies, each with every terminal on its own well or tie net"
-                + (f"; {'; '.join(probs[:4])}" if probs else ""), {"problems": probs})
-
-
-def sub_design(design: Design, pins=GM_PINS) -> Design:
-    """The cell of the hierarchy (the design itself first) whose pins are exactly
-    ``pins``: the input stage the gm bench drives."""
-    for d in [design] + design.subcells():
-        if sorted(d.pins) == sorted(pins):
-            return d
-    raise S.SpecError(f"{design.cell}: no cell of its hierarchy has the gm bench's pins "
-                      f"{list(pins)}")
+                f"{n} dummies, each with every terminal on its own well or tie net" if not probs
+                else f"{len(probs)} of the dummy checks over {n} dummies fail: "
+                + "; ".join(probs[:4]), {"problems": probs})
 
 
 # ------------------------------------------------------------------ gm bench
@@ -527,7 +481,7 @@ def mc_command(kit: Kit, spec: S.Spec, design: Design, n: int | None, workers: i
     stage's gm -- in ``build/<cell>/mc_make``; prints its gates and lines; True when every
     gate passes."""
     from .mc import lines
-    out = cell_dir(design.cell) / "mc_make"
+    out = steps.cell_dir(design.cell) / "mc_make"
     nets = write_netlists(kit, design, out / "net")
     if "mc" in plan(spec, spec.block(design.cell), ("schematic",)).benches:
         gates, info, _, _ = mc_fda_step(kit, spec, design, nets, out, n, workers)
@@ -553,16 +507,26 @@ def drc_gate(kit: Kit, gds: Path, run_dir: Path) -> Gate:
                 {"violations": dict(drc.violations)})
 
 
-def lvs_gate(kit: Kit, gds: Path, cdl: Path, run_dir: Path, cell: str):
-    """(Gate, LvsResult): the kit's KLayout LVS of ``gds`` against ``cdl``, passing only
-    on its ``Netlists match`` line."""
-    from .signoff.lvs import run_lvs
-    lvs = run_lvs(kit, gds, cdl, run_dir, cell)
+def lvs_gate(kit: Kit, gds: Path, cdl: Path, run_dir: Path, design: Design):
+    """(Gate, LvsResult): the kit's KLayout LVS of ``gds`` (top cell ``design.cell``)
+    against ``cdl``, passing only on its ``Netlists match`` line and when every ``.subckt``
+    of the design's hierarchy (the cell and each sub-cell reachable through its instances)
+    lists its ports in the order of that design's ``pins``
+    (:func:`lithe_tiler.signoff.lvs.port_order_problems`; the deck matches a top cell's
+    pins by name and would not see two of them swapped). The port check runs beside the
+    deck: the detail gives both verdicts."""
+    from .signoff.lvs import port_order_problems, run_lvs
+    ports = port_order_problems(Path(cdl).read_text(), design)
+    lvs = run_lvs(kit, gds, cdl, run_dir, design.cell)
     det = {k: list(v) for k, v in (lvs.details or {}).items()
-           if k in ("nets", "devices", "devices_param", "pins") and v}
+           if k in ("nets", "devices", "devices_param", "pins", "pin_names") and v}
     more = "; ".join(f"{k} {', '.join(v[:4])}" for k, v in det.items())
-    return Gate("lvs", bool(lvs.match), f"KLayout LVS: {lvs.verdict_line}"
-                + (f" (mismatched {more})" if more else ""), {"mismatched": det}), lvs
+    cells = [design.cell] + [d.cell for d in design.subcells()]
+    head = (f"port order: {'; '.join(ports)}" if ports else
+            f"port order of {', '.join(cells)} as the design's pins")
+    return Gate("lvs", bool(lvs.match) and not ports, f"{head}; KLayout LVS: {lvs.verdict_line}"
+                + (f" (mismatched {more})" if more else ""),
+                {"mismatched": det, "ports": list(ports)}), lvs
 
 
 def layout_check_gate(kit: Kit, gds: Path, design: Design) -> Gate:
@@ -577,8 +541,8 @@ def layout_check_gate(kit: Kit, gds: Path, design: Design) -> Gate:
 
 def pex_gate(res, design: Design, dummies=(), grid: float = 0.005) -> Gate:
     """An extracted netlist ``res`` (:func:`lithe_tiler.signoff.pex.extract`) that kept
-    every device at its drawn size (to half the layout ``grid``, um: the kit's ``grid``
-    rule in the sign-off) and a capacitance on every signal net
+    every device at its drawn size (each finger's L and W to half the layout ``grid``, um:
+    the kit's ``grid`` rule in the sign-off) and a capacitance on every signal net
     (:func:`lithe_tiler.signoff.pex.check_pex`)."""
     from .signoff.pex import check_pex
     problems = check_pex(res, design, dummies, grid=grid)
@@ -592,23 +556,67 @@ def pex_gate(res, design: Design, dummies=(), grid: float = 0.005) -> Gate:
 def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict, object]:
     """Layout, DRC, LVS, layout check. Returns (gates, info, views)."""
     from .layout.magic import generate_layout
-    out = cell_dir(design.cell)
+    out = steps.cell_dir(design.cell)
     t0 = time.time()
     views = generate_layout(kit, design, out)
     info = {"area_um2": float(views.area_um2), "t_layout_s": round(time.time() - t0, 1)}
     gates = [drc_gate(kit, views.gds_path, out / "drc")]
-    g, lvs = lvs_gate(kit, views.gds_path, views.cdl_path, out / "lvs", design.cell)
+    g, lvs = lvs_gate(kit, views.gds_path, views.cdl_path, out / "lvs", design)
     gates.append(g)
     info["lvs_extracted"] = str(lvs.extracted) if lvs.extracted else None
     gates.append(layout_check_gate(kit, views.gds_path, design))
     return gates, info, views
 
 
-def pex_step(kit: Kit, design: Design, dummies, workers: int):
-    from .signoff.pex import extract
-    out = cell_dir(design.cell)
-    res = extract(kit, design.cell, out, out / "pex")
-    return pex_gate(res, design, dummies, grid=kit.rule("grid")), res
+def pex_kpex_gate(res, kpex: dict, design: Design, factor: float) -> Gate:
+    """Magic's net capacitances (``res``, :func:`lithe_tiler.signoff.pex.extract`) against
+    klayout-pex's 2.5D extraction of the same layout (``kpex``: net -> F,
+    :func:`lithe_tiler.signoff.pex.kpex_caps`): every net of the design, and their sum,
+    within ``factor`` either way (the spec's ``benches.pex.kpex_factor``;
+    :func:`lithe_tiler.signoff.pex.crosscheck_kpex`). Data in fF."""
+    from .signoff.pex import crosscheck_kpex, design_nets
+    nets = design_nets(design)
+    problems = crosscheck_kpex(res, kpex, nets, factor)
+    mag = {n: res.net_caps.get(n, 0.0) for n in nets}
+    kp = {n: kpex.get(n, 0.0) for n in nets}
+    ratio = {n: mag[n] / kp[n] for n in nets if kp[n] > 0}
+    total = sum(kp.values())
+    rsum = sum(mag.values()) / total if total > 0 else float("nan")
+    span = (f"Magic/kpex {min(ratio.values()):.2f}..{max(ratio.values()):.2f}, sum {rsum:.2f}"
+            if ratio else "no net in common")
+    return Gate("pex_kpex", not problems,
+                f"klayout-pex 2.5D against Magic, {len(nets)} nets and their sum within a "
+                f"factor {factor:g}: {span}" + (f"; {'; '.join(problems[:4])}" if problems else ""),
+                {"problems": list(problems), "factor": float(factor),
+                 "magic_fF": {n: 1e15 * v for n, v in mag.items()},
+                 "kpex_fF": {n: 1e15 * v for n, v in kp.items()},
+                 "ratio": {n: round(v, 4) for n, v in ratio.items()}})
+
+
+def pex_step(kit: Kit, spec: S.Spec, design: Design, dummies, workers: int):
+    """Magic's extraction of ``build/<cell>/`` (held by :func:`pex_gate`), then
+    klayout-pex's of the same GDS in ``build/<cell>/kpex`` (held against it by
+    :func:`pex_kpex_gate`; a kpex run that stops fails that gate, saying why). Returns
+    ([pex gate, pex_kpex gate], PexResult); the kpex wall time (s) is the second gate's
+    ``t_kpex_s``."""
+    from .signoff.pex import PexError, design_nets, extract, kpex_caps
+    cell = design.cell
+    out = steps.cell_dir(cell)
+    res = extract(kit, cell, out, out / "pex", design=design, dummies=dummies)
+    gates = [pex_gate(res, design, dummies, grid=kit.rule("grid"))]
+    factor = float(spec.bench("pex")["kpex_factor"])
+    t0 = time.time()
+    try:
+        kp = kpex_caps(kit, out / f"{cell}.gds", out / f"{cell}.cdl", cell, out / "kpex",
+                       substrate=design.supply["neg"], names=design_nets(design))
+    except PexError as e:
+        g = Gate("pex_kpex", False, f"klayout-pex cross-check did not run: {e}",
+                 {"problems": [str(e)], "factor": factor})
+    else:
+        g = pex_kpex_gate(res, kp, design, factor)
+    g.data["t_kpex_s"] = round(time.time() - t0, 1)
+    gates.append(g)
+    return gates, res
 
 
 def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_curves: list,
@@ -620,9 +628,9 @@ def lvs_view_step(kit: Kit, spec: S.Spec, design: Design, extracted: Path, sch_c
     at ss, -40 C); a device lost or on the wrong net differs far more."""
     from .signoff.lvsnet import write_view
     models = {d.model for d in design.devices.values()}
-    net = write_view(extracted, cell_dir(design.cell) / "lvs_view" / f"{design.cell}.lvs.sp", models)
+    net = write_view(extracted, steps.cell_dir(design.cell) / "lvs_view" / f"{design.cell}.lvs.sp", models)
     ms, gates, cfgs, res = gm_step(kit, spec, net, "lvs", spec.points("postlayout"),
-                                   cell_dir(design.cell) / "gm_lvs", workers)
+                                   steps.cell_dir(design.cell) / "gm_lvs", workers)
     return lvs_view_gate(spec, sch_curves, res), gates, ms, cfgs, res
 
 
@@ -659,13 +667,11 @@ def lvs_view_deviation(sch_uS, lvs_uS) -> float:
 
 
 def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
-                  law: str = "ekv", workers: int = 2) -> Gate:
+                  workers: int = 2) -> Gate:
     """The proof of the hand analysis (release 1): the input stage's analysis
-    (:mod:`lithe_tiler.analysis`, ``law`` as :func:`lithe_tiler.analysis.model_for` names
-    it) against the gm bench's schematic ``curves`` (``gm_curves`` dicts) at every point they
-    hold, judged by :func:`proof_gate`. Builds the characterisation tables first if they
-    are missing. The sign-off calls it with ``law="ekv"``; the planted faults (``square``,
-    ``swapped``) go through it too."""
+    (:mod:`lithe_tiler.analysis`) against the gm bench's schematic ``curves``
+    (``gm_curves`` dicts) at every point they hold, judged by :func:`proof_gate`. Builds
+    the characterisation tables first if they are missing."""
     import types
     from . import analysis as A
     from .charz import characterise
@@ -679,12 +685,12 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
     if sims:
         characterise(kit, corners=sorted({p["mos"] for p in points}),
                      temps=sorted({p["temp"] for p in points}), workers=workers)
-        model = A.gm_regions(kit, points, design=design, law=law,
+        model = A.gm_regions(kit, points, design=design,
                              step=float(spec.benches["gm"]["vcm_step"]))
-    return proof_gate(spec, model, sims, law)
+    return proof_gate(spec, model, sims)
 
 
-def proof_gate(spec: S.Spec, model: list, sims: list, law: str = "ekv") -> Gate:
+def proof_gate(spec: S.Spec, model: list, sims: list) -> Gate:
     """The verdict of the analysis proof: ``model`` curves (the analysis) against ``sims``
     (the gm bench), with the spec's tolerances (``benches.analysis``, a missing block is an
     error) through :func:`lithe_tiler.analysis.prove`. No simulated curve fails it."""
@@ -693,7 +699,7 @@ def proof_gate(spec: S.Spec, model: list, sims: list, law: str = "ekv") -> Gate:
         raise S.SpecError("the spec has no benches.analysis block (the proof's tolerances)")
     cfg = {k: float(spec.benches["analysis"][k])
            for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi")}
-    name = "analysis_proof" if law == "ekv" else f"analysis_proof_{law}"
+    name = "analysis_proof"
     if not sims:
         return Gate(name, False, "no schematic gm curves to prove the analysis against", {})
     pr = A.prove(model, sims, tol_gm=cfg["gm_tol"], tol_b=cfg["boundary_tol"],
@@ -704,7 +710,7 @@ def proof_gate(spec: S.Spec, model: list, sims: list, law: str = "ekv") -> Gate:
     step = float(spec.benches["gm"]["vcm_step"])
     points = [{"mos": getattr(c, "mos", None) or c.corner, "vdd": float(c.vdd),
                "temp": float(c.temp)} for c in sims]
-    ran = dict(cfg, law=law, model=pr.model, points=points, step=step)
+    ran = dict(cfg, model=pr.model, points=points, step=step)
     return Gate(name, pr.ok,
                 f"hand analysis ({pr.model}) against the gm bench at {pr.n_points} PVT points: "
                 f"gm_n {100 * pr.gm_n.value:.1f} %, gm_p {100 * pr.gm_p.value:.1f} %, gm_tot "
@@ -729,56 +735,6 @@ def gm_curves(results, view: str) -> list[dict]:
 
 
 # ------------------------------------------------------------------ the whole amplifier
-LOOP_ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain")
-NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
-
-
-def loop_gain_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str,
-                   points: list[dict], run_root: Path, workers: int):
-    """The loop-gain bench (:mod:`lithe_tiler.amp`) on the probe view of ``netlist`` at
-    ``points``. Returns (measurements of dc_gain, ugbw, phase_margin, cmfb_gain; results;
-    configs; the probe view's path and cell)."""
-    from . import amp as A
-    probe, pcell = A.write_probe_view(kit, netlist, design.cell,
-                                      Path(run_root) / f"{design.cell}{A.PROBE_SUFFIX}.sp")
-    res = A.run_loop_gain(kit, probe, pcell, points, run_root, design.operating,
-                          spec.benches["loop_gain"], workers)
-    return loop_measurements(res, view), res, [dict(r.config, view=view) for r in res], \
-        (probe, pcell)
-
-
-def loop_measurements(results: list, view: str) -> list:
-    """One measurement per loop row and point (row units: dB, MHz, deg, dB)."""
-    ms = []
-    for r in results:
-        fig = r.figures()
-        ms += [S.Measurement(row, float(fig[row]), dict(r.point), view) for row in LOOP_ROWS]
-    return ms
-
-
-def _same(p: dict, q: dict) -> bool:
-    return S._key(p) == S._key(q)
-
-
-def check_points(spec: S.Spec, measurements: list, rows, view: str = "schematic") -> dict:
-    """{row: [points]}: the nominal point (tt 3.3 V 27 C, with its RES/CAP corners) and the
-    row's worst point among ``measurements`` (by the row's sense), where a second method
-    checks the row's figure. A row with no measurement gets the nominal point only."""
-    nominal = next(p for p in spec.points("pvt30") if _same(p, NOMINAL))
-    out = {}
-    for row in rows:
-        ms = [m for m in measurements if m.row == row and m.view == view]
-        pts = [nominal]
-        if ms:
-            vals = [m.value if not math.isnan(m.value) else
-                    (-math.inf if spec.rows[row].sense == "min" else math.inf) for m in ms]
-            w = ms[spec.rows[row].worst(vals)].point
-            if not _same(w, nominal):
-                pts.append(dict(w))
-        out[row] = pts
-    return out
-
-
 def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, probe: tuple,
                         results: list, run_root: Path, workers: int) -> dict:
     """The second methods of the loop rows at their check points (:func:`check_points`,
@@ -830,50 +786,6 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
         else:
             out["cm"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))[0]
     return out
-
-
-def crosscheck_gate(name: str, what: str, pairs: list, kind: str, tol: float) -> Gate:
-    """A figure against its second method at each check point.
-
-    ``pairs``: ``[(point label, first, second)]``. ``kind``: ``"db"`` (signed linear gains:
-    same sign, and |20 log10 |first| - 20 log10 |second|| <= ``tol`` dB), ``"rel"`` (same
-    sign, |first - second| <= ``tol`` |second|), ``"deg"`` (|first - second| <= ``tol``
-    degrees). A point where either figure is missing (nan) fails; no point fails."""
-    if kind not in ("db", "rel", "deg"):
-        raise ValueError(f"crosscheck kind {kind!r}")
-    unit = {"db": "dB", "rel": "%", "deg": "deg"}[kind]
-    bad, worst, lines = [], 0.0, []
-    for lab, a, b in pairs:
-        a, b = float(a), float(b)
-        if math.isnan(a) or math.isnan(b) or (kind != "deg" and (a == 0 or b == 0)):
-            bad.append(f"{lab}: {a:.6g} against {b:.6g}")
-            worst = math.inf
-            continue
-        if kind != "deg" and (a > 0) != (b > 0):
-            bad.append(f"{lab}: sign {a:+.4g} against {b:+.4g}")
-            worst = math.inf
-            continue
-        if kind == "db":
-            d = abs(20 * math.log10(abs(a)) - 20 * math.log10(abs(b)))
-            lines.append(f"{lab}: {20 * math.log10(abs(a)):.2f} vs {20 * math.log10(abs(b)):.2f} dB")
-        elif kind == "rel":
-            d = abs(a - b) / abs(b)
-            lines.append(f"{lab}: {a:.6g} vs {b:.6g} ({100 * d:.3f} %)")
-        else:
-            d = abs(a - b)
-            lines.append(f"{lab}: {a:.2f} vs {b:.2f} deg")
-        worst = max(worst, d)
-        if d > tol:
-            bad.append(lines[-1])
-    ok = bool(pairs) and not bad
-    shown = worst * (100 if kind == "rel" else 1)
-    lim = tol * (100 if kind == "rel" else 1)
-    return Gate(name, ok, f"{what} at {len(pairs)} points: worst difference "
-                f"{shown:.3g} {unit} (limit {lim:g} {unit})"
-                + ("" if pairs else "; no point ran")
-                + (f"; off at {'; '.join(bad[:3])}" if bad else ""),
-                {"pairs": [[lab, float(a), float(b)] for lab, a, b in pairs], "worst": worst,
-                 "tol": tol, "kind": kind, "lines": lines})
 
 
 def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
@@ -971,7 +883,7 @@ def bench_gm(ctx: Ctx, views: list) -> None:
     spec, run, kit = ctx.spec, ctx.run, ctx.kit
     stage = sub_design(ctx.design)
     net = ctx.nets["sp"] if stage is ctx.design else ctx.nets["subs"][stage.cell]
-    out = cell_dir(ctx.design.cell)
+    out = steps.cell_dir(ctx.design.cell)
     row = spec.rows["gm_variation"]
     if "schematic" in views:
         ms, gates, cfgs, res = gm_step(kit, spec, net, "schematic",
@@ -1014,7 +926,7 @@ def bench_gm(ctx: Ctx, views: list) -> None:
 def bench_loop_gain(ctx: Ctx, views: list) -> None:
     """Loop gain of the whole amplifier (schematic), and its rows' second methods."""
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
-    out = cell_dir(design.cell) / "loop_gain"
+    out = steps.cell_dir(design.cell) / "loop_gain"
     pts = union_points(spec, [r for r in LOOP_ROWS if r in ctx.block.rows], "schematic")
     ms, res, cfgs, probe = loop_gain_step(kit, spec, design, ctx.nets["sp"], "schematic", pts,
                                           out / "probe", ctx.workers)
@@ -1033,33 +945,12 @@ def bench_loop_gain(ctx: Ctx, views: list) -> None:
         ctx.log(f"[{run.cell}] {g.detail}")
 
 
-def union_points(spec: S.Spec, rows: list, view: str) -> list[dict]:
-    """Every point any of ``rows`` is held at in ``view``, once each, in spec order."""
-    out, seen = [], set()
-    for rid in rows:
-        for p in spec.view_points(spec.rows[rid], view):
-            if S._key(p) not in seen:
-                seen.add(S._key(p))
-                out.append(p)
-    return out
-
-
-def loop_info(results: list) -> dict:
-    """Per point: the figures of both loops (for the table's notes and the report)."""
-    out = {}
-    for r in results:
-        f = r.figures()
-        out[S.point_label(r.point)] = {k: round(float(v), 4) for k, v in f.items()} | {
-            "vout_cm": round((r.v_out[0] + r.v_out[1]) / 2, 6), "i_vdd_uA": round(1e6 * r.i_vdd, 4)}
-    return out
-
-
 def bench_supply(ctx: Ctx, views: list) -> None:
     """Supply current of the whole amplifier (schematic) and its branch sum."""
     spec, run = ctx.spec, ctx.run
     pts = union_points(spec, ["supply_current"], "schematic")
     ms, res, cfgs = supply_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic", pts,
-                                cell_dir(ctx.design.cell) / "supply", ctx.workers)
+                                steps.cell_dir(ctx.design.cell) / "supply", ctx.workers)
     run.measurements += ms
     run.config["supply"] = cfgs
     w = max(res, key=lambda r: float(r.i_vdd.max()))
@@ -1084,7 +975,7 @@ def bench_mc(ctx: Ctx, views: list) -> None:
     """Monte Carlo of the whole amplifier (schematic): every binding row on each sample,
     its yield gate and checks (:func:`mc_fda_step`), in ``build/<cell>/mc_fda``."""
     gates, info, cfg, _ = mc_fda_step(ctx.kit, ctx.spec, ctx.design, ctx.nets,
-                                      cell_dir(ctx.design.cell) / "mc_fda", ctx.mc_n, ctx.workers)
+                                      steps.cell_dir(ctx.design.cell) / "mc_fda", ctx.mc_n, ctx.workers)
     ctx.run.gates += gates
     ctx.run.info["mc"] = info
     ctx.run.config["mc_fda"] = cfg
@@ -1119,7 +1010,7 @@ BENCHES = {
 #: listed under) whenever that bench is planned: the output swing and document 2's
 #: balanced unit run with the slew row's bench
 EXTRA_BENCHES = {"slew": ("swing", "balanced")}
-LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex")
+LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex", "pex_kpex")
 
 
 @dataclass
@@ -1217,10 +1108,10 @@ def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
         run.info.update(info)
         ctx.layout.update(info)
         log(f"[{cell}] layout {info['area_um2']:.0f} um2; " + "; ".join(g.detail for g in gates))
-        g, pex = pex_step(kit, design, nets["placement"].dummies, workers)
-        run.gates.append(g)
+        pgates, pex = pex_step(kit, spec, design, nets["placement"].dummies, workers)
+        run.gates += pgates
         ctx.layout["pex_netlist"] = str(pex.netlist_path)
-        log(f"[{cell}] {g.detail}")
+        log(f"[{cell}] " + "; ".join(g.detail for g in pgates))
         save(run)
     for bench, views in p.benches.items():
         BENCHES[bench][0](ctx, views)

@@ -82,10 +82,10 @@ class Kit:
     rules: dict = field(default_factory=dict)
     layers: dict = field(default_factory=dict)
 
-    # ---- paths (None-safe for the fake kit) ----
+    # ---- paths (a kit without a root folder has no files: NoKit) ----
     def path(self, *parts) -> Path:
         if self.root is None:
-            raise NoKit(self.name, "a fake kit has no files")
+            raise NoKit(self.name, "the kit has no files")
         return self.root.joinpath(*parts)
 
     @property
@@ -333,11 +333,6 @@ _MOS = {c: Corner(c, "cornerMOShv.lib", f"mos_{c}") for c in ("tt", "ss", "ff", 
 _RES = {c: Corner(c, "cornerRES.lib", f"res_{c}") for c in ("typ", "bcs", "wcs")}
 _CAP = {c: Corner(c, "cornerCAP.lib", f"cap_{c}") for c in ("typ", "bcs", "wcs")}
 
-# layer names we draw or check, as spelled in the kit's stream map
-_LAYER_NAMES = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "ThickGateOx",
-                "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
-                "TopMetal1", "TopMetal2", "MIM")
-
 
 def _read_layer_props(path: Path) -> dict:
     """``{name: (layer, datatype)}`` from the kit's KLayout layer properties (``.lyp``):
@@ -394,18 +389,3 @@ def load_kit(name: str | None = None) -> Kit:
     if not root.is_dir():
         raise NoKit(name, "not installed under PDK_ROOT")
     return KNOWN_KITS[name](root)
-
-
-def fake_kit() -> Kit:
-    """A tiny in-memory kit for testing generic code (tiler, netlists) without files.
-
-    Rule values are round numbers, not SG13G2's; device names are the real ones so
-    rendered netlists read the same.
-    """
-    rules = {"grid": 0.005, "Act_a": 0.15, "Act_b": 0.21, "Gat_a": 0.13, "Gat_b": 0.18,
-             "Cnt_a": 0.16, "Cnt_b": 0.18, "M1_a": 0.16, "M1_b": 0.18, "NW_b": 0.62,
-             "NW_c": 0.31, "TGO_f": 0.86}
-    return Kit("fake", None, dict(_SG13G2_DEVICES), dict(_MOS), dict(_RES), dict(_CAP),
-               rules=rules, layers={n: (i + 1, 0) for i, n in enumerate(_LAYER_NAMES)})
-
-

@@ -596,7 +596,7 @@ def balanced(points: list, variation: str | None = None, seed: int | None = None
     ``benches.loop_gain.cl``, and ``run_root`` =
     ``build/balanced/<variation>_<seed>`` (``nominal`` without a seed). Returns one
     :class:`BalancedResult` per point (``cm_error`` in V)."""
-    from . import flow
+    from . import steps
     from . import spec as S
     from .design import load_design
     from .kit import load_kit
@@ -604,9 +604,9 @@ def balanced(points: list, variation: str | None = None, seed: int | None = None
     design = design or load_design(kit, "fda")
     spec = spec or S.load_spec()
     tag = "nominal" if seed is None else f"{variation}_{int(seed)}".replace("+", "_")
-    run_root = Path(run_root) if run_root is not None else flow.BUILD / "balanced" / tag
+    run_root = Path(run_root) if run_root is not None else steps.BUILD / "balanced" / tag
     if netlist is None:
-        netlist = flow.write_netlists(kit, design, run_root / "netlist")["sp"]
+        netlist = steps.write_netlists(kit, design, run_root / "netlist")["sp"]
     return run_balanced(kit, design, Path(netlist), list(points), run_root,
                         spec.benches["balanced"], float(spec.benches["loop_gain"]["cl"]),
                         workers, variation, seed)
@@ -690,10 +690,10 @@ def swing_gate(cfg: dict, results: list, second: dict):
     """The swing's figures against the AC injection at the check points: ``second``
     {point label: (vod at lo/peak/hi V, T complex at each)}. Passes when at every check
     point (a) each level's twin gain and AC gain agree within ``cfg["xcheck_db"]`` dB
-    with the same sign (:func:`lithe_tiler.flow.crosscheck_gate`, kind ``db``) and (b)
+    with the same sign (:func:`lithe_tiler.steps.crosscheck_gate`, kind ``db``) and (b)
     the drop of the AC gain from the peak to each edge is ``cfg["drop_db"]`` within
     ``cfg["xcheck_db"]`` dB (the edges sit where the swing says). No point fails."""
-    from . import flow as F
+    from . import steps
     tol, drop = float(cfg["xcheck_db"]), float(cfg["drop_db"])
     by = {point_label(r.point): r for r in results}
     pairs, drops, bad = [], [], []
@@ -713,12 +713,12 @@ def swing_gate(cfg: dict, results: list, second: dict):
             drops.append(f"{lab} {name}: AC drop from the peak {d:.2f} dB (expect {drop:g})")
             if not (abs(d - drop) <= tol):
                 bad.append(drops[-1])
-    g1 = F.crosscheck_gate("xcheck_swing", "output swing: twin DC gain against the AC "
+    g1 = steps.crosscheck_gate("xcheck_swing", "output swing: twin DC gain against the AC "
                            "injection at the edges and the peak", pairs, "db", tol)
     ok = g1.ok and not bad and bool(second)
     detail = g1.detail + f"; drop to each edge {drop:g} dB within {tol:g} dB" + \
         (f"; off at {'; '.join(bad[:3])}" if bad else "") + ("" if second else "; no point ran")
-    return F.Gate("xcheck_swing", ok, detail, dict(g1.data, lines=g1.data["lines"] + drops,
+    return steps.Gate("xcheck_swing", ok, detail, dict(g1.data, lines=g1.data["lines"] + drops,
                                                     drops=drops))
 
 
@@ -727,9 +727,9 @@ def slew_gate(cfg: dict, results: list, points: list):
     """Each edge's slew rate against its I/C estimate at ``points`` (the nominal point
     and the row's worst), and the row's figure (the slower edge) against the slower
     estimate; relative tolerance ``cfg["xcheck_rel"]``
-    (:func:`lithe_tiler.flow.crosscheck_gate`, kind ``rel``). A point without a result
+    (:func:`lithe_tiler.steps.crosscheck_gate`, kind ``rel``). A point without a result
     fails."""
-    from . import flow as F
+    from . import steps
     by = {point_label(r.point): r for r in results}
     pairs, missing = [], []
     for p in points:
@@ -740,7 +740,7 @@ def slew_gate(cfg: dict, results: list, points: list):
             continue
         pairs += [(f"{lab} {e}", r.edges[e].sr, r.estimate[e]) for e in EDGES]
         pairs.append((f"{lab} slower edge", r.slew, min(r.estimate.values())))
-    g = F.crosscheck_gate("xcheck_slew", "slew rate of each edge against I/C of the "
+    g = steps.crosscheck_gate("xcheck_slew", "slew rate of each edge against I/C of the "
                           "operating point", pairs, "rel", float(cfg["xcheck_rel"]))
     if missing:
         g.ok = False
@@ -755,7 +755,7 @@ def settle_gate(cfg: dict, results: list, points: list, ugbw_mhz: dict):
     and the point of the slowest settling), and the slower settling against the slower
     estimate; relative tolerance ``cfg["xcheck_settle_rel"]`` (kind ``rel``). A point
     without a slew result or a UGBW fails."""
-    from . import flow as F
+    from . import steps
     by = {point_label(r.point): r for r in results}
     frac = float(cfg["settle_frac"])
     pairs, missing = [], []
@@ -769,7 +769,7 @@ def settle_gate(cfg: dict, results: list, points: list, ugbw_mhz: dict):
                                   frac * abs(r.edges[e].v1)) for e in EDGES}
         pairs += [(f"{lab} {e}", r.edges[e].settle_ns, est[e]) for e in EDGES]
         pairs.append((f"{lab} slower", r.settle_ns, max(est.values())))
-    g = F.crosscheck_gate("xcheck_settle", "settling time of each edge against slewing at "
+    g = steps.crosscheck_gate("xcheck_settle", "settling time of each edge against slewing at "
                           "I/C then one pole at the loop's UGBW", pairs, "rel",
                           float(cfg["xcheck_settle_rel"]))
     if missing:
@@ -783,7 +783,7 @@ def balanced_gate(cfg: dict, pairs: list):
     [(point label, unit V, second V)]: |unit - second| <= max(``xcheck_rel`` |second|,
     ``xcheck_abs_mV``) and, where |second| exceeds the absolute floor, the same sign. A
     missing (nan) value fails; no pair fails."""
-    from . import flow as F
+    from . import steps
     rel, floor = float(cfg["xcheck_rel"]), 1e-3 * float(cfg["xcheck_abs_mV"])
     bad, lines, worst = [], [], 0.0
     for lab, a, b in pairs:
@@ -800,7 +800,7 @@ def balanced_gate(cfg: dict, pairs: list):
         if d > lim or (abs(b) > floor and (a > 0) != (b > 0)):
             bad.append(line)
     ok = bool(pairs) and not bad
-    return F.Gate("xcheck_balanced", ok,
+    return steps.Gate("xcheck_balanced", ok,
                   f"balanced unit's output CM error against the FDA's CM transfer with the "
                   f"unit solved for its input CM, at {len(pairs)} points: worst "
                   f"{worst:.3g} of the tolerance (max of {100 * rel:g} % and "
@@ -851,33 +851,33 @@ def bench_slew(ctx, views: list) -> None:
     """The ``slew`` row (the slower edge of vod, V/us, at every point of the row) and its
     I/C check at the nominal point and the row's worst (gate ``xcheck_slew``); both
     edges, the settling times and the estimates go to ``run.info["slew"]``."""
-    from . import flow as F
+    from . import steps
     from . import spec as S
     spec, run = ctx.spec, ctx.run
-    pts = F.union_points(spec, ["slew"], "schematic")
+    pts = steps.union_points(spec, ["slew"], "schematic")
     cfg = spec.benches["slew"]
-    res = run_slew(ctx.kit, ctx.design, ctx.nets["sp"], pts, F.cell_dir(ctx.design.cell) /
+    res = run_slew(ctx.kit, ctx.design, ctx.nets["sp"], pts, steps.cell_dir(ctx.design.cell) /
                    "slew", cfg, float(spec.benches["loop_gain"]["cl"]), ctx.workers)
     ms = [S.Measurement("slew", float(r.slew), dict(r.point), "schematic") for r in res]
     run.measurements += ms
     run.config["slew"] = [dict(r.config, view="schematic") for r in res]
     run.info["slew"] = slew_info(res)
     ctx.log(f"[{run.cell}] slew at {len(res)} PVT points")
-    g = slew_gate(cfg, res, F.check_points(spec, ms, ["slew"])["slew"])
+    g = slew_gate(cfg, res, steps.check_points(spec, ms, ["slew"])["slew"])
     run.gates.append(g)
     ctx.log(f"[{run.cell}] {g.detail}")
     # settling: at the nominal point and the slowest; UGBW from the loop-gain bench (run
     # here at the points it has not reached, when the block's plan did not run it first)
     slow = [S.Measurement("slew", -float(r.settle_ns), dict(r.point), "schematic")
             for r in res]
-    pts_s = F.check_points(spec, slow, ["slew"])["slew"]
+    pts_s = steps.check_points(spec, slow, ["slew"])["slew"]
     loops = dict(run.info.get("loops") or {})
     need = [p for p in pts_s if point_label(p) not in loops]
     if need:
-        _, lres, _, _ = F.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic",
-                                         need, F.cell_dir(ctx.design.cell) / "slew_lg",
+        _, lres, _, _ = steps.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic",
+                                         need, steps.cell_dir(ctx.design.cell) / "slew_lg",
                                          ctx.workers)
-        loops.update(F.loop_info(lres))
+        loops.update(steps.loop_info(lres))
     g = settle_gate(cfg, res, pts_s, {k: v["ugbw"] for k, v in loops.items()})
     run.gates.append(g)
     ctx.log(f"[{run.cell}] {g.detail}")
@@ -904,14 +904,14 @@ def bench_swing(ctx, views: list) -> None:
     """Output swing and the output CM drift over it at ``benches.swing.points`` (no spec
     row: ``run.info["swing"]``), and the AC injection at the nominal point and the point
     of the narrowest swing (gate ``xcheck_swing``)."""
-    from . import flow as F
+    from . import steps
     from . import sim as _sim
     spec, run = ctx.spec, ctx.run
     cfg = spec.benches["swing"]
     cl = float(spec.benches["loop_gain"]["cl"])
     floor = spec.rows["dc_gain"].limit if "dc_gain" in spec.rows else None
     pts = _pvt_points(spec, parse_points(cfg["points"]))
-    out = F.cell_dir(ctx.design.cell) / "swing"
+    out = steps.cell_dir(ctx.design.cell) / "swing"
     res = run_swing(ctx.kit, ctx.design, ctx.nets["sp"], pts, out, cfg, cl, floor, ctx.workers)
     run.config["swing"] = [dict(r.config, view="schematic") for r in res]
     run.info["swing"] = {point_label(r.point): dict(r.figures) for r in res}
@@ -938,7 +938,7 @@ def swing_check_points(spec, results: list) -> list:
 def _nominal_and(results: list, worst) -> list:
     """The nominal point's result (when it is among ``results``), then ``worst`` unless it
     is that same point."""
-    from .flow import NOMINAL
+    from .steps import NOMINAL
     nom = point_label(NOMINAL)
     out = [r for r in results if point_label(r.point) == nom]
     return out + ([worst] if point_label(worst.point) != nom else [])
@@ -948,12 +948,12 @@ def bench_balanced(ctx, views: list) -> None:
     """Document 2's balanced unit at every pvt30 point (no spec row: the output CM error
     per point in ``run.info["balanced"]``), and the second method at the nominal point and
     the largest |error| (gate ``xcheck_balanced``)."""
-    from . import flow as F
+    from . import steps
     from . import sim as _sim
     spec, run = ctx.spec, ctx.run
     cfg = spec.benches["balanced"]
     cl = float(spec.benches["loop_gain"]["cl"])
-    out = F.cell_dir(ctx.design.cell) / "balanced"
+    out = steps.cell_dir(ctx.design.cell) / "balanced"
     res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"], spec.points("pvt30"), out, cfg, cl,
                        ctx.workers)
     run.config["balanced"] = [dict(r.config, view="schematic") for r in res]

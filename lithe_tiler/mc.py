@@ -12,7 +12,7 @@ every bench whose netlist holds the same leaves in the same order: the loop-gain
 probe view, the supply bench's cell and the gm view (:func:`gm_view`) only rename nets.
 
 Per-sample seeds are drawn from the spec's one seed by numpy's default generator
-(:func:`sample_seeds`): the first k of n are the k of a shorter run, and a sample's
+(:func:`lithe_tiler.sim.sample_seeds`): the first k of n are the k of a shorter run, and a sample's
 figures do not depend on how the samples are split over ngspice processes.
 
 The input stage alone (:func:`run_mc`, the ``input_stage`` block's gate), per sample:
@@ -69,12 +69,12 @@ from . import large as L
 from . import sim
 from . import smallsig as SS
 from .kit import Kit
+from .sim import SEED_MAX, sample_seeds  # noqa: F401 (the samples' seeds, re-exported)
 
 MC_STEP = 0.05          # V, Vcm step of the MC gm sweep
 MC_DV = 1e-3            # V, +-vid for the gm difference
 OFF_SPAN = 0.02         # V, vid range searched for the offset
 OFF_STEP = 5e-4         # V
-SEED_MAX = 10**8        # per-sample seeds are 1 .. SEED_MAX-1
 VARIATIONS = ("local", "global+local")
 #: the rows the whole-FDA Monte Carlo measures on each sample, and the bench each comes from
 FDA_ROWS = {"dc_gain": "loop_gain", "ugbw": "loop_gain", "phase_margin": "loop_gain",
@@ -105,24 +105,6 @@ class McResult:
     seeds: np.ndarray | None = None
     vcm: np.ndarray | None = None
     gm_tot: np.ndarray | None = None
-
-
-def sample_seeds(seed: int, n: int) -> np.ndarray:
-    """``n`` distinct ngspice seeds drawn from ``seed`` (numpy default RNG).
-
-    Seeds stay below 1e8 so that ``wrdata`` (9 significant digits) writes them exactly:
-    the bench tags every data row with its sample's seed."""
-    if n < 1:
-        raise McError("n must be >= 1")
-    rng = np.random.default_rng(int(seed))
-    got: list[int] = []
-    seen: set[int] = set()
-    while len(got) < n:
-        v = int(rng.integers(1, SEED_MAX))
-        if v not in seen:
-            seen.add(v)
-            got.append(v)
-    return np.asarray(got, dtype=np.int64)
 
 
 def _check_variation(variation: str) -> str:
@@ -597,7 +579,7 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     ``run_root/<psrr|cmrr>/w<i>``, from the closed loop's nodeset in ``run_root/nodes``),
     ``workers`` runs at a time. Writes ``run_root/mc_samples.csv``
     (:func:`write_samples`)."""
-    from .flow import sub_design
+    from .steps import sub_design
     mc = spec.benches["mc"]
     variation = _check_variation(str(mc["variation"]))
     n = int(mc["n_ci"]) if n is None else int(n)
@@ -668,7 +650,7 @@ def second_check(kit: Kit, spec, design, netlist: Path, stage_netlist: Path, res
       gm_tot with the draw at zero (variation None: the deck's own models).
 
     Runs in ``run_root`` (``lc``, ``ol``, ``gm_zero``, ``gm_ac``)."""
-    from .flow import sub_design
+    from .steps import sub_design
     if not res.samples:
         raise McError("no Monte Carlo samples to check")
     i = worst_sample(spec, res.rows, [s.figures for s in res.samples])

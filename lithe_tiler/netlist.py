@@ -70,3 +70,52 @@ def merge_dummies(dummies) -> list[Dev]:
         else:
             groups[key] = replace(d, name=f"DUM{len(groups)}")
     return list(groups.values()) + passives
+
+
+# ------------------------------------------------------------------ the LVS form
+def _logical_lines(text: str) -> list:
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.rstrip())
+    return out
+
+
+#: start of the comment line that replaces a tied-off device in an LVS netlist
+DUMMY_PREFIX = "* tied-off dummy, left out for LVS: "
+#: start of the one line that says how many were left out
+DUMMY_NOTE = "* LVS netlist: "
+
+
+def _dummy_note(n: int) -> str:
+    return (f"{DUMMY_NOTE}{n} tied-off dummy devices (drain, gate, source and bulk on one "
+            f"net) left out as comments: the kit's LVS deck purges them from the layout, "
+            f"and the layout check counts them in the GDS")
+
+
+def drop_shorted_devices(text: str) -> tuple:
+    """(netlist text for the kit's LVS deck, number of tied-off devices it leaves out).
+
+    A MOS element line whose d, g, s and b are one net becomes a comment line
+    (``DUMMY_PREFIX`` + the line) and one ``DUMMY_NOTE`` line after the title says how
+    many. Idempotent: a netlist that holds no such device comes back unchanged, with the
+    count of the dummies an earlier pass left out.
+    """
+    out, new = [], 0
+    for ln in _logical_lines(text):
+        if ln.startswith(DUMMY_NOTE):
+            continue                       # rewritten below with the total
+        f = ln.split()
+        if f and f[0][:1].upper() == "M" and len(f) >= 6 and len({x.lower() for x in f[1:5]}) == 1:
+            new += 1
+            out.append(DUMMY_PREFIX + ln)
+            continue
+        out.append(ln)
+    n = sum(1 for ln in out if ln.startswith(DUMMY_PREFIX))
+    if new == 0:
+        return text, n
+    at = 1 if out and out[0].startswith("*") else 0
+    out.insert(at, _dummy_note(n))
+    return "\n".join(out) + "\n", n

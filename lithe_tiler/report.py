@@ -26,11 +26,12 @@ import yaml
 
 from . import amp as A
 from . import flow
+from . import steps
 from . import spec as S
 from .design import DESIGNS, design_path, load_design
 from .kit import Kit
 
-REPORTS = flow.ROOT / "reports"
+REPORTS = steps.ROOT / "reports"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 ROLES = {"M1": "N input pair", "M2": "N input pair", "M3": "P input pair", "M4": "P input pair",
          "M5": "current steering", "M6": "mirror input (diode)", "M7": "N tail",
@@ -477,7 +478,7 @@ def slew_table(run: flow.SignoffRun, verdicts: list) -> dict | None:
 def noise_file(cell: str, point: dict, root: Path | None = None) -> Path:
     """The noise bench's file of one point: ``build/<cell>/noise/bench/<point folder>/noise.dat``
     (f Hz, input-referred and output noise V/rtHz)."""
-    root = Path(root) if root is not None else flow.cell_dir(cell) / "noise" / "bench"
+    root = Path(root) if root is not None else steps.cell_dir(cell) / "noise" / "bench"
     return root / A._pname(point) / "noise.dat"
 
 
@@ -673,7 +674,7 @@ def mc_samples_file(cell: str) -> Path:
     """The whole-FDA Monte Carlo's per-sample file of ``cell``'s sign-off:
     ``build/<cell>/mc_fda/samples/mc_samples.csv`` (:func:`lithe_tiler.mc.write_samples`)."""
     from .mc import SAMPLES_FILE
-    return flow.cell_dir(cell) / "mc_fda" / "samples" / SAMPLES_FILE
+    return steps.cell_dir(cell) / "mc_fda" / "samples" / SAMPLES_FILE
 
 
 #: mc_second_methods' sub-checks as the report shows them: (heading, unit, "db" for a
@@ -735,7 +736,7 @@ def mc_checks(run: flow.SignoffRun) -> dict | None:
 def loop_file(cell: str, point: dict, root: Path | None = None) -> Path:
     """The loop-gain bench's AC file of one point: ``build/<cell>/loop_gain/probe/<point
     folder>/lg_ac.dat`` (folder as :func:`lithe_tiler.amp._pname` names it)."""
-    root = Path(root) if root is not None else flow.cell_dir(cell) / "loop_gain" / "probe"
+    root = Path(root) if root is not None else steps.cell_dir(cell) / "loop_gain" / "probe"
     return root / A._pname(point) / "lg_ac.dat"
 
 

@@ -604,3 +604,25 @@ def fmt(x: float) -> str:
 
 
 _env.filters["fmt"] = fmt
+
+
+# ------------------------------------------------------------------ Monte Carlo seeds
+SEED_MAX = 10**8        # per-sample seeds are 1 .. SEED_MAX-1
+
+
+def sample_seeds(seed: int, n: int) -> np.ndarray:
+    """``n`` distinct ngspice seeds drawn from ``seed`` (numpy default RNG).
+
+    Seeds stay below 1e8 so that ``wrdata`` (9 significant digits) writes them exactly:
+    the bench tags every data row with its sample's seed."""
+    if n < 1:
+        raise ValueError("n must be >= 1")
+    rng = np.random.default_rng(int(seed))
+    got: list[int] = []
+    seen: set[int] = set()
+    while len(got) < n:
+        v = int(rng.integers(1, SEED_MAX))
+        if v not in seen:
+            seen.add(v)
+            got.append(v)
+    return np.asarray(got, dtype=np.int64)

@@ -1952,7 +1952,7 @@ def main(argv=None) -> int:
     designs/fda.yaml and reports/hand_analysis.{md,json}; exit 1 if a binding row's
     prediction or the operating-point check fails, or a tool stops; exit 2 on bad input
     (kit, spec, the input stage's design, ngspice missing: one line, nothing written)."""
-    from .__main__ import Parser, bad_input, tool_failed
+    from .entry import Parser, bad_input, tool_failed
     from .design import DesignError
     from .kit import NoKit, NoTool, load_kit
     from .spec import SpecError, load_spec

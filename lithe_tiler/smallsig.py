@@ -10,7 +10,7 @@ through ``amp.point_ctx``; ideal sources in the bench only):
   row's figure is the density at ``f_row`` in nV/rtHz.
 * ``psrr`` and ``cmrr`` -- a symmetric netlist has no finite PSRR or CMRR, so both come from
   mismatch samples (``variation="local"``: the corner's ``_mismatch`` sections). Per point,
-  ``k`` samples, each with its own seed (``mc.sample_seeds`` of the spec's seed), drawn
+  ``k`` samples, each with its own seed (``sim.sample_seeds`` of the spec's seed), drawn
   inside one ``.control`` loop exactly as ``_fda.j2``'s ``mc(seed)`` draws one (``setseed``
   then ``mc_source``). The amplifier is in its closed loop with feedback factor 1 (ideal
   VCVS from the outputs to the inputs, as the loop-gain bench), so the low-frequency
@@ -20,7 +20,7 @@ through ``amp.point_ctx``; ideal sources in the bench only):
   vocm, the loads) sit on the bench ground, not on vss, so that vss moves against them.
 
 Second methods (gates, at the nominal point tt 3.3 V 27 C and at the row's worst point,
-:func:`lithe_tiler.flow.check_points`):
+:func:`lithe_tiler.steps.check_points`):
 
 * ``noise_sum`` -- each MOS leaf's drain-current noise PSD from its own operating point
   (the model's white ``sid`` plus flicker ``sfl / f^efo``) and each resistor segment's
@@ -531,8 +531,8 @@ def run_cmrr(kit: Kit, design: Design, netlist: Path, points: list, seeds, varia
 
 def sign_off_seeds(spec: S.Spec) -> list:
     """The sign-off's mismatch samples: ``benches.rejection.k`` seeds drawn from its
-    ``seed`` (:func:`lithe_tiler.mc.sample_seeds`)."""
-    from .mc import sample_seeds
+    ``seed`` (:func:`lithe_tiler.sim.sample_seeds`)."""
+    from .sim import sample_seeds
     cfg = spec.bench("rejection")
     return [int(s) for s in sample_seeds(int(cfg["seed"]), int(cfg["k"]))]
 
@@ -606,10 +606,10 @@ def noise_gate(spec: S.Spec, results: list, sums: list):
     """The noise row against its second method: at each point of ``sums``
     (:class:`NoiseSum`), the ``.noise`` density at ``benches.noise.f_row`` (nV/rtHz,
     from ``results``, :class:`NoiseResult`) against the device-by-device sum, within
-    ``benches.noise.xcheck_rel`` of the sum (:func:`lithe_tiler.flow.crosscheck_gate`,
+    ``benches.noise.xcheck_rel`` of the sum (:func:`lithe_tiler.steps.crosscheck_gate`,
     kind ``rel``: a figure off in sign or missing fails). A sum at a point the bench did
     not run, or at another frequency than the row's, fails."""
-    from .flow import crosscheck_gate
+    from .steps import crosscheck_gate
     cfg = spec.bench("noise")
     f_row = float(cfg["f_row"])
     by = {S.point_label(r.point): r for r in results}
@@ -630,9 +630,9 @@ def rejection_gate(kind: str, spec: S.Spec, results: list, steps: list):
     same seed at the same point, and its output offset within
     ``benches.rejection.same_sample_v``), then each source's AC transfer (signed) against
     the DC slope within ``benches.rejection.xcheck_db`` dB
-    (:func:`lithe_tiler.flow.crosscheck_gate`, kind ``db``: a flipped sign fails). A step
+    (:func:`lithe_tiler.steps.crosscheck_gate`, kind ``db``: a flipped sign fails). A step
     on a sample the bench did not run, or on another sample, fails."""
-    from .flow import Gate, crosscheck_gate
+    from .steps import Gate, crosscheck_gate
     _rej(kind)
     cfg = spec.bench("rejection")
     tol_v = float(cfg["same_sample_v"])
@@ -669,7 +669,7 @@ def rejection_gate(kind: str, spec: S.Spec, results: list, steps: list):
 def _nodes(ctx, points: list) -> dict:
     """The closed-loop operating points at ``points`` (served from the run cache when an
     earlier bench of the sign-off ran them)."""
-    from .flow import cell_dir
+    from .steps import cell_dir
     return nodesets(ctx.kit, ctx.design, ctx.nets["sp"], points,
                     cell_dir(ctx.design.cell) / "smallsig_nodes", ctx.workers)
 
@@ -677,7 +677,7 @@ def _nodes(ctx, points: list) -> dict:
 def bench_noise(ctx, views: list) -> None:
     """Input-referred noise of the whole amplifier (schematic) at every point of the noise
     row, and its second method at the nominal and the worst point."""
-    from .flow import cell_dir, check_points, union_points
+    from .steps import cell_dir, check_points, union_points
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
     cfg = spec.bench("noise")
     out = cell_dir(design.cell) / "noise"
@@ -705,7 +705,7 @@ def bench_noise(ctx, views: list) -> None:
 
 
 def _bench_rejection(kind: str, ctx) -> None:
-    from .flow import cell_dir, check_points, union_points
+    from .steps import cell_dir, check_points, union_points
     spec, run, kit, design = ctx.spec, ctx.run, ctx.kit, ctx.design
     out = cell_dir(design.cell) / kind
     pts = union_points(spec, [kind], "schematic")
@@ -754,7 +754,7 @@ def stretch_lines(spec: S.Spec, run) -> list:
     point, with the brief's and document 1's figure (the row's ``brief`` and ``paper``)
     beside it; the median and worst over the mismatch samples of PSRR (vdd and vss apart)
     and CMRR, at the nominal and the worst point."""
-    from .flow import NOMINAL, _same
+    from .steps import NOMINAL, _same
     out = []
     for rid in ("noise", "psrr", "cmrr"):
         ms = [m for m in run.measurements if m.row == rid and m.view == "schematic"]

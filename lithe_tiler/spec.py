@@ -61,6 +61,7 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
            "dc_check_tol": float,         # fraction
            "one_pair_frac": float,        # fraction
            "lvs_view_tol": float},        # fraction
+    "pex": {"kpex_factor": float},        # factor: net C, Magic against klayout-pex, either way
     "analysis": {"gm_tol": float,         # fraction
                  "boundary_tol": float,   # V
                  "pair_frac": float,      # fraction

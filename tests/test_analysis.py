@@ -4,18 +4,19 @@ Unit checks of the EKV law and its fit on the committed unit-test tables
 (tests/cases/char_*_tt_27C_L1.pkl); the proof's limits (``benches.analysis``: gm_tol, a
 fraction; boundary_tol, V) just past and just inside each side on synthetic curves through
 :func:`lithe_tiler.flow.proof_gate` (the verdict the sign-off's gate takes); and, on the
-sign-off run of the input stage the tests share, the gate itself, what it ran against the
-spec's values, and the planted model faults (document 1's square law, NMOS/PMOS data
-swapped), each failing through :func:`lithe_tiler.flow.analysis_gate`, the function the
-sign-off calls.
+sign-off run of the input stage the tests share, the gate itself and what it ran against
+the spec's values. The planted model faults (document 1's square law, NMOS/PMOS data
+swapped) are patches to a copy of the source tree, applied in tests/test_code_faults.py.
 """
 import copy
 import csv
+import math
 import types
 
 import numpy as np
 import pytest
 
+from lithe_tiler import steps
 from lithe_tiler import analysis as A
 from lithe_tiler import charz, flow
 
@@ -79,22 +80,31 @@ def test_gmid_table_reads_the_kits_ratio(case_fit):
 
 
 def test_square_law_is_far_off_in_weak_inversion(case_fit):
-    """At a weak-inversion current the square law's g_m = sqrt(2 K I) is several times the
-    kit's (which is near I / (n U_T)): the planted fault has something to catch."""
+    """At the pairs' weak-inversion current document 1's square law, with K = K' W/L from
+    the same fit (EKV's I_S = 2 n K' U_T^2 W/L), gives g_m = sqrt(2 K I) far above the
+    kit's own g_m (near I / (n U_T)) and the fitted model's: the planted square-law fault
+    (tests/faults/proof_square_law.patch) has something to catch."""
     kind, t, f = case_fit
-    fits = {(kind, 1.0, "weak"): f}
-    dev = A.Geometry(kind, 120.0, 1.0, "weak")
-    ekv, sq = A.Ekv(fits, A.ut(27.0)), A.SquareLaw(fits, A.ut(27.0))
-    vgs = float(f.params(1.65, 0.0)[0]) + 0.02       # just above V_T
-    g_sq = float(sq.gm(dev, vgs, 1.65, 0.0))
-    i_sq = float(sq.current(dev, vgs, 1.65, 0.0))
-    assert g_sq == pytest.approx(np.sqrt(2 * i_sq * sq._k(dev, 1.65, 0.0)[1]), rel=1e-6)
-    # the square law at V_T + 20 mV gives almost no current; at equal current its gm is off
-    i = 5e-6
-    v = A._bisect(lambda x: ekv.current(dev, x, 1.65, 0.0) - i, 0.0, 3.0)
+    u = A.ut(27.0)
+    w, l = 120.0, 1.0
+    dev = A.Geometry(kind, w, l, "weak")
+    ekv = A.Ekv({(kind, 1.0, "weak"): f}, u)
+    _, n, i_s = (float(x) for x in f.params(1.65, 0.0))
+    k = i_s / (2.0 * n * u ** 2) * w / l                   # A/V^2
+    i = 5e-6                                               # A, the pairs' order
+    v = float(A._bisect(lambda x: ekv.current(dev, x, 1.65, 0.0) - i, 0.0, 3.0))
+    assert float(ekv.current(dev, v, 1.65, 0.0)) == pytest.approx(i, rel=1e-6)
     g_ekv = float(ekv.gm(dev, v, 1.65, 0.0))
-    beta = sq._k(dev, 1.65, 0.0)[1]
-    assert np.sqrt(2 * beta * i) / g_ekv > 1.5
+    g_sq = math.sqrt(2.0 * k * i)
+    # the kit's g_m/I_D at that density (the table's device is W um wide), read directly
+    ia = list(np.round(t["VDS"], 3)).index(1.65)
+    i_t = np.asarray(t["ID"], dtype=float)[0, :, ia, 0]
+    g_t = np.asarray(t["GM"], dtype=float)[0, :, ia, 0]
+    j = i / w * float(t["W"])                              # same density on the table's device
+    kk = int(np.argmin(np.abs(np.log(i_t) - np.log(j))))
+    gmid_kit = g_t[kk] / i_t[kk]
+    assert g_ekv / i == pytest.approx(gmid_kit, rel=0.15)
+    assert g_sq / g_ekv > 1.5 and g_sq / (gmid_kit * i) > 1.5
 
 
 # ------------------------------------------------------------------ the proof, just past each limit
@@ -218,7 +228,7 @@ def test_analysis_gate_passes_and_ran_the_spec(spec, signoff_run):
     gate = g["analysis_proof"]
     assert gate.ok is True, gate.detail
     ran, want = gate.data["ran"], spec.benches["analysis"]
-    assert ran["law"] == "ekv"
+    assert ran["model"] == "EKV currents, gm/Id from the kit's tables"
     for k in ("gm_tol", "boundary_tol", "pair_frac", "boundary_lo", "boundary_hi"):
         assert ran[k] == pytest.approx(float(want[k])), k
     assert ran["step"] == pytest.approx(spec.benches["gm"]["vcm_step"])
@@ -245,21 +255,6 @@ def S_label(p):
     return f"{p['mos']} {float(p['vdd']):.1f}V {float(p['temp']):g}C"
 
 
-@pytest.mark.parametrize("law", ["square", "swapped"])
-def test_planted_model_faults_fail_the_gate(kit, spec, signoff_run, law):
-    """Document 1's square law, and the analysis with NMOS and PMOS data swapped, each fail
-    the proof through the function the sign-off calls."""
-    from lithe_tiler.design import load_design
-    gate = flow.analysis_gate(kit, spec, signoff_run.info["curves"],
-                              load_design(kit, "input_stage"), law=law)
-    assert gate.name == f"analysis_proof_{law}" and gate.ok is False, gate.detail
-    assert gate.data["ran"]["law"] == law
-    w = gate.data["worst"]
-    worst = max(w["gm_n"]["value"], w["gm_p"]["value"], w["gm_tot"]["value"])
-    assert worst > 0.3 > float(spec.benches["analysis"]["gm_tol"])
-    assert f"{100 * worst:.1f} %" in gate.detail
-
-
 def test_make_analysis_writes_the_csv(tmp_path, monkeypatch, signoff_run):
     """`make analysis` (the CLI command): the CSV has the analysis' columns
     (``A.CSV_COLUMNS``), every PVT point from 0 to VDD in 25 mV steps, and the proof
@@ -267,7 +262,7 @@ def test_make_analysis_writes_the_csv(tmp_path, monkeypatch, signoff_run):
     from lithe_tiler.__main__ import main
     rc = main(["analysis", "--workers", "2"])
     assert rc == 0
-    path = flow.BUILD / "analysis" / "gm_regions.csv"
+    path = steps.BUILD / "analysis" / "gm_regions.csv"
     rows = list(csv.reader(open(path)))
     assert tuple(rows[0]) == A.CSV_COLUMNS
     body = rows[1:]

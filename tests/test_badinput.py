@@ -24,6 +24,7 @@ from pathlib import Path
 
 import pytest
 
+from lithe_tiler import steps
 from lithe_tiler import __main__ as cli
 from lithe_tiler import charz, flow, sizing
 from lithe_tiler import kit as K
@@ -311,7 +312,7 @@ def test_cli_stops_on_a_missing_tool_before_writing(bare_path, tmp_path, monkeyp
                                                     argv, have, tool):
     for t in have:
         bare_path(t)
-    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
     for name in ("signoff", "write_netlists", "mc_step"):
         _forbid(monkeypatch, flow, name)
     _forbid(monkeypatch, charz, "characterise")
@@ -394,8 +395,8 @@ def _corrupt(good: str) -> dict:
 def build_root(tmp_path, monkeypatch):
     """A temporary build root (and reports folder): build/fda and build/input_stage are
     never touched."""
-    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(steps, "ROOT", tmp_path)
     monkeypatch.setattr(R, "REPORTS", tmp_path / "reports")
     return tmp_path / "build"
 
@@ -430,7 +431,7 @@ def test_bad_command_line_is_one_line_exit_2(capsys):
     for main, argv in ((cli.main, ["nokit_command"]), (cli.main, ["mc", "--workers", "0"]),
                        (cli.main, ["mc", "--n", "-1"]), (D.main, []), (L.main, ["a.gds"]),
                        (D.main, ["a.gds", "--mp", "0"]), (P.main, []),
-                       (M.main, ["input_stage", "--fault", "nokit_fault"]),
+                       (M.main, ["input_stage", "--out"]),
                        (charz.main, ["--workers", "0"]), (sizing.main, ["--nokit"])):
         with pytest.raises(SystemExit) as e:
             main(argv)
@@ -446,7 +447,7 @@ def test_bad_design_stops_signoff_and_mc_before_writing(tmp_path, monkeypatch, c
                       "  M9:   {knd: pmos,")
     (designs / "fda.yaml").write_text(bad)
     monkeypatch.setattr("lithe_tiler.design.DESIGNS", designs)
-    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
     for name in ("signoff", "write_netlists"):
         _forbid(monkeypatch, flow, name)
     for argv in (["signoff"], ["mc"]):

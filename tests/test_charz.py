@@ -268,7 +268,9 @@ def test_characterise_runs_only_the_missing_tables(kit, tmp_path, monkeypatch):
     assert "mos_ss" in seen[0].deck and "sg13_hv_nmos" in seen[0].deck
 
 
-def test_a_kit_without_model_files_stops_with_nokit():
-    from lithe_tiler.kit import NoKit, fake_kit
-    with pytest.raises(NoKit, match=r"^nokit: fake "):
-        C.characterise(fake_kit(), root=BUILD / "fake")
+def test_a_kit_without_model_files_stops_with_nokit(tmp_path):
+    from fakekit import nokit
+    from lithe_tiler.kit import NoKit
+    with pytest.raises(NoKit, match=r"^nokit: nokit "):
+        C.characterise(nokit(), root=tmp_path / "nokit")
+    assert not (tmp_path / "nokit").exists()

@@ -7,13 +7,14 @@ import re
 import pytest
 import yaml
 
+from lithe_tiler import steps
 from lithe_tiler import __main__ as cli
 from lithe_tiler import flow
 from lithe_tiler import report
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 
-ROOT = flow.ROOT
+ROOT = steps.ROOT
 
 
 def _spec_copy(tmp_path, released=()):
@@ -184,8 +185,8 @@ def test_unknown_block_and_corrupt_run_file_stop_with_one_message(tmp_path, monk
     bad = tmp_path / "fda" / "signoff.json"
     bad.parent.mkdir()
     bad.write_text("{not json")
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
-    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(steps, "BUILD", tmp_path)
+    monkeypatch.setattr(steps, "ROOT", tmp_path)
     assert cli.main(["check"]) == 2
     err = capsys.readouterr().err
     assert "fda/signoff.json is not a sign-off run" in err and len(err.strip().splitlines()) == 1

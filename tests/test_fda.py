@@ -2,12 +2,15 @@
 block per session): every binding row met at all 30 PVT points, every figure against its
 second method, the benches run at exactly the spec's points with its RES/CAP pairing,
 and the planted faults -- a figure a factor of 2 off, a swapped sign or sense, the
-differential and CM results swapped, Cc removed -- caught by the functions the sign-off
-itself calls."""
+differential and CM results swapped, and patched copies of the design file
+(``tests/faults/pm_*.patch``: Cc removed, Cc just past and just inside the phase-margin
+row at its worst point) -- caught by the functions the sign-off itself calls."""
 from dataclasses import replace
 
 import pytest
 
+import faultlib
+from lithe_tiler import steps
 from lithe_tiler import flow
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
@@ -252,7 +255,7 @@ def test_supply_check_catches_factor_2_sign_and_just_past_its_tolerance(kit, spe
     pts = [p for p in spec.points("pvt30") if S.point_label(p) in
            {"tt 3.3V 27C", next(v.worst_at for v in flow.verdicts(spec, fda_run)
                                 if v.row.id == "supply_current")}]
-    ms, res, _ = flow.supply_step(kit, spec, design, flow.cell_dir("fda") / "fda.sp", "schematic",
+    ms, res, _ = flow.supply_step(kit, spec, design, steps.cell_dir("fda") / "fda.sp", "schematic",
                                   pts, tmp_path, 2)
     assert flow.supply_gate(spec, res, ms).ok
     tol = float(spec.benches["crosscheck"]["supply_rel"])
@@ -262,22 +265,111 @@ def test_supply_check_catches_factor_2_sign_and_just_past_its_tolerance(kit, spe
         assert flow.supply_gate(spec, bad, ms).ok is ok, f
 
 
-def test_cc_removed_fails_the_phase_margin_row(kit, spec, design, tmp_path):
-    """The brief's planted fault: Cc taken out of the CM loop (it is shared with the
-    differential loop) -- through the loop-gain step and the checker the sign-off uses."""
-    cut = design.without("CC1", "CC2")
-    nets = flow.write_netlists(kit, cut, tmp_path / "net")
-    assert "cap_cmim" not in nets["sp"].read_text().split(".subckt fda ")[1].replace(
-        "Xdum_ccomp", "")
-    pts = [p for p in spec.points("pvt30") if S.point_label(p) == "tt 3.3V 27C"]
-    ms, res, _, _ = flow.loop_gain_step(kit, spec, cut, nets["sp"], "schematic", pts,
+#: the design faults held against the phase-margin row (``limit: phase_margin ...``)
+PM_FAULTS = [f for f in faultlib.all_faults(kind="design")
+             if f.head["limit"].split()[:1] == ["phase_margin"]]
+
+
+def _pm_lines(res) -> str:
+    """Both loops' phase margins (deg) per point."""
+    return "; ".join(f"{S.point_label(r.point)} {min(r.dm.pm, r.cm.pm):.2f} deg "
+                     f"(differential {r.dm.pm:.2f}, CM {r.cm.pm:.2f})" for r in res)
+
+
+def test_the_phase_margin_rows_design_faults_are_there():
+    """Cc removed, Cc just past and Cc just inside the row are patch files on a copy of
+    designs/fda.yaml (an empty list would leave the test below without a case)."""
+    assert {f.name: f.head["expect"] for f in PM_FAULTS} == {
+        "pm_cc_removed": "fail", "pm_cc_just_past": "fail", "pm_cc_just_inside": "pass"}
+    assert all(f.what == "fda.yaml" for f in PM_FAULTS)
+
+
+@pytest.fixture(scope="module")
+def pm_points(kit, spec, design, tmp_path_factory):
+    """The design's own loop gain at every point of the phase-margin row, through the
+    sign-off's step (decks identical to the sign-off's: served from the run cache when it
+    ran them), and the row's check points by the sign-off's rule
+    (:func:`lithe_tiler.flow.check_points`): the nominal point and the row's worst point.
+    Returns (check points, {label: LoopResult} of the design at them, {label: the row's
+    figure, deg} at all 30 points)."""
+    d = tmp_path_factory.mktemp("pm_design")
+    nets = flow.write_netlists(kit, design, d / "net")
+    pts = spec.view_points(spec.rows["phase_margin"], "schematic")
+    ms, res, _, _ = flow.loop_gain_step(kit, spec, design, nets["sp"], "schematic", pts,
+                                        d / "lg", 2)
+    assert len(res) == 30
+    check = flow.check_points(spec, ms, ["phase_margin"])["phase_margin"]
+    by = {S.point_label(r.point): r for r in res}
+    row = {S.point_label(m.point): m.value for m in ms if m.row == "phase_margin"}
+    return check, {S.point_label(p): by[S.point_label(p)] for p in check}, row
+
+
+def test_the_designs_cc_passes_the_phase_margin_row_at_its_worst_point(spec, pm_points):
+    """The design's own Cc (the case inside the row every planted Cc is held beside): the
+    phase-margin row met at the nominal point and at its worst of the 30 points, where the
+    CM loop binds."""
+    check, res, row = pm_points
+    limit = spec.rows["phase_margin"].limit
+    labels = [S.point_label(p) for p in check]
+    print(f"design's Cc: {_pm_lines(res.values())}; the row over 30 points "
+          f"{min(row.values()):.2f}..{max(row.values()):.2f} deg")
+    assert labels[0] == "tt 3.3V 27C" and len(labels) == 2, labels
+    assert labels[1] == min(row, key=row.get) and len(row) == 30
+    worst = res[labels[1]]
+    assert row[labels[1]] == min(worst.dm.pm, worst.cm.pm) and worst.cm.pm < worst.dm.pm
+    run = flow.SignoffRun(cell="fda", measurements=flow.loop_measurements(res.values(),
+                                                                          "schematic"))
+    assert [f for f in flow.failures(spec, run) if not f.startswith("unmet ")] == []
+    assert min(row.values()) >= limit
+
+
+@pytest.mark.parametrize("fault", PM_FAULTS, ids=faultlib.ids(PM_FAULTS))
+def test_a_planted_cc_against_the_phase_margin_row(kit, spec, design, pm_points, fault,
+                                                   tmp_path):
+    """A patched copy of designs/fda.yaml (Cc removed, or both plates alike made smaller),
+    through the sign-off's own steps (:func:`lithe_tiler.flow.write_netlists`,
+    :func:`lithe_tiler.flow.loop_gain_step`) at the phase-margin row's check points (the
+    nominal and the design's worst point), judged by :func:`lithe_tiler.flow.failures`:
+    ``expect: fail`` fails the row, and nothing else, at the worst point at least; a
+    ``*_just_past`` case misses the limit there by less than 2 deg and meets it at the
+    nominal point; ``expect: pass`` fails nothing, a ``*_just_inside`` case within 2 deg of
+    the limit."""
+    check, ours, _ = pm_points
+    limit = spec.rows["phase_margin"].limit
+    planted = faultlib.planted_design(kit, fault, tmp_path / "design")
+    cc = [planted.devices.get(n) for n in ("CC1", "CC2")]
+    if cc == [None, None]:
+        assert "ccomp" not in planted.groups
+    else:                                          # both sides alike, smaller than the design's
+        assert None not in cc and (cc[0].w, cc[0].l, cc[0].units) == (cc[1].w, cc[1].l,
+                                                                       cc[1].units)
+        assert cc[0].area < design.devices["CC1"].area
+    nets = flow.write_netlists(kit, planted, tmp_path / "net")
+    if cc == [None, None]:
+        assert "cap_cmim" not in nets["sp"].read_text().split(".subckt fda ")[1]
+    ms, res, _, _ = flow.loop_gain_step(kit, spec, planted, nets["sp"], "schematic", check,
                                         tmp_path / "lg", 2)
     run = flow.SignoffRun(cell="fda", measurements=ms)
-    # (after the release the rows measured at no other point stand unmet too: not this case)
+    # (after the release the rows measured at no other point stand unmet: not this case)
     fails = [f for f in flow.failures(spec, run) if not f.startswith("unmet ")]
-    assert fails == ["row phase_margin fails at tt 3.3V 27C"], fails
-    pm = {m.row: m.value for m in ms}["phase_margin"]
-    assert pm < spec.rows["phase_margin"].limit - 50
+    pm = {S.point_label(m.point): m.value for m in ms if m.row == "phase_margin"}
+    worst = S.point_label(check[-1])
+    print(f"{fault.describe()}: {_pm_lines(res)}; the design's Cc there: "
+          f"{_pm_lines([ours[worst]])}; {fails or 'nothing fails'}")
+    assert set(pm) == set(ours) and all(pm[lab] < min(ours[lab].dm.pm, ours[lab].cm.pm)
+                                        for lab in pm)
+    failing = [lab for lab in pm if pm[lab] < limit]
+    if fault.expect_fail:
+        assert worst in failing and fault.names == ["phase_margin"]
+        assert fails == [f"row phase_margin fails at {', '.join(failing)}"], fails
+    else:
+        assert fails == [] and failing == [], fails
+    if fault.name.endswith("_just_past"):
+        assert limit - 2 < pm[worst] < limit and len(failing) == 1, pm
+    if fault.name.endswith("_just_inside"):
+        assert limit <= pm[worst] < limit + 2, pm
+    if fault.name == "pm_cc_removed":
+        assert all(v < limit - 50 for v in pm.values()), pm
 
 
 def test_a_dummy_in_the_wrong_well_fails_the_dummy_gate(kit, design):

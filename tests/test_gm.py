@@ -7,9 +7,11 @@ margin; exactly one pair conducting at each end, judged by the sign-off's gate
 tail, a fraction), which fails just past that fraction at either end; AC and DC gm
 agreeing within ``benches.gm.dc_check_tol`` (fraction) at ``dc_check_points`` Vcm points,
 judged by :func:`lithe_tiler.flow.gm_acdc_gate`, which fails just past the tolerance on
-either side and with one point too few or too many; the planted width-ratio-1 fault
-failing the row; and the bench running unchanged on a parasitic-style netlist. A missing
-kit fails with `nokit`.
+either side and with one point too few or too many; the planted design faults
+(``tests/faults/gm_*.patch``: the width ratio set to 1 on a copy of the design file)
+failing the row at every point they run, through the sign-off's own steps and checker;
+and the bench running unchanged on a parasitic-style netlist. A missing kit fails with
+`nokit`.
 """
 import re
 from pathlib import Path
@@ -17,12 +19,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import faultlib
 from lithe_tiler import flow
 from lithe_tiler import gm as G
 from lithe_tiler import sim
+from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 from lithe_tiler.kit import load_kit
-from lithe_tiler.spec import Measurement, check, load_spec
+from lithe_tiler.spec import load_spec
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "gm"
 ROW_LIMIT = load_spec().rows["gm_variation"].limit / 100   # the spec's row, as a fraction
@@ -57,13 +61,6 @@ def typical(kit, cell):
     (r,) = G.run_gm(kit, cell, corners=["tt"], vdds=[3.3], temps=[27],
                     run_root=BUILD / "typ", workers=1)
     return r
-
-
-def width_ratio_one(design):
-    """The planted fault: PMOS pair finger width set so total Wp = total Wn."""
-    m1, m3 = design.devices["M1"], design.devices["M3"]
-    w = m1.w_total / (m3.nf * m3.units)
-    return design.with_device("M3", w=w).with_device("M4", w=w)
 
 
 # ---------------------------------------------------------------- definitions
@@ -240,26 +237,56 @@ def test_acdc_gate_fails_one_point_too_few_or_too_many(spec, extra):
     assert f"{n} points planned" in g.detail
 
 
-# ---------------------------------------------------------------- planted fault
-def test_width_ratio_one_fails_the_gm_row(kit, design):
-    faulty = width_ratio_one(design)
-    assert faulty.devices["M3"].w_total == pytest.approx(design.devices["M1"].w_total)
-    cell = G.write_cell(faulty, BUILD / "fault" / "cell.sp")
-    res = G.run_gm(kit, cell, corners=["tt", "fs"], vdds=[3.3], temps=[-40, 27],
-                   run_root=BUILD / "fault" / "runs", workers=2)
-    worst = G.worst(res)
-    assert worst.variation > FAULT_CLEAR, [(r.label, r.variation) for r in res]
-    assert all(r.variation > ROW_LIMIT for r in res)
-    # and the checker fails the row on these figures (not merely reports it unmet)
-    spec = load_spec()
-    ms = [Measurement("gm_variation", 100 * r.variation,
-                      {"mos": r.corner, "vdd": r.vdd, "temp": r.temp}) for r in res]
-    v = {x.row.id: x for x in check(spec, ms)}["gm_variation"]
-    assert v.status == "fail" and len(v.failing) == len(res)
-    # and the sign-off's list of failures (what `check` and its exit status use) holds it
-    run = flow.SignoffRun(cell="input_stage", measurements=ms)
-    assert [f for f in flow.failures(spec, run) if f.startswith("row ")] == \
-        [f"row gm_variation fails at {', '.join(v.failing[:3])}"]
+# ---------------------------------------------------------------- planted faults
+#: the design faults held against the gm row (``limit: gm_variation ...``)
+GM_FAULTS = [f for f in faultlib.all_faults(kind="design")
+             if f.head["limit"].split()[:1] == ["gm_variation"]]
+#: where a planted design fault runs: the gm row's worst corner (fs) and typical, cold and
+#: room temperature, at 3.3 V
+FAULT_POINTS = ("tt 3.3V -40C", "tt 3.3V 27C", "fs 3.3V -40C", "fs 3.3V 27C")
+
+
+def test_the_gm_rows_design_faults_are_there():
+    """The brief's fault for the gm row is a patch file (an empty list would leave the
+    test below without a case)."""
+    assert [f.name for f in GM_FAULTS if f.expect_fail] == ["gm_width_ratio_one"]
+    assert all(f.what == "input_stage.yaml" for f in GM_FAULTS)
+
+
+@pytest.mark.parametrize("fault", GM_FAULTS, ids=faultlib.ids(GM_FAULTS))
+def test_a_planted_design_fault_against_the_gm_row(kit, spec, design, fault, tmp_path):
+    """A patched copy of designs/input_stage.yaml, rendered and swept by the sign-off's own
+    steps (:func:`lithe_tiler.flow.write_netlists`, :func:`lithe_tiler.flow.gm_step`) at
+    :data:`FAULT_POINTS`, judged by :func:`lithe_tiler.flow.failures` (the row through
+    :func:`lithe_tiler.spec.check`): ``expect: fail`` fails the gm row at every point
+    it runs, and nothing else; ``expect: pass`` fails nothing."""
+    planted = faultlib.planted_design(kit, fault, tmp_path / "design")
+    changed = sorted(n for n in design.devices if planted.devices.get(n) != design.devices[n])
+    assert changed, f"{fault.path.name} changes no device"
+    ratio = planted.devices["M3"].w_total / planted.devices["M1"].w_total
+    if fault.name == "gm_width_ratio_one":
+        assert changed == ["M3", "M4"] and ratio == pytest.approx(1.0)
+    nets = flow.write_netlists(kit, planted, tmp_path / "net")
+    pts = [p for p in spec.points("pvt30") if S.point_label(p) in FAULT_POINTS]
+    assert len(pts) == len(FAULT_POINTS)
+    ms, gates, _, res = flow.gm_step(kit, spec, nets["sp"], "schematic", pts,
+                                     BUILD / "fault" / fault.name, 2)
+    run = flow.SignoffRun(cell="input_stage", measurements=ms, gates=gates)
+    v = {x.row.id: x for x in flow.verdicts(spec, run)}["gm_variation"]
+    # (after the release the row's points not run here stand unmet: not this case)
+    fails = [f for f in flow.failures(spec, run) if not f.startswith("unmet ")]
+    print(f"{fault.describe()}: Wp/Wn {ratio:.3g}; gm variation "
+          + ", ".join(f"{r.label} {100 * r.variation:.2f} %" for r in res)
+          + f" (limit {ROW_LIMIT:.0%}); {fails or 'nothing fails'}")
+    assert len(ms) == len(pts) and {m.row for m in ms} == {"gm_variation"}
+    if fault.expect_fail:
+        assert v.status == "fail" and len(v.failing) == len(pts), (v.status, v.failing)
+        assert fails == [f"row gm_variation fails at {', '.join(v.failing[:3])}"], fails
+        assert fault.names == ["gm_variation"]
+        assert min(r.variation for r in res) > ROW_LIMIT
+        assert G.worst(res).variation > FAULT_CLEAR
+    else:
+        assert v.failing == [] and fails == [], fails
 
 
 # ---------------------------------------------------------------- parasitic netlist

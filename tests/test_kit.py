@@ -4,6 +4,7 @@ import json
 
 import pytest
 
+from fakekit import nokit
 from lithe_tiler import kit as K
 
 
@@ -72,11 +73,12 @@ def test_device_limits_and_env(kit, tmp_path):
         assert p.exists(), p
 
 
-def test_fake_kit_has_no_files():
-    f = K.fake_kit()
+def test_a_kit_without_files_says_nokit():
+    f = nokit()
     assert f.rule("M1.b") == 0.18
-    with pytest.raises(K.NoKit, match="^nokit: fake"):
-        f.magicrc
+    for path in ("magicrc", "spiceinit", "drc_script", "lvs_script", "netgen_setup"):
+        with pytest.raises(K.NoKit, match=r"^nokit: nokit \(the kit has no files\)$"):
+            getattr(f, path)
 
 
 def test_a_mos_subckt_without_its_compact_model_instance_says_nokit(tmp_path):
@@ -84,14 +86,14 @@ def test_a_mos_subckt_without_its_compact_model_instance_says_nokit(tmp_path):
     that is missing, or holds no N line, stops with ``nokit`` naming the kit and the model."""
     models = tmp_path / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
-    k = K.fake_kit()
+    k = nokit()
     k.root = tmp_path
     (models / "sg13g2_moshv_mod.lib").write_text(
         ".subckt sg13_hv_nmos d g s b w=1u l=1u\nR1 d s 1k\n.ends\n")
     for read in (k.mos_inner_instance, k.mos_inner_model):
-        with pytest.raises(K.NoKit, match=r"^nokit: fake .*subckt sg13_hv_nmos holds no OSDI"):
+        with pytest.raises(K.NoKit, match=r"^nokit: nokit .*subckt sg13_hv_nmos holds no OSDI"):
             read("nmos")
-        with pytest.raises(K.NoKit, match=r"^nokit: fake .*no subckt sg13_hv_pmos"):
+        with pytest.raises(K.NoKit, match=r"^nokit: nokit .*no subckt sg13_hv_pmos"):
             read("pmos")
     (models / "sg13g2_moshv_mod.lib").write_text(
         ".subckt sg13_hv_nmos d g s b w=1u l=1u\n"

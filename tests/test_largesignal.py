@@ -15,6 +15,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from lithe_tiler import steps
 from lithe_tiler import flow
 from lithe_tiler import large as L
 from lithe_tiler import spec as S
@@ -371,7 +372,7 @@ def test_the_slew_row_plans_slew_swing_and_balanced_with_their_gates(spec):
     assert not {"slew", "swing", "balanced"} & set(stage.benches)
 
 
-def test_the_slew_parts_are_found_by_their_nets(kit, design):
+def test_the_slew_parts_are_found_by_their_nets(kit, design, tmp_path):
     parts = L.slew_parts(kit, design)
     names = {n for n, _ in parts.pairs}
     assert names == {"M1", "M2", "M3", "M4"}
@@ -380,8 +381,11 @@ def test_the_slew_parts_are_found_by_their_nets(kit, design):
     assert {n for n, _ in parts.loads["outn"]} == {"M20"}
     assert {n for n, _ in parts.caps["outp"]} == {"CC1"}
     assert len(parts.caps["outn"]) == design.devices["CC2"].units
+    from designcopy import design_copy, drop_devices
+    cut = design_copy(kit, "fda", tmp_path, drop_devices("CC1"))   # a copy without CC1
+    assert "CC1" not in cut.devices and "CC2" in cut.devices
     with pytest.raises(L.LargeError, match="Cc on outp"):
-        L.slew_parts(kit, design.without("CC1"))
+        L.slew_parts(kit, cut)
 
 
 # ------------------------------------------------------------------ small real runs at tt
@@ -482,7 +486,7 @@ def one_point(kit, spec, design, nets, tmp_path_factory):
                     benches=dict(spec.benches, swing=dict(spec.benches["swing"],
                                                           points="tt 3.3 27")))
     mp = pytest.MonkeyPatch()
-    mp.setattr(flow, "cell_dir", lambda cell: root / cell)
+    mp.setattr(steps, "cell_dir", lambda cell: root / cell)
     run = flow.SignoffRun(cell="fda")
     ctx = flow.Ctx(kit, small, design, small.block("fda"), nets, 2, run, lambda *a: None)
     try:

@@ -1,19 +1,28 @@
 """The Magic cell generator on the real kit: it writes the Tcl, the .mag views, the GDS and
 the LVS netlist; the GDS holds every leaf where the tiler put it (common centroid measured
 from the GDS itself); the layout gate (:func:`lithe_tiler.flow.layout_check_gate`, the
-function the sign-off calls) finds every guard ring and every dummy, and fails when a ring
-or one dummy is left out; the dummy-bias gate (:func:`lithe_tiler.flow.dummy_gate`) passes
-the drawn placement and fails one dummy terminal moved off its well; every Activ lies
-within the kit's latch-up distance (um) of a body tie (taps inserted mirror-symmetrically
-where the ring is too far), and a plan with those taps removed fails that check. A
-missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
+function the sign-off calls) finds every guard ring and every dummy; the dummy-bias gate
+(:func:`lithe_tiler.flow.dummy_gate`) passes the drawn placement and fails one dummy
+terminal moved off its well; every Activ lies within the kit's latch-up distance (um) of a
+body tie (taps inserted mirror-symmetrically where the ring is too far), and a plan with
+those taps removed fails that check.
+
+Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose gate is
+``layout_check_gate``, each applied to a copy of the generated Magic script and run through
+Magic (:func:`lithe_tiler.layout.magic.run_script`): a guard ring left out (an NMOS and a
+PMOS group), one dummy leaf left out (an NMOS and a PMOS group), a ring cut open by one
+grid step on one side (an NMOS and a PMOS group). Each fails the gate naming its group and
+nothing else; what each removed is measured on the patched GDS. A missing kit fails these
+tests with its `nokit` message (the `kit` fixture); a kit without files (``nokit``) is
+refused before anything is written."""
 import copy
-from collections import defaultdict
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.layout import magic as M
@@ -25,6 +34,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "layout"
 STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
 LATCHUP = ROOT / "tests" / "cases" / "latchup_wide.yaml"
+FAULTS = faultlib.all_faults(kind="layout", gate="flow.layout_check_gate")
+TAP = {"nmos": "ptap", "pmos": "ntap in n-well"}
 
 
 @pytest.fixture(scope="module")
@@ -35,11 +46,6 @@ def design(kit):
 @pytest.fixture(scope="module")
 def clean(kit, design):
     return M.generate_layout(kit, design, OUT / "clean")
-
-
-@pytest.fixture(scope="module")
-def no_ring(kit, design):
-    return M.generate_layout(kit, design, OUT / "no_ring", fault="no_ring")
 
 
 def _gds(path):
@@ -134,32 +140,86 @@ def test_layout_gate_passes_and_finds_every_ring(kit, clean, design):
         n for _, n in want.values())
 
 
-def test_layout_gate_fails_without_a_ring(kit, no_ring, design):
-    gone = no_ring.fault_notes[-1].split()[-3]          # "... guard ring of <group> left out"
-    assert gone in design.groups
-    g = flow.layout_check_gate(kit, no_ring.gds_path, design)
-    assert g.ok is False
-    problems = g.data["problems"]
-    assert len(problems) == 2
-    assert problems[0].startswith(f"group {gone} ")
-    assert "outside every closed" in problems[1]
-    assert f"group {gone} " in g.detail and "outside every closed" in g.detail, g.detail
+def _changed(fault, sign: str) -> list:
+    """The lines (without their sign) the patch adds (``sign`` "+") or removes ("-")."""
+    body = fault.path.read_text().split("\n+++ ", 1)[1].splitlines()[1:]
+    return [ln[1:] for ln in body if ln[:1] == sign]
 
 
-def test_layout_gate_fails_when_a_dummy_is_missing(kit, design):
-    """The LVS deck drops tied-off dummies from the layout, so the layout gate is what
-    counts them: one dummy left out fails it (and only it), naming the group and one
-    gate fewer than it should hold."""
-    v = M.generate_layout(kit, design, OUT / "no_dummy", fault="no_dummy")
-    group = v.fault_notes[-1].split(" of ")[1].split()[0]
-    kind, want = expected_groups(design)[group]
-    g = flow.layout_check_gate(kit, v.gds_path, design)
-    assert g.ok is False
+def _boxes_before(fault, sign: str, word: str) -> list:
+    """Rectangles (nm) of the ``box values`` lines added/removed right before a line of the
+    same side starting with ``word``."""
+    lines = _changed(fault, sign)
+    return [tuple(int(round(float(x) * 1000)) for x in a.split()[2:6])
+            for a, b in zip(lines, lines[1:]) if a.startswith("box values ") and b.startswith(word)]
+
+
+def _activ(kit, gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return kdb.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*kit.layers["Activ"]))).merged()
+
+
+def test_every_layout_fault_family_is_planted_on_both_kinds(design):
+    kinds = {}
+    for f in FAULTS:
+        fam = f.name.rsplit("_", 1)[0]
+        kinds.setdefault(fam, set()).add(expected_groups(design)[f.names[0]][0])
+    assert kinds == {"layout_no_ring": {"nmos", "pmos"}, "layout_no_dummy": {"nmos", "pmos"},
+                     "layout_ring_gap": {"nmos", "pmos"}}, kinds
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=faultlib.ids(FAULTS))
+def test_layout_gate_fails_on_each_planted_fault(kit, clean, design, fault):
+    """The gate fails naming the fault's group and nothing else: a ring left out or cut
+    open leaves that group without a closed ring (and its gates outside every ring of their
+    kind); a dummy left out leaves the group's ring one leaf's gates short. The removed
+    piece is measured on the patched GDS against the clean one."""
+    import klayout.db as kdb
+    assert fault.what == design.cell and fault.expect_fail
+    (group,) = fault.names
+    kind, n = expected_groups(design)[group]
+    gds = faultlib.plant_layout(kit, fault, clean, OUT / fault.name)
+    g = flow.layout_check_gate(kit, gds, design)
+    print(f"\n{fault.describe()}: {g.detail}")
+    assert g.name == "layout_check" and g.ok is False
     problems = g.data["problems"]
-    assert len(problems) == 1
-    assert problems[0].startswith(f"group {group} ({kind.upper()}, {want} gates)")
-    assert f"{want - 1}" in problems[0].split("rings hold")[1]
-    assert problems[0] in g.detail
+    assert problems[0].startswith(f"group {group} ({kind.upper()}, {n} gates): no closed "
+                                  f"{TAP[kind]} ring around exactly its gates (rings hold ")
+    assert all(p in g.detail for p in problems)
+    act, act0 = _activ(kit, gds), _activ(kit, clean.gds_path)
+    gates, gates0 = rings(kit, gds)["gates"], rings(kit, clean.gds_path)["gates"]
+    if fault.name.startswith("layout_no_dummy_"):
+        (name,) = [ln.split()[1] for ln in _changed(fault, "-") if ln.startswith("identify ")]
+        leaf = next(lf for lf in clean.plan.all_leaves() if lf.name == name)
+        assert leaf.dev.dummy and leaf.group == group
+        nf = leaf.dev.nf
+        assert len(problems) == 1
+        assert f"{n - nf}" in problems[0].split("rings hold")[1]
+        assert gates[kind] == gates0[kind] - nf
+        box = kdb.Region(kdb.Box(*leaf.activ))
+        assert (act & box).is_empty() and not (act0 & box).is_empty()
+        return
+    assert problems[1:] == [f"{n} of {gates0[kind]} {kind.upper()} gates lie outside every "
+                            f"closed {TAP[kind]} ring"]
+    assert gates == gates0                     # every leaf still drawn
+    h = M.magic_tech(kit).ring_half
+    if fault.name.startswith("layout_no_ring_"):
+        ring = clean.plan.arrays[group].ring
+        (x0, y0, x1, y1), = _boxes_before(fault, "-", M.magic_tech(kit).ns + "::")
+        assert (x0, y0, x1, y1) == ring
+        for x, y in ((x0, y0), (x0, y1), (x1, y0), (x1, y1)):     # the ring's corners
+            corner = kdb.Region(kdb.Box(x - h, y - h, x + h, y + h))
+            assert (act & corner).is_empty() and not (act0 & corner).is_empty()
+    else:
+        (cut,) = _boxes_before(fault, "+", "erase ")
+        assert cut[3] - cut[1] == M.GRID and cut[2] - cut[0] == 2 * h
+        window = kdb.Region(kdb.Box(cut[0], cut[1] - 1000, cut[2], cut[3] + 1000))
+        assert (act & kdb.Region(kdb.Box(*cut))).is_empty()
+        pieces = sorted(((p.bbox().bottom, p.bbox().top) for p in (act & window).each()))
+        assert len(pieces) == 2 and pieces[1][0] - pieces[0][1] == M.GRID    # one grid step
+        assert (act0 & window).count() == 1
 
 
 def test_dummy_gate_passes_the_drawn_placement_and_fails_one_terminal_off_its_well(clean,
@@ -256,11 +316,25 @@ def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup):
     assert tcl.count("paint hvnsd") + tcl.count("paint hvpsd") == n_lines
 
 
-def test_no_taps_fault_removes_only_the_taps(kit):
-    v = M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup_no_taps", fault="no_taps")
-    assert v.fault_notes[-1].startswith("no_taps: ")
-    assert all(not ap.taps for ap in v.plan.arrays.values())
-    assert len(M.latchup_problems(kit, v.plan)) == len(v.plan.arrays)
+def test_no_taps_patch_removes_only_the_taps(kit, latchup):
+    """The DRC gate's far-past latch-up fault (``drc_lua_no_taps``) takes out every tap
+    line and nothing else: on the patched GDS every ring is still closed around exactly its
+    group's gates (the layout gate passes, every gate drawn), each ring now with one hole
+    where the tap lines split it into several."""
+    fault = faultlib.load(faultlib.FAULTS / "drc_lua_no_taps.patch")
+    assert fault.what == latchup.cell
+    n_lines = sum(len(ap.taps) for ap in latchup.plan.arrays.values())
+    gds = faultlib.plant_layout(kit, fault, latchup, OUT / fault.name)
+    tcl = gds.with_suffix(".tcl").read_text()
+    assert tcl.count("paint hvnsd") + tcl.count("paint hvpsd") == 0 < n_lines
+    g = flow.layout_check_gate(kit, gds, load_design(kit, LATCHUP))
+    assert g.ok is True, g.detail
+    found, found0 = rings(kit, gds), rings(kit, latchup.gds_path)
+    assert found["gates"] == found0["gates"]
+    for kind in ("nmos", "pmos"):
+        assert [p.holes() for p, _ in found[kind]] == [1] * len(found0[kind])
+        assert sum(p.holes() for p, _ in found0[kind]) == len(found0[kind]) + sum(
+            len(ap.taps) for ap in latchup.plan.arrays.values() if ap.kind == kind)
 
 
 def test_multifinger_narrow_leaves_are_characterised(kit):
@@ -276,9 +350,14 @@ def test_multifinger_narrow_leaves_are_characterised(kit):
         assert (g.activ[3] - g.activ[1]) / 1000 == pytest.approx(s.w, abs=0.011)
 
 
-def test_unknown_fault_and_fake_kit_are_refused(kit, design):
-    with pytest.raises(M.LayoutError, match="unknown fault"):
-        M.generate_layout(kit, design, OUT / "bad", fault="melt")
-    from lithe_tiler.kit import NoKit, fake_kit
-    with pytest.raises(NoKit, match="^nokit: fake"):
-        M.generate_layout(fake_kit(), design, OUT / "fake")
+def test_kit_without_files_is_refused(design):
+    """A kit that is not on the machine (``nokit``, no files) stops the generator before it
+    writes anything."""
+    from fakekit import nokit
+    from lithe_tiler.kit import NoKit
+    out = OUT / "nokit"
+    if out.exists():
+        shutil.rmtree(out)
+    with pytest.raises(NoKit, match=r"^nokit: nokit \("):
+        M.generate_layout(nokit(), design, out)
+    assert not out.exists()

@@ -1,11 +1,14 @@
 """LVS gate on the real kit deck, judged by :func:`lithe_tiler.flow.lvs_gate`, the function
 the sign-off calls: the generated input stage and the stress cell pass it (pins and sizes
-compared); each planted layout fault fails it for its own reason: an output shorted to a
-neighbouring net, a drain opened, one leaf one drawable step (0.01 um) wider than the
-netlist, one pin label missing. The `.cdl` the project writes passes the kit's
-`run_lvs.py` run by hand, as a new user would; the same netlist with the tied-off dummies
-still in it does not. The LVS-extracted view's gm gate
-(:func:`lithe_tiler.flow.lvs_view_gate`) holds gm_tot (S) within the spec's
+compared). Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose
+gate is ``lvs_gate``, each applied to a copy of the generated Magic script, run through
+Magic (:func:`lithe_tiler.layout.magic.run_script`) and compared with the design's own
+netlist: an output shorted to a neighbouring net, a drain opened, one leaf drawn one
+drawable step (0.01 um per finger) wider or narrower than the netlist, one pin label
+missing; each fails the gate for its own reason, measured on the patched GDS too. The
+`.cdl` the project writes passes the kit's `run_lvs.py` run by hand, as a new user would;
+the same netlist with the tied-off dummies still in it does not. The LVS-extracted view's
+gm gate (:func:`lithe_tiler.flow.lvs_view_gate`) holds gm_tot (S) within the spec's
 ``benches.gm.lvs_view_tol`` (fraction) of the schematic's and fails just past it on either
 side. A missing kit fails these tests with its `nokit` message (the `kit` fixture)."""
 import os
@@ -17,6 +20,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.flow import write_netlists
@@ -31,7 +35,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tests" / "lvs"
 STRESS = ROOT / "tests" / "cases" / "tiler_stress.yaml"
 WORKERS = max(1, min(2, os.cpu_count() or 1))
-FAULTS = ("short", "open", "width", "no_pin")
+FAULTS = faultlib.all_faults(kind="layout", gate="flow.lvs_gate")
+WIDTH = [f for f in FAULTS if f.name.startswith("lvs_layout_width_")]
 MISMATCH = "Netlists don't match"
 
 
@@ -41,27 +46,36 @@ def design(kit):
 
 
 @pytest.fixture(scope="module")
-def runs(kit, design):
-    """{variant: (CellViews, Gate, LvsResult)}; layouts one by one, then
-    :func:`lithe_tiler.flow.lvs_gate` (gate and the LVS result it judged) two at a time."""
-    views = {"clean": M.generate_layout(kit, design, OUT / "clean")}
-    for f in FAULTS:
-        views[f] = M.generate_layout(kit, design, OUT / f, fault=f)
+def clean(kit, design):
+    """{cell: (Design, CellViews)}: the clean layouts, generated once into
+    build/tests/lvs/clean/."""
     stress = load_design(kit, STRESS)
-    views["stress"] = M.generate_layout(kit, stress, OUT / "stress")
+    return {d.cell: (d, M.generate_layout(kit, d, OUT / "clean" / d.cell)) for d in (design, stress)}
+
+
+@pytest.fixture(scope="module")
+def runs(kit, clean):
+    """{variant: (gds, Gate, LvsResult)} for each clean layout (by cell name) and each
+    planted fault (by fault name, against the clean layout's own netlist: a fault changes
+    the layout only); layouts one by one, then the gate two at a time."""
+    jobs = {c: (d, v.gds_path, v.cdl_path, OUT / "clean" / c / "lvs") for c, (d, v) in clean.items()}
+    for f in FAULTS:
+        d, v = clean[f.what]
+        jobs[f.name] = (d, faultlib.plant_layout(kit, f, v, OUT / f.name), v.cdl_path, OUT / f.name / "lvs")
     with ThreadPoolExecutor(WORKERS) as ex:
-        futs = {k: ex.submit(flow.lvs_gate, kit, v.gds_path, v.cdl_path, OUT / k / "lvs", v.cell)
-                for k, v in views.items()}
+        futs = {k: ex.submit(flow.lvs_gate, kit, gds, cdl, run_dir, d)
+                for k, (d, gds, cdl, run_dir) in jobs.items()}
         out = {}
         for k, f in futs.items():
             g, r = f.result()
             assert g.name == "lvs", g.name
-            out[k] = (views[k], g, r)
+            out[k] = (jobs[k][1], g, r)
         return out
 
 
-def test_clean_stage_passes_the_gate_with_pins_and_sizes(runs, design):
-    v, g, r = runs["clean"]
+def test_clean_stage_passes_the_gate_with_pins_and_sizes(runs, clean, design):
+    _, v = clean[design.cell]
+    _, g, r = runs[design.cell]
     print(f"\n{g.detail} ({r.seconds:.0f} s)")
     assert g.ok is True and g.detail.endswith("Netlists match.")
     assert r.match and r.verdict_line.endswith("Netlists match.")
@@ -79,46 +93,135 @@ def test_clean_stage_passes_the_gate_with_pins_and_sizes(runs, design):
     assert f"W={m1.w_total:g}u" in ext.replace(".0u", "u")
 
 
-def test_stress_cell_passes_the_gate(runs):
-    _, g, r = runs["stress"]
+def test_stress_cell_passes_the_gate(runs, clean, design):
+    (cell,) = [c for c in clean if c != design.cell]
+    _, g, r = runs[cell]
     assert g.ok is True, (g.detail, r.details)
 
 
-def test_output_shorted_to_its_neighbour_fails_the_gate(runs):
-    v, g, r = runs["short"]
-    assert "dn1 track joined to" in v.fault_notes[-1]
-    other = v.fault_notes[-1].split("joined to ")[1].split()[0]
-    assert g.ok is False and MISMATCH in g.detail, g.detail
-    assert not r.match
-    assert {"DN1", other.upper()} <= set(r.details["nets"])
-    assert any(p == f"dn1,{other}" or p == f"{other},dn1" for p in r.details["layout_pins"])
+# ------------------------------------------------------------------ planted layout faults
+def _changed(fault, sign: str) -> list:
+    """The lines (without their sign) the patch adds (``sign`` "+") or removes ("-")."""
+    body = fault.path.read_text().split("\n+++ ", 1)[1].splitlines()[1:]
+    return [ln[1:] for ln in body if ln[:1] == sign]
 
 
-def test_opened_drain_fails_the_gate(runs):
-    v, g, r = runs["open"]
-    assert "left unconnected" in v.fault_notes[-1]
-    leaf = v.fault_notes[-1].split("drain of ")[1].split()[0].upper()
-    assert g.ok is False and MISMATCH in g.detail, g.detail
-    assert leaf in r.details["devices"] and "DN1" in r.details["nets"]
+def _boxes_before(fault, sign: str, cmd: str) -> list:
+    """Rectangles (nm) of the ``box values`` lines added/removed right before ``cmd``."""
+    lines = _changed(fault, sign)
+    return [tuple(int(round(float(x) * 1000)) for x in a.split()[2:6])
+            for a, b in zip(lines, lines[1:]) if a.startswith("box values ") and b == cmd]
 
 
-def test_one_leaf_one_step_wider_fails_the_gate_on_its_size(runs, design):
-    v, g, r = runs["width"]
-    dev = design.devices[next(iter(design.groups.values()))[0]]
-    assert f"{dev.name}_0 drawn at w={round(dev.w + 0.01, 4):g} um per finger " \
-        f"(netlist {dev.w:g})" in v.fault_notes[-1], v.fault_notes
-    leaf = v.fault_notes[-1].split("width: ")[1].split()[0].upper()
-    assert g.ok is False and MISMATCH in g.detail, g.detail
-    assert r.details["devices_param"] == [leaf]     # matched by connection, not by size
+def _gds(kit, path):
+    """(Layout, top cell, {layer name: merged Region}) of a GDS."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    reg = {}
+    for n in ("Activ", "Metal1", "Via1", "Metal2"):
+        li = ly.find_layer(*kit.layers[n])
+        reg[n] = kdb.Region(top.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+    return ly, top, reg
+
+
+def _texts(ly, top) -> set:
+    return {sh.text_string for li in ly.layer_indexes()
+            for sh in top.shapes(li).each() if sh.is_text()}
+
+
+def test_every_lvs_layout_fault_is_planted():
+    assert {f.name for f in FAULTS} >= {"lvs_layout_short", "lvs_layout_open",
+                                        "lvs_layout_no_pin", "lvs_layout_width_wide",
+                                        "lvs_layout_width_narrow"}
+    assert all(f.expect_fail and f.names for f in FAULTS)
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=faultlib.ids(FAULTS))
+def test_planted_layout_fault_fails_the_gate(runs, clean, fault):
+    """Each fault fails the gate on the deck's verdict line, its names among what the
+    comparison reports (mismatched nets, devices, sized devices; pins the layout lacks);
+    the same layout unpatched matches."""
+    _, g, r = runs[fault.name]
+    _, g0, _ = runs[fault.what]
+    assert g0.ok is True, g0.detail
+    print(f"\n{fault.describe()}: {g.detail}")
+    assert g.ok is False and MISMATCH in g.detail and not r.match, g.detail
+    assert g.data["ports"] == []                 # the netlist is the design's: the deck fails it
+    d = r.details
+    drawn = {p for lp in d["layout_pins"] for p in lp.split(",")}
+    lacking = set(clean[fault.what][0].pins) - drawn
+    said = {x.upper() for x in set(d["nets"]) | set(d["devices"]) | set(d["devices_param"])
+            | set(d["pins"]) | lacking}
+    assert {n.upper() for n in fault.names} <= said, (fault.names, d)
+
+
+def test_output_shorted_to_its_neighbour_fails_the_gate(kit, runs, clean):
+    fault = faultlib.load(faultlib.FAULTS / "lvs_layout_short.patch")
+    a, b = fault.names
+    gds, g, r = runs[fault.name]
+    assert {a, b} <= set(r.details["nets"])
+    assert any(p in (f"{a.lower()},{b.lower()}", f"{b.lower()},{a.lower()}")
+               for p in r.details["layout_pins"])
+    # the added Via1 is drawn where the track of one net crosses the stripe of the other
+    import klayout.db as kdb
+    (via,) = _boxes_before(fault, "+", "paint via1")
+    spot = kdb.Region(kdb.Box(*via))
+    _, _, L = _gds(kit, gds)
+    _, _, L0 = _gds(kit, clean[fault.what][1].gds_path)
+    cut = L["Via1"] & spot
+    assert cut.count() == 1 and (L0["Via1"] & spot).is_empty()
+    assert not (L["Metal1"] & cut).is_empty() and not (L["Metal2"] & cut).is_empty()
+
+
+def test_opened_drain_fails_the_gate(kit, runs, clean):
+    fault = faultlib.load(faultlib.FAULTS / "lvs_layout_open.patch")
+    leaf, net = fault.names
+    gds, g, r = runs[fault.name]
+    assert leaf.upper() in r.details["devices"] and net in r.details["nets"]
+    import klayout.db as kdb
+    (via,) = _boxes_before(fault, "-", "paint via1")
+    spot = kdb.Region(kdb.Box(*via))
+    _, _, L = _gds(kit, gds)
+    _, _, L0 = _gds(kit, clean[fault.what][1].gds_path)
+    assert (L["Via1"] & spot).is_empty() and (L0["Via1"] & spot).count() == 1
+
+
+@pytest.mark.parametrize("fault", WIDTH, ids=faultlib.ids(WIDTH))
+def test_one_leaf_one_step_off_its_width_fails_the_gate_on_its_size(kit, runs, clean, fault):
+    """One leaf of 12 parallel ones drawn 0.01 um per finger wider or narrower: matched by
+    connection, failed on its size alone; its Activ measured on the patched GDS."""
+    import klayout.db as kdb
+    design, v = clean[fault.what]
+    (leaf,) = fault.names
+    lf = next(x for x in v.plan.all_leaves() if x.name == leaf)
+    w = float(re.search(r"w = ([0-9.]+) um", fault.head["planted"]).group(1))
+    step = 2 * kit.rule("grid")
+    assert abs(w - lf.dev.w) == pytest.approx(step)
+    gds, g, r = runs[fault.name]
+    assert r.details["devices_param"] == [leaf.upper()]    # matched by connection, not by size
     assert r.details["devices"] == []
+    spot = kdb.Region(kdb.Box(*lf.activ).enlarged(-100, -100))
+
+    def height(path):
+        (p,) = list(_gds(kit, path)[2]["Activ"].interacting(spot).each())
+        return p.bbox().height()
+
+    assert height(v.gds_path) == round(lf.dev.w * 1000)
+    assert height(gds) == round(w * 1000)
 
 
-def test_missing_pin_label_fails_the_gate_in_strict_port_mode(runs, design):
-    v, g, r = runs["no_pin"]
-    pin = design.pins[-1]
-    assert g.ok is False and MISMATCH in g.detail, g.detail
+def test_missing_pin_label_fails_the_gate_in_strict_port_mode(kit, runs, clean, design):
+    fault = faultlib.load(faultlib.FAULTS / "lvs_layout_no_pin.patch")
+    (pin,) = fault.names
+    assert pin == design.pins[-1]
+    gds, g, r = runs[fault.name]
     assert pin not in r.details["layout_pins"]
+    assert sorted(r.details["layout_pins"]) == sorted(p for p in design.pins if p != pin)
     assert r.details["circuit_match"] is True     # only the port check catches it
+    assert pin not in _texts(*_gds(kit, gds)[:2])
+    assert pin in _texts(*_gds(kit, clean[fault.what][1].gds_path)[:2])
 
 
 # ------------------------------------------------------------------ the LVS-extracted view's gm gate
@@ -218,8 +321,8 @@ def _lvs_by_hand(kit, gds, cdl, run_dir) -> tuple:
     return read_verdict(p.stdout + p.stderr)
 
 
-def test_written_cdl_passes_the_kits_deck_run_by_hand(kit, runs, design):
-    v, _, _ = runs["clean"]
+def test_written_cdl_passes_the_kits_deck_run_by_hand(kit, runs, clean, design):
+    _, v = clean[design.cell]
     # the flow's netlist writer and the layout generator write the same .cdl
     nets = write_netlists(kit, design, OUT / "by_hand" / "flow")
     cdl = nets["cdl"].read_text()
@@ -244,7 +347,7 @@ def test_written_cdl_passes_the_kits_deck_run_by_hand(kit, runs, design):
     assert ok and line.endswith("Netlists match.")
     assert not ok_old and "Netlists don't match" in line_old
     # handed to the gate, the old netlist goes through the same function and passes
-    g, r = flow.lvs_gate(kit, v.gds_path, old, OUT / "by_hand" / "gate_old", v.cell)
+    g, r = flow.lvs_gate(kit, v.gds_path, old, OUT / "by_hand" / "gate_old", design)
     assert g.ok is True and g.detail.endswith("Netlists match.")
     assert r.match and r.shorted == n and r.netlist != old
     assert r.netlist.read_text() == cdl

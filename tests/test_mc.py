@@ -99,7 +99,7 @@ def test_sample_seeds_are_fixed_distinct_and_a_prefix_of_a_longer_run():
     assert len(set(a.tolist())) == 40 and a.min() >= 1 and a.max() < MC.SEED_MAX
     assert MC.sample_seeds(7, 5).tolist() == a[:5].tolist()
     assert not set(MC.sample_seeds(8, 40).tolist()) & set(a.tolist())
-    with pytest.raises(MC.McError):
+    with pytest.raises(ValueError, match="n must be >= 1"):
         MC.sample_seeds(7, 0)
 
 

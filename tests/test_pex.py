@@ -1,14 +1,22 @@
-"""Parasitic extraction (lithe_tiler/signoff/pex.py) and its gate.
+"""Parasitic extraction (lithe_tiler/signoff/pex.py) and its two gates.
 
 A small cell drawn here (tests/cases/pex_tiny.py) and the input stage's own layout are
 extracted by Magic; the extracted netlist must keep every device at its drawn size, give
 every signal net capacitance (F) and resistors, carry the design's pins in the design's
 order and ``pre_layout=0`` on every device, and run in ngspice like the schematic. The
-verdict is :func:`lithe_tiler.flow.pex_gate`, the function the sign-off calls: planted
-cases just past each limit (a width one grid step, 0.005 um, off while half a step
-passes; a length one step off; a net without capacitance; a negative capacitor; a device
-lost; ``pre_layout=1``; pins out of order; a dummy missing; a leaf drawn wider, a drain
-opened) fail it; a pin unlabelled or a short in the layout stops the extraction.
+verdicts are the functions the sign-off calls (``lithe_tiler.flow.pex_step``):
+:func:`lithe_tiler.flow.pex_gate`, and :func:`lithe_tiler.flow.pex_kpex_gate`, which holds
+every design net's capacitance against klayout-pex's 2.5D extraction of the same GDS within
+the specification's ``benches.pex.kpex_factor``.
+
+Planted faults are the patches ``tests/faults/pex_*.patch``, applied to copies: of the
+input stage's extracted netlist (one finger's W or L just past half the grid rule on each
+side, for an NMOS and a PMOS leaf, and just inside; a net's capacitors lost, one kept; a
+negative capacitor, a 0 F one; a device lost; ``pre_layout=1``; two pins swapped; one net's
+capacitance just past the kpex factor and its inverse, and just inside) and of the
+generated Magic Tcl (a leaf one drawable step wider, a drain opened: the gate fails; a drain
+track shorted to another pin: the extraction stops naming both). A pin unlabelled, a short
+in the small cell or a missing subcell stops the extraction.
 """
 import importlib.util
 import re
@@ -18,6 +26,7 @@ from pathlib import Path
 
 import pytest
 
+import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.netlist import render_cell
@@ -51,13 +60,6 @@ def tiny_layout(kit, tmp_path_factory):
 def tiny(kit, tiny_design, tiny_layout, tmp_path_factory):
     return P.extract(kit, "pex_tiny", tiny_layout, tmp_path_factory.mktemp("pex_tiny"),
                      design=tiny_design)
-
-
-def _rewrite(res, tmp_path, fn):
-    """Write a changed copy of an extracted netlist; return the re-read result."""
-    out = tmp_path / "planted.pex.spice"
-    out.write_text(fn(res.netlist_path.read_text()))
-    return out
 
 
 def _fails(gate, *want):
@@ -139,65 +141,28 @@ def test_tiny_extracted_netlist_runs_like_the_schematic(kit, tiny, tiny_design, 
         assert b[p] == pytest.approx(a[p], rel=0.01), p
 
 
-# ------------------------------------------------------------------ planted cases
-def test_width_one_grid_step_off_fails_the_gate(kit, tiny, tiny_design, tmp_path):
-    """One finger's W one grid step (the kit's ``grid`` rule, um) over or under the drawn
-    2 um fails the gate; inside half a grid step (a rounding of the extractor, 0.4 grid
-    steps) passes, on either side."""
-    grid = kit.rule("grid")
-    for w in (round(2 + grid, 6), round(2 - grid, 6)):
-        step = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", f"w={w:g}u l=1u", 1))
-        probs = _fails(flow.pex_gate(P.load_pex(kit, step), tiny_design),
-                       f"device W {w:g} um, drawn 2 um")
-        assert len(probs) == 1, probs
-    # inside half a grid step (a rounding of the extractor) passes
-    for w in (round(2 + 0.4 * grid, 6), round(2 - 0.4 * grid, 6)):
-        ok = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", f"w={w:g}u l=1u", 1))
-        g = flow.pex_gate(P.load_pex(kit, ok), tiny_design)
-        assert g.ok is True, (w, g.detail)
-
-
-def test_length_one_grid_step_off_fails_the_gate(kit, tiny, tiny_design, tmp_path):
-    bad = _rewrite(tiny, tmp_path, lambda t: t.replace("w=2u l=1u", "w=2u l=1.005u", 1))
-    _fails(flow.pex_gate(P.load_pex(kit, bad), tiny_design), "nmos L=1.005 ",
-           "missing in layout", "not in the schematic")
-
-
-def test_net_without_capacitance_fails_the_gate(kit, tiny, tiny_design, tmp_path):
-    def drop_ga_caps(t):
-        return "\n".join(ln for ln in t.splitlines()
-                         if not (ln.startswith("C") and re.search(r"\sga(\.\w+)?\s", ln + " ")))
-    res = P.load_pex(kit, _rewrite(tiny, tmp_path, drop_ga_caps))
-    probs = _fails(flow.pex_gate(res, tiny_design), "net ga: no parasitic capacitance")
-    assert probs == ["net ga: no parasitic capacitance"]
-
-
-def test_negative_capacitor_fails_the_gate(kit, tiny, tiny_design, tmp_path):
-    neg = _rewrite(tiny, tmp_path, lambda t: re.sub(r"^(C\S+ \S+ \S+ )(\S+)$", r"\1-\2", t,
-                                                    count=1, flags=re.M))
-    probs = _fails(flow.pex_gate(P.load_pex(kit, neg), tiny_design), "negative capacitor")
-    assert len(probs) == 1, probs
-
-
-def test_lost_device_and_pre_layout_on_fail_the_gate(kit, tiny, tiny_design, tmp_path):
-    lost = _rewrite(tiny, tmp_path, lambda t: re.sub(r"^X\S+ db\.\S+ .*\n", "", t, flags=re.M))
-    _fails(flow.pex_gate(P.load_pex(kit, lost), tiny_design), "device count 3 != schematic 4")
-    on = _rewrite(tiny, tmp_path, lambda t: t.replace("pre_layout=0", "pre_layout=1", 1))
-    probs = _fails(flow.pex_gate(P.load_pex(kit, on), tiny_design), "pre_layout=0 missing")
-    assert len(probs) == 1, probs
-
-
-def test_wrong_pin_order_and_missing_dummy_fail_the_gate(kit, tiny, tiny_design):
-    swapped = replace(tiny_design, pins=["vss", "vdd"] + tiny_design.pins[2:])
-    _fails(flow.pex_gate(tiny, swapped), "differ from design order")
+# ------------------------------------------------------------------ stops and misses
+def test_a_dummy_the_layout_lacks_fails_the_gate(kit, tiny, tiny_design):
     dummy = replace(tiny_design.devices["MA"], name="dum_0", d="vss", g="vss", s="vss", dummy=True)
     _fails(flow.pex_gate(tiny, tiny_design, dummies=(dummy,)), "device count 4 != schematic 5")
 
 
-def test_layout_short_stops_with_one_clear_message(kit, tiny_design, tmp_path):
-    lay = tiny_case.build(kit, tmp_path / "layout", short_tail_to_drain=True)
+TINY_FAULTS = faultlib.all_faults(kind="layout", gate="pex.extract")
+
+
+@pytest.mark.parametrize("fault", TINY_FAULTS, ids=faultlib.ids(TINY_FAULTS))
+def test_layout_short_stops_with_one_clear_message(kit, tiny_design, tmp_path, fault):
+    """A short between two pins of the tiny cell (a patch of a copy of its Magic script)
+    stops the extraction, naming both pins."""
+    assert fault.what == "pex_tiny" and fault.expect_fail and fault.names == ["da", "tail"]
+    (script,) = faultlib.plant(fault, faultlib.copy_into(tiny_case.SCRIPT, tmp_path / "src").parent)
+    lay = tiny_case.build(kit, tmp_path / "layout", script)
     with pytest.raises(P.PexError, match=r"pex_tiny: layout shorts port\(s\) (da-tail|tail-da)"):
         P.extract(kit, "pex_tiny", lay, tmp_path / "pex", design=tiny_design)
+
+
+def test_the_tiny_cells_fault_is_there():
+    assert faultlib.ids(TINY_FAULTS) == ["pex_tiny_tail_drain_short"]
 
 
 def test_unlabelled_pin_and_missing_layout_stop(kit, tiny_design, tiny_layout, tmp_path):
@@ -304,56 +269,93 @@ def test_stage_gm_bench_runs_on_the_extracted_netlist(kit, stage, stage_design, 
     assert b.variation == pytest.approx(a.variation, abs=0.005)
 
 
-def test_stage_planted_width_step_and_lost_caps_are_rejected(kit, stage, stage_design,
-                                                             stage_views, tmp_path):
-    dummies = stage_views.placement.dummies
-    grid = kit.rule("grid")
-    m1 = stage_design.devices["M1"]
-    line = next(ln for ln in stage.netlist_path.read_text().splitlines()
-                if ln.startswith("X") and " inp." in ln and f"w={m1.w:g}u" in ln)
-    wide = line.replace(f"w={m1.w:g}u", f"w={m1.w + grid:g}u")
-    step = _rewrite(stage, tmp_path, lambda t: t.replace(line, wide))
-    probs = _fails(flow.pex_gate(P.load_pex(kit, step), stage_design, dummies),
-                   f"device W {m1.w + grid:g} um, drawn {m1.w:g} um")
-    assert len(probs) == 1, probs
-
-    def drop(t, net="tailn"):
-        return "\n".join(ln for ln in t.splitlines()
-                         if not (ln.startswith("C") and re.search(rf"\s{net}(\.\w+)?\s", ln + " ")))
-    probs = _fails(flow.pex_gate(P.load_pex(kit, _rewrite(stage, tmp_path, drop)), stage_design,
-                                 dummies), "net tailn: no parasitic capacitance")
-    assert probs == ["net tailn: no parasitic capacitance"]
+NETLIST_FAULTS = faultlib.all_faults(kind="pex", gate="flow.pex_gate")
+KPEX_FAULTS = faultlib.all_faults(kind="pex", gate="flow.pex_kpex_gate")
+LAYOUT_FAULTS = faultlib.all_faults(kind="layout", gate="flow.pex_gate")
 
 
-@pytest.mark.parametrize("fault", ["width", "open", "short"])
-def test_stage_planted_layout_faults_are_rejected(kit, stage_design, fault, tmp_path):
-    """The layout generator's electrical faults (one leaf of the first device drawn wider,
-    one leaf's drain opened, a drain track joined to another net) must fail: a short
-    between two pins stops the extraction, anything else fails the pex gate."""
-    from lithe_tiler.layout.magic import generate_layout
-    v = generate_layout(kit, stage_design, tmp_path / "layout", fault=fault)
-    dev = stage_design.devices[next(iter(stage_design.groups.values()))[0]]
-    tag = f"{dev.kind} L={dev.l:g} d/s={'/'.join(sorted((dev.d, dev.s)))} g={dev.g} b={dev.b}: "
-    try:
-        res = P.extract(kit, "input_stage", v.mag_dir, tmp_path / "pex", design=stage_design,
-                        dummies=v.placement.dummies)
-    except P.PexError as e:
-        assert fault == "short", e
-        assert re.search(rf"input_stage: layout shorts port\(s\) \S*\b{dev.d}\b", str(e)), e
+def _planted_netlist(kit, fault, stage, folder):
+    """A copy of the input stage's extracted netlist with ``fault`` applied, read back."""
+    assert fault.what == "input_stage", fault.describe()
+    faultlib.copy_into(stage.netlist_path, folder)
+    (path,) = faultlib.plant(fault, folder)
+    return P.load_pex(kit, path)
+
+
+def _named(problems, fault):
+    """The problems that carry every word of the fault's ``names``."""
+    return [p for p in problems if all(n in p for n in fault.names)]
+
+
+def test_the_pex_faults_cover_each_side_and_kind():
+    """W and L, over and under, NMOS and PMOS: each just past (fail) and just inside (pass)."""
+    names = {f.name: f.expect_fail for f in NETLIST_FAULTS}
+    for kind in ("nmos", "pmos"):
+        for par, sides in (("w", ("wide", "narrow")), ("l", ("long", "short"))):
+            for side in sides:
+                assert names[f"pex_{kind}_{par}_{side}_past"] is True
+                assert names[f"pex_{kind}_{par}_{side}_inside"] is False
+    assert {f.name: f.expect_fail for f in KPEX_FAULTS} == {
+        "pex_kpex_dn1_high_past": True, "pex_kpex_dn1_high_inside": False,
+        "pex_kpex_dn1_low_past": True, "pex_kpex_dn1_low_inside": False}
+    assert {f.name for f in LAYOUT_FAULTS} == {"pex_layout_leaf_wider", "pex_layout_drain_open",
+                                              "pex_layout_drain_short"}
+
+
+@pytest.mark.parametrize("fault", NETLIST_FAULTS, ids=faultlib.ids(NETLIST_FAULTS))
+def test_stage_planted_netlist_faults(kit, stage, stage_design, stage_views, fault, tmp_path):
+    """One fault in a copy of the extracted netlist: just past a limit the pex gate fails,
+    naming it and nothing else (besides the device count a lost device changes); just
+    inside it passes."""
+    res = _planted_netlist(kit, fault, stage, tmp_path)
+    g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"))
+    assert g.name == "pex"
+    if not fault.expect_fail:
+        assert g.ok is True and g.data["problems"] == [], (fault.describe(), g.detail)
         return
-    g = flow.pex_gate(res, stage_design, v.placement.dummies)
-    assert g.ok is False, (fault, g.detail)
-    probs = g.data["problems"]
-    if fault == "width":
-        hit = [p for p in probs if (p.startswith(tag) and "device W" in p)
-               or (f"g={dev.g}" in p and "not in the schematic" in p)]
-    elif fault == "open":
-        n = dev.units * dev.nf
-        hit = [p for p in probs if p == f"{tag}{n - dev.nf} devices, schematic {n}"]
-    else:
-        hit = [p for p in probs if p.startswith(tag) and "missing in layout" in p]
-    assert hit, probs
-    assert hit[0] in g.detail, (g.detail, probs)       # the gate's detail names it
+    probs = _fails(g)
+    hit = _named(probs, fault)
+    assert hit and hit[0] in g.detail, (fault.describe(), probs)
+    others = [p for p in probs if fault.names[0] not in p and not p.startswith("device count")]
+    assert others == [], (fault.describe(), probs)
+
+
+def test_stage_width_and_length_faults_print_the_planted_value(kit, stage, stage_design,
+                                                               stage_views, tmp_path):
+    """The gate's words for a W and an L just past: the finger's value and the drawn one."""
+    byname = {f.name: f for f in NETLIST_FAULTS}
+    want = {"pex_nmos_w_wide_past": "nmos L=1 d/s=dn1/tailn g=inp b=vss: device W 10.0026 um, "
+                                    "drawn 10 um",
+            "pex_pmos_l_short_past": "pmos L=1 d/s=dp1/tailp g=inp b=vdd: device L 0.9974 um, "
+                                     "drawn 1 um"}
+    for name, text in want.items():
+        res = _planted_netlist(kit, byname[name], stage, tmp_path / name)
+        g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"))
+        assert g.data["problems"] == [text], g.data["problems"]
+
+
+@pytest.mark.parametrize("fault", LAYOUT_FAULTS, ids=faultlib.ids(LAYOUT_FAULTS))
+def test_stage_planted_layout_faults_are_rejected(kit, stage_design, stage_views, fault, tmp_path):
+    """A fault in a copy of the generated Magic Tcl (one leaf one drawable step wider, one
+    leaf's drain opened, a drain track joined to another pin), run by Magic into its own
+    folder and extracted: a short between two pins stops the extraction naming both;
+    anything else fails the pex gate, which names the damaged device group."""
+    views = faultlib.plant_layout(kit, fault, stage_views, tmp_path / "views").parent
+    dummies = stage_views.placement.dummies
+    stops = "shorts" in fault.names
+    try:
+        res = P.extract(kit, "input_stage", views, views / "pex", design=stage_design,
+                        dummies=dummies)
+    except P.PexError as e:
+        assert stops, (fault.describe(), e)
+        m = re.search(r"input_stage: layout shorts port\(s\) (\S+)-(\S+) ", str(e))
+        assert m and set(m.groups()) == set(fault.names[1:]), (fault.describe(), e)
+        return
+    assert not stops, f"{fault.describe()}: the extraction did not stop"
+    g = flow.pex_gate(res, stage_design, dummies, grid=kit.rule("grid"))
+    assert g.ok is (not fault.expect_fail), (fault.describe(), g.detail)
+    hit = _named(g.data["problems"], fault)
+    assert hit and hit[0] in g.detail, (fault.describe(), g.data["problems"])
 
 
 def test_stage_capacitance_equals_the_lumped_extraction(kit, stage):
@@ -375,16 +377,48 @@ def test_stage_capacitance_equals_the_lumped_extraction(kit, stage):
     assert raw_total > 1.2 * stage.total_cap       # what the correction removed
 
 
-def test_stage_caps_agree_with_klayout_pex_within_a_factor_of_2(kit, stage, stage_design,
-                                                                stage_views, tmp_path):
+@pytest.fixture(scope="module")
+def stage_kpex(kit, stage_design, stage_views, tmp_path_factory):
+    """klayout-pex's net capacitances (F) of the input stage's GDS, as the sign-off runs it."""
+    t0 = time.monotonic()
     kp = P.kpex_caps(kit, stage_views.gds_path, stage_views.cdl_path, "input_stage",
-                     tmp_path / "kpex", substrate=stage_design.supply["neg"])
-    pins = stage_design.pins
-    assert P.crosscheck_kpex(stage, kp, pins) == []
-    for n in pins:
+                     tmp_path_factory.mktemp("stage_kpex"), substrate=stage_design.supply["neg"],
+                     names=P.design_nets(stage_design))
+    return kp, time.monotonic() - t0
+
+
+def test_stage_caps_agree_with_klayout_pex(spec, stage, stage_design, stage_kpex):
+    """Every design net (the pins by their labels, the internal nets through kpex's LVS
+    pairing) and their sum within the specification's factor of Magic's figure."""
+    kp, _ = stage_kpex
+    factor = spec.bench("pex")["kpex_factor"]
+    assert factor == 2.0
+    nets = P.design_nets(stage_design)
+    assert nets == stage_design.pins + ["nm", "tailn", "tailp"]
+    g = flow.pex_kpex_gate(stage, kp, stage_design, factor)
+    assert g.name == "pex_kpex" and g.ok is True and g.data["problems"] == [], g.detail
+    assert set(g.data["ratio"]) == set(nets)
+    for n in nets:
         assert 1e-15 < kp[n] < 1e-12, n
-    # just past the limit on either side must fail; just inside must pass
-    for f, ok in ((2.02, False), (1.98, True), (1 / 2.02, False), (1 / 1.98, True)):
-        moved = replace(stage, net_caps={**stage.net_caps, "dn1": kp["dn1"] * f})
-        probs = P.crosscheck_kpex(moved, kp, pins)
-        assert (probs == []) == ok, (f, probs)
+        assert 1 / factor <= g.data["ratio"][n] <= factor, n
+    assert not [n for n in kp if n.startswith("$")], kp      # kpex names every net here
+    assert g.detail.startswith("klayout-pex 2.5D against Magic, 13 nets and their sum "
+                               "within a factor 2: Magic/kpex ")
+
+
+@pytest.mark.parametrize("fault", KPEX_FAULTS, ids=faultlib.ids(KPEX_FAULTS))
+def test_stage_kpex_planted_faults(kit, spec, stage, stage_design, stage_kpex, fault, tmp_path):
+    """One net's capacitance in a copy of the extracted netlist moved just past the factor
+    (or its inverse) fails the cross-check, naming that net alone; just inside passes."""
+    kp, _ = stage_kpex
+    res = _planted_netlist(kit, fault, stage, tmp_path)
+    g = flow.pex_kpex_gate(res, kp, stage_design, spec.bench("pex")["kpex_factor"])
+    assert g.name == "pex_kpex" and g.ok is (not fault.expect_fail), (fault.describe(), g.detail)
+    if fault.expect_fail:
+        (net,) = fault.names
+        assert len(g.data["problems"]) == 1, g.data["problems"]
+        assert g.data["problems"][0].startswith(f"net {net}: ") and g.data["problems"][0] in g.detail
+        r = g.data["ratio"][net]
+        assert r > 2.0 or r < 0.5, r
+    else:
+        assert g.data["problems"] == []

@@ -21,13 +21,14 @@ import numpy as np
 import pytest
 import yaml
 
+from lithe_tiler import steps
 from lithe_tiler import amp as A
 from lithe_tiler import flow
 from lithe_tiler import report as R
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 
-ROOT = flow.ROOT
+ROOT = steps.ROOT
 TT = "tt 3.3V 27C"
 
 
@@ -299,7 +300,7 @@ def test_plot_crossings_read_back_equal_the_ugbw_in_the_table(built, spec):
     pts = {_label(m.point): m.point for m in _ms(run, "phase_margin")}
     for m in marks:
         p = pts[m["point"]]
-        path = flow.cell_dir("fda") / "loop_gain" / "probe" / A._pname(p) / "lg_ac.dat"
+        path = steps.cell_dir("fda") / "loop_gain" / "probe" / A._pname(p) / "lg_ac.dat"
         a = np.loadtxt(path)
         c = [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(6)]
         t = A.tian(*c[:3]) if m["loop"] == "DM" else A.tian(*c[3:])
@@ -336,7 +337,7 @@ def _bench_dir(bench: str, label: str, *sub: str) -> Path:
     mos, vdd, temp = label.split()
     v, t = float(vdd[:-1]), float(temp[:-1])
     folder = f"{mos}_{v:g}V_{t:g}C".replace("-", "m").replace(".", "p")
-    return flow.cell_dir("fda").joinpath(bench, *sub, folder)
+    return steps.cell_dir("fda").joinpath(bench, *sub, folder)
 
 
 def _section(md: str, start: str, end: str) -> str:
@@ -435,7 +436,7 @@ def _balanced_file(label: str) -> dict:
 
 def _mc_csv() -> list:
     """The Monte Carlo's per-sample file, one dict of floats per sample (seed an int)."""
-    path = flow.cell_dir("fda") / "mc_fda" / "samples" / "mc_samples.csv"
+    path = steps.cell_dir("fda") / "mc_fda" / "samples" / "mc_samples.csv"
     with open(path) as fh:
         return [{k: (int(v) if k == "seed" else float(v)) for k, v in r.items()}
                 for r in csv.DictReader(fh)]

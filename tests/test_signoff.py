@@ -18,13 +18,28 @@ def test_gm_row_met_before_and_after_layout(spec, signoff_run):
 
 @pytest.mark.parametrize("gate", ["dummy_bias", "one_pair_schematic", "one_pair_extracted",
                                   "gm_ac_vs_dc", "mc_yield_gm_variation", "drc", "lvs",
-                                  "layout_check", "pex", "lvs_view_gm", "one_pair_lvs",
+                                  "layout_check", "pex", "pex_kpex", "lvs_view_gm", "one_pair_lvs",
                                   "analysis_proof"])
 def test_gate_passes(signoff_run, gate):
     g = {g.name: g for g in signoff_run.gates}
     assert gate in g, f"gate {gate} did not run"
     assert g[gate].ok, g[gate].detail
     assert gate in signoff_run.info["gates_planned"]
+
+
+def test_the_extracted_view_is_held_against_klayout_pex(spec, signoff_run):
+    """The sign-off's second extraction: every net of the input stage within the spec's
+    factor of Magic's capacitance, planned with the other layout gates."""
+    assert "pex_kpex" in flow.LAYOUT_GATES
+    g = {g.name: g for g in signoff_run.gates}["pex_kpex"]
+    assert g.data["factor"] == spec.bench("pex")["kpex_factor"] == 2.0
+    nets = ["vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5", "nm",
+            "tailn", "tailp"]
+    assert list(g.data["ratio"]) == nets and g.data["problems"] == []
+    for n in nets:
+        assert 0.5 <= g.data["ratio"][n] <= 2.0, n
+        assert g.data["kpex_fF"][n] > 1.0 and g.data["magic_fF"][n] > 1.0, n
+    assert g.data["t_kpex_s"] > 0
 
 
 def test_a_planned_gate_that_did_not_run_fails(spec, signoff_run):
@@ -113,7 +128,7 @@ def test_reported_area_agrees_with_the_drawn_arrays(kit, signoff_run):
     """Independent method for the area: the GDS bounding box the report prints against
     the sum of the drawn cell instances' boxes (must be smaller, and not by 2x)."""
     import klayout.db as kdb
-    from lithe_tiler.flow import cell_dir
+    from lithe_tiler.steps import cell_dir
     ly = kdb.Layout()
     ly.read(str(cell_dir("input_stage") / "input_stage.gds"))
     top = ly.top_cell()

@@ -16,9 +16,10 @@ import pytest
 from spicelib.sim.run_task import RunTask
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from fakekit import nokit
 from lithe_tiler import gm as G
 from lithe_tiler import sim
-from lithe_tiler.kit import NoKit, fake_kit, load_kit
+from lithe_tiler.kit import NoKit, load_kit
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "sim"
 
@@ -60,8 +61,8 @@ def test_missing_kit_says_nokit(monkeypatch, tmp_path):
 def test_kit_without_models_says_nokit(tmp_path):
     cell = tmp_path / "cell.sp"
     cell.write_text(".subckt input_stage " + " ".join(G.PINS) + "\n.ends\n")
-    with pytest.raises(NoKit, match=r"^nokit: fake "):
-        G.run_gm(fake_kit(), cell, corners=["tt"], vdds=[3.0], temps=[27], run_root=tmp_path)
+    with pytest.raises(NoKit, match=r"^nokit: nokit "):
+        G.run_gm(nokit(), cell, corners=["tt"], vdds=[3.0], temps=[27], run_root=tmp_path)
 
 
 def test_subckt_ports_follow_continuations_and_drop_params(tmp_path):

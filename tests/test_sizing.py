@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 import yaml
 
+from designcopy import design_copy, set_device
 from lithe_tiler import sizing as Z
 from lithe_tiler.design import DESIGNS, DesignError, load_design
 from lithe_tiler.netlist import render_cell
@@ -115,10 +116,12 @@ def test_design_keeps_the_input_stage_and_its_width_ratio(design, kit, tmp_path)
     stage = design.instances["IN"].design
     ratio = stage.devices["M3"].w_total / stage.devices["M1"].w_total
     assert ratio == pytest.approx(3.6)
-    # the planted fault of the brief: the pair's width ratio set to 1 is not what the code
-    # writes, and the same gate that checks the written design catches it
+    # the planted fault of the brief: the pair's width ratio set to 1 (in a copy of the
+    # input stage's design file) is not what the code writes, and the same gate that checks
+    # the written design catches it
     m1, m3 = stage.devices["M1"], stage.devices["M3"]
-    bad_stage = stage.with_device("M3", w=m1.w * m1.nf * m1.units / (m3.nf * m3.units))
+    bad_stage = design_copy(kit, stage.cell, tmp_path, set_device(
+        name="M3", w=m1.w * m1.nf * m1.units / (m3.nf * m3.units)))
     assert bad_stage.devices["M3"].w_total == pytest.approx(m1.w_total)
     fault = replace(design, instances={"IN": replace(design.instances["IN"], design=bad_stage)})
     assert Z.check_input_stage(fault) and "M3" in Z.check_input_stage(fault)[0]

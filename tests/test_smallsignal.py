@@ -13,6 +13,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from lithe_tiler import steps
 from lithe_tiler import flow, sim
 from lithe_tiler import smallsig as SS
 from lithe_tiler import spec as S
@@ -237,7 +238,7 @@ def one_point(kit, spec, design, nets, nominal, tmp_path_factory):
     3.3 V 27 C only and in a folder of the test's own (a stand-in for ``fda_run``)."""
     root = tmp_path_factory.mktemp("ss_cells")
     mp = pytest.MonkeyPatch()
-    mp.setattr(flow, "cell_dir", lambda cell: root / cell)
+    mp.setattr(steps, "cell_dir", lambda cell: root / cell)
     pvt = dict(spec.corner_sets["pvt30"], mos=["tt"], vdd=[3.3], temp=[27])
     small = replace(spec, corner_sets=dict(spec.corner_sets, pvt30=pvt))
     run = flow.SignoffRun(cell="fda")

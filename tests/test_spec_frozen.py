@@ -42,6 +42,11 @@ FROZEN_CORNER_SETS = {
         {"mos": "ss", "vdd": 3.0, "temp": 125, "rc": "typ"}]},
 }
 
+# benches.<block>.<key>: the gate tolerances held here as fixed as the rows
+FROZEN_TOLERANCES = {
+    ("pex", "kpex_factor"): 2.0,
+}
+
 
 @pytest.fixture(scope="module")
 def raw():
@@ -63,6 +68,12 @@ def test_table_is_fixed_at_release_1(raw):
 
 def test_corner_sets_are_fixed(raw):
     assert raw["corner_sets"] == FROZEN_CORNER_SETS
+
+
+def test_gate_tolerances_are_fixed(raw):
+    got = {(b, k): raw["benches"][b][k] for b, k in FROZEN_TOLERANCES}
+    assert got == FROZEN_TOLERANCES
+    assert all(type(v) is float for v in got.values()), got
 
 
 def test_a_changed_limit_sense_corner_set_or_revision_is_caught(raw):

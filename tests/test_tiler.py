@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from designcopy import design_copy, set_device
+from fakekit import nokit
 from lithe_tiler.design import Cap, Dev, Res, load_design
-from lithe_tiler.kit import fake_kit
 from lithe_tiler.layout.tiler import (DUMMY, EDGE_ROW_W, Placement, TilerError, assign,
                                       choose_shape, dummy_bias_problems, dummy_for,
                                       estimate_pitch, farthest_from_taps, groups_of,
@@ -57,7 +58,7 @@ def _check_array(a, counts):
 
 
 def test_real_design_every_group_is_common_centroid():
-    design = load_design(fake_kit())
+    design = load_design(nokit())
     pl = place_design(design)
     assert set(pl.arrays) == set(design.groups)
     for g, members in design.groups.items():
@@ -139,7 +140,7 @@ def test_dummies_are_tied_off_lean_and_in_both_netlists():
     template's fingers at min(w, EDGE_ROW_W) in the top/bottom rows, one narrow finger in
     the corners; core fill dummies are whole leaves. All tied to their own body net, which
     in the input stage is the rail of the kind (wells at vdd, substrate at vss)."""
-    design = load_design(fake_kit())
+    design = load_design(nokit())
     pl = place_design(design)
     for g, a in pl.arrays.items():
         rail = "vss" if a.kind == "nmos" else "vdd"
@@ -155,7 +156,7 @@ def test_dummies_are_tied_off_lean_and_in_both_netlists():
             assert d.l == biggest.l
             assert d.nf == (1 if side else biggest.nf), (g, lf)
             assert d.w == (min(biggest.w, EDGE_ROW_W) if end else biggest.w), (g, lf)
-            assert d == replace(dummy_for(biggest, lf.row, lf.col, a.rows, a.cols, True),
+            assert d == replace(dummy_for(biggest, lf.row, lf.col, a.rows, a.cols),
                                 name=d.name, d=rail, g=rail, s=rail, b=a.body, units=1, dummy=True)
         # the lean ring is smaller than a ring of whole leaves: per array, less dummy gate area
         ring = [by_name[lf.device] for lf in a.leaves
@@ -184,13 +185,12 @@ def test_dummy_sizes_by_position():
     def size(d):
         return (d.w, d.l, d.nf)
 
-    assert size(dummy_for(t, 0, 0, 6, 8, True)) == (EDGE_ROW_W, 1.0, 1)     # corner
-    assert size(dummy_for(t, 3, 7, 6, 8, True)) == (9.0, 1.0, 1)           # side column
-    assert size(dummy_for(t, 5, 3, 6, 8, True)) == (EDGE_ROW_W, 1.0, 4)    # top row
-    assert dummy_for(t, 2, 3, 6, 8, True) == t                             # core fill
-    assert dummy_for(t, 0, 0, 6, 8, False) == t                            # no ring
+    assert size(dummy_for(t, 0, 0, 6, 8)) == (EDGE_ROW_W, 1.0, 1)     # corner
+    assert size(dummy_for(t, 3, 7, 6, 8)) == (9.0, 1.0, 1)           # side column
+    assert size(dummy_for(t, 5, 3, 6, 8)) == (EDGE_ROW_W, 1.0, 4)    # top row
+    assert dummy_for(t, 2, 3, 6, 8) == t                             # core fill
     narrow = _devs("nmos", {"A": 2}, w=0.6)[0]
-    assert dummy_for(narrow, 0, 1, 3, 3, True).w == 0.6                    # never wider
+    assert dummy_for(narrow, 0, 1, 3, 3).w == 0.6                    # never wider
 
 
 @pytest.mark.parametrize("n", range(1, 12))
@@ -231,7 +231,7 @@ def test_tie_distance_planted_just_past_the_limit():
 
 
 def test_placement_is_kit_free_and_repeatable():
-    design = load_design(fake_kit())
+    design = load_design(nokit())
     a, b = place_design(design), place_design(design)
     assert [d.name for d in a.dummies] == [d.name for d in b.dummies]
     assert {g: x.grid for g, x in a.arrays.items()} == {g: x.grid for g, x in b.arrays.items()}
@@ -239,7 +239,7 @@ def test_placement_is_kit_free_and_repeatable():
 
 # ------------------------------------------------------------------ passives, well bias
 def _fda_like():
-    return load_design(fake_kit(), FDA_LIKE)
+    return load_design(nokit(), FDA_LIKE)
 
 
 def _res(name, units, b="vss", w=1.0, l=10.0):
@@ -296,9 +296,6 @@ def test_res_group_is_one_row_centred_with_an_end_dummy_each_side():
     assert (b.rows, b.cols) == (1, 7) and b.grid[0][3] == "C" and len(b.dummies) == 2
     for name in "ABC":
         assert b.centroid(name) == b.centre == (0, 3)
-    # no ring: no end dummies
-    c = tile_group("r0", [_res("A", 2), _res("B", 2)], SUPPLY, ring=False)
-    assert c.pattern() == "ABBA" and c.dummies == ()
 
 
 def test_cap_group_is_a_2d_centred_array_ringed_by_whole_plates():
@@ -378,12 +375,33 @@ def test_planted_wrong_well_dummy_is_reported():
         f"dummy {n.name} (nmos, group npair): d=vdd not on its substrate net vss"]
 
 
+def test_a_group_tied_off_its_devices_well_is_reported():
+    """The tie net is held against the wells the group's own devices name (``wells``, read
+    from the devices): the follower's dummies all on vdd, with the array's tie net moved to
+    vdd as well (what a wrong tie rule makes), are reported by group; so is a tie net that
+    is right for the dummies but not for the devices. The clean placement names each
+    group's own well."""
+    pl = place_design(_fda_like())
+    assert {g: a.wells for g, a in pl.arrays.items()} == {
+        "npair": ("vss",), "pfollow": ("sp",), "rcomp": ("vss",), "ccomp": ("vss",),
+        "MT": ("vss",), "MSP": ("vdd",)}
+    a = pl.arrays["pfollow"]
+    on_rail = tuple(tied_dummy(d, d.name, "vdd") for d in a.dummies)
+    bad = Placement(pl.cell, dict(pl.arrays, pfollow=replace(a, body="vdd", dummies=on_rail)))
+    assert dummy_bias_problems(bad) == [
+        "group pfollow (pmos): its 8 dummies are tied to vdd, its devices' well net is sp"]
+    c = pl.arrays["ccomp"]
+    bad = Placement(pl.cell, dict(pl.arrays, ccomp=replace(c, wells=("vdd",))))
+    assert dummy_bias_problems(bad) == [
+        "group ccomp (cap): its 16 dummies are tied to vss, its devices' tie net is vdd"]
+
+
 def test_real_fda_groups_tile_or_fail_for_their_known_reason():
     """Every group of designs/fda.yaml tiles, except those that cannot be centred (two or
     more devices with an odd unit count) or whose devices sit in different wells, which
     raise saying so; every dummy of the groups that tile is biased from its own well, and
     the compensation resistors and capacitors are centred."""
-    design = load_design(fake_kit(), "fda")
+    design = load_design(nokit(), "fda")
     expect_fail = {}
     for g, devs in groups_of(design).items():
         odd = [d.name for d in devs if d.units % 2]
@@ -411,9 +429,9 @@ def test_real_fda_groups_tile_or_fail_for_their_known_reason():
     for g, a in arrays.items():
         devs = [design.devices[m] for m in a.devices]
         if a.kind == "cap":
-            assert a.body == design.supply["neg"]
+            assert a.body == design.supply["neg"] and a.wells == (a.body,)
         else:
-            assert {a.body} == {d.b for d in devs}
+            assert {a.body} == {d.b for d in devs} == set(a.wells)
         for m in a.devices:
             assert a.centroid(m) == a.centre, (g, m)
     r = arrays["rcomp"]
@@ -450,8 +468,8 @@ def test_netlists_list_passive_dummies_with_every_terminal_on_one_net():
     assert sum(1 for ln in el if ln[:1] in "MRC" and "dum_" in ln) == len(pl.dummies)
 
 
-def test_res_group_with_two_substrate_nets_raises():
-    design = _fda_like().with_device("RB", b="sub2")
+def test_res_group_with_two_substrate_nets_raises(tmp_path):
+    design = design_copy(nokit(), FDA_LIKE, tmp_path, set_device(name="RB", b="sub2"))
     with pytest.raises(TilerError, match=r"group rcomp: .*substrate.*\['sub2', 'vss'\]"):
         place_design(design)
     with pytest.raises(TilerError, match="cannot be centred"):

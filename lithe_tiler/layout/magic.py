@@ -33,8 +33,6 @@ Flow of :func:`generate_layout`:
    (``render_cell(design, "element", dummies)``), the tied-off dummies left out as the
    kit's LVS deck wants (``signoff.lvs.drop_shorted_devices``).
 
-Planted faults (``fault=``) change only the layout, never the netlist: see ``FAULTS``.
-
 Same design, same bytes (Tcl, every ``.mag``, the GDS, the ``.cdl``, ``layout.json``):
 the plan iterates only lists and dicts filled in design order, or sorted sets; Magic's own
 time stamps are fixed: every cell's ``timestamp`` (``.mag``, and the parent's ``use``
@@ -60,7 +58,7 @@ from pathlib import Path
 
 from ..design import Design, Dev, load_design
 from ..kit import Kit, NoKit, load_kit
-from ..netlist import render_cell
+from ..netlist import drop_shorted_devices, render_cell
 from .tiler import GroupArray, Placement, farthest_from_taps, place_design, symmetric_gaps
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -70,21 +68,6 @@ GRID = 5                  # nm, manufacturing grid
 #: s since 1970-01-01 UTC: the one time stamp of every generated cell (``.mag`` and GDS);
 #: 1 s, not 0: Magic replaces a zero time stamp by the clock's when it writes the cell
 LAYOUT_TIMESTAMP = 1
-
-FAULTS = {
-    "spacing": "a Metal1 spur on one drain stripe ends one grid step (5 nm) inside M1.b "
-               "from the neighbouring leaf's stripe",
-    "short": "a Via1 joins an output track (dn1, else the first drain net) to a stripe of "
-             "another net it passes over",
-    "open": "the Via1 from one leaf's drain stripe to its track is left out (drain opened)",
-    "width": "one unit leaf is drawn one drawable step (0.01 um) wider per finger than the "
-             "netlist says",
-    "no_ring": "the guard ring of the first group is left out",
-    "no_pin": "the port label of one pin (the last in the pin list) is left out",
-    "no_dummy": "one dummy leaf of the first group is left out (its tracks stay)",
-    "no_taps": "every tap row/column inserted against latch-up is left out (the rings stay)",
-}
-
 
 class LayoutError(RuntimeError):
     """The layout cannot be generated (bad design for the generator, or Magic failed)."""
@@ -450,7 +433,6 @@ class LayoutPlan:
     labels: list                       # (net, rect)
     bbox: Rect                         # planned extent; the GDS bounding box is the measure
     specs: dict                        # LeafSpec -> LeafGeom
-    notes: list = field(default_factory=list)   # what a fault changed
     net_labels: list = field(default_factory=list)  # (net, rect): names of internal nets
 
     @property
@@ -463,12 +445,6 @@ class LayoutPlan:
 
     def all_tracks(self):
         return [t for a in self.arrays.values() for t in a.tracks] + list(self.straps)
-
-
-def _leaf_spec_for(dev: Dev, overrides: dict, unit: int) -> LeafSpec:
-    if (dev.name, unit) in overrides:
-        return overrides[(dev.name, unit)]
-    return LeafSpec.of(dev)
 
 
 def _row_geom(R: Rules, types, n_sd: int, n_g: int) -> dict:
@@ -495,7 +471,7 @@ def _row_geom(R: Rules, types, n_sd: int, n_g: int) -> dict:
 
 
 def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
-               overrides: dict, bus_side: str, taps: tuple | None = None) -> ArrayPlan:
+               bus_side: str, taps: tuple | None = None) -> ArrayPlan:
     """Physical plan of one tiled group in its own coordinates (array box at 0,0).
 
     Core rows share one pitch; the top and bottom ring rows (narrow dummies) are as low
@@ -506,14 +482,14 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     ties; ``None`` picks the smallest mirror-symmetric set that keeps every Activ within
     the kit's latch-up distance of a tie (LU.a for PMOS in the n-well, LU.b for NMOS)."""
     if taps is None:
-        return _plan_with_taps(kit, R, design, arr, geoms, overrides, bus_side)
+        return _plan_with_taps(kit, R, design, arr, geoms, bus_side)
     mt = magic_tech(kit)
     devs = {d.name: d for d in design.devices.values()}
     devs.update({d.name: d for d in arr.dummies})
     cells = []
     for lf in arr.leaves:
         dev = devs[lf.device]
-        cells.append((lf, dev, geoms[_leaf_spec_for(dev, overrides, lf.unit)]))
+        cells.append((lf, dev, geoms[LeafSpec.of(dev)]))
     nrow, ncol = arr.rows, arr.cols
     r0, c0, crow, ccol = arr.core
     ring = r0 > 0
@@ -690,11 +666,11 @@ def latchup_problems(kit: Kit, plan) -> list:
     return out
 
 
-def _plan_with_taps(kit, R, design, arr, geoms, overrides, bus_side) -> ArrayPlan:
+def _plan_with_taps(kit, R, design, arr, geoms, bus_side) -> ArrayPlan:
     """The array plan with the cheapest (smallest area, then fewest taps) mirror-symmetric
     set of tap rows/columns that passes :func:`latchup_problems`."""
     r0, c0, crow, ccol = arr.core
-    bare = plan_array(kit, R, design, arr, geoms, overrides, bus_side, taps=((), ()))
+    bare = plan_array(kit, R, design, arr, geoms, bus_side, taps=((), ()))
     if not latchup_problems(kit, bare):
         return bare
     t = 2 * R.ring_gap
@@ -709,7 +685,7 @@ def _plan_with_taps(kit, R, design, arr, geoms, overrides, bus_side) -> ArrayPla
                 continue
             cands.append(((bare.width + kc * t) * (bare.height + kr * t), kr + kc, gr, gcs))
     for _, _, gr, gcs in sorted(cands):
-        ap = plan_array(kit, R, design, arr, geoms, overrides, bus_side, taps=(gr, gcs))
+        ap = plan_array(kit, R, design, arr, geoms, bus_side, taps=(gr, gcs))
         if not latchup_problems(kit, ap):
             return ap
     raise LayoutError(f"{arr.name}: no mirror-symmetric set of tap rows/columns keeps every "
@@ -725,19 +701,17 @@ def _stack(plans: list, gap: int) -> int:
     return y - gap if plans else 0
 
 
-def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
-                overrides: dict | None = None) -> LayoutPlan:
+def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict) -> LayoutPlan:
     """Place the arrays in two columns around two Metal3 buses and route every net."""
     R = Rules.of(kit)
-    overrides = overrides or {}
     arrays = placement.arrays
-    taps = {g: plan_array(kit, R, design, a, geoms, overrides, "R").tap_gaps
+    taps = {g: plan_array(kit, R, design, a, geoms, "R").tap_gaps
             for g, a in arrays.items()}
-    cols = assign_columns(kit, R, design, arrays, geoms, overrides, taps)
+    cols = assign_columns(kit, R, design, arrays, geoms, taps)
     plans = {}
     for side in ("L", "R"):
         for g in cols[side]:
-            plans[g] = plan_array(kit, R, design, arrays[g], geoms, overrides,
+            plans[g] = plan_array(kit, R, design, arrays[g], geoms,
                                   bus_side="R" if side == "L" else "L", taps=taps[g])
     # nets per bus
     bus_nets = {s: [] for s in "LR"}
@@ -824,12 +798,12 @@ def _nets(ap: ArrayPlan) -> set:
 
 
 def assign_columns(kit: Kit, R: Rules, design: Design, arrays: dict, geoms: dict,
-                   overrides: dict, taps: dict | None = None) -> dict:
+                   taps: dict | None = None) -> dict:
     """{"L": [groups], "R": [groups]} giving the smallest bounding box: every split of the
     arrays over the two columns is tried (up to 12 arrays; beyond that, tallest first into
     the shorter column). Width = both columns (each bus lies over its column, or sticks out
     where it is wider) and the gap; height = the taller column."""
-    trial = {g: plan_array(kit, R, design, a, geoms, overrides, "R",
+    trial = {g: plan_array(kit, R, design, a, geoms, "R",
                            taps=(taps or {}).get(g)) for g, a in arrays.items()}
     names = sorted(trial)
 
@@ -855,109 +829,6 @@ def assign_columns(kit: Kit, R: Rules, design: Design, arrays: dict, geoms: dict
         cols[side].append(g)
         hs[side] += trial[g].height + R.array_gap
     return cols
-
-
-# ------------------------------------------------------------------ faults
-def apply_fault(kit: Kit, plan: LayoutPlan, fault: str, design: Design) -> None:
-    """Change ``plan`` in place for a planted fault (layout only); note what changed."""
-    R = Rules.of(kit)
-    outs = [p for p in design.pins if p not in design.supply.values()]
-    drains = [d.d for d in design.devices.values()]
-    target = "dn1" if "dn1" in drains else next(n for n in outs if n in drains)
-    real = [lf for lf in plan.all_leaves() if not lf.dev.dummy]
-    if fault == "spacing":
-        for lf in real:
-            right = lf.stripes()[-1][0]
-            ap = plan.arrays[lf.group]
-            nb = [o for o in ap.leaves if o.row == lf.row and o.col == lf.col + 1]
-            if not nb or any(o == "v" and right[2] < c < nb[0].activ[0] for o, c, _, _ in ap.taps):
-                continue                     # no neighbour, or a tap column in between
-            left = nb[0].stripes()[0][0]
-            y = (max(right[1], left[1]) + min(right[3], left[3])) // 2
-            # between two S/D tracks so no via sits beside the spur
-            x1 = left[0] - (R.m1_b - GRID)
-            spur = (right[2] - 10, y - 80, x1, y + 80)
-            plan.arrays[lf.group].m1.append((spur, lf.dev.d))
-            plan.notes.append(f"spacing: Metal1 spur from {lf.name} ends {(R.m1_b - GRID) / 1000:.3f} um "
-                              f"from {nb[0].name} (M1.b = {R.m1_b / 1000:.3f} um)")
-            return
-        raise LayoutError("fault spacing: no two leaves side by side")
-    if fault == "short":
-        # the target's track over a stripe of another net; another output first
-        cands = []
-        for ap in plan.arrays.values():
-            for t in ap.tracks:
-                if t.net != target or t.kind != "sd":
-                    continue
-                for lf in ap.leaves:
-                    if lf.row != t.row:
-                        continue
-                    for rect, net in lf.stripes():
-                        x = (rect[0] + rect[2]) // 2
-                        if net != target and t.x0 < x < t.x1 and rect[1] < t.y < rect[3]:
-                            cands.append((net not in outs, abs(x - t.x0), ap.name, x, t.y, net, lf.name))
-        if not cands:
-            raise LayoutError(f"fault short: no track of {target} crosses another net")
-        _, _, g, x, y, net, who = min(cands)
-        plan.arrays[g].vias.append(Via("via1", x, y, f"{target}+{net}"))
-        plan.notes.append(f"short: {target} track joined to {net} ({who})")
-        return
-    if fault == "open":
-        for ap in plan.arrays.values():
-            for lf in ap.leaves:
-                if lf.dev.dummy or lf.dev.d != target:
-                    continue
-                for rect, net in lf.stripes():
-                    if net != target:
-                        continue
-                    x = (rect[0] + rect[2]) // 2
-                    hits = [v for v in ap.vias if v.layer == "via1" and v.x == x and v.net == net
-                            and rect[1] < v.y < rect[3]]
-                    for v in hits:
-                        ap.vias.remove(v)
-                plan.notes.append(f"open: drain of {lf.name} ({target}) left unconnected")
-                return
-        raise LayoutError(f"fault open: no leaf drives {target}")
-    if fault == "no_ring":
-        first = sorted(plan.arrays)[0]
-        plan.arrays[first].ring = None
-        plan.notes.append(f"no_ring: guard ring of {first} left out")
-        return
-    if fault == "no_dummy":
-        first = sorted(plan.arrays)[0]
-        ap = plan.arrays[first]
-        gone = next(lf for lf in ap.leaves if lf.dev.dummy)
-        ap.leaves.remove(gone)
-        plan.notes.append(f"no_dummy: dummy leaf {gone.name} of {first} left out")
-        return
-    if fault == "no_taps":
-        gone = [(g, len(ap.taps)) for g, ap in sorted(plan.arrays.items()) if ap.taps]
-        if not gone:
-            raise LayoutError("fault no_taps: no array has tap rows or columns")
-        for g, _ in gone:
-            plan.arrays[g].taps = []
-        plan.notes.append("no_taps: " + ", ".join(f"{n} tap line(s) of {g}" for g, n in gone)
-                          + " left out")
-        return
-    if fault == "no_pin":
-        pin = design.pins[-1]
-        plan.labels = [lb for lb in plan.labels if lb[0] != pin]
-        plan.notes.append(f"no_pin: port label {pin} left out")
-        return
-    if fault == "width":
-        return          # handled by leaf overrides before planning
-    raise LayoutError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
-
-
-def width_override(design: Design) -> tuple:
-    """(overrides, note) for the width fault: unit 0 of the first device of the first group
-    drawn 0.01 um wider per finger (the generator centres Activ on the 5 nm grid, so 0.01 um
-    is the smallest width step it can draw)."""
-    g = next(iter(design.groups.values()))
-    dev = design.devices[g[0]]
-    w = round(dev.w + 2 * GRID / 1000, 4)
-    spec = replace(LeafSpec.of(dev), w=w)
-    return {(dev.name, 0): spec}, f"width: {dev.name}_0 drawn at w={w:g} um per finger (netlist {dev.w:g})"
 
 
 # ------------------------------------------------------------------ Tcl
@@ -1104,17 +975,46 @@ class CellViews:
     height_um: float
     placement: Placement
     plan: LayoutPlan
-    fault: str | None = None
-    fault_notes: list = field(default_factory=list)
     t_magic_s: float = 0.0
 
 
-def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None) -> CellViews:
+def run_script(kit: Kit, tcl: Path, out_dir, cell: str) -> Path:
+    """Run the Magic layout script ``tcl`` (as :func:`write_tcl` writes it) in a fresh
+    ``<out_dir>/magic`` folder, fix the GDS dates (:func:`fix_gds_dates`), and leave
+    ``<cell>.gds``, every ``.mag`` view and a copy of the script in ``out_dir`` (earlier
+    ``.mag`` views there are removed first). Returns the GDS path. Raises LayoutError when
+    Magic stops or writes no GDS."""
+    tcl, out = Path(tcl).resolve(), Path(out_dir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    run = _fresh_dir(out / "magic")
+    script = run / f"{cell}.tcl"
+    if script != tcl:
+        shutil.copy2(tcl, script)
+    _magic(kit, script, run)
+    gds = run / f"{cell}.gds"
+    if not gds.exists():
+        raise LayoutError(f"magic wrote no {gds.name} (log {run / (script.stem + '.log')})")
+    fix_gds_dates(gds)
+    for old in sorted(out.glob("*.mag")):
+        old.unlink()
+    for mag in sorted(run.glob("*.mag")):
+        shutil.copy2(mag, out / mag.name)
+    shutil.copy2(gds, out / gds.name)
+    if (out / script.name) != tcl:
+        shutil.copy2(script, out / script.name)
+    return out / gds.name
+
+
+def lvs_netlist(design: Design, dummies) -> str:
+    """The element-style netlist the LVS deck compares with the layout: the design with
+    its placed dummies, the tied-off ones left out (:func:`drop_shorted_devices`)."""
+    text, _ = drop_shorted_devices(render_cell(design, "element", dummies))
+    return text
+
+
+def generate_layout(kit: Kit, design: Design, out_dir) -> CellViews:
     """Write ``<out_dir>/<cell>.tcl``, run Magic, and leave ``<cell>.gds``, every ``.mag``
-    and the LVS netlist ``<cell>.cdl`` in ``out_dir``. ``fault`` plants one of ``FAULTS``
-    in the layout only (the netlist stays the design's)."""
-    if fault is not None and fault not in FAULTS:
-        raise LayoutError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
+    and the LVS netlist ``<cell>.cdl`` in ``out_dir``."""
     passives = [d.name for d in design.devices.values() if d.kind not in ("nmos", "pmos")]
     if design.instances or passives:
         raise LayoutError(f"{design.cell}: the generator draws MOS arrays only; this cell holds "
@@ -1129,48 +1029,26 @@ def generate_layout(kit: Kit, design: Design, out_dir, fault: str | None = None)
         if not (lim.w_finger_min <= d.w <= lim.w_finger_max and d.l >= lim.l_min):
             raise LayoutError(f"dummy {d.name}: w={d.w:g} l={d.l:g} um outside the kit's "
                               f"{lim.model} limits")
-    overrides, notes = {}, []
-    if fault == "width":
-        overrides, note = width_override(design)
-        notes.append(note)
     devs = {d.name: d for d in design.devices.values()}
     specs = {LeafSpec.of(d) for d in list(devs.values()) + list(placement.dummies)}
-    specs |= set(overrides.values())
     geoms = characterize(kit, specs, out / "leaves")
-    plan = plan_layout(kit, design, placement, geoms, overrides)
+    plan = plan_layout(kit, design, placement, geoms)
     lu = latchup_problems(kit, plan)
     if lu:                                  # the planner guarantees this; a bug if not
         raise LayoutError("latch-up: " + "; ".join(lu))
-    if fault:
-        apply_fault(kit, plan, fault, design)
-    plan.notes = notes + plan.notes
-    run = _fresh_dir(out / "magic")
-    tcl = write_tcl(kit, plan, run / f"{design.cell}.tcl")
+    tcl = write_tcl(kit, plan, out / f"{design.cell}.tcl")
     t0 = time.time()
-    _magic(kit, tcl, run)
+    gds = run_script(kit, tcl, out, design.cell)
     t_magic = time.time() - t0
-    gds = run / f"{design.cell}.gds"
-    if not gds.exists():
-        raise LayoutError(f"magic wrote no {gds.name} (log {run / (tcl.stem + '.log')})")
-    fix_gds_dates(gds)
-    for old in sorted(out.glob("*.mag")):
-        old.unlink()
-    for mag in sorted(run.glob("*.mag")):
-        shutil.copy2(mag, out / mag.name)
-    shutil.copy2(gds, out / gds.name)
-    shutil.copy2(tcl, out / tcl.name)
-    from ..signoff.lvs import drop_shorted_devices
-    text, _ = drop_shorted_devices(render_cell(design, "element", placement.dummies))
+    text = lvs_netlist(design, placement.dummies)
     cdl = out / f"{design.cell}.cdl"
     cdl.write_text(text)
-    w_um, h_um = gds_size(out / gds.name, design.cell)
-    views = CellViews(design.cell, out / tcl.name, out / gds.name, cdl, out, text,
-                      round(w_um * h_um, 3), w_um, h_um, placement, plan, fault,
-                      list(plan.notes), round(t_magic, 2))
+    w_um, h_um = gds_size(gds, design.cell)
+    views = CellViews(design.cell, tcl, gds, cdl, out, text,
+                      round(w_um * h_um, 3), w_um, h_um, placement, plan, round(t_magic, 2))
     (out / "layout.json").write_text(json.dumps({
         "cell": design.cell, "area_um2": round(views.area_um2, 2),
-        "width_um": views.width_um, "height_um": views.height_um, "fault": fault,
-        "notes": plan.notes, "arrays": {
+        "width_um": views.width_um, "height_um": views.height_um, "arrays": {
             g: {"rows": a.arr.rows, "cols": a.arr.cols, "pitch_um": [a.px / 1000, a.py / 1000],
                 "tap_gaps": {"rows": list(a.tap_gaps[0]), "cols": list(a.tap_gaps[1])},
                 "tie_distance_um": round(latchup_worst(kit, a)[0] / 1000, 2),
@@ -1191,22 +1069,21 @@ def gds_size(gds: Path, cell: str) -> tuple:
     return round(b.width(), 3), round(b.height(), 3)
 
 
-def build_layout(kit: Kit, design: Design, fault: str | None = None) -> CellViews:
+def build_layout(kit: Kit, design: Design) -> CellViews:
     """``generate_layout`` into ``build/<cell>/``."""
-    return generate_layout(kit, design, BUILD / design.cell, fault)
+    return generate_layout(kit, design, BUILD / design.cell)
 
 
 def main(argv=None) -> int:
-    """``python3 -m lithe_tiler.layout.magic [cell] [--fault F] [--out DIR]``: exit 0 with
-    the layout written, 1 when Magic stops, 2 on bad input (kit, design, a cell the
-    generator cannot draw, magic missing: one line on stderr, nothing written)."""
-    from ..__main__ import Parser, bad_input, tool_failed
+    """``python3 -m lithe_tiler.layout.magic [cell] [--out DIR]``: exit 0 with the layout
+    written, 1 when Magic stops, 2 on bad input (kit, design, a cell the generator cannot
+    draw, magic missing: one line on stderr, nothing written)."""
     from ..design import DesignError
+    from ..entry import Parser, bad_input, tool_failed
     from ..kit import NoTool
     ap = Parser(prog="python3 -m lithe_tiler.layout.magic",
                 description="Generate the layout (Magic Tcl -> .mag, GDS) and the LVS netlist.")
     ap.add_argument("cell", nargs="?", default="input_stage")
-    ap.add_argument("--fault", choices=sorted(FAULTS), default=None)
     ap.add_argument("--out", default=None, help="output folder (default build/<cell>)")
     a = ap.parse_args(argv)
     try:
@@ -1222,13 +1099,13 @@ def main(argv=None) -> int:
         return bad_input(e)
     try:
         t0 = time.time()
-        v = generate_layout(kit, design, Path(a.out) if a.out else BUILD / design.cell, a.fault)
+        v = generate_layout(kit, design, Path(a.out) if a.out else BUILD / design.cell)
     except (LayoutError, ValueError) as e:
         return tool_failed(e)
     print(f"layout {v.cell}: {v.width_um:.2f} x {v.height_um:.2f} um = {v.area_um2:.1f} um2, "
           f"{len(v.placement.leaves)} leaves ({len(v.placement.dummies)} dummies), "
           f"{sum(len(ap.taps) for ap in v.plan.arrays.values())} tap lines, "
-          f"{time.time() - t0:.1f} s -> {v.gds_path}" + (f"; fault: {'; '.join(v.fault_notes)}" if a.fault else ""))
+          f"{time.time() - t0:.1f} s -> {v.gds_path}")
     return 0
 
 

@@ -100,6 +100,9 @@ class GroupArray:
     (row0, col0, rows, cols) window holding the group's own leaves (and fill dummies).
     ``body`` is the net every dummy terminal sits on (MOS: the group's well or substrate
     net; res: the devices' substrate net ``b``; cap: the design's ``supply.neg``);
+    ``wells`` the nets the group's own devices put their body on, read from the devices
+    themselves (MOS, res: each device's ``b``; cap: ``supply.neg``), against which
+    :func:`dummy_bias_problems` holds ``body``;
     ``supply`` is the design's rail of the kind (PMOS ``supply.pos``, else ``supply.neg``).
     ``pitch_x``/``pitch_y`` in um.
     """
@@ -111,6 +114,7 @@ class GroupArray:
     leaves: list             # [Leaf]
     dummies: tuple           # (Dev | Res | Cap, ...) in leaf order
     body: str                # body/tie net of every dummy terminal
+    wells: tuple             # body nets of the group's own devices (sorted)
     supply: str              # the design's rail of this kind
     pitch_x: float = 1.0
     pitch_y: float = 1.0
@@ -185,7 +189,7 @@ def _odd_check(counts: dict) -> None:
 
 
 def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
-                 ring: int = 1, edge: tuple | None = None) -> tuple:
+                 edge: tuple | None = None) -> tuple:
     """Pick (rows, cols, fill) for a group with unit ``counts`` {device: n}.
 
     Minimises the ring-included area (um^2 with the given pitches) times an aspect
@@ -202,8 +206,8 @@ def choose_shape(counts: dict, pitch_x: float = 1.0, pitch_y: float = 1.0,
         if fill % 2 and odd:
             continue                       # dummy fill and a device would both need the centre
         ex, ey = edge if edge is not None else (pitch_x, pitch_y)
-        w = cols * pitch_x + 2 * ring * ex
-        h = rows * pitch_y + 2 * ring * ey
+        w = cols * pitch_x + 2 * ex
+        h = rows * pitch_y + 2 * ey
         aspect = max(w / h, h / w)
         cost = w * h * (1.0 + 0.1 * (aspect - 1.0)) * (1.0 + 0.15 * fill)
         key = (round(cost, 9), fill, rows)
@@ -280,13 +284,11 @@ def estimate_pitch(dev) -> tuple:
     return (dev.nf * (dev.l + 0.9) + 0.5, dev.w + 3.0)
 
 
-def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int, ring: bool) -> Dev:
+def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int) -> Dev:
     """Size of the MOS dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
     included): one finger in the left/right ring columns, width ``min(w, EDGE_ROW_W)`` um
     in the top/bottom ring rows, the whole template leaf elsewhere (core fill). Name and
     nets are set by the caller."""
-    if not ring:
-        return template
     side = col in (0, cols - 1)
     end = row in (0, rows - 1)
     nf = 1 if side else template.nf
@@ -332,8 +334,7 @@ def _tie_of(name: str, kind: str, devs: list, supply: dict) -> str:
     return body
 
 
-def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
-               ring: bool = True) -> GroupArray:
+def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None) -> GroupArray:
     """Tile one matched group ``devs`` (one kind: nmos, pmos, res or cap) as a
     common-centroid array.
 
@@ -355,25 +356,25 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
                          f"got {sorted(kinds)}")
     kind = kinds.pop()
     tie = _tie_of(name, kind, devs, supply)
+    wells = (supply["neg"],) if kind == "cap" else tuple(sorted({d.b for d in devs}))
     rail = supply["pos"] if kind == "pmos" else supply["neg"]
     counts = {d.name: d.units for d in devs}
     template = max(devs, key=lambda d: (d.units, -devs.index(d)))
     if pitch is None:
         est = [estimate_pitch(d) for d in devs]
         pitch = (max(p[0] for p in est), max(p[1] for p in est))
-    k = 1 if ring else 0
     try:
         if kind == "res":
             _odd_check(counts)
             rows, cols, fill = 1, sum(counts.values()), 0
-            kr, kc = 0, k                      # dummy strips at the two ends only
+            kr, kc = 0, 1                      # dummy strips at the two ends only
         else:
             edge = None
             if kind in MOS_KINDS:
                 edge = (estimate_pitch(replace(template, nf=1))[0],
                         estimate_pitch(replace(template, w=min(template.w, EDGE_ROW_W)))[1])
-            rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], ring=k, edge=edge)
-            kr, kc = k, k
+            rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], edge=edge)
+            kr, kc = 1, 1
         core_counts = dict(counts)
         if fill:
             core_counts[DUMMY] = fill
@@ -392,7 +393,7 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
         for c in range(C):
             d = grid[r][c]
             if d == DUMMY:
-                size = dummy_for(template, r, c, R, C, ring) if kind in MOS_KINDS else template
+                size = dummy_for(template, r, c, R, C) if kind in MOS_KINDS else template
                 dv = tied_dummy(size, f"dum_{name}_{len(dummies)}", tie)
                 dummies.append(dv)
                 grid[r][c] = dv.name
@@ -402,18 +403,24 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None,
                 unit[d] += 1
     return GroupArray(name=name, kind=kind, devices=[d.name for d in devs], grid=grid,
                       core=(kr, kc, rows, cols), leaves=leaves, dummies=tuple(dummies), body=tie,
-                      supply=rail, pitch_x=px, pitch_y=py)
+                      wells=wells, supply=rail, pitch_x=px, pitch_y=py)
 
 
 def dummy_bias_problems(placement: Placement) -> list:
     """Every dummy of ``placement`` with a terminal off its group's body/tie net
     (``GroupArray.body``: a MOS dummy's d, g, s and b must all be the well or substrate net
     the group's devices sit in; a res dummy's p, n, b the substrate net; a cap dummy's p, n
-    ``supply["neg"]``), one message per dummy naming it, the terminals and their nets.
-    Empty list: every dummy is biased from its own well."""
+    ``supply["neg"]``), one message per dummy naming it, the terminals and their nets; and
+    every group whose tie net is not the one net its own devices put their body on
+    (``GroupArray.wells``, read from the devices, so a wrong tie rule for a whole group is
+    seen too), one message per group naming it. Empty list: every dummy is biased from its
+    own well."""
     out = []
     for g, a in placement.arrays.items():
         what = {"nmos": "substrate", "pmos": "well", "res": "substrate", "cap": "tie"}[a.kind]
+        if tuple(a.wells) != (a.body,):
+            out.append(f"group {g} ({a.kind}): its {len(a.dummies)} dummies are tied to "
+                       f"{a.body}, its devices' {what} net is {' '.join(a.wells) or 'none'}")
         for d in a.dummies:
             off = [f"{t}={net}" for t, net in dummy_terminals(d).items() if net != a.body]
             if off:
@@ -432,7 +439,7 @@ def groups_of(design: Design) -> dict:
     return out
 
 
-def place_design(design: Design, pitches: dict | None = None, ring: bool = True) -> Placement:
+def place_design(design: Design, pitches: dict | None = None) -> Placement:
     """Tile every group of ``design`` (MOS, res and cap groups; every ungrouped device as
     a group of its own). ``pitches`` {group: (px, py)} in um overrides the kit-free
     estimate used to choose shapes; the logical placement (rows, cols, which device in
@@ -440,7 +447,7 @@ def place_design(design: Design, pitches: dict | None = None, ring: bool = True)
     that cannot be tiled raises :class:`TilerError` naming it."""
     pl = Placement(design.cell)
     for g, devs in groups_of(design).items():
-        pl.arrays[g] = tile_group(g, devs, design.supply, (pitches or {}).get(g), ring)
+        pl.arrays[g] = tile_group(g, devs, design.supply, (pitches or {}).get(g))
     return pl
 
 

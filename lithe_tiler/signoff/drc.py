@@ -150,7 +150,7 @@ def run_drc(kit: Kit, gds, run_dir, topcell: str | None = None, mp: int = 1,
 def main(argv=None) -> int:
     """Exit 0 clean, 1 violations or the deck stopped (:class:`DrcError`), 2 on bad input
     (no GDS file, the kit or its KLayout missing: one line on stderr, nothing deleted)."""
-    from ..__main__ import Parser, bad_input, tool_failed
+    from ..entry import Parser, bad_input, tool_failed
     from ..kit import NoTool
     ap = Parser(prog="python3 -m lithe_tiler.signoff.drc",
                 description="Kit KLayout DRC (all tables, antenna, no density).")

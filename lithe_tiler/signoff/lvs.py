@@ -17,6 +17,22 @@ such devices goes to the deck as a copy without them); the count is
 ``LvsResult.shorted``, and the layout check (``layout_check.py``) counts the dummy
 leaves' gates in the GDS.
 
+Sizes: the deck sets no tolerance of its own for MOS devices (its ``.lvs`` files give one
+only for inductors and diodes), so KLayout's default holds: parallel leaves (same four nets)
+are merged first -- only when their L agree within 1e-6 um (absolute) -- and the merged W
+and the L are then compared within 1e-6 (relative). A relative change r of one leaf's W,
+among N equal parallel leaves, is r/N of the merged W, so one leaf's W may move by up to
+N x 1e-6 of its own value unnoticed; one leaf's L that differs by more than 1e-6 um
+(whatever L and N) keeps that leaf out of the merge, and the device counts differ (a change
+of every leaf's L is held by the compare, within 1e-6 relative). Measured by bisection on
+copies of the ``.cdl``; the planted cases are in ``tests/test_lvs_netlist.py``.
+
+Port order: the deck matches a top cell's pins by name, so two ports swapped in the top
+``.subckt`` line still match. :func:`subckt_ports` reads every ``.subckt`` line of a netlist
+(logical lines, ``+`` continuations joined) and :func:`port_order_problems` holds the port
+order of the cell and of each of its sub-cells against the pins of its design; the LVS gate
+(``flow.lvs_gate``) fails on any difference, beside the deck's verdict.
+
 Command line: ``python3 -m lithe_tiler.signoff.lvs <gds> <cdl> [--topcell C]`` prints one
 verdict line and exits 0 (match), 1 (mismatch, or the deck stopped) or 2 (bad input).
 """
@@ -31,6 +47,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Kit, NoKit, load_kit
+from ..netlist import DUMMY_NOTE, DUMMY_PREFIX, drop_shorted_devices  # noqa: F401 (re-exported)
 
 MATCH = "Netlists match"
 MISMATCH = "Netlists don't match"
@@ -59,54 +76,6 @@ class LvsResult:
         return ("LVS match" if self.match else "LVS FAILED") + f": {self.verdict_line}"
 
 
-def _logical_lines(text: str) -> list:
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln.rstrip())
-    return out
-
-
-#: start of the comment line that replaces a tied-off device in an LVS netlist
-DUMMY_PREFIX = "* tied-off dummy, left out for LVS: "
-#: start of the one line that says how many were left out
-DUMMY_NOTE = "* LVS netlist: "
-
-
-def _dummy_note(n: int) -> str:
-    return (f"{DUMMY_NOTE}{n} tied-off dummy devices (drain, gate, source and bulk on one "
-            f"net) left out as comments: the kit's LVS deck purges them from the layout, "
-            f"and the layout check counts them in the GDS")
-
-
-def drop_shorted_devices(text: str) -> tuple:
-    """(netlist text for the kit's LVS deck, number of tied-off devices it leaves out).
-
-    A MOS element line whose d, g, s and b are one net becomes a comment line
-    (``DUMMY_PREFIX`` + the line) and one ``DUMMY_NOTE`` line after the title says how
-    many. Idempotent: a netlist that holds no such device comes back unchanged, with the
-    count of the dummies an earlier pass left out.
-    """
-    out, new = [], 0
-    for ln in _logical_lines(text):
-        if ln.startswith(DUMMY_NOTE):
-            continue                       # rewritten below with the total
-        f = ln.split()
-        if f and f[0][:1].upper() == "M" and len(f) >= 6 and len({x.lower() for x in f[1:5]}) == 1:
-            new += 1
-            out.append(DUMMY_PREFIX + ln)
-            continue
-        out.append(ln)
-    n = sum(1 for ln in out if ln.startswith(DUMMY_PREFIX))
-    if new == 0:
-        return text, n
-    at = 1 if out and out[0].startswith("*") else 0
-    out.insert(at, _dummy_note(n))
-    return "\n".join(out) + "\n", n
-
-
 def read_verdict(log_text: str) -> tuple:
     """(match, line) from the deck's log; raises LvsError when it holds no single verdict."""
     bad = [ln.strip() for ln in log_text.splitlines() if MISMATCH in ln]
@@ -120,16 +89,80 @@ def read_verdict(log_text: str) -> tuple:
     raise LvsError("LVS log holds no verdict line")
 
 
+def logical_lines(text: str) -> list:
+    """The netlist's logical lines: each ``+`` line joined to the line it continues (comment
+    lines between them skipped), comment lines (``*``) and blank lines dropped."""
+    out: list = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise ValueError("netlist starts with a continuation line")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt_ports(text: str) -> list:
+    """``[(name, [port, ...]), ...]``: every ``.subckt`` of a netlist in file order, with its
+    ports as written (the names after the cell's, up to a ``params:`` keyword or the first
+    ``name=value``)."""
+    out = []
+    for ln in logical_lines(text):
+        f = ln.split()
+        if f[0].lower() != ".subckt":
+            continue
+        if len(f) < 2:
+            raise ValueError(f"a .subckt line without a name: {ln!r}")
+        ports = []
+        for tok in f[2:]:
+            if "=" in tok or tok.lower() == "params:":
+                break
+            ports.append(tok)
+        out.append((f[1], ports))
+    return out
+
+
+def port_order_problems(text: str, design) -> list:
+    """What differs between the netlist ``text``'s ``.subckt`` lines and the interface of
+    ``design`` (a :class:`lithe_tiler.design.Design`) and of each sub-cell below it
+    (``Design.subcells``): a cell without a ``.subckt``, a cell with more than one, or ports
+    not in the order (or not the names) of the design's ``pins``. Names compare without
+    case, as SPICE reads them. Empty when every one matches; other ``.subckt`` lines are not
+    looked at."""
+    found: dict = {}
+    for name, ports in subckt_ports(text):
+        found.setdefault(name.lower(), []).append(ports)
+    out = []
+    for d in [design] + list(design.subcells()):
+        got = found.get(d.cell.lower(), [])
+        if not got:
+            out.append(f"no .subckt {d.cell}")
+            continue
+        if len(got) > 1:
+            out.append(f".subckt {d.cell} defined {len(got)} times")
+            continue
+        if [p.lower() for p in got[0]] != [p.lower() for p in d.pins]:
+            out.append(f".subckt {d.cell} ports ({' '.join(got[0])}) are not the pins of "
+                       f"{d.source or d.cell} ({' '.join(d.pins)})")
+    return out
+
+
 def read_details(lvsdb, topcell: str) -> dict:
     """What the LVS database says beyond the verdict (klayout.db): ``layout_pins`` (pin
     names of the extracted top cell, lower case), and the schematic-side names of nets,
     devices and pins that did not match (``devices_param``: matched by connection but
-    with different parameters, i.e. sizes)."""
+    with different parameters, i.e. sizes), and ``pin_names``: pin nets matched by
+    connection whose names differ (``layout=schematic``; what the deck's strict port mode
+    fails on when a sub-cell's ports are swapped under a parent)."""
     import klayout.db as kdb
     l = kdb.LayoutVsSchematic()
     l.read(str(lvsdb))
     out = {"layout_pins": [], "nets": [], "devices": [], "devices_param": [], "pins": [],
-           "circuit_match": None}
+           "pin_names": [], "circuit_match": None}
     lay = l.netlist().circuit_by_name(topcell) if l.netlist() else None
     if lay is None and l.netlist():
         lay = next((c for c in l.netlist().each_circuit() if c.name.lower() == topcell.lower()), None)
@@ -150,8 +183,12 @@ def read_details(lvsdb, topcell: str) -> dict:
             continue
         out["circuit_match"] = cp.status() == X.Match
         for p in x.each_net_pair(cp):
+            a, b = p.first(), p.second()
             if p.status() not in (X.Match,):
-                out["nets"].append(nm(p.first(), p.second()))
+                out["nets"].append(nm(a, b))
+            elif (a is not None and b is not None and a.pin_count() and b.pin_count()
+                  and a.name.lower() != b.name.lower()):
+                out["pin_names"].append(f"{a.name}={b.name}")
         for p in x.each_device_pair(cp):
             if p.status() == X.MatchWithWarning:
                 out["devices_param"].append(nm(p.first(), p.second()))
@@ -211,7 +248,7 @@ def main(argv=None) -> int:
     """Exit 0 match, 1 mismatch or the deck stopped (:class:`LvsError`), 2 on bad input
     (a GDS or netlist missing, a netlist without the top cell, the kit or its KLayout
     missing: one line on stderr, nothing deleted)."""
-    from ..__main__ import Parser, bad_input, tool_failed
+    from ..entry import Parser, bad_input, tool_failed
     from ..kit import NoTool
     ap = Parser(prog="python3 -m lithe_tiler.signoff.lvs",
                 description="Kit KLayout LVS of a GDS against an element netlist.")

@@ -27,18 +27,12 @@ def _net(tok: str) -> str:
 
 
 def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise LvsNetError("continuation line before any statement")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
+    """The netlist's logical lines (:func:`lithe_tiler.signoff.lvs.logical_lines`)."""
+    from .lvs import logical_lines
+    try:
+        return logical_lines(text)
+    except ValueError as e:
+        raise LvsNetError(f"continuation line before any statement ({e})") from None
 
 
 def to_spice(text: str, models: set[str]) -> str:

@@ -42,8 +42,10 @@ own ``as/ad/ps/pd``). A dummy whose source and drain are one net gets all diffus
 terminal (``as=0``, so the model estimates that side; its terminals are all on one rail)
 and one "device missing 1 terminal" warning; ``PexResult.warnings`` counts them.
 
-:func:`check_pex` is the extraction gate; :func:`kpex_caps` / :func:`crosscheck_kpex` hold
-the net capacitances against klayout-pex's 2.5D engine within a factor of 2.
+:func:`check_pex` is the extraction gate. :func:`kpex_caps` extracts the same GDS with
+klayout-pex's 2.5D engine and :func:`crosscheck_kpex` holds every design net's capacitance
+(and their sum) against it within the specification's factor (``benches.pex.kpex_factor``),
+either way; the sign-off runs both on every extracted view (``lithe_tiler.flow.pex_step``).
 
 Units: lengths in um, capacitance in F, resistance in ohm, time in s.
 """
@@ -770,9 +772,9 @@ def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | No
 
 
 # ------------------------------------------------------------------ checking
-def _key(kind, l, d, g, s, b):
+def _key(kind, d, g, s, b):
     sd = tuple(sorted((d, s)))
-    return (kind, round(l, 4), sd, g, b)
+    return (kind, sd, g, b)
 
 
 def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005) -> list[str]:
@@ -780,10 +782,11 @@ def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005
 
     Magic writes one device per gate finger, so the schematic's count is the number of
     fingers (``units * nf`` per device; equal to the leaf count when ``nf`` is 1).
-    Checked: subckt name and pin order; device count; per (kind, L, {d,s}, g, b) group the
-    count and summed W (within 1 %) and every finger's W equal to a drawn finger's to
-    half a ``grid`` (um); ``pre_layout=0`` on every MOS; every non-supply design net present,
-    with capacitance > 0 and at least one parasitic resistor; no negative R or C.
+    Checked: subckt name and pin order; device count; per (kind, {d,s}, g, b) group the
+    count and summed W (within 1 %), and every finger's L and W equal to a drawn finger's
+    to half a ``grid`` (um; fingers paired in order of L, then W); ``pre_layout=0`` on
+    every MOS; every non-supply design net present, with capacitance > 0 and at least one
+    parasitic resistor; no negative R or C.
     """
     probs: list[str] = []
     if result.min_cap < 0:
@@ -798,10 +801,10 @@ def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005
     want: dict = defaultdict(list)
     for dev in leaves:                       # Magic writes one device per gate finger
         for _ in range(dev.units * dev.nf):
-            want[_key(dev.kind, dev.l, dev.d, dev.g, dev.s, dev.b)].append(dev.w)
+            want[_key(dev.kind, dev.d, dev.g, dev.s, dev.b)].append((dev.l, dev.w))
     have: dict = defaultdict(list)
     for dev in result.devices:
-        have[_key(dev.kind, dev.l, dev.d, dev.g, dev.s, dev.b)].append(dev.w)
+        have[_key(dev.kind, dev.d, dev.g, dev.s, dev.b)].append((dev.l, dev.w))
         if str(dev.params.get("pre_layout", "")).strip() != "0" and dev.kind in ("nmos", "pmos"):
             probs.append(f"{dev.name}: pre_layout=0 missing")
     n_want = sum(len(v) for v in want.values())
@@ -810,21 +813,26 @@ def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005
     half = grid / 2 + 1e-9
     for key in sorted(set(want) | set(have), key=str):
         w, h = sorted(want.get(key, [])), sorted(have.get(key, []))
-        kind, l, sd, g, b = key
-        tag = f"{kind} L={l:g} d/s={'/'.join(sd)} g={g} b={b}"
+        kind, sd, g, b = key
+        ls = "/".join(f"{x:g}" for x in sorted({round(l, 4) for l, _ in (w or h)}))
+        tag = f"{kind} L={ls} d/s={'/'.join(sd)} g={g} b={b}"
+        wsum, hsum = sum(x for _, x in w), sum(x for _, x in h)
         if not h:
-            probs.append(f"{tag}: missing in layout ({len(w)} x, W={sum(w):.4g} um)")
+            probs.append(f"{tag}: missing in layout ({len(w)} x, W={wsum:.4g} um)")
             continue
         if not w:
-            probs.append(f"{tag}: {len(h)} device(s) not in the schematic (W={sum(h):.4g} um)")
+            probs.append(f"{tag}: {len(h)} device(s) not in the schematic (W={hsum:.4g} um)")
             continue
         if len(w) != len(h):
             probs.append(f"{tag}: {len(h)} devices, schematic {len(w)}")
-        if abs(sum(h) - sum(w)) > W_SUM_TOL * sum(w):
-            probs.append(f"{tag}: summed W {sum(h):.4g} um, schematic {sum(w):.4g} um")
-        for a, b_ in zip(w, h):
-            if abs(a - b_) > half:
-                probs.append(f"{tag}: device W {b_:.6g} um, drawn {a:.6g} um")
+        if abs(hsum - wsum) > W_SUM_TOL * wsum:
+            probs.append(f"{tag}: summed W {hsum:.4g} um, schematic {wsum:.4g} um")
+        for (la, wa), (lb, wb) in zip(w, h):
+            if abs(la - lb) > half:
+                probs.append(f"{tag}: device L {lb:.6g} um, drawn {la:.6g} um")
+                break
+            if abs(wa - wb) > half:
+                probs.append(f"{tag}: device W {wb:.6g} um, drawn {wa:.6g} um")
                 break
     supplies = set(design.supply.values())
     nets = {n for dev in leaves for n in (dev.d, dev.g, dev.s, dev.b)} | set(design.pins)
@@ -861,8 +869,6 @@ def op_currents(kit: Kit, netlist, cell: str, pins: list, volts: dict, run_dir,
 # ------------------------------------------------------------------ klayout-pex cross-check
 KPEX_VERSION = "0.6.12"
 KPEX_VENV = BUILD / "kpex-venv"
-#: an independent extractor must agree with Magic's total net capacitance to this factor
-KPEX_FACTOR = 2.0
 
 
 def _python312() -> str:
@@ -909,11 +915,43 @@ def ensure_kpex(venv: Path = KPEX_VENV) -> Path:
     return exe
 
 
-def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str) -> dict:
+def kpex_names(lvsdb, names) -> dict:
+    """kpex's unnamed layout nets (``$n``) -> design net, from the net cross-reference of
+    the LVS run kpex makes before it extracts (``<cell>.lvsdb.gz``, read with KLayout's
+    ``LayoutVsSchematic``): a ``$n`` net that the comparison paired with a schematic net
+    named (case aside) as one of ``names``. The layout's labelled nets keep their
+    labels. kpex's own LVS deck is not the kit's (its verdict is not read here; the kit's
+    LVS is the connectivity gate): only its pairing names the nets the GDS leaves
+    unlabelled."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    if xref is None:
+        raise PexError(f"{Path(lvsdb).name} holds no cross-reference")
+    want = {n.lower(): n for n in names}
+    out = {}
+    for cp in xref.each_circuit_pair():
+        if cp.first() is None or cp.second() is None:
+            continue
+        for npair in xref.each_net_pair(cp):
+            a, b = npair.first(), npair.second()
+            if a is None or b is None:
+                continue
+            lay = a.expanded_name()
+            sch = want.get(b.name.lower()) if b.name else None
+            if lay.startswith("$") and sch is not None and sch not in out.values():
+                out[lay] = sch
+    return out
+
+
+def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str, names=()) -> dict:
     """Net -> total capacitance (F) from klayout-pex's 2.5D engine (coupling mode,
     devices black-boxed) on ``gds``/``cdl``. kpex's substrate node ``VSUBS`` is merged
-    into ``substrate`` (Magic ties the substrate to the net of its taps); nets kpex
-    leaves unnamed keep its ``$n`` names."""
+    into ``substrate`` (Magic ties the substrate to the net of its taps); a net kpex
+    leaves unnamed (``$n``: the GDS labels the pins only) takes the name of the design
+    net of ``names`` its LVS pairs it with (:func:`kpex_names`), else keeps ``$n``.
+    kpex runs in ``out_dir`` (emptied first) on one thread; its log is ``kpex.log``."""
     import csv
     exe = ensure_kpex()
     out_dir = Path(out_dir).resolve()
@@ -929,6 +967,12 @@ def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str) -> dict:
     found = sorted(out_dir.glob(f"out/*/{cell}_k25d_pex_netlist.csv"))
     if p.returncode != 0 or not found:
         raise PexError(f"{cell}: kpex failed (exit {p.returncode}); log {out_dir / 'kpex.log'}")
+    named = {}
+    if names:
+        lvsdb = sorted(out_dir.glob(f"out/*/{cell}.lvsdb.gz"))
+        if not lvsdb:
+            raise PexError(f"{cell}: kpex wrote no {cell}.lvsdb.gz; log {out_dir / 'kpex.log'}")
+        named = kpex_names(lvsdb[0], names)
     caps: dict[str, float] = defaultdict(float)
     with open(found[0], newline="") as fh:
         rows = list(csv.reader(fh, delimiter=";"))
@@ -943,7 +987,7 @@ def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str) -> dict:
     for r in rows[1:]:
         if len(r) <= max(ia, ib, ic) or not r[ic].strip():
             continue
-        a, b = (substrate if n == "VSUBS" else n for n in (r[ia], r[ib]))
+        a, b = (substrate if n == "VSUBS" else named.get(n, n) for n in (r[ia], r[ib]))
         if a == b:
             continue
         c = float(r[ic]) * 1e-15
@@ -952,9 +996,17 @@ def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str) -> dict:
     return dict(caps)
 
 
-def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float = KPEX_FACTOR) -> list:
-    """Problems where Magic's and kpex's net capacitance differ by more than ``factor``
-    (each net of ``nets`` and the sum over them); empty when they agree."""
+def design_nets(design: Design) -> list:
+    """The design's nets: its pins in their order, then its devices' other nets, sorted."""
+    inner = {n for dev in design.devices.values() for n in (dev.d, dev.g, dev.s, dev.b)}
+    return list(design.pins) + sorted(inner - set(design.pins))
+
+
+def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float) -> list:
+    """Problems where Magic's (``result.net_caps``) and kpex's (``kpex``) net capacitance,
+    F, differ by more than ``factor`` either way (each net of ``nets``, and the sum over
+    them), or where either extractor gives a net none; empty when they agree. The factor
+    is the specification's (``benches.pex.kpex_factor``)."""
     probs = []
     for n in list(nets) + ["(sum)"]:
         if n == "(sum)":
@@ -962,9 +1014,12 @@ def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float = KPEX_FA
             b = sum(kpex.get(x, 0.0) for x in nets)
         else:
             a, b = result.net_caps.get(n, 0.0), kpex.get(n, 0.0)
-        if a <= 0 or b <= 0 or not (1 / factor <= a / b <= factor):
-            probs.append(f"net {n}: Magic {a * 1e15:.3g} fF, kpex {b * 1e15:.3g} fF "
-                         f"(allowed factor {factor:g})")
+        if a <= 0 or b <= 0:
+            probs.append(f"net {n}: Magic {a * 1e15:.4g} fF, kpex {b * 1e15:.4g} fF "
+                         f"({'Magic' if a <= 0 else 'kpex'} gives it no capacitance)")
+        elif not (1 / factor <= a / b <= factor):
+            probs.append(f"net {n}: Magic {a * 1e15:.4g} fF, kpex {b * 1e15:.4g} fF, "
+                         f"Magic/kpex {a / b:.4f} (allowed 1/{factor:g}..{factor:g})")
     return probs
 
 
@@ -972,7 +1027,7 @@ def crosscheck_kpex(result: PexResult, kpex: dict, nets, factor: float = KPEX_FA
 def main(argv=None) -> int:
     """Exit 0 with the netlist written, 1 when Magic stops (:class:`PexError`), 2 on bad
     input (kit, design, no layout, magic missing: one line on stderr, nothing written)."""
-    from ..__main__ import Parser
+    from ..entry import Parser
     ap = Parser(prog="python3 -m lithe_tiler.signoff.pex",
                 description="Extract R and C parasitics of build/<cell>/ with "
                             "Magic into build/<cell>/pex/<cell>.pex.spice")
@@ -982,7 +1037,7 @@ def main(argv=None) -> int:
     ap.add_argument("--design", help="design file (default designs/<cell>.yaml)")
     ap.add_argument("--out", help="output folder (default build/<cell>/pex)")
     a = ap.parse_args(argv)
-    from ..__main__ import bad_input, tool_failed
+    from ..entry import bad_input, tool_failed
     from ..kit import NoKit, NoTool
     try:                                # bad input: one line, exit 2, nothing written
         kit = load_kit()

@@ -10,11 +10,13 @@ transistors, later unit `cap_cmim`) into common-centroid arrays with dummies and
 rings, and signs each block off on IHP SG13G2: ngspice benches over corners and Monte
 Carlo, the kit's KLayout DRC and LVS decks, Magic parasitic extraction, and a spec table
 that decides. The target is a 3.3 V rail-to-rail fully differential amplifier with
-continuous-time CMFB driving a SAR capacitor DAC (document 1 in `../shared/seeds`,
-`000_522a3cbf7608bde8.txt`), with yield at 3.0 V.
+continuous-time CMFB driving a SAR capacitor DAC ("Constant transconductance rail-to-rail
+FDA design with continuous time common-mode feedback", below *the constant-gm FDA paper*),
+with yield at 3.0 V. The other reference is "The design of balanced amplifier based on
+common-mode feedback" (*the balanced-amplifier paper*).
 
-The default block is the whole fully differential amplifier (document 1, Fig. 4,
-`designs/fda.yaml`), signed off at schematic level: the constant-gm complementary input
+The default block is the whole fully differential amplifier (the constant-gm FDA paper,
+sec. 1.4, Fig. 4, `designs/fda.yaml`), signed off at schematic level: the constant-gm complementary input
 stage as a sub-cell (`designs/input_stage.yaml`, instance `IN`, signed off on its own down
 to layout and extraction, `reports/input_stage.md`), the folded-cascode middle stage,
 class-A outputs, Rc (rppd) / Cc (cap_cmim) Miller compensation, the continuous-time CMFB
@@ -25,7 +27,8 @@ vocm ibias`. Its sizes come from the hand analysis (`make size`, `reports/hand_a
 ## Needs
 Python 3.11, ngspice 45, Magic 8.3, KLayout 0.30 with the kit's Python (`$PYTHON_EXE`),
 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Python packages are pinned in
-`requirements.txt` (`make setup`). `PDK` is set to `ihp-sg13g2` by the Makefile and CI.
+`requirements.txt` (`make setup`); the tests also need GNU `patch` (CI installs it), which
+plants the faults. `PDK` is set to `ihp-sg13g2` by the Makefile and CI.
 A missing or unknown kit stops every command with `nokit: <name>`.
 
 ngspice runs in batch through spicelib's `SimRunner` (`parallel_sims` workers, no time
@@ -42,7 +45,8 @@ venv under `build/` (`make setup`).
 | `designs/*.yaml` | device sizes, nets, matched groups, operating point, sub-cell instances: the one source of netlist and layout |
 | `lithe_tiler/templates/`, `lithe_tiler/benches/` | Jinja2 SPICE: the cell (X-style for ngspice, element-style `.cdl` for LVS) and one bench per file |
 | `lithe_tiler/amp.py` | the whole amplifier's benches (loop gain by probe, supply current) and their second methods |
-| `lithe_tiler/smallsig.py`, `lithe_tiler/large.py` | the stretch and large-signal benches: noise, PSRR, CMRR; slew and settling, output swing, document 2's balanced unit; each with its second method |
+| `lithe_tiler/steps.py` | what several benches share: run folders, a gate's verdict, the netlists of a design, a row's check points, a figure against its second method, the loop-gain step |
+| `lithe_tiler/smallsig.py`, `lithe_tiler/large.py` | the stretch and large-signal benches: noise, PSRR, CMRR; slew and settling, output swing, the balanced-amplifier paper's unit; each with its second method |
 | `lithe_tiler/mc.py` | Monte Carlo: the whole FDA (every binding row per sample) and the input stage's gm |
 | `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
@@ -50,7 +54,8 @@ venv under `build/` (`make setup`).
 | `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path the spec drives |
 | `lithe_tiler/sizing.py`, `templates/hand_analysis.md.j2`, `benches/fda_op.sp.j2` | the whole FDA sized on paper from the spec rows and the device tables (`make size`): writes `designs/fda.yaml`, `reports/hand_analysis.md` and `.json`, and checks one ngspice operating point |
 | `lithe_tiler/charz.py`, `lithe_tiler/benches/char.sp.j2` | device tables: sg13_hv nmos/pmos gm/Id, gds, Vth, Vdsat, caps, noise over L, VGS, VDS, VSB per corner and temperature, from the model's own operating point, read with pygmid (`make characterise`, `build/char/<key>/`) |
-| `tests/` | tests; `tests/cases/` test inputs the project writes, `tests/fixtures/` files from elsewhere |
+| `lithe_tiler/entry.py` | what every entry point shares: the one-line parser, bad input (exit 2), a tool that stopped (exit 1) |
+| `tests/` | tests; `tests/cases/` test inputs the project writes, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults (patches) |
 
 Everything generated goes to `build/` (never committed: no GDS, waveforms, extraction output).
 ngspice results are kept in `build/cache/ngspice/`, keyed by a checksum of the deck, the
@@ -82,7 +87,7 @@ brings; a binding row naming a bench that does not exist stops with one message.
 view the block has not built yet (the FDA's layout views) is printed as `NOT BUILT` under
 the UNMET list; a stretch row whose bench does not exist yet is printed as not measured.
 Benches no row names come with a row's bench (`flow.EXTRA_BENCHES`: the output swing and
-document 2's balanced unit with the slew row's bench), and the whole-FDA Monte Carlo
+the balanced-amplifier paper's unit with the slew row's bench), and the whole-FDA Monte Carlo
 (`mc`) with a block that has binding whole-amplifier rows. The run records the gates and
 rows it planned when it starts: one that did not run is a failure.
 
@@ -115,8 +120,14 @@ what the benches ran with the spec.
   of the channel currents leaving vdd, leaf by leaf (2 %). Planted in `tests/test_fda.py`,
   through the gate functions the sign-off calls: each figure a factor of 2 off, a swapped
   sign or sense, the differential and CM results swapped, each second method just past
-  its tolerance on each side, and Cc removed (the brief's fault: the phase-margin row fails).
-- The stretch rows (measured and printed beside the brief's and document 1's figures; they
+  its tolerance on each side. As patches on a copy of `designs/fda.yaml`
+  (`tests/faults/pm_*.patch`): Cc removed (the phase-margin row fails at every point), and
+  both Cc plates made smaller just past and just inside the row at its worst point
+  (chosen by `flow.check_points` from the design's own 30 points: ff 3.0 V 125 C, 64.83 deg,
+  where the CM loop binds): 16.75 um plates (1.53 pF at cap_bcs) give 53.74 deg and fail
+  there only, 17.25 um (1.62 pF) give 56.00 deg and pass.
+- The stretch rows (measured and printed beside the specification's and the constant-gm FDA
+  paper's figures; they
   gate nothing, their second methods do), at all 30 points:
   - `noise` (`benches/noise.sp.j2`, `lithe_tiler/smallsig.py`): input-referred
     differential noise by `.noise` on the open loop with a DC servo (large L/C), at 100 kHz
@@ -143,13 +154,17 @@ what the benches ran with the spec.
     within 6 dB of the peak gain (also printed: the range with gain >= 80 dB) and the
     output CM drift over it. Second method (`xcheck_swing`, 1 dB): AC injection
     (`swing_ac.sp.j2`) at the edges and the peak.
-  - `balanced` (`balanced.sp.j2`): document 2's balanced unit (`001_f9bb720156f695b6.txt`,
-    Fig. 2 and Table 2): an inverting resistive unit, sources at 1.5 V and 0.5 V; the output
-    CM error against vocm at every point, beside document 2's 50 uV. Second method
+  - `balanced` (`balanced.sp.j2`): the balanced-amplifier paper's unit (sec. 2, Fig. 2; its
+    simulated common mode in Table 1, its measured 50 uV in Table 3): an inverting resistive
+    unit, sources at 1.5 V and 0.5 V; the output CM error against vocm at every point,
+    beside the paper's 50 uV. Second method
     (`xcheck_balanced`, 5 % or 0.5 mV): the output CM over the input CM with vod held
     (`balanced_cm.sp.j2`), the unit's resistor equation solved for its input CM.
 - Dummies are biased from their own well (`dummy_bias` gate): a PMOS follower with its body
-  at its source sits in its own well, and its dummies have every terminal on that net.
+  at its source sits in its own well, and its dummies have every terminal on that net. The
+  gate holds every dummy terminal to its group's tie net, and that net to the body net the
+  group's own devices name, so it sees a single dummy off its well as well as a tie rule
+  that puts a whole group on the rail.
 
 ## Monte Carlo: yield at 3.0 V
 `benches.mc`: 40 samples in CI (`make mc N=200` runs more) at tt 3.0 V 27 C, with global and
@@ -162,8 +177,8 @@ bench, whatever the number of workers, and the same seed gives the same bytes.
 On each sample (`lithe_tiler/mc.py`): every binding row (the loop-gain bench: DC gain, UGBW,
 both phase margins, CMFB gain; the supply bench over the input CM; the gm of the FDA's own
 input stage over Vcm), the input offset over the input CM (the closed loop's vod, worst
-first), the output CM error (at the loop's operating point and in document 2's balanced
-unit) and PSRR/CMRR. Printed: the yield per row and for all rows together, with the
+first), the output CM error (at the loop's operating point and in the balanced-amplifier
+paper's unit) and PSRR/CMRR. Printed: the yield per row and for all rows together, with the
 failing samples named by seed. Gates: `mc_yield` (every binding row on a sample, at least
 `yield_min` of the samples; a nan figure fails its sample), `mc_same_draw` (one seed is the
 same sample in each bench: supply current and outputs at VDD/2 agree), `mc_second_methods`
@@ -176,7 +191,8 @@ against its branch sum). The input stage's own block keeps its gm-only MC
 - `make characterise` sweeps sg13_hv nmos and pmos over L, VGS, VDS and VSB at every MOS
   corner and temperature and keeps pygmid-style tables in `build/char/<key>/` (the key is
   a checksum of the kit's model files and the bench: a kit change makes new tables).
-- `make analysis` is document 1's three common-mode regions as code
+- `make analysis` is the three common-mode regions of the constant-gm FDA paper (sec. 1.2,
+  Fig. 2) as code
   (`lithe_tiler/analysis.py`): each device's current from the EKV model (weak to strong
   inversion; V_T, n and the specific current fitted from the tables where the device
   works), the node solve that splits the P tail between M5 and the P pair, and each pair's
@@ -190,8 +206,12 @@ against its branch sum). The input stage's own block keeps its gm-only MC
 - The proof is a sign-off gate (`analysis_proof`): against the ngspice gm bench at all 30
   PVT points, gm_n and gm_p within 20 % where that pair carries over 10 % of its tail,
   gm_tot within 20 % everywhere, each boundary within 100 mV (tolerances in the spec,
-  `benches.analysis`). Document 1's square law and the analysis with NMOS and PMOS data
-  swapped are planted and fail it.
+  `benches.analysis`). The analysis has one device model. The paper's square law (K = K'W/L
+  and V_T from the same fits) and the analysis with NMOS and PMOS data swapped are planted
+  as patches to a copy of the source tree (`tests/faults/proof_*.patch`):
+  `tests/test_code_faults.py` runs `flow.analysis_gate` in that copy on the sign-off's
+  schematic gm curves with the same characterisation tables, and both fail it (worst gm
+  error 1781 % and 143 % against 20 %).
 - `make size` sizes the whole FDA from the rows (`lithe_tiler/sizing.py`): it writes
   `designs/fda.yaml` and `reports/hand_analysis.md` (each row predicted at tt 3.3 V 27 C
   and at its worst PVT point, with the formula).
@@ -232,28 +252,97 @@ Bad input stops every command with one line on stderr and exit 2, before anythin
 ## Gates and planted faults
 `make signoff` (and the tests `tests/test_fda.py`, `tests/test_signoff.py`) fails on any
 of: a measured spec row past its limit; a planned gate or row that did not run; a dummy
-not biased from its own well; a whole-amplifier figure off its second method; AC and DC-derivative gm_tot disagreeing by more than 5 %; a pair
-conducting at the rail where it must be off (over 1 % of its tail); a Monte Carlo yield
-under 95 % (40 fixed-seed samples at tt, 3.0 V, global and local variation: every binding
-row of the FDA on each sample, the gm row for the input stage), a seed that is not the same
-sample in every bench, an MC figure off its second method; a stretch figure (noise, PSRR,
-CMRR, slew) or a swing or balanced-unit figure off its second method; a KLayout DRC marker (every table,
-antenna, no density); an LVS mismatch (the verdict line, pins and sizes compared); a
-missing or open guard ring or dummy; the LVS-extracted devices' gm_tot more than 5 % off
-the schematic's; an extracted netlist that lost a device size or a net's capacitance.
-The tests plant one fault per gate and expect it to fail: the NMOS/PMOS width ratio set
-to 1 (gm row), a spacing cut by one grid step (DRC, naming `M1.b`), latch-up taps left
-out (`LU.a`), an output shorted, a drain opened and a leaf drawn one step wider (LVS), a
-ring or a dummy left out (layout check), a width step or a net's capacitance lost in the
-extracted netlist (extraction check), and values just past every limit of the checker.
-Each planted fault goes through the gate function the sign-off itself calls
-(`flow.drc_gate`, `lvs_gate`, `layout_check_gate`, `pex_gate`, `one_pair_gate`,
-`gm_acdc_gate`, `mc_gate`, `mc_yield_gate`, `mc_draw_gate`, `mc_xcheck_gate`,
-`lvs_view_gate`, `proof_gate`, `dummy_gate`, `loop_gates`, `supply_gate`,
+not biased from its own well; a whole-amplifier figure off its second method; AC and
+DC-derivative gm_tot disagreeing by more than 5 %; a pair conducting at the rail where it
+must be off (over 1 % of its tail); a Monte Carlo yield under 95 % (40 fixed-seed samples
+at tt, 3.0 V, global and local variation: every binding row of the FDA on each sample, the
+gm row for the input stage), a seed that is not the same sample in every bench, an MC
+figure off its second method; a stretch figure (noise, PSRR, CMRR, slew) or a swing or
+balanced-unit figure off its second method; a KLayout DRC marker (every table, antenna, no
+density); an LVS mismatch (the verdict line, pins and sizes compared) or a netlist whose
+`.subckt` ports are not the design's pins in order; a missing or open guard ring or dummy;
+the LVS-extracted devices' gm_tot more than 5 % off the schematic's; an extracted netlist
+that lost a device size or a net's capacitance; an extracted capacitance more than the
+specification's factor (`benches.pex.kpex_factor`, 2) off klayout-pex's.
+
+Each gate is a function the sign-off calls (`flow.drc_gate`, `lvs_gate`,
+`layout_check_gate`, `pex_gate`, `pex_kpex_gate`, `one_pair_gate`, `gm_acdc_gate`,
+`mc_gate`, `mc_yield_gate`, `mc_draw_gate`, `mc_xcheck_gate`, `lvs_view_gate`,
+`analysis_gate`, `proof_gate`, `dummy_gate`, `loop_gates`, `supply_gate`, `failures`,
 `smallsig.noise_gate`, `smallsig.rejection_gate`, `large.slew_gate`, `large.swing_gate`,
-`large.settle_gate`, `large.balanced_gate`): each just past its limit on each side fails and just inside passes,
-a figure off by 2, a swapped edge or sense, and the minimum taken for the maximum fail
+`large.settle_gate`, `large.balanced_gate`), and the tests call that same function on
+every planted case: each just past its limit on each side fails and just inside passes, a
+figure off by 2, a swapped edge or sense, and the minimum taken for the maximum fail
 (`tests/test_mc.py`, `test_smallsignal.py`, `test_largesignal.py`).
+
+### Planted faults are patches on copies
+The product has no fault switch. A planted fault is a file under `tests/faults/`: a unified
+diff (as `diff -u` writes it) behind a header that names the fault, its target, the gate
+that must catch it, the limit (with the kit's rule id or the specification's row), the
+planted value and the verdict expected (`fail`, or `pass` for a just-inside case).
+`tests/faultlib.py` reads the header and applies the diff with GNU patch (no fuzz) to a
+copy of the target, never to the project's files; a patch whose context no longer matches
+(the generator or the design changed) stops its test, and is planted again. Every test
+that plants faults is parametrized over the files of its target and gate, and
+`tests/test_faults.py` holds that each file is complete, names a gate of the project, and
+is applied by some test. The targets:
+- `layout <cell>`: the Magic script the generator writes (`magic.run_script` runs the
+  patched copy). DRC, each one grid step past its limit and exactly at it: M1.b spacing
+  (a Metal1 spur 0.175 / 0.180 um from the next stripe), M2.c1 Via1 end cap (0.045 /
+  0.050 um), LU.a tie distance (20.005 / 20.000 um, on `tests/cases/latchup_wide.yaml`),
+  and every latch-up tap left out; each failing case fails naming that rule only. LVS: an
+  output shorted, a drain opened, one pin label missing, one leaf drawn 0.01 um per finger
+  wider or narrower. Layout check: a guard ring left out, a ring cut open by one grid step,
+  and one dummy left out, each on an NMOS and a PMOS group. Extraction: one leaf wider, a
+  drain opened (both fail the extraction gate) and a drain shorted to another pin (the
+  extraction stops, naming both). Each planted value is measured again on the patched GDS,
+  so a generator change that moves a fault fails its test.
+- `cdl <cell>`: the netlist LVS compares (see the LVS section below): one leaf's W and,
+  apart, its L at twice the LVS tolerance (fail) and at half of it (pass), on an NMOS and a
+  PMOS leaf of each laid-out cell, and two ports swapped in the `.subckt` line; DRC passes
+  the same layouts, so LVS alone catches these.
+- `pex <cell>`: the extracted netlist: one finger's W or L just past half a grid step over
+  and under the drawn size (and just inside), on an NMOS and a PMOS leaf; a net's
+  capacitors lost; a negative capacitor; a device lost; `pre_layout=1`; two pins swapped;
+  one net's capacitance just past twice and half klayout-pex's figure (and just inside).
+- `design <file>`: a copy of a design file, loaded with `load_design` and judged by
+  `flow.failures`: the NMOS/PMOS width ratio set to 1 (the gm row fails: 21.5 to 25.2 % at
+  tt and fs, 3.3 V, -40 and 27 C, against 15 %), Cc removed, and Cc just past and just
+  inside the phase-margin row.
+- `source lithe_tiler`: a copy of the source tree, run in a child process: the square law
+  and the n/p-swapped analysis (the proof), and dummies tied off their wells, one of each
+  kind and a whole group's tie rule (the dummy gate).
+Tests that need a kit without files use `tests/fakekit.py` (`nokit`); tests that need a
+changed design load an edited copy of its YAML (`tests/designcopy.py`).
+
+### LVS: the tolerance and the port order
+The kit's deck sets no MOS tolerance (its `.lvs` files give one for inductors and diodes
+only), so KLayout's default compare applies, measured by bisection on copies of the
+netlist: parallel leaves (the same four nets) are merged only when their L agree within
+1e-6 um, and the merged W is then compared within 1e-6 of it (relative). A change to one
+of N equal leaves moves the merged W by 1/N of it, so one leaf's W may drift by N x 1e-6
+of its own before LVS sees it (12 x 10 um leaves: 1.2e-5 um passes, 1.201e-5 fails); a
+leaf whose L is more than 1e-6 um off stays unmerged and fails whatever N is.
+
+The deck matches a top cell's pins by name, so two ports swapped in the `.subckt` line
+still say "Netlists match". The LVS gate therefore also holds every `.subckt` of the
+design's hierarchy (the cell and each sub-cell reached through `instances:`) against that
+design's `pins:`, in order; a mismatch fails the gate, naming the subckt and both orders.
+A port swap inside a sub-cell fails the parent twice: through this check and through the
+deck, which finds the parent's pins on nets of other names (shown on
+`tests/cases/stage_wrap.yaml`, laid out for the test as the input stage placed under a top
+cell).
+
+### Extraction: two extractors
+The extraction gate (`flow.pex_gate`) holds Magic's extracted netlist against the design:
+each finger's W and L within half the kit's grid rule of the drawn one, the finger count,
+`pre_layout=0` on every device, the design's pins in order, and capacitance and resistors
+on every signal net. Then klayout-pex extracts the same GDS with its 2.5D engine, and
+`flow.pex_kpex_gate` holds each design net's capacitance, and their sum, against Magic's
+within the specification's factor either way; the internal nets take their names from how
+klayout-pex's own LVS pairs them with the schematic. On the input stage Magic is 1.42 to
+1.95 times klayout-pex on each of the 13 nets (1.70 on the sum); klayout-pex adds about
+40 s to the sign-off.
 
 The block reports, `reports/fda.md` and `reports/input_stage.md`, are written by
 `make report CELL=<block>` from the block's last sign-off run.
