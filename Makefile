@@ -5,7 +5,7 @@ N       ?= 200
 WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
 export PDK := ihp-sg13g2
 
-.PHONY: help setup signoff sim layout drc lvs pex mc test check report characterise size analysis
+.PHONY: help setup signoff sim layout drc lvs pex mc test check unmet report characterise size analysis
 
 help:            ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -40,6 +40,9 @@ test:            ## the tests (includes the whole sign-off path and every plante
 
 check:           ## spec table, gates and UNMET list from CELL's last sign-off run (refused if stale)
 	$(PY) -m lithe_tiler check --cell $(CELL)
+
+unmet:           ## the one UNMET list: every item not built, every row with no figure or that misses
+	$(PY) -m lithe_tiler unmet
 
 report:          ## reports/CELL.md and its plots (fda: fda_loop.png, fda_noise.png; input_stage: input_stage_gm.png) from CELL's last sign-off run
 	$(PY) -m lithe_tiler report --cell $(CELL)

@@ -5,18 +5,24 @@
   check   [--cell C]                               the table and gates from the last run (says
                                                    which run; refuses one older than the design,
                                                    spec or netlist it judges)
-  unmet   [--cell C]                               the UNMET list only
+  unmet                                            the one UNMET list: every item of the
+                                                   requirement not built, every row with no
+                                                   figure or that misses, over every block's
+                                                   last run (printed before any run too)
   mc      [--cell C] [--n N]                       Monte Carlo with N runs (default: spec's)
   report  [--cell C]                               reports/<cell>.md and its plots (fda:
                                                    fda_loop.png, fda_noise.png; input_stage:
                                                    input_stage_gm.png)
-  release NAME                                     cut a release; refused while UNMET holds a row
+  release NAME                                     cut a release; refused while the UNMET list
+                                                   holds a line (but a row that analysis and
+                                                   three recorded attempts show out of reach)
   analysis                                         the input stage's hand analysis at every PVT
                                                    point: region boundaries and gm_tot per region,
                                                    build/analysis/gm_regions.csv; and its proof
                                                    against the gm bench (the last sign-off run's curves, or a fresh run)
 
-C is a block of specs/fda.yaml (``blocks``); the default is its ``default_block``.
+C is a block of specs/fda.yaml (``blocks``); the default is its ``default_block``. Every
+command judges against that one specification.
 Exit status: 0 when every gate passes, 1 when any fails (or a tool stopped), 2 on bad input
 (a malformed spec, design or run file, an unknown block, kit or argument, a missing tool):
 one line on stderr, and nothing under build/ written.
@@ -31,7 +37,7 @@ from . import flow
 from . import steps
 from . import spec as S
 from .design import DesignError, load_design
-from .entry import Parser, bad_input, one_line, tool_failed  # noqa: F401 (the CLI's own helpers)
+from .entry import Parser, bad_input, tool_failed
 from .kit import NoKit, NoTool, load_kit
 
 
@@ -55,24 +61,23 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
     ap.add_argument("--no-layout", action="store_true", help="schematic steps only")
     ap.add_argument("--n", type=int, default=None, help="Monte Carlo runs")
-    ap.add_argument("--spec", default=str(S.DEFAULT_SPEC))
     a = ap.parse_args(argv)
     for opt in ("workers", "n"):
         if getattr(a, opt) is not None and getattr(a, opt) < 1:
             ap.error(f"--{opt} must be at least 1, not {getattr(a, opt)}")
     try:
         kit = load_kit()
-        spec = S.load_spec(a.spec)
+        spec = S.load_spec(S.DEFAULT_SPEC)
         a.cell = a.cell or spec.default_block or "fda"
         if a.command != "analysis":
             spec.block(a.cell)
         if a.command in ("check", "unmet", "report", "release"):
-            run = flow.load_run(a.cell)
             if a.command == "unmet":
-                print(S.format_unmet(flow.verdicts(spec, run, a.cell), spec.blocks[a.cell]))
+                print(S.format_unmet(flow.unmet_list(kit, spec)))
                 return 0
             if a.command == "release":
-                return _release(spec, a)
+                return _release(kit, spec, a)
+            run = flow.load_run(a.cell)
             if a.command == "report":
                 from .report import write_report
                 print(write_report(kit, spec, a.cell, run=run))
@@ -125,7 +130,8 @@ def _analysis(kit, spec: S.Spec, a) -> int:
     from .charz import characterise
     points = spec.points(spec.rows["gm_variation"].corners)
     characterise(kit, corners=sorted({p["mos"] for p in points}),
-                 temps=sorted({float(p["temp"]) for p in points}), workers=_workers(a.workers))
+                 temps=sorted({float(p["temp"]) for p in points}), workers=_workers(a.workers),
+                 cfg=spec.bench("charz"))
     design = load_design(kit, "input_stage")
     curves = A.gm_regions(kit, points, design=design,
                           step=float(spec.benches["gm"]["vcm_step"]))
@@ -160,23 +166,26 @@ def _report(spec: S.Spec, run, cell: str | None = None) -> int:
     return 1 if fails else 0
 
 
-def _release(spec: S.Spec, a) -> int:
+def _release(kit, spec: S.Spec, a) -> int:
+    """Cut release ``a.name``: refused while the UNMET list (every block, every item)
+    holds a line other than a row shown out of reach (analysis and three recorded
+    attempts), while any block's last run fails or judged other files, or when the name is
+    taken. Writes ``reports/release_<name>.md`` (every block's table and the list) and adds
+    the name to the spec's ``released``."""
     if not a.name:
         print("error: release needs a name", file=sys.stderr)
         return 2
-    run = flow.load_run(a.cell)
-    vs = flow.verdicts(spec, run, a.cell)
-    um = S.unmet(vs)
-    if um or run is None:
-        print(S.format_unmet(vs, spec.blocks.get(a.cell)))
-        print(f"refused: release {a.name} while the UNMET list holds {len(um)} rows"
-              + ("" if run else f" (no sign-off run of {a.cell})"))
+    if a.name in spec.released or a.name in spec.milestones:
+        print(f"refused: {a.name} is already a release or milestone")
         return 1
-    old = flow.stale(load_kit(), spec, run)
-    if old:
-        print(f"refused: release {a.name} from a run older than what it judges: " + "; ".join(old))
+    lines = flow.unmet_list(kit, spec)
+    holds = [x for x in lines if x.kind == "not built" or not x.out_of_reach]
+    if holds:
+        print(S.format_unmet(lines))
+        print(f"refused: release {a.name} while the UNMET list holds {len(holds)} line(s)")
         return 1
-    fails = flow.failures(spec, run, a.cell)
+    runs = {name: flow.load_run(name) for name in spec.blocks}
+    fails = [f"{name}: {f}" for name, run in runs.items() for f in flow.failures(spec, run, name)]
     if fails:
         print("refused: " + "; ".join(fails))
         return 1
@@ -187,11 +196,12 @@ def _release(spec: S.Spec, a) -> int:
     from .report import REPORTS
     record = REPORTS / f"release_{a.name}.md"
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(f"# Release {a.name} of {a.cell}\n\nCut from this sign-off run; the "
-                      f"UNMET list printed below is empty.\n\n```\n"
-                      f"{flow.summary(spec, run, a.cell)}\n```\n")
+    body = "\n\n".join(flow.summary(spec, run, name) for name, run in runs.items())
+    record.write_text(f"# Release {a.name}\n\nCut from the last sign-off run of every block; "
+                      f"the UNMET list holds only rows shown out of reach, with their best "
+                      f"figures.\n\n```\n{body}\n\n{S.format_unmet(lines)}\n```\n")
     spec.path.write_text(text)
-    print(S.format_unmet(vs, spec.blocks.get(a.cell)))
+    print(S.format_unmet(lines))
     print(f"release {a.name} recorded in {spec.path.name} and {record.name}")
     return 0
 

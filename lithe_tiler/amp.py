@@ -1,4 +1,5 @@
-"""Benches of the whole fully differential amplifier (document 1, Fig. 4), and the second
+"""Benches of the whole fully differential amplifier ("Constant transconductance rail-to-rail
+FDA design with continuous time common-mode feedback", sec. 1.4, Fig. 4), and the second
 methods each of its figures is held against.
 
 Benches (one Jinja2 file each in ``benches/``, one ngspice run per PVT point, the point's

@@ -1,10 +1,10 @@
 """Hand analysis of the constant-gm input stage over the input common mode, as code
-(document 1, "Constant transconductance rail-to-rail FDA design with continuous time
-common-mode feedback", section 1.2, equations 1 to 3).
+("Constant transconductance rail-to-rail FDA design with continuous time common-mode
+feedback", below the constant-gm FDA paper, sec. 1.2, Fig. 2, equations 1 to 3).
 
 The stage (designs/input_stage.yaml): N pair M1/M2 on the N tail M7; P pair M3/M4 and the
 steering device M5 share the P tail M8 (mirrored from the diode MB8 that takes ``ibias``);
-M5's current goes into the diode M6, and M7 mirrors it (M7:M6) as the N tail. Document 1
+M5's current goes into the diode M6, and M7 mirrors it (M7:M6) as the N tail. The paper
 splits the common mode into three regions: P pair alone (M5 off, region 1), both pairs
 (region 3) and N pair alone (M5 takes the whole P tail, region 2), with
 gm_tot = sqrt(Kp Ip) (1), sqrt(Kn In) (2), and their sum (3): square law.
@@ -47,7 +47,7 @@ Region boundaries: where the N pair's current reaches 10 % and 90 % of its tail 
 current at Vcm = VDD): region 1 (P pair alone) below the first, region 3 (both) between,
 region 2 (N pair alone) above. :func:`prove` holds the analysis against the ngspice gm
 bench (:mod:`lithe_tiler.gm`) with the tolerances of the spec (``benches.analysis``).
-The analysis has one device model (:class:`EkvGmId`); document 1's square law and the
+The analysis has one device model (:class:`EkvGmId`); the paper's square law and the
 analysis with NMOS and PMOS data swapped are planted faults, patches the tests apply to a
 copy of this module (``tests/faults/proof_*.patch``), and each must fail the proof.
 Where the proof is tightest: a pair's gm at its own 10 % edge, where its current is what
@@ -487,7 +487,7 @@ def crossing(vcm, frac_curve, level: float) -> float:
 
 @dataclass
 class Regions:
-    """Document 1's three regions at one point: boundaries (V) where the N pair reaches
+    """The paper's three regions (sec. 1.2) at one point: boundaries (V) where the N pair reaches
     ``lo``/``hi`` of its tail, and gm_tot (S) mean/min/max in each region."""
     b_lo: float
     b_hi: float
@@ -526,7 +526,11 @@ class Worst:
     vcm: float = float("nan")
 
     def take(self, value, where, vcm=float("nan")):
-        if value > self.value or not self.where:
+        """Keep the larger error; a NaN error is the worst there is: the first one taken
+        stays, whatever comes after it (the verdict never depends on the order)."""
+        if math.isnan(self.value) and self.where:
+            return
+        if math.isnan(float(value)) or value > self.value or not self.where:
             self.value, self.where, self.vcm = float(value), where, float(vcm)
 
 

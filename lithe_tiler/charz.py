@@ -246,10 +246,13 @@ def _run(kit: Kit, kind: str, corner: str, temps, grid: Grid, run_dir: Path) -> 
     return sim.Run(f"char_{kind}_{corner}", Path(run_dir), deck, outs)
 
 
-def read_table(path: Path, kind: str, grid: Grid) -> dict:
+def read_table(path: Path, kind: str, grid: Grid, cfg: dict) -> dict:
     """Arrays of one temperature's bench file (``char_t<k>.dat``), shaped
     (L, VGS, VDS, VSB), magnitudes; checks the sweep values and the sign of the terminal
-    current against ``kind`` (a swapped kind or sign convention stops here)."""
+    current against ``kind`` (a swapped kind or sign convention stops here), with the
+    specification's ``benches.charz`` (``cfg``): where |ids| is over ``ids_on`` (A), the
+    terminal current over the model's ids lies in ``ids_ratio_lo`` .. ``ids_ratio_hi``;
+    gm and gds are no more negative than ``neg_g_rel`` of their largest value."""
     vgs, vds, vsb = grid.vgs, np.asarray(grid.vds), np.asarray(grid.vsb)
     nl, ng, nd, nb = len(grid.lengths), vgs.size, vds.size, vsb.size
     a = np.loadtxt(path, ndmin=2)
@@ -270,16 +273,17 @@ def read_table(path: Path, kind: str, grid: Grid) -> dict:
     if not all(np.all(np.isfinite(v)) for v in c.values()):
         raise sim.SimError(f"{path}: non-finite operating-point values")
     # terminal current out of the bench source: nmos draws it (negative), pmos pushes it
-    on = c["ids"] > 1e-7
+    on = c["ids"] > float(cfg["ids_on"])
     ratio = -s * c["idt"][on] / c["ids"][on]
-    if ratio.size == 0 or np.min(ratio) < 0.95 or np.max(ratio) > 1.1:
+    if ratio.size == 0 or np.min(ratio) < float(cfg["ids_ratio_lo"]) or \
+            np.max(ratio) > float(cfg["ids_ratio_hi"]):
         raise sim.SimError(f"{path}: drain terminal current disagrees with the model's ids "
                            f"for a {kind} (ratio {np.min(ratio, initial=0):.3g}.."
                            f"{np.max(ratio, initial=0):.3g}): wrong device or sign")
     gm, gmb = c["gm"], c["gmb"]
     # off-state leakage (GIDL at VGS = 0) may give a gm of -1e-12 S; more is an error
     for q in ("gm", "gds"):
-        if np.min(c[q]) < -1e-6 * np.max(c[q]):
+        if np.min(c[q]) < -float(cfg["neg_g_rel"]) * np.max(c[q]):
             raise sim.SimError(f"{path}: negative {q} from the model ({np.min(c[q]):.3g} S)")
     with np.errstate(divide="ignore", invalid="ignore"):
         n = np.where(gm > 0, 1.0 + gmb / np.where(gm > 0, gm, 1.0), np.nan)
@@ -311,9 +315,11 @@ def _dump(d: dict, path: Path) -> Path:
 
 
 def characterise(kit: Kit, kinds=KINDS, corners=CORNERS, temps=TEMPS, lengths=None,
-                 workers: int = 2, root=None) -> Path:
+                 workers: int = 2, root=None, *, cfg: dict) -> Path:
     """Make the missing tables of ``kinds`` x ``corners`` x ``temps`` (C) over ``lengths``
-    (um; default :func:`default_lengths`) and return their folder ``<root>/<key>``.
+    (um; default :func:`default_lengths`) and return their folder ``<root>/<key>``; each
+    table checked against the specification's ``benches.charz`` (``cfg``:
+    :func:`read_table`, :func:`check_pair`).
 
     One ngspice run per (corner, kind) holding only its missing temperatures, ``workers``
     at a time, each in ``<folder>/runs/<kind>_<corner>``; the bench's data files are
@@ -342,7 +348,7 @@ def characterise(kit: Kit, kinds=KINDS, corners=CORNERS, temps=TEMPS, lengths=No
         for k, t in enumerate(todo):
             dat = run.run_dir / f"char_t{k}.dat"
             kg = kind_grid(kit, kind, grid)
-            arrays = read_table(dat, kind, kg)
+            arrays = read_table(dat, kind, kg, cfg)
             _dump(_table(arrays, kind, corner, t, kg, lib, section, key),
                   folder / _name(kind, corner, t))
             dat.unlink()
@@ -352,7 +358,7 @@ def characterise(kit: Kit, kinds=KINDS, corners=CORNERS, temps=TEMPS, lengths=No
         pair = [folder / _name(kind, corner, t) for kind in KINDS]
         if all(p.exists() for p in pair) and 1.0 in grid.lengths:
             try:
-                check_pair(load_table(pair[0]), load_table(pair[1]))
+                check_pair(load_table(pair[0]), load_table(pair[1]), cfg)
             except ValueError:
                 for p in pair:                 # never left to pass as made next time
                     p.unlink()
@@ -388,21 +394,21 @@ def figures(table: dict, id_a: float, l: float, vds: float, vsb: float = 0.0) ->
             "gm_gds": at["GM"] / at["GDS"], "n": at["N"]}
 
 
-#: K'n/K'p at 10 uA (W = 10 um, L = 1 um, |VDS| = 1.65 V) must lie in this range; this
-#: kit gives 2.5 to 2.8 over corners and temperatures, so a swapped pair (about 0.4)
-#: or a table from another device kind fails.
-PAIR_KRATIO = (1.5, 6.0)
+#: where K'n/K'p is taken (A, um, V): 10 uA, L = 1 um, |VDS| = 1.65 V (W = 10 um)
 PAIR_POINT = dict(id_a=10e-6, l=1.0, vds=1.65)
 
 
-def check_pair(nmos: dict, pmos: dict, limits=PAIR_KRATIO) -> float:
+def check_pair(nmos: dict, pmos: dict, cfg: dict) -> float:
     """K'n/K'p of an nmos and a pmos table of one corner and temperature at
     :data:`PAIR_POINT`; raises ValueError naming the tables when the kinds recorded are
-    wrong or the ratio is outside ``limits`` (swapped or foreign data)."""
+    wrong or the ratio is outside the specification's ``benches.charz`` ``kratio_lo`` ..
+    ``kratio_hi`` (``cfg``; this kit gives 2.5 to 2.8 over corners and temperatures, so a
+    swapped pair, about 0.4, or a table from another device kind fails)."""
     for want, t in (("nmos", nmos), ("pmos", pmos)):
         if t["INFO"]["kind"] != want:
             raise ValueError(f"table {t['INFO']} given as the {want} table")
     r = figures(nmos, **PAIR_POINT)["kprime"] / figures(pmos, **PAIR_POINT)["kprime"]
+    limits = (float(cfg["kratio_lo"]), float(cfg["kratio_hi"]))
     if not (limits[0] <= r <= limits[1]):
         raise ValueError(f"K'n/K'p = {r:.3g} at {nmos['INFO']['corner']} "
                          f"{nmos['INFO']['temp']:g} C is outside {limits}: nmos and pmos "
@@ -432,22 +438,25 @@ def case_path(kind: str) -> Path:
     return CASES / f"char_{kind}_{SMALL_CORNER}_{SMALL_TEMP:g}C_L{SMALL_L:g}.pkl"
 
 
-def small_table(kit: Kit, kind: str, run_dir) -> dict:
+def small_table(kit: Kit, kind: str, run_dir, cfg: dict) -> dict:
     """The unit-test table of one kind (L = 1 um, tt, 27 C, VSB 0; :func:`small_grid`),
-    made by the same bench and reader as the full tables."""
+    made by the same bench and reader (its checks ``cfg``: ``benches.charz``) as the full
+    tables."""
     grid = small_grid()
     run = _run(kit, kind, SMALL_CORNER, [SMALL_TEMP], grid, Path(run_dir))
     sim.run_many(kit, [run], 1)
     lib, section = sim.model_lib(kit, SMALL_CORNER)
-    arrays = read_table(run.run_dir / "char_t0.dat", kind, grid)
+    arrays = read_table(run.run_dir / "char_t0.dat", kind, grid, cfg)
     return _table(arrays, kind, SMALL_CORNER, SMALL_TEMP, grid, lib, section,
                   table_key(kit, grid))
 
 
-def write_cases(kit: Kit, run_root=None) -> list:
-    """Write both committed unit-test tables (tests/cases/char_*.pkl)."""
+def write_cases(kit: Kit, cfg: dict, run_root=None) -> list:
+    """Write both committed unit-test tables (tests/cases/char_*.pkl; checks ``cfg``:
+    ``benches.charz``)."""
     run_root = Path(run_root or CHAR_ROOT / "cases")
-    return [_dump(small_table(kit, kind, run_root / kind), case_path(kind)) for kind in KINDS]
+    return [_dump(small_table(kit, kind, run_root / kind, cfg), case_path(kind))
+            for kind in KINDS]
 
 
 def folder_size(path) -> int:
@@ -458,9 +467,11 @@ def folder_size(path) -> int:
 def main(argv=None) -> int:
     """``python3 -m lithe_tiler.charz [--cases] [--workers N]``: make the missing tables
     (or, with ``--cases``, rewrite the committed unit-test tables) and say where. Exit 1
-    when ngspice stops, 2 on bad input (kit, ngspice missing: one line, nothing written)."""
+    when ngspice stops, 2 on bad input (kit, spec, ngspice missing: one line, nothing
+    written)."""
     from .entry import Parser, bad_input, tool_failed
     from .kit import NoTool, load_kit
+    from .spec import SpecError, load_spec
     ap = Parser(prog="python3 -m lithe_tiler.charz", description=main.__doc__)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--cases", action="store_true", help="rewrite tests/cases/char_*.pkl")
@@ -469,16 +480,17 @@ def main(argv=None) -> int:
         ap.error(f"--workers must be at least 1, not {a.workers}")
     try:
         kit = load_kit()
+        cfg = load_spec().bench("charz")
         kit.need_tools("ngspice")
-    except (NoKit, NoTool) as e:
+    except (NoKit, NoTool, SpecError) as e:
         return bad_input(e)
     try:
         t0 = time.monotonic()
         if a.cases:
-            for p in write_cases(kit):
+            for p in write_cases(kit, cfg):
                 print(f"wrote {p.relative_to(ROOT)} ({p.stat().st_size / 1e3:.0f} kB)")
             return 0
-        folder = characterise(kit, workers=a.workers)
+        folder = characterise(kit, workers=a.workers, cfg=cfg)
     except (sim.SimError, ValueError) as e:
         return tool_failed(e)
     n = len(list(folder.glob("*.pkl")))

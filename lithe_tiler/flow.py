@@ -238,14 +238,14 @@ def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict]
 
 
 def one_pair_gate(spec: S.Spec, results: list, view: str) -> Gate:
-    """Exactly one pair conducts at each end of every gm sweep (``GmResult.one_pair_ok``,
-    judged by :func:`lithe_tiler.gm.one_pair` against ``benches.gm.one_pair_frac``)."""
+    """Exactly one pair conducts at each end of every gm sweep (judged by
+    :func:`lithe_tiler.gm.one_pair` against ``benches.gm.one_pair_frac``)."""
     from .gm import one_pair
     frac = float(spec.benches["gm"]["one_pair_frac"])
     bad, worst = [], 0.0
     for r in results:
         ok, n_off, p_off = one_pair(r.i_n, r.i_p, frac)
-        worst = max(worst, n_off, p_off)
+        worst = S.worst_value([worst, n_off, p_off], "max")
         if not ok:
             bad.append(S.point_label({"mos": r.corner, "vdd": r.vdd, "temp": r.temp}))
     return Gate(f"one_pair_{view}", bool(results) and not bad,
@@ -455,8 +455,11 @@ def mc_xcheck_gate(spec: S.Spec, chk: dict) -> Gate:
     parts.append(f"offset {1e6 * off:.2f} vs {1e6 * ol_off:.2f} uV (limit {1e6 * tol:g} uV)"
                  + ("" if math.isfinite(ol_off) else ": the open-loop transfer does not "
                     "cross vod = 0 within its sweep"))
+    gm_off = [v for v, a, d in gm_rows if not (d > 0 and abs(a - d) / d <= gm_tol)]
     parts.append(f"gm with the draw at zero against the gm bench {100 * gm_worst:.3g} % at "
-                 f"{len(gm_rows)} Vcm points (limit {100 * gm_tol:g} %)")
+                 f"{len(gm_rows)} Vcm points (limit {100 * gm_tol:g} %)"
+                 + (f" FAIL: off at Vcm {', '.join(f'{v:.2f} V' for v in gm_off[:3])}"
+                    if gm_off else ""))
     return Gate("mc_second_methods", bool(ok),
                 f"MC figures against second methods on {lab}; loop figures against both "
                 f"loops broken by L/C at the probe points: " + "; ".join(parts),
@@ -539,13 +542,15 @@ def layout_check_gate(kit: Kit, gds: Path, design: Design) -> Gate:
                 f"layout check: {'; '.join(chk)}", {"problems": list(chk)})
 
 
-def pex_gate(res, design: Design, dummies=(), grid: float = 0.005) -> Gate:
+def pex_gate(res, design: Design, dummies=(), grid: float = 0.005, *,
+             w_sum_tol: float) -> Gate:
     """An extracted netlist ``res`` (:func:`lithe_tiler.signoff.pex.extract`) that kept
     every device at its drawn size (each finger's L and W to half the layout ``grid``, um:
-    the kit's ``grid`` rule in the sign-off) and a capacitance on every signal net
+    the kit's ``grid`` rule in the sign-off; each group's summed W within ``w_sum_tol``, a
+    fraction: the spec's ``benches.pex.w_sum_tol``) and a capacitance on every signal net
     (:func:`lithe_tiler.signoff.pex.check_pex`)."""
     from .signoff.pex import check_pex
-    problems = check_pex(res, design, dummies, grid=grid)
+    problems = check_pex(res, design, dummies, grid=grid, w_sum_tol=w_sum_tol)
     return Gate("pex", not problems,
                 f"extraction: {len(res.devices)} devices at drawn size, C on every signal net"
                 + (f"; {'; '.join(problems[:4])}" if problems else ""),
@@ -553,12 +558,14 @@ def pex_gate(res, design: Design, dummies=(), grid: float = 0.005) -> Gate:
                  "net_caps_fF": {k: 1e15 * float(v) for k, v in res.net_caps.items()}})
 
 
-def layout_steps(kit: Kit, design: Design, workers: int) -> tuple[list, dict, object]:
-    """Layout, DRC, LVS, layout check. Returns (gates, info, views)."""
+def layout_steps(kit: Kit, spec: S.Spec, design: Design, workers: int
+                 ) -> tuple[list, dict, object]:
+    """Layout (its latch-up margin the spec's ``benches.layout.lu_margin``, um), DRC, LVS,
+    layout check. Returns (gates, info, views)."""
     from .layout.magic import generate_layout
     out = steps.cell_dir(design.cell)
     t0 = time.time()
-    views = generate_layout(kit, design, out)
+    views = generate_layout(kit, design, out, float(spec.bench("layout")["lu_margin"]))
     info = {"area_um2": float(views.area_um2), "t_layout_s": round(time.time() - t0, 1)}
     gates = [drc_gate(kit, views.gds_path, out / "drc")]
     g, lvs = lvs_gate(kit, views.gds_path, views.cdl_path, out / "lvs", design)
@@ -602,8 +609,10 @@ def pex_step(kit: Kit, spec: S.Spec, design: Design, dummies, workers: int):
     from .signoff.pex import PexError, design_nets, extract, kpex_caps
     cell = design.cell
     out = steps.cell_dir(cell)
-    res = extract(kit, cell, out, out / "pex", design=design, dummies=dummies)
-    gates = [pex_gate(res, design, dummies, grid=kit.rule("grid"))]
+    w_sum_tol = float(spec.bench("pex")["w_sum_tol"])
+    res = extract(kit, cell, out, out / "pex", design=design, dummies=dummies,
+                  w_sum_tol=w_sum_tol)
+    gates = [pex_gate(res, design, dummies, grid=kit.rule("grid"), w_sum_tol=w_sum_tol)]
     factor = float(spec.bench("pex")["kpex_factor"])
     t0 = time.time()
     try:
@@ -668,7 +677,7 @@ def lvs_view_deviation(sch_uS, lvs_uS) -> float:
 
 def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
                   workers: int = 2) -> Gate:
-    """The proof of the hand analysis (release 1): the input stage's analysis
+    """The proof of the hand analysis (milestone r1): the input stage's analysis
     (:mod:`lithe_tiler.analysis`) against the gm bench's schematic ``curves``
     (``gm_curves`` dicts) at every point they hold, judged by :func:`proof_gate`. Builds
     the characterisation tables first if they are missing."""
@@ -684,7 +693,8 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
     model = []
     if sims:
         characterise(kit, corners=sorted({p["mos"] for p in points}),
-                     temps=sorted({p["temp"] for p in points}), workers=workers)
+                     temps=sorted({p["temp"] for p in points}), workers=workers,
+                     cfg=spec.bench("charz"))
         model = A.gm_regions(kit, points, design=design,
                              step=float(spec.benches["gm"]["vcm_step"]))
     return proof_gate(spec, model, sims)
@@ -793,7 +803,8 @@ def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
     planted faults go through it): DC gain (probe T_dm(0) against the open-loop DC
     slope, dB), UGBW and differential phase margin (probe against the L/C break at the
     feedback), the CM loop's phase margin and crossover (probe against the L/C break at
-    the CMFB sense pins), CMFB gain (probe T_cm(0) against the CM-current injection, dB)."""
+    the CMFB sense pins), CMFB gain (probe T_cm(0) against the CM-current injection, dB).
+    A check point whose probe result or second method is missing fails its gate."""
     cfg = spec.benches["crosscheck"]
     by = {S.point_label(r.point): r for r in results}
     pts = second["points"]
@@ -803,9 +814,12 @@ def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
         for row in rows:
             for p in pts[row]:
                 lab = S.point_label(p)
-                if lab in seen or lab not in by or lab not in second[kind]:
+                if lab in seen:
                     continue
                 seen.add(lab)
+                if lab not in by or lab not in second[kind]:    # a check point not run
+                    out.append((lab, math.nan, math.nan))
+                    continue
                 out.append((lab,) + first(by[lab], second[kind][lab]))
         return out
 
@@ -848,15 +862,18 @@ def supply_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str
 
 def supply_gate(spec: S.Spec, results: list, measurements: list) -> Gate:
     """The supply current against the sum of the branch currents leaving vdd, at the
-    nominal point and the row's worst point, each at its worst input common mode."""
+    nominal point and the row's worst point, each at its worst input common mode. A check
+    point without a result fails."""
     pts = check_points(spec, measurements, ["supply_current"])["supply_current"]
     by = {S.point_label(r.point): r for r in results}
     pairs = []
     for p in pts:
         r = by.get(S.point_label(p))
-        if r is not None:
-            pairs.append((S.point_label(p) + f" Vcm {r.vcm_in[r.worst]:.2f} V",
-                          1e6 * float(r.i_vdd[r.worst]), 1e6 * float(r.branches[r.worst])))
+        if r is None:                                  # a check point without a result
+            pairs.append((S.point_label(p), math.nan, math.nan))
+            continue
+        pairs.append((S.point_label(p) + f" Vcm {r.vcm_in[r.worst]:.2f} V",
+                      1e6 * float(r.i_vdd[r.worst]), 1e6 * float(r.branches[r.worst])))
     return crosscheck_gate("xcheck_supply", "supply current against the sum of the branch "
                            "currents leaving vdd", pairs, "rel",
                            float(spec.benches["crosscheck"]["supply_rel"]))
@@ -953,7 +970,7 @@ def bench_supply(ctx: Ctx, views: list) -> None:
                                 steps.cell_dir(ctx.design.cell) / "supply", ctx.workers)
     run.measurements += ms
     run.config["supply"] = cfgs
-    w = max(res, key=lambda r: float(r.i_vdd.max()))
+    w = steps.worst_of(res, "max", key=lambda r: float(r.i_vdd.max()))
     run.info["supply_budget"] = {"point": S.point_label(w.point),
                                  "vcm_in": float(w.vcm_in[w.worst]),
                                  "i_vdd_uA": 1e6 * float(w.i_vdd[w.worst]),
@@ -1001,14 +1018,14 @@ BENCHES = {
     "psrr": (smallsig.bench_psrr, ("schematic",), {"schematic": smallsig.GATES["psrr"]}),
     "cmrr": (smallsig.bench_cmrr, ("schematic",), {"schematic": smallsig.GATES["cmrr"]}),
     # the large-signal benches (lithe_tiler/large.py): the slew row's, and two no row
-    # names (EXTRA_BENCHES): output swing, document 2's balanced unit
+    # names (EXTRA_BENCHES): output swing, the balanced-amplifier paper's unit
     "slew": (large.bench_slew, ("schematic",), {"schematic": large.GATES["slew"]}),
     "swing": (large.bench_swing, ("schematic",), {"schematic": large.GATES["swing"]}),
     "balanced": (large.bench_balanced, ("schematic",), {"schematic": large.GATES["balanced"]}),
 }
 #: benches no row names, planned (on the views they run on of those of the bench they are
-#: listed under) whenever that bench is planned: the output swing and document 2's
-#: balanced unit run with the slew row's bench
+#: listed under) whenever that bench is planned: the output swing and the
+#: balanced-amplifier paper's unit run with the slew row's bench
 EXTRA_BENCHES = {"slew": ("swing", "balanced")}
 LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex", "pex_kpex")
 
@@ -1103,7 +1120,7 @@ def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
     save(run)
     ctx = Ctx(kit, spec, design, block, nets, workers, run, log, mc_n)
     if p.layout:
-        gates, info, views = layout_steps(kit, design, workers)
+        gates, info, views = layout_steps(kit, spec, design, workers)
         run.gates += gates
         run.info.update(info)
         ctx.layout.update(info)
@@ -1136,11 +1153,16 @@ def verdicts(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> l
 
 
 def failures(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> list[str]:
-    """Everything that fails the run: failing rows, failing gates, planned gates and rows
-    that did not run, and (once a release has been cut) any unmet binding row."""
+    """Everything that fails the run: a binding row whose figure misses its limit or that
+    lacks points in a view the block has (a missing or NaN figure counts as missing its
+    limit), failing gates, and planned gates and rows that did not run. Stretch rows and
+    views not built yet fail nothing (they stand in the UNMET list)."""
     out = []
     vs = verdicts(spec, run, cell)
     out += [f"row {v.row.id} fails at {', '.join(v.failing[:3])}" for v in vs if v.status == "fail"]
+    out += [f"row {v.row.id} unmet: " + ("not measured" if not v.n else
+                                          f"{len(v.missing)} points missing ({', '.join(v.missing[:3])})")
+            for v in vs if v.status == "unmet"]
     if run:
         out += [f"gate {g.name}: {g.detail}" for g in run.gates if not g.ok]
         ran = {g.name for g in run.gates}
@@ -1149,10 +1171,35 @@ def failures(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> l
         have = {(m.row, m.view) for m in run.measurements}
         out += [f"row {r} did not run in view {v}" for r, v in run.info.get("rows_planned", [])
                 if (r, v) not in have]
-    if spec.released:
-        out += [f"unmet {v.row.id} after release {spec.released[-1]}" for v in S.unmet(vs)
-                if v.status == "unmet"]
     return out
+
+
+def judged_blocks(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> dict:
+    """{block: (verdicts, why)} for the UNMET list (:func:`lithe_tiler.spec.unmet_lines`):
+    each block's rows judged on its last sign-off run (``runs`` gives some blocks' runs
+    directly); verdicts None, with ``why``, when a block has no run or (with ``kit``) the
+    run judged other files than today's. A run file that cannot be read stops with
+    RunFileError (bad input), as everywhere."""
+    out = {}
+    for name in spec.blocks:
+        run = (runs or {}).get(name) or load_run(name)
+        if run is None:
+            out[name] = (None, "no sign-off run of this block yet")
+            continue
+        old = stale(kit, spec, run) if kit is not None else []
+        if old:
+            out[name] = (None, "its last run judged other files than today's ("
+                         + "; ".join(old[:2]) + ")")
+            continue
+        out[name] = (verdicts(spec, run, name), "")
+    return out
+
+
+def unmet_list(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> list:
+    """The one UNMET list (:class:`lithe_tiler.spec.UnmetLine`): every item of the
+    requirement not built, every row with no figure, every row that misses, over every
+    block's last run (:func:`judged_blocks`)."""
+    return S.unmet_lines(spec, judged_blocks(kit, spec, runs))
 
 
 def prepost_lines(run: SignoffRun, row: str = "gm_variation") -> list[str]:
@@ -1191,12 +1238,13 @@ def loop_lines(run: SignoffRun) -> list[str]:
         vals = {lab: v[key] for lab, v in loops.items() if key in v}
         if not vals:
             continue
-        if lo is None:
-            lab_lo, lab_hi = min(vals, key=vals.get), max(vals, key=vals.get)
+        if lo is None:          # a range: a missing figure stands at both ends
+            lab_lo = S.worst_of(vals, "min", key=vals.get)
+            lab_hi = S.worst_of(vals, "max", key=vals.get)
             out.append(f"INFO {what}: {vals[lab_lo]:.4g} {unit} ({lab_lo}) .. "
                        f"{vals[lab_hi]:.4g} {unit} ({lab_hi})")
             continue
-        w = min(vals, key=vals.get)
+        w = S.worst_of(vals, "min", key=vals.get)
         out.append(f"INFO {what}: worst {vals[w]:.4g} {unit} at {w}")
     b = run.info.get("supply_budget")
     if b:
@@ -1226,12 +1274,16 @@ def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> st
         lines += prepost_lines(run)
         lines += loop_lines(run)
         lines += smallsig.stretch_lines(spec, run)
-        lines += large.large_lines(run)
+        lines += large.large_lines(run, spec.rows["slew"].limit)
         lines += mc_lines(run)
         for rid in run.info.get("no_bench", []):
             lines.append(f"INFO {rid}: stretch row, no bench yet: not measured")
         lines.append("")
     lines.append(S.format_decisions(spec))
     lines.append("")
-    lines.append(S.format_unmet(vs, block))
+    name = block.name if block is not None else (cell or "?")
+    own = S.unmet_lines(spec, {name: (vs, "")} if block is not None else {})
+    lines.append(f"The UNMET list's items, and the rows of {name} (python3 -m lithe_tiler "
+                 f"unmet prints it for every block):")
+    lines.append(S.format_unmet(own))
     return "\n".join(lines)

@@ -1,4 +1,5 @@
-"""Input-stage transconductance over the input common-mode range (document 1, section 1.2).
+"""Input-stage transconductance over the input common-mode range ("Constant transconductance
+rail-to-rail FDA design with continuous time common-mode feedback", sec. 1.2).
 
 Bench ``benches/gm.sp.j2`` drives the cell differentially (vid = v(inp) - v(inn)) with the
 four drains held at the folding-node voltages from the design's ``operating`` block, sweeps
@@ -26,6 +27,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import math
+
 import numpy as np
 
 from . import sim
@@ -37,8 +40,6 @@ PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VDDS = (3.0, 3.3)
 TEMPS = (-40.0, 27.0, 125.0)
-ONE_PAIR_LIMIT = 0.01          # off pair's current / on pair's current at the rail
-AC_DC_TOL = 0.05               # AC and DC gm must agree within this fraction
 SEED = 1                       # fixed ngspice seed (the gm benches draw nothing random)
 _OP_KEYS = ("ibias", "vb5", "fold_n", "fold_p")
 
@@ -61,7 +62,6 @@ class GmResult:
     i_n: np.ndarray
     i_p: np.ndarray
     variation: float
-    one_pair_ok: bool
     config: dict = field(default_factory=dict)
     i_vdd: np.ndarray | None = None     # A, current into the vdd pin (MB8 + M8 branch)
     n_off: float = float("nan")         # i_n(Vcm=0) / i_n(Vcm=VDD)
@@ -70,6 +70,11 @@ class GmResult:
     @property
     def label(self) -> str:
         return f"{self.corner} {self.vdd:g}V {self.temp:g}C"
+
+    def one_pair_ok(self, limit: float) -> bool:
+        """Exactly one pair conducts at each end of the sweep (:func:`one_pair`; ``limit``
+        the spec's ``benches.gm.one_pair_frac``)."""
+        return one_pair(self.i_n, self.i_p, limit)[0]
 
 
 def variation(gm_tot) -> float:
@@ -83,7 +88,7 @@ def variation(gm_tot) -> float:
     return float((g.max() - g.min()) / m)
 
 
-def one_pair(i_n, i_p, limit: float = ONE_PAIR_LIMIT) -> tuple[bool, float, float]:
+def one_pair(i_n, i_p, limit: float) -> tuple[bool, float, float]:
     """Exactly one pair conducts at each end of a sweep from Vcm = 0 to VDD.
 
     ``i_n``, ``i_p``: pair currents (A) over the sweep. Returns ``(ok, n_off, p_off)`` with
@@ -228,10 +233,10 @@ def _read_point(run_dir: Path, k: int, corner: str, p: dict, config: dict) -> Gm
                            f"from the AC grid ({vcm.size})")
     gm_tot = ac["gm_n"] + ac["gm_p"]
     i_n, i_p = opd["i_n"], opd["i_p"]
-    ok, n_off, p_off = one_pair(i_n, i_p)
+    _, n_off, p_off = one_pair(i_n, i_p, 1.0)
     return GmResult(corner=corner, vdd=p["vdd"], temp=p["temp"], vcm=vcm, gm_tot=gm_tot,
                     gm_n=ac["gm_n"], gm_p=ac["gm_p"], i_n=i_n, i_p=i_p,
-                    variation=variation(gm_tot), one_pair_ok=ok,
+                    variation=variation(gm_tot),
                     config=config, i_vdd=opd["i_vdd"], n_off=n_off, p_off=p_off)
 
 
@@ -288,14 +293,15 @@ def dc_crosscheck(kit: Kit, netlist_path, corner: str, vdd: float, temp: float, 
     return rows
 
 
-def ac_dc_agree(rows, tol: float = AC_DC_TOL) -> tuple[bool, float]:
+def ac_dc_agree(rows, tol: float) -> tuple[bool, float]:
     """Whether every ``(vcm, gm_ac, gm_dc)`` row agrees within ``tol`` (fraction of gm_dc).
 
-    Returns ``(ok, worst relative difference)``. A sign flip or a factor of 2 fails.
+    Returns ``(ok, worst relative difference)``. A sign flip or a factor of 2 fails; a
+    missing figure (NaN) anywhere fails, whatever its place among the rows.
     """
     worst = 0.0
     for _, a, d in rows:
-        if d <= 0:
+        if not d > 0 or not math.isfinite(a):
             return False, float("inf")
         worst = max(worst, abs(a - d) / d)
     return worst <= tol, worst

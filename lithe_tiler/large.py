@@ -28,8 +28,9 @@ runs unchanged under Monte Carlo with a ``seed`` and ``variation``):
   series with the inputs (ideal VCVS source, gate load: the voltage ratio is exact) at
   ``f0``, at the two edges and the peak: each level's gain against the twins', and the AC
   gain's drop from the peak to each edge against ``drop_db``.
-* ``balanced`` -- document 2's balanced unit (``001_f9bb720156f695b6.txt``, Fig. 2 and
-  Table 1): an inverting resistive unit (``r_in`` from each input source, ``r_f`` from
+* ``balanced`` -- the unit of "The design of balanced amplifier based on common-mode
+  feedback" (below the balanced-amplifier paper; sec. 2, Fig. 2, its simulated common mode
+  in Table 1): an inverting resistive unit (``r_in`` from each input source, ``r_f`` from
   each output back to the opposite input), sources at ``vin_p`` and ``vin_n``; the output
   CM error against vocm. Second method (``balanced_cm``): the FDA's output CM over its
   input CM with vod held at the unit's level by ideal VCVS, and the unit's resistor
@@ -191,13 +192,16 @@ class SlewResult:
 
     @property
     def slew(self) -> float:
-        """The row's figure: the slower edge (V/us)."""
-        return min(self.edges[e].sr for e in EDGES)
+        """The row's figure: the slower edge (V/us); nan when either edge has no figure."""
+        from .steps import worst_value
+        return worst_value([self.edges[e].sr for e in EDGES], "min")
 
     @property
     def settle_ns(self) -> float:
-        """The slower settling of the two edges (ns)."""
-        return max(self.edges[e].settle_ns for e in EDGES)
+        """The slower settling of the two edges (ns); nan (never settles) when either edge
+        does not settle."""
+        from .steps import worst_value
+        return worst_value([self.edges[e].settle_ns for e in EDGES], "max")
 
 
 def slew_timing(cfg: dict) -> dict:
@@ -444,9 +448,10 @@ def swing_figures(vod, vcm, gain, drop_db: float, floor_db: float | None = None)
                         f"{key}cm_drift_mV": math.nan})
             continue
         inside = (vod > lo) & (vod < hi)
-        cms = list(vcm[inside]) + [float(np.interp(lo, vod, vcm)), float(np.interp(hi, vod, vcm))]
+        cms = np.array(list(vcm[inside]) + [float(np.interp(lo, vod, vcm)),
+                                            float(np.interp(hi, vod, vcm))])
         out.update({f"{key}lo": lo, f"{key}hi": hi, f"{key}vpp": hi - lo,
-                    f"{key}cm_drift_mV": 1e3 * (max(cms) - min(cms))})
+                    f"{key}cm_drift_mV": 1e3 * float(np.max(cms) - np.min(cms))})
     out["swing_vpp"] = out.pop("vpp")
     out["cm_drift_mV"] = out.pop("cm_drift_mV")
     return out
@@ -508,7 +513,7 @@ BAL_CM_FILES = ("bal_cm_up.dat", "bal_cm_dn.dat")
 
 @dataclass
 class BalancedResult:
-    """Document 2's balanced unit at one PVT point: the outputs and the FDA's inputs (V),
+    """The balanced-amplifier paper's unit at one PVT point: the outputs and the FDA's inputs (V),
     the output CM error against vocm (``cm_error``, V: vout_cm - vocm), vod (V), and the
     FDA's input CM (V)."""
     point: dict
@@ -573,7 +578,7 @@ def read_balanced(run: sim.Run, p: dict, vocm: float, config: dict) -> BalancedR
 def run_balanced(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path,
                  cfg: dict, cl: float, workers: int = 2, variation: str | None = None,
                  seed: int | None = None) -> list[BalancedResult]:
-    """Document 2's balanced unit at every point (``variation``/``seed``: a Monte Carlo
+    """The balanced-amplifier paper's unit at every point (``variation``/``seed``: a Monte Carlo
     sample, as :func:`lithe_tiler.amp.point_ctx` takes them)."""
     runs = balanced_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed)
     sim.run_many(kit, runs, workers)
@@ -588,7 +593,7 @@ def run_balanced(kit: Kit, design: Design, netlist: Path, points: list, run_root
 def balanced(points: list, variation: str | None = None, seed: int | None = None, *,
              kit: Kit | None = None, design: Design | None = None, netlist: Path | None = None,
              spec=None, run_root: Path | None = None, workers: int = 2) -> list[BalancedResult]:
-    """Document 2's balanced unit at ``points`` (PVT points with their RES/CAP corners,
+    """The balanced-amplifier paper's unit at ``points`` (PVT points with their RES/CAP corners,
     as the spec's corner sets give them), for one Monte Carlo sample when ``seed`` is
     given (``variation`` ``"local"`` or ``"global+local"``): the entry point of the
     Monte Carlo. Unset arguments come from the project: the kit, the ``fda`` design, its
@@ -739,7 +744,8 @@ def slew_gate(cfg: dict, results: list, points: list):
             missing.append(lab)
             continue
         pairs += [(f"{lab} {e}", r.edges[e].sr, r.estimate[e]) for e in EDGES]
-        pairs.append((f"{lab} slower edge", r.slew, min(r.estimate.values())))
+        pairs.append((f"{lab} slower edge", r.slew,
+                      steps.worst_value([r.estimate[e] for e in EDGES], "min")))
     g = steps.crosscheck_gate("xcheck_slew", "slew rate of each edge against I/C of the "
                           "operating point", pairs, "rel", float(cfg["xcheck_rel"]))
     if missing:
@@ -768,7 +774,8 @@ def settle_gate(cfg: dict, results: list, points: list, ugbw_mhz: dict):
         est = {e: settle_estimate(r.estimate[e], 1e6 * f_u, abs(r.edges[e].v1 - r.edges[e].v0),
                                   frac * abs(r.edges[e].v1)) for e in EDGES}
         pairs += [(f"{lab} {e}", r.edges[e].settle_ns, est[e]) for e in EDGES]
-        pairs.append((f"{lab} slower", r.settle_ns, max(est.values())))
+        pairs.append((f"{lab} slower", r.settle_ns, steps.worst_value([est[e] for e in EDGES],
+                                                                      "max")))
     g = steps.crosscheck_gate("xcheck_settle", "settling time of each edge against slewing at "
                           "I/C then one pole at the loop's UGBW", pairs, "rel",
                           float(cfg["xcheck_settle_rel"]))
@@ -782,7 +789,7 @@ def balanced_gate(cfg: dict, pairs: list):
     """The balanced unit's output CM error against the second method's, ``pairs``
     [(point label, unit V, second V)]: |unit - second| <= max(``xcheck_rel`` |second|,
     ``xcheck_abs_mV``) and, where |second| exceeds the absolute floor, the same sign. A
-    missing (nan) value fails; no pair fails."""
+    missing (nan) or infinite value fails (the worst is then infinite); no pair fails."""
     from . import steps
     rel, floor = float(cfg["xcheck_rel"]), 1e-3 * float(cfg["xcheck_abs_mV"])
     bad, lines, worst = [], [], 0.0
@@ -790,14 +797,14 @@ def balanced_gate(cfg: dict, pairs: list):
         a, b = float(a), float(b)
         line = f"{lab}: unit {1e3 * a:+.3f} mV vs solved {1e3 * b:+.3f} mV"
         lines.append(line)
-        if math.isnan(a) or math.isnan(b):
+        if not (math.isfinite(a) and math.isfinite(b)):
             bad.append(line)
             worst = math.inf
             continue
         lim = max(rel * abs(b), floor)
         d = abs(a - b)
-        worst = max(worst, d / lim)
-        if d > lim or (abs(b) > floor and (a > 0) != (b > 0)):
+        worst = steps.worst_value([worst, d / lim], "max")
+        if not d <= lim or (abs(b) > floor and (a > 0) != (b > 0)):
             bad.append(line)
     ok = bool(pairs) and not bad
     return steps.Gate("xcheck_balanced", ok,
@@ -811,7 +818,7 @@ def balanced_gate(cfg: dict, pairs: list):
 
 
 # ------------------------------------------------------------------ the sign-off's benches
-DOC2_UV = 50.0            # uV: document 2's measured output CM (Table 3), printed beside
+DOC2_UV = 50.0            # uV: the balanced-amplifier paper's measured output CM (Table 3), printed beside
 
 
 def parse_points(text: str) -> list[dict]:
@@ -931,8 +938,9 @@ def bench_swing(ctx, views: list) -> None:
 
 def swing_check_points(spec, results: list) -> list:
     """The swing results the second method checks: the nominal point (when it is among
-    them) and the narrowest swing."""
-    return _nominal_and(results, min(results, key=lambda r: r.figures["swing_vpp"]))
+    them) and the narrowest swing (a missing swing is the narrowest)."""
+    from .steps import worst_of
+    return _nominal_and(results, worst_of(results, "min", key=lambda r: r.figures["swing_vpp"]))
 
 
 def _nominal_and(results: list, worst) -> list:
@@ -945,7 +953,7 @@ def _nominal_and(results: list, worst) -> list:
 
 
 def bench_balanced(ctx, views: list) -> None:
-    """Document 2's balanced unit at every pvt30 point (no spec row: the output CM error
+    """The balanced-amplifier paper's unit at every pvt30 point (no spec row: the output CM error
     per point in ``run.info["balanced"]``), and the second method at the nominal point and
     the largest |error| (gate ``xcheck_balanced``)."""
     from . import steps
@@ -981,17 +989,19 @@ def bench_balanced(ctx, views: list) -> None:
 
 def balanced_check_points(spec, results: list) -> list:
     """The balanced results the second method checks: the nominal point and the largest
-    |output CM error|."""
-    return _nominal_and(results, max(results, key=lambda r: abs(r.cm_error)))
+    |output CM error| (a missing error is the largest)."""
+    from .steps import worst_of
+    return _nominal_and(results, worst_of(results, "max", key=lambda r: abs(r.cm_error)))
 
 
 # ------------------------------------------------------------------ what CI prints
-def large_lines(run, brief_slew: float = 15.0) -> list[str]:
+def large_lines(run, slew_limit: float) -> list[str]:
     """INFO lines of the large-signal benches of a sign-off run (empty for a run without
     them): slew of both edges and settling at the nominal point and the worst, beside
-    the brief's ``brief_slew`` V/us; the output swing and CM drift at the nominal point and
-    the worst; the balanced unit's output CM error at every point, beside document 2's
-    measured 50 uV."""
+    the ``slew`` row's limit ``slew_limit`` (V/us, the spec's); the output swing and CM
+    drift at the nominal point and the worst; the balanced unit's output CM error at every
+    point, beside the balanced-amplifier paper's measured 50 uV (sec. 4, Table 3). A missing figure (nan) is the worst of its kind."""
+    from . import steps
     out = []
     nom = "tt 3.3V 27C"
     sl = run.info.get("slew") or {}
@@ -1001,21 +1011,24 @@ def large_lines(run, brief_slew: float = 15.0) -> list[str]:
             out.append(f"INFO slew at {nom} (20-80 % of vod): rise {n['rise']:.3g}, fall "
                        f"{n['fall']:.3g} V/us (I/C {n['est_rise']:.3g}/{n['est_fall']:.3g}); "
                        f"settling to 0.1 %: rise {n['settle_rise_ns']:.0f}, fall "
-                       f"{n['settle_fall_ns']:.0f} ns; brief {brief_slew:g} V/us")
+                       f"{n['settle_fall_ns']:.0f} ns; limit {slew_limit:g} V/us")
         parts = []
         for key, what in (("rise", "rise"), ("fall", "fall")):
-            w = min(sl, key=lambda k: sl[k][key])
+            w = steps.worst_of(sl, "min", key=lambda k: sl[k][key])
             parts.append(f"{what} {sl[w][key]:.3g} V/us at {w}")
-        ws = max(sl, key=lambda k: max(sl[k]["settle_rise_ns"], sl[k]["settle_fall_ns"]))
-        st = max(sl[ws]["settle_rise_ns"], sl[ws]["settle_fall_ns"])
+        settle = {k: steps.worst_value([sl[k]["settle_rise_ns"], sl[k]["settle_fall_ns"]], "max")
+                  for k in sl}
+        ws = steps.worst_of(settle, "max", key=settle.get)
+        st = settle[ws]
         out.append(f"INFO slew worst over {len(sl)} points: {', '.join(parts)}; settling "
-                   f"{st:.0f} ns at {ws}; brief {brief_slew:g} V/us")
+                   f"{st:.0f} ns at {ws}; limit {slew_limit:g} V/us")
     sw = run.info.get("swing") or {}
     if sw:
         fl = run.info.get("swing_floor_db")
         drop = run.info.get("swing_drop_db", math.nan)
-        labs = ([nom] if nom in sw else []) + [min(sw, key=lambda k: sw[k]["swing_vpp"]),
-                                              max(sw, key=lambda k: sw[k]["cm_drift_mV"])]
+        labs = ([nom] if nom in sw else []) + [
+            steps.worst_of(sw, "min", key=lambda k: sw[k]["swing_vpp"]),
+            steps.worst_of(sw, "max", key=lambda k: sw[k]["cm_drift_mV"])]
         for lab in dict.fromkeys(labs):
             f = sw[lab]
             tail = "" if fl is None else (
@@ -1031,10 +1044,10 @@ def large_lines(run, brief_slew: float = 15.0) -> list[str]:
     unit = (f"inputs {u['vin_p']:g}/{u['vin_n']:g} V, r_in {u['r_in'] / 1e3:g}, r_f "
             f"{u['r_f'] / 1e3:g} kOhm" if u else "?")
     for lab, v in bal.items():
-        out.append(f"INFO balanced unit (document 2, {unit}) at {lab}: output CM "
+        out.append(f"INFO balanced unit ({unit}) at {lab}: output CM "
                    f"error {v['cm_error_mV']:+.3f} mV against vocm {v['vocm']:.3f} V "
-                   f"(vod {v['vod']:.4f} V, FDA input CM {v['vin_cm']:.3f} V); document 2 "
-                   f"measured {DOC2_UV:g} uV")
+                   f"(vod {v['vod']:.4f} V, FDA input CM {v['vin_cm']:.3f} V); the "
+                   f"balanced-amplifier paper measured {DOC2_UV:g} uV (Table 3)")
     return out
 
 

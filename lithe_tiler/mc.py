@@ -37,7 +37,7 @@ figure by the function the nominal sign-off uses:
 * ``mc_gm`` bench on the gm view (:func:`gm_view`): gm_variation (%) of the FDA's own
   input stage (the same leaves, the same draw), its drains and M5 gate held as in the gm
   bench, gm_tot by the central difference of two DC sweeps as for the input stage alone.
-* not rows, printed: document 2's balanced unit (:mod:`lithe_tiler.large`, inputs 1.5 V
+* not rows, printed: the balanced-amplifier paper's unit (:mod:`lithe_tiler.large`, inputs 1.5 V
   and 0.5 V): its output CM error; the PSRR and CMRR benches of
   :mod:`lithe_tiler.smallsig` (stretch rows) over the same seeds, whose closed-loop vod
   is held against the supply bench's (the same draw).
@@ -452,19 +452,21 @@ class FdaSample:
     branches_worst: float
     vcm_worst: float
     gm_tot: np.ndarray
-    #: document 2's balanced unit on this sample: output CM - vocm (V, lithe_tiler.large)
+    #: the balanced-amplifier paper's unit on this sample: output CM - vocm (V, lithe_tiler.large)
     balanced_cm_error: float = math.nan
     #: PSRR and CMRR of this sample (dB, the worse source; lithe_tiler.smallsig)
     psrr_db: float = math.nan
     cmrr_db: float = math.nan
 
     def worst_offset(self) -> tuple[float, float]:
-        """(offset V, Vcm_in V) of the largest |offset| over the input CM."""
+        """(offset V, Vcm_in V) of the largest |offset| over the input CM (the first
+        missing one, nan, when there is one: numpy's argmax takes it)."""
         i = int(np.argmax(np.abs(self.offset)))
         return float(self.offset[i]), float(self.vcm_in[i])
 
     def worst_cm_error(self) -> tuple[float, float]:
-        """(CM error V, Vcm_in V) of the largest |output CM - vocm| over the input CM."""
+        """(CM error V, Vcm_in V) of the largest |output CM - vocm| over the input CM (a
+        missing one, nan, is the largest)."""
         i = int(np.argmax(np.abs(self.cm_error)))
         return float(self.cm_error[i]), float(self.vcm_in[i])
 
@@ -517,7 +519,7 @@ def fda_sample_runs(kit: Kit, design, stage, netlist: Path, probe: tuple, gmview
                     p: dict, seed: int, root: Path, benches: dict, variation: str,
                     leaves: list) -> dict:
     """``{bench: sim.Run}`` of one sample (``loop``, ``supply``, ``gm``, ``balanced``:
-    document 2's balanced unit, :func:`lithe_tiler.large.balanced_runs`), in
+    the balanced-amplifier paper's unit, :func:`lithe_tiler.large.balanced_runs`), in
     ``root/s<seed>/<bench>``; ``benches``: the spec's ``benches``."""
     d = _sample_dir(root, seed)
     return {
@@ -573,7 +575,7 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     """``n`` samples (default ``benches.mc.n_ci``) of the whole FDA (``design``, schematic
     ``netlist``) at the spec's Monte Carlo point with ``benches.mc.variation``, per-sample
     seeds from ``seed`` (default ``benches.mc.seed``). Four ngspice runs per sample
-    (loop gain, supply, gm view, document 2's balanced unit), each in
+    (loop gain, supply, gm view, the balanced-amplifier paper's unit), each in
     ``run_root/s<seed>/<bench>``, and the PSRR and CMRR benches of
     :mod:`lithe_tiler.smallsig` looping over the samples (one run per worker, in
     ``run_root/<psrr|cmrr>/w<i>``, from the closed loop's nodeset in ``run_root/nodes``),
@@ -759,7 +761,7 @@ def write_samples(res: FdaMcResult, path: Path) -> Path:
 def info(res: FdaMcResult, y: dict) -> dict:
     """What the run records in ``run.info["mc"]``: per sample its seed, each row's figure,
     offset summary, output CM error (loop bench's operating point, worst over the input
-    CM, document 2's balanced unit), PSRR and CMRR; yield per row and of all rows; failing
+    CM, the balanced-amplifier paper's unit), PSRR and CMRR; yield per row and of all rows; failing
     seeds."""
     out = []
     for s in res.samples:
@@ -785,8 +787,11 @@ def info(res: FdaMcResult, y: dict) -> dict:
 
 def lines(info_mc: dict) -> list[str]:
     """INFO lines of the whole-FDA Monte Carlo (``run.info["mc"]``) for the summary: yield
-    per row and of all rows with the failing seeds, the input offset over the input CM
-    (worst first) and the output CM error."""
+    per row and of all rows with the failing seeds and the range of its figure, the input
+    offset over the input CM (worst first), the output CM error, the balanced unit's, PSRR
+    and CMRR. A missing figure (nan) is the worst wherever it is taken (a range's ends, the
+    largest error, the worst rejection, the first input CM of the offsets) and is counted."""
+    from .steps import missing, span, worst_of
     if not info_mc or not info_mc.get("samples"):
         return []
     p, smp = info_mc["point"], info_mc["samples"]
@@ -796,8 +801,12 @@ def lines(info_mc: dict) -> list[str]:
     for r, y in info_mc["yield"].items():
         bad = [k for k, v in info_mc["failing"].items() if r in v]
         vals = [s["figures"][r] for s in smp]
-        fin = [v for v in vals if not math.isnan(v)]
-        rng = f"{min(fin):.4g} .. {max(fin):.4g}" if fin else "no finite value"
+        fin = [v for v in vals if not missing(v)]
+        lo, hi = span(vals, None)
+        rng = f"{lo:.4g} .. {hi:.4g}" + (
+            f"; {len(vals) - len(fin)} of {len(vals)} samples with no figure"
+            + (f", the others {min(fin):.4g} .. {max(fin):.4g}" if fin else "")
+            if len(fin) < len(vals) else "")
         out.append(f"INFO {head}: {r} yield {y['passed']}/{y['n']} = {100 * y['yield']:.1f} % "
                    f"({rng})" + (f"; failing seeds {', '.join(bad)}" if bad else ""))
     a = info_mc["yield_all"]
@@ -809,7 +818,8 @@ def lines(info_mc: dict) -> list[str]:
     vcm = np.asarray(info_mc["vcm_in"], dtype=float)
     arr = np.array([s["offset_mV"]["over_vcm"] for s in smp], dtype=float)
     worst = np.max(np.abs(arr), axis=0)
-    order = np.argsort(-worst, kind="stable")
+    order = sorted(range(worst.size), key=lambda i: (0, 0.0) if math.isnan(worst[i])
+                   else (1, -float(worst[i])))
     parts = []
     for i in order:
         j = int(np.argmax(np.abs(arr[:, i])))
@@ -819,25 +829,28 @@ def lines(info_mc: dict) -> list[str]:
     op = np.array([s["cm_error_mV"]["op"] for s in smp])
     wc = [(abs(s["cm_error_mV"]["worst"]), s["cm_error_mV"]["worst"], s["cm_error_mV"]["vcm_in"],
            s["seed"]) for s in smp]
-    w = max(wc)
+    w = worst_of(wc, "max", key=lambda t: t[0])
     bal = [(s["cm_error_mV"].get("balanced", math.nan), s["seed"]) for s in smp]
-    fin = [b for b in bal if math.isfinite(b[0])]
-    if fin:
+    fin = [b for b in bal if not missing(b[0])]
+    ub = info_mc.get("balanced") or {}
+    if fin or ub:
         arr_b = np.array([b[0] for b in fin])
-        wb = max(fin, key=lambda b: abs(b[0]))
-        out.append(f"INFO MC output CM error of document 2's balanced unit (inputs "
-                   f"{info_mc['balanced']['vin_p']:g} V and {info_mc['balanced']['vin_n']:g} V): "
-                   f"mean {arr_b.mean():+.3f} mV, sigma "
-                   f"{arr_b.std(ddof=1) if len(arr_b) > 1 else 0.0:.3f} mV, largest "
-                   f"{wb[0]:+.3f} mV (seed {wb[1]})")
+        wb = worst_of(bal, "max", key=lambda b: abs(b[0]))
+        stats = (f"mean {arr_b.mean():+.3f} mV, sigma "
+                 f"{arr_b.std(ddof=1) if len(arr_b) > 1 else 0.0:.3f} mV, " if fin else "")
+        out.append(f"INFO MC output CM error of the balanced-amplifier paper's unit (inputs "
+                   f"{ub.get('vin_p', math.nan):g} V and {ub.get('vin_n', math.nan):g} V): "
+                   f"{stats}largest {wb[0]:+.3f} mV (seed {wb[1]})"
+                   + (f"; {len(bal) - len(fin)} of {len(bal)} samples with no figure"
+                      if len(fin) < len(bal) else ""))
     for key, what in (("psrr_db", "PSRR"), ("cmrr_db", "CMRR")):
         v = [(s.get(key, math.nan), s["seed"]) for s in smp]
-        v = [x for x in v if math.isfinite(x[0])]
-        if v:
-            lo = min(v)
-            out.append(f"INFO MC {what} (stretch row, the worse source): median "
-                       f"{float(np.median([x[0] for x in v])):.2f} dB, worst {lo[0]:.2f} dB "
-                       f"(seed {lo[1]}) over {len(v)} samples")
+        fv = [x[0] for x in v if not missing(x[0])]
+        lo = worst_of(v, "min", key=lambda x: x[0])
+        med = f"median {float(np.median(fv)):.2f} dB, " if fv else ""
+        out.append(f"INFO MC {what} (stretch row, the worse source): {med}worst {lo[0]:.2f} dB "
+                   f"(seed {lo[1]}) over {len(v)} samples"
+                   + (f", {len(v) - len(fv)} with no figure" if len(fv) < len(v) else ""))
     out.append(f"INFO MC output CM error (output CM - vocm): at Vcm_in = VDD/2 mean "
                f"{op.mean():+.3f} mV, sigma {op.std(ddof=1) if len(op) > 1 else 0.0:.3f} mV, "
                f"largest |{np.max(np.abs(op)):.3f}| mV; over the input CM largest "

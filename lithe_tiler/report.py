@@ -8,7 +8,7 @@ build/<cell>/signoff.json) and its design file:
   reports/fda_noise.png, the input-referred noise density over the noise bench's sweep
   at tt 3.3 V 27 C and at the noise row's worst point, read from the noise bench's files.
   Beside the loops: the stretch rows (noise, PSRR, CMRR, slew), the output swing and
-  document 2's balanced unit, the whole-FDA Monte Carlo and every second method.
+  the balanced-amplifier paper's unit, the whole-FDA Monte Carlo and every second method.
 
 Units: dB, MHz (Hz where a name says so), degrees, uA, V, um, nV/rtHz, V/us, ns, mV, as
 each row's unit or the name says.
@@ -96,8 +96,8 @@ def facts(kit: Kit, spec: S.Spec, cell: str, run: flow.SignoffRun | None = None)
                 "pre": sch.get((m.point["mos"], m.point["vdd"], m.point["temp"])),
                 "lvs": lvs.get((m.point["mos"], m.point["vdd"], m.point["temp"])),
                 "post": m.value} for m in ext]
-    worst_sch = max(sch.values()) if sch else None
-    worst_ext = max((m.value for m in ext), default=None)
+    worst_sch = steps.worst_value(sch.values(), "max") if sch else None
+    worst_ext = steps.worst_value([m.value for m in ext], "max") if ext else None
     tt = _curve(run, "schematic", "tt", 3.3, 27)
     ends = {}
     if tt:
@@ -116,7 +116,8 @@ def facts(kit: Kit, spec: S.Spec, cell: str, run: flow.SignoffRun | None = None)
     return {"cell": cell, "design": design, "roles": ROLES,
             "ratio_why": str(raw.get("rationale", {}).get("width_ratio", "")).strip(), "wn": wn, "wp": wp, "ratio": wp / wn,
             "l_pair": dev["M1"].l, "run": run, "gates": gates,
-            "table": S.format_table(verdicts), "unmet": S.format_unmet(verdicts),
+            "table": S.format_table(verdicts),
+            "unmet": S.format_unmet(S.unmet_lines(spec, {cell: (verdicts, "")})),
             "gmrow": gmrow, "worst_sch": worst_sch, "worst_ext": worst_ext, "prepost": prepost,
             "ends": ends, "mc": mcs, "area": run.info.get("area_um2"),
             "mirror": (dev["M7"].units, dev["M6"].units), "op": design.operating}
@@ -269,7 +270,7 @@ def size_check(design, text: str, hand: dict) -> dict:
 def loops_table(spec: S.Spec, run: flow.SignoffRun) -> list[dict]:
     """The loops of ``run.info["loops"]`` per point, in the spec's point order: each
     column of :data:`LOOP_COLS` (dB, MHz, deg, V) and ``binds``, the loop with the smaller
-    phase margin (``DM``, ``CM`` or ``DM = CM``)."""
+    phase margin (``DM``, ``CM`` or ``DM = CM``; a loop with no phase margin, nan, binds)."""
     loops = run.info.get("loops") or {}
     order = [S.point_label(p) for p in spec.points(spec.rows["phase_margin"].corners)]
     labels = [x for x in order if x in loops] + [x for x in loops if x not in order]
@@ -277,21 +278,24 @@ def loops_table(spec: S.Spec, run: flow.SignoffRun) -> list[dict]:
     for lab in labels:
         v = loops[lab]
         dm, cm = v.get("pm_dm", math.nan), v.get("pm_cm", math.nan)
-        binds = "CM" if cm < dm else "DM" if dm < cm else "DM = CM"
+        binds = ("DM = CM" if dm == cm or (steps.missing(dm) and steps.missing(cm)) else
+                 steps.worst_of(("DM", "CM"), "min", key={"DM": dm, "CM": cm}.get))
         out.append(dict({k: v.get(k) for k, *_ in LOOP_COLS}, label=lab, binds=binds))
     return out
 
 
 def loop_worst(table: list[dict]) -> dict:
     """Per column of the loops table: the smallest figure and its point (for the output
-    CM: the range, (lowest, its point, highest, its point))."""
+    CM: the range, (lowest, its point, highest, its point)). A missing figure (None or
+    nan) is the smallest, and both ends of the output CM's range; a column no point has a
+    figure in (all None) is left out."""
     out = {}
     for k, *_ in LOOP_COLS:
-        vals = [(e[k], e["label"]) for e in table if e.get(k) is not None
-                and not math.isnan(e[k])]
-        if not vals:
+        if all(e.get(k) is None for e in table):
             continue
-        lo, hi = min(vals), max(vals)
+        vals = [(math.nan if e.get(k) is None else float(e[k]), e["label"]) for e in table]
+        lo = steps.worst_of(vals, "min", key=lambda t: t[0])
+        hi = steps.worst_of(vals, "max", key=lambda t: t[0])
         out[k] = lo if k != "vout_cm" else lo + hi
     return out
 
@@ -318,7 +322,7 @@ def loop_consistency(run: flow.SignoffRun) -> tuple[int, list[str]]:
             if v is None:
                 bad.append(f"{row} at {lab}: not in the loops table")
                 continue
-            a = min(v["pm_dm"], v["pm_cm"]) if key is None else v.get(key)
+            a = steps.worst_value([v["pm_dm"], v["pm_cm"]], "min") if key is None else v.get(key)
             cmp(f"{row} (row)", lab, a, m.value, max(1e-3, 1e-5 * abs(m.value)))
     conv = {"xcheck_pm_dm": ("pm_dm", lambda x: x), "xcheck_ugbw": ("ugbw", lambda x: x / 1e6),
             "xcheck_pm_cm": ("pm_cm", lambda x: x), "xcheck_ugf_cm": ("ugf_cm", lambda x: x / 1e6),
@@ -384,8 +388,10 @@ def supply_budget(run: flow.SignoffRun, verdicts: list) -> dict | None:
 #: the stretch rows measured by the small- and large-signal benches, in the report's order
 STRETCH_ROWS = ("noise", "psrr", "cmrr", "slew")
 #: the documents the report cites, by file name
-DOC1 = "000_522a3cbf7608bde8.txt"
-DOC2 = "001_f9bb720156f695b6.txt"
+#: the reference documents, cited by title
+DOC1 = ("\"Constant transconductance rail-to-rail FDA design with continuous time common-mode "
+        "feedback\"")
+DOC2 = "\"The design of balanced amplifier based on common-mode feedback\""
 #: how the rejection tables name each source of a PSRR/CMRR bench
 SOURCE_SHOW = {"vdd": "vdd", "vss": "vss", "cm": "input CM"}
 
@@ -399,8 +405,8 @@ def _limit_text(row) -> str:
 
 def stretch_table(spec: S.Spec, run: flow.SignoffRun, verdicts: list) -> list[dict]:
     """Each row of :data:`STRETCH_ROWS` the run measured (schematic): its figure at tt 3.3 V
-    27 C, its worst by the row's sense and that point, the limit (text), the brief's figure,
-    document 1's (the row's ``paper``), the margin (None without a limit) and the number of
+    27 C, its worst by the row's sense and that point, the limit (text), the reference figure
+    (the row's ``reference``), the margin (None without a limit) and the number of
     points; figures in the row's unit (nV/rtHz, dB, V/us)."""
     vs = {v.row.id: v for v in verdicts}
     tt = S.point_label(flow.NOMINAL)
@@ -415,7 +421,7 @@ def stretch_table(spec: S.Spec, run: flow.SignoffRun, verdicts: list) -> list[di
                     "tt": None if m is None else m.value,
                     "worst": None if v is None else v.worst,
                     "at": "-" if v is None else v.worst_at, "limit": _limit_text(row),
-                    "brief": row.brief, "paper": row.paper,
+                    "reference": row.reference, "source": row.source,
                     "margin": None if v is None else v.margin, "n": len(ms)})
     return out
 
@@ -439,7 +445,7 @@ def rejection_table(spec: S.Spec, run: flow.SignoffRun, verdicts: list) -> list[
             if not s:
                 continue
             srcs = [x for x in SS.REJECTIONS[rid]["sources"] if x in s]
-            low = min(srcs, key=lambda x: s[x]["worst_db"])
+            low = steps.worst_of(srcs, "min", key=lambda x: s[x]["worst_db"])
             for x in srcs:
                 out.append({"row": rid, "point": lab, "source": SOURCE_SHOW[x], "k": s["k"],
                             "median": s[x]["median_db"], "worst": s[x]["worst_db"],
@@ -453,14 +459,15 @@ def slew_table(run: flow.SignoffRun, verdicts: list) -> dict | None:
     (V/us) and the settling to 0.1 % (ns) at tt 3.3 V 27 C, at the slew row's worst point
     and at the point of the slowest settling (``rows``, each with ``why``); and over every
     point (``worst``): the slowest rise, the slowest fall (V/us) and the slowest settling
-    (ns), each (figure, point)."""
+    (ns), each (figure, point); an edge or a settling with no figure (nan) is the slowest."""
     sl = run.info.get("slew") or {}
     if not sl:
         return None
     vs = {v.row.id: v for v in verdicts}
     tt = S.point_label(flow.NOMINAL)
-    settle = {k: max(e["settle_rise_ns"], e["settle_fall_ns"]) for k, e in sl.items()}
-    s_at = max(settle, key=lambda k: settle[k])
+    settle = {k: steps.worst_value([e["settle_rise_ns"], e["settle_fall_ns"]], "max")
+              for k, e in sl.items()}
+    s_at = steps.worst_of(settle, "max", key=settle.get)
     row_at = vs["slew"].worst_at if "slew" in vs and vs["slew"].worst is not None else None
     why = {}
     for lab, w in ((tt, "tt"), (row_at, "slowest edge (the row's worst)"),
@@ -470,7 +477,8 @@ def slew_table(run: flow.SignoffRun, verdicts: list) -> dict | None:
     rows = [dict(label=lab, why=", ".join(w), **{k: sl[lab][k] for k in (
         "rise", "fall", "slew", "est_rise", "est_fall", "settle_rise_ns", "settle_fall_ns")})
         for lab, w in why.items()]
-    worst = {e: min(((sl[k][e], k) for k in sl), key=lambda t: t[0]) for e in ("rise", "fall")}
+    worst = {e: steps.worst_of(((sl[k][e], k) for k in sl), "min", key=lambda t: t[0])
+             for e in ("rise", "fall")}
     worst["settle"] = (settle[s_at], s_at)
     return {"rows": rows, "worst": worst, "n": len(sl)}
 
@@ -545,9 +553,10 @@ def stretch_consistency(spec: S.Spec, run: flow.SignoffRun) -> tuple[int, list[s
     against the slower of both edges. Within 1e-3 (row units) or 1e-5 relative agrees."""
     n, bad = 0, []
     keep = {"noise": lambda d: d.get("nV_rtHz"),
-            "psrr": lambda d: min(d[s]["worst_db"] for s in ("vdd", "vss") if s in d),
+            "psrr": lambda d: steps.worst_value([d[s]["worst_db"] for s in ("vdd", "vss")
+                                                 if s in d], "min"),
             "cmrr": lambda d: d["cm"]["worst_db"],
-            "slew": lambda d: min(d["rise"], d["fall"])}
+            "slew": lambda d: steps.worst_value([d["rise"], d["fall"]], "min")}
     for rid, f in keep.items():
         info = run.info.get(rid) or {}
         for lab, m in _by_label(run, rid).items():
@@ -565,24 +574,26 @@ def swing_table(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
     """The output swing at each point of ``run.info["swing"]`` (spec order): peak gain (dB),
     the vod range (V) within ``drop_db`` of it and its width (Vpp), the output CM drift over
     it (mV), and the same for the range with the gain at least ``floor_db`` (the dc_gain
-    row's limit); ``narrowest``: (Vpp, point) of the smallest swing."""
+    row's limit); ``narrowest``: (Vpp, point) of the smallest swing (a missing one, nan,
+    is the smallest)."""
     sw = run.info.get("swing") or {}
     if not sw:
         return None
     order = [S.point_label(p) for p in spec.points("pvt30")]
     labs = [x for x in order if x in sw] + [x for x in sw if x not in order]
     rows = [dict(sw[lab], label=lab) for lab in labs]
-    nar = min(rows, key=lambda r: r["swing_vpp"])
+    nar = steps.worst_of(rows, "min", key=lambda r: r["swing_vpp"])
     return {"rows": rows, "drop_db": run.info.get("swing_drop_db"),
             "floor_db": run.info.get("swing_floor_db"),
             "narrowest": (nar["swing_vpp"], nar["label"])}
 
 
 def balanced_table(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
-    """Document 2's balanced unit at every point of ``run.info["balanced"]`` (spec order):
+    """The balanced-amplifier paper's unit at every point of ``run.info["balanced"]`` (spec order):
     vocm, the output CM, vod and the FDA's input CM (V), the output CM error (mV); the unit
     (``run.info["balanced_unit"]``: sources V, resistors Ohm); the largest and the smallest
-    |error| (mV, point), beside document 2's measured figure (uV)."""
+    |error| (mV, point), beside the paper's measured figure (uV, sec. 4, Table 3). A missing error (nan)
+    is the largest; the smallest is the least finite |error| (nan when none is finite)."""
     from . import large as L
     bal = run.info.get("balanced") or {}
     if not bal:
@@ -590,8 +601,10 @@ def balanced_table(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
     order = [S.point_label(p) for p in spec.points("pvt30")]
     labs = [x for x in order if x in bal] + [x for x in bal if x not in order]
     rows = [dict(bal[lab], label=lab) for lab in labs]
-    hi = max(rows, key=lambda r: abs(r["cm_error_mV"]))
-    lo = min(rows, key=lambda r: abs(r["cm_error_mV"]))
+    hi = steps.worst_of(rows, "max", key=lambda r: abs(r["cm_error_mV"]))
+    fin = [r for r in rows if not steps.missing(r["cm_error_mV"])]
+    lo = min(fin, key=lambda r: abs(r["cm_error_mV"])) if fin else \
+        {"cm_error_mV": math.nan, "label": "-"}
     return {"rows": rows, "unit": run.info.get("balanced_unit") or {}, "doc2_uV": L.DOC2_UV,
             "largest": (hi["cm_error_mV"], hi["label"]),
             "smallest": (lo["cm_error_mV"], lo["label"])}
@@ -604,8 +617,9 @@ def _sigma(x) -> float:
 
 
 def _largest(vals: list) -> tuple:
-    """(value, seed, extra) of the largest |value| of [(value, seed, extra)]."""
-    return max(vals, key=lambda t: abs(t[0]))
+    """(value, seed, extra) of the largest |value| of [(value, seed, extra)]; a missing
+    value (nan) is the largest."""
+    return steps.worst_of(vals, "max", key=lambda t: abs(t[0]))
 
 
 def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
@@ -614,8 +628,11 @@ def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
     (row unit) and the failing seeds; the yield of all rows together and the failing
     samples; the input offset over the input CM (mV, worst first: largest |offset|, its
     seed, sigma); the output CM error (mV: mean, sigma, largest with its seed) at the loop
-    bench's operating point, over the input CM (with its Vcm_in) and in document 2's
-    balanced unit; PSRR and CMRR (dB: median, worst, its seed)."""
+    bench's operating point, over the input CM (with its Vcm_in) and in the balanced-amplifier
+    paper's unit; PSRR and CMRR (dB: median, worst, its seed). A missing figure (nan) is
+    the worst wherever one is taken: the row's worst end of its range (lowest for a floor,
+    highest for a ceiling), the largest error, the worst rejection, the first of the
+    offsets; means, sigmas and medians are over the samples with a figure (``n``)."""
     m = run.info.get("mc") or {}
     smp = m.get("samples") or []
     if not smp:
@@ -626,11 +643,12 @@ def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
         vals = np.array([s["figures"][r] for s in smp], float)
         fin = vals[np.isfinite(vals)]
         y = m["yield"][r]
+        lo, hi = steps.span(vals.tolist(), spec.rows[r].sense)
         rows.append({"id": r, "unit": spec.rows[r].unit, "limit": _limit_text(spec.rows[r]),
                      "passed": y["passed"], "n": y["n"], "yield": 100.0 * y["yield"],
-                     "lo": float(fin.min()) if fin.size else math.nan,
+                     "lo": lo,
                      "median": float(np.median(fin)) if fin.size else math.nan,
-                     "hi": float(fin.max()) if fin.size else math.nan,
+                     "hi": hi,
                      "failing": [k for k, v in fail.items() if r in v]})
     a = m["yield_all"]
     vcm = [float(v) for v in m["vcm_in"]]
@@ -640,28 +658,30 @@ def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
         j = int(np.argmax(np.abs(arr[:, i])))
         offs.append({"vcm": v, "largest": float(arr[j, i]), "seed": smp[j]["seed"],
                      "mean": float(arr[:, i].mean()), "sigma": _sigma(arr[:, i])})
-    offs.sort(key=lambda o: -abs(o["largest"]))
+    offs.sort(key=lambda o: (0, 0.0) if steps.missing(o["largest"]) else (1, -abs(o["largest"])))
     cm = []
     for key, what, vkey in (("op", "loop bench's operating point (Vcm_in = VDD/2)", None),
                             ("worst", "over the input CM (supply bench), each sample's largest",
                              "vcm_in"),
-                            ("balanced", f"document 2's balanced unit ({DOC2})", None)):
-        vals = [(s["cm_error_mV"][key], s["seed"], s["cm_error_mV"][vkey] if vkey else None)
-                for s in smp if math.isfinite(s["cm_error_mV"].get(key, math.nan))]
+                            ("balanced", f"the balanced-amplifier paper's unit ({DOC2})", None)):
+        vals = [(s["cm_error_mV"].get(key, math.nan), s["seed"],
+                 s["cm_error_mV"].get(vkey) if vkey else None)
+                for s in smp if key in s["cm_error_mV"]]
         if not vals:
             continue
-        x = [v[0] for v in vals]
+        x = [v[0] for v in vals if not steps.missing(v[0])]
         big = _largest(vals)
-        cm.append({"what": what, "mean": float(np.mean(x)), "sigma": _sigma(x),
-                   "largest": big[0], "seed": big[1], "vcm": big[2], "n": len(vals)})
+        cm.append({"what": what, "mean": float(np.mean(x)) if x else math.nan,
+                   "sigma": _sigma(x) if x else math.nan,
+                   "largest": big[0], "seed": big[1], "vcm": big[2], "n": len(x)})
     rej = []
     for key, what in (("psrr_db", "PSRR"), ("cmrr_db", "CMRR")):
-        vals = [(s.get(key, math.nan), s["seed"]) for s in smp]
-        vals = [v for v in vals if math.isfinite(v[0])]
+        vals = [(s.get(key, math.nan), s["seed"]) for s in smp if key in s]
+        x = [v[0] for v in vals if not steps.missing(v[0])]
         if vals:
-            lo = min(vals)
-            rej.append({"what": what, "median": float(np.median([v[0] for v in vals])),
-                        "worst": lo[0], "seed": lo[1], "n": len(vals)})
+            lo = steps.worst_of(vals, "min", key=lambda v: v[0])
+            rej.append({"what": what, "median": float(np.median(x)) if x else math.nan,
+                        "worst": lo[0], "seed": lo[1], "n": len(x)})
     return {"point": S.point_label(m["point"]), "variation": m["variation"], "n": m["n"],
             "seed": m["seed"], "yield_min": 100.0 * float(spec.benches["mc"]["yield_min"]),
             "rows": rows,
@@ -720,7 +740,8 @@ def mc_checks(run: flow.SignoffRun) -> dict | None:
             if not s or not s.get("pairs"):
                 continue
             pairs = s["pairs"]
-            lab, a, b = max(pairs, key=lambda p: abs(_diff(s["kind"], p[1], p[2])[0]))
+            lab, a, b = steps.worst_of(pairs, "max",
+                                       key=lambda p: abs(_diff(s["kind"], p[1], p[2])[0]))
             sa, sb = (A.db(a), A.db(b)) if how == "db" else (a * how, b * how)
             dv, du = _diff(s["kind"], a, b)
             rows.append({"key": k, "what": what, "unit": unit, "at": lab.split(" (")[0],
@@ -820,7 +841,8 @@ def fda_facts(kit: Kit, spec: S.Spec, cell: str = "fda", run: flow.SignoffRun | 
     old = flow.stale(kit, spec, run)
     return {
         "cell": cell, "run": run, "header": flow.run_header(run), "stale": old,
-        "table": S.format_table(verdicts), "unmet": S.format_unmet(verdicts, block),
+        "table": S.format_table(verdicts),
+        "unmet": S.format_unmet(S.unmet_lines(spec, {block.name: (verdicts, "")})),
         "verdicts": verdicts, "hand": hand_vs_sim(spec, block, verdicts, run, hand),
         "hand_tt": hand.get("point_tt", S.point_label(flow.NOMINAL)),
         "tt": S.point_label(flow.NOMINAL),

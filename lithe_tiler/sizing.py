@@ -1,5 +1,6 @@
-"""The whole fully differential amplifier sized on paper, as code (document 1,
-``000_522a3cbf7608bde8.txt``, Fig. 4 and section 1.4).
+"""The whole fully differential amplifier sized on paper, as code ("Constant transconductance
+rail-to-rail FDA design with continuous time common-mode feedback", below the constant-gm
+FDA paper, sec. 1.4, Fig. 4).
 
 Topology (net names as in ``designs/fda.yaml``):
 
@@ -80,7 +81,7 @@ BUILD = ROOT / "build" / "sizing"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 K_B = 1.380649e-23            # J/K
 
-# ------------------------------------------------------------------ fixed by the brief
+# ------------------------------------------------------------------ fixed by the requirement
 CELL = "fda"
 PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vocm", "ibias")
 LOAD_F = 5e-12                # F per side: every row says "5 pF per side"
@@ -101,14 +102,17 @@ class SizingError(ValueError):
 class Choices:
     """The designer's choices the formulas leave open; each is printed with its reason.
 
+    The margins the predictions are held against (:data:`MARGINS`, keyword-only, no
+    default) are the specification's ``benches.sizing`` (:meth:`of`); the rest are design
+    parameters.
     Margins are in the rows' units; voltages V; ratios plain."""
-    ugbw_margin: float = 1.2        # Cc for 1.2x the UGBW limit at its worst point
-    pm_margin: float = 5.0          # deg over the limit, both loops, every point
-    gain_margin: float = 6.0        # dB over the DC gain limit at its worst point
-    cmfb_margin: float = 6.0        # dB over the CMFB gain limit at its worst point
-    supply_use: float = 0.9         # the branch sum may use this share of the supply limit
-    sat_margin: float = 0.1         # V: VDS - VDSAT of the NMOS cascodes at every point
-    fold_sat_margin: float = 0.1    # V: fold sources' VDSAT <= V_fold - this, every point
+    ugbw_margin: float = field(kw_only=True)      # Cc for this x the UGBW limit, worst point
+    pm_margin: float = field(kw_only=True)        # deg over the limit, both loops, every point
+    gain_margin: float = field(kw_only=True)      # dB over the DC gain limit at its worst point
+    cmfb_margin: float = field(kw_only=True)      # dB over the CMFB gain limit, worst point
+    supply_use: float = field(kw_only=True)       # share of the supply limit the branch sum uses
+    sat_margin: float = field(kw_only=True)       # V: VDS - VDSAT, NMOS cascodes, every point
+    fold_sat_margin: float = field(kw_only=True)  # V: fold VDSAT <= V_fold - this, every point
     fold_ratio: float = 2.0         # fold-source current / largest pair-device current
     cm_mirror: int = 2              # fold source : CM-amplifier diode width (M)
     cm_bw_ratios: tuple = (0.5, 0.35, 0.25)   # CM-loop gm / DM gm_tot, tried in order
@@ -128,10 +132,21 @@ class Choices:
     w_rc: float = 1.0               # um: rppd width (twice the minimum: width tolerance)
     rc_seg_max: float = 20.0        # um: longest rppd segment
     cc_units: int = 4               # cap_cmim plates per Cc (a 2 x 4 common centroid)
-    p2_over_ugf: float = 1.0        # p2 >= this x 2 pi UGF at every point
+    p2_over_ugf: float = field(kw_only=True)      # p2 >= this x 2 pi UGF at every point
     max_out_fingers: int = 160      # unit fingers of the output load: search limit
     density_factor: float = 4.0     # layout area / drawn MOS and rppd area (rings, dummies, routing)
     mim_factor: float = 1.3         # layout area / MIM plate area (plate spacing, top-plate vias)
+
+    #: the fields the specification gives (``benches.sizing``, same names)
+    MARGINS = ("ugbw_margin", "pm_margin", "gain_margin", "cmfb_margin", "supply_use",
+               "sat_margin", "fold_sat_margin", "p2_over_ugf")
+
+    @classmethod
+    def of(cls, spec, **changes) -> "Choices":
+        """The choices with the specification's margins (``benches.sizing``) and the
+        design parameters' own values; ``changes`` replace some (what-if)."""
+        cfg = spec.bench("sizing")
+        return cls(**dict({k: float(cfg[k]) for k in cls.MARGINS}, **changes))
 
 
 REASONS = {
@@ -602,7 +617,7 @@ def _iterate(fun, x0: float, n: int = 4) -> float:
 def input_split(plan: Plan, tables: "Tables", corner: str, temp: float, vdd: float, vcm: float,
                 vb5: float, v_fbot: float, v_ftop: float, ibias: float) -> dict:
     """Current split of the P tail between the P pair and M5 at input common mode ``vcm``
-    (document 1, section 1.2): the region analysis's node solve
+    (the constant-gm FDA paper, sec. 1.2): the region analysis's node solve
     (:func:`lithe_tiler.analysis.solve_stage`, proven against the gm bench) on this plan's
     input stage, with ``vb5`` as made on chip and the pair drains at the fold nodes
     ``v_fbot``/``v_ftop`` (V). Returns currents (A) and the tail voltages (V), remembered
@@ -835,9 +850,10 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     a0 = a1 * a2
     t_cm0 = (g_path_n + g_path_p) * r1 * a2
 
-    # ---- large signal and noise
+    # ---- large signal and noise (the worse of two is nan when either is: steps.worst_value)
+    from .steps import worst_value
     i_pair = sp["i_p"] + sp["i_n"]
-    sr1 = 2 * min(i_pair / 2, i_casc) / cc
+    sr1 = 2 * worst_value([i_pair / 2, i_casc], "min") / cc
     sr2 = 2 * i_out / (LOAD_F + cc)
     kt4 = 4 * K_B * (temp + 273.15)
     s_i = sum(o_.n * o_.gamma() * o_.gm for o_ in
@@ -845,7 +861,7 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     noise = math.sqrt(2 * kt4 * s_i) / gm_tot
     hi = vdd - ops["M19"].vdsat
     lo = ops["M17"].vdsat
-    swing = 4 * min(hi - vocm, vocm - lo)
+    swing = 4 * worst_value([hi - vocm, vocm - lo], "min")
 
     branches = {
         "reference MB8 (ibias)": cur["MB8"],
@@ -868,10 +884,10 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     figures = {
         "dc_gain": 20 * math.log10(a0),
         "ugbw": ugf_dm / 1e6,
-        "phase_margin": min(pm_dm, pm_cm),
+        "phase_margin": worst_value([pm_dm, pm_cm], "min"),
         "supply_current": i_vdd * 1e6,
         "cmfb_gain": 20 * math.log10(t_cm0),
-        "slew": min(sr1, sr2) / 1e6,
+        "slew": worst_value([sr1, sr2], "min") / 1e6,
         "noise": noise * 1e9,
         "output_swing": swing,
     }
@@ -1182,7 +1198,7 @@ class Sizer:
     # ---- the procedure
     def choose_fold_gmid(self, lf: float) -> float:
         """Lowest gm/Id of the fold leaves whose VDSAT fits V_fold - margin at every
-        (corner, temperature), NMOS and PMOS."""
+        (corner, temperature), NMOS and PMOS (a missing VDSAT, nan, does not fit)."""
         c = self.c
         i_leaf = self.i_cma / 2 / c.cm_diode_fingers
         for gmid in sorted(c.gmid_fold):
@@ -1193,7 +1209,7 @@ class Sizer:
                 for p in self.points:
                     t = self.tables.get(kind, p["mos"], p["temp"])
                     vgs = t.vgs_at(lf, i_leaf / w, v_f, 0.0)
-                    if t.at("VDSAT", lf, vgs, v_f, 0.0) > v_f - c.fold_sat_margin:
+                    if not t.at("VDSAT", lf, vgs, v_f, 0.0) <= v_f - c.fold_sat_margin:
                         ok = False
                         break
                 if not ok:
@@ -1222,22 +1238,27 @@ class Sizer:
         for gmid in self.c.gmid_out:
             dens = self.nm.id_w_at_gmid(lo, gmid, NOMINAL["vdd"] / 2)
             plan = self.plan(replace(prm, out_density=dens))
-            if min(self.cascode_margin(plan, p) for p in self.points) >= self.c.sat_margin:
+            from .steps import worst_value
+            if worst_value([self.cascode_margin(plan, p) for p in self.points], "min") \
+                    >= self.c.sat_margin:
                 return dens
         raise SizingError("no output-NMOS gm/Id keeps the NMOS cascode saturated")
 
     def choose_cc(self) -> tuple:
         """(plate side um, worst point, gm_tot there S): Cc = min over the points of
-        gm_tot / (2 pi UGBW_target margin k_cap), k_cap = the point's C / cap_typ 27 C's."""
+        gm_tot / (2 pi UGBW_target margin k_cap), k_cap = the point's C / cap_typ 27 C's. A
+        point with no gm_tot (nan) is the worst and stops the sizing (SizingError)."""
+        from .steps import missing, worst_of
         f_t = self.t["ugbw"] * 1e6 * self.c.ugbw_margin
         ref = self.pas[(self.nom["res"], self.nom["cap"], NOMINAL["temp"])]
-        need, at = math.inf, None
+        cand = []
         for p in self.points:
             gm = self.gm_tot_at(p)
             k = self.pas[(p["res"], p["cap"], float(p["temp"]))].c_area / ref.c_area
-            cc = gm / (2 * math.pi * f_t * k)
-            if cc < need:
-                need, at = cc, (p, gm)
+            cand.append((gm / (2 * math.pi * f_t * k), (p, gm)))
+        need, at = worst_of(cand, "min", key=lambda c: c[0])
+        if missing(need):
+            raise SizingError(f"no gm_tot at {label(at[0])}: Cc cannot be sized")
         c_unit = need / self.c.cc_units
         a, b = ref.c_area, 4 * ref.c_perim               # a s^2 + b s = c_unit
         side = (-b + math.sqrt(b * b + 4 * a * c_unit)) / (2 * a)
@@ -1270,16 +1291,17 @@ class Sizer:
         """The output stage is large enough when, at every point: both loops' phase margin
         is the limit plus margin; the UGBW row is met; p2 alone is at or above the UGF
         (``p2_over_ugf``: the zero cancels p2 only near the nominal point); and the output
-        stage slews no slower than the first stage."""
+        stage slews no slower than the first stage. A missing figure (nan) at any point
+        is not large enough."""
         c = self.c
         for r in res:
-            if r.figures["phase_margin"] < self.t["phase_margin"] + c.pm_margin:
+            if not r.figures["phase_margin"] >= self.t["phase_margin"] + c.pm_margin:
                 return False
-            if r.figures["ugbw"] < self.t["ugbw"]:
+            if not r.figures["ugbw"] >= self.t["ugbw"]:
                 return False
-            if r.poles["p2"] < c.p2_over_ugf * 2 * math.pi * r.dm["ugf"]:
+            if not r.poles["p2"] >= c.p2_over_ugf * 2 * math.pi * r.dm["ugf"]:
                 return False
-            if r.dm["sr_out"] < r.dm["sr_stage1"]:
+            if not r.dm["sr_out"] >= r.dm["sr_stage1"]:
                 return False
         return True
 
@@ -1330,8 +1352,9 @@ class Sizer:
                 raise SizingError("no output current up to "
                                   f"{c.max_out_fingers} fingers meets the phase margin")
             prm, plan, res = found
-            gain = min(r.figures["dc_gain"] for r in res)
-            cmfb = min(r.figures["cmfb_gain"] for r in res)
+            from .steps import worst_value
+            gain = worst_value([r.figures["dc_gain"] for r in res], "min")
+            cmfb = worst_value([r.figures["cmfb_gain"] for r in res], "min")
             self.log.append(f"ladder {ladder} {c.gain_ladder[ladder]}: I_out {prm.out_fingers} "
                             f"fingers, worst DC gain {gain:.1f} dB, CMFB {cmfb:.1f} dB")
             if gain >= t["dc_gain"] + c.gain_margin and cmfb >= t["cmfb_gain"] + c.cmfb_margin:
@@ -1350,9 +1373,11 @@ class Sizer:
 
 def check_supply(results: list, targets: dict, choices: Choices) -> float:
     """The largest branch-current sum over the points (uA); raises SizingError when it
-    is over ``supply_use`` times the supply limit (the sizing keeps that much margin)."""
-    supply = max(r.figures["supply_current"] for r in results)
-    if supply > choices.supply_use * targets["supply_current"]:
+    is over ``supply_use`` times the supply limit (the sizing keeps that much margin) or
+    missing at a point (nan: the largest of all)."""
+    from .steps import worst_value
+    supply = worst_value([r.figures["supply_current"] for r in results], "max")
+    if not supply <= choices.supply_use * targets["supply_current"]:
         raise SizingError(f"the branch currents sum to {supply:.1f} uA, over "
                           f"{choices.supply_use:g} x the {targets['supply_current']:g} uA limit")
     return supply
@@ -1388,7 +1413,7 @@ def size(kit: Kit, spec, overrides: dict | None = None, choices: Choices | None 
          lookup=None, pas: dict | None = None, tables: Tables | None = None,
          workers: int = 2) -> Sizing:
     """Size the FDA from the spec's limits (``overrides``: row id -> limit, what-if)."""
-    choices = choices or Choices()
+    choices = choices or Choices.of(spec)
     targets = targets_from_spec(spec, overrides)
     for rid in ("dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain"):
         if targets.get(rid) is None:
@@ -1457,7 +1482,7 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
         raise SizingError(f"device sections and plan differ: "
                           f"{sorted(set(names) ^ set(plan.devices))}")
     lines = [
-        "# Fully differential amplifier (document 1, Fig. 4) on sg13_hv, sized on paper.",
+        "# Fully differential amplifier of \"Constant transconductance rail-to-rail FDA design with continuous time common-mode feedback\" (sec. 1.4, Fig. 4) on sg13_hv, sized on paper.",
         f"# GENERATED by `{COMMAND}` from specs/fda.yaml and the device",
         "# characterisation tables; do not edit: change the spec or lithe_tiler/sizing.py.",
         "# Each MOS device is `units` identical leaves of `nf` fingers, `w` um per finger,",
@@ -1561,7 +1586,9 @@ def drawn_area(plan: Plan) -> tuple:
 
 def predictions(sz: Sizing, spec, gm_variation: list | None = None) -> dict:
     """Per row (every spec row, plus the output swing): tt value (tt 3.3 V 27 C), worst
-    value and its point, unit, limit, binding, whether the worst meets the limit, formula."""
+    value and its point (a point with no figure, nan, is the worst, and does not meet the
+    limit), unit, limit, binding, whether the worst meets the limit, formula."""
+    from .steps import worst_of
     out = {}
     nom = sz.nominal
     rows = dict(spec.rows)
@@ -1569,7 +1596,7 @@ def predictions(sz: Sizing, spec, gm_variation: list | None = None) -> dict:
         unit = row.unit if row else EXTRA_ROWS[rid]["unit"]
         sense = row.sense if row else EXTRA_ROWS[rid]["sense"]
         e = {"unit": unit, "sense": sense, "limit": row.limit if row else None,
-             "brief": row.brief if row else None, "binding": bool(row and row.binding),
+             "binding": bool(row and row.binding),
              "spec_row": row is not None, "formula": FORMULAS.get(rid, ""),
              "tt": None, "worst": None, "worst_at": None, "meets": None, "note": ""}
         vals = None
@@ -1595,10 +1622,7 @@ def predictions(sz: Sizing, spec, gm_variation: list | None = None) -> dict:
         else:
             e["note"] = FORMULAS.get(rid, "")
         if vals:
-            if sense == "min":
-                v, p = min(vals, key=lambda x: x[0])
-            else:
-                v, p = max(vals, key=lambda x: x[0])
+            v, p = worst_of(vals, sense, key=lambda x: x[0])
             e["worst"], e["worst_at"] = round(float(v), 4), label(p)
             if e["tt"] is None:
                 tt = [x for x, q in vals if q["mos"] == NOMINAL["mos"] and
@@ -1640,7 +1664,6 @@ def check_predictions(spec, preds: dict) -> list[str]:
 # ------------------------------------------------------------------ the operating-point bench
 OP_NODES = ("xp", "xn", "outp", "outn", "dp1", "dp2", "dn1", "dn2", "tailp", "tailn", "nm",
             "vb5", "vcn", "vcp", "vbn", "ibias", "cmn", "cmp", "sna", "spa", "tcp", "tcn")
-OP_SUPPLY_TOL = 0.20        # fraction: bench supply current against the predicted sum
 
 
 @dataclass
@@ -1726,19 +1749,20 @@ def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
                    devices=devs, point=p, run_dir=run.run_dir)
 
 
-def check_op(op: OpBench, predicted_i_vdd: float, tol: float = OP_SUPPLY_TOL,
+def check_op(op: OpBench, predicted_i_vdd: float, tol: float,
              margin: float = 0.0) -> list[str]:
     """Failures of the operating point: a MOS device out of saturation (|vds| - |vdss| <
     ``margin`` V: the analysis puts every device in saturation), or the supply current more
-    than ``tol`` (fraction) from the predicted branch sum (A)."""
+    than ``tol`` (fraction: the specification's ``benches.sizing.op_supply_tol``) from the
+    predicted branch sum (A)."""
     bad = []
     for name, d in op.devices.items():
         m = abs(d["vds"]) - abs(d["vdss"])
-        if m < margin:
+        if not m >= margin:                      # a missing figure (nan) fails too
             bad.append(f"{name} not in saturation: |vds| {abs(d['vds']):.3f} V < "
                        f"vdsat {abs(d['vdss']):.3f} V")
     err = op.i_vdd / predicted_i_vdd - 1.0
-    if abs(err) > tol:
+    if not abs(err) <= tol:
         bad.append(f"supply current {op.i_vdd * 1e6:.1f} uA is {100 * err:+.1f} % from the "
                    f"predicted {predicted_i_vdd * 1e6:.1f} uA (limit {100 * tol:g} %)")
     return bad
@@ -1864,29 +1888,33 @@ def _size_rows(plan: Plan) -> list:
     return rows
 
 
-def report_context(sz: Sizing, preds: dict, opb: OpBench | None, design) -> dict:
+def report_context(sz: Sizing, preds: dict, opb: OpBench | None, design,
+                   op_tol: float) -> dict:
+    """What the hand analysis prints. Every worst and every range over the points takes a
+    missing figure (nan) as the worst: the least saturation margin of each device and of
+    the op bench, the largest branch-current sum (:mod:`lithe_tiler.steps`)."""
+    from .steps import span, worst_of
     nom = sz.nominal
     worst = {}
-    for r in sz.results:
-        for n, o in r.ops.items():
-            if n not in worst or o.margin < worst[n][0]:
-                worst[n] = (o.margin, label(r.point))
+    for n in dict.fromkeys(n for r in sz.results for n in r.ops):
+        worst[n] = worst_of([(r.ops[n].margin, label(r.point)) for r in sz.results
+                             if n in r.ops], "min", key=lambda t: t[0])
     names = [n for _, ns in _SECTIONS for n in ns if n in nom.ops]
     ctx = {
         "command": COMMAND, "op": sz.plan.operating, "npoints": len(sz.points),
         "pairs": {p["mos"]: (p["res"], p["cap"]) for p in sz.points}, "cl": LOAD_F, "preds": preds,
         "fmt": _fmt, "used": _used(sz, preds), "branches": nom.currents["branches"],
         "i_vdd": nom.currents["i_vdd"],
-        "i_range": (min(r.figures["supply_current"] for r in sz.results),
-                    max(r.figures["supply_current"] for r in sz.results)),
-        "opb": opb, "op_tol": OP_SUPPLY_TOL, "sizes": _size_rows(sz.plan), "nom": nom,
+        "i_range": span([r.figures["supply_current"] for r in sz.results], "max"),
+        "opb": opb, "op_tol": op_tol, "sizes": _size_rows(sz.plan), "nom": nom,
         "ops": [(n, nom.ops[n], worst[n]) for n in names],
         "choices": {k: (getattr(sz.choices, k), REASONS[k]) for k in REASONS},
         "log": sz.log,
     }
     if opb is not None:
-        fails = check_op(opb, nom.currents["i_vdd"])
-        m = min(((abs(d["vds"]) - abs(d["vdss"]), n) for n, d in opb.devices.items()))
+        fails = check_op(opb, nom.currents["i_vdd"], op_tol)
+        m = worst_of([(abs(d["vds"]) - abs(d["vdss"]), n) for n, d in sorted(opb.devices.items())],
+                     "min", key=lambda t: t[0])
         hand = {"xp": nom.nodes["xp"], "xn": nom.nodes["xp"], "outp": nom.nodes["out"] + nom.nodes["out_cm_error"],
                 "outn": nom.nodes["out"] + nom.nodes["out_cm_error"], "dp1": nom.nodes["dp"],
                 "dp2": nom.nodes["dp"], "dn1": nom.nodes["dn"], "dn2": nom.nodes["dn"]}
@@ -1934,7 +1962,8 @@ def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
         raise SizingError("the FDA changed the input stage: " + "; ".join(bad))
     opb = run_op(kit, design, Path(run_dir or BUILD / "op"), point=sz.nominal.point,
                  nodeset=nodeset_of(sz.nominal))
-    ctx = report_context(sz, preds, opb, design)
+    op_tol = float(spec.bench("sizing")["op_supply_tol"])
+    ctx = report_context(sz, preds, opb, design, op_tol)
     reports.mkdir(parents=True, exist_ok=True)
     md = reports / "hand_analysis.md"
     md.write_text(render_report(ctx))
@@ -1942,7 +1971,7 @@ def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
     js.write_text(json.dumps(predictions_json(preds, opb, sz.nominal), indent=1) + "\n")
     rows = check_predictions(spec, preds)
     return {"design": design_path, "report": md, "json": js, "sizing": sz, "preds": preds,
-            "op": opb, "op_failures": check_op(opb, sz.nominal.currents["i_vdd"]),
+            "op": opb, "op_failures": check_op(opb, sz.nominal.currents["i_vdd"], op_tol),
             "row_failures": [f for f in rows if not f.startswith("gm_variation")],
             "region_failures": [f for f in rows if f.startswith("gm_variation")]}
 

@@ -414,12 +414,14 @@ class RejectionResult:
         return rejection_db(self.gain[source])
 
     def sample_db(self) -> np.ndarray:
-        """Each sample's figure (dB): the worse (smaller) of its sources."""
+        """Each sample's figure (dB): the worse (smaller) of its sources; nan when any
+        source has none (numpy's min carries the nan)."""
         return np.min([self.db(s) for s in self.gain], axis=0)
 
     @property
     def worst(self) -> int:
-        """Index of the worst sample (smallest figure)."""
+        """Index of the worst sample (smallest figure; the first with no figure, nan, when
+        there is one: numpy's argmin takes it)."""
         return int(np.argmin(self.sample_db()))
 
     @property
@@ -428,8 +430,9 @@ class RejectionResult:
         return float(self.sample_db()[self.worst])
 
     def summary(self) -> dict:
-        """Per source: median and worst (dB) over the samples and the worst one's seed;
-        ``k`` samples; the output offsets (mV)."""
+        """Per source: median and worst (dB) over the samples and the worst one's seed (a
+        sample with no figure, nan, is the worst and makes the median nan); ``k`` samples;
+        the output offsets (mV)."""
         out: dict = {"k": int(self.seeds.size)}
         for s in self.gain:
             d = self.db(s)
@@ -751,21 +754,20 @@ GATES = {"noise": ("xcheck_noise",), "psrr": ("xcheck_psrr",), "cmrr": ("xcheck_
 # ------------------------------------------------------------------ the printed lines
 def stretch_lines(spec: S.Spec, run) -> list:
     """INFO lines of the small-signal rows: each figure at tt 3.3 V 27 C and at its worst
-    point, with the brief's and document 1's figure (the row's ``brief`` and ``paper``)
+    point, with the limit and the reference document's figure (the row's ``reference``)
     beside it; the median and worst over the mismatch samples of PSRR (vdd and vss apart)
     and CMRR, at the nominal and the worst point."""
-    from .steps import NOMINAL, _same
+    from .steps import NOMINAL, _same, worst_of
     out = []
     for rid in ("noise", "psrr", "cmrr"):
         ms = [m for m in run.measurements if m.row == rid and m.view == "schematic"]
         if rid not in spec.rows or not ms:
             continue
         row = spec.rows[rid]
-        vals = [m.value for m in ms]
-        w = ms[row.worst(vals)]
+        w = worst_of(ms, row.sense, key=lambda m: m.value)
         nom = next((m for m in ms if _same(m.point, NOMINAL)), None)
-        refs = ", ".join(f"{k} {v:g}" for k, v in (("limit", row.limit), ("brief", row.brief),
-                                                   ("document 1", row.paper)) if v is not None)
+        refs = ", ".join(f"{k} {v:g}" for k, v in (("limit", row.limit),
+                                                   ("reference", row.reference)) if v is not None)
         out.append(f"INFO {rid}: "
                    + (f"{nom.value:.4g} {row.unit} at {S.point_label(nom.point)}, " if nom else "")
                    + f"worst {w.value:.4g} {row.unit} at {S.point_label(w.point)}"

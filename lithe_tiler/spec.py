@@ -1,9 +1,13 @@
 """The specification table as data, and the checker that holds measured figures against it.
 
 A row's figure is judged by its worst value over the corner points its ``corners`` set
-names, in every view it lists (``schematic``, ``extracted``). A binding row that is not
-measured at all of those points stands in the one UNMET list. A measured figure past its
-limit is a failure wherever it stands.
+names, in every view it lists (``schematic``, ``lvs``, ``extracted``, ``layout``); a
+missing or NaN figure counts as the worst there is, wherever it stands. A limit is the
+specification's and never changes (``tests/test_spec_frozen.py``). The specification also
+names every cell, view, bench, row and fault the requirement asks for
+(``requirement:``, :class:`Item`), built or not; the one UNMET list
+(:func:`unmet_lines`) holds every item not built, every row with no figure and every row
+whose figure misses its limit.
 
 Units are the row's ``unit`` (e.g. gm variation in %, currents in uA).
 """
@@ -22,13 +26,10 @@ import yaml
 SPECS = Path(__file__).resolve().parent.parent / "specs"
 DEFAULT_SPEC = SPECS / "fda.yaml"
 
-# how far one revision may move a limit, by unit: additive for dB and degrees, else a factor
-_LOG_UNITS = {"dB": 6.0, "deg": 10.0}
-_FACTOR = 2.0
 
 
 class SpecError(ValueError):
-    """The spec file is malformed or a revision breaks the rule of one change by 2x at most."""
+    """The spec file is malformed or breaks one of its rules."""
 
 
 # Every key of every ``benches.<bench>`` block the code reads, with its type (``float``: a
@@ -61,7 +62,8 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
            "dc_check_tol": float,         # fraction
            "one_pair_frac": float,        # fraction
            "lvs_view_tol": float},        # fraction
-    "pex": {"kpex_factor": float},        # factor: net C, Magic against klayout-pex, either way
+    "pex": {"kpex_factor": float,         # factor: net C, Magic against klayout-pex, either way
+            "w_sum_tol": float},          # fraction: summed W per group, extracted vs drawn
     "analysis": {"gm_tol": float,         # fraction
                  "boundary_tol": float,   # V
                  "pair_frac": float,      # fraction
@@ -112,6 +114,22 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
                  "cm_step": float,        # V, input-CM step of the second method
                  "xcheck_rel": float,     # fraction: CM error, unit against solved transfer
                  "xcheck_abs_mV": float},  # mV: the tolerance's floor
+    "charz": {"ids_on": float,            # A: |ids| above which terminal current is held to ids
+              "ids_ratio_lo": float,      # ratio: terminal current / model ids, lowest
+              "ids_ratio_hi": float,      # ratio: terminal current / model ids, highest
+              "neg_g_rel": float,         # fraction of the largest gm (gds): most negative accepted
+              "kratio_lo": float,         # ratio: K'n/K'p at the pair point, lowest
+              "kratio_hi": float},        # ratio: K'n/K'p at the pair point, highest
+    "layout": {"lu_margin": float},       # um: Activ kept inside the kit's LU.a / LU.b distance
+    "sizing": {"ugbw_margin": float,      # factor over the UGBW limit (Cc)
+               "pm_margin": float,        # deg over the phase-margin limit
+               "gain_margin": float,      # dB over the DC gain limit
+               "cmfb_margin": float,      # dB over the CMFB gain limit
+               "supply_use": float,       # fraction of the supply-current limit
+               "sat_margin": float,       # V: VDS - VDSAT of the NMOS cascodes
+               "fold_sat_margin": float,  # V: fold sources' VDSAT below V_fold
+               "p2_over_ugf": float,      # factor: p2 over 2 pi UGF
+               "op_supply_tol": float},   # fraction: op bench supply current vs predicted sum
 }
 
 
@@ -352,24 +370,91 @@ _POINT = Keys({"mos": str, "vdd": float, "temp": float, "rc": str, "res": str, "
               required=("mos", "vdd", "temp"))
 CORNER_SET_KEYS = Keys({"mos": ListOf(str), "vdd": ListOf(float), "temp": ListOf(float),
                         "pairs": MapOf(_PAIR), "points": ListOf(_POINT)})
+_ATTEMPT = Keys({"what": str, "figure": float}, required=("what", "figure"))
 ROW_KEYS = Keys({"id": str, "text": str, "unit": str, "sense": str, "limit": (float, None),
-                 "brief": (float, None), "bench": str, "corners": str, "binding": bool,
-                 "revision": (Keys({"limit": float, "reason": str}, ("limit", "reason")), None),
-                 "views": ListOf(str), "paper": (float, None),
-                 "decision": Keys({"verdict": str, "reason": str}, ("verdict", "reason"))},
-                required=("id", "text", "unit", "sense", "limit", "brief", "bench", "corners",
-                          "binding", "revision"))
+                 "bench": str, "corners": str, "binding": bool, "views": ListOf(str),
+                 "reference": Keys({"value": float, "source": str}, ("value", "source")),
+                 "decision": Keys({"verdict": str, "reason": str}, ("verdict", "reason")),
+                 "out_of_reach": Keys({"analysis": str, "attempts": ListOf(_ATTEMPT)},
+                                      ("analysis", "attempts"))},
+                required=("id", "text", "unit", "sense", "limit", "bench", "corners",
+                          "binding"))
 BLOCK_KEYS = Keys({"rows": ListOf(str), "views": ListOf(str)}, required=("rows", "views"))
+ITEM_KEYS = Keys({"id": str, "kind": str, "what": str, "state": str, "reason": str,
+                  "block": str, "view": str, "bench": str, "patch": str, "design": str},
+                 required=("id", "kind", "what", "state"))
 
 
 def spec_schema() -> Keys:
     """The whole spec file's schema; every bench block and key from :data:`BENCH_KEYS`."""
     benches = Keys({b: Keys(dict(keys), required=tuple(keys)) for b, keys in BENCH_KEYS.items()},
                    kind="bench block")
-    return Keys({"released": ListOf(str), "frozen_at": (str, None),
+    return Keys({"released": ListOf(str), "milestones": ListOf(str), "frozen_at": (str, None),
                  "corner_sets": MapOf(CORNER_SET_KEYS), "blocks": MapOf(BLOCK_KEYS),
-                 "default_block": str, "benches": benches, "rows": ListOf(ROW_KEYS)},
-                required=("corner_sets", "blocks", "benches", "rows"))
+                 "default_block": str, "benches": benches, "rows": ListOf(ROW_KEYS),
+                 "requirement": ListOf(ITEM_KEYS)},
+                required=("corner_sets", "blocks", "benches", "rows", "requirement"))
+
+
+def missing(x) -> bool:
+    """True when a figure is missing: None or NaN."""
+    return x is None or (isinstance(x, (float, int)) and math.isnan(float(x)))
+
+
+def worst_of(items, sense: str, key=None):
+    """The worst of ``items`` (any iterable; a dict gives its keys), judged on
+    ``key(item)`` (the item itself without ``key``): with ``sense`` ``"min"`` the least
+    figure is the worst (a floor, e.g. phase margin), with ``"max"`` the greatest (a
+    ceiling, e.g. supply current). A missing figure (None or nan) is worse than any
+    number, so it can never hide behind a finite one: the first missing item is returned,
+    wherever it stands. Among equal figures the first is returned. Raises ValueError when
+    there is no item or ``sense`` is neither."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense {sense!r} is neither 'min' nor 'max'")
+    items = list(items)
+    if not items:
+        raise ValueError("no figure to take the worst of")
+    fig = [x if key is None else key(x) for x in items]
+
+    def rank(i):
+        v = fig[i]
+        if missing(v):
+            return (0, 0.0)
+        return (1, float(v) if sense == "min" else -float(v))
+    return items[min(range(len(items)), key=rank)]
+
+
+def worst_index(values, sense: str) -> int:
+    """Index of the worst of ``values`` (:func:`worst_of`: a missing figure is the worst)."""
+    values = list(values)
+    return worst_of(range(len(values)), sense, key=values.__getitem__)
+
+
+def worst_value(values, sense: str) -> float:
+    """The worst of ``values`` as a float (:func:`worst_of`): nan when any is missing."""
+    v = worst_of(values, sense)
+    return math.nan if missing(v) else float(v)
+
+
+def best_value(values, sense: str) -> float:
+    """The best finite figure of ``values`` (the greatest for ``sense`` ``"min"``, the
+    least for ``"max"``); a missing figure is never the best; nan when none is finite."""
+    fin = [float(v) for v in values if not missing(v)]
+    if not fin:
+        return math.nan
+    return max(fin) if sense == "min" else min(fin)
+
+
+def span(values, sense: str | None) -> tuple[float, float]:
+    """(lowest, highest) of ``values`` for a range that is printed: the end that is the
+    worst by ``sense`` is nan when any figure is missing (:func:`worst_value`), the other
+    end is the best finite figure; with ``sense`` None both ends are nan then."""
+    values = list(values)
+    if sense is None:
+        return worst_value(values, "min"), worst_value(values, "max")
+    if sense == "min":
+        return worst_value(values, "min"), best_value(values, "min")
+    return best_value(values, "max"), worst_value(values, "max")
 
 
 @dataclass(frozen=True)
@@ -378,34 +463,44 @@ class Row:
     text: str
     unit: str
     sense: str               # "min" | "max"
-    limit: float | None      # in force (the revision's if any)
-    brief: float | None
+    limit: float | None      # the specification's; None: measured and printed only
     bench: str
     corners: str
     views: tuple
     binding: bool
-    revision: dict | None
-    paper: float | None = None
-    decision: dict | None = None     # {verdict: confirmed | revised, reason: ...} (release 1)
+    reference: float | None = None   # a reference document's figure, printed beside
+    source: str | None = None        # where that figure stands (title, section)
+    decision: dict | None = None     # {verdict: confirmed, reason: ...} (milestone r1)
+    out_of_reach: dict | None = None  # {analysis: ..., attempts: [{what, figure}, ...]}
 
     def passes(self, value: float) -> bool:
-        """True when ``value`` (row units) is inside the limit in force."""
+        """True when ``value`` (row units) is inside the limit; a missing figure (None,
+        NaN) never is, unless the row has no limit."""
         if self.limit is None:
             return True
-        if value is None or (isinstance(value, float) and math.isnan(value)):
+        if missing(value):
             return False
         return value >= self.limit if self.sense == "min" else value <= self.limit
 
     def margin(self, value: float) -> float | None:
-        """Distance inside the limit (positive = inside), in row units."""
-        if self.limit is None or value is None:
+        """Distance inside the limit (positive = inside), in row units; NaN for a missing
+        figure against a limit."""
+        if self.limit is None:
             return None
+        if missing(value):
+            return math.nan
         return value - self.limit if self.sense == "min" else self.limit - value
 
     def worst(self, values):
-        """Index of the worst of ``values`` for this row's sense."""
-        key = (lambda i: values[i]) if self.sense == "min" else (lambda i: -values[i])
-        return min(range(len(values)), key=key)
+        """Index of the worst of ``values`` for this row's sense (:func:`worst_index`: a
+        missing figure is the worst)."""
+        return worst_index(values, self.sense)
+
+    def reachable_out(self) -> bool:
+        """True when analysis and at least three recorded attempts show the limit out of
+        reach (the only row that may stand at a release, with its best figure)."""
+        o = self.out_of_reach or {}
+        return bool(str(o.get("analysis", "")).strip()) and len(o.get("attempts", [])) >= 3
 
 
 #: the views a row can be held in: the schematic netlist, the LVS-extracted devices, the
@@ -422,6 +517,33 @@ class Block:
     views: tuple
 
 
+#: what an item of the requirement can be, and its states
+ITEM_KINDS = ("cell", "view", "bench", "row", "fault", "check")
+ITEM_STATES = ("built", "not built")
+
+
+@dataclass(frozen=True)
+class Item:
+    """One thing the requirement names (a cell, a view of a block, a bench, a row, a
+    planted fault, a check), with its state; ``reason`` says why it is not built yet.
+    ``block``/``view``, ``bench``, ``patch`` and ``design`` name what makes it built, so a
+    test can hold the state against the repository."""
+    id: str
+    kind: str
+    what: str
+    state: str
+    reason: str = ""
+    block: str | None = None
+    view: str | None = None
+    bench: str | None = None
+    patch: str | None = None
+    design: str | None = None
+
+    @property
+    def built(self) -> bool:
+        return self.state == "built"
+
+
 @dataclass
 class Spec:
     rows: dict
@@ -432,6 +554,8 @@ class Spec:
     frozen_at: str | None = None     # the milestone at which the table was confirmed and fixed
     blocks: dict = field(default_factory=dict)      # name -> Block
     default_block: str | None = None
+    milestones: list = field(default_factory=list)  # records cut before the first release
+    items: list = field(default_factory=list)       # the requirement's items (Item)
 
     def block(self, name: str) -> Block:
         """The block called ``name``; SpecError naming the known ones otherwise."""
@@ -471,20 +595,6 @@ class Spec:
         return self.points(row.corners)
 
 
-def _check_revision(rid: str, unit: str, limit: float, rev: dict) -> float:
-    if set(rev) - {"limit", "reason"} or not str(rev.get("reason", "")).strip():
-        raise SpecError(f"{rid}: a revision holds exactly a new limit and its written reason")
-    new = float(rev["limit"])
-    if unit in _LOG_UNITS:
-        if abs(new - limit) > _LOG_UNITS[unit] + 1e-12:
-            raise SpecError(f"{rid}: revision {limit} -> {new} {unit} moves more than "
-                            f"{_LOG_UNITS[unit]} {unit}")
-    else:
-        if limit == 0 or new / limit > _FACTOR + 1e-12 or new / limit < 1 / _FACTOR - 1e-12:
-            raise SpecError(f"{rid}: revision {limit} -> {new} {unit} is more than a factor of 2")
-    return new
-
-
 def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
     """Read and validate a spec file. Raises SpecError with one clear message naming the
     key path, what was expected, the file and its line: a malformed or empty file, an
@@ -521,9 +631,40 @@ def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:
     default = raw.get("default_block")
     if default is not None and default not in blocks:
         doc.fail(("default_block",), f"{default!r} is not a block ({', '.join(blocks)})")
+    items, seen = [], set()
+    for i, it in enumerate(raw["requirement"]):
+        with doc.at(("requirement", i)):
+            items.append(_item(it, seen, rows, blocks))
     return Spec(rows=rows, corner_sets=raw["corner_sets"], benches=raw["benches"],
                 released=list(raw.get("released") or []), path=path,
-                frozen_at=raw.get("frozen_at"), blocks=blocks, default_block=default)
+                frozen_at=raw.get("frozen_at"), blocks=blocks, default_block=default,
+                milestones=list(raw.get("milestones") or []), items=items)
+
+
+def _item(it: dict, seen: set, rows: dict, blocks: dict) -> Item:
+    """One item of the requirement; SpecError naming it otherwise."""
+    iid = it["id"]
+    if iid in seen:
+        raise SpecError(f"requirement item {iid}: defined twice")
+    seen.add(iid)
+    if it["kind"] not in ITEM_KINDS:
+        raise SpecError(f"requirement item {iid}: kind {it['kind']!r} (known: "
+                        f"{', '.join(ITEM_KINDS)})")
+    if it["state"] not in ITEM_STATES:
+        raise SpecError(f"requirement item {iid}: state {it['state']!r} (known: "
+                        f"{', '.join(ITEM_STATES)})")
+    if it["state"] != "built" and not str(it.get("reason", "")).strip():
+        raise SpecError(f"requirement item {iid}: an item not built says why (reason)")
+    if it["kind"] == "row" and iid not in rows:
+        raise SpecError(f"requirement item {iid}: no row {iid}")
+    if it.get("block") is not None and it["block"] not in blocks:
+        raise SpecError(f"requirement item {iid}: no block {it['block']!r}")
+    if it.get("view") is not None and it["view"] not in VIEWS:
+        raise SpecError(f"requirement item {iid}: unknown view {it['view']!r}")
+    return Item(id=iid, kind=it["kind"], what=it["what"], state=it["state"],
+                reason=str(it.get("reason", "")).strip(), block=it.get("block"),
+                view=it.get("view"), bench=it.get("bench"), patch=it.get("patch"),
+                design=it.get("design"))
 
 
 def _row(r: dict, raw: dict, rows: dict) -> Row:
@@ -534,23 +675,13 @@ def _row(r: dict, raw: dict, rows: dict) -> Row:
     if rid in rows:
         raise SpecError(f"row {rid}: defined twice")
     limit = r["limit"]
-    if limit is not None and r["brief"] is not None and float(limit) != float(r["brief"]):
-        raise SpecError(f"row {rid}: limit {limit} differs from the brief's {r['brief']}; "
-                        "change it only through `revision`")
     if r["binding"] and limit is None:
         raise SpecError(f"row {rid}: a binding row needs a limit")
-    if r["revision"] is not None:
-        if limit is None:
-            raise SpecError(f"row {rid}: nothing to revise")
-        limit = _check_revision(rid, r["unit"], float(limit), r["revision"])
     dec = r.get("decision")
     if dec is not None:
-        if dec["verdict"] not in ("confirmed", "revised") or not str(dec["reason"]).strip():
-            raise SpecError(f"row {rid}: a decision is {{verdict: confirmed | revised, "
-                            f"reason: ...}}")
-        if (dec["verdict"] == "revised") != (r["revision"] is not None):
-            raise SpecError(f"row {rid}: decision {dec['verdict']!r} does not agree with "
-                            f"revision {r['revision']!r}")
+        if dec["verdict"] != "confirmed" or not str(dec["reason"]).strip():
+            raise SpecError(f"row {rid}: a decision is {{verdict: confirmed, reason: ...}} "
+                            f"(a limit never changes)")
     elif raw.get("frozen_at") and r["binding"]:
         raise SpecError(f"row {rid}: the table was fixed at {raw['frozen_at']}, and this "
                         f"binding row has no decision")
@@ -560,12 +691,17 @@ def _row(r: dict, raw: dict, rows: dict) -> Row:
     bad = [v for v in views if v not in VIEWS]
     if bad or not views:
         raise SpecError(f"row {rid}: views {views} (known: {', '.join(VIEWS)})")
+    ref = r.get("reference") or {}
+    oor = r.get("out_of_reach")
+    if oor is not None and len(oor["attempts"]) < 3:
+        raise SpecError(f"row {rid}: out_of_reach needs its analysis and three recorded "
+                        f"attempts, not {len(oor['attempts'])}")
     return Row(id=rid, text=r["text"], unit=r["unit"], sense=r["sense"],
                limit=None if limit is None else float(limit),
-               brief=None if r["brief"] is None else float(r["brief"]),
                bench=r["bench"], corners=r["corners"], views=tuple(views),
-               binding=r["binding"], revision=r["revision"], paper=r.get("paper"),
-               decision=dec)
+               binding=r["binding"],
+               reference=None if not ref else float(ref["value"]), source=ref.get("source"),
+               decision=dec, out_of_reach=oor)
 
 
 @dataclass
@@ -634,22 +770,21 @@ def check(spec: Spec, measurements: list[Measurement], block: Block | None = Non
                     v.missing.append(point_label(p, view))
         if not views:
             v.missing = []
-        if not row.binding:
+            v.status = "pending"
+        elif not row.binding:
             v.status = "stretch"
         elif v.failing:
             v.status = "fail"
-        elif views and ms and not v.missing:
+        elif ms and not v.missing:
             v.status = "met"
-        elif not views:
-            v.status = "pending"
         out.append(v)
     return out
 
 
 def unmet(verdicts: list[Verdict]) -> list[Verdict]:
-    """The one list: binding rows not met in the views their block has (not measured
-    everywhere, or failing). A row whose every view is still to be built is not in it
-    (``pending``); :func:`format_unmet` prints those apart."""
+    """Binding rows not met in the views their block has (not measured everywhere, or
+    failing): what fails a sign-off run. A row whose every view is still to be built is
+    not in it (``pending``); the complete list (:func:`unmet_lines`) names those too."""
     return [v for v in verdicts if v.row.binding and v.status not in ("met", "pending")]
 
 
@@ -661,49 +796,114 @@ def _fmt(x, unit=""):
     return f"{x:.4g}" + (f" {unit}" if unit else "")
 
 
+def limit_text(r: Row) -> str:
+    """``>= 80 dB``, ``<= 15 %`` or ``-`` (no limit)."""
+    return "-" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {r.limit:g} {r.unit}"
+
+
 def format_table(verdicts: list[Verdict]) -> str:
-    """The spec table as text: worst figure and where, limit, brief's figure, margin, status."""
-    hdr = f"{'row':16} {'kind':8} {'worst':>12} {'at':28} {'limit':>14} {'brief':>10} {'margin':>10}  status"
+    """The spec table as text: worst figure and where, the limit, a reference document's
+    figure, the margin, the status."""
+    hdr = (f"{'row':16} {'kind':8} {'worst':>12} {'at':28} {'limit':>14} {'reference':>10} "
+           f"{'margin':>10}  status")
     lines = [hdr, "-" * len(hdr)]
     for v in verdicts:
         r = v.row
-        lim = "-" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {r.limit:g} {r.unit}"
-        if r.revision:
-            lim += " (rev.)"
-        brief = "-" if r.brief is None else f"{r.brief:g}"
-        if r.paper is not None:
-            brief += f" doc1 {r.paper:g}"
+        ref = "-" if r.reference is None else f"{r.reference:g}"
         status = v.status
         if v.status == "unmet":
             status = "UNMET (not measured)" if not v.n else f"UNMET ({len(v.missing)} points missing)"
-        elif v.status == "stretch" and not v.n:
-            status = "stretch, not measured"
+        elif v.status == "stretch":
+            status = ("stretch, not measured" if not v.n else
+                      "stretch, no limit" if r.limit is None else
+                      "stretch, met" if not v.failing and not v.missing else
+                      "stretch, MISSES" if v.failing else
+                      f"stretch, {len(v.missing)} points missing")
         elif v.status == "pending":
             status = "view not built"
         if v.pending and v.status != "pending":
             status += f"; {'/'.join(v.pending)} not built"
         lines.append(f"{r.id:16} {'binding' if r.binding else 'stretch':8} {_fmt(v.worst):>12} "
-                     f"{v.worst_at[:28]:28} {lim:>14} {brief:>10} {_fmt(v.margin):>10}  {status}")
+                     f"{v.worst_at[:28]:28} {limit_text(r):>14} {ref:>10} {_fmt(v.margin):>10}  "
+                     f"{status}")
+    refs = sorted({v.row.source for v in verdicts if v.row.source})
+    lines += [f"reference: {s}" for s in refs]
     return "\n".join(lines)
 
 
-def format_unmet(verdicts: list[Verdict], block: Block | None = None) -> str:
-    """The UNMET block CI prints: one line per binding row not met in the views the
-    block has; then one line per binding row with views still to be built."""
-    um = unmet(verdicts)
-    at = f" ({block.name}, views {', '.join(block.views)})" if block is not None else ""
-    lines = [f"UNMET binding rows{at}: {len(um)}"]
-    for v in um:
-        why = "failing at " + ", ".join(v.failing[:3]) if v.failing else (
-            "not measured" if not v.n else f"missing {len(v.missing)} points")
-        lines.append(f"UNMET {v.row.id}: {why} (limit {v.row.limit:g} {v.row.unit}, "
-                     f"brief {_fmt(v.row.brief)})")
-    for v in verdicts:
-        if v.row.binding and v.pending:
-            lines.append(f"NOT BUILT {v.row.id}: views {', '.join(v.pending)}"
-                         + (f" of {block.name}" if block is not None else "")
-                         + " are not built yet; the row is held in them once they are")
-    return "\n".join(lines)
+@dataclass(frozen=True)
+class UnmetLine:
+    """One line of the UNMET list. ``kind``: ``not built`` (an item), ``no figure`` (a
+    row of a block with no measured figure), ``misses`` (a row whose figure misses its
+    limit), ``missing`` (a row measured at fewer points than its corner set names).
+    ``fails_ci``: a built binding row that misses, or has points missing in a view its
+    block has: CI fails on it. ``out_of_reach``: the row's limit is shown out of reach by
+    analysis and three recorded attempts."""
+    kind: str
+    name: str
+    text: str
+    binding: bool = False
+    fails_ci: bool = False
+    out_of_reach: bool = False
+
+    def __str__(self) -> str:
+        tag = {"not built": "NOT BUILT", "no figure": "NO FIGURE", "misses": "MISSES",
+               "missing": "MISSING"}[self.kind]
+        return f"{tag} {self.name}: {self.text}"
+
+
+def unmet_lines(spec: Spec, judged: dict) -> list[UnmetLine]:
+    """The one UNMET list: every item of the requirement not built (with its reason); then,
+    per block (``judged``: {block name: (verdicts, why)}, verdicts None when the block has
+    no usable run, ``why`` saying so), every row of the block in the views it has that has
+    no figure, misses its limit (binding or stretch, with its worst figure and point) or
+    lacks points. Rows with no limit (measured and printed only) are listed only when they
+    have no figure. Empty only when all is built and met."""
+    out = [UnmetLine("not built", it.id, f"{it.what} ({it.kind}): {it.reason}")
+           for it in spec.items if not it.built]
+    for name, (vs, why) in judged.items():
+        block = spec.blocks[name]
+        if vs is None:
+            for rid in block.rows:
+                r = spec.rows[rid]
+                views = [x for x in r.views if x in block.views]
+                if views:
+                    out.append(UnmetLine("no figure", f"{rid} ({name})",
+                                         f"{r.text}, {limit_text(r)}: {why}", r.binding,
+                                         False, r.reachable_out()))
+            continue
+        for v in vs:
+            r = v.row
+            if v.status == "pending":
+                continue
+            kind = "binding" if r.binding else "stretch"
+            if not v.n:
+                out.append(UnmetLine("no figure", f"{r.id} ({name})",
+                                     f"{kind}, {r.text}, {limit_text(r)}: not measured"
+                                     + (f" in {', '.join(x for x in r.views if x in block.views)}"),
+                                     r.binding, r.binding, r.reachable_out()))
+            elif v.failing:
+                out.append(UnmetLine("misses", f"{r.id} ({name})",
+                                     f"{kind}, worst {_fmt(v.worst, r.unit)} at {v.worst_at} "
+                                     f"against {limit_text(r)} (misses at {len(v.failing)} of "
+                                     f"{v.n} points: {', '.join(v.failing[:3])})",
+                                     r.binding, r.binding, r.reachable_out()))
+            elif v.missing and r.limit is not None:
+                out.append(UnmetLine("missing", f"{r.id} ({name})",
+                                     f"{kind}, measured at {v.n} points, {len(v.missing)} "
+                                     f"missing ({', '.join(v.missing[:3])})",
+                                     r.binding, r.binding, r.reachable_out()))
+    return out
+
+
+def format_unmet(lines: list[UnmetLine]) -> str:
+    """The UNMET list as CI prints it: a count, then one line each (the items not built
+    first, then the rows)."""
+    ci = sum(1 for x in lines if x.fails_ci)
+    head = (f"UNMET: {len(lines)} (not built {sum(1 for x in lines if x.kind == 'not built')}, "
+            f"rows {sum(1 for x in lines if x.kind != 'not built')}; built binding rows that "
+            f"miss, which fail CI: {ci})")
+    return "\n".join([head] + [f"  {x}" for x in lines])
 
 
 @dataclass
@@ -730,15 +930,14 @@ def check_yield(spec: Spec, row_id: str, values) -> YieldVerdict:
 
 
 def format_decisions(spec: Spec) -> str:
-    """One line per binding row: the release-1 decision on its limit, with the brief's
-    figure beside the limit in force and the reason."""
+    """One line per binding row: the milestone-r1 decision on its limit (confirmed from
+    the hand analysis), and the reason."""
     head = f"Spec table decisions ({'fixed at ' + spec.frozen_at if spec.frozen_at else 'not yet fixed'})"
     lines = [head]
     for r in spec.rows.values():
         if not r.binding:
             continue
         d = r.decision or {}
-        lim = f"{'>=' if r.sense == 'min' else '<='} {r.limit:g} {r.unit}"
-        lines.append(f"DECISION {r.id}: {d.get('verdict', 'none')} at {lim} "
-                     f"(brief {_fmt(r.brief)}): {d.get('reason', 'no decision recorded')}")
+        lines.append(f"DECISION {r.id}: {d.get('verdict', 'none')} at {limit_text(r)}: "
+                     f"{d.get('reason', 'no decision recorded')}")
     return "\n".join(lines)

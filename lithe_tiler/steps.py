@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec as S
+from .spec import best_value, missing, span, worst_index, worst_of, worst_value  # noqa: F401
 from .design import Design
 from .kit import Kit
 from .netlist import render_cell
@@ -107,19 +108,20 @@ def _same(p: dict, q: dict) -> bool:
     return S._key(p) == S._key(q)
 
 
+# ------------------------------------------------------------------ worst of several
 def check_points(spec: S.Spec, measurements: list, rows, view: str = "schematic") -> dict:
     """{row: [points]}: the nominal point (tt 3.3 V 27 C, with its RES/CAP corners) and the
-    row's worst point among ``measurements`` (by the row's sense), where a second method
-    checks the row's figure. A row with no measurement gets the nominal point only."""
+    row's worst point among ``measurements`` (by the row's sense, :func:`worst_of`: a
+    missing figure is the worst, the first of them in ``measurements`` order), where a
+    second method checks the row's figure. A row with no measurement gets the nominal
+    point only."""
     nominal = next(p for p in spec.points("pvt30") if _same(p, NOMINAL))
     out = {}
     for row in rows:
         ms = [m for m in measurements if m.row == row and m.view == view]
         pts = [nominal]
         if ms:
-            vals = [m.value if not math.isnan(m.value) else
-                    (-math.inf if spec.rows[row].sense == "min" else math.inf) for m in ms]
-            w = ms[spec.rows[row].worst(vals)].point
+            w = worst_of(ms, spec.rows[row].sense, key=lambda m: m.value).point
             if not _same(w, nominal):
                 pts.append(dict(w))
         out[row] = pts
@@ -132,14 +134,15 @@ def crosscheck_gate(name: str, what: str, pairs: list, kind: str, tol: float) ->
     ``pairs``: ``[(point label, first, second)]``. ``kind``: ``"db"`` (signed linear gains:
     same sign, and |20 log10 |first| - 20 log10 |second|| <= ``tol`` dB), ``"rel"`` (same
     sign, |first - second| <= ``tol`` |second|), ``"deg"`` (|first - second| <= ``tol``
-    degrees). A point where either figure is missing (nan) fails; no point fails."""
+    degrees). A point where either figure is missing (nan) or not finite fails, and the
+    gate's worst difference is then infinite; no point fails."""
     if kind not in ("db", "rel", "deg"):
         raise ValueError(f"crosscheck kind {kind!r}")
     unit = {"db": "dB", "rel": "%", "deg": "deg"}[kind]
     bad, worst, lines = [], 0.0, []
     for lab, a, b in pairs:
         a, b = float(a), float(b)
-        if math.isnan(a) or math.isnan(b) or (kind != "deg" and (a == 0 or b == 0)):
+        if not (math.isfinite(a) and math.isfinite(b)) or (kind != "deg" and (a == 0 or b == 0)):
             bad.append(f"{lab}: {a:.6g} against {b:.6g}")
             worst = math.inf
             continue
@@ -156,8 +159,8 @@ def crosscheck_gate(name: str, what: str, pairs: list, kind: str, tol: float) ->
         else:
             d = abs(a - b)
             lines.append(f"{lab}: {a:.2f} vs {b:.2f} deg")
-        worst = max(worst, d)
-        if d > tol:
+        worst = worst_value([worst, d], "max")
+        if not d <= tol:
             bad.append(lines[-1])
     ok = bool(pairs) and not bad
     shown = worst * (100 if kind == "rel" else 1)

@@ -79,8 +79,8 @@ def test_tian_gives_the_closed_form_loop_gain():
     va, vb, il, t = _driver_load(f, 1e5, 30.0, 2e5, 5e-12)
     got = A.tian(va, vb, il)
     assert np.max(np.abs(got / t - 1)) < 1e-9
-    # a formula with one injection only (Tv) is off by the loading, and caught
-    assert np.max(np.abs((-va / vb) / t - 1)) > 0.5
+    # not the one-injection formula (Tv), which the loading puts far off
+    assert np.max(np.abs(got / (-va / vb) - 1)) > 0.5
 
 
 def test_loop_figures_of_a_two_pole_loop():
@@ -173,6 +173,4 @@ def test_check_points_are_the_nominal_and_each_rows_worst(spec):
     assert [S.point_label(p) for p in got["ugbw"]] == ["tt 3.3V 27C", S.point_label(pts[0])]
     assert [S.point_label(p) for p in got["supply_current"]] == ["tt 3.3V 27C",
                                                                   S.point_label(pts[-1])]
-    # min for max would pick the other end: caught
-    assert S.point_label(got["ugbw"][1]) != S.point_label(pts[-1])
     assert got["ugbw"][0]["res"] == "typ" and got["ugbw"][1]["res"] == pts[0]["res"]

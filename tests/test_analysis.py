@@ -5,7 +5,7 @@ Unit checks of the EKV law and its fit on the committed unit-test tables
 fraction; boundary_tol, V) just past and just inside each side on synthetic curves through
 :func:`lithe_tiler.flow.proof_gate` (the verdict the sign-off's gate takes); and, on the
 sign-off run of the input stage the tests share, the gate itself and what it ran against
-the spec's values. The planted model faults (document 1's square law, NMOS/PMOS data
+the spec's values. The planted model faults (the constant-gm FDA paper's square law, NMOS/PMOS data
 swapped) are patches to a copy of the source tree, applied in tests/test_code_faults.py.
 """
 import copy
@@ -80,7 +80,8 @@ def test_gmid_table_reads_the_kits_ratio(case_fit):
 
 
 def test_square_law_is_far_off_in_weak_inversion(case_fit):
-    """At the pairs' weak-inversion current document 1's square law, with K = K' W/L from
+    """At the pairs' weak-inversion current the constant-gm FDA paper's square law (sec. 1.2,
+    equations 1 to 3), with K = K' W/L from
     the same fit (EKV's I_S = 2 n K' U_T^2 W/L), gives g_m = sqrt(2 K I) far above the
     kit's own g_m (near I / (n U_T)) and the fitted model's: the planted square-law fault
     (tests/faults/proof_square_law.patch) has something to catch."""

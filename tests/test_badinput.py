@@ -78,18 +78,21 @@ def _write(tmp_path, name: str, text: str) -> Path:
     ("a: 1\n\tb: 2\n", r"^not valid YAML: .*'\\t'.* \(in .*spec\.yaml, line 2 column 1\)$"),
     ("- rows\n- benches\n", r"spec\.yaml: expected a mapping of keys at the top, got list"),
 ])
-def test_malformed_or_empty_spec_stops_at_load_naming_file_and_line(tmp_path, capsys, text, want):
+def test_malformed_or_empty_spec_stops_at_load_naming_file_and_line(tmp_path, capsys,
+                                                                    monkeypatch, text, want):
     p = _write(tmp_path, "spec.yaml", text)
     with pytest.raises(S.SpecError) as e:
         S.load_spec(p)
     assert re.search(want, str(e.value)), str(e.value)
-    assert cli.main(["check", "--spec", str(p)]) == 2
+    monkeypatch.setattr(S, "DEFAULT_SPEC", p)
+    assert cli.main(["check"]) == 2
     line = _one_line(capsys.readouterr().err)
     assert line.startswith("error: ") and re.search(want, line[len("error: "):]), line
 
 
-def test_missing_spec_file_names_it(tmp_path, capsys):
-    assert cli.main(["unmet", "--spec", str(tmp_path / "nospec.yaml")]) == 2
+def test_missing_spec_file_names_it(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(S, "DEFAULT_SPEC", tmp_path / "nospec.yaml")
+    assert cli.main(["unmet"]) == 2
     assert _one_line(capsys.readouterr().err) == \
         f"error: spec file not found: {tmp_path / 'nospec.yaml'}"
 
@@ -114,8 +117,8 @@ PPD = next(x for x in SPEC_TEXT.splitlines() if x.startswith("    ppd: 50")) + "
 SPEC_CASES = {
     # name: (old, new, key path, what)
     "row key": ("    bench: loop_gain\n", "    bench: loop_gain\n    bnch: gm\n",
-                "rows[dc_gain].bnch", "unknown key (known: id, text, unit, sense, limit, brief, "
-                "bench, corners, binding, revision, views, paper, decision); did you mean 'bench'?"),
+                "rows[dc_gain].bnch", "unknown key (known: id, text, unit, sense, limit, bench, "
+                "corners, binding, views, reference, decision, out_of_reach); did you mean 'bench'?"),
     "corner set key": ("    temp: [-40, 27, 125]\n", "    temp: [-40, 27, 125]\n    tmep: [0]\n",
                        "corner_sets.pvt30.tmep", "unknown key (known: mos, vdd, temp, pairs, "
                        "points); did you mean 'temp'?"),
@@ -145,7 +148,8 @@ SPEC_CASES = {
 
 
 @pytest.mark.parametrize("case", sorted(SPEC_CASES))
-def test_spec_key_or_type_past_the_schema_stops_naming_path_file_and_line(tmp_path, capsys, case):
+def test_spec_key_or_type_past_the_schema_stops_naming_path_file_and_line(tmp_path, capsys,
+                                                                         monkeypatch, case):
     old, new, path, what = SPEC_CASES[case]
     text, line = _edit(SPEC_TEXT, old, new)
     p = _write(tmp_path, "spec.yaml", text)
@@ -153,7 +157,8 @@ def test_spec_key_or_type_past_the_schema_stops_naming_path_file_and_line(tmp_pa
     with pytest.raises(S.SpecError) as e:
         S.load_spec(p)
     assert str(e.value) == want
-    assert cli.main(["check", "--spec", str(p)]) == 2
+    monkeypatch.setattr(S, "DEFAULT_SPEC", p)
+    assert cli.main(["check"]) == 2
     assert _one_line(capsys.readouterr().err) == f"error: {want}"
 
 
@@ -518,7 +523,8 @@ def test_charz_and_sizing_stop_on_a_missing_ngspice_before_writing(bare_path, mo
 
 
 @pytest.mark.parametrize("module,args,env,want", [
-    ("lithe_tiler", ["check", "--spec", "{tmp}/empty.yaml"], {}, "error: {tmp}/empty.yaml is empty"),
+    ("lithe_tiler", ["check", "--cell", "nokit_block"], {},
+     "error: no block 'nokit_block' in fda.yaml (blocks: fda, input_stage)"),
     ("lithe_tiler", ["signoff"], {"LITHE_KIT": "nokit"}, "nokit: nokit (unknown kit; known: ihp-sg13g2)"),
     ("lithe_tiler.layout.magic", ["input_stage", "--out", "{tmp}/o"], {"PATH": "{tmp}"},
      "notool: magic (not on PATH)"),

@@ -4,6 +4,7 @@ hold the kit notes' measured facts, agree with an independent finite difference,
 the bench writes today; the table key follows the kit and the bench; a missing table says
 `make characterise`; swapped nmos/pmos data is caught."""
 import copy
+import re
 import shutil
 from pathlib import Path
 
@@ -31,6 +32,13 @@ FD_TOL = 0.03                                     # GM vs finite difference of I
 @pytest.fixture(scope="module")
 def kit():
     return load_kit()
+
+
+@pytest.fixture(scope="module")
+def cfg(spec):
+    """The characterisation's own checks, as the specification gives them
+    (``benches.charz``)."""
+    return spec.bench("charz")
 
 
 @pytest.fixture(scope="module")
@@ -130,37 +138,104 @@ def test_finite_difference_check_catches_a_gm_off_by_5_percent(cases, scale):
 
 
 # ---------------------------------------------------------------- nmos / pmos swapped
-def test_pair_check_passes_the_real_pair_and_catches_a_swap(cases):
-    r = C.check_pair(cases["nmos"], cases["pmos"])
+def test_pair_check_passes_the_real_pair_and_catches_a_swap(cases, cfg):
+    r = C.check_pair(cases["nmos"], cases["pmos"], cfg)
     assert 2.4 < r < 2.9                             # K'n/K'p at 10 uA, L = 1 um
     with pytest.raises(ValueError, match="given as the nmos table"):
-        C.check_pair(cases["pmos"], cases["nmos"])
+        C.check_pair(cases["pmos"], cases["nmos"], cfg)
     # the data swapped under the right labels
     n, p = copy.deepcopy(cases["pmos"]), copy.deepcopy(cases["nmos"])
     n["INFO"], p["INFO"] = cases["nmos"]["INFO"], cases["pmos"]["INFO"]
     with pytest.raises(ValueError, match="swapped"):
-        C.check_pair(n, p)
+        C.check_pair(n, p, cfg)
 
 
 @pytest.mark.parametrize("edge,side", [(0, 0.99), (0, 1.01), (1, 0.99), (1, 1.01)])
-def test_pair_check_limits_each_side(cases, edge, side):
-    """Scale the nmos GM so that K'n/K'p lands 1 % inside or outside each limit."""
-    r = C.check_pair(cases["nmos"], cases["pmos"])
-    target = C.PAIR_KRATIO[edge] * side
+def test_pair_check_limits_each_side(cases, cfg, edge, side):
+    """Scale the nmos GM so that K'n/K'p lands 1 % inside or outside each of the spec's
+    limits (``benches.charz.kratio_lo`` / ``kratio_hi``)."""
+    r = C.check_pair(cases["nmos"], cases["pmos"], cfg)
+    target = float(cfg[("kratio_lo", "kratio_hi")[edge]]) * side
     n = copy.deepcopy(cases["nmos"])
     n["GM"] = n["GM"] * np.float32(np.sqrt(target / r))   # K' goes with gm^2
     inside = (edge == 0 and side > 1) or (edge == 1 and side < 1)
     if inside:
-        assert C.check_pair(n, cases["pmos"]) == pytest.approx(target, rel=2e-3)
+        assert C.check_pair(n, cases["pmos"], cfg) == pytest.approx(target, rel=2e-3)
     else:
         with pytest.raises(ValueError, match="outside"):
-            C.check_pair(n, cases["pmos"])
+            C.check_pair(n, cases["pmos"], cfg)
+
+
+# ---------------------------------------------------------------- the reader's own checks
+#: a grid small enough to write a bench file by hand: 3 VGS x 2 VDS, one L, VSB 0
+TINY = C.Grid(lengths=(1.0,), vds=(0.0, 1.0), vsb=(0.0,), vgs_max=0.05, vgs_step=0.025)
+
+
+def _bench_file(path, kind, ratio=1.0, first=None):
+    """A ``char_t0.dat`` as the bench writes it over :data:`TINY` for ``kind`` (sweep
+    columns with the kind's signs, then the bench columns of the one L): 10 uA of model
+    ids everywhere, the terminal current ``ratio`` times it; ``first`` replaces columns of
+    the first row (``ids``, ``ratio``, ``gm``)."""
+    s = C.SIGN[kind]
+    rows = []
+    for b in TINY.vsb:
+        for d in TINY.vds:
+            for g in TINY.vgs:
+                c = dict(ids=1e-5, ratio=ratio, gm=1e-4, gmb=2e-5, gds=1e-6, vth=0.6,
+                         vdss=0.1, cgg=1e-14, cgs=5e-15, cgd=1e-15, cdd=2e-15, sid=1e-24,
+                         sfl=1e-20)
+                if not rows and first:
+                    c.update(first)
+                c["idt"] = -s * c.pop("ratio") * c["ids"]
+                rows.append([s * g, s * d, -s * b] + [c[k] for k in C.COLUMNS])
+    np.savetxt(path, np.array(rows))
+    return path
+
+
+@pytest.mark.parametrize("kind", C.KINDS)
+@pytest.mark.parametrize("edge,side,ok", [("lo", 0.99, False), ("lo", 1.01, True),
+                                          ("hi", 1.01, False), ("hi", 0.99, True)])
+def test_terminal_current_just_past_the_specs_ratio_each_side(cfg, tmp_path, kind, edge, side,
+                                                              ok):
+    """Terminal current over the model's ids 1 % past ``benches.charz.ids_ratio_lo`` (or
+    ``_hi``) stops the reader; 1 % inside reads."""
+    path = _bench_file(tmp_path / "char_t0.dat", kind, float(cfg[f"ids_ratio_{edge}"]) * side)
+    if ok:
+        assert C.read_table(path, kind, TINY, cfg)["ID"].max() == pytest.approx(1e-5, rel=1e-6)
+    else:
+        with pytest.raises(sim.SimError, match="disagrees with the model's ids"):
+            C.read_table(path, kind, TINY, cfg)
+
+
+@pytest.mark.parametrize("side,ok", [(0.99, True), (1.01, False)])
+def test_only_currents_over_the_specs_floor_are_held_to_the_ratio(cfg, tmp_path, side, ok):
+    """One point with its terminal current at half the model's ids: under
+    ``benches.charz.ids_on`` it is not judged, just over it stops the reader."""
+    path = _bench_file(tmp_path / "char_t0.dat", "nmos",
+                       first={"ids": float(cfg["ids_on"]) * side, "ratio": 0.5})
+    if ok:
+        C.read_table(path, "nmos", TINY, cfg)
+    else:
+        with pytest.raises(sim.SimError, match="disagrees"):
+            C.read_table(path, "nmos", TINY, cfg)
+
+
+@pytest.mark.parametrize("side,ok", [(0.99, True), (1.01, False)])
+def test_a_negative_gm_just_past_the_specs_floor_stops_the_reader(cfg, tmp_path, side, ok):
+    """gm at -(0.99 or 1.01) x ``benches.charz.neg_g_rel`` of the largest gm at one point."""
+    path = _bench_file(tmp_path / "char_t0.dat", "pmos",
+                       first={"gm": -float(cfg["neg_g_rel"]) * side * 1e-4})
+    if ok:
+        assert C.read_table(path, "pmos", TINY, cfg)["GM"].min() < 0
+    else:
+        with pytest.raises(sim.SimError, match="negative gm"):
+            C.read_table(path, "pmos", TINY, cfg)
 
 
 # ---------------------------------------------------------------- key, paths, lengths
 def test_key_follows_the_bench_text_and_the_grid(kit, tmp_path, monkeypatch):
     k0 = C.table_key(kit)
-    assert len(k0) == 16 and int(k0, 16) >= 0
+    assert re.fullmatch(r"[0-9a-f]{16}", k0), k0
     assert C.table_key(kit, C.default_grid([0.5, 1, 2, 4, 8, 3])) != k0
     benches = tmp_path / "benches"
     shutil.copytree(sim.BENCHES, benches)
@@ -216,11 +291,11 @@ def test_grid_refuses_a_vgs_step_over_25_mV():
 
 
 # ---------------------------------------------------------------- the bench itself
-def test_bench_writes_the_committed_nmos_table(kit):
+def test_bench_writes_the_committed_nmos_table(kit, cfg):
     """One ngspice run (L = 1 um, tt, 27 C): today's bench and reader give the committed
     table, and reading its data as the other kind stops."""
     run_dir = BUILD / "nmos"
-    made = C.small_table(kit, "nmos", run_dir)
+    made = C.small_table(kit, "nmos", run_dir, cfg)
     ref = C.load_table(C.case_path("nmos"))
     # same key: same kit files, bench, grid (else: python3 -m lithe_tiler.charz --cases)
     assert made["INFO"] == ref["INFO"], "bench or kit changed: rewrite the committed tables"
@@ -229,7 +304,7 @@ def test_bench_writes_the_committed_nmos_table(kit):
     for q in C.ARRAYS:
         np.testing.assert_allclose(made[q], ref[q], rtol=1e-5, atol=0, err_msg=q)
     with pytest.raises(sim.SimError):
-        C.read_table(run_dir / "char_t0.dat", "pmos", C.small_grid())
+        C.read_table(run_dir / "char_t0.dat", "pmos", C.small_grid(), cfg)
 
 
 def test_each_kind_is_swept_at_or_above_its_minimum_l(kit):
@@ -244,7 +319,7 @@ class _Planned(Exception):
     pass
 
 
-def test_characterise_runs_only_the_missing_tables(kit, tmp_path, monkeypatch):
+def test_characterise_runs_only_the_missing_tables(kit, cfg, tmp_path, monkeypatch):
     folder = C.table_dir(kit, root=tmp_path)
     folder.mkdir(parents=True)
     for kind in C.KINDS:
@@ -261,16 +336,16 @@ def test_characterise_runs_only_the_missing_tables(kit, tmp_path, monkeypatch):
 
     monkeypatch.setattr(sim, "run_many", fake_run_many)
     with pytest.raises(_Planned):
-        C.characterise(kit, root=tmp_path)
+        C.characterise(kit, root=tmp_path, cfg=cfg)
     assert [r.name for r in seen] == ["char_nmos_ss", "char_pmos_ff"]
     assert "option temp=125" in seen[0].deck and "option temp=27" not in seen[0].deck
     assert seen[1].outputs == ("char_t0.dat", "char_t1.dat")
     assert "mos_ss" in seen[0].deck and "sg13_hv_nmos" in seen[0].deck
 
 
-def test_a_kit_without_model_files_stops_with_nokit(tmp_path):
+def test_a_kit_without_model_files_stops_with_nokit(cfg, tmp_path):
     from fakekit import nokit
     from lithe_tiler.kit import NoKit
     with pytest.raises(NoKit, match=r"^nokit: nokit "):
-        C.characterise(nokit(), root=tmp_path / "nokit")
+        C.characterise(nokit(), root=tmp_path / "nokit", cfg=cfg)
     assert not (tmp_path / "nokit").exists()

@@ -6,7 +6,7 @@ switch.
 
 - ``lithe_tiler.flow.analysis_gate`` (the hand analysis' proof against the gm bench), on
   the schematic gm curves of the input stage's sign-off run (fixture ``signoff_run``),
-  handed over as a JSON file: document 1's square law and the analysis with NMOS and PMOS
+  handed over as a JSON file: the constant-gm FDA paper's square law and the analysis with NMOS and PMOS
   data swapped each fail it, their worst gm error far past the spec's
   ``benches.analysis.gm_tol``. The copy reads the characterisation tables the sign-off
   made (links to them in the copy's ``build/char/<key>/``): nothing is characterised again.

@@ -16,8 +16,7 @@ def spec():
 def test_gm_bench_defaults_are_the_specs(spec):
     gm = spec.benches["gm"]
     pvt = spec.corner_sets["pvt30"]
-    assert G.ONE_PAIR_LIMIT == gm["one_pair_frac"]
-    assert G.AC_DC_TOL == gm["dc_check_tol"]
+    assert not hasattr(G, "ONE_PAIR_LIMIT") and not hasattr(G, "AC_DC_TOL")   # the spec's only
     assert tuple(G.CORNERS) == tuple(pvt["mos"])
     assert tuple(G.VDDS) == tuple(pvt["vdd"])
     assert tuple(G.TEMPS) == tuple(float(t) for t in pvt["temp"])
@@ -28,7 +27,7 @@ def test_gm_bench_defaults_are_the_specs(spec):
 def test_mc_bench_defaults_are_the_specs(spec):
     mc = spec.benches["mc"]
     assert MC.MC_STEP == mc["vcm_step"]
-    assert mc["n_ci"] == 40 and mc["vdd"] == 3.0            # the brief: 40 runs at 3.0 V in CI
+    assert mc["n_ci"] == 40 and mc["vdd"] == 3.0            # the requirement: 40 runs at 3.0 V in CI
     assert mc["mos"] in spec.corner_sets["pvt30"]["mos"]
 
 

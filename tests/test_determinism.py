@@ -50,9 +50,10 @@ from lithe_tiler.layout.magic import generate_layout
 from lithe_tiler.signoff.lvs import run_lvs
 from lithe_tiler.signoff.lvsnet import write_view
 from lithe_tiler.signoff.pex import extract
+from lithe_tiler.spec import load_spec
 
 out = Path(sys.argv[1])
-kit = load_kit()
+kit, spec = load_kit(), load_spec()
 for cell in ("fda", "input_stage"):
     nets = flow.write_netlists(kit, load_design(kit, cell), out / "netlists" / cell)
     pl = {c: {g: {"pattern": a.pattern(), "leaves": [dataclasses.asdict(lf) for lf in a.leaves],
@@ -62,11 +63,11 @@ for cell in ("fda", "input_stage"):
 design = load_design(kit, "input_stage")
 t = {}
 t0 = time.monotonic()
-views = generate_layout(kit, design, out / "input_stage")
+views = generate_layout(kit, design, out / "input_stage", spec.bench("layout")["lu_margin"])
 t["layout_s"] = time.monotonic() - t0
 t0 = time.monotonic()
 extract(kit, "input_stage", out / "input_stage", out / "input_stage" / "pex", design=design,
-        dummies=views.placement.dummies)
+        dummies=views.placement.dummies, w_sum_tol=spec.bench("pex")["w_sum_tol"])
 t["pex_s"] = time.monotonic() - t0
 t0 = time.monotonic()
 lvs = run_lvs(kit, views.gds_path, views.cdl_path, out / "input_stage" / "lvs", "input_stage")

@@ -43,12 +43,13 @@ LUA = [f for f in FAULTS if f.name.startswith("drc_lua_tie_distance_")]
 
 
 @pytest.fixture(scope="module")
-def clean(kit):
+def clean(kit, spec):
     """{cell: CellViews}: the clean layouts, generated once into build/tests/drc/clean/."""
     out = {}
     for src in ("input_stage", STRESS, LATCHUP):
         d = load_design(kit, src)
-        out[d.cell] = M.generate_layout(kit, d, OUT / "clean" / d.cell)
+        out[d.cell] = M.generate_layout(kit, d, OUT / "clean" / d.cell,
+                                        float(spec.bench("layout")["lu_margin"]))
     return out
 
 
@@ -261,11 +262,12 @@ def test_m2c1_endcap_is_planted_where_and_as_the_header_says(kit, runs, clean, f
 
 
 @pytest.mark.parametrize("fault", LUA, ids=faultlib.ids(LUA))
-def test_lua_tie_distance_is_planted_as_the_header_says(kit, runs, clean, fault):
+def test_lua_tie_distance_is_planted_as_the_header_says(kit, spec, runs, clean, fault):
     """Measured on the patched GDS as the deck measures LU.a: every P+ Activ lies within
     the planted distance of an n-tie and some lies farther than one grid step less; past
     the limit, the deck's markers are exactly the P+ Activ pieces beyond LU.a. The
-    unpatched case keeps LU_MARGIN to spare."""
+    unpatched case keeps the spec's latch-up margin (``benches.layout.lu_margin``) to
+    spare."""
     gds, g, r = runs[fault.name]
     assert kit.rule("LU.a") == pytest.approx(20.0)
     lim, planted, grid = _limit_and_planted(kit, fault, r, "LU.a", kit.rule("LU.a"), +1)
@@ -277,7 +279,8 @@ def test_lua_tie_distance_is_planted_as_the_header_says(kit, runs, clean, fault)
         assert g.data["violations"] == {"LU.a": far.count()} and far.count() >= 1
     else:
         assert far.is_empty()
-    assert _beyond(kit, clean[fault.what].gds_path, l_nm - M.LU_MARGIN).is_empty()
+    margin = M.lu_margin_nm(spec.bench("layout")["lu_margin"])
+    assert _beyond(kit, clean[fault.what].gds_path, l_nm - margin).is_empty()
 
 
 def test_taps_left_out_fail_on_lua_for_every_piece_beyond_it(kit, runs):

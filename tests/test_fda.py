@@ -102,7 +102,8 @@ def test_the_table_prints_worst_point_limit_brief_and_margin(spec, fda_run):
         v, r = vs[rid], spec.rows[rid]
         assert v.worst_at[:20] in line and f"{r.limit:g} {r.unit}" in line and "met" in line
         assert f"{v.margin:.4g}" in line
-    assert "UNMET binding rows (fda, views schematic): 0" in text
+    assert "built binding rows that miss, which fail CI: 0)" in text
+    assert "MISSES slew (fda): stretch, worst " in text      # the stretch row that misses
     assert "phase margin, differential loop" in text and "phase margin, CM loop" in text
     assert text.startswith("Sign-off run of fda")
 
@@ -319,7 +320,7 @@ def test_the_designs_cc_passes_the_phase_margin_row_at_its_worst_point(spec, pm_
     assert row[labels[1]] == min(worst.dm.pm, worst.cm.pm) and worst.cm.pm < worst.dm.pm
     run = flow.SignoffRun(cell="fda", measurements=flow.loop_measurements(res.values(),
                                                                           "schematic"))
-    assert [f for f in flow.failures(spec, run) if not f.startswith("unmet ")] == []
+    assert [f for f in flow.failures(spec, run) if " unmet: " not in f] == []
     assert min(row.values()) >= limit
 
 
@@ -351,7 +352,7 @@ def test_a_planted_cc_against_the_phase_margin_row(kit, spec, design, pm_points,
                                         tmp_path / "lg", 2)
     run = flow.SignoffRun(cell="fda", measurements=ms)
     # (after the release the rows measured at no other point stand unmet: not this case)
-    fails = [f for f in flow.failures(spec, run) if not f.startswith("unmet ")]
+    fails = [f for f in flow.failures(spec, run) if " unmet: " not in f]
     pm = {S.point_label(m.point): m.value for m in ms if m.row == "phase_margin"}
     worst = S.point_label(check[-1])
     print(f"{fault.describe()}: {_pm_lines(res)}; the design's Cc there: "

@@ -79,7 +79,7 @@ def _sweep(n_off=0.0, p_off=0.0, corner="tt", vdd=3.3, temp=27.0, tail=10e-6):
     i_n[0], i_p[-1] = n_off * tail, p_off * tail
     gm = np.full(vcm.shape, 100e-6)
     return G.GmResult(corner=corner, vdd=vdd, temp=temp, vcm=vcm, gm_tot=gm, gm_n=gm / 2,
-                      gm_p=gm / 2, i_n=i_n, i_p=i_p, variation=0.0, one_pair_ok=True)
+                      gm_p=gm / 2, i_n=i_n, i_p=i_p, variation=0.0)
 
 
 @pytest.mark.parametrize("end", ["n", "p"])
@@ -125,8 +125,7 @@ def test_vcm_grid_covers_both_rails():
 # ---------------------------------------------------------------- the sized stage
 def test_gm_variation_within_row_with_margin(results, typical):
     for r in list(results.values()) + [typical]:
-        assert r.variation <= DESIGN_TARGET, f"{r.label}: {r.variation:.3f}"
-        assert r.variation <= ROW_LIMIT
+        assert r.variation <= DESIGN_TARGET, f"{r.label}: {r.variation:.3f}"  # < ROW_LIMIT
         assert np.all(r.gm_tot > 0) and r.vcm[0] == 0.0 and r.vcm[-1] == r.vdd
     assert len(typical.vcm) == 133                    # 25 mV steps over 0..3.3 V
 
@@ -135,7 +134,7 @@ def test_exactly_one_pair_conducts_at_each_end(spec, results, typical):
     g = flow.one_pair_gate(spec, list(results.values()) + [typical], "schematic")
     assert g.ok is True and g.data["bad"] == [], g.detail
     for r in list(results.values()) + [typical]:
-        assert r.one_pair_ok, r.label
+        assert r.one_pair_ok(float(S.load_spec().benches["gm"]["one_pair_frac"])), r.label
         assert abs(r.i_n[0]) < 0.01 * r.i_n[-1], r.label       # Vcm = 0: N pair off
         assert abs(r.i_p[-1]) < 0.01 * r.i_p[0], r.label       # Vcm = VDD: P pair off
         # and the conducting pair carries the whole gm at its rail
@@ -147,7 +146,7 @@ def test_rails_are_balanced_by_the_width_ratio(typical, design):
     """Kn = Kp: the two pairs give the same gm at their own rails (within 3 %)."""
     assert typical.gm_p[0] == pytest.approx(typical.gm_n[-1], rel=0.03)
     wn, wp = design.devices["M1"].w_total, design.devices["M3"].w_total
-    assert design.devices["M1"].l == design.devices["M3"].l         # equal L (document 1)
+    assert design.devices["M1"].l == design.devices["M3"].l         # equal L (the paper's sec. 1.2)
     assert 3.0 <= wp / wn <= 4.5                                     # sg13_hv, not 3x
 
 
@@ -247,7 +246,7 @@ FAULT_POINTS = ("tt 3.3V -40C", "tt 3.3V 27C", "fs 3.3V -40C", "fs 3.3V 27C")
 
 
 def test_the_gm_rows_design_faults_are_there():
-    """The brief's fault for the gm row is a patch file (an empty list would leave the
+    """The requirement's fault for the gm row is a patch file (an empty list would leave the
     test below without a case)."""
     assert [f.name for f in GM_FAULTS if f.expect_fail] == ["gm_width_ratio_one"]
     assert all(f.what == "input_stage.yaml" for f in GM_FAULTS)
@@ -274,7 +273,7 @@ def test_a_planted_design_fault_against_the_gm_row(kit, spec, design, fault, tmp
     run = flow.SignoffRun(cell="input_stage", measurements=ms, gates=gates)
     v = {x.row.id: x for x in flow.verdicts(spec, run)}["gm_variation"]
     # (after the release the row's points not run here stand unmet: not this case)
-    fails = [f for f in flow.failures(spec, run) if not f.startswith("unmet ")]
+    fails = [f for f in flow.failures(spec, run) if " unmet: " not in f]
     print(f"{fault.describe()}: Wp/Wn {ratio:.3g}; gm variation "
           + ", ".join(f"{r.label} {100 * r.variation:.2f} %" for r in res)
           + f" (limit {ROW_LIMIT:.0%}); {fails or 'nothing fails'}")
@@ -330,4 +329,4 @@ def test_same_bench_runs_on_a_parasitic_netlist(kit, cell, typical):
     assert r.config["bench"] == typical.config["bench"] == "gm.sp.j2"
     assert np.allclose(r.gm_tot, typical.gm_tot, rtol=0.03)
     assert r.variation == pytest.approx(typical.variation, abs=0.01)
-    assert r.one_pair_ok
+    assert r.one_pair_ok(float(S.load_spec().benches["gm"]["one_pair_frac"]))

@@ -66,8 +66,7 @@ def edges(mods: dict) -> dict:
 
 def test_every_module_has_a_layer():
     placed = [m for _, ms in LAYERS for m in ms]
-    assert len(placed) == len(set(placed))
-    assert sorted(placed) == sorted(modules())
+    assert sorted(placed) == sorted(modules())        # each module once, none left out
 
 
 def test_imports_go_down_only_and_form_no_cycle():

@@ -1,5 +1,5 @@
 """The large-signal benches of the whole amplifier (lithe_tiler/large.py): slew and
-settling, output swing, document 2's balanced unit; their second methods and the gates
+settling, output swing, the balanced-amplifier paper's unit; their second methods and the gates
 the sign-off calls.
 
 * Gate functions with planted values: just past each tolerance on each side (fail), just
@@ -516,10 +516,15 @@ def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point
         assert (cfg["section"], cfg["res_section"], cfg["cap_section"]) == \
             ("mos_tt", "res_typ", "cap_typ")
         assert cfg["variation"] is None and cfg["seed"] is None
-    lines = L.large_lines(run)
-    assert any(ln.startswith(f"INFO slew at {NOM}") and "brief 15 V/us" in ln for ln in lines)
+    lim = spec.rows["slew"].limit
+    lines = L.large_lines(run, lim)
+    assert any(ln.startswith(f"INFO slew at {NOM}") and f"limit {lim:g} V/us" in ln
+               for ln in lines)
+    # the figure printed is the one handed over (the spec's row limit), not one of its own
+    other = [ln for ln in L.large_lines(run, 2 * lim) if ln.startswith("INFO slew")]
+    assert len(other) == 2 and all(f"limit {2 * lim:g} V/us" in ln for ln in other)
     assert any(ln.startswith(f"INFO output swing at {NOM}") and "CM drift" in ln for ln in lines)
-    assert any(ln.startswith("INFO balanced unit") and "document 2 measured 50 uV" in ln
+    assert any(ln.startswith("INFO balanced unit") and "the balanced-amplifier paper measured 50 uV (Table 3)" in ln
                for ln in lines)
 
 
@@ -545,7 +550,9 @@ def test_swing_and_balanced_ran_at_their_points(spec, fda_run):
         spec.benches["swing"]["points"]))}
     assert set(sw) == want and NOM in sw and len(sw) >= 3
     for v in sw.values():
-        assert 0.2 < v["swing_vpp"] < 3.0 and v["cm_drift_mV"] >= 0
+        # the CMFB holds the output CM within 0.1 V over the swing (14 to 21 mV at these
+        # points); a drift of exactly 0 would be a sweep that never moved the outputs
+        assert 0.2 < v["swing_vpp"] < 3.0 and 0 < v["cm_drift_mV"] < 100
     bal = fda_run.info["balanced"]
     assert set(bal) == {S.point_label(p) for p in spec.points("pvt30")}
     for v in bal.values():
@@ -568,10 +575,12 @@ def test_large_signal_gates_planned_ran_and_passed(spec, fda_run):
 
 def test_the_summary_prints_the_large_signal_lines(spec, fda_run):
     text = flow.summary(spec, fda_run)
-    assert f"INFO slew at {NOM}" in text and "brief 15 V/us" in text
+    lim = spec.rows["slew"].limit
+    slew = [ln for ln in text.splitlines() if ln.startswith("INFO slew")]
+    assert len(slew) == 2 and all(ln.endswith(f"limit {lim:g} V/us") for ln in slew), slew
     assert f"INFO output swing at {NOM}" in text
     lines = [ln for ln in text.splitlines() if ln.startswith("INFO balanced unit")]
-    assert len(lines) == 30 and all("document 2 measured 50 uV" in ln for ln in lines)
+    assert len(lines) == 30 and all("the balanced-amplifier paper measured 50 uV (Table 3)" in ln for ln in lines)
 
 
 def test_the_large_signal_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec,

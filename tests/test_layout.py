@@ -16,6 +16,7 @@ nothing else; what each removed is measured on the patched GDS. A missing kit fa
 tests with its `nokit` message (the `kit` fixture); a kit without files (``nokit``) is
 refused before anything is written."""
 import copy
+import math
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -44,8 +45,19 @@ def design(kit):
 
 
 @pytest.fixture(scope="module")
-def clean(kit, design):
-    return M.generate_layout(kit, design, OUT / "clean")
+def lu_um(spec):
+    """The specification's latch-up margin, um (``benches.layout.lu_margin``)."""
+    return float(spec.bench("layout")["lu_margin"])
+
+
+@pytest.fixture(scope="module")
+def lu_nm(lu_um):
+    return M.lu_margin_nm(lu_um)
+
+
+@pytest.fixture(scope="module")
+def clean(kit, design, lu_um):
+    return M.generate_layout(kit, design, OUT / "clean", lu_um)
 
 
 def _gds(path):
@@ -259,36 +271,46 @@ def _device_centroids(ap):
             for d, v in pts.items() if d != "~"}, mean
 
 
-def test_stage_activ_is_within_the_latchup_distance_of_a_tie(kit, clean):
+def test_stage_activ_is_within_the_latchup_distance_of_a_tie(kit, clean, lu_nm):
     """LU.a (P+ in the n-well to an n-tie) and LU.b (N+ to a p-tie) hold in the plan with
-    LU_MARGIN to spare, whatever taps the sizes needed; removing any inserted taps breaks
-    it for exactly those arrays."""
+    the spec's latch-up margin to spare, whatever taps the sizes needed; removing any
+    inserted taps breaks it for exactly those arrays."""
     assert kit.rule("LU.a") == pytest.approx(20.0) and kit.rule("LU.b") == pytest.approx(20.0)
-    assert M.latchup_limit(kit, "pmos") == 19500 and M.latchup_limit(kit, "nmos") == 19500
-    assert M.latchup_problems(kit, clean.plan) == []
+    assert lu_nm == 500
+    assert M.latchup_limit(kit, "pmos", lu_nm) == 19500 == M.latchup_limit(kit, "nmos", lu_nm)
+    assert M.latchup_problems(kit, clean.plan, lu_nm) == []
     for g, ap in clean.plan.arrays.items():
         d, who = M.latchup_worst(kit, ap)
-        assert 0 < d <= M.latchup_limit(kit, ap.kind), (g, d, who)
+        assert 0 < d <= M.latchup_limit(kit, ap.kind, lu_nm), (g, d, who)
         if ap.taps:
             bare = copy.copy(ap)
             bare.taps = []
-            probs = M.latchup_problems(kit, bare)
+            probs = M.latchup_problems(kit, bare, lu_nm)
             assert len(probs) == 1 and probs[0].startswith(f"{g}: ")
             assert M.LU_RULE[ap.kind] in probs[0]
+    # the check's own edge, array by array: a margin that leaves the array's farthest Activ
+    # at the limit passes, one nm more fails that array (and says the margin it kept)
+    for g, ap in clean.plan.arrays.items():
+        d, _ = M.latchup_worst(kit, ap)
+        at = math.floor(M.rule_nm(kit, M.LU_RULE[ap.kind]) - d)
+        assert M.latchup_problems(kit, ap, at) == [], g
+        past = M.latchup_problems(kit, ap, at + 1)
+        assert len(past) == 1 and past[0].startswith(f"{g}: "), past
+        assert past[0].endswith(f"kept {(at + 1) / 1000:g} um below)"), past
 
 
 @pytest.fixture(scope="module")
-def latchup(kit):
-    return M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup")
+def latchup(kit, lu_um):
+    return M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup", lu_um)
 
 
-def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup):
+def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup, lu_nm):
     """The planted large arrays get tap columns (PMOS: n-taps, LU.a; NMOS: p-taps, LU.b),
     placed between whole leaf columns, mirror-symmetric about the array centre, so every
     device's centroid stays the centre; the same plan without them fails the check."""
     plan = latchup.plan
     assert {ap.kind for ap in plan.arrays.values()} == {"nmos", "pmos"}
-    assert M.latchup_problems(kit, plan) == []
+    assert M.latchup_problems(kit, plan, lu_nm) == []
     for g, ap in plan.arrays.items():
         assert ap.taps, g
         cents, (cx, cy) = _device_centroids(ap)
@@ -307,9 +329,9 @@ def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup):
                 assert not lo - 150 < c < hi + 150, (g, o, c, lf.name)
         bare = copy.copy(ap)
         bare.taps = []
-        probs = M.latchup_problems(kit, bare)
+        probs = M.latchup_problems(kit, bare, lu_nm)
         assert len(probs) == 1 and M.LU_RULE[ap.kind] in probs[0] and probs[0].startswith(g)
-        assert M.latchup_worst(kit, bare)[0] > M.latchup_limit(kit, ap.kind)
+        assert M.latchup_worst(kit, bare)[0] > M.latchup_limit(kit, ap.kind, lu_nm)
     # the tap lines are drawn: a tie contact strip per tap line in the generated script
     tcl = latchup.tcl_path.read_text()
     n_lines = sum(len(ap.taps) for ap in plan.arrays.values())
@@ -350,7 +372,7 @@ def test_multifinger_narrow_leaves_are_characterised(kit):
         assert (g.activ[3] - g.activ[1]) / 1000 == pytest.approx(s.w, abs=0.011)
 
 
-def test_kit_without_files_is_refused(design):
+def test_kit_without_files_is_refused(design, lu_um):
     """A kit that is not on the machine (``nokit``, no files) stops the generator before it
     writes anything."""
     from fakekit import nokit
@@ -359,5 +381,5 @@ def test_kit_without_files_is_refused(design):
     if out.exists():
         shutil.rmtree(out)
     with pytest.raises(NoKit, match=r"^nokit: nokit \("):
-        M.generate_layout(nokit(), design, out)
+        M.generate_layout(nokit(), design, out, lu_um)
     assert not out.exists()

@@ -46,11 +46,13 @@ def design(kit):
 
 
 @pytest.fixture(scope="module")
-def clean(kit, design):
+def clean(kit, spec, design):
     """{cell: (Design, CellViews)}: the clean layouts, generated once into
     build/tests/lvs/clean/."""
     stress = load_design(kit, STRESS)
-    return {d.cell: (d, M.generate_layout(kit, d, OUT / "clean" / d.cell)) for d in (design, stress)}
+    lu = float(spec.bench("layout")["lu_margin"])
+    return {d.cell: (d, M.generate_layout(kit, d, OUT / "clean" / d.cell, lu))
+            for d in (design, stress)}
 
 
 @pytest.fixture(scope="module")
@@ -236,8 +238,7 @@ def _gm(gm_tot, corner="ss", vdd=VDD, temp=-40.0) -> GmResult:
     i_n = 10e-6 * VCM / VDD
     return GmResult(corner=corner, vdd=vdd, temp=temp, vcm=VCM.copy(), gm_tot=gm_tot,
                     gm_n=half, gm_p=half, i_n=i_n, i_p=i_n[::-1].copy(),
-                    variation=float((gm_tot.max() - gm_tot.min()) / gm_tot.mean()),
-                    one_pair_ok=True)
+                    variation=float((gm_tot.max() - gm_tot.min()) / gm_tot.mean()))
 
 
 SCH_GM = 100e-6 * (1 + 0.05 * np.sin(VCM))            # S, a schematic gm_tot curve

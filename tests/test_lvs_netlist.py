@@ -88,14 +88,15 @@ def stage_layout(child_gds: Path, parent, out: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def clean(kit):
+def clean(kit, spec):
     """{cell: (Design, gds, cdl)}: each laid-out cell generated in
     ``build/tests/lvs_netlist/clean/<cell>``, and the parent cell there too (its ``.cdl``
     by :func:`lithe_tiler.flow.write_netlists`, its GDS by :func:`stage_layout`)."""
     out = {}
     for src in LAID_OUT.values():
         d = load_design(kit, src)
-        v = generate_layout(kit, d, OUT / "clean" / d.cell)
+        v = generate_layout(kit, d, OUT / "clean" / d.cell,
+                            float(spec.bench("layout")["lu_margin"]))
         out[d.cell] = (d, v.gds_path, v.cdl_path)
     p = load_design(kit, PARENT)
     folder = OUT / "clean" / p.cell

@@ -228,7 +228,6 @@ def _chk(**change):
 def test_mc_second_methods_passes_on_agreeing_figures(spec):
     g = flow.mc_xcheck_gate(spec, _chk())
     assert g.name == "mc_second_methods" and g.ok, g.detail
-    assert len(_planted(spec)) == 20
 
 
 def _planted(spec):
@@ -266,9 +265,13 @@ def _planted(spec):
     ]
 
 
-@pytest.mark.parametrize("i", range(20))
-def test_mc_second_methods_catches_each_planted_fault(spec, i):
-    name, change = _planted(spec)[i]
+#: every planted fault of :func:`_planted`, by name (each one a case below)
+PLANTED = [name for name, _ in _planted(S.load_spec())]
+
+
+@pytest.mark.parametrize("name", PLANTED)
+def test_mc_second_methods_catches_each_planted_fault(spec, name):
+    change = dict(_planted(spec))[name]
     g = flow.mc_xcheck_gate(spec, _chk(**change))
     assert not g.ok, (name, g.detail)
 

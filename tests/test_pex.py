@@ -57,9 +57,15 @@ def tiny_layout(kit, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def tiny(kit, tiny_design, tiny_layout, tmp_path_factory):
+def w_tol(spec):
+    """The specification's summed-W tolerance of the extraction (fraction)."""
+    return float(spec.bench("pex")["w_sum_tol"])
+
+
+@pytest.fixture(scope="module")
+def tiny(kit, tiny_design, tiny_layout, w_tol, tmp_path_factory):
     return P.extract(kit, "pex_tiny", tiny_layout, tmp_path_factory.mktemp("pex_tiny"),
-                     design=tiny_design)
+                     design=tiny_design, w_sum_tol=w_tol)
 
 
 def _fails(gate, *want):
@@ -71,8 +77,8 @@ def _fails(gate, *want):
     return gate.data["problems"]
 
 
-def test_tiny_devices_kept_at_drawn_size(tiny, tiny_design):
-    g = flow.pex_gate(tiny, tiny_design)
+def test_tiny_devices_kept_at_drawn_size(tiny, tiny_design, w_tol):
+    g = flow.pex_gate(tiny, tiny_design, w_sum_tol=w_tol)
     assert g.name == "pex" and g.ok is True, g.detail
     assert g.data["problems"] == [] and g.detail.startswith("extraction: 4 devices at drawn size")
     # one device per gate finger: MA 1 + MB 1 + MP 2
@@ -119,10 +125,12 @@ def test_tiny_substrate_cap_is_counted_once(tiny):
             pytest.approx(float(m.group(1)) * 1e-18, rel=1e-4), net
 
 
-def test_tiny_gds_gives_the_same_devices_and_caps(kit, tiny, tiny_design, tiny_layout, tmp_path):
-    g = P.extract(kit, "pex_tiny", tiny_layout / "pex_tiny.gds", tmp_path, design=tiny_design)
+def test_tiny_gds_gives_the_same_devices_and_caps(kit, tiny, tiny_design, tiny_layout, w_tol,
+                                                  tmp_path):
+    g = P.extract(kit, "pex_tiny", tiny_layout / "pex_tiny.gds", tmp_path, design=tiny_design,
+                  w_sum_tol=w_tol)
     assert g.source == "gds" and tiny.source == "mag"
-    assert flow.pex_gate(g, tiny_design).ok is True
+    assert flow.pex_gate(g, tiny_design, w_sum_tol=w_tol).ok is True
     assert sorted((d.kind, d.w, d.l, d.g) for d in g.devices) == \
         sorted((d.kind, d.w, d.l, d.g) for d in tiny.devices)
     assert g.total_cap == pytest.approx(tiny.total_cap, rel=0.02)
@@ -142,38 +150,55 @@ def test_tiny_extracted_netlist_runs_like_the_schematic(kit, tiny, tiny_design, 
 
 
 # ------------------------------------------------------------------ stops and misses
-def test_a_dummy_the_layout_lacks_fails_the_gate(kit, tiny, tiny_design):
+def test_a_dummy_the_layout_lacks_fails_the_gate(kit, tiny, tiny_design, w_tol):
     dummy = replace(tiny_design.devices["MA"], name="dum_0", d="vss", g="vss", s="vss", dummy=True)
-    _fails(flow.pex_gate(tiny, tiny_design, dummies=(dummy,)), "device count 4 != schematic 5")
+    _fails(flow.pex_gate(tiny, tiny_design, dummies=(dummy,), w_sum_tol=w_tol),
+           "device count 4 != schematic 5")
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("past,ok", [(1.01, False), (0.99, True)])
+def test_summed_width_just_past_the_specs_tolerance_fails_each_side(tiny, tiny_design, w_tol,
+                                                                    side, past, ok):
+    """One group's summed W (MA's single finger, 2 um) off by 1.01 x the spec's
+    ``benches.pex.w_sum_tol`` (wider or narrower) fails the pex gate naming that group;
+    0.99 x passes. A 1 um grid lets each finger's own check pass, so the sum decides."""
+    devs = [replace(d, w=d.w * (1 + side * past * w_tol)) if d.g == "ga" else d
+            for d in tiny.devices]
+    g = flow.pex_gate(replace(tiny, devices=devs), tiny_design, grid=1.0, w_sum_tol=w_tol)
+    assert g.ok is ok, g.detail
+    if not ok:
+        assert g.data["problems"] == [f"nmos L=1 d/s=da/tail g=ga b=vss: summed W "
+                                      f"{2.0 * (1 + side * past * w_tol):.4g} um, schematic 2 um"]
 
 
 TINY_FAULTS = faultlib.all_faults(kind="layout", gate="pex.extract")
 
 
 @pytest.mark.parametrize("fault", TINY_FAULTS, ids=faultlib.ids(TINY_FAULTS))
-def test_layout_short_stops_with_one_clear_message(kit, tiny_design, tmp_path, fault):
+def test_layout_short_stops_with_one_clear_message(kit, tiny_design, w_tol, tmp_path, fault):
     """A short between two pins of the tiny cell (a patch of a copy of its Magic script)
     stops the extraction, naming both pins."""
     assert fault.what == "pex_tiny" and fault.expect_fail and fault.names == ["da", "tail"]
     (script,) = faultlib.plant(fault, faultlib.copy_into(tiny_case.SCRIPT, tmp_path / "src").parent)
     lay = tiny_case.build(kit, tmp_path / "layout", script)
     with pytest.raises(P.PexError, match=r"pex_tiny: layout shorts port\(s\) (da-tail|tail-da)"):
-        P.extract(kit, "pex_tiny", lay, tmp_path / "pex", design=tiny_design)
+        P.extract(kit, "pex_tiny", lay, tmp_path / "pex", design=tiny_design, w_sum_tol=w_tol)
 
 
 def test_the_tiny_cells_fault_is_there():
     assert faultlib.ids(TINY_FAULTS) == ["pex_tiny_tail_drain_short"]
 
 
-def test_unlabelled_pin_and_missing_layout_stop(kit, tiny_design, tiny_layout, tmp_path):
+def test_unlabelled_pin_and_missing_layout_stop(kit, tiny_design, tiny_layout, w_tol, tmp_path):
     extra = replace(tiny_design, pins=tiny_design.pins + ["nolabel"])
     with pytest.raises(P.PexError, match=r"design pin\(s\) nolabel have no label in the layout"):
-        P.extract(kit, "pex_tiny", tiny_layout, tmp_path / "a", design=extra)
+        P.extract(kit, "pex_tiny", tiny_layout, tmp_path / "a", design=extra, w_sum_tol=w_tol)
     with pytest.raises(P.PexError, match=r"no pex_tiny\.mag or pex_tiny\.gds in"):
-        P.extract(kit, "pex_tiny", tmp_path, tmp_path / "b", design=tiny_design)
+        P.extract(kit, "pex_tiny", tmp_path, tmp_path / "b", design=tiny_design, w_sum_tol=w_tol)
 
 
-def test_missing_subcell_stops(kit, tiny_design, tiny_layout, tmp_path):
+def test_missing_subcell_stops(kit, tiny_design, tiny_layout, w_tol, tmp_path):
     lay = tmp_path / "layout"
     lay.mkdir()
     for f in tiny_layout.glob("*.mag"):
@@ -181,7 +206,7 @@ def test_missing_subcell_stops(kit, tiny_design, tiny_layout, tmp_path):
             (lay / f.name).write_text(f.read_text())
     with pytest.raises(P.PexError, match=r"layout file\(s\) missing or unreadable: "
                                          r"sg13_hv_pmos_\w+\.mag"):
-        P.extract(kit, "pex_tiny", lay, tmp_path / "pex", design=tiny_design)
+        P.extract(kit, "pex_tiny", lay, tmp_path / "pex", design=tiny_design, w_sum_tol=w_tol)
 
 
 def test_cli_writes_the_netlist_and_prints_counts(kit, tiny_layout, tmp_path, capsys):
@@ -203,23 +228,24 @@ def stage_design(kit):
 
 
 @pytest.fixture(scope="module")
-def stage_views(kit, stage_design, tmp_path_factory):
+def stage_views(kit, spec, stage_design, tmp_path_factory):
     from lithe_tiler.layout.magic import generate_layout
-    return generate_layout(kit, stage_design, tmp_path_factory.mktemp("stage_layout"))
+    return generate_layout(kit, stage_design, tmp_path_factory.mktemp("stage_layout"),
+                           float(spec.bench("layout")["lu_margin"]))
 
 
 @pytest.fixture(scope="module")
-def stage(kit, stage_design, stage_views, tmp_path_factory):
+def stage(kit, stage_design, stage_views, w_tol, tmp_path_factory):
     t0 = time.monotonic()
     res = P.extract(kit, "input_stage", stage_views.mag_dir, tmp_path_factory.mktemp("stage_pex"),
-                    design=stage_design, dummies=stage_views.placement.dummies)
+                    design=stage_design, dummies=stage_views.placement.dummies, w_sum_tol=w_tol)
     res.wall_s = time.monotonic() - t0
     return res
 
 
-def test_stage_devices_at_drawn_size_and_count(stage, stage_design, stage_views):
+def test_stage_devices_at_drawn_size_and_count(stage, stage_design, stage_views, w_tol):
     dummies = stage_views.placement.dummies
-    g = flow.pex_gate(stage, stage_design, dummies)
+    g = flow.pex_gate(stage, stage_design, dummies, w_sum_tol=w_tol)
     assert g.ok is True and g.data["problems"] == [], g.detail
     fingers = sum(d.units * d.nf for d in list(stage_design.devices.values()) + list(dummies))
     sch_lines = [ln for ln in render_cell(stage_design, "x", dummies).splitlines()
@@ -303,12 +329,14 @@ def test_the_pex_faults_cover_each_side_and_kind():
 
 
 @pytest.mark.parametrize("fault", NETLIST_FAULTS, ids=faultlib.ids(NETLIST_FAULTS))
-def test_stage_planted_netlist_faults(kit, stage, stage_design, stage_views, fault, tmp_path):
+def test_stage_planted_netlist_faults(kit, stage, stage_design, stage_views, w_tol, fault,
+                                      tmp_path):
     """One fault in a copy of the extracted netlist: just past a limit the pex gate fails,
     naming it and nothing else (besides the device count a lost device changes); just
     inside it passes."""
     res = _planted_netlist(kit, fault, stage, tmp_path)
-    g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"))
+    g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"),
+                      w_sum_tol=w_tol)
     assert g.name == "pex"
     if not fault.expect_fail:
         assert g.ok is True and g.data["problems"] == [], (fault.describe(), g.detail)
@@ -321,7 +349,7 @@ def test_stage_planted_netlist_faults(kit, stage, stage_design, stage_views, fau
 
 
 def test_stage_width_and_length_faults_print_the_planted_value(kit, stage, stage_design,
-                                                               stage_views, tmp_path):
+                                                               stage_views, w_tol, tmp_path):
     """The gate's words for a W and an L just past: the finger's value and the drawn one."""
     byname = {f.name: f for f in NETLIST_FAULTS}
     want = {"pex_nmos_w_wide_past": "nmos L=1 d/s=dn1/tailn g=inp b=vss: device W 10.0026 um, "
@@ -330,12 +358,14 @@ def test_stage_width_and_length_faults_print_the_planted_value(kit, stage, stage
                                      "drawn 1 um"}
     for name, text in want.items():
         res = _planted_netlist(kit, byname[name], stage, tmp_path / name)
-        g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"))
+        g = flow.pex_gate(res, stage_design, stage_views.placement.dummies, grid=kit.rule("grid"),
+                          w_sum_tol=w_tol)
         assert g.data["problems"] == [text], g.data["problems"]
 
 
 @pytest.mark.parametrize("fault", LAYOUT_FAULTS, ids=faultlib.ids(LAYOUT_FAULTS))
-def test_stage_planted_layout_faults_are_rejected(kit, stage_design, stage_views, fault, tmp_path):
+def test_stage_planted_layout_faults_are_rejected(kit, stage_design, stage_views, w_tol, fault,
+                                                   tmp_path):
     """A fault in a copy of the generated Magic Tcl (one leaf one drawable step wider, one
     leaf's drain opened, a drain track joined to another pin), run by Magic into its own
     folder and extracted: a short between two pins stops the extraction naming both;
@@ -345,14 +375,14 @@ def test_stage_planted_layout_faults_are_rejected(kit, stage_design, stage_views
     stops = "shorts" in fault.names
     try:
         res = P.extract(kit, "input_stage", views, views / "pex", design=stage_design,
-                        dummies=dummies)
+                        dummies=dummies, w_sum_tol=w_tol)
     except P.PexError as e:
         assert stops, (fault.describe(), e)
         m = re.search(r"input_stage: layout shorts port\(s\) (\S+)-(\S+) ", str(e))
         assert m and set(m.groups()) == set(fault.names[1:]), (fault.describe(), e)
         return
     assert not stops, f"{fault.describe()}: the extraction did not stop"
-    g = flow.pex_gate(res, stage_design, dummies, grid=kit.rule("grid"))
+    g = flow.pex_gate(res, stage_design, dummies, grid=kit.rule("grid"), w_sum_tol=w_tol)
     assert g.ok is (not fault.expect_fail), (fault.describe(), g.detail)
     hit = _named(g.data["problems"], fault)
     assert hit and hit[0] in g.detail, (fault.describe(), g.data["problems"])

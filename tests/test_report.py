@@ -149,18 +149,19 @@ def test_spec_table_figures_equal_the_runs_worst_by_sense(built, spec):
         assert float(worst) == pytest.approx(_value_at(run, rid, at), rel=6e-4), rid
         row = spec.rows[rid]
         if row.limit is None:                       # psrr, cmrr: no limit, no margin
-            assert margin == "-" and status == "stretch", rid
+            assert margin == "-" and status == "stretch, no limit", rid
             continue
         inside = want - row.limit if row.sense == "min" else row.limit - want
         assert float(margin) == pytest.approx(inside, rel=6e-4, abs=1e-9), rid
         if row.binding:
             assert status.startswith("met") == (inside >= 0), rid
-        else:
-            assert status == "stretch", rid
+        else:                                        # a stretch row says whether it misses
+            assert status == ("stretch, met" if inside >= 0 else "stretch, MISSES"), rid
     # the slew row is past its limit (a stretch row: printed, not failed)
     assert float(lines["slew"][2]) < 0 < float(lines["noise"][2])
-    assert lines["area"][0] == "-" and "not measured" in lines["area"][3]
-    assert "UNMET binding rows (fda, views schematic): 0" in md
+    assert lines["slew"][3] == "stretch, MISSES" and lines["noise"][3] == "stretch, met"
+    assert lines["area"][0] == "-" and "view not built" in lines["area"][3]
+    assert "built binding rows that miss, which fail CI: 0)" in md
 
 
 # ------------------------------------------------------------------ 3. hand beside simulation
@@ -455,8 +456,7 @@ def test_stretch_table_is_the_rows_and_the_bench_files(built, spec):
         worst, where = _worst(spec, run, rid)
         assert _f(r[TT]) == pytest.approx(_value_at(run, rid, TT), rel=6e-4), rid
         assert _f(r["worst"]) == pytest.approx(worst, rel=6e-4) and r["worst at"] == where, rid
-        assert r["brief"] == ("-" if row.brief is None else f"{row.brief:g}"), rid
-        assert r["document 1"] == ("-" if row.paper is None else f"{row.paper:g}"), rid
+        assert r["reference"] == ("-" if row.reference is None else f"{row.reference:g}"), rid
         assert r["limit"] == ("-" if row.limit is None else
                               f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"), rid
         if row.limit is None:
@@ -465,8 +465,8 @@ def test_stretch_table_is_the_rows_and_the_bench_files(built, spec):
             inside = worst - row.limit if row.sense == "min" else row.limit - worst
             assert _f(r["margin"]) == pytest.approx(inside, rel=6e-4), rid
         assert int(r["points"]) == len(_ms(run, rid)) == 30
-    assert rows["psrr"]["document 1"] == "138" and rows["cmrr"]["document 1"] == "197.5"
-    assert "`000_522a3cbf7608bde8.txt`" in md
+    assert rows["psrr"]["reference"] == "138" and rows["cmrr"]["reference"] == "197.5"
+    assert R.DOC1 in md and R.DOC1.startswith('"Constant transconductance rail-to-rail FDA')
     # the second reading: each printed figure from the bench's own files
     for lab, col in ((TT, TT), (rows["noise"]["worst at"], "worst")):
         f, y = _noise_file(lab)
@@ -629,10 +629,10 @@ def test_balanced_table_recomputed_from_the_operating_points(built, spec):
     errs = {lab: _balanced_file(lab)["cm_error_mV"] for lab in rows}
     hi = max(errs, key=lambda k: abs(errs[k]))
     lo = min(errs, key=lambda k: abs(errs[k]))
-    text = " ".join(_section(md, "### Document 2's balanced unit", "| point").split())
+    text = " ".join(_section(md, "### The balanced-amplifier paper's unit", "| point").split())
     assert f"**{errs[hi]:.3f} mV at {hi}**" in text
     assert f"the smallest {errs[lo]:.3f} mV at {lo}" in text
-    assert "an output CM error of 50 uV" in text and "`001_f9bb720156f695b6.txt`" in text
+    assert "an output CM error of 50 uV (sec. 4, Table 3)" in text and R.DOC2 in text
     u = run.info["balanced_unit"]
     assert f"sources {u['vin_p']:g} V and {u['vin_n']:g} V" in text
     assert f"r_in {u['r_in'] / 1e3:g} kOhm, r_f {u['r_f'] / 1e3:g} kOhm" in text
@@ -702,10 +702,10 @@ def test_mc_offset_and_cm_error_recomputed_from_the_samples(built, spec):
     cm = {r["where"].split(" (")[0].split(",")[0]: r for r in
           _table(md, "where", "samples", "mean (mV)")}
     assert list(cm) == ["loop bench's operating point", "over the input CM",
-                        "document 2's balanced unit"]
+                        "the balanced-amplifier paper's unit"]
     for key, col, vcol in (("loop bench's operating point", "cm_error_op_V", None),
                            ("over the input CM", "cm_error_V", "cm_error_vcm_V"),
-                           ("document 2's balanced unit", "balanced_cm_error_V", None)):
+                           ("the balanced-amplifier paper's unit", "balanced_cm_error_V", None)):
         x = np.array([1e3 * s[col] for s in smp])
         j = int(np.argmax(np.abs(x)))
         r = cm[key]

@@ -95,11 +95,6 @@ def _within_factor(a: float, b: float, f: float = 2.0) -> bool:
     return a > 0 and b > 0 and 1 / f <= a / b <= f
 
 
-def test_within_factor_rejects_just_past_2():
-    assert _within_factor(2.0, 1.0) and _within_factor(1.0, 2.0)
-    assert not _within_factor(2.01, 1.0) and not _within_factor(1.0, 2.01)
-
-
 def test_mc_offset_agrees_with_pelgrom_hand_estimate(kit, spec, signoff_run):
     """Independent method for the reported offset: sigma(Vos) from the kit's area-law
     coefficients, weighted by each pair's share of gm_tot at the offset's common mode."""

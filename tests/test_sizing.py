@@ -28,7 +28,7 @@ def tables(kit):
 @pytest.fixture(scope="module")
 def pas(kit, spec, tmp_path_factory):
     pts = Z.pvt_points(spec)
-    return Z.passives(kit, Z.Choices().w_rc, sorted({float(p["temp"]) for p in pts}),
+    return Z.passives(kit, Z.Choices.of(spec).w_rc, sorted({float(p["temp"]) for p in pts}),
                       {(p["res"], p["cap"]) for p in pts},
                       run_root=tmp_path_factory.mktemp("passives"))
 
@@ -116,7 +116,7 @@ def test_design_keeps_the_input_stage_and_its_width_ratio(design, kit, tmp_path)
     stage = design.instances["IN"].design
     ratio = stage.devices["M3"].w_total / stage.devices["M1"].w_total
     assert ratio == pytest.approx(3.6)
-    # the planted fault of the brief: the pair's width ratio set to 1 (in a copy of the
+    # the requirement's planted fault: the pair's width ratio set to 1 (in a copy of the
     # input stage's design file) is not what the code writes, and the same gate that checks
     # the written design catches it
     m1, m3 = stage.devices["M1"], stage.devices["M3"]
@@ -382,12 +382,12 @@ def test_slew_noise_and_swing_by_other_means(sz, out, design, pas):
     assert r.figures["output_swing"] == pytest.approx(4 * min(hi, lo), rel=0.05)
 
 
-def test_supply_current_against_the_op_bench_branch_sum(sz, out, design):
+def test_supply_current_against_the_op_bench_branch_sum(spec, sz, out, design):
     opb = out["op"]
     pred = sz.nominal.currents["i_vdd"]
     branch = opb.branch_sum(design)
     assert opb.i_vdd == pytest.approx(branch, rel=0.01)        # the bench's own balance
-    assert branch == pytest.approx(pred, rel=Z.OP_SUPPLY_TOL)
+    assert branch == pytest.approx(pred, rel=spec.bench("sizing")["op_supply_tol"])
     assert sum(sz.nominal.currents["branches"].values()) == pytest.approx(pred)
 
 
@@ -402,18 +402,19 @@ def test_op_bench_converges_every_device_saturated(out, design):
     assert opb.nodes["outp"] == pytest.approx(opb.nodes["outn"], abs=1e-3)
 
 
-def test_check_op_fails_just_past_its_limits(out):
+def test_check_op_fails_just_past_its_limits(spec, out):
     opb = out["op"]
     pred = opb.i_vdd
-    for f, ok in ((1 + Z.OP_SUPPLY_TOL - 0.005, True), (1 + Z.OP_SUPPLY_TOL + 0.005, False),
-                  (1 - Z.OP_SUPPLY_TOL + 0.005, True), (1 - Z.OP_SUPPLY_TOL - 0.005, False)):
+    tol = float(spec.bench("sizing")["op_supply_tol"])
+    for f, ok in ((1 + tol - 0.005, True), (1 + tol + 0.005, False),
+                  (1 - tol + 0.005, True), (1 - tol - 0.005, False)):
         o = replace(opb, i_vdd=pred * f)
-        assert (Z.check_op(o, pred) == []) is ok, f
+        assert (Z.check_op(o, pred, tol) == []) is ok, f
     for dv, ok in ((+1e-3, True), (-1e-3, False)):
         devs = {k: dict(v) for k, v in opb.devices.items()}
         d = devs["M13"]
         d["vds"] = math.copysign(abs(d["vdss"]) + dv, d["vds"])
-        bad = Z.check_op(replace(opb, devices=devs), pred)
+        bad = Z.check_op(replace(opb, devices=devs), pred, tol)
         assert (bad == []) is ok and all("M13" in b for b in bad)
 
 
@@ -427,15 +428,16 @@ def test_raising_a_target_moves_the_sizes_the_right_way(kit, spec, sz, tables, p
     gain = Z.size(kit, spec, overrides={"dc_gain": min(r.figures["dc_gain"] for r in sz.results)
                                         + 3}, tables=tables, pas=pas)
     assert gain.params.ladder > base.ladder               # longer devices
-    assert Z.Choices().gain_ladder[gain.params.ladder][1] > Z.Choices().gain_ladder[base.ladder][1]
+    ladder = Z.Choices.of(spec).gain_ladder
+    assert ladder[gain.params.ladder][1] > ladder[base.ladder][1]
     pm = Z.size(kit, spec, overrides={"phase_margin": sz.targets["phase_margin"] + 8},
                 tables=tables, pas=pas).params
     assert pm.out_fingers > base.out_fingers              # more output current for p2
 
 
-def test_sizing_refuses_a_supply_limit_it_cannot_keep(sz):
+def test_sizing_refuses_a_supply_limit_it_cannot_keep(spec, sz):
     i = max(r.figures["supply_current"] for r in sz.results)
-    c = Z.Choices()
+    c = Z.Choices.of(spec)
     assert Z.check_supply(sz.results, {"supply_current": i / c.supply_use * 1.001}, c) == i
     with pytest.raises(Z.SizingError, match="branch currents"):
         Z.check_supply(sz.results, {"supply_current": i / c.supply_use * 0.999}, c)

@@ -280,9 +280,9 @@ def test_bench_functions_record_each_row_and_its_gate(spec, one_point):
             assert s[x]["worst_db"] <= s[x]["median_db"]
     assert sum(info["noise_split"][NOM].values()) > 90      # the big contributors, in %
     lines = SS.stretch_lines(spec, run)
-    assert any(ln.startswith("INFO noise:") and "brief 64" in ln for ln in lines)
-    assert any(ln.startswith("INFO psrr:") and "document 1 138" in ln for ln in lines)
-    assert any(ln.startswith("INFO cmrr:") and "document 1 197.5" in ln for ln in lines)
+    assert any(ln.startswith("INFO noise:") and "(limit 64, reference 64)" in ln for ln in lines)
+    assert any(ln.startswith("INFO psrr:") and "(reference 138)" in ln for ln in lines)
+    assert any(ln.startswith("INFO cmrr:") and "(reference 197.5)" in ln for ln in lines)
     assert any("from vdd median" in ln and "from vss median" in ln for ln in lines)
 
 
@@ -355,8 +355,9 @@ def test_each_small_signal_row_is_measured_at_all_its_points(spec, fda_run):
         assert {S.point_label(m.point) for m in got} == pts, rid
         assert all(math.isfinite(m.value) for m in got), rid
     vs = {v.row.id: v for v in flow.verdicts(spec, fda_run)}
-    for rid in ROWS:
-        assert vs[rid].status == "stretch" and vs[rid].n == 30, rid   # stretch: gates nothing
+    for rid in ROWS:        # every point measured, none past a limit (psrr, cmrr have none)
+        v = vs[rid]
+        assert v.n == 30 and v.missing == [] and v.failing == [], (rid, v.missing, v.failing)
     assert vs["noise"].margin > 0                         # inside its 64 nV/rtHz
     noise = [m.value for m in fda_run.measurements if m.row == "noise"]
     assert 10 < min(noise) and max(noise) < 200

@@ -1,9 +1,11 @@
-"""The specification table as release 1 fixed it.
+"""The specification table as milestone r1 fixed it: a limit never changes.
 
-Release 1 confirmed every binding row from the hand analysis (reports/hand_analysis.json,
-written by `make size`) and fixed the table. These tests fail on any later change of a
-limit, a sense, a corner set or a revision record, and check that each recorded decision
-agrees with the analysis it cites.
+Milestone r1 confirmed every binding row from the hand analysis
+(reports/hand_analysis.json, written by `make size`) and fixed the table. These tests fail
+on any later change of a limit, a sense, a row's views or corner set, a corner set or its
+RES/CAP pairing, the Monte Carlo's sample counts and seeds, or a gate tolerance; and check
+that each recorded decision agrees with the analysis it cites. The specification holds no
+revision mechanism.
 """
 import json
 import re
@@ -16,19 +18,25 @@ from lithe_tiler import spec as S
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# row: (limit, sense, corners, binding, brief, revision, decision verdict)
+# row: (limit, sense, corners, views, binding, decision verdict)
 FROZEN_ROWS = {
-    "dc_gain":        (80.0, "min", "pvt30", True, 80.0, None, "confirmed"),
-    "ugbw":           (5.0, "min", "pvt30", True, 5.0, None, "confirmed"),
-    "phase_margin":   (55.0, "min", "pvt30", True, 55.0, None, "confirmed"),
-    "gm_variation":   (15.0, "max", "pvt30", True, 15.0, None, "confirmed"),
-    "supply_current": (400.0, "max", "pvt30", True, 400.0, None, "confirmed"),
-    "cmfb_gain":      (60.0, "min", "pvt30", True, 60.0, None, "confirmed"),
-    "slew":           (15.0, "min", "pvt30", False, 15.0, None, None),
-    "noise":          (64.0, "max", "pvt30", False, 64.0, None, None),
-    "psrr":           (None, "min", "pvt30", False, None, None, None),
-    "cmrr":           (None, "min", "pvt30", False, None, None, None),
-    "area":           (13625.0, "max", "none", False, 13625.0, None, None),
+    "dc_gain":        (80.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    "ugbw":           (5.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    "phase_margin":   (55.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    "gm_variation":   (15.0, "max", "pvt30", ("schematic", "lvs", "extracted"), True, "confirmed"),
+    "supply_current": (400.0, "max", "pvt30", ("schematic",), True, "confirmed"),
+    "cmfb_gain":      (60.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    "slew":           (15.0, "min", "pvt30", ("schematic",), False, None),
+    "noise":          (64.0, "max", "pvt30", ("schematic",), False, None),
+    "psrr":           (None, "min", "pvt30", ("schematic",), False, None),
+    "cmrr":           (None, "min", "pvt30", ("schematic",), False, None),
+    "area":           (13625.0, "max", "none", ("layout",), False, None),
+}
+# benches.<block>.<key>: the Monte Carlo's and the rejection benches' counts, seeds and point
+FROZEN_MC = {
+    ("mc", "n_ci"): 40, ("mc", "seed"): 20261216, ("mc", "mos"): "tt", ("mc", "vdd"): 3.0,
+    ("mc", "temp"): 27, ("mc", "yield_min"): 0.95, ("mc", "variation"): "global+local",
+    ("rejection", "k"): 8, ("rejection", "seed"): 20261217,
 }
 FROZEN_CORNER_SETS = {
     "pvt30": {"mos": ["tt", "ss", "ff", "sf", "fs"], "vdd": [3.0, 3.3], "temp": [-40, 27, 125],
@@ -44,8 +52,45 @@ FROZEN_CORNER_SETS = {
 
 # benches.<block>.<key>: the gate tolerances held here as fixed as the rows
 FROZEN_TOLERANCES = {
-    ("pex", "kpex_factor"): 2.0,
+    # sign-off gates: second methods, cross-checks, extraction
+    ("crosscheck", "dc_gain_db"): 1.0, ("crosscheck", "ugbw_rel"): 0.10,
+    ("crosscheck", "pm_deg"): 5.0, ("crosscheck", "cmfb_db"): 3.0,
+    ("crosscheck", "supply_rel"): 0.02,
+    ("gm", "dc_check_points"): 5, ("gm", "dc_check_tol"): 0.05,
+    ("gm", "one_pair_frac"): 0.01, ("gm", "lvs_view_tol"): 0.05,
+    ("pex", "kpex_factor"): 2.0, ("pex", "w_sum_tol"): 0.01,
+    ("analysis", "gm_tol"): 0.20, ("analysis", "boundary_tol"): 0.100,
+    ("analysis", "pair_frac"): 0.10, ("analysis", "boundary_lo"): 0.10,
+    ("analysis", "boundary_hi"): 0.90,
+    ("mc", "same_draw_rel"): 1.0e-4, ("mc", "same_draw_v"): 1.0e-4, ("mc", "offset_tol"): 1.0e-5,
+    ("noise", "xcheck_rel"): 0.05,
+    ("rejection", "xcheck_db"): 0.5, ("rejection", "same_sample_v"): 1.0e-8,
+    ("slew", "xcheck_rel"): 0.15, ("slew", "xcheck_settle_rel"): 0.25,
+    ("swing", "drop_db"): 6.0, ("swing", "xcheck_db"): 1.0,
+    ("balanced", "xcheck_rel"): 0.05, ("balanced", "xcheck_abs_mV"): 0.5,
+    # the characterisation tables' checks, the layout's latch-up check, the sizing's targets
+    ("charz", "ids_on"): 1.0e-7, ("charz", "ids_ratio_lo"): 0.95, ("charz", "ids_ratio_hi"): 1.1,
+    ("charz", "neg_g_rel"): 1.0e-6, ("charz", "kratio_lo"): 1.5, ("charz", "kratio_hi"): 6.0,
+    ("layout", "lu_margin"): 0.5,
+    ("sizing", "ugbw_margin"): 1.2, ("sizing", "pm_margin"): 5.0, ("sizing", "gain_margin"): 6.0,
+    ("sizing", "cmfb_margin"): 6.0, ("sizing", "supply_use"): 0.9, ("sizing", "sat_margin"): 0.1,
+    ("sizing", "fold_sat_margin"): 0.1, ("sizing", "p2_over_ugf"): 1.0,
+    ("sizing", "op_supply_tol"): 0.20,
 }
+# benches.<block>.<key> no gate judges with: how a bench drives and reads its circuit (a
+# frequency, a step, a time, a sweep's span, a fit window, a source). Every other key of
+# every bench block is frozen above or in FROZEN_MC.
+BENCH_SETTINGS = {
+    ("loop_gain", k) for k in ("cl", "fstart", "fstop", "ppd")} | {
+    ("supply", "vcm_step"), ("gm", "vcm_step"), ("mc", "vcm_step")} | {
+    ("crosscheck", k) for k in ("ol_span", "ol_points", "ol_window", "l_break", "c_break",
+                                "lc_fstart", "cm_di", "cm_i_open", "cm_i_step", "cm_window")} | {
+    ("noise", k) for k in ("f_row", "fstart", "fstop", "ppd")} | {
+    ("rejection", k) for k in ("freq", "dc_step")} | {
+    ("slew", k) for k in ("step", "t_rise", "t_edge", "t_hold", "t_max", "settle_frac",
+                          "final_frac")} | {
+    ("swing", k) for k in ("vstep", "vmax_frac", "delta", "f0", "points")} | {
+    ("balanced", k) for k in ("vin_p", "vin_n", "r_in", "r_f", "cm_step")}
 
 
 @pytest.fixture(scope="module")
@@ -56,14 +101,20 @@ def raw():
 def _row_tuple(r: dict) -> tuple:
     dec = r.get("decision")
     return (None if r["limit"] is None else float(r["limit"]), r["sense"], r["corners"],
-            bool(r["binding"]), None if r["brief"] is None else float(r["brief"]),
-            r["revision"], dec["verdict"] if dec else None)
+            tuple(r.get("views", ["schematic"])), bool(r["binding"]),
+            dec["verdict"] if dec else None)
 
 
-def test_table_is_fixed_at_release_1(raw):
+def test_table_is_fixed_at_milestone_r1(raw):
     assert raw["frozen_at"] == "r1"
     got = {r["id"]: _row_tuple(r) for r in raw["rows"]}
     assert got == FROZEN_ROWS
+    assert not any("revision" in r for r in raw["rows"])
+
+
+def test_mc_counts_and_seeds_are_fixed(raw):
+    got = {(b, k): raw["benches"][b][k] for b, k in FROZEN_MC}
+    assert got == FROZEN_MC
 
 
 def test_corner_sets_are_fixed(raw):
@@ -73,22 +124,20 @@ def test_corner_sets_are_fixed(raw):
 def test_gate_tolerances_are_fixed(raw):
     got = {(b, k): raw["benches"][b][k] for b, k in FROZEN_TOLERANCES}
     assert got == FROZEN_TOLERANCES
-    assert all(type(v) is float for v in got.values()), got
+    # read as the type the loader holds it to (a number, not a string YAML 1.1 made of it)
+    bad = {bk: v for bk, v in got.items() if type(v) is not S.BENCH_KEYS[bk[0]][bk[1]]}
+    assert bad == {}
 
 
-def test_a_changed_limit_sense_corner_set_or_revision_is_caught(raw):
-    """The comparison above is not blind: each kind of change, planted, differs."""
-    rows = {r["id"]: dict(r) for r in raw["rows"]}
-    for field, value in (("limit", 79.0), ("sense", "max"), ("corners", "postlayout"),
-                         ("revision", {"limit": 74, "reason": "x"})):
-        changed = dict(rows["dc_gain"], **{field: value})
-        assert _row_tuple(changed) != FROZEN_ROWS["dc_gain"], field
-    cs = json.loads(json.dumps(raw["corner_sets"]))
-    cs["pvt30"]["temp"] = [-40, 27, 85]
-    assert cs != FROZEN_CORNER_SETS
-    cs = json.loads(json.dumps(raw["corner_sets"]))
-    cs["pvt30"]["pairs"]["ss"]["res"] = "typ"
-    assert cs != FROZEN_CORNER_SETS
+def test_every_bench_key_is_frozen_or_a_setting(raw):
+    """A key of a bench block is either judged with (frozen here or in FROZEN_MC) or
+    how a bench runs (BENCH_SETTINGS): a new tolerance cannot join the spec unfrozen."""
+    keys = {(b, k) for b, ks in S.BENCH_KEYS.items() for k in ks}
+    frozen = set(FROZEN_TOLERANCES) | set(FROZEN_MC)
+    assert keys == {(b, k) for b, ks in raw["benches"].items() for k in ks}
+    assert not frozen & BENCH_SETTINGS
+    assert keys - frozen - BENCH_SETTINGS == set()
+    assert (frozen | BENCH_SETTINGS) - keys == set()
 
 
 def test_every_point_carries_its_res_and_cap_corner(spec):
@@ -117,13 +166,13 @@ def test_spec_loads_with_every_binding_decision():
     assert spec.frozen_at == "r1"
     for r in spec.rows.values():
         if r.binding:
-            assert r.decision and r.decision["verdict"] in ("confirmed", "revised"), r.id
+            assert r.decision and r.decision["verdict"] == "confirmed", r.id
             assert r.decision["reason"].strip()
 
 
 def test_decisions_agree_with_the_hand_analysis():
-    """A binding row predicted to meet its brief figure at its worst PVT point stays at the
-    brief's figure (confirmed); its reason quotes that worst prediction (within 1 %)."""
+    """Every binding row is predicted to meet its limit at its worst PVT point (confirmed);
+    its reason quotes that worst prediction (within 1 %)."""
     pred = json.loads((ROOT / "reports" / "hand_analysis.json").read_text())["rows"]
     spec = S.load_spec()
     for r in spec.rows.values():
@@ -131,11 +180,8 @@ def test_decisions_agree_with_the_hand_analysis():
             continue
         p = pred[r.id]
         worst = float(p["worst"])
-        meets_brief = worst >= r.brief if r.sense == "min" else worst <= r.brief
-        if meets_brief:
-            assert r.decision["verdict"] == "confirmed" and r.limit == r.brief, r.id
-        else:
-            assert r.decision["verdict"] == "revised", r.id
+        assert r.passes(worst), (r.id, worst)
+        assert r.decision["verdict"] == "confirmed", r.id
         nums = [float(x) for x in re.findall(r"\d+(?:\.\d+)?", r.decision["reason"])]
         assert any(abs(x - worst) <= 0.01 * abs(worst) for x in nums), (r.id, worst)
 
@@ -146,11 +192,17 @@ def _write(tmp_path, text):
     return p
 
 
-def test_loader_refuses_a_decision_that_disagrees_with_the_revision(tmp_path):
+def test_loader_refuses_a_revised_decision_or_a_revision(tmp_path):
+    """A limit never changes: a decision other than confirmed, or a revision record, is
+    refused."""
     text = S.DEFAULT_SPEC.read_text()
     bad = text.replace("verdict: confirmed", "verdict: revised", 1)
-    with pytest.raises(S.SpecError, match="dc_gain: decision 'revised' does not agree"):
+    with pytest.raises(S.SpecError, match="dc_gain: a decision is .*a limit never changes"):
         S.load_spec(_write(tmp_path, bad))
+    raw = yaml.safe_load(text)
+    raw["rows"][0]["revision"] = {"limit": 74, "reason": "x"}
+    with pytest.raises(S.SpecError, match=r"rows\[0\]\.revision.*unknown key|revision: unknown key"):
+        S.load_spec(_write(tmp_path, yaml.safe_dump(raw, sort_keys=False)))
 
 
 def test_loader_refuses_a_fixed_table_without_a_decision(tmp_path):

@@ -1,4 +1,5 @@
-{#- Document 2's balanced unit (001_f9bb720156f695b6.txt, Fig. 2 and Table 1) around the
+{#- The unit of "The design of balanced amplifier based on common-mode feedback" (sec. 2,
+    Fig. 2; its simulated common mode in Table 1, its measured 50 uV in Table 3) around the
     FDA: an inverting resistive stage, r_in from each input source to the FDA input of its
     side and r_f from each output back to the opposite input (outn -> inp, outp -> inn:
     negative feedback), sources at vin_p and vin_n. With a high loop gain

@@ -19,9 +19,10 @@ Flow of :func:`generate_layout`:
    guard ring around every array (ptap for NMOS, n-well with ntap for PMOS, the kit's
    ring procs) tied to the body net by the row supply tracks; one ThickGateOx mask hint
    over each guarded area. Latch-up: when the ring alone leaves some Activ farther than
-   the kit's LU.a (PMOS, to an n-tie) or LU.b (NMOS, to a p-tie) distance less
-   ``LU_MARGIN``, the cheapest mirror-symmetric set of tap rows/columns (drawn like one
-   ring side, between whole leaf rows/columns) is inserted; :func:`latchup_problems`
+   the kit's LU.a (PMOS, to an n-tie) or LU.b (NMOS, to a p-tie) distance less the
+   specification's latch-up margin (``benches.layout.lu_margin``), the cheapest
+   mirror-symmetric set of tap rows/columns (drawn like one ring side, between whole leaf
+   rows/columns) is inserted; :func:`latchup_problems`
    checks every plan. Arrays stand in two columns (the split with the smallest
    bounding box); each column has a bus of vertical Metal3 trunks (one per net) running
    over the inner side of its arrays (the arrays route in Metal1/Metal2 only); nets in
@@ -471,7 +472,8 @@ def _row_geom(R: Rules, types, n_sd: int, n_g: int) -> dict:
 
 
 def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
-               bus_side: str, taps: tuple | None = None) -> ArrayPlan:
+               bus_side: str, taps: tuple | None = None, lu_margin: int | None = None
+               ) -> ArrayPlan:
     """Physical plan of one tiled group in its own coordinates (array box at 0,0).
 
     Core rows share one pitch; the top and bottom ring rows (narrow dummies) are as low
@@ -480,9 +482,13 @@ def plan_array(kit: Kit, R: Rules, design: Design, arr: GroupArray, geoms: dict,
     ``taps`` = (row gaps, column gaps) of the core (see
     :func:`~lithe_tiler.layout.tiler.symmetric_gaps`) that get a row/column of body
     ties; ``None`` picks the smallest mirror-symmetric set that keeps every Activ within
-    the kit's latch-up distance of a tie (LU.a for PMOS in the n-well, LU.b for NMOS)."""
+    the kit's latch-up distance of a tie (LU.a for PMOS in the n-well, LU.b for NMOS) less
+    ``lu_margin`` (nm, the specification's ``benches.layout.lu_margin``; needed then)."""
     if taps is None:
-        return _plan_with_taps(kit, R, design, arr, geoms, bus_side)
+        if lu_margin is None:
+            raise LayoutError(f"{arr.name}: choosing tap rows needs the latch-up margin "
+                              f"(benches.layout.lu_margin)")
+        return _plan_with_taps(kit, R, design, arr, geoms, bus_side, lu_margin)
     mt = magic_tech(kit)
     devs = {d.name: d for d in design.devices.values()}
     devs.update({d.name: d for d in arr.dummies})
@@ -634,12 +640,18 @@ def tie_rects(kit: Kit, ap: ArrayPlan) -> list:
 
 
 LU_RULE = {"pmos": "LU.a", "nmos": "LU.b"}   # P+ in the n-well to an n-tie; N+ to a p-tie
-LU_MARGIN = 500          # nm kept below the kit's latch-up distance (sampling, deck's steps)
 
 
-def latchup_limit(kit: Kit, kind: str) -> int:
-    """nm: the kit's latch-up distance for ``kind``'s Activ, less ``LU_MARGIN``."""
-    return rule_nm(kit, LU_RULE[kind]) - LU_MARGIN
+def lu_margin_nm(lu_margin_um: float) -> int:
+    """The latch-up margin (the specification's ``benches.layout.lu_margin``, um) in nm on
+    the layout grid: kept below the kit's latch-up distance for the sampling of
+    :func:`latchup_worst` and the deck's own steps."""
+    return _snap(float(lu_margin_um) * 1000)
+
+
+def latchup_limit(kit: Kit, kind: str, lu_margin: int) -> int:
+    """nm: the kit's latch-up distance for ``kind``'s Activ, less ``lu_margin`` (nm)."""
+    return rule_nm(kit, LU_RULE[kind]) - lu_margin
 
 
 def latchup_worst(kit: Kit, ap: ArrayPlan) -> tuple:
@@ -650,28 +662,28 @@ def latchup_worst(kit: Kit, ap: ArrayPlan) -> tuple:
     return d, (leaves[i].name if i >= 0 else "")
 
 
-def latchup_problems(kit: Kit, plan) -> list:
-    """Arrays whose Activ lies farther than the kit's latch-up distance (less
-    ``LU_MARGIN``) from every body tie; empty when the plan meets LU.a/LU.b."""
+def latchup_problems(kit: Kit, plan, lu_margin: int) -> list:
+    """Arrays whose Activ lies farther than the kit's latch-up distance less ``lu_margin``
+    (nm) from every body tie; empty when the plan meets LU.a/LU.b with that to spare."""
     out = []
     arrays = plan.arrays.values() if hasattr(plan, "arrays") else [plan]
     for ap in arrays:
-        lim = latchup_limit(kit, ap.kind)
+        lim = latchup_limit(kit, ap.kind, lu_margin)
         d, who = latchup_worst(kit, ap)
         if d > lim:
             rid = LU_RULE[ap.kind]
             out.append(f"{ap.name}: Activ of {who} lies {d / 1000:.2f} um from the nearest "
                        f"{'n-tie' if ap.kind == 'pmos' else 'p-tie'} ({rid} = {kit.rule(rid):g} um, "
-                       f"kept {LU_MARGIN / 1000:g} um below)")
+                       f"kept {lu_margin / 1000:g} um below)")
     return out
 
 
-def _plan_with_taps(kit, R, design, arr, geoms, bus_side) -> ArrayPlan:
+def _plan_with_taps(kit, R, design, arr, geoms, bus_side, lu_margin: int) -> ArrayPlan:
     """The array plan with the cheapest (smallest area, then fewest taps) mirror-symmetric
-    set of tap rows/columns that passes :func:`latchup_problems`."""
+    set of tap rows/columns that passes :func:`latchup_problems` with ``lu_margin`` (nm)."""
     r0, c0, crow, ccol = arr.core
     bare = plan_array(kit, R, design, arr, geoms, bus_side, taps=((), ()))
-    if not latchup_problems(kit, bare):
+    if not latchup_problems(kit, bare, lu_margin):
         return bare
     t = 2 * R.ring_gap
     cands = []
@@ -686,10 +698,11 @@ def _plan_with_taps(kit, R, design, arr, geoms, bus_side) -> ArrayPlan:
             cands.append(((bare.width + kc * t) * (bare.height + kr * t), kr + kc, gr, gcs))
     for _, _, gr, gcs in sorted(cands):
         ap = plan_array(kit, R, design, arr, geoms, bus_side, taps=(gr, gcs))
-        if not latchup_problems(kit, ap):
+        if not latchup_problems(kit, ap, lu_margin):
             return ap
     raise LayoutError(f"{arr.name}: no mirror-symmetric set of tap rows/columns keeps every "
-                      f"Activ within the latch-up distance; " + "; ".join(latchup_problems(kit, bare)))
+                      f"Activ within the latch-up distance; "
+                      + "; ".join(latchup_problems(kit, bare, lu_margin)))
 
 
 def _stack(plans: list, gap: int) -> int:
@@ -701,13 +714,15 @@ def _stack(plans: list, gap: int) -> int:
     return y - gap if plans else 0
 
 
-def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict) -> LayoutPlan:
-    """Place the arrays in two columns around two Metal3 buses and route every net."""
+def plan_layout(kit: Kit, design: Design, placement: Placement, geoms: dict,
+                lu_margin: int) -> LayoutPlan:
+    """Place the arrays in two columns around two Metal3 buses and route every net; tap
+    rows/columns where the latch-up check (``lu_margin``, nm) asks for them."""
     R = Rules.of(kit)
     arrays = placement.arrays
-    taps = {g: plan_array(kit, R, design, a, geoms, "R").tap_gaps
+    taps = {g: plan_array(kit, R, design, a, geoms, "R", lu_margin=lu_margin).tap_gaps
             for g, a in arrays.items()}
-    cols = assign_columns(kit, R, design, arrays, geoms, taps)
+    cols = assign_columns(kit, R, design, arrays, geoms, taps, lu_margin)
     plans = {}
     for side in ("L", "R"):
         for g in cols[side]:
@@ -798,13 +813,13 @@ def _nets(ap: ArrayPlan) -> set:
 
 
 def assign_columns(kit: Kit, R: Rules, design: Design, arrays: dict, geoms: dict,
-                   taps: dict | None = None) -> dict:
+                   taps: dict | None = None, lu_margin: int | None = None) -> dict:
     """{"L": [groups], "R": [groups]} giving the smallest bounding box: every split of the
     arrays over the two columns is tried (up to 12 arrays; beyond that, tallest first into
     the shorter column). Width = both columns (each bus lies over its column, or sticks out
     where it is wider) and the gap; height = the taller column."""
-    trial = {g: plan_array(kit, R, design, a, geoms, "R",
-                           taps=(taps or {}).get(g)) for g, a in arrays.items()}
+    trial = {g: plan_array(kit, R, design, a, geoms, "R", taps=(taps or {}).get(g),
+                           lu_margin=lu_margin) for g, a in arrays.items()}
     names = sorted(trial)
 
     def cost(left):
@@ -1012,9 +1027,12 @@ def lvs_netlist(design: Design, dummies) -> str:
     return text
 
 
-def generate_layout(kit: Kit, design: Design, out_dir) -> CellViews:
+def generate_layout(kit: Kit, design: Design, out_dir, lu_margin: float) -> CellViews:
     """Write ``<out_dir>/<cell>.tcl``, run Magic, and leave ``<cell>.gds``, every ``.mag``
-    and the LVS netlist ``<cell>.cdl`` in ``out_dir``."""
+    and the LVS netlist ``<cell>.cdl`` in ``out_dir``. ``lu_margin`` (um, the
+    specification's ``benches.layout.lu_margin``): every Activ lies that much inside the
+    kit's latch-up distance of a body tie (:func:`latchup_problems`)."""
+    margin = lu_margin_nm(lu_margin)
     passives = [d.name for d in design.devices.values() if d.kind not in ("nmos", "pmos")]
     if design.instances or passives:
         raise LayoutError(f"{design.cell}: the generator draws MOS arrays only; this cell holds "
@@ -1032,8 +1050,8 @@ def generate_layout(kit: Kit, design: Design, out_dir) -> CellViews:
     devs = {d.name: d for d in design.devices.values()}
     specs = {LeafSpec.of(d) for d in list(devs.values()) + list(placement.dummies)}
     geoms = characterize(kit, specs, out / "leaves")
-    plan = plan_layout(kit, design, placement, geoms)
-    lu = latchup_problems(kit, plan)
+    plan = plan_layout(kit, design, placement, geoms, margin)
+    lu = latchup_problems(kit, plan, margin)
     if lu:                                  # the planner guarantees this; a bug if not
         raise LayoutError("latch-up: " + "; ".join(lu))
     tcl = write_tcl(kit, plan, out / f"{design.cell}.tcl")
@@ -1069,9 +1087,9 @@ def gds_size(gds: Path, cell: str) -> tuple:
     return round(b.width(), 3), round(b.height(), 3)
 
 
-def build_layout(kit: Kit, design: Design) -> CellViews:
-    """``generate_layout`` into ``build/<cell>/``."""
-    return generate_layout(kit, design, BUILD / design.cell)
+def build_layout(kit: Kit, design: Design, lu_margin: float) -> CellViews:
+    """``generate_layout`` into ``build/<cell>/`` (``lu_margin`` um, as there)."""
+    return generate_layout(kit, design, BUILD / design.cell, lu_margin)
 
 
 def main(argv=None) -> int:
@@ -1081,6 +1099,7 @@ def main(argv=None) -> int:
     from ..design import DesignError
     from ..entry import Parser, bad_input, tool_failed
     from ..kit import NoTool
+    from ..spec import load_spec
     ap = Parser(prog="python3 -m lithe_tiler.layout.magic",
                 description="Generate the layout (Magic Tcl -> .mag, GDS) and the LVS netlist.")
     ap.add_argument("cell", nargs="?", default="input_stage")
@@ -1088,6 +1107,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         kit = load_kit()
+        lu_margin = float(load_spec().bench("layout")["lu_margin"])
         design = load_design(kit, a.cell)
         passives = [d.name for d in design.devices.values() if d.kind not in ("nmos", "pmos")]
         if design.instances or passives:
@@ -1099,7 +1119,8 @@ def main(argv=None) -> int:
         return bad_input(e)
     try:
         t0 = time.time()
-        v = generate_layout(kit, design, Path(a.out) if a.out else BUILD / design.cell)
+        v = generate_layout(kit, design, Path(a.out) if a.out else BUILD / design.cell,
+                            lu_margin)
     except (LayoutError, ValueError) as e:
         return tool_failed(e)
     print(f"layout {v.cell}: {v.width_um:.2f} x {v.height_um:.2f} um = {v.area_um2:.1f} um2, "

@@ -34,8 +34,9 @@ Magic's output is then post-processed here, and only this far:
    Capacitors of 0 F and Magic's ``$ **FLOATING`` trailers are dropped.
 4. A net the layout left unlabelled (Magic names it ``a_<x>_<y>#``) is renamed to the design
    net whose devices it joins, when exactly one design net has the same per-terminal
-   widths (kind, L, terminal role -> summed W, within 1 %). Renames are listed in
-   ``PexResult.renamed``; LVS, not this step, is the connectivity gate.
+   widths (kind, L, terminal role -> summed W, within the specification's
+   ``benches.pex.w_sum_tol``). Renames are listed in ``PexResult.renamed``; LVS, not this
+   step, is the connectivity gate.
 
 Magic writes one device per gate finger (``ng`` absent, ``w`` per finger, the finger's
 own ``as/ad/ps/pd``). A dummy whose source and drain are one net gets all diffusion on one
@@ -73,8 +74,6 @@ TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
-#: relative tolerance on summed W per (kind, L, nets) group
-W_SUM_TOL = 0.01
 #: Magic's suffixes for the nodes of one net in an R network (".t3" terminal, ".n5" inner)
 _SUFFIX = re.compile(r"\.(?:t|n)\d+$")
 _UNLABELLED = re.compile(r"^a_n?\d+_n?\d+#?$")
@@ -303,7 +302,8 @@ def _signature(items) -> dict:
     return dict(sig)
 
 
-def _same_signature(a: dict, b: dict, tol: float = W_SUM_TOL) -> bool:
+def _same_signature(a: dict, b: dict, tol: float) -> bool:
+    """Same (kind, L, role) keys, each summed W within ``tol`` (fraction) of ``b``'s."""
     if set(a) != set(b):
         return False
     return all(abs(a[k] - b[k]) <= tol * max(b[k], 1e-9) for k in a)
@@ -313,8 +313,9 @@ def _design_leaves(design: Design, dummies=()) -> list[Dev]:
     return list(design.devices.values()) + list(dummies)
 
 
-def _rename_unlabelled(devices: list, design: Design, dummies) -> dict:
-    """Map unlabelled extracted nets to design nets by their per-terminal widths."""
+def _rename_unlabelled(devices: list, design: Design, dummies, w_sum_tol: float) -> dict:
+    """Map unlabelled extracted nets to design nets by their per-terminal widths (each
+    summed W within ``w_sum_tol``, a fraction)."""
     want: dict[str, list] = defaultdict(list)
     for dev in _design_leaves(design, dummies):
         for role in "dgsb":
@@ -332,7 +333,7 @@ def _rename_unlabelled(devices: list, design: Design, dummies) -> dict:
         if not _UNLABELLED.match(net):
             continue
         sig = _signature(items)
-        hits = [n for n, s in missing.items() if _same_signature(sig, s)]
+        hits = [n for n, s in missing.items() if _same_signature(sig, s, w_sum_tol)]
         if len(hits) == 1 and hits[0] not in out.values():
             out[net] = hits[0]
     return out
@@ -699,14 +700,15 @@ def _magic_problem(log: str) -> str:
 
 
 def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | None = None,
-            dummies=None) -> PexResult:
+            dummies=None, *, w_sum_tol: float) -> PexResult:
     """Extract ``cell`` from a layout folder (``<cell>.mag`` preferred, else ``<cell>.gds``)
     or a GDS file into ``out_dir/<cell>.pex.spice``; return the parsed result.
 
     ``design`` (default: ``designs/<cell>.yaml``) gives the pin order; ``dummies`` (the
     tiler's dummy leaves; default: the tiler's placement of ``design``) help name
-    unlabelled nets. Magic runs in ``out_dir/magic``, emptied first. Errors stop with
-    PexError.
+    unlabelled nets, each summed W within ``w_sum_tol`` (fraction; the specification's
+    ``benches.pex.w_sum_tol``). Magic runs in ``out_dir/magic``, emptied first. Errors
+    stop with PexError.
     """
     t0 = time.monotonic()
     design = design or load_design(kit, cell)
@@ -758,7 +760,7 @@ def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | No
     if not raw.xlines:
         raise PexError(f"{cell}: no devices extracted from {layout}")
     first, *_ = _analyse(raw, kit)
-    renamed = _rename_unlabelled(first, design, dummies)
+    renamed = _rename_unlabelled(first, design, dummies, w_sum_tol)
     text = postprocess(raw_text, cell, design.pins, kit, renamed,
                        lumped_text=lumped_path.read_text(), substrate=substrate)
     net = out_dir / f"{cell}.pex.spice"
@@ -777,13 +779,15 @@ def _key(kind, d, g, s, b):
     return (kind, sd, g, b)
 
 
-def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005) -> list[str]:
+def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005, *,
+              w_sum_tol: float) -> list[str]:
     """Problems with an extracted netlist against its design; empty when it is fine.
 
     Magic writes one device per gate finger, so the schematic's count is the number of
     fingers (``units * nf`` per device; equal to the leaf count when ``nf`` is 1).
     Checked: subckt name and pin order; device count; per (kind, {d,s}, g, b) group the
-    count and summed W (within 1 %), and every finger's L and W equal to a drawn finger's
+    count and summed W (within ``w_sum_tol``, a fraction: the specification's
+    ``benches.pex.w_sum_tol``), and every finger's L and W equal to a drawn finger's
     to half a ``grid`` (um; fingers paired in order of L, then W); ``pre_layout=0`` on
     every MOS; every non-supply design net present, with capacitance > 0 and at least one
     parasitic resistor; no negative R or C.
@@ -825,7 +829,7 @@ def check_pex(result: PexResult, design: Design, dummies=(), grid: float = 0.005
             continue
         if len(w) != len(h):
             probs.append(f"{tag}: {len(h)} devices, schematic {len(w)}")
-        if abs(hsum - wsum) > W_SUM_TOL * wsum:
+        if abs(hsum - wsum) > w_sum_tol * wsum:
             probs.append(f"{tag}: summed W {hsum:.4g} um, schematic {wsum:.4g} um")
         for (la, wa), (lb, wb) in zip(w, h):
             if abs(la - lb) > half:
@@ -1039,8 +1043,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     from ..entry import bad_input, tool_failed
     from ..kit import NoKit, NoTool
+    from ..spec import load_spec
     try:                                # bad input: one line, exit 2, nothing written
         kit = load_kit()
+        w_sum_tol = float(load_spec().bench("pex")["w_sum_tol"])
         design = load_design(kit, a.design or a.cell)
         if design.cell != a.cell:
             raise ValueError(f"design {design.source} is for cell {design.cell}, not {a.cell}")
@@ -1056,7 +1062,7 @@ def main(argv=None) -> int:
         return bad_input(e)
     try:
         r = extract(kit, a.cell, layout, Path(a.out) if a.out else BUILD / a.cell / "pex",
-                    design=design)
+                    design=design, w_sum_tol=w_sum_tol)
     except (PexError, ValueError) as e:
         return tool_failed(e)
     print(f"{r.netlist_path.relative_to(ROOT) if r.netlist_path.is_relative_to(ROOT) else r.netlist_path}")

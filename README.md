@@ -50,7 +50,7 @@ venv under `build/` (`make setup`).
 | `lithe_tiler/mc.py` | Monte Carlo: the whole FDA (every binding row per sample) and the input stage's gm |
 | `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
-| `specs/fda.yaml` | the specification: every row of the brief, binding and stretch, corners and their RES/CAP pairing, bench settings and tolerances, MC count and seed, the blocks and their views |
+| `specs/fda.yaml` | the specification: every row of the requirement, binding and stretch, corners and their RES/CAP pairing, bench settings and tolerances, MC count and seed, the blocks and their views, and every item the requirement names, built or not |
 | `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path the spec drives |
 | `lithe_tiler/sizing.py`, `templates/hand_analysis.md.j2`, `benches/fda_op.sp.j2` | the whole FDA sized on paper from the spec rows and the device tables (`make size`): writes `designs/fda.yaml`, `reports/hand_analysis.md` and `.json`, and checks one ngspice operating point |
 | `lithe_tiler/charz.py`, `lithe_tiler/benches/char.sp.j2` | device tables: sg13_hv nmos/pmos gm/Id, gds, Vth, Vdsat, caps, noise over L, VGS, VDS, VSB per corner and temperature, from the model's own operating point, read with pygmid (`make characterise`, `build/char/<key>/`) |
@@ -73,7 +73,7 @@ place in its net (`signoff/pex.py`, `canonical_ext`, `canonical_nodes`, `canonic
 
 ## Make targets
 `make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
-`test`, `check`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
+`test`, `check`, `unmet`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
 `CELL` picks the block (`fda`, the default, or `input_stage`); layout targets exist for the
 input stage only so far.
 
@@ -84,8 +84,8 @@ LVS-extracted and the parasitic views). Each row names its bench (`bench:`) and 
 it is held in (`views:`). `make signoff CELL=<block>` (`flow.plan`) runs every bench the
 block's rows name on every view of those rows the block has, with the gates each bench
 brings; a binding row naming a bench that does not exist stops with one message. A row
-view the block has not built yet (the FDA's layout views) is printed as `NOT BUILT` under
-the UNMET list; a stretch row whose bench does not exist yet is printed as not measured.
+view the block has not built yet (the FDA's layout views) stands in the UNMET list as an
+item not built; a stretch row whose bench does not exist yet is printed as not measured.
 Benches no row names come with a row's bench (`flow.EXTRA_BENCHES`: the output swing and
 the balanced-amplifier paper's unit with the slew row's bench), and the whole-FDA Monte Carlo
 (`mc`) with a block that has binding whole-amplifier rows. The run records the gates and
@@ -187,7 +187,7 @@ the probe, the offset against the open-loop crossing, and every sample's supply 
 against its branch sum). The input stage's own block keeps its gm-only MC
 (`mc_yield_gm_variation`), now with global and local variation too.
 
-## Release 1: the hand analysis, proven, and the table fixed
+## Milestone r1: the hand analysis, proven, and the table fixed
 - `make characterise` sweeps sg13_hv nmos and pmos over L, VGS, VDS and VSB at every MOS
   corner and temperature and keeps pygmid-style tables in `build/char/<key>/` (the key is
   a checksum of the kit's model files and the bench: a kit change makes new tables).
@@ -215,21 +215,50 @@ against its branch sum). The input stage's own block keeps its gm-only MC
 - `make size` sizes the whole FDA from the rows (`lithe_tiler/sizing.py`): it writes
   `designs/fda.yaml` and `reports/hand_analysis.md` (each row predicted at tt 3.3 V 27 C
   and at its worst PVT point, with the formula).
-- Each binding row of `specs/fda.yaml` carries its decision from that analysis (confirmed,
-  or revised once by a factor of 2 at most, with the reason); the table was fixed at
-  release 1 (`frozen_at`), and `tests/test_spec_frozen.py` fails on any change of a limit,
-  a sense, a corner set or a revision record. CI prints the decisions.
+- Each binding row of `specs/fda.yaml` carries its decision from that analysis (every one
+  confirmed, with the reason); the table was fixed at milestone r1 (`frozen_at`), and
+  `tests/test_spec_frozen.py` fails on any change of it. CI prints the decisions.
 
 ## The spec table and the UNMET list
-`specs/fda.yaml` holds every row of the brief with unit, sense, limit, the brief's figure,
-bench and corners. The checker prints per row the worst figure and its corner, the limit,
-the brief's figure and the margin. A binding row not yet measured at all its points stands
-in one list printed under `UNMET`; a measured figure past its limit fails at once. No
-release is cut while the list holds a row (`python3 -m lithe_tiler release NAME` refuses),
-and from the first release on an unmet row fails CI. A release writes
-`reports/release_<name>.md`: the sign-off table it was cut from, with the UNMET list printed
-empty. A limit may be revised once, by a factor of 2 at most (6 dB, 10 degrees), with its
-reason; the brief's figure stays beside it.
+`specs/fda.yaml` holds every row of the requirement with unit, sense, limit, bench, corners
+and views, and a reference document's figure where one exists (`reference`, with its
+source: title and section). A limit is the specification's and never changes: the file has
+no revision mechanism, every command judges against it alone, and
+`tests/test_spec_frozen.py` holds every limit, sense, row view and corner set, the corner
+sets and their RES/CAP pairing, the Monte Carlo's counts and seeds, and every gate
+tolerance. The checker prints per row the worst figure and its point, the limit, the
+reference figure and the margin. A missing or NaN figure is the worst there is wherever it
+stands (`spec.worst_index`): it never hides behind a finite one, whatever the order.
+
+The specification also names every cell, view, bench, row and fault the requirement asks
+for (`requirement:`), each built or not, with the reason when not; `tests/test_spec.py`
+holds each state against the repository (a block's views, the registered benches, the
+fault files). The one UNMET list (`python3 -m lithe_tiler unmet`, printed by CI, and before
+any run too) holds every item not built, every row of every block with no figure, every row
+(binding or stretch) whose figure misses its limit, with its worst figure and point, and
+every row with points missing; each with its reason in one line. A built binding row that
+misses, or lacks points in a view its block has, fails `check` and CI; rows of views not
+built yet and stretch rows fail nothing. No release is cut while the list holds a line
+(`python3 -m lithe_tiler release NAME` refuses); only a row whose `out_of_reach` record
+holds its analysis and three recorded attempts may stand at a release, with its figure. The
+records cut so far are milestones, not releases (`milestones: [r1, r2]`): r1 fixed the
+table from the hand analysis, r2 (`reports/milestone_r2.md`) met every binding row at all
+30 PVT points at schematic level.
+
+### Every limit is the specification's
+The rows' limits stand in `rows:`; every tolerance, margin and floor a gate or check judges
+with stands under `benches:` in `specs/fda.yaml`, one block per bench or tool, each with its
+unit: the second methods (`crosscheck`, `gm`, `noise`, `rejection`, `slew`, `swing`,
+`balanced`), the Monte Carlo (`mc`), the extraction (`pex.kpex_factor`, `pex.w_sum_tol`), the
+characterisation tables' own checks (`charz`), the layout's latch-up margin
+(`layout.lu_margin`, um below the kit's LU.a/LU.b) and the targets the sizing holds its
+predictions against (`sizing`). Kit rule values are not among them: they come from the
+kit's rule table. Functions take these values as arguments from the caller that holds the
+specification, and `tests/test_spec_frozen.py` freezes every one: a key of a bench block is
+either frozen there or listed as a bench setting (a frequency, a step, a sweep), so no
+tolerance enters the specification unfrozen. One guard stays a module constant: the gm
+bench refuses a sweep whose supply current strays 20 % from its median
+(`gm._check_settled`), a check that the bench settled, not a figure judged.
 
 ## Bad input
 Bad input stops every command with one line on stderr and exit 2, before anything under
@@ -274,6 +303,28 @@ Each gate is a function the sign-off calls (`flow.drc_gate`, `lvs_gate`,
 every planted case: each just past its limit on each side fails and just inside passes, a
 figure off by 2, a swapped edge or sense, and the minimum taken for the maximum fail
 (`tests/test_mc.py`, `test_smallsignal.py`, `test_largesignal.py`).
+
+### Worst values and single-item cases
+A worst, least or greatest figure is taken one way everywhere (`spec.worst_of`,
+`worst_index`, `worst_value`, `span`, re-exported by `steps`): a missing figure (none, or
+NaN) is worse than any number wherever it stands, so a row's worst point, a gate's worst
+difference, the slower edge, the worse loop, the worse rail, the largest error and each
+worst end of a Monte Carlo range never depend on the order of the points, samples or edges,
+and a row or gate that meets a NaN is not met. `tests/test_worst_order.py` runs each such
+function (the checker's own in `tests/test_spec.py`) on unequal inputs in both orders, with
+a NaN first and last, and fails when min and max change places.
+
+Every check over several points, edges, rails, samples, Vcm points or views also has a case
+where one item is planted just past its limit while the rest keep the values the sign-off
+measured (`tests/test_single_item.py`): the whole amplifier's sign-off is run again from the
+run cache, the arguments it passes each gate function are recorded, and one item of a copy
+is moved to 1.01 times the tolerance past the limit, above and below, for each term of the
+verdict; the gate must fail naming that item alone, and the same item at 0.99 times must
+pass. This covers the loop gates, supply, noise, PSRR and CMRR (AC against DC step, same
+sample, seed), slew, settling, swing (gain and drop), the balanced unit (band and floor),
+the Monte Carlo's same draw, second methods and yield, the analysis proof, the LVS view of
+the gm row and the spec table; a check point with no result or second method fails, naming
+it. The layout check is held per group by the `layout_*` patches, each on a single group.
 
 ### Planted faults are patches on copies
 The product has no fault switch. A planted fault is a file under `tests/faults/`: a unified

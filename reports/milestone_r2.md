@@ -1,6 +1,9 @@
-# Release r2 of fda
+# Milestone r2 of fda
 
-Cut from this sign-off run; the UNMET list printed below is empty.
+Cut, as a record of the whole FDA signed off at schematic level, from this sign-off run
+(then called release r2): every binding row met at all 30 PVT points, the binding rows'
+UNMET list of that day printed empty. It is a milestone, not a release: the complete UNMET
+list (`python3 -m lithe_tiler unmet`) still holds the items not built and the slew row.
 
 ```
 Sign-off run of fda, started 2026-12-17 02:58:53 UTC, finished 2026-12-17 02:59:14 UTC; views schematic; judged design designs/fda.yaml (51d5c6a81b66), design designs/input_stage.yaml (d500a3afe3c1), spec specs/fda.yaml (39519620bd07), netlist build/fda/fda.sp (a2b31acfac2c)
