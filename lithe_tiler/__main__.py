@@ -73,7 +73,10 @@ def main(argv=None) -> int:
             spec.block(a.cell)
         if a.command in ("check", "unmet", "report", "release"):
             if a.command == "unmet":
-                print(S.format_unmet(flow.unmet_list(kit, spec)))
+                judged = flow.judged_blocks(kit, spec)
+                for name, (_, why, source) in judged.items():
+                    print(f"{name}: figures from {source}" if source else f"{name}: {why}")
+                print(S.format_unmet(S.unmet_lines(spec, judged)))
                 return 0
             if a.command == "release":
                 return _release(kit, spec, a)
@@ -100,7 +103,10 @@ def main(argv=None) -> int:
         if a.command == "signoff":
             run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n,
                                design=design)
-            return _report(spec, run)
+            rc = _report(spec, run)
+            if not a.no_layout and a.n is None:       # the full sign-off: its record
+                print(f"record of this full sign-off: {flow._rel(flow.write_record(run))}")
+            return rc
         if a.command == "mc":
             return 0 if flow.mc_command(kit, spec, design, a.n, _workers(a.workers)) else 1
         return _analysis(kit, spec, a)

@@ -1139,6 +1139,52 @@ def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
     return run
 
 
+# ------------------------------------------------------------------ the committed record
+def record_path(cell: str) -> Path:
+    """``reports/signoff_<cell>.json``: the record of the block's last full sign-off."""
+    return steps.ROOT / "reports" / f"signoff_{cell}.json"
+
+
+def write_record(run: SignoffRun, path: Path | None = None) -> Path:
+    """Write the small record of a full sign-off (``make signoff``), committed beside the
+    reports: when it ran, the sha256 of what it judged (spec, design files, netlist,
+    benches), per row, view and point its figure (row units; null for a missing one), and
+    per gate its verdict and the first line of its detail. Nothing else from ``build/``."""
+    path = Path(path) if path is not None else record_path(run.cell)
+    rec = {"cell": run.cell, "started": run.info.get("started"),
+           "finished": run.info.get("finished"), "inputs": run.info.get("inputs", {}),
+           "measurements": [{"row": m.row, "view": m.view, "point": m.point,
+                             "value": None if S.missing(m.value) else float(m.value)}
+                            for m in run.measurements],
+           "gates": [{"name": g.name, "ok": bool(g.ok), "detail": g.detail[:300]}
+                     for g in run.gates]}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(rec, indent=0, sort_keys=True) + "\n")
+    return path
+
+
+def load_record(cell: str, path: Path | None = None) -> SignoffRun | None:
+    """The committed record of ``cell``'s last full sign-off as a SignoffRun (figures and
+    gate verdicts; ``info["record"]`` names the file), or None when there is none.
+    RunFileError on a file that is not such a record."""
+    path = Path(path) if path is not None else record_path(cell)
+    if not path.exists():
+        return None
+    try:
+        d = json.loads(path.read_text())
+        run = SignoffRun(cell=d["cell"], measurements=[
+            S.Measurement(m["row"], math.nan if m["value"] is None else float(m["value"]),
+                          dict(m["point"]), m["view"]) for m in d["measurements"]],
+            gates=[Gate(g["name"], bool(g["ok"]), g["detail"]) for g in d["gates"]])
+        run.info.update(inputs=d["inputs"], started=d["started"], finished=d["finished"],
+                        record=_rel(path))
+    except (ValueError, KeyError, TypeError) as e:
+        raise RunFileError(f"{_rel(path)} is not a sign-off record ({e})") from None
+    if run.cell != cell:
+        raise RunFileError(f"{_rel(path)} records {run.cell}, not {cell}")
+    return run
+
+
 # ------------------------------------------------------------------ verdicts
 def block_of(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> S.Block | None:
     """The block a run (or ``cell``) is judged as; None when the spec has no such block."""
@@ -1175,23 +1221,32 @@ def failures(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> l
 
 
 def judged_blocks(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> dict:
-    """{block: (verdicts, why)} for the UNMET list (:func:`lithe_tiler.spec.unmet_lines`):
-    each block's rows judged on its last sign-off run (``runs`` gives some blocks' runs
-    directly); verdicts None, with ``why``, when a block has no run or (with ``kit``) the
-    run judged other files than today's. A run file that cannot be read stops with
+    """{block: (verdicts, why, source)} for the UNMET list
+    (:func:`lithe_tiler.spec.unmet_lines`): each block's rows judged on its last sign-off
+    run (``runs`` gives some blocks' runs directly), or, when it has none or (with ``kit``)
+    that run judged other files than today's, on the committed record of its last full
+    sign-off (:func:`load_record`) if that judged today's files; verdicts None, with
+    ``why``, when neither serves. ``source`` names what the figures come from. A run file that cannot be read stops with
     RunFileError (bad input), as everywhere."""
     out = {}
     for name in spec.blocks:
         run = (runs or {}).get(name) or load_run(name)
+        old = stale(kit, spec, run) if (run is not None and kit is not None) else []
+        if run is None or old:
+            rec = load_record(name)
+            if rec is not None and (kit is None or not stale(kit, spec, rec)):
+                out[name] = (verdicts(spec, rec, name), "", f"the committed record "
+                             f"{rec.info['record']} (full sign-off, {rec.info.get('started')})")
+                continue
         if run is None:
-            out[name] = (None, "no sign-off run of this block yet")
+            out[name] = (None, "no sign-off run of this block yet, and no current record", "")
             continue
-        old = stale(kit, spec, run) if kit is not None else []
         if old:
             out[name] = (None, "its last run judged other files than today's ("
-                         + "; ".join(old[:2]) + ")")
+                         + "; ".join(old[:2]) + ")", "")
             continue
-        out[name] = (verdicts(spec, run, name), "")
+        out[name] = (verdicts(spec, run, name), "", f"{_rel(results_path(name))} "
+                     f"({run.info.get('started')})")
     return out
 
 

@@ -854,14 +854,14 @@ class UnmetLine:
 
 def unmet_lines(spec: Spec, judged: dict) -> list[UnmetLine]:
     """The one UNMET list: every item of the requirement not built (with its reason); then,
-    per block (``judged``: {block name: (verdicts, why)}, verdicts None when the block has
-    no usable run, ``why`` saying so), every row of the block in the views it has that has
+    per block (``judged``: {block name: (verdicts, why[, source])}, verdicts None when the
+    block has no usable run, ``why`` saying so), every row of the block in the views it has that has
     no figure, misses its limit (binding or stretch, with its worst figure and point) or
     lacks points. Rows with no limit (measured and printed only) are listed only when they
     have no figure. Empty only when all is built and met."""
     out = [UnmetLine("not built", it.id, f"{it.what} ({it.kind}): {it.reason}")
            for it in spec.items if not it.built]
-    for name, (vs, why) in judged.items():
+    for name, (vs, why, *_) in judged.items():
         block = spec.blocks[name]
         if vs is None:
             for rid in block.rows:

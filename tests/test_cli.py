@@ -141,17 +141,55 @@ def test_release_refused_from_a_stale_run(kit, tmp_path, monkeypatch, capsys):
 
 
 def test_unmet_prints_the_list_before_any_run(tmp_path, monkeypatch, capsys):
+    """With no run and no record, every item not built and every row with no figure."""
     monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(flow, "record_path", lambda cell: tmp_path / f"signoff_{cell}.json")
     assert cli.main(["unmet"]) == 0
     out = capsys.readouterr().out
     spec = S.load_spec()
-    assert out.startswith("UNMET: ")
+    assert out.startswith("fda: no sign-off run of this block yet, and no current record\n")
     for it in spec.items:
         assert (f"NOT BUILT {it.id}:" in out) != it.built, it.id
     assert "NO FIGURE dc_gain (fda): DC gain, differential, 5 pF per side, >= 80 dB: no sign-off " \
            "run of this block yet" in out
     assert "NO FIGURE gm_variation (input_stage):" in out
     assert not (tmp_path / "build").exists()
+
+
+def test_unmet_in_a_fresh_clone_reads_the_committed_record(kit, tmp_path, monkeypatch, capsys):
+    """With no run (a fresh clone), the figures come from the committed record of the last
+    full sign-off, which judged today's files: the list names every item not built and the
+    slew row with its figure, and no built binding row that misses."""
+    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
+    assert cli.main(["unmet"]) == 0
+    out = capsys.readouterr().out
+    assert "fda: figures from the committed record reports/signoff_fda.json (full sign-off" in out
+    assert "input_stage: figures from the committed record reports/signoff_input_stage.json" in out
+    rec = flow.load_record("fda")
+    slew = S.worst_of([m for m in rec.measurements if m.row == "slew"], "min",
+                      key=lambda m: m.value)
+    assert f"MISSES slew (fda): stretch, worst {slew.value:.4g} V/us at " \
+           f"{S.point_label(slew.point)} against >= 15 V/us" in out
+    assert "which fail CI: 0)" in out and "NO FIGURE" not in out
+    for it in S.load_spec().items:
+        assert (f"NOT BUILT {it.id}:" in out) != it.built, it.id
+
+
+def test_a_record_that_judged_other_files_or_is_broken_is_not_used(kit, spec, tmp_path,
+                                                                    monkeypatch):
+    """The record serves only while its checksums are today's files'; a record that is not
+    one stops with RunFileError (bad input)."""
+    rec = json.loads(flow.record_path("fda").read_text())
+    rec["inputs"]["design"]["designs/fda.yaml"] = "0" * 64
+    p = tmp_path / "signoff_fda.json"
+    p.write_text(json.dumps(rec))
+    monkeypatch.setattr(steps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(flow, "record_path", lambda cell: tmp_path / f"signoff_{cell}.json")
+    vs, why, source = flow.judged_blocks(kit, spec)["fda"]
+    assert vs is None and source == "" and why.startswith("no sign-off run")
+    p.write_text("{not json")
+    with pytest.raises(flow.RunFileError, match="signoff_fda.json is not a sign-off record"):
+        flow.judged_blocks(kit, spec)
 
 
 @pytest.mark.parametrize("side", [-1, +1])

@@ -93,7 +93,10 @@ rows it planned when it starts: one that did not run is a failure.
 
 `build/<cell>/signoff.json` records when the run started and finished and the sha256 of the
 spec, every design file of the hierarchy, the schematic netlist the design renders to and
-the bench templates. `make check` prints which run it shows and refuses (exit 1) a run
+the bench templates. The full sign-off (`make signoff`, every point of every view) also
+writes `reports/signoff_<cell>.json`, committed: per row, view and point its figure, per
+gate its verdict, and those checksums. With no current run (a fresh clone), `python3 -m
+lithe_tiler unmet` judges each block on that record while it judged today's files. `make check` prints which run it shows and refuses (exit 1) a run
 whose recorded inputs differ from today's files.
 
 ## The whole amplifier's benches (5 pF per side, 30 PVT points, paired RES/CAP corners)
