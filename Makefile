@@ -5,17 +5,20 @@ N       ?= 200
 WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
 export PDK := ihp-sg13g2
 
-.PHONY: help setup signoff sim layout drc lvs pex mc test check unmet report characterise size analysis
+.PHONY: help setup signoff ci-signoff sim layout drc lvs pex mc test check unmet report characterise size analysis
 
 help:            ## list the targets
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
 setup:           ## install the pinned Python packages, and klayout-pex in its own venv (build/kpex-venv)
 	$(PY) -m pip install -q -r requirements.txt
 	$(PY) -c "from lithe_tiler.signoff.pex import ensure_kpex; ensure_kpex()"
 
-signoff:         ## sign off block CELL (default fda): every bench its rows name, on every view it has; prints its spec table
+signoff:         ## the full sign-off of block CELL (default fda): every bench its rows name, every view, every point; prints its spec table, writes reports/signoff_CELL.json
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS)
+
+ci-signoff:      ## CI's short form of it: pvt30 rows at corner set ci only (nominal + each row's last worst), MC and every gate; no record
+	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS) --short
 
 sim:             ## CELL's schematic benches only (no layout views)
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS) --no-layout
@@ -35,7 +38,7 @@ pex:             ## Magic RC extraction into build/CELL/pex/CELL.pex.spice
 mc:              ## Monte Carlo at the spec's MC point with N runs (make mc N=200)
 	$(PY) -m lithe_tiler mc --cell $(CELL) --n $(N) --workers $(WORKERS)
 
-test:            ## the tests (includes the whole sign-off path and every planted fault)
+test:            ## the tests (both blocks' sign-off in its short form, and every planted fault)
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 check:           ## spec table, gates and UNMET list from CELL's last sign-off run (refused if stale)

@@ -1,10 +1,21 @@
 """Command line: ``python3 -m lithe_tiler <command>``.
 
   signoff [--cell C] [--workers N] [--no-layout]   every bench the block's rows name, on
-                                                   every view it has; prints the spec table
+          [--short]                                every view it has; prints the spec table.
+                                                   The full sign-off (every point of each
+                                                   row's corner set) writes the committed
+                                                   record reports/signoff_<cell>.json;
+                                                   --short runs CI's short form (rows of
+                                                   corner set pvt30 at corner set ci only,
+                                                   the Monte Carlo and every gate as in the
+                                                   full form) and writes no record
   check   [--cell C]                               the table and gates from the last run (says
                                                    which run; refuses one older than the design,
-                                                   spec or netlist it judges)
+                                                   spec or netlist it judges); and a record:
+                                                   line holding the committed record
+                                                   reports/signoff_<cell>.json to today's
+                                                   files and to the run's figures (fails on
+                                                   any problem)
   unmet                                            the one UNMET list: every item of the
                                                    requirement not built, every row with no
                                                    figure or that misses, over every block's
@@ -61,7 +72,11 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
     ap.add_argument("--no-layout", action="store_true", help="schematic steps only")
     ap.add_argument("--n", type=int, default=None, help="Monte Carlo runs")
+    ap.add_argument("--short", action="store_true",
+                    help="signoff: the short form (CI), rows of pvt30 at corner set ci only")
     a = ap.parse_args(argv)
+    if a.short and a.command != "signoff":
+        ap.error(f"--short is an option of signoff, not of {a.command}")
     for opt in ("workers", "n"):
         if getattr(a, opt) is not None and getattr(a, opt) < 1:
             ap.error(f"--{opt} must be at least 1, not {getattr(a, opt)}")
@@ -85,14 +100,17 @@ def main(argv=None) -> int:
                 from .report import write_report
                 print(write_report(kit, spec, a.cell, run=run))
                 return 0
-            if run is not None:
-                old = flow.stale(kit, spec, run)
-                if old:
-                    print(flow.run_header(run))
-                    print(f"refused: the run of {a.cell} is older than what it judges: "
-                          + "; ".join(old))
-                    return 1
-            return _report(spec, run, a.cell)
+            old = flow.stale(kit, spec, run) if run is not None else []
+            record = flow.load_record(a.cell)       # the last full sign-off's, held too
+            probs = flow.record_problems(kit, spec, a.cell, record, None if old else run)
+            lines = flow.record_lines(a.cell, record, None if old else run, probs, spec)
+            if old:
+                print(flow.run_header(run))
+                print(f"refused: the run of {a.cell} is older than what it judges: "
+                      + "; ".join(old))
+                print("\n".join(lines))
+                return 1
+            return _report(spec, run, a.cell, record=(lines, probs))
         design = load_design(kit, "input_stage" if a.command == "analysis" else a.cell)
         if a.command == "analysis":
             flow.load_run("input_stage")
@@ -102,9 +120,9 @@ def main(argv=None) -> int:
         kit.need_tools(*tools)
         if a.command == "signoff":
             run = flow.signoff(kit, spec, a.cell, _workers(a.workers), not a.no_layout, a.n,
-                               design=design)
+                               design=design, form="short" if a.short else "full")
             rc = _report(spec, run)
-            if not a.no_layout and a.n is None:       # the full sign-off: its record
+            if not a.no_layout and a.n is None and not a.short:   # the full sign-off: its record
                 print(f"record of this full sign-off: {flow._rel(flow.write_record(run))}")
             return rc
         if a.command == "mc":
@@ -139,12 +157,12 @@ def _analysis(kit, spec: S.Spec, a) -> int:
                  temps=sorted({float(p["temp"]) for p in points}), workers=_workers(a.workers),
                  cfg=spec.bench("charz"))
     design = load_design(kit, "input_stage")
-    curves = A.gm_regions(kit, points, design=design,
-                          step=float(spec.benches["gm"]["vcm_step"]))
-    print(f"Input stage, hand analysis ({curves[0].model}); N pair at 10 % / 90 % of its "
+    model = A.gm_regions(kit, points, design=design,
+                         step=float(spec.benches["gm"]["vcm_step"]))
+    print(f"Input stage, hand analysis ({model[0].model}); N pair at 10 % / 90 % of its "
           f"tail; gm_tot in uS, mean [min..max]")
-    print(A.format_regions(curves))
-    out = A.write_csv(curves, steps.BUILD / "analysis" / "gm_regions.csv")
+    print(A.format_regions(model))
+    out = A.write_csv(model, steps.BUILD / "analysis" / "gm_regions.csv")
     print(f"wrote {out.relative_to(steps.ROOT)} and {out.with_name('gm_split.csv').relative_to(steps.ROOT)}")
     run = flow.load_run("input_stage")
     curves = [c for c in (run.info.get("curves", []) if run else []) if c["view"] == "schematic"]
@@ -156,27 +174,30 @@ def _analysis(kit, spec: S.Spec, a) -> int:
         _, _, _, res = flow.gm_step(kit, spec, nets["sp"], "schematic", points,
                                     steps.BUILD / "analysis" / "gm", _workers(a.workers))
         curves = flow.gm_curves(res, "schematic")
-    g = flow.analysis_gate(kit, spec, curves, design, workers=_workers(a.workers))
+    g = flow.analysis_gate(kit, spec, curves, design, workers=_workers(a.workers), model=model)
     for ln in g.data.get("lines", []):
         print(f"proof: {ln}")
     print(f"{'PASS' if g.ok else 'FAIL'} {g.name}: {g.detail}")
     return 0 if g.ok else 1
 
 
-def _report(spec: S.Spec, run, cell: str | None = None) -> int:
-    """Print the table, gates and UNMET list, then one FAIL line per failure; exit status."""
-    print(flow.summary(spec, run, cell))
+def _report(spec: S.Spec, run, cell: str | None = None, record: tuple | None = None) -> int:
+    """Print the table, gates and UNMET list (and ``record``'s ``record:`` lines, a pair
+    (lines, problems) from :func:`flow.record_lines` and :func:`flow.record_problems`),
+    then one FAIL line per failure; exit status (1 on a failure or a record problem)."""
+    lines, probs = record if record is not None else (None, [])
+    print(flow.summary(spec, run, cell, record=lines))
     fails = flow.failures(spec, run, cell)
     for f in fails:
         print(f"FAIL {f}")
-    return 1 if fails else 0
+    return 1 if fails or probs else 0
 
 
 def _release(kit, spec: S.Spec, a) -> int:
     """Cut release ``a.name``: refused while the UNMET list (every block, every item)
     holds a line other than a row shown out of reach (analysis and three recorded
-    attempts), while any block's last run fails or judged other files, or when the name is
-    taken. Writes ``reports/release_<name>.md`` (every block's table and the list) and adds
+    attempts), while any block's last run is the short form, fails or judged other files,
+    or when the name is taken. Writes ``reports/release_<name>.md`` (every block's table and the list) and adds
     the name to the spec's ``released``."""
     if not a.name:
         print("error: release needs a name", file=sys.stderr)
@@ -191,7 +212,10 @@ def _release(kit, spec: S.Spec, a) -> int:
         print(f"refused: release {a.name} while the UNMET list holds {len(holds)} line(s)")
         return 1
     runs = {name: flow.load_run(name) for name in spec.blocks}
-    fails = [f"{name}: {f}" for name, run in runs.items() for f in flow.failures(spec, run, name)]
+    fails = [f"{name}: its last run is the {flow.form_text(run)}: a release is cut from full "
+             f"sign-offs" for name, run in runs.items()
+             if run is not None and flow.spec_of(spec, run) is not spec]
+    fails += [f"{name}: {f}" for name, run in runs.items() for f in flow.failures(spec, run, name)]
     if fails:
         print("refused: " + "; ".join(fails))
         return 1

@@ -47,6 +47,7 @@ Units: um, V, A, S, F, A^2/Hz, degrees C (``TEMP`` in K).
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import os
@@ -140,16 +141,25 @@ def default_lengths(designs: Path = DESIGNS) -> tuple:
     0.5, 1, 2, 4 and 8 um. A design file without a ``devices`` map stops with its name."""
     ls = set(ISSUE_LENGTHS)
     for p in sorted(Path(designs).glob("*.yaml")):
-        raw = yaml.safe_load(p.read_text())
-        devs = raw.get("devices") if isinstance(raw, dict) else None
-        if not isinstance(devs, dict):
-            raise ValueError(f"{p.name}: no devices map")
-        for name, d in devs.items():
-            if d.get("kind") in KINDS:
-                if "l" not in d:
-                    raise ValueError(f"{p.name}: MOS device {name} has no l")
-                ls.add(round(float(d["l"]), 6))
+        ls.update(_mos_lengths(p.name, p.read_text()))
     return tuple(sorted(ls))
+
+
+@functools.lru_cache(maxsize=64)
+def _mos_lengths(name: str, text: str) -> tuple:
+    """L values (um) of the MOS devices of the design file ``name`` holding ``text`` (its
+    text is the key: a file read again with the same text is not parsed again)."""
+    raw = yaml.safe_load(text)
+    devs = raw.get("devices") if isinstance(raw, dict) else None
+    if not isinstance(devs, dict):
+        raise ValueError(f"{name}: no devices map")
+    ls = []
+    for dev, d in devs.items():
+        if d.get("kind") in KINDS:
+            if "l" not in d:
+                raise ValueError(f"{name}: MOS device {dev} has no l")
+            ls.append(round(float(d["l"]), 6))
+    return tuple(ls)
 
 
 def default_grid(lengths=None) -> Grid:

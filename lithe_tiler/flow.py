@@ -35,6 +35,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import large
+from . import sim
 from . import smallsig
 from . import spec as S
 from .design import Design, load_design
@@ -193,8 +194,17 @@ def run_header(run: SignoffRun) -> str:
     when = i.get("finished") or i.get("started") or "unknown time"
     state = "" if i.get("finished") else " (did not finish)"
     return (f"Sign-off run of {run.cell}, started {i.get('started', '?')}, finished "
-            f"{when}{state}; views {', '.join(i.get('views', [])) or '?'}; judged "
-            + (", ".join(parts) or "nothing recorded"))
+            f"{when}{state}; {form_text(run)}; views {', '.join(i.get('views', [])) or '?'}; "
+            "judged " + (", ".join(parts) or "nothing recorded"))
+
+
+def form_text(run: SignoffRun) -> str:
+    """What form a run is: ``full form`` or, for a short run, the set its rows of the full
+    corner set were held at instead (it is never read as a full sign-off)."""
+    if run.info.get("form") == "short":
+        return (f"SHORT FORM (rows of corner set {S.FULL_SET} held at corner set "
+                f"{S.SHORT_SET} only, not a full sign-off)")
+    return "full form"
 
 
 def dummy_gate(placements: dict) -> Gate:
@@ -214,27 +224,40 @@ def dummy_gate(placements: dict) -> Gate:
 # ------------------------------------------------------------------ gm bench
 def gm_step(kit: Kit, spec: S.Spec, netlist: Path, view: str, points: list[dict],
             run_root: Path, workers: int) -> tuple[list, list, list, list]:
-    """gm_tot sweeps at ``points``; returns (measurements, gates, configs, results)."""
+    """gm_tot sweeps at ``points``, one ngspice run per point (in
+    ``run_root/<mos>_<vdd>V_<temp>C``), ``workers`` at a time (a point's deck is the same
+    in every block and view that runs it there, so a second block's run of the same
+    netlist is served from the run cache); returns (measurements, gates, configs,
+    results) in the order of ``points``."""
     from .gm import run_gm
     step = float(spec.benches["gm"]["vcm_step"])
-    ms, gates, cfgs, results = [], [], [], []
-    by_corner: dict = {}
-    for p in points:
-        by_corner.setdefault(p["mos"], []).append(p)
-    for mos, pts in by_corner.items():
-        vdds = sorted({float(p["vdd"]) for p in pts})
-        temps = sorted({float(p["temp"]) for p in pts})
-        res = run_gm(kit, netlist, [mos], vdds, temps, run_root / mos, workers=workers, step=step)
-        want = {(round(float(p["vdd"]), 4), round(float(p["temp"]), 2)) for p in pts}
-        results += [r for r in res if (round(r.vdd, 4), round(r.temp, 2)) in want]
-    spec_pt = {(p["mos"], round(float(p["vdd"]), 4), round(float(p["temp"]), 2)): p
-               for p in points}
-    for r in results:
-        pt = dict(spec_pt[(r.corner, round(r.vdd, 4), round(r.temp, 2))])
+    ms, gates, cfgs = [], [], []
+    tasks = [(p["mos"], float(p["vdd"]), float(p["temp"])) for p in points]
+    folders = [run_root / f"{m}_{v:g}V_{t:g}C".replace("-", "m").replace(".", "p")
+               for m, v, t in tasks]
+    results = run_gm_points(kit, netlist, tasks, folders, workers, step)
+    for p, r in zip(points, results):
+        pt = dict(p)
         ms.append(S.Measurement("gm_variation", 100.0 * float(r.variation), pt, view))
         cfgs.append(dict(r.config, view=view, **({"rc": pt["rc"]} if "rc" in pt else {})))
     gates.append(one_pair_gate(spec, results, view))
     return ms, gates, cfgs, results
+
+
+def run_gm_points(kit: Kit, netlist: Path, tasks: list[tuple], folders: list[Path],
+                  workers: int, step: float) -> list:
+    """:func:`lithe_tiler.gm.run_gm` at each ``(mos, vdd V, temp C)`` of ``tasks``, one
+    ngspice run each in the matching folder, all handed to one runner (``workers`` at a
+    time); results in the order of ``tasks``."""
+    from .gm import plan_gm, read_gm
+    plans = [plan_gm(kit, netlist, [m], [v], [t], d, step=step)
+             for (m, v, t), d in zip(tasks, folders)]
+    sim.run_many(kit, [run for plan in plans for _, _, run in plan], workers)
+    out = []
+    for plan in plans:
+        (r,) = read_gm(kit, netlist, plan, step)
+        out.append(r)
+    return out
 
 
 def one_pair_gate(spec: S.Spec, results: list, view: str) -> Gate:
@@ -676,11 +699,13 @@ def lvs_view_deviation(sch_uS, lvs_uS) -> float:
 
 
 def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
-                  workers: int = 2) -> Gate:
+                  workers: int = 2, model: list | None = None) -> Gate:
     """The proof of the hand analysis (milestone r1): the input stage's analysis
     (:mod:`lithe_tiler.analysis`) against the gm bench's schematic ``curves``
     (``gm_curves`` dicts) at every point they hold, judged by :func:`proof_gate`. Builds
-    the characterisation tables first if they are missing."""
+    the characterisation tables first if they are missing. ``model``: the analysis of
+    ``design`` at the gm bench's step already made at some points (StageCurves; each
+    point's stands alone): those points are taken from it, only the others analysed."""
     import types
     from . import analysis as A
     from .charz import characterise
@@ -690,13 +715,15 @@ def analysis_gate(kit: Kit, spec: S.Spec, curves: list[dict], design: Design,
         gm_p=[1e-6 * float(v) for v in c["gm_p_uS"]], i_n=[1e-6 * float(v) for v in c["i_n_uA"]],
         i_p=[1e-6 * float(v) for v in c["i_p_uA"]]) for c in curves if c["view"] == "schematic"]
     points = [{"mos": c.mos, "vdd": c.vdd, "temp": c.temp} for c in sims]
-    model = []
-    if sims:
-        characterise(kit, corners=sorted({p["mos"] for p in points}),
-                     temps=sorted({p["temp"] for p in points}), workers=workers,
+    have = {A.curve_label(c): c for c in model or ()}
+    todo = [p for p in points if A.curve_label(types.SimpleNamespace(**p)) not in have]
+    if todo:
+        characterise(kit, corners=sorted({p["mos"] for p in todo}),
+                     temps=sorted({p["temp"] for p in todo}), workers=workers,
                      cfg=spec.bench("charz"))
-        model = A.gm_regions(kit, points, design=design,
-                             step=float(spec.benches["gm"]["vcm_step"]))
+        have.update({A.curve_label(c): c for c in A.gm_regions(
+            kit, todo, design=design, step=float(spec.benches["gm"]["vcm_step"]))})
+    model = [have[A.curve_label(types.SimpleNamespace(**p))] for p in points]
     return proof_gate(spec, model, sims)
 
 
@@ -895,17 +922,41 @@ class Ctx:
     layout: dict = field(default_factory=dict)
 
 
+def gm_points(spec: S.Spec, views) -> list[dict]:
+    """The points of the gm bench in the schematic view: the gm row's, and, when ``views``
+    holds a layout view (``lvs``, ``extracted``), each post-layout point not among them (the
+    layout views are held against the schematic there: ``lvs_view_gm``, the pre/post
+    lines), as the full corner set gives it, with its RES/CAP corners. In the full form
+    the row's points hold every post-layout point already; in the short form they add to
+    its points (a row measured at more points than its set names is judged on them all)."""
+    pts = spec.view_points(spec.rows["gm_variation"], "schematic")
+    if not {"lvs", "extracted"} & set(views):
+        return pts
+    have = {S._key(p) for p in pts}
+    full = {S._key(p): p for p in spec.points(S.FULL_SET)}
+    out = list(pts)
+    for p in spec.points("postlayout"):
+        if S._key(p) in have:
+            continue
+        if S._key(p) not in full:
+            raise S.SpecError(f"post-layout point {S.point_label(p)} is not a point of corner "
+                              f"set {S.FULL_SET}")
+        have.add(S._key(p))
+        out.append(full[S._key(p)])
+    return out
+
+
 def bench_gm(ctx: Ctx, views: list) -> None:
-    """gm_tot of the input stage (the sub-cell with the gm pins) in each view."""
+    """gm_tot of the input stage (the sub-cell with the gm pins) in each view; the
+    schematic at :func:`gm_points`."""
     spec, run, kit = ctx.spec, ctx.run, ctx.kit
     stage = sub_design(ctx.design)
     net = ctx.nets["sp"] if stage is ctx.design else ctx.nets["subs"][stage.cell]
     out = steps.cell_dir(ctx.design.cell)
     row = spec.rows["gm_variation"]
     if "schematic" in views:
-        ms, gates, cfgs, res = gm_step(kit, spec, net, "schematic",
-                                       spec.view_points(row, "schematic"), out / "gm_sch",
-                                       ctx.workers)
+        ms, gates, cfgs, res = gm_step(kit, spec, net, "schematic", gm_points(spec, views),
+                                       out / "gm_sch", ctx.workers)
         run.info["curves"] = gm_curves(res, "schematic")
         run.measurements += ms
         run.gates += gates
@@ -1098,11 +1149,29 @@ def _now() -> str:
     return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
 
 
+#: the forms of a sign-off: ``full`` holds every row at every point of its corner set
+#: (``make signoff``, the committed record); ``short`` (CI, ``make ci-signoff``) holds the
+#: rows of the full corner set at the short form's points instead (:meth:`Spec.short`)
+FORMS = ("full", "short")
+
+
+def spec_of(spec: S.Spec, run: SignoffRun | None) -> S.Spec:
+    """The specification ``run`` is judged on: ``spec.short()`` for a run of the short
+    form (``run.info["form"]``), ``spec`` itself for a full run (or no run)."""
+    return spec.short() if run is not None and run.info.get("form") == "short" else spec
+
+
 def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
             with_layout: bool = True, mc_n: int | None = None, log=print,
-            design: Design | None = None) -> SignoffRun:
+            design: Design | None = None, form: str = "full") -> SignoffRun:
     """Sign off ``cell`` (default: the spec's default block) as its spec entry plans it;
-    save and return the SignoffRun. ``with_layout=False`` keeps to the schematic view."""
+    save and return the SignoffRun. ``with_layout=False`` keeps to the schematic view.
+    ``form`` (:data:`FORMS`): ``full``, every point of each row's corner set, or
+    ``short``, the run held to :meth:`lithe_tiler.spec.Spec.short` (recorded in
+    ``run.info["form"]``; the Monte Carlo and every gate run as in the full form)."""
+    if form not in FORMS:
+        raise ValueError(f"sign-off form {form!r} (known: {', '.join(FORMS)})")
+    spec = spec.short() if form == "short" else spec
     cell = cell or spec.default_block
     block = spec.block(cell)
     design = design or load_design(kit, cell)
@@ -1112,7 +1181,8 @@ def signoff(kit: Kit, spec: S.Spec, cell: str | None = None, workers: int = 2,
                     views=sorted({v for vs in p.benches.values() for v in vs},
                                  key=S.VIEWS.index),
                     benches={b: list(v) for b, v in p.benches.items()},
-                    no_bench=list(p.no_bench), started=_now(), inputs=inputs_of(design, spec))
+                    no_bench=list(p.no_bench), started=_now(), inputs=inputs_of(design, spec),
+                    form=form)
     t0 = time.time()
     nets = write_netlists(kit, design)
     log(f"[{cell}] netlists: {nets['sp'].name}, {nets['cdl'].name}")
@@ -1194,8 +1264,10 @@ def block_of(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> S
 
 def verdicts(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> list[S.Verdict]:
     """The block's rows held in the views the block has (every row when the spec has no
-    block of that name)."""
-    return S.check(spec, run.measurements if run else [], block_of(spec, run, cell))
+    block of that name), on the specification the run's form is judged on
+    (:func:`spec_of`: a short run at the short form's points)."""
+    return S.check(spec_of(spec, run), run.measurements if run else [],
+                   block_of(spec, run, cell))
 
 
 def failures(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> list[str]:
@@ -1226,8 +1298,10 @@ def judged_blocks(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> di
     run (``runs`` gives some blocks' runs directly), or, when it has none or (with ``kit``)
     that run judged other files than today's, on the committed record of its last full
     sign-off (:func:`load_record`) if that judged today's files; verdicts None, with
-    ``why``, when neither serves. ``source`` names what the figures come from. A run file that cannot be read stops with
-    RunFileError (bad input), as everywhere."""
+    ``why``, when neither serves. ``source`` names what the figures come from, and for a
+    run its form (:func:`form_text`: a short run is judged at the short form's points and
+    says so). A run file that cannot be read stops with RunFileError (bad input), as
+    everywhere."""
     out = {}
     for name in spec.blocks:
         run = (runs or {}).get(name) or load_run(name)
@@ -1246,7 +1320,7 @@ def judged_blocks(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> di
                          + "; ".join(old[:2]) + ")", "")
             continue
         out[name] = (verdicts(spec, run, name), "", f"{_rel(results_path(name))} "
-                     f"({run.info.get('started')})")
+                     f"({run.info.get('started')}, {form_text(run)})")
     return out
 
 
@@ -1255,6 +1329,85 @@ def unmet_list(kit: Kit | None, spec: S.Spec, runs: dict | None = None) -> list:
     requirement not built, every row with no figure, every row that misses, over every
     block's last run (:func:`judged_blocks`)."""
     return S.unmet_lines(spec, judged_blocks(kit, spec, runs))
+
+
+# ------------------------------------------------------------------ the record, held by CI
+def record_pairs(record: SignoffRun, run: SignoffRun | None) -> list[tuple]:
+    """The figures ``run`` measured at a row, view and point the record also holds:
+    ``(row, view, point, record's figure, run's figure)`` in the run's order, figures in
+    row units (NaN for a missing one)."""
+    if run is None:
+        return []
+    held = {(m.row, m.view, S._key(m.point)): m.value for m in record.measurements}
+    return [(m.row, m.view, m.point, held[k], m.value) for m in run.measurements
+            if (k := (m.row, m.view, S._key(m.point))) in held]
+
+
+def repeat_rel(a: float, b: float) -> float:
+    """How far a figure ``b`` is from the record's ``a``, as a fraction of ``|a|``: 0 when
+    both are missing, infinite when one is (or ``a`` is 0 and ``b`` is not)."""
+    if S.missing(a) or S.missing(b):
+        return 0.0 if S.missing(a) and S.missing(b) else math.inf
+    if a == b:
+        return 0.0
+    return abs(b - a) / abs(a) if a != 0 else math.inf
+
+
+def record_problems(kit: Kit, spec: S.Spec, cell: str, record: SignoffRun | None,
+                    run: SignoffRun | None) -> list[str]:
+    """Why the committed record of ``cell``'s last full sign-off (:func:`load_record`) does
+    not stand for today's files (empty when it does), as CI holds it beside its own run
+    ``run`` of the block (short or full form; None: no figure compared):
+
+    - the record judged other files than today's (:func:`stale`: a design, spec, netlist or
+      bench changed without a new full sign-off), each file named;
+    - a figure ``run`` measured at a row, view and point the record also holds differs from
+      the record's by more than ``benches.record.repeat_rel`` of the record's figure (a
+      figure missing on one side only differs); row, view, point and both figures named;
+    - the record shows a binding row unmet (past its limit, or points missing) or a gate
+      failing (:func:`failures` of the record);
+    - there is no record, or ``run`` shares no row, view and point with it."""
+    if record is None:
+        return [f"no record of a full sign-off of {cell} ({_rel(record_path(cell))}; "
+                f"make signoff CELL={cell} writes it)"]
+    name = record.info.get("record") or _rel(record_path(cell))
+    out = [f"{name} is older than today's files: {why}" for why in stale(kit, spec, record)]
+    tol = float(spec.bench("record")["repeat_rel"])
+    pairs = record_pairs(record, run)
+    for row, view, point, a, b in pairs:
+        if repeat_rel(a, b) > tol:
+            unit = spec.rows[row].unit if row in spec.rows else ""
+            fig = [("no figure" if S.missing(x) else f"{x:.10g} {unit}") for x in (b, a)]
+            out.append(f"row {row} ({view}) at {S.point_label(point)}: this run {fig[0]}, "
+                       f"the record {fig[1]}: " + (
+                           "a figure on one side only" if S.missing(a) or S.missing(b) else
+                           f"{repeat_rel(a, b):.3g} of the record's figure apart")
+                       + f" (benches.record.repeat_rel {tol:g})")
+    if run is not None and run.measurements and not pairs:
+        out.append(f"this run of {cell} shares no row, view and point with {name}: no "
+                   f"figure compared")
+    out += [f"{name} shows {f}" for f in failures(spec, record, cell)]
+    return out
+
+
+def record_lines(cell: str, record: SignoffRun | None, run: SignoffRun | None,
+                 problems: list[str], spec: S.Spec) -> list[str]:
+    """The ``record:`` lines ``check`` prints for a block: PASS with what was held (the
+    record's run, the figures compared and the largest difference), or FAIL with each of
+    :func:`record_problems`' problems on its own line."""
+    name = record.info.get("record") if record is not None else _rel(record_path(cell))
+    when = f" (full sign-off started {record.info.get('started')})" if record is not None else ""
+    if problems:
+        return ([f"record: FAIL {name}{when}: {len(problems)} problem(s)"]
+                + [f"record: FAIL {p}" for p in problems])
+    pairs = record_pairs(record, run)
+    worst = max((repeat_rel(a, b) for *_, a, b in pairs), default=0.0)
+    held = (f"{len(pairs)} figures of this {run.info.get('form', 'full')}-form run at the "
+            f"record's rows, views and points agree with it (largest difference {worst:.3g} "
+            f"of the record's figure; limit {float(spec.bench('record')['repeat_rel']):g})"
+            if run is not None else "no current run to compare figures with")
+    return [f"record: PASS {name}{when}: judged today's files; every binding row met and "
+            f"every gate passed; {held}"]
 
 
 def prepost_lines(run: SignoffRun, row: str = "gm_variation") -> list[str]:
@@ -1310,8 +1463,11 @@ def loop_lines(run: SignoffRun) -> list[str]:
     return out
 
 
-def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> str:
-    """The spec table, the gates, and the UNMET list, as CI prints them."""
+def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None,
+            record: list[str] | None = None) -> str:
+    """The spec table, the gates, and the UNMET list, as CI prints them; then ``record``,
+    the ``record:`` lines of the committed record held beside the run
+    (:func:`record_lines`), when given."""
     vs = verdicts(spec, run, cell)
     block = block_of(spec, run, cell)
     lines = ([run_header(run)] if run else [f"No sign-off run of {cell or '?'}"]) + [""]
@@ -1339,6 +1495,10 @@ def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None) -> st
     name = block.name if block is not None else (cell or "?")
     own = S.unmet_lines(spec, {name: (vs, "")} if block is not None else {})
     lines.append(f"The UNMET list's items, and the rows of {name} (python3 -m lithe_tiler "
-                 f"unmet prints it for every block):")
+                 f"unmet prints it for every block)"
+                 + (f", from a run of the {form_text(run)}" if spec_of(spec, run) is not spec
+                    else "") + ":")
     lines.append(S.format_unmet(own))
+    if record:
+        lines += [""] + list(record)
     return "\n".join(lines)

@@ -194,9 +194,22 @@ def run_gm(kit: Kit, netlist_path, corners=CORNERS, vdds=VDDS, temps=TEMPS, run_
     """
     if run_root is None:
         raise ValueError("run_root is required (a folder under build/)")
+    plan = plan_gm(kit, netlist_path, corners, vdds, temps, run_root, step, operating_point,
+                   per_corner=True)
+    sim.run_many(kit, [run for _, _, run in plan], workers)
+    return read_gm(kit, netlist_path, plan, step, operating_point)
+
+
+def plan_gm(kit: Kit, netlist_path, corners, vdds, temps, run_root, step: float = 0.025,
+            operating_point: dict | None = None, per_corner: bool = False) -> list:
+    """The ngspice runs of :func:`run_gm`, not yet run: [(corner, points, Run)], one run
+    per corner in ``run_root/<corner>`` (``per_corner``), or, with one corner, VDD and
+    temperature, one run in ``run_root`` itself."""
+    if run_root is None:
+        raise ValueError("run_root is required (a folder under build/)")
     op = operating(kit, operating=operating_point)
     netlist_path = Path(netlist_path)
-    plan, runs = [], []
+    plan = []
     for corner in corners:
         points = []
         for vdd in vdds:
@@ -204,10 +217,18 @@ def run_gm(kit: Kit, netlist_path, corners=CORNERS, vdds=VDDS, temps=TEMPS, run_
             for t in temps:
                 points.append(dict(vdd=float(vdd), temp=float(t), sweep=(0.0, float(vdd), step),
                                    vcms=list(grid)))
-        run = _gm_run(kit, netlist_path, corner, points, Path(run_root) / corner, op)
-        runs.append(run)
-        plan.append((corner, points, run))
-    sim.run_many(kit, runs, workers)
+        folder = Path(run_root) / corner if per_corner else Path(run_root)
+        plan.append((corner, points, _gm_run(kit, netlist_path, corner, points, folder, op)))
+    if not per_corner and len(plan) * len(plan[0][1]) != 1:
+        raise ValueError("a run of its own holds one corner, VDD and temperature")
+    return plan
+
+
+def read_gm(kit: Kit, netlist_path, plan: list, step: float,
+            operating_point: dict | None = None) -> list[GmResult]:
+    """The results of the runs of ``plan`` (:func:`plan_gm`), once they ran."""
+    op = operating(kit, operating=operating_point)
+    netlist_path = Path(netlist_path)
     out = []
     for corner, points, run in plan:
         lib, section = sim.model_lib(kit, corner)

@@ -953,17 +953,18 @@ def _nominal_and(results: list, worst) -> list:
 
 
 def bench_balanced(ctx, views: list) -> None:
-    """The balanced-amplifier paper's unit at every pvt30 point (no spec row: the output CM error
-    per point in ``run.info["balanced"]``), and the second method at the nominal point and
-    the largest |error| (gate ``xcheck_balanced``)."""
+    """The balanced-amplifier paper's unit at every point of the slew row, whose bench it
+    comes with (pvt30; the short form's points in a short run) (no spec row: the output CM
+    error per point in ``run.info["balanced"]``), and the second method at the nominal
+    point and the largest |error| (gate ``xcheck_balanced``)."""
     from . import steps
     from . import sim as _sim
     spec, run = ctx.spec, ctx.run
     cfg = spec.benches["balanced"]
     cl = float(spec.benches["loop_gain"]["cl"])
     out = steps.cell_dir(ctx.design.cell) / "balanced"
-    res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"], spec.points("pvt30"), out, cfg, cl,
-                       ctx.workers)
+    res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"],
+                       steps.union_points(spec, ["slew"], "schematic"), out, cfg, cl, ctx.workers)
     run.config["balanced"] = [dict(r.config, view="schematic") for r in res]
     run.info["balanced_unit"] = _bal_args(cfg)
     run.info["balanced"] = {point_label(r.point): {

@@ -497,13 +497,17 @@ class FdaMcResult:
 
 def mc_point(spec) -> dict:
     """The Monte Carlo's PVT point from ``benches.mc`` (mos, vdd V, temp C) with the RES
-    and CAP corners the rows' corner set pairs with its MOS corner."""
+    and CAP corners the rows' corner set pairs with its MOS corner (its ``pairs``, or the
+    corners its points carry: the short form's set)."""
     mc = spec.benches["mc"]
     mos = str(mc["mos"])
     sets = {spec.rows[r].corners for r in FDA_ROWS if r in spec.rows}
     pairs = {}
     for cs in sorted(sets):
         pairs.update((spec.corner_sets.get(cs) or {}).get("pairs") or {})
+        pairs.update({p["mos"]: {"res": p["res"], "cap": p["cap"]}
+                      for p in (spec.corner_sets.get(cs) or {}).get("points") or []
+                      if "res" in p and "cap" in p})
     if mos not in pairs:
         raise McError(f"benches.mc.mos {mos!r}: no RES/CAP corner is paired with it in "
                       f"corner sets {sorted(sets)}")

@@ -118,7 +118,8 @@ def facts(kit: Kit, spec: S.Spec, cell: str, run: flow.SignoffRun | None = None)
             "l_pair": dev["M1"].l, "run": run, "gates": gates,
             "table": S.format_table(verdicts),
             "unmet": S.format_unmet(S.unmet_lines(spec, {cell: (verdicts, "")})),
-            "gmrow": gmrow, "worst_sch": worst_sch, "worst_ext": worst_ext, "prepost": prepost,
+            "gmrow": gmrow, "worst_sch": worst_sch, "n_sch": len(sch), "worst_ext": worst_ext,
+            "prepost": prepost,
             "ends": ends, "mc": mcs, "area": run.info.get("area_um2"),
             "mirror": (dev["M7"].units, dev["M6"].units), "op": design.operating}
 

@@ -17,7 +17,7 @@ import difflib
 import math
 import re
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
@@ -130,6 +130,8 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
                "fold_sat_margin": float,  # V: fold sources' VDSAT below V_fold
                "p2_over_ugf": float,      # factor: p2 over 2 pi UGF
                "op_supply_tol": float},   # fraction: op bench supply current vs predicted sum
+    "record": {"repeat_rel": float},      # fraction of the record's figure: CI's figure at a
+                                          # shared row, view and point against the record's
 }
 
 
@@ -593,6 +595,22 @@ class Spec:
         if view == "layout":
             return [{}]
         return self.points(row.corners)
+
+    def short(self) -> "Spec":
+        """The specification the short form of the sign-off (CI's) is judged on: a copy
+        whose rows held at the full corner set (:data:`FULL_SET`) are held at
+        :data:`SHORT_SET` instead (the nominal point and each such row's worst point of the
+        last full sign-off); every other row, corner set, limit and bench setting as
+        they are. SpecError when the file has no such set."""
+        if SHORT_SET not in self.corner_sets:
+            raise SpecError(f"the spec has no corner set {SHORT_SET} (the short form's points)")
+        return replace(self, rows={k: replace(r, corners=SHORT_SET) if r.corners == FULL_SET
+                                   else r for k, r in self.rows.items()})
+
+
+#: the corner set of the full sign-off's PVT points, and the one the short form holds its
+#: rows at instead (:meth:`Spec.short`)
+FULL_SET, SHORT_SET = "pvt30", "ci"
 
 
 def load_spec(path: str | Path = DEFAULT_SPEC) -> Spec:

@@ -8,8 +8,9 @@ value`` lines, which ``patch`` skips:
 - ``target``: what it applies to, a kind and a name: ``layout <design>`` (the Magic Tcl the
   generator writes for ``designs/<design>.yaml`` or ``tests/cases/<design>.yaml``), ``cdl
   <design>`` (the element-style netlist LVS compares), ``pex <design>`` (the
-  extracted netlist), ``design <file>`` (a copy of ``designs/<file>``) or ``source
-  lithe_tiler`` (a copy of the source tree);
+  extracted netlist), ``design <file>`` (a copy of ``designs/<file>``), ``record <file>``
+  (a copy of the committed sign-off record ``reports/<file>``) or ``source lithe_tiler``
+  (a copy of the source tree);
 - ``gate``: the gate function the sign-off calls on it (``lithe_tiler.flow.drc_gate`` ...);
 - ``limit``: the limit that gate holds, with its rule id or specification row;
 - ``planted``: the planted value;
@@ -33,7 +34,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 KEYS = ("fault", "target", "gate", "limit", "planted", "expect")
-KINDS = ("layout", "cdl", "pex", "design", "source")
+KINDS = ("layout", "cdl", "pex", "design", "record", "source")
 
 
 @dataclass(frozen=True)

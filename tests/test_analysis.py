@@ -234,8 +234,11 @@ def test_analysis_gate_passes_and_ran_the_spec(spec, signoff_run):
         assert ran[k] == pytest.approx(float(want[k])), k
     assert ran["step"] == pytest.approx(spec.benches["gm"]["vcm_step"])
     got = {(p["mos"], round(p["vdd"], 3), round(p["temp"], 1)) for p in ran["points"]}
+    form = flow.spec_of(spec, signoff_run)   # the points of the run's form, and post-layout's
     assert got == {(p["mos"], round(p["vdd"], 3), round(p["temp"], 1))
-                   for p in spec.points("pvt30")}
+                   for p in form.view_points(form.rows["gm_variation"], "schematic")
+                   + spec.points("postlayout")}
+    assert len(ran["points"]) == len(got)
     w = gate.data["worst"]
     assert w["gm_tot"]["value"] <= want["gm_tol"] and w["boundary_hi"]["value"] <= want["boundary_tol"]
 

@@ -330,12 +330,12 @@ def test_schematic_signoff_needs_no_layout_tool(bare_path, tmp_path, monkeypatch
     bare_path("ngspice")
     seen = {}
 
-    def fake_signoff(kit, spec, cell, workers, with_layout, mc_n, design=None):
-        seen.update(cell=cell, with_layout=with_layout)
+    def fake_signoff(kit, spec, cell, workers, with_layout, mc_n, design=None, form="full"):
+        seen.update(cell=cell, with_layout=with_layout, form=form)
         raise K.NoKit("nokit", "stand-in: the sign-off was reached")
     monkeypatch.setattr(flow, "signoff", fake_signoff)
     assert cli.main(["signoff", "--cell", "input_stage", "--no-layout"]) == 2
-    assert seen == {"cell": "input_stage", "with_layout": False}
+    assert seen == {"cell": "input_stage", "with_layout": False, "form": "full"}
     assert "stand-in" in capsys.readouterr().err
 
 

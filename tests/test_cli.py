@@ -240,10 +240,13 @@ def test_a_planned_row_that_did_not_run_fails(kit, spec):
                                         f"({S.point_label(gone.point)})"]
 
 
-def test_check_says_which_run_and_refuses_a_stale_one(kit, monkeypatch, capsys):
+def test_check_says_which_run_and_refuses_a_stale_one(kit, tmp_path, monkeypatch, capsys):
     spec = S.load_spec()
     run = _full_run(kit, spec, _inside)
     monkeypatch.setattr(flow, "load_run", lambda cell: run)
+    # the committed record check holds the run's figures: a record of this same run
+    flow.write_record(run, tmp_path / "signoff_fda.json")
+    monkeypatch.setattr(flow, "record_path", lambda cell: tmp_path / f"signoff_{cell}.json")
     assert cli.main(["check"]) == 0
     out = capsys.readouterr().out
     assert out.startswith("Sign-off run of fda, started t0, finished t1")

@@ -26,7 +26,7 @@ import sys
 import pytest
 
 import faultlib
-from lithe_tiler import charz
+from lithe_tiler import charz, flow
 
 ROOT = faultlib.ROOT
 PROOF = faultlib.all_faults(kind="source", gate="flow.analysis_gate")
@@ -90,10 +90,13 @@ def run_in_copy(folder, what, *args):
 
 
 @pytest.fixture(scope="module")
-def curves_file(signoff_run, tmp_path_factory):
-    """The schematic gm curves of the input stage's sign-off run, as a JSON file."""
+def curves_file(spec, signoff_run, tmp_path_factory):
+    """The schematic gm curves of the input stage's sign-off run (one per point of the
+    run's form and per post-layout point), as a JSON file."""
     curves = [c for c in signoff_run.info["curves"] if c["view"] == "schematic"]
-    assert len(curves) == 30
+    form = flow.spec_of(spec, signoff_run)
+    pts = form.view_points(form.rows["gm_variation"], "schematic") + spec.points("postlayout")
+    assert len(curves) == len({(p["mos"], float(p["vdd"]), float(p["temp"])) for p in pts})
     p = tmp_path_factory.mktemp("curves") / "curves.json"
     p.write_text(json.dumps(curves))
     return p
@@ -117,7 +120,8 @@ def test_the_unpatched_copy_passes_the_proof(kit, spec, curves_file, tmp_path):
     print(printed)
     tol = float(spec.benches["analysis"]["gm_tol"])
     assert gate["name"] == "analysis_proof" and gate["ok"] is True, gate["detail"]
-    assert _worst_gm(gate) <= tol and len(gate["data"]["ran"]["points"]) == 30
+    assert _worst_gm(gate) <= tol
+    assert len(gate["data"]["ran"]["points"]) == len(json.loads(curves_file.read_text()))
     assert gate["data"]["ran"]["model"] == "EKV currents, gm/Id from the kit's tables"
 
 
@@ -135,7 +139,7 @@ def test_planted_model_fault_fails_the_proof(kit, spec, curves_file, tmp_path, f
     worst = _worst_gm(gate)
     assert worst > 2 * tol, gate["detail"]
     assert f"{100 * worst:.1f} %" in gate["detail"]
-    assert len(gate["data"]["ran"]["points"]) == 30
+    assert len(gate["data"]["ran"]["points"]) == len(json.loads(curves_file.read_text()))
 
 
 def _dummy(folder, fault=None):

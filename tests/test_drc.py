@@ -1,6 +1,8 @@
 """DRC gate on the real kit deck (all tables, antenna, no density), judged by
 :func:`lithe_tiler.flow.drc_gate`, the function the sign-off calls: the generated input
-stage, the stress cell and the latch-up case (arrays that need tap columns) pass it.
+stage, the stress cell and the latch-up case (arrays that need tap columns) pass it. The input stage's
+verdict is its sign-off's (the gate it judged and the deck's report in
+``build/input_stage/drc``, of the very GDS generated here), not a second run.
 
 Planted faults are the ``layout`` patches under ``tests/faults/`` whose gate is
 ``drc_gate``: each is applied to a copy of the Magic script the generator wrote for its
@@ -24,6 +26,7 @@ from pathlib import Path
 
 import pytest
 
+import cleanruns
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
@@ -54,14 +57,26 @@ def clean(kit, spec):
 
 
 @pytest.fixture(scope="module")
-def runs(kit, clean):
-    """{variant: (gds, Gate, DrcResult)} for every clean layout (by cell name) and every
-    planted fault (by fault name): layouts first (Magic, ~1 s each), then
+def signed(signoff_run, clean):
+    """The input stage's DRC as its sign-off ran it, through the same gate (its gate ``drc``
+    and the deck's report in ``build/input_stage/drc``; :func:`cleanruns.signed_drc`):
+    the layout generated here is the sign-off's, byte for byte."""
+    return cleanruns.signed_drc(signoff_run, clean["input_stage"].gds_path)
+
+
+@pytest.fixture(scope="module")
+def runs(kit, clean, signed):
+    """{variant: (gds, Gate, DrcResult)} for every clean layout but the input stage's (by
+    cell name; the input stage's is the sign-off's: :func:`signed`) and every planted fault
+    (by fault name): layouts first (Magic, ~1 s each), then
     :func:`lithe_tiler.flow.drc_gate` on each, two at a time. The DrcResult is the report
-    that very gate call judged (recorded on its way to the gate, not a second run)."""
-    gds = {c: v.gds_path for c, v in clean.items()}
+    that very gate call judged (recorded on its way to the gate, not a second run). A clean
+    layout whose verdict another module already has (:mod:`cleanruns`) is not run again."""
+    gds = {c: v.gds_path for c, v in clean.items() if c != "input_stage"}
     for f in FAULTS:
         gds[f.name] = faultlib.plant_layout(kit, f, clean[f.what], OUT / f.name)
+    out = {k: cleanruns.known("drc", p) for k, p in gds.items() if k in clean}
+    out = {k: v for k, v in out.items() if v is not None}
     real, seen = D.run_drc, {}
 
     def recorded(kit_, gds_, run_dir, *a, **k):
@@ -75,14 +90,21 @@ def runs(kit, clean):
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(D, "run_drc", recorded)
         with ThreadPoolExecutor(WORKERS) as ex:
-            futs = {k: ex.submit(flow.drc_gate, kit, p, run_dir(k)) for k, p in gds.items()}
+            futs = {k: ex.submit(flow.drc_gate, kit, p, run_dir(k)) for k, p in gds.items()
+                    if k not in out}
             gates = {k: f.result() for k, f in futs.items()}
-    out = {}
     for k, g in gates.items():
         r = seen[run_dir(k).resolve()]
         assert g.name == "drc" and g.data["violations"] == r.violations, (k, g.detail)
         out[k] = (gds[k], g, r)
+        if k in clean:
+            cleanruns.keep("drc", out[k], gds[k])
     return out
+
+
+def _clean_gate(runs, signed, cell):
+    """The gate's verdict on the clean layout of ``cell``."""
+    return signed.gate if cell == "input_stage" else runs[cell][1]
 
 
 # ------------------------------------------------------------------ reading the patch and the GDS
@@ -144,17 +166,20 @@ def _beyond(kit, gds, d_nm: int):
 
 
 # ------------------------------------------------------------------ clean layouts
-def test_clean_stage_passes_the_gate_over_the_full_deck(runs):
-    _, g, r = runs["input_stage"]
-    print(f"\n{g.detail}; {r.verdict()}")
+def test_clean_stage_passes_the_gate_over_the_full_deck(signed):
+    """The sign-off's gate on the input stage, and the report it judged."""
+    g = signed.gate
+    print(f"\n{g.detail}")
     assert g.ok is True and g.data["violations"] == {}
     assert "0 violations" in g.detail
-    assert r.total == 0 and r.violations == {} and r.exit_code == 0
-    assert r.rules_checked >= 800            # every table, maximal and antenna rules
-    names, counts = read_lyrdb(r.lyrdb)
+    # the deck's own verdict: no marker in its report, and it says it passed (exit 0)
+    assert sum(signed.violations.values()) == 0 and signed.violations == {}
+    assert "KLayout DRC Check Passed: No DRC violations" in signed.log.read_text()
+    names = signed.names
+    assert len(set(names)) >= 800            # every table, maximal and antenna rules
     assert "M1.b" in names and "Ant.a" in names and "LU.b" in names
     assert "M2.c1" in names and "LU.a" in names
-    assert not any(n.endswith(".j") and n.startswith("M1") for n in counts)   # no density run
+    assert not any(n.endswith(".j") and n.startswith("M1") for n in signed.violations)  # no density run
     assert not [n for n in names if n in ("M1.j", "M2.j", "AFil.g")]
 
 
@@ -185,11 +210,11 @@ def test_every_drc_fault_family_is_planted():
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=faultlib.ids(FAULTS))
-def test_planted_fault_through_the_gate(runs, fault):
+def test_planted_fault_through_the_gate(runs, signed, fault):
     """expect fail: the gate fails naming exactly the fault's rules (no other violation
     anywhere in the layout); expect pass: the gate passes, nothing reported."""
     _, g, r = runs[fault.name]
-    _, g0, _ = runs[fault.what]
+    g0 = _clean_gate(runs, signed, fault.what)
     assert g0.ok is True, g0.detail            # the same layout unpatched is clean
     print(f"\n{fault.describe()}: {g.detail}")
     if fault.expect_fail:

@@ -30,6 +30,8 @@ def test_every_fault_file_is_complete():
         assert callable(getattr(importlib.import_module(mod), fn)), gate
         if f.kind == "design":
             assert all((ROOT / "designs" / p).is_file() for p in f.files), f.files
+        if f.kind == "record":
+            assert all((ROOT / "reports" / p).is_file() for p in f.files), f.files
         if f.kind == "source":
             assert all(p.startswith("lithe_tiler/") and (ROOT / p).is_file() for p in f.files)
         if f.expect_fail:

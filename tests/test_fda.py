@@ -1,6 +1,7 @@
 """The whole amplifier at schematic level, as CI runs it (one sign-off of the default
-block per session): every binding row met at all 30 PVT points, every figure against its
-second method, the benches run at exactly the spec's points with its RES/CAP pairing,
+block per session, in the short form: the rows of pvt30 at corner set ci): every binding
+row met at every point of the run's form (``flow.spec_of``), every figure against its
+second method, the benches run at exactly those points with the spec's RES/CAP pairing,
 and the planted faults -- a figure a factor of 2 off, a swapped sign or sense, the
 differential and CM results swapped, and patched copies of the design file
 (``tests/faults/pm_*.patch``: Cc removed, Cc just past and just inside the phase-margin
@@ -37,7 +38,8 @@ def loops(kit, spec, design, fda_run, tmp_path_factory):
     labels = {"tt 3.3V 27C"} | {worst[r] for r in flow.LOOP_ROWS}
     labels |= {lab for lab, v in fda_run.info["loops"].items()
                if v["pm_dm"] == min(x["pm_dm"] for x in fda_run.info["loops"].values())}
-    pts = [p for p in spec.points("pvt30") if S.point_label(p) in labels]
+    pts = [p for p in steps.union_points(flow.spec_of(spec, fda_run), flow.LOOP_ROWS,
+                                         "schematic") if S.point_label(p) in labels]
     ms, res, cfgs, probe = flow.loop_gain_step(kit, spec, design, nets["sp"], "schematic", pts,
                                                d / "probe", 2)
     second = flow.loop_second_methods(kit, spec, design, nets["sp"], probe, res, d / "second", 2)
@@ -45,12 +47,13 @@ def loops(kit, spec, design, fda_run, tmp_path_factory):
 
 
 # ------------------------------------------------------------------ rows and gates
-def test_every_binding_row_met_at_all_30_points(spec, fda_run):
+def test_every_binding_row_met_at_every_point_of_the_run(spec, fda_run):
+    ran = flow.spec_of(spec, fda_run)
     vs = {v.row.id: v for v in flow.verdicts(spec, fda_run)}
     for rid in BINDING:
         v = vs[rid]
         assert v.status == "met", (rid, v.failing, v.missing[:3])
-        assert v.n == 30 and not v.missing, rid
+        assert v.n == len(ran.view_points(ran.rows[rid], "schematic")) and not v.missing, rid
         assert v.margin > 0, rid
     assert S.unmet(list(vs.values())) == []
     assert vs["gm_variation"].pending == ("lvs", "extracted")
@@ -122,14 +125,17 @@ def test_phase_margin_row_takes_the_worse_loop(spec, fda_run):
 
 # ------------------------------------------------------------------ what the benches ran
 def test_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec, fda_run):
+    form = flow.spec_of(spec, fda_run)
+    pts = form.view_points(form.rows["dc_gain"], "schematic")
+    assert all(form.view_points(form.rows[r], "schematic") == pts for r in BINDING)
     want = {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}", round(p["vdd"], 3),
-             round(p["temp"], 2)) for p in spec.points("pvt30")}
-    assert len(want) == 30
+             round(p["temp"], 2)) for p in pts}
+    assert len(want) == len(pts) == {"full": 30, "short": 6}[fda_run.info["form"]]
     for bench in ("loop_gain", "supply"):
         ran = fda_run.config[bench]
         got = {(c["section"], c["res_section"], c["cap_section"], round(c["vdd"], 3),
                 round(c["temp"], 2)) for c in ran}
-        assert got == want and len(ran) == 30, bench
+        assert got == want and len(ran) == len(want), bench
         assert {c["lib"] for c in ran} == {"cornerMOShv.lib"}
         assert {c["res_lib"] for c in ran} == {"cornerRES.lib"}
         assert {c["cap_lib"] for c in ran} == {"cornerCAP.lib"}
@@ -140,8 +146,7 @@ def test_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec, fda_ru
                (lg["cl"], lg["fstart"], lg["fstop"], lg["ppd"])
         assert c["netlist"] == "fda_probe.sp"
     gm = {(c["section"], round(c["vdd"], 3), round(c["temp"], 2)) for c in fda_run.config["gm"]}
-    assert gm == {(f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
-                  for p in spec.points("pvt30")}
+    assert gm == {(f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2)) for p in pts}
     assert {c["netlist"] for c in fda_run.config["gm"]} == {"input_stage.sp"}
     mc, want_mc = fda_run.config["mc"], spec.benches["mc"]
     assert (mc["n"], mc["seed"]) == (want_mc["n_ci"], want_mc["seed"])
@@ -286,36 +291,42 @@ def test_the_phase_margin_rows_design_faults_are_there():
 
 
 @pytest.fixture(scope="module")
-def pm_points(kit, spec, design, tmp_path_factory):
+def pm_points(kit, spec, design, fda_run, tmp_path_factory):
     """The design's own loop gain at every point of the phase-margin row, through the
     sign-off's step (decks identical to the sign-off's: served from the run cache when it
     ran them), and the row's check points by the sign-off's rule
     (:func:`lithe_tiler.flow.check_points`): the nominal point and the row's worst point.
     Returns (check points, {label: LoopResult} of the design at them, {label: the row's
-    figure, deg} at all 30 points)."""
+    figure, deg} at every point the row is held at in the sign-off's form (``fda_run``'s:
+    the short form's in CI, where its worst point of the last full sign-off is one))."""
     d = tmp_path_factory.mktemp("pm_design")
     nets = flow.write_netlists(kit, design, d / "net")
-    pts = spec.view_points(spec.rows["phase_margin"], "schematic")
+    form = flow.spec_of(spec, fda_run)
+    pts = form.view_points(form.rows["phase_margin"], "schematic")
     ms, res, _, _ = flow.loop_gain_step(kit, spec, design, nets["sp"], "schematic", pts,
                                         d / "lg", 2)
-    assert len(res) == 30
+    assert len(res) == len(pts) == len({S.point_label(m.point) for m in fda_run.measurements
+                                        if m.row == "phase_margin"})
     check = flow.check_points(spec, ms, ["phase_margin"])["phase_margin"]
     by = {S.point_label(r.point): r for r in res}
     row = {S.point_label(m.point): m.value for m in ms if m.row == "phase_margin"}
     return check, {S.point_label(p): by[S.point_label(p)] for p in check}, row
 
 
-def test_the_designs_cc_passes_the_phase_margin_row_at_its_worst_point(spec, pm_points):
+def test_the_designs_cc_passes_the_phase_margin_row_at_its_worst_point(spec, fda_run,
+                                                                       pm_points):
     """The design's own Cc (the case inside the row every planted Cc is held beside): the
-    phase-margin row met at the nominal point and at its worst of the 30 points, where the
-    CM loop binds."""
+    phase-margin row met at the nominal point and at its worst of the points the row is held
+    at (the sign-off's form), where the CM loop binds."""
     check, res, row = pm_points
     limit = spec.rows["phase_margin"].limit
     labels = [S.point_label(p) for p in check]
-    print(f"design's Cc: {_pm_lines(res.values())}; the row over 30 points "
+    print(f"design's Cc: {_pm_lines(res.values())}; the row over {len(row)} points "
           f"{min(row.values()):.2f}..{max(row.values()):.2f} deg")
     assert labels[0] == "tt 3.3V 27C" and len(labels) == 2, labels
-    assert labels[1] == min(row, key=row.get) and len(row) == 30
+    assert labels[1] == min(row, key=row.get)
+    assert set(row) == {S.point_label(m.point) for m in fda_run.measurements
+                        if m.row == "phase_margin"}
     worst = res[labels[1]]
     assert row[labels[1]] == min(worst.dm.pm, worst.cm.pm) and worst.cm.pm < worst.dm.pm
     run = flow.SignoffRun(cell="fda", measurements=flow.loop_measurements(res.values(),

@@ -1,7 +1,9 @@
 """gm_tot of the input stage over common mode (designs/input_stage.yaml as sized).
 
-Fewer points than the checker's 30 (which runs them all): the worst corner of the full run
-(fs, -40 C), typical, and hot. Numbers asserted: gm variation under the 15 % row with
+The sweeps held here are the input stage sign-off's own (the ``signoff_run`` fixture, its
+short form's points: the nominal one, each row's worst of the last full sign-off and the
+post-layout points), read back from its run folders; its AC-against-DC rows are its gate's.
+Numbers asserted: gm variation under the 15 % row with
 margin; exactly one pair conducting at each end, judged by the sign-off's gate
 :func:`lithe_tiler.flow.one_pair_gate` (off pair under ``benches.gm.one_pair_frac`` of its
 tail, a fraction), which fails just past that fraction at either end; AC and DC gm
@@ -25,18 +27,13 @@ from lithe_tiler import gm as G
 from lithe_tiler import sim
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
-from lithe_tiler.kit import load_kit
 from lithe_tiler.spec import load_spec
+from lithe_tiler.steps import cell_dir
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "tests" / "gm"
 ROW_LIMIT = load_spec().rows["gm_variation"].limit / 100   # the spec's row, as a fraction
 DESIGN_TARGET = 0.08      # sizing aim, margin under the row
 FAULT_CLEAR = 0.20        # the planted fault must fail clearly
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()        # a missing kit fails here: "nokit: ihp-sg13g2 (...)"
 
 
 @pytest.fixture(scope="module")
@@ -50,17 +47,33 @@ def cell(design):
 
 
 @pytest.fixture(scope="module")
-def results(kit, cell):
-    res = G.run_gm(kit, cell, corners=["tt", "fs"], vdds=[3.0, 3.3], temps=[-40, 125],
-                   run_root=BUILD / "runs", workers=2)
-    return {(r.corner, r.vdd, r.temp): r for r in res}
+def results(kit, spec, signoff_run):
+    """{(corner, VDD, temp): GmResult}: the input stage sign-off's schematic gm sweeps (its
+    short form's points, :func:`lithe_tiler.flow.gm_points`), read back from its run
+    folders (``build/input_stage/gm_sch/...``) by :func:`lithe_tiler.gm.read_gm`, each the
+    figure the sign-off recorded."""
+    run = signoff_run
+    ms = [m for m in run.measurements if m.row == "gm_variation" and m.view == "schematic"]
+    cfgs = [c for c in run.config["gm"] if c["view"] == "schematic"]
+    assert len(ms) == len(cfgs) > 0
+    step = float(spec.benches["gm"]["vcm_step"])
+    out = {}
+    for m, c in zip(ms, cfgs):
+        assert (c["vdd"], c["temp"]) == (float(m.point["vdd"]), float(m.point["temp"]))
+        net = cell_dir(run.cell) / c["netlist"]
+        plan = G.plan_gm(kit, net, [m.point["mos"]], [c["vdd"]], [c["temp"]], c["run_dir"],
+                         step=step)
+        (r,) = G.read_gm(kit, net, plan, step)
+        assert 100 * r.variation == pytest.approx(m.value, rel=1e-12), r.label
+        out[(r.corner, r.vdd, r.temp)] = r
+    want = flow.gm_points(flow.spec_of(spec, run), run.info["views"])
+    assert sorted(out) == sorted((p["mos"], float(p["vdd"]), float(p["temp"])) for p in want)
+    return out
 
 
 @pytest.fixture(scope="module")
-def typical(kit, cell):
-    (r,) = G.run_gm(kit, cell, corners=["tt"], vdds=[3.3], temps=[27],
-                    run_root=BUILD / "typ", workers=1)
-    return r
+def typical(results):
+    return results[("tt", 3.3, 27.0)]
 
 
 # ---------------------------------------------------------------- definitions
@@ -173,10 +186,12 @@ def test_config_records_what_ran(typical, design):
 
 # ---------------------------------------------------------------- AC versus DC
 @pytest.fixture(scope="module")
-def crosscheck(kit, cell, typical):
-    x = G.crossover_vcm(typical)
-    vcms = [0.05, round(x - 0.1, 3), x, round(x + 0.1, 3), 3.25]
-    return G.dc_crosscheck(kit, cell, "tt", 3.3, 27, vcms, BUILD / "xcheck")
+def crosscheck(signoff_run):
+    """The input stage sign-off's AC-against-DC rows (vcm V, gm_ac S, gm_dc S) at tt 3.3 V
+    27 C (:func:`lithe_tiler.flow.crosscheck_step`), as its gate ``gm_ac_vs_dc`` holds
+    them."""
+    g = {g.name: g for g in signoff_run.gates}["gm_ac_vs_dc"]
+    return [tuple(float(x) for x in row) for row in g.data["points"]]
 
 
 def test_ac_and_dc_gm_agree_within_the_specs_tolerance(spec, crosscheck, typical):
@@ -185,10 +200,13 @@ def test_ac_and_dc_gm_agree_within_the_specs_tolerance(spec, crosscheck, typical
     assert g.data["worst"] < float(spec.benches["gm"]["dc_check_tol"])
     assert len(crosscheck) == int(spec.benches["gm"]["dc_check_points"])
     # the AC points of the cross-check are the sweep's own figures where they coincide
+    same = 0
     for vcm, gm_ac, _ in crosscheck:
         i = int(np.argmin(np.abs(typical.vcm - vcm)))
         if abs(typical.vcm[i] - vcm) < 1e-9:
             assert gm_ac == pytest.approx(typical.gm_tot[i], rel=1e-6)
+            same += 1
+    assert same >= 1
 
 
 def test_halved_or_flipped_gm_fails_the_gate(spec, crosscheck):
@@ -240,9 +258,9 @@ def test_acdc_gate_fails_one_point_too_few_or_too_many(spec, extra):
 #: the design faults held against the gm row (``limit: gm_variation ...``)
 GM_FAULTS = [f for f in faultlib.all_faults(kind="design")
              if f.head["limit"].split()[:1] == ["gm_variation"]]
-#: where a planted design fault runs: the gm row's worst corner (fs) and typical, cold and
-#: room temperature, at 3.3 V
-FAULT_POINTS = ("tt 3.3V -40C", "tt 3.3V 27C", "fs 3.3V -40C", "fs 3.3V 27C")
+#: where a planted design fault runs: two points of the short form's (CI's) sign-off of the
+#: gm row, the nominal one and the row's worst of the last full sign-off
+FAULT_POINTS = ("tt 3.3V 27C", "sf 3.3V -40C")
 
 
 def test_the_gm_rows_design_faults_are_there():
@@ -266,7 +284,8 @@ def test_a_planted_design_fault_against_the_gm_row(kit, spec, design, fault, tmp
     if fault.name == "gm_width_ratio_one":
         assert changed == ["M3", "M4"] and ratio == pytest.approx(1.0)
     nets = flow.write_netlists(kit, planted, tmp_path / "net")
-    pts = [p for p in spec.points("pvt30") if S.point_label(p) in FAULT_POINTS]
+    pts = [p for p in spec.short().view_points(spec.rows["gm_variation"], "schematic")
+           if S.point_label(p) in FAULT_POINTS]
     assert len(pts) == len(FAULT_POINTS)
     ms, gates, _, res = flow.gm_step(kit, spec, nets["sp"], "schematic", pts,
                                      BUILD / "fault" / fault.name, 2)
@@ -318,15 +337,21 @@ def parasitic_style(schematic: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def test_same_bench_runs_on_a_parasitic_netlist(kit, cell, typical):
+def test_same_bench_runs_on_a_parasitic_netlist(kit, signoff_run, typical):
+    """The sign-off's schematic of the stage made parasitic-style, swept by the same bench
+    at tt 3.3 V 27 C on a 0.1 V grid (every fourth point of the sign-off's sweep): the
+    same gm_tot, within 3 %, as the sign-off's sweep at those points."""
+    sch = cell_dir(signoff_run.cell) / typical.config["netlist"]
     pex = BUILD / "pex" / "cell_rc.sp"
     pex.parent.mkdir(parents=True, exist_ok=True)
-    pex.write_text(parasitic_style(cell.read_text()))
+    pex.write_text(parasitic_style(sch.read_text()))
     name, ports = sim.subckt_ports(pex, required=G.PINS)
     assert ports != list(G.PINS)                          # really another pin order
     (r,) = G.run_gm(kit, pex, corners=["tt"], vdds=[3.3], temps=[27],
-                    run_root=BUILD / "pex" / "runs", workers=1)
+                    run_root=BUILD / "pex" / "runs", workers=1, step=0.1)
     assert r.config["bench"] == typical.config["bench"] == "gm.sp.j2"
-    assert np.allclose(r.gm_tot, typical.gm_tot, rtol=0.03)
-    assert r.variation == pytest.approx(typical.variation, abs=0.01)
+    at = [int(i) for i in np.flatnonzero(np.isin(np.round(typical.vcm, 6), np.round(r.vcm, 6)))]
+    assert len(at) == len(r.vcm) == 34 and np.allclose(typical.vcm[at], r.vcm)
+    assert np.allclose(r.gm_tot, typical.gm_tot[at], rtol=0.03)
+    assert r.variation == pytest.approx(G.variation(typical.gm_tot[at]), abs=0.01)
     assert r.one_pair_ok(float(S.load_spec().benches["gm"]["one_pair_frac"]))

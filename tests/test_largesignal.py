@@ -7,8 +7,9 @@ the sign-off calls.
 * The figures' arithmetic on synthetic curves (edge slope and settling, swing edges and
   CM drift, the balanced unit's solve).
 * A small real run of each bench and its second method at tt 3.3 V 27 C, numbers asserted.
-* The sign-off run (fixture ``fda_run``, the whole sign-off): every point measured, the
-  gates planned, present and passing, the INFO lines printed."""
+* The sign-off run (fixture ``fda_run``, the whole sign-off in CI's short form): every
+  point of the run's form measured (``flow.spec_of``), the gates planned, present and
+  passing, the INFO lines printed."""
 import math
 from dataclasses import replace
 
@@ -38,6 +39,13 @@ def nets(kit, design, tmp_path_factory):
 @pytest.fixture(scope="module")
 def nominal(spec):
     return next(p for p in spec.points("pvt30") if S.point_label(p) == NOM)
+
+
+def _slew_points(spec, run) -> list:
+    """The points the slew row (and the balanced unit, which comes with its bench) is held
+    at in ``run``'s form."""
+    form = flow.spec_of(spec, run)
+    return form.view_points(form.rows["slew"], "schematic")
 
 
 # ------------------------------------------------------------------ slew: arithmetic
@@ -530,7 +538,7 @@ def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point
 
 # ------------------------------------------------------------------ the sign-off run
 def test_slew_row_measured_at_every_point_as_the_slower_edge(spec, fda_run):
-    want = {S.point_label(p) for p in spec.points("pvt30")}
+    want = {S.point_label(p) for p in _slew_points(spec, fda_run)}
     ms = {S.point_label(m.point): m.value for m in fda_run.measurements if m.row == "slew"}
     assert set(ms) == want
     info = fda_run.info["slew"]
@@ -541,7 +549,7 @@ def test_slew_row_measured_at_every_point_as_the_slower_edge(spec, fda_run):
         assert math.isfinite(v["settle_rise_ns"]) and math.isfinite(v["settle_fall_ns"])
     got = {(c["section"], c["res_section"], c["cap_section"]) for c in fda_run.config["slew"]}
     assert got == {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}")
-                   for p in spec.points("pvt30")}
+                   for p in _slew_points(spec, fda_run)}
 
 
 def test_swing_and_balanced_ran_at_their_points(spec, fda_run):
@@ -554,7 +562,7 @@ def test_swing_and_balanced_ran_at_their_points(spec, fda_run):
         # points); a drift of exactly 0 would be a sweep that never moved the outputs
         assert 0.2 < v["swing_vpp"] < 3.0 and 0 < v["cm_drift_mV"] < 100
     bal = fda_run.info["balanced"]
-    assert set(bal) == {S.point_label(p) for p in spec.points("pvt30")}
+    assert set(bal) == {S.point_label(p) for p in _slew_points(spec, fda_run)}
     for v in bal.values():
         assert abs(v["vod"] - L.unit_vod(spec.benches["balanced"])) < 1e-2
         assert math.isfinite(v["cm_error_mV"])
@@ -580,16 +588,17 @@ def test_the_summary_prints_the_large_signal_lines(spec, fda_run):
     assert len(slew) == 2 and all(ln.endswith(f"limit {lim:g} V/us") for ln in slew), slew
     assert f"INFO output swing at {NOM}" in text
     lines = [ln for ln in text.splitlines() if ln.startswith("INFO balanced unit")]
-    assert len(lines) == 30 and all("the balanced-amplifier paper measured 50 uV (Table 3)" in ln for ln in lines)
+    assert len(lines) == len(_slew_points(spec, fda_run)) and all("the balanced-amplifier paper measured 50 uV (Table 3)" in ln for ln in lines)
 
 
 def test_the_large_signal_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec,
                                                                                      fda_run):
     """What the benches ran (their recorded configs) against the spec: the MOS, RES and CAP
     sections the spec pairs at each point, VDD and temperature, no Monte Carlo draw; slew
-    and balanced at every pvt30 point, swing at the points its block names."""
+    and balanced at every point of the slew row in the run's form, swing at the points its
+    block names."""
     pairs = {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}", round(p["vdd"], 3),
-              round(p["temp"], 2)) for p in spec.points("pvt30")}
+              round(p["temp"], 2)) for p in _slew_points(spec, fda_run)}
     swing_pts = L._pvt_points(spec, L.parse_points(spec.benches["swing"]["points"]))
     want = {"slew": pairs, "balanced": pairs,
             "swing": {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}",

@@ -1,6 +1,7 @@
 """LVS gate on the real kit deck, judged by :func:`lithe_tiler.flow.lvs_gate`, the function
-the sign-off calls: the generated input stage and the stress cell pass it (pins and sizes
-compared). Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose
+the sign-off calls: the generated input stage (its sign-off's verdict and run folder,
+``build/input_stage/lvs``, of the very layout generated here) and the stress cell pass it
+(pins and sizes compared). Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose
 gate is ``lvs_gate``, each applied to a copy of the generated Magic script, run through
 Magic (:func:`lithe_tiler.layout.magic.run_script`) and compared with the design's own
 netlist: an output shorted to a neighbouring net, a drain opened, one leaf drawn one
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cleanruns
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
@@ -28,6 +30,7 @@ from lithe_tiler.gm import GmResult
 from lithe_tiler.layout import magic as M
 from lithe_tiler.netlist import render_cell
 from lithe_tiler.signoff.layout_check import rings
+from lithe_tiler.steps import cell_dir
 from lithe_tiler.signoff.lvs import (DUMMY_NOTE, DUMMY_PREFIX, LvsError, drop_shorted_devices,
                                      read_verdict, run_lvs)
 
@@ -56,37 +59,62 @@ def clean(kit, spec, design):
 
 
 @pytest.fixture(scope="module")
-def runs(kit, clean):
-    """{variant: (gds, Gate, LvsResult)} for each clean layout (by cell name) and each
-    planted fault (by fault name, against the clean layout's own netlist: a fault changes
-    the layout only); layouts one by one, then the gate two at a time."""
-    jobs = {c: (d, v.gds_path, v.cdl_path, OUT / "clean" / c / "lvs") for c, (d, v) in clean.items()}
+def signed(signoff_run, clean, design):
+    """The input stage's LVS as its sign-off ran it through the same gate: (its gate
+    ``lvs``, the LvsResult of its run folder ``build/input_stage/lvs``); the GDS and
+    ``.cdl`` generated here are the sign-off's, byte for byte (:func:`cleanruns.signed_lvs`)."""
+    _, v = clean[design.cell]
+    return cleanruns.signed_lvs(signoff_run, v.gds_path, v.cdl_path)
+
+
+@pytest.fixture(scope="module")
+def runs(kit, clean, design, signed):
+    """{variant: (gds, Gate, LvsResult)} for each clean layout (by cell name: the input
+    stage's is its sign-off's, :func:`signed`; another's found again when a module before
+    ran it, :mod:`cleanruns`) and each planted fault (by fault name, against the clean
+    layout's own netlist: a fault changes the layout only); layouts one by one, then the
+    gate two at a time."""
+    out = {design.cell: (clean[design.cell][1].gds_path, *signed)}
+    jobs = {}
+    for c, (d, v) in clean.items():
+        if c in out:
+            continue
+        have = cleanruns.known("lvs", v.gds_path, v.cdl_path)
+        if have is not None:
+            out[c] = have
+        else:
+            jobs[c] = (d, v.gds_path, v.cdl_path, OUT / "clean" / c / "lvs")
     for f in FAULTS:
         d, v = clean[f.what]
         jobs[f.name] = (d, faultlib.plant_layout(kit, f, v, OUT / f.name), v.cdl_path, OUT / f.name / "lvs")
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {k: ex.submit(flow.lvs_gate, kit, gds, cdl, run_dir, d)
                 for k, (d, gds, cdl, run_dir) in jobs.items()}
-        out = {}
         for k, f in futs.items():
             g, r = f.result()
             assert g.name == "lvs", g.name
             out[k] = (jobs[k][1], g, r)
+            if k in clean:
+                cleanruns.keep("lvs", out[k], jobs[k][1], jobs[k][2])
         return out
 
 
-def test_clean_stage_passes_the_gate_with_pins_and_sizes(runs, clean, design):
+def test_clean_stage_passes_the_gate_with_pins_and_sizes(signed, clean, design):
+    """The sign-off's gate on the input stage and the run it judged."""
     _, v = clean[design.cell]
-    _, g, r = runs[design.cell]
-    print(f"\n{g.detail} ({r.seconds:.0f} s)")
+    g, r = signed
+    print(f"\n{g.detail}")
     assert g.ok is True and g.detail.endswith("Netlists match.")
     assert r.match and r.verdict_line.endswith("Netlists match.")
+    assert g.detail.endswith(r.verdict_line)
     d = r.details
     assert d["circuit_match"] is True and not (d["nets"] or d["devices"] or d["devices_param"])
     assert d["layout_pins"] == sorted(design.pins)
     # the .cdl as written leaves the tied-off dummies out (the deck drops them from the
     # layout): the deck read that file itself, no copy
-    assert r.netlist == v.cdl_path and r.shorted == len(v.placement.dummies) > 0
+    assert r.netlist == (cell_dir(design.cell) / v.cdl_path.name).resolve()
+    assert not (r.log.parent / f"{design.cell}.lvs.cdl").exists()
+    assert r.shorted == len(v.placement.dummies) > 0
     assert sum(1 for ln in r.netlist.read_text().splitlines() if ln.startswith("M")) == \
         sum(d.units for d in design.devices.values())
     # sizes reached the comparison: the extracted W of M1 (all units) is the design's

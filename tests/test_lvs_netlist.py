@@ -37,6 +37,7 @@ from pathlib import Path
 
 import pytest
 
+import cleanruns
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
@@ -109,10 +110,21 @@ def clean(kit, spec):
 
 
 @pytest.fixture(scope="module")
-def drc(kit, clean):
+def drc(kit, clean, signoff_run):
     """{cell: Gate}: the kit's DRC on each clean layout, one run at a time (the damages
-    touch the netlist only: each cell's layout is the same for all of them)."""
-    return {c: flow.drc_gate(kit, gds, OUT / "clean" / c / "drc") for c, (_, gds, _) in clean.items()}
+    touch the netlist only: each cell's layout is the same for all of them); the input
+    stage's is its sign-off's gate on the very same GDS, another cell's the one a module
+    before ran on it when there is one (:mod:`cleanruns`)."""
+    out = {}
+    for c, (_, gds, _) in clean.items():
+        if c == signoff_run.cell:
+            out[c] = cleanruns.signed_drc(signoff_run, gds).gate
+            continue
+        have = cleanruns.known("drc", gds)
+        out[c] = have[1] if have is not None else \
+            cleanruns.keep("drc", (gds, flow.drc_gate(kit, gds, OUT / "clean" / c / "drc"), None),
+                           gds)[1]
+    return out
 
 
 def _copy(fault, clean) -> Path:
@@ -128,11 +140,19 @@ def _copy(fault, clean) -> Path:
 
 
 @pytest.fixture(scope="module")
-def runs(kit, clean):
+def runs(kit, clean, signoff_run):
     """{cell or fault name: (cdl, Gate, LvsResult) or the exception}: the gate on each clean
-    netlist and on each planted copy, two at a time."""
-    jobs = {c: (d, gds, cdl, OUT / "clean" / c / "lvs") for c, (d, gds, cdl) in clean.items()}
-    out = {}
+    netlist and on each planted copy, two at a time; on the input stage's clean netlist the
+    sign-off's gate and run, and on another cell's the run a module before made when there
+    is one (:mod:`cleanruns`)."""
+    out, jobs = {}, {}
+    for c, (d, gds, cdl) in clean.items():
+        if c == signoff_run.cell:                # the sign-off's, of the same files
+            out[c] = (cdl, *cleanruns.signed_lvs(signoff_run, gds, cdl))
+        elif (have := cleanruns.known("lvs", gds, cdl)) is not None:
+            out[c] = (cdl, *have[1:])
+        else:
+            jobs[c] = (d, gds, cdl, OUT / "clean" / c / "lvs")
     for f in FAULTS:
         d, gds, _ = clean[f.what]
         try:
@@ -146,6 +166,8 @@ def runs(kit, clean):
             try:
                 g, r = fut.result()
                 out[k] = (jobs[k][2], g, r)
+                if k in clean:
+                    cleanruns.keep("lvs", (jobs[k][1], g, r), jobs[k][1], jobs[k][2])
             except Exception as e:               # raised again by the test that reads it
                 out[k] = e
         return out

@@ -8,8 +8,9 @@ a figure just past its row's limit, on each sense, or nan fails its sample, name
 seed), ``flow.mc_draw_gate`` (every bench of a sample drew the same sample),
 ``flow.mc_xcheck_gate`` (second methods on the sample nearest its limits) and
 ``flow.mc_gate`` (the input stage's gm yield). Small simulations here: the global+local
-draw on single leaves (tests/cases/mc_leaves.sp), two FDA samples twice with the run
-cache off (same seed, same bytes, whatever the worker count), the input stage's gm
+draw on single leaves (tests/cases/mc_leaves.sp), two FDA samples on one worker with the
+run cache off, held against the first two of the sign-off's run on two workers (same seed,
+same bytes, whatever the worker count), the input stage's gm
 Monte Carlo. The tests that read ``fda_run`` / ``signoff_run`` need the whole sign-off.
 """
 import math
@@ -26,6 +27,7 @@ from lithe_tiler import mc as MC
 from lithe_tiler import sim
 from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
+from lithe_tiler.steps import cell_dir
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "mc"
@@ -428,22 +430,33 @@ def test_same_seed_same_draw_in_one_process(draws):
 
 
 @pytest.fixture(scope="module")
-def two_samples(kit, spec, fda, nets):
-    """Two FDA samples with the spec's seed, simulated twice with the run cache off (for
-    these two runs only): one worker, then two."""
+def two_samples(kit, spec, fda, nets, fda_run):
+    """The spec seed's first two FDA samples simulated here with the run cache off (for
+    this run only) on one worker; and the whole amplifier sign-off's Monte Carlo (its
+    config: ``benches.mc.n_ci`` samples from the same seed on two workers, in
+    ``build/fda/mc_fda/samples``)."""
     with pytest.MonkeyPatch.context() as mp:
         mp.setenv(sim.NO_CACHE_ENV, "1")
         a = MC.run_fda_mc(kit, spec, fda, nets["sp"], BUILD / "fda_w1", n=2, workers=1)
-        b = MC.run_fda_mc(kit, spec, fda, nets["sp"], BUILD / "fda_w2", n=2, workers=2)
-    return a, b
+    return a, fda_run.config["mc_fda"]
 
 
-def test_same_seeds_give_byte_identical_results_whatever_the_workers(spec, two_samples):
+def test_same_seeds_give_byte_identical_results_whatever_the_workers(spec, fda_run, nets,
+                                                                     two_samples):
+    """Two samples on one worker are, byte for byte, the first two of the sign-off's run
+    on two workers (the seeds are drawn in turn from the one seed, so the first ``k`` of
+    ``n`` are the same whatever ``n``): the samples file's lines and every bench's data."""
     a, b = two_samples
-    want = MC.sample_seeds(int(spec.benches["mc"]["seed"]), int(spec.benches["mc"]["n_ci"]))
-    assert a.seeds == b.seeds == want[:2].tolist()           # the CI run's first two samples
-    ra, rb = Path(a.config["run_dir"]), Path(b.config["run_dir"])
-    assert (ra / MC.SAMPLES_FILE).read_bytes() == (rb / MC.SAMPLES_FILE).read_bytes()
+    n = int(spec.benches["mc"]["n_ci"])
+    want = MC.sample_seeds(int(spec.benches["mc"]["seed"]), n)
+    assert (b["n"], b["workers"], b["seeds"]) == (n, 2, want.tolist())
+    assert a.seeds == want[:2].tolist() and a.config["workers"] == 1  # the CI run's first two
+    # the same netlist as the sign-off's
+    assert nets["sp"].read_bytes() == (cell_dir(fda_run.cell) / nets["sp"].name).read_bytes()
+    ra, rb = Path(a.config["run_dir"]), Path(b["run_dir"])
+    la = (ra / MC.SAMPLES_FILE).read_bytes().splitlines(keepends=True)
+    lb = (rb / MC.SAMPLES_FILE).read_bytes().splitlines(keepends=True)
+    assert len(la) == 3 and len(lb) == n + 1 and la == lb[:3]   # header + the two samples
     for s in a.seeds:
         for bench, files in (("loop", ("lg_op.dat", "lg_ac.dat")), ("supply", A.SUPPLY_FILES),
                              ("gm", ("mc_gm.dat",))):

@@ -24,13 +24,16 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import faultlib
 from lithe_tiler import flow
+from lithe_tiler import spec as S
 from lithe_tiler.design import load_design
 from lithe_tiler.netlist import render_cell
 from lithe_tiler.signoff import pex as P
+from lithe_tiler.steps import cell_dir
 
 CASES = Path(__file__).parent / "cases"
 
@@ -282,17 +285,33 @@ def test_stage_netlist_shape(stage, stage_design):
     assert stage.source == "mag"
 
 
-def test_stage_gm_bench_runs_on_the_extracted_netlist(kit, stage, stage_design, stage_views,
-                                                      tmp_path):
+def _curve(run, view, point):
+    """The sign-off's gm curve of ``view`` at ``point`` (mos, vdd, temp), as arrays (V, S)."""
+    (c,) = [c for c in run.info["curves"] if c["view"] == view and c["mos"] == point[0]
+            and round(c["vdd"], 3) == point[1] and round(c["temp"], 1) == point[2]]
+    return np.array(c["vcm"]), 1e-6 * np.array(c["gm_uS"])
+
+
+def test_stage_gm_bench_runs_on_the_extracted_netlist(spec, signoff_run):
+    """The sign-off's gm bench on its extracted netlist (view ``extracted``) against the
+    same bench on its schematic, at the nominal post-layout point (tt 3.3 V 27 C): the
+    same sweep (0..VDD at the spec's step), gm_tot within 1 % at every Vcm and the same
+    variation within 0.5 points."""
     from lithe_tiler import gm
-    sch = gm.write_cell(stage_design, tmp_path / "input_stage.sp", stage_views.placement.dummies)
-    kw = dict(corners=("tt",), vdds=(3.3,), temps=(27.0,), workers=1, step=0.1)
-    a = gm.run_gm(kit, sch, run_root=tmp_path / "sch", **kw)[0]
-    b = gm.run_gm(kit, stage.netlist_path, run_root=tmp_path / "pex", **kw)[0]
-    assert a.gm_tot.shape == b.gm_tot.shape == (34,)
+    pt = ("tt", 3.3, 27.0)
+    assert any(S.point_label(p) == "tt 3.3V 27C" for p in spec.points("postlayout"))
+    va, a = _curve(signoff_run, "schematic", pt)
+    vb, b = _curve(signoff_run, "extracted", pt)
+    n = len(gm.vcm_grid(3.3, float(spec.benches["gm"]["vcm_step"])))
+    assert a.shape == b.shape == (n,) and np.allclose(va, vb)
     # DC and low-frequency gm are set by the devices, which extraction must not change
-    assert max(abs(b.gm_tot / a.gm_tot - 1)) < 0.01
-    assert b.variation == pytest.approx(a.variation, abs=0.005)
+    assert max(abs(b / a - 1)) < 0.01
+    assert gm.variation(b) == pytest.approx(gm.variation(a), abs=0.005)
+    # the row's figures the sign-off recorded are these curves'
+    by_view = {m.view: m.value for m in signoff_run.measurements if m.row == "gm_variation"
+               and (m.point["mos"], m.point["vdd"], m.point["temp"]) == pt}
+    assert by_view["extracted"] == pytest.approx(100 * gm.variation(b), rel=1e-3)
+    assert by_view["schematic"] == pytest.approx(100 * gm.variation(a), rel=1e-3)
 
 
 NETLIST_FAULTS = faultlib.all_faults(kind="pex", gate="flow.pex_gate")
@@ -408,19 +427,23 @@ def test_stage_capacitance_equals_the_lumped_extraction(kit, stage):
 
 
 @pytest.fixture(scope="module")
-def stage_kpex(kit, stage_design, stage_views, tmp_path_factory):
-    """klayout-pex's net capacitances (F) of the input stage's GDS, as the sign-off runs it."""
-    t0 = time.monotonic()
-    kp = P.kpex_caps(kit, stage_views.gds_path, stage_views.cdl_path, "input_stage",
-                     tmp_path_factory.mktemp("stage_kpex"), substrate=stage_design.supply["neg"],
-                     names=P.design_nets(stage_design))
-    return kp, time.monotonic() - t0
+def stage_kpex(kit, stage_design, stage_views, signoff_run):
+    """klayout-pex's net capacitances (F) of the input stage's GDS, as the sign-off ran it
+    (its gate ``pex_kpex``; the run in ``build/input_stage/kpex``), read back by
+    :func:`lithe_tiler.signoff.pex.read_kpex_caps`; and that gate. The sign-off's GDS and
+    netlist are the ones generated here, byte for byte."""
+    out = cell_dir("input_stage")
+    for made in (stage_views.gds_path, stage_views.cdl_path):
+        assert (out / made.name).read_bytes() == made.read_bytes(), made.name
+    kp = P.read_kpex_caps(out / "kpex", "input_stage", substrate=stage_design.supply["neg"],
+                          names=P.design_nets(stage_design))
+    return kp, {g.name: g for g in signoff_run.gates}["pex_kpex"]
 
 
 def test_stage_caps_agree_with_klayout_pex(spec, stage, stage_design, stage_kpex):
     """Every design net (the pins by their labels, the internal nets through kpex's LVS
     pairing) and their sum within the specification's factor of Magic's figure."""
-    kp, _ = stage_kpex
+    kp, signed = stage_kpex
     factor = spec.bench("pex")["kpex_factor"]
     assert factor == 2.0
     nets = P.design_nets(stage_design)
@@ -434,6 +457,10 @@ def test_stage_caps_agree_with_klayout_pex(spec, stage, stage_design, stage_kpex
     assert not [n for n in kp if n.startswith("$")], kp      # kpex names every net here
     assert g.detail.startswith("klayout-pex 2.5D against Magic, 13 nets and their sum "
                                "within a factor 2: Magic/kpex ")
+    # the sign-off's own verdict on the same figures
+    assert signed.ok is True and signed.data["problems"] == [], signed.detail
+    assert signed.data["kpex_fF"] == pytest.approx({n: 1e15 * kp[n] for n in nets}, rel=1e-9)
+    assert signed.data["ratio"] == pytest.approx(g.data["ratio"], abs=1e-4)
 
 
 @pytest.mark.parametrize("fault", KPEX_FAULTS, ids=faultlib.ids(KPEX_FAULTS))

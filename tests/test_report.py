@@ -101,6 +101,13 @@ def _value_at(run, row, label) -> float:
     return hit[0]
 
 
+def _points(spec, run, row="dc_gain") -> list:
+    """The points ``row`` is held at in ``run``'s form (``flow.spec_of``: CI's run is the
+    short form), spec order."""
+    form = flow.spec_of(spec, run)
+    return form.view_points(form.rows[row], "schematic")
+
+
 def _render(kit, spec, run, out: Path) -> str:
     out.mkdir(parents=True, exist_ok=True)
     path = R.write_report(kit, spec, "fda", out_dir=out, run=run)
@@ -268,7 +275,8 @@ def test_loops_table_equals_the_run_at_every_point(built, spec):
     run, md = built["run"], built["md"]
     loops = run.info["loops"]
     rows = {r["point"]: r for r in _table(md, "point", "DC gain (dB)")}
-    assert len(rows) == 30 and set(rows) == {_label(p) for p in spec.points("pvt30")}
+    assert len(rows) == len(_points(spec, run)) and \
+        set(rows) == {_label(p) for p in _points(spec, run)}
     for lab, r in rows.items():
         for k, col in COLS.items():
             digits = len(r[col].split(".")[1])
@@ -287,7 +295,7 @@ def test_loops_table_equals_the_run_at_every_point(built, spec):
     assert f"**The phase-margin row is bound by the {which} loop**" in md
     assert f"its worst point is {where} at {worst:.4g} deg" in md
     n_cm = sum(v["pm_cm"] < v["pm_dm"] for v in loops.values())
-    assert f"smaller margin at {n_cm} of 30 points" in md
+    assert f"smaller margin at {n_cm} of {len(_points(spec, run))} points" in md
     assert "The loops table agrees with the run's other records" in md
 
 
@@ -464,7 +472,7 @@ def test_stretch_table_is_the_rows_and_the_bench_files(built, spec):
         else:
             inside = worst - row.limit if row.sense == "min" else row.limit - worst
             assert _f(r["margin"]) == pytest.approx(inside, rel=6e-4), rid
-        assert int(r["points"]) == len(_ms(run, rid)) == 30
+        assert int(r["points"]) == len(_ms(run, rid)) == len(_points(spec, run, rid))
     assert rows["psrr"]["reference"] == "138" and rows["cmrr"]["reference"] == "197.5"
     assert R.DOC1 in md and R.DOC1.startswith('"Constant transconductance rail-to-rail FDA')
     # the second reading: each printed figure from the bench's own files
@@ -480,11 +488,13 @@ def test_stretch_table_is_the_rows_and_the_bench_files(built, spec):
         e = _slew_file(spec, lab)
         assert _f(rows["slew"][col]) == pytest.approx(min(e["rise"], e["fall"]), rel=6e-4)
     # the worst over every point, read from the files: the PSRR row's worst point
-    pts = [_label(p) for p in spec.points("pvt30")]
+    pts = [_label(p) for p in _points(spec, run, "psrr")]
     by_file = {lab: min(_rejection_file("psrr", lab, s)[1].min() for s in ("vdd", "vss"))
                for lab in pts}
     assert min(by_file, key=by_file.get) == rows["psrr"]["worst at"]
-    assert "agree with the benches' own records at all 120 figures" in md
+    n = sum(len(_points(spec, run, rid)) for rid in ("noise", "psrr", "cmrr", "slew"))
+    assert n == 4 * len(pts)
+    assert f"agree with the benches' own records at all {n} figures" in md
 
 
 def test_rejection_table_medians_recomputed_from_the_samples(built, spec):
@@ -543,7 +553,8 @@ def test_slew_table_edges_recomputed_from_the_transient(built, spec):
         for col, key in (("I/C rise (V/us)", "est_rise"), ("I/C fall (V/us)", "est_fall")):
             assert _f(r[col]) == pytest.approx(sl[lab][key], abs=6e-4)
     # the slowest of each over every point
-    line = " ".join(_section(md, "Over all 30 points:", "###").split())
+    assert len(sl) == len(_points(spec, run, "slew"))
+    line = " ".join(_section(md, f"Over all {len(sl)} points:", "###").split())
     for key in ("rise", "fall"):
         v, lab = min((sl[k][key], k) for k in sl)
         assert f"slowest {key} {v:.3f} V/us ({lab})" in line
@@ -589,6 +600,7 @@ def test_swing_table_recomputed_from_the_sweeps(built, spec):
     run, md = built["run"], built["md"]
     rows = {r["point"]: r for r in _table(md, "point", "peak gain (dB)")}
     sw = run.info["swing"]
+    gain_at = {_label(p) for p in _points(spec, run, "dc_gain")}
     assert set(rows) == set(sw) == {_label(p) for p in
                                    [dict(zip(("mos", "vdd", "temp"), x.split()))
                                     for x in spec.benches["swing"]["points"].split(";")]}
@@ -608,8 +620,13 @@ def test_swing_table_recomputed_from_the_sweeps(built, spec):
         assert _f(r["CM drift (mV)"]) == pytest.approx(fil["drift"], abs=0.06)
         assert _f(r["CM drift there (mV)"]) == pytest.approx(fil["floor_drift"], abs=0.06)
         assert _f(r["peak gain (dB)"]) == pytest.approx(fil["peak_db"], abs=0.006)
-        # the peak of the swing sweep is the DC gain row's figure at that point
-        assert _f(r["peak gain (dB)"]) == pytest.approx(_value_at(run, "dc_gain", lab), abs=0.02)
+        # the peak of the swing sweep is the DC gain row's figure at that point (where the
+        # run's form measures the row)
+        if lab in gain_at:
+            assert _f(r["peak gain (dB)"]) == pytest.approx(_value_at(run, "dc_gain", lab),
+                                                            abs=0.02)
+    # only the swing's point of the largest CM drift at 3.0 V is not a ci point
+    assert set(rows) - gain_at <= ({"ss 3.0V -40C"} if run.info["form"] == "short" else set())
     v, lab = min((_swing_file(spec, k)["vpp"], k) for k in rows)
     assert f"Narrowest swing: {v:.3f} Vpp at {lab}." in md
 
@@ -617,7 +634,9 @@ def test_swing_table_recomputed_from_the_sweeps(built, spec):
 def test_balanced_table_recomputed_from_the_operating_points(built, spec):
     run, md = built["run"], built["md"]
     rows = {r["point"]: r for r in _table(md, "point", "vocm (V)")}
-    assert list(rows) == [_label(p) for p in spec.points("pvt30")]
+    ran = {_label(p) for p in _points(spec, run, "slew")}   # in the spec's (pvt30) order
+    assert list(rows) == [_label(p) for p in spec.points("pvt30") if _label(p) in ran]
+    assert set(rows) == ran
     bal = run.info["balanced"]
     for lab, r in rows.items():
         fil = _balanced_file(lab)
@@ -1004,7 +1023,11 @@ def test_planted_stretch_faults_change_the_new_sections(built, kit, spec, tmp_pa
     sl["rise"], sl["fall"] = sl["fall"] + 1.0, sl["rise"]          # rise now 1 V/us faster
     ps = run.info["psrr"][TT]
     ps["vdd"], ps["vss"] = ps["vss"], ps["vdd"]
-    bal_at = "tt 3.0V 27C"
+    # the run's point with the smallest error (one of its form's points), doubled past the
+    # largest
+    err = {lab: abs(v["cm_error_mV"]) for lab, v in base.info["balanced"].items()}
+    bal_at = min(err, key=err.get)
+    assert bal_at != TT and 2 * err[bal_at] > max(err.values())
     run.info["balanced"][bal_at]["cm_error_mV"] *= 2
     run.info["mc"]["samples"][0]["figures"]["ugbw"] *= 2
     md = _render(kit, spec, run, tmp_path)

@@ -1,7 +1,8 @@
-"""The whole sign-off path of the input stage (a block of its own, laid out), as CI runs it:
-every gate must pass, the gm row must be met before and after layout, and the benches must
-have run exactly the corners, supplies, temperatures, MC count and seed that the spec file
-names."""
+"""The whole sign-off path of the input stage (a block of its own, laid out), as CI runs it
+(the short form: the schematic view at corner set ci, the post-layout views at their own
+points): every gate must pass, the gm row must be met before and after layout, and the
+benches must have run exactly the corners, supplies, temperatures, MC count and seed that
+the spec file names for the run's form."""
 import pytest
 
 from lithe_tiler import flow
@@ -9,7 +10,8 @@ from lithe_tiler import spec as S
 
 
 def test_gm_row_met_before_and_after_layout(spec, signoff_run):
-    v = {x.row.id: x for x in S.check(spec, signoff_run.measurements)}["gm_variation"]
+    form = flow.spec_of(spec, signoff_run)
+    v = {x.row.id: x for x in S.check(form, signoff_run.measurements)}["gm_variation"]
     assert v.status == "met", (v.failing, v.missing[:5])
     views = {m.view for m in signoff_run.measurements if m.row == "gm_variation"}
     assert views == {"schematic", "lvs", "extracted"}
@@ -63,11 +65,17 @@ def test_the_input_stage_block_holds_its_one_row_in_all_three_views(spec, signof
 
 
 def test_benches_ran_the_spec_corners(spec, signoff_run):
-    """Config test: what the gm bench actually ran equals the spec's corner sets."""
+    """Config test: what the gm bench actually ran equals the spec's corner sets: the
+    schematic view at the row's points in the run's form and at the post-layout points
+    (the layout views are held against it there; in the full form they are among the
+    row's), the layout views at the post-layout points."""
     ran = signoff_run.config["gm"]
+    form = flow.spec_of(spec, signoff_run)
     got = {(c["view"], c["section"], round(c["vdd"], 3), round(c["temp"], 2)) for c in ran}
+    sch = form.view_points(form.rows["gm_variation"], "schematic") + spec.points("postlayout")
     want = {("schematic", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
-            for p in spec.points("pvt30")}
+            for p in sch}
+    assert len(want) == {"full": 30, "short": 8}[signoff_run.info["form"]]
     for view in ("lvs", "extracted"):
         want |= {(view, f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
                  for p in spec.points("postlayout")}
@@ -95,16 +103,21 @@ def _within_factor(a: float, b: float, f: float = 2.0) -> bool:
     return a > 0 and b > 0 and 1 / f <= a / b <= f
 
 
-def test_mc_offset_agrees_with_pelgrom_hand_estimate(kit, spec, signoff_run):
+def test_mc_offset_agrees_with_pelgrom_hand_estimate(kit, spec, signoff_run, tmp_path):
     """Independent method for the reported offset: sigma(Vos) from the kit's area-law
-    coefficients, weighted by each pair's share of gm_tot at the offset's common mode."""
+    coefficients, weighted by each pair's share of gm_tot at the offset's common mode (the
+    gm bench at the Monte Carlo's own point, tt 3.0 V 27 C, run here through the
+    sign-off's step: the short form's points do not hold it)."""
     import numpy as np
     from lithe_tiler.design import load_design
+    from lithe_tiler.mc import mc_point
     mc = spec.benches["mc"]
     d = load_design(kit, "input_stage")
-    curve = next(c for c in signoff_run.info["curves"]
-                 if (c["view"], c["mos"], c["vdd"], c["temp"]) ==
-                 ("schematic", mc["mos"], mc["vdd"], mc["temp"]))
+    nets = flow.write_netlists(kit, d, tmp_path / "net")
+    *_, res = flow.gm_step(kit, spec, nets["sp"], "schematic", [mc_point(spec)],
+                           tmp_path / "gm", 1)
+    (curve,) = flow.gm_curves(res, "schematic")
+    assert (curve["mos"], curve["vdd"], curve["temp"]) == (mc["mos"], mc["vdd"], mc["temp"])
     vcm = float(signoff_run.config["mc"]["vcm_offset"])
     gmn = np.interp(vcm, curve["vcm"], curve["gm_n_uS"])
     gmp = np.interp(vcm, curve["vcm"], curve["gm_p_uS"])

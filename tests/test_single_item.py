@@ -5,9 +5,9 @@ value the sign-off measured. The gate fails naming that item and nothing else; t
 item just inside (0.99 of the tolerance, against 1.01 past) passes.
 
 The inputs are the sign-off's own: the whole amplifier's sign-off (``flow.signoff``, the
-run the ``fda_run`` fixture holds, every deck served from the run cache) runs once more in
-``build/tests/single_item/``, and each gate function records the arguments the sign-off
-passes it; a test then calls that same function on a copy with one item changed. The
+run the ``fda_run`` fixture holds, CI's short form) records, as it runs, the arguments it
+passes each gate function (``fda_signed``, ``conftest.RECORDED``); a test then calls that
+same function on a copy with one item changed. The
 input stage's gm curves and measurements come from ``signoff_run``, the spec rows from
 ``fda_run``. Tolerances are the spec's; "side +1" puts the figure above its second method
 (or limit), "side -1" below.
@@ -44,14 +44,14 @@ Gates and terms covered (items in brackets):
   limit: named as the only failing seed; at 40 samples the yield stays 39/40 = 97.5 %, over
   95 % as the spec's yield allows, and over the sign-off's first 19 samples (the largest
   count where one sample decides) the same single sample fails the gate.
-- ``flow.proof_gate`` (30 points): gm_n, gm_p, gm_tot, the N pair's 10 % and 90 %
+- ``flow.proof_gate`` (every point of the run's form): gm_n, gm_p, gm_tot, the N pair's 10 % and 90 %
   boundaries [one Vcm or boundary of one point, at two points], each side; a point
   without its analysis.
   The gate names the point in its ``worst`` data and the INFO lines the summary prints.
 - ``flow.lvs_view_gate`` (4 post-layout points): the LVS view's gm_tot above and below the
   schematic's [one Vcm of each point]; a point without a schematic curve.
 - ``flow.failures`` / ``spec.check``: each binding row (min: dc_gain, ugbw, phase_margin,
-  cmfb_gain; max: supply_current, gm_variation) at one point of 30; the stretch row noise
+  cmfb_gain; max: supply_current, gm_variation) at one point of the run's; the stretch row noise
   named but gating nothing (the slew row, a stretch row too, is under its limit at every
   point already); the input stage's gm row at one point of each view (schematic, lvs,
   extracted).
@@ -74,44 +74,21 @@ from lithe_tiler import flow
 from lithe_tiler import large as L
 from lithe_tiler import smallsig as SS
 from lithe_tiler import spec as S
-from lithe_tiler import steps
 from test_largesignal import _MaxSlew
 from test_mc import _inside, _past
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "tests" / "single_item"
 NOM = "tt 3.3V 27C"
 SIDES = (+1, -1)
 #: (multiple of the tolerance, the gate passes): just past, just inside
 CASES = [(1.01, False), (0.99, True)]
 
-#: the gate functions whose arguments the sign-off run records, by module
-RECORDED = ((flow, ("loop_gates", "supply_gate", "mc_yield_gate", "mc_draw_gate",
-                    "mc_xcheck_gate", "proof_gate")),
-            (SS, ("noise_gate", "rejection_gate")),
-            (L, ("slew_gate", "settle_gate", "swing_gate", "balanced_gate")))
-
-
 @pytest.fixture(scope="module")
-def signed(kit, spec, fda_run):
-    """The whole amplifier's sign-off run again (the decks ``fda_run`` ran, served from the
-    run cache) in ``build/tests/single_item/``, each gate function of :data:`RECORDED`
-    recording the arguments the sign-off passes it. Returns ``run`` and ``inputs``
-    {gate function: [(args, kwargs)]}, in call order."""
-    seen: dict = {}
-    mp = pytest.MonkeyPatch()
-    mp.setattr(steps, "cell_dir", lambda cell: OUT / cell)
-    for mod, names in RECORDED:
-        for name in names:
-            def rec(*a, _f=getattr(mod, name), _n=name, **k):
-                seen.setdefault(_n, []).append((a, k))
-                return _f(*a, **k)
-            mp.setattr(mod, name, rec)
-    try:
-        run = flow.signoff(kit, spec, spec.default_block, workers=2, log=lambda *a: None)
-    finally:
-        mp.undo()
-    return types.SimpleNamespace(run=run, inputs=seen)
+def signed(fda_signed):
+    """The whole amplifier's sign-off (``fda_run``) with the arguments it passed each
+    recorded gate function: ``run``, ``inputs`` {gate function: [(args, kwargs)]} in call
+    order, ``recorded`` (the functions, by module)."""
+    return fda_signed
 
 
 def _args(signed, name: str, i: int = 0):
@@ -155,7 +132,11 @@ def test_the_recorded_inputs_give_the_sign_offs_verdicts(spec, signed, fda_run):
     """Each recorded gate function, called again on what the sign-off passed it, gives the
     verdict and the words the sign-off recorded in ``fda_run``: every gate passes."""
     want = {g.name: g for g in fda_run.gates}
-    mods = {n: mod for mod, names in RECORDED for n in names}
+    mods = {n: mod for mod, names in signed.recorded for n in names}
+    assert {n for _, names in signed.recorded for n in names} == {
+        "loop_gates", "supply_gate", "mc_yield_gate", "mc_draw_gate", "mc_xcheck_gate",
+        "proof_gate", "noise_gate", "rejection_gate", "slew_gate", "settle_gate",
+        "swing_gate", "balanced_gate"}
     assert set(signed.inputs) == set(mods)
     for name, calls in signed.inputs.items():
         for a, k in calls:
@@ -851,18 +832,20 @@ def _proof_plant(spec, mc, s, term: str, x: float):
 @pytest.mark.parametrize("term", PROOF_TERMS)
 @pytest.mark.parametrize("which", [0, -1])
 def test_proof_one_term_at_one_point(signed, which, term, side, m, ok):
-    """The analysis at one of the 30 points put ``m`` x the tolerance above or below the
-    gm bench in one term (at one Vcm, or one boundary), the other 29 points as the proof
-    found them: that term alone fails, its worst at that point (the gate's ``worst`` data
-    and the INFO line the summary prints). The point: the first (or last) of the 30 where
-    the proof has none of its worsts."""
+    """The analysis at one of the run's points (every point of its form) put ``m`` x the
+    tolerance above or below the gm bench in one term (at one Vcm, or one boundary), the
+    other points as the proof found them: that term alone fails, its worst at that point
+    (the gate's ``worst`` data and the INFO line the summary prints). The point: the first
+    (or last) of them where the proof has none of its worsts."""
     spec, model, sims = _args(signed, "proof_gate")
     an = spec.benches["analysis"]
     tol = float(an["boundary_tol"] if term.startswith("boundary") else an["gm_tol"])
     tols = {k: float(an["boundary_tol"] if k.startswith("boundary") else an["gm_tol"])
             for k in PROOF_TERMS}
     real = flow.proof_gate(spec, model, sims)
-    assert real.ok and len(sims) == 30 == len(real.data["ran"]["points"])
+    form = flow.spec_of(spec, signed.run)
+    n = len(form.view_points(form.rows["gm_variation"], "schematic"))
+    assert real.ok and len(sims) == n == len(real.data["ran"]["points"])
     # the first and the last point (spec order) where no term has its worst
     where = [A.curve_label(c) for c in sims if A.curve_label(c) not in
              {real.data["worst"][k]["where"] for k in PROOF_TERMS}][which]
@@ -943,15 +926,17 @@ def test_lvs_view_gate_fails_a_point_without_a_schematic_curve(spec, signoff_run
 @pytest.mark.parametrize("past", [True, False])
 @pytest.mark.parametrize("row", ["dc_gain", "ugbw", "phase_margin", "cmfb_gain",
                                  "supply_current", "gm_variation", "noise"])
-def test_spec_check_one_point_of_30(spec, fda_run, row, past):
+def test_spec_check_one_point_of_the_run(spec, fda_run, row, past):
     """The point with the most margin in ``row`` set just past (or just inside) the limit,
-    the other 29 as measured: a binding row fails there alone (min rows: under the
+    the other points of the run's form as measured: a binding row fails there alone (min rows: under the
     limit; max rows: over it) and nothing else newly fails; a stretch row names the point
     but fails nothing; just inside, the point is the row's worst and the row is met."""
     r = spec.rows[row]
     ms = [x for x in fda_run.measurements if x.row == row and x.view == "schematic"]
     base = flow.failures(spec, fda_run)         # (the gates: held by their own tests)
-    assert len(ms) == 30 and not [f for f in base if f.startswith("row ")], base
+    form = flow.spec_of(spec, fda_run)
+    n = len(form.view_points(form.rows[row], "schematic"))
+    assert len(ms) == n >= 2 and not [f for f in base if f.startswith("row ")], base
     best = max(ms, key=lambda x: r.margin(x.value))
     lab = S.point_label(best.point)
     v = _limit_value(spec, row, past)
@@ -961,7 +946,7 @@ def test_spec_check_one_point_of_30(spec, fda_run, row, past):
     fails = [f for f in flow.failures(spec, run) if f not in base]
     print(f"\n{row} ({r.sense}) at {lab}: {best.value:.5g} -> {v:.5g} (limit {r.limit:g}): "
           f"{verdict.status}, failing {verdict.failing}; failures {fails}")
-    assert verdict.worst_at == lab and verdict.n == 30
+    assert verdict.worst_at == lab and verdict.n == n
     assert verdict.failing == ([lab] if past else [])
     if r.binding:
         assert fails == ([f"row {row} fails at {lab}"] if past else [])

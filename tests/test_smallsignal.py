@@ -6,7 +6,8 @@ smallsig.rejection_gate): each side just past its tolerance fails and just insid
 a factor of 2, a flipped sign, a figure from another point or another sample fail. A small
 real run of each bench at tt 3.3 V 27 C (in a folder of the test's own) checks the numbers,
 the wiring of the bench functions into a run, and that one seed gives the same sample and
-the same bytes. The tests that take ``fda_run`` read the whole sign-off."""
+the same bytes. The tests that take ``fda_run`` read the whole sign-off (CI's short form:
+every point of the run's form, ``flow.spec_of``)."""
 import math
 from dataclasses import replace
 
@@ -348,16 +349,18 @@ def test_the_monte_carlo_can_run_the_benches_with_global_and_local_variation(
 
 # ------------------------------------------------------------------ the whole sign-off
 def test_each_small_signal_row_is_measured_at_all_its_points(spec, fda_run):
+    form = flow.spec_of(spec, fda_run)
+    n = {"full": 30, "short": 6}[fda_run.info["form"]]
     for rid in ROWS:
-        pts = {S.point_label(p) for p in spec.view_points(spec.rows[rid], "schematic")}
+        pts = {S.point_label(p) for p in form.view_points(form.rows[rid], "schematic")}
         got = [m for m in fda_run.measurements if m.row == rid and m.view == "schematic"]
-        assert len(got) == len(pts) == 30, rid
+        assert len(got) == len(pts) == n, rid
         assert {S.point_label(m.point) for m in got} == pts, rid
         assert all(math.isfinite(m.value) for m in got), rid
     vs = {v.row.id: v for v in flow.verdicts(spec, fda_run)}
     for rid in ROWS:        # every point measured, none past a limit (psrr, cmrr have none)
         v = vs[rid]
-        assert v.n == 30 and v.missing == [] and v.failing == [], (rid, v.missing, v.failing)
+        assert v.n == n and v.missing == [] and v.failing == [], (rid, v.missing, v.failing)
     assert vs["noise"].margin > 0                         # inside its 64 nV/rtHz
     noise = [m.value for m in fda_run.measurements if m.row == "noise"]
     assert 10 < min(noise) and max(noise) < 200
@@ -393,14 +396,16 @@ def test_the_summary_prints_the_stretch_figures(spec, fda_run):
 
 
 def test_the_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec, fda_run):
+    form = flow.spec_of(spec, fda_run)
+    pts = form.view_points(form.rows["noise"], "schematic")
     want = {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}", round(p["vdd"], 3),
-             round(p["temp"], 2)) for p in spec.points("pvt30")}
+             round(p["temp"], 2)) for p in pts}
     seeds = SS.sign_off_seeds(spec)
     for bench in ROWS:
         ran = fda_run.config[bench]
         got = {(c["section"], c["res_section"], c["cap_section"], round(c["vdd"], 3),
                 round(c["temp"], 2)) for c in ran}
-        assert got == want and len(ran) == 30, bench
+        assert got == want and len(ran) == len(pts), bench
         assert {c["variation"] for c in ran} == ({None} if bench == "noise" else {"local"})
         if bench != "noise":
             assert all(c["seeds"] == seeds for c in ran), bench

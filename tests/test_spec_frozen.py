@@ -48,6 +48,15 @@ FROZEN_CORNER_SETS = {
         {"mos": "ss", "vdd": 3.0, "temp": -40, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": 27, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": 125, "rc": "typ"}]},
+    # the short form (CI): the nominal point and each pvt30 row's worst of the last full
+    # sign-off (tests/test_ci_points.py recomputes it from the committed records)
+    "ci": {"points": [
+        {"mos": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ"},
+        {"mos": "ff", "vdd": 3.0, "temp": 125, "res": "bcs", "cap": "bcs"},
+        {"mos": "ss", "vdd": 3.0, "temp": 125, "res": "wcs", "cap": "wcs"},
+        {"mos": "sf", "vdd": 3.3, "temp": -40, "res": "typ", "cap": "typ"},
+        {"mos": "ff", "vdd": 3.3, "temp": -40, "res": "bcs", "cap": "bcs"},
+        {"mos": "ss", "vdd": 3.3, "temp": -40, "res": "wcs", "cap": "wcs"}]},
 }
 
 # benches.<block>.<key>: the gate tolerances held here as fixed as the rows
@@ -76,6 +85,8 @@ FROZEN_TOLERANCES = {
     ("sizing", "cmfb_margin"): 6.0, ("sizing", "supply_use"): 0.9, ("sizing", "sat_margin"): 0.1,
     ("sizing", "fold_sat_margin"): 0.1, ("sizing", "p2_over_ugf"): 1.0,
     ("sizing", "op_supply_tol"): 0.20,
+    # the committed record of the last full sign-off against CI's figures at shared points
+    ("record", "repeat_rel"): 1.0e-3,
 }
 # benches.<block>.<key> no gate judges with: how a bench drives and reads its circuit (a
 # frequency, a step, a time, a sweep's span, a fit window, a source). Every other key of

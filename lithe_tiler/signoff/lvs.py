@@ -233,15 +233,28 @@ def run_lvs(kit: Kit, gds, cdl, run_dir, topcell: str) -> LvsResult:
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise LvsError(f"LVS deck failed on {gds.name} (exit {p.returncode}); log {log}")
+    return read_lvs(cdl, run_dir, topcell, round(time.time() - t0, 1))
+
+
+def read_lvs(cdl, run_dir, topcell: str, seconds: float = 0.0) -> LvsResult:
+    """The result of a finished run of the deck in ``run_dir`` (:func:`run_lvs`, which runs
+    it and reads it so) of ``cdl`` against top cell ``topcell``: the verdict of its log
+    ``lvs.log``, its extracted netlist and database, the file the deck read (``cdl``, or
+    the copy without tied-off devices the run wrote beside them)."""
+    cdl, run_dir = Path(cdl).resolve(), Path(run_dir).resolve()
+    src = cdl.read_text()
+    text, shorted = drop_shorted_devices(src)
+    netlist = cdl if text == src else run_dir / f"{topcell}.lvs.cdl"
+    log = run_dir / "lvs.log"
     try:
-        match, line = read_verdict(p.stdout + p.stderr)
-    except LvsError as e:
+        match, line = read_verdict(log.read_text())
+    except (LvsError, OSError) as e:
         raise LvsError(f"{e}; log {log}") from None
     line = line.split(" : ", 1)[-1].strip() if " : " in line else line
     ext = next(iter(sorted(run_dir.glob("*_extracted.cir"))), None)
     db = next(iter(sorted(run_dir.glob("*.lvsdb"))), None)
     details = read_details(db, topcell) if db is not None else None
-    return LvsResult(match, line, log, netlist, ext, db, shorted, round(time.time() - t0, 1), details)
+    return LvsResult(match, line, log, netlist, ext, db, shorted, seconds, details)
 
 
 def main(argv=None) -> int:

@@ -955,8 +955,8 @@ def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str, names=()) 
     into ``substrate`` (Magic ties the substrate to the net of its taps); a net kpex
     leaves unnamed (``$n``: the GDS labels the pins only) takes the name of the design
     net of ``names`` its LVS pairs it with (:func:`kpex_names`), else keeps ``$n``.
-    kpex runs in ``out_dir`` (emptied first) on one thread; its log is ``kpex.log``."""
-    import csv
+    kpex runs in ``out_dir`` (emptied first) on one thread; its log is ``kpex.log``;
+    its figures are read by :func:`read_kpex_caps`."""
     exe = ensure_kpex()
     out_dir = Path(out_dir).resolve()
     if out_dir.exists():
@@ -971,6 +971,18 @@ def kpex_caps(kit: Kit, gds, cdl, cell: str, out_dir, substrate: str, names=()) 
     found = sorted(out_dir.glob(f"out/*/{cell}_k25d_pex_netlist.csv"))
     if p.returncode != 0 or not found:
         raise PexError(f"{cell}: kpex failed (exit {p.returncode}); log {out_dir / 'kpex.log'}")
+    return read_kpex_caps(out_dir, cell, substrate, names)
+
+
+def read_kpex_caps(out_dir, cell: str, substrate: str, names=()) -> dict:
+    """The net capacitances (F) of a finished klayout-pex run in ``out_dir``
+    (:func:`kpex_caps`, which runs it and reads them so): its 2.5D netlist CSV, ``VSUBS``
+    merged into ``substrate``, unnamed nets named through its LVS (``names``)."""
+    import csv
+    out_dir = Path(out_dir).resolve()
+    found = sorted(out_dir.glob(f"out/*/{cell}_k25d_pex_netlist.csv"))
+    if not found:
+        raise PexError(f"{cell}: no klayout-pex netlist in {out_dir}")
     named = {}
     if names:
         lvsdb = sorted(out_dir.glob(f"out/*/{cell}.lvsdb.gz"))

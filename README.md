@@ -1,8 +1,8 @@
 # lithe-tiler
 
 ```sh
-make setup signoff    # set up, then sign off the default block (the whole FDA) and print its spec table
-make setup test       # set up, then run the tests (both blocks' sign-off and every planted fault)
+make setup signoff    # set up, then the full sign-off of the default block (the whole FDA): every point, prints its spec table, writes its record
+make setup test       # set up, then run the tests (both blocks' sign-off in CI's short form, and every planted fault)
 ```
 
 A Python compiler that tiles matched leaf cells (unit `sg13_hv_nmos` / `sg13_hv_pmos`
@@ -72,7 +72,7 @@ place in its net (`signoff/pex.py`, `canonical_ext`, `canonical_nodes`, `canonic
 `tests/test_determinism.py` generates twice in two processes and compares the bytes.
 
 ## Make targets
-`make help` lists them: `signoff`, `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
+`make help` lists them: `signoff` (the full sign-off), `ci-signoff` (CI's short form), `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
 `test`, `check`, `unmet`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
 `CELL` picks the block (`fda`, the default, or `input_stage`); layout targets exist for the
 input stage only so far.
@@ -98,6 +98,42 @@ writes `reports/signoff_<cell>.json`, committed: per row, view and point its fig
 gate its verdict, and those checksums. With no current run (a fresh clone), `python3 -m
 lithe_tiler unmet` judges each block on that record while it judged today's files. `make check` prints which run it shows and refuses (exit 1) a run
 whose recorded inputs differ from today's files.
+
+## Two forms of the sign-off: the full one and CI's short form
+- **The full sign-off** is `make signoff` (`python3 -m lithe_tiler signoff --cell CELL`):
+  every row at every point of its corner set (30 PVT points for the whole amplifier's rows),
+  every view, the 40-sample Monte Carlo and every gate. It writes the committed record
+  `reports/signoff_<cell>.json` (per row, view and point its figure, per gate its verdict,
+  the sha256 of the spec, the design files, the netlist and the bench templates it judged).
+  Timed on this machine, two cores (`taskset -c 0,1`, `WORKERS=2`), empty run cache:
+  `make signoff` (the whole FDA) 1041 s (17.4 min); `make signoff CELL=input_stage` after
+  it 197 s (its sweeps shared with the FDA's are served from the run cache).
+- **CI's short form** is `make ci-signoff` (`signoff --short`), and what `make test` runs
+  once per session for both blocks (`tests/conftest.py`): the rows held at `pvt30` are held
+  at `corner_sets.ci` instead, the nominal point tt 3.3 V 27 C and, for each such row, the
+  point where the last full sign-off found its worst, each with its paired RES and CAP
+  corners (`tests/test_ci_points.py` recomputes the set from the records); every other
+  corner set (the post-layout points), every bench, the Monte Carlo (40 samples, fixed
+  seed, tt 3.0 V 27 C) and every gate run as in the full form. A short run says so in its
+  header and is never taken for a full one: no record is written from it and no release is
+  cut from it. The tests share its figures; no test runs a bench again that the sign-off ran.
+- **CI holds the record to today's files** (`make check`, the `record:` lines,
+  `flow.record_problems`): it fails when the record judged another spec, design, netlist or
+  bench than today's (a change without a new full sign-off), when a figure CI measured at a
+  row, view and point the record also holds differs from the record's by more than
+  `benches.record.repeat_rel` (0.1 %) of it, and when the record shows a binding row unmet
+  or a gate failing. `tests/faults/record_*.patch` plant each on a copy.
+- `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`): 1345 s
+  (22.4 min), of which the tests 1308 s.
+
+| CI point | rows whose worst the last full sign-off found there |
+|---|---|
+| tt 3.3 V 27 C (typ/typ) | nominal |
+| ff 3.0 V 125 C (bcs/bcs) | dc_gain, phase_margin, cmfb_gain |
+| ss 3.0 V 125 C (wcs/wcs) | ugbw, noise |
+| sf 3.3 V -40 C (typ/typ) | gm_variation |
+| ff 3.3 V -40 C (bcs/bcs) | supply_current, psrr, cmrr |
+| ss 3.3 V -40 C (wcs/wcs) | slew |
 
 ## The whole amplifier's benches (5 pF per side, 30 PVT points, paired RES/CAP corners)
 Every PVT point carries the RES and CAP corner the spec pairs with its MOS corner
@@ -319,8 +355,8 @@ a NaN first and last, and fails when min and max change places.
 
 Every check over several points, edges, rails, samples, Vcm points or views also has a case
 where one item is planted just past its limit while the rest keep the values the sign-off
-measured (`tests/test_single_item.py`): the whole amplifier's sign-off is run again from the
-run cache, the arguments it passes each gate function are recorded, and one item of a copy
+measured (`tests/test_single_item.py`): the arguments the session's sign-off of the whole
+amplifier passes each gate function are recorded as it runs (`fda_signed`), and one item of a copy
 is moved to 1.01 times the tolerance past the limit, above and below, for each term of the
 verdict; the gate must fail naming that item alone, and the same item at 0.99 times must
 pass. This covers the loop gates, supply, noise, PSRR and CMRR (AC against DC step, same
