@@ -124,7 +124,8 @@ whose recorded inputs differ from today's files.
   `benches.record.repeat_rel` (0.1 %) of it, and when the record shows a binding row unmet
   or a gate failing. `tests/faults/record_*.patch` plant each on a copy.
 - `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`): 1345 s
-  (22.4 min), of which the tests 1308 s.
+  (22.4 min), of which the tests 1308 s; 1456 s (24.3 min) with simulations running on
+  the machine's other cores beside it.
 
 | CI point | rows whose worst the last full sign-off found there |
 |---|---|
