@@ -390,9 +390,9 @@ def supply_budget(run: flow.SignoffRun, verdicts: list) -> dict | None:
 STRETCH_ROWS = ("noise", "psrr", "cmrr", "slew")
 #: the documents the report cites, by file name
 #: the reference documents, cited by title
-DOC1 = ("\"Constant transconductance rail-to-rail FDA design with continuous time common-mode "
+FDA_PAPER = ("\"Constant transconductance rail-to-rail FDA design with continuous time common-mode "
         "feedback\"")
-DOC2 = "\"The design of balanced amplifier based on common-mode feedback\""
+BALANCED_PAPER = "\"The design of balanced amplifier based on common-mode feedback\""
 #: how the rejection tables name each source of a PSRR/CMRR bench
 SOURCE_SHOW = {"vdd": "vdd", "vss": "vss", "cm": "input CM"}
 
@@ -664,7 +664,7 @@ def mc_summary(spec: S.Spec, run: flow.SignoffRun) -> dict | None:
     for key, what, vkey in (("op", "loop bench's operating point (Vcm_in = VDD/2)", None),
                             ("worst", "over the input CM (supply bench), each sample's largest",
                              "vcm_in"),
-                            ("balanced", f"the balanced-amplifier paper's unit ({DOC2})", None)):
+                            ("balanced", f"the balanced-amplifier paper's unit ({BALANCED_PAPER})", None)):
         vals = [(s["cm_error_mV"].get(key, math.nan), s["seed"],
                  s["cm_error_mV"].get(vkey) if vkey else None)
                 for s in smp if key in s["cm_error_mV"]]
@@ -854,7 +854,7 @@ def fda_facts(kit: Kit, spec: S.Spec, cell: str = "fda", run: flow.SignoffRun | 
         "consistency": (ncheck, bad), "xchecks": xcheck_tables(run),
         "budget": supply_budget(run, verdicts),
         "gates": run.gates, "no_bench": run.info.get("no_bench", []),
-        "doc1": DOC1, "doc2": DOC2, "stretch": stretch_table(spec, run, verdicts),
+        "fda_paper": FDA_PAPER, "balanced_paper": BALANCED_PAPER, "stretch": stretch_table(spec, run, verdicts),
         "stretch_check": stretch_consistency(spec, run),
         "rejection": rejection_table(spec, run, verdicts),
         "slew": slew_table(run, verdicts), "noise": noise_table(run, verdicts),

@@ -474,7 +474,7 @@ def test_stretch_table_is_the_rows_and_the_bench_files(built, spec):
             assert _f(r["margin"]) == pytest.approx(inside, rel=6e-4), rid
         assert int(r["points"]) == len(_ms(run, rid)) == len(_points(spec, run, rid))
     assert rows["psrr"]["reference"] == "138" and rows["cmrr"]["reference"] == "197.5"
-    assert R.DOC1 in md and R.DOC1.startswith('"Constant transconductance rail-to-rail FDA')
+    assert R.FDA_PAPER in md and R.FDA_PAPER.startswith('"Constant transconductance rail-to-rail FDA')
     # the second reading: each printed figure from the bench's own files
     for lab, col in ((TT, TT), (rows["noise"]["worst at"], "worst")):
         f, y = _noise_file(lab)
@@ -651,7 +651,7 @@ def test_balanced_table_recomputed_from_the_operating_points(built, spec):
     text = " ".join(_section(md, "### The balanced-amplifier paper's unit", "| point").split())
     assert f"**{errs[hi]:.3f} mV at {hi}**" in text
     assert f"the smallest {errs[lo]:.3f} mV at {lo}" in text
-    assert "an output CM error of 50 uV (sec. 4, Table 3)" in text and R.DOC2 in text
+    assert "an output CM error of 50 uV (sec. 4, Table 3)" in text and R.BALANCED_PAPER in text
     u = run.info["balanced_unit"]
     assert f"sources {u['vin_p']:g} V and {u['vin_n']:g} V" in text
     assert f"r_in {u['r_in'] / 1e3:g} kOhm, r_f {u['r_f'] / 1e3:g} kOhm" in text

@@ -8,7 +8,7 @@ list (`python3 -m lithe_tiler unmet`) still holds the items not built and the sl
 ```
 Sign-off run of fda, started 2026-12-17 02:58:53 UTC, finished 2026-12-17 02:59:14 UTC; views schematic; judged design designs/fda.yaml (51d5c6a81b66), design designs/input_stage.yaml (d500a3afe3c1), spec specs/fda.yaml (39519620bd07), netlist build/fda/fda.sp (a2b31acfac2c)
 
-row              kind            worst at                                    limit      brief     margin  status
+row              kind            worst at                                    limit       req.     margin  status
 ----------------------------------------------------------------------------------------------------------------
 dc_gain          binding         111.9 ff 3.0V 125C                       >= 80 dB         80       31.9  met
 ugbw             binding         5.913 ss 3.0V 125C                       >= 5 MHz          5     0.9134  met
@@ -16,10 +16,10 @@ phase_margin     binding         64.83 ff 3.0V 125C                      >= 55 d
 gm_variation     binding         6.646 sf 3.3V -40C                        <= 15 %         15      8.354  met; lvs/extracted not built
 supply_current   binding         183.8 ff 3.3V -40C                      <= 400 uA        400      216.2  met
 cmfb_gain        binding           108 ff 3.0V 125C                       >= 60 dB         60         48  met
-slew             stretch         3.787 ss 3.3V -40C                     >= 15 V/us 15 doc1 15     -11.21  stretch
-noise            stretch         37.73 ss 3.0V 125C                  <= 64 nV/rtHz 64 doc1 64      26.27  stretch
-psrr             stretch         46.69 ff 3.3V -40C                              - - doc1 138          -  stretch
-cmrr             stretch         46.53 ff 3.3V -40C                              - - doc1 197.5          -  stretch
+slew             stretch         3.787 ss 3.3V -40C                     >= 15 V/us 15 FDA-paper 15     -11.21  stretch
+noise            stretch         37.73 ss 3.0V 125C                  <= 64 nV/rtHz 64 FDA-paper 64      26.27  stretch
+psrr             stretch         46.69 ff 3.3V -40C                              - - FDA-paper 138          -  stretch
+cmrr             stretch         46.53 ff 3.3V -40C                              - - FDA-paper 197.5          -  stretch
 area             stretch             -                                <= 13625 um2      13625          -  stretch, not measured; layout not built
 
 PASS dummy_bias: 342 dummies, each with every terminal on its own well or tie net
@@ -102,50 +102,50 @@ INFO phase margin, CM loop: worst 64.83 deg at ff 3.0V 125C
 INFO CM loop crossover: worst 3.342 MHz at ss 3.0V 125C
 INFO output CM (vocm = VDD/2): 1.415 V (ss 3.0V 125C) .. 1.662 V (ff 3.3V -40C)
 INFO supply budget at ff 3.3V -40C, Vcm 3.30 V: 183.78 uA = M19 50.10, M20 50.10, M9 12.82, M10 12.82, MTP 10.01, M8 9.99, MDP1 6.46, MDP2 3.77, MBCP 2.60, MFN1 2.52, MFN2 2.52, MFN3 2.52, MPB1 2.51, MPB3 2.51, MPB2 2.51, MB8 2.50, MSP3 2.50, MSP1 2.50, MSP2 2.50 (uA)
-INFO noise: 26.24 nV/rtHz at tt 3.3V 27C, worst 37.73 nV/rtHz at ss 3.0V 125C (limit 64, brief 64, document 1 64)
+INFO noise: 26.24 nV/rtHz at tt 3.3V 27C, worst 37.73 nV/rtHz at ss 3.0V 125C (limit 64, requirement 64, the constant-gm FDA paper 64)
 INFO noise split at tt 3.3V 27C: M15 25.4 %, M16 25.4 %, M9 11.0 %, M10 11.0 %, M3 6.9 %, M4 6.9 %, M1 6.7 %, M2 6.7 %
 INFO noise split at ss 3.0V 125C: M15 28.2 %, M16 28.2 %, M3 11.2 %, M4 11.2 %, M9 9.5 %, M10 9.5 %, M1 1.1 %, M2 1.1 %
-INFO psrr: 48.24 dB at tt 3.3V 27C, worst 46.69 dB at ff 3.3V -40C (document 1 138)
+INFO psrr: 48.24 dB at tt 3.3V 27C, worst 46.69 dB at ff 3.3V -40C (the constant-gm FDA paper 138)
 INFO psrr over 8 mismatch samples at tt 3.3V 27C: from vdd median 88.0 dB, worst 78.7 dB (seed 10180730), from vss median 57.2 dB, worst 48.2 dB (seed 65933320)
 INFO psrr over 8 mismatch samples at ff 3.3V -40C: from vdd median 86.2 dB, worst 81.3 dB (seed 10180730), from vss median 53.1 dB, worst 46.7 dB (seed 65933320)
-INFO cmrr: 48.14 dB at tt 3.3V 27C, worst 46.53 dB at ff 3.3V -40C (document 1 197.5)
+INFO cmrr: 48.14 dB at tt 3.3V 27C, worst 46.53 dB at ff 3.3V -40C (the constant-gm FDA paper 197.5)
 INFO cmrr over 8 mismatch samples at tt 3.3V 27C: from the input common mode median 57.1 dB, worst 48.1 dB (seed 65933320)
 INFO cmrr over 8 mismatch samples at ff 3.3V -40C: from the input common mode median 53.0 dB, worst 46.5 dB (seed 65933320)
-INFO slew at tt 3.3V 27C (20-80 % of vod): rise 4.16, fall 4.16 V/us (I/C 4.15/4.15); settling to 0.1 %: rise 540, fall 540 ns; brief 15 V/us
-INFO slew worst over 30 points: rise 3.79 V/us at ss 3.3V -40C, fall 3.79 V/us at ss 3.3V -40C; settling 621 ns at ss 3.3V 125C; brief 15 V/us
+INFO slew at tt 3.3V 27C (20-80 % of vod): rise 4.16, fall 4.16 V/us (I/C 4.15/4.15); settling to 0.1 %: rise 540, fall 540 ns; requirement 15 V/us
+INFO slew worst over 30 points: rise 3.79 V/us at ss 3.3V -40C, fall 3.79 V/us at ss 3.3V -40C; settling 621 ns at ss 3.3V 125C; requirement 15 V/us
 INFO output swing at tt 3.3V 27C: 0.634 Vpp differential (gain within 6 dB of its 119.7 dB peak, vod -0.317 .. +0.317 V), output CM drift 14.2 mV; gain >= 80 dB over 3.676 Vpp (CM drift 524 mV)
 INFO output swing at ff 3.3V -40C: 0.588 Vpp differential (gain within 6 dB of its 121.4 dB peak, vod -0.294 .. +0.294 V), output CM drift 10.3 mV; gain >= 80 dB over 3.913 Vpp (CM drift 556 mV)
 INFO output swing at ss 3.0V -40C: 0.645 Vpp differential (gain within 6 dB of its 120.1 dB peak, vod -0.322 .. +0.322 V), output CM drift 21.4 mV; gain >= 80 dB over 3.187 Vpp (CM drift 505 mV)
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V -40C: output CM error -329.280 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.085 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V 27C: output CM error -294.004 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.103 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V 125C: output CM error -248.754 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.126 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V -40C: output CM error -330.599 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.160 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V 27C: output CM error -294.573 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.178 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V 125C: output CM error -245.734 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.202 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V -40C: output CM error -323.799 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.088 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V 27C: output CM error -288.447 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.106 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V 125C: output CM error -248.641 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.126 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V -40C: output CM error -325.670 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.162 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V 27C: output CM error -289.143 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.180 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V 125C: output CM error -243.302 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.203 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V -40C: output CM error -334.469 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.083 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V 27C: output CM error -299.732 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.100 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V 125C: output CM error -251.078 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.124 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V -40C: output CM error -333.599 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.158 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V 27C: output CM error -298.175 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.176 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V 125C: output CM error -247.864 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.201 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V -40C: output CM error -326.600 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.087 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V 27C: output CM error -290.985 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.105 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V 125C: output CM error -246.022 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.127 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V -40C: output CM error -328.251 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.161 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V 27C: output CM error -291.943 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.179 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V 125C: output CM error -242.611 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.204 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V -40C: output CM error -331.918 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.084 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V 27C: output CM error -296.994 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.102 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V 125C: output CM error -251.701 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.124 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V -40C: output CM error -332.480 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.159 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V 27C: output CM error -296.774 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.177 V); document 2 measured 50 uV
-INFO balanced unit (document 2, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V 125C: output CM error -248.681 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.201 V); document 2 measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V -40C: output CM error -329.280 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.085 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V 27C: output CM error -294.004 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.103 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.0V 125C: output CM error -248.754 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.126 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V -40C: output CM error -330.599 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.160 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V 27C: output CM error -294.573 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.178 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at tt 3.3V 125C: output CM error -245.734 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.202 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V -40C: output CM error -323.799 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.088 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V 27C: output CM error -288.447 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.106 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.0V 125C: output CM error -248.641 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.126 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V -40C: output CM error -325.670 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.162 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V 27C: output CM error -289.143 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.180 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ss 3.3V 125C: output CM error -243.302 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.203 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V -40C: output CM error -334.469 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.083 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V 27C: output CM error -299.732 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.100 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.0V 125C: output CM error -251.078 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.124 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V -40C: output CM error -333.599 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.158 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V 27C: output CM error -298.175 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.176 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at ff 3.3V 125C: output CM error -247.864 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.201 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V -40C: output CM error -326.600 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.087 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V 27C: output CM error -290.985 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.105 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.0V 125C: output CM error -246.022 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.127 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V -40C: output CM error -328.251 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.161 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V 27C: output CM error -291.943 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.179 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at sf 3.3V 125C: output CM error -242.611 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.204 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V -40C: output CM error -331.918 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.084 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V 27C: output CM error -296.994 mV against vocm 1.500 V (vod 1.0000 V, FDA input CM 1.102 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.0V 125C: output CM error -251.701 mV against vocm 1.500 V (vod 0.9999 V, FDA input CM 1.124 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V -40C: output CM error -332.480 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.159 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V 27C: output CM error -296.774 mV against vocm 1.650 V (vod 1.0000 V, FDA input CM 1.177 V); the balanced-amplifier paper measured 50 uV
+INFO balanced unit (the balanced-amplifier paper, inputs 1.5/0.5 V, r_in 100, r_f 100 kOhm) at fs 3.3V 125C: output CM error -248.681 mV against vocm 1.650 V (vod 0.9999 V, FDA input CM 1.201 V); the balanced-amplifier paper measured 50 uV
 INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): dc_gain yield 40/40 = 100.0 % (117.5 .. 118.9)
 INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): ugbw yield 40/40 = 100.0 % (8.609 .. 9.436)
 INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): phase_margin yield 40/40 = 100.0 % (72.05 .. 77.08)
@@ -154,18 +154,18 @@ INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): sup
 INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): gm_variation yield 40/40 = 100.0 % (3.648 .. 5.211)
 INFO MC of the whole FDA at tt 3 V 27 C (global+local, n=40, seed 20261216): all binding rows together yield 40/40 = 100.0 %; no sample fails
 INFO MC input offset over the input CM, worst first: 1.20 V: |max| 4.206 mV (seed 14073271), sigma 1.827 mV; 0.90 V: |max| 4.193 mV (seed 90425206), sigma 1.817 mV; 0.60 V: |max| 4.167 mV (seed 90425206), sigma 1.802 mV; 0.30 V: |max| 4.145 mV (seed 90425206), sigma 1.790 mV; 0.00 V: |max| 4.129 mV (seed 90425206), sigma 1.781 mV; 1.50 V: |max| 4.070 mV (seed 14073271), sigma 1.708 mV; 2.10 V: |max| 3.995 mV (seed 3869855), sigma 1.747 mV; 2.40 V: |max| 3.988 mV (seed 3869855), sigma 1.738 mV; 3.00 V: |max| 3.987 mV (seed 3869855), sigma 1.730 mV; 2.70 V: |max| 3.984 mV (seed 3869855), sigma 1.732 mV; 1.80 V: |max| 3.941 mV (seed 3869855), sigma 1.664 mV
-INFO MC output CM error of document 2's balanced unit (inputs 1.5 V and 0.5 V): mean -293.246 mV, sigma 17.531 mV, largest -321.942 mV (seed 3869855)
+INFO MC output CM error of the balanced-amplifier paper's unit (inputs 1.5 V and 0.5 V): mean -293.246 mV, sigma 17.531 mV, largest -321.942 mV (seed 3869855)
 INFO MC PSRR (stretch row, the worse source): median 59.35 dB, worst 48.18 dB (seed 9927908) over 40 samples
 INFO MC CMRR (stretch row, the worse source): median 59.27 dB, worst 48.14 dB (seed 89441637) over 40 samples
 INFO MC output CM error (output CM - vocm): at Vcm_in = VDD/2 mean -54.320 mV, sigma 7.465 mV, largest |72.130| mV; over the input CM largest -99.623 mV at Vcm_in 0.00 V (seed 37715882)
 
 Spec table decisions (fixed at r1)
-DECISION dc_gain: confirmed at >= 80 dB (brief 80): the hand analysis (reports/hand_analysis.md) predicts 120.2 dB at tt 3.3 V 27 C and 113.1 dB at its worst point, ff 3.0 V 125 C (NMOS cascodes and output at L = 1 um), 33 dB inside the limit.
-DECISION ugbw: confirmed at >= 5 MHz (brief 5): predicted 9.10 MHz at tt 3.3 V 27 C and 5.87 MHz at its worst point, ss 3.0 V 125 C, with Cc = 2.29 pF sized from that point (gm_tot falls about 30 % from 27 to 125 C); 18 % inside the limit, the thinnest margin of the table.
-DECISION phase_margin: confirmed at >= 55 deg (brief 55): predicted 74.1 deg (CM loop; DM 83.2) at tt 3.3 V 27 C and 64.5 deg at its worst point, ff 3.3 V 125 C (CM loop; DM 72.6), with Rc = 8.3 kOhm rppd placing the zero on the second pole.
-DECISION gm_variation: confirmed at <= 15 % (brief 15): the region analysis (lithe_tiler/analysis.py, proven against ngspice within 20 %) predicts 4.2 % at tt 3.3 V 27 C and 6.7 % at its worst point, sf 3.3 V -40 C; the gm bench measures 4.3 % and 6.6 % there.
-DECISION supply_current: confirmed at <= 400 uA (brief 400): the branch currents from the one 2.5 uA reference sum to 177.4 uA at tt 3.3 V 27 C and 180.6 uA at the worst point, ff 3.3 V -40 C; an ngspice operating point at tt gives 177.3 uA.
-DECISION cmfb_gain: confirmed at >= 60 dB (brief 60): predicted 114.8 dB at tt 3.3 V 27 C and 108.7 dB at its worst point, ff 3.0 V 125 C (complementary follower sensing, each CM amplifier into its own fold).
+DECISION dc_gain: confirmed at >= 80 dB (requirement 80): the hand analysis (reports/hand_analysis.md) predicts 120.2 dB at tt 3.3 V 27 C and 113.1 dB at its worst point, ff 3.0 V 125 C (NMOS cascodes and output at L = 1 um), 33 dB inside the limit.
+DECISION ugbw: confirmed at >= 5 MHz (requirement 5): predicted 9.10 MHz at tt 3.3 V 27 C and 5.87 MHz at its worst point, ss 3.0 V 125 C, with Cc = 2.29 pF sized from that point (gm_tot falls about 30 % from 27 to 125 C); 18 % inside the limit, the thinnest margin of the table.
+DECISION phase_margin: confirmed at >= 55 deg (requirement 55): predicted 74.1 deg (CM loop; DM 83.2) at tt 3.3 V 27 C and 64.5 deg at its worst point, ff 3.3 V 125 C (CM loop; DM 72.6), with Rc = 8.3 kOhm rppd placing the zero on the second pole.
+DECISION gm_variation: confirmed at <= 15 % (requirement 15): the region analysis (lithe_tiler/analysis.py, proven against ngspice within 20 %) predicts 4.2 % at tt 3.3 V 27 C and 6.7 % at its worst point, sf 3.3 V -40 C; the gm bench measures 4.3 % and 6.6 % there.
+DECISION supply_current: confirmed at <= 400 uA (requirement 400): the branch currents from the one 2.5 uA reference sum to 177.4 uA at tt 3.3 V 27 C and 180.6 uA at the worst point, ff 3.3 V -40 C; an ngspice operating point at tt gives 177.3 uA.
+DECISION cmfb_gain: confirmed at >= 60 dB (requirement 60): predicted 114.8 dB at tt 3.3 V 27 C and 108.7 dB at its worst point, ff 3.0 V 125 C (complementary follower sensing, each CM amplifier into its own fold).
 
 UNMET binding rows (fda, views schematic): 0
 NOT BUILT gm_variation: views lvs, extracted of fda are not built yet; the row is held in them once they are
