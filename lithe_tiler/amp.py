@@ -15,10 +15,11 @@ MOS, RES and CAP corner libraries loaded, ideal sources only in the bench):
   input common mode 0..VDD; beside it every channel current leaving the vdd net.
 
 Second methods (:func:`dc_gain_ol_run`, :func:`loop_lc_run`, :func:`loop_lc_cm_run`,
-:func:`cmfb_dc_run`, and the branch sum of the supply bench): the open-loop DC transfer,
-the large-L/C loop break of the differential loop (at the feedback) and of the CM loop
-(at the CMFB sense pins), the CM shift for an injected CM current with the CM loop open
-against closed.
+and the branch sum of the supply bench): the open-loop DC transfer, the large-L/C loop
+break of the differential loop (at the feedback) and of the CM loop (at the CMFB sense
+pins; from the probe's first frequency it also gives the CMFB gain: a CM loop gain of
+130 dB and more, as the slow CM path gives, is below what a DC sweep of the loop closed
+resolves, by the solver's tolerance).
 
 Units: V, A, Hz, dB, degrees, degrees C; frequencies in Hz unless a name says MHz.
 """
@@ -305,6 +306,35 @@ def _pname(p: dict) -> str:
     return f"{p['mos']}_{float(p['vdd']):g}V_{t}C".replace(".", "p")
 
 
+def point_runs(kit: Kit, operating: dict, cell: tuple, points: list, run_root: Path,
+               bench: str, files: tuple, args, variation: str | None = None,
+               seed: int | None = None, conn: dict | None = None,
+               netlist: Path | None = None) -> list:
+    """One run of ``bench`` per point (not yet run), in ``run_root/<point>``, writing
+    ``files``: ``cell`` = (subckt name, ports) of ``netlist`` (:func:`_cell`), the pins
+    renamed by ``conn``; each deck gets the point's context (:func:`point_ctx` with
+    ``operating``, ``variation`` and ``seed``) and ``args(ctx)`` (a dict)."""
+    name, ports = cell
+    runs = []
+    for k, p in enumerate(points):
+        ctx = point_ctx(kit, p, operating, variation, seed)
+        deck = sim.render_bench(bench, netlist=sim.CELL_FILE, cell=name, ports=ports,
+                                conn=dict(conn or {}), **args(ctx), **ctx)
+        runs.append(sim.Run(f"{bench}_{k}", Path(run_root) / _pname(p), deck, tuple(files),
+                            netlist=Path(netlist)))
+    return runs
+
+
+def read_points(kit: Kit, operating: dict, runs: list, points: list, read,
+                workers: int = 2, variation: str | None = None,
+                seed: int | None = None) -> list:
+    """Run ``runs`` (one per point, :func:`point_runs`) and read each: ``read(run, point,
+    ctx)`` with the point's context as the deck had it."""
+    sim.run_many(kit, runs, workers)
+    return [read(run, p, point_ctx(kit, p, operating, variation, seed))
+            for run, p in zip(runs, points)]
+
+
 def read_lg_ac(path: Path) -> tuple:
     """``(f Hz, T_dm, T_cm)`` from a loop-gain bench's ``lg_ac.dat``: frequency, then six
     complex vectors (re, im), the differential injection's three first, through
@@ -333,14 +363,10 @@ def run_loop_gain(kit: Kit, probe_netlist: Path, probe_cell: str, points: list, 
                   operating: dict, cfg: dict, workers: int = 2) -> list[LoopResult]:
     """The loop-gain bench at every point, ``workers`` ngspice runs at a time."""
     runs = loop_gain_runs(kit, probe_netlist, probe_cell, points, run_root, operating, cfg)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = point_ctx(kit, p, operating)
-        out.append(read_loop_gain(run, p, ran_config(
-            ctx, "loop_gain.sp.j2", probe_netlist, run.run_dir, cl=float(cfg["cl"]),
-            fstart=float(cfg["fstart"]), fstop=float(cfg["fstop"]), ppd=int(cfg["ppd"]))))
-    return out
+    return read_points(kit, operating, runs, points, lambda run, p, ctx: read_loop_gain(
+        run, p, ran_config(ctx, "loop_gain.sp.j2", probe_netlist, run.run_dir,
+                           cl=float(cfg["cl"]), fstart=float(cfg["fstart"]),
+                           fstop=float(cfg["fstop"]), ppd=int(cfg["ppd"]))), workers)
 
 
 # ------------------------------------------------------------------ supply
@@ -431,13 +457,9 @@ def run_supply(kit: Kit, design: Design, netlist: Path, points: list, run_root: 
                cfg: dict, workers: int = 2) -> list[SupplyResult]:
     """The supply bench at every point."""
     runs, leaves = supply_runs(kit, design, netlist, points, run_root, cfg)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = point_ctx(kit, p, design.operating)
-        out.append(read_supply(run, p, leaves, ran_config(
-            ctx, "supply.sp.j2", netlist, run.run_dir, vcm_step=supply_step_of(ctx["vdd"], cfg))))
-    return out
+    return read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_supply(
+        run, p, leaves, ran_config(ctx, "supply.sp.j2", netlist, run.run_dir,
+                                   vcm_step=supply_step_of(ctx["vdd"], cfg))), workers)
 
 
 # ------------------------------------------------------------------ second methods
@@ -505,55 +527,6 @@ def read_loop_lc(run: sim.Run, name: str = "lc_ac.dat") -> LoopFigures:
     if a.shape[1] != 3:
         raise sim.SimError(f"{run.run_dir}/{name}: {a.shape[1]} columns, the bench wrote 3")
     return loop_figures(a[:, 0], a[:, 1] + 1j * a[:, 2])
-
-
-def cmfb_dc_run(kit: Kit, probe_netlist: Path, probe_cell: str, p: dict, run_dir: Path,
-                operating: dict, cfg: dict) -> sim.Run:
-    """The CM-current injection with the CM loop closed and open, at one point (``cfg``:
-    ``benches.crosscheck``: cm_di, cm_i_open, cm_i_step, all uA)."""
-    name, ports = _cell(probe_netlist, probe_cell,
-                           extra_pins=tuple(n + SENSE_SUFFIX for n in OUT_NETS))
-    conn = {"outp" + SENSE_SUFFIX: "sp", "outn" + SENSE_SUFFIX: "sn"}
-    ctx = point_ctx(kit, p, operating)
-    deck = sim.render_bench("cmfb_dc", netlist=sim.CELL_FILE, cell=name, ports=ports, conn=conn,
-                            di_closed=float(cfg["cm_di"]), i_open=float(cfg["cm_i_open"]),
-                            i_step=float(cfg["cm_i_step"]), **ctx)
-    return sim.Run("cmfb_dc", Path(run_dir), deck,
-                   ("cm_closed.dat", "cm_open_up.dat", "cm_open_dn.dat"),
-                   netlist=Path(probe_netlist))
-
-
-def read_cmfb_dc(run: sim.Run, window: float) -> tuple[float, dict]:
-    """(CM loop gain at DC, signed V/V, and the slopes): the closed loop's output-CM slope
-    over the injected current (V/uA, a line through its sweep) and the open loop's where
-    its output CM crosses the closed loop's (a line through the points within ``window``
-    V of it); T = slope_open / slope_closed - 1."""
-    d = Path(run.run_dir)
-    c = sim.read_wrdata(d / "cm_closed.dat", ["dv"], scale="i")
-    up = sim.read_wrdata(d / "cm_open_up.dat", ["dv"], scale="i")
-    dn = sim.read_wrdata(d / "cm_open_dn.dat", ["dv"], scale="i")
-    s_closed = float(np.polyfit(c["i"], c["dv"], 1)[0])
-    i = np.concatenate([dn["i"][::-1], up["i"][1:]])
-    dv = np.concatenate([dn["dv"][::-1], up["dv"][1:]])
-    cross = np.nonzero(np.sign(dv[:-1]) != np.sign(dv[1:]))[0]
-    if cross.size == 0:
-        raise sim.SimError(f"{d}: the open loop's output CM never crosses the closed loop's "
-                           f"within +-{abs(i).max():g} uA")
-    k = int(cross[np.argmin(np.abs(i[cross]))])
-    keep = np.abs(dv) <= window
-    lo, hi = k, k + 1
-    while lo > 0 and keep[lo - 1]:
-        lo -= 1
-    while hi < len(i) - 1 and keep[hi + 1]:
-        hi += 1
-    if hi - lo < 2:
-        raise sim.SimError(f"{d}: fewer than 3 open-loop points within {window} V of the "
-                           f"crossing: make the current step finer")
-    s_open = float(np.polyfit(i[lo:hi + 1], dv[lo:hi + 1], 1)[0])
-    if s_closed == 0:
-        raise sim.SimError(f"{d}: no CM shift with the loop closed")
-    return s_open / s_closed - 1.0, {"slope_closed": s_closed, "slope_open": s_open,
-                                     "i_cross_uA": float(i[k])}
 
 
 def db(x: float) -> float:

@@ -10,7 +10,9 @@ Benches (:data:`BENCHES`): ``gm`` (the input stage's gm_tot over common mode, on
 sub-cell that has its pins), ``loop_gain`` and ``supply`` (the whole amplifier,
 :mod:`lithe_tiler.amp`), ``layout`` (the area of the drawn block), and ``mc`` (the whole
 amplifier's Monte Carlo, every binding row on each sample, :mod:`lithe_tiler.mc`; planned
-by the binding rows of the whole-amplifier benches, not named by a row). The layout views
+by the binding rows of the whole-amplifier benches, not named by a row); the large-signal
+benches (:mod:`lithe_tiler.large`) and the CM loop under signal (:mod:`lithe_tiler.cmloop`:
+``icm``, ``follow`` with the one-CM-state gates, ``thd``). The layout views
 (``lvs``, ``extracted``, ``layout``) are built once when a planned row needs one: layout,
 DRC, LVS, layout check, extraction.
 
@@ -34,6 +36,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from . import cmloop
 from . import large
 from . import sim
 from . import smallsig
@@ -805,11 +808,13 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
                 runs.append(A.dc_gain_ol_run(kit, netlist, design.cell, p, d, design.operating, cfg))
             elif kind == "lc":
                 runs.append(A.loop_lc_run(kit, netlist, design.cell, p, d, design.operating, lg, cfg))
-            elif kind == "lccm":
-                runs.append(A.loop_lc_cm_run(kit, probe[0], probe[1], p, d, design.operating,
-                                             lg, cfg))
             else:
-                runs.append(A.cmfb_dc_run(kit, probe[0], probe[1], p, d, design.operating, cfg))
+                # the CM loop broken by L/C at the sense pins, from the probe's first
+                # frequency: its phase margin and crossover (lccm), and its |T| there, the
+                # CMFB gain (cm), by another circuit; one deck for both (the run cache
+                # runs it once where a point checks both)
+                runs.append(A.loop_lc_cm_run(kit, probe[0], probe[1], p, d, design.operating,
+                                             lg, dict(cfg, lc_fstart=float(lg["fstart"]))))
             keys.append((kind, lab))
     sim.run_many(kit, runs, workers)
     out: dict = {"ol": {}, "lc": {}, "lccm": {}, "cm": {}, "points": pts}
@@ -821,7 +826,7 @@ def loop_second_methods(kit: Kit, spec: S.Spec, design: Design, netlist: Path, p
         elif kind == "lccm":
             out["lccm"][lab] = A.read_loop_lc(run, "lccm_ac.dat")
         else:
-            out["cm"][lab] = A.read_cmfb_dc(run, float(cfg["cm_window"]))[0]
+            out["cm"][lab] = A.read_loop_lc(run, "lccm_ac.dat").t0
     return out
 
 
@@ -830,7 +835,8 @@ def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
     planted faults go through it): DC gain (probe T_dm(0) against the open-loop DC
     slope, dB), UGBW and differential phase margin (probe against the L/C break at the
     feedback), the CM loop's phase margin and crossover (probe against the L/C break at
-    the CMFB sense pins), CMFB gain (probe T_cm(0) against the CM-current injection, dB).
+    the CMFB sense pins), CMFB gain (probe T_cm(0) against the L/C break at the sense pins
+    at the probe's first frequency, dB).
     A check point whose probe result or second method is missing fails its gate."""
     cfg = spec.benches["crosscheck"]
     by = {S.point_label(r.point): r for r in results}
@@ -869,8 +875,8 @@ def loop_gates(spec: S.Spec, results: list, second: dict) -> list:
                         "the CMFB sense pins", pairs(["phase_margin", "pm_cm"],
                                                      lambda r, s: (r.cm.ugf, s.ugf), "lccm"),
                         "rel", float(cfg["ugbw_rel"])),
-        crosscheck_gate("xcheck_cmfb_gain", "CMFB gain: probe T_cm(0) against the CM-current "
-                        "injection, loop open against closed",
+        crosscheck_gate("xcheck_cmfb_gain", "CMFB gain: probe T_cm(0) against the L/C break "
+                        "at the CMFB sense pins at the same frequency",
                         pairs(["cmfb_gain"], lambda r, s: (r.cm.t0, s), "cm"),
                         "db", float(cfg["cmfb_db"])),
     ]
@@ -1073,11 +1079,21 @@ BENCHES = {
     "slew": (large.bench_slew, ("schematic",), {"schematic": large.GATES["slew"]}),
     "swing": (large.bench_swing, ("schematic",), {"schematic": large.GATES["swing"]}),
     "balanced": (large.bench_balanced, ("schematic",), {"schematic": large.GATES["balanced"]}),
+    # the CM loop under signal (lithe_tiler/cmloop.py): output CM error over the input CM,
+    # the unity-gain loop (swing, CM movement, one CM state), THD
+    "icm": (cmloop.bench_icm, ("schematic",), {"schematic": cmloop.GATES["icm"]}),
+    "follow": (cmloop.bench_follow, ("schematic",), {"schematic": cmloop.GATES["follow"]}),
+    "thd": (cmloop.bench_thd, ("schematic",), {"schematic": cmloop.GATES["thd"]}),
+    # the loop gains in the balanced unit (no row: planned with the balanced bench, at its
+    # points): the CM return ratio gated, the differential loop's margin printed
+    "balanced_lg": (cmloop.bench_balanced_lg, ("schematic",),
+                    {"schematic": cmloop.GATES["balanced_lg"]}),
 }
 #: benches no row names, planned (on the views they run on of those of the bench they are
 #: listed under) whenever that bench is planned: the output swing and the
-#: balanced-amplifier paper's unit run with the slew row's bench
-EXTRA_BENCHES = {"slew": ("swing", "balanced")}
+#: balanced-amplifier paper's unit run with the slew row's bench, the loop gains in that
+#: unit with the unit's bench (listed after the bench that plans it)
+EXTRA_BENCHES = {"slew": ("swing", "balanced"), "balanced": ("balanced_lg",)}
 LAYOUT_GATES = ("drc", "lvs", "layout_check", "pex", "pex_kpex")
 
 
@@ -1133,7 +1149,8 @@ def plan(spec: S.Spec, block: S.Block, views=None) -> Plan:
             if v in vs:
                 gates += list(BENCHES[b][2].get(v, ()))
     order = {"layout": 0, "gm": 1, "loop_gain": 2, "supply": 3, "mc": 4, "noise": 5,
-             "psrr": 6, "cmrr": 7, "slew": 8, "swing": 9, "balanced": 10}
+             "psrr": 6, "cmrr": 7, "slew": 8, "swing": 9, "balanced": 10, "balanced_lg": 11,
+             "icm": 12, "follow": 13, "thd": 14}
     benches = dict(sorted(benches.items(), key=lambda kv: order.get(kv[0], 9)))
     return Plan(block=block, benches=benches, rows=rows, gates=gates, layout=layout,
                 no_bench=no_bench)
@@ -1486,6 +1503,7 @@ def summary(spec: S.Spec, run: SignoffRun | None, cell: str | None = None,
         lines += loop_lines(run)
         lines += smallsig.stretch_lines(spec, run)
         lines += large.large_lines(run, spec.rows["slew"].limit)
+        lines += cmloop.lines(run)
         lines += mc_lines(run)
         for rid in run.info.get("no_bench", []):
             lines.append(f"INFO {rid}: stretch row, no bench yet: not measured")

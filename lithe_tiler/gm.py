@@ -36,7 +36,8 @@ from .design import Design, load_design
 from .kit import Kit
 from .netlist import render_cell
 
-PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5")
+#: the input stage's pins (nm, M6's diode, is left open: the bench drives no current into it)
+PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5", "nm")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VDDS = (3.0, 3.3)
 TEMPS = (-40.0, 27.0, 125.0)

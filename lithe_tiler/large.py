@@ -37,9 +37,10 @@ runs unchanged under Monte Carlo with a ``seed`` and ``variation``):
   equations solved for the input CM by Python (:func:`solve_unit`).
 
 In the sign-off: :func:`bench_slew` (the ``slew`` row at every point of its corner set,
-gate ``xcheck_slew`` at the nominal point and the row's worst), :func:`bench_swing` and
-:func:`bench_balanced` (no row names them: ``flow.EXTRA_BENCHES`` plans them with the slew
-row's bench; gates ``xcheck_swing``, ``xcheck_balanced``); :func:`large_lines` gives the
+gate ``xcheck_slew`` at the nominal point and the row's worst), :func:`bench_swing` (no row
+names it: ``flow.EXTRA_BENCHES`` plans it with the slew row's bench; gate ``xcheck_swing``)
+and :func:`bench_balanced` (the binding row ``balanced_cm``, |output CM error| in mV; also
+planned with the slew row's bench; gate ``xcheck_balanced``); :func:`large_lines` gives the
 INFO lines CI prints. :func:`balanced` runs the balanced unit for one Monte Carlo sample.
 
 Units: V, A, F, s, Hz, dB, degrees C; slew in V/us, times in ns, CM errors in mV where a
@@ -215,17 +216,12 @@ def slew_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: P
               seed: int | None = None) -> tuple[list, SlewParts]:
     """(runs, parts): one slew run per point (not yet run). ``cfg``: ``benches.slew``
     (step V, t_rise, t_edge, t_hold, t_max s); ``cl`` F per side."""
-    name, ports = A._cell(netlist, design.cell)
     parts = slew_parts(kit, design)
-    runs = []
-    for k, p in enumerate(points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        deck = sim.render_bench("slew", netlist=sim.CELL_FILE, cell=name, ports=ports, conn={},
-                                cl=float(cl), step=float(cfg["step"]), leaves=parts.leaves,
-                                caps=parts.cap_paths, **slew_timing(cfg), **ctx)
-        runs.append(sim.Run(f"slew_{k}", Path(run_root) / A._pname(p), deck, SLEW_FILES,
-                            netlist=Path(netlist)))
-    return runs, parts
+    return A.point_runs(kit, design.operating, A._cell(netlist, design.cell), points, run_root,
+                        "slew", SLEW_FILES, lambda ctx: dict(
+                            cl=float(cl), step=float(cfg["step"]), leaves=parts.leaves,
+                            caps=parts.cap_paths, **slew_timing(cfg)),
+                        variation, seed, netlist=netlist), parts
 
 
 def _row(path: Path, n: int) -> list[float]:
@@ -348,14 +344,10 @@ def run_slew(kit: Kit, design: Design, netlist: Path, points: list, run_root: Pa
              seed: int | None = None) -> list[SlewResult]:
     """The slew bench at every point, ``workers`` ngspice runs at a time."""
     runs, parts = slew_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        out.append(read_slew(run, p, parts, cfg, cl, A.ran_config(
-            ctx, "slew.sp.j2", netlist, run.run_dir, cl=float(cl), step=float(cfg["step"]),
-            **slew_timing(cfg))))
-    return out
+    return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_slew(
+        run, p, parts, cfg, cl, A.ran_config(ctx, "slew.sp.j2", netlist, run.run_dir,
+                                             cl=float(cl), step=float(cfg["step"]),
+                                             **slew_timing(cfg))), workers, variation, seed)
 
 
 # ------------------------------------------------------------------ swing
@@ -461,17 +453,11 @@ def swing_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: 
                cfg: dict, cl: float, variation: str | None = None,
                seed: int | None = None) -> list:
     """One swing run per point (not yet run); ``cfg``: ``benches.swing``."""
-    name, ports = A._cell(netlist, design.cell)
-    runs = []
-    for k, p in enumerate(points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
+    def args(ctx):
         vmax, vstep = swing_levels(ctx["vdd"], cfg)
-        deck = sim.render_bench("swing", netlist=sim.CELL_FILE, cell=name, ports=ports, conn={},
-                                cl=float(cl), delta=float(cfg["delta"]), vmax=vmax,
-                                vstep=vstep, **ctx)
-        runs.append(sim.Run(f"swing_{k}", Path(run_root) / A._pname(p), deck, SWING_FILES,
-                            netlist=Path(netlist)))
-    return runs
+        return {"cl": float(cl), "delta": float(cfg["delta"]), "vmax": vmax, "vstep": vstep}
+    return A.point_runs(kit, design.operating, A._cell(netlist, design.cell), points, run_root,
+                        "swing", SWING_FILES, args, variation, seed, netlist=netlist)
 
 
 def read_swing(run: sim.Run, p: dict, cfg: dict, floor_db: float | None,
@@ -495,15 +481,13 @@ def run_swing(kit: Kit, design: Design, netlist: Path, points: list, run_root: P
               variation: str | None = None, seed: int | None = None) -> list[SwingResult]:
     """The swing bench at every point."""
     runs = swing_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
+
+    def read(run, p, ctx):
         vmax, vstep = swing_levels(ctx["vdd"], cfg)
-        out.append(read_swing(run, p, cfg, floor_db, A.ran_config(
+        return read_swing(run, p, cfg, floor_db, A.ran_config(
             ctx, "swing.sp.j2", netlist, run.run_dir, cl=float(cl), delta=float(cfg["delta"]),
-            vmax=vmax, vstep=vstep)))
-    return out
+            vmax=vmax, vstep=vstep))
+    return A.read_points(kit, design.operating, runs, points, read, workers, variation, seed)
 
 
 # ------------------------------------------------------------------ balanced unit
@@ -550,15 +534,9 @@ def balanced_runs(kit: Kit, design: Design, netlist: Path, points: list, run_roo
                   seed: int | None = None) -> list:
     """One balanced-unit run per point (not yet run); ``cfg``: ``benches.balanced``
     (vin_p, vin_n V, r_in, r_f Ohm)."""
-    name, ports = A._cell(netlist, design.cell)
-    runs = []
-    for k, p in enumerate(points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        deck = sim.render_bench("balanced", netlist=sim.CELL_FILE, cell=name, ports=ports,
-                                conn={}, cl=float(cl), **_bal_args(cfg), **ctx)
-        runs.append(sim.Run(f"balanced_{k}", Path(run_root) / A._pname(p), deck, BAL_FILES,
-                            netlist=Path(netlist)))
-    return runs
+    return A.point_runs(kit, design.operating, A._cell(netlist, design.cell), points, run_root,
+                        "balanced", BAL_FILES, lambda ctx: dict(cl=float(cl), **_bal_args(cfg)),
+                        variation, seed, netlist=netlist)
 
 
 def _bal_args(cfg: dict) -> dict:
@@ -581,13 +559,10 @@ def run_balanced(kit: Kit, design: Design, netlist: Path, points: list, run_root
     """The balanced-amplifier paper's unit at every point (``variation``/``seed``: a Monte Carlo
     sample, as :func:`lithe_tiler.amp.point_ctx` takes them)."""
     runs = balanced_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        out.append(read_balanced(run, p, ctx["vocm"], A.ran_config(
-            ctx, "balanced.sp.j2", netlist, run.run_dir, cl=float(cl), **_bal_args(cfg))))
-    return out
+    return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_balanced(
+        run, p, ctx["vocm"], A.ran_config(ctx, "balanced.sp.j2", netlist, run.run_dir,
+                                          cl=float(cl), **_bal_args(cfg))),
+        workers, variation, seed)
 
 
 def balanced(points: list, variation: str | None = None, seed: int | None = None, *,
@@ -952,19 +927,37 @@ def _nominal_and(results: list, worst) -> list:
     return out + ([worst] if point_label(worst.point) != nom else [])
 
 
+def _balanced_rows(ctx) -> list:
+    return [r for r in ("balanced_cm", "slew") if r in ctx.spec.rows and r in ctx.block.rows]
+
+
+def balanced_points(ctx) -> list:
+    """The points the balanced unit runs at in a sign-off (the one place: its own bench and
+    the loop gains in it, ``cmloop.bench_balanced_lg``): every point of the
+    ``balanced_cm`` row and of the slew row, whose bench it also comes with (pvt30; the
+    short form's points in a short run)."""
+    from . import steps
+    return steps.union_points(ctx.spec, _balanced_rows(ctx) or ["slew"], "schematic")
+
+
 def bench_balanced(ctx, views: list) -> None:
-    """The balanced-amplifier paper's unit at every point of the slew row, whose bench it
-    comes with (pvt30; the short form's points in a short run) (no spec row: the output CM
-    error per point in ``run.info["balanced"]``), and the second method at the nominal
+    """The balanced-amplifier paper's unit at every point of the ``balanced_cm`` row (and of
+    the slew row, whose bench it also comes with; pvt30, the short form's points in a short
+    run): the row's figure |vout_cm - vocm| (mV) when the block holds the row, the output
+    CM error per point in ``run.info["balanced"]``; and the second method at the nominal
     point and the largest |error| (gate ``xcheck_balanced``)."""
     from . import steps
     from . import sim as _sim
+    from . import spec as S
     spec, run = ctx.spec, ctx.run
     cfg = spec.benches["balanced"]
     cl = float(spec.benches["loop_gain"]["cl"])
     out = steps.cell_dir(ctx.design.cell) / "balanced"
-    res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"],
-                       steps.union_points(spec, ["slew"], "schematic"), out, cfg, cl, ctx.workers)
+    res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"], balanced_points(ctx), out, cfg,
+                       cl, ctx.workers)
+    if "balanced_cm" in _balanced_rows(ctx):
+        run.measurements += [S.Measurement("balanced_cm", 1e3 * abs(float(r.cm_error)),
+                                           dict(r.point), "schematic") for r in res]
     run.config["balanced"] = [dict(r.config, view="schematic") for r in res]
     run.info["balanced_unit"] = _bal_args(cfg)
     run.info["balanced"] = {point_label(r.point): {

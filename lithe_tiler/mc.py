@@ -37,8 +37,17 @@ figure by the function the nominal sign-off uses:
 * ``mc_gm`` bench on the gm view (:func:`gm_view`): gm_variation (%) of the FDA's own
   input stage (the same leaves, the same draw), its drains and M5 gate held as in the gm
   bench, gm_tot by the central difference of two DC sweeps as for the input stage alone.
-* not rows, printed: the balanced-amplifier paper's unit (:mod:`lithe_tiler.large`, inputs 1.5 V
-  and 0.5 V): its output CM error; the PSRR and CMRR benches of
+* ``balanced`` bench, the balanced-amplifier paper's unit (:mod:`lithe_tiler.large`, inputs
+  1.5 V and 0.5 V): balanced_cm (mV), |its output CM - vocm|.
+* icm_cm_error (mV), the largest |output CM - vocm| over the input CM 0..VDD
+  (:class:`lithe_tiler.cmloop.IcmResult`'s figure): from the supply bench's sweep, which is
+  the ``icm`` bench's circuit (the closed loop of feedback factor 1) on the supply bench's
+  grid, so a sample runs no ``icm`` bench of its own.
+* ``follow`` bench (:mod:`lithe_tiler.cmloop`, the unity-gain resistive loop): swing_ratio
+  (the swing within the band over the required swing) and swing_cm_move (mV), from its
+  sweeps up from 0, the only ones a sample runs (the fresh sweeps serve the one-state gate
+  of the sign-off, not a row).
+* not rows, printed: the PSRR and CMRR benches of
   :mod:`lithe_tiler.smallsig` (stretch rows) over the same seeds, whose closed-loop vod
   is held against the supply bench's (the same draw).
 
@@ -64,6 +73,7 @@ from pathlib import Path
 import numpy as np
 
 from . import amp as A
+from . import cmloop as CL
 from . import gm as G
 from . import large as L
 from . import sim
@@ -78,9 +88,16 @@ OFF_STEP = 5e-4         # V
 VARIATIONS = ("local", "global+local")
 #: the rows the whole-FDA Monte Carlo measures on each sample, and the bench each comes from
 FDA_ROWS = {"dc_gain": "loop_gain", "ugbw": "loop_gain", "phase_margin": "loop_gain",
-            "cmfb_gain": "loop_gain", "supply_current": "supply", "gm_variation": "gm"}
-#: the input stage's pins the gm view brings out of the FDA (prefixed ``GM_VIEW_PREFIX``)
-GM_VIEW_PINS = ("dn1", "dn2", "dp1", "dp2", "vb5")
+            "cmfb_gain": "loop_gain", "supply_current": "supply", "gm_variation": "gm",
+            "balanced_cm": "balanced", "icm_cm_error": "supply", "swing_ratio": "follow",
+            "swing_cm_move": "follow"}
+#: the input stage's pins the gm view brings out of the FDA (prefixed ``GM_VIEW_PREFIX``):
+#: its own vdd pin, fed through a 0 V source, and the drains and M5's gate, held as in the gm
+#: bench; the bench reads the stage's own supply current (flat over Vcm when
+#: settled; the FDA's whole supply is not: its folds take M5's steered current)
+GM_VIEW_PINS = ("vdd", "dn1", "dn2", "dp1", "dp2", "vb5")
+#: the bench net each brought-out pin connects to
+GM_VIEW_NETS = {"vdd": "vdd_stage"}
 GM_VIEW_PREFIX = "g_"
 GM_VIEW_SUFFIX = "_gmview"
 SAMPLES_FILE = "mc_samples.csv"
@@ -301,7 +318,7 @@ def gm_view_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict
     if variation is not None:
         _check_variation(variation)
     netlist, cell = Path(gmview[0]), gmview[1]
-    conn = {GM_VIEW_PREFIX + q: q for q in GM_VIEW_PINS}
+    conn = {GM_VIEW_PREFIX + q: GM_VIEW_NETS.get(q, q) for q in GM_VIEW_PINS}
     name, ports = A._cell(netlist, cell, extra_pins=tuple(conn))
     missing = [q for q in conn if q not in ports]
     if missing:
@@ -319,7 +336,8 @@ def gm_view_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict
 def read_gm_view(run: sim.Run, seeds, vdd: float, step: float) -> dict:
     """``{seed: (gm_tot S over the Vcm grid, variation fraction)}`` of one ``mc_gm`` run
     (seed None is tagged 0), by the central difference of its two sweeps; a sample whose
-    vdd current is not flat over Vcm is refused (:func:`lithe_tiler.gm._check_settled`)."""
+    input stage's own vdd current is not flat over Vcm is refused
+    (:func:`lithe_tiler.gm._check_settled`)."""
     grid = G.vcm_grid(vdd, step)
     path = Path(run.run_dir) / "mc_gm.dat"
     tags = [0 if s is None else int(s) for s in seeds]
@@ -362,12 +380,14 @@ def loop_run(kit: Kit, probe: Path, probe_cell: str, p: dict, run_dir: Path, ope
 
 
 def supply_run(kit: Kit, design, netlist: Path, p: dict, run_dir: Path, cfg: dict, leaves: list,
-               variation: str | None = None, seed: int | None = None) -> sim.Run:
+               variation: str | None = None, seed: int | None = None,
+               nodeset: list | None = None) -> sim.Run:
     """The supply bench of one sample (``cfg``: ``benches.supply``; ``leaves``:
-    :func:`lithe_tiler.amp.vdd_leaves`)."""
+    :func:`lithe_tiler.amp.vdd_leaves`; ``nodeset``: the sample's own operating point,
+    :func:`sample_nodesets`)."""
     deck, _ = _render_fda(kit, "supply", netlist, design.cell, p, design.operating, variation,
                           seed, vcm_step=A.supply_step_of(float(p["vdd"]), cfg),
-                          leaves=[x for _, x in leaves])
+                          leaves=[x for _, x in leaves], nodeset=list(nodeset or []))
     return sim.Run("supply", Path(run_dir), deck, A.SUPPLY_FILES, netlist=Path(netlist))
 
 
@@ -519,29 +539,56 @@ def _sample_dir(root: Path, seed: int) -> Path:
     return Path(root) / f"s{int(seed)}"
 
 
+def sample_nodes_runs(kit: Kit, design, netlist: Path, p: dict, seeds: list, root: Path,
+                      variation: str) -> list:
+    """One closed-loop operating point per sample (``root/s<seed>/nodes``, the
+    ``fda_nodes`` bench drawing the sample): the start of its supply and unity-gain-loop
+    benches, whose circuits share it at Vd = 0 and Vcm_in = VDD/2. From zero each
+    operating point of the one-loop FDA takes about 1200 gmin-stepping iterations; from the
+    sample's own point, Newton converges at once."""
+    return [SS.nodes_runs(kit, design, netlist, [p], _sample_dir(root, s) / "nodes", variation,
+                          s)[0] for s in seeds]
+
+
+def sample_nodesets(runs: list) -> list:
+    """``[[(node, V)], ...]`` of :func:`sample_nodes_runs`: the FDA's own nodes (``xdut.*``,
+    the same names in every bench that instantiates it as ``Xdut``)."""
+    return [[(n, v) for n, v in SS.read_nodes(r) if n.startswith("xdut.")] for r in runs]
+
+
 def fda_sample_runs(kit: Kit, design, stage, netlist: Path, probe: tuple, gmview: tuple,
                     p: dict, seed: int, root: Path, benches: dict, variation: str,
-                    leaves: list) -> dict:
+                    leaves: list, nodeset: list | None = None) -> dict:
     """``{bench: sim.Run}`` of one sample (``loop``, ``supply``, ``gm``, ``balanced``:
-    the balanced-amplifier paper's unit, :func:`lithe_tiler.large.balanced_runs`), in
-    ``root/s<seed>/<bench>``; ``benches``: the spec's ``benches``."""
+    the balanced-amplifier paper's unit, :func:`lithe_tiler.large.balanced_runs`; ``follow``,
+    :mod:`lithe_tiler.cmloop`, its sweeps up alone), in
+    ``root/s<seed>/<bench>``; ``benches``: the spec's ``benches``; ``nodeset``: the
+    sample's own operating point (:func:`sample_nodesets`), the start of the supply and
+    unity-gain-loop benches."""
     d = _sample_dir(root, seed)
     return {
+        # (the loop-gain bench starts from nothing: in its probe view a nodeset once sent
+        # a sample's operating point to ngspice's transient-op fallback)
         "loop": loop_run(kit, probe[0], probe[1], p, d / "loop", design.operating,
                          benches["loop_gain"], variation, seed),
         "supply": supply_run(kit, design, netlist, p, d / "supply", benches["supply"], leaves,
-                             variation, seed),
+                             variation, seed, nodeset),
         "gm": gm_view_run(kit, gmview, p, d / "gm", stage.operating,
                           float(benches["mc"]["vcm_step"]), variation, [seed]),
         "balanced": L.balanced_runs(kit, design, netlist, [p], d / "balanced",
                                     benches["balanced"], float(benches["loop_gain"]["cl"]),
                                     variation, seed)[0],
+        "follow": CL.follow_runs(kit, design, netlist, [p], d / "follow", benches["follow"],
+                                 float(benches["loop_gain"]["cl"]), variation, seed,
+                                 CL.UP_SWEEPS, nodeset)[0],
     }
 
 
-def read_fda_sample(runs: dict, p: dict, seed: int, leaves: list, step: float):
+def read_fda_sample(runs: dict, p: dict, seed: int, leaves: list, step: float,
+                    follow_cfg: dict | None = None):
     """(:class:`FdaSample`, :class:`lithe_tiler.amp.LoopResult`) from one sample's runs,
-    each figure by the reader the nominal benches use."""
+    each figure by the reader the nominal benches use (``follow_cfg``: ``benches.follow``,
+    needed when ``runs`` holds the ``follow`` run)."""
     lr = A.read_loop_gain(runs["loop"], p, {})
     sr = A.read_supply(runs["supply"], p, leaves, {})
     vdd = float(p["vdd"])
@@ -565,6 +612,16 @@ def read_fda_sample(runs: dict, p: dict, seed: int, leaves: list, step: float):
             "supply": [float(sr.i_vdd[half]), float(sr.v_outp[half]), float(sr.v_outn[half])]}
     same["vod"] = {"supply": float(vod[half])}
     bal = L.read_balanced(runs["balanced"], p, vdd / 2, {})
+    figures["balanced_cm"] = 1e3 * abs(float(bal.cm_error))
+    # the output CM error over the input CM (row icm_cm_error): the supply bench is the icm
+    # bench's circuit (the closed loop of feedback factor 1, the input CM swept 0..VDD), on
+    # its own grid; a sample reads the row from it by the icm bench's figure
+    figures["icm_cm_error"] = CL.IcmResult(point=dict(p), vcm_in=sr.vcm_in, v_outp=sr.v_outp,
+                                           v_outn=sr.v_outn, vocm=vdd / 2).figure_mV
+    if "follow" in runs:
+        fo = CL.read_follow_rows(runs["follow"], p, follow_cfg)
+        figures["swing_ratio"] = float(fo["swing_ratio"])
+        figures["swing_cm_move"] = float(fo["cm_move_mV"])
     s = FdaSample(seed=int(seed), figures=figures, a0=a0, vcm_in=np.round(sr.vcm_in, 9) + 0.0,
                   offset=offset,
                   cm_error=cm, cm_error_op=(lr.v_out[0] + lr.v_out[1]) / 2 - vdd / 2,
@@ -578,8 +635,9 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
                workers: int = 2, seed: int | None = None) -> FdaMcResult:
     """``n`` samples (default ``benches.mc.n_ci``) of the whole FDA (``design``, schematic
     ``netlist``) at the spec's Monte Carlo point with ``benches.mc.variation``, per-sample
-    seeds from ``seed`` (default ``benches.mc.seed``). Four ngspice runs per sample
-    (loop gain, supply, gm view, the balanced-amplifier paper's unit), each in
+    seeds from ``seed`` (default ``benches.mc.seed``). Five ngspice runs per sample
+    (loop gain, supply, gm view, the balanced-amplifier paper's unit, the unity-gain loop's
+    sweeps up), each in
     ``run_root/s<seed>/<bench>``, and the PSRR and CMRR benches of
     :mod:`lithe_tiler.smallsig` looping over the samples (one run per worker, in
     ``run_root/<psrr|cmrr>/w<i>``, from the closed loop's nodeset in ``run_root/nodes``),
@@ -598,8 +656,11 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     gmview = write_gm_view(netlist, design.cell, stage.cell,
                            root / f"{design.cell}{GM_VIEW_SUFFIX}.sp")
     leaves = A.vdd_leaves(kit, design)
+    starts = sample_nodes_runs(kit, design, Path(netlist), p, seeds, root, variation)
+    sim.run_many(kit, starts, workers)
     per = [fda_sample_runs(kit, design, stage, Path(netlist), probe, gmview, p, s, root,
-                           spec.benches, variation, leaves) for s in seeds]
+                           spec.benches, variation, leaves, ns)
+           for s, ns in zip(seeds, sample_nodesets(starts))]
     nodes = SS.nodesets(kit, design, Path(netlist), [p], root / "nodes", workers)
     chunks = [[int(x) for x in c] for c in np.array_split(seeds, max(1, min(workers, n))) if c.size]
     rej = [(kind, c, SS.rejection_runs(kind, kit, design, Path(netlist), [p], c, variation,
@@ -610,7 +671,7 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     step = float(mc["vcm_step"])
     samples, loops = [], []
     for s, runs in zip(seeds, per):
-        smp, lr = read_fda_sample(runs, p, s, leaves, step)
+        smp, lr = read_fda_sample(runs, p, s, leaves, step, spec.benches["follow"])
         samples.append(smp)
         loops.append(lr)
     by_seed = {x.seed: x for x in samples}
@@ -624,10 +685,11 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
         kit, p["mos"], variation, p["res"], p["cap"]), n=n, seed=seed, seeds=seeds,
         workers=int(workers), vcm_step=step, run_dir=str(root),
         benches={"loop": "loop_gain.sp.j2", "supply": "supply.sp.j2", "gm": "mc_gm.sp.j2",
-                 "balanced": "balanced.sp.j2", "psrr": "psrr.sp.j2", "cmrr": "cmrr.sp.j2"},
+                 "balanced": "balanced.sp.j2", "psrr": "psrr.sp.j2", "cmrr": "cmrr.sp.j2",
+                 "follow": "follow.sp.j2"},
         netlists={"loop": probe[0].name, "supply": Path(netlist).name, "gm": gmview[0].name,
                   "balanced": Path(netlist).name, "psrr": Path(netlist).name,
-                  "cmrr": Path(netlist).name},
+                  "cmrr": Path(netlist).name, "follow": Path(netlist).name},
         loop_gain={k: spec.benches["loop_gain"][k] for k in ("cl", "fstart", "fstop", "ppd")},
         supply_vcm_step=A.supply_step_of(float(p["vdd"]), spec.benches["supply"]),
         balanced={k: float(spec.benches["balanced"][k]) for k in ("vin_p", "vin_n", "r_in", "r_f")})

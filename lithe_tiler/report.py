@@ -161,7 +161,9 @@ XCHECK_SHOW = {"xcheck_dc_gain": ("dB", "db"), "xcheck_ugbw": ("MHz", 1e-6),
                "xcheck_psrr": ("dB of vod per volt", "db"),
                "xcheck_cmrr": ("dB of vod per volt", "db"), "xcheck_slew": ("V/us", 1.0),
                "xcheck_settle": ("ns", 1.0),
-               "xcheck_swing": ("dB", "db"), "xcheck_balanced": ("mV", 1e3)}
+               "xcheck_swing": ("dB", "db"), "xcheck_balanced": ("mV", 1e3),
+               "xcheck_balanced_cm_loop": ("dB", "db"), "xcheck_icm": ("mV", 1e3),
+               "xcheck_follow": ("V", 1.0), "xcheck_thd": ("dB", 1.0)}
 
 
 def num(x, digits: int | str = 4) -> str:
@@ -350,16 +352,29 @@ def xcheck_tables(run: flow.SignoffRun) -> list[dict]:
     for g in run.gates:
         if not g.name.startswith("xcheck_"):
             continue
-        kind, tol = g.data.get("kind"), g.data.get("tol")
+        data = g.data
+        if "pairs" not in data and "swing" in data:
+            # the unity-gain loop's check: its swing pairs here, the CM move in its detail
+            cm = data["cm_move"]
+            data = dict(data["swing"], note=f"; CM move within the larger of {cm['tol']:g} mV "
+                                            f"and {100 * cm['rel']:g} %, worst "
+                                            f"{cm['worst']:.3g} of it")
+        kind, tol = data.get("kind"), data.get("tol")
         unit, how = XCHECK_SHOW.get(g.name, ("", 1.0))
-        absolute = kind is None and "abs_V" in g.data
+        absolute = kind is None and "abs_V" in data
+        # a figure against its second method in a unit of its own (cmloop.abs_gate)
+        own = kind is None and not absolute and "unit" in data
         rows = []
-        for lab, a, b in g.data.get("pairs", []):
+        for lab, a, b in data.get("pairs", []):
             sa, sb = (A.db(a), A.db(b)) if how == "db" else (a * how, b * how)
-            d, du = (1e3 * (a - b), "mV") if absolute else _diff(kind, a, b)
+            d, du = ((1e3 * (a - b), "mV") if absolute else (sa - sb, data["unit"]) if own
+                     else _diff(kind, a, b))
             rows.append({"point": lab, "probe": sa, "second": sb, "diff": d, "diff_unit": du})
-        lim = (f"max of {100 * g.data['rel']:g} % and {1e3 * g.data['abs_V']:g} mV" if absolute
-               else _tol_text(kind, tol))
+        lim = (f"max of {100 * data['rel']:g} % and {1e3 * data['abs_V']:g} mV" if absolute
+               else f"{tol:g} {data['unit']}" if own else _tol_text(kind, tol))
+        if "floor_db" in data:
+            lim += f", or both at or below {data['floor_db']:g} dB"
+        lim += data.get("note", "")
         what = re.split(r",? at \d+ points", g.detail)[0]
         out.append({"name": g.name, "ok": g.ok, "what": what, "unit": unit, "limit": lim,
                     "rows": rows, "lines": list(g.data.get("lines", [])), "detail": g.detail})

@@ -5,29 +5,40 @@ FDA paper, sec. 1.4, Fig. 4).
 Topology (net names as in ``designs/fda.yaml``):
 
 * **Input stage** (``designs/input_stage.yaml``, signed off; its devices, sizes and nets are
-  reused unchanged): N pair M1/M2 (drains dn1/dn2), P pair M3/M4 (drains dp1/dp2), the
-  steering device M5 (gate vb5), mirror M6/M7 (N tail), P tail M8 and its diode MB8, which
-  takes the one reference current at pin ``ibias``.
-* **Folded cascode**: PMOS fold sources M9/M10 (vdd -> dn1/dn2) and PMOS cascodes M11/M12
-  (dn -> xp/xn); NMOS fold sources M15/M16 (dp1/dp2 -> vss) and NMOS cascodes M13/M14
-  (xp/xn -> dp). The folding nodes sit ``fold_n``/``fold_p`` (0.4 V) from the rails.
-  inp up pulls xp down through both pairs; xp drives outp.
+  reused unchanged, its inner net ``nm`` brought out as a pin): N pair M1/M2 (drains
+  dn1/dn2), P pair M3/M4 (drains dp1/dp2), the steering device M5 (gate vb5), mirror M6/M7
+  (N tail, M6's diode gate nm), P tail M8 and its diode MB8, which takes the one reference
+  current at pin ``ibias``.
+* **Folded cascode**: PMOS fold sources M9/M10 (vdd -> dn1/dn2), fixed by the bias vbp
+  (diode MBP, its drain held at dn's level by the cascode MBPC), and PMOS cascodes M11/M12
+  (dn -> xp/xn); NMOS fold sinks M15/M16 (dp1/dp2 -> vss) set by the one CMFB node cmn,
+  and NMOS cascodes M13/M14 (xp/xn -> dp). The folding nodes sit near ``fold_n``/``fold_p``
+  (0.4 V) from the rails. inp up pulls xp down through both pairs; xp drives outp.
+* **Feed-forward of M5's steered current I5**: MFF (gate nm, a copy of M6) pulls a share
+  of I5 from the diode MFD; MFF1/MFF2 give back to dn1/dn2 the N-pair current (0.45 I5),
+  MFF3/MFF4 put into dp1/dp2 the P-pair current M5 took (0.5 I5): the folds see a constant
+  CM current over the input CM, and each cascode carries the top fold's current.
 * **Class-A output per side**: NMOS driver M17/M18 (gate xp/xn) and PMOS load M19/M20
   mirrored from MB8.
 * **Miller compensation** per side: Rc (rppd, RC1/RC2) from xp to the middle node czp, Cc
   (cap_cmim, CC1/CC2, top plate at czp) from czp to outp.
-* **CMFB, continuous time, sensing through source followers**: NMOS followers MFN1..3
-  (outp, outn, vocm -> sna, snb, snc) feed a PMOS-input CM amplifier (sense MCP1/MCP2,
-  reference MCP3 of twice the width, tail MTP) whose NMOS diode MDN1 is the master of the
-  bottom fold sources M15/M16; PMOS followers MFP1..3 (body at source) feed an NMOS-input
-  CM amplifier (MCN1..3, tail MTN) whose PMOS diode MDP1 is the master of the top fold
-  sources M9/M10 (complementary followers, each CM amplifier driving its own fold).
-  MDN2/MDP2 are the reference-side diodes. Output CM up -> less bottom sink, more top
-  source -> xp/xn up -> outputs down: negative feedback.
+* **CMFB, one loop**: max/min source followers sense the outputs -- NMOS MFN1/MFN2 (gates
+  outp/outn) on one source mn (follows the higher output), PMOS MFP1/MFP2 (body at source)
+  on one source mp (follows the lower); reference followers MFN3/MFP3 of vocm (twice the
+  width) make snc/spc. Weighted rppd averagers RAN1/RAP1 (mn, mp -> cm) and RAN2/RAP2
+  (snc, spc -> cmr), 20:24 segments (weights gP/(gN + gP) cancel the |Vd| term of max +
+  min), bypassed by CAN1/CAP1. One error amplifier: a PMOS pair MCP1/MCP2 and an NMOS pair
+  MCN1/MCN2 (loads MDP1/MDP2, mirror MMP), both cm vs cmr, sum their sense-side currents
+  in the one diode MDN1 (cascode MDNC) at cmn, the master of M15/M16. Beside it a slow
+  high-gain path: PMOS pair MSA1/MSA2 (cm vs cmr, tail MSAT), NMOS mirror load MSL1/MSL2,
+  integrating on CINT at cint, trims the bottom fold through MT1/MT2; it holds cm = cmr at
+  DC. Output CM up -> cm up -> less current in cmn and cint -> less bottom sink -> xp/xn
+  up -> outputs down: negative feedback.
 * **Bias network** from the one reference current: PMOS mirrors of MB8 (the ``ibias``
   line) feed the NMOS diode MNB (line vbn, the NMOS current sources), the diode MB5 (vb5,
   the M5 gate made on chip), the diode MBCN (vcn, NMOS cascode gate); MNB4 sinks the
-  current of the PMOS diode MBCP (vcp, PMOS cascode gate). No ideal element in the cell.
+  current of the PMOS diode MBCP (vcp, PMOS cascode gate), MNB5 that of the vbp diode MBP.
+  No ideal element in the cell.
 
 Sizing (:func:`size`), from the limits of ``specs/fda.yaml`` and the device tables of
 :mod:`lithe_tiler.charz` (``charz.lookup(kit, kind, corner, temp)``: pygmid look-ups; L only
@@ -40,12 +51,17 @@ on the tabulated grid), by the gm/Id method and the formulas a designer writes:
   R = r_o,c + R_s (1 + (g_m,c + g_mb,c) r_o,c), R2 = 1/(g_ds,out + g_ds,load); a ladder of
   lengths (cascode, fold source, output NMOS) is climbed until the worst point meets it;
 * non-dominant pole p2 = g_m,out Cc / (C1 CL' + Cc (C1 + CL')), zero z = 1/(Cc (Rc - 1/g_m,out)),
-  Rc chosen so that z = p2 at tt 3.3 V 27 C, p3 = 1/(Rc C1), fold-node poles
-  (g_m + g_mb)/C_fold; for the CM loop also the CM-amplifier mirror pole and the follower
-  pole; the unity-gain frequency and the phase margin from the whole pole/zero set
+  Rc as drawn (``rc_segment``; the length that puts z on p2 at tt 3.3 V 27 C is logged),
+  p3 = 1/(Rc C1), fold-node poles (g_m + g_mb)/C_fold; for the CM loop also the follower
+  poles, the averager's zero/pole pair, the pole at cmn, the NMOS pair's mirror pole, and
+  on the slow path the load mirror's pole and the integrator; the unity-gain frequency and the phase margin from the whole pole/zero set
   (:func:`loop_response`); the output current is the smallest that meets both loops'
-  phase margin at every point;
-* CMFB loop gain = sum over the two paths of a_f M G_s/2 times R1 gm_out R2;
+  phase margin at every point, and at least ``out_fingers_min``;
+* CMFB loop gain at DC = a_cm (G_fast + G_slow) R1 gm_out R2: the sense gain a_cm of the
+  followers into the weighted averager, the fast path's transconductance into the bottom
+  fold through cmn and the slow path's through the integrating node cint and the trims
+  (:data:`FORMULAS`); the four CM rows (balanced unit, input CM, swing and the CM's move
+  over it) by :func:`cm_rows`;
 * slew (differential) = min(2 min(I_pair/2, I_casc)/Cc, 2 I_out/(CL + Cc));
 * noise (input-referred, differential, white) = sqrt(2 sum 4kT n gamma g_m / gm_tot^2) over
   the pair and fold-source devices (gamma from 1/2 in weak to 2/3 in strong inversion);
@@ -113,27 +129,42 @@ class Choices:
     supply_use: float = field(kw_only=True)       # share of the supply limit the branch sum uses
     sat_margin: float = field(kw_only=True)       # V: VDS - VDSAT, NMOS cascodes, every point
     fold_sat_margin: float = field(kw_only=True)  # V: fold VDSAT <= V_fold - this, every point
-    fold_ratio: float = 2.0         # fold-source current / largest pair-device current
-    cm_mirror: int = 2              # fold source : CM-amplifier diode width (M)
-    cm_bw_ratios: tuple = (0.5, 0.35, 0.25)   # CM-loop gm / DM gm_tot, tried in order
-    follower_fingers: int = 2       # each follower's bias, in unit fingers of the mirrors
+    fold_ratio: float = 2.0         # top fold-source current / largest pair-device current
+    fold_leaves: int = 4            # leaves of one top fold source: the fold leaf's current
+    nfold_w_ratio: float = 0.9      # bottom fold leaf width / the CMFB diode's leaf width
+    vbp_fingers: int = 4            # the vbp diode's current, in unit fingers of the vbn line
+    ff_m6_share: float = 0.5        # MFF / M6 width: the feed-forward copies this share of I5
+    ff_diode_units: int = 10        # MFD leaves (MB8 leaf): MFF1..4 are whole numbers of them
+    follower_n: tuple = (8.0, 2.0, 2)   # (w um, l um, leaves) of each NMOS output follower
+    follower_p: tuple = (8.0, 2.0, 4)   # (w um, l um, leaves) of each PMOS output follower
+    follower_fingers: int = 4       # each follower source's (and its reference's) unit fingers
+    avg_res: tuple = (0.5, 60.0)    # um: (w, l) of one rppd segment of the CM averagers
+    avg_units: tuple = (20, 24)     # segments: (N side RAN, P side RAP) of each averager
+    avg_cap: float = 18.0           # um: side of the P-side bypass plate (CAP1)
+    cm_pair_w: tuple = (4.0, 1.0)   # um: (PMOS, NMOS) leaf width of the CM error pairs
+    cm_pair_units: int = 2          # leaves per CM error-pair device
+    cm_tail_fingers: int = 8        # each CM error-pair tail, unit fingers
+    slow_pair: tuple = (10.0, 2.0, 4)   # (w, l, leaves) of the slow path's PMOS pair
+    slow_tail_fingers: int = 1      # its tail, unit fingers
+    slow_load: tuple = (1.0, 8.0, 2)    # (w, l, leaves) of its NMOS mirror load
+    cint_plates: tuple = (30.0, 4)  # (side um, plates) of the integrating cap_cmim CINT
+    trim: tuple = (0.75, 8.0, 1)    # (w, l, leaves) of the fold trims MT1/MT2
     bias_fingers: int = 2           # each bias branch, in unit fingers
-    cm_diode_fingers: int = 2       # fingers of each CM-amplifier diode (fold leaf)
     gmid_nsrc: float = 10.0         # 1/V: NMOS current-source leaf on the vbn line
     gmid_casc: float = 15.0         # 1/V: cascodes (low VDSAT for the x-node range)
-    gmid_follower: float = 12.0     # 1/V: followers
     gmid_fold: tuple = (7.0, 8.0, 9.0, 10.0, 12.0, 14.0)    # tried from the lowest (noise)
     gmid_out: tuple = (16.0, 14.0, 12.0, 10.0, 9.0, 8.0, 7.0, 6.0)  # tried from the highest
     l_mirror: float = 4.0           # um: current sources and bias diodes (as MB8/M8)
-    l_follower: float = 1.0         # um
-    l_cm: float = 2.0               # um: CM-amplifier inputs
+    l_cm: float = 2.0               # um: CM error-pair inputs
     #: (L cascode, L fold source, L output NMOS) in um, climbed until the DC gain is met
     gain_ladder: tuple = ((1.0, 2.0, 1.0), (1.0, 4.0, 1.0), (2.0, 4.0, 2.0), (2.0, 8.0, 2.0))
     w_rc: float = 1.0               # um: rppd width (twice the minimum: width tolerance)
     rc_seg_max: float = 20.0        # um: longest rppd segment
+    rc_segment: tuple = (15.93, 2)  # (um, segments): Rc as drawn and signed off
     cc_units: int = 4               # cap_cmim plates per Cc (a 2 x 4 common centroid)
     p2_over_ugf: float = field(kw_only=True)      # p2 >= this x 2 pi UGF at every point
     max_out_fingers: int = 160      # unit fingers of the output load: search limit
+    out_fingers_min: int = 40       # unit fingers: the output load's least count
     density_factor: float = 4.0     # layout area / drawn MOS and rppd area (rings, dummies, routing)
     mim_factor: float = 1.3         # layout area / MIM plate area (plate spacing, top-plate vias)
 
@@ -153,9 +184,28 @@ REASONS = {
     "ugbw_margin": "the pole/zero set and the cap corner take part of gm/(2 pi Cc)",
     "pm_margin": "rounding of Rc and Cc, and parasitics the tables do not hold",
     "gain_margin": "junction and wiring conductances the tables do not hold",
-    "fold_ratio": "the CMFB shifts up to half a tail between the folds; the cascodes never starve",
-    "cm_mirror": "fold current from a diode of half the width: mirror pole stays high",
-    "cm_bw_ratios": "the CM loop carries two more poles (mirror, follower): less bandwidth",
+    "fold_ratio": "the top fold source carries twice the largest pair-device current: the cascodes never starve when the input steers a whole tail",
+    "fold_leaves": "the top fold source in four leaves: every fold-kind device (M15/M16, MDN1/MDN2, MDP1/MDP2/MMP, MBP) is a whole number of leaves at one current density",
+    "nfold_w_ratio": "M15/M16 leaves 0.9 x the diode's: the fast path alone sinks less than the bottom fold needs, so the trims MT1/MT2 carry a positive share (about 1.5 uA a side at tt) at every point",
+    "vbp_fingers": "5 uA into the vbp diode MBP (half of M9's leaves): the top fold mirrored 1:2",
+    "ff_m6_share": "MFF copies M6 at half width: I5/2 through the diode MFD at most 5 uA",
+    "ff_diode_units": "MFD in ten MB8 leaves: MFF1/MFF2 give back the N-pair current (M7/M6 = 9/10: nine leaves), MFF3/MFF4 the P-pair current M5 took (ten leaves)",
+    "follower_n": "NMOS output followers 8/2 um x 2 leaves (reference twice): L = 2 um keeps their VGS mismatch small; gain ~0.8 (body at vss)",
+    "follower_p": "PMOS output followers 8/2 um x 4 leaves (reference twice), body at source: gain ~0.96",
+    "follower_fingers": "5 uA on each follower source (both output followers share one): the max/min node keeps its gm",
+    "avg_res": "rppd 0.5 x 60 um segments: about a megohm per averager, far above the followers' 1/gm",
+    "avg_units": "weights gP/(gN + gP) = 24/44 on the N follower node cancel the |Vd| term of max + min (0.541..0.548 over pvt30)",
+    "avg_cap": "bypass plates (N side in the resistors' weight ratio): the averager is capacitive above its RC corner, the CM loop sees no extra pole",
+    "cm_pair_w": "PMOS 4 um and NMOS 1 um leaves at L = 2 um: the two pairs give the one diode cmn about equal gm",
+    "cm_pair_units": "two leaves per pair device: each pair tiles common-centroid",
+    "cm_tail_fingers": "10 uA per tail: at balance MDN1 carries half of each, the top fold's current",
+    "slow_pair": "wide PMOS pair: its offset is the loop's DC offset, so area buys matching",
+    "slow_tail_fingers": "1.25 uA: a low gm and a high output resistance at cint make the integrator slow",
+    "slow_load": "long NMOS load (L = 8 um, the longest the tables hold): low gm/Id, its mismatch counts little",
+    "cint_plates": "4 x 30 x 30 um cap_cmim: the slow path crosses the fast one far below the CM loop's crossover",
+    "trim": "one long narrow leaf per side (0.75/8 um): the slow path trims the bottom fold by a few uA",
+    "rc_segment": "Rc as signed off in simulation (2 x 15.93 um, 8.3 kOhm at tt); the zero-on-p2 formula's length is logged beside it: the zero need only sit near p2, and the phase margin is predicted with the drawn Rc at every point",
+    "out_fingers_min": "50 uA per output as signed off in simulation: the search's least count (logged) meets the phase margin with this CMFB; the rest keeps p2 high at the slow corners and drives the SAR's sampling capacitor",
     "gmid_fold": "lowest gm/Id (least noise) whose VDSAT fits the 0.4 V fold headroom",
     "gmid_out": "highest gm/Id that keeps the NMOS cascode saturated over x = VGS_out",
     "l_mirror": "the input stage's tails and MB8 use L = 4 um: one mirror unit everywhere",
@@ -484,7 +534,6 @@ class Plan:
     choices: Choices
     reasons: dict = field(default_factory=dict)
     ladder: int = 0
-    cm_ratio: float = 0.0
 
     def cc_of(self, ps: Passives) -> float:
         """Cc per side (F) with the passive values ``ps``."""
@@ -637,30 +686,51 @@ def input_split(plan: Plan, tables: "Tables", corner: str, temp: float, vdd: flo
     return dict(tables.splits[key])
 
 
-def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
+def _mirror(master: Op, out: Op, i_master: float) -> float:
+    """Current (A) of a mirror output whose operating point was read at its master's VGS:
+    the master's current times the tables' current ratio (widths and both VDS)."""
+    return i_master * out.id_table / master.id_table
+
+
+def avg_r(plan: Plan, ps: Passives, name: str) -> float:
+    """Resistance (Ohm) of an averager resistor: ``units`` rppd segments, each the
+    measured rppd (at ``w_rc``) of its length scaled by w_rc / w (its squares; the width
+    bias of the narrower segment is not held)."""
+    d = plan.devices[name]
+    return d["units"] * ps.r(d["l"]) * plan.choices.w_rc / d["w"]
+
+
+def cap_of(plan: Plan, ps: Passives, name: str) -> float:
+    """Capacitance (F) of a cap_cmim device: ``units`` plates of w x l."""
+    d = plan.devices[name]
+    return d["units"] * ps.c(d["w"], d["l"])
+
+
+def analyse(plan: Plan, p: dict, tables: Tables, pas: dict, vcm: float | None = None) -> PointResult:
     """Operating point, small-signal figures and row predictions at one PVT point ``p``
-    (dict with mos, vdd, temp, res, cap)."""
+    (dict with mos, vdd, temp, res, cap): input CM ``vcm`` (V, default VDD/2), outputs at
+    vocm = VDD/2, Vd = 0. A loop with no gain at an input CM where a pair is off gives
+    nan figures (its unity-gain frequency and phase margin)."""
     mos, vdd, temp = p["mos"], float(p["vdd"]), float(p["temp"])
     nm, pm = tables.get("nmos", mos, temp), tables.get("pmos", mos, temp)
     ps = pas[(p["res"], p["cap"], temp)]
     opn = plan.operating
     ibias = float(opn["ibias"])
     vocm = vdd / 2.0
-    vcm = vdd / 2.0
+    vcm = vdd / 2.0 if vcm is None else float(vcm)
     wt, L = plan.wt, plan.l
     ops: dict = {}
 
     # ---- currents set by mirror ratios from the one reference (A)
     u_p = ibias / wt("MB8")
-    cur = {n: u_p * wt(n) for n in ("MB8", "M8", "M19", "M20", "MTP", "MSP1", "MSP2", "MSP3",
-                                    "MPB1", "MPB2", "MPB3")}
+    cur = {n: u_p * wt(n) for n in ("MB8", "M8", "M19", "M20", "MTP", "MSP1", "MSP3", "MPB1",
+                                    "MPB2", "MPB3", "MSAT")}
     cur["MNB"] = cur["MPB1"]
     u_n = cur["MNB"] / wt("MNB")
-    for n in ("MTN", "MSN1", "MSN2", "MSN3", "MNB4"):
+    for n in ("MTN", "MSN1", "MSN3", "MNB4", "MNB5"):
         cur[n] = u_n * wt(n)
     cur["MBCN"], cur["MB5"], cur["MBCP"] = cur["MPB2"], cur["MPB3"], cur["MNB4"]
-    for k in "123":
-        cur["MFN" + k], cur["MFP" + k] = cur["MSN" + k], cur["MSP" + k]
+    cur["MBP"] = cur["MBPC"] = cur["MNB5"]
     i_out = cur["M19"]
     cur["M17"], cur["M18"] = i_out, cur["M20"]
 
@@ -680,10 +750,6 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     ops["M17"] = nm.op("M17", L("M17"), wt("M17"), i_out, vocm, 0.0)
     vx = ops["M17"].vgs
 
-    # ---- fold nodes from the cascode biases, at a first guess of the cascode current
-    i_pair_max = 0.5 * max(cur["M8"], cur["M8"] * wt("M7") / wt("M6"))
-    i_casc = plan.choices.fold_ratio * i_pair_max - i_pair_max
-
     def fold_nodes(ic):
         vfb = _iterate(lambda v: max(0.02, vcn - nm.vgs_at(L("M13"), ic / wt("M13"),
                                                            max(vx - v, 0.02), v)), 0.4)
@@ -691,123 +757,190 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
             L("M11"), ic / wt("M11"), max(v - vx, 0.02), vdd - v)), vdd - 0.4)
         return vfb, vft
 
-    v_fbot, v_ftop = fold_nodes(i_casc)
+    # ---- top fold: MBP (vbp diode through its cascode MBPC) mirrored into M9/M10
+    i_top0 = cur["MBP"] * wt("M9") / wt("MBP")
+    v_fbot, v_ftop = fold_nodes(i_top0)
     sp = input_split(plan, tables, mos, temp, vdd, vcm, vb5, v_fbot, v_ftop, ibias)
-    i_p_dev, i_n_dev = sp["i_p"] / 2, sp["i_n"] / 2
+    i_p_dev, i_n_dev, i5 = sp["i_p"] / 2, sp["i_n"] / 2, sp["i_5"]
+    vbq = v_ftop
+    for _ in range(4):
+        vsg_bp = pm.vgs_at(L("MBP"), cur["MBP"] / wt("MBP"), vdd - vbq, 0.0)
+        vbq = min(vdd - 0.02, vcp + pm.vgs_at(L("MBPC"), cur["MBP"] / wt("MBPC"),
+                                              max(vbq - (vdd - vsg_bp), 0.02), vdd - vbq))
+    vbp = vdd - vsg_bp
+    ops["MBP"] = pm.op("MBP", L("MBP"), wt("MBP"), cur["MBP"], vdd - vbq, 0.0, vgs=vsg_bp)
+    ops["MBPC"] = pm.op("MBPC", L("MBPC"), wt("MBPC"), cur["MBP"], vbq - vbp, vdd - vbq)
+    o9 = pm.op("M9", L("M9"), wt("M9"), i_top0, vdd - v_ftop, 0.0, vgs=vsg_bp)
+    i_top = _mirror(ops["MBP"], o9, cur["MBP"])
 
-    # ---- CMFB: followers and CM amplifiers at balance, then the equilibrium shift
-    def n_follower(n, vin):          # NMOS, body at vss: source vin - VGS
-        vg = _iterate(lambda v: nm.vgs_at(L(n), cur[n] / wt(n), vdd - (vin - v),
-                                          max(vin - v, 0.0)), 0.9)
-        return nm.op(n, L(n), wt(n), cur[n], vdd - (vin - vg), max(vin - vg, 0.0), vgs=vg)
-
-    def p_follower(n, vin):          # PMOS, body at its source: source vin + VSG
-        vg = _iterate(lambda v: pm.vgs_at(L(n), cur[n] / wt(n), vin + v, 0.0), 0.9)
-        return pm.op(n, L(n), wt(n), cur[n], vin + vg, 0.0, vgs=vg)
-
-    for k in "123":
-        ops["MFN" + k] = n_follower("MFN" + k, vocm)
-        v_s = vocm - ops["MFN" + k].vgs
-        ops["MSN" + k] = nm.op("MSN" + k, L("MSN" + k), wt("MSN" + k), cur["MSN" + k], v_s, 0.0,
-                               vgs=vbn)
-        ops["MFP" + k] = p_follower("MFP" + k, vocm)
-        v_sp = vocm + ops["MFP" + k].vgs
-        ops["MSP" + k] = pm.op("MSP" + k, L("MSP" + k), wt("MSP" + k), cur["MSP" + k],
-                               vdd - v_sp, 0.0, vgs=ops["MB8"].vgs)
-    v_sna = vocm - ops["MFN1"].vgs
-    v_spa = vocm + ops["MFP1"].vgs
-
-    def cm_amps(x_p, x_n):
-        """CM amplifiers with sense-side currents shifted by x_p (PMOS amp) and x_n (NMOS)."""
-        o = {}
-        i_tp, i_tn = cur["MTP"], cur["MTN"]
-        i_sp, i_rp = i_tp / 2 + x_p, i_tp / 2 - x_p
-        i_sn, i_rn = i_tn / 2 + x_n, i_tn / 2 - x_n
-        # PMOS amplifier (inputs sna, snb, snc; body vdd); its diodes MDN1/MDN2
-        o["MDN1"] = nm.diode("MDN1", L("MDN1"), wt("MDN1"), i_sp)
-        o["MDN2"] = nm.diode("MDN2", L("MDN2"), wt("MDN2"), i_rp)
-        tcp = _iterate(lambda t: v_sna + pm.vgs_at(L("MCP1"), i_sp / 2 / wt("MCP1"),
-                                                   max(t - o["MDN1"].vgs, 0.05), vdd - t), 1.5)
-        for n, i, vd in (("MCP1", i_sp / 2, o["MDN1"].vgs), ("MCP2", i_sp / 2, o["MDN1"].vgs),
-                         ("MCP3", i_rp, o["MDN2"].vgs)):
-            o[n] = pm.op(n, L(n), wt(n), i, tcp - vd, vdd - tcp)
-        o["MTP"] = pm.op("MTP", L("MTP"), wt("MTP"), i_tp, vdd - tcp, 0.0, vgs=ops["MB8"].vgs)
-        # NMOS amplifier (inputs spa, spb, spc; body vss); its diodes MDP1/MDP2
-        o["MDP1"] = pm.diode("MDP1", L("MDP1"), wt("MDP1"), i_sn)
-        o["MDP2"] = pm.diode("MDP2", L("MDP2"), wt("MDP2"), i_rn)
-        tcn = _iterate(lambda t: v_spa - nm.vgs_at(L("MCN1"), i_sn / 2 / wt("MCN1"),
-                                                   max(vdd - o["MDP1"].vgs - t, 0.05), t), 1.5)
-        for n, i, vd in (("MCN1", i_sn / 2, o["MDP1"].vgs), ("MCN2", i_sn / 2, o["MDP1"].vgs),
-                         ("MCN3", i_rn, o["MDP2"].vgs)):
-            o[n] = nm.op(n, L(n), wt(n), i, vdd - vd - tcn, tcn)
-        o["MTN"] = nm.op("MTN", L("MTN"), wt("MTN"), i_tn, tcn, 0.0, vgs=vbn)
-        return o, tcp, tcn, i_sp, i_sn
-
-    o, tcp, tcn, i_sp, i_sn = cm_amps(0.0, 0.0)
-    m_n = wt("M15") / wt("MDN1")
-    m_p = wt("M9") / wt("MDP1")
-    a_fn = ops["MFN1"].gm / (ops["MFN1"].gm + ops["MFN1"].gmb + ops["MFN1"].gds + ops["MSN1"].gds)
-    a_fp = ops["MFP1"].gm / (ops["MFP1"].gm + ops["MFP1"].gds + ops["MSP1"].gds)
-    gs_p = o["MCP1"].gm + o["MCP2"].gm          # sense-side gm, PMOS amplifier
-    gs_n = o["MCN1"].gm + o["MCN2"].gm
-    g_path_n = a_fn * m_n * gs_p / 2            # S: out CM -> bottom fold current, per side
-    g_path_p = a_fp * m_p * gs_n / 2            # S: out CM -> top fold current, per side
-    # balance at x: I_top - i_n = I_bot - i_p, I_top = m_p (I_tn/2 + gs_n/2 a_fp d),
-    # I_bot = m_n (I_tp/2 - gs_p/2 a_fn d)  ->  output CM error d (V)
-    d_cm = ((m_n * cur["MTP"] / 2 - m_p * cur["MTN"] / 2) + i_n_dev - i_p_dev) / (g_path_n + g_path_p)
-    x_p = float(np.clip(-gs_p / 2 * a_fn * d_cm, -0.45 * cur["MTP"], 0.45 * cur["MTP"]))
-    x_n = float(np.clip(gs_n / 2 * a_fp * d_cm, -0.45 * cur["MTN"], 0.45 * cur["MTN"]))
-    o, tcp, tcn, i_sp, i_sn = cm_amps(x_p, x_n)
-    ops.update(o)
-    i_bot = m_n * i_sp
-    i_top = m_p * i_sn
-    i_casc = i_top - i_n_dev
-    if i_casc <= 0 or i_bot - i_p_dev <= 0:
-        raise SizingError(f"{label(p)}: a cascode starves (I_top {i_top:.3g} A, "
-                          f"I_bot {i_bot:.3g} A, pair devices {i_n_dev:.3g}/{i_p_dev:.3g} A)")
+    # ---- feed-forward: MFF copies M6 (I5), MFD diode, MFF1/2 into dn, MFF3/4 into dp
+    i5_op = max(i5, 1e-4 * cur["M8"])               # an op needs a current; ratios hold
+    ops["M6"] = nm.diode("M6", L("M6"), wt("M6"), i5_op)
+    i_ff = i5_op * wt("MFF") / wt("M6")
+    for _ in range(2):
+        ops["MFD"] = pm.diode("MFD", L("MFD"), wt("MFD"), i_ff)
+        o_ff = nm.op("MFF", L("MFF"), wt("MFF"), i_ff, vdd - ops["MFD"].vgs, 0.0,
+                     vgs=ops["M6"].vgs)
+        i_ff = _mirror(ops["M6"], o_ff, i5_op)
+    ops["MFF"] = nm.op("MFF", L("MFF"), wt("MFF"), i_ff, vdd - ops["MFD"].vgs, 0.0,
+                       vgs=ops["M6"].vgs)
+    vffp = vdd - ops["MFD"].vgs
+    r_ff = i_ff / i5_op                               # I_MFF / I5
+    o1 = pm.op("MFF1", L("MFF1"), wt("MFF1"), i_ff, vdd - v_ftop, 0.0, vgs=ops["MFD"].vgs)
+    o3 = pm.op("MFF3", L("MFF3"), wt("MFF3"), i_ff, vdd - v_fbot, 0.0, vgs=ops["MFD"].vgs)
+    k1, k3 = _mirror(ops["MFD"], o1, 1.0), _mirror(ops["MFD"], o3, 1.0)
+    i_ff1, i_ff3 = k1 * r_ff * i5, k3 * r_ff * i5
+    # what the feed-forward leaves uncancelled (A, per side): N-pair current given back
+    # less the N-pair current, and P-pair current put back less what M5 took
+    i_unc = (i_ff1 - i_n_dev) + (i_ff3 - i5 / 2)
+    i_casc = i_top + i_ff1 - i_n_dev
+    i_bsum = i_casc + i_p_dev + i_ff3                  # what M15 + MT1 sink from dp1
+    if i_casc <= 0:
+        raise SizingError(f"{label(p)}: the cascodes starve (I_top {i_top:.3g} A, N-pair "
+                          f"device {i_n_dev:.3g} A)")
     v_fbot, v_ftop = fold_nodes(i_casc)
-    for n in ("M15", "M16"):
-        ops[n] = nm.op(n, L(n), wt(n), i_bot, v_fbot, 0.0, vgs=ops["MDN1"].vgs)
-    for n in ("M9", "M10"):
-        ops[n] = pm.op(n, L(n), wt(n), i_top, vdd - v_ftop, 0.0, vgs=ops["MDP1"].vgs)
+    ops["M9"] = pm.op("M9", L("M9"), wt("M9"), i_top, vdd - v_ftop, 0.0, vgs=vsg_bp)
+    ops["MFF1"] = pm.op("MFF1", L("MFF1"), wt("MFF1"), i_ff1 if i_ff1 > 0 else 1e-12,
+                        vdd - v_ftop, 0.0, vgs=ops["MFD"].vgs)
+    ops["MFF3"] = pm.op("MFF3", L("MFF3"), wt("MFF3"), i_ff3 if i_ff3 > 0 else 1e-12,
+                        vdd - v_fbot, 0.0, vgs=ops["MFD"].vgs)
+    ops["MFD"] = pm.diode("MFD", L("MFD"), wt("MFD"), i_ff)
+
+    # ---- CM sense at Vd = 0: followers (the two of each kind share their source's
+    # current, less what flows from mp to mn through the averager) and the averagers
+    r_n, r_p = avg_r(plan, ps, "RAN1"), avg_r(plan, ps, "RAP1")
+    w_n = r_p / (r_n + r_p)                            # cm = w_n mn + (1 - w_n) mp
+
+    def n_follower(n, vin, i):       # NMOS, body at vss: source vin - VGS
+        vg = _iterate(lambda v: nm.vgs_at(L(n), i / wt(n), vdd - (vin - v),
+                                          max(vin - v, 0.0)), 0.9)
+        return nm.op(n, L(n), wt(n), i, vdd - (vin - vg), max(vin - vg, 0.0), vgs=vg)
+
+    def p_follower(n, vin, i):       # PMOS, body at its source: source vin + VSG
+        vg = _iterate(lambda v: pm.vgs_at(L(n), i / wt(n), vin + v, 0.0), 0.9)
+        return pm.op(n, L(n), wt(n), i, vin + vg, 0.0, vgs=vg)
+
+    i_r = 0.0
+    for _ in range(4):
+        fn = n_follower("MFN1", vocm, (cur["MSN1"] - i_r) / 2)
+        fp = p_follower("MFP1", vocm, (cur["MSP1"] - i_r) / 2)
+        v_mn, v_mp = vocm - fn.vgs, vocm + fp.vgs
+        i_r = (v_mp - v_mn) / (r_n + r_p)
+    ops["MFN1"], ops["MFP1"] = fn, fp
+    ops["MFN3"] = n_follower("MFN3", vocm, cur["MSN3"] - i_r)
+    ops["MFP3"] = p_follower("MFP3", vocm, cur["MSP3"] - i_r)
+    v_snc, v_spc = vocm - ops["MFN3"].vgs, vocm + ops["MFP3"].vgs
+    v_cm = w_n * v_mn + (1 - w_n) * v_mp
+    v_cmr = w_n * v_snc + (1 - w_n) * v_spc
+    for n, v_s in (("MSN1", v_mn), ("MSN3", v_snc)):
+        ops[n] = nm.op(n, L(n), wt(n), cur[n], v_s, 0.0, vgs=vbn)
+    for n, v_s in (("MSP1", v_mp), ("MSP3", v_spc)):
+        ops[n] = pm.op(n, L(n), wt(n), cur[n], vdd - v_s, 0.0, vgs=ops["MB8"].vgs)
+    g_mn = 2 * (fn.gm + fn.gmb + fn.gds) + ops["MSN1"].gds
+    g_mp = 2 * (fp.gm + fp.gds) + ops["MSP1"].gds
+    a_fn = 2 * fn.gm / g_mn
+    a_fp = 2 * fp.gm / g_mp
+    a_cm = w_n * a_fn + (1 - w_n) * a_fp               # output CM -> cm (V/V)
+
+    # ---- the one CM error amplifier at balance (cm = cmr), the one diode cmn
+    i_tp, i_tn = cur["MTP"], cur["MTN"]
+    ops["MDP2"] = pm.diode("MDP2", L("MDP2"), wt("MDP2"), i_tn / 2)
+    ops["MDP1"] = pm.diode("MDP1", L("MDP1"), wt("MDP1"), i_tn / 2)
+    v_cmrp = vdd - ops["MDP2"].vgs
+    i_dn1 = i_tp / 2 + i_tn / 2 * wt("MMP") / wt("MDP2")
+    cmn, cmq = 0.7, v_fbot
+    for _ in range(4):
+        o_mmp = pm.op("MMP", L("MMP"), wt("MMP"), i_dn1, vdd - cmn, 0.0, vgs=ops["MDP2"].vgs)
+        i_dn1 = i_tp / 2 + _mirror(ops["MDP2"], o_mmp, i_tn / 2)
+        cmq = _iterate(lambda v: max(0.02, vcn - nm.vgs_at(L("MDNC"), i_dn1 / wt("MDNC"),
+                                                           max(cmn - v, 0.02), v)), cmq, 3)
+        cmn = nm.vgs_at(L("MDN1"), i_dn1 / wt("MDN1"), cmq, 0.0)
+    i_mmp = i_dn1 - i_tp / 2
+    ops["MMP"] = pm.op("MMP", L("MMP"), wt("MMP"), i_mmp, vdd - cmn, 0.0, vgs=ops["MDP2"].vgs)
+    ops["MDN1"] = nm.op("MDN1", L("MDN1"), wt("MDN1"), i_dn1, cmq, 0.0, vgs=cmn)
+    ops["MDNC"] = nm.op("MDNC", L("MDNC"), wt("MDNC"), i_dn1, cmn - cmq, cmq)
+    ops["MDN2"] = nm.diode("MDN2", L("MDN2"), wt("MDN2"), i_tp / 2)   # VDS ~ its VGS
+    cmrq = _iterate(lambda v: max(0.02, vcn - nm.vgs_at(L("MDNC2"), i_tp / 2 / wt("MDNC2"),
+                                                        max(ops["MDN2"].vgs - v, 0.02), v)), v_fbot)
+    ops["MDN2"] = nm.op("MDN2", L("MDN2"), wt("MDN2"), i_tp / 2, cmrq, 0.0)
+    v_cmrn = ops["MDN2"].vgs
+    ops["MDNC2"] = nm.op("MDNC2", L("MDNC2"), wt("MDNC2"), i_tp / 2, v_cmrn - cmrq, cmrq)
+    tcp = _iterate(lambda t: v_cm + pm.vgs_at(L("MCP1"), i_tp / 2 / wt("MCP1"),
+                                              max(t - cmn, 0.05), vdd - t), 1.5 * vdd / 2)
+    for n, vd in (("MCP1", cmn), ("MCP2", v_cmrn)):
+        ops[n] = pm.op(n, L(n), wt(n), i_tp / 2, tcp - vd, vdd - tcp)
+    ops["MTP"] = pm.op("MTP", L("MTP"), wt("MTP"), i_tp, vdd - tcp, 0.0, vgs=ops["MB8"].vgs)
+    v_cmx = vdd - ops["MDP1"].vgs
+    tcn = _iterate(lambda t: max(0.02, v_cm - nm.vgs_at(L("MCN1"), i_tn / 2 / wt("MCN1"),
+                                                        max(v_cmx - t, 0.05), t)), 0.5)
+    for n, vd in (("MCN1", v_cmx), ("MCN2", v_cmrp)):
+        ops[n] = nm.op(n, L(n), wt(n), i_tn / 2, vd - tcn, tcn)
+    ops["MTN"] = nm.op("MTN", L("MTN"), wt("MTN"), i_tn, tcn, 0.0, vgs=vbn)
+
+    # ---- bottom fold: M15 mirrors MDN1; the trims MT1/MT2 carry the rest (slow path)
+    o15 = nm.op("M15", L("M15"), wt("M15"), i_dn1, v_fbot, 0.0, vgs=cmn)
+    i_15 = _mirror(ops["MDN1"], o15, i_dn1)
+    ops["M15"] = nm.op("M15", L("M15"), wt("M15"), i_15, v_fbot, 0.0, vgs=cmn)
+    i_mt = i_bsum - i_15
+    trim_ok = i_mt > 0
+    i_mt_op = i_mt if trim_ok else 1e-3 * i_bsum       # at its floor: the trim is off
+    ops["MT1"] = nm.op("MT1", L("MT1"), wt("MT1"), i_mt_op, v_fbot, 0.0)
+    v_cint = ops["MT1"].vgs
+    # slow OTA: MSA1 (gate cm) into cint, MSA2 (gate cmr) into the diode MSL1, MSL2 onto cint
+    i_sa = cur["MSAT"] / 2
+    ops["MSL1"] = nm.diode("MSL1", L("MSL1"), wt("MSL1"), i_sa)
+    v_sdi = ops["MSL1"].vgs
+    tsa = _iterate(lambda t: v_cm + pm.vgs_at(L("MSA1"), i_sa / wt("MSA1"),
+                                              max(t - v_cint, 0.05), vdd - t), 1.5 * vdd / 2)
+    ops["MSA1"] = pm.op("MSA1", L("MSA1"), wt("MSA1"), i_sa, tsa - v_cint, vdd - tsa)
+    ops["MSA2"] = pm.op("MSA2", L("MSA2"), wt("MSA2"), i_sa, tsa - v_sdi, vdd - tsa,
+                        vgs=ops["MSA1"].vgs)
+    ops["MSL2"] = nm.op("MSL2", L("MSL2"), wt("MSL2"), i_sa, v_cint, 0.0, vgs=v_sdi)
+    ops["MSAT"] = pm.op("MSAT", L("MSAT"), wt("MSAT"), cur["MSAT"], vdd - tsa, 0.0,
+                        vgs=ops["MB8"].vgs)
+    # the integrator holds I(MSA1) = I(MSL2): cm - cmr = (k_a - k_l) I_sa / g_sa, k_a the
+    # pair's current ratio from its two drain voltages, k_l the load mirror's, each
+    # 1 + (g_ds/I_D) dV_DS (the pair's sources sit off the tables' VSB grid: no current
+    # is read across it)
+    k_a = 1 + ops["MSA1"].gds / i_sa * (ops["MSA1"].vds - ops["MSA2"].vds)
+    k_l = 1 + ops["MSL2"].gds / i_sa * (ops["MSL2"].vds - ops["MSL1"].vds)
+    v_os = (k_a - k_l) * i_sa / ops["MSA1"].gm
+
+    # ---- cascodes, output loads, input stage, bias feeders
     for n in ("M13", "M14"):
         ops[n] = nm.op(n, L(n), wt(n), i_casc, vx - v_fbot, v_fbot)
     for n in ("M11", "M12"):
         ops[n] = pm.op(n, L(n), wt(n), i_casc, v_ftop - vx, vdd - v_ftop)
     for n in ("M19", "M20"):
         ops[n] = pm.op(n, L(n), wt(n), i_out, vdd - vocm, 0.0, vgs=ops["MB8"].vgs)
-
-    # ---- input stage devices
     tailp, tailn = sp["tailp"], sp["tailn"]
-    ops["M6"] = nm.diode("M6", L("M6"), wt("M6"), sp["i_5"])
-    ops["M7"] = nm.op("M7", L("M7"), wt("M7"), sp["i_n"], tailn, 0.0, vgs=ops["M6"].vgs)
-    ops["M5"] = pm.op("M5", L("M5"), wt("M5"), sp["i_5"], tailp - ops["M6"].vgs, vdd - tailp,
+    ops["M7"] = nm.op("M7", L("M7"), wt("M7"), max(sp["i_n"], 1e-4 * cur["M8"]), tailn, 0.0,
+                      vgs=ops["M6"].vgs)
+    ops["M5"] = pm.op("M5", L("M5"), wt("M5"), i5_op, tailp - ops["M6"].vgs, vdd - tailp,
                       vgs=tailp - vb5)
     ops["M8"] = pm.op("M8", L("M8"), wt("M8"), cur["M8"], vdd - tailp, 0.0, vgs=ops["MB8"].vgs)
     for n in ("M3", "M4"):
-        ops[n] = pm.op(n, L(n), wt(n), i_p_dev, tailp - v_fbot, vdd - tailp)
-    if i_n_dev > 1e-4 * cur["M8"]:
-        for n in ("M1", "M2"):
-            ops[n] = nm.op(n, L(n), wt(n), i_n_dev, v_ftop - tailn, tailn)
-    else:
-        for n in ("M1", "M2"):
-            ops[n] = nm.op(n, L(n), wt(n), 1e-4 * cur["M8"], v_ftop - tailn, tailn)
-    # bias feeders and the vcp sink
+        ops[n] = pm.op(n, L(n), wt(n), max(i_p_dev, 1e-4 * cur["M8"]), tailp - v_fbot, vdd - tailp)
+    for n in ("M1", "M2"):
+        ops[n] = nm.op(n, L(n), wt(n), max(i_n_dev, 1e-4 * cur["M8"]), v_ftop - tailn, tailn)
     for n, vd in (("MPB1", vdd - vbn), ("MPB2", vdd - vcn), ("MPB3", vdd - vb5)):
         ops[n] = pm.op(n, L(n), wt(n), cur[n], vd, 0.0, vgs=ops["MB8"].vgs)
     ops["MNB4"] = nm.op("MNB4", L("MNB4"), wt("MNB4"), cur["MNB4"], vcp, 0.0, vgs=vbn)
+    ops["MNB5"] = nm.op("MNB5", L("MNB5"), wt("MNB5"), cur["MNB5"], vbp, 0.0, vgs=vbn)
 
     # ---- small signal (per side)
     gm_n = ops["M1"].gm if i_n_dev > 1e-4 * cur["M8"] else 0.0
-    gm_p = ops["M3"].gm
+    gm_p = ops["M3"].gm if i_p_dev > 1e-4 * cur["M8"] else 0.0
     gm_tot = gm_n + gm_p
 
     def cascode_r(c: Op, r_s: float) -> float:
         ro = 1.0 / c.gds
         return ro + r_s * (1.0 + (c.gm + c.gmb) * ro)
 
-    r_up = cascode_r(ops["M11"], 1.0 / (ops["M9"].gds + ops["M1"].gds))
-    r_dn = cascode_r(ops["M13"], 1.0 / (ops["M15"].gds + ops["M3"].gds))
+    g_ft = ops["M9"].gds + ops["M1"].gds + ops["MFF1"].gds
+    g_fb = ops["M15"].gds + ops["M3"].gds + ops["MFF3"].gds + ops["MT1"].gds
+    r_up = cascode_r(ops["M11"], 1.0 / g_ft)
+    r_dn = cascode_r(ops["M13"], 1.0 / g_fb)
     r1 = 1.0 / (1.0 / r_up + 1.0 / r_dn)
     r2 = 1.0 / (ops["M17"].gds + ops["M19"].gds)
     gm_o = ops["M17"].gm
@@ -821,19 +954,37 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     p2 = gm_o * cc / (c1 * cl + cc * (c1 + cl))
     z = 1.0 / (cc * (rc - 1.0 / gm_o))
     p3 = 1.0 / (rc * c1)
-    c_ft = ops["M9"].cdd + ops["M1"].cdd + ops["M11"].cgs + ops["M11"].cdd
-    c_fb = ops["M15"].cdd + ops["M3"].cdd + ops["M13"].cgs + ops["M13"].cdd
+    c_ft = ops["M9"].cdd + ops["M1"].cdd + ops["MFF1"].cdd + ops["M11"].cgs + ops["M11"].cdd
+    c_fb = ops["M15"].cdd + ops["M3"].cdd + ops["MFF3"].cdd + ops["MT1"].cdd \
+        + ops["M13"].cgs + ops["M13"].cdd
     p_ft = (ops["M11"].gm + ops["M11"].gmb) / c_ft
     p_fb = (ops["M13"].gm + ops["M13"].gmb) / c_fb
-    # CM loop: mirror nodes cmn (MDN1 -> M15/M16) and cmp (MDP1 -> M9/M10), follower nodes
-    c_mn = ops["MDN1"].cgg + 2 * ops["M15"].cgg + ops["MCP1"].cdd + ops["MCP2"].cdd
-    c_mp = ops["MDP1"].cgg + 2 * ops["M9"].cgg + ops["MCN1"].cdd + ops["MCN2"].cdd
-    p_mn = ops["MDN1"].gm / c_mn
-    p_mp = ops["MDP1"].gm / c_mp
-    p_fn = (ops["MFN1"].gm + ops["MFN1"].gmb) / (ops["MCP1"].cgg + ops["MSN1"].cdd)
-    p_fp = ops["MFP1"].gm / (ops["MCN1"].cgg + ops["MSP1"].cdd)
-    g_path_n = a_fn * m_n * (ops["MCP1"].gm + ops["MCP2"].gm) / 2
-    g_path_p = a_fp * m_p * (ops["MCN1"].gm + ops["MCN2"].gm) / 2
+    # CM loop: follower nodes mn/mp, the averager (R || C to cm), the pairs into cmn (the
+    # NMOS pair through the mirror MDP2 -> MMP), M15/M16 from cmn; the slow path
+    # integrating on cint through the trims
+    c_n, c_p = cap_of(plan, ps, "CAN1"), cap_of(plan, ps, "CAP1")
+    c_mn = ops["MSN1"].cdd + c_n * (1 - w_n) * abs(a_fn - a_fp) / a_fn
+    c_mp = ops["MSP1"].cdd + c_p * w_n * abs(a_fn - a_fp) / a_fp
+    p_fn = g_mn / c_mn
+    p_fp = g_mp / c_mp
+    r_par = r_n * r_p / (r_n + r_p)
+    c_g = ops["MCP1"].cgg + ops["MCN1"].cgg + ops["MSA1"].cgg
+    z_avg = 1.0 / (r_par * (c_n + c_p))
+    p_avg = 1.0 / (r_par * (c_n + c_p + c_g))
+    c_cmn = ops["MDN1"].cgg + 2 * ops["M15"].cgg + ops["MCP1"].cdd + ops["MMP"].cdd \
+        + ops["MDNC"].cdd
+    p_cmn = ops["MDN1"].gm / c_cmn
+    p_mir = ops["MDP2"].gm / (ops["MDP2"].cgg + ops["MMP"].cgg + ops["MCN2"].cdd)
+    p_sl = ops["MSL1"].gm / (ops["MSL1"].cgg + ops["MSL2"].cgg + ops["MSA2"].cdd)
+    c_int = cap_of(plan, ps, "CINT") + 2 * ops["MT1"].cgg + ops["MSA1"].cdd + ops["MSL2"].cdd
+    r_int = 1.0 / (ops["MSA1"].gds + ops["MSL2"].gds)
+    p_int = 1.0 / (r_int * c_int)
+    m_n = ops["M15"].gm / ops["MDN1"].gm
+    k_mmp = ops["MMP"].gm / ops["MDP2"].gm
+    k_sl = ops["MSL2"].gm / ops["MSL1"].gm
+    g_mt = ops["MT1"].gm if trim_ok else 0.0
+    g_fast = a_cm * m_n * (ops["MCP1"].gm + k_mmp * ops["MCN1"].gm) / 2
+    g_slow = a_cm * ops["MSA1"].gm * (1 + k_sl) / 2 * r_int * g_mt
 
     def z_stage(f):
         return loop_response(f, r1 * a2, (p1, p2, p3), (z,))
@@ -841,14 +992,34 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     def t_dm(f):
         return z_stage(f) * (loop_response(f, gm_n, (p_ft,)) + loop_response(f, gm_p, (p_fb,)))
 
-    def t_cm(f):
-        return z_stage(f) * (loop_response(f, g_path_n, (p_mn, p_fn, p_fb)) +
-                             loop_response(f, g_path_p, (p_mp, p_fp, p_ft)))
+    def sense(f):
+        return (loop_response(f, w_n * a_fn, (p_fn,)) + loop_response(f, (1 - w_n) * a_fp, (p_fp,))) \
+            * loop_response(f, 1.0, (p_avg,), (z_avg,))
 
-    ugf_dm, pm_dm = crossing(t_dm)
-    ugf_cm, pm_cm = crossing(t_cm)
+    def t_cm(f):
+        fast = m_n * (loop_response(f, ops["MCP1"].gm / 2, ()) +
+                      loop_response(f, k_mmp * ops["MCN1"].gm / 2, (p_mir,))) \
+            * loop_response(f, 1.0, (p_cmn,))
+        slow = ops["MSA1"].gm / 2 * (1 + loop_response(f, k_sl, (p_sl,))) \
+            * loop_response(f, r_int * g_mt, (p_int,))
+        return z_stage(f) * sense(f) * (fast + slow) * loop_response(f, 1.0, (p_fb,))
+
+    def cross(fun):
+        try:
+            return crossing(fun)
+        except SizingError:
+            return math.nan, math.nan
+    ugf_dm, pm_dm = cross(t_dm)
+    ugf_cm, pm_cm = cross(t_cm)
     a0 = a1 * a2
-    t_cm0 = (g_path_n + g_path_p) * r1 * a2
+    t_cm0 = (g_fast + g_slow) * r1 * a2
+
+    # ---- output CM error at this point (Vd = 0, input CM VDD/2): what the loop leaves of
+    # the uncancelled current, the slow path's systematic offset through the sense gain;
+    # with the trims off, the fast path alone takes the bottom fold's excess
+    d_cm = v_os / a_cm + i_unc / (g_fast + g_slow)
+    if not trim_ok:
+        d_cm += -i_mt / g_fast
 
     # ---- large signal and noise (the worse of two is nan when either is: steps.worst_value)
     from .steps import worst_value
@@ -858,7 +1029,7 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
     kt4 = 4 * K_B * (temp + 273.15)
     s_i = sum(o_.n * o_.gamma() * o_.gm for o_ in
               ([ops["M1"]] if gm_n else []) + [ops["M3"], ops["M9"], ops["M15"]])
-    noise = math.sqrt(2 * kt4 * s_i) / gm_tot
+    noise = math.sqrt(2 * kt4 * s_i) / gm_tot if gm_tot > 0 else math.nan
     hi = vdd - ops["M19"].vdsat
     lo = ops["M17"].vdsat
     swing = 4 * worst_value([hi - vocm, vocm - lo], "min")
@@ -867,11 +1038,14 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
         "reference MB8 (ibias)": cur["MB8"],
         "input tail M8": cur["M8"],
         "top fold sources M9+M10": 2 * i_top,
+        "vbp diode MBP": cur["MBP"],
+        "feed-forward MFD+MFF1..4": i_ff + 2 * i_ff1 + 2 * i_ff3,
         "output loads M19+M20": 2 * i_out,
-        "P-input CM amplifier tail MTP": cur["MTP"],
-        "N-input CM amplifier diodes MDP1+MDP2": cur["MTN"],
-        "P followers MSP1..3": 3 * cur["MSP1"],
-        "N followers MFN1..3": cur["MFN1"] + cur["MFN2"] + cur["MFN3"],
+        "PMOS error-pair tail MTP": i_tp,
+        "NMOS error-pair loads MDP1+MDP2+MMP": i_tn + i_mmp,
+        "slow-path tail MSAT": cur["MSAT"],
+        "P follower sources MSP1+MSP3": cur["MSP1"] + cur["MSP3"],
+        "N followers MFN1..3": cur["MSN1"] + cur["MSN3"] - 2 * i_r,
         "bias feeders MPB1..3": cur["MPB1"] + cur["MPB2"] + cur["MPB3"],
         "vcp diode MBCP": cur["MBCP"],
     }
@@ -879,10 +1053,12 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
 
     nodes = {"ibias": v_ib, "vbn": vbn, "vb5": vb5, "vcn": vcn, "vcp": vcp, "xp": vx,
              "dp": v_fbot, "dn": v_ftop, "tailp": tailp, "tailn": tailn, "nm": ops["M6"].vgs,
-             "cmn": ops["MDN1"].vgs, "cmp": vdd - ops["MDP1"].vgs, "sna": v_sna, "spa": v_spa,
-             "tcp": tcp, "tcn": tcn, "out": vocm, "vocm": vocm, "out_cm_error": d_cm}
+             "vbp": vbp, "vbq": vbq, "ffp": vffp, "mn": v_mn, "mp": v_mp, "snc": v_snc,
+             "spc": v_spc, "cm": v_cm, "cmr": v_cmr, "cmn": cmn, "cmq": cmq, "cmrn": v_cmrn,
+             "cmrq": cmrq, "cmx": v_cmx, "cmrp": v_cmrp, "tcp": tcp, "tcn": tcn, "tsa": tsa,
+             "sdi": v_sdi, "cint": v_cint, "out": vocm, "vocm": vocm, "out_cm_error": d_cm}
     figures = {
-        "dc_gain": 20 * math.log10(a0),
+        "dc_gain": 20 * math.log10(a0) if a0 > 0 else math.nan,
         "ugbw": ugf_dm / 1e6,
         "phase_margin": worst_value([pm_dm, pm_cm], "min"),
         "supply_current": i_vdd * 1e6,
@@ -892,22 +1068,143 @@ def analyse(plan: Plan, p: dict, tables: Tables, pas: dict) -> PointResult:
         "output_swing": swing,
     }
     poles = {"p1": p1, "p2": p2, "z": z, "p3": p3, "p_fold_top": p_ft, "p_fold_bot": p_fb,
-             "p_mirror_n": p_mn, "p_mirror_p": p_mp, "p_follow_n": p_fn, "p_follow_p": p_fp}
+             "p_follow_n": p_fn, "p_follow_p": p_fp, "z_avg": z_avg, "p_avg": p_avg,
+             "p_cmn": p_cmn, "p_mirror": p_mir, "p_slow_load": p_sl, "p_int": p_int}
     dm = {"gm_n": gm_n, "gm_p": gm_p, "gm_tot": gm_tot, "r_up": r_up, "r_dn": r_dn, "r1": r1,
           "r2": r2, "gm_out": gm_o, "a1": a1, "a2": a2, "c1": c1, "cl": cl, "cc": cc, "rc": rc,
           "ugf": ugf_dm, "pm": pm_dm, "ugbw_first_order": gm_tot / (2 * math.pi * cc),
           "sr_stage1": sr1, "sr_out": sr2, "i_pair": i_pair, "i_casc": i_casc,
-          "noise_si": s_i, "swing_hi": hi, "swing_lo": lo}
-    cm = {"a_fn": a_fn, "a_fp": a_fp, "m_n": m_n, "m_p": m_p, "g_path_n": g_path_n,
-          "g_path_p": g_path_p, "t0": t_cm0, "ugf": ugf_cm, "pm": pm_cm, "i_top": i_top,
-          "i_bot": i_bot}
-    currents = dict(cur, i_p=sp["i_p"], i_5=sp["i_5"], i_n=sp["i_n"], i_top=i_top,
-                    i_bot=i_bot, i_casc=i_casc, branches=branches, i_vdd=i_vdd)
-    for a, b in (("M1", "M2"), ("M3", "M4")):
+          "noise_si": s_i, "swing_hi": hi, "swing_lo": lo, "c_ft": c_ft, "c_fb": c_fb,
+          "g_ft": g_ft, "g_fb": g_fb}
+    cm = {"a_fn": a_fn, "a_fp": a_fp, "w_n": w_n, "a_cm": a_cm, "m_n": m_n, "k_mmp": k_mmp,
+          "k_sl": k_sl, "g_fast": g_fast, "g_slow": g_slow, "r_int": r_int, "c_int": c_int,
+          "g_mn": g_mn, "g_mp": g_mp, "c_mn": c_mn, "c_mp": c_mp, "r_n": r_n, "r_p": r_p,
+          "c_n": c_n, "c_p": c_p, "c_g": c_g, "c_cmn": c_cmn,
+          "t0": t_cm0, "ugf": ugf_cm, "pm": pm_cm, "i_top": i_top, "i_bot": i_bsum,
+          "i_15": i_15, "i_mt": i_mt, "trim_ok": trim_ok, "i_unc": i_unc, "v_os": v_os,
+          "k_a": k_a, "k_l": k_l, "i_r": i_r, "d_cm": d_cm}
+    currents = dict(cur, i_p=sp["i_p"], i_5=i5, i_n=sp["i_n"], i_top=i_top, i_bot=i_bsum,
+                    i_casc=i_casc, i_ff=i_ff, i_ff1=i_ff1, i_ff3=i_ff3, i_dn1=i_dn1,
+                    i_15=i_15, i_mt=i_mt, i_r=i_r, branches=branches, i_vdd=i_vdd)
+    for a, b in (("M1", "M2"), ("M3", "M4"), ("M9", "M10"), ("M15", "M16"), ("MT1", "MT2"),
+                 ("MFF1", "MFF2"), ("MFF3", "MFF4"), ("MFN1", "MFN2"), ("MFP1", "MFP2")):
         ops[b] = replace(ops[a], name=b)
     ops["M18"] = replace(ops["M17"], name="M18")
     return PointResult(point=dict(p), ops=ops, nodes=nodes, currents=currents,
                        figures=figures, poles=poles, dm=dm, cm=cm)
+
+
+def _share(vgs, i_tot: float, dv: float, n: int = 24) -> float:
+    """Current (A) of the follower whose gate is ``dv`` (V, >= 0) beyond its twin's when
+    the two share one source and ``i_tot`` (A): VGS(x) - VGS(i_tot - x) = dv, by bisection
+    on log(i_tot - x); ``vgs(i)`` is the follower's VGS at current i. All of i_tot (less a
+    part in 1e9) when even that leaves the twin more than dv below."""
+    lo, hi = math.log(1e-9), math.log(0.5)
+    if vgs(i_tot * (1 - 1e-9)) - vgs(i_tot * 1e-9) <= dv:
+        return i_tot * (1 - 1e-9)
+    for _ in range(n):
+        mid = 0.5 * (lo + hi)
+        y = math.exp(mid) * i_tot
+        if vgs(i_tot - y) - vgs(y) > dv:
+            lo = mid
+        else:
+            hi = mid
+    return i_tot - math.exp(0.5 * (lo + hi)) * i_tot
+
+
+def sense_cm(plan: Plan, r: PointResult, tables: Tables, v_hi: float, v_lo: float) -> float:
+    """The averager's output cm (V) with the outputs at ``v_hi`` >= ``v_lo`` (V): the N
+    followers (body at vss) share the sink less the averager's current, the higher gate
+    carrying the share :func:`_share` finds; the P followers (body at source) likewise,
+    the lower gate carrying the most; cm = w_N mn + (1 - w_N) mp, the averager's current
+    (mp - mn)/(R_N + R_P) taken from both sources (fixed-point steps until the sources
+    move less than 1 uV; the body effect makes each step shrink the error some 4 times)."""
+    p = r.point
+    vdd = float(p["vdd"])
+    nm, pm = tables.get("nmos", p["mos"], p["temp"]), tables.get("pmos", p["mos"], p["temp"])
+    wt, L, cm_ = plan.wt, plan.l, r.cm
+    dv = v_hi - v_lo
+    mn, mp, i_r = r.nodes["mn"], r.nodes["mp"], r.currents["i_r"]
+    for _ in range(16):
+        i_n = r.currents["MSN1"] - i_r
+        i_p = r.currents["MSP1"] - i_r
+        vn, vsb_n = vdd - mn, max(mn, 0.0)
+        g_n = lambda i: nm.vgs_at(L("MFN1"), i / wt("MFN1"), vn, vsb_n)
+        x = _share(g_n, i_n, dv)
+        mn_new = v_hi - g_n(x)
+        g_p = lambda i: pm.vgs_at(L("MFP1"), i / wt("MFP1"), max(mp, 0.05), 0.0)
+        y = _share(g_p, i_p, dv)
+        mp_new = v_lo + g_p(y)
+        step = max(abs(mn_new - mn), abs(mp_new - mp))
+        mn, mp = mn_new, mp_new
+        i_r = (mp - mn) / (cm_["r_n"] + cm_["r_p"])
+        if step < 1e-6:
+            break
+    else:
+        raise SizingError(f"{label(p)}: the sense followers' sources do not settle "
+                          f"(outputs {v_hi:.3f}/{v_lo:.3f} V)")
+    return cm_["w_n"] * mn + (1 - cm_["w_n"]) * mp
+
+
+def out_cm(plan: Plan, r: PointResult, tables: Tables, vd: float) -> float:
+    """Output CM (V) at differential output ``vd`` (V) that gives the averager the cm it
+    gives at Vd = 0 (the slow path holds cm at its DC target whatever Vd): Newton steps
+    on the sense gain a_cm."""
+    ref = sense_cm(plan, r, tables, r.nodes["vocm"], r.nodes["vocm"])
+    c = r.nodes["vocm"]
+    for _ in range(3):
+        got = sense_cm(plan, r, tables, c + abs(vd) / 2, c - abs(vd) / 2)
+        c -= (got - ref) / r.cm["a_cm"]
+    return c
+
+
+def cm_rows(plan: Plan, r: PointResult, tables: Tables, pas: dict, spec) -> dict:
+    """The four CM rows at one point (row units), from the point's analysis ``r``:
+
+    * ``swing_ratio``: 2 min(VDD - VDSAT,M19 - Vocm, Vocm - VDSAT,M17, follower headroom)
+      / the required swing at the point's VDD (``benches.follow.required``); the follower
+      headroom is the least of Vocm - VGS_N - VDSAT,MSN1 and VDD - VDSAT,MSP1 - Vocm -
+      VSG_P (max/min sensing: the N followers follow the higher output, the P the lower,
+      so neither moves towards its rail over the swing);
+    * ``swing_cm_move`` (mV): the largest |CM(Vd) - CM(0)| over |Vd| up to the required
+      swing (12 steps), CM(Vd) from :func:`out_cm`;
+    * ``icm_cm_error`` (mV): the largest |output CM error| over the input CM 0..VDD
+      (7 steps, feedback factor 1, Vd = 0): :func:`analyse` at each input CM, its
+      out_cm_error = V_os/a_cm + I_unc/(G_fast + G_slow) (the slow path's offset through
+      the sense gain, the steering current the feed-forward leaves over the CM
+      transconductance);
+    * ``balanced_cm`` (mV): the balanced unit (``benches.balanced``): Vd = (vin_p - vin_n)
+      r_f/r_in, input CM (source CM + Vocm)/2 (equal resistors), each output sourcing
+      I_L = (Vocm - input CM)/r_f into its feedback resistor: |(CM(Vd) - CM(0)) + the
+      output CM error at that input CM + I_L r2 / T_cm0|."""
+    from .cmloop import required_swing
+    p = r.point
+    vdd, vocm = float(p["vdd"]), r.nodes["vocm"]
+    o = r.ops
+    follow = spec.bench("follow")
+    req = required_swing(vdd, follow)
+    head = min(vdd - o["M19"].vdsat - vocm, vocm - o["M17"].vdsat)
+    follow_head = min(vocm - o["MFN1"].vgs - o["MSN1"].vdsat,
+                      vdd - o["MSP1"].vdsat - vocm - o["MFP1"].vgs)
+    swing = 2 * head if follow_head >= 0 else 0.0
+    c0 = out_cm(plan, r, tables, 0.0)
+    moves = [abs(out_cm(plan, r, tables, vd) - c0) for vd in np.linspace(0, req, 13)[1:]]
+    errs = []
+    for v in np.linspace(0.0, vdd, 7):
+        errs.append(abs(analyse(plan, p, tables, pas, vcm=float(v)).nodes["out_cm_error"]))
+    bal = spec.bench("balanced")
+    vd = (float(bal["vin_p"]) - float(bal["vin_n"])) * float(bal["r_f"]) / float(bal["r_in"])
+    v_in = ((float(bal["vin_p"]) + float(bal["vin_n"])) / 2 + vocm) / 2
+    i_l = (vocm - v_in) / float(bal["r_f"])
+    e_in = analyse(plan, p, tables, pas, vcm=v_in).nodes["out_cm_error"]
+    e_bal = (out_cm(plan, r, tables, vd) - c0) + e_in + i_l * r.dm["r2"] / r.cm["t0"]
+    return {"swing_ratio": swing / req, "swing_cm_move": 1e3 * max(moves),
+            "icm_cm_error": 1e3 * max(errs), "balanced_cm": 1e3 * abs(e_bal),
+            "_cm_detail": {"req": req, "head": head, "follow_head": follow_head,
+                           "move_at": float(np.linspace(0, req, 13)[1:][int(np.argmax(moves))]),
+                           "icm_at": float(np.linspace(0.0, vdd, 7)[int(np.argmax(errs))]),
+                           "bal_vd": vd, "bal_vin": v_in, "bal_sense": out_cm(plan, r, tables, vd) - c0,
+                           "bal_in": e_in, "bal_load": i_l * r.dm["r2"] / r.cm["t0"]}}
 
 
 # ------------------------------------------------------------------ building the plan
@@ -925,7 +1222,8 @@ class Params:
     cc_side: float = 10.0           # um, side of a square cap_cmim plate
     rc_l: float = 10.0              # um, rppd segment length
     rc_units: int = 1
-    cm_ratio: float = 0.5
+    rc_formula_l: float = 0.0       # um, the zero-on-p2 segment length (rc_for)
+    out_fingers_search: int = 0     # the search's least output count meeting out_ok
     fold_gmid: float = 8.0
 
 
@@ -954,7 +1252,7 @@ class Sizer:
         self.i_pair_max = 0.5 * max(self.i_tail, self.i_tail * wt("M7") / wt("M6"))
         self.i_fold = choices.fold_ratio * self.i_pair_max
         self.i_casc = self.i_fold - self.i_pair_max
-        self.i_cma = 2 * self.i_fold / choices.cm_mirror
+        self.i_leaf = self.i_fold / choices.fold_leaves      # A, one fold leaf
         self.log: list = []
         # the M5 gate diode first: gm_tot over the points depends on it
         self.i_b = choices.bias_fingers * self.u
@@ -973,6 +1271,18 @@ class Sizer:
         if f < 1 or abs(f * self.u - current) > 0.01 * current:
             raise SizingError(f"{current:.3g} A is not a whole number of {self.u:.3g} A unit fingers")
         return f
+
+    @staticmethod
+    def whole(x: float, name: str) -> int:
+        """``x`` as a whole leaf count; a count that is not whole (1 %) stops here."""
+        n = int(round(x))
+        if n < 1 or abs(n - x) > 0.01 * x:
+            raise SizingError(f"{name}: {x:.3g} leaves is not a whole number")
+        return n
+
+    def leaves(self, i: float, i_leaf: float, name: str) -> int:
+        """Leaves of current ``i_leaf`` (A) that carry ``i`` (A), a whole number."""
+        return self.whole(i / i_leaf, name)
 
     def width(self, mos: Mos, l: float, i: float, gm_id: float, vds: float, vsb: float = 0.0) -> float:
         """Total width (um) for current ``i`` at ``gm_id`` (nominal tables)."""
@@ -1002,7 +1312,8 @@ class Sizer:
         vdd = NOMINAL["vdd"]
         vocm = vdd / 2
         lc, lf, lo = c.gain_ladder[prm.ladder]
-        for l in (lc, lf, lo, c.l_mirror, c.l_follower, c.l_cm):
+        for l in (lc, lf, lo, c.l_mirror, c.l_cm, c.follower_n[1], c.follower_p[1],
+                  c.slow_pair[1], c.slow_load[1], c.trim[1]):
             nm.check_l(l), pm.check_l(l)
         v_fold_n, v_fold_p = float(self.op_in["fold_n"]), float(self.op_in["fold_p"])
         reasons: dict = {}
@@ -1013,41 +1324,40 @@ class Sizer:
                            d.get("nf", 1), d["units"])
             reasons[name] = "input stage as signed off (designs/input_stage.yaml), unchanged"
         pu = self.p_unit
-        # ---- fold sources and the CM-amplifier diodes that drive them (one leaf per kind)
-        k, M = c.cm_diode_fingers, c.cm_mirror
-        i_leaf = self.i_cma / 2 / k
+        # ---- fold sources: the top fold fixed by the vbp mirror, the bottom fold set by
+        # the one CMFB node cmn (the diode MDN1) plus the slow path's trims; one leaf
+        # current everywhere (i_leaf), the bottom leaf narrower by nfold_w_ratio
+        i_leaf = self.i_leaf
         wfn = self.width(nm, lf, i_leaf, prm.fold_gmid, v_fold_p)
         wfp = self.width(pm, lf, i_leaf, prm.fold_gmid, v_fold_n)
         wfn, wfp = min(10.0, round(wfn, 2)), min(10.0, round(wfp, 2))
-        for n, d in (("M15", "dp1"), ("M16", "dp2")):
-            D[n] = _mos("nmos", d, "cmn", "vss", "vss", wfn, lf, 1, M * k)
-            reasons[n] = (f"bottom fold source, {M}x MDN1: {self.i_fold * 1e6:.3g} uA = "
-                          f"{c.fold_ratio:g} x the largest pair-device current; gm/Id "
-                          f"{prm.fold_gmid:g} /V (lowest whose VDSAT fits 0.4 V), L = {lf:g} um")
+        i_bot = self.i_fold + self.i_tail / 2                  # top fold + half the P tail
+        n_top = c.fold_leaves
+        n_bot = self.leaves(i_bot, i_leaf, "M15")
         for n, d in (("M9", "dn1"), ("M10", "dn2")):
-            D[n] = _mos("pmos", d, "cmp", "vdd", "vdd", wfp, lf, 1, M * k)
-            reasons[n] = (f"top fold source, {M}x MDP1: {self.i_fold * 1e6:.3g} uA; gm/Id "
-                          f"{prm.fold_gmid:g} /V, L = {lf:g} um")
-        D["MDN1"] = _mos("nmos", "cmn", "cmn", "vss", "vss", wfn, lf, 1, k)
-        D["MDN2"] = _mos("nmos", "cmrn", "cmrn", "vss", "vss", wfn, lf, 1, k)
-        D["MDP1"] = _mos("pmos", "cmp", "cmp", "vdd", "vdd", wfp, lf, 1, k)
-        D["MDP2"] = _mos("pmos", "cmrp", "cmrp", "vdd", "vdd", wfp, lf, 1, k)
-        reasons["MDN1"] = "P-input CM amplifier's sense-side diode: master of M15/M16"
-        reasons["MDN2"] = "P-input CM amplifier's reference-side diode (keeps the pair balanced)"
-        reasons["MDP1"] = "N-input CM amplifier's sense-side diode: master of M9/M10"
-        reasons["MDP2"] = "N-input CM amplifier's reference-side diode"
+            D[n] = _mos("pmos", d, "vbp", "vdd", "vdd", wfp, lf, 1, n_top)
+            reasons[n] = (f"top fold source, {self.i_fold * 1e6:.3g} uA = {c.fold_ratio:g} x the "
+                          f"largest pair-device current, fixed (mirror of MBP); gm/Id "
+                          f"{prm.fold_gmid:g} /V (lowest whose VDSAT fits 0.4 V), L = {lf:g} um")
+        for n, d in (("M15", "dp1"), ("M16", "dp2")):
+            D[n] = _mos("nmos", d, "cmn", "vss", "vss", wfn * c.nfold_w_ratio, lf, 1, n_bot)
+            reasons[n] = (f"bottom fold sink: {i_bot * 1e6:.3g} uA = top fold + half the P tail "
+                          f"(fed forward), set by cmn; {n_bot} leaves of {c.nfold_w_ratio:g} x "
+                          f"MDN1's width: the trims MT1/MT2 carry the rest")
         # ---- cascodes
         wcn = self.width(nm, lc, self.i_casc, c.gmid_casc, 0.35, v_fold_p)
         wcp = self.width(pm, lc, self.i_casc, c.gmid_casc, 1.0, v_fold_n)
         for n, d, s_ in (("M13", "xp", "dp1"), ("M14", "xn", "dp2")):
             w, nfin = _leaf_w(wcn)
             D[n] = _mos("nmos", d, "vcn", s_, "vss", w, lc, nfin, 1)
-            reasons[n] = (f"NMOS cascode at {self.i_casc * 1e6:.3g} uA, gm/Id {c.gmid_casc:g} /V"
-                          f" (low VDSAT: x sits one VGS above vss), L = {lc:g} um (DC gain)")
+            reasons[n] = (f"NMOS cascode: width of {self.i_casc * 1e6:.3g} uA (I_fold - I_pair,max) at "
+                          f"gm/Id {c.gmid_casc:g} /V (low VDSAT: x sits one VGS above vss); with the "
+                          f"feed-forward it carries I_fold = {self.i_fold * 1e6:.3g} uA; L = {lc:g} um (DC gain)")
         for n, d, s_ in (("M11", "xp", "dn1"), ("M12", "xn", "dn2")):
             w, nfin = _leaf_w(wcp)
             D[n] = _mos("pmos", d, "vcp", s_, "vdd", w, lc, nfin, 1)
-            reasons[n] = f"PMOS cascode at {self.i_casc * 1e6:.3g} uA, gm/Id {c.gmid_casc:g} /V, L = {lc:g} um"
+            reasons[n] = (f"PMOS cascode: width of {self.i_casc * 1e6:.3g} uA at gm/Id {c.gmid_casc:g} /V "
+                          f"(carries I_fold = {self.i_fold * 1e6:.3g} uA), L = {lc:g} um")
         # ---- output stage
         i_out = prm.out_fingers * self.u
         w_out = i_out / prm.out_density
@@ -1070,7 +1380,8 @@ class Sizer:
                     "l": round(prm.cc_side, 2), "units": c.cc_units}
         D["CC2"] = {"kind": "cap", "p": "czn", "n": "outn", "w": round(prm.cc_side, 2),
                     "l": round(prm.cc_side, 2), "units": c.cc_units}
-        reasons["RC1"] = reasons["RC2"] = "Rc puts the zero on p2 at tt 3.3 V 27 C"
+        reasons["RC1"] = reasons["RC2"] = (f"Rc (rc_segment) near the zero-on-p2 value at tt 3.3 V "
+                                           f"27 C ({prm.rc_units} x {prm.rc_formula_l:g} um)")
         reasons["CC1"] = reasons["CC2"] = "Cc from the UGBW limit at its worst point (top plate at the Rc node)"
         # ---- NMOS current-source leaf (vbn line) and the bias network
         w_ns = self.width(nm, c.l_mirror, self.u, c.gmid_nsrc, 0.5)
@@ -1098,78 +1409,177 @@ class Sizer:
         vsg_cp = pm.vgs_at(lc, self.i_casc / wcp, max(vdd - v_fold_n - vx, 0.05), v_fold_n)
         w, l = self.diode_for(nm, i_b, v_fold_p + vgs_cn, lens)
         D["MBCN"] = _mos("nmos", "vcn", "vcn", "vss", "vss", w, l, 1, 1)
-        reasons["MBCN"] = f"vcn = {v_fold_p:g} V + VGS(M13) = {v_fold_p + vgs_cn:.3f} V: holds dp at {v_fold_p:g} V"
+        reasons["MBCN"] = (f"vcn = {v_fold_p:g} V + VGS(M13 at {self.i_casc * 1e6:.3g} uA) = "
+                           f"{v_fold_p + vgs_cn:.3f} V: dp a little below {v_fold_p:g} V at I_fold")
         w, l = self.diode_for(pm, i_b, v_fold_n + vsg_cp, [l_ for l_ in pm.L if l_ >= 1.0])
         D["MBCP"] = _mos("pmos", "vcp", "vcp", "vdd", "vdd", w, l, 1, 1)
-        reasons["MBCP"] = f"vcp = VDD - {v_fold_n + vsg_cp:.3f} V: holds dn at VDD - {v_fold_n:g} V"
-        # ---- CMFB: followers, CM amplifiers
-        i_f = ff * self.u
-        wfo_n = self.width(nm, c.l_follower, i_f, c.gmid_follower, 1.5, 0.7)
-        wfo_p = self.width(pm, c.l_follower, i_f, c.gmid_follower, 2.0, 0.0)
-        for k_, g in zip("123", ("outp", "outn", "vocm")):
-            w, nfin = _leaf_w(wfo_n)
-            D["MFN" + k_] = _mos("nmos", "vdd", g, "sn" + "abc"[int(k_) - 1], "vss", w,
-                                 c.l_follower, nfin, 1)
-            reasons["MFN" + k_] = f"NMOS follower of {g} (down one VGS into the PMOS CM amplifier)"
-            D["MSN" + k_] = _mos("nmos", "sn" + "abc"[int(k_) - 1], "vbn", "vss", "vss", w_ns,
-                                 c.l_mirror, 1, ff)
-            reasons["MSN" + k_] = f"NMOS follower's sink, {ff} fingers = {i_f * 1e6:.3g} uA"
-            w, nfin = _leaf_w(wfo_p)
-            sp_ = "sp" + "abc"[int(k_) - 1]
-            D["MFP" + k_] = _mos("pmos", "vss", g, sp_, sp_, w, c.l_follower, nfin, 1)
-            reasons["MFP" + k_] = f"PMOS follower of {g}, body at its source (up one VSG)"
-            D["MSP" + k_] = _mos("pmos", sp_, "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, ff)
-            reasons["MSP" + k_] = f"PMOS follower's source, {ff} MB8 fingers"
-        # CM amplifiers: G_s (sense-side gm) from the CM-loop bandwidth share
-        gm_nom = self.gm_tot_nominal()
-        a_f = 0.85
-        g_s = prm.cm_ratio * gm_nom / (a_f * M)      # per path: a_f M G_s / 2 = ratio gm / 2
-        gmid_cm = 2 * g_s / self.i_cma
-        wcm_p = self.width(pm, c.l_cm, self.i_cma / 4, gmid_cm, 0.8, 1.6)
-        wcm_n = self.width(nm, c.l_cm, self.i_cma / 4, gmid_cm, 0.8, 1.4)
-        for n, g, d_, w_, units in (("MCP1", "sna", "cmn", wcm_p, 1), ("MCP2", "snb", "cmn", wcm_p, 1),
-                                    ("MCP3", "snc", "cmrn", wcm_p, 2)):
-            w, nfin = _leaf_w(w_)
-            D[n] = _mos("pmos", d_, g, "tcp", "vdd", w, c.l_cm, nfin, units)
-        for n, g, d_, w_, units in (("MCN1", "spa", "cmp", wcm_n, 1), ("MCN2", "spb", "cmp", wcm_n, 1),
-                                    ("MCN3", "spc", "cmrp", wcm_n, 2)):
-            w, nfin = _leaf_w(w_)
-            D[n] = _mos("nmos", d_, g, "tcn", "vss", w, c.l_cm, nfin, units)
-        for n in ("MCP1", "MCP2", "MCN1", "MCN2"):
-            reasons[n] = (f"CM sense device (half of the reference), gm/Id {gmid_cm:.3g} /V: "
-                          f"CM-loop gm = {prm.cm_ratio:g} x gm_tot")
-        reasons["MCP3"] = reasons["MCN3"] = "CM reference device (vocm through its follower), 2 units"
-        fcm = self.fingers(self.i_cma)
-        D["MTP"] = _mos("pmos", "tcp", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, fcm)
-        D["MTN"] = _mos("nmos", "tcn", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, fcm)
-        reasons["MTP"] = reasons["MTN"] = (f"CM amplifier tail {self.i_cma * 1e6:.3g} uA = "
-                                           f"2 I_fold / M")
+        reasons["MBCP"] = (f"vcp = VDD - {v_fold_n + vsg_cp:.3f} V (VSG of M11 at {self.i_casc * 1e6:.3g} uA): "
+                           f"dn a little above VDD - {v_fold_n:g} V at I_fold")
+        # ---- feed-forward of M5's steered current I5 (input stage pin nm)
+        m6 = self.ist["devices"]["M6"]
+        ist_w = lambda n: (float(self.ist["devices"][n]["w"]) * int(self.ist["devices"][n].get("nf", 1))
+                           * int(self.ist["devices"][n]["units"]))
+        r76 = ist_w("M7") / ist_w("M6")
+        u_ff = self.whole(int(m6["units"]) * c.ff_m6_share, "MFF")
+        D["MFF"] = _mos("nmos", "ffp", "nm", "vss", "vss", m6["w"], m6["l"], m6.get("nf", 1), u_ff)
+        reasons["MFF"] = (f"copy of M6 at {u_ff}/{m6['units']}: pulls {c.ff_m6_share:g} I5 from "
+                          f"the diode MFD")
+        kd = c.ff_diode_units
+        D["MFD"] = _mos("pmos", "ffp", "ffp", "vdd", "vdd", pu["w"], pu["l"], 1, kd)
+        reasons["MFD"] = f"diode of the feed-forward mirror ({c.ff_m6_share:g} I5)"
+        u_n = self.whole(kd * (r76 / 2) / c.ff_m6_share, "MFF1")
+        u_p = self.whole(kd * 0.5 / c.ff_m6_share, "MFF3")
+        for n, d in (("MFF1", "dn1"), ("MFF2", "dn2")):
+            D[n] = _mos("pmos", d, "ffp", "vdd", "vdd", pu["w"], pu["l"], 1, u_n)
+            reasons[n] = (f"gives back to {d[:2]} the N-pair CM current {r76 / 2:.3g} I5 "
+                          f"(M7/M6 = {r76:g})")
+        for n, d in (("MFF3", "dp1"), ("MFF4", "dp2")):
+            D[n] = _mos("pmos", d, "ffp", "vdd", "vdd", pu["w"], pu["l"], 1, u_p)
+            reasons[n] = "puts into dp the P-pair current M5 took, 0.5 I5"
+        # ---- CM sense: max/min source followers, one weighted rppd averager per side
+        ff = c.follower_fingers
+        (wn_, ln_, un_), (wp_, lp_, up_) = c.follower_n, c.follower_p
+        for n, g in (("MFN1", "outp"), ("MFN2", "outn")):
+            D[n] = _mos("nmos", "vdd", g, "mn", "vss", wn_, ln_, 1, un_)
+        D["MFN3"] = _mos("nmos", "vdd", "vocm", "snc", "vss", wn_, ln_, 1, 2 * un_)
+        reasons["MFN1"] = reasons["MFN2"] = ("NMOS followers of outp and outn on one source mn: "
+                                             "mn follows the higher output")
+        reasons["MFN3"] = ("NMOS reference follower of vocm: the two followers in one, at the "
+                           "same current")
+        for n, s_ in (("MSN1", "mn"), ("MSN3", "snc")):
+            D[n] = _mos("nmos", s_, "vbn", "vss", "vss", w_ns, c.l_mirror, 1, ff)
+        reasons["MSN1"] = f"the N followers' sink, {ff} fingers = {ff * self.u * 1e6:.3g} uA"
+        reasons["MSN3"] = "the N reference's sink"
+        for n, g in (("MFP1", "outp"), ("MFP2", "outn")):
+            D[n] = _mos("pmos", "vss", g, "mp", "mp", wp_, lp_, 1, up_)
+        D["MFP3"] = _mos("pmos", "vss", "vocm", "spc", "spc", wp_, lp_, 1, 2 * up_)
+        reasons["MFP1"] = reasons["MFP2"] = ("PMOS followers of outp and outn on one source mp "
+                                             "(body at it): mp follows the lower output")
+        reasons["MFP3"] = "PMOS reference follower of vocm, body at its source"
+        for n, s_ in (("MSP1", "mp"), ("MSP3", "spc")):
+            D[n] = _mos("pmos", s_, "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, ff)
+        reasons["MSP1"] = f"the P followers' source, {ff} MB8 fingers = {ff * self.u * 1e6:.3g} uA"
+        reasons["MSP3"] = "the P reference's source"
+        (rw, rl), (rn, rp) = c.avg_res, c.avg_units
+        for n, a_, units in (("RAN1", "mn", rn), ("RAP1", "mp", rp)):
+            D[n] = {"kind": "res", "p": a_, "n": "cm", "b": "vss", "w": rw, "l": rl, "units": units}
+        for n, a_, units in (("RAN2", "snc", rn), ("RAP2", "spc", rp)):
+            D[n] = {"kind": "res", "p": a_, "n": "cmr", "b": "vss", "w": rw, "l": rl, "units": units}
+        wgt = rp / (rn + rp)
+        reasons["RAN1"] = reasons["RAP1"] = (f"weighted averager: cm = {wgt:.4f} mn + {1 - wgt:.4f} "
+                                             f"mp (weights gP/(gN + gP))")
+        reasons["RAN2"] = reasons["RAP2"] = "reference averager, the same weights: cmr is cm at Vd = 0"
+        cn_ = round(c.avg_cap * math.sqrt(rp / rn), 2)
+        D["CAN1"] = {"kind": "cap", "p": "mn", "n": "cm", "w": cn_, "l": cn_, "units": 1}
+        D["CAP1"] = {"kind": "cap", "p": "mp", "n": "cm", "w": c.avg_cap, "l": c.avg_cap, "units": 1}
+        reasons["CAN1"] = reasons["CAP1"] = ("bypass: the averager is capacitive at high frequency "
+                                             "(plates in the resistors' weights)")
+        # ---- the one CM error amplifier: PMOS and NMOS pairs (cm vs cmr) into the one diode cmn
+        cu, ft = c.cm_pair_units, c.cm_tail_fingers
+        i_t = ft * self.u
+        D["MCP1"] = _mos("pmos", "cmn", "cm", "tcp", "vdd", c.cm_pair_w[0], c.l_cm, 1, cu)
+        D["MCP2"] = _mos("pmos", "cmrn", "cmr", "tcp", "vdd", c.cm_pair_w[0], c.l_cm, 1, cu)
+        D["MTP"] = _mos("pmos", "tcp", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, ft)
+        D["MCN1"] = _mos("nmos", "cmx", "cm", "tcn", "vss", c.cm_pair_w[1], c.l_cm, 1, cu)
+        D["MCN2"] = _mos("nmos", "cmrp", "cmr", "tcn", "vss", c.cm_pair_w[1], c.l_cm, 1, cu)
+        D["MTN"] = _mos("nmos", "tcn", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, ft)
+        reasons["MCP1"] = "PMOS pair, sense side: into cmn"
+        reasons["MCP2"] = "PMOS pair, reference side"
+        reasons["MCN1"] = "NMOS pair, sense side"
+        reasons["MCN2"] = "NMOS pair, reference side: mirrored into cmn"
+        reasons["MTP"] = reasons["MTN"] = f"its tail, {ft} fingers = {i_t * 1e6:.3g} uA"
+        u_half = self.leaves(i_t / 2, i_leaf, "MDP1")
+        for n, d_, g_ in (("MDP1", "cmx", "cmx"), ("MDP2", "cmrp", "cmrp"), ("MMP", "cmn", "cmrp")):
+            D[n] = _mos("pmos", d_, g_, "vdd", "vdd", wfp, lf, 1, u_half)
+        reasons["MDP1"] = "sense-side load (top fold leaf)"
+        reasons["MDP2"] = "reference-side diode"
+        reasons["MMP"] = "its mirror: the NMOS pair's share into cmn"
+        D["MDN1"] = _mos("nmos", "cmq", "cmn", "vss", "vss", wfn, lf, 1,
+                         self.leaves(i_t, i_leaf, "MDN1"))
+        reasons["MDN1"] = ("the one control node cmn: master of M15/M16, half of each tail at "
+                           "balance (its drain held at dp's level by MDNC)")
+        D["MDN2"] = _mos("nmos", "cmrq", "cmrn", "vss", "vss", wfn, lf, 1, u_half)
+        reasons["MDN2"] = "reference-side load (keeps the pair balanced)"
+        # ---- the slow high-gain CM path
+        (sw, sl, su), (lw, ll, lu), (tw, tl, tu) = c.slow_pair, c.slow_load, c.trim
+        D["MSA1"] = _mos("pmos", "cint", "cm", "tsa", "vdd", sw, sl, 1, su)
+        D["MSA2"] = _mos("pmos", "sdi", "cmr", "tsa", "vdd", sw, sl, 1, su)
+        D["MSAT"] = _mos("pmos", "tsa", "ibias", "vdd", "vdd", pu["w"], pu["l"], 1, c.slow_tail_fingers)
+        D["MSL1"] = _mos("nmos", "sdi", "sdi", "vss", "vss", lw, ll, 1, lu)
+        D["MSL2"] = _mos("nmos", "cint", "sdi", "vss", "vss", lw, ll, 1, lu)
+        ci_w, ci_u = c.cint_plates
+        D["CINT"] = {"kind": "cap", "p": "cint", "n": "vss", "w": ci_w, "l": ci_w, "units": ci_u}
+        D["MT1"] = _mos("nmos", "dp1", "cint", "vss", "vss", tw, tl, 1, tu)
+        D["MT2"] = _mos("nmos", "dp2", "cint", "vss", "vss", tw, tl, 1, tu)
+        reasons["MSA1"] = ("PMOS pair, sense side: its drain is the integrating node (cm up: "
+                           "cint down: fold current down)")
+        reasons["MSA2"] = "PMOS pair, reference side: into the load diode"
+        reasons["MSAT"] = (f"its tail, {c.slow_tail_fingers} MB8 finger(s) = "
+                           f"{c.slow_tail_fingers * self.u * 1e6:.3g} uA")
+        reasons["MSL1"] = "load diode (long: low gm/Id, its mismatch counts little)"
+        reasons["MSL2"] = "load mirror onto cint"
+        reasons["CINT"] = "integrating capacitor of the slow path (top plate cint)"
+        reasons["MT1"] = reasons["MT2"] = "fold trim beside M15/M16: the slow path's share of the bottom fold"
+        # ---- the vbp diode (top fold master) from the vbn line
+        fb_ = c.vbp_fingers
+        D["MNB5"] = _mos("nmos", "vbp", "vbn", "vss", "vss", w_ns, c.l_mirror, 1, fb_)
+        reasons["MNB5"] = f"sinks the vbp diode's current ({fb_ * self.u * 1e6:.3g} uA)"
+        i_bp = fb_ * self.u
+        D["MBP"] = _mos("pmos", "vbq", "vbp", "vdd", "vdd", wfp, lf, 1, self.leaves(i_bp, i_leaf, "MBP"))
+        reasons["MBP"] = ("vbp diode: master of the top fold M9/M10 (its drain held at dn's "
+                          "level by MBPC)")
         groups = {g: list(m) for g, m in self.ist.get("groups", {}).items()}
         groups.update({
-            "pfold": ["M9", "M10", "MDP1", "MDP2"],
+            "pfold": ["M9", "M10", "MBP"],
             "nfold": ["M15", "M16", "MDN1", "MDN2"],
+            "ncasc2": ["MDNC", "MDNC2"],
+            "pcasc2": ["MBPC"],
             "pcasc": ["M11", "M12"],
             "ncasc": ["M13", "M14"],
             "nout": ["M17", "M18"],
-            "pload": ["M19", "M20", "MTP", "MSP1", "MSP2", "MSP3", "MPB1", "MPB2", "MPB3"],
-            "nsrc": ["MNB", "MNB4", "MTN", "MSN1", "MSN2", "MSN3"],
-            "ncmamp": ["MCN1", "MCN2", "MCN3"],
-            "pcmamp": ["MCP1", "MCP2", "MCP3"],
+            "pload": ["M19", "M20", "MTP", "MSP1", "MSP3", "MPB1", "MPB2", "MPB3", "MSAT"],
+            "nsrc": ["MNB", "MNB4", "MNB5", "MTN", "MSN1", "MSN3"],
+            "ncmamp": ["MCN1", "MCN2"],
+            "pcmamp": ["MCP1", "MCP2"],
+            "pcmload": ["MDP1", "MDP2", "MMP"],
             "nfollow": ["MFN1", "MFN2", "MFN3"],
+            "ravg": ["RAN1", "RAN2", "RAP1", "RAP2"],
             "rcomp": ["RC1", "RC2"],
             "ccomp": ["CC1", "CC2"],
+            "pslow": ["MSA1", "MSA2"],
+            "nslowload": ["MSL1", "MSL2"],
+            "cint": ["CINT"],
         })
-        # the P followers (body at their source) each sit in a well of their own: no group
-        for g, members in groups.items():
-            if g in self.ist.get("groups", {}):
-                continue
-            for n in split_for_centroid(D, members):
-                reasons[n] += "; two leaves per finger group, so that its group tiles common-centroid"
+        # left out of the groups: the P followers (bodies on their own sources, each in a
+        # well of its own), the feed-forward mirror and the trims (odd unit counts the
+        # tiler would have to cut), the two bypass plates (unequal sides)
+        replicas = ("MDNC", "MDNC2", "MBPC")
+
+        def cut(done: bool):
+            for g, members in groups.items():
+                if g in self.ist.get("groups", {}) or done != any(m in replicas for m in members):
+                    continue
+                for n in split_for_centroid(D, members):
+                    reasons[n] += "; two leaves per finger group, so that its group tiles common-centroid"
+        cut(False)
+        # ---- cascode replicas (after the cut: leaves of M13/M11 as drawn), by current ratio
+        m13, m11 = D["M13"], D["M11"]
+        i_c = self.i_fold                                     # each cascode's current
+        D["MDNC"] = dict(m13, d="cmn", g="vcn", s="cmq",
+                         units=self.whole(m13["units"] * i_t / i_c, "MDNC"))
+        D["MDNC2"] = dict(m13, d="cmrn", g="vcn", s="cmrq",
+                          units=self.whole(m13["units"] * i_t / 2 / i_c, "MDNC2"))
+        D["MBPC"] = dict(m11, d="vbp", g="vcp", s="vbq",
+                         units=self.whole(m11["units"] * i_bp / i_c, "MBPC"))
+        reasons["MDNC"] = "cascode of MDN1 (M13's leaf), gate vcn as M13: MDN1 sees M15's VDS"
+        reasons["MDNC2"] = "its cascode"
+        reasons["MBPC"] = "cascode of MBP (M11's leaf), gate vcp as M11: MBP sees M9's VDS"
+        cut(True)
         operating = {"ibias": self.ibias, "vdd": NOMINAL["vdd"], "vocm": vocm,
                      "vocm_rule": "VDD/2", "fold_n": v_fold_n, "fold_p": v_fold_p,
                      "vb5": vb5_t}
         return Plan(devices=D, groups=groups, operating=operating, choices=c,
-                    reasons=reasons, ladder=prm.ladder, cm_ratio=prm.cm_ratio)
+                    reasons=reasons, ladder=prm.ladder)
 
     # ---- input-stage gm over the points (needs only the input stage and vb5)
     def gm_tot_at(self, p: dict, vb5: float | None = None) -> float:
@@ -1200,7 +1610,7 @@ class Sizer:
         """Lowest gm/Id of the fold leaves whose VDSAT fits V_fold - margin at every
         (corner, temperature), NMOS and PMOS (a missing VDSAT, nan, does not fit)."""
         c = self.c
-        i_leaf = self.i_cma / 2 / c.cm_diode_fingers
+        i_leaf = self.i_fold / c.fold_leaves
         for gmid in sorted(c.gmid_fold):
             ok = True
             for kind, v_f in (("nmos", float(self.op_in["fold_p"])), ("pmos", float(self.op_in["fold_n"]))):
@@ -1268,17 +1678,20 @@ class Sizer:
         return side, at[0], at[1]
 
     def rc_for(self, plan: Plan, prm: Params) -> Params:
-        """Rc that puts the zero on p2 at the nominal point:
-        Rc = (1/gm_out) (1 + (C1 + CL')/Cc + C1 CL'/Cc^2), in rppd segments <= rc_seg_max."""
+        """Rc as drawn (``rc_segment``: rppd segment length and count, the value the design
+        was signed off with in simulation) and, beside it, the length (``rc_formula_l``,
+        um, same count) that puts the zero on p2 at the nominal point:
+        Rc = (1/gm_out) (1 + (C1 + CL')/Cc + C1 CL'/Cc^2), CL' with the sense followers'
+        gates; the phase margin is predicted with the drawn Rc at every point."""
         r = analyse(plan, self.nom, self.tables, self.pas)
         gm, c1, cl, cc = r.dm["gm_out"], r.dm["c1"], r.dm["cl"], r.dm["cc"]
         rc = (1 / gm) * (1 + (c1 + cl) / cc + c1 * cl / cc ** 2)
         ps = self.pas[(self.nom["res"], self.nom["cap"], NOMINAL["temp"])]
-        seg_max = ps.r(self.c.rc_seg_max)
-        n = max(1, math.ceil(rc / seg_max))
+        l_seg, n = self.c.rc_segment
         l = (rc / n - ps.r_ends) / ps.r_per_um
-        l = max(0.5, round(l, 2))
-        return replace(prm, rc_l=l, rc_units=n)
+        if not 0.5 <= l_seg <= self.c.rc_seg_max:
+            raise SizingError(f"rc_segment {l_seg} um is outside 0.5 .. {self.c.rc_seg_max} um")
+        return replace(prm, rc_l=float(l_seg), rc_units=int(n), rc_formula_l=round(l, 2))
 
     def evaluate(self, prm: Params) -> tuple:
         """(plan, [PointResult at every point]) with Rc from :meth:`rc_for`."""
@@ -1307,7 +1720,8 @@ class Sizer:
 
     def search_out(self, prm: Params) -> tuple:
         """Smallest output current (unit fingers) that meets the phase margin of both loops at
-        every point: doubling, then bisection."""
+        every point (doubling, then bisection; kept in ``out_fingers_search``), at least
+        ``out_fingers_min``, even."""
         prm = replace(prm, out_density=self.choose_out_density(prm))
         lo, hi = None, None
         f = 8
@@ -1329,10 +1743,14 @@ class Sizer:
                 hi = mid
             else:
                 lo = mid
+        least = hi
+        hi = max(hi, self.c.out_fingers_min)
         if hi % 2:                               # even count: the load splits into units
             hi += 1
+        if hi not in cache:
             cache[hi] = self.evaluate(replace(prm, out_fingers=hi))
-        return cache[hi]
+        p_, plan, res = cache[hi]
+        return replace(p_, out_fingers_search=least), plan, res
 
     def run(self) -> "Sizing":
         c, t = self.c, self.t
@@ -1341,13 +1759,7 @@ class Sizer:
         for ladder in range(len(c.gain_ladder)):
             lf = c.gain_ladder[ladder][1]
             gmid_f = self.choose_fold_gmid(lf)
-            found = None
-            for ratio in c.cm_bw_ratios:
-                prm = Params(ladder=ladder, cc_side=side, cm_ratio=ratio, fold_gmid=gmid_f)
-                found = self.search_out(prm)
-                if found is not None:
-                    break
-                self.log.append(f"ladder {ladder}: CM share {ratio} misses the phase margin")
+            found = self.search_out(Params(ladder=ladder, cc_side=side, fold_gmid=gmid_f))
             if found is None:
                 raise SizingError("no output current up to "
                                   f"{c.max_out_fingers} fingers meets the phase margin")
@@ -1356,7 +1768,10 @@ class Sizer:
             gain = worst_value([r.figures["dc_gain"] for r in res], "min")
             cmfb = worst_value([r.figures["cmfb_gain"] for r in res], "min")
             self.log.append(f"ladder {ladder} {c.gain_ladder[ladder]}: I_out {prm.out_fingers} "
-                            f"fingers, worst DC gain {gain:.1f} dB, CMFB {cmfb:.1f} dB")
+                            f"fingers (the phase margin needs {prm.out_fingers_search}), worst DC "
+                            f"gain {gain:.1f} dB, CMFB {cmfb:.1f} dB; Rc {prm.rc_units} x "
+                            f"{prm.rc_l:g} um drawn, {prm.rc_units} x {prm.rc_formula_l:g} um puts "
+                            f"the zero on p2 at tt 3.3 V 27 C")
             if gain >= t["dc_gain"] + c.gain_margin and cmfb >= t["cmfb_gain"] + c.cmfb_margin:
                 break
         else:
@@ -1411,8 +1826,9 @@ class Sizing:
 
 def size(kit: Kit, spec, overrides: dict | None = None, choices: Choices | None = None,
          lookup=None, pas: dict | None = None, tables: Tables | None = None,
-         workers: int = 2) -> Sizing:
-    """Size the FDA from the spec's limits (``overrides``: row id -> limit, what-if)."""
+         workers: int = 2, with_cm_rows: bool = True) -> Sizing:
+    """Size the FDA from the spec's limits (``overrides``: row id -> limit, what-if);
+    ``with_cm_rows``: predict the four CM rows at every point too (:func:`cm_rows`)."""
     choices = choices or Choices.of(spec)
     targets = targets_from_spec(spec, overrides)
     for rid in ("dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain"):
@@ -1423,7 +1839,19 @@ def size(kit: Kit, spec, overrides: dict | None = None, choices: Choices | None 
     if pas is None:
         pas = passives(kit, choices.w_rc, sorted({float(p["temp"]) for p in points}),
                        {(p["res"], p["cap"]) for p in points}, workers=workers)
-    return Sizer(kit, spec, targets, choices, tables, pas, points).run()
+    sz = Sizer(kit, spec, targets, choices, tables, pas, points).run()
+    if with_cm_rows:
+        add_cm_rows(sz, tables, pas, spec)
+    return sz
+
+
+def add_cm_rows(sz: "Sizing", tables: Tables, pas: dict, spec) -> None:
+    """The four CM rows (:func:`cm_rows`) into each point's figures; their working into
+    the point's ``cm["rows"]``."""
+    for r in sz.results:
+        d = cm_rows(sz.plan, r, tables, pas, spec)
+        r.cm["rows"] = d.pop("_cm_detail")
+        r.figures.update(d)
 
 
 # ------------------------------------------------------------------ design file
@@ -1451,22 +1879,35 @@ _KEYS = {"nmos": ("kind", "d", "g", "s", "b", "w", "l", "nf", "units"),
 INPUT_STAGE = ("input_stage", "IN", ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "MB8", "M8"))
 
 _SECTIONS = (
-    ("input stage (designs/input_stage.yaml, unchanged; vb5 now made on chip by MB5)",
-     INPUT_STAGE[2]),
-    ("folded cascode: fold sources and cascodes", ("M9", "M10", "M11", "M12", "M13", "M14",
-                                                   "M15", "M16")),
+    ("input stage (designs/input_stage.yaml, unchanged; vb5 made on chip by MB5, its nm "
+     "brought out for the feed-forward)", INPUT_STAGE[2]),
+    ("folded cascode: top fold fixed by bias, bottom fold set by the one CMFB node cmn",
+     ("M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16")),
+    ("feed-forward of M5's steered current I5 (input stage pin nm): the folds see a constant "
+     "CM current", ("MFF", "MFD", "MFF1", "MFF2", "MFF3", "MFF4")),
     ("class-A output stage per side", ("M17", "M18", "M19", "M20")),
     ("Miller compensation: Rc (rppd segments in series) and Cc (cap_cmim plates in parallel)",
      ("RC1", "RC2", "CC1", "CC2")),
-    ("CMFB: N followers -> PMOS-input CM amplifier -> bottom folds (MDN1)",
-     ("MFN1", "MFN2", "MFN3", "MSN1", "MSN2", "MSN3", "MCP1", "MCP2", "MCP3", "MTP",
-      "MDN1", "MDN2")),
-    ("CMFB: P followers (body at source) -> NMOS-input CM amplifier -> top folds (MDP1)",
-     ("MFP1", "MFP2", "MFP3", "MSP1", "MSP2", "MSP3", "MCN1", "MCN2", "MCN3", "MTN",
-      "MDP1", "MDP2")),
+    ("CMFB sense: max/min source followers (N pair on one source: the higher output; P pair "
+     "on one source: the lower output), one weighted rppd averager of the two",
+     ("MFN1", "MFN2", "MFN3", "MSN1", "MSN3", "MFP1", "MFP2", "MFP3", "MSP1", "MSP3",
+      "RAN1", "RAP1", "RAN2", "RAP2", "CAN1", "CAP1")),
+    ("the one CM error amplifier: a PMOS pair and an NMOS pair, both cm vs cmr, whose "
+     "currents sum in the one diode cmn",
+     ("MCP1", "MCP2", "MTP", "MDN2", "MDNC2", "MCN1", "MCN2", "MTN", "MDP1", "MDP2", "MMP",
+      "MDN1", "MDNC")),
+    ("slow high-gain CM path beside the fast one: an OTA (cm vs cmr) integrating on cint "
+     "trims the bottom fold through MT1/MT2; it holds cm = cmr at DC",
+     ("MSA1", "MSA2", "MSAT", "MSL1", "MSL2", "CINT", "MT1", "MT2")),
     ("bias network from the reference current at pin ibias (MB8 above)",
-     ("MPB1", "MPB2", "MPB3", "MNB", "MNB4", "MB5", "MBCN", "MBCP")),
+     ("MPB1", "MPB2", "MPB3", "MNB", "MNB4", "MNB5", "MBP", "MBPC", "MB5", "MBCN", "MBCP")),
 )
+
+#: devices kept out of the matched groups, and why (written as a comment under groups)
+UNGROUPED = (("MFP1", "MFP2", "MFP3"), "the P followers: bodies on their own sources, a well each"), \
+    (("MFD", "MFF1", "MFF2", "MFF3", "MFF4"), "the feed-forward mirror: odd unit counts"), \
+    (("MT1", "MT2"), "the trims: one leaf each"), \
+    (("CAN1", "CAP1"), "the bypass plates: unequal sides")
 
 COMMAND = "make size  (python3 -m lithe_tiler.sizing)"
 
@@ -1516,6 +1957,8 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
     for g, m in plan.groups.items():
         if g not in ist.get("groups", {}):
             lines.append(f"  {g}: [{', '.join(m)}]")
+    for ns, why in UNGROUPED:
+        lines.append(f"  # not grouped: {', '.join(ns)} ({why})")
     lines.append("operating:")
     op = plan.operating
     lines.append(f"  ibias: {_num(op['ibias'])}      # A, sunk from pin ibias by the bench")
@@ -1547,16 +1990,35 @@ def design_text(sz: "Sizing", predictions: dict) -> str:
 
 # ------------------------------------------------------------------ predictions per row
 FORMULAS = {
-    "dc_gain": "A0 = gm_tot R1 gm_out R2; R1 = R_up || R_dn, R = r_o,c + R_s (1 + (g_m,c + g_mb,c) r_o,c); "
-               "R2 = 1/(g_ds,M17 + g_ds,M19)",
+    "dc_gain": "A0 = gm_tot R1 gm_out R2; R1 = R_up || R_dn, R = r_o,c + R_s (1 + (g_m,c + g_mb,c) r_o,c), "
+               "1/R_s = g_ds of M9 + M1 + MFF1 (top), of M15 + M3 + MFF3 + MT1 (bottom: the trim in "
+               "triode counts); R2 = 1/(g_ds,M17 + g_ds,M19)",
     "ugbw": "unity-gain frequency of T_dm(s) = [gm_n/(1+s/p_ft) + gm_p/(1+s/p_fb)] R1 A2 (1+s/z) / "
             "((1+s/p1)(1+s/p2)(1+s/p3)); first order gm_tot/(2 pi Cc)",
     "phase_margin": "180 + arg T at |T| = 1, worse of T_dm and T_cm; p2 = gm_out Cc/(C1 CL' + Cc (C1+CL')), "
-                    "z = 1/(Cc (Rc - 1/gm_out)), p3 = 1/(Rc C1), fold poles (g_m+g_mb)/C_fold, "
-                    "CM: mirror poles g_m,diode/C_gate, follower poles",
+                    "z = 1/(Cc (Rc - 1/gm_out)), p3 = 1/(Rc C1), fold poles (g_m+g_mb)/C_fold; "
+                    "T_cm(s) = z_stage(s) sense(s) [fast(s) + slow(s)]/(1 + s/p_fb): follower poles "
+                    "g/C at mn and mp, the averager's zero 1/(R C_by) and pole 1/(R (C_by + C_gates)), "
+                    "the pole at cmn g_m,MDN1/C_cmn, the NMOS pair's mirror pole, and on the slow path "
+                    "its load mirror's pole and the integrator 1/(r_int C_int)",
     "gm_variation": "(max - min)/mean of gm_tot over Vcm 0..VDD (analysis.gm_regions)",
     "supply_current": "sum of the branch currents drawn from vdd (mirror ratios of the 2.5 uA reference)",
-    "cmfb_gain": "T_cm(0) = (a_fN M G_sP/2 + a_fP M G_sN/2) R1 gm_out R2",
+    "cmfb_gain": "T_cm(0) = a_cm (G_fast + G_slow) R1 gm_out R2; a_cm = w_N a_fN + (1 - w_N) a_fP "
+                 "(max/min followers into the weighted averager); G_fast = (gm_M15/gm_MDN1) (gm_MCP1 + "
+                 "(gm_MMP/gm_MDP2) gm_MCN1)/2 (both pairs into the diode cmn); G_slow = gm_MSA (1 + "
+                 "gm_MSL2/gm_MSL1)/2 r_int gm_MT, r_int = 1/(g_ds,MSA1 + g_ds,MSL2) (the integrating node at DC)",
+    "balanced_cm": "|dCM_sense(Vd) + V_os/a_cm + I_unc/(G_fast + G_slow) + I_L R2/T_cm(0)| in the balanced unit: "
+                   "Vd = (1.5 - 0.5) V x r_f/r_in, input CM (1.0 V + Vocm)/2, I_L = (Vocm - input CM)/r_f; "
+                   "dCM_sense(Vd) = the output CM shift that keeps w_N mn + (1 - w_N) mp at its Vd = 0 value "
+                   "(max/min followers, tables, the averager's current), V_os = (k_a - k_l) I_MSA/gm_MSA the "
+                   "slow path's systematic offset (k = 1 + (g_ds/I_D) dV_DS of its pair and load)",
+    "icm_cm_error": "largest over input CM 0..VDD (7 steps) of |V_os/a_cm + I_unc/(G_fast + G_slow)|, I_unc = "
+                    "(I_MFF1 - I_N/2) + (I_MFF3 - I5/2) the steering current the feed-forward leaves",
+    "swing_ratio": "2 min(VDD - VDSAT,M19 - Vocm, Vocm - VDSAT,M17) / required swing (2.0 V at 3.0 V, 2.2 V at "
+                   "3.3 V); zero if a follower's headroom (Vocm - VGS_N - VDSAT,MSN1, VDD - VDSAT,MSP1 - Vocm "
+                   "- VSG_P) is negative",
+    "swing_cm_move": "largest |dCM_sense(Vd)| over |Vd| up to the required swing (12 steps): the max/min "
+                     "sensing's residual of w_N a_fN - (1 - w_N) a_fP and of the followers' current doubling",
     "slew": "differential: min(2 min(I_pair/2, I_casc)/Cc, 2 I_out/(CL + Cc))",
     "noise": "white, input-referred, differential: sqrt(2 * 4kT sum(n gamma g_m)) / gm_tot over the "
              "pair and fold-source devices (flicker not predicted)",
@@ -1663,7 +2125,8 @@ def check_predictions(spec, preds: dict) -> list[str]:
 
 # ------------------------------------------------------------------ the operating-point bench
 OP_NODES = ("xp", "xn", "outp", "outn", "dp1", "dp2", "dn1", "dn2", "tailp", "tailn", "nm",
-            "vb5", "vcn", "vcp", "vbn", "ibias", "cmn", "cmp", "sna", "spa", "tcp", "tcn")
+            "vb5", "vcn", "vcp", "vbn", "ibias", "vbp", "ffp", "mn", "mp", "cm", "cmr", "cmn",
+            "tcp", "tcn", "cint")
 
 
 @dataclass
@@ -1687,13 +2150,11 @@ def nodeset_of(r: PointResult) -> dict:
     """Node voltages of the hand analysis, as the bench's .nodeset (V)."""
     n = r.nodes
     out = {"xp": n["xp"], "xn": n["xp"], "outp": n["out"], "outn": n["out"], "czp": n["xp"],
-           "czn": n["xp"], "dp1": n["dp"], "dp2": n["dp"], "dn1": n["dn"], "dn2": n["dn"],
-           "tailp": n["tailp"], "tailn": n["tailn"], "nm": n["nm"], "vb5": n["vb5"],
-           "vcn": n["vcn"], "vcp": n["vcp"], "vbn": n["vbn"], "ibias": n["ibias"],
-           "cmn": n["cmn"], "cmp": n["cmp"], "tcp": n["tcp"], "tcn": n["tcn"]}
-    for k in "abc":
-        out["sn" + k] = n["sna"]
-        out["sp" + k] = n["spa"]
+           "czn": n["xp"], "dp1": n["dp"], "dp2": n["dp"], "dn1": n["dn"], "dn2": n["dn"]}
+    for k in ("tailp", "tailn", "nm", "vb5", "vcn", "vcp", "vbn", "ibias", "vbp", "vbq", "ffp",
+              "mn", "mp", "snc", "spc", "cm", "cmr", "cmn", "cmq", "cmrn", "cmrq", "cmx",
+              "cmrp", "tcp", "tcn", "tsa", "sdi", "cint"):
+        out[k] = n[k]
     return out
 
 
@@ -1749,14 +2210,26 @@ def run_op(kit: Kit, design, run_dir: Path, point: dict | None = None,
                    devices=devs, point=p, run_dir=run.run_dir)
 
 
+#: devices the design runs out of saturation on purpose, each with its reason (the op
+#: check passes them over; the analysis reads their conductance where they sit)
+NOT_SATURATED = {
+    "MT1": "fold trim (0.75/8 um): the slow path sets its current through cint; at dp = 0.4 V "
+           "it is a gate-controlled conductance in triode, its g_ds counted in R_dn",
+    "MT2": "fold trim beside M16 (0.75/8 um): in triode at dp = 0.4 V as MT1, a conductance "
+           "the slow path sets through cint, its g_ds counted in R_dn",
+}
+
+
 def check_op(op: OpBench, predicted_i_vdd: float, tol: float,
-             margin: float = 0.0) -> list[str]:
+             margin: float = 0.0, exempt=()) -> list[str]:
     """Failures of the operating point: a MOS device out of saturation (|vds| - |vdss| <
-    ``margin`` V: the analysis puts every device in saturation), or the supply current more
-    than ``tol`` (fraction: the specification's ``benches.sizing.op_supply_tol``) from the
-    predicted branch sum (A)."""
+    ``margin`` V: the analysis puts every device but those ``exempt`` names in saturation),
+    or the supply current more than ``tol`` (fraction: the specification's
+    ``benches.sizing.op_supply_tol``) from the predicted branch sum (A)."""
     bad = []
     for name, d in op.devices.items():
+        if name in exempt:
+            continue
         m = abs(d["vds"]) - abs(d["vdss"])
         if not m >= margin:                      # a missing figure (nan) fails too
             bad.append(f"{name} not in saturation: |vds| {abs(d['vds']):.3f} V < "
@@ -1819,8 +2292,8 @@ def _used(sz: Sizing, preds: dict) -> dict:
     def u(x):
         return f"{x * 1e6:.2f}"
 
-    for rid in ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "slew", "noise",
-                "output_swing", "supply_current"):
+    for rid in ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "balanced_cm", "icm_cm_error",
+                "swing_ratio", "swing_cm_move", "slew", "noise", "output_swing", "supply_current"):
         if preds.get(rid, {}).get("worst") is None:
             continue
         blocks = []
@@ -1839,19 +2312,41 @@ def _used(sz: Sizing, preds: dict) -> dict:
                      f"{dm['cc'] * 1e12:.3f} pF; gm_tot/(2 pi Cc) {dm['ugbw_first_order'] / 1e6:.2f} MHz; "
                      f"with the pole/zero set {dm['ugf'] / 1e6:.2f} MHz")
             elif rid == "phase_margin":
-                t = (f"poles (MHz) p2 {pl['p2'] / 2e6 / math.pi:.2f}, z {pl['z'] / 2e6 / math.pi:.2f}, "
-                     f"p3 {pl['p3'] / 2e6 / math.pi:.0f}, folds {pl['p_fold_top'] / 2e6 / math.pi:.0f}/"
-                     f"{pl['p_fold_bot'] / 2e6 / math.pi:.0f}, mirrors {pl['p_mirror_n'] / 2e6 / math.pi:.0f}/"
-                     f"{pl['p_mirror_p'] / 2e6 / math.pi:.0f}, followers {pl['p_follow_n'] / 2e6 / math.pi:.0f}/"
-                     f"{pl['p_follow_p'] / 2e6 / math.pi:.0f}; gm_out {u(dm['gm_out'])} uS, C1 "
+                mhz = lambda w: w / 2e6 / math.pi
+                t = (f"poles (MHz) p2 {mhz(pl['p2']):.2f}, z {mhz(pl['z']):.2f}, "
+                     f"p3 {mhz(pl['p3']):.0f}, folds {mhz(pl['p_fold_top']):.0f}/"
+                     f"{mhz(pl['p_fold_bot']):.0f}; CM: followers {mhz(pl['p_follow_n']):.0f}/"
+                     f"{mhz(pl['p_follow_p']):.0f}, averager zero/pole {mhz(pl['z_avg']):.3f}/"
+                     f"{mhz(pl['p_avg']):.3f}, cmn {mhz(pl['p_cmn']):.0f}, mirror {mhz(pl['p_mirror']):.0f}, "
+                     f"slow load {mhz(pl['p_slow_load']):.1f}, integrator {mhz(pl['p_int']) * 1e6:.0f} Hz; "
+                     f"gm_out {u(dm['gm_out'])} uS, C1 "
                      f"{dm['c1'] * 1e15:.0f} fF, CL' {dm['cl'] * 1e12:.3f} pF, Rc {dm['rc'] / 1e3:.2f} kOhm; "
                      f"DM {dm['pm']:.1f} deg at {dm['ugf'] / 1e6:.2f} MHz, CM {cm['pm']:.1f} deg at "
                      f"{cm['ugf'] / 1e6:.2f} MHz")
             elif rid == "cmfb_gain":
-                t = (f"a_fN {cm['a_fn']:.3f}, a_fP {cm['a_fp']:.3f}, M {cm['m_n']:g}; sense gm "
-                     f"{u(o['MCP1'].gm + o['MCP2'].gm)} (P amp) / {u(o['MCN1'].gm + o['MCN2'].gm)} (N amp) uS "
-                     f"-> G_path {u(cm['g_path_n'])} + {u(cm['g_path_p'])} uS; R1 {dm['r1'] / 1e6:.1f} MOhm, "
-                     f"A2 {dm['a2']:.1f}")
+                t = (f"a_fN {cm['a_fn']:.3f}, a_fP {cm['a_fp']:.3f}, weight {cm['w_n']:.4f} -> a_cm "
+                     f"{cm['a_cm']:.3f}; M15/MDN1 {cm['m_n']:.3f}; pair gm {u(o['MCP1'].gm)} (P) / "
+                     f"{u(o['MCN1'].gm)} (N) uS, MMP/MDP2 {cm['k_mmp']:.3f} -> G_fast "
+                     f"{u(cm['g_fast'])} uS; slow pair gm {u(o['MSA1'].gm)} uS, r_int "
+                     f"{cm['r_int'] / 1e6:.0f} MOhm, MT gm {u(o['MT1'].gm)} uS -> G_slow "
+                     f"{cm['g_slow'] * 1e3:.2f} mS; R1 {dm['r1'] / 1e6:.1f} MOhm, A2 {dm['a2']:.1f}")
+            elif rid in ("balanced_cm", "icm_cm_error", "swing_cm_move", "swing_ratio"):
+                w = cm["rows"]
+                if rid == "balanced_cm":
+                    t = (f"Vd {w['bal_vd']:g} V, input CM {w['bal_vin']:.3f} V: sensing "
+                         f"{w['bal_sense'] * 1e3:+.2f} mV, offset at that input CM "
+                         f"{w['bal_in'] * 1e3:+.3f} mV, load {w['bal_load'] * 1e6:+.3f} uV")
+                elif rid == "icm_cm_error":
+                    t = (f"V_os {cm['v_os'] * 1e3:+.3f} mV (k_a {cm['k_a']:.4f}, k_l {cm['k_l']:.4f}), "
+                         f"a_cm {cm['a_cm']:.3f}, I_unc {cm['i_unc'] * 1e9:+.1f} nA at VDD/2; largest at "
+                         f"input CM {w['icm_at']:.2f} V")
+                elif rid == "swing_cm_move":
+                    t = (f"largest at |Vd| {w['move_at']:.2f} V of {w['req']:g} V; weights "
+                         f"{cm['w_n']:.4f}/{1 - cm['w_n']:.4f}, follower gains {cm['a_fn']:.3f}/{cm['a_fp']:.3f}")
+                else:
+                    t = (f"headroom {w['head']:.3f} V (VDSAT M19 {o['M19'].vdsat:.3f}, M17 "
+                         f"{o['M17'].vdsat:.3f} V), followers' {w['follow_head']:.3f} V; required "
+                         f"{w['req']:g} V")
             elif rid == "slew":
                 t = (f"I_pair {u(dm['i_pair'])} uA, I_casc {u(dm['i_casc'])} uA, Cc {dm['cc'] * 1e12:.3f} pF "
                      f"-> {dm['sr_stage1'] / 1e6:.2f} V/us; I_out {u(r.currents['M19'])} uA -> "
@@ -1912,16 +2407,19 @@ def report_context(sz: Sizing, preds: dict, opb: OpBench | None, design,
         "log": sz.log,
     }
     if opb is not None:
-        fails = check_op(opb, nom.currents["i_vdd"], op_tol)
-        m = worst_of([(abs(d["vds"]) - abs(d["vdss"]), n) for n, d in sorted(opb.devices.items())],
+        fails = check_op(opb, nom.currents["i_vdd"], op_tol, exempt=NOT_SATURATED)
+        m = worst_of([(abs(d["vds"]) - abs(d["vdss"]), n) for n, d in sorted(opb.devices.items())
+                      if n not in NOT_SATURATED],
                      "min", key=lambda t: t[0])
         hand = {"xp": nom.nodes["xp"], "xn": nom.nodes["xp"], "outp": nom.nodes["out"] + nom.nodes["out_cm_error"],
                 "outn": nom.nodes["out"] + nom.nodes["out_cm_error"], "dp1": nom.nodes["dp"],
                 "dp2": nom.nodes["dp"], "dn1": nom.nodes["dn"], "dn2": nom.nodes["dn"]}
-        for k in ("tailp", "tailn", "nm", "vb5", "vcn", "vcp", "vbn", "ibias", "cmn", "cmp",
-                  "sna", "spa", "tcp", "tcn"):
-            hand[k] = nom.nodes[k]
+        for k in OP_NODES:
+            if k not in hand:
+                hand[k] = nom.nodes[k]
         ctx.update(op_fail=fails, op_min=(m[0], m[1]), opb_branch=opb.branch_sum(design),
+                   op_triode=[(n, abs(opb.devices[n]["vds"]) - abs(opb.devices[n]["vdss"]), why)
+                              for n, why in NOT_SATURATED.items() if n in opb.devices],
                    op_nodes=[(n, hand[n], opb.nodes[n]) for n in OP_NODES])
     return ctx
 
@@ -1941,7 +2439,9 @@ def predictions_json(preds: dict, opb: OpBench | None, nom: PointResult) -> dict
     if opb is not None:
         out["op_bench"] = {"i_vdd_uA": round(opb.i_vdd * 1e6, 3),
                            "predicted_uA": round(nom.currents["i_vdd"] * 1e6, 3),
-                           "saturation_failures": check_op(opb, nom.currents["i_vdd"], tol=math.inf)}
+                           "saturation_failures": check_op(opb, nom.currents["i_vdd"], tol=math.inf,
+                                                           exempt=NOT_SATURATED),
+                           "not_saturated_on_purpose": dict(NOT_SATURATED)}
     return out
 
 
@@ -1971,7 +2471,8 @@ def write_all(kit: Kit, spec, workers: int = 2, design_path: Path | None = None,
     js.write_text(json.dumps(predictions_json(preds, opb, sz.nominal), indent=1) + "\n")
     rows = check_predictions(spec, preds)
     return {"design": design_path, "report": md, "json": js, "sizing": sz, "preds": preds,
-            "op": opb, "op_failures": check_op(opb, sz.nominal.currents["i_vdd"], op_tol),
+            "op": opb, "op_failures": check_op(opb, sz.nominal.currents["i_vdd"], op_tol,
+                                               exempt=NOT_SATURATED),
             "row_failures": [f for f in rows if not f.startswith("gm_variation")],
             "region_failures": [f for f in rows if f.startswith("gm_variation")]}
 

@@ -61,13 +61,15 @@ class SmallSigError(ValueError):
 
 
 # ------------------------------------------------------------------ operating point
-def nodes_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path) -> list:
-    """One closed-loop operating point per point (``benches/fda_nodes.sp.j2``), no
-    variation: the start (``.nodeset``) of every small-signal bench at that point."""
+def nodes_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path,
+               variation: str | None = None, seed: int | None = None) -> list:
+    """One closed-loop operating point per point (``benches/fda_nodes.sp.j2``): the start
+    (``.nodeset``) of every small-signal bench at that point (no variation), or of a Monte
+    Carlo sample's benches (``variation`` and ``seed``: that sample's own)."""
     name, ports = A._cell(netlist, design.cell)
     runs = []
     for k, p in enumerate(points):
-        ctx = A.point_ctx(kit, p, design.operating)
+        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
         deck = sim.render_bench("fda_nodes", netlist=sim.CELL_FILE, cell=name, ports=ports,
                                 conn={}, **ctx)
         runs.append(sim.Run(f"nodes_{k}", Path(run_root) / A._pname(p), deck, ("nodes.dat",),
@@ -198,14 +200,10 @@ def run_noise(kit: Kit, design: Design, netlist: Path, points: list, run_root: P
     if nodes is None:
         nodes = nodesets(kit, design, netlist, points, Path(run_root) / "nodes", workers)
     runs = noise_runs(kit, design, netlist, points, run_root, spec, nodes, variation, seed)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        out.append(read_noise(run, p, A.ran_config(
-            ctx, "noise.sp.j2", netlist, run.run_dir, fstart=float(cfg["fstart"]),
-            fstop=float(cfg["fstop"]), ppd=int(cfg["ppd"]))))
-    return out
+    return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_noise(
+        run, p, A.ran_config(ctx, "noise.sp.j2", netlist, run.run_dir,
+                             fstart=float(cfg["fstart"]), fstop=float(cfg["fstop"]),
+                             ppd=int(cfg["ppd"]))), workers, variation, seed)
 
 
 # ------------------------------------------------------------------ noise, second method
@@ -505,14 +503,11 @@ def run_rejection(kind: str, kit: Kit, design: Design, netlist: Path, points: li
         nodes = nodesets(kit, design, netlist, points, Path(run_root) / "nodes", workers)
     runs = rejection_runs(kind, kit, design, netlist, points, seeds, variation, run_root,
                           spec, nodes, seed)
-    sim.run_many(kit, runs, workers)
-    out = []
-    for run, p in zip(runs, points):
-        ctx = A.point_ctx(kit, p, design.operating, variation, seed)
-        out.append(read_rejection(kind, run, p, seeds, A.ran_config(
-            ctx, f"{kind}.sp.j2", netlist, run.run_dir, seeds=[int(s) for s in seeds],
-            freq=float(spec.benches["rejection"]["freq"]))))
-    return out
+    return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_rejection(
+        kind, run, p, seeds, A.ran_config(ctx, f"{kind}.sp.j2", netlist, run.run_dir,
+                                          seeds=[int(s) for s in seeds],
+                                          freq=float(spec.benches["rejection"]["freq"]))),
+        workers, variation, seed)
 
 
 def run_psrr(kit: Kit, design: Design, netlist: Path, points: list, seeds, variation: str | None,

@@ -52,11 +52,7 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
                    "ol_window": float,    # V
                    "l_break": float,      # H
                    "c_break": float,      # F
-                   "lc_fstart": float,    # Hz
-                   "cm_di": float,        # uA
-                   "cm_i_open": float,    # uA
-                   "cm_i_step": float,    # uA
-                   "cm_window": float},   # V
+                   "lc_fstart": float},   # Hz
     "gm": {"vcm_step": float,             # V
            "dc_check_points": int,        # count
            "dc_check_tol": float,         # fraction
@@ -114,6 +110,38 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
                  "cm_step": float,        # V, input-CM step of the second method
                  "xcheck_rel": float,     # fraction: CM error, unit against solved transfer
                  "xcheck_abs_mV": float},  # mV: the tolerance's floor
+    "balanced_lg": {"cm_db_min": float,   # dB: least CM return ratio at DC in the unit
+                    "cm_pm_min": float,   # deg: least CM phase margin in the unit
+                    "xcheck_db": float,   # dB: probe against the L/C break's impedance ratio
+                    "f0": float,          # Hz, the second method's AC frequency
+                    "l_break": float,     # H, the second method's break inductor
+                    "c_break": float},    # F, the second method's break capacitor
+    "icm": {"vcm_step": float,            # V, input-CM step of the sweep 0..VDD
+            "check_points": int,          # count: input CMs of the second method (.op each)
+            "xcheck_mV": float},          # mV: .op against the sweep at each of them
+    "follow": {"r_in": float,             # Ohm, input resistor per side
+               "r_f": float,              # Ohm, feedback resistor per side
+               "vstep": float,            # V, Vd step of the DC sweeps
+               "beyond": float,           # V, the sweeps end this far past the required swing
+               "required": str,           # "VDD swing; ...": required |Vd| per supply (V)
+               "follow_mV": float,        # mV: |vod - Vd| bound that defines the swing
+               "state_mV": float,         # mV: one CM state (sweeps and kick)
+               "ramp_time": float,        # s, each segment of the slow ramp
+               "ramp_tmax": float,        # s, largest time step of the ramp
+               "xcheck_cm_mV": float,     # mV: CM move, ramp against DC sweep
+               "xcheck_cm_rel": float,    # fraction of the ramp's CM move, where larger
+               "xcheck_swing_V": float,   # V: swing, ramp against DC sweep
+               "kick_i": float,           # A, CM current per output during a kick
+               "kick_t": float,           # s, length of a kick
+               "kick_settle": float},     # s, wait after a kick
+    "thd": {"vpp": float,                 # V, differential peak to peak
+            "freq": float,                # Hz
+            "periods_settle": int,        # count: periods before the analysed ones
+            "periods": int,               # count: periods analysed
+            "tstep": float,               # s, largest time step
+            "harmonics": int,             # count: highest harmonic summed
+            "xcheck_db": float,           # dB: fourier against the FFT
+            "xcheck_floor_db": float},    # dB: both at or below it pass the check
     "charz": {"ids_on": float,            # A: |ids| above which terminal current is held to ids
               "ids_ratio_lo": float,      # ratio: terminal current / model ids, lowest
               "ids_ratio_hi": float,      # ratio: terminal current / model ids, highest
@@ -599,13 +627,34 @@ class Spec:
     def short(self) -> "Spec":
         """The specification the short form of the sign-off (CI's) is judged on: a copy
         whose rows held at the full corner set (:data:`FULL_SET`) are held at
-        :data:`SHORT_SET` instead (the nominal point and each such row's worst point of the
-        last full sign-off); every other row, corner set, limit and bench setting as
-        they are. SpecError when the file has no such set."""
+        :data:`SHORT_SET` instead (the nominal point and each such binding row's worst
+        point of the last full sign-off), and rows held at a part of it at the short
+        form's points in that part; every other row, corner set, limit and bench setting
+        as they are. SpecError when the file has no such set."""
         if SHORT_SET not in self.corner_sets:
             raise SpecError(f"the spec has no corner set {SHORT_SET} (the short form's points)")
-        return replace(self, rows={k: replace(r, corners=SHORT_SET) if r.corners == FULL_SET
-                                   else r for k, r in self.rows.items()})
+        sets, rows = dict(self.corner_sets), {}
+        for k, r in self.rows.items():
+            if r.corners == FULL_SET:
+                r = replace(r, corners=SHORT_SET)
+            elif r.corners in self._subsets_of_full():
+                # a part of the full set (e.g. its 3.0 V points): the short form's points in it
+                name = f"{SHORT_SET}:{r.corners}"
+                keep = {_key(p) for p in self.points(r.corners)}
+                sets[name] = {"points": [p for p in self.points(SHORT_SET) if _key(p) in keep]}
+                r = replace(r, corners=name)
+            rows[k] = r
+        return replace(self, rows=rows, corner_sets=sets)
+
+    def _subsets_of_full(self) -> list[str]:
+        """The grid corner sets (other than the full one) whose every point is a point of
+        the full set, with the same RES/CAP corners."""
+        if FULL_SET not in self.corner_sets:
+            return []
+        full = {(_key(p), p.get("res"), p.get("cap")) for p in self.points(FULL_SET)}
+        return [n for n, cs in self.corner_sets.items()
+                if n != FULL_SET and "points" not in cs and all(
+                    (_key(p), p.get("res"), p.get("cap")) in full for p in self.points(n))]
 
 
 #: the corner set of the full sign-off's PVT points, and the one the short form holds its

@@ -23,7 +23,10 @@ from .netlist import render_cell
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
-GM_PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5")
+#: the input stage's pins, which the gm bench connects by name; nm (M6's diode, M5's steered
+#: current, mirrored by the FDA's feed-forward) is a gate node the bench leaves open
+GM_PINS = ("vdd", "vss", "inp", "inn", "dn1", "dn2", "dp1", "dp2", "ibias", "vb5", "nm")
+
 
 def cell_dir(cell: str) -> Path:
     """The run folder of a block: ``build/<cell>``."""

@@ -448,8 +448,8 @@ def test_bad_design_stops_signoff_and_mc_before_writing(tmp_path, monkeypatch, c
     designs = tmp_path / "designs"
     designs.mkdir()
     shutil.copy(DESIGNS / "input_stage.yaml", designs)
-    bad, line = _edit((DESIGNS / "fda.yaml").read_text(), "  M9:   {kind: pmos,",
-                      "  M9:   {knd: pmos,")
+    bad, line = _edit((DESIGNS / "fda.yaml").read_text(), "  M9:    {kind: pmos,",
+                      "  M9:    {knd: pmos,")
     (designs / "fda.yaml").write_text(bad)
     monkeypatch.setattr("lithe_tiler.design.DESIGNS", designs)
     monkeypatch.setattr(steps, "BUILD", tmp_path / "build")

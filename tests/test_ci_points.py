@@ -1,9 +1,11 @@
 """The short form of the sign-off (CI's) and its points.
 
 ``corner_sets.ci`` is recomputed here from the committed records of the last full sign-off
-(``reports/signoff_<block>.json``) and the spec: the nominal point and, for every row held
-at pvt30, the pvt30 point where that sign-off found the row's worst (by the row's sense,
-``spec.worst_of``), each with the RES and CAP corners pvt30 pairs with its MOS corner; it
+(``reports/signoff_<block>.json``) and the spec: the nominal point and, for every binding
+row held at pvt30, the pvt30 point where that sign-off found the row's worst (by the row's
+sense, ``spec.worst_of``), each with the RES and CAP corners pvt30 pairs with its MOS
+corner (the stretch rows are measured at these points in CI, and at every point in the
+full sign-off, whose record CI holds); it
 must equal the set the spec file holds, and the comment beside each point must name the
 rows whose worst it is. So the CI set follows the last full sign-off: a new record with
 another worst point fails here until ``ci`` follows it.
@@ -24,13 +26,13 @@ NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
 
 def _worst_points(spec) -> dict:
     """{label: [rows whose worst it is]} in the order the ci set lists them: the nominal
-    point first, then each row held at pvt30 (file order) over every block that holds it
-    in the schematic view, its worst point in that block's committed record."""
+    point first, then each binding row held at pvt30 (file order) over every block that
+    holds it in the schematic view, its worst point in that block's committed record."""
     full = {S._key(p): p for p in spec.points(S.FULL_SET)}
     nominal = full[S._key(NOMINAL)]
     out = {S.point_label(nominal): (nominal, [])}
     for rid, row in spec.rows.items():
-        if row.corners != S.FULL_SET:
+        if row.corners != S.FULL_SET or not row.binding:
             continue
         for name, block in spec.blocks.items():
             if rid not in block.rows or "schematic" not in block.views:
@@ -58,8 +60,8 @@ def test_ci_is_the_nominal_and_each_rows_worst_of_the_last_full_signoff(spec):
     for p, (q, _) in zip(got, want.values()):
         assert set(p) == {"mos", "vdd", "temp", "res", "cap"}, p
         assert S._key(p) == S._key(q) and (p["res"], p["cap"]) == (q["res"], q["cap"]), p
-    # every row held at pvt30 has its worst point in ci
-    held = [rid for rid, r in spec.rows.items() if r.corners == S.FULL_SET]
+    # every binding row held at pvt30 has its worst point in ci
+    held = [rid for rid, r in spec.rows.items() if r.corners == S.FULL_SET and r.binding]
     assert sorted(r for _, rows in want.values() for r in rows) == sorted(held)
 
 
@@ -85,17 +87,23 @@ def test_short_holds_the_pvt30_rows_at_ci_and_nothing_else_changes(spec):
     assert short is not spec and spec.rows["dc_gain"].corners == "pvt30"
     for rid, r in spec.rows.items():
         s = short.rows[rid]
-        assert s.corners == ("ci" if r.corners == "pvt30" else r.corners), rid
+        # a row held at a part of pvt30 (thd: its 3.0 V points) is held at the ci points in it
+        want = {"pvt30": "ci", "pvt30_3v0": "ci:pvt30_3v0"}.get(r.corners, r.corners)
+        assert s.corners == want, rid
         assert (s.limit, s.sense, s.views, s.binding, s.bench) == \
                (r.limit, r.sense, r.views, r.binding, r.bench), rid
     assert short.rows["area"].corners == "none"
-    assert short.corner_sets == spec.corner_sets and short.benches == spec.benches
+    assert short.rows["thd"].corners == "ci:pvt30_3v0"
+    assert short.points("ci:pvt30_3v0") == [p for p in spec.points("ci") if p["vdd"] == 3.0]
+    assert len(short.points("ci:pvt30_3v0")) == 4
+    assert short.corner_sets == dict(spec.corner_sets, **{
+        "ci:pvt30_3v0": short.corner_sets["ci:pvt30_3v0"]}) and short.benches == spec.benches
     assert short.blocks == spec.blocks and short.items == spec.items
     row = short.rows["gm_variation"]
     assert short.view_points(row, "schematic") == spec.points("ci")
     for view in ("lvs", "extracted"):          # post-layout views keep their own points
         assert short.view_points(row, view) == spec.points("postlayout")
-    assert len(spec.points("ci")) == 6
+    assert len(spec.points("ci")) == 8
     assert len(spec.view_points(spec.rows["gm_variation"], "schematic")) == 30
 
 
@@ -123,7 +131,7 @@ def test_a_short_run_is_judged_at_ci_and_never_read_as_a_full_one(spec, cell):
     short = _record_run(spec, cell, "short")
     assert flow.spec_of(spec, short).rows["dc_gain"].corners == "ci"
     vs = {v.row.id: v for v in flow.verdicts(spec, short)}
-    assert vs["gm_variation"].n == 6 + (8 if cell == "input_stage" else 0)
+    assert vs["gm_variation"].n == 8 + (8 if cell == "input_stage" else 0)
     assert all(not v.missing for v in vs.values()), {k: v.missing for k, v in vs.items()}
     assert [f for f in flow.failures(spec, short) if f.startswith("row ")] == []
     # the same figures read as a full run: every other pvt30 point missing
@@ -133,8 +141,8 @@ def test_a_short_run_is_judged_at_ci_and_never_read_as_a_full_one(spec, cell):
     binding = [r for r in spec.block(cell).rows if spec.rows[r].binding]
     ci = {S._key(q) for q in spec.points("ci")}
     gone = [S.point_label(p) for p in spec.points("pvt30") if S._key(p) not in ci]
-    assert len(gone) == 24
-    assert fails == [f"row {r} unmet: 24 points missing ({', '.join(gone[:3])})"
+    assert len(gone) == 22
+    assert fails == [f"row {r} unmet: 22 points missing ({', '.join(gone[:3])})"
                      for r in binding]
     # what prints it says which form it is
     text = flow.summary(spec, short)

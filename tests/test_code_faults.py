@@ -156,7 +156,7 @@ def test_the_unpatched_copy_passes_the_dummy_gate(tmp_path):
     print(printed)
     assert gate["name"] == "dummy_bias" and gate["ok"] is True, gate["detail"]
     assert gate["data"]["problems"] == []
-    assert gate["detail"].startswith("342 dummies")
+    assert gate["detail"].startswith("578 dummies")
 
 
 @pytest.mark.parametrize("fault", DUMMY, ids=faultlib.ids(DUMMY))
@@ -173,4 +173,4 @@ def test_planted_dummy_fault_fails_the_dummy_gate(tmp_path, fault):
     for name, prob in zip(fault.names, probs):
         assert (f"dummy {name} " in prob) or (f"group {name} " in prob), (name, prob)
         assert prob in gate["detail"]
-    assert gate["detail"].startswith(f"{len(probs)} of the dummy checks over 342 dummies fail: ")
+    assert gate["detail"].startswith(f"{len(probs)} of the dummy checks over 578 dummies fail: ")

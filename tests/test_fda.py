@@ -68,7 +68,10 @@ def test_every_planned_gate_ran_and_passed(spec, fda_run):
                              "mc_yield_gm_variation", "xcheck_supply"} | set(LOOP_GATES)
                             | set(flow.MC_GATES) | {"xcheck_noise", "xcheck_psrr", "xcheck_cmrr",
                                                     "xcheck_slew", "xcheck_settle", "xcheck_swing",
-                                                    "xcheck_balanced"})
+                                                    "xcheck_balanced", "balanced_cm_loop",
+                                                    "xcheck_balanced_cm_loop", "xcheck_icm", "one_state",
+                                                    "one_state_kick", "xcheck_follow",
+                                                    "xcheck_thd"})
     for name in planned:
         assert name in g, f"gate {name} did not run"
         assert g[name].ok, g[name].detail
@@ -79,13 +82,16 @@ def test_every_planned_gate_ran_and_passed(spec, fda_run):
 def test_plan_follows_the_rows_bench_field(spec):
     p = flow.plan(spec, spec.block("fda"))
     assert p.benches == {b: ["schematic"] for b in (
-        "gm", "loop_gain", "supply", "mc", "noise", "psrr", "cmrr", "slew", "swing", "balanced")}
+        "gm", "loop_gain", "supply", "mc", "noise", "psrr", "cmrr", "slew", "swing", "balanced",
+        "balanced_lg", "icm", "follow", "thd")}
     assert list(p.benches) == ["gm", "loop_gain", "supply", "mc", "noise", "psrr", "cmrr",
-                               "slew", "swing", "balanced"]
+                               "slew", "swing", "balanced", "balanced_lg", "icm", "follow",
+                               "thd"]
     assert p.no_bench == []
-    # swing and balanced have no row: they come with the slew row's bench
+    # swing has no row: it comes with the slew row's bench; balanced has its own row
     no_slew = replace(spec, rows=dict(spec.rows, slew=replace(spec.rows["slew"], bench="nokit_bench")))
-    assert not {"slew", "swing", "balanced"} & set(flow.plan(no_slew, no_slew.block("fda")).benches)
+    q = flow.plan(no_slew, no_slew.block("fda")).benches
+    assert not {"slew", "swing"} & set(q) and "balanced" in q
     assert not p.layout
     # a binding row naming a bench that does not exist stops the plan
     bad = replace(spec, rows=dict(spec.rows, ugbw=replace(spec.rows["ugbw"], bench="nokit_bench")))
@@ -130,7 +136,8 @@ def test_benches_ran_the_spec_points_with_their_res_and_cap_corners(spec, fda_ru
     assert all(form.view_points(form.rows[r], "schematic") == pts for r in BINDING)
     want = {(f"mos_{p['mos']}", f"res_{p['res']}", f"cap_{p['cap']}", round(p["vdd"], 3),
              round(p["temp"], 2)) for p in pts}
-    assert len(want) == len(pts) == {"full": 30, "short": 6}[fda_run.info["form"]]
+    assert len(want) == len(pts) == {"full": 30, "short": len(spec.points(S.SHORT_SET))}[
+        fda_run.info["form"]]
     for bench in ("loop_gain", "supply"):
         ran = fda_run.config[bench]
         got = {(c["section"], c["res_section"], c["cap_section"], round(c["vdd"], 3),
@@ -176,7 +183,7 @@ def test_the_gm_row_is_the_signed_off_input_stage(kit, spec, design, fda_run, tm
     own = flow.render_cell(stage, "x", place_design(stage).dummies)
     assert nets["subs"]["input_stage"].read_text() == own
     assert nets["sp"].read_text().startswith(own)
-    assert "XIN vdd vss inp inn dn1 dn2 dp1 dp2 ibias vb5 input_stage" in nets["sp"].read_text()
+    assert "XIN vdd vss inp inn dn1 dn2 dp1 dp2 ibias vb5 nm input_stage" in nets["sp"].read_text()
 
 
 # ------------------------------------------------------------------ planted faults
@@ -358,7 +365,9 @@ def test_a_planted_cc_against_the_phase_margin_row(kit, spec, design, pm_points,
         assert cc[0].area < design.devices["CC1"].area
     nets = flow.write_netlists(kit, planted, tmp_path / "net")
     if cc == [None, None]:
-        assert "cap_cmim" not in nets["sp"].read_text().split(".subckt fda ")[1]
+        body = nets["sp"].read_text().split(".subckt fda ")[1].splitlines()
+        # no plate left on the Rc nodes (the CMFB's own plates stay)
+        assert not [ln for ln in body if "cap_cmim" in ln and {"czp", "czn"} & set(ln.split())]
     ms, res, _, _ = flow.loop_gain_step(kit, spec, planted, nets["sp"], "schematic", check,
                                         tmp_path / "lg", 2)
     run = flow.SignoffRun(cell="fda", measurements=ms)
@@ -387,11 +396,11 @@ def test_a_planted_cc_against_the_phase_margin_row(kit, spec, design, pm_points,
 def test_a_dummy_in_the_wrong_well_fails_the_dummy_gate(kit, design):
     placements = {"fda": place_design(design)}
     assert flow.dummy_gate(placements).ok
-    arr = next(a for a in placements["fda"].arrays.values() if a.body == "spa")
+    arr = next(a for a in placements["fda"].arrays.values() if a.body == "mp")
     bad = replace(arr.dummies[0], d="vdd", g="vdd", s="vdd")
     arr.dummies = (bad,) + tuple(arr.dummies[1:])
     g = flow.dummy_gate(placements)
-    assert not g.ok and bad.name in g.detail and "spa" in g.detail
+    assert not g.ok and bad.name in g.detail and "its well net mp" in g.detail
 
 
 def test_second_methods_ran_with_the_specs_tolerances(spec, fda_run):

@@ -16,7 +16,7 @@ LAYERS = [
     ("placement and netlist", ["layout.tiler", "netlist"]),
     ("simulation", ["sim"]),
     ("benches and analyses", ["amp", "gm", "charz", "analysis", "steps", "smallsig", "large",
-                              "mc", "sizing"]),
+                              "cmloop", "mc", "sizing"]),
     ("layout", ["layout.magic"]),
     ("sign-off tools", ["signoff.drc", "signoff.lvs", "signoff.lvsnet",
                         "signoff.layout_check", "signoff.pex"]),

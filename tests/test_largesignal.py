@@ -370,8 +370,9 @@ def test_the_slew_row_plans_slew_swing_and_balanced_with_their_gates(spec):
         assert set(L.GATES[b]) <= set(p.gates)
     assert "slew" not in p.no_bench
     assert ("slew", "schematic") in p.rows
-    # no slew row: none of the three runs (nor its gates)
-    rows = tuple(r for r in spec.block("fda").rows if r != "slew")
+    # no slew row (and no balanced_cm row, which names the balanced bench): none of the
+    # three runs (nor its gates)
+    rows = tuple(r for r in spec.block("fda").rows if r not in ("slew", "balanced_cm"))
     blk = replace(spec.block("fda"), rows=rows)
     q = flow.plan(replace(spec, blocks=dict(spec.blocks, fda=blk)), blk)
     assert not {"slew", "swing", "balanced"} & set(q.benches)
@@ -420,11 +421,11 @@ def test_swing_bench_and_its_ac_check_at_tt(kit, spec, design, nets, nominal, tm
     cl = float(spec.benches["loop_gain"]["cl"])
     r, = L.run_swing(kit, design, nets["sp"], [nominal], tmp_path / "twin", cfg, cl, 80.0)
     f = r.figures
-    assert f["peak_db"] == pytest.approx(119.7, abs=1.0) and abs(f["vod_peak"]) < 1e-6
-    assert f["swing_vpp"] == pytest.approx(0.634, abs=0.03)
+    assert f["peak_db"] == pytest.approx(111.1, abs=1.0) and abs(f["vod_peak"]) < 1e-6
+    assert f["swing_vpp"] == pytest.approx(4.987, abs=0.03)
     assert f["lo"] == pytest.approx(-f["hi"], abs=0.01)
-    assert f["cm_drift_mV"] == pytest.approx(14.2, abs=2.0)
-    assert f["floor_vpp"] == pytest.approx(3.68, abs=0.1)
+    assert f["cm_drift_mV"] == pytest.approx(3.3, abs=1.0)
+    assert f["floor_vpp"] == pytest.approx(5.96, abs=0.1)
     # the loop held vod at the reference wherever the gain is high
     held = r.gain_db > 60
     assert np.max(np.abs(r.vod[held] - r.vref[held])) < 1e-3
@@ -446,8 +447,9 @@ def test_balanced_unit_and_its_second_method_at_tt(kit, spec, design, nets, nomi
     # the unit puts the FDA's input CM at (vin_cm + vout_cm) / 2 (r_in = r_f)
     vin_cm = (float(cfg["vin_p"]) + float(cfg["vin_n"])) / 2
     assert r.vin_cm == pytest.approx((vin_cm + r.vout_cm) / 2, abs=1e-4)
-    # the output CM sits about 0.29 V under vocm (P-pair side of the input stage, vod 1 V)
-    assert 1e3 * r.cm_error == pytest.approx(-294.6, abs=5.0)
+    # the one CM loop holds the output CM within 1.5 mV of vocm here (vod 1 V); the two-loop
+    # FDA it replaced sat 294.6 mV under it
+    assert 1e3 * r.cm_error == pytest.approx(-1.50, abs=0.2)
     run = L.balanced_cm_run(kit, design, nets["sp"], nominal, tmp_path / "cm", cfg, cl)
     sim.run_many(kit, [run], 1)
     c = L.read_balanced_cm(run)
@@ -455,8 +457,9 @@ def test_balanced_unit_and_its_second_method_at_tt(kit, spec, design, nets, nomi
     x, g = L.solve_unit(c["vicm"], c["vout_cm"], vin_cm, float(cfg["r_in"]), float(cfg["r_f"]))
     assert x == pytest.approx(r.vin_cm, abs=2e-3)
     assert L.balanced_gate(cfg, [(NOM, r.cm_error, g - r.vocm)]).ok
-    # over the input CM the output CM spans several hundred mV at vod = 1 V
-    assert 1e3 * (c["vout_cm"].max() - c["vout_cm"].min()) > 300
+    # over the input CM 0..VDD the output CM spans 0.03 mV at vod = 1 V (the two-loop FDA's
+    # spanned several hundred mV): the N/P current shift no longer reaches it
+    assert 1e3 * (c["vout_cm"].max() - c["vout_cm"].min()) < 0.5
 
 
 def test_balanced_entry_point_runs_a_monte_carlo_sample(kit, spec, design, nets, nominal,
@@ -507,7 +510,12 @@ def one_point(kit, spec, design, nets, tmp_path_factory):
 
 def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point):
     run = one_point
-    (m,) = run.measurements
+    # the slew row, and the balanced unit's row balanced_cm (|its CM error|, mV)
+    assert sorted(x.row for x in run.measurements) == ["balanced_cm", "slew"]
+    (m,) = [x for x in run.measurements if x.row == "slew"]
+    (b,) = [x for x in run.measurements if x.row == "balanced_cm"]
+    assert S.point_label(b.point) == NOM and b.view == "schematic"
+    assert b.value == pytest.approx(abs(run.info["balanced"][NOM]["cm_error_mV"]), rel=1e-12)
     assert m.row == "slew" and S.point_label(m.point) == NOM and m.view == "schematic"
     sl = run.info["slew"][NOM]
     assert m.value == min(sl["rise"], sl["fall"]) == pytest.approx(4.16, rel=0.05)
@@ -516,9 +524,9 @@ def test_bench_functions_record_the_row_the_info_and_their_gates(spec, one_point
     assert set(g) == {"xcheck_slew", "xcheck_settle", "xcheck_swing", "xcheck_balanced"}
     for x in g.values():
         assert x.ok, x.detail
-    assert run.info["swing"][NOM]["swing_vpp"] == pytest.approx(0.634, abs=0.03)
-    assert run.info["balanced"][NOM]["cm_error_mV"] == pytest.approx(-294.6, abs=5.0)
-    assert run.info["balanced"][NOM]["cm_span_mV"] > 300
+    assert run.info["swing"][NOM]["swing_vpp"] == pytest.approx(4.987, abs=0.03)
+    assert run.info["balanced"][NOM]["cm_error_mV"] == pytest.approx(-1.50, abs=0.2)
+    assert run.info["balanced"][NOM]["cm_span_mV"] < 0.5
     for b in ("slew", "swing", "balanced"):
         (cfg,) = run.config[b]
         assert (cfg["section"], cfg["res_section"], cfg["cap_section"]) == \
@@ -558,9 +566,9 @@ def test_swing_and_balanced_ran_at_their_points(spec, fda_run):
         spec.benches["swing"]["points"]))}
     assert set(sw) == want and NOM in sw and len(sw) >= 3
     for v in sw.values():
-        # the CMFB holds the output CM within 0.1 V over the swing (14 to 21 mV at these
+        # the CMFB holds the output CM within 20 mV over the swing (3 to 11 mV at these
         # points); a drift of exactly 0 would be a sweep that never moved the outputs
-        assert 0.2 < v["swing_vpp"] < 3.0 and 0 < v["cm_drift_mV"] < 100
+        assert 4.0 < v["swing_vpp"] < 6.0 and 0 < v["cm_drift_mV"] < 20
     bal = fda_run.info["balanced"]
     assert set(bal) == {S.point_label(p) for p in _slew_points(spec, fda_run)}
     for v in bal.values():

@@ -245,7 +245,7 @@ def test_one_leaf_one_step_off_its_width_fails_the_gate_on_its_size(kit, runs, c
 def test_missing_pin_label_fails_the_gate_in_strict_port_mode(kit, runs, clean, design):
     fault = faultlib.load(faultlib.FAULTS / "lvs_layout_no_pin.patch")
     (pin,) = fault.names
-    assert pin == design.pins[-1]
+    assert pin in design.pins and len(design.pins) == 11
     gds, g, r = runs[fault.name]
     assert pin not in r.details["layout_pins"]
     assert sorted(r.details["layout_pins"]) == sorted(p for p in design.pins if p != pin)

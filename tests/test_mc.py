@@ -32,7 +32,8 @@ from lithe_tiler.steps import cell_dir
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "mc"
 CASES = Path(__file__).resolve().parent / "cases"
-ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "supply_current", "gm_variation")
+ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "supply_current", "gm_variation",
+        "balanced_cm", "icm_cm_error", "swing_ratio", "swing_cm_move")
 
 
 @pytest.fixture(scope="module")
@@ -314,7 +315,7 @@ def test_the_gm_view_changes_only_the_stages_instance(nets, fda):
     changed = [(x, y) for x, y in zip(a, b) if x != y]
     assert len(changed) == 3                      # .subckt, the stage's instance, .ends
     sub, inst, ends = changed
-    assert sub[1].split()[-5:] == [MC.GM_VIEW_PREFIX + p for p in MC.GM_VIEW_PINS]
+    assert sub[1].split()[-len(MC.GM_VIEW_PINS):] == [MC.GM_VIEW_PREFIX + p for p in MC.GM_VIEW_PINS]
     assert inst[0].split()[-1] == stage.cell and inst[1].split()[-1] == stage.cell
     assert [t for t in inst[1].split() if t.startswith(MC.GM_VIEW_PREFIX)] == \
         [MC.GM_VIEW_PREFIX + p for p in MC.GM_VIEW_PINS]
@@ -659,3 +660,35 @@ def test_the_input_stage_mc_ran_the_spec_count_seed_and_variation(spec, signoff_
     assert round(mc["vdd"], 3) == want["vdd"] and round(mc["temp"], 2) == want["temp"]
     g = {x.name: x for x in signoff_run.gates}["mc_yield_gm_variation"]
     assert g.ok and len(g.data["variation_pct"]) == want["n_ci"]
+
+
+def test_a_samples_icm_and_unity_gain_loop_figures_against_their_own_benches(kit, spec, fda,
+                                                                             fda_run, tmp_path):
+    """The Monte Carlo reads icm_cm_error from the supply bench's sweep (the icm bench's
+    circuit on the supply's grid) and runs the unity-gain loop's sweeps up from the sample's
+    own operating point (``.nodeset``). The first sample again, by the icm bench itself (its
+    0.025 V grid) and by the follow bench from nothing: the same figures, the icm error at
+    most a tenth of the row's 5 mV below the finer grid's (a coarser grid finds no larger
+    maximum), the unity-gain loop's to the solver's tolerance."""
+    from lithe_tiler import cmloop as CL
+    smp = fda_run.info["mc"]["samples"][0]
+    seed, fig = int(smp["seed"]), smp["figures"]
+    p = MC.mc_point(spec)
+    nets = flow.write_netlists(kit, fda, tmp_path / "net")
+    variation = spec.benches["mc"]["variation"]
+    cl = float(spec.benches["loop_gain"]["cl"])
+    icm, = CL.run_icm(kit, fda, nets["sp"], [p], tmp_path / "icm", spec.benches["icm"], cl, 1,
+                      variation, seed)
+    # (-0.01 mV: the two sweeps reach a shared level by other paths, to the solver's tolerance)
+    assert -0.01 <= icm.figure_mV - fig["icm_cm_error"] < 0.5, (icm.figure_mV,
+                                                                fig["icm_cm_error"])
+    run, = CL.follow_runs(kit, fda, nets["sp"], [p], tmp_path / "follow", spec.benches["follow"],
+                          cl, variation, seed, CL.UP_SWEEPS)
+    assert "nodeset" not in run.deck
+    sim.run_many(kit, [run], 1)
+    fo = CL.read_follow_rows(run, p, spec.benches["follow"])
+    assert fo["swing_ratio"] == pytest.approx(fig["swing_ratio"], abs=1e-6)
+    assert fo["cm_move_mV"] == pytest.approx(fig["swing_cm_move"], abs=0.01)
+    with pytest.raises(CL.CmLoopError, match="fresh follow sweeps"):
+        CL.follow_runs(kit, fda, nets["sp"], [p], tmp_path / "f2", spec.benches["follow"], cl,
+                       variation, seed, CL.FOLLOW_SWEEPS, [("xdut.cm", 1.5)])

@@ -447,7 +447,7 @@ def test_stage_caps_agree_with_klayout_pex(spec, stage, stage_design, stage_kpex
     factor = spec.bench("pex")["kpex_factor"]
     assert factor == 2.0
     nets = P.design_nets(stage_design)
-    assert nets == stage_design.pins + ["nm", "tailn", "tailp"]
+    assert nets == stage_design.pins + ["tailn", "tailp"]   # the inner nets (nm is a pin)
     g = flow.pex_kpex_gate(stage, kp, stage_design, factor)
     assert g.name == "pex_kpex" and g.ok is True and g.data["problems"] == [], g.detail
     assert set(g.data["ratio"]) == set(nets)

@@ -158,6 +158,8 @@ def test_check_prints_the_record_line_and_fails_on_a_problem(spec, fda_run, tmp_
     assert cli.main(["check"]) == 1
     out = capsys.readouterr().out
     assert f"\nrecord: FAIL {copy.name} (full sign-off started " in out
-    assert "record: FAIL row ugbw (schematic) at tt 3.3V 27C: this run 9.316035128 MHz, the " \
-           "record 9.325444324 MHz: 0.00101 of the record's figure apart " \
+    ugbw = next(m.value for m in fda_run.measurements if m.row == "ugbw"
+                and S.point_label(m.point) == "tt 3.3V 27C")
+    assert f"record: FAIL row ugbw (schematic) at tt 3.3V 27C: this run {ugbw:.10g} MHz, the " \
+           f"record {ugbw * (1 + 1.01e-3):.10g} MHz: 0.00101 of the record's figure apart " \
            "(benches.record.repeat_rel 0.001)" in out, out

@@ -146,7 +146,9 @@ def test_spec_table_figures_equal_the_runs_worst_by_sense(built, spec):
     lines = _spec_lines(built["md"])
     measured = [r for r in spec.block("fda").rows if _ms(run, r)]
     assert set(measured) == {"dc_gain", "ugbw", "phase_margin", "gm_variation",
-                             "supply_current", "cmfb_gain", "noise", "psrr", "cmrr", "slew"}
+                             "supply_current", "cmfb_gain", "noise", "psrr", "cmrr", "slew",
+                             "balanced_cm", "icm_cm_error", "swing_ratio", "swing_cm_move",
+                             "thd"}
     for rid in measured:
         worst, at, margin, status = lines[rid]
         want, where = _worst(spec, run, rid)
@@ -620,13 +622,18 @@ def test_swing_table_recomputed_from_the_sweeps(built, spec):
         assert _f(r["CM drift (mV)"]) == pytest.approx(fil["drift"], abs=0.06)
         assert _f(r["CM drift there (mV)"]) == pytest.approx(fil["floor_drift"], abs=0.06)
         assert _f(r["peak gain (dB)"]) == pytest.approx(fil["peak_db"], abs=0.006)
-        # the peak of the swing sweep is the DC gain row's figure at that point (where the
-        # run's form measures the row)
+        # the peak of the swing sweep (the twins' DC difference) is the DC gain row's figure
+        # (the probe's) at that point (where the run's form measures the row) when it lies
+        # at vod = 0, to 0.1 dB (0.07 dB apart at ss 3.0 V 125 C), and above it when it
+        # lies one step off (ss 3.0 V -40 C: 0.05 dB higher at vod -0.1 V)
         if lab in gain_at:
-            assert _f(r["peak gain (dB)"]) == pytest.approx(_value_at(run, "dc_gain", lab),
-                                                            abs=0.02)
-    # only the swing's point of the largest CM drift at 3.0 V is not a ci point
-    assert set(rows) - gain_at <= ({"ss 3.0V -40C"} if run.info["form"] == "short" else set())
+            g0 = _value_at(run, "dc_gain", lab)
+            if abs(rec["vod_peak"]) < 1e-6:
+                assert _f(r["peak gain (dB)"]) == pytest.approx(g0, abs=0.1), lab
+            else:
+                assert g0 - 0.02 <= _f(r["peak gain (dB)"]) <= g0 + 0.2, lab
+    # only the swing's point of the narrowest swing at 3.3 V is not a ci point
+    assert set(rows) - gain_at <= ({"ff 3.3V -40C"} if run.info["form"] == "short" else set())
     v, lab = min((_swing_file(spec, k)["vpp"], k) for k in rows)
     assert f"Narrowest swing: {v:.3f} Vpp at {lab}." in md
 
@@ -658,7 +665,8 @@ def test_balanced_table_recomputed_from_the_operating_points(built, spec):
 
 
 # ------------------------------------------------------------------ 7. Monte Carlo
-MC_ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "supply_current", "gm_variation")
+MC_ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_gain", "supply_current", "gm_variation",
+           "balanced_cm", "icm_cm_error", "swing_ratio", "swing_cm_move")
 
 
 def test_mc_yield_table_recomputed_from_the_samples(built, spec):
@@ -795,9 +803,17 @@ def _bench_figure(run, name: str, lab: str) -> float:
 
 def test_second_methods_are_the_gates_pairs_and_the_runs_figures(built, spec):
     run, md = built["run"], built["md"]
-    gates = {g.name: g for g in run.gates if g.name.startswith("xcheck_")}
+    gates = {g.name: g for g in run.gates if g.name in XCHECKS}
     assert set(gates) == set(XCHECKS)
+    # the CM-loop benches' second methods are shown too, each under its own heading
+    # (their figures are checked in tests/test_cmloop.py and tests/test_balanced_loop.py)
+    others = [g.name for g in run.gates if g.name.startswith("xcheck_") and g.name not in gates]
+    assert set(others) == {"xcheck_balanced_cm_loop", "xcheck_icm", "xcheck_follow",
+                           "xcheck_thd"}
+    for name in others:
+        assert re.search(rf"^### PASS `{name}`: .* \(limit [^)]*\)$", md, re.M), name
     heads = re.findall(r"^### (PASS|FAIL) `(xcheck_\w+)`: .* \(limit ([^)]*)\)$", md, re.M)
+    heads = [h for h in heads if h[1] in gates]
     assert [h[1] for h in heads] == [g.name for g in run.gates if g.name in gates]
     unit = {"db": "dB", "rel": "%", "deg": "deg"}
     chunks = _section(md, "## 8.", "## 9.").split("### ")[1:]
@@ -1010,9 +1026,9 @@ def test_planted_phase_margin_swap_alone_is_caught_by_the_probe(built, kit, spec
 
 def test_planted_stretch_faults_change_the_new_sections(built, kit, spec, tmp_path):
     """A noise figure doubled at tt, the two slew edges swapped at the row's worst point,
-    PSRR's two rails swapped at tt, one balanced-unit error doubled, and a Monte Carlo
-    sample's UGBW doubled: each moves what the report prints, and the records that no
-    longer agree with each other are named."""
+    PSRR's two rails swapped at tt, one balanced-unit error raised past the largest, and a
+    Monte Carlo sample's UGBW doubled: each moves what the report prints, and the records
+    that no longer agree with each other are named."""
     run = copy.deepcopy(built["run"])
     base = built["run"]
     _, slew_at = _worst(spec, run, "slew")
@@ -1023,12 +1039,13 @@ def test_planted_stretch_faults_change_the_new_sections(built, kit, spec, tmp_pa
     sl["rise"], sl["fall"] = sl["fall"] + 1.0, sl["rise"]          # rise now 1 V/us faster
     ps = run.info["psrr"][TT]
     ps["vdd"], ps["vss"] = ps["vss"], ps["vdd"]
-    # the run's point with the smallest error (one of its form's points), doubled past the
-    # largest
+    # the run's point with the smallest error (one of its form's points), raised to twice
+    # the largest
     err = {lab: abs(v["cm_error_mV"]) for lab, v in base.info["balanced"].items()}
     bal_at = min(err, key=err.get)
-    assert bal_at != TT and 2 * err[bal_at] > max(err.values())
-    run.info["balanced"][bal_at]["cm_error_mV"] *= 2
+    k = 2 * max(err.values()) / err[bal_at]
+    assert bal_at != TT and k > 2
+    run.info["balanced"][bal_at]["cm_error_mV"] *= k
     run.info["mc"]["samples"][0]["figures"]["ugbw"] *= 2
     md = _render(kit, spec, run, tmp_path)
     st = {r["row"]: r for r in _table(md, "row", "unit", TT, "worst")}
@@ -1047,7 +1064,7 @@ def test_planted_stretch_faults_change_the_new_sections(built, kit, spec, tmp_pa
     assert rj[(TT, "vdd")]["median (dB)"] == rj0[(TT, "vss")]["median (dB)"]
     assert rj[(TT, "vdd")]["sets the row"] == "yes" and rj[(TT, "vss")]["sets the row"] == ""
     bal = {r["point"]: r for r in _table(md, "point", "vocm (V)")}
-    want = 2 * base.info["balanced"][bal_at]["cm_error_mV"]
+    want = k * base.info["balanced"][bal_at]["cm_error_mV"]
     assert _f(bal[bal_at]["output CM error (mV)"]) == pytest.approx(want, abs=6e-4)
     assert f"**{want:.3f} mV at {bal_at}**" in md          # now the largest
     mcr = {r["row"]: r for r in _table(md, "row", "limit", "passed")}

@@ -75,7 +75,8 @@ def test_benches_ran_the_spec_corners(spec, signoff_run):
     sch = form.view_points(form.rows["gm_variation"], "schematic") + spec.points("postlayout")
     want = {("schematic", f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
             for p in sch}
-    assert len(want) == {"full": 30, "short": 8}[signoff_run.info["form"]]
+    short = len({S._key(p) for p in spec.points(S.SHORT_SET) + spec.points("postlayout")})
+    assert len(want) == {"full": 30, "short": short}[signoff_run.info["form"]]
     for view in ("lvs", "extracted"):
         want |= {(view, f"mos_{p['mos']}", round(p["vdd"], 3), round(p["temp"], 2))
                  for p in spec.points("postlayout")}

@@ -590,10 +590,15 @@ def test_swing_gate_drop_at_one_edge_of_one_point(signed, edge, side, m, ok):
 @pytest.mark.parametrize("side", SIDES)
 def test_balanced_gate_relative_band_at_one_point(signed, side, m, ok):
     """One check point's unit error ``m`` x ``xcheck_rel`` of the solved error above or
-    below it (larger or smaller |error|); the errors are far over the absolute floor."""
+    below it (larger or smaller |error|); the errors are far over the absolute floor: the
+    run's pairs, each scaled to a solved error of 200 mV (the FDA's own, a few mV, sit under
+    the floor, where the relative band never binds; the floor's own case is below)."""
     cfg, pairs = _args(signed, "balanced_gate")
     rel, floor = float(cfg["xcheck_rel"]), 1e-3 * float(cfg["xcheck_abs_mV"])
     assert L.balanced_gate(cfg, pairs).ok and len(pairs) >= 2
+    assert all(b != 0 for _, _, b in pairs)
+    pairs = [(lab, a * 0.2 / abs(b), b * 0.2 / abs(b)) for lab, a, b in pairs]
+    assert L.balanced_gate(cfg, pairs).ok
     for i, (lab, a, b) in enumerate(pairs):
         assert rel * abs(b) > 10 * floor
         bad = list(pairs)

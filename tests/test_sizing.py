@@ -53,7 +53,8 @@ def design(kit, out):
 
 def _worst(sz, rid):
     """(PointResult at the row's worst point) for a figure the sizing predicts."""
-    row_min = rid not in ("supply_current", "noise")
+    row_min = rid not in ("supply_current", "noise", "balanced_cm", "icm_cm_error",
+                          "swing_cm_move")
     key = (lambda r: r.figures[rid]) if row_min else (lambda r: -r.figures[rid])
     return min(sz.results, key=key)
 
@@ -80,7 +81,7 @@ def test_fda_loads_and_renders_both_styles_every_device_a_leaf(design):
         top = lines[lines.index(sub[-1]) + 1:]
         body = [ln for ln in top if ln and not ln.startswith(("*", ".subckt", ".ends"))]
         inst = [ln for ln in body if ln.startswith("XIN ")]
-        assert inst == ["XIN vdd vss inp inn dn1 dn2 dp1 dp2 ibias vb5 input_stage"]
+        assert inst == ["XIN vdd vss inp inn dn1 dn2 dp1 dp2 ibias vb5 nm input_stage"]
         body = [ln for ln in body if ln not in inst]
         assert len(body) == n_leaves                       # one line per leaf/segment/plate
         assert {ln[0] for ln in body} <= first             # no V/I/E/G/B/F/H/L element
@@ -97,7 +98,8 @@ def test_fda_loads_and_renders_both_styles_every_device_a_leaf(design):
 
 def test_matched_groups_tile_common_centroid(design):
     """Every group of the written design can be tiled (at most one odd unit count each),
-    and each P follower, whose body is its own source, sits alone in its own well."""
+    and each P follower, whose body is its own source, sits alone in its own well; the
+    devices the sizing leaves out of the groups are in none."""
     from lithe_tiler.layout.tiler import place_design
     pl = place_design(design)
     for g, members in design.groups.items():
@@ -106,6 +108,9 @@ def test_matched_groups_tile_common_centroid(design):
     for n in ("MFP1", "MFP2", "MFP3"):
         assert not any(n in m for m in design.groups.values())
         assert pl.arrays[n].body == design.devices[n].s
+    for names, _ in Z.UNGROUPED:
+        for n in names:
+            assert n in design.devices and not any(n in m for m in design.groups.values())
     # the cut keeps total width and fingers' length: the plan's widths are the written ones
     for n in ("MCN1", "MCP1", "MFN1", "M11", "M13"):
         assert design.devices[n].units % 2 == 0
@@ -251,6 +256,15 @@ def test_ugbw_against_gm_from_another_lookup_path(sz, design, tables, pas, which
     assert r.figures["ugbw"] == pytest.approx(f1, rel=0.15)
 
 
+def _gds_by_difference(mos, o, dv=0.05):
+    """g_ds (S) of a device by a finite difference of the tables' ID over VDS at its VGS
+    (mode 1, its own grid VSB): for a device in triode, where gm/Id does not name a bias."""
+    def i(vds):
+        return float(np.atleast_1d(mos.lk.look_up("ID_W", VGS=o.vgs, VDS=vds, VSB=o.vsb,
+                                                   L=o.l))[0]) * o.w
+    return (i(o.vds + dv) - i(o.vds - dv)) / (2 * dv) * o.i / i(o.vds)
+
+
 @pytest.mark.parametrize("which", ["tt", "worst"])
 def test_dc_gain_against_gm_over_gds_read_from_the_tables(sz, tables, which):
     r = sz.nominal if which == "tt" else _worst(sz, "dc_gain")
@@ -258,14 +272,19 @@ def test_dc_gain_against_gm_over_gds_read_from_the_tables(sz, tables, which):
     o = r.ops
     dev = {}
     for name, mos in (("M1", nm), ("M3", pm), ("M9", pm), ("M11", pm), ("M13", nm),
-                      ("M15", nm), ("M17", nm), ("M19", pm)):
+                      ("M15", nm), ("M17", nm), ("M19", pm), ("MFF1", pm), ("MFF3", pm)):
         gm_id = _gm_id_by_density(mos, o[name])
         gg, bb = _intrinsic(mos, o[name], gm_id)
         gm = gm_id * o[name].i
         dev[name] = (gm, gm / gg, bb * gm)                    # gm, gds, gmb
+    assert o["MT1"].vsb == 0.0
+    g_mt = _gds_by_difference(nm, o["MT1"])                   # the trim, in triode
+    assert g_mt == pytest.approx(o["MT1"].gds, rel=0.25)
     gm_tot = (dev["M1"][0] if r.dm["gm_n"] > 0 else 0.0) + dev["M3"][0]
-    r_dn = (dev["M13"][0] + dev["M13"][2]) / dev["M13"][1] / (dev["M15"][1] + dev["M3"][1])
-    r_up = (dev["M11"][0] + dev["M11"][2]) / dev["M11"][1] / (dev["M9"][1] + dev["M1"][1])
+    r_dn = (dev["M13"][0] + dev["M13"][2]) / dev["M13"][1] / (dev["M15"][1] + dev["M3"][1]
+                                                              + dev["MFF3"][1] + g_mt)
+    r_up = (dev["M11"][0] + dev["M11"][2]) / dev["M11"][1] / (dev["M9"][1] + dev["M1"][1]
+                                                              + dev["MFF1"][1])
     r1 = r_up * r_dn / (r_up + r_dn)
     a2 = dev["M17"][0] / (dev["M17"][1] + dev["M19"][1])
     a0 = 20 * math.log10(gm_tot * r1 * a2)
@@ -275,72 +294,92 @@ def test_dc_gain_against_gm_over_gds_read_from_the_tables(sz, tables, which):
 
 
 def _mna(r, mode):
-    """Small-signal node equations of one half (DM) or of the common mode (CM, both CMFB
-    paths), solved per frequency: an independent method for the pole/zero formulas.
-    Returns a function f (Hz) -> loop gain with the feedback factor 1."""
+    """Small-signal node equations of one half (DM) or of the common mode (CM: the
+    max/min followers, the averager, both error pairs into the one diode, the slow path
+    onto cint and the trims), every device stamped with its own terminals, solved per
+    frequency: an independent method for the pole/zero formulas. Returns a function
+    f (Hz) -> loop gain with the feedback factor 1."""
     o, dm, cm = r.ops, r.dm, r.cm
     rc, cc, c1, cl = dm["rc"], dm["cc"], dm["c1"], dm["cl"]
-    c_ft = o["M9"].cdd + o["M1"].cdd + o["M11"].cgs + o["M11"].cdd
-    c_fb = o["M15"].cdd + o["M3"].cdd + o["M13"].cgs + o["M13"].cdd
-    m11, m13 = o["M11"], o["M13"]
-    gds_ft = o["M9"].gds + o["M1"].gds
-    gds_fb = o["M15"].gds + o["M3"].gds
-    # node order: ft, fb, x, m (Rc/Cc), out, [CM: sna, cmn, spa, cmp]
-    n = 5 if mode == "dm" else 9
+    names = ["ft", "fb", "x", "m", "out"]
+    if mode == "cm":
+        names += ["u", "mn", "mp", "cm", "tcp", "tcn", "cmx", "cmrp", "cmn", "cmq", "tsa",
+                  "sdi", "cint"]
+    ix = {k: i for i, k in enumerate(names)}
+    n = len(names)
 
     def solve(f):
         s = 2j * math.pi * f
         y = np.zeros((n, n), dtype=complex)
         b = np.zeros(n, dtype=complex)
-        ft, fb, x, m, out = range(5)
-        # cascodes: i(d->s) = -(gm+gmb) v_s + gds (v_d - v_s), gate and body at AC ground
-        for c, src in ((m11, ft), (m13, fb)):
-            # current leaving x into the drain, entering the source node
-            y[x, src] += -(c.gm + c.gmb) - c.gds
-            y[x, x] += c.gds
-            y[src, src] -= -(c.gm + c.gmb) - c.gds
-            y[src, x] -= c.gds
-        y[ft, ft] += gds_ft + s * c_ft
-        y[fb, fb] += gds_fb + s * c_fb
-        y[x, x] += s * c1 + 1 / rc
-        y[x, m] -= 1 / rc
-        y[m, m] += 1 / rc + s * cc
-        y[m, x] -= 1 / rc
-        y[m, out] -= s * cc
-        y[out, out] += o["M17"].gds + o["M19"].gds + s * cl + s * cc
-        y[out, m] -= s * cc
-        y[out, x] += o["M17"].gm
-        if mode == "dm":
-            # input v = 1 at the gates: i(d->s) of M1 into ft's pair device, M3 at fb
-            b[ft] -= dm["gm_n"]
-            b[fb] -= dm["gm_p"]
-        else:
-            sna, cmn, spa, cmp_ = 5, 6, 7, 8
-            fn, fs, fp = o["MFN1"], o["MSN1"], o["MFP1"]
-            # followers driven by the test voltage v = 1 at both outputs (loop opened there)
-            y[sna, sna] += fn.gm + fn.gmb + fn.gds + fs.gds + s * (o["MCP1"].cgg + fs.cdd)
-            b[sna] += fn.gm
-            y[spa, spa] += fp.gm + fp.gds + o["MSP1"].gds + s * (o["MCN1"].cgg + o["MSP1"].cdd)
-            b[spa] += fp.gm
-            # CM amplifiers: sense-side current change -(Gs/2) v_sna (PMOS), +(Gs/2) v_spa
-            gsp = o["MCP1"].gm + o["MCP2"].gm
-            gsn = o["MCN1"].gm + o["MCN2"].gm
-            c_mn = o["MDN1"].cgg + 2 * o["M15"].cgg + o["MCP1"].cdd + o["MCP2"].cdd
-            c_mp = o["MDP1"].cgg + 2 * o["M9"].cgg + o["MCN1"].cdd + o["MCN2"].cdd
-            y[cmn, cmn] += o["MDN1"].gm + s * c_mn
-            y[cmn, sna] += gsp / 2
-            y[cmp_, cmp_] += o["MDP1"].gm + s * c_mp
-            y[cmp_, spa] += gsn / 2
-            # fold sources: M15 sinks gm15 v_cmn from fb (per side, M = 2 on each);
-            # M9 sources gm9 v_cmp into ft (PMOS: a rising cmp node means more current)
-            y[fb, cmn] += o["M15"].gm
-            y[ft, cmp_] += o["M9"].gm
-        v = np.linalg.solve(y, b)
-        return v[out]
 
-    if mode == "dm":
-        return lambda fs: np.array([solve(f) for f in np.atleast_1d(fs)])
-    return lambda fs: np.array([-solve(f) for f in np.atleast_1d(fs)])
+        def put(i, j, v):
+            if i is not None and j is not None and i != "u":
+                y[ix[i], ix[j]] += v
+
+        def mos(op, d, g, s_, bd=None, k=1.0):
+            """i(d -> s) = gm (vg - vs) + gmb (vb - vs) + gds (vd - vs); None is AC ground."""
+            gm, gmb, gds = k * op.gm, k * op.gmb, k * op.gds
+            for node, sign in ((d, 1.0), (s_, -1.0)):
+                put(node, g, sign * gm)
+                put(node, bd, sign * gmb)
+                put(node, d, sign * gds)
+                put(node, s_, -sign * (gm + gmb + gds))
+
+        def adm(a_, b_, v):
+            put(a_, a_, v), put(b_, b_, v), put(a_, b_, -v), put(b_, a_, -v)
+
+        mos(o["M11"], "x", None, "ft")
+        mos(o["M13"], "x", None, "fb")
+        for name in ("M9", "M1", "MFF1"):
+            adm("ft", None, o[name].gds)
+        adm("fb", None, o["M3"].gds + o["MFF3"].gds)
+        adm("ft", None, s * dm["c_ft"])
+        adm("fb", None, s * dm["c_fb"])
+        adm("x", None, s * c1)
+        adm("x", "m", 1 / rc)
+        adm("m", "out", s * cc)
+        adm("out", None, o["M19"].gds + s * cl)
+        mos(o["M17"], "out", "x", None)
+        if mode == "dm":
+            adm("fb", None, o["M15"].gds + o["MT1"].gds)
+            b[ix["ft"]] -= dm["gm_n"]                     # the pairs' drain currents, v = 1
+            b[ix["fb"]] -= dm["gm_p"]
+            return np.linalg.solve(y, b)[ix["out"]]
+        y[ix["u"], ix["u"]] = 1.0                         # the test voltage at both outputs
+        b[ix["u"]] = 1.0
+        mos(o["MFN1"], None, "u", "mn", None, k=2)        # both N followers (body at vss)
+        adm("mn", None, o["MSN1"].gds)
+        mos(o["MFP1"], None, "u", "mp", "mp", k=2)        # both P followers (body at source)
+        adm("mp", None, o["MSP1"].gds)
+        adm("mn", "cm", 1 / cm["r_n"] + s * cm["c_n"])
+        adm("mp", "cm", 1 / cm["r_p"] + s * cm["c_p"])
+        adm("cm", None, s * cm["c_g"])
+        mos(o["MCP1"], "cmn", "cm", "tcp")                # PMOS pair (reference gate at AC ground)
+        mos(o["MCP2"], None, None, "tcp")
+        adm("tcp", None, o["MTP"].gds)
+        mos(o["MCN1"], "cmx", "cm", "tcn")                # NMOS pair
+        mos(o["MCN2"], "cmrp", None, "tcn")
+        adm("tcn", None, o["MTN"].gds)
+        mos(o["MDP1"], "cmx", "cmx", None)
+        mos(o["MDP2"], "cmrp", "cmrp", None)
+        mos(o["MMP"], "cmn", "cmrp", None)
+        adm("cmrp", None, s * (o["MDP2"].cgg + o["MMP"].cgg + o["MCN2"].cdd))
+        mos(o["MDNC"], "cmn", None, "cmq")                # the one diode through its cascode
+        mos(o["MDN1"], "cmq", "cmn", None)
+        adm("cmn", None, s * cm["c_cmn"])
+        mos(o["M15"], "fb", "cmn", None)
+        mos(o["MSA1"], "cint", "cm", "tsa")               # slow pair, its load mirror
+        mos(o["MSA2"], "sdi", None, "tsa")
+        adm("tsa", None, o["MSAT"].gds)
+        mos(o["MSL1"], "sdi", "sdi", None)
+        mos(o["MSL2"], "cint", "sdi", None)
+        adm("sdi", None, s * (o["MSL1"].cgg + o["MSL2"].cgg + o["MSA2"].cdd))
+        adm("cint", None, s * cm["c_int"])
+        mos(o["MT1"], "fb", "cint", None)
+        return -np.linalg.solve(y, b)[ix["out"]]
+
+    return lambda fs: np.array([solve(f) for f in np.atleast_1d(fs)])
 
 
 @pytest.mark.parametrize("which", ["tt", "worst"])
@@ -391,13 +430,172 @@ def test_supply_current_against_the_op_bench_branch_sum(spec, sz, out, design):
     assert sum(sz.nominal.currents["branches"].values()) == pytest.approx(pred)
 
 
+# ------------------------------------------------------------------ the one CM loop
+NEW_ROWS = ("balanced_cm", "icm_cm_error", "swing_ratio", "swing_cm_move")
+
+
+def _cmfb_dc_by_hand(r):
+    """T_cm(0) written out device by device (an independent bookkeeping of the fast and
+    slow paths): sense gain into cm, the pairs' sense-side currents into cmn, M15's copy;
+    the slow pair's net current into cint over its two drain conductances, MT's copy."""
+    o, cm, dm = r.ops, r.cm, r.dm
+    w = cm["r_p"] / (cm["r_n"] + cm["r_p"])
+    a_n = 2 * o["MFN1"].gm / (2 * (o["MFN1"].gm + o["MFN1"].gmb + o["MFN1"].gds) + o["MSN1"].gds)
+    a_p = 2 * o["MFP1"].gm / (2 * (o["MFP1"].gm + o["MFP1"].gds) + o["MSP1"].gds)
+    a = w * a_n + (1 - w) * a_p
+    i_cmn = o["MCP1"].gm / 2 + o["MCN1"].gm / 2 * o["MMP"].gm / o["MDP2"].gm
+    fast = i_cmn / o["MDN1"].gm * o["M15"].gm
+    slow = o["MSA1"].gm * (1 + o["MSL2"].gm / o["MSL1"].gm) / 2 \
+        / (o["MSA1"].gds + o["MSL2"].gds) * o["MT1"].gm
+    return a * (fast + slow) * dm["r1"] * o["M17"].gm / (o["M17"].gds + o["M19"].gds)
+
+
+@pytest.mark.parametrize("which", ["tt", "worst"])
+def test_cm_loop_gain_at_dc_through_both_paths(sz, which):
+    """The CMFB row is the fast and the slow path together: the node equations at DC (a
+    factor of 2 is 6 dB), the device-by-device product, and the slow path's share."""
+    r = sz.nominal if which == "tt" else _worst(sz, "cmfb_gain")
+    t_nodes = 20 * math.log10(abs(_mna(r, "cm")(np.array([1e-3]))[0]))
+    assert r.figures["cmfb_gain"] == pytest.approx(t_nodes, abs=1.0)
+    assert r.figures["cmfb_gain"] == pytest.approx(20 * math.log10(_cmfb_dc_by_hand(r)), abs=0.1)
+    # the slow path carries the DC gain: without it the loop would have some 40 dB less
+    fast_only = 20 * math.log10(r.cm["t0"] * r.cm["g_fast"] / (r.cm["g_fast"] + r.cm["g_slow"]))
+    assert r.figures["cmfb_gain"] - fast_only > 30.0
+    assert r.cm["trim_ok"] and r.cm["i_mt"] > 0
+
+
+def test_fold_currents_with_the_feed_forward(sz):
+    """At every point: each cascode carries the top fold's current plus what the
+    feed-forward gives back less the N-pair device's; the bottom fold sinks that plus the
+    P-pair device's and MFF3's; M15 and the trim share it."""
+    for r in sz.results:
+        c = r.currents
+        assert c["i_casc"] == pytest.approx(c["i_top"] + c["i_ff1"] - c["i_n"] / 2, rel=1e-9)
+        assert c["i_bot"] == pytest.approx(c["i_casc"] + c["i_p"] / 2 + c["i_ff3"], rel=1e-9)
+        assert c["i_15"] + c["i_mt"] == pytest.approx(c["i_bot"], rel=1e-9)
+        # the feed-forward cancels the steering to within a few per cent of I5
+        assert abs(r.cm["i_unc"]) < 0.05 * max(c["i_5"], 1e-7) + 1e-9
+        # top fold ~ 10 uA, bottom ~ 15 uA (10 + half the 10 uA P tail)
+        assert c["i_top"] == pytest.approx(10e-6, rel=0.1)
+        assert c["i_bot"] == pytest.approx(15e-6, rel=0.1)
+
+
+def test_swing_ratio_against_the_vdsat_the_op_bench_reports(sz, out, spec):
+    r, opb = sz.nominal, out["op"]
+    hi = 3.3 - abs(opb.devices["M19"]["vdss"]) - 1.65
+    lo = 1.65 - abs(opb.devices["M17"]["vdss"])
+    assert r.figures["swing_ratio"] == pytest.approx(2 * min(hi, lo) / 2.2, rel=0.05)
+    # the worst point is at 3.0 V, against 2.0 V
+    e = out["preds"]["swing_ratio"]
+    w = _worst(sz, "swing_ratio")
+    assert e["worst"] == pytest.approx(w.figures["swing_ratio"], abs=1e-4)
+    assert w.cm["rows"]["req"] == (2.0 if float(w.point["vdd"]) == 3.0 else 2.2)
+
+
+def _sense_end(sz, tables, r, vd):
+    """Output CM shift (V) at |Vd| = vd by the end-point formula: all of each side's
+    current in the follower of the farther output (vd well above the followers' weak
+    region), VGS from the tables at that current and source, the averager's current
+    from the two sources, outputs at vocm +- vd/2; the cm change over the sense gain."""
+    p = r.point
+    nm, pm = _tables_of(tables, r)
+    plan = sz.plan
+    vdd, vo = float(p["vdd"]), r.nodes["vocm"]
+    mn, mp, i_r = r.nodes["mn"], r.nodes["mp"], r.currents["i_r"]
+    for _ in range(8):
+        i_n, i_p = r.currents["MSN1"] - i_r, r.currents["MSP1"] - i_r
+        mn = vo + vd / 2 - nm.vgs_at(plan.l("MFN1"), i_n / plan.wt("MFN1"), vdd - mn, mn)
+        mp = vo - vd / 2 + pm.vgs_at(plan.l("MFP1"), i_p / plan.wt("MFP1"), mp, 0.0)
+        i_r = (mp - mn) / (r.cm["r_n"] + r.cm["r_p"])
+    w = r.cm["r_p"] / (r.cm["r_n"] + r.cm["r_p"])
+    cm_end = w * mn + (1 - w) * mp
+    return -(cm_end - r.nodes["cm"]) / r.cm["a_cm"]
+
+
+@pytest.mark.parametrize("which", ["tt", "worst"])
+def test_swing_cm_move_against_the_end_point_formula(sz, tables, which):
+    """At the required swing (one follower of each kind off) the sizing's CM shift against
+    the end-point formula (0.5 mV or 15 %: a factor of 2 at the worst point's ~5 mV
+    fails); the row is the largest shift over |Vd| up to there, so at least that one."""
+    r = sz.nominal if which == "tt" else _worst(sz, "swing_cm_move")
+    req = r.cm["rows"]["req"]
+    end = 1e3 * (Z.out_cm(sz.plan, r, tables, req) - Z.out_cm(sz.plan, r, tables, 0.0))
+    ind = 1e3 * _sense_end(sz, tables, r, req)
+    assert end == pytest.approx(ind, rel=0.15, abs=0.5)
+    assert r.figures["swing_cm_move"] >= abs(end) - 1e-6
+    if r.cm["rows"]["move_at"] == pytest.approx(req):
+        assert r.figures["swing_cm_move"] == pytest.approx(abs(ind), rel=0.15, abs=0.5)
+    assert r.figures["swing_cm_move"] < 20.0
+
+
+@pytest.mark.parametrize("which", ["tt", "worst"])
+def test_balanced_cm_against_the_end_point_formula(sz, tables, spec, which):
+    """Vd = 1 V in the unit (one follower of each kind off): the sensing's shift by the
+    end-point formula, plus the offset at the unit's input CM and the load term."""
+    r = sz.nominal if which == "tt" else _worst(sz, "balanced_cm")
+    bal = spec.benches["balanced"]
+    vd = (bal["vin_p"] - bal["vin_n"]) * bal["r_f"] / bal["r_in"]
+    w = r.cm["rows"]
+    assert w["bal_vd"] == pytest.approx(vd)
+    assert w["bal_vin"] == pytest.approx(((bal["vin_p"] + bal["vin_n"]) / 2 + r.nodes["vocm"]) / 2)
+    ind = 1e3 * abs(_sense_end(sz, tables, r, vd) + w["bal_in"] + w["bal_load"])
+    assert r.figures["balanced_cm"] == pytest.approx(ind, rel=0.15, abs=0.5)
+
+
+def test_icm_cm_error_against_the_slow_pairs_offset_from_the_op_bench(sz, out):
+    """The slow path's offset V_os = (k_a - k_l) I/gm, each k = 1 + (g_ds/I_D) dV_DS,
+    with the ngspice operating point's own g_ds, I_D, V_DS and gm of MSA1/MSA2 and
+    MSL1/MSL2, against the hand's (rel 0.35: a factor of 2 either way fails); the row at
+    tt is the largest over the input CM, at least the error at VDD/2."""
+    r, d = sz.nominal, out["op"].devices
+    ka = 1 + d["MSA1"]["gds"] / abs(d["MSA1"]["ids"]) * (abs(d["MSA1"]["vds"]) - abs(d["MSA2"]["vds"]))
+    kl = 1 + d["MSL2"]["gds"] / abs(d["MSL2"]["ids"]) * (abs(d["MSL2"]["vds"]) - abs(d["MSL1"]["vds"]))
+    vos = (ka - kl) * abs(d["MSA1"]["ids"]) / d["MSA1"]["gm"]
+    assert r.cm["v_os"] == pytest.approx(vos, rel=0.35)
+    at_mid = abs(r.cm["v_os"] / r.cm["a_cm"] + r.cm["i_unc"] / (r.cm["g_fast"] + r.cm["g_slow"]))
+    assert abs(r.nodes["out_cm_error"]) == pytest.approx(at_mid, rel=1e-9)
+    assert 1e3 * at_mid - 1e-9 <= r.figures["icm_cm_error"] <= 2 * 1e3 * at_mid + 0.2
+
+
+@pytest.mark.parametrize("rid", NEW_ROWS)
+def test_each_new_row_is_predicted_with_its_worst_point(out, sz, spec, rid):
+    e = out["preds"][rid]
+    row = spec.rows[rid]
+    assert row.binding and e["worst_at"] and e["meets"] is True
+    vals = [(r.figures[rid], Z.label(r.point)) for r in sz.results]
+    best = (min if row.sense == "min" else max)(vals, key=lambda t: t[0])
+    assert e["worst"] == pytest.approx(best[0], abs=1e-4) and e["worst_at"] == best[1]
+    assert e["formula"] == Z.FORMULAS[rid]
+
+
+@pytest.mark.parametrize("rid", NEW_ROWS)
+def test_check_predictions_fails_just_past_each_new_row(out, spec, rid):
+    row = spec.rows[rid]
+    step = 1e-3 * abs(row.limit)
+    for v, ok in ((row.limit + step, row.sense == "min"), (row.limit - step, row.sense == "max")):
+        p = {k: dict(e) for k, e in out["preds"].items()}
+        p[rid]["worst"] = v
+        bad = [f for f in Z.check_predictions(spec, p) if f.startswith(rid)]
+        assert (bad == []) is ok, (rid, v, bad)
+
+
 # ------------------------------------------------------------------ the op bench
 def test_op_bench_converges_every_device_saturated(out, design):
+    """Every MOS device of the op bench in saturation but the two fold trims, which the
+    design runs in triode on purpose (Z.NOT_SATURATED, each with its reason)."""
     opb = out["op"]
     assert out["op_failures"] == []
     mos = [d.name for _, d in design.flat_devices() if d.kind in ("nmos", "pmos")]
     assert sorted(opb.devices) == sorted(mos) and "M1" in mos and "M9" in mos
-    assert all(abs(d["vds"]) > abs(d["vdss"]) for d in opb.devices.values())
+    assert sorted(Z.NOT_SATURATED) == ["MT1", "MT2"]
+    assert all(len(why) > 40 for why in Z.NOT_SATURATED.values())
+    assert all(abs(d["vds"]) > abs(d["vdss"]) for n, d in opb.devices.items()
+               if n not in Z.NOT_SATURATED)
+    # the trims do sit in triode (the exemption names what the bench shows, no more)
+    assert all(abs(opb.devices[n]["vds"]) < abs(opb.devices[n]["vdss"]) for n in Z.NOT_SATURATED)
+    # without the exemption the same gate names exactly them
+    bad = Z.check_op(opb, out["sizing"].nominal.currents["i_vdd"], 0.2)
+    assert sorted(b.split()[0] for b in bad) == ["MT1", "MT2"], bad
     assert opb.nodes["outp"] == pytest.approx(1.65, abs=0.05)
     assert opb.nodes["outp"] == pytest.approx(opb.nodes["outn"], abs=1e-3)
 
@@ -409,30 +607,33 @@ def test_check_op_fails_just_past_its_limits(spec, out):
     for f, ok in ((1 + tol - 0.005, True), (1 + tol + 0.005, False),
                   (1 - tol + 0.005, True), (1 - tol - 0.005, False)):
         o = replace(opb, i_vdd=pred * f)
-        assert (Z.check_op(o, pred, tol) == []) is ok, f
-    for dv, ok in ((+1e-3, True), (-1e-3, False)):
-        devs = {k: dict(v) for k, v in opb.devices.items()}
-        d = devs["M13"]
-        d["vds"] = math.copysign(abs(d["vdss"]) + dv, d["vds"])
-        bad = Z.check_op(replace(opb, devices=devs), pred, tol)
-        assert (bad == []) is ok and all("M13" in b for b in bad)
+        assert (Z.check_op(o, pred, tol, exempt=Z.NOT_SATURATED) == []) is ok, f
+    for name in ("M13", "MFN1", "MSA1", "MDN1"):
+        for dv, ok in ((+1e-3, True), (-1e-3, False)):
+            devs = {k: dict(v) for k, v in opb.devices.items()}
+            d = devs[name]
+            d["vds"] = math.copysign(abs(d["vdss"]) + dv, d["vds"])
+            bad = Z.check_op(replace(opb, devices=devs), pred, tol, exempt=Z.NOT_SATURATED)
+            assert (bad == []) is ok and all(name in b for b in bad)
 
 
 # ------------------------------------------------------------------ sizes follow targets
 def test_raising_a_target_moves_the_sizes_the_right_way(kit, spec, sz, tables, pas):
     base = sz.params
+    assert base.out_fingers == max(base.out_fingers_search, Z.Choices.of(spec).out_fingers_min)
     up = Z.size(kit, spec, overrides={"ugbw": 1.25 * sz.targets["ugbw"]}, tables=tables,
-                pas=pas).params
+                pas=pas, with_cm_rows=False).params
     assert up.cc_side < base.cc_side                      # a smaller Cc ...
     assert up.out_fingers >= base.out_fingers             # ... and no less output current
     gain = Z.size(kit, spec, overrides={"dc_gain": min(r.figures["dc_gain"] for r in sz.results)
-                                        + 3}, tables=tables, pas=pas)
+                                        + 3}, tables=tables, pas=pas, with_cm_rows=False)
     assert gain.params.ladder > base.ladder               # longer devices
     ladder = Z.Choices.of(spec).gain_ladder
     assert ladder[gain.params.ladder][1] > ladder[base.ladder][1]
     pm = Z.size(kit, spec, overrides={"phase_margin": sz.targets["phase_margin"] + 8},
-                tables=tables, pas=pas).params
-    assert pm.out_fingers > base.out_fingers              # more output current for p2
+                tables=tables, pas=pas, with_cm_rows=False).params
+    assert pm.out_fingers_search > base.out_fingers_search   # more output current for p2
+    assert pm.out_fingers >= base.out_fingers
 
 
 def test_sizing_refuses_a_supply_limit_it_cannot_keep(spec, sz):
@@ -453,7 +654,7 @@ def test_reports_hold_every_row(out, spec):
         assert {"tt", "worst", "worst_at", "unit"} <= set(e)
         assert f"| {rid} |" in md
     for rid in ("dc_gain", "ugbw", "phase_margin", "supply_current", "cmfb_gain", "slew",
-                "noise"):
+                "noise") + NEW_ROWS:
         assert js["rows"][rid]["worst"] is not None and js["rows"][rid]["tt"] is not None
     assert js["op_bench"]["i_vdd_uA"] == pytest.approx(out["op"].i_vdd * 1e6, rel=1e-3)
     assert "## Current budget by branch" in md and "## Sizes, one line of reason each" in md

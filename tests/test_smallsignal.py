@@ -350,7 +350,7 @@ def test_the_monte_carlo_can_run_the_benches_with_global_and_local_variation(
 # ------------------------------------------------------------------ the whole sign-off
 def test_each_small_signal_row_is_measured_at_all_its_points(spec, fda_run):
     form = flow.spec_of(spec, fda_run)
-    n = {"full": 30, "short": 6}[fda_run.info["form"]]
+    n = {"full": 30, "short": len(spec.points(S.SHORT_SET))}[fda_run.info["form"]]
     for rid in ROWS:
         pts = {S.point_label(p) for p in form.view_points(form.rows[rid], "schematic")}
         got = [m for m in fda_run.measurements if m.row == rid and m.view == "schematic"]

@@ -145,8 +145,11 @@ def test_the_unmet_list_names_a_missing_stretch_row_and_a_failing_binding_row(sp
             row = spec.rows[rid]
             if "schematic" not in row.views:
                 continue
-            good = 1.0 if row.limit is None else (row.limit * 2 if row.sense == "min"
-                                                 else row.limit / 2)
+            # well inside: twice a floor, half a ceiling (a negative limit, THD in dB,
+            # moved the same distance the other way)
+            good = 1.0 if row.limit is None else (row.limit + abs(row.limit)
+                                                 if row.sense == "min"
+                                                 else row.limit - abs(row.limit) / 2)
             ms += _all_points(spec, row, good)
         for rid, k, x in overrides:
             [m for m in ms if m.row == rid][k].value = x

@@ -26,10 +26,16 @@ FROZEN_ROWS = {
     "gm_variation":   (15.0, "max", "pvt30", ("schematic", "lvs", "extracted"), True, "confirmed"),
     "supply_current": (400.0, "max", "pvt30", ("schematic",), True, "confirmed"),
     "cmfb_gain":      (60.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    # the CM loop under signal (the FDA as a balanced SAR driver), added after r1
+    "balanced_cm":    (10.0, "max", "pvt30", ("schematic",), True, "confirmed"),
+    "icm_cm_error":   (5.0, "max", "pvt30", ("schematic",), True, "confirmed"),
+    "swing_ratio":    (1.0, "min", "pvt30", ("schematic",), True, "confirmed"),
+    "swing_cm_move":  (20.0, "max", "pvt30", ("schematic",), True, "confirmed"),
     "slew":           (15.0, "min", "pvt30", ("schematic",), False, None),
     "noise":          (64.0, "max", "pvt30", ("schematic",), False, None),
     "psrr":           (None, "min", "pvt30", ("schematic",), False, None),
     "cmrr":           (None, "min", "pvt30", ("schematic",), False, None),
+    "thd":            (-60.0, "max", "pvt30_3v0", ("schematic",), False, None),
     "area":           (13625.0, "max", "none", ("layout",), False, None),
 }
 # benches.<block>.<key>: the Monte Carlo's and the rejection benches' counts, seeds and point
@@ -43,20 +49,26 @@ FROZEN_CORNER_SETS = {
               "pairs": {"tt": {"res": "typ", "cap": "typ"}, "ss": {"res": "wcs", "cap": "wcs"},
                         "ff": {"res": "bcs", "cap": "bcs"}, "sf": {"res": "typ", "cap": "typ"},
                         "fs": {"res": "typ", "cap": "typ"}}},
+    "pvt30_3v0": {"mos": ["tt", "ss", "ff", "sf", "fs"], "vdd": [3.0], "temp": [-40, 27, 125],
+                  "pairs": {"tt": {"res": "typ", "cap": "typ"}, "ss": {"res": "wcs", "cap": "wcs"},
+                            "ff": {"res": "bcs", "cap": "bcs"}, "sf": {"res": "typ", "cap": "typ"},
+                            "fs": {"res": "typ", "cap": "typ"}}},
     "postlayout": {"points": [
         {"mos": "tt", "vdd": 3.3, "temp": 27, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": -40, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": 27, "rc": "typ"},
         {"mos": "ss", "vdd": 3.0, "temp": 125, "rc": "typ"}]},
-    # the short form (CI): the nominal point and each pvt30 row's worst of the last full
-    # sign-off (tests/test_ci_points.py recomputes it from the committed records)
+    # the short form (CI): the nominal point and each binding pvt30 row's worst of the last
+    # full sign-off (tests/test_ci_points.py recomputes it from the committed records)
     "ci": {"points": [
         {"mos": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ"},
         {"mos": "ff", "vdd": 3.0, "temp": 125, "res": "bcs", "cap": "bcs"},
         {"mos": "ss", "vdd": 3.0, "temp": 125, "res": "wcs", "cap": "wcs"},
+        {"mos": "ff", "vdd": 3.3, "temp": 125, "res": "bcs", "cap": "bcs"},
         {"mos": "sf", "vdd": 3.3, "temp": -40, "res": "typ", "cap": "typ"},
-        {"mos": "ff", "vdd": 3.3, "temp": -40, "res": "bcs", "cap": "bcs"},
-        {"mos": "ss", "vdd": 3.3, "temp": -40, "res": "wcs", "cap": "wcs"}]},
+        {"mos": "sf", "vdd": 3.0, "temp": 125, "res": "typ", "cap": "typ"},
+        {"mos": "tt", "vdd": 3.3, "temp": -40, "res": "typ", "cap": "typ"},
+        {"mos": "ss", "vdd": 3.0, "temp": -40, "res": "wcs", "cap": "wcs"}]},
 }
 
 # benches.<block>.<key>: the gate tolerances held here as fixed as the rows
@@ -77,6 +89,12 @@ FROZEN_TOLERANCES = {
     ("slew", "xcheck_rel"): 0.15, ("slew", "xcheck_settle_rel"): 0.25,
     ("swing", "drop_db"): 6.0, ("swing", "xcheck_db"): 1.0,
     ("balanced", "xcheck_rel"): 0.05, ("balanced", "xcheck_abs_mV"): 0.5,
+    ("balanced_lg", "cm_db_min"): 60.0, ("balanced_lg", "cm_pm_min"): 55.0,
+    ("balanced_lg", "xcheck_db"): 1.0,
+    ("icm", "xcheck_mV"): 0.5,
+    ("follow", "follow_mV"): 10.0, ("follow", "state_mV"): 1.0, ("follow", "required"): "3.0 2.0; 3.3 2.2",
+    ("follow", "xcheck_cm_mV"): 1.0, ("follow", "xcheck_cm_rel"): 0.01, ("follow", "xcheck_swing_V"): 0.02,
+    ("thd", "xcheck_db"): 3.0, ("thd", "xcheck_floor_db"): -80.0,
     # the characterisation tables' checks, the layout's latch-up check, the sizing's targets
     ("charz", "ids_on"): 1.0e-7, ("charz", "ids_ratio_lo"): 0.95, ("charz", "ids_ratio_hi"): 1.1,
     ("charz", "neg_g_rel"): 1.0e-6, ("charz", "kratio_lo"): 1.5, ("charz", "kratio_hi"): 6.0,
@@ -95,13 +113,18 @@ BENCH_SETTINGS = {
     ("loop_gain", k) for k in ("cl", "fstart", "fstop", "ppd")} | {
     ("supply", "vcm_step"), ("gm", "vcm_step"), ("mc", "vcm_step")} | {
     ("crosscheck", k) for k in ("ol_span", "ol_points", "ol_window", "l_break", "c_break",
-                                "lc_fstart", "cm_di", "cm_i_open", "cm_i_step", "cm_window")} | {
+                                "lc_fstart")} | {
     ("noise", k) for k in ("f_row", "fstart", "fstop", "ppd")} | {
     ("rejection", k) for k in ("freq", "dc_step")} | {
     ("slew", k) for k in ("step", "t_rise", "t_edge", "t_hold", "t_max", "settle_frac",
                           "final_frac")} | {
     ("swing", k) for k in ("vstep", "vmax_frac", "delta", "f0", "points")} | {
-    ("balanced", k) for k in ("vin_p", "vin_n", "r_in", "r_f", "cm_step")}
+    ("balanced", k) for k in ("vin_p", "vin_n", "r_in", "r_f", "cm_step")} | {
+    ("balanced_lg", k) for k in ("f0", "l_break", "c_break")} | {
+    ("icm", k) for k in ("vcm_step", "check_points")} | {
+    ("follow", k) for k in ("r_in", "r_f", "vstep", "beyond", "ramp_time", "ramp_tmax",
+                            "kick_i", "kick_t", "kick_settle")} | {
+    ("thd", k) for k in ("vpp", "freq", "periods_settle", "periods", "tstep", "harmonics")}
 
 
 @pytest.fixture(scope="module")

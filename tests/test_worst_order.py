@@ -897,8 +897,8 @@ def test_sizing_fold_gmid_needs_the_fold_headroom_at_every_point(spec, order, wo
             return vdsat[(self.lab, round(vgs, 6))] if self.lab else 0.1
 
     fake = SimpleNamespace(
-        c=SimpleNamespace(gmid_fold=(8.0, 7.0), cm_diode_fingers=1, fold_sat_margin=0.1),
-        i_cma=2.0, op_in={"fold_p": 0.6, "fold_n": 0.6}, points=pts,
+        c=SimpleNamespace(gmid_fold=(8.0, 7.0), fold_leaves=1, fold_sat_margin=0.1),
+        i_fold=1.0, op_in={"fold_p": 0.6, "fold_n": 0.6}, points=pts,
         tables=SimpleNamespace(get=lambda kind, mos, temp: Tab(
             None if (mos, float(temp)) == ("tt", 27.0) else
             next(S.point_label(p) for p in pts if p["mos"] == mos and float(p["temp"]) == temp))))
@@ -957,7 +957,7 @@ def test_sizing_phase_margin_is_the_worse_loop(hand, monkeypatch, dm, cm, want):
 
 
 @pytest.mark.parametrize("load,slower", [(5e-12, "sr_stage1"), (100e-12, "sr_out")])
-@pytest.mark.parametrize("fold_ratio,sets", [(2.0, "pair"), (1.25, "cascode")])
+@pytest.mark.parametrize("fold_ratio,sets", [(2.0, "pair"), (0.5, "cascode")])
 def test_sizing_slew_is_the_slower_stage_and_swing_the_nearer_rail(hand, monkeypatch, load, slower,
                                                                    fold_ratio, sets):
     """The load decides which stage slews slower; the fold ratio which current limits the

@@ -23,7 +23,9 @@ CLn outn vss {{ cl | fmt }}
 {%- for n, v in nodeset %}
 .nodeset v({{ n }})={{ v | fmt }}
 {%- endfor %}
-{{ f.options("reltol=1e-7 vntol=1e-12 abstol=1e-16") }}
+* node voltages to 1e-7 relative; currents to 1e-14 A (1e-16 A is below what the slow CM
+* path's integrating node resolves: Newton then fails over to an unsettled transient op)
+{{ f.options("reltol=1e-7 vntol=1e-12 abstol=1e-14") }}
 .control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}

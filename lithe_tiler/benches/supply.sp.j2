@@ -11,7 +11,9 @@
       supply_<dir>_out.dat : vcm_in | v(outp) v(outn) (V).
     Context: netlist, cell, ports, conn, lib, section, res_lib, res_section, cap_lib,
     cap_section, vdd, temp, ibias, vocm, vcm_step (V, VDD/2 a whole number of them), leaves [ngspice paths of the ids
-    vectors, @n.xdut...[ids]]. -#}
+    vectors, @n.xdut...[ids]].
+    Optional: nodeset [(node, V)], a start for the operating points (a Monte Carlo
+    sample's own closed-loop operating point: its analyses converge from it, not from zero). -#}
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench supply: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
@@ -22,6 +24,9 @@ Einp inp cmi outp outn -0.5
 Einn inn cmi outp outn 0.5
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("") }}
+{%- for n, v in nodeset | default([]) %}
+.nodeset v({{ n }})={{ v | fmt }}
+{%- endfor %}
 .control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}

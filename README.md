@@ -19,9 +19,17 @@ The default block is the whole fully differential amplifier (the constant-gm FDA
 sec. 1.4, Fig. 4, `designs/fda.yaml`), signed off at schematic level: the constant-gm complementary input
 stage as a sub-cell (`designs/input_stage.yaml`, instance `IN`, signed off on its own down
 to layout and extraction, `reports/input_stage.md`), the folded-cascode middle stage,
-class-A outputs, Rc (rppd) / Cc (cap_cmim) Miller compensation, the continuous-time CMFB
-that senses the outputs through N and P source followers, and the bias network from the
-one reference current the bench sinks from pin `ibias`. Pins `vdd vss inp inn outp outn
+class-A outputs, Rc (rppd) / Cc (cap_cmim) Miller compensation, a continuous-time CMFB
+with one loop, and the bias network from the one reference current the bench sinks from
+pin `ibias`. The CMFB senses the outputs through source followers over the whole swing
+(N followers of both outputs on one source give the higher output, P followers with their
+body at their source give the lower; an rppd divider weighted to the two followers' gains
+averages them, so the sum does not follow the differential signal), compares that with
+vocm through the same followers and divider by one fast error amplifier (an N and a P pair
+summed into one diode) that sets the bottom fold, with a slow high-gain path (an OTA
+integrating on a cap_cmim plate) trimming that fold: one CM state, no two high-gain loops
+setting the same CM. The input stage's steered current (pin `nm`, M6's diode) is mirrored
+into both folds, so the N/P current shift over the input CM does not reach the output CM. Pins `vdd vss inp inn outp outn
 vocm ibias`. Its sizes come from the hand analysis (`make size`, `reports/hand_analysis.md`).
 
 ## Needs
@@ -47,6 +55,7 @@ venv under `build/` (`make setup`).
 | `lithe_tiler/amp.py` | the whole amplifier's benches (loop gain by probe, supply current) and their second methods |
 | `lithe_tiler/steps.py` | what several benches share: run folders, a gate's verdict, the netlists of a design, a row's check points, a figure against its second method, the loop-gain step |
 | `lithe_tiler/smallsig.py`, `lithe_tiler/large.py` | the stretch and large-signal benches: noise, PSRR, CMRR; slew and settling, output swing, the balanced-amplifier paper's unit; each with its second method |
+| `lithe_tiler/cmloop.py` | the CM loop under signal: output CM error over the input CM, the unity-gain loop's swing, CM movement and one CM state (sweeps and a CM kick), THD, the loop gains in the balanced unit; each with its second method |
 | `lithe_tiler/mc.py` | Monte Carlo: the whole FDA (every binding row per sample) and the input stage's gm |
 | `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
@@ -87,7 +96,8 @@ brings; a binding row naming a bench that does not exist stops with one message.
 view the block has not built yet (the FDA's layout views) stands in the UNMET list as an
 item not built; a stretch row whose bench does not exist yet is printed as not measured.
 Benches no row names come with a row's bench (`flow.EXTRA_BENCHES`: the output swing and
-the balanced-amplifier paper's unit with the slew row's bench), and the whole-FDA Monte Carlo
+the balanced-amplifier paper's unit with the slew row's bench, the loop gains in that unit
+with the unit's bench), and the whole-FDA Monte Carlo
 (`mc`) with a block that has binding whole-amplifier rows. The run records the gates and
 rows it planned when it starts: one that did not run is a failure.
 
@@ -105,14 +115,18 @@ whose recorded inputs differ from today's files.
   every view, the 40-sample Monte Carlo and every gate. It writes the committed record
   `reports/signoff_<cell>.json` (per row, view and point its figure, per gate its verdict,
   the sha256 of the spec, the design files, the netlist and the bench templates it judged).
-  Timed on this machine, two cores (`taskset -c 0,1`, `WORKERS=2`), empty run cache:
-  `make signoff` (the whole FDA) 1041 s (17.4 min); `make signoff CELL=input_stage` after
-  it 197 s (its sweeps shared with the FDA's are served from the run cache).
+  The one-loop FDA has not been timed from an empty run cache on two cores. Its
+  operating points take about 1200 gmin-stepping iterations each from zero (the two-loop
+  FDA's, about 600). The two-loop FDA's full sign-off took 1041 s (17.4 min) that way, and
+  `make signoff CELL=input_stage` after it 197 s. On six workers, after a change of the
+  Monte Carlo's decks alone, the whole FDA's full sign-off takes about 2 min.
 - **CI's short form** is `make ci-signoff` (`signoff --short`), and what `make test` runs
   once per session for both blocks (`tests/conftest.py`): the rows held at `pvt30` are held
-  at `corner_sets.ci` instead, the nominal point tt 3.3 V 27 C and, for each such row, the
-  point where the last full sign-off found its worst, each with its paired RES and CAP
-  corners (`tests/test_ci_points.py` recomputes the set from the records); every other
+  at `corner_sets.ci` instead, the nominal point tt 3.3 V 27 C and, for each such binding
+  row, the point where the last full sign-off found its worst, each with its paired RES and
+  CAP corners (`tests/test_ci_points.py` recomputes the set from the records); the stretch
+  rows are measured at these points in CI (not at their own worst: slew's, ss 3.3 V -40 C,
+  and PSRR's and CMRR's, ff 3.3 V -40 C, are in the record CI holds); every other
   corner set (the post-layout points), every bench, the Monte Carlo (40 samples, fixed
   seed, tt 3.0 V 27 C) and every gate run as in the full form. A short run says so in its
   header and is never taken for a full one: no record is written from it and no release is
@@ -123,18 +137,27 @@ whose recorded inputs differ from today's files.
   row, view and point the record also holds differs from the record's by more than
   `benches.record.repeat_rel` (0.1 %) of it, and when the record shows a binding row unmet
   or a gate failing. `tests/faults/record_*.patch` plant each on a copy.
-- `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`): 1345 s
-  (22.4 min), of which the tests 1308 s; 1456 s (24.3 min) with simulations running on
-  the machine's other cores beside it.
+- `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`): 2272 s
+  (37.9 min), of which the tests 2247 s. That is over the 30 minutes CI is meant to keep
+  to; the two-loop FDA took 1345 s (22.4 min). The breakdown of this run:
+  - install and the input stage's short sign-off: about 5 min;
+  - the whole FDA's short sign-off: about 22 min. Of that, the Monte Carlo takes 12.7 min:
+    40 samples at about 38 s of one core each, mostly operating points solved from zero.
+    The 8 CI points take about 9 min;
+  - the other tests: about 10 min.
 
-| CI point | rows whose worst the last full sign-off found there |
+| CI point | binding rows whose worst the last full sign-off found there |
 |---|---|
 | tt 3.3 V 27 C (typ/typ) | nominal |
-| ff 3.0 V 125 C (bcs/bcs) | dc_gain, phase_margin, cmfb_gain |
-| ss 3.0 V 125 C (wcs/wcs) | ugbw, noise |
+| ff 3.0 V 125 C (bcs/bcs) | dc_gain, cmfb_gain |
+| ss 3.0 V 125 C (wcs/wcs) | ugbw (and the stretch row noise) |
+| ff 3.3 V 125 C (bcs/bcs) | phase_margin, supply_current, balanced_cm |
 | sf 3.3 V -40 C (typ/typ) | gm_variation |
-| ff 3.3 V -40 C (bcs/bcs) | supply_current, psrr, cmrr |
-| ss 3.3 V -40 C (wcs/wcs) | slew |
+| sf 3.0 V 125 C (typ/typ) | icm_cm_error |
+| tt 3.3 V -40 C (typ/typ) | swing_ratio (every 3.3 V point follows to the sweeps' end, 2.8 V: a tie the first point in pvt30's order takes) |
+| ss 3.0 V -40 C (wcs/wcs) | swing_cm_move |
+
+The stretch row `thd` (corner set `pvt30_3v0`) is held at the CI points at 3.0 V.
 
 ## The whole amplifier's benches (5 pF per side, 30 PVT points, paired RES/CAP corners)
 Every PVT point carries the RES and CAP corner the spec pairs with its MOS corner
@@ -155,8 +178,9 @@ what the benches ran with the spec.
   (`dc_gain_ol`, 1 dB); UGBW and differential phase margin by a large-L/C loop break
   (`loop_lc`, 10 % and 5 degrees); the CM loop's phase margin and crossover, which bind
   the phase-margin row, by a large-L/C break at the CMFB sense pins (`loop_lc_cm`, 5 degrees
-  and 10 %); CMFB gain by the output CM shift for an injected CM
-  current, CM loop open against closed (`cmfb_dc`, 3 dB); supply current against the sum
+  and 10 %); CMFB gain by the same break run from the probe's first frequency, 1 mHz
+  (`loop_lc_cm`, 3 dB; the slow CM path's 130 dB and more lie below what a DC sweep with
+  the loop closed resolves); supply current against the sum
   of the channel currents leaving vdd, leaf by leaf (2 %). Planted in `tests/test_fda.py`,
   through the gate functions the sign-off calls: each figure a factor of 2 off, a swapped
   sign or sense, the differential and CM results swapped, each second method just past
@@ -199,7 +223,46 @@ what the benches ran with the spec.
     unit, sources at 1.5 V and 0.5 V; the output CM error against vocm at every point,
     beside the paper's 50 uV. Second method
     (`xcheck_balanced`, 5 % or 0.5 mV): the output CM over the input CM with vod held
-    (`balanced_cm.sp.j2`), the unit's resistor equation solved for its input CM.
+    (`balanced_cm.sp.j2`), the unit's resistor equation solved for its input CM. Its
+    |error| is also the binding row `balanced_cm` (<= 10 mV, all 30 points).
+  - `balanced_lg` (`balanced_lg.sp.j2`, `lithe_tiler/cmloop.py`): the loop gains where the
+    FDA is used: the same unit at the same points, Tian's probe at both outputs of the
+    probe view (the unit's resistors, CL and the CMFB sense on the far side; four AC runs
+    as `loop_gain`). Gate `balanced_cm_loop` (every point, `benches.balanced_lg`, the
+    requirement's figures): the CM return ratio positive at DC, >= 60 dB, >= 55 deg of
+    margin; printed beside the unity-feedback loop's CMFB gain and CM margin, with the
+    differential loop's gain, crossing and margin in the unit (no limit). Second method
+    (`xcheck_balanced_cm_loop`, 1 dB and the same sign, at the nominal point and the least
+    CM return ratio; `balanced_lg_lc.sp.j2`): Blackman's impedance ratio at the outputs,
+    T = z_open / z_closed - 1, the output CM's impedance at 1 mHz with the loop closed and
+    with the FDA's sense pins and input CM cut off by a large L/C (operating point unchanged,
+    loads kept, the differential loop closed).
+- The CM loop under signal (`lithe_tiler/cmloop.py`; the FDA is a balanced SAR driver),
+  binding rows at all 30 points unless said, each with its second method as a gate:
+  - `icm_cm_error` (`icm.sp.j2`): the output CM error over the input CM 0..VDD, closed loop
+    of feedback factor 1, one DC sweep up from 0; the row takes the largest |error|
+    (<= 5 mV). Second method (`xcheck_icm`, 0.5 mV): a fresh `.op` at five input CMs and
+    the worst (`icm_op.sp.j2`), at the nominal point and the row's worst.
+  - `swing_ratio`, `swing_cm_move` (`follow.sp.j2`): the unity-gain resistive loop
+    (100 kOhm / 100 kOhm, 5 pF per output), Vd swept up from 0 to each end and fresh from
+    each end back to 0 (four `dc`, each from its own operating point). `swing_ratio`: the
+    largest |Vd| with |vod - Vd| <= 10 mV on both sides over the swing the point's VDD
+    requires (2.0 V at 3.0 V, 2.2 V at 3.3 V, `benches.follow.required`: the checker holds
+    one limit per row, so the figure is that ratio, >= 1); `swing_cm_move`: the output CM's
+    largest move from Vd = 0 over that range (<= 20 mV). Second method (`xcheck_follow`,
+    0.02 V and 1 mV): a slow transient ramp (`follow_ramp.sp.j2`) at the nominal point and
+    each row's worst.
+  - One CM state (gate `one_state`, every point of the rows): the output CM of the sweeps
+    up from 0 against that of the sweeps fresh from each end, on the same Vd grid: no
+    difference above 1 mV; and `one_state_kick` (`kick.sp.j2`): at the point where they
+    differ most, the loop held at that Vd, 20 uA of CM current into (then out of) each
+    output for 2 us must not move the output CM for good (1 mV). The two-loop FDA as it
+    stood (`tests/cases/fda_two_states.yaml`) fails it at ff 3.3 V -40 C: two states about
+    1.34 V apart for 1.05 <= |Vd| <= 2.8 V.
+  - `thd` (stretch, `thd.sp.j2`): THD of vod at 4 Vpp differential, 10 kHz, unity gain, at
+    the 15 points at 3.0 V (corner set `pvt30_3v0`; the short form holds it at the CI points
+    at 3.0 V), <= -60 dB, by ngspice's `fourier` over the last period. Second method
+    (`xcheck_thd`, 3 dB): an FFT over both analysed periods.
 - Dummies are biased from their own well (`dummy_bias` gate): a PMOS follower with its body
   at its source sits in its own well, and its dummies have every terminal on that net. The
   gate holds every dummy terminal to its group's tie net, and that net to the body net the
@@ -214,11 +277,23 @@ section's model files (a draw per leaf), for MOS, RES and CAP. Each sample's see
 from the spec's one seed; every bench draws its sample with `setseed N` then `mc_source`
 before its first analysis (`_fda.j2` `mc`), so one seed is one and the same circuit in every
 bench, whatever the number of workers, and the same seed gives the same bytes.
+Each sample's own closed-loop operating point (`fda_nodes.sp.j2`, drawn for the sample)
+is the `.nodeset` its supply and unity-gain-loop benches start from (the loop-gain bench,
+in its probe view, starts from nothing: a nodeset there once sent a sample to ngspice's
+transient-op fallback, which the runs refuse): from zero
+an operating point of the one-loop FDA takes about 1200 gmin-stepping iterations, from the
+sample's own point Newton converges at once (the figures agree to the solver's tolerance;
+the unity-gain loop runs its two sweeps up from Vd = 0 alone, so no fresh sweep is started
+next to the first state).
 On each sample (`lithe_tiler/mc.py`): every binding row (the loop-gain bench: DC gain, UGBW,
 both phase margins, CMFB gain; the supply bench over the input CM; the gm of the FDA's own
-input stage over Vcm), the input offset over the input CM (the closed loop's vod, worst
-first), the output CM error (at the loop's operating point and in the balanced-amplifier
-paper's unit) and PSRR/CMRR. Printed: the yield per row and for all rows together, with the
+input stage over Vcm, read from the stage's own vdd pin through a 0 V source, since the
+FDA's whole supply follows the steered current the folds take; the balanced unit's CM
+error; the output CM error over the input CM (from the supply bench's sweep, which is the
+`icm` bench's circuit on the supply bench's grid); the unity-gain loop's swing
+and CM movement, from its two sweeps up from 0 alone, the fresh sweeps being the one-state
+gate's), the input offset over the input CM (the closed loop's vod, worst first), the
+output CM error at the loop's operating point, and PSRR/CMRR. Printed: the yield per row and for all rows together, with the
 failing samples named by seed. Gates: `mc_yield` (every binding row on a sample, at least
 `yield_min` of the samples; a nan figure fails its sample), `mc_same_draw` (one seed is the
 same sample in each bench: supply current and outputs at VDD/2 agree), `mc_second_methods`

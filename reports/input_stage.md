@@ -82,7 +82,7 @@ Area 7706 um2.
 - PASS `lvs`: port order of input_stage as the design's pins; KLayout LVS: INFO : Congratulations! Netlists match.
 - PASS `layout_check`: guard rings present and closed, every dummy drawn
 - PASS `pex`: extraction: 287 devices at drawn size, C on every signal net
-- PASS `pex_kpex`: klayout-pex 2.5D against Magic, 13 nets and their sum within a factor 2: Magic/kpex 1.42..1.95, sum 1.70
+- PASS `pex_kpex`: klayout-pex 2.5D against Magic, 13 nets and their sum within a factor 2: Magic/kpex 1.42..1.94, sum 1.70
 - PASS `one_pair_schematic`: exactly one pair conducts at each end (off pair at most 0.114 % of its tail; limit 1%)
 - PASS `analysis_proof`: hand analysis (EKV currents, gm/Id from the kit's tables) against the gm bench at 30 PVT points: gm_n 5.0 %, gm_p 17.3 %, gm_tot 1.9 % (limit 20 %); boundaries 7/13 mV (limit 100 mV)
 - PASS `gm_ac_vs_dc`: AC vs DC-derivative gm_tot at 5 Vcm points: worst 0.02 % (limit 5 %)
