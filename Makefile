@@ -2,10 +2,11 @@
 PY      ?= python3
 CELL    ?= fda
 N       ?= 200
+TEST_CELLS ?= tests/cases/fda_rc_pair.yaml tests/cases/fda_cc_pair.yaml tests/cases/fda_cm_sense.yaml tests/cases/stage_fold.yaml
 WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, os.cpu_count() or 1)))")
 export PDK := ihp-sg13g2
 
-.PHONY: help setup signoff ci-signoff sim layout drc lvs pex mc test check unmet report characterise size analysis
+.PHONY: help setup signoff ci-signoff sim layout cells drc lvs pex mc test check unmet report characterise size analysis
 
 help:            ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -23,8 +24,8 @@ ci-signoff:      ## CI's short form of it: pvt30 rows at corner set ci only (nom
 sim:             ## CELL's schematic benches only (no layout views)
 	$(PY) -m lithe_tiler signoff --cell $(CELL) --workers $(WORKERS) --no-layout
 
-layout:          ## write the Magic Tcl, run Magic, write build/CELL/CELL.gds and .cdl (CELL=input_stage)
-	$(PY) -m lithe_tiler.layout.magic $(CELL)
+layout:          ## draw cell CELL (a design name or file): Magic Tcl, .mag, build/CELL/CELL.gds and .cdl; sub-cells drawn once into build/CELL/<sub-cell>/; the FDA says its floorplan is not built yet
+	$(PY) -m lithe_tiler layout $(CELL)
 
 drc:             ## kit KLayout DRC (all tables + antenna, no density) on build/CELL/CELL.gds
 	$(PY) -m lithe_tiler.signoff.drc build/$(CELL)/$(CELL).gds
@@ -58,3 +59,6 @@ size:            ## size the whole FDA on paper: designs/fda.yaml, reports/hand_
 
 analysis:        ## input-stage hand analysis per PVT point (regions, gm_tot), build/analysis/gm_regions.csv, and its proof against the gm bench
 	$(PY) -m lithe_tiler analysis --workers $(WORKERS)
+
+cells:           ## draw and check the layout test cells on their own (DRC, LVS, extracted R and C, area, density, centroid error): reports/layout_cells.md
+	$(PY) -m lithe_tiler cells $(TEST_CELLS) --out reports/layout_cells.md

@@ -27,6 +27,12 @@
   release NAME                                     cut a release; refused while the UNMET list
                                                    holds a line (but a row that analysis and
                                                    three recorded attempts show out of reach)
+  layout  [CELL] [--out DIR]                       draw a cell (a design name or file; default
+                                                   --cell's): Magic Tcl -> .mag, GDS, and the
+                                                   LVS netlist, into build/<cell>/ (sub-cells
+                                                   into build/<cell>/<sub-cell>/); a block whose
+                                                   layout view the requirement lists as not
+                                                   built is refused in one line
   analysis                                         the input stage's hand analysis at every PVT
                                                    point: region boundaries and gm_tot per region,
                                                    build/analysis/gm_regions.csv; and its proof
@@ -66,8 +72,11 @@ def main(argv=None) -> int:
     ap = Parser(prog="lithe_tiler", description=__doc__,
                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("command", choices=["signoff", "check", "unmet", "mc", "report", "release",
-                                        "analysis"])
-    ap.add_argument("name", nargs="?", help="release name (release only)")
+                                        "analysis", "layout", "cells"])
+    ap.add_argument("names", nargs="*", metavar="name",
+                    help="release name (release), cell or design file (layout), cells' design "
+                         "files (cells)")
+    ap.add_argument("--out", default=None, help="layout: output folder (default build/<cell>)")
     ap.add_argument("--cell", default=None, help="block (default: the spec's default_block)")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
     ap.add_argument("--no-layout", action="store_true", help="schematic steps only")
@@ -75,8 +84,17 @@ def main(argv=None) -> int:
     ap.add_argument("--short", action="store_true",
                     help="signoff: the short form (CI), rows of pvt30 at corner set ci only")
     a = ap.parse_args(argv)
+    if len(a.names) > 1 and a.command != "cells":
+        ap.error(f"{a.command} takes one name at most, not {len(a.names)}")
+    a.name = a.names[0] if a.names else None
     if a.short and a.command != "signoff":
         ap.error(f"--short is an option of signoff, not of {a.command}")
+    if a.out is not None and a.command not in ("layout", "cells"):
+        ap.error(f"--out is an option of layout and cells, not of {a.command}")
+    if a.command == "layout":
+        return _layout(a)
+    if a.command == "cells":
+        return _cells(a)
     for opt in ("workers", "n"):
         if getattr(a, opt) is not None and getattr(a, opt) < 1:
             ap.error(f"--{opt} must be at least 1, not {getattr(a, opt)}")
@@ -136,11 +154,83 @@ def main(argv=None) -> int:
         return bad_input(e)
 
 
+def _layout(a) -> int:
+    """Draw one cell (``a.name``, else ``a.cell``, else the default block): exit 0 with the
+    layout written, 1 when Magic stops, 2 on bad input (kit, design, a cell the generator
+    cannot draw, a block whose layout view is not built yet, magic missing: one line on
+    stderr, nothing written)."""
+    import time
+    from .layout.cells import drawable_problems, generate_layout
+    from .layout.geom import LayoutError
+    from .layout.tiler import place_design
+    try:
+        kit = load_kit()
+        spec = S.load_spec(S.DEFAULT_SPEC)
+        name = a.name or a.cell or spec.default_block or "fda"
+        design = load_design(kit, name)
+        for it in spec.items:
+            if it.block == design.cell and it.view == "layout" and not it.built:
+                raise DesignError(f"{design.cell}: its floorplan is not built yet "
+                                  f"(requirement item {it.id}: {it.reason})")
+        probs = drawable_problems(kit, design)
+        if probs:
+            raise DesignError(f"{design.cell}: the layout generator cannot draw it: "
+                              + "; ".join(probs))
+        place_design(design)
+        for sub in design.subcells():
+            place_design(sub)
+        lu_margin = float(spec.bench("layout")["lu_margin"])
+        kit.need_tools("magic")
+    except (NoKit, NoTool, ValueError) as e:
+        return bad_input(e)
+    try:
+        t0 = time.time()
+        v = generate_layout(kit, design, a.out or (steps.BUILD / design.cell), lu_margin)
+    except (LayoutError, ValueError) as e:
+        return tool_failed(e)
+    print(f"layout {v.cell}: {v.width_um:.2f} x {v.height_um:.2f} um = {v.area_um2:.1f} um2, "
+          f"{len(v.placement.leaves)} leaves ({len(v.placement.dummies)} dummies), "
+          f"{sum(len(ap.taps) for ap in v.plan.arrays.values())} tap lines, "
+          + (f"sub-cells {', '.join(sorted(v.subcells))}, " if v.subcells else "")
+          + f"{time.time() - t0:.1f} s -> {v.gds_path}")
+    return 0
+
+
+def _cells(a) -> int:
+    """Draw and check each named cell on its own (:func:`lithe_tiler.cellcheck.check_cell`:
+    DRC, LVS, extracted R and C against the schematic, area, density, centroid error, the
+    tools' times); print one block per cell and write the table to ``--out`` (a Markdown
+    file) when given. Exit 1 when a gate fails."""
+    from .cellcheck import check_cell, format_checks
+    from .layout.geom import LayoutError
+    try:
+        kit = load_kit()
+        spec = S.load_spec(S.DEFAULT_SPEC)
+        if not a.names:
+            raise ValueError("cells: name the design files of the cells to check")
+        designs = [load_design(kit, n) for n in a.names]
+        kit.need_tools("magic", "klayout", "ngspice")
+    except (NoKit, NoTool, ValueError) as e:
+        return bad_input(e)
+    try:
+        checks = [check_cell(kit, spec, n, steps.BUILD / "cells" / d.cell)
+                  for n, d in zip(a.names, designs)]
+    except _tool_errors() as e:
+        return tool_failed(e)
+    text = format_checks(checks)
+    print(text)
+    if a.out:
+        from pathlib import Path
+        Path(a.out).write_text(text + "\n")
+        print(f"wrote {a.out}")
+    return 0 if all(c.ok for c in checks) else 1
+
+
 def _tool_errors() -> tuple:
     """A tool that stopped (ngspice, Magic, KLayout DRC/LVS, extraction): the run fails
     with the tool's own message; the results written before stay. (A design or spec the
     tools cannot take is bad input: exit 2.)"""
-    from .layout.magic import LayoutError
+    from .layout.geom import LayoutError
     from .signoff.drc import DrcError
     from .signoff.lvs import LvsError
     from .signoff.pex import PexError

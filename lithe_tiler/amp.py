@@ -26,6 +26,7 @@ Units: V, A, Hz, dB, degrees, degrees C; frequencies in Hz unless a name says MH
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -282,19 +283,62 @@ class LoopResult:
                 "ugf_cm": self.cm.ugf / 1e6}
 
 
+#: the loop-gain bench's nets (probe view, feedback factor 1) and the net of the closed
+#: loop (``benches/fda_nodes.sp.j2``) each one sits at in the operating point: the probes
+#: carry no DC, so both sides of each probe are at the output's voltage
+PROBE_NETS = {"ap": "outp", "bp": "outp", "an": "outn", "bn": "outn", "inp": "inp",
+              "inn": "inn"}
+
+
+def probe_nodeset(nodes: list) -> list:
+    """``[(node, V)]`` for a bench on the probe view (``loop_gain``, ``balanced_lg``) from
+    the operating point ``nodes`` (``[(node, V)]``) of the same DC circuit with the FDA
+    whole (``fda_nodes``, the closed loop; ``balanced``, the balanced unit): the FDA's own
+    nets (:func:`own_nets`) and its outputs and inputs on the probe's nets
+    (:data:`PROBE_NETS`). With the FDA's nodes alone the outputs would start from nothing,
+    and on some Monte Carlo samples the solution then fell through gmin and source stepping
+    to ngspice's transient-op fallback."""
+    top = dict(nodes)
+    missing = sorted({v for v in PROBE_NETS.values() if v not in top})
+    if missing:
+        raise AmpError(f"the operating point lacks nets {missing}")
+    return own_nets(nodes) + [(n, top[v]) for n, v in PROBE_NETS.items()]
+
+
+def own_nets(nodes: list) -> list:
+    """The nets of ``[(node, V)]`` a probe-view bench's nodeset holds: the FDA's own nets
+    (``xdut.<net>``), not those inside its sub-cells, nor the joints inside its series
+    resistor strings (``<string>_s<k>``, as the netlist names them), which follow from the
+    others. ngspice applies a nodeset with a pass over the matrix per held node in each of
+    its first iterations: the whole FDA's 275 nets held cost about 0.8 s per operating
+    point, these 33 about 0.2 s, and Newton converges from either (measured on the 40
+    Monte Carlo samples and the short form's points)."""
+    return [(n, v) for n, v in nodes if n.startswith("xdut.") and n.count(".") == 1
+            and not re.search(r"_s\d+$", n)]
+
+
 def loop_gain_runs(kit: Kit, probe_netlist: Path, probe_cell: str, points: list, run_root: Path,
-                   operating: dict, cfg: dict) -> list:
+                   operating: dict, cfg: dict, nodes: dict | None = None) -> list:
     """One loop-gain run per point (sim.Run list, not yet run). ``cfg``: the spec's
-    ``benches.loop_gain`` (cl F, fstart Hz, fstop Hz, ppd)."""
+    ``benches.loop_gain`` (cl F, fstart Hz, fstop Hz, ppd); ``nodes``: {point label:
+    [(node, V)]}, the closed loop's operating point at each point
+    (:func:`lithe_tiler.smallsig.nodesets`), the start of the bench's five operating points
+    (:func:`probe_nodeset`: from it Newton converges at once; from zero each takes gmin
+    stepping); None: from zero."""
+    from .spec import point_label
     name, ports = _cell(probe_netlist, probe_cell,
                            extra_pins=tuple(n + SENSE_SUFFIX for n in OUT_NETS))
     conn = {"outp": "ap", "outn": "an", "outp" + SENSE_SUFFIX: "bp", "outn" + SENSE_SUFFIX: "bn"}
     runs = []
     for k, p in enumerate(points):
         ctx = point_ctx(kit, p, operating)
+        if nodes is not None and point_label(p) not in nodes:
+            raise AmpError(f"no closed-loop operating point for {point_label(p)}")
+        ns = [] if nodes is None else probe_nodeset(nodes[point_label(p)])
         deck = sim.render_bench("loop_gain", netlist=sim.CELL_FILE, cell=name, ports=ports,
                                 conn=conn, cl=float(cfg["cl"]), fstart=float(cfg["fstart"]),
-                                fstop=float(cfg["fstop"]), ppd=int(cfg["ppd"]), **ctx)
+                                fstop=float(cfg["fstop"]), ppd=int(cfg["ppd"]), nodeset=ns,
+                                **ctx)
         runs.append(sim.Run(f"lg_{k}", Path(run_root) / _pname(p), deck,
                             ("lg_op.dat", "lg_ac.dat"), netlist=Path(probe_netlist)))
     return runs
@@ -309,17 +353,25 @@ def _pname(p: dict) -> str:
 def point_runs(kit: Kit, operating: dict, cell: tuple, points: list, run_root: Path,
                bench: str, files: tuple, args, variation: str | None = None,
                seed: int | None = None, conn: dict | None = None,
-               netlist: Path | None = None) -> list:
+               netlist: Path | None = None, nodes: dict | None = None) -> list:
     """One run of ``bench`` per point (not yet run), in ``run_root/<point>``, writing
     ``files``: ``cell`` = (subckt name, ports) of ``netlist`` (:func:`_cell`), the pins
     renamed by ``conn``; each deck gets the point's context (:func:`point_ctx` with
-    ``operating``, ``variation`` and ``seed``) and ``args(ctx)`` (a dict)."""
+    ``operating``, ``variation`` and ``seed``) and ``args(ctx)`` (a dict); ``nodes``:
+    {point label: [(node, V)]}, each point's ``nodeset`` (a start for the bench's operating
+    points; None: none)."""
+    from .spec import point_label
     name, ports = cell
     runs = []
     for k, p in enumerate(points):
         ctx = point_ctx(kit, p, operating, variation, seed)
+        extra = {}
+        if nodes is not None:
+            if point_label(p) not in nodes:
+                raise AmpError(f"no operating point (nodeset) for {point_label(p)}")
+            extra["nodeset"] = list(nodes[point_label(p)])
         deck = sim.render_bench(bench, netlist=sim.CELL_FILE, cell=name, ports=ports,
-                                conn=dict(conn or {}), **args(ctx), **ctx)
+                                conn=dict(conn or {}), **args(ctx), **extra, **ctx)
         runs.append(sim.Run(f"{bench}_{k}", Path(run_root) / _pname(p), deck, tuple(files),
                             netlist=Path(netlist)))
     return runs
@@ -360,9 +412,12 @@ def read_loop_gain(run: sim.Run, p: dict, config: dict) -> LoopResult:
 
 
 def run_loop_gain(kit: Kit, probe_netlist: Path, probe_cell: str, points: list, run_root: Path,
-                  operating: dict, cfg: dict, workers: int = 2) -> list[LoopResult]:
-    """The loop-gain bench at every point, ``workers`` ngspice runs at a time."""
-    runs = loop_gain_runs(kit, probe_netlist, probe_cell, points, run_root, operating, cfg)
+                  operating: dict, cfg: dict, workers: int = 2,
+                  nodes: dict | None = None) -> list[LoopResult]:
+    """The loop-gain bench at every point, ``workers`` ngspice runs at a time (``nodes``:
+    as :func:`loop_gain_runs` takes it)."""
+    runs = loop_gain_runs(kit, probe_netlist, probe_cell, points, run_root, operating, cfg,
+                          nodes)
     return read_points(kit, operating, runs, points, lambda run, p, ctx: read_loop_gain(
         run, p, ran_config(ctx, "loop_gain.sp.j2", probe_netlist, run.run_dir,
                            cl=float(cfg["cl"]), fstart=float(cfg["fstart"]),

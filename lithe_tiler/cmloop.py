@@ -771,17 +771,29 @@ def _probe_cell(probe_netlist: Path, probe_cell: str) -> tuple[str, list]:
 
 def balanced_lg_runs(kit: Kit, design: Design, probe_netlist: Path, probe_cell: str,
                      points: list, run_root: Path, bcfg: dict, lcfg: dict,
-                     variation: str | None = None, seed: int | None = None) -> list:
+                     variation: str | None = None, seed: int | None = None,
+                     nodes: dict | None = None) -> list:
     """One balanced_lg run per point (not yet run), on the probe view
     (:func:`lithe_tiler.amp.write_probe_view`); ``bcfg``: ``benches.balanced`` (the unit),
-    ``lcfg``: ``benches.loop_gain`` (cl, fstart, fstop, ppd)."""
+    ``lcfg``: ``benches.loop_gain`` (cl, fstart, fstop, ppd); ``nodes``: {point label:
+    [(node, V)]}, the start of each point's operating points (:func:`balanced_lg_start`)."""
     conn = {"outp": "ap", "outn": "an", "outp" + A.SENSE_SUFFIX: "bp",
             "outn" + A.SENSE_SUFFIX: "bn"}
     return A.point_runs(kit, design.operating, _probe_cell(probe_netlist, probe_cell), points,
                         run_root, "balanced_lg", BAL_LG_FILES, lambda ctx: dict(
                             cl=float(lcfg["cl"]), fstart=float(lcfg["fstart"]),
                             fstop=float(lcfg["fstop"]), ppd=int(lcfg["ppd"]), **_bal(bcfg)),
-                        variation, seed, conn=conn, netlist=probe_netlist)
+                        variation, seed, conn=conn, netlist=probe_netlist, nodes=nodes)
+
+
+def balanced_lg_start(units: list) -> dict:
+    """{point label: [(node, V)]}: the start of the balanced_lg bench's operating points at
+    each point of ``units`` (:class:`lithe_tiler.large.BalancedResult`): the balanced
+    unit's own operating point (the same DC circuit, :func:`lithe_tiler.large.balanced_nodes`)
+    on the probe view's nets (:func:`lithe_tiler.amp.probe_nodeset`: the outputs on both
+    sides of each probe)."""
+    from . import large as L
+    return {point_label(u.point): A.probe_nodeset(L.balanced_nodes(u)) for u in units}
 
 
 def read_balanced_lg(run: sim.Run, p: dict, config: dict) -> BalancedLoopResult:
@@ -797,13 +809,14 @@ def read_balanced_lg(run: sim.Run, p: dict, config: dict) -> BalancedLoopResult:
 
 def run_balanced_lg(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path,
                     bcfg: dict, lcfg: dict, workers: int = 2, variation: str | None = None,
-                    seed: int | None = None) -> list[BalancedLoopResult]:
+                    seed: int | None = None, nodes: dict | None = None
+                    ) -> list[BalancedLoopResult]:
     """The balanced_lg bench at every point; the probe view of ``netlist`` is written into
-    ``run_root``."""
+    ``run_root`` (``nodes``: as :func:`balanced_lg_runs` takes them)."""
     probe, pcell = A.write_probe_view(kit, netlist, design.cell,
                                       Path(run_root) / f"{design.cell}{A.PROBE_SUFFIX}.sp")
     runs = balanced_lg_runs(kit, design, probe, pcell, points, run_root, bcfg, lcfg,
-                            variation, seed)
+                            variation, seed, nodes)
     return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_balanced_lg(
         run, p, A.ran_config(ctx, "balanced_lg.sp.j2", probe, run.run_dir, cl=float(lcfg["cl"]),
                              fstart=float(lcfg["fstart"]), fstop=float(lcfg["fstop"]),
@@ -968,8 +981,13 @@ def bench_balanced_lg(ctx, views: list) -> None:
         spec.benches["loop_gain"]
     out = steps.cell_dir(ctx.design.cell) / "balanced_lg"
     pts = L.balanced_points(ctx)
+    # the unit's own operating point (its bench ran before this one: the run cache serves
+    # it) starts this bench's
+    units = L.run_balanced(ctx.kit, ctx.design, ctx.nets["sp"], pts,
+                           steps.cell_dir(ctx.design.cell) / "balanced", bcfg,
+                           float(lcfg["cl"]), ctx.workers, nodes=L.balanced_start(ctx))
     res = run_balanced_lg(ctx.kit, ctx.design, ctx.nets["sp"], pts, out, bcfg, lcfg,
-                          ctx.workers)
+                          ctx.workers, nodes=balanced_lg_start(units))
     run.config["balanced_lg"] = [dict(r.config, view="schematic") for r in res]
     run.info["balanced_lg"] = {point_label(r.point): r.figures() for r in res}
     run.info["balanced_lg_limits"] = {k: float(cfg[k]) for k in ("cm_db_min", "cm_pm_min")}

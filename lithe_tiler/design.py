@@ -7,86 +7,16 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .kinds.base import DesignError, kind as kind_of, kinds
+from .kinds.cmim import Cap
+from .kinds.mos import Dev
+from .kinds.rppd import Res
 from .kit import Kit
 from .spec import Keys, ListOf, MapOf, YamlFile
 
+__all__ = ["Cap", "Dev", "Res", "DesignError", "Design", "Inst", "load_design", "design_path"]
+
 DESIGNS = Path(__file__).resolve().parent.parent / "designs"
-
-
-class DesignError(ValueError):
-    """A design file is malformed or breaks a device limit."""
-
-
-@dataclass(frozen=True)
-class Dev:
-    """One device: ``units`` identical leaves of ``nf`` fingers, ``w`` um per finger, ``l`` um."""
-    name: str
-    kind: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float
-    nf: int
-    units: int
-    model: str
-    dummy: bool = False
-
-    @property
-    def w_total(self) -> float:
-        """Total width of the whole device in um (all units, all fingers)."""
-        return self.w * self.nf * self.units
-
-
-@dataclass(frozen=True, kw_only=True)
-class _Passive:
-    """What a resistor and a capacitor share: two terminals ``p`` and ``n``, ``units``
-    identical ``w`` x ``l`` um pieces of the kit's ``model``; no fingers."""
-    name: str
-    kind: str
-    p: str
-    n: str
-    w: float
-    l: float
-    units: int
-    model: str
-    dummy: bool = False
-    nf: int = 1
-
-
-@dataclass(frozen=True, kw_only=True)
-class Res(_Passive):
-    """A resistor (``rppd``): ``units`` identical segments in series, each ``w`` x ``l`` um
-    (drawn width and length of the poly body), between ``p`` and ``n``; ``b`` is the
-    substrate terminal. The segments' inner nodes are ``<name>_s1`` .. ``<name>_s<units-1>``
-    (lower case)."""
-    b: str
-
-    @property
-    def terminals(self) -> tuple:
-        return (self.p, self.n, self.b)
-
-    def segments(self) -> list:
-        """``[(node_a, node_b), ...]``: the two ends of each series segment, ``p`` first."""
-        inner = [f"{self.name.lower()}_s{i}" for i in range(1, self.units)]
-        nodes = [self.p] + inner + [self.n]
-        return list(zip(nodes[:-1], nodes[1:]))
-
-
-@dataclass(frozen=True, kw_only=True)
-class Cap(_Passive):
-    """A MIM capacitor (``cap_cmim``): ``units`` identical ``w`` x ``l`` um plates in
-    parallel between ``p`` (top plate) and ``n`` (bottom plate)."""
-
-    @property
-    def terminals(self) -> tuple:
-        return (self.p, self.n)
-
-    @property
-    def area(self) -> float:
-        """Total plate area in um^2 (all units)."""
-        return self.w * self.l * self.units
 
 
 @dataclass(frozen=True)
@@ -183,15 +113,7 @@ class Design:
 
 
 # ------------------------------------------------------------------ the design file's schema
-#: a device by its kind: its keys (lengths in um; nf fingers per leaf, units leaves)
-DEVICE_KEYS = {
-    "mos": Keys({"kind": str, "d": str, "g": str, "s": str, "b": str, "w": float, "l": float,
-                 "nf": int, "units": int}, required=("kind", "d", "g", "s", "b", "w", "l")),
-    "res": Keys({"kind": str, "p": str, "n": str, "b": str, "w": float, "l": float, "nf": int,
-                 "units": int}, required=("kind", "p", "n", "b", "w", "l")),
-    "cap": Keys({"kind": str, "p": str, "n": str, "w": float, "l": float, "nf": int,
-                 "units": int}, required=("kind", "p", "n", "w", "l")),
-}
+#: a device's keys in the design file are its kind module's (``kinds.<kind>.KIND.keys``)
 #: the top of a design file (``devices`` each by :data:`DEVICE_KEYS`; ``operating``: V, A;
 #: ``rationale`` and ``predicted``: the reasons and figures the reports print)
 DESIGN_KEYS = Keys({"cell": str, "pins": ListOf(str),
@@ -226,30 +148,17 @@ def load_design(kit: Kit, name_or_path: str | Path = "input_stage", _above: tupl
     for name, d in raw["devices"].items():
         with doc.at(("devices", name)):
             if not isinstance(d.get("kind"), str):      # which kind's keys are unknown
-                every = {k: object for keys in DEVICE_KEYS.values() for k in keys.fields}
+                every = {k: object for kd in kinds().values() for k in kd.keys.fields}
                 doc.check(Keys(dict(every, kind=str), required=("kind",)), d, ("devices", name))
             kind = d["kind"]
             if kind not in kit.devices:
                 raise DesignError(f"{name}: unknown device kind {kind!r} (known: "
                                   f"{', '.join(kit.devices)})")
             info = kit.devices[kind]
-            if kind in ("res", "cap"):
-                _terminals(name, kind, d, info)
-                doc.check(DEVICE_KEYS[kind], d, ("devices", name))
-                devs[name] = _passive(name, kind, d, info)
-                continue
-            doc.check(DEVICE_KEYS["mos"], d, ("devices", name))
-            dev = Dev(name=name, kind=kind, d=d["d"], g=d["g"], s=d["s"], b=d["b"],
-                      w=float(d["w"]), l=float(d["l"]), nf=int(d.get("nf", 1)),
-                      units=int(d.get("units", 1)), model=info.model)
-            if not (info.w_finger_min <= dev.w <= info.w_finger_max):
-                raise DesignError(f"{name}: w={dev.w} um per finger outside "
-                                  f"{info.w_finger_min}..{info.w_finger_max}")
-            if dev.l < info.l_min:
-                raise DesignError(f"{name}: l={dev.l} um below the {info.model} minimum {info.l_min}")
-            if dev.units < 1 or dev.nf < 1:
-                raise DesignError(f"{name}: units and nf must be >= 1")
-            devs[name] = dev
+            k = kind_of(kind)
+            k.precheck(name, kind, d, info)
+            doc.check(k.keys, d, ("devices", name))
+            devs[name] = k.build(name, kind, d, info)
     groups = {g: list(m) for g, m in (raw.get("groups") or {}).items()}
     for g, members in groups.items():
         with doc.at(("groups", g)):
@@ -283,37 +192,3 @@ def _instance(kit: Kit, file: str, name: str, spec_: dict, devs: dict, above: tu
                           + ("; " if missing and extra else "")
                           + (f"no such pins {extra}" if extra else ""))
     return Inst(name=name, cell=cell, conn=conn, design=sub)
-
-
-def _terminals(name: str, kind: str, d: dict, info) -> None:
-    """A ``res`` or ``cap`` names exactly its own terminals (``info.pins``)."""
-    terms = info.pins
-    extra = [k for k in ("d", "g", "s") if k in d]
-    if extra:
-        raise DesignError(f"{name}: a {kind} has terminals {' '.join(terms)}, not {extra}")
-    missing = [t for t in terms if t not in d]
-    if missing:
-        raise DesignError(f"{name}: {kind} lacks terminal(s) {' '.join(missing)}")
-
-
-def _passive(name: str, kind: str, d: dict, info) -> "Res | Cap":
-    """A ``res`` (terminals p n b) or ``cap`` (terminals p n) device from its YAML entry,
-    checked against the kit's limits (um): w within the device's width range, l at least
-    its minimum length (and, for a MIM plate, within the same range as w)."""
-    if "nf" in d and int(d["nf"]) != 1:
-        raise DesignError(f"{name}: a {kind} has no fingers (nf must be 1)")
-    w, l, units = float(d["w"]), float(d["l"]), int(d.get("units", 1))
-    if not (info.w_finger_min <= w <= info.w_finger_max):
-        raise DesignError(f"{name}: w={w} um outside {info.w_finger_min}..{info.w_finger_max}"
-                          f" for {info.model}")
-    if l < info.l_min:
-        raise DesignError(f"{name}: l={l} um below the {info.model} minimum {info.l_min}")
-    if kind == "cap" and l > info.w_finger_max:
-        raise DesignError(f"{name}: l={l} um above the {info.model} maximum {info.w_finger_max}")
-    if units < 1:
-        raise DesignError(f"{name}: units must be >= 1")
-    if kind == "res":
-        return Res(name=name, kind=kind, p=d["p"], n=d["n"], b=d["b"], w=w, l=l,
-                   units=units, model=info.model)
-    return Cap(name=name, kind=kind, p=d["p"], n=d["n"], w=w, l=l, units=units,
-               model=info.model)

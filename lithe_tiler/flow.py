@@ -45,8 +45,9 @@ from .design import Design, load_design
 from .kit import Kit
 from .netlist import render_cell
 from . import steps
+from .smallsig import loop_gain_step  # noqa: F401 (re-exported)
 from .steps import (GM_PINS, LOOP_ROWS, NOMINAL, Gate, _same,  # noqa: F401 (re-exported)
-                    check_points, crosscheck_gate, loop_gain_step, loop_info,
+                    check_points, crosscheck_gate, loop_info,
                     loop_measurements, sub_design, union_points, write_netlists)
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
@@ -588,7 +589,7 @@ def layout_steps(kit: Kit, spec: S.Spec, design: Design, workers: int
                  ) -> tuple[list, dict, object]:
     """Layout (its latch-up margin the spec's ``benches.layout.lu_margin``, um), DRC, LVS,
     layout check. Returns (gates, info, views)."""
-    from .layout.magic import generate_layout
+    from .layout.cells import generate_layout
     out = steps.cell_dir(design.cell)
     t0 = time.time()
     views = generate_layout(kit, design, out, float(spec.bench("layout")["lu_margin"]))

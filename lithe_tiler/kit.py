@@ -21,6 +21,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .kinds.base import Device, kit_devices  # noqa: F401 (Device re-exported)
+
 
 class NoKit(RuntimeError):
     """The requested process kit is unknown or not installed. Message starts ``nokit:``."""
@@ -41,22 +43,6 @@ class NoTool(RuntimeError):
 
 #: the programs :meth:`Kit.need_tools` knows how to look for
 TOOLS = ("ngspice", "magic", "klayout")
-
-
-@dataclass(frozen=True)
-class Device:
-    """A kit device as the netlists name it.
-
-    Lengths in um. ``w_finger_min``/``w_finger_max`` bound the width of one finger,
-    ``l_min`` the drawn gate length, ``v_max`` the rated |Vds| in V.
-    """
-    kind: str            # "nmos" | "pmos" | "cap" | "res"
-    model: str           # subckt / element model name
-    l_min: float
-    w_finger_min: float
-    w_finger_max: float
-    v_max: float
-    pins: tuple = ("d", "g", "s", "b")
 
 
 @dataclass(frozen=True)
@@ -319,15 +305,8 @@ def _lib_sections(text: str) -> dict:
 
 
 # ---------------------------------------------------------------- SG13G2
-_SG13G2_DEVICES = {
-    # min L and finger widths: kit notes (measured) and the model's parm file
-    "nmos": Device("nmos", "sg13_hv_nmos", l_min=0.45, w_finger_min=0.30, w_finger_max=10.0, v_max=3.3),
-    "pmos": Device("pmos", "sg13_hv_pmos", l_min=0.40, w_finger_min=0.30, w_finger_max=10.0, v_max=3.3),
-    "cap": Device("cap", "cap_cmim", l_min=1.14, w_finger_min=1.14, w_finger_max=75.0, v_max=3.6,
-                  pins=("p", "n")),
-    "res": Device("res", "rppd", l_min=0.5, w_finger_min=0.5, w_finger_max=10.0, v_max=3.6,
-                  pins=("p", "n", "b")),
-}
+#: the kit's devices (model, limits), each from its kind module (lithe_tiler/kinds/)
+_SG13G2_DEVICES = kit_devices("ihp-sg13g2")
 
 _MOS = {c: Corner(c, "cornerMOShv.lib", f"mos_{c}") for c in ("tt", "ss", "ff", "sf", "fs")}
 _RES = {c: Corner(c, "cornerRES.lib", f"res_{c}") for c in ("typ", "bcs", "wcs")}

@@ -491,7 +491,7 @@ def run_swing(kit: Kit, design: Design, netlist: Path, points: list, run_root: P
 
 
 # ------------------------------------------------------------------ balanced unit
-BAL_FILES = ("bal_op.dat",)
+BAL_FILES = ("bal_op.dat", "bal_nodes.dat")
 BAL_CM_FILES = ("bal_cm_up.dat", "bal_cm_dn.dat")
 
 
@@ -531,12 +531,22 @@ def unit_vod(cfg: dict) -> float:
 
 def balanced_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path,
                   cfg: dict, cl: float, variation: str | None = None,
-                  seed: int | None = None) -> list:
+                  seed: int | None = None, nodes: dict | None = None) -> list:
     """One balanced-unit run per point (not yet run); ``cfg``: ``benches.balanced``
-    (vin_p, vin_n V, r_in, r_f Ohm)."""
+    (vin_p, vin_n V, r_in, r_f Ohm); ``nodes``: {point label: [(node, V)]}, a start for
+    each point's operating point (the FDA's own nodes of the closed loop at Vd = 0,
+    :func:`closed_loop_start`, or a Monte Carlo sample's own,
+    :func:`lithe_tiler.mc.sample_nodesets`: Newton converges from there, not from zero)."""
     return A.point_runs(kit, design.operating, A._cell(netlist, design.cell), points, run_root,
                         "balanced", BAL_FILES, lambda ctx: dict(cl=float(cl), **_bal_args(cfg)),
-                        variation, seed, netlist=netlist)
+                        variation, seed, netlist=netlist, nodes=nodes)
+
+
+def closed_loop_start(nodes: dict) -> dict:
+    """{point label: [(node, V)]}: the FDA's own nodes (``xdut.*``) of the closed loop's
+    operating points ``nodes`` (:func:`lithe_tiler.smallsig.nodesets`), the start of the
+    balanced unit's operating point at each point."""
+    return {k: [(n, v) for n, v in ns if n.startswith("xdut.")] for k, ns in nodes.items()}
 
 
 def _bal_args(cfg: dict) -> dict:
@@ -547,6 +557,15 @@ def _bal_args(cfg: dict) -> dict:
     return out
 
 
+def balanced_nodes(res: BalancedResult) -> list:
+    """``[(node, V)]``: the balanced unit's operating point of one result (its run's
+    ``bal_nodes.dat``, read as :func:`lithe_tiler.smallsig.read_nodes` reads the closed
+    loop's)."""
+    from . import smallsig
+    return smallsig.read_nodes(sim.Run("balanced", Path(res.config["run_dir"]), ""),
+                               "bal_nodes.dat")
+
+
 def read_balanced(run: sim.Run, p: dict, vocm: float, config: dict) -> BalancedResult:
     v = _row(Path(run.run_dir) / "bal_op.dat", 5)
     return BalancedResult(point=dict(p), v_out=(v[0], v[1]), v_in=(v[2], v[3]),
@@ -555,10 +574,12 @@ def read_balanced(run: sim.Run, p: dict, vocm: float, config: dict) -> BalancedR
 
 def run_balanced(kit: Kit, design: Design, netlist: Path, points: list, run_root: Path,
                  cfg: dict, cl: float, workers: int = 2, variation: str | None = None,
-                 seed: int | None = None) -> list[BalancedResult]:
+                 seed: int | None = None, nodes: dict | None = None) -> list[BalancedResult]:
     """The balanced-amplifier paper's unit at every point (``variation``/``seed``: a Monte Carlo
-    sample, as :func:`lithe_tiler.amp.point_ctx` takes them)."""
-    runs = balanced_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed)
+    sample, as :func:`lithe_tiler.amp.point_ctx` takes them; ``nodes``: as
+    :func:`balanced_runs` takes them)."""
+    runs = balanced_runs(kit, design, netlist, points, run_root, cfg, cl, variation, seed,
+                         nodes)
     return A.read_points(kit, design.operating, runs, points, lambda run, p, ctx: read_balanced(
         run, p, ctx["vocm"], A.ran_config(ctx, "balanced.sp.j2", netlist, run.run_dir,
                                           cl=float(cl), **_bal_args(cfg))),
@@ -856,9 +877,11 @@ def bench_slew(ctx, views: list) -> None:
     loops = dict(run.info.get("loops") or {})
     need = [p for p in pts_s if point_label(p) not in loops]
     if need:
-        _, lres, _, _ = steps.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"], "schematic",
-                                         need, steps.cell_dir(ctx.design.cell) / "slew_lg",
-                                         ctx.workers)
+        from . import smallsig
+        _, lres, _, _ = smallsig.loop_gain_step(ctx.kit, spec, ctx.design, ctx.nets["sp"],
+                                                "schematic", need,
+                                                steps.cell_dir(ctx.design.cell) / "slew_lg",
+                                                ctx.workers)
         loops.update(steps.loop_info(lres))
     g = settle_gate(cfg, res, pts_s, {k: v["ugbw"] for k, v in loops.items()})
     run.gates.append(g)
@@ -940,6 +963,15 @@ def balanced_points(ctx) -> list:
     return steps.union_points(ctx.spec, _balanced_rows(ctx) or ["slew"], "schematic")
 
 
+def balanced_start(ctx) -> dict:
+    """{point label: [(node, V)]}: the start of the balanced unit's operating point at
+    each of :func:`balanced_points` (:func:`closed_loop_start` of the closed loop's
+    operating points, which the small-signal benches start from too: the run cache serves
+    them)."""
+    from . import smallsig
+    return closed_loop_start(smallsig._nodes(ctx, balanced_points(ctx)))
+
+
 def bench_balanced(ctx, views: list) -> None:
     """The balanced-amplifier paper's unit at every point of the ``balanced_cm`` row (and of
     the slew row, whose bench it also comes with; pvt30, the short form's points in a short
@@ -954,7 +986,7 @@ def bench_balanced(ctx, views: list) -> None:
     cl = float(spec.benches["loop_gain"]["cl"])
     out = steps.cell_dir(ctx.design.cell) / "balanced"
     res = run_balanced(ctx.kit, ctx.design, ctx.nets["sp"], balanced_points(ctx), out, cfg,
-                       cl, ctx.workers)
+                       cl, ctx.workers, nodes=balanced_start(ctx))
     if "balanced_cm" in _balanced_rows(ctx):
         run.measurements += [S.Measurement("balanced_cm", 1e3 * abs(float(r.cm_error)),
                                            dict(r.point), "schematic") for r in res]

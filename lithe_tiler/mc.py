@@ -80,6 +80,7 @@ from . import sim
 from . import smallsig as SS
 from .kit import Kit
 from .sim import SEED_MAX, sample_seeds  # noqa: F401 (the samples' seeds, re-exported)
+from .spec import point_label
 
 MC_STEP = 0.05          # V, Vcm step of the MC gm sweep
 MC_DV = 1e-3            # V, +-vid for the gm difference
@@ -307,11 +308,14 @@ def write_gm_view(netlist: Path, cell: str, stage_cell: str, out: Path) -> tuple
 
 
 def gm_view_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict, step: float,
-                variation: str | None, seeds) -> sim.Run:
+                variation: str | None, seeds, nodeset: list | None = None,
+                write_nodes: bool = False) -> sim.Run:
     """The ``mc_gm`` bench on the gm view ``(netlist, cell)`` at point ``p`` (mos, vdd,
     temp, res, cap), one sample per entry of ``seeds`` (None: no draw; needs
     ``variation`` None), the stage held at ``operating`` (ibias A, vb5 V, fold_n V,
-    fold_p V)."""
+    fold_p V); ``nodeset``: a start for each sweep (:func:`gm_view_start`);
+    ``write_nodes``: the operating point at Vcm = 0 first, into ``mc_gm_nodes.dat``
+    (:func:`gm_view_nodes_run`)."""
     seeds = [None if s is None else int(s) for s in seeds]
     if variation is None and any(s is not None for s in seeds):
         raise McError("a Monte Carlo seed needs a variation (local or global+local)")
@@ -329,8 +333,26 @@ def gm_view_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict
     deck = sim.render_bench("mc_gm", netlist=sim.CELL_FILE, cell=name, ports=ports, conn=conn,
                             models=G.model_lines(kit, p["mos"], variation, p["res"], p["cap"]),
                             variation=variation, vdd=vdd, temp=float(p["temp"]), vocm=vdd / 2,
-                            seeds=seeds, step=float(step), dv=MC_DV, **op)
-    return sim.Run("mc_gm", Path(run_dir), deck, ("mc_gm.dat",), netlist=netlist)
+                            seeds=seeds, step=float(step), dv=MC_DV, nodeset=list(nodeset or []),
+                            write_nodes=bool(write_nodes), **op)
+    outs = (("mc_gm_nodes.dat",) if write_nodes else ()) + (("mc_gm.dat",) if seeds else ())
+    return sim.Run("mc_gm", Path(run_dir), deck, outs, netlist=netlist)
+
+
+def gm_view_nodes_run(kit: Kit, gmview: tuple, p: dict, run_dir: Path, operating: dict,
+                      step: float) -> sim.Run:
+    """The gm view's operating point with no draw at Vcm = 0, vid = 0 (``mc_gm`` with no
+    sample and ``write_nodes``): the start of every sample's sweeps (:func:`gm_view_start`)."""
+    return gm_view_run(kit, gmview, p, run_dir, operating, step, None, [], write_nodes=True)
+
+
+def gm_view_start(run: sim.Run) -> list:
+    """``[(node, V)]`` of :func:`gm_view_nodes_run`: the FDA's own nets
+    (:func:`lithe_tiler.amp.own_nets`), the nodeset of each sample's ``mc_gm`` sweeps. From
+    it a sweep's first operating point converges at once where from zero it took gmin
+    stepping; the sweeps' further points continue from their neighbours as before (the
+    figures agree to about 1e-8)."""
+    return A.own_nets(SS.read_nodes(run, "mc_gm_nodes.dat"))
 
 
 def read_gm_view(run: sim.Run, seeds, vdd: float, step: float) -> dict:
@@ -369,13 +391,16 @@ def _sense_pins():
 
 
 def loop_run(kit: Kit, probe: Path, probe_cell: str, p: dict, run_dir: Path, operating: dict,
-             cfg: dict, variation: str | None = None, seed: int | None = None) -> sim.Run:
-    """The loop-gain bench of one sample (``cfg``: ``benches.loop_gain``)."""
+             cfg: dict, variation: str | None = None, seed: int | None = None,
+             nodeset: list | None = None) -> sim.Run:
+    """The loop-gain bench of one sample (``cfg``: ``benches.loop_gain``; ``nodeset``: the
+    sample's own operating point, :func:`sample_nodesets`, the start of its operating
+    point and of each AC run's)."""
     conn = {"outp": "ap", "outn": "an", "outp" + A.SENSE_SUFFIX: "bp", "outn" + A.SENSE_SUFFIX: "bn"}
     deck, _ = _render_fda(kit, "loop_gain", probe, probe_cell, p, operating, variation, seed,
                           extra_pins=_sense_pins(), conn=conn, cl=float(cfg["cl"]),
                           fstart=float(cfg["fstart"]), fstop=float(cfg["fstop"]),
-                          ppd=int(cfg["ppd"]))
+                          ppd=int(cfg["ppd"]), nodeset=list(nodeset or []))
     return sim.Run("lg", Path(run_dir), deck, ("lg_op.dat", "lg_ac.dat"), netlist=Path(probe))
 
 
@@ -542,10 +567,14 @@ def _sample_dir(root: Path, seed: int) -> Path:
 def sample_nodes_runs(kit: Kit, design, netlist: Path, p: dict, seeds: list, root: Path,
                       variation: str) -> list:
     """One closed-loop operating point per sample (``root/s<seed>/nodes``, the
-    ``fda_nodes`` bench drawing the sample): the start of its supply and unity-gain-loop
-    benches, whose circuits share it at Vd = 0 and Vcm_in = VDD/2. From zero each
+    ``fda_nodes`` bench drawing the sample): the start of its loop-gain, supply,
+    unity-gain-loop and balanced-unit benches (the first three share it at Vd = 0 and
+    Vcm_in = VDD/2; the balanced unit starts next to it). From zero each
     operating point of the one-loop FDA takes about 1200 gmin-stepping iterations; from the
-    sample's own point, Newton converges at once."""
+    sample's own point, Newton converges at once. (Each starts from zero: started from the
+    point's operating point with no draw, its solution moved within the solver's tolerance,
+    and the supply and unity-gain-loop sweeps started from it moved the offset and CM
+    figures by up to 3e-3 of their value.)"""
     return [SS.nodes_runs(kit, design, netlist, [p], _sample_dir(root, s) / "nodes", variation,
                           s)[0] for s in seeds]
 
@@ -556,28 +585,37 @@ def sample_nodesets(runs: list) -> list:
     return [[(n, v) for n, v in SS.read_nodes(r) if n.startswith("xdut.")] for r in runs]
 
 
+def loop_nodeset(run) -> list:
+    """``[(node, V)]`` of one :func:`sample_nodes_runs` run on the loop-gain bench's nets
+    (:func:`lithe_tiler.amp.probe_nodeset`)."""
+    return A.probe_nodeset(SS.read_nodes(run))
+
+
 def fda_sample_runs(kit: Kit, design, stage, netlist: Path, probe: tuple, gmview: tuple,
                     p: dict, seed: int, root: Path, benches: dict, variation: str,
-                    leaves: list, nodeset: list | None = None) -> dict:
+                    leaves: list, nodeset: list | None = None,
+                    loop_nodes: list | None = None, gm_start: list | None = None) -> dict:
     """``{bench: sim.Run}`` of one sample (``loop``, ``supply``, ``gm``, ``balanced``:
     the balanced-amplifier paper's unit, :func:`lithe_tiler.large.balanced_runs`; ``follow``,
     :mod:`lithe_tiler.cmloop`, its sweeps up alone), in
     ``root/s<seed>/<bench>``; ``benches``: the spec's ``benches``; ``nodeset``: the
-    sample's own operating point (:func:`sample_nodesets`), the start of the supply and
-    unity-gain-loop benches."""
+    sample's own operating point (:func:`sample_nodesets`), the start of the supply,
+    unity-gain-loop and balanced-unit benches; ``loop_nodes``: the same on the loop-gain
+    bench's nets (:func:`loop_nodeset`), the start of its operating points; ``gm_start``:
+    the gm view's operating point with no draw (:func:`gm_view_start`), the start of the
+    ``mc_gm`` sweeps."""
     d = _sample_dir(root, seed)
     return {
-        # (the loop-gain bench starts from nothing: in its probe view a nodeset once sent
-        # a sample's operating point to ngspice's transient-op fallback)
         "loop": loop_run(kit, probe[0], probe[1], p, d / "loop", design.operating,
-                         benches["loop_gain"], variation, seed),
+                         benches["loop_gain"], variation, seed, loop_nodes),
         "supply": supply_run(kit, design, netlist, p, d / "supply", benches["supply"], leaves,
                              variation, seed, nodeset),
         "gm": gm_view_run(kit, gmview, p, d / "gm", stage.operating,
-                          float(benches["mc"]["vcm_step"]), variation, [seed]),
+                          float(benches["mc"]["vcm_step"]), variation, [seed], gm_start),
         "balanced": L.balanced_runs(kit, design, netlist, [p], d / "balanced",
                                     benches["balanced"], float(benches["loop_gain"]["cl"]),
-                                    variation, seed)[0],
+                                    variation, seed,
+                                    None if nodeset is None else {point_label(p): nodeset})[0],
         "follow": CL.follow_runs(kit, design, netlist, [p], d / "follow", benches["follow"],
                                  float(benches["loop_gain"]["cl"]), variation, seed,
                                  CL.UP_SWEEPS, nodeset)[0],
@@ -656,17 +694,25 @@ def run_fda_mc(kit: Kit, spec, design, netlist: Path, run_root: Path, n: int | N
     gmview = write_gm_view(netlist, design.cell, stage.cell,
                            root / f"{design.cell}{GM_VIEW_SUFFIX}.sp")
     leaves = A.vdd_leaves(kit, design)
+    # each sample's closed-loop operating point; the point's with no draw (the start of the
+    # PSRR and CMRR benches) and the gm view's (the start of each sample's gm sweeps)
     starts = sample_nodes_runs(kit, design, Path(netlist), p, seeds, root, variation)
-    sim.run_many(kit, starts, workers)
+    (nom,) = SS.nodes_runs(kit, design, Path(netlist), [p], root / "nodes")
+    gm_nodes = gm_view_nodes_run(kit, gmview, p, root / "gm_nodes", stage.operating,
+                                 float(mc["vcm_step"]))
+    sim.run_many(kit, [nom, gm_nodes] + starts, workers)
+    nodes = {point_label(p): SS.read_nodes(nom)}
+    gm_start = gm_view_start(gm_nodes)
     per = [fda_sample_runs(kit, design, stage, Path(netlist), probe, gmview, p, s, root,
-                           spec.benches, variation, leaves, ns)
-           for s, ns in zip(seeds, sample_nodesets(starts))]
-    nodes = SS.nodesets(kit, design, Path(netlist), [p], root / "nodes", workers)
+                           spec.benches, variation, leaves, ns, loop_nodeset(r), gm_start)
+           for s, ns, r in zip(seeds, sample_nodesets(starts), starts)]
     chunks = [[int(x) for x in c] for c in np.array_split(seeds, max(1, min(workers, n))) if c.size]
     rej = [(kind, c, SS.rejection_runs(kind, kit, design, Path(netlist), [p], c, variation,
                                        root / kind / f"w{i}", spec, nodes)[0])
            for kind in ("psrr", "cmrr") for i, c in enumerate(chunks)]
-    sim.run_many(kit, [r for runs in per for r in runs.values()] + [r for _, _, r in rej],
+    # the PSRR and CMRR runs (each loops over a share of the samples, the longest runs of
+    # the batch) go first, so that the samples' short runs fill the other workers
+    sim.run_many(kit, [r for _, _, r in rej] + [r for runs in per for r in runs.values()],
                  workers)
     step = float(mc["vcm_step"])
     samples, loops = [], []

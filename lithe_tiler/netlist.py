@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from .design import Design, Dev
+from .kinds.base import kind as kind_of, kinds
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -46,8 +47,9 @@ def _one(design: Design, style: str, dummies) -> str:
         devices += merge_dummies(dummies)
     else:
         devices += list(dummies)
+    lines = [ln for d in devices for ln in kind_of(d.kind).lines(d, style)]
     return _env.get_template("cell.sp.j2").render(
-        cell=design.cell, pins=design.pins, devices=devices, style=style, source=design.source,
+        cell=design.cell, pins=design.pins, lines=lines, source=design.source,
         instances=list(design.instances.values()))
 
 
@@ -61,10 +63,10 @@ def merge_dummies(dummies) -> list[Dev]:
     groups: dict = {}
     passives = []
     for d in dummies:
-        if d.kind not in ("nmos", "pmos"):
-            passives.append(d)                    # passives keep their own lines
+        key = kind_of(d.kind).merge_key(d)
+        if key is None:
+            passives.append(d)                    # a kind that never merges keeps its lines
             continue
-        key = (d.kind, d.model, d.w, d.l, d.nf, d.d, d.g, d.s, d.b)
         if key in groups:
             groups[key] = replace(groups[key], units=groups[key].units + d.units)
         else:
@@ -89,26 +91,33 @@ DUMMY_PREFIX = "* tied-off dummy, left out for LVS: "
 DUMMY_NOTE = "* LVS netlist: "
 
 
-def _dummy_note(n: int) -> str:
-    return (f"{DUMMY_NOTE}{n} tied-off dummy devices (drain, gate, source and bulk on one "
-            f"net) left out as comments: the kit's LVS deck purges them from the layout, "
-            f"and the layout check counts them in the GDS")
+def _dummy_note(n: int, mos_only: bool = True) -> str:
+    if mos_only:
+        return (f"{DUMMY_NOTE}{n} tied-off dummy devices (drain, gate, source and bulk on one "
+                f"net) left out as comments: the kit's LVS deck purges them from the layout, "
+                f"and the layout check counts them in the GDS")
+    return (f"{DUMMY_NOTE}{n} tied-off dummy devices (every terminal on one net) left out as "
+            f"comments: the kit's LVS deck purges them from the layout side only")
 
 
 def drop_shorted_devices(text: str) -> tuple:
     """(netlist text for the kit's LVS deck, number of tied-off devices it leaves out).
 
-    A MOS element line whose d, g, s and b are one net becomes a comment line
+    An element line whose nodes are all one net (a MOS's d, g, s and b; an rppd segment's
+    two ends and substrate; a MIM plate's two plates: each kind's ``element_nodes``)
+    becomes a comment line
     (``DUMMY_PREFIX`` + the line) and one ``DUMMY_NOTE`` line after the title says how
     many. Idempotent: a netlist that holds no such device comes back unchanged, with the
     count of the dummies an earlier pass left out.
     """
+    nodes = {k.upper(): n for kd in kinds().values() for k, n in kd.element_nodes.items()}
     out, new = [], 0
     for ln in _logical_lines(text):
         if ln.startswith(DUMMY_NOTE):
             continue                       # rewritten below with the total
         f = ln.split()
-        if f and f[0][:1].upper() == "M" and len(f) >= 6 and len({x.lower() for x in f[1:5]}) == 1:
+        k = nodes.get(f[0][:1].upper()) if f else None
+        if k and len(f) >= k + 2 and len({x.lower() for x in f[1:k + 1]}) == 1:
             new += 1
             out.append(DUMMY_PREFIX + ln)
             continue
@@ -117,5 +126,7 @@ def drop_shorted_devices(text: str) -> tuple:
     if new == 0:
         return text, n
     at = 1 if out and out[0].startswith("*") else 0
-    out.insert(at, _dummy_note(n))
+    mos_only = all(ln[len(DUMMY_PREFIX):][:1].upper() == "M" for ln in out
+                   if ln.startswith(DUMMY_PREFIX))
+    out.insert(at, _dummy_note(n, mos_only))
     return "\n".join(out) + "\n", n

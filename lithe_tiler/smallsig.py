@@ -77,11 +77,11 @@ def nodes_runs(kit: Kit, design: Design, netlist: Path, points: list, run_root: 
     return runs
 
 
-def read_nodes(run: sim.Run) -> list:
-    """``[(node, V)]`` of an operating-point file (``wrdata all`` with vector names): the
-    node voltages; branch currents (``#branch``), device-internal values and the
-    bench ground are left out."""
-    path = Path(run.run_dir) / "nodes.dat"
+def read_nodes(run: sim.Run, name: str = "nodes.dat") -> list:
+    """``[(node, V)]`` of an operating-point file ``name`` of ``run`` (``wrdata all`` with
+    vector names): the node voltages; branch currents (``#branch``), device-internal values
+    and the bench ground are left out."""
+    path = Path(run.run_dir) / name
     lines = path.read_text().splitlines()
     if len(lines) != 2:
         raise sim.SimError(f"{path}: {len(lines)} lines, the bench wrote a header and one row")
@@ -105,6 +105,19 @@ def nodesets(kit: Kit, design: Design, netlist: Path, points: list, run_root: Pa
     runs = nodes_runs(kit, design, netlist, points, run_root)
     sim.run_many(kit, runs, workers)
     return {S.point_label(p): read_nodes(r) for r, p in zip(runs, points)}
+
+
+def loop_gain_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str,
+                   points: list, run_root: Path, workers: int = 2):
+    """The loop-gain bench at ``points`` as the sign-off runs it
+    (:func:`lithe_tiler.steps.loop_gain_step`), each point's five operating points started
+    from the closed loop's (:func:`nodesets`, in ``run_root/nodes``: the same decks as the
+    small-signal benches' starts, so the run cache serves whichever runs second). Returns
+    what :func:`lithe_tiler.steps.loop_gain_step` returns."""
+    from . import steps
+    nodes = nodesets(kit, design, netlist, points, Path(run_root) / "nodes", workers)
+    return steps.loop_gain_step(kit, spec, design, netlist, view, points, run_root, workers,
+                                nodes)
 
 
 def _nodes_at(nodes: dict, p: dict) -> list:

@@ -148,7 +148,9 @@ BENCH_KEYS: dict[str, dict[str, type]] = {
               "neg_g_rel": float,         # fraction of the largest gm (gds): most negative accepted
               "kratio_lo": float,         # ratio: K'n/K'p at the pair point, lowest
               "kratio_hi": float},        # ratio: K'n/K'p at the pair point, highest
-    "layout": {"lu_margin": float},       # um: Activ kept inside the kit's LU.a / LU.b distance
+    "layout": {"lu_margin": float,        # um: Activ kept inside the kit's LU.a / LU.b distance
+               "r_extract_rel": float,    # fraction: extracted R of each rppd resistor
+               "c_extract_rel": float},   # fraction: extracted C of each cap_cmim capacitor
     "sizing": {"ugbw_margin": float,      # factor over the UGBW limit (Cc)
                "pm_margin": float,        # deg over the phase-margin limit
                "gain_margin": float,      # dB over the DC gain limit

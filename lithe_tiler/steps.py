@@ -85,15 +85,17 @@ NOMINAL = {"mos": "tt", "vdd": 3.3, "temp": 27.0}
 
 
 def loop_gain_step(kit: Kit, spec: S.Spec, design: Design, netlist: Path, view: str,
-                   points: list[dict], run_root: Path, workers: int):
+                   points: list[dict], run_root: Path, workers: int, nodes: dict | None = None):
     """The loop-gain bench (:mod:`lithe_tiler.amp`) on the probe view of ``netlist`` at
-    ``points``. Returns (measurements of dc_gain, ugbw, phase_margin, cmfb_gain; results;
-    configs; the probe view's path and cell)."""
+    ``points`` (``nodes``: {point label: [(node, V)]}, the closed loop's operating points
+    the bench starts from, :func:`lithe_tiler.amp.loop_gain_runs`). Returns (measurements
+    of dc_gain, ugbw, phase_margin, cmfb_gain; results; configs; the probe view's path and
+    cell)."""
     from . import amp as A
     probe, pcell = A.write_probe_view(kit, netlist, design.cell,
                                       Path(run_root) / f"{design.cell}{A.PROBE_SUFFIX}.sp")
     res = A.run_loop_gain(kit, probe, pcell, points, run_root, design.operating,
-                          spec.benches["loop_gain"], workers)
+                          spec.benches["loop_gain"], workers, nodes)
     return loop_measurements(res, view), res, [dict(r.config, view=view) for r in res], \
         (probe, pcell)
 

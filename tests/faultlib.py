@@ -153,9 +153,9 @@ def make_patch(original: str, damaged: str, name: str, head: dict, context: int 
 def plant_layout(kit, fault: Fault, views, folder) -> Path:
     """``fault`` applied to a copy of the Magic script ``views`` (the generator's
     CellViews of the fault's target cell) wrote, in a fresh ``folder``, run through Magic
-    (:func:`lithe_tiler.layout.magic.run_script`, which leaves the GDS and the ``.mag``
+    (:func:`lithe_tiler.layout.tcl.run_script`, which leaves the GDS and the ``.mag``
     views there); returns the GDS path."""
-    from lithe_tiler.layout.magic import run_script
+    from lithe_tiler.layout.tcl import run_script
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)

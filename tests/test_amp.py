@@ -174,3 +174,47 @@ def test_check_points_are_the_nominal_and_each_rows_worst(spec):
     assert [S.point_label(p) for p in got["supply_current"]] == ["tt 3.3V 27C",
                                                                   S.point_label(pts[-1])]
     assert got["ugbw"][0]["res"] == "typ" and got["ugbw"][1]["res"] == pts[0]["res"]
+
+
+# ------------------------------------------------------------------ nodesets of the probe view
+NODES = [("cmi", 1.5), ("inn", 1.5001), ("inp", 1.4999), ("outn", 1.5013), ("outp", 1.5015),
+         ("vdd", 3.0), ("xdut.cint", 0.107), ("xdut.czn", 1.196), ("xdut.ran1_s1", 0.42),
+         ("xdut.ran1_s11", 0.9), ("xdut.xcc2_0.1", 1.196), ("xdut.mn", 0.8)]
+
+
+def test_own_nets_are_the_fdas_own_without_sub_cells_and_resistor_joints():
+    assert A.own_nets(NODES) == [("xdut.cint", 0.107), ("xdut.czn", 1.196), ("xdut.mn", 0.8)]
+    assert A.own_nets([("xdut.ran1", 1.0), ("xdut.s1", 2.0)]) == [("xdut.ran1", 1.0),
+                                                                  ("xdut.s1", 2.0)]
+
+
+def test_probe_nodeset_puts_each_output_on_both_sides_of_its_probe():
+    got = dict(A.probe_nodeset(NODES))
+    assert (got["ap"], got["bp"], got["an"], got["bn"]) == (1.5015, 1.5015, 1.5013, 1.5013)
+    assert (got["inp"], got["inn"]) == (1.4999, 1.5001)
+    assert set(got) == {"ap", "bp", "an", "bn", "inp", "inn", "xdut.cint", "xdut.czn",
+                        "xdut.mn"}
+    with pytest.raises(A.AmpError, match="outn"):
+        A.probe_nodeset([n for n in NODES if n[0] != "outn"])
+
+
+def test_loop_gain_decks_hold_the_nodeset_of_their_own_point(kit, spec, tmp_path):
+    design = load_design(kit, "fda")
+    nets = flow.write_netlists(kit, design, tmp_path / "net")
+    probe, pcell = A.write_probe_view(kit, nets["sp"], design.cell, tmp_path / "p.sp")
+    pts = spec.short().points("ci")[:2]
+    nodes = {S.point_label(p): [(n, v + k) for n, v in NODES] for k, p in enumerate(pts)}
+    runs = A.loop_gain_runs(kit, probe, pcell, pts, tmp_path, design.operating,
+                            spec.benches["loop_gain"], nodes)
+    for k, r in enumerate(runs):
+        lines = [ln for ln in r.deck.splitlines() if ln.startswith(".nodeset")]
+        assert f".nodeset v(ap)={1.5015 + k:.10g}" in lines and len(lines) == 9
+        assert r.deck.index(".nodeset") < r.deck.index(".control")
+    bare, = A.loop_gain_runs(kit, probe, pcell, pts[:1], tmp_path, design.operating,
+                             spec.benches["loop_gain"])
+    assert ".nodeset" not in bare.deck
+    assert bare.deck == runs[0].deck.replace(
+        "".join(f"\n{ln}" for ln in runs[0].deck.splitlines() if ln.startswith(".nodeset")), "")
+    with pytest.raises(A.AmpError, match="no closed-loop operating point"):
+        A.loop_gain_runs(kit, probe, pcell, pts, tmp_path, design.operating,
+                         spec.benches["loop_gain"], {S.point_label(pts[0]): NODES})

@@ -31,7 +31,6 @@ from lithe_tiler import kit as K
 from lithe_tiler import report as R
 from lithe_tiler import spec as S
 from lithe_tiler.design import DESIGNS, DesignError, load_design
-from lithe_tiler.layout import magic as M
 from lithe_tiler.signoff import drc as D
 from lithe_tiler.signoff import lvs as L
 from lithe_tiler.signoff import pex as P
@@ -238,7 +237,7 @@ def test_design_key_or_type_past_the_schema_stops_naming_path_file_and_line(kit,
     assert str(e.value) == want
     # the layout command, which takes a design file, stops on it before writing anything
     out = tmp_path / "out"
-    assert M.main([str(p), "--out", str(out)]) == 2
+    assert cli.main(["layout", str(p), "--out", str(out)]) == 2
     assert _one_line(capsys.readouterr().err) == f"error: {want}"
     assert not out.exists()
 
@@ -344,7 +343,7 @@ def test_unknown_kit_stops_every_entry_point_with_nokit(monkeypatch, tmp_path, c
     monkeypatch.setenv("LITHE_KIT", "nokit")
     want = "nokit: nokit (unknown kit; known: ihp-sg13g2)"
     for main, argv in ((cli.main, ["unmet"]), (cli.main, ["signoff"]),
-                       (M.main, ["input_stage", "--out", str(tmp_path / "o")]),
+                       (cli.main, ["layout", "input_stage", "--out", str(tmp_path / "o")]),
                        (D.main, [str(tmp_path / "x.gds")]),
                        (L.main, [str(tmp_path / "x.gds"), str(tmp_path / "x.cdl")]),
                        (P.main, ["input_stage", "--out", str(tmp_path / "o")]),
@@ -436,7 +435,7 @@ def test_bad_command_line_is_one_line_exit_2(capsys):
     for main, argv in ((cli.main, ["nokit_command"]), (cli.main, ["mc", "--workers", "0"]),
                        (cli.main, ["mc", "--n", "-1"]), (D.main, []), (L.main, ["a.gds"]),
                        (D.main, ["a.gds", "--mp", "0"]), (P.main, []),
-                       (M.main, ["input_stage", "--out"]),
+                       (cli.main, ["layout", "input_stage", "--out"]),
                        (charz.main, ["--workers", "0"]), (sizing.main, ["--nokit"])):
         with pytest.raises(SystemExit) as e:
             main(argv)
@@ -505,9 +504,11 @@ def test_pex_and_layout_bad_input(tmp_path, capsys, bare_path):
     (tmp_path / "pex_tiny.gds").write_bytes(b"")
     assert P.main(["pex_tiny", "--design", tiny, "--layout", str(tmp_path), "--out", str(out)]) == 2
     assert _one_line(capsys.readouterr().err) == "notool: magic (not on PATH)"
-    assert M.main([str(CASES / "rc_cell.yaml"), "--out", str(out)]) == 2
-    assert "draws MOS arrays only" in _one_line(capsys.readouterr().err)
-    assert M.main(["input_stage", "--out", str(out)]) == 2
+    assert cli.main(["layout", "fda", "--out", str(out)]) == 2
+    assert _one_line(capsys.readouterr().err).startswith("error: fda: its floorplan is not built yet")
+    assert cli.main(["layout", str(CASES / "rc_cell.yaml"), "--out", str(out)]) == 2
+    assert _one_line(capsys.readouterr().err) == "notool: magic (not on PATH)"
+    assert cli.main(["layout", "input_stage", "--out", str(out)]) == 2
     assert _one_line(capsys.readouterr().err) == "notool: magic (not on PATH)"
     assert not out.exists()
 
@@ -526,7 +527,7 @@ def test_charz_and_sizing_stop_on_a_missing_ngspice_before_writing(bare_path, mo
     ("lithe_tiler", ["check", "--cell", "nokit_block"], {},
      "error: no block 'nokit_block' in fda.yaml (blocks: fda, input_stage)"),
     ("lithe_tiler", ["signoff"], {"LITHE_KIT": "nokit"}, "nokit: nokit (unknown kit; known: ihp-sg13g2)"),
-    ("lithe_tiler.layout.magic", ["input_stage", "--out", "{tmp}/o"], {"PATH": "{tmp}"},
+    ("lithe_tiler", ["layout", "input_stage", "--out", "{tmp}/o"], {"PATH": "{tmp}"},
      "notool: magic (not on PATH)"),
     ("lithe_tiler.signoff.drc", ["{tmp}/none.gds"], {}, "error: no layout file {tmp}/none.gds"),
     ("lithe_tiler.signoff.lvs", ["{tmp}/none.gds", "{tmp}/none.cdl"], {},

@@ -22,6 +22,7 @@ from lithe_tiler import amp as A
 from lithe_tiler import cmloop as CL
 from lithe_tiler import flow
 from lithe_tiler import sim
+from lithe_tiler import smallsig as SS
 from lithe_tiler import spec as S
 from lithe_tiler import steps
 from lithe_tiler.design import load_design
@@ -222,8 +223,10 @@ def nominal_run(kit, spec, tmp_path_factory):
         mp.undo()
     nom = small.points("pvt30")[0]
     probe, pcell = A.write_probe_view(kit, nets["sp"], design.cell, root / "lg" / "probe.sp")
+    # started from the closed loop's operating point, as the sign-off starts it
+    nodes = SS.nodesets(kit, design, nets["sp"], [nom], root / "nodes", 1)
     unity, = A.run_loop_gain(kit, probe, pcell, [nom], root / "lg", design.operating,
-                             spec.benches["loop_gain"], 1)
+                             spec.benches["loop_gain"], 1, nodes)
     return run, unity
 
 

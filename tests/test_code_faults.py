@@ -147,7 +147,8 @@ def _dummy(folder, fault=None):
         faultlib.copy_into(ROOT / d, folder)
     if fault is not None:
         changed = faultlib.plant(fault, folder)
-        assert changed == [folder / "lithe_tiler" / "layout" / "tiler.py"]
+        # the tiler's dummy loop, or the tie rule of a device kind (kinds/<kind>.py)
+        assert len(changed) == 1 and changed[0].parent.name in ("layout", "kinds")
     return run_in_copy(folder, "dummy")
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 import pytest
 
 from lithe_tiler.design import load_design
-from lithe_tiler.layout import magic as M
+from lithe_tiler.layout import geom, tcl
 from lithe_tiler.layout.tiler import place_design
 from lithe_tiler.signoff import pex as P
 
@@ -46,7 +46,7 @@ from pathlib import Path
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.kit import load_kit
-from lithe_tiler.layout.magic import generate_layout
+from lithe_tiler.layout.cells import generate_layout
 from lithe_tiler.signoff.lvs import run_lvs
 from lithe_tiler.signoff.lvsnet import write_view
 from lithe_tiler.signoff.pex import extract
@@ -187,7 +187,7 @@ def test_gds_and_mag_carry_the_fixed_time_stamp(twice):
     """Every BGNLIB/BGNSTR date is LAYOUT_TIMESTAMP in UTC; every .mag time stamp (the
     cell's own and its parent's record of each child) is LAYOUT_TIMESTAMP."""
     want = (70, 1, 1, 0, 0, 1)
-    assert M.LAYOUT_TIMESTAMP == 1
+    assert tcl.LAYOUT_TIMESTAMP == 1
     for gds in (twice["a"] / CELL / f"{CELL}.gds", twice["a"] / CELL / "leaves" / "leaves.gds"):
         data = gds.read_bytes()
         dates, i = [], 0
@@ -289,18 +289,18 @@ def test_gds_dates_rewritten_and_broken_streams_refused(twice, tmp_path):
         p.write_bytes(bytes(data))
         copies.append(p)
     assert copies[0].read_bytes() != copies[1].read_bytes() != src
-    n = [M.fix_gds_dates(p) for p in copies]
+    n = [tcl.fix_gds_dates(p) for p in copies]
     assert n[0] == n[1] >= 2
     assert copies[0].read_bytes() == copies[1].read_bytes() == src
     cut = tmp_path / "cut.gds"
     cut.write_bytes(src[:len(src) // 2])
-    with pytest.raises(M.LayoutError, match="bad GDS record|no ENDLIB"):
-        M.fix_gds_dates(cut)
+    with pytest.raises(geom.LayoutError, match="bad GDS record|no ENDLIB"):
+        tcl.fix_gds_dates(cut)
     assert cut.read_bytes() == src[:len(src) // 2]          # left as it was
     bad = tmp_path / "bad.gds"
     bad.write_bytes(src[:6] + struct.pack(">HH", 8, 0x0102) + b"\0" * 4 + src[34:])
-    with pytest.raises(M.LayoutError, match="BGNLIB record of 8 bytes"):
-        M.fix_gds_dates(bad)
+    with pytest.raises(geom.LayoutError, match="BGNLIB record of 8 bytes"):
+        tcl.fix_gds_dates(bad)
 
 
 def test_pex_script_names_the_layout_relative_to_its_run_folder(tmp_path):

@@ -6,7 +6,7 @@ verdict is its sign-off's (the gate it judged and the deck's report in
 
 Planted faults are the ``layout`` patches under ``tests/faults/`` whose gate is
 ``drc_gate``: each is applied to a copy of the Magic script the generator wrote for its
-target, the copy is run through Magic (:func:`lithe_tiler.layout.magic.run_script`) and
+target, the copy is run through Magic (:func:`lithe_tiler.layout.tcl.run_script`) and
 the GDS goes through the same gate. A failing case must fail naming exactly its rule and
 nothing else (the rest of the layout stays clean); a just-inside case must pass:
 
@@ -30,7 +30,7 @@ import cleanruns
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
-from lithe_tiler.layout import magic as M
+from lithe_tiler.layout import cells
 from lithe_tiler.signoff import drc as D
 from lithe_tiler.signoff.drc import DrcError, read_lyrdb, run_drc
 
@@ -51,7 +51,7 @@ def clean(kit, spec):
     out = {}
     for src in ("input_stage", STRESS, LATCHUP):
         d = load_design(kit, src)
-        out[d.cell] = M.generate_layout(kit, d, OUT / "clean" / d.cell,
+        out[d.cell] = cells.generate_layout(kit, d, OUT / "clean" / d.cell,
                                         float(spec.bench("layout")["lu_margin"]))
     return out
 
@@ -304,7 +304,7 @@ def test_lua_tie_distance_is_planted_as_the_header_says(kit, spec, runs, clean, 
         assert g.data["violations"] == {"LU.a": far.count()} and far.count() >= 1
     else:
         assert far.is_empty()
-    margin = M.lu_margin_nm(spec.bench("layout")["lu_margin"])
+    margin = cells.lu_margin_nm(spec.bench("layout")["lu_margin"])
     assert _beyond(kit, clean[fault.what].gds_path, l_nm - margin).is_empty()
 
 

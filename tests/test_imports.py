@@ -11,16 +11,19 @@ from pathlib import Path
 PKG = Path(__file__).resolve().parent.parent / "lithe_tiler"
 
 LAYERS = [
-    ("kit, spec, entry", ["kit", "spec", "entry"]),
+    ("specification", ["spec"]),
+    ("plan geometry", ["layout.geom"]),
+    ("device kinds", ["kinds.base", "kinds.*"]),
+    ("kit, entry", ["kit", "entry"]),
     ("design", ["design"]),
     ("placement and netlist", ["layout.tiler", "netlist"]),
     ("simulation", ["sim"]),
     ("benches and analyses", ["amp", "gm", "charz", "analysis", "steps", "smallsig", "large",
                               "cmloop", "mc", "sizing"]),
-    ("layout", ["layout.magic"]),
+    ("layout", ["layout.tcl", "layout.leaves", "layout.routing", "layout.cells"]),
     ("sign-off tools", ["signoff.drc", "signoff.lvs", "signoff.lvsnet",
                         "signoff.layout_check", "signoff.pex"]),
-    ("sign-off path", ["flow"]),
+    ("sign-off path", ["flow", "cellcheck"]),
     ("reports", ["report"]),
     ("command line", ["__main__"]),
 ]
@@ -64,13 +67,29 @@ def edges(mods: dict) -> dict:
     return out
 
 
+def ranks(mods) -> dict:
+    """{module: layer index}; ``pkg.*`` in a layer stands for every module of ``pkg`` not
+    named elsewhere (a new device kind is one new file of ``kinds``)."""
+    named = {m: i for i, (_, ms) in enumerate(LAYERS) for m in ms if not m.endswith(".*")}
+    out = dict(named)
+    for i, (_, ms) in enumerate(LAYERS):
+        for m in ms:
+            if m.endswith(".*"):
+                pre = m[:-1]
+                out.update({x: i for x in mods if x.startswith(pre) and x not in named})
+    return out
+
+
 def test_every_module_has_a_layer():
-    placed = [m for _, ms in LAYERS for m in ms]
-    assert sorted(placed) == sorted(modules())        # each module once, none left out
+    mods = modules()
+    placed = [m for _, ms in LAYERS for m in ms if not m.endswith(".*")]
+    assert len(placed) == len(set(placed))               # each module once
+    assert sorted(ranks(mods)) == sorted(mods)           # none left out, none unknown
+    assert {"kinds.mos", "kinds.rppd", "kinds.cmim"} <= set(ranks(mods))
 
 
 def test_imports_go_down_only_and_form_no_cycle():
-    rank = {m: i for i, (_, ms) in enumerate(LAYERS) for m in ms}
+    rank = ranks(modules())
     e = edges(modules())
     up = sorted(f"{a} ({LAYERS[rank[a]][0]}) imports {b} ({LAYERS[rank[b]][0]})"
                 for a, bs in e.items() for b in bs if rank[b] > rank[a])

@@ -21,6 +21,7 @@ from lithe_tiler import flow
 from lithe_tiler import large as L
 from lithe_tiler import spec as S
 from lithe_tiler import sim
+from lithe_tiler import smallsig as SS
 from lithe_tiler.design import load_design
 
 NOM = "tt 3.3V 27C"
@@ -442,7 +443,10 @@ def test_swing_bench_and_its_ac_check_at_tt(kit, spec, design, nets, nominal, tm
 def test_balanced_unit_and_its_second_method_at_tt(kit, spec, design, nets, nominal, tmp_path):
     cfg = spec.benches["balanced"]
     cl = float(spec.benches["loop_gain"]["cl"])
-    r, = L.run_balanced(kit, design, nets["sp"], [nominal], tmp_path / "unit", cfg, cl)
+    # started from the closed loop's operating point, as the sign-off starts it
+    start = L.closed_loop_start(SS.nodesets(kit, design, nets["sp"], [nominal], tmp_path / "nodes"))
+    r, = L.run_balanced(kit, design, nets["sp"], [nominal], tmp_path / "unit", cfg, cl,
+                        nodes=start)
     assert r.vod == pytest.approx(L.unit_vod(cfg), rel=1e-3)
     # the unit puts the FDA's input CM at (vin_cm + vout_cm) / 2 (r_in = r_f)
     vin_cm = (float(cfg["vin_p"]) + float(cfg["vin_n"])) / 2

@@ -9,7 +9,7 @@ those taps removed fails that check.
 
 Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose gate is
 ``layout_check_gate``, each applied to a copy of the generated Magic script and run through
-Magic (:func:`lithe_tiler.layout.magic.run_script`): a guard ring left out (an NMOS and a
+Magic (:func:`lithe_tiler.layout.tcl.run_script`): a guard ring left out (an NMOS and a
 PMOS group), one dummy leaf left out (an NMOS and a PMOS group), a ring cut open by one
 grid step on one side (an NMOS and a PMOS group). Each fails the gate naming its group and
 nothing else; what each removed is measured on the patched GDS. A missing kit fails these
@@ -26,7 +26,8 @@ import pytest
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
-from lithe_tiler.layout import magic as M
+from lithe_tiler.kinds import mos
+from lithe_tiler.layout import cells, geom, leaves, routing
 from lithe_tiler.layout.tiler import place_design
 from lithe_tiler.netlist import render_cell
 from lithe_tiler.signoff.layout_check import expected_groups, rings
@@ -52,12 +53,12 @@ def lu_um(spec):
 
 @pytest.fixture(scope="module")
 def lu_nm(lu_um):
-    return M.lu_margin_nm(lu_um)
+    return cells.lu_margin_nm(lu_um)
 
 
 @pytest.fixture(scope="module")
 def clean(kit, design, lu_um):
-    return M.generate_layout(kit, design, OUT / "clean", lu_um)
+    return cells.generate_layout(kit, design, OUT / "clean", lu_um)
 
 
 def _gds(path):
@@ -103,7 +104,7 @@ def test_area_is_the_gds_bounding_box(clean):
     assert area > 0.0 and clean.width_um * clean.height_um == pytest.approx(area, rel=1e-3)
     # the arrays fit the box: every leaf's Activ lies inside it
     for lf in clean.plan.all_leaves():
-        a = lf.activ
+        a = mos.activ(lf)
         assert b.left * 1000 <= a[0] and a[2] <= b.right * 1000
         assert b.bottom * 1000 <= a[1] and a[3] <= b.top * 1000
     print(f"\nlayout input_stage: {b.width():.2f} x {b.height():.2f} um = {area:.0f} um2")
@@ -210,27 +211,27 @@ def test_layout_gate_fails_on_each_planted_fault(kit, clean, design, fault):
         assert len(problems) == 1
         assert f"{n - nf}" in problems[0].split("rings hold")[1]
         assert gates[kind] == gates0[kind] - nf
-        box = kdb.Region(kdb.Box(*leaf.activ))
+        box = kdb.Region(kdb.Box(*mos.activ(leaf)))
         assert (act & box).is_empty() and not (act0 & box).is_empty()
         return
     assert problems[1:] == [f"{n} of {gates0[kind]} {kind.upper()} gates lie outside every "
                             f"closed {TAP[kind]} ring"]
     assert gates == gates0                     # every leaf still drawn
-    h = M.magic_tech(kit).ring_half
+    h = mos.facts(kit).ring_half
     if fault.name.startswith("layout_no_ring_"):
         ring = clean.plan.arrays[group].ring
-        (x0, y0, x1, y1), = _boxes_before(fault, "-", M.magic_tech(kit).ns + "::")
+        (x0, y0, x1, y1), = _boxes_before(fault, "-", mos.facts(kit).ns + "::")
         assert (x0, y0, x1, y1) == ring
         for x, y in ((x0, y0), (x0, y1), (x1, y0), (x1, y1)):     # the ring's corners
             corner = kdb.Region(kdb.Box(x - h, y - h, x + h, y + h))
             assert (act & corner).is_empty() and not (act0 & corner).is_empty()
     else:
         (cut,) = _boxes_before(fault, "+", "erase ")
-        assert cut[3] - cut[1] == M.GRID and cut[2] - cut[0] == 2 * h
+        assert cut[3] - cut[1] == geom.GRID and cut[2] - cut[0] == 2 * h
         window = kdb.Region(kdb.Box(cut[0], cut[1] - 1000, cut[2], cut[3] + 1000))
         assert (act & kdb.Region(kdb.Box(*cut))).is_empty()
         pieces = sorted(((p.bbox().bottom, p.bbox().top) for p in (act & window).each()))
-        assert len(pieces) == 2 and pieces[1][0] - pieces[0][1] == M.GRID    # one grid step
+        assert len(pieces) == 2 and pieces[1][0] - pieces[0][1] == geom.GRID    # one grid step
         assert (act0 & window).count() == 1
 
 
@@ -262,7 +263,7 @@ def _device_centroids(ap):
     (mean over every leaf, dummies included)."""
     pts = {}
     for lf in ap.leaves:
-        a = lf.activ
+        a = mos.activ(lf)
         pts.setdefault(lf.dev.name if not lf.dev.dummy else "~", []).append(
             ((a[0] + a[2]) / 2, (a[1] + a[3]) / 2))
     every = [p for v in pts.values() for p in v]
@@ -277,31 +278,31 @@ def test_stage_activ_is_within_the_latchup_distance_of_a_tie(kit, clean, lu_nm):
     inserted taps breaks it for exactly those arrays."""
     assert kit.rule("LU.a") == pytest.approx(20.0) and kit.rule("LU.b") == pytest.approx(20.0)
     assert lu_nm == 500
-    assert M.latchup_limit(kit, "pmos", lu_nm) == 19500 == M.latchup_limit(kit, "nmos", lu_nm)
-    assert M.latchup_problems(kit, clean.plan, lu_nm) == []
+    assert mos.latchup_limit(kit, "pmos", lu_nm) == 19500 == mos.latchup_limit(kit, "nmos", lu_nm)
+    assert routing.latchup_problems(kit, clean.plan, lu_nm) == []
     for g, ap in clean.plan.arrays.items():
-        d, who = M.latchup_worst(kit, ap)
-        assert 0 < d <= M.latchup_limit(kit, ap.kind, lu_nm), (g, d, who)
+        d, who = mos.latchup_worst(kit, ap)
+        assert 0 < d <= mos.latchup_limit(kit, ap.kind, lu_nm), (g, d, who)
         if ap.taps:
             bare = copy.copy(ap)
             bare.taps = []
-            probs = M.latchup_problems(kit, bare, lu_nm)
+            probs = routing.latchup_problems(kit, bare, lu_nm)
             assert len(probs) == 1 and probs[0].startswith(f"{g}: ")
-            assert M.LU_RULE[ap.kind] in probs[0]
+            assert mos.LU_RULE[ap.kind] in probs[0]
     # the check's own edge, array by array: a margin that leaves the array's farthest Activ
     # at the limit passes, one nm more fails that array (and says the margin it kept)
     for g, ap in clean.plan.arrays.items():
-        d, _ = M.latchup_worst(kit, ap)
-        at = math.floor(M.rule_nm(kit, M.LU_RULE[ap.kind]) - d)
-        assert M.latchup_problems(kit, ap, at) == [], g
-        past = M.latchup_problems(kit, ap, at + 1)
+        d, _ = mos.latchup_worst(kit, ap)
+        at = math.floor(geom.rule_nm(kit, mos.LU_RULE[ap.kind]) - d)
+        assert routing.latchup_problems(kit, ap, at) == [], g
+        past = routing.latchup_problems(kit, ap, at + 1)
         assert len(past) == 1 and past[0].startswith(f"{g}: "), past
         assert past[0].endswith(f"kept {(at + 1) / 1000:g} um below)"), past
 
 
 @pytest.fixture(scope="module")
 def latchup(kit, lu_um):
-    return M.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup", lu_um)
+    return cells.generate_layout(kit, load_design(kit, LATCHUP), OUT / "latchup", lu_um)
 
 
 def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup, lu_nm):
@@ -310,7 +311,7 @@ def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup, lu_nm):
     device's centroid stays the centre; the same plan without them fails the check."""
     plan = latchup.plan
     assert {ap.kind for ap in plan.arrays.values()} == {"nmos", "pmos"}
-    assert M.latchup_problems(kit, plan, lu_nm) == []
+    assert routing.latchup_problems(kit, plan, lu_nm) == []
     for g, ap in plan.arrays.items():
         assert ap.taps, g
         cents, (cx, cy) = _device_centroids(ap)
@@ -324,14 +325,14 @@ def test_taps_are_inserted_mirror_symmetric_and_needed(kit, latchup, lu_nm):
         # no tap cuts through a leaf: each lies in a gap between leaf columns/rows
         for o, c, _, _ in ap.taps:
             for lf in ap.leaves:
-                a = lf.activ
+                a = mos.activ(lf)
                 lo, hi = (a[0], a[2]) if o == "v" else (a[1], a[3])
                 assert not lo - 150 < c < hi + 150, (g, o, c, lf.name)
         bare = copy.copy(ap)
         bare.taps = []
-        probs = M.latchup_problems(kit, bare, lu_nm)
-        assert len(probs) == 1 and M.LU_RULE[ap.kind] in probs[0] and probs[0].startswith(g)
-        assert M.latchup_worst(kit, bare)[0] > M.latchup_limit(kit, ap.kind, lu_nm)
+        probs = routing.latchup_problems(kit, bare, lu_nm)
+        assert len(probs) == 1 and mos.LU_RULE[ap.kind] in probs[0] and probs[0].startswith(g)
+        assert mos.latchup_worst(kit, bare)[0] > mos.latchup_limit(kit, ap.kind, lu_nm)
     # the tap lines are drawn: a tie contact strip per tap line in the generated script
     tcl = latchup.tcl_path.read_text()
     n_lines = sum(len(ap.taps) for ap in plan.arrays.values())
@@ -361,8 +362,8 @@ def test_no_taps_patch_removes_only_the_taps(kit, latchup):
 
 def test_multifinger_narrow_leaves_are_characterised(kit):
     d = load_design(kit, STRESS)
-    specs = {M.LeafSpec.of(x) for x in d.devices.values()}
-    geoms = M.characterize(kit, specs, OUT / "stress_leaves")
+    specs = {geom.LeafSpec.of(x) for x in d.devices.values()}
+    geoms = leaves.characterize(kit, specs, OUT / "stress_leaves")
     assert len(geoms) == len(specs) == 3
     for s, g in geoms.items():
         assert len(g.stripes) == s.nf + 1 and len(g.pads) == s.nf
@@ -381,5 +382,5 @@ def test_kit_without_files_is_refused(design, lu_um):
     if out.exists():
         shutil.rmtree(out)
     with pytest.raises(NoKit, match=r"^nokit: nokit \("):
-        M.generate_layout(nokit(), design, out, lu_um)
+        cells.generate_layout(nokit(), design, out, lu_um)
     assert not out.exists()

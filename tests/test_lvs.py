@@ -3,7 +3,7 @@ the sign-off calls: the generated input stage (its sign-off's verdict and run fo
 ``build/input_stage/lvs``, of the very layout generated here) and the stress cell pass it
 (pins and sizes compared). Planted layout faults are the ``layout`` patches under ``tests/faults/`` whose
 gate is ``lvs_gate``, each applied to a copy of the generated Magic script, run through
-Magic (:func:`lithe_tiler.layout.magic.run_script`) and compared with the design's own
+Magic (:func:`lithe_tiler.layout.tcl.run_script`) and compared with the design's own
 netlist: an output shorted to a neighbouring net, a drain opened, one leaf drawn one
 drawable step (0.01 um per finger) wider or narrower than the netlist, one pin label
 missing; each fails the gate for its own reason, measured on the patched GDS too. The
@@ -27,7 +27,8 @@ from lithe_tiler import flow
 from lithe_tiler.design import load_design
 from lithe_tiler.flow import write_netlists
 from lithe_tiler.gm import GmResult
-from lithe_tiler.layout import magic as M
+from lithe_tiler.kinds import mos
+from lithe_tiler.layout import cells
 from lithe_tiler.netlist import render_cell
 from lithe_tiler.signoff.layout_check import rings
 from lithe_tiler.steps import cell_dir
@@ -54,7 +55,7 @@ def clean(kit, spec, design):
     build/tests/lvs/clean/."""
     stress = load_design(kit, STRESS)
     lu = float(spec.bench("layout")["lu_margin"])
-    return {d.cell: (d, M.generate_layout(kit, d, OUT / "clean" / d.cell, lu))
+    return {d.cell: (d, cells.generate_layout(kit, d, OUT / "clean" / d.cell, lu))
             for d in (design, stress)}
 
 
@@ -232,7 +233,7 @@ def test_one_leaf_one_step_off_its_width_fails_the_gate_on_its_size(kit, runs, c
     gds, g, r = runs[fault.name]
     assert r.details["devices_param"] == [leaf.upper()]    # matched by connection, not by size
     assert r.details["devices"] == []
-    spot = kdb.Region(kdb.Box(*lf.activ).enlarged(-100, -100))
+    spot = kdb.Region(kdb.Box(*mos.activ(lf)).enlarged(-100, -100))
 
     def height(path):
         (p,) = list(_gds(kit, path)[2]["Activ"].interacting(spot).each())

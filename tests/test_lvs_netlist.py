@@ -22,10 +22,9 @@ reads the planted number back from the patched copy.
 
 Ports: the deck matches a top cell's pins by name, so two ports swapped in the top
 ``.subckt`` line pass the deck (asserted here); the gate holds every ``.subckt`` of the
-design's hierarchy against that design's ``pins``. The layout generator draws no sub-cells
-yet: the parent cell ``tests/cases/stage_wrap.yaml`` is laid out here as the generated
-input stage's GDS placed once under a top cell that carries the same pin labels (KLayout
-Python). Two ports swapped in the stage's ``.subckt`` line of the parent's netlist fail the
+design's hierarchy against that design's ``pins``. The parent cell
+``tests/cases/stage_wrap.yaml`` (one instance of the input stage) is drawn by the generator,
+the stage placed as a Magic sub-cell and drawn once. Two ports swapped in the stage's ``.subckt`` line of the parent's netlist fail the
 gate's port check and the kit's deck as well (its strict port mode: the parent's pins are
 matched to nets of other names); two swapped in the parent's own line fail the port check
 only."""
@@ -41,7 +40,8 @@ import cleanruns
 import faultlib
 from lithe_tiler import flow
 from lithe_tiler.design import load_design
-from lithe_tiler.layout.magic import generate_layout
+from lithe_tiler.kinds.base import kind as kind_of
+from lithe_tiler.layout.cells import generate_layout
 from lithe_tiler.signoff.lvs import (MATCH, MISMATCH, logical_lines, port_order_problems,
                                      subckt_ports)
 
@@ -50,7 +50,17 @@ OUT = ROOT / "build" / "tests" / "lvs_netlist"
 CASES = ROOT / "tests" / "cases"
 #: the laid-out cells (design file by name or path)
 LAID_OUT = {"input_stage": "input_stage", "tiler_stress": CASES / "tiler_stress.yaml",
-            "latchup_wide": CASES / "latchup_wide.yaml"}
+            "latchup_wide": CASES / "latchup_wide.yaml",
+            "fda_rc_pair": CASES / "fda_rc_pair.yaml", "fda_cc_pair": CASES / "fda_cc_pair.yaml"}
+#: the deck's resistor compare: a device's series segments joined, their summed L within
+#: this fraction (measured: one of 2 segments' L +2e-6 passed, +3e-6 failed); W exact
+R_L_REL_TOL = 1e-6
+#: the size faults each laid-out cell carries, by the kinds it holds: MOS W and L past and
+#: inside; rppd L past and inside, W past (compared exactly: a W 1e-7 off fails, so the
+#: clean netlist is its inside case); cap_cmim W past (area and perimeter compared exactly:
+#: a plate's W 1e-9 off fails)
+SIZE_FAULTS = {"mos": ("w_past", "w_inside", "l_past", "l_inside"),
+               "res": ("l_past", "l_inside", "w_past"), "cap": ("w_past",)}
 #: the cell with a sub-cell, and the laid-out cell its layout is made of
 PARENT = CASES / "stage_wrap.yaml"
 FAULTS = faultlib.all_faults(kind="cdl")
@@ -60,52 +70,19 @@ W_REL_TOL = 1e-6
 #: ... and one leaf's L within this many um of its parallel leaves' (else it is not merged)
 L_ABS_TOL_UM = 1e-6
 MOS = re.compile(r"^M\S+$", re.I)
-
-
-def stage_layout(child_gds: Path, parent, out: Path) -> Path:
-    """The GDS of ``parent`` (a design with one instance of a laid-out cell and nothing
-    else): the child's GDS, a top cell named after ``parent`` with the child placed once,
-    and the child's pin labels copied into the top cell under the parent's net names."""
-    import klayout.db as kdb
-    (inst,) = parent.instances.values()
-    assert not parent.devices, "only a cell made of one sub-cell is laid out this way"
-    ly = kdb.Layout()
-    ly.read(str(child_gds))
-    child = ly.cell(inst.cell)
-    top = ly.create_cell(parent.cell)
-    top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
-    n = 0
-    for li in ly.layer_indexes():
-        for sh in child.shapes(li).each():
-            if sh.is_text() and sh.text_string in inst.conn:
-                t = sh.text.dup()
-                t.string = inst.conn[sh.text_string]
-                top.shapes(li).insert(t)
-                n += 1
-    assert n == len(parent.pins), f"{n} pin labels copied for {len(parent.pins)} pins"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
+ELEMENT = {"M": 4, "R": 3, "C": 2}
 
 
 @pytest.fixture(scope="module")
 def clean(kit, spec):
     """{cell: (Design, gds, cdl)}: each laid-out cell generated in
-    ``build/tests/lvs_netlist/clean/<cell>``, and the parent cell there too (its ``.cdl``
-    by :func:`lithe_tiler.flow.write_netlists`, its GDS by :func:`stage_layout`)."""
+    ``build/tests/lvs_netlist/clean/<cell>``, the parent cell with its sub-cell too."""
     out = {}
-    for src in LAID_OUT.values():
+    for src in list(LAID_OUT.values()) + [PARENT]:
         d = load_design(kit, src)
         v = generate_layout(kit, d, OUT / "clean" / d.cell,
                             float(spec.bench("layout")["lu_margin"]))
         out[d.cell] = (d, v.gds_path, v.cdl_path)
-    p = load_design(kit, PARENT)
-    folder = OUT / "clean" / p.cell
-    if folder.exists():
-        shutil.rmtree(folder)
-    cdl = flow.write_netlists(kit, p, folder)["cdl"]
-    (inst,) = p.instances.values()
-    out[p.cell] = (p, stage_layout(out[inst.cell][1], p, folder / f"{p.cell}.gds"), cdl)
     return out
 
 
@@ -181,32 +158,47 @@ def _run(runs, key):
 
 
 def _mos(text: str) -> dict:
-    """{leaf: (d, g, s, b, model, w um, l um)} of the element lines of a netlist."""
+    """{leaf: (d, g, s, b, model, w um, l um)} of the MOS element lines of a netlist."""
+    return {k: v[1:] for k, v in _elements(text).items() if v[0] == "M"}
+
+
+def _elements(text: str) -> dict:
+    """{leaf: (letter, *nodes, model, w um, l um)} of the M, R and C element lines."""
     out = {}
+    um = lambda v: float(v[:-1]) if v.endswith("u") else float(v) * 1e6  # noqa: E731
     for ln in logical_lines(text):
         f = ln.split()
-        if MOS.match(f[0]):
-            p = dict(x.lower().split("=", 1) for x in f[6:] if "=" in x)
-            um = lambda v: float(v[:-1]) if v.endswith("u") else float(v) * 1e6  # noqa: E731
-            out[f[0]] = (*f[1:6], um(p["w"]), um(p["l"]))
+        k = ELEMENT.get(f[0][0].upper())
+        if k:
+            p = dict(x.lower().split("=", 1) for x in f[k + 2:] if "=" in x)
+            out[f[0]] = (f[0][0].upper(), *f[1:k + 2], um(p["w"]), um(p["l"]))
     return out
 
 
 def size_change(clean_text: str, damaged_text: str) -> tuple:
     """(param, leaf, N, ratio) of a damage to one leaf's size: ``ratio`` is the change over
-    the deck's tolerance -- for W the change of the merged W of the leaf's N parallel
-    leaves (same nets and model, in the clean netlist) over :data:`W_REL_TOL`, for L the
-    change in um over :data:`L_ABS_TOL_UM`; signed."""
-    a, b = _mos(clean_text), _mos(damaged_text)
+    the deck's tolerance -- for a MOS W the change of the merged W of the leaf's N parallel
+    leaves (same nets and model, in the clean netlist) over :data:`W_REL_TOL`, for a MOS L
+    the change in um over :data:`L_ABS_TOL_UM`; for an rppd segment's L the change of its
+    device's summed L (N series segments) over :data:`R_L_REL_TOL`; None where the deck
+    compares exactly (rppd W, cap_cmim W and L); signed."""
+    a, b = _elements(clean_text), _elements(damaged_text)
     assert a.keys() == b.keys()
     (leaf,) = [k for k in a if a[k] != b[k]]
-    assert a[leaf][:5] == b[leaf][:5], "only the size changes"
-    group = [k for k in a if a[k][:5] == a[leaf][:5] and a[k][6] == a[leaf][6]]
-    dw, dl = b[leaf][5] - a[leaf][5], b[leaf][6] - a[leaf][6]
+    assert a[leaf][:-2] == b[leaf][:-2], "only the size changes"
+    dw, dl = b[leaf][-2] - a[leaf][-2], b[leaf][-1] - a[leaf][-1]
     assert (dw == 0) != (dl == 0), "one of W and L changes"
-    if dw:
-        return "w", leaf, len(group), dw / sum(a[k][5] for k in group) / W_REL_TOL
-    return "l", leaf, len(group), dl / L_ABS_TOL_UM
+    letter = a[leaf][0]
+    if letter == "M":
+        group = [k for k in a if a[k][:-2] == a[leaf][:-2] and a[k][-1] == a[leaf][-1]]
+        if dw:
+            return "w", leaf, len(group), dw / sum(a[k][-2] for k in group) / W_REL_TOL
+        return "l", leaf, len(group), dl / L_ABS_TOL_UM
+    device = leaf.rsplit("_", 1)[0]
+    group = [k for k in a if k.rsplit("_", 1)[0] == device]
+    if letter == "R" and dl:
+        return "l", leaf, len(group), dl / sum(a[k][-1] for k in group) / R_L_REL_TOL
+    return ("w" if dw else "l"), leaf, len(group), None
 
 
 def _port_damage(clean_text: str, damaged_text: str):
@@ -251,20 +243,24 @@ def test_port_order_is_held_for_the_cell_and_each_sub_cell(kit):
 
 
 # ------------------------------------------------------------------ on the kit's deck
-def test_every_cell_has_its_netlist_faults():
-    """Per laid-out cell: one leaf's W and L just past the tolerance and just inside, and two
-    ports swapped; the input stage on an NMOS and a PMOS leaf each; the parent: a sub-cell's
-    ports swapped, and its own."""
+def test_every_cell_has_its_netlist_faults(kit):
+    """Per laid-out cell: one leaf's size just past the tolerance and just inside, by the
+    kinds it holds (:data:`SIZE_FAULTS`), and two ports swapped; the input stage on an NMOS
+    and a PMOS leaf each; the parent: a sub-cell's ports swapped, and its own."""
     have = {(f.what, f.expect_fail) for f in FAULTS}
+    exact = {"fda_cc_pair"}          # compared exactly: its clean netlist is the inside case
     assert {(c, e) for c in list(LAID_OUT) + ["stage_wrap"] for e in (True, False)
-            if e or c != "stage_wrap"} <= have
+            if e or c not in exact | {"stage_wrap"}} <= have
     names = {f.name for f in FAULTS}
-    for c in LAID_OUT:
-        for what in ("w", "l"):
-            kinds = ("nmos", "pmos") if c == "input_stage" else ("",)
-            for k in kinds:
-                stem = f"lvs_cdl_{c}_{what}" + (f"_{k}" if k else "")
-                assert {f"{stem}_past", f"{stem}_inside"} <= names, stem
+    for c, src in LAID_OUT.items():
+        kinds = {("mos" if d.kind in ("nmos", "pmos") else d.kind)
+                 for d in load_design(kit, src).devices.values()}
+        for kind in kinds:
+            for case in SIZE_FAULTS[kind]:
+                what, where = case.split("_")
+                for k in (("nmos", "pmos") if c == "input_stage" else ("",)):
+                    stem = f"lvs_cdl_{c}_{what}" + (f"_{k}" if k else "")
+                    assert f"{stem}_{where}" in names, (stem, where)
         assert f"lvs_cdl_{c}_ports_swapped" in names
     assert {"lvs_cdl_stage_wrap_sub_ports_swapped", "lvs_cdl_stage_wrap_ports_swapped"} <= names
 
@@ -277,7 +273,11 @@ def test_clean_netlist_passes_the_gate(runs, clean, cell):
     assert g.ok is True and r.match and g.data["ports"] == []
     assert g.detail.startswith(f"port order of {', '.join([cell] + [s.cell for s in d.subcells()])}")
     assert g.detail.endswith(MATCH + ".")
-    assert r.details["layout_pins"] == sorted(d.pins)
+    # a pin that only tied-off dummies touch (the Cc pair's vss) has no device left on the
+    # layout side once the deck purges them, and is no pin there
+    used = {n for dev in d.devices.values() for n in kind_of(dev.kind).terminals(dev).values()}
+    used |= {n for i in d.instances.values() for n in i.conn.values()}
+    assert r.details["layout_pins"] == sorted(p for p in d.pins if p in used)
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=faultlib.ids(FAULTS))
@@ -294,8 +294,12 @@ def test_netlist_fault(runs, clean, drc, fault):
     port = _port_damage(before, after)
     if port is None:                                   # one leaf's W or L
         what, leaf, n, ratio = size_change(before, after)
-        print(f"  {leaf}: {what} moved {ratio:+.3f} x the tolerance ({n} parallel leaves)")
-        assert abs(abs(ratio) - (2.0 if fault.expect_fail else 0.5)) < 1e-3, ratio
+        if ratio is None:                              # compared exactly: any change fails
+            print(f"  {leaf}: {what} moved (compared exactly, {n} leaves of the device)")
+            assert fault.expect_fail
+        else:
+            print(f"  {leaf}: {what} moved {ratio:+.3f} x the tolerance ({n} leaves)")
+            assert abs(abs(ratio) - (2.0 if fault.expect_fail else 0.5)) < 1e-3, ratio
         assert g.data["ports"] == []                   # the port order is untouched
         assert g.ok is (not fault.expect_fail) and r.match is (not fault.expect_fail)
         if fault.expect_fail:                          # the deck's own finding
@@ -303,7 +307,7 @@ def test_netlist_fault(runs, clean, drc, fault):
             said = r.details["devices"] + r.details["devices_param"]
             assert any(x.upper().startswith(leaf[1:].rsplit("_", 1)[0].upper() + "_")
                        for x in said), said
-            if what == "l":                            # the leaf is not merged
+            if what == "l" and leaf[0].upper() == "M":   # the leaf is not merged
                 assert r.details["devices"], r.details
     else:                                              # two ports swapped in a .subckt line
         cell, ports = port

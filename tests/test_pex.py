@@ -232,7 +232,7 @@ def stage_design(kit):
 
 @pytest.fixture(scope="module")
 def stage_views(kit, spec, stage_design, tmp_path_factory):
-    from lithe_tiler.layout.magic import generate_layout
+    from lithe_tiler.layout.cells import generate_layout
     return generate_layout(kit, stage_design, tmp_path_factory.mktemp("stage_layout"),
                            float(spec.bench("layout")["lu_margin"]))
 

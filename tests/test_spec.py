@@ -176,7 +176,8 @@ def test_the_unmet_list_names_a_missing_stretch_row_and_a_failing_binding_row(sp
 def test_each_item_state_agrees_with_the_repository(spec):
     """A view item is built when its block has that view; a bench item when a row names
     the bench or the sign-off registers it; a fault item when its patch file exists; a
-    row item when some block holds the row in a view it has."""
+    cell item naming design files when they all exist; a row item when some block holds the
+    row in a view it has."""
     from lithe_tiler import flow
     root = S.SPECS.parent
     benches = set(flow.BENCHES) | {r.bench for r in spec.rows.values()}
@@ -188,6 +189,8 @@ def test_each_item_state_agrees_with_the_repository(spec):
         if it.kind == "fault":
             assert it.built == bool(it.patch and (root / "tests" / "faults" /
                                                   f"{it.patch}.patch").is_file()), it.id
+        if it.kind == "cell" and it.design:            # its test cells' design files
+            assert it.built == all((root / p).is_file() for p in it.design.split()), it.id
         if it.kind == "row":
             assert it.built == any(it.id in b.rows and set(spec.rows[it.id].views) & set(b.views)
                                    for b in spec.blocks.values()), it.id

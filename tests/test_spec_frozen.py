@@ -99,6 +99,8 @@ FROZEN_TOLERANCES = {
     ("charz", "ids_on"): 1.0e-7, ("charz", "ids_ratio_lo"): 0.95, ("charz", "ids_ratio_hi"): 1.1,
     ("charz", "neg_g_rel"): 1.0e-6, ("charz", "kratio_lo"): 1.5, ("charz", "kratio_hi"): 6.0,
     ("layout", "lu_margin"): 0.5,
+    # a drawn cell's extraction check: each rppd R and each cap_cmim C against the schematic
+    ("layout", "r_extract_rel"): 0.01, ("layout", "c_extract_rel"): 0.03,
     ("sizing", "ugbw_margin"): 1.2, ("sizing", "pm_margin"): 5.0, ("sizing", "gain_margin"): 6.0,
     ("sizing", "cmfb_margin"): 6.0, ("sizing", "supply_use"): 0.9, ("sizing", "sat_margin"): 0.1,
     ("sizing", "fold_sat_margin"): 0.1, ("sizing", "p2_over_ugf"): 1.0,

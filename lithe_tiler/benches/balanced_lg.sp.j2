@@ -15,7 +15,10 @@
       bal_lg_op.dat : one row: v(ap) v(an) v(inp) v(inn) (V), current drawn from vdd (A)
       bal_lg_ac.dat : freq | va_dm vb_dm il_dm va_cm vb_cm il_cm (complex: re im each)
     Context: netlist, cell, ports, conn, models, seed, vdd, temp, ibias, vocm, cl (F),
-    vin_p, vin_n (V), r_in, r_f (Ohm), fstart, fstop (Hz), ppd. -#}
+    vin_p, vin_n (V), r_in, r_f (Ohm), fstart, fstop (Hz), ppd.
+    Optional: nodeset [(node, V)], a start for the operating points (the unit's own, which
+    every AC run here solves again: from it Newton converges at once, from zero each takes
+    gmin stepping). -#}
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench balanced_lg: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
@@ -37,6 +40,9 @@ Iprp vss ap DC 0 AC 0
 Iprn vss an DC 0 AC 0
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("reltol=1e-6 vntol=1e-10 abstol=1e-15") }}
+{%- for n, v in nodeset | default([]) %}
+.nodeset v({{ n }})={{ v | fmt }}
+{%- endfor %}
 .control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}

@@ -16,7 +16,10 @@
                   il: current from a to b through the probe (current drive, 1 A injected)
     The caller forms Tv = -va/vb, Ti = (1 - il)/il, T = (Tv Ti - 1)/(Tv + Ti + 2).
     Context: netlist, cell, ports, conn, lib, section, res_lib, res_section, cap_lib,
-    cap_section, vdd, temp, ibias, vocm, vcm_in, cl, fstart, fstop, ppd. -#}
+    cap_section, vdd, temp, ibias, vocm, vcm_in, cl, fstart, fstop, ppd.
+    Optional: nodeset [(node, V)], a start for the operating points (the closed loop's own
+    operating point, which every AC run here solves again: from it Newton converges at once,
+    from zero each takes gmin stepping). -#}
 {%- import "_fda.j2" as f -%}
 * lithe-tiler bench loop_gain: {{ cell }} ({{ section }} {{ res_section }} {{ cap_section }}, {{ vdd | fmt }} V, {{ temp | fmt }} C)
 .include {{ netlist }}
@@ -35,6 +38,9 @@ CLp bp vss {{ cl | fmt }}
 CLn bn vss {{ cl | fmt }}
 {{ f.dut(cell, ports, conn) }}
 {{ f.options("") }}
+{%- for n, v in nodeset | default([]) %}
+.nodeset v({{ n }})={{ v | fmt }}
+{%- endfor %}
 .control{{ f.mc(seed) }}
 set wr_singlescale
 option temp={{ temp | fmt }}

@@ -16,7 +16,12 @@
                   itot = (Id1 - Id2) + (Id4 - Id3) (A) of the stage, i_vdd the current
                   the stage draws from vdd (A, through Vstage); gm_tot = d itot / d vid by the central difference.
     Context: netlist, cell, ports, conn, models, variation, ibias, vb5, fold_n, fold_p, vdd,
-    temp, vocm, seeds, step, dv. -#}
+    temp, vocm, seeds, step, dv.
+    Optional: nodeset [(node, V)], a start for each sweep's first operating point (the gm
+    view's own with no draw at Vcm = 0, vid = 0: from it Newton converges at once, from
+    zero it takes gmin stepping); write_nodes (true: before any sample, the operating point
+    at Vcm = 0, vid = 0 into mc_gm_nodes.dat, a header line of vector names then one row of
+    values, V and A; with no seeds, that alone). -#}
 * lithe-tiler bench mc_gm: gm_tot of the FDA's input stage ({{ variation }})
 .include {{ netlist }}
 {{ models }}
@@ -38,8 +43,18 @@ Vdn2 dn2 vss DC {{ (vdd - fold_n) | fmt }}
 Vdp1 dp1 vss DC {{ fold_p | fmt }}
 Vdp2 dp2 vss DC {{ fold_p | fmt }}
 Xdut {% for p in ports %}{{ conn.get(p, p) }} {% endfor %}{{ cell }}
+{%- for n, v in nodeset | default([]) %}
+.nodeset v({{ n }})={{ v | fmt }}
+{%- endfor %}
 .control
 set wr_singlescale
+{%- if write_nodes | default(false) %}
+op
+set wr_vecnames
+wrdata mc_gm_nodes.dat all
+unset wr_vecnames
+destroy all
+{%- endif %}
 set appendwrite
 {%- for s in seeds %}
 {%- if s is not none %}

@@ -69,6 +69,11 @@ from dataclasses import dataclass, field, replace
 from fractions import Fraction
 
 from ..design import Design, Dev
+from ..kinds.base import kind as kind_of, kinds
+from ..kinds.cmim import CAP_GAP  # noqa: F401 (re-exported)
+from ..kinds.mos import EDGE_ROW_W  # noqa: F401 (re-exported)
+from ..kinds.rppd import RES_GAP_X, RES_HEAD_Y  # noqa: F401 (re-exported)
+from .geom import farthest_from_taps, symmetric_gaps  # noqa: F401 (re-exported)
 
 
 class TilerError(ValueError):
@@ -76,7 +81,6 @@ class TilerError(ValueError):
 
 
 DUMMY = "~dummy"          # grid marker of a dummy cell (not a legal device name)
-EDGE_ROW_W = 1.0          # um per finger: width of the top/bottom ring-row dummies (at most w)
 
 
 @dataclass(frozen=True)
@@ -262,76 +266,42 @@ def assign(counts: dict, rows: int, cols: int) -> list:
 
 
 # ------------------------------------------------------------------ groups
-MOS_KINDS = ("nmos", "pmos")
-PASSIVE_KINDS = ("res", "cap")
-RES_HEAD_Y = 2.0          # um: both contact heads of an rppd strip plus their spacing
-RES_GAP_X = 1.0           # um: strip-to-strip spacing in a resistor row
-CAP_GAP = 1.2             # um: plate-to-plate spacing (MIM space and top-via margin)
-
-
 def estimate_pitch(dev) -> tuple:
     """Kit-free estimate (um) of a leaf cell's pitch ``(x, y)``, used only to choose array
-    shapes.
-
-    - MOS leaf: x ~ fingers x (L + contact pitch), y ~ W + gate-contact and routing channel.
-    - ``res`` (one rppd segment, a vertical strip): x = w + ``RES_GAP_X`` (strip pitch),
-      y = l + ``RES_HEAD_Y`` (the poly body plus its two contact heads).
-    - ``cap`` (one cap_cmim plate): x = w + ``CAP_GAP``, y = l + ``CAP_GAP``."""
-    if dev.kind == "res":
-        return (dev.w + RES_GAP_X, dev.l + RES_HEAD_Y)
-    if dev.kind == "cap":
-        return (dev.w + CAP_GAP, dev.l + CAP_GAP)
-    return (dev.nf * (dev.l + 0.9) + 0.5, dev.w + 3.0)
+    shapes: the device kind's (:meth:`~lithe_tiler.kinds.base.Kind.estimate_pitch`)."""
+    return kind_of(dev.kind).estimate_pitch(dev)
 
 
 def dummy_for(template: Dev, row: int, col: int, rows: int, cols: int) -> Dev:
-    """Size of the MOS dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
-    included): one finger in the left/right ring columns, width ``min(w, EDGE_ROW_W)`` um
-    in the top/bottom ring rows, the whole template leaf elsewhere (core fill). Name and
-    nets are set by the caller."""
-    side = col in (0, cols - 1)
-    end = row in (0, rows - 1)
-    nf = 1 if side else template.nf
-    w = min(template.w, EDGE_ROW_W) if end else template.w
-    return replace(template, nf=nf, w=w)
+    """Size of the dummy at grid cell (row, col) of a ``rows`` x ``cols`` array (ring
+    included), by the template's kind (MOS: one finger in the left/right ring columns, width
+    ``min(w, EDGE_ROW_W)`` um in the top/bottom ring rows, the whole template leaf elsewhere;
+    a passive: the whole template). Name and nets are set by the caller."""
+    return kind_of(template.kind).dummy_size(template, row, col, rows, cols)
 
 
 def tied_dummy(template, name: str, tie: str):
     """A dummy leaf of ``template``'s kind and size (w, l um; nf unchanged) named ``name``
     with every terminal on the net ``tie``: MOS d = g = s = b, res p = n = b, cap p = n.
     ``units=1``, ``dummy=True``."""
-    if template.kind in MOS_KINDS:
-        return replace(template, name=name, d=tie, g=tie, s=tie, b=tie, units=1, dummy=True)
-    if template.kind == "res":
-        return replace(template, name=name, p=tie, n=tie, b=tie, units=1, dummy=True)
-    if template.kind == "cap":
-        return replace(template, name=name, p=tie, n=tie, units=1, dummy=True)
-    raise TilerError(f"{name}: no dummy for kind {template.kind!r}")
+    if template.kind not in kinds():
+        raise TilerError(f"{name}: no dummy for kind {template.kind!r}")
+    return kind_of(template.kind).tied_dummy(template, name, tie)
 
 
 def dummy_terminals(dev) -> dict:
     """``{terminal: net}`` of a device of any kind (MOS d g s b, res p n b, cap p n)."""
-    if dev.kind in MOS_KINDS:
-        return {"d": dev.d, "g": dev.g, "s": dev.s, "b": dev.b}
-    if dev.kind == "res":
-        return {"p": dev.p, "n": dev.n, "b": dev.b}
-    return {"p": dev.p, "n": dev.n}
+    return kind_of(dev.kind).terminals(dev)
 
 
 def _tie_of(name: str, kind: str, devs: list, supply: dict) -> str:
-    """The net every dummy terminal of a ``kind`` group sits on (its body/tie net):
-    MOS the devices' common body (one well; an NMOS body must be ``supply["neg"]``),
+    """The net every dummy terminal of a ``kind`` group sits on (its body/tie net), by the
+    kind: MOS the devices' common body (one well; an NMOS body must be ``supply["neg"]``),
     res the devices' common substrate terminal ``b``, cap ``supply["neg"]``."""
-    if kind == "cap":
-        return supply["neg"]
-    bodies = {d.b for d in devs}
-    if len(bodies) != 1:
-        what = "one substrate net" if kind == "res" else "one well"
-        raise TilerError(f"group {name}: devices share {what}, but bodies are {sorted(bodies)}")
-    body = bodies.pop()
-    if kind == "nmos" and body != supply["neg"]:
-        raise TilerError(f"group {name}: NMOS body {body} must be the substrate rail {supply['neg']}")
-    return body
+    try:
+        return kind_of(kind).tie_net(name, devs, supply)
+    except ValueError as e:
+        raise TilerError(str(e)) from None
 
 
 def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None) -> GroupArray:
@@ -350,30 +320,27 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None) 
       dummy strip at each end, all its terminals on the devices' common substrate net."""
     if not devs:
         raise TilerError(f"group {name}: no devices")
-    kinds = {d.kind for d in devs}
-    if len(kinds) != 1 or not kinds <= set(MOS_KINDS + PASSIVE_KINDS):
-        raise TilerError(f"group {name}: one device kind per group (nmos, pmos, res or cap), "
-                         f"got {sorted(kinds)}")
-    kind = kinds.pop()
+    kinds_ = {d.kind for d in devs}
+    if len(kinds_) != 1 or not kinds_ <= set(kinds()):
+        raise TilerError(f"group {name}: one device kind per group ({', '.join(kinds())}), "
+                         f"got {sorted(kinds_)}")
+    kind = kinds_.pop()
+    K = kind_of(kind)
     tie = _tie_of(name, kind, devs, supply)
-    wells = (supply["neg"],) if kind == "cap" else tuple(sorted({d.b for d in devs}))
-    rail = supply["pos"] if kind == "pmos" else supply["neg"]
+    wells = K.wells(devs, supply)
+    rail = K.rail(kind, supply)
     counts = {d.name: d.units for d in devs}
     template = max(devs, key=lambda d: (d.units, -devs.index(d)))
     if pitch is None:
         est = [estimate_pitch(d) for d in devs]
         pitch = (max(p[0] for p in est), max(p[1] for p in est))
     try:
-        if kind == "res":
+        if K.form == "row":
             _odd_check(counts)
             rows, cols, fill = 1, sum(counts.values()), 0
             kr, kc = 0, 1                      # dummy strips at the two ends only
         else:
-            edge = None
-            if kind in MOS_KINDS:
-                edge = (estimate_pitch(replace(template, nf=1))[0],
-                        estimate_pitch(replace(template, w=min(template.w, EDGE_ROW_W)))[1])
-            rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], edge=edge)
+            rows, cols, fill = choose_shape(counts, pitch[0], pitch[1], edge=K.edge(template))
             kr, kc = 1, 1
         core_counts = dict(counts)
         if fill:
@@ -393,7 +360,7 @@ def tile_group(name: str, devs: list, supply: dict, pitch: tuple | None = None) 
         for c in range(C):
             d = grid[r][c]
             if d == DUMMY:
-                size = dummy_for(template, r, c, R, C) if kind in MOS_KINDS else template
+                size = dummy_for(template, r, c, R, C)
                 dv = tied_dummy(size, f"dum_{name}_{len(dummies)}", tie)
                 dummies.append(dv)
                 grid[r][c] = dv.name
@@ -417,7 +384,7 @@ def dummy_bias_problems(placement: Placement) -> list:
     own well."""
     out = []
     for g, a in placement.arrays.items():
-        what = {"nmos": "substrate", "pmos": "well", "res": "substrate", "cap": "tie"}[a.kind]
+        what = kind_of(a.kind).tie_word(a.kind)
         if tuple(a.wells) != (a.body,):
             out.append(f"group {g} ({a.kind}): its {len(a.dummies)} dummies are tied to "
                        f"{a.body}, its devices' {what} net is {' '.join(a.wells) or 'none'}")
@@ -449,56 +416,3 @@ def place_design(design: Design, pitches: dict | None = None) -> Placement:
     for g, devs in groups_of(design).items():
         pl.arrays[g] = tile_group(g, devs, design.supply, (pitches or {}).get(g))
     return pl
-
-
-# ------------------------------------------------------------------ latch-up taps
-def symmetric_gaps(n: int, k: int):
-    """``k`` tap positions among the ``n - 1`` gaps of ``n`` core rows (or columns), as a
-    sorted tuple of gap indices (gap ``g`` lies between core rows ``g - 1`` and ``g``),
-    mirror-symmetric (``g`` with ``n - g``) and as evenly spread as the grid allows.
-    ``None`` when no such set exists (odd ``k`` with odd ``n``, or ``k > n - 1``).
-
-    Whole rows/columns of taps at mirrored gaps keep every device's centroid (grid units
-    are unchanged; physically the array stays point-symmetric)."""
-    if k < 0:
-        raise ValueError("negative tap count")
-    if k == 0:
-        return ()
-    if k > n - 1 or (k % 2 and n % 2):
-        return None
-    gaps = set()
-    for i in range(1, k // 2 + 1):
-        g = math.floor(i * n / (k + 1) + 0.5)
-        gaps |= {g, n - g}
-    if k % 2:
-        gaps.add(n // 2)
-    if len(gaps) != k or not all(1 <= g <= n - 1 for g in gaps):
-        return None
-    return tuple(sorted(gaps))
-
-
-def farthest_from_taps(activs, taps, step: float = 0.25) -> tuple:
-    """(distance, index): the largest distance (same unit as the rectangles) from any
-    sampled point of the rectangles ``activs`` [(x0, y0, x1, y1)] to the nearest of the
-    rectangles ``taps``, and the index of the Activ holding that point.
-
-    Points are sampled on a grid of pitch at most ``step`` (corners and edges included),
-    so the true maximum exceeds the result by at most ``step / sqrt(2)``."""
-    import numpy as np
-    if not activs:
-        return 0.0, -1
-    if not taps:
-        return math.inf, 0
-    t = np.asarray(taps, dtype=float)
-    worst, where = -1.0, -1
-    for i, (x0, y0, x1, y1) in enumerate(activs):
-        nx = max(2, int(math.ceil((x1 - x0) / step)) + 1)
-        ny = max(2, int(math.ceil((y1 - y0) / step)) + 1)
-        X, Y = np.meshgrid(np.linspace(x0, x1, nx), np.linspace(y0, y1, ny))
-        px, py = X.ravel()[:, None], Y.ravel()[:, None]
-        dx = np.maximum(np.maximum(t[None, :, 0] - px, px - t[None, :, 2]), 0.0)
-        dy = np.maximum(np.maximum(t[None, :, 1] - py, py - t[None, :, 3]), 0.0)
-        d = float(np.sqrt(dx * dx + dy * dy).min(axis=1).max())
-        if d > worst:
-            worst, where = d, i
-    return worst, where

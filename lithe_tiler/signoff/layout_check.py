@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 from ..design import Design, load_design
+from ..kinds.base import kind as kind_of
 from ..kit import Kit, NoKit, load_kit
 
 
@@ -66,12 +67,14 @@ def rings(kit: Kit, gds) -> dict:
 
 
 def expected_groups(design: Design) -> dict:
-    """{group: (kind, gate count)} from the tiler's placement (dummies included)."""
+    """{group: (kind, gate count)} of every group of gates (MOS) from the tiler's placement
+    (dummies included)."""
     from ..layout.tiler import place_design
     pl = place_design(design)
     devs = {d.name: d for d in design.devices.values()}
     devs.update({d.name: d for d in pl.dummies})
-    return {g: (a.kind, sum(devs[lf.device].nf for lf in a.leaves)) for g, a in pl.arrays.items()}
+    return {g: (a.kind, sum(devs[lf.device].nf for lf in a.leaves)) for g, a in pl.arrays.items()
+            if kind_of(a.kind).gated}
 
 
 def check_layout(kit: Kit, gds, design: Design) -> list:

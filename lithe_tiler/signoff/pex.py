@@ -180,7 +180,7 @@ def model_params(kit: Kit, model: str) -> set[str]:
 class _Raw:
     subckt: str
     ports: list
-    xlines: list          # (name, [d g s b], model, {param: text})
+    xlines: list          # (name, [nodes: d g s b of a MOS], model, {param: text})
     caps: list            # (name, a, b, F)
     res: list             # (name, a, b, ohm)
 
@@ -197,9 +197,9 @@ def _parse(text: str) -> _Raw:
         elif head.startswith("x"):
             pos = [t for t in f[1:] if "=" not in t]
             params = dict(t.split("=", 1) for t in f[1:] if "=" in t)
-            if len(pos) != 5:
+            if len(pos) < 3:
                 raise PexError(f"unexpected instance line: {line}")
-            xl.append((f[0], pos[:4], pos[4], params))
+            xl.append((f[0], pos[:-1], pos[-1], params))
         elif head.startswith("c"):
             caps.append((f[0], f[1], f[2], _value(f[3])))
         elif head.startswith("r"):
@@ -272,6 +272,10 @@ def _analyse(raw: _Raw, kit: Kit) -> tuple[list, dict, dict, dict, dict]:
     for inst, pins, model, params in raw.xlines:
         if model not in kinds:
             raise PexError(f"{inst}: extracted device {model} is not a {kit.name} device")
+        if kinds[model] not in ("nmos", "pmos"):
+            continue                     # a passive: held by its kind's extraction check
+        if len(pins) != 4:
+            raise PexError(f"unexpected instance line: {inst} {' '.join(pins)} {model}")
         d, g, s, b = (name[p] for p in pins)
         w = _value(params.get("w", "0")) * 1e6
         l = _value(params.get("l", "0")) * 1e6
@@ -699,24 +703,11 @@ def _magic_problem(log: str) -> str:
     return ""
 
 
-def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | None = None,
-            dummies=None, *, w_sum_tol: float) -> PexResult:
-    """Extract ``cell`` from a layout folder (``<cell>.mag`` preferred, else ``<cell>.gds``)
-    or a GDS file into ``out_dir/<cell>.pex.spice``; return the parsed result.
-
-    ``design`` (default: ``designs/<cell>.yaml``) gives the pin order; ``dummies`` (the
-    tiler's dummy leaves; default: the tiler's placement of ``design``) help name
-    unlabelled nets, each summed W within ``w_sum_tol`` (fraction; the specification's
-    ``benches.pex.w_sum_tol``). Magic runs in ``out_dir/magic``, emptied first. Errors
-    stop with PexError.
-    """
-    t0 = time.monotonic()
-    design = design or load_design(kit, cell)
-    if design.cell != cell:
-        raise PexError(f"design is for cell {design.cell}, not {cell}")
-    if dummies is None:
-        from ..layout.tiler import place_design
-        dummies = place_design(design).dummies
+def extract_raw(kit: Kit, cell: str, layout_dir_or_gds, out_dir) -> tuple:
+    """Magic's two extraction stages of ``cell`` (a flattened copy, R and C) in
+    ``out_dir/magic`` (emptied first), its files put in canonical form; no post-processing.
+    Returns (run folder, netlist name, R-network netlist text, lumped netlist path, ``.ext``
+    path, the first stage's log). Errors stop with PexError."""
     source, layout = _layout_source(cell, Path(layout_dir_or_gds))
     if shutil.which("magic") is None:
         raise PexError("magic is not on PATH")
@@ -752,6 +743,40 @@ def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | No
     raw_text = canonical_spice(raw_text, nodes)
     (run / raw_name).write_text(raw_text)
     lumped_path.write_text(canonical_spice(lumped_path.read_text()))
+    return run, raw_name, raw_text, lumped_path, ext, log
+
+
+def merged_elements(raw_text: str, lumped_text: str, substrate: str) -> tuple:
+    """(devices, resistors, capacitors) of Magic's R-network netlist with its capacitors
+    replaced by the lumped extraction's (:func:`merge_caps`): devices [(name, [nodes],
+    model, {param: text})], resistors and capacitors [(name, a, b, Ohm or F)]."""
+    raw = _parse(raw_text)
+    caps = merge_caps(raw, _parse(lumped_text), substrate)
+    return raw.xlines, raw.res, caps
+
+
+def extract(kit: Kit, cell: str, layout_dir_or_gds, out_dir, design: Design | None = None,
+            dummies=None, *, w_sum_tol: float) -> PexResult:
+    """Extract ``cell`` from a layout folder (``<cell>.mag`` preferred, else ``<cell>.gds``)
+    or a GDS file into ``out_dir/<cell>.pex.spice``; return the parsed result.
+
+    ``design`` (default: ``designs/<cell>.yaml``) gives the pin order; ``dummies`` (the
+    tiler's dummy leaves; default: the tiler's placement of ``design``) help name
+    unlabelled nets, each summed W within ``w_sum_tol`` (fraction; the specification's
+    ``benches.pex.w_sum_tol``). Magic runs in ``out_dir/magic``, emptied first. Errors
+    stop with PexError.
+    """
+    t0 = time.monotonic()
+    design = design or load_design(kit, cell)
+    if design.cell != cell:
+        raise PexError(f"design is for cell {design.cell}, not {cell}")
+    if dummies is None:
+        from ..layout.tiler import place_design
+        dummies = place_design(design).dummies
+    run, raw_name, raw_text, lumped_path, ext, log = extract_raw(kit, cell, layout_dir_or_gds,
+                                                                 out_dir)
+    source, layout = _layout_source(cell, Path(layout_dir_or_gds))
+    out_dir = Path(out_dir).resolve()
     m = re.search(r'^substrate "([^"]+)"', ext.read_text(), re.M)
     if not m:
         raise PexError(f"{cell}: {ext.name} names no substrate node")

@@ -6,8 +6,8 @@ make setup test       # set up, then run the tests (both blocks' sign-off in CI'
 ```
 
 A Python compiler that tiles matched leaf cells (unit `sg13_hv_nmos` / `sg13_hv_pmos`
-transistors, later unit `cap_cmim`) into common-centroid arrays with dummies and guard
-rings, and signs each block off on IHP SG13G2: ngspice benches over corners and Monte
+transistors, `rppd` resistor segments, `cap_cmim` plates) into common-centroid arrays with
+dummies and guard rings, places sub-cells drawn once, and signs each block off on IHP SG13G2: ngspice benches over corners and Monte
 Carlo, the kit's KLayout DRC and LVS decks, Magic parasitic extraction, and a spec table
 that decides. The target is a 3.3 V rail-to-rail fully differential amplifier with
 continuous-time CMFB driving a SAR capacitor DAC ("Constant transconductance rail-to-rail
@@ -49,7 +49,7 @@ venv under `build/` (`make setup`).
 ## Layout of the repository
 | path | what |
 |---|---|
-| `lithe_tiler/kit.py` | the only module that knows the kit: paths, corners, devices, rules (read from the kit's rule table, by rule id), layers |
+| `lithe_tiler/kit.py` | the kit: paths, corners, rules (read from the kit's rule table, by rule id), layers; its devices (model, limits) from each kind module's table |
 | `designs/*.yaml` | device sizes, nets, matched groups, operating point, sub-cell instances: the one source of netlist and layout |
 | `lithe_tiler/templates/`, `lithe_tiler/benches/` | Jinja2 SPICE: the cell (X-style for ngspice, element-style `.cdl` for LVS) and one bench per file |
 | `lithe_tiler/amp.py` | the whole amplifier's benches (loop gain by probe, supply current) and their second methods |
@@ -57,7 +57,9 @@ venv under `build/` (`make setup`).
 | `lithe_tiler/smallsig.py`, `lithe_tiler/large.py` | the stretch and large-signal benches: noise, PSRR, CMRR; slew and settling, output swing, the balanced-amplifier paper's unit; each with its second method |
 | `lithe_tiler/cmloop.py` | the CM loop under signal: output CM error over the input CM, the unity-gain loop's swing, CM movement and one CM state (sweeps and a CM kick), THD, the loop gains in the balanced unit; each with its second method |
 | `lithe_tiler/mc.py` | Monte Carlo: the whole FDA (every binding row per sample) and the input stage's gm |
-| `lithe_tiler/layout/` | the tiler (common-centroid placement, dummies) and the Magic Tcl writer |
+| `lithe_tiler/kinds/` | one module per device kind (`mos.py`, `rppd.py`, `cmim.py`): its kit devices and limits, design-file keys, terminals, netlist lines in both styles, tiler policy (array form, dummies), leaf drawing by the kit's Magic generator, array plan, and what its extraction check measures; a new kind is one new file there |
+| `lithe_tiler/layout/` | the kind-free tiler (`tiler.py`: common-centroid placement, dummies) and the layout writer: `geom.py` (plan records, grid, rule-derived sizes), `leaves.py` (each leaf drawn once and read back), `routing.py` (floorplan: arrays in two bused columns, sub-cells beside them through a Metal4 channel), `tcl.py` (the Magic script, Magic in batch, fixed GDS dates), `cells.py` (`generate_layout`, area, density, centroid error) |
+| `lithe_tiler/cellcheck.py` | a drawn cell checked on its own (`make cells`): DRC, LVS, each passive's extracted R or C against the schematic (`benches/extract_rc.sp.j2`), area, density, centroid error |
 | `lithe_tiler/signoff/` | DRC, LVS, layout checks, extraction |
 | `specs/fda.yaml` | the specification: every row of the requirement, binding and stretch, corners and their RES/CAP pairing, bench settings and tolerances, MC count and seed, the blocks and their views, and every item the requirement names, built or not |
 | `lithe_tiler/spec.py`, `lithe_tiler/flow.py` | the checker and the sign-off path the spec drives |
@@ -81,10 +83,40 @@ place in its net (`signoff/pex.py`, `canonical_ext`, `canonical_nodes`, `canonic
 `tests/test_determinism.py` generates twice in two processes and compares the bytes.
 
 ## Make targets
-`make help` lists them: `signoff` (the full sign-off), `ci-signoff` (CI's short form), `sim`, `layout`, `drc`, `lvs`, `pex`, `mc N=200`,
+`make help` lists them: `signoff` (the full sign-off), `ci-signoff` (CI's short form), `sim`, `layout`, `cells`, `drc`, `lvs`, `pex`, `mc N=200`,
 `test`, `check`, `unmet`, `report`, `characterise`, `analysis`, `size` (the FDA sized on paper).
-`CELL` picks the block (`fda`, the default, or `input_stage`); layout targets exist for the
-input stage only so far.
+`CELL` picks the block (`fda`, the default, or `input_stage`) or, for `layout`, any design
+(`make layout CELL=tests/cases/fda_cc_pair.yaml`). `make layout` draws every cell the
+generator can draw (MOS, rppd and cap_cmim arrays, sub-cells); for the FDA it says in one
+line that its floorplan is not built yet (the requirement's item `fda_layout`, which the
+UNMET list keeps). `make cells` draws the layout test cells (`tests/cases/fda_rc_pair.yaml`,
+`fda_cc_pair.yaml`, `fda_cm_sense.yaml`, `stage_fold.yaml`) and checks each on its own,
+writing `reports/layout_cells.md`.
+
+## Drawing every kind
+Each kind draws its own leaf with the kit's Magic generator and plans its own array; the
+tiler and the floorplan never name a kind (`lithe_tiler/kinds/`).
+- MOS: unit leaves on a uniform pitch, a lean dummy ring, Metal2 tracks per row, a guard
+  ring (ptap, or n-well with ntap) with a ThickGateOx hint, latch-up tap lines where LU.a/LU.b
+  ask for them.
+- rppd: one row of strips (a leaf per series segment, placed common-centroid), a dummy
+  strip at each end, extra Metal1 over both heads (CntB.h1) and the `MASKHINTS_EXTBLOCK`
+  hint in the leaf so KLayout sees the resistor, series links packed in channels above and
+  below the row, a ptap guard ring; the plan holds every strip's two heads to the nets of
+  the segment the tiler put there (`strip_order_problems`: the kit's LVS joins a device's
+  series segments and cannot see which strip is whose).
+- cap_cmim: unit plates on a grid (common centroid) with a ring of dummy plates on vss,
+  bottom plates joined on Metal5, top plates led out on TopMetal2 through TopVia2, the via
+  stacks outside the plates: nothing of the array lies below Metal5 under a plate, so an
+  array can sit over MOS arrays routed in Metal1..Metal4. The plate gap is held at M5.f
+  by the plan and, on the drawn cell, by the kind's own check (`cellcheck.kind_gate`):
+  the kit's KLayout M5.f does not flag two wide plates facing each other.
+- Sub-cells: a design with `instances:` has each sub-cell drawn once, on its own, into
+  `<out>/<sub-cell>/` and placed as a Magic sub-cell; its pins (Metal3 trunks at its top
+  edge) join the cell's nets through a Metal4 channel above. The `.cdl` carries the
+  sub-cell's `.subckt` and the kit's deck, as shipped, compares the hierarchy.
+- Tied-off dummies of every kind (every terminal on one net) are left out of the `.cdl` as
+  comments: the kit's deck purges them from the layout side only.
 
 ## The sign-off the spec drives
 `specs/fda.yaml` names the blocks (`blocks:`): the rows each is held to and the views it has
@@ -115,11 +147,14 @@ whose recorded inputs differ from today's files.
   every view, the 40-sample Monte Carlo and every gate. It writes the committed record
   `reports/signoff_<cell>.json` (per row, view and point its figure, per gate its verdict,
   the sha256 of the spec, the design files, the netlist and the bench templates it judged).
-  The one-loop FDA has not been timed from an empty run cache on two cores. Its
-  operating points take about 1200 gmin-stepping iterations each from zero (the two-loop
-  FDA's, about 600). The two-loop FDA's full sign-off took 1041 s (17.4 min) that way, and
-  `make signoff CELL=input_stage` after it 197 s. On six workers, after a change of the
-  Monte Carlo's decks alone, the whole FDA's full sign-off takes about 2 min.
+  The one-loop FDA's operating points take about 1200 gmin-stepping iterations each from
+  zero (the two-loop FDA's, about 600); the loop-gain bench and the balanced unit's loop
+  gains, which solve theirs five times (once and before each of four AC runs), start from
+  the point's own (the closed loop's, `fda_nodes`, or the unit's; `amp.probe_nodeset`),
+  as the Monte Carlo's benches do (below). From an empty run cache on four workers the
+  one-loop FDA's full sign-off took 1155 s (19.3 min), and `make signoff CELL=input_stage`
+  246 s on two cores. (The two-loop FDA's took 1041 s on two cores, every operating point
+  from zero.)
 - **CI's short form** is `make ci-signoff` (`signoff --short`), and what `make test` runs
   once per session for both blocks (`tests/conftest.py`): the rows held at `pvt30` are held
   at `corner_sets.ci` instead, the nominal point tt 3.3 V 27 C and, for each such binding
@@ -138,13 +173,28 @@ whose recorded inputs differ from today's files.
   `benches.record.repeat_rel` (0.1 %) of it, and when the record shows a binding row unmet
   or a gate failing. `tests/faults/record_*.patch` plant each on a copy.
 - `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`): 2272 s
-  (37.9 min), of which the tests 2247 s. That is over the 30 minutes CI is meant to keep
-  to; the two-loop FDA took 1345 s (22.4 min). The breakdown of this run:
+  (37.9 min), of which the tests 2247 s, before the loop-gain, balanced-unit and Monte
+  Carlo benches started from known operating points. That is over the 30 minutes CI is
+  meant to keep to; the two-loop FDA took 1345 s (22.4 min). The breakdown of this run:
   - install and the input stage's short sign-off: about 5 min;
   - the whole FDA's short sign-off: about 22 min. Of that, the Monte Carlo takes 12.7 min:
     40 samples at about 38 s of one core each, mostly operating points solved from zero.
     The 8 CI points take about 9 min;
   - the other tests: about 10 min.
+- Two `.ci/run`s side by side on a busier machine (two cores each, clean clones, empty
+  HOME), that commit and the one with the benches started from known operating points:
+  2733 s against 2275 s; the whole FDA's short sign-off 1608 s against 1277 s, the
+  Monte Carlo step alone (run cache off, two cores) 864 s against 673 s, the 40 samples'
+  batch 777 s against 587 s. What the Monte Carlo keeps: per sample the gm view's two
+  sweeps (each still takes gmin stepping twice, where the open-loop FDA around the held
+  stage switches state), the unity-gain loop's and the supply's sweeps, the loop-gain
+  bench's four AC runs of 601 frequencies, and each sample's own operating point from
+  zero.
+- `.ci/run` with the benches started from known operating points and the layout test
+  cells (`tests/test_cells.py`, the passive cells' LVS faults), alone on two cores (clean
+  clone, empty HOME, `taskset -c 0,1`): 2236 s (37.3 min), of which the tests 2204 s; the
+  whole FDA's short sign-off 1171 s (19.5 min), the input stage's 194 s, the sizing 144 s,
+  the layout test cells about 1.5 min. Still over the 30 minutes CI is meant to keep to.
 
 | CI point | binding rows whose worst the last full sign-off found there |
 |---|---|
@@ -278,13 +328,26 @@ from the spec's one seed; every bench draws its sample with `setseed N` then `mc
 before its first analysis (`_fda.j2` `mc`), so one seed is one and the same circuit in every
 bench, whatever the number of workers, and the same seed gives the same bytes.
 Each sample's own closed-loop operating point (`fda_nodes.sp.j2`, drawn for the sample)
-is the `.nodeset` its supply and unity-gain-loop benches start from (the loop-gain bench,
-in its probe view, starts from nothing: a nodeset there once sent a sample to ngspice's
-transient-op fallback, which the runs refuse): from zero
-an operating point of the one-loop FDA takes about 1200 gmin-stepping iterations, from the
-sample's own point Newton converges at once (the figures agree to the solver's tolerance;
-the unity-gain loop runs its two sweeps up from Vd = 0 alone, so no fresh sweep is started
-next to the first state).
+is the `.nodeset` its supply, unity-gain-loop, balanced-unit and loop-gain benches start
+from: from zero an operating point of the one-loop FDA takes about 1200 gmin-stepping
+iterations, from the sample's own point Newton converges at once (the figures agree to the
+solver's tolerance; the unity-gain loop runs its two sweeps up from Vd = 0 alone, so no
+fresh sweep is started next to the first state). The loop-gain bench solves its operating
+point five times (once and before each of its four AC runs); in its probe view the
+nodeset holds the outputs on both sides of each probe and the inputs beside the FDA's own
+nets (`amp.probe_nodeset`: with the FDA's nodes alone one sample fell through gmin and
+source stepping to ngspice's transient-op fallback, which the runs refuse). It holds the
+FDA's own nets only, not its sub-cells' inner nodes or the joints of its resistor strings
+(`amp.own_nets`, 33 nets): ngspice applies a nodeset with a pass over the matrix per held
+node in each first iteration, about 0.8 s per operating point for all 275 nodes, 0.2 s for
+these. Each sample's gm sweeps start from the gm view's operating point with no draw
+(`mc_gm.sp.j2` with `write_nodes`, run once): the first point of each sweep then converges
+at once; the two points per sweep where the open-loop FDA around the held stage switches
+state still take gmin stepping (the gm figures agree to 1e-7). The supply and
+unity-gain-loop sweeps keep the sample's whole operating point as their start, and each
+sample's own point is solved from zero: started from the point's operating point with no
+draw, or from fewer held nodes, those DC sweeps (and the offset and CM figures read from
+them) moved by up to 3e-3 of their value, within the solver's default tolerance.
 On each sample (`lithe_tiler/mc.py`): every binding row (the loop-gain bench: DC gain, UGBW,
 both phase margins, CMFB gain; the supply bench over the input CM; the gm of the FDA's own
 input stage over Vcm, read from the stage's own vdd pin through a 0 V source, since the
@@ -452,7 +515,7 @@ copy of the target, never to the project's files; a patch whose context no longe
 that plants faults is parametrized over the files of its target and gate, and
 `tests/test_faults.py` holds that each file is complete, names a gate of the project, and
 is applied by some test. The targets:
-- `layout <cell>`: the Magic script the generator writes (`magic.run_script` runs the
+- `layout <cell>`: the Magic script the generator writes (`layout.tcl.run_script` runs the
   patched copy). DRC, each one grid step past its limit and exactly at it: M1.b spacing
   (a Metal1 spur 0.175 / 0.180 um from the next stripe), M2.c1 Via1 end cap (0.045 /
   0.050 um), LU.a tie distance (20.005 / 20.000 um, on `tests/cases/latchup_wide.yaml`),
@@ -465,8 +528,13 @@ is applied by some test. The targets:
   so a generator change that moves a fault fails its test.
 - `cdl <cell>`: the netlist LVS compares (see the LVS section below): one leaf's W and,
   apart, its L at twice the LVS tolerance (fail) and at half of it (pass), on an NMOS and a
-  PMOS leaf of each laid-out cell, and two ports swapped in the `.subckt` line; DRC passes
-  the same layouts, so LVS alone catches these.
+  PMOS leaf of each laid-out cell; on the Rc pair one segment's L at twice and half the
+  resistor compare's tolerance and its W just off; on the Cc pair one plate's W just off;
+  and two ports swapped in the `.subckt` line; DRC passes the same layouts, so LVS alone
+  catches these.
+- `layout fda_cc_pair`: one plate drawn 0.005 um nearer its neighbour (Metal5 0.595 um,
+  under M5.f) fails the cap_cmim kind's check while the kit's DRC passes it; 0.005 um
+  farther (0.605 um) passes.
 - `pex <cell>`: the extracted netlist: one finger's W or L just past half a grid step over
   and under the drawn size (and just inside), on an NMOS and a PMOS leaf; a net's
   capacitors lost; a negative capacitor; a device lost; `pre_layout=1`; two pins swapped;
@@ -489,6 +557,13 @@ netlist: parallel leaves (the same four nets) are merged only when their L agree
 of N equal leaves moves the merged W by 1/N of it, so one leaf's W may drift by N x 1e-6
 of its own before LVS sees it (12 x 10 um leaves: 1.2e-5 um passes, 1.201e-5 fails); a
 leaf whose L is more than 1e-6 um off stays unmerged and fails whatever N is.
+For rppd the deck joins a device's series segments and compares their summed L within
+1e-6 (relative: one of two segments' L +2e-6 passes, +3e-6 fails) and the W exactly (a
+segment 1e-7 of its W off is not joined). For cap_cmim it merges parallel plates and
+compares area and perimeter exactly (a plate 1e-9 of its W off fails), so it cannot see a
+plate's W and L swapped. Tied-off dummies of every kind are purged from the layout side
+only, so the `.cdl` leaves them out; a pin only dummies touch (the Cc pair's vss) is then no
+pin of the layout's circuit.
 
 The deck matches a top cell's pins by name, so two ports swapped in the `.subckt` line
 still say "Netlists match". The LVS gate therefore also holds every `.subckt` of the
@@ -496,8 +571,7 @@ design's hierarchy (the cell and each sub-cell reached through `instances:`) aga
 design's `pins:`, in order; a mismatch fails the gate, naming the subckt and both orders.
 A port swap inside a sub-cell fails the parent twice: through this check and through the
 deck, which finds the parent's pins on nets of other names (shown on
-`tests/cases/stage_wrap.yaml`, laid out for the test as the input stage placed under a top
-cell).
+`tests/cases/stage_wrap.yaml`, the input stage placed by the generator as a sub-cell).
 
 ### Extraction: two extractors
 The extraction gate (`flow.pex_gate`) holds Magic's extracted netlist against the design:

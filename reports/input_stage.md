@@ -36,10 +36,9 @@ row              kind            worst at                                    lim
 ----------------------------------------------------------------------------------------------------------------
 gm_variation     binding         6.646 sf 3.3V -40C                        <= 15 %          -      8.354  met
 
-UNMET: 19 (not built 19, rows 0; built binding rows that miss, which fail CI: 0)
+UNMET: 18 (not built 18, rows 0; built binding rows that miss, which fail CI: 0)
   NOT BUILT area: area of the FDA (row): measured on the FDA's layout, which is not drawn yet
-  NOT BUILT passive_arrays: rppd and cap_cmim arrays drawn (the FDA's Rc and Cc groups) (cell): the layout generator draws MOS arrays only
-  NOT BUILT fda_layout: the FDA laid out whole (area) (view): needs passive arrays, sub-cells and the FDA's floorplan
+  NOT BUILT fda_layout: the FDA laid out whole (area) (view): needs the FDA's floorplan (every device kind and sub-cells are drawn: make cells)
   NOT BUILT fda_lvs: the FDA's LVS-extracted view, its rows re-simulated (view): waits for the FDA's layout
   NOT BUILT fda_extracted: the FDA's parasitic view, its rows re-simulated after extraction (view): waits for the FDA's layout
   NOT BUILT check_sense_shield: layout check that the CMFB sense shield is present (check): the sense shield is drawn with the FDA's layout, not built yet
