@@ -1,10 +1,17 @@
 """Planted faults: patches under ``tests/faults/``, each applied by a test to a copy of
 what it damages, never to the product itself.
 
-A fault file is a unified diff (as ``diff -u`` writes it) behind a header of ``# key:
-value`` lines, which ``patch`` skips:
+A fault file is a unified diff (as ``diff -u`` writes it) behind a header of ``#`` lines,
+which ``patch`` skips as leading text (it reads from the first ``--- `` line followed by a
+``+++ `` line; :func:`load` takes every line before the first ``--- `` line as the header
+and refuses one that does not start with ``#``, so the two agree on where the diff
+begins). The header's FIRST line says that the file is a deliberate test bug and what it
+is:
 
-- ``fault``: what the patch damages, in words;
+- ``# deliberate test bug: <what the patch damages, in words>`` (read as ``fault``);
+
+then ``# key: value`` lines:
+
 - ``target``: what it applies to, a kind and a name: ``layout <design>`` (the Magic Tcl the
   generator writes for ``designs/<design>.yaml`` or ``tests/cases/<design>.yaml``), ``cdl
   <design>`` (the element-style netlist LVS compares), ``pex <design>`` (the
@@ -34,6 +41,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 KEYS = ("fault", "target", "gate", "limit", "planted", "expect")
+#: how every fault file's first line starts; the rest of the line says what the fault is
+BUG = "# deliberate test bug:"
 KINDS = ("layout", "cdl", "pex", "design", "record", "source")
 
 
@@ -77,14 +86,43 @@ class Fault:
 _HEAD = re.compile(r"^#\s*([a-z]+):\s*(.*?)\s*$")
 
 
-def load(path) -> Fault:
-    """Read one fault file's header; a missing key or an unknown kind raises ValueError."""
+def first_line_bug(path) -> str:
+    """What the fault is, from the first line of the file ``path`` (``# deliberate test
+    bug: <what>``); a file whose first line is not that, or says nothing after it, raises
+    ValueError."""
     path = Path(path)
-    head = {}
-    for ln in path.read_text().splitlines():
+    lines = path.read_text().splitlines()
+    first = lines[0] if lines else ""
+    if not first.startswith(BUG):
+        raise ValueError(f"{path.name}: the first line must start with {BUG!r}, "
+                         f"got {first[:60]!r}")
+    what = first[len(BUG):].strip()
+    if not what:
+        raise ValueError(f"{path.name}: the first line does not say what the fault is")
+    return what
+
+
+def load(path) -> Fault:
+    """Read one fault file's header: its first line (:func:`first_line_bug`, the ``fault``)
+    and its ``# key: value`` lines up to the first ``--- `` line. A first line that is not
+    the deliberate-test-bug line, a ``fault`` key besides it, a header line not starting
+    with ``#``, a ``--- `` line not followed by ``+++ ``, a missing key or an unknown kind
+    raises ValueError."""
+    path = Path(path)
+    head = {"fault": first_line_bug(path)}
+    lines = path.read_text().splitlines()
+    for i, ln in enumerate(lines[1:], 1):
         if ln.startswith("--- "):
+            if i + 1 >= len(lines) or not lines[i + 1].startswith("+++ "):
+                raise ValueError(f"{path.name}: line {i + 1} starts a diff without '+++ '")
             break
+        if not ln.startswith("#"):
+            raise ValueError(f"{path.name}: header line {i + 1} does not start with '#' "
+                             f"(before the diff's '--- ' line): {ln[:60]!r}")
         m = _HEAD.match(ln)
+        if m and m.group(1) == "fault":
+            raise ValueError(f"{path.name}: line {i + 1}: the fault is said by the first "
+                             f"line ({BUG!r}), not by a 'fault' key")
         if m:
             head[m.group(1)] = (head[m.group(1)] + " " + m.group(2)) if m.group(1) in head \
                 else m.group(2)
@@ -140,13 +178,15 @@ def copy_into(src, folder) -> Path:
 
 
 def make_patch(original: str, damaged: str, name: str, head: dict, context: int = 3) -> str:
-    """The text of a fault file: ``head`` as ``# key: value`` lines, then the unified diff
-    of ``original`` against ``damaged`` for the file ``name`` (how the files under
+    """The text of a fault file: ``head["fault"]`` as its first line (``# deliberate test
+    bug: ...``), the rest of ``head`` as ``# key: value`` lines, then the unified diff of
+    ``original`` against ``damaged`` for the file ``name`` (how the files under
     tests/faults/ are first planted)."""
     import difflib
     diff = difflib.unified_diff(original.splitlines(keepends=True),
                                 damaged.splitlines(keepends=True), name, name, n=context)
-    lines = [f"# {k}: {v}\n" for k, v in head.items()]
+    lines = [f"{BUG} {head['fault']}\n"] + [f"# {k}: {v}\n" for k, v in head.items()
+                                            if k != "fault"]
     return "".join(lines) + "".join(diff)
 
 

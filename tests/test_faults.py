@@ -1,6 +1,7 @@
 """The planted faults themselves: every file under ``tests/faults/`` is a well-formed patch
-(its header names the fault, its target, the gate that must catch it, the limit and the
-planted value), its gate is a function of the project, and some test applies it (the
+whose first line says it is a deliberate test bug and what the bug is (``# deliberate test
+bug: <what>``), its header names its target, the gate that must catch it, the limit and the
+planted value, its gate is a function of the project, and some test applies it (the
 collected test ids of the whole suite name every fault file). The product carries no
 fault: no function of ``lithe_tiler`` takes a fault, law or ring switch, and no module
 holds a fault table or a wrong-on-purpose model."""
@@ -38,9 +39,57 @@ def test_every_fault_file_is_complete():
             assert f.head["planted"] and f.head["limit"], f.path.name
 
 
+def test_every_fault_file_first_says_it_is_a_deliberate_test_bug():
+    """Every file in tests/faults/ (whatever its name): a patch, its first line
+    ``# deliberate test bug: <what>`` with <what> said (not blank), read as its fault."""
+    files = sorted(p for p in faultlib.FAULTS.iterdir())
+    assert len(files) >= 20, files
+    for p in files:
+        assert p.is_file() and p.suffix == ".patch", p.name
+        first = p.read_text().splitlines()[0]
+        assert first.startswith("# deliberate test bug:"), f"{p.name}: {first[:60]!r}"
+        what = first[len("# deliberate test bug:"):].strip()
+        assert len(what) >= 10 and re.search(r"[a-z]{3}", what), f"{p.name}: {what!r}"
+        assert faultlib.load(p).head["fault"] == what, p.name
+    assert [f.path for f in faultlib.all_faults()] == files
+
+
+@pytest.mark.parametrize("first", [
+    "# fault: the first line names the key, not a deliberate test bug",
+    "# deliberate test bug:",
+    "# deliberate test bug:    ",
+    "# deliberate test bugs: a near miss",
+    "deliberate test bug: not a comment",
+    "",
+])
+def test_a_first_line_not_saying_deliberate_test_bug_is_refused(tmp_path, first):
+    p = tmp_path / "x.patch"
+    p.write_text(f"{first}\n# target: design a.txt\n# gate: lithe_tiler.flow.drc_gate\n"
+                 "# limit: l\n# planted: p\n# expect: fail\n--- a.txt\n+++ a.txt\n")
+    with pytest.raises(ValueError, match="first line"):
+        faultlib.load(p)
+
+
+def test_the_header_ends_where_patch_finds_the_diff(tmp_path):
+    """A header line not starting with ``#`` before the diff, a second ``fault`` beside the
+    first line, or a ``--- `` line without its ``+++ `` line is refused."""
+    good = ("# deliberate test bug: one line changed\n# target: design a.txt\n"
+            "# gate: lithe_tiler.flow.drc_gate\n# limit: l\n# planted: p\n# expect: fail\n")
+    diff = "--- a.txt\n+++ a.txt\n@@ -1 +1 @@\n-one\n+1\n"
+    p = tmp_path / "x.patch"
+    p.write_text(good + diff)
+    assert faultlib.load(p).head["fault"] == "one line changed"
+    for text, msg in ((good + "a stray line\n" + diff, "does not start with '#'"),
+                      (good + "# fault: said twice\n" + diff, "not by a 'fault' key"),
+                      (good + "--- a.txt\n@@ -1 +1 @@\n", "without '\\+\\+\\+ '")):
+        p.write_text(text)
+        with pytest.raises(ValueError, match=msg):
+            faultlib.load(p)
+
+
 def test_a_header_missing_a_key_is_refused(tmp_path):
     p = tmp_path / "x.patch"
-    p.write_text("# fault: f\n# target: layout input_stage\n# gate: lithe_tiler.flow.drc_gate\n"
+    p.write_text("# deliberate test bug: f\n# target: layout input_stage\n# gate: lithe_tiler.flow.drc_gate\n"
                  "# limit: M1.b\n# expect: fail\n--- a\n+++ a\n")
     with pytest.raises(ValueError, match="header lacks planted"):
         faultlib.load(p)

@@ -506,15 +506,17 @@ it. The layout check is held per group by the `layout_*` patches, each on a sing
 
 ### Planted faults are patches on copies
 The product has no fault switch. A planted fault is a file under `tests/faults/`: a unified
-diff (as `diff -u` writes it) behind a header that names the fault, its target, the gate
-that must catch it, the limit (with the kit's rule id or the specification's row), the
-planted value and the verdict expected (`fail`, or `pass` for a just-inside case).
-`tests/faultlib.py` reads the header and applies the diff with GNU patch (no fuzz) to a
+diff (as `diff -u` writes it) behind a header of `#` lines. Its first line says that it is
+a deliberate test bug and what the bug is (`# deliberate test bug: <what>`); the others
+name its target, the gate that must catch it, the limit (with the kit's rule id or the
+specification's row), the planted value and the verdict expected (`fail`, or `pass` for a
+just-inside case). The header ends at the diff's first `--- ` line, where GNU patch starts
+reading. `tests/faultlib.py` reads the header and applies the diff with GNU patch (no fuzz) to a
 copy of the target, never to the project's files; a patch whose context no longer matches
 (the generator or the design changed) stops its test, and is planted again. Every test
 that plants faults is parametrized over the files of its target and gate, and
-`tests/test_faults.py` holds that each file is complete, names a gate of the project, and
-is applied by some test. The targets:
+`tests/test_faults.py` holds that each file starts with its deliberate-test-bug line, is
+complete, names a gate of the project, and is applied by some test. The targets:
 - `layout <cell>`: the Magic script the generator writes (`layout.tcl.run_script` runs the
   patched copy). DRC, each one grid step past its limit and exactly at it: M1.b spacing
   (a Metal1 spur 0.175 / 0.180 um from the next stripe), M2.c1 Via1 end cap (0.045 /
